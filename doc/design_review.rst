@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan, and its faults were fixed in the plan. A second
+reading of the plan found three more cases (S1 to S3). The amendments made while
+the first delay arcs were built (a time step rule, one transient per grid point,
+and the rules for S1 to S3) went to one more reviewer with the specification and
+the plan, whose findings are in the last table.
+
+A row marked *not built* names the pending row (``signoff/pending``) that
+stands for it until the part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - dlxtp_1 setup_falling at tt: Q follows D one for one while GATE is
+       open, so a flip-flop pushout rule has no settled value and the search
+       stops wherever its bracket began.
+     - high
+     - Pass rules per storage kind. A latch setup passes on D to Q within 10%
+       of its transparent value with Q held after GATE closes.
+     - Not built (``plan:cell:sky130_fd_sc_hd__dlxtp_1``).
+   * - R2
+     - dfrtp_2 RESET_B to Q is a clear arc with a fall table only. Preparing
+       Q by the reset it measures leaves Q at 0 and no edge to measure.
+     - medium
+     - Each arc names its stored state. The clear arc of dfrtp_2 clocks in a
+       1 (D high, CLK pulse) before RESET_B falls, and the measurement checks
+       that Q sat at 1 before the edge.
+     - Built for dfrtp_2: ``cells/sky130_fd_sc_hd__dfrtp_2.toml``, the
+       before-state unit case of ``src/measure.rs``, and the RESET_B-Q items
+       of signoff ``arcs`` (run of 2026-12-22, both configurations). dfbbn_1
+       not built.
+   * - R3
+     - Seven of ten planned sensitivity factors evaluate to zero or touch no
+       device of the six cells.
+     - medium
+     - Factors are the parameters that the corner files move.
+     - Not built (``plan:sensitivity``).
+   * - R4
+     - Doubling L of dlxtp_1's storage-node special_nfet_01v8 devices leaves
+       the model bins and ngspice stops, which is no catch. The cache key did
+       not cover the netlist.
+     - high
+     - Decks carry the cell subcircuit inline, so the deck hash covers it. A
+       device outside its bins is an error. The fault patch doubles X3.
+     - Built: inline subcircuit in every deck and the test
+       ``device_outside_its_bins_is_an_error`` (X8 of dfrtp_2). The dlxtp_1
+       fault is not built (``plan:fault:dlxtp_1-latch-length``).
+   * - R5
+     - CLK to Q rise and fall delays of dfrtp_2 cross between grid loads, so a
+       swap of the delay tables alone is caught only at some points.
+     - medium
+     - The fault swaps delay and transition tables together.
+     - Built: ``tests/faults/clk_q_rise_fall_swapped.patch``, caught by
+       signoff ``arcs`` in the slice run.
+   * - R6
+     - A linear sum of 3 ps and 4 ps meets an inclusive bound of 7 ps.
+     - medium
+     - The quadrature test asserts exactly 5 ps in both orders and a zero
+       sigma stage.
+     - Not built (``plan:quadrature-test``).
+   * - R7
+     - The slice's LVF and fixed 24-step searches exceed the CI budget.
+     - high
+     - Searches end at 0.5 ps, Monte Carlo searches start at the nominal
+       result, and the budget uses measured costs.
+     - The slice holds dfrtp_2 delay arcs at tt only. Its build took 95 s
+       wall on 8 workers (see R10). Searches are not built.
+   * - R8
+     - The full LVF estimate was too low for a session.
+     - medium
+     - Per-cell make targets and the deck cache let a build resume.
+     - Built: ``build/fragments/CORNER/CELL.lib`` is a make target per cell
+       and corner, and the cache under ``build/cache`` is keyed by deck hash.
+       LVF is not built (``plan:lvf``).
+   * - R9
+     - Without ``destroy`` one ngspice session grows by about 0.5 MB a
+       transient.
+     - high
+     - Decks save only probed nodes and run ``destroy all`` after each point.
+       Workers are bounded by free memory.
+     - Built: the test ``memory_of_300_transients_stays_flat`` (300
+       transients, growth under 2 MB between the 25th and the 300th).
+   * - R10
+     - The per-transient cost was measured at the cheapest point.
+     - low
+     - Budgets from per-class costs across the grid.
+     - Measured by the dfrtp_2 tt build of 2026-12-22: 110 transients in
+       161 s of ngspice core time, about 1.4 s each, far above the plan's
+       0.103 s. The long settle windows at heavy loads and the fine step at
+       light loads cost most. The LVF budget must be restated from this
+       figure before the Monte Carlo runs.
+   * - R11
+     - A chance miss of the sigma check cannot be cleared with fixed seeds.
+     - medium
+     - 800 check samples, ``make sigma-check`` outside CI with its digest.
+     - Not built (``plan:sigma-check``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A Monte Carlo setup search applies the 10% pushout limit to the
+       nominal settled delay. For dfrtp_2 (218 ps mean, 7.2 ps sigma) a
+       sample at +2 sigma is allowed 3% and one at -2 sigma 18%, so clock to Q
+       spread leaks into setup sigma.
+     - high
+     - Each sample's settled delay is measured after ``reset`` with early
+       data, and the limit applies to it. Recovery and latch setup likewise.
+     - Not built (``plan:review:S1``).
+   * - S2
+     - A clock-gate setup or a minimum pulse width passes with an output that
+       resolves late near the metastable point.
+     - medium
+     - Where the output must switch, its delay must also be within 10% of
+       its settled value.
+     - Not built (``plan:review:S2``).
+   * - S3
+     - Eight sigma check points leave whole cells and most arcs unchecked.
+     - medium
+     - One off-grid check point for every delay arc and every constraint type
+       of every cell, pulse width included.
+     - Not built (``plan:review:S3``).

@@ -1,0 +1,230 @@
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::error::{Error, Result};
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cell {
+    pub name: String,
+    /// settling time per farad of load, for the measurement window
+    pub settle_ohms: f64,
+    #[serde(rename = "pin")]
+    pub pins: Vec<Pin>,
+    #[serde(rename = "pg_pin")]
+    pub pg_pins: Vec<PgPin>,
+    pub ff: Option<FlipFlop>,
+    #[serde(rename = "arc")]
+    pub arcs: Vec<Arc>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    #[serde(default)]
+    pub clock: bool,
+    pub function: Option<String>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Direction {
+    Input,
+    Output,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PgPin {
+    pub name: String,
+    pub pg_type: String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FlipFlop {
+    pub state: [String; 2],
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum ArcKind {
+    Delay,
+    Constraint,
+    Pulse,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+
+    pub fn final_level(self) -> u8 {
+        match self {
+            Edge::Rise => 1,
+            Edge::Fall => 0,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Arc {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: Option<String>,
+    pub kind: ArcKind,
+    pub when: Option<String>,
+    #[serde(default, rename = "edge")]
+    pub stimuli: Vec<Stimulus>,
+    #[serde(default)]
+    pub side: BTreeMap<String, toml::Value>,
+    #[serde(default)]
+    pub before: BTreeMap<String, toml::Value>,
+    #[serde(default)]
+    pub edges: Vec<Edge>,
+}
+
+/// One output edge of a delay arc and the input sequence that reaches it.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Stimulus {
+    pub output: Edge,
+    pub input: Edge,
+    pub start: BTreeMap<String, u8>,
+    #[serde(default)]
+    pub prepare: Vec<String>,
+    #[serde(default)]
+    pub side: Vec<BTreeMap<String, u8>>,
+    pub before: BTreeMap<String, u8>,
+}
+
+impl Arc {
+    /// Short stable name used for decks and run records.
+    pub fn label(&self) -> String {
+        format!("{}-{}-{}", self.related_pin, self.pin, self.timing_type)
+    }
+}
+
+impl Cell {
+    pub fn load(path: &Path) -> Result<Cell> {
+        let text = std::fs::read_to_string(path).map_err(|e| Error::io(path, e))?;
+        let cell: Cell = toml::from_str(&text).map_err(|e| Error::Description {
+            path: path.to_path_buf(),
+            message: e.to_string(),
+        })?;
+        cell.check(path)?;
+        Ok(cell)
+    }
+
+    pub fn pin(&self, name: &str) -> Option<&Pin> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+
+    pub fn inputs(&self) -> impl Iterator<Item = &Pin> {
+        self.pins.iter().filter(|pin| pin.direction == Direction::Input)
+    }
+
+    pub fn delay_arcs(&self) -> impl Iterator<Item = &Arc> {
+        self.arcs.iter().filter(|arc| arc.kind == ArcKind::Delay)
+    }
+
+    fn check(&self, path: &Path) -> Result<()> {
+        let fail = |message: String| Error::Description {
+            path: path.to_path_buf(),
+            message,
+        };
+        let known = |name: &str| self.pin(name).is_some();
+
+        for arc in &self.arcs {
+            for name in [&arc.pin, &arc.related_pin] {
+                if !known(name) {
+                    return Err(fail(format!("arc {} names unknown pin {}", arc.label(), name)));
+                }
+            }
+            if arc.kind == ArcKind::Delay && arc.stimuli.is_empty() {
+                return Err(fail(format!("delay arc {} has no edge", arc.label())));
+            }
+            for stimulus in &arc.stimuli {
+                let inputs: Vec<&str> = self.inputs().map(|pin| pin.name.as_str()).collect();
+                for input in &inputs {
+                    if !stimulus.start.contains_key(*input) {
+                        return Err(fail(format!(
+                            "arc {} {} edge: start state lacks input {}",
+                            arc.label(),
+                            stimulus.output.name(),
+                            input
+                        )));
+                    }
+                }
+                for (name, level) in stimulus
+                    .start
+                    .iter()
+                    .chain(stimulus.before.iter())
+                    .chain(stimulus.side.iter().flatten())
+                {
+                    if !known(name) || *level > 1 {
+                        return Err(fail(format!("arc {}: bad state {}={}", arc.label(), name, level)));
+                    }
+                }
+                for step in &stimulus.prepare {
+                    parse_step(step).filter(|(name, _)| known(name)).ok_or_else(|| {
+                        fail(format!("arc {}: bad prepare step {:?}", arc.label(), step))
+                    })?;
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Reads a step such as "CLK=1".
+pub fn parse_step(step: &str) -> Option<(&str, u8)> {
+    let (name, level) = step.split_once('=')?;
+    let level = match level.trim() {
+        "0" => 0,
+        "1" => 1,
+        _ => return None,
+    };
+    Some((name.trim(), level))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn dfrtp_2_description_loads() {
+        let cell = Cell::load(Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap();
+        assert_eq!(cell.delay_arcs().count(), 2);
+        assert_eq!(cell.arcs.len(), 8);
+        let clear = cell.arcs.iter().find(|arc| arc.timing_type == "clear").unwrap();
+        assert_eq!(clear.stimuli[0].side.len(), 4);
+        assert_eq!(clear.stimuli[0].before["Q"], 1);
+    }
+
+    #[test]
+    fn steps_parse_or_fail() {
+        assert_eq!(parse_step("CLK=1"), Some(("CLK", 1)));
+        assert_eq!(parse_step("CLK=2"), None);
+        assert_eq!(parse_step("CLK"), None);
+    }
+}

@@ -1,0 +1,543 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use crate::cell::{parse_step, Arc, Cell, Edge, Stimulus};
+use crate::corner::Corner;
+use crate::error::{Error, Result};
+use crate::kit::{Kit, Purpose};
+use crate::liberty::read::Header;
+
+pub const GENERATOR: &str = concat!("ogsigma ", env!("CARGO_PKG_VERSION"));
+
+/// Input transition of the edges that prepare a state, not the measured one.
+pub const PREPARE_TRANSITION: f64 = 50e-12;
+
+/// Input transition of the capacitance deck's ramps.
+pub const CAPACITANCE_TRANSITION: f64 = 50e-12;
+
+const LEAD_TIME: f64 = 0.5e-9;
+
+/// Output edge of a cell at no load, the part of its 0 to 100% swing that
+/// does not scale with the load; about 20 ps for the hd flip-flops at tt.
+const UNLOADED_EDGE: f64 = 20e-12;
+
+/// Time points across the expected output edge.
+const POINTS_PER_EDGE: f64 = 20.0;
+
+/// Largest time step of a transient whose output drives `load` through about
+/// `settle_ohms`: the expected edge, UNLOADED_EDGE + settle_ohms * load, is
+/// split into POINTS_PER_EDGE steps, between 1 ps and 10 ps. `meas`
+/// interpolates crossings linearly between time points, so a coarser step
+/// widens a fast transition: on dfrtp_2 at 1.47 fF, a 10 ps ceiling read the
+/// rise transition 3.8% wide and 3 ps read it 0.6% wide (the step survey of
+/// the measurement notes, section Time step).
+pub fn max_step(settle_ohms: f64, load: f64) -> f64 {
+    ((UNLOADED_EDGE + settle_ohms * load) / POINTS_PER_EDGE).clamp(1e-12, 10e-12)
+}
+
+/// Fractions of the supply at which crossings are measured.
+#[derive(Debug, Clone, Copy)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    pub fn from_header(header: &Header) -> Thresholds {
+        Thresholds {
+            input_rise: header.input_threshold_pct_rise / 100.0,
+            input_fall: header.input_threshold_pct_fall / 100.0,
+            output_rise: header.output_threshold_pct_rise / 100.0,
+            output_fall: header.output_threshold_pct_fall / 100.0,
+            slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+            slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+            slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+            slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+            slew_derate: header.slew_derate_from_library,
+        }
+    }
+
+    fn input(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.input_rise,
+            Edge::Fall => self.input_fall,
+        }
+    }
+
+    fn output(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.output_rise,
+            Edge::Fall => self.output_fall,
+        }
+    }
+}
+
+/// The input driver: normalized voltage against time for each transition.
+#[derive(Debug, Clone)]
+pub struct Driver {
+    pub transitions: Vec<f64>,
+    pub voltages: Vec<f64>,
+    pub times: Vec<Vec<f64>>,
+}
+
+impl Driver {
+    pub fn from_header(header: &Header) -> Result<Driver> {
+        let waveform = header
+            .driver_waveform
+            .as_ref()
+            .ok_or_else(|| Error::Deck("the reference header has no normalized_driver_waveform".into()))?;
+        let driver = Driver {
+            transitions: waveform.transitions.clone(),
+            voltages: waveform.voltages.clone(),
+            times: waveform.times.clone(),
+        };
+        driver.check()?;
+        Ok(driver)
+    }
+
+    fn check(&self) -> Result<()> {
+        let increasing = |values: &[f64]| values.windows(2).all(|pair| pair[1] > pair[0]);
+        if self.transitions.len() < 2 || !increasing(&self.transitions) {
+            return Err(Error::Deck("driver waveform transitions must rise".into()));
+        }
+        if self.voltages.first() != Some(&0.0) || self.voltages.last() != Some(&1.0) || !increasing(&self.voltages) {
+            return Err(Error::Deck("driver waveform voltages must run from 0 to 1".into()));
+        }
+        if self.times.len() != self.transitions.len()
+            || self.times.iter().any(|row| row.len() != self.voltages.len() || !increasing(row))
+        {
+            return Err(Error::Deck("driver waveform times are not one rising row per transition".into()));
+        }
+        Ok(())
+    }
+
+    /// Times at which the edge reaches each normalized voltage, from its start.
+    /// Between listed transitions the times are interpolated; outside they are
+    /// extrapolated linearly from the nearest two rows.
+    pub fn edge_times(&self, transition: f64) -> Vec<f64> {
+        let last = self.transitions.len() - 1;
+        let position = self.transitions.iter().position(|&t| t >= transition);
+        let (low, high) = match position {
+            Some(0) => (0, 1),
+            Some(index) => (index - 1, index),
+            None => (last - 1, last),
+        };
+        let (t0, t1) = (self.transitions[low], self.transitions[high]);
+        let weight = (transition - t0) / (t1 - t0);
+        self.voltages
+            .iter()
+            .enumerate()
+            .map(|(column, _)| {
+                let a = self.times[low][column];
+                let b = self.times[high][column];
+                a + weight * (b - a)
+            })
+            .collect()
+    }
+
+    pub fn full_swing(&self, transition: f64) -> f64 {
+        *self.edge_times(transition).last().unwrap()
+    }
+}
+
+/// Piecewise-linear levels of every input of one transient.
+#[derive(Debug, Clone)]
+struct Timeline {
+    vdd: f64,
+    levels: BTreeMap<String, u8>,
+    points: BTreeMap<String, Vec<(f64, f64)>>,
+    now: f64,
+}
+
+impl Timeline {
+    fn new(vdd: f64, start: &BTreeMap<String, u8>) -> Timeline {
+        let points = start
+            .iter()
+            .map(|(pin, level)| (pin.clone(), vec![(0.0, *level as f64 * vdd)]))
+            .collect();
+        Timeline { vdd, levels: start.clone(), points, now: LEAD_TIME }
+    }
+
+    /// Moves one input to a level with an edge that starts now. Returns false
+    /// when the input already sits there.
+    fn drive(&mut self, driver: &Driver, pin: &str, level: u8, transition: f64) -> Result<bool> {
+        let current = *self
+            .levels
+            .get(pin)
+            .ok_or_else(|| Error::Deck(format!("input {} has no start level", pin)))?;
+        if current == level {
+            return Ok(false);
+        }
+        let points = self.points.get_mut(pin).unwrap();
+        for (time, fraction) in driver.edge_times(transition).iter().zip(&driver.voltages) {
+            let share = if level == 1 { *fraction } else { 1.0 - fraction };
+            points.push((self.now + time, share * self.vdd));
+        }
+        self.levels.insert(pin.to_string(), level);
+        Ok(true)
+    }
+
+    fn pwl(&self, pin: &str) -> String {
+        self.points[pin]
+            .iter()
+            .map(|(time, volts)| format!("{} {}", seconds(*time), volts))
+            .collect::<Vec<_>>()
+            .join(" ")
+    }
+}
+
+/// One measured output edge inside a transient.
+#[derive(Debug, Clone)]
+pub struct Probe {
+    pub side: usize,
+    pub output: Edge,
+    pub input: Edge,
+    pub edge_time: f64,
+    pub end_time: f64,
+    pub before: u8,
+}
+
+/// One transient: a grid point of an arc, holding every edge and side state.
+#[derive(Debug, Clone)]
+pub struct Run {
+    pub index_1: usize,
+    pub index_2: usize,
+    pub transition: f64,
+    pub load: f64,
+    pub probes: Vec<Probe>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Deck {
+    pub name: String,
+    pub text: String,
+    pub runs: Vec<Run>,
+}
+
+/// What every deck of one cell at one corner shares.
+pub struct Setting<'a> {
+    pub kit: &'a Kit,
+    pub cell: &'a Cell,
+    pub corner: &'a Corner,
+    pub thresholds: Thresholds,
+    pub driver: Driver,
+    pub templates: &'a Path,
+}
+
+impl Setting<'_> {
+    fn ports(&self, subckt: &str) -> Result<Vec<String>> {
+        let header = subckt.lines().next().unwrap_or("");
+        let words: Vec<&str> = header.split_whitespace().collect();
+        if words.len() < 3 {
+            return Err(Error::Deck(format!("no port list in {:?}", header)));
+        }
+        Ok(words[2..].iter().map(|port| port.to_string()).collect())
+    }
+
+    fn fill(&self, template: &str, name: &str, title: &str, fields: &[(&str, String)]) -> Result<String> {
+        let path = self.templates.join(template);
+        let mut text = std::fs::read_to_string(&path).map_err(|e| Error::io(&path, e))?;
+        let subckt = self.kit.subckt(&self.cell.name)?;
+        let ports = self.ports(&subckt)?;
+        let common = [
+            ("title", title.to_string()),
+            ("deck", name.to_string()),
+            ("generator", GENERATOR.to_string()),
+            ("lib_line", self.kit.lib_line(self.corner, Purpose::Nominal)),
+            ("temperature", format!("{}", self.corner.temperature)),
+            ("vdd", format!("{}", self.corner.vdd)),
+            ("netlist", subckt.trim_end().to_string()),
+            ("ports", ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" ")),
+            ("cell", self.cell.name.clone()),
+        ];
+        for (key, value) in common.iter().chain(fields.iter()) {
+            text = text.replace(&format!("{{{}}}", key), value);
+        }
+        if let Some(start) = text.find('{') {
+            let rest = &text[start..];
+            let end = rest.find('}').map(|e| e + 1).unwrap_or(rest.len());
+            if rest[..end].chars().skip(1).take_while(|c| *c != '}').all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                return Err(Error::Deck(format!("{}: placeholder {} left unfilled", template, &rest[..end])));
+            }
+        }
+        Ok(text)
+    }
+
+    fn settle(&self, transition: f64, load: f64) -> f64 {
+        LEAD_TIME + 2.0 * self.driver.full_swing(transition) + self.cell.settle_ohms * load
+    }
+
+    /// The delay deck of one arc: every grid point is one transient, swept by `alter`.
+    pub fn delay_deck(&self, arc: &Arc, transitions: &[f64], loads: &[f64]) -> Result<Deck> {
+        let name = format!("{}.{}.{}.delay", self.cell.name, self.corner.name, arc.label());
+        let output = arc.pin.to_lowercase();
+        let related = arc.related_pin.to_lowercase();
+        let inputs: Vec<String> = self.cell.inputs().map(|pin| pin.name.clone()).collect();
+
+        let mut runs = Vec::new();
+        let mut timelines = Vec::new();
+        for (index_1, &transition) in transitions.iter().enumerate() {
+            for (index_2, &load) in loads.iter().enumerate() {
+                let (timeline, probes) = self.delay_timeline(arc, transition, load)?;
+                runs.push(Run { index_1, index_2, transition, load, probes });
+                timelines.push(timeline);
+            }
+        }
+
+        let mut sweep = String::new();
+        for (number, (run, timeline)) in runs.iter().zip(&timelines).enumerate() {
+            let stop = run.probes.last().unwrap().end_time;
+            let step = max_step(self.cell.settle_ohms, run.load);
+            writeln!(sweep, "* point {} {}: transition {} load {}", run.index_1, run.index_2, seconds(run.transition), farads(run.load)).unwrap();
+            writeln!(sweep, "alter cload {}", farads(run.load)).unwrap();
+            for input in &inputs {
+                writeln!(sweep, "alter @v{}[pwl] = [ {} ]", input.to_lowercase(), timeline.pwl(input)).unwrap();
+            }
+            writeln!(sweep, "tran 1p {} 0 {}", seconds(stop), seconds(step)).unwrap();
+            for (k, probe) in run.probes.iter().enumerate() {
+                let vdd = self.corner.vdd;
+                let from = seconds(probe.edge_time);
+                let input_level = self.thresholds.input(probe.input) * vdd;
+                let output_level = self.thresholds.output(probe.output) * vdd;
+                let (lower, upper) = match probe.output {
+                    Edge::Rise => (self.thresholds.slew_lower_rise, self.thresholds.slew_upper_rise),
+                    Edge::Fall => (self.thresholds.slew_lower_fall, self.thresholds.slew_upper_fall),
+                };
+                let (first, second) = match probe.output {
+                    Edge::Rise => (lower * vdd, upper * vdd),
+                    Edge::Fall => (upper * vdd, lower * vdd),
+                };
+                let out_edge = probe.output.name();
+                let in_edge = probe.input.name();
+                writeln!(sweep, "meas tran delay{k} trig v({related}) val={input_level} td={from} {in_edge}=1 targ v({output}) val={output_level} td={from} {out_edge}=1").unwrap();
+                writeln!(sweep, "meas tran slew{k} trig v({output}) val={first} td={from} {out_edge}=1 targ v({output}) val={second} td={from} {out_edge}=1").unwrap();
+                writeln!(sweep, "meas tran before{k} find v({output}) at={from}").unwrap();
+                writeln!(sweep, "meas tran end{k} find v({output}) at={}", seconds(probe.end_time)).unwrap();
+                for quantity in ["delay", "slew", "before", "end"] {
+                    writeln!(sweep, "echo \"ogsigma {number} {k} {quantity} $&{quantity}{k}\"").unwrap();
+                }
+            }
+            writeln!(sweep, "destroy all").unwrap();
+        }
+
+        let first = &timelines[0];
+        let sources = inputs
+            .iter()
+            .map(|input| format!("v{} {} 0 pwl({})", input.to_lowercase(), input.to_lowercase(), first.pwl(input)))
+            .collect::<Vec<_>>()
+            .join("\n");
+        let title = format!("{} {} {} delay at {}", self.cell.name, arc.related_pin, arc.pin, self.corner.name);
+        let text = self.fill(
+            "delay.sp",
+            &name,
+            &title,
+            &[
+                ("sources", sources),
+                ("output", output.clone()),
+                ("load", farads(runs[0].load)),
+                ("saves", format!("v({}) v({})", related, output)),
+                ("sweep", sweep.trim_end().to_string()),
+            ],
+        )?;
+        Ok(Deck { name, text, runs })
+    }
+
+    /// Chains every edge and side state of an arc into one transient.
+    fn delay_timeline(&self, arc: &Arc, transition: f64, load: f64) -> Result<(Timeline, Vec<Probe>)> {
+        let first = &arc.stimuli[0];
+        let mut timeline = Timeline::new(self.corner.vdd, &first.start);
+        let mut probes = Vec::new();
+        let prepare_gap = self.settle(PREPARE_TRANSITION, load);
+
+        for stimulus in &arc.stimuli {
+            let sides: Vec<BTreeMap<String, u8>> =
+                if stimulus.side.is_empty() { vec![BTreeMap::new()] } else { stimulus.side.clone() };
+            for (side_index, side) in sides.iter().enumerate() {
+                let mut steps: Vec<(String, u8)> = stimulus.start.iter().map(|(p, l)| (p.clone(), *l)).collect();
+                steps.extend(stimulus.prepare.iter().map(|step| {
+                    let (pin, level) = parse_step(step).expect("checked on load");
+                    (pin.to_string(), level)
+                }));
+                steps.extend(side.iter().map(|(p, l)| (p.clone(), *l)));
+                for (pin, level) in steps {
+                    if timeline.drive(&self.driver, &pin, level, PREPARE_TRANSITION)? {
+                        timeline.now += prepare_gap;
+                    }
+                }
+                probes.push(self.measured_edge(&mut timeline, arc, stimulus, side_index, transition, load)?);
+            }
+        }
+        Ok((timeline, probes))
+    }
+
+    fn measured_edge(
+        &self,
+        timeline: &mut Timeline,
+        arc: &Arc,
+        stimulus: &Stimulus,
+        side: usize,
+        transition: f64,
+        load: f64,
+    ) -> Result<Probe> {
+        let edge_time = timeline.now;
+        let level = stimulus.input.final_level();
+        if !timeline.drive(&self.driver, &arc.related_pin, level, transition)? {
+            return Err(Error::Deck(format!(
+                "arc {}: {} is already at {} before its {} edge",
+                arc.label(),
+                arc.related_pin,
+                level,
+                stimulus.input.name()
+            )));
+        }
+        let end_time = edge_time + self.settle(transition, load);
+        timeline.now = end_time;
+        let before = *stimulus
+            .before
+            .get(&arc.pin)
+            .ok_or_else(|| Error::Deck(format!("arc {}: no stored state named for {}", arc.label(), arc.pin)))?;
+        Ok(Probe { side, output: stimulus.output, input: stimulus.input, edge_time, end_time, before })
+    }
+
+    /// Charge over swing on every input, from each state of the other inputs.
+    pub fn capacitance_deck(&self) -> Result<(Deck, Vec<CapacitanceRun>)> {
+        let name = format!("{}.{}.capacitance", self.cell.name, self.corner.name);
+        let inputs: Vec<String> = self.cell.inputs().map(|pin| pin.name.clone()).collect();
+        let swing = self.driver.full_swing(CAPACITANCE_TRANSITION);
+        let mut runs = Vec::new();
+        let mut sweep = String::new();
+        let mut first_timeline = None;
+
+        for pin in &inputs {
+            let others: Vec<&String> = inputs.iter().filter(|other| *other != pin).collect();
+            for state in 0..(1usize << others.len()) {
+                let mut start: BTreeMap<String, u8> = others
+                    .iter()
+                    .enumerate()
+                    .map(|(bit, other)| ((*other).clone(), ((state >> bit) & 1) as u8))
+                    .collect();
+                start.insert(pin.clone(), 0);
+                let mut timeline = Timeline::new(self.corner.vdd, &start);
+                timeline.now = 1e-9;
+                let rise = timeline.now;
+                timeline.drive(&self.driver, pin, 1, CAPACITANCE_TRANSITION)?;
+                timeline.now += 2e-9;
+                let fall = timeline.now;
+                timeline.drive(&self.driver, pin, 0, CAPACITANCE_TRANSITION)?;
+                let stop = fall + 2e-9;
+                let number = runs.len();
+                let window = swing + 1e-9;
+                let source = format!("v{}", pin.to_lowercase());
+
+                writeln!(sweep, "* {} from {:?}", pin, start).unwrap();
+                for input in &inputs {
+                    writeln!(sweep, "alter @v{}[pwl] = [ {} ]", input.to_lowercase(), timeline.pwl(input)).unwrap();
+                }
+                writeln!(sweep, "tran 1p {} 0 {}", seconds(stop), seconds(max_step(0.0, 0.0))).unwrap();
+                writeln!(sweep, "meas tran rise integ i({source}) from={} to={}", seconds(rise - 10e-12), seconds(rise + window)).unwrap();
+                writeln!(sweep, "meas tran fall integ i({source}) from={} to={}", seconds(fall - 10e-12), seconds(fall + window)).unwrap();
+                for quantity in ["rise", "fall"] {
+                    writeln!(sweep, "echo \"ogsigma {number} 0 {quantity} $&{quantity}\"").unwrap();
+                }
+                writeln!(sweep, "destroy all").unwrap();
+                runs.push(CapacitanceRun { pin: pin.clone(), state: start });
+                first_timeline.get_or_insert(timeline);
+            }
+        }
+
+        let first = first_timeline.ok_or_else(|| Error::Deck("cell has no input".into()))?;
+        let sources = inputs
+            .iter()
+            .map(|input| format!("v{} {} 0 pwl({})", input.to_lowercase(), input.to_lowercase(), first.pwl(input)))
+            .collect::<Vec<_>>()
+            .join("\n");
+        let saves = inputs.iter().map(|input| format!("i(v{})", input.to_lowercase())).collect::<Vec<_>>().join(" ");
+        let title = format!("{} pin capacitance at {}", self.cell.name, self.corner.name);
+        let text = self.fill(
+            "capacitance.sp",
+            &name,
+            &title,
+            &[("sources", sources), ("saves", saves), ("sweep", sweep.trim_end().to_string())],
+        )?;
+        let deck_runs = runs
+            .iter()
+            .map(|_| Run { index_1: 0, index_2: 0, transition: CAPACITANCE_TRANSITION, load: 0.0, probes: Vec::new() })
+            .collect();
+        Ok((Deck { name, text, runs: deck_runs }, runs))
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct CapacitanceRun {
+    pub pin: String,
+    pub state: BTreeMap<String, u8>,
+}
+
+pub fn seconds(value: f64) -> String {
+    format!("{:.6}p", value * 1e12)
+}
+
+pub fn farads(value: f64) -> String {
+    format!("{:.6}f", value * 1e15)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ramp() -> Driver {
+        Driver {
+            transitions: vec![10e-12, 100e-12],
+            voltages: vec![0.0, 0.5, 1.0],
+            times: vec![vec![0.0, 8.333e-12, 16.667e-12], vec![0.0, 83.33e-12, 166.67e-12]],
+        }
+    }
+
+    #[test]
+    fn time_step_follows_the_expected_edge() {
+        // (20 ps + 25 kOhm * 1.47 fF) / 20 = 2.8375 ps, by hand
+        assert!((max_step(25e3, 1.47e-15) - 2.8375e-12).abs() < 1e-18);
+        // no load: 1 ps; 7.2 fF gives 10.0 ps, 7.3 fF is past the ceiling
+        assert!((max_step(25e3, 0.0) - 1e-12).abs() < 1e-18);
+        assert!((max_step(25e3, 7.2e-15) - 10e-12).abs() < 1e-18);
+        assert_eq!(max_step(25e3, 7.3e-15), 10e-12);
+        assert!(max_step(25e3, 7.1e-15) < 10e-12);
+    }
+
+    #[test]
+    fn driver_interpolates_between_and_scales_outside() {
+        let driver = ramp();
+        assert!((driver.full_swing(10e-12) - 16.667e-12).abs() < 1e-18);
+        assert!((driver.full_swing(55e-12) - 91.6685e-12).abs() < 1e-15);
+        // 16.667 + (190 / 90) * (166.67 - 16.667) ps, by hand
+        assert!((driver.full_swing(200e-12) - 333.34e-12).abs() < 1e-14);
+    }
+
+    #[test]
+    fn timeline_refuses_an_input_with_no_start_level() {
+        let mut timeline = Timeline::new(1.8, &BTreeMap::from([("CLK".to_string(), 0u8)]));
+        assert!(timeline.drive(&ramp(), "D", 1, 10e-12).is_err());
+        assert!(timeline.drive(&ramp(), "CLK", 1, 10e-12).unwrap());
+        assert!(!timeline.drive(&ramp(), "CLK", 1, 10e-12).unwrap());
+        assert_eq!(timeline.points["CLK"].len(), 4);
+        assert_eq!(timeline.points["CLK"][3], (LEAD_TIME + 16.667e-12, 1.8));
+    }
+
+    #[test]
+    fn garbled_driver_waveform_fails() {
+        let mut driver = ramp();
+        driver.voltages = vec![0.0, 0.7, 0.5];
+        assert!(driver.check().is_err());
+        let mut driver = ramp();
+        driver.times[1].pop();
+        assert!(driver.check().is_err());
+    }
+}

@@ -1,0 +1,43 @@
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug)]
+pub enum Error {
+    Io { path: PathBuf, source: std::io::Error },
+    Description { path: PathBuf, message: String },
+    Kit(String),
+    Liberty(crate::liberty::read::ReadError),
+    Deck(String),
+    Run { deck: PathBuf, message: String },
+    Measure { deck: PathBuf, message: String },
+}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+impl Error {
+    pub fn io(path: &Path, source: std::io::Error) -> Error {
+        Error::Io { path: path.to_path_buf(), source }
+    }
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            Error::Io { path, source } => write!(f, "{}: {}", path.display(), source),
+            Error::Description { path, message } => write!(f, "{}: {}", path.display(), message),
+            Error::Kit(message) => write!(f, "kit: {}", message),
+            Error::Liberty(error) => write!(f, "{}", error),
+            Error::Deck(message) => write!(f, "deck: {}", message),
+            Error::Run { deck, message } => write!(f, "{}: {}", deck.display(), message),
+            Error::Measure { deck, message } => write!(f, "{}: {}", deck.display(), message),
+        }
+    }
+}
+
+impl std::error::Error for Error {}
+
+impl From<crate::liberty::read::ReadError> for Error {
+    fn from(error: crate::liberty::read::ReadError) -> Error {
+        Error::Liberty(error)
+    }
+}

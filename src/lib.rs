@@ -1,0 +1,9 @@
+pub mod cell;
+pub mod characterise;
+pub mod corner;
+pub mod deck;
+pub mod error;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod run;

@@ -1,0 +1,15 @@
+library ("missing_threshold") {
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit (1, "pf");
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    nom_process : 1;
+    nom_temperature : 25;
+    nom_voltage : 1.8;
+}

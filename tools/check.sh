@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+set -uo pipefail
+
+passed=0
+failed=0
+failures=()
+
+step() {
+    local name=$1
+    shift
+    echo "== $name"
+    if "$@"; then
+        passed=$((passed + 1))
+        echo "== $name: passed"
+    else
+        failed=$((failed + 1))
+        failures+=("$name")
+        echo "== $name: FAILED"
+    fi
+}
+
+# a signoff run passes only on PASS, or OPEN with every failure listed
+signoff_run() {
+    local config=$1 log
+    log=$(mktemp)
+    signoff run "$config" 2>&1 | tee "$log"
+    local status=${PIPESTATUS[0]}
+    local verdict
+    verdict=$(tail -n 1 "$log")
+    rm -f "$log"
+    [ "$status" -eq 0 ] || return 1
+    case "$verdict" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) return 0 ;;
+        *) return 1 ;;
+    esac
+}
+
+# accuracy gates never stand on the list of unmet figures
+no_accuracy_rows() {
+    local rows
+    rows=$(grep -vE '^\s*(#|$)' signoff/pending | awk '{print $1}' | grep -E '^[^:]+:(reference|arcs)(:|$)')
+    if [ -n "$rows" ]; then
+        echo "accuracy gates listed as pending:"
+        echo "$rows"
+        return 1
+    fi
+}
+
+step "unit tests" cargo test --release --locked
+step "slice build" make --no-print-directory slice
+step "pending list holds no accuracy gate" no_accuracy_rows
+step "signoff slice" signoff_run signoff/slice.toml
+step "signoff committed libraries" signoff_run signoff/ogsigma.toml
+
+echo "== signoff/pending"
+cat signoff/pending
+
+if [ "$failed" -gt 0 ]; then
+    printf 'failed: %s\n' "${failures[@]}"
+fi
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
