@@ -142,3 +142,62 @@ Second reading
      - One off-grid check point for every delay arc and every constraint type
        of every cell, pulse width included.
      - Not built (``plan:review:S3``).
+
+Review of the amendments
+------------------------
+
+The amendments under review were the transient time step rule (A4), one
+transient per grid point (A5), and the rules written for S1 to S3 (A1 to A3).
+The reviewer ran ngspice 45 decks of its own on dfrtp_2, dlxtp_1 and dlclkp_4
+at tt and tt_mm. It found no fault in A5 or in A1's method (data 2 ns ahead of
+the edge gave a settled delay within 0.25% of 5 ns ahead). It did not check the
+output resistance estimate of the other five cells or the cost of constraint
+searches under A4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Under the time step rule a dfrtp_2 CLK to Q transient took 0.09 s to
+       2.45 s, mean 0.43 s over the 16 sigma-grid points, against the plan's
+       0.103 s. The slice's 3,200 Monte Carlo transients of that arc then take
+       23 min on one core, which brings the CI estimate to at least 53 of its
+       60 minutes. The 25 kOhm settle resistance is several times the
+       3.3 kOhm and 1.6 kOhm that the kit's slopes imply.
+     - high
+     - Tighter settle windows from a measured output resistance, a ceiling
+       chosen from the error survey, per-item costs measured again, and the
+       budget restated.
+     - Open (``plan:budget``). The dfrtp_2 tt build measured 1.4 s of core
+       time a transient (see R10).
+   * - F2
+     - Clock-gate setup and hold and min_pulse_width still compare pushout
+       with the nominal delay under Monte Carlo. In 400 tt_mm samples of
+       dfrtp_2 CLK to Q rise (10 ps, 4.32 fF) three settled above 1.1 times
+       the nominal 206.9 ps, so a pulse-width search in those samples never
+       passes and drops the cell.
+     - medium
+     - Each sample's own settled delay serves every row with a pushout
+       limit, pulse width and clock gate included.
+     - Not built (``plan:review:S2``).
+   * - F3
+     - One check point for every delay arc and constraint type (13 plus 24)
+       at 800 samples costs about 4.3 h on one core, against 46 min for
+       eight points, and the chance of a sampling-only miss rises to about
+       5% if every table is compared at every point.
+     - medium
+     - State which tables are compared at each point and restate the budget
+       and the miss chance, or raise the check's samples.
+     - Not built (``plan:review:S3``).
+   * - F4
+     - Measuring each sample's settled delay adds about 30,400 transients
+       (35 min on one core) that the budget does not hold.
+     - low
+     - Add them to the constraint LVF rows.
+     - Open (``plan:budget``).

@@ -94,7 +94,9 @@ impl Runner {
             return Ok(Output { deck_path, hash, stdout, cached: true });
         }
 
-        let worker = rayon::current_thread_index().unwrap_or(0);
+        // a worker's folder is its pool index, so a run outside the pool could share one
+        let worker = rayon::current_thread_index()
+            .ok_or_else(|| Error::Deck(format!("{}: run outside the worker pool", deck.name)))?;
         let folder = self.build.join("run").join(format!("worker{}", worker));
         std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
         let local = folder.join("deck.sp");
