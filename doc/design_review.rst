@@ -168,7 +168,7 @@ searches under A4.
        2.45 s, mean 0.43 s over the 16 sigma-grid points, against the plan's
        0.103 s. The slice's 3,200 Monte Carlo transients of that arc then take
        23 min on one core, which brings the CI estimate to at least 53 of its
-       60 minutes. The 25 kOhm settle resistance is several times the
+       60 minutes (computed from the simulated mean). The 25 kOhm settle resistance is several times the
        3.3 kOhm and 1.6 kOhm that the kit's slopes imply.
      - high
      - Tighter settle windows from a measured output resistance, a ceiling
@@ -187,8 +187,9 @@ searches under A4.
        limit, pulse width and clock gate included.
      - Not built (``plan:review:S2``).
    * - F3
-     - One check point for every delay arc and constraint type (13 plus 24)
-       at 800 samples costs about 4.3 h on one core, against 46 min for
+     - Computed from the plan's per-item costs: one check point for every
+       delay arc and constraint type (13 plus 24) at 800 samples costs about
+       4.3 h on one core, against 46 min for
        eight points, and the chance of a sampling-only miss rises to about
        5% if every table is compared at every point.
      - medium
@@ -196,8 +197,9 @@ searches under A4.
        and the miss chance, or raise the check's samples.
      - Not built (``plan:review:S3``).
    * - F4
-     - Measuring each sample's settled delay adds about 30,400 transients
-       (35 min on one core) that the budget does not hold.
+     - Computed from the plan's per-item costs: measuring each sample's
+       settled delay adds about 30,400 transients (35 min on one core) that
+       the budget does not hold.
      - low
      - Add them to the constraint LVF rows.
      - Open (``plan:budget``).
