@@ -14,7 +14,7 @@ JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 condition = $(1)_025C_1v80
 library = ogsigma_hd__$(call condition,$(1)).lib
 
-.PHONY: setup lib slice check unit signoff-lib signoff-slice lock clean FORCE
+.PHONY: setup lib slice slice-commit bench check unit lock clean FORCE
 
 setup:
 	bash tools/setup.sh
@@ -39,6 +39,10 @@ slice: build/slice/$(call library,tt)
 slice-commit: slice
 	mkdir -p liberty/slice
 	cp build/slice/$(call library,tt) liberty/slice/
+
+# ngspice core time of dfrtp_2 CLK to Q at tt three ways; not part of check
+bench: $(OGSIGMA)
+	$(OGSIGMA) bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt $(JOBS_FLAG)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

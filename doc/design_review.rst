@@ -6,7 +6,10 @@ specification and the plan, and its faults were fixed in the plan. A second
 reading of the plan found three more cases (S1 to S3). The amendments made while
 the first delay arcs were built (a time step rule, one transient per grid point,
 and the rules for S1 to S3) went to one more reviewer with the specification and
-the plan, whose findings are in the last table.
+the plan, whose findings are in the third table. The plan's cost amendment
+(sample-seeded Monte Carlo sessions, windows from the cell's own edge, restated
+budgets) had a review of its own, M1 to M5, and the window rules as built went
+to one more reviewer, whose findings are in the last table.
 
 A row marked *not built* names the pending row (``signoff/pending``) that
 stands for it until the part exists.
@@ -97,11 +100,10 @@ First review
      - The per-transient cost was measured at the cheapest point.
      - low
      - Budgets from per-class costs across the grid.
-     - Measured by the dfrtp_2 tt build of 2026-12-22: 110 transients in
-       161 s of ngspice core time, about 1.4 s each, far above the plan's
-       0.103 s. The long settle windows at heavy loads and the fine step at
-       light loads cost most. The LVF budget must be restated from this
-       figure before the Monte Carlo runs.
+     - Measured by the first dfrtp_2 tt build of 2026-12-22: 110 transients
+       in 161 s of ngspice core time, about 1.4 s each. With windows from the
+       cell's own edge the delay decks cost 0.39 s a transient at two
+       workers and 0.45 s at eight, model loads included (see F1).
    * - R11
      - A chance miss of the sigma check cannot be cleared with fixed seeds.
      - medium
@@ -174,8 +176,11 @@ searches under A4.
      - Tighter settle windows from a measured output resistance, a ceiling
        chosen from the error survey, per-item costs measured again, and the
        budget restated.
-     - Open (``plan:budget``). The dfrtp_2 tt build measured 1.4 s of core
-       time a transient (see R10).
+     - Windows from the cell's own edge (doc Measurement, Windows): the
+       dfrtp_2 tt delay decks cost 37.9 s of ngspice core time for 98
+       transients at two workers (0.39 s each) and 44.1 s at eight (0.45 s),
+       model loads included, against the plan's restated 0.45 s. The ceiling
+       rule stands, with the edge now measured.
    * - F2
      - Clock-gate setup and hold and min_pulse_width still compare pushout
        with the nominal delay under Monte Carlo. In 400 tt_mm samples of
@@ -202,4 +207,63 @@ searches under A4.
        the budget does not hold.
      - low
      - Add them to the constraint LVF rows.
-     - Open (``plan:budget``).
+     - Fixed in the plan's restated budget. Not built
+       (``plan:review:S1``).
+
+Review of the cost amendment
+----------------------------
+
+The findings of the plan's review of its cost amendment, with what covers each
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - dfrtp_2 CLK to Q rise at 1.5 ns and 0.5 fF: a Monte Carlo window of
+       1.5 delays plus two transitions, counted from the start of the clock
+       edge, closes before Q settles at five of the sixteen sigma-grid
+       points.
+     - high
+     - Windows count from the end of the input ramp, and no edge starts
+       before the previous ramp has ended.
+     - Built for nominal decks: every window counts from the end of its
+       step's last ramp (doc Measurement, Windows), and the timeline test of
+       ``src/deck.rs`` asserts that an edge moves time to its ramp's end. The
+       delay-LVF deck test at 1.5 ns and 0.5 fF waits for LVF
+       (``plan:review:M1``).
+   * - M2
+     - dfrtp_2 setup at tt, 4.32 fF: an arrival 0.1 ps above the metastable
+       point captures but crosses 50% at 381 ps against a 392 ps window, so a
+       search step there would be an error.
+     - high
+     - A search step is classified by its pass rule alone, and an unsettled
+       output is a failing arrival.
+     - Not built (``plan:review:M2``).
+   * - M3
+     - Search steps cost 0.151 s and 0.308 s at a 2 ps ceiling, not 0.1 s,
+       which puts the CI estimate at 51 to 76 minutes on 2 cores.
+     - high
+     - Budget at 0.27 s a step, secant searches, searches at tt only in the
+       slice, costs measured at two workers.
+     - ``tools/check.sh`` prints each step's wall time. The slice holds no
+       search yet, so the search cost is not measured here.
+   * - M4
+     - 200 library samples against 800 check samples lose some arc's sigma to
+       sampling alone in about 27% of builds.
+     - high
+     - 400 library samples and 1600 check samples.
+     - Not built (``plan:sigma-check``).
+   * - M5
+     - Packing several arrivals into one transient makes seven halving
+       arrivals into twelve and saves no simulated time.
+     - medium
+     - One arrival a transient; simulated time and the secant are the levers.
+     - Not built (``plan:review:M5``).
+

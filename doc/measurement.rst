@@ -13,24 +13,81 @@ transient per grid point, and ``destroy all`` follows each point's
 measurements.
 
 One transient holds every edge of an arc at a grid point. The inputs start at
-the arc's listed levels, the preparation edges bring the stored state that the
-arc needs, and then the measured edge follows for each output edge and each
-side-input state in turn. A preparation edge has a 50 ps transition. The input
-ramp follows the reference library's ``normalized_driver_waveform``, so a full
-swing lasts the index transition divided by 0.6 on the hd library's linear
-ramp.
+the arc's listed levels, from the operating point, and the first edge follows
+0.1 ns later. Preparation steps bring the stored state that the arc needs, and
+then the measured edge follows for each output edge and each side-input state
+in turn. A preparation step drives one or more inputs with 50 ps transitions,
+each ramp starting where the previous one ended, and may name the output level
+it must leave (``CLK=1 > Q=1``). The measured input ramp follows the reference
+library's ``normalized_driver_waveform``, so a full swing lasts the index
+transition divided by 0.6 on the hd library's linear ramp. No edge starts
+before the previous ramp has ended.
 
-Every edge is followed by a settle window of 0.5 ns, twice the input's full
-swing, and ``settle_ohms`` times the load (25 kOhm for dfrtp_2). The window
-must hold the output's whole edge at the slowest corner.
+dfrtp_2's CLK to Q transient starts in reset with D high, releases RESET_B,
+measures Q rising on the clock, then lowers CLK and D and measures Q falling on
+the next clock. Its RESET_B to Q transient clocks in a 1 before each of the
+four side states of CLK and D, and measures Q falling on RESET_B in each.
+
+Windows
+-------
+
+Each step is followed by a window counted from the end of its last ramp. The
+window is sized from the cell's own output edges, measured once per cell and
+corner by an edge deck for each delay arc. The edge deck runs the arc's own
+transient at the quickest grid transition and at the lightest and heaviest
+grid loads, with windows of 1 ns plus 25 kOhm times the load, and reads for
+each output edge the time from the end of the input ramp until the output
+enters the settled band (0.5% of the supply from its rail) and the end band
+(10%), and its 20% to 80% time. The slowest side state counts. Between and
+beyond the two loads each figure is taken as linear in the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Window
+   * - measured edge
+     - 1.2 times the arc's settled-band time at the load
+   * - last measured edge of the transient
+     - 1.2 times the arc's end-band time at the load
+   * - preparation step naming an output level
+     - 1.2 times the settled-band time of the arc from the driven pin, or of
+       the slowest arc to that output edge where none starts at that pin
+   * - any other preparation step
+     - 1.2 times the quickest settled-band time at the lightest load
+
+An edge deck figure that is missing, not positive, or does not grow with the
+load is an error that names the edge deck. The figures and the edge decks'
+hashes are written as a comment at the head of the cell in the fragment.
+
+The settled band exists because the 10% end band does not prove that the next
+edge starts from a settled output. On dfrtp_2 at tt, 10 ps and 0.322 pF, with Q
+rising and the clock for the fall following, a window that just reached the
+end band left Q 6% off its rail and read CLK to Q fall 6.1% short (737.2 ps
+against 784.7 ps). At 1.5 times that window it read 0.74% short and at 2 times
+0.09% short (ngspice 45, 2026-12-22, deck run by hand from the first build's
+deck). The line through two loads under-reads the dfrtp_2 fall edge between
+them, by up to 2% for the settled band and up to 10% for the end band at
+12.7 fF (the same survey at every grid load), and the margin of 1.2 covers
+both.
+
+The quickest settled-band time at the lightest load, 186 ps for dfrtp_2 at tt
+(RESET_B to Q), gives a 223 ps window after a data or side-input step. With D
+100 ps or more ahead of the clock, CLK to Q rise at 4.32 fF lay within 0.07 ps
+of its value with D 2 ns ahead, and with RESET_B released 100 ps or more ahead,
+within 0.02 ps (ngspice 45, 2026-12-22, deck run by hand).
 
 Time step
 ---------
 
 ``meas`` interpolates a crossing linearly between the simulator's time points,
 so a coarse step widens a fast output transition. Each transient's largest step
-is the expected output edge (20 ps plus ``settle_ohms`` times the load) divided
-by 20, held between 1 ps and 10 ps. The table below was measured on the deck
+is the quicker measured output edge of the arc at the load, rail to rail (its
+20% to 80% time from the edge deck over 0.6), divided by 20 and held between
+1 ps and 10 ps. The edge deck itself uses 20 ps plus 25 kOhm times the load in
+place of the measured edge. For dfrtp_2 at tt the largest step is 1.71 ps
+(CLK to Q) and 2.17 ps (RESET_B to Q) at the lightest load and 10 ps at the
+heaviest. The table below was measured on the deck
 typed out by hand in ``tests/cases`` (dfrtp_2 CLK to Q at tt, 10 ps input,
 1.47 fF), run with ngspice 45 on 2026-12-22 at each ceiling.
 
@@ -66,6 +123,17 @@ Tighter ``reltol`` or ``trtol``, ``chgtol`` or Gear integration at a 10 ps
 ceiling left the rise transition between 27.6 ps and 28.6 ps, so the ceiling is
 what sets the accuracy.
 
+The first build estimated the edge as 20 ps plus 25 kOhm times the load,
+which is close to the measured edge at the lightest loads and two to three
+times too long from 4.3 fF on, where its ceiling read fall transitions up to
+1.4% wide. At CLK to Q, 23 ps and 12.7 fF, a hand deck at a 0.25 ps ceiling
+gives a fall transition of 55.15 ps, the measured-edge rule 55.24 ps and the
+first build 55.90 ps. Larger ceilings cost accuracy even at heavy loads,
+because the input edge and the inner nodes need them too: at 10 ps and
+0.322 pF a 20 ps ceiling read CLK to Q fall 0.39% long and 40 ps 0.84%, so the
+10 ps ceiling stays (ngspice 45, 2026-12-22, the product's deck at six
+ceilings).
+
 Convergence check
 -----------------
 
@@ -74,16 +142,23 @@ names the deck, and no value is put in its place.
 
 * ngspice exits without error and prints no ``failed`` or ``error`` line.
 * Every ``meas`` finds its crossing and prints a value.
-* Before each measured edge the output sits within 10% of the rail of the
+* Before each measured edge the output sits within 0.5% of the rail of the
   arc's stored state (Q at 1 before RESET_B falls, for example).
-* At the end of the window the output sits within 10% of the rail it switched
-  to.
+* At the end of each measured edge's window the output sits within 10% of the
+  rail it switched to, and so does every output that a preparation step names
+  at the end of that step's window.
 
 Delay is taken from the input's 50% crossing to the output's 50% crossing, and
 transition from 20% to 80% divided by ``slew_derate_from_library`` (1.0 in the
 hd library). Where an arc without ``when`` has several side states, the table
-holds at each point the side state with the largest delay, with its own
-transition.
+holds at each point the largest delay and the largest transition over them,
+each taken on its own. A table is then an envelope of every state that the arc
+allows, so no state drives a later stage with a slower edge than the library
+gives. The two can come from different states: on dfrtp_2's RESET_B to Q at
+1.5 ns and 4.32 fF, the states with CLK high are the slowest by 0.7 ps
+(707.97 ps against 707.26 ps) while the states with CLK low fall 19% slower
+(73.59 ps against 61.83 ps), and the table holds 707.97 ps with 73.59 ps (the
+dfrtp_2 tt build of 2026-12-22).
 
 Pin capacitance
 ---------------
@@ -99,7 +174,18 @@ Runner and cache
 
 The runner starts one ngspice process per worker, each in its own folder under
 ``build/run``, with as many workers as there are cores and free GiB of memory,
-or ``--jobs``. A deck's output is cached in ``build/cache`` under the SHA-256
-of the deck text, the ngspice version and the digest of every model file that
-the ``.lib`` line reaches. The run summary prints the number of transients,
-the wall time and the core seconds spent in ngspice.
+or ``--jobs``. Where there are fewer decks than workers, a deck's points are
+split into ranges of at least 25 transients, each run as an ngspice session of
+its own, so that every worker has one. The text of a range is the deck's text
+with only that range's points, which keep their numbers, and a split and an
+unsplit run print identical values. A range whose session fails fails its deck,
+and no other range's values stand in for it.
+
+A deck's output is cached in ``build/cache`` under the SHA-256 of the deck
+text, the ngspice version and the digest of every model file that the ``.lib``
+line reaches, and each range under the same hash and its range, so that a
+build resumes where it stopped. The run summary prints, for the edge, delay and
+capacitance decks, the sessions, the transients and the user and system time
+that ngspice spent, read from each process as it ends, model loads included.
+A session spends about 3.7 s of core time loading the tt models before its
+first transient, which is why ranges are not cut shorter.

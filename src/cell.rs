@@ -8,8 +8,6 @@ use crate::error::{Error, Result};
 #[serde(deny_unknown_fields)]
 pub struct Cell {
     pub name: String,
-    /// settling time per farad of load, for the measurement window
-    pub settle_ohms: f64,
     #[serde(rename = "pin")]
     pub pins: Vec<Pin>,
     #[serde(rename = "pg_pin")]
@@ -185,10 +183,19 @@ impl Cell {
                         return Err(fail(format!("arc {}: bad state {}={}", arc.label(), name, level)));
                     }
                 }
-                for step in &stimulus.prepare {
-                    parse_step(step).filter(|(name, _)| known(name)).ok_or_else(|| {
-                        fail(format!("arc {}: bad prepare step {:?}", arc.label(), step))
-                    })?;
+                for text in &stimulus.prepare {
+                    let step = parse_step(text)
+                        .ok_or_else(|| fail(format!("arc {}: bad prepare step {:?}", arc.label(), text)))?;
+                    for (name, _) in &step.drives {
+                        if self.pin(name).map(|pin| pin.direction) != Some(Direction::Input) {
+                            return Err(fail(format!("arc {}: step {:?} drives {}, which is no input", arc.label(), text, name)));
+                        }
+                    }
+                    for (name, _) in &step.expects {
+                        if self.pin(name).map(|pin| pin.direction) != Some(Direction::Output) {
+                            return Err(fail(format!("arc {}: step {:?} expects {}, which is no output", arc.label(), text, name)));
+                        }
+                    }
                 }
             }
         }
@@ -196,15 +203,55 @@ impl Cell {
     }
 }
 
-/// Reads a step such as "CLK=1".
-pub fn parse_step(step: &str) -> Option<(&str, u8)> {
-    let (name, level) = step.split_once('=')?;
-    let level = match level.trim() {
-        "0" => 0,
-        "1" => 1,
-        _ => return None,
+/// One preparation step: inputs driven one after another, each ramp starting
+/// where the previous one ended, and the output levels the step must leave.
+#[derive(Debug, Clone, PartialEq, Eq, Default)]
+pub struct Step {
+    pub drives: Vec<(String, u8)>,
+    pub expects: Vec<(String, u8)>,
+}
+
+impl Step {
+    /// Drives every pin of a state, in name order.
+    pub fn state(levels: &BTreeMap<String, u8>) -> Step {
+        Step { drives: levels.iter().map(|(pin, level)| (pin.clone(), *level)).collect(), expects: Vec::new() }
+    }
+}
+
+/// Reads a step such as "CLK=0 D=1" or "CLK=1 > Q=0": the pins before `>`
+/// are driven, the ones after it name the levels the outputs must reach.
+pub fn parse_step(text: &str) -> Option<Step> {
+    let (drives, expects) = match text.split_once('>') {
+        Some((drives, expects)) => (drives, Some(expects)),
+        None => (text, None),
     };
-    Some((name.trim(), level))
+    let levels = |part: &str| -> Option<Vec<(String, u8)>> {
+        part.split_whitespace()
+            .map(|word| {
+                let (name, level) = word.split_once('=')?;
+                let level = match level {
+                    "0" => 0,
+                    "1" => 1,
+                    _ => return None,
+                };
+                (!name.is_empty()).then(|| (name.to_string(), level))
+            })
+            .collect()
+    };
+    let step = Step {
+        drives: levels(drives)?,
+        expects: match expects {
+            Some(part) => {
+                let expects = levels(part)?;
+                if expects.is_empty() {
+                    return None;
+                }
+                expects
+            }
+            None => Vec::new(),
+        },
+    };
+    (!step.drives.is_empty()).then_some(step)
 }
 
 #[cfg(test)]
@@ -223,8 +270,16 @@ mod tests {
 
     #[test]
     fn steps_parse_or_fail() {
-        assert_eq!(parse_step("CLK=1"), Some(("CLK", 1)));
-        assert_eq!(parse_step("CLK=2"), None);
-        assert_eq!(parse_step("CLK"), None);
+        let pair = |name: &str, level: u8| (name.to_string(), level);
+        assert_eq!(parse_step("CLK=1").unwrap().drives, [pair("CLK", 1)]);
+        let step = parse_step("CLK=0 D=1").unwrap();
+        assert_eq!(step.drives, [pair("CLK", 0), pair("D", 1)]);
+        assert!(step.expects.is_empty());
+        let step = parse_step("CLK=1 > Q=0").unwrap();
+        assert_eq!(step.drives, [pair("CLK", 1)]);
+        assert_eq!(step.expects, [pair("Q", 0)]);
+        for bad in ["CLK=2", "CLK", "=1", "", "CLK=1 >", "> Q=0", "CLK=1 > Q"] {
+            assert_eq!(parse_step(bad), None, "{:?}", bad);
+        }
     }
 }

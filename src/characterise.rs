@@ -4,12 +4,13 @@ use std::time::Instant;
 use crate::cell::{Arc, Cell, Edge};
 use crate::corner;
 use crate::deck::{Deck, Driver, Setting, Thresholds};
+use crate::window::Windows;
 use crate::error::{Error, Result};
 use crate::kit::{section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header, Table as ReferenceTable};
 use crate::liberty::write::{self, CellModel, EdgeTables, LibraryHeader, Table, TimingGroup};
 use crate::measure;
-use crate::run::{children_cpu_seconds, Runner};
+use crate::run::{Output, Runner};
 
 pub struct Request {
     pub cell: PathBuf,
@@ -77,9 +78,60 @@ fn edge_tables(
     Ok(Some(EdgeTables { delay: table(delay), transition: table(transition) }))
 }
 
+/// Core time and transients of one kind of deck, for the run summary.
+#[derive(Debug, Default)]
+struct Cost {
+    decks: usize,
+    sessions: usize,
+    transients: usize,
+    core_seconds: f64,
+}
+
+impl Cost {
+    fn add(&mut self, output: &Output) {
+        self.decks += 1;
+        self.sessions += output.sessions;
+        self.transients += output.transients;
+        self.core_seconds += output.core_seconds;
+    }
+
+    fn line(&self, kind: &str) -> String {
+        let each = if self.transients > 0 { format!(", {:.3} s a transient", self.core_seconds / self.transients as f64) } else { String::new() };
+        format!(
+            "{} decks {}, sessions {}, transients {}, ngspice core {:.1} s{}",
+            kind, self.decks, self.sessions, self.transients, self.core_seconds, each
+        )
+    }
+}
+
+/// Measured output edges of a cell, one edge deck per delay arc.
+pub fn measure_edges(setting: &Setting, runner: &Runner, arcs: &[&Arc], grids: &[(Vec<f64>, Vec<f64>)]) -> Result<(Windows, Vec<Deck>, Vec<Output>)> {
+    let mut decks = Vec::new();
+    for (arc, (transitions, loads)) in arcs.iter().zip(grids) {
+        decks.push(setting.edge_deck(arc, transitions, loads)?);
+    }
+    let outputs = runner.run_all(&decks)?;
+    let mut windows = Windows::default();
+    for ((arc, deck), output) in arcs.iter().zip(&decks).zip(&outputs) {
+        let printed = measure::parse(&output.deck_path, &output.stdout)?;
+        windows.lines.extend(measure::edge_lines(&output.deck_path, deck, arc, &printed, setting.corner.vdd)?);
+    }
+    Ok((windows, decks, outputs))
+}
+
+pub fn setting<'a>(kit: &'a Kit, cell: &'a Cell, corner: &'a corner::Corner, header: &crate::liberty::read::Header, templates: &'a Path) -> Result<Setting<'a>> {
+    Ok(Setting {
+        kit,
+        cell,
+        corner,
+        thresholds: Thresholds::from_header(header),
+        driver: Driver::from_header(header)?,
+        templates,
+    })
+}
+
 pub fn characterise(request: &Request) -> Result<()> {
     let started = Instant::now();
-    let core_before = children_cpu_seconds()?;
     let kit = Kit::from_env()?;
     let cell = Cell::load(&request.cell)?;
     let corners = corner::load(&request.corners)?;
@@ -87,28 +139,19 @@ pub fn characterise(request: &Request) -> Result<()> {
     let reference = request.reference.clone().unwrap_or_else(|| kit.reference_liberty());
     let header = read_header(&reference)?;
     let reference_tables = read_cell_tables(&reference, &cell.name)?;
+    let setting = setting(&kit, &cell, corner, &header, &request.templates)?;
+    let runner = Runner::new(&request.build, request.jobs, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
 
-    let setting = Setting {
-        kit: &kit,
-        cell: &cell,
-        corner,
-        thresholds: Thresholds::from_header(&header),
-        driver: Driver::from_header(&header)?,
-        templates: &request.templates,
-    };
+    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
+    let grids = arcs.iter().map(|arc| arc_grid(&reference_tables, arc)).collect::<Result<Vec<_>>>()?;
+    let (windows, edge_decks, edge_outputs) = measure_edges(&setting, &runner, &arcs, &grids)?;
 
     let mut decks: Vec<Deck> = Vec::new();
-    let mut grids = Vec::new();
-    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
-    for arc in &arcs {
-        let (transitions, loads) = arc_grid(&reference_tables, arc)?;
-        decks.push(setting.delay_deck(arc, &transitions, &loads)?);
-        grids.push((transitions, loads));
+    for (arc, (transitions, loads)) in arcs.iter().zip(&grids) {
+        decks.push(setting.delay_deck(arc, transitions, loads, &windows)?);
     }
     let (capacitance_deck, capacitance_runs) = setting.capacitance_deck()?;
     decks.push(capacitance_deck);
-
-    let runner = Runner::new(&request.build, request.jobs, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
     let outputs = runner.run_all(&decks)?;
 
     let vdd = corner.vdd;
@@ -132,12 +175,19 @@ pub fn characterise(request: &Request) -> Result<()> {
     let printed = measure::parse(&capacitance_output.deck_path, &capacitance_output.stdout)?;
     let capacitance = measure::capacitances(&capacitance_output.deck_path, &capacitance_runs, &printed, vdd)?;
 
+    let edges = edge_decks
+        .iter()
+        .zip(&edge_outputs)
+        .map(|(deck, output)| (deck.name.clone(), output.hash.clone()))
+        .collect();
     let model = CellModel {
         area: kit.area(&cell.name)?,
         capacitance,
         capacitance_deck: (decks.last().unwrap().name.clone(), capacitance_output.hash.clone()),
         timing,
         cell: cell.clone(),
+        windows: windows.clone(),
+        edge_decks: edges,
     };
     let library_header = LibraryHeader {
         corner,
@@ -151,19 +201,18 @@ pub fn characterise(request: &Request) -> Result<()> {
     }
     std::fs::write(&request.out, text).map_err(|e| Error::io(&request.out, e))?;
 
-    let summary = runner.summary(decks.len(), started, core_before)?;
-    eprintln!(
-        "ogsigma: {} at {}: {} decks ({} simulated, {} from cache), {} transients, wall {:.1} s, ngspice core {:.1} s, {} workers",
-        cell.name,
-        corner.name,
-        summary.decks,
-        summary.fresh_decks,
-        summary.decks - summary.fresh_decks,
-        summary.transients,
-        summary.wall_seconds,
-        summary.core_seconds,
-        runner.jobs
-    );
+    let mut costs: [(&str, Cost); 3] = [("edge", Cost::default()), ("delay", Cost::default()), ("capacitance", Cost::default())];
+    for output in &edge_outputs {
+        costs[0].1.add(output);
+    }
+    for output in &outputs[..outputs.len() - 1] {
+        costs[1].1.add(output);
+    }
+    costs[2].1.add(capacitance_output);
+    eprintln!("ogsigma: {} at {}: wall {:.1} s, {} workers", cell.name, corner.name, started.elapsed().as_secs_f64(), runner.jobs);
+    for (kind, cost) in &costs {
+        eprintln!("ogsigma:   {}", cost.line(kind));
+    }
     Ok(())
 }
 

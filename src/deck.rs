@@ -2,11 +2,13 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::cell::{parse_step, Arc, Cell, Edge, Stimulus};
+use crate::cell::{parse_step, Arc, Cell, Edge, Step, Stimulus};
 use crate::corner::Corner;
 use crate::error::{Error, Result};
 use crate::kit::{Kit, Purpose};
 use crate::liberty::read::Header;
+use crate::measure::RAIL_MARGIN;
+use crate::window::{self, Windows, SETTLED_MARGIN};
 
 pub const GENERATOR: &str = concat!("ogsigma ", env!("CARGO_PKG_VERSION"));
 
@@ -16,24 +18,38 @@ pub const PREPARE_TRANSITION: f64 = 50e-12;
 /// Input transition of the capacitance deck's ramps.
 pub const CAPACITANCE_TRANSITION: f64 = 50e-12;
 
-const LEAD_TIME: f64 = 0.5e-9;
+/// The transient starts from its operating point, so the first edge needs
+/// only to keep off t = 0.
+const LEAD_TIME: f64 = 0.1e-9;
 
-/// Output edge of a cell at no load, the part of its 0 to 100% swing that
-/// does not scale with the load; about 20 ps for the hd flip-flops at tt.
+/// Output edge of a cell at no load, for the calibration run's time step and
+/// the capacitance deck; about 20 ps for the hd flip-flops at tt.
 const UNLOADED_EDGE: f64 = 20e-12;
 
 /// Time points across the expected output edge.
 const POINTS_PER_EDGE: f64 = 20.0;
 
-/// Largest time step of a transient whose output drives `load` through about
-/// `settle_ohms`: the expected edge, UNLOADED_EDGE + settle_ohms * load, is
-/// split into POINTS_PER_EDGE steps, between 1 ps and 10 ps. `meas`
-/// interpolates crossings linearly between time points, so a coarser step
-/// widens a fast transition: on dfrtp_2 at 1.47 fF, a 10 ps ceiling read the
-/// rise transition 3.8% wide and 3 ps read it 0.6% wide (the step survey of
-/// the measurement notes, section Time step).
-pub fn max_step(settle_ohms: f64, load: f64) -> f64 {
-    ((UNLOADED_EDGE + settle_ohms * load) / POINTS_PER_EDGE).clamp(1e-12, 10e-12)
+/// Marks where the sweep goes while a deck is split into its points.
+const SWEEP_MARK: &str = "*<ogsigma sweep>";
+
+/// Largest time step of a transient whose quickest measured output edge
+/// lasts `edge` from rail to rail: the edge is split into POINTS_PER_EDGE
+/// steps, between 1 ps and 10 ps. `meas` interpolates crossings linearly
+/// between time points, so a coarser step widens a fast transition: on
+/// dfrtp_2 at 1.47 fF, a 10 ps ceiling read the rise transition 3.8% wide and
+/// 3 ps read it 0.6% wide (the step survey of the measurement notes, section
+/// Time step).
+pub fn max_step(edge: f64) -> f64 {
+    (edge / POINTS_PER_EDGE).clamp(1e-12, 10e-12)
+}
+
+/// How the window after each step is sized.
+#[derive(Debug, Clone, Copy)]
+pub enum WindowRule<'a> {
+    /// Before the cell's edges are known: one long window for every step.
+    Calibration,
+    /// From the cell's own measured edges.
+    Measured(&'a Windows),
 }
 
 /// Fractions of the supply at which crossings are measured.
@@ -166,8 +182,8 @@ impl Timeline {
         Timeline { vdd, levels: start.clone(), points, now: LEAD_TIME }
     }
 
-    /// Moves one input to a level with an edge that starts now. Returns false
-    /// when the input already sits there.
+    /// Moves one input to a level with an edge that starts now, and moves now
+    /// to the end of its ramp. Returns false when the input already sits there.
     fn drive(&mut self, driver: &Driver, pin: &str, level: u8, transition: f64) -> Result<bool> {
         let current = *self
             .levels
@@ -177,10 +193,12 @@ impl Timeline {
             return Ok(false);
         }
         let points = self.points.get_mut(pin).unwrap();
-        for (time, fraction) in driver.edge_times(transition).iter().zip(&driver.voltages) {
+        let times = driver.edge_times(transition);
+        for (time, fraction) in times.iter().zip(&driver.voltages) {
             let share = if level == 1 { *fraction } else { 1.0 - fraction };
             points.push((self.now + time, share * self.vdd));
         }
+        self.now += times.last().copied().unwrap_or(0.0);
         self.levels.insert(pin.to_string(), level);
         Ok(true)
     }
@@ -201,8 +219,17 @@ pub struct Probe {
     pub output: Edge,
     pub input: Edge,
     pub edge_time: f64,
+    pub ramp_end: f64,
     pub end_time: f64,
     pub before: u8,
+}
+
+/// An output level that a preparation step must leave by the end of its window.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Check {
+    pub output: String,
+    pub level: u8,
+    pub time: f64,
 }
 
 /// One transient: a grid point of an arc, holding every edge and side state.
@@ -213,13 +240,61 @@ pub struct Run {
     pub transition: f64,
     pub load: f64,
     pub probes: Vec<Probe>,
+    pub checks: Vec<Check>,
 }
 
+/// A deck as text around its points, so that any range of points can run
+/// as an ngspice session of its own with the same text for each point.
 #[derive(Debug, Clone)]
 pub struct Deck {
     pub name: String,
-    pub text: String,
     pub runs: Vec<Run>,
+    text: String,
+    head: String,
+    points: Vec<String>,
+    tail: String,
+}
+
+impl Deck {
+    fn new(name: String, filled: &str, points: Vec<String>, runs: Vec<Run>) -> Result<Deck> {
+        let (head, tail) = filled
+            .split_once(SWEEP_MARK)
+            .ok_or_else(|| Error::Deck(format!("{}: the template has no {{sweep}}", name)))?;
+        if points.len() != runs.len() {
+            return Err(Error::Deck(format!("{}: {} points for {} runs", name, points.len(), runs.len())));
+        }
+        let text = format!("{}{}{}", head, points.concat(), tail);
+        Ok(Deck { name, text, runs, head: head.to_string(), points, tail: tail.to_string() })
+    }
+
+    #[cfg(test)]
+    pub(crate) fn from_points(name: &str, head: &str, points: Vec<String>, tail: &str, runs: Vec<Run>) -> Deck {
+        Deck::new(name.to_string(), &format!("{}{}{}", head, SWEEP_MARK, tail), points, runs).unwrap()
+    }
+
+    #[cfg(test)]
+    pub(crate) fn bare(name: &str, runs: Vec<Run>) -> Deck {
+        let points = vec![String::new(); runs.len()];
+        Deck::new(name.to_string(), SWEEP_MARK, points, runs).unwrap()
+    }
+
+    pub fn text(&self) -> &str {
+        &self.text
+    }
+
+    /// Replaces text ahead of the points, where the netlist and sources are.
+    pub fn edit_head(&mut self, from: &str, to: &str) {
+        self.head = self.head.replace(from, to);
+        self.text = format!("{}{}{}", self.head, self.points.concat(), self.tail);
+    }
+
+    /// The deck cut to a range of its points, which keep their numbers.
+    pub fn range_text(&self, range: std::ops::Range<usize>) -> Result<String> {
+        if range.start >= range.end || range.end > self.points.len() {
+            return Err(Error::Deck(format!("{}: no points {:?} in {}", self.name, range, self.points.len())));
+        }
+        Ok(format!("{}{}{}", self.head, self.points[range].concat(), self.tail))
+    }
 }
 
 /// What every deck of one cell at one corner shares.
@@ -271,39 +346,69 @@ impl Setting<'_> {
         Ok(text)
     }
 
-    fn settle(&self, transition: f64, load: f64) -> f64 {
-        LEAD_TIME + 2.0 * self.driver.full_swing(transition) + self.cell.settle_ohms * load
+    /// The delay deck of one arc: every grid point is one transient, swept by `alter`.
+    pub fn delay_deck(&self, arc: &Arc, transitions: &[f64], loads: &[f64], windows: &Windows) -> Result<Deck> {
+        let mut points = Vec::new();
+        for (index_1, &transition) in transitions.iter().enumerate() {
+            for (index_2, &load) in loads.iter().enumerate() {
+                points.push((index_1, index_2, transition, load));
+            }
+        }
+        self.arc_deck(arc, &points, WindowRule::Measured(windows), "delay")
     }
 
-    /// The delay deck of one arc: every grid point is one transient, swept by `alter`.
-    pub fn delay_deck(&self, arc: &Arc, transitions: &[f64], loads: &[f64]) -> Result<Deck> {
-        let name = format!("{}.{}.{}.delay", self.cell.name, self.corner.name, arc.label());
+    /// The edge deck of one arc: its transients at the quickest input and at
+    /// the lightest and heaviest grid loads, with calibration windows, reading
+    /// how long each output edge takes to settle.
+    pub fn edge_deck(&self, arc: &Arc, transitions: &[f64], loads: &[f64]) -> Result<Deck> {
+        let (Some(&quickest), Some(&lightest), Some(&heaviest)) = (transitions.first(), loads.first(), loads.last()) else {
+            return Err(Error::Deck(format!("arc {} has an empty grid", arc.label())));
+        };
+        let points = [(0, 0, quickest, lightest), (0, loads.len() - 1, quickest, heaviest)];
+        self.arc_deck(arc, &points, WindowRule::Calibration, "edge")
+    }
+
+    /// Largest time step of an arc's transient at a load: the quickest
+    /// measured output edge, rail to rail, in POINTS_PER_EDGE steps.
+    pub fn largest_step(&self, arc: &Arc, load: f64, rule: WindowRule) -> Result<f64> {
+        Ok(match rule {
+            WindowRule::Calibration => max_step(UNLOADED_EDGE + window::CALIBRATION_OHMS * load),
+            WindowRule::Measured(windows) => {
+                let raw = windows.quickest_transition(&arc.related_pin, &arc.pin, load)?;
+                let swing = (self.thresholds.slew_upper_rise - self.thresholds.slew_lower_rise)
+                    .min(self.thresholds.slew_upper_fall - self.thresholds.slew_lower_fall);
+                max_step(raw / swing)
+            }
+        })
+    }
+
+    fn arc_deck(&self, arc: &Arc, points: &[(usize, usize, f64, f64)], rule: WindowRule, purpose: &str) -> Result<Deck> {
+        let name = format!("{}.{}.{}.{}", self.cell.name, self.corner.name, arc.label(), purpose);
         let output = arc.pin.to_lowercase();
         let related = arc.related_pin.to_lowercase();
         let inputs: Vec<String> = self.cell.inputs().map(|pin| pin.name.clone()).collect();
+        let vdd = self.corner.vdd;
 
         let mut runs = Vec::new();
         let mut timelines = Vec::new();
-        for (index_1, &transition) in transitions.iter().enumerate() {
-            for (index_2, &load) in loads.iter().enumerate() {
-                let (timeline, probes) = self.delay_timeline(arc, transition, load)?;
-                runs.push(Run { index_1, index_2, transition, load, probes });
-                timelines.push(timeline);
-            }
+        for &(index_1, index_2, transition, load) in points {
+            let (timeline, probes, checks) = self.delay_timeline(arc, transition, load, rule)?;
+            runs.push(Run { index_1, index_2, transition, load, probes, checks });
+            timelines.push(timeline);
         }
 
-        let mut sweep = String::new();
+        let mut sweep = Vec::new();
         for (number, (run, timeline)) in runs.iter().zip(&timelines).enumerate() {
+            let mut text = String::new();
             let stop = run.probes.last().unwrap().end_time;
-            let step = max_step(self.cell.settle_ohms, run.load);
-            writeln!(sweep, "* point {} {}: transition {} load {}", run.index_1, run.index_2, seconds(run.transition), farads(run.load)).unwrap();
-            writeln!(sweep, "alter cload {}", farads(run.load)).unwrap();
+            let step = self.largest_step(arc, run.load, rule)?;
+            writeln!(text, "* point {} {}: transition {} load {}", run.index_1, run.index_2, seconds(run.transition), farads(run.load)).unwrap();
+            writeln!(text, "alter cload {}", farads(run.load)).unwrap();
             for input in &inputs {
-                writeln!(sweep, "alter @v{}[pwl] = [ {} ]", input.to_lowercase(), timeline.pwl(input)).unwrap();
+                writeln!(text, "alter @v{}[pwl] = [ {} ]", input.to_lowercase(), timeline.pwl(input)).unwrap();
             }
-            writeln!(sweep, "tran 1p {} 0 {}", seconds(stop), seconds(step)).unwrap();
+            writeln!(text, "tran 1p {} 0 {}", seconds(stop), seconds(step)).unwrap();
             for (k, probe) in run.probes.iter().enumerate() {
-                let vdd = self.corner.vdd;
                 let from = seconds(probe.edge_time);
                 let input_level = self.thresholds.input(probe.input) * vdd;
                 let output_level = self.thresholds.output(probe.output) * vdd;
@@ -317,15 +422,35 @@ impl Setting<'_> {
                 };
                 let out_edge = probe.output.name();
                 let in_edge = probe.input.name();
-                writeln!(sweep, "meas tran delay{k} trig v({related}) val={input_level} td={from} {in_edge}=1 targ v({output}) val={output_level} td={from} {out_edge}=1").unwrap();
-                writeln!(sweep, "meas tran slew{k} trig v({output}) val={first} td={from} {out_edge}=1 targ v({output}) val={second} td={from} {out_edge}=1").unwrap();
-                writeln!(sweep, "meas tran before{k} find v({output}) at={from}").unwrap();
-                writeln!(sweep, "meas tran end{k} find v({output}) at={}", seconds(probe.end_time)).unwrap();
-                for quantity in ["delay", "slew", "before", "end"] {
-                    writeln!(sweep, "echo \"ogsigma {number} {k} {quantity} $&{quantity}{k}\"").unwrap();
+                let mut quantities = vec!["delay", "slew", "before", "end"];
+                writeln!(text, "meas tran delay{k} trig v({related}) val={input_level} td={from} {in_edge}=1 targ v({output}) val={output_level} td={from} {out_edge}=1").unwrap();
+                writeln!(text, "meas tran slew{k} trig v({output}) val={first} td={from} {out_edge}=1 targ v({output}) val={second} td={from} {out_edge}=1").unwrap();
+                writeln!(text, "meas tran before{k} find v({output}) at={from}").unwrap();
+                writeln!(text, "meas tran end{k} find v({output}) at={}", seconds(probe.end_time)).unwrap();
+                if let WindowRule::Calibration = rule {
+                    let band = match probe.output {
+                        Edge::Rise => (1.0 - SETTLED_MARGIN) * vdd,
+                        Edge::Fall => SETTLED_MARGIN * vdd,
+                    };
+                    let finish = match probe.output {
+                        Edge::Rise => (1.0 - RAIL_MARGIN) * vdd,
+                        Edge::Fall => RAIL_MARGIN * vdd,
+                    };
+                    let ramp_end = seconds(probe.ramp_end);
+                    writeln!(text, "meas tran settle{k} trig at={ramp_end} targ v({output}) val={band} td={ramp_end} {out_edge}=1").unwrap();
+                    writeln!(text, "meas tran finish{k} trig at={ramp_end} targ v({output}) val={finish} td={ramp_end} {out_edge}=1").unwrap();
+                    quantities.extend(["settle", "finish"]);
+                }
+                for quantity in quantities {
+                    writeln!(text, "echo \"ogsigma {number} {k} {quantity} $&{quantity}{k}\"").unwrap();
                 }
             }
-            writeln!(sweep, "destroy all").unwrap();
+            for (j, check) in run.checks.iter().enumerate() {
+                writeln!(text, "meas tran check{j} find v({}) at={}", check.output.to_lowercase(), seconds(check.time)).unwrap();
+                writeln!(text, "echo \"ogsigma {number} {j} check $&check{j}\"").unwrap();
+            }
+            writeln!(text, "destroy all").unwrap();
+            sweep.push(text);
         }
 
         let first = &timelines[0];
@@ -334,8 +459,8 @@ impl Setting<'_> {
             .map(|input| format!("v{} {} 0 pwl({})", input.to_lowercase(), input.to_lowercase(), first.pwl(input)))
             .collect::<Vec<_>>()
             .join("\n");
-        let title = format!("{} {} {} delay at {}", self.cell.name, arc.related_pin, arc.pin, self.corner.name);
-        let text = self.fill(
+        let title = format!("{} {} {} {} at {}", self.cell.name, arc.related_pin, arc.pin, purpose, self.corner.name);
+        let filled = self.fill(
             "delay.sp",
             &name,
             &title,
@@ -344,40 +469,75 @@ impl Setting<'_> {
                 ("output", output.clone()),
                 ("load", farads(runs[0].load)),
                 ("saves", format!("v({}) v({})", related, output)),
-                ("sweep", sweep.trim_end().to_string()),
+                ("sweep", SWEEP_MARK.to_string()),
             ],
         )?;
-        Ok(Deck { name, text, runs })
+        let filled = filled.replace(&format!("{}\n", SWEEP_MARK), SWEEP_MARK);
+        Deck::new(name, &filled, sweep, runs)
     }
 
-    /// Chains every edge and side state of an arc into one transient.
-    fn delay_timeline(&self, arc: &Arc, transition: f64, load: f64) -> Result<(Timeline, Vec<Probe>)> {
+    /// Chains every edge and side state of an arc into one transient. Each
+    /// step's window counts from the end of its last ramp, and the next edge
+    /// starts when the window closes.
+    fn delay_timeline(&self, arc: &Arc, transition: f64, load: f64, rule: WindowRule) -> Result<(Timeline, Vec<Probe>, Vec<Check>)> {
         let first = &arc.stimuli[0];
         let mut timeline = Timeline::new(self.corner.vdd, &first.start);
         let mut probes = Vec::new();
-        let prepare_gap = self.settle(PREPARE_TRANSITION, load);
+        let mut checks = Vec::new();
 
         for stimulus in &arc.stimuli {
             let sides: Vec<BTreeMap<String, u8>> =
                 if stimulus.side.is_empty() { vec![BTreeMap::new()] } else { stimulus.side.clone() };
             for (side_index, side) in sides.iter().enumerate() {
-                let mut steps: Vec<(String, u8)> = stimulus.start.iter().map(|(p, l)| (p.clone(), *l)).collect();
-                steps.extend(stimulus.prepare.iter().map(|step| {
-                    let (pin, level) = parse_step(step).expect("checked on load");
-                    (pin.to_string(), level)
-                }));
-                steps.extend(side.iter().map(|(p, l)| (p.clone(), *l)));
-                for (pin, level) in steps {
-                    if timeline.drive(&self.driver, &pin, level, PREPARE_TRANSITION)? {
-                        timeline.now += prepare_gap;
-                    }
+                let mut steps = vec![Step::state(&stimulus.start)];
+                for text in &stimulus.prepare {
+                    steps.push(parse_step(text).ok_or_else(|| Error::Deck(format!("bad step {:?}", text)))?);
                 }
-                probes.push(self.measured_edge(&mut timeline, arc, stimulus, side_index, transition, load)?);
+                steps.push(Step::state(side));
+                for step in &steps {
+                    self.prepare(&mut timeline, step, load, rule, &mut checks)?;
+                }
+                probes.push(self.measured_edge(&mut timeline, arc, stimulus, side_index, transition, load, rule)?);
             }
         }
-        Ok((timeline, probes))
+
+        // only the end-of-window check follows the last edge
+        if let (WindowRule::Measured(windows), Some(last)) = (rule, probes.last_mut()) {
+            last.end_time = last.ramp_end + windows.last(&arc.related_pin, &arc.pin, last.output, load)?;
+        }
+        Ok((timeline, probes, checks))
     }
 
+    fn prepare(&self, timeline: &mut Timeline, step: &Step, load: f64, rule: WindowRule, checks: &mut Vec<Check>) -> Result<()> {
+        let mut last = None;
+        for (pin, level) in &step.drives {
+            if timeline.drive(&self.driver, pin, *level, PREPARE_TRANSITION)? {
+                last = Some(pin);
+            }
+        }
+        let Some(driven) = last else {
+            return Ok(());
+        };
+        let window = match rule {
+            WindowRule::Calibration => window::calibration(load),
+            WindowRule::Measured(windows) if step.expects.is_empty() => windows.internal()?,
+            WindowRule::Measured(windows) => {
+                let mut longest = 0.0f64;
+                for (output, level) in &step.expects {
+                    let edge = if *level == 1 { Edge::Rise } else { Edge::Fall };
+                    longest = longest.max(windows.moving(driven, output, edge, load)?);
+                }
+                longest
+            }
+        };
+        timeline.now += window;
+        for (output, level) in &step.expects {
+            checks.push(Check { output: output.clone(), level: *level, time: timeline.now });
+        }
+        Ok(())
+    }
+
+    #[allow(clippy::too_many_arguments)]
     fn measured_edge(
         &self,
         timeline: &mut Timeline,
@@ -386,6 +546,7 @@ impl Setting<'_> {
         side: usize,
         transition: f64,
         load: f64,
+        rule: WindowRule,
     ) -> Result<Probe> {
         let edge_time = timeline.now;
         let level = stimulus.input.final_level();
@@ -398,13 +559,17 @@ impl Setting<'_> {
                 stimulus.input.name()
             )));
         }
-        let end_time = edge_time + self.settle(transition, load);
-        timeline.now = end_time;
+        let ramp_end = timeline.now;
+        let window = match rule {
+            WindowRule::Calibration => window::calibration(load),
+            WindowRule::Measured(windows) => windows.measured(&arc.related_pin, &arc.pin, stimulus.output, load)?,
+        };
+        timeline.now += window;
         let before = *stimulus
             .before
             .get(&arc.pin)
             .ok_or_else(|| Error::Deck(format!("arc {}: no stored state named for {}", arc.label(), arc.pin)))?;
-        Ok(Probe { side, output: stimulus.output, input: stimulus.input, edge_time, end_time, before })
+        Ok(Probe { side, output: stimulus.output, input: stimulus.input, edge_time, ramp_end, end_time: timeline.now, before })
     }
 
     /// Charge over swing on every input, from each state of the other inputs.
@@ -413,7 +578,7 @@ impl Setting<'_> {
         let inputs: Vec<String> = self.cell.inputs().map(|pin| pin.name.clone()).collect();
         let swing = self.driver.full_swing(CAPACITANCE_TRANSITION);
         let mut runs = Vec::new();
-        let mut sweep = String::new();
+        let mut sweep = Vec::new();
         let mut first_timeline = None;
 
         for pin in &inputs {
@@ -429,25 +594,27 @@ impl Setting<'_> {
                 timeline.now = 1e-9;
                 let rise = timeline.now;
                 timeline.drive(&self.driver, pin, 1, CAPACITANCE_TRANSITION)?;
-                timeline.now += 2e-9;
+                timeline.now = rise + 2e-9;
                 let fall = timeline.now;
                 timeline.drive(&self.driver, pin, 0, CAPACITANCE_TRANSITION)?;
                 let stop = fall + 2e-9;
                 let number = runs.len();
                 let window = swing + 1e-9;
                 let source = format!("v{}", pin.to_lowercase());
+                let mut text = String::new();
 
-                writeln!(sweep, "* {} from {:?}", pin, start).unwrap();
+                writeln!(text, "* {} from {:?}", pin, start).unwrap();
                 for input in &inputs {
-                    writeln!(sweep, "alter @v{}[pwl] = [ {} ]", input.to_lowercase(), timeline.pwl(input)).unwrap();
+                    writeln!(text, "alter @v{}[pwl] = [ {} ]", input.to_lowercase(), timeline.pwl(input)).unwrap();
                 }
-                writeln!(sweep, "tran 1p {} 0 {}", seconds(stop), seconds(max_step(0.0, 0.0))).unwrap();
-                writeln!(sweep, "meas tran rise integ i({source}) from={} to={}", seconds(rise - 10e-12), seconds(rise + window)).unwrap();
-                writeln!(sweep, "meas tran fall integ i({source}) from={} to={}", seconds(fall - 10e-12), seconds(fall + window)).unwrap();
+                writeln!(text, "tran 1p {} 0 {}", seconds(stop), seconds(max_step(UNLOADED_EDGE))).unwrap();
+                writeln!(text, "meas tran rise integ i({source}) from={} to={}", seconds(rise - 10e-12), seconds(rise + window)).unwrap();
+                writeln!(text, "meas tran fall integ i({source}) from={} to={}", seconds(fall - 10e-12), seconds(fall + window)).unwrap();
                 for quantity in ["rise", "fall"] {
-                    writeln!(sweep, "echo \"ogsigma {number} 0 {quantity} $&{quantity}\"").unwrap();
+                    writeln!(text, "echo \"ogsigma {number} 0 {quantity} $&{quantity}\"").unwrap();
                 }
-                writeln!(sweep, "destroy all").unwrap();
+                writeln!(text, "destroy all").unwrap();
+                sweep.push(text);
                 runs.push(CapacitanceRun { pin: pin.clone(), state: start });
                 first_timeline.get_or_insert(timeline);
             }
@@ -461,17 +628,25 @@ impl Setting<'_> {
             .join("\n");
         let saves = inputs.iter().map(|input| format!("i(v{})", input.to_lowercase())).collect::<Vec<_>>().join(" ");
         let title = format!("{} pin capacitance at {}", self.cell.name, self.corner.name);
-        let text = self.fill(
+        let filled = self.fill(
             "capacitance.sp",
             &name,
             &title,
-            &[("sources", sources), ("saves", saves), ("sweep", sweep.trim_end().to_string())],
+            &[("sources", sources), ("saves", saves), ("sweep", SWEEP_MARK.to_string())],
         )?;
+        let filled = filled.replace(&format!("{}\n", SWEEP_MARK), SWEEP_MARK);
         let deck_runs = runs
             .iter()
-            .map(|_| Run { index_1: 0, index_2: 0, transition: CAPACITANCE_TRANSITION, load: 0.0, probes: Vec::new() })
+            .map(|_| Run {
+                index_1: 0,
+                index_2: 0,
+                transition: CAPACITANCE_TRANSITION,
+                load: 0.0,
+                probes: Vec::new(),
+                checks: Vec::new(),
+            })
             .collect();
-        Ok((Deck { name, text, runs: deck_runs }, runs))
+        Ok((Deck::new(name, &filled, sweep, deck_runs)?, runs))
     }
 }
 
@@ -503,13 +678,15 @@ mod tests {
 
     #[test]
     fn time_step_follows_the_expected_edge() {
-        // (20 ps + 25 kOhm * 1.47 fF) / 20 = 2.8375 ps, by hand
-        assert!((max_step(25e3, 1.47e-15) - 2.8375e-12).abs() < 1e-18);
-        // no load: 1 ps; 7.2 fF gives 10.0 ps, 7.3 fF is past the ceiling
-        assert!((max_step(25e3, 0.0) - 1e-12).abs() < 1e-18);
-        assert!((max_step(25e3, 7.2e-15) - 10e-12).abs() < 1e-18);
-        assert_eq!(max_step(25e3, 7.3e-15), 10e-12);
-        assert!(max_step(25e3, 7.1e-15) < 10e-12);
+        // a 43.7 ps edge (26.2 ps from 20% to 80%, over 0.6) in 20 steps is 2.183 ps, by hand
+        assert!((max_step(26.2e-12 / 0.6) - 2.18333e-12).abs() < 1e-16);
+        // 20 ps gives the 1 ps floor, 200 ps the 10 ps ceiling; just inside and past each
+        assert!((max_step(20e-12) - 1e-12).abs() < 1e-18);
+        assert_eq!(max_step(19e-12), 1e-12);
+        assert!(max_step(21e-12) > 1e-12);
+        assert!((max_step(200e-12) - 10e-12).abs() < 1e-18);
+        assert_eq!(max_step(210e-12), 10e-12);
+        assert!(max_step(190e-12) < 10e-12);
     }
 
     #[test]
@@ -526,7 +703,9 @@ mod tests {
         let mut timeline = Timeline::new(1.8, &BTreeMap::from([("CLK".to_string(), 0u8)]));
         assert!(timeline.drive(&ramp(), "D", 1, 10e-12).is_err());
         assert!(timeline.drive(&ramp(), "CLK", 1, 10e-12).unwrap());
+        assert_eq!(timeline.now, LEAD_TIME + 16.667e-12);
         assert!(!timeline.drive(&ramp(), "CLK", 1, 10e-12).unwrap());
+        assert_eq!(timeline.now, LEAD_TIME + 16.667e-12);
         assert_eq!(timeline.points["CLK"].len(), 4);
         assert_eq!(timeline.points["CLK"][3], (LEAD_TIME + 16.667e-12, 1.8));
     }

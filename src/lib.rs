@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod cell;
 pub mod characterise;
 pub mod corner;
@@ -7,3 +8,4 @@ pub mod kit;
 pub mod liberty;
 pub mod measure;
 pub mod run;
+pub mod window;

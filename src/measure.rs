@@ -1,9 +1,10 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::cell::Edge;
+use crate::cell::{Arc, Edge};
 use crate::deck::{CapacitanceRun, Deck};
 use crate::error::{Error, Result};
+use crate::window::{EdgeLine, SETTLED_MARGIN};
 
 /// How far from a rail a node may sit and still count as settled there.
 pub const RAIL_MARGIN: f64 = 0.10;
@@ -51,12 +52,16 @@ fn value(deck: &Path, printed: &Printed, run: usize, probe: usize, name: &str) -
     })
 }
 
-/// A node is at a logic level when it lies within the margin of that rail.
-pub fn at_level(volts: f64, level: u8, vdd: f64) -> bool {
+/// A node is at a logic level when it lies within `margin` of that rail.
+pub fn within(volts: f64, level: u8, vdd: f64, margin: f64) -> bool {
     match level {
-        0 => volts <= RAIL_MARGIN * vdd,
-        _ => volts >= (1.0 - RAIL_MARGIN) * vdd,
+        0 => volts <= margin * vdd,
+        _ => volts >= (1.0 - margin) * vdd,
     }
+}
+
+pub fn at_level(volts: f64, level: u8, vdd: f64) -> bool {
+    within(volts, level, vdd, RAIL_MARGIN)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -65,38 +70,70 @@ pub struct EdgeResult {
     pub transition: f64,
 }
 
-/// Delay and transition of every table point, the slowest side state kept.
+/// Delay and transition of every table point. Where several side states
+/// share a point, the largest delay and the largest transition are kept,
+/// each on its own.
 #[derive(Debug, Clone, Default)]
 pub struct DelayTables {
     pub points: BTreeMap<(Edge, usize, usize), EdgeResult>,
 }
 
+/// Every check of one transient: the outputs that its preparation steps
+/// must leave, the settled state before each measured edge and the output at
+/// the end of each window.
+fn checked_edges<'a>(
+    deck_path: &'a Path,
+    deck: &'a Deck,
+    printed: &'a Printed,
+    vdd: f64,
+    number: usize,
+) -> Result<Vec<(usize, &'a crate::deck::Probe)>> {
+    let run = &deck.runs[number];
+    let fail = |message: String| Error::Measure {
+        deck: deck_path.to_path_buf(),
+        message: format!("point ({}, {}): {}", run.index_1, run.index_2, message),
+    };
+    for (j, check) in run.checks.iter().enumerate() {
+        let volts = value(deck_path, printed, number, j, "check")?;
+        if !at_level(volts, check.level, vdd) {
+            return Err(fail(format!(
+                "{} at {:.3} V has not reached {} by the end of its preparation window",
+                check.output, volts, check.level
+            )));
+        }
+    }
+    let mut edges = Vec::new();
+    for (k, probe) in run.probes.iter().enumerate() {
+        let where_ = format!("{} edge, side state {}", probe.output.name(), probe.side);
+        let before = value(deck_path, printed, number, k, "before")?;
+        if !within(before, probe.before, vdd, SETTLED_MARGIN) {
+            return Err(fail(format!("{}: output was {:.4} V before the edge, not settled at {}", where_, before, probe.before)));
+        }
+        let end = value(deck_path, printed, number, k, "end")?;
+        if !at_level(end, probe.output.final_level(), vdd) {
+            return Err(fail(format!(
+                "{}: output {:.3} V has not settled at {} by the end of its window",
+                where_,
+                end,
+                probe.output.final_level()
+            )));
+        }
+        edges.push((k, probe));
+    }
+    Ok(edges)
+}
+
 pub fn delay_tables(deck_path: &Path, deck: &Deck, printed: &Printed, vdd: f64, derate: f64) -> Result<DelayTables> {
     let mut tables = DelayTables::default();
     for (number, run) in deck.runs.iter().enumerate() {
-        for (k, probe) in run.probes.iter().enumerate() {
-            let get = |name: &str| value(deck_path, printed, number, k, name);
-            let where_ = format!(
-                "point ({}, {}) {} edge, side state {}",
-                run.index_1,
-                run.index_2,
-                probe.output.name(),
-                probe.side
-            );
-            let fail = |message: String| Error::Measure { deck: deck_path.to_path_buf(), message: format!("{}: {}", where_, message) };
-
-            let before = get("before")?;
-            if !at_level(before, probe.before, vdd) {
-                return Err(fail(format!("output was {:.3} V before the edge, not at {}", before, probe.before)));
-            }
-            let end = get("end")?;
-            if !at_level(end, probe.output.final_level(), vdd) {
-                return Err(fail(format!("output {:.3} V has not settled at {} by the end of its window", end, probe.output.final_level())));
-            }
-            let delay = get("delay")?;
-            let transition = get("slew")? / derate;
+        for (k, probe) in checked_edges(deck_path, deck, printed, vdd, number)? {
+            let delay = value(deck_path, printed, number, k, "delay")?;
+            let transition = value(deck_path, printed, number, k, "slew")? / derate;
             if transition <= 0.0 {
-                return Err(fail(format!("transition {} is not positive", transition)));
+                return Err(Error::Measure {
+                    deck: deck_path.to_path_buf(),
+                    message: format!("point ({}, {}): transition {} is not positive", run.index_1, run.index_2, transition),
+                });
             }
             let result = EdgeResult { delay, transition };
             let key = (probe.output, run.index_1, run.index_2);
@@ -106,6 +143,34 @@ pub fn delay_tables(deck_path: &Path, deck: &Deck, printed: &Printed, vdd: f64, 
         }
     }
     Ok(tables)
+}
+
+/// The output edges of an arc from its edge deck: settle time and raw
+/// transition at the deck's two loads, the largest over side states.
+pub fn edge_lines(deck_path: &Path, deck: &Deck, arc: &Arc, printed: &Printed, vdd: f64) -> Result<BTreeMap<(String, String, Edge), EdgeLine>> {
+    if deck.runs.len() != 2 || deck.runs[0].load >= deck.runs[1].load {
+        return Err(Error::Measure { deck: deck_path.to_path_buf(), message: "an edge deck needs a light and a heavy point".into() });
+    }
+    let mut found: BTreeMap<Edge, [[f64; 2]; 3]> = BTreeMap::new();
+    for number in 0..2 {
+        for (k, probe) in checked_edges(deck_path, deck, printed, vdd, number)? {
+            let slot = found.entry(probe.output).or_insert([[f64::NEG_INFINITY; 2]; 3]);
+            for (quantity, name) in ["settle", "finish", "slew"].iter().enumerate() {
+                slot[quantity][number] = slot[quantity][number].max(value(deck_path, printed, number, k, name)?);
+            }
+        }
+    }
+    let loads = [deck.runs[0].load, deck.runs[1].load];
+    found
+        .into_iter()
+        .map(|(edge, [settle, finish, transition])| {
+            let line = EdgeLine::new(loads, settle, finish, transition).map_err(|message| Error::Measure {
+                deck: deck_path.to_path_buf(),
+                message: format!("{} edge of {} from {}: {}", edge.name(), arc.pin, arc.related_pin, message),
+            })?;
+            Ok(((arc.related_pin.clone(), arc.pin.clone(), edge), line))
+        })
+        .collect()
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -141,17 +206,19 @@ pub fn capacitances(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::deck::{Probe, Run};
+    use crate::deck::{Check, Probe, Run};
+
+    fn probe(side: usize, output: Edge, before: u8) -> Probe {
+        Probe { side, output, input: Edge::Fall, edge_time: 1e-9, ramp_end: 1.01e-9, end_time: 2e-9, before }
+    }
+
+    fn run(load: f64, probes: Vec<Probe>, checks: Vec<Check>) -> Run {
+        Run { index_1: 0, index_2: 0, transition: 1e-11, load, probes, checks }
+    }
 
     fn deck(sides: usize) -> Deck {
-        let probes = (0..sides)
-            .map(|side| Probe { side, output: Edge::Fall, input: Edge::Fall, edge_time: 1e-9, end_time: 2e-9, before: 1 })
-            .collect();
-        Deck {
-            name: "test".into(),
-            text: String::new(),
-            runs: vec![Run { index_1: 0, index_2: 0, transition: 1e-11, load: 1e-15, probes }],
-        }
+        let probes = (0..sides).map(|side| probe(side, Edge::Fall, 1)).collect();
+        Deck::bare("test", vec![run(1e-15, probes, Vec::new())])
     }
 
     fn output(lines: &[(usize, &str, &str)]) -> String {
@@ -176,10 +243,89 @@ mod tests {
 
     #[test]
     fn state_before_the_edge_is_checked() {
-        let good = output(&[(0, "delay", "2e-10"), (0, "slew", "3e-11"), (0, "before", "1.638"), (0, "end", "0")]);
+        // settled means within 0.5% of the rail: 0.45% passes, 0.55% fails
+        let good = output(&[(0, "delay", "2e-10"), (0, "slew", "3e-11"), (0, "before", "1.7919"), (0, "end", "0")]);
         assert!(measure(&good, 1).is_ok());
-        let wrong = output(&[(0, "delay", "2e-10"), (0, "slew", "3e-11"), (0, "before", "1.602"), (0, "end", "0")]);
+        let wrong = output(&[(0, "delay", "2e-10"), (0, "slew", "3e-11"), (0, "before", "1.7901"), (0, "end", "0")]);
         assert!(measure(&wrong, 1).unwrap_err().to_string().contains("before the edge"));
+    }
+
+    #[test]
+    fn preparation_windows_are_checked() {
+        let checks = vec![Check { output: "Q".into(), level: 1, time: 5e-10 }];
+        let deck = Deck::bare("test", vec![run(1e-15, vec![probe(0, Edge::Fall, 1)], checks)]);
+        let path = Path::new("test.sp");
+        let edge = [(0, "delay", "2e-10"), (0, "slew", "3e-11"), (0, "before", "1.8"), (0, "end", "0")];
+        // 9% of the rail passes the end-of-window band, 11% fails, and a missing check fails
+        for (volts, passes) in [("1.638", true), ("1.602", false)] {
+            let mut lines = edge.to_vec();
+            lines.push((0, "check", volts));
+            let printed = parse(path, &output(&lines)).unwrap();
+            assert_eq!(delay_tables(path, &deck, &printed, 1.8, 1.0).is_ok(), passes, "{}", volts);
+        }
+        let printed = parse(path, &output(&edge)).unwrap();
+        assert!(delay_tables(path, &deck, &printed, 1.8, 1.0).unwrap_err().to_string().contains("check was never printed"));
+    }
+
+    fn edge_deck() -> (Deck, Arc) {
+        let probes = || vec![probe(0, Edge::Fall, 1), probe(1, Edge::Fall, 1)];
+        let deck = Deck::bare("edge", vec![run(1e-15, probes(), Vec::new()), run(100e-15, probes(), Vec::new())]);
+        let arc: Arc = toml::from_str(
+            "pin = \"Q\"\nrelated_pin = \"RESET_B\"\ntiming_type = \"clear\"\nkind = \"delay\"",
+        )
+        .unwrap();
+        (deck, arc)
+    }
+
+    fn edge_output(settle: [[&str; 2]; 2], slew: [[&str; 2]; 2]) -> String {
+        let mut text = String::new();
+        for number in 0..2 {
+            for side in 0..2 {
+                for (name, value) in [
+                    ("delay", "3e-10"),
+                    ("slew", slew[number][side]),
+                    ("before", "1.8"),
+                    ("end", "0"),
+                    ("settle", settle[number][side]),
+                    ("finish", ["1e-10", "2e-10"][number]),
+                ] {
+                    text.push_str(&format!("ogsigma {} {} {} {}\n", number, side, name, value));
+                }
+            }
+        }
+        text
+    }
+
+    #[test]
+    fn edge_line_takes_the_slowest_side_state_in_either_order() {
+        let (deck, arc) = edge_deck();
+        let path = Path::new("edge.sp");
+        for (settle, slew) in [
+            ([["2e-10", "3e-10"], ["9e-10", "8e-10"]], [["2e-11", "1e-11"], ["4e-10", "5e-10"]]),
+            ([["3e-10", "2e-10"], ["8e-10", "9e-10"]], [["1e-11", "2e-11"], ["5e-10", "4e-10"]]),
+        ] {
+            let printed = parse(path, &edge_output(settle, slew)).unwrap();
+            let lines = edge_lines(path, &deck, &arc, &printed, 1.8).unwrap();
+            let line = lines[&("RESET_B".to_string(), "Q".to_string(), Edge::Fall)];
+            assert_eq!(line.settle, [3e-10, 9e-10]);
+            assert_eq!(line.transition, [2e-11, 5e-10]);
+        }
+    }
+
+    #[test]
+    fn edge_line_fails_on_a_missing_or_shrinking_settle() {
+        let (deck, arc) = edge_deck();
+        let path = Path::new("edge.sp");
+        let text = edge_output([["2e-10", "3e-10"], ["9e-10", "8e-10"]], [["2e-11", "1e-11"], ["4e-10", "5e-10"]]);
+        let short = text.replace("ogsigma 1 1 settle 8e-10\n", "");
+        let printed = parse(path, &short).unwrap();
+        assert!(edge_lines(path, &deck, &arc, &printed, 1.8).unwrap_err().to_string().contains("settle was never printed"));
+        let shrinking = edge_output([["2e-10", "9e-10"], ["3e-10", "3e-10"]], [["2e-11", "1e-11"], ["4e-10", "5e-10"]]);
+        let printed = parse(path, &shrinking).unwrap();
+        assert!(edge_lines(path, &deck, &arc, &printed, 1.8).unwrap_err().to_string().contains("not above"));
+        let negative = text.replace("ogsigma 0 0 settle 2e-10", "ogsigma 0 0 settle -2e-10").replace("ogsigma 0 1 settle 3e-10", "ogsigma 0 1 settle -3e-10");
+        let printed = parse(path, &negative).unwrap();
+        assert!(edge_lines(path, &deck, &arc, &printed, 1.8).unwrap_err().to_string().contains("not positive"));
     }
 
     #[test]
@@ -199,7 +345,7 @@ mod tests {
     }
 
     #[test]
-    fn slowest_side_state_wins_in_either_order() {
+    fn largest_delay_and_transition_over_side_states_in_either_order() {
         let lines = |first: &str, second: &str| {
             output(&[
                 (0, "delay", first), (0, "slew", second), (0, "before", "1.8"), (0, "end", "0"),

@@ -1,11 +1,10 @@
 use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 use std::io::{BufRead, BufReader, Write};
+use std::ops::Range;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::process::{Child, Command, Stdio};
 use std::sync::Mutex;
-use std::time::Instant;
 
 use crate::deck::Deck;
 use crate::error::{Error, Result};
@@ -14,13 +13,18 @@ use crate::kit::hex;
 /// Resident memory one ngspice worker may take, for the worker bound.
 const WORKER_BYTES: u64 = 1 << 30;
 
+/// Fewest transients in one range of a split deck. Every session loads the
+/// models once, about 3.7 s of core time at tt, against 0.2 s to 0.5 s a
+/// delay transient of dfrtp_2, so a range of 25 spends at most about 40% of
+/// its simulation time again on loading.
+pub const MIN_RANGE: usize = 25;
+
 pub struct Runner {
     pub build: PathBuf,
     pub jobs: usize,
     pub ngspice_version: String,
     pub model_digest: String,
-    transients: AtomicUsize,
-    fresh: AtomicUsize,
+    pub min_range: usize,
     progress: Mutex<(usize, usize)>,
 }
 
@@ -30,15 +34,72 @@ pub struct Output {
     pub deck_path: PathBuf,
     pub hash: String,
     pub stdout: String,
-    pub cached: bool,
+    /// ngspice sessions that ran for this deck now; none when all came from the cache
+    pub sessions: usize,
+    /// transients simulated now
+    pub transients: usize,
+    /// user and system time of those sessions
+    pub core_seconds: f64,
 }
 
-pub struct Summary {
-    pub decks: usize,
-    pub fresh_decks: usize,
-    pub transients: usize,
-    pub wall_seconds: f64,
-    pub core_seconds: f64,
+/// A range of one deck's points, run as one ngspice session.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Piece {
+    pub deck: usize,
+    pub range: Range<usize>,
+}
+
+/// Splits decks into ranges so that every worker has a session, never below
+/// `min_range` transients a range. A deck of fewer than twice the minimum runs
+/// whole.
+pub fn plan(decks: &[Deck], jobs: usize, min_range: usize) -> Vec<Piece> {
+    let total: usize = decks.iter().map(|deck| deck.runs.len()).sum();
+    let share = total.div_ceil(jobs.max(1)).max(min_range.max(1));
+    let mut pieces = Vec::new();
+    for (index, deck) in decks.iter().enumerate() {
+        let points = deck.runs.len();
+        let count = (points / share).max(1);
+        let mut start = 0;
+        for part in 0..count {
+            let end = start + points / count + usize::from(part < points % count);
+            pieces.push(Piece { deck: index, range: start..end });
+            start = end;
+        }
+    }
+    pieces
+}
+
+/// Ranges must cover a deck in order, each at least `min_range` long unless
+/// one range holds the whole deck.
+pub fn check_ranges(deck: &Deck, ranges: &[Range<usize>], min_range: usize) -> Result<()> {
+    let points = deck.runs.len();
+    let whole = ranges.len() == 1 && ranges[0] == (0..points);
+    let mut next = 0;
+    for range in ranges {
+        if range.start != next || range.end <= range.start {
+            return Err(Error::Deck(format!("{}: ranges {:?} do not cover its {} points in order", deck.name, ranges, points)));
+        }
+        if !whole && range.len() < min_range {
+            return Err(Error::Deck(format!(
+                "{}: range {:?} holds {} transients, fewer than the {} that pay for a model load",
+                deck.name,
+                range,
+                range.len(),
+                min_range
+            )));
+        }
+        next = range.end;
+    }
+    if next != points {
+        return Err(Error::Deck(format!("{}: ranges {:?} do not cover its {} points", deck.name, ranges, points)));
+    }
+    Ok(())
+}
+
+struct Session {
+    stdout: String,
+    core_seconds: f64,
+    fresh: bool,
 }
 
 impl Runner {
@@ -52,15 +113,14 @@ impl Runner {
             jobs,
             ngspice_version: version,
             model_digest,
-            transients: AtomicUsize::new(0),
-            fresh: AtomicUsize::new(0),
+            min_range: MIN_RANGE,
             progress: Mutex::new((0, 0)),
         })
     }
 
     pub fn key(&self, deck: &Deck) -> String {
         let mut hasher = Sha256::new();
-        hasher.update(deck.text.as_bytes());
+        hasher.update(deck.text().as_bytes());
         hasher.update(b"\0");
         hasher.update(self.ngspice_version.as_bytes());
         hasher.update(b"\0");
@@ -68,30 +128,99 @@ impl Runner {
         hex(&hasher.finalize())
     }
 
-    /// Runs every deck, each in one ngspice process with one thread, at most
-    /// `jobs` at once. Results come back in the order of the decks.
+    /// Runs every deck over the workers, split by `plan`. Results come back
+    /// in the order of the decks.
     pub fn run_all(&self, decks: &[Deck]) -> Result<Vec<Output>> {
+        let pieces = plan(decks, self.jobs, self.min_range);
+        let mut splits: Vec<Vec<Range<usize>>> = vec![Vec::new(); decks.len()];
+        for piece in pieces {
+            splits[piece.deck].push(piece.range);
+        }
+        self.run_split(decks, &splits)
+    }
+
+    /// Runs each deck as the given ranges, one ngspice process with one
+    /// thread a range, at most `jobs` at once. A deck whose whole output is
+    /// cached runs nothing; any range that fails fails its deck.
+    pub fn run_split(&self, decks: &[Deck], splits: &[Vec<Range<usize>>]) -> Result<Vec<Output>> {
+        if splits.len() != decks.len() {
+            return Err(Error::Deck(format!("{} splits for {} decks", splits.len(), decks.len())));
+        }
+        for (deck, ranges) in decks.iter().zip(splits) {
+            check_ranges(deck, ranges, self.min_range)?;
+        }
         let total: usize = decks.iter().map(|deck| deck.runs.len()).sum();
         *self.progress.lock().unwrap() = (0, total);
+
+        let deck_dir = self.build.join("decks");
+        let cache_dir = self.build.join("cache");
+        for dir in [&deck_dir, &cache_dir] {
+            std::fs::create_dir_all(dir).map_err(|e| Error::io(dir, e))?;
+        }
+        let mut prepared = Vec::new();
+        let mut work = Vec::new();
+        for (index, (deck, ranges)) in decks.iter().zip(splits).enumerate() {
+            let hash = self.key(deck);
+            let deck_path = deck_dir.join(format!("{}.sp", deck.name));
+            std::fs::write(&deck_path, deck.text()).map_err(|e| Error::io(&deck_path, e))?;
+            let whole = std::fs::read_to_string(cache_dir.join(format!("{}.out", hash))).ok();
+            if whole.is_some() {
+                self.advance(deck.runs.len());
+            } else {
+                work.extend(ranges.iter().map(|range| (index, range.clone())));
+            }
+            prepared.push((deck_path, hash, whole));
+        }
+
         let pool = rayon::ThreadPoolBuilder::new()
             .num_threads(self.jobs)
             .build()
             .map_err(|e| Error::Deck(format!("thread pool: {}", e)))?;
-        pool.install(|| decks.par_iter().map(|deck| self.run_one(deck)).collect())
+        let sessions: Vec<Result<Session>> = pool.install(|| {
+            work.par_iter()
+                .map(|(index, range)| self.run_range(&decks[*index], &prepared[*index].0, &prepared[*index].1, range.clone()))
+                .collect()
+        });
+
+        let mut results = sessions.into_iter();
+        let mut outputs = Vec::new();
+        for (deck, (deck_path, hash, whole)) in decks.iter().zip(prepared) {
+            if let Some(stdout) = whole {
+                outputs.push(Output { deck_path, hash, stdout, sessions: 0, transients: 0, core_seconds: 0.0 });
+                continue;
+            }
+            let mut output = Output { deck_path, hash, stdout: String::new(), sessions: 0, transients: 0, core_seconds: 0.0 };
+            let mut failure = None;
+            for range in &splits[outputs.len()] {
+                match results.next().unwrap() {
+                    Ok(session) => {
+                        output.stdout.push_str(&session.stdout);
+                        if session.fresh {
+                            output.sessions += 1;
+                            output.transients += range.len();
+                            output.core_seconds += session.core_seconds;
+                        }
+                    }
+                    Err(error) => {
+                        failure.get_or_insert(error);
+                    }
+                }
+            }
+            if let Some(error) = failure {
+                return Err(error);
+            }
+            let cached = cache_dir.join(format!("{}.out", output.hash));
+            write_atomic(&cached, &output.stdout, &deck.name)?;
+            outputs.push(output);
+        }
+        Ok(outputs)
     }
 
-    fn run_one(&self, deck: &Deck) -> Result<Output> {
-        let hash = self.key(deck);
-        let deck_dir = self.build.join("decks");
-        std::fs::create_dir_all(&deck_dir).map_err(|e| Error::io(&deck_dir, e))?;
-        let deck_path = deck_dir.join(format!("{}.sp", deck.name));
-        std::fs::write(&deck_path, &deck.text).map_err(|e| Error::io(&deck_path, e))?;
-
-        let cache_dir = self.build.join("cache");
-        let cached_path = cache_dir.join(format!("{}.out", hash));
-        if let Ok(stdout) = std::fs::read_to_string(&cached_path) {
-            self.advance(deck.runs.len());
-            return Ok(Output { deck_path, hash, stdout, cached: true });
+    fn run_range(&self, deck: &Deck, deck_path: &Path, hash: &str, range: Range<usize>) -> Result<Session> {
+        let cached = self.build.join("cache").join(format!("{}.{}-{}.out", hash, range.start, range.end));
+        if let Ok(stdout) = std::fs::read_to_string(&cached) {
+            self.advance(range.len());
+            return Ok(Session { stdout, core_seconds: 0.0, fresh: false });
         }
 
         // a worker's folder is its pool index, so a run outside the pool could share one
@@ -100,65 +229,29 @@ impl Runner {
         let folder = self.build.join("run").join(format!("worker{}", worker));
         std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
         let local = folder.join("deck.sp");
-        std::fs::write(&local, &deck.text).map_err(|e| Error::io(&local, e))?;
+        std::fs::write(&local, deck.range_text(range.clone())?).map_err(|e| Error::io(&local, e))?;
 
-        let stdout = self.ngspice(&folder, &deck_path, deck.runs.len())?;
-        self.transients.fetch_add(deck.runs.len(), Ordering::Relaxed);
-        self.fresh.fetch_add(1, Ordering::Relaxed);
-
-        std::fs::create_dir_all(&cache_dir).map_err(|e| Error::io(&cache_dir, e))?;
-        let partial = cache_dir.join(format!("{}.part{}", hash, worker));
-        std::fs::write(&partial, &stdout).map_err(|e| Error::io(&partial, e))?;
-        std::fs::rename(&partial, &cached_path).map_err(|e| Error::io(&cached_path, e))?;
-        Ok(Output { deck_path, hash, stdout, cached: false })
+        let (stdout, core_seconds) = self.ngspice(&folder, deck_path, range.clone())?;
+        write_atomic(&cached, &stdout, &deck.name)?;
+        Ok(Session { stdout, core_seconds, fresh: true })
     }
 
-    fn ngspice(&self, folder: &Path, deck_path: &Path, runs: usize) -> Result<String> {
-        let fail = |message: String| Error::Run { deck: deck_path.to_path_buf(), message };
-        let mut child = Command::new("ngspice")
-            .args(["-b", "deck.sp"])
-            .current_dir(folder)
-            .env("OMP_NUM_THREADS", "1")
-            .stdin(Stdio::null())
-            .stdout(Stdio::piped())
-            .stderr(Stdio::piped())
-            .spawn()
-            .map_err(|e| fail(format!("cannot start ngspice: {}", e)))?;
-
-        let stderr = child.stderr.take().unwrap();
-        let errors = std::thread::spawn(move || {
-            let mut text = String::new();
-            for line in BufReader::new(stderr).lines().map_while(|line| line.ok()) {
-                text.push_str(&line);
-                text.push('\n');
-            }
-            text
-        });
-
-        let mut stdout = String::new();
-        let mut last_run = None;
-        for line in BufReader::new(child.stdout.take().unwrap()).lines() {
-            let line = line.map_err(|e| fail(format!("reading ngspice output: {}", e)))?;
-            if let Some(run) = result_run(&line) {
-                if last_run != Some(run) {
+    fn ngspice(&self, folder: &Path, deck_path: &Path, range: Range<usize>) -> Result<(String, f64)> {
+        let fail = |message: String| Error::Run { deck: deck_path.to_path_buf(), message: format!("points {:?}: {}", range, message) };
+        let mut seen: Vec<usize> = Vec::new();
+        let (stdout, core_seconds) = session(folder, |line| {
+            if let Some(run) = result_run(line) {
+                if seen.last() != Some(&run) {
                     self.advance(1);
-                    last_run = Some(run);
+                    seen.push(run);
                 }
             }
-            stdout.push_str(&line);
-            stdout.push('\n');
+        })
+        .map_err(fail)?;
+        if !seen.iter().copied().eq(range.clone()) {
+            return Err(fail(format!("ngspice printed results for transients {:?}", seen)));
         }
-        let status = child.wait().map_err(|e| fail(format!("waiting for ngspice: {}", e)))?;
-        let stderr = errors.join().map_err(|_| fail("the stderr reader stopped".into()))?;
-        stdout.push_str(&stderr);
-        if !status.success() {
-            let tail: Vec<&str> = stdout.lines().rev().take(8).collect();
-            return Err(fail(format!("ngspice exited with {}: {}", status, tail.into_iter().rev().collect::<Vec<_>>().join(" | "))));
-        }
-        if last_run.map(|run| run + 1) != Some(runs) {
-            return Err(fail(format!("ngspice printed results for {} of {} transients", last_run.map_or(0, |r| r + 1), runs)));
-        }
-        Ok(stdout)
+        Ok((stdout, core_seconds))
     }
 
     /// Progress on stderr, one line at every tenth of the points.
@@ -171,16 +264,85 @@ impl Runner {
             let _ = writeln!(std::io::stderr().lock(), "ogsigma: {} of {} points", done, total);
         }
     }
+}
 
-    pub fn summary(&self, decks: usize, started: Instant, core_before: f64) -> Result<Summary> {
-        Ok(Summary {
-            decks,
-            fresh_decks: self.fresh.load(Ordering::Relaxed),
-            transients: self.transients.load(Ordering::Relaxed),
-            wall_seconds: started.elapsed().as_secs_f64(),
-            core_seconds: children_cpu_seconds()? - core_before,
-        })
+/// Runs `deck.sp` in a folder as one ngspice process with one thread, and
+/// returns what it printed, stderr last, with the user and system time it
+/// used. Each stdout line passes through `each_line` as it comes.
+pub fn session(folder: &Path, mut each_line: impl FnMut(&str)) -> std::result::Result<(String, f64), String> {
+    let mut child = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped())
+        .spawn()
+        .map_err(|e| format!("cannot start ngspice: {}", e))?;
+
+    let stderr = child.stderr.take().unwrap();
+    let errors = std::thread::spawn(move || {
+        let mut text = String::new();
+        for line in BufReader::new(stderr).lines().map_while(|line| line.ok()) {
+            text.push_str(&line);
+            text.push('\n');
+        }
+        text
+    });
+
+    let mut stdout = String::new();
+    let mut reading = Ok(());
+    for line in BufReader::new(child.stdout.take().unwrap()).lines() {
+        match line {
+            Ok(line) => {
+                each_line(&line);
+                stdout.push_str(&line);
+                stdout.push('\n');
+            }
+            Err(error) => {
+                reading = Err(format!("reading ngspice output: {}", error));
+                let _ = child.kill();
+                break;
+            }
+        }
     }
+    let (exit, core_seconds) = reap(&child).map_err(|e| format!("waiting for ngspice: {}", e))?;
+    let stderr = errors.join().map_err(|_| "the stderr reader stopped".to_string())?;
+    reading?;
+    stdout.push_str(&stderr);
+    if exit != Some(0) {
+        let tail: Vec<&str> = stdout.lines().rev().take(8).collect();
+        let status = exit.map_or("a signal".to_string(), |code| format!("exit status {}", code));
+        return Err(format!("ngspice ended with {}: {}", status, tail.into_iter().rev().collect::<Vec<_>>().join(" | ")));
+    }
+    Ok((stdout, core_seconds))
+}
+
+fn write_atomic(path: &Path, text: &str, deck: &str) -> Result<()> {
+    let partial = path.with_extension(format!("part.{}", std::process::id()));
+    std::fs::write(&partial, text).map_err(|e| Error::io(&partial, e))?;
+    std::fs::rename(&partial, path).map_err(|e| Error::Deck(format!("{}: caching {}: {}", deck, path.display(), e)))
+}
+
+/// Waits for a child and returns its exit code (none after a signal) and
+/// the user and system time it used.
+fn reap(child: &Child) -> std::io::Result<(Option<i32>, f64)> {
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data, and wait4 writes only into the two locals
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        let pid = unsafe { libc::wait4(child.id() as libc::pid_t, &mut status, 0, &mut usage) };
+        if pid >= 0 {
+            break;
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            return Err(error);
+        }
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
+    let exit = libc::WIFEXITED(status).then(|| libc::WEXITSTATUS(status));
+    Ok((exit, seconds(usage.ru_utime) + seconds(usage.ru_stime)))
 }
 
 fn result_run(line: &str) -> Option<usize> {
@@ -214,16 +376,115 @@ fn available_memory() -> Result<u64> {
         .ok_or_else(|| Error::Kit("/proc/meminfo has no MemAvailable".into()))
 }
 
-/// User and system time of all reaped child processes, from /proc (USER_HZ is 100).
-pub fn children_cpu_seconds() -> Result<f64> {
-    let path = Path::new("/proc/self/stat");
-    let text = std::fs::read_to_string(path).map_err(|e| Error::io(path, e))?;
-    let after_name = text.rsplit_once(')').map(|(_, rest)| rest).unwrap_or("");
-    let fields: Vec<&str> = after_name.split_whitespace().collect();
-    // cutime and cstime are fields 16 and 17 of the whole line
-    let ticks = |index: usize| -> Option<f64> { fields.get(index)?.parse::<f64>().ok() };
-    match (ticks(13), ticks(14)) {
-        (Some(user), Some(system)) => Ok((user + system) / 100.0),
-        _ => Err(Error::Kit("cannot read child times from /proc/self/stat".into())),
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::deck::Run;
+
+    fn deck(points: usize) -> Deck {
+        let runs = (0..points)
+            .map(|_| Run { index_1: 0, index_2: 0, transition: 1e-11, load: 1e-15, probes: Vec::new(), checks: Vec::new() })
+            .collect();
+        Deck::bare("test", runs)
+    }
+
+    fn ranges(pieces: &[Piece], index: usize) -> Vec<Range<usize>> {
+        pieces.iter().filter(|piece| piece.deck == index).map(|piece| piece.range.clone()).collect()
+    }
+
+    #[test]
+    fn plan_fills_the_workers_and_keeps_the_minimum() {
+        let decks = [deck(49), deck(49), deck(12)];
+        // 110 points on 8 workers: 14 a worker, so 3 ranges of each 49-point deck
+        let pieces = plan(&decks, 8, 12);
+        assert_eq!(ranges(&pieces, 0), [0..17, 17..33, 33..49]);
+        assert_eq!(ranges(&pieces, 2), [0..12]);
+        for piece in &pieces {
+            assert!(piece.range.len() >= 12 || piece.range.len() == decks[piece.deck].runs.len());
+        }
+        // two workers: every deck whole
+        let pieces = plan(&decks, 2, 12);
+        assert_eq!(pieces.len(), 3);
+        // many workers never go below the minimum
+        let pieces = plan(&decks, 64, 12);
+        assert_eq!(ranges(&pieces, 0), [0..13, 13..25, 25..37, 37..49]);
+        // a deck just under twice the minimum stays whole
+        assert_eq!(ranges(&plan(&[deck(23)], 8, 12), 0), [0..23]);
+        assert_eq!(ranges(&plan(&[deck(24)], 8, 12), 0), [0..12, 12..24]);
+    }
+
+    // an RC step, one point a time constant; the point named `silent` prints nothing
+    fn rc_deck(points: usize, silent: Option<usize>) -> Deck {
+        let head = "* rc steps\nr1 a b 1k\nc1 b 0 1p\nva a 0 pwl(0 0 10p 1)\n.control\nset num_threads=1\n";
+        let texts = (0..points)
+            .map(|point| {
+                let echo = if Some(point) == silent { String::new() } else { format!("echo \"ogsigma {point} 0 v $&v\"\n") };
+                format!("alter r1 {}k\ntran 1p 2n\nmeas tran v find v(b) at=1n\n{}destroy all\n", point + 1, echo)
+            })
+            .collect();
+        let runs = (0..points)
+            .map(|_| Run { index_1: 0, index_2: 0, transition: 1e-11, load: 1e-12, probes: Vec::new(), checks: Vec::new() })
+            .collect();
+        Deck::from_points("rc", head, texts, "quit\n.endc\n.end\n", runs)
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("ogsigma-run-{}-{}", name, std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    #[test]
+    fn failed_range_fails_its_deck() {
+        let folder = scratch("failed");
+        let mut runner = Runner::new(&folder, Some(2), "test".into()).unwrap();
+        runner.min_range = 2;
+        let deck = rc_deck(4, Some(3));
+        let error = runner.run_split(std::slice::from_ref(&deck), &[vec![0..2, 2..4]]).unwrap_err().to_string();
+        assert!(error.contains("points 2..4"), "{}", error);
+        // the good range is kept for a resumed run, the deck's output is not
+        let cache: Vec<String> = std::fs::read_dir(folder.join("cache"))
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name().to_string_lossy().to_string())
+            .collect();
+        assert_eq!(cache.len(), 1, "{:?}", cache);
+        assert!(cache[0].ends_with(".0-2.out"));
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn split_and_whole_print_the_same_and_cost_is_counted() {
+        let folder = scratch("split");
+        let mut runner = Runner::new(&folder, Some(2), "test".into()).unwrap();
+        runner.min_range = 2;
+        let deck = rc_deck(4, None);
+        let split = runner.run_split(std::slice::from_ref(&deck), &[vec![0..2, 2..4]]).unwrap().remove(0);
+        assert_eq!((split.sessions, split.transients), (2, 4));
+        assert!(split.core_seconds > 0.0);
+        let values = |stdout: &str| stdout.lines().filter(|line| line.starts_with("ogsigma ")).map(String::from).collect::<Vec<_>>();
+        assert_eq!(values(&split.stdout).len(), 4);
+        // the whole deck now comes from the cache
+        let again = runner.run_split(std::slice::from_ref(&deck), &[vec![0..4]]).unwrap().remove(0);
+        assert_eq!((again.sessions, again.core_seconds), (0, 0.0));
+        assert_eq!(values(&again.stdout), values(&split.stdout));
+        let _ = std::fs::remove_dir_all(&folder);
+        let whole = Runner::new(&scratch("whole"), Some(1), "test".into()).unwrap().run_split(std::slice::from_ref(&deck), &[vec![0..4]]).unwrap().remove(0);
+        assert_eq!(values(&whole.stdout), values(&split.stdout));
+        let _ = std::fs::remove_dir_all(scratch("whole"));
+    }
+
+    #[test]
+    fn ranges_below_the_minimum_or_out_of_order_are_refused() {
+        let deck = deck(24);
+        assert!(check_ranges(&deck, &[0..12, 12..24], 12).is_ok());
+        assert!(check_ranges(&deck, &[0..24], 12).is_ok());
+        let short = check_ranges(&deck, &[0..13, 13..24], 12).unwrap_err().to_string();
+        assert!(short.contains("fewer than the 12"), "{}", short);
+        assert!(check_ranges(&deck, &[0..12, 13..24], 12).is_err());
+        assert!(check_ranges(&deck, &[12..24, 0..12], 12).is_err());
+        assert!(check_ranges(&deck, &[0..12], 12).is_err());
+        assert!(check_ranges(&deck, &[], 12).is_err());
+        // a deck shorter than the minimum still runs whole
+        assert!(check_ranges(&self::deck(5), &[0..5], 12).is_ok());
     }
 }

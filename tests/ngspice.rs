@@ -1,13 +1,16 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
-use ogsigma::cell::Cell;
+use ogsigma::cell::{Arc, Cell};
+use ogsigma::characterise::{arc_grid, measure_edges, setting};
 use ogsigma::corner;
-use ogsigma::deck::{Deck, Driver, Setting, Thresholds};
+use ogsigma::deck::Deck;
 use ogsigma::kit::Kit;
-use ogsigma::liberty::read::read_header;
+use ogsigma::liberty::read::{read_cell_tables, read_header};
 use ogsigma::measure;
 use ogsigma::run::Runner;
+use ogsigma::window::Windows;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_2";
 
@@ -18,22 +21,35 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
+/// The cell's own measured edges at tt, as the build measures them, once
+/// for every test of this file.
+fn windows() -> &'static Windows {
+    static WINDOWS: OnceLock<Windows> = OnceLock::new();
+    WINDOWS.get_or_init(|| {
+        let kit = Kit::from_env().unwrap();
+        let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
+        let corners = corner::load(Path::new("corners.toml")).unwrap();
+        let tt = corner::find(&corners, "tt").unwrap();
+        let reference = kit.reference_liberty();
+        let header = read_header(&reference).unwrap();
+        let tables = read_cell_tables(&reference, CELL).unwrap();
+        let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+        let arcs: Vec<&Arc> = cell.delay_arcs().collect();
+        let grids: Vec<_> = arcs.iter().map(|arc| arc_grid(&tables, arc).unwrap()).collect();
+        let runner = Runner::new(&scratch("edges"), Some(2), kit.model_digest("tt").unwrap()).unwrap();
+        measure_edges(&setting, &runner, &arcs, &grids).unwrap().0
+    })
+}
+
 fn clock_deck(transitions: &[f64], loads: &[f64]) -> Deck {
     let kit = Kit::from_env().unwrap();
     let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
     let corners = corner::load(Path::new("corners.toml")).unwrap();
     let tt = corner::find(&corners, "tt").unwrap();
     let header = read_header(&kit.reference_liberty()).unwrap();
-    let setting = Setting {
-        kit: &kit,
-        cell: &cell,
-        corner: tt,
-        thresholds: Thresholds::from_header(&header),
-        driver: Driver::from_header(&header).unwrap(),
-        templates: Path::new("decks"),
-    };
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
     let arc = cell.delay_arcs().find(|arc| arc.related_pin == "CLK").unwrap();
-    setting.delay_deck(arc, transitions, loads).unwrap()
+    setting.delay_deck(arc, transitions, loads, windows()).unwrap()
 }
 
 fn program_sizes(output: &str) -> Vec<f64> {
@@ -53,7 +69,7 @@ fn memory_of_300_transients_stays_flat() {
     let deck = clock_deck(&[10e-12], &loads);
     let mut points = 0;
     let mut text = String::new();
-    for line in deck.text.lines() {
+    for line in deck.text().lines() {
         text.push_str(line);
         text.push('\n');
         if line == "destroy all" {
@@ -83,16 +99,16 @@ fn memory_of_300_transients_stays_flat() {
 fn device_outside_its_bins_is_an_error() {
     // doubling a special_nfet_01v8 length leaves the model's bins
     let mut deck = clock_deck(&[10e-12], &[1e-15]);
-    let x8 = deck.text.lines().find(|line| line.starts_with("X8 ")).unwrap().to_string();
+    let x8 = deck.text().lines().find(|line| line.starts_with("X8 ")).unwrap().to_string();
     assert!(x8.contains("special_nfet_01v8") && x8.ends_with("l=150000u"));
-    deck.text = deck.text.replace(&x8, &x8.replace("l=150000u", "l=300000u"));
+    deck.edit_head(&x8, &x8.replace("l=150000u", "l=300000u"));
     deck.name = "outside_bins".into();
 
     let folder = scratch("bins");
     let runner = Runner::new(&folder, Some(1), "test".into()).unwrap();
     let error = runner.run_all(&[deck]).unwrap_err().to_string();
     assert!(error.contains("outside_bins.sp"), "{}", error);
-    assert!(error.contains("ngspice exited"), "{}", error);
+    assert!(error.contains("ngspice ended with exit status"), "{}", error);
 }
 
 #[test]
@@ -132,5 +148,43 @@ fn one_point_against_a_second_simulation() {
             point.transition,
             transition
         );
+    }
+}
+
+#[test]
+fn split_and_whole_deck_print_identical_values() {
+    // the quickest and slowest inputs at three loads, run whole and as two ranges
+    let deck = clock_deck(&[10e-12, 1.5e-9], &[0.5e-15, 12.694e-15, 322.276e-15]);
+    let values = |stdout: &str| stdout.lines().filter(|line| line.starts_with("ogsigma ")).map(String::from).collect::<Vec<_>>();
+    let mut whole = Runner::new(&scratch("whole"), Some(2), "test".into()).unwrap();
+    whole.min_range = 3;
+    let whole = whole.run_split(std::slice::from_ref(&deck), &[vec![0..6]]).unwrap().remove(0);
+    let mut split = Runner::new(&scratch("split"), Some(2), "test".into()).unwrap();
+    split.min_range = 3;
+    let split = split.run_split(std::slice::from_ref(&deck), &[vec![0..3, 3..6]]).unwrap().remove(0);
+    assert_eq!(split.sessions, 2);
+    assert_eq!(values(&whole.stdout).len(), 6 * 8);
+    assert_eq!(values(&whole.stdout), values(&split.stdout));
+}
+
+#[test]
+fn windows_count_from_the_end_of_the_ramp() {
+    // at the 1.5 ns index the clock ramp alone lasts 2.5 ns
+    let deck = clock_deck(&[1.5e-9], &[0.5e-15]);
+    let windows = windows();
+    let probes = &deck.runs[0].probes;
+    assert_eq!(probes.len(), 2);
+    for (k, probe) in probes.iter().enumerate() {
+        assert!((probe.ramp_end - probe.edge_time - 2.5e-9).abs() < 1e-15, "{:?}", probe);
+        let window = if k == 0 {
+            windows.measured("CLK", "Q", probe.output, 0.5e-15).unwrap()
+        } else {
+            windows.last("CLK", "Q", probe.output, 0.5e-15).unwrap()
+        };
+        assert!((probe.end_time - probe.ramp_end - window).abs() < 1e-15, "{:?}", probe);
+        if k > 0 {
+            // the next edge starts only after the previous window and two ramps of 83 ps
+            assert!(probe.edge_time >= probes[k - 1].end_time + 2.0 * 50e-12 / 0.6 - 1e-15);
+        }
     }
 }

@@ -6,16 +6,16 @@ failed=0
 failures=()
 
 step() {
-    local name=$1
+    local name=$1 started=$SECONDS
     shift
     echo "== $name"
     if "$@"; then
         passed=$((passed + 1))
-        echo "== $name: passed"
+        echo "== $name: passed in $((SECONDS - started)) s"
     else
         failed=$((failed + 1))
         failures+=("$name")
-        echo "== $name: FAILED"
+        echo "== $name: FAILED in $((SECONDS - started)) s"
     fi
 }
 

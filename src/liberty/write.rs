@@ -6,6 +6,7 @@ use crate::corner::Corner;
 use crate::deck::{Driver, Thresholds};
 use crate::error::{Error, Result};
 use crate::measure::PinCapacitance;
+use crate::window::{self, Windows};
 
 /// Liberty units of the written files. Every time and capacitance passes
 /// through `time` or `capacitance` on its way out.
@@ -56,6 +57,8 @@ pub struct CellModel {
     pub capacitance: BTreeMap<String, PinCapacitance>,
     pub capacitance_deck: (String, String),
     pub timing: Vec<TimingGroup>,
+    pub windows: Windows,
+    pub edge_decks: Vec<(String, String)>,
 }
 
 pub struct LibraryHeader<'a> {
@@ -189,6 +192,28 @@ fn cell(model: &CellModel) -> Result<String> {
     let cell = &model.cell;
     let mut out = String::new();
     writeln!(out, "  cell (\"{}\") {{", cell.name).unwrap();
+    writeln!(out, "    /* output edges from the edge decks, each at the lightest and heaviest grid load: time from the end of").unwrap();
+    writeln!(out, "       the input ramp to {}% and to {}% of the rail, and 20% to 80% time; windows are {} times the first two", window::SETTLED_MARGIN * 100.0, crate::measure::RAIL_MARGIN * 100.0, window::WINDOW_MARGIN).unwrap();
+    for ((related, output, edge), line) in &model.windows.lines {
+        let pair = |values: [f64; 2]| format!("{:.1} and {:.1} ps", values[0] * 1e12, values[1] * 1e12);
+        writeln!(
+            out,
+            "       {} to {} {} at {:.4} and {:.4} fF: settled {}, end band {}, transition {}",
+            related,
+            output,
+            edge.name(),
+            line.loads[0] * 1e15,
+            line.loads[1] * 1e15,
+            pair(line.settle),
+            pair(line.finish),
+            pair(line.transition)
+        )
+        .unwrap();
+    }
+    for (deck, hash) in &model.edge_decks {
+        writeln!(out, "       {} sha256 {}", deck, hash).unwrap();
+    }
+    writeln!(out, "    */").unwrap();
     writeln!(out, "    area : {};", number(model.area)).unwrap();
     for pg in &cell.pg_pins {
         writeln!(out, "    pg_pin (\"{}\") {{", pg.name).unwrap();

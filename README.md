@@ -13,7 +13,7 @@ make lib      # characterise every built cell and corner, merge into liberty/
 make check    # unit tests, the CI slice, signoff on both, the pending list
 ```
 
-`make lib` writes one fragment per cell and corner under `build/fragments/` and merges the fragments of a corner into `liberty/ogsigma_hd__tt_025C_1v80.lib`. `JOBS=N` limits the number of ngspice processes. Decks are cached under `build/cache` by the SHA-256 of the deck text, the ngspice version and the model files, so a second build simulates only what changed.
+`make lib` writes one fragment per cell and corner under `build/fragments/` and merges the fragments of a corner into `liberty/ogsigma_hd__tt_025C_1v80.lib`. Each cell is measured in two passes: one edge deck per delay arc finds how long the cell's output edges take to settle, and the delay decks then size every settle window from those edges (doc/measurement.rst, Windows). `JOBS=N` limits the number of ngspice processes; where there are fewer decks than workers, a deck is split into ranges of at least 25 transients. Decks are cached under `build/cache` by the SHA-256 of the deck text, the ngspice version and the model files, so a second build simulates only what changed.
 
 | command | what it does |
 |---|---|
@@ -21,13 +21,32 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `ogsigma merge --out FILE FRAGMENT...` | joins the fragments of one corner into one library |
 | `make slice` | builds the CI slice into `build/slice/` |
 | `make slice-commit` | copies the slice to `liberty/slice/`, where signoff's `rebuilt` check compares it |
+| `make bench` | times dfrtp_2 CLK to Q at tt three ways (below); not part of `make check` |
 | `make lock` | copies the locked signoff limits into `signoff/` |
 
 ## Run figures
 
-The dfrtp_2 tt build of 2026-12-22 (`make lib` from an empty cache, ngspice 45, 8 workers, 3 decks) ran 110 transients in 95.0 s wall and 161.4 s of ngspice core time, as its run summary printed. Against the kit's tt tables, signoff's `reference` check gave a median error of 17.97% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed.
+The dfrtp_2 tt build of 2026-12-22 (`make lib` from an empty cache, ngspice 45, 8 workers) printed this run summary, in ngspice core seconds with model loads included:
 
-## Sign-off
+| decks | sessions | transients | core time | a transient |
+|---|---|---|---|---|
+| edge, 2 | 2 | 4 | 14.8 s | 3.7 s |
+| delay, 2 | 2 | 98 | 44.1 s | 0.45 s |
+| capacitance, 1 | 1 | 12 | 13.3 s | 1.1 s |
+
+The whole build took 41.5 s of wall time. The same decks at `JOBS=2` cost 37.9 s for the delay decks, 0.39 s a transient. The first build, with a fixed 25 kOhm settle window after every edge, spent 161.4 s on 110 transients. Against the kit's tt tables, signoff's `reference` check gave a median error of 18.20% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed.
+
+`make bench` runs the 49 grid points of dfrtp_2 CLK to Q at tt three ways and prints the ngspice core time of each: the product's delay deck as one session, one session a point with a model load each as a per-point characteriser runs them, and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_floor.sp` with one preparation clock, both Q edges a transient and the least windows that pass its checks, as the floor. The product and floor decks run three times in turn and the least of each counts. The floor's windows come from a survey run of the same deck with long windows, which is not counted. The run of 2026-12-22 gave:
+
+| way | sessions | ngspice core time | a point |
+|---|---|---|---|
+| product's deck | 1 | 10.78 s | 0.220 s |
+| one session a point | 49 | 211.48 s | 4.316 s |
+| floor deck by hand | 1 | 10.12 s | 0.207 s |
+
+The product's deck took 1.06 times the floor's core time, and one session a point 19.6 times the product's. The three runs of each deck spread from 10.78 s to 13.72 s and from 10.12 s to 11.64 s. The floor's least windows read CLK to Q fall up to 0.43% short of the product's (318.13 ps against 319.51 ps at 10 ps and 37.3 fF), because they end as soon as Q enters the settled band.
+
+## Sign-off## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run signoff/slice.toml` on the slice it has just built and `signoff run signoff/ogsigma.toml` on the committed libraries, and fails when either fails. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints and which also lists every part of the specification that is not built yet.
 
@@ -47,4 +66,4 @@ The project needs `signoff`, the sign-off command installed on the machine. CI r
 
 ## Crates
 
-clap, nom, rayon, serde with toml, and sha2. nalgebra and plotters come with the statistics and the histograms.
+clap, nom, rayon, serde with toml, sha2, and libc for the core time of each ngspice process. nalgebra and plotters come with the statistics and the histograms.
