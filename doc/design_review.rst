@@ -103,7 +103,7 @@ First review
      - Measured by the first dfrtp_2 tt build of 2026-12-22: 110 transients
        in 161 s of ngspice core time, about 1.4 s each. With windows from the
        cell's own edge the delay decks cost 0.39 s a transient at two
-       workers and 0.45 s at eight, model loads included (see F1).
+       workers and 0.37 s at eight, model loads included (see F1).
    * - R11
      - A chance miss of the sigma check cannot be cleared with fixed seeds.
      - medium
@@ -176,11 +176,12 @@ searches under A4.
      - Tighter settle windows from a measured output resistance, a ceiling
        chosen from the error survey, per-item costs measured again, and the
        budget restated.
-     - Windows from the cell's own edge (doc Measurement, Windows): the
-       dfrtp_2 tt delay decks cost 37.9 s of ngspice core time for 98
-       transients at two workers (0.39 s each) and 44.1 s at eight (0.45 s),
-       model loads included, against the plan's restated 0.45 s. The ceiling
-       rule stands, with the edge now measured.
+     - Windows from the cell's own edge (doc Measurement, Windows): in the
+       dfrtp_2 tt builds of 2026-12-22 from an empty cache the delay decks
+       cost 38.1 s of ngspice core time for 98 transients at two workers
+       (0.39 s each) and 36.1 s at eight (0.37 s), model loads included,
+       against the plan's restated 0.45 s. The ceiling rule stands, with the
+       edge now measured.
    * - F2
      - Clock-gate setup and hold and min_pulse_width still compare pushout
        with the nominal delay under Monte Carlo. In 400 tt_mm samples of
@@ -266,4 +267,57 @@ here.
      - medium
      - One arrival a transient; simulated time and the secant are the levers.
      - Not built (``plan:review:M5``).
+
+Review of the window rules
+--------------------------
+
+The windows as built (edge decks, the settled band, the time step from the
+measured edge, reset-prepared clock arcs and split decks) went to one reviewer
+with the specification and the plan. It ran its own ngspice decks for all six
+cells at tt, ss, sf, fs and ff, matched the product's tt edge deck within
+0.1 ps, and found no window that closed before its output settled. It did not
+run a 1.5 ns input, dlclkp_4's GATE lead, edfxtp_1's DE or sdfxtp_1's SCE
+leads, dlclkp_4 and dlxtp_1 at fs and ff, dfbbn_1's CLK_N loads, Monte Carlo
+windows, the product's runner or signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With edge figures taken at two loads, the end-band line under-read
+       dfbbn_1's SET_B to Q_N at sf by 19.6% at 7.5 fF, leaving 0.9 ps of the
+       1.2 margin, and dfrtp_2's RESET_B to Q at sf by 17.6% at 12.694 fF.
+     - medium
+     - The edge deck adds the middle grid load, and each figure is linear
+       between three loads.
+     - Built: ``edge_deck`` in ``src/deck.rs`` and the three-load test of
+       ``src/window.rs``; dfrtp_2's CLK to Q lines at tt under-read by at most
+       3% (doc Measurement, Windows). Other cells and corners are not built.
+   * - W2
+     - A step that names no output level gets the short window, so a D step
+       of dlxtp_1 with GATE high, which moves Q (4975 ps to settle at
+       160 fF), would be sized at 186.5 ps and go unchecked where no measured
+       edge follows.
+     - medium
+     - Every step that names no output level is checked to leave every
+       output at its level. Checking each step against the cell's function
+       comes with dlxtp_1.
+     - Built in part: the hold check and its test
+       ``a_step_that_names_no_level_must_hold_the_output`` in
+       ``src/measure.rs``. The function check is not built
+       (``plan:review:W2``).
+   * - W3
+     - On dfrtp_2 RESET_B to Q at tt and 0.5 fF, Q entered the settled band
+       at 183.5 ps after the ramp, left it again (9.5 mV) and stayed inside
+       only from 208.5 ps, while the edge deck read the first entry.
+     - low
+     - The edge deck reads the last entry into each band within the window.
+     - Built: ``meas ... cross=last`` in the edge deck, now 209.3 ps at that
+       point, and the edge-line tests of ``src/measure.rs``.
 

@@ -34,12 +34,15 @@ Windows
 Each step is followed by a window counted from the end of its last ramp. The
 window is sized from the cell's own output edges, measured once per cell and
 corner by an edge deck for each delay arc. The edge deck runs the arc's own
-transient at the quickest grid transition and at the lightest and heaviest
-grid loads, with windows of 1 ns plus 25 kOhm times the load, and reads for
-each output edge the time from the end of the input ramp until the output
-enters the settled band (0.5% of the supply from its rail) and the end band
-(10%), and its 20% to 80% time. The slowest side state counts. Between and
-beyond the two loads each figure is taken as linear in the load.
+transient at the quickest grid transition and at the lightest, middle and
+heaviest grid loads, with windows of 1 ns plus 25 kOhm times the load, and
+reads for each output edge the time from the end of the input ramp until the
+output last enters the settled band (0.5% of the supply from its rail) and
+the end band (10%), and its 20% to 80% time. The last entry counts, because an
+output can reach a band and leave it again: on dfrtp_2's RESET_B to Q at
+0.5 fF, Q first came within 0.5% at 183 ps after the ramp and stayed there
+only from 209 ps. The slowest side state counts. Between the three loads each
+figure is linear in the load, and beyond them it follows the nearest segment.
 
 .. list-table::
    :header-rows: 1
@@ -66,16 +69,31 @@ rising and the clock for the fall following, a window that just reached the
 end band left Q 6% off its rail and read CLK to Q fall 6.1% short (737.2 ps
 against 784.7 ps). At 1.5 times that window it read 0.74% short and at 2 times
 0.09% short (ngspice 45, 2026-12-22, deck run by hand from the first build's
-deck). The line through two loads under-reads the dfrtp_2 fall edge between
-them, by up to 2% for the settled band and up to 10% for the end band at
-12.7 fF (the same survey at every grid load), and the margin of 1.2 covers
-both.
+deck).
 
-The quickest settled-band time at the lightest load, 186 ps for dfrtp_2 at tt
-(RESET_B to Q), gives a 223 ps window after a data or side-input step. With D
+The middle load is there because the edges are not linear in the load. Through
+the lightest and heaviest loads alone, the line under-read dfrtp_2's CLK to Q
+fall at tt by up to 2% for the settled band and 10% for the end band, and the
+design review found up to 19.6% for dfbbn_1's SET_B to Q_N at sf, which left
+the margin of 1.2 almost used up. With the middle load the line under-reads
+dfrtp_2's CLK to Q edges at tt by at most 3% at any grid load (end band of the
+fall at 4.32 fF, 254 ps against 247 ps; survey of every grid load with the
+first build's clock sequence, ngspice 45, 2026-12-22). RESET_B to Q was not
+surveyed at every load.
+
+The quickest settled-band time at the lightest load, 209 ps for dfrtp_2 at tt
+(RESET_B to Q), gives a 251 ps window after a data or side-input step. With D
 100 ps or more ahead of the clock, CLK to Q rise at 4.32 fF lay within 0.07 ps
 of its value with D 2 ns ahead, and with RESET_B released 100 ps or more ahead,
-within 0.02 ps (ngspice 45, 2026-12-22, deck run by hand).
+within 0.02 ps (ngspice 45, 2026-12-22, deck run by hand). The design review
+swept the data and reset leads of dfrtp_2, edfxtp_1, sdfxtp_1 and dfbbn_1 at
+tt and ss, and at each cell's own window the delay moved by at most 0.64%
+(1.2 ps).
+
+A step that names no output level must leave every output at the level it had
+when the step began, within the 10% band, or the point is an error. A step
+that moves an output without saying so would otherwise get the short window
+and go unchecked where no measured edge follows.
 
 Time step
 ---------
@@ -147,6 +165,8 @@ names the deck, and no value is put in its place.
 * At the end of each measured edge's window the output sits within 10% of the
   rail it switched to, and so does every output that a preparation step names
   at the end of that step's window.
+* Over a preparation step that names no output level, every output stays
+  within 10% of the rail it started at.
 
 Delay is taken from the input's 50% crossing to the output's 50% crossing, and
 transition from 20% to 80% divided by ``slew_derate_from_library`` (1.0 in the
@@ -156,8 +176,8 @@ each taken on its own. A table is then an envelope of every state that the arc
 allows, so no state drives a later stage with a slower edge than the library
 gives. The two can come from different states: on dfrtp_2's RESET_B to Q at
 1.5 ns and 4.32 fF, the states with CLK high are the slowest by 0.7 ps
-(707.97 ps against 707.26 ps) while the states with CLK low fall 19% slower
-(73.59 ps against 61.83 ps), and the table holds 707.97 ps with 73.59 ps (the
+(707.96 ps against 707.27 ps) while the states with CLK low fall 19% slower
+(73.60 ps against 61.83 ps), and the table holds 707.96 ps with 73.60 ps (the
 dfrtp_2 tt build of 2026-12-22).
 
 Pin capacitance

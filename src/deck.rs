@@ -193,12 +193,11 @@ impl Timeline {
             return Ok(false);
         }
         let points = self.points.get_mut(pin).unwrap();
-        let times = driver.edge_times(transition);
-        for (time, fraction) in times.iter().zip(&driver.voltages) {
+        for (time, fraction) in driver.edge_times(transition).iter().zip(&driver.voltages) {
             let share = if level == 1 { *fraction } else { 1.0 - fraction };
             points.push((self.now + time, share * self.vdd));
         }
-        self.now += times.last().copied().unwrap_or(0.0);
+        self.now += driver.full_swing(transition);
         self.levels.insert(pin.to_string(), level);
         Ok(true)
     }
@@ -224,11 +223,13 @@ pub struct Probe {
     pub before: u8,
 }
 
-/// An output level that a preparation step must leave by the end of its window.
+/// An output that a preparation step must leave at a level by the end of its
+/// window, or, where the step names none, must hold from its start.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Check {
     pub output: String,
-    pub level: u8,
+    pub level: Option<u8>,
+    pub start: f64,
     pub time: f64,
 }
 
@@ -358,13 +359,18 @@ impl Setting<'_> {
     }
 
     /// The edge deck of one arc: its transients at the quickest input and at
-    /// the lightest and heaviest grid loads, with calibration windows, reading
-    /// how long each output edge takes to settle.
+    /// the lightest, middle and heaviest grid loads, with calibration windows,
+    /// reading how long each output edge takes to settle.
     pub fn edge_deck(&self, arc: &Arc, transitions: &[f64], loads: &[f64]) -> Result<Deck> {
-        let (Some(&quickest), Some(&lightest), Some(&heaviest)) = (transitions.first(), loads.first(), loads.last()) else {
-            return Err(Error::Deck(format!("arc {} has an empty grid", arc.label())));
+        let Some(&quickest) = transitions.first() else {
+            return Err(Error::Deck(format!("arc {} has no transition index", arc.label())));
         };
-        let points = [(0, 0, quickest, lightest), (0, loads.len() - 1, quickest, heaviest)];
+        if loads.len() < 2 {
+            return Err(Error::Deck(format!("arc {} needs two loads or more for its edge deck", arc.label())));
+        }
+        let mut picked = vec![0, loads.len() / 2, loads.len() - 1];
+        picked.dedup();
+        let points: Vec<_> = picked.iter().map(|&index| (0, index, quickest, loads[index])).collect();
         self.arc_deck(arc, &points, WindowRule::Calibration, "edge")
     }
 
@@ -428,26 +434,29 @@ impl Setting<'_> {
                 writeln!(text, "meas tran before{k} find v({output}) at={from}").unwrap();
                 writeln!(text, "meas tran end{k} find v({output}) at={}", seconds(probe.end_time)).unwrap();
                 if let WindowRule::Calibration = rule {
-                    let band = match probe.output {
-                        Edge::Rise => (1.0 - SETTLED_MARGIN) * vdd,
-                        Edge::Fall => SETTLED_MARGIN * vdd,
-                    };
-                    let finish = match probe.output {
-                        Edge::Rise => (1.0 - RAIL_MARGIN) * vdd,
-                        Edge::Fall => RAIL_MARGIN * vdd,
-                    };
-                    let ramp_end = seconds(probe.ramp_end);
-                    writeln!(text, "meas tran settle{k} trig at={ramp_end} targ v({output}) val={band} td={ramp_end} {out_edge}=1").unwrap();
-                    writeln!(text, "meas tran finish{k} trig at={ramp_end} targ v({output}) val={finish} td={ramp_end} {out_edge}=1").unwrap();
-                    quantities.extend(["settle", "finish"]);
+                    // the last crossing, because an output can enter a band and leave it again
+                    let (ramp_end, window_end) = (seconds(probe.ramp_end), seconds(probe.end_time));
+                    for (quantity, margin) in [("settle", SETTLED_MARGIN), ("finish", RAIL_MARGIN)] {
+                        let band = match probe.output {
+                            Edge::Rise => (1.0 - margin) * vdd,
+                            Edge::Fall => margin * vdd,
+                        };
+                        writeln!(text, "meas tran {quantity}{k} when v({output})={band} cross=last from={ramp_end} to={window_end}").unwrap();
+                        quantities.push(quantity);
+                    }
                 }
                 for quantity in quantities {
                     writeln!(text, "echo \"ogsigma {number} {k} {quantity} $&{quantity}{k}\"").unwrap();
                 }
             }
             for (j, check) in run.checks.iter().enumerate() {
-                writeln!(text, "meas tran check{j} find v({}) at={}", check.output.to_lowercase(), seconds(check.time)).unwrap();
+                let output = check.output.to_lowercase();
+                writeln!(text, "meas tran check{j} find v({output}) at={}", seconds(check.time)).unwrap();
                 writeln!(text, "echo \"ogsigma {number} {j} check $&check{j}\"").unwrap();
+                if check.level.is_none() {
+                    writeln!(text, "meas tran hold{j} find v({output}) at={}", seconds(check.start)).unwrap();
+                    writeln!(text, "echo \"ogsigma {number} {j} hold $&hold{j}\"").unwrap();
+                }
             }
             writeln!(text, "destroy all").unwrap();
             sweep.push(text);
@@ -509,6 +518,7 @@ impl Setting<'_> {
     }
 
     fn prepare(&self, timeline: &mut Timeline, step: &Step, load: f64, rule: WindowRule, checks: &mut Vec<Check>) -> Result<()> {
+        let start = timeline.now;
         let mut last = None;
         for (pin, level) in &step.drives {
             if timeline.drive(&self.driver, pin, *level, PREPARE_TRANSITION)? {
@@ -531,8 +541,13 @@ impl Setting<'_> {
             }
         };
         timeline.now += window;
+        if step.expects.is_empty() {
+            for output in self.cell.pins.iter().filter(|pin| pin.direction == crate::cell::Direction::Output) {
+                checks.push(Check { output: output.name.clone(), level: None, start, time: timeline.now });
+            }
+        }
         for (output, level) in &step.expects {
-            checks.push(Check { output: output.clone(), level: *level, time: timeline.now });
+            checks.push(Check { output: output.clone(), level: Some(*level), start, time: timeline.now });
         }
         Ok(())
     }

@@ -95,11 +95,25 @@ fn checked_edges<'a>(
     };
     for (j, check) in run.checks.iter().enumerate() {
         let volts = value(deck_path, printed, number, j, "check")?;
-        if !at_level(volts, check.level, vdd) {
-            return Err(fail(format!(
-                "{} at {:.3} V has not reached {} by the end of its preparation window",
-                check.output, volts, check.level
-            )));
+        match check.level {
+            Some(level) if !at_level(volts, level, vdd) => {
+                return Err(fail(format!(
+                    "{} at {:.3} V has not reached {} by the end of its preparation window",
+                    check.output, volts, level
+                )));
+            }
+            Some(_) => {}
+            // a step that names no output level must leave every output where it was
+            None => {
+                let held = value(deck_path, printed, number, j, "hold")?;
+                let same = (0..2).any(|level| at_level(held, level, vdd) && at_level(volts, level, vdd));
+                if !same {
+                    return Err(fail(format!(
+                        "{} went from {:.3} V to {:.3} V over a preparation step that names no output level",
+                        check.output, held, volts
+                    )));
+                }
+            }
         }
     }
     let mut edges = Vec::new();
@@ -145,26 +159,32 @@ pub fn delay_tables(deck_path: &Path, deck: &Deck, printed: &Printed, vdd: f64, 
     Ok(tables)
 }
 
-/// The output edges of an arc from its edge deck: settle time and raw
-/// transition at the deck's two loads, the largest over side states.
+/// The output edges of an arc from its edge deck: the last entry into the
+/// settled and end bands, counted from the end of the input ramp, and the raw
+/// transition at each of the deck's loads, the largest over side states.
 pub fn edge_lines(deck_path: &Path, deck: &Deck, arc: &Arc, printed: &Printed, vdd: f64) -> Result<BTreeMap<(String, String, Edge), EdgeLine>> {
-    if deck.runs.len() != 2 || deck.runs[0].load >= deck.runs[1].load {
-        return Err(Error::Measure { deck: deck_path.to_path_buf(), message: "an edge deck needs a light and a heavy point".into() });
+    let loads: Vec<f64> = deck.runs.iter().map(|run| run.load).collect();
+    if loads.len() < 2 {
+        return Err(Error::Measure { deck: deck_path.to_path_buf(), message: "an edge deck needs two loads or more".into() });
     }
-    let mut found: BTreeMap<Edge, [[f64; 2]; 3]> = BTreeMap::new();
-    for number in 0..2 {
+    let mut found: BTreeMap<Edge, [Vec<f64>; 3]> = BTreeMap::new();
+    for number in 0..loads.len() {
         for (k, probe) in checked_edges(deck_path, deck, printed, vdd, number)? {
-            let slot = found.entry(probe.output).or_insert([[f64::NEG_INFINITY; 2]; 3]);
-            for (quantity, name) in ["settle", "finish", "slew"].iter().enumerate() {
-                slot[quantity][number] = slot[quantity][number].max(value(deck_path, printed, number, k, name)?);
+            let slot = found.entry(probe.output).or_insert_with(|| std::array::from_fn(|_| vec![f64::NEG_INFINITY; loads.len()]));
+            let figures = [
+                value(deck_path, printed, number, k, "settle")? - probe.ramp_end,
+                value(deck_path, printed, number, k, "finish")? - probe.ramp_end,
+                value(deck_path, printed, number, k, "slew")?,
+            ];
+            for (series, figure) in slot.iter_mut().zip(figures) {
+                series[number] = series[number].max(figure);
             }
         }
     }
-    let loads = [deck.runs[0].load, deck.runs[1].load];
     found
         .into_iter()
         .map(|(edge, [settle, finish, transition])| {
-            let line = EdgeLine::new(loads, settle, finish, transition).map_err(|message| Error::Measure {
+            let line = EdgeLine::new(loads.clone(), settle, finish, transition).map_err(|message| Error::Measure {
                 deck: deck_path.to_path_buf(),
                 message: format!("{} edge of {} from {}: {}", edge.name(), arc.pin, arc.related_pin, message),
             })?;
@@ -252,7 +272,7 @@ mod tests {
 
     #[test]
     fn preparation_windows_are_checked() {
-        let checks = vec![Check { output: "Q".into(), level: 1, time: 5e-10 }];
+        let checks = vec![Check { output: "Q".into(), level: Some(1), start: 3e-10, time: 5e-10 }];
         let deck = Deck::bare("test", vec![run(1e-15, vec![probe(0, Edge::Fall, 1)], checks)]);
         let path = Path::new("test.sp");
         let edge = [(0, "delay", "2e-10"), (0, "slew", "3e-11"), (0, "before", "1.8"), (0, "end", "0")];
@@ -267,6 +287,32 @@ mod tests {
         assert!(delay_tables(path, &deck, &printed, 1.8, 1.0).unwrap_err().to_string().contains("check was never printed"));
     }
 
+    #[test]
+    fn a_step_that_names_no_level_must_hold_the_output() {
+        let checks = vec![Check { output: "Q".into(), level: None, start: 3e-10, time: 5e-10 }];
+        let deck = Deck::bare("test", vec![run(1e-15, vec![probe(0, Edge::Fall, 1)], checks)]);
+        let path = Path::new("test.sp");
+        let edge = [(0, "delay", "2e-10"), (0, "slew", "3e-11"), (0, "before", "1.8"), (0, "end", "0")];
+        for (held, volts, passes) in [
+            ("1.8", "1.638", true),
+            ("0", "0.162", true),
+            ("0", "1.8", false),
+            ("1.8", "0", false),
+            ("1.8", "1.602", false),
+            ("0.9", "0.9", false),
+        ] {
+            let mut lines = edge.to_vec();
+            lines.push((0, "hold", held));
+            lines.push((0, "check", volts));
+            let printed = parse(path, &output(&lines)).unwrap();
+            assert_eq!(delay_tables(path, &deck, &printed, 1.8, 1.0).is_ok(), passes, "{} {}", held, volts);
+        }
+        let mut lines = edge.to_vec();
+        lines.push((0, "check", "1.8"));
+        let printed = parse(path, &output(&lines)).unwrap();
+        assert!(delay_tables(path, &deck, &printed, 1.8, 1.0).unwrap_err().to_string().contains("hold was never printed"));
+    }
+
     fn edge_deck() -> (Deck, Arc) {
         let probes = || vec![probe(0, Edge::Fall, 1), probe(1, Edge::Fall, 1)];
         let deck = Deck::bare("edge", vec![run(1e-15, probes(), Vec::new()), run(100e-15, probes(), Vec::new())]);
@@ -277,19 +323,21 @@ mod tests {
         (deck, arc)
     }
 
-    fn edge_output(settle: [[&str; 2]; 2], slew: [[&str; 2]; 2]) -> String {
+    // settle and end-band times after the ramp's end, printed as the absolute times ngspice gives
+    fn edge_output(settle: [[f64; 2]; 2], slew: [[f64; 2]; 2]) -> String {
+        let ramp_end = probe(0, Edge::Fall, 1).ramp_end;
         let mut text = String::new();
         for number in 0..2 {
             for side in 0..2 {
                 for (name, value) in [
-                    ("delay", "3e-10"),
+                    ("delay", 3e-10),
                     ("slew", slew[number][side]),
-                    ("before", "1.8"),
-                    ("end", "0"),
-                    ("settle", settle[number][side]),
-                    ("finish", ["1e-10", "2e-10"][number]),
+                    ("before", 1.8),
+                    ("end", 0.0),
+                    ("settle", ramp_end + settle[number][side]),
+                    ("finish", ramp_end + [1e-10, 2e-10][number]),
                 ] {
-                    text.push_str(&format!("ogsigma {} {} {} {}\n", number, side, name, value));
+                    text.push_str(&format!("ogsigma {} {} {} {:e}\n", number, side, name, value));
                 }
             }
         }
@@ -301,30 +349,33 @@ mod tests {
         let (deck, arc) = edge_deck();
         let path = Path::new("edge.sp");
         for (settle, slew) in [
-            ([["2e-10", "3e-10"], ["9e-10", "8e-10"]], [["2e-11", "1e-11"], ["4e-10", "5e-10"]]),
-            ([["3e-10", "2e-10"], ["8e-10", "9e-10"]], [["1e-11", "2e-11"], ["5e-10", "4e-10"]]),
+            ([[2e-10, 3e-10], [9e-10, 8e-10]], [[2e-11, 1e-11], [4e-10, 5e-10]]),
+            ([[3e-10, 2e-10], [8e-10, 9e-10]], [[1e-11, 2e-11], [5e-10, 4e-10]]),
         ] {
             let printed = parse(path, &edge_output(settle, slew)).unwrap();
             let lines = edge_lines(path, &deck, &arc, &printed, 1.8).unwrap();
-            let line = lines[&("RESET_B".to_string(), "Q".to_string(), Edge::Fall)];
-            assert_eq!(line.settle, [3e-10, 9e-10]);
+            let line = &lines[&("RESET_B".to_string(), "Q".to_string(), Edge::Fall)];
+            for (found, expected) in line.settle.iter().zip([3e-10, 9e-10]) {
+                assert!((found - expected).abs() < 1e-18, "{:?}", line.settle);
+            }
+            assert!((line.finish[1] - 2e-10).abs() < 1e-18);
             assert_eq!(line.transition, [2e-11, 5e-10]);
         }
     }
 
     #[test]
-    fn edge_line_fails_on_a_missing_or_shrinking_settle() {
+    fn edge_line_fails_on_a_missing_shrinking_or_early_settle() {
         let (deck, arc) = edge_deck();
         let path = Path::new("edge.sp");
-        let text = edge_output([["2e-10", "3e-10"], ["9e-10", "8e-10"]], [["2e-11", "1e-11"], ["4e-10", "5e-10"]]);
-        let short = text.replace("ogsigma 1 1 settle 8e-10\n", "");
+        let good = ([[2e-10, 3e-10], [9e-10, 8e-10]], [[2e-11, 1e-11], [4e-10, 5e-10]]);
+        let text = edge_output(good.0, good.1);
+        let short: String = text.lines().filter(|line| !line.starts_with("ogsigma 1 1 settle")).map(|line| format!("{}\n", line)).collect();
         let printed = parse(path, &short).unwrap();
         assert!(edge_lines(path, &deck, &arc, &printed, 1.8).unwrap_err().to_string().contains("settle was never printed"));
-        let shrinking = edge_output([["2e-10", "9e-10"], ["3e-10", "3e-10"]], [["2e-11", "1e-11"], ["4e-10", "5e-10"]]);
-        let printed = parse(path, &shrinking).unwrap();
+        let printed = parse(path, &edge_output([[2e-10, 9e-10], [3e-10, 3e-10]], good.1)).unwrap();
         assert!(edge_lines(path, &deck, &arc, &printed, 1.8).unwrap_err().to_string().contains("not above"));
-        let negative = text.replace("ogsigma 0 0 settle 2e-10", "ogsigma 0 0 settle -2e-10").replace("ogsigma 0 1 settle 3e-10", "ogsigma 0 1 settle -3e-10");
-        let printed = parse(path, &negative).unwrap();
+        // settled before the ramp ended
+        let printed = parse(path, &edge_output([[-2e-10, -3e-10], [9e-10, 8e-10]], good.1)).unwrap();
         assert!(edge_lines(path, &deck, &arc, &printed, 1.8).unwrap_err().to_string().contains("not positive"));
     }
 

@@ -4,9 +4,9 @@ use crate::cell::Edge;
 use crate::error::{Error, Result};
 
 /// Windows are this much longer than the measured settle time. The line
-/// through the lightest and heaviest grid loads under-reads the dfrtp_2 fall
-/// settle by up to 2% between them, and the rest keeps the output well inside
-/// the settled band before the next measured edge.
+/// through three grid loads under-reads dfrtp_2's CLK to Q edges at tt by up to 3%
+/// between them, and the rest keeps the output well inside the settled band
+/// before the next measured edge.
 pub const WINDOW_MARGIN: f64 = 1.2;
 
 /// How close to its rail an output must sit before a measured edge. An edge
@@ -19,51 +19,58 @@ pub const SETTLED_MARGIN: f64 = 0.005;
 pub const CALIBRATION_BASE: f64 = 1e-9;
 pub const CALIBRATION_OHMS: f64 = 25e3;
 
-/// One output edge at the lightest and heaviest grid loads of the edge deck:
-/// the times from the end of the input ramp until the output enters the
-/// settled band and the 10% end-of-window band, and the raw 20% to 80% time.
-/// Between and beyond the two loads each is linear.
-#[derive(Debug, Clone, Copy, PartialEq)]
+/// One output edge at the loads of the edge deck: the times from the end of
+/// the input ramp until the output enters the settled band for the last time
+/// and the 10% end-of-window band for the last time, and the raw 20% to 80%
+/// time. Between the loads each is linear, and beyond them it runs on along
+/// the nearest segment.
+#[derive(Debug, Clone, PartialEq)]
 pub struct EdgeLine {
-    pub loads: [f64; 2],
-    pub settle: [f64; 2],
-    pub finish: [f64; 2],
-    pub transition: [f64; 2],
+    pub loads: Vec<f64>,
+    pub settle: Vec<f64>,
+    pub finish: Vec<f64>,
+    pub transition: Vec<f64>,
 }
 
 impl EdgeLine {
-    pub fn new(loads: [f64; 2], settle: [f64; 2], finish: [f64; 2], transition: [f64; 2]) -> std::result::Result<EdgeLine, String> {
-        if !(loads[0] >= 0.0 && loads[1] > loads[0]) {
-            return Err(format!("edge loads {:e} and {:e} F do not rise", loads[0], loads[1]));
+    pub fn new(loads: Vec<f64>, settle: Vec<f64>, finish: Vec<f64>, transition: Vec<f64>) -> std::result::Result<EdgeLine, String> {
+        let count = loads.len();
+        if count < 2 || [&settle, &finish, &transition].iter().any(|values| values.len() != count) {
+            return Err(format!("an edge needs two loads or more and one figure at each, not {:?}", loads));
         }
-        for (name, pair) in [("settle time", settle), ("end time", finish), ("transition", transition)] {
-            if pair.iter().any(|value| !value.is_finite() || *value <= 0.0) {
-                return Err(format!("{} {:e} s, {:e} s is not positive", name, pair[0], pair[1]));
+        if loads[0] < 0.0 || loads.windows(2).any(|pair| pair[1] <= pair[0]) {
+            return Err(format!("edge loads {:?} F do not rise", loads));
+        }
+        for (name, values) in [("settle time", &settle), ("end time", &finish), ("transition", &transition)] {
+            if values.iter().any(|value| !value.is_finite() || *value <= 0.0) {
+                return Err(format!("{} {:?} s is not positive", name, values));
             }
-            if pair[1] <= pair[0] {
-                return Err(format!("{} {:e} s at the heavy load is not above {:e} s at the light one", name, pair[1], pair[0]));
+            if values.windows(2).any(|pair| pair[1] <= pair[0]) {
+                return Err(format!("{} {:?} s is not above its value at a lighter load", name, values));
             }
         }
         if finish.iter().zip(&settle).any(|(finish, settle)| finish > settle) {
-            return Err(format!("the output reaches the settled band at {:e} s, {:e} s, before the end band", settle[0], settle[1]));
+            return Err(format!("the output reaches the settled band at {:?} s, before the end band", settle));
         }
         Ok(EdgeLine { loads, settle, finish, transition })
     }
 
-    fn along(&self, values: [f64; 2], load: f64) -> f64 {
-        values[0] + (values[1] - values[0]) * (load - self.loads[0]) / (self.loads[1] - self.loads[0])
+    fn along(&self, values: &[f64], load: f64) -> f64 {
+        let segment = self.loads[1..self.loads.len() - 1].iter().take_while(|&&corner| corner <= load).count();
+        let (c0, c1) = (self.loads[segment], self.loads[segment + 1]);
+        values[segment] + (values[segment + 1] - values[segment]) * (load - c0) / (c1 - c0)
     }
 
     pub fn settle(&self, load: f64) -> f64 {
-        self.along(self.settle, load)
+        self.along(&self.settle, load)
     }
 
     pub fn finish(&self, load: f64) -> f64 {
-        self.along(self.finish, load)
+        self.along(&self.finish, load)
     }
 
     pub fn transition(&self, load: f64) -> f64 {
-        self.along(self.transition, load)
+        self.along(&self.transition, load)
     }
 }
 
@@ -138,7 +145,7 @@ mod tests {
     use super::*;
 
     fn line(settle: [f64; 2]) -> EdgeLine {
-        EdgeLine::new([1e-15, 101e-15], settle, [settle[0] / 2.0, settle[1] / 2.0], [20e-12, 500e-12]).unwrap()
+        EdgeLine::new(vec![1e-15, 101e-15], settle.to_vec(), vec![settle[0] / 2.0, settle[1] / 2.0], vec![20e-12, 500e-12]).unwrap()
     }
 
     fn windows() -> Windows {
@@ -160,23 +167,45 @@ mod tests {
     }
 
     #[test]
+    fn three_loads_make_two_segments() {
+        let line = EdgeLine::new(
+            vec![1e-15, 11e-15, 111e-15],
+            vec![200e-12, 300e-12, 800e-12],
+            vec![100e-12, 150e-12, 400e-12],
+            vec![20e-12, 40e-12, 240e-12],
+        )
+        .unwrap();
+        // below the first load, on the first segment: 10 ps a fF
+        assert!((line.settle(0.0) - 190e-12).abs() < 1e-18);
+        assert!((line.settle(6e-15) - 250e-12).abs() < 1e-18);
+        assert!((line.settle(11e-15) - 300e-12).abs() < 1e-18);
+        // last interval and beyond: 5 ps a fF
+        assert!((line.settle(61e-15) - 550e-12).abs() < 1e-18);
+        assert!((line.settle(211e-15) - 1300e-12).abs() < 1e-18);
+        assert!((line.finish(61e-15) - 275e-12).abs() < 1e-18);
+        assert!((line.transition(6e-15) - 30e-12).abs() < 1e-18);
+    }
+
+    #[test]
     fn missing_or_non_positive_edges_fail() {
-        let loads = [1e-15, 100e-15];
-        let good = ([1e-10, 1e-9], [5e-11, 5e-10], [1e-11, 1e-10]);
-        assert!(EdgeLine::new(loads, good.0, good.1, good.2).is_ok());
+        let loads = vec![1e-15, 100e-15];
+        let good = (vec![1e-10, 1e-9], vec![5e-11, 5e-10], vec![1e-11, 1e-10]);
+        assert!(EdgeLine::new(loads.clone(), good.0.clone(), good.1.clone(), good.2.clone()).is_ok());
         for (settle, finish, transition) in [
-            ([0.0, 1e-9], good.1, good.2),
-            ([-1e-10, 1e-9], good.1, good.2),
-            ([1e-10, f64::NAN], good.1, good.2),
-            (good.0, [0.0, 5e-10], good.2),
-            (good.0, good.1, [0.0, 1e-10]),
-            ([1e-9, 1e-10], [5e-11, 5e-11], good.2),
-            (good.0, [5e-11, 4e-11], good.2),
-            (good.0, [2e-10, 5e-10], good.2),
+            (vec![0.0, 1e-9], good.1.clone(), good.2.clone()),
+            (vec![-1e-10, 1e-9], good.1.clone(), good.2.clone()),
+            (vec![1e-10, f64::NAN], good.1.clone(), good.2.clone()),
+            (good.0.clone(), vec![0.0, 5e-10], good.2.clone()),
+            (good.0.clone(), good.1.clone(), vec![0.0, 1e-10]),
+            (vec![1e-9, 1e-10], vec![5e-11, 5e-11], good.2.clone()),
+            (good.0.clone(), vec![5e-11, 4e-11], good.2.clone()),
+            (good.0.clone(), vec![2e-10, 5e-10], good.2.clone()),
+            (good.0.clone(), good.1.clone(), vec![1e-11]),
         ] {
-            assert!(EdgeLine::new(loads, settle, finish, transition).is_err(), "{:?} {:?} {:?}", settle, finish, transition);
+            assert!(EdgeLine::new(loads.clone(), settle.clone(), finish.clone(), transition.clone()).is_err(), "{:?} {:?} {:?}", settle, finish, transition);
         }
-        assert!(EdgeLine::new([1e-15, 1e-15], good.0, good.1, good.2).is_err());
+        assert!(EdgeLine::new(vec![1e-15, 1e-15], good.0.clone(), good.1.clone(), good.2.clone()).is_err());
+        assert!(EdgeLine::new(vec![1e-15], vec![1e-10], vec![5e-11], vec![1e-11]).is_err());
         assert!(Windows::default().internal().is_err());
         assert!(windows().measured("D", "Q", Edge::Rise, 1e-15).is_err());
         assert!(windows().moving("CLK", "QN", Edge::Rise, 1e-15).is_err());
@@ -211,9 +240,9 @@ mod tests {
     #[test]
     fn quickest_transition_in_either_order() {
         let mut windows = Windows::default();
-        let fast = EdgeLine::new([1e-15, 101e-15], [1e-10, 2e-10], [5e-11, 1e-10], [10e-12, 110e-12]).unwrap();
-        let slow = EdgeLine::new([1e-15, 101e-15], [1e-10, 2e-10], [5e-11, 1e-10], [30e-12, 130e-12]).unwrap();
-        for (rise, fall) in [(fast, slow), (slow, fast)] {
+        let fast = EdgeLine::new(vec![1e-15, 101e-15], vec![1e-10, 2e-10], vec![5e-11, 1e-10], vec![10e-12, 110e-12]).unwrap();
+        let slow = EdgeLine::new(vec![1e-15, 101e-15], vec![1e-10, 2e-10], vec![5e-11, 1e-10], vec![30e-12, 130e-12]).unwrap();
+        for (rise, fall) in [(fast.clone(), slow.clone()), (slow, fast)] {
             windows.lines.insert(("CLK".into(), "Q".into(), Edge::Rise), rise);
             windows.lines.insert(("CLK".into(), "Q".into(), Edge::Fall), fall);
             assert!((windows.quickest_transition("CLK", "Q", 51e-15).unwrap() - 60e-12).abs() < 1e-18);

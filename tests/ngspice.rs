@@ -87,7 +87,8 @@ fn memory_of_300_transients_stays_flat() {
     assert!(output.status.success());
     let stdout = String::from_utf8_lossy(&output.stdout);
     let printed = measure::parse(Path::new("memory.sp"), &stdout).unwrap();
-    assert_eq!(printed.len(), 300 * 2 * 4);
+    // two edges of four values, and a check and a hold for each of two steps
+    assert_eq!(printed.len(), 300 * 12);
 
     let sizes = program_sizes(&stdout);
     assert_eq!(sizes.len(), 2, "rusage printed {:?}", sizes);
@@ -163,7 +164,7 @@ fn split_and_whole_deck_print_identical_values() {
     split.min_range = 3;
     let split = split.run_split(std::slice::from_ref(&deck), &[vec![0..3, 3..6]]).unwrap().remove(0);
     assert_eq!(split.sessions, 2);
-    assert_eq!(values(&whole.stdout).len(), 6 * 8);
+    assert_eq!(values(&whole.stdout).len(), 6 * 12);
     assert_eq!(values(&whole.stdout), values(&split.stdout));
 }
 

@@ -192,21 +192,20 @@ fn cell(model: &CellModel) -> Result<String> {
     let cell = &model.cell;
     let mut out = String::new();
     writeln!(out, "  cell (\"{}\") {{", cell.name).unwrap();
-    writeln!(out, "    /* output edges from the edge decks, each at the lightest and heaviest grid load: time from the end of").unwrap();
-    writeln!(out, "       the input ramp to {}% and to {}% of the rail, and 20% to 80% time; windows are {} times the first two", window::SETTLED_MARGIN * 100.0, crate::measure::RAIL_MARGIN * 100.0, window::WINDOW_MARGIN).unwrap();
+    writeln!(out, "    /* output edges from the edge decks at the quickest input: time from the end of the input ramp to the").unwrap();
+    writeln!(out, "       last entry into {}% and into {}% of the rail, and 20% to 80% time; windows are {} times the first two", window::SETTLED_MARGIN * 100.0, crate::measure::RAIL_MARGIN * 100.0, window::WINDOW_MARGIN).unwrap();
     for ((related, output, edge), line) in &model.windows.lines {
-        let pair = |values: [f64; 2]| format!("{:.1} and {:.1} ps", values[0] * 1e12, values[1] * 1e12);
+        let list = |values: &[f64], scale: f64| values.iter().map(|value| format!("{:.1}", value * scale)).collect::<Vec<_>>().join(", ");
         writeln!(
             out,
-            "       {} to {} {} at {:.4} and {:.4} fF: settled {}, end band {}, transition {}",
+            "       {} to {} {} at {} fF: settled {} ps; end band {} ps; transition {} ps",
             related,
             output,
             edge.name(),
-            line.loads[0] * 1e15,
-            line.loads[1] * 1e15,
-            pair(line.settle),
-            pair(line.finish),
-            pair(line.transition)
+            list(&line.loads, 1e15),
+            list(&line.settle, 1e12),
+            list(&line.finish, 1e12),
+            list(&line.transition, 1e12)
         )
         .unwrap();
     }

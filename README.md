@@ -30,21 +30,21 @@ The dfrtp_2 tt build of 2026-12-22 (`make lib` from an empty cache, ngspice 45, 
 
 | decks | sessions | transients | core time | a transient |
 |---|---|---|---|---|
-| edge, 2 | 2 | 4 | 14.8 s | 3.7 s |
-| delay, 2 | 2 | 98 | 44.1 s | 0.45 s |
-| capacitance, 1 | 1 | 12 | 13.3 s | 1.1 s |
+| edge, 2 | 2 | 6 | 12.7 s | 2.1 s |
+| delay, 2 | 2 | 98 | 36.1 s | 0.37 s |
+| capacitance, 1 | 1 | 12 | 11.8 s | 0.99 s |
 
-The whole build took 41.5 s of wall time. The same decks at `JOBS=2` cost 37.9 s for the delay decks, 0.39 s a transient. The first build, with a fixed 25 kOhm settle window after every edge, spent 161.4 s on 110 transients. Against the kit's tt tables, signoff's `reference` check gave a median error of 18.20% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed.
+The whole build took 33.0 s of wall time. The same build at `JOBS=2` spent 38.1 s on the delay decks, 0.39 s a transient, and 34.1 s of wall time. The first build, with a fixed 25 kOhm settle window after every edge, spent 161.4 s on 110 transients. Against the kit's tt tables, signoff's `reference` check gave a median error of 18.21% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed.
 
 `make bench` runs the 49 grid points of dfrtp_2 CLK to Q at tt three ways and prints the ngspice core time of each: the product's delay deck as one session, one session a point with a model load each as a per-point characteriser runs them, and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_floor.sp` with one preparation clock, both Q edges a transient and the least windows that pass its checks, as the floor. The product and floor decks run three times in turn and the least of each counts. The floor's windows come from a survey run of the same deck with long windows, which is not counted. The run of 2026-12-22 gave:
 
 | way | sessions | ngspice core time | a point |
 |---|---|---|---|
-| product's deck | 1 | 10.78 s | 0.220 s |
-| one session a point | 49 | 211.48 s | 4.316 s |
-| floor deck by hand | 1 | 10.12 s | 0.207 s |
+| product's deck | 1 | 10.63 s | 0.217 s |
+| one session a point | 49 | 205.45 s | 4.193 s |
+| floor deck by hand | 1 | 10.27 s | 0.210 s |
 
-The product's deck took 1.06 times the floor's core time, and one session a point 19.6 times the product's. The three runs of each deck spread from 10.78 s to 13.72 s and from 10.12 s to 11.64 s. The floor's least windows read CLK to Q fall up to 0.43% short of the product's (318.13 ps against 319.51 ps at 10 ps and 37.3 fF), because they end as soon as Q enters the settled band.
+The product's deck took 1.03 times the floor's core time, and one session a point 19.3 times the product's. The three runs of each deck spread from 10.63 s to 12.65 s and from 10.27 s to 11.09 s. The floor's least windows read CLK to Q fall up to 0.44% short of the product's (781.14 ps against 784.58 ps at 10 ps and 0.322 pF), because they end as soon as Q enters the settled band.
 
 ## Sign-off## Sign-off
 
