@@ -79,8 +79,9 @@ First review
      - high
      - Searches end at 0.5 ps, Monte Carlo searches start at the nominal
        result, and the budget uses measured costs.
-     - The slice holds dfrtp_2 delay arcs at tt only. Its build took 95 s
-       wall on 8 workers (see R10). Searches are not built.
+     - The slice holds dfrtp_2 delay arcs at tt only. Its build took 38 s
+       of the 171 s that ``.ci/run`` took on two cores with ``JOBS=2`` on
+       2026-12-22. Searches are not built.
    * - R8
      - The full LVF estimate was too low for a session.
      - medium

@@ -142,11 +142,14 @@ ceiling left the rise transition between 27.6 ps and 28.6 ps, so the ceiling is
 what sets the accuracy.
 
 The first build estimated the edge as 20 ps plus 25 kOhm times the load,
-which is close to the measured edge at the lightest loads and two to three
+which is close to the measured edge at the lightest loads and two to four
 times too long from 4.3 fF on, where its ceiling read fall transitions up to
-1.4% wide. At CLK to Q, 23 ps and 12.7 fF, a hand deck at a 0.25 ps ceiling
-gives a fall transition of 55.15 ps, the measured-edge rule 55.24 ps and the
-first build 55.90 ps. Larger ceilings cost accuracy even at heavy loads,
+about 1.4% wide. At CLK to Q, 23 ps and 12.7 fF, a hand deck at a 0.25 ps ceiling
+gives a fall transition of 55.15 ps, the measured-edge rule 55.27 ps and the
+first build 55.90 ps, and for RESET_B to Q at 10 ps and 12.7 fF the hand deck
+gives 57.77 ps, the rule 57.89 ps and the first build 58.53 ps (variants of
+the deck in ``tests/cases`` with the point and ceiling changed, ngspice 45,
+2026-12-22, not committed). Larger ceilings cost accuracy even at heavy loads,
 because the input edge and the inner nodes need them too: at 10 ps and
 0.322 pF a 20 ps ceiling read CLK to Q fall 0.39% long and 40 ps 0.84%, so the
 10 ps ceiling stays (ngspice 45, 2026-12-22, the product's deck at six
