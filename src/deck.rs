@@ -258,9 +258,11 @@ pub struct Deck {
 
 impl Deck {
     fn new(name: String, filled: &str, points: Vec<String>, runs: Vec<Run>) -> Result<Deck> {
+        // every point's text ends in its own newline, so the template's goes
         let (head, tail) = filled
             .split_once(SWEEP_MARK)
             .ok_or_else(|| Error::Deck(format!("{}: the template has no {{sweep}}", name)))?;
+        let tail = tail.strip_prefix('\n').unwrap_or(tail);
         if points.len() != runs.len() {
             return Err(Error::Deck(format!("{}: {} points for {} runs", name, points.len(), runs.len())));
         }
@@ -481,7 +483,6 @@ impl Setting<'_> {
                 ("sweep", SWEEP_MARK.to_string()),
             ],
         )?;
-        let filled = filled.replace(&format!("{}\n", SWEEP_MARK), SWEEP_MARK);
         Deck::new(name, &filled, sweep, runs)
     }
 
@@ -649,7 +650,6 @@ impl Setting<'_> {
             &title,
             &[("sources", sources), ("saves", saves), ("sweep", SWEEP_MARK.to_string())],
         )?;
-        let filled = filled.replace(&format!("{}\n", SWEEP_MARK), SWEEP_MARK);
         let deck_runs = runs
             .iter()
             .map(|_| Run {

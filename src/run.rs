@@ -184,14 +184,14 @@ impl Runner {
 
         let mut results = sessions.into_iter();
         let mut outputs = Vec::new();
-        for (deck, (deck_path, hash, whole)) in decks.iter().zip(prepared) {
+        for ((deck, ranges), (deck_path, hash, whole)) in decks.iter().zip(splits).zip(prepared) {
             if let Some(stdout) = whole {
                 outputs.push(Output { deck_path, hash, stdout, sessions: 0, transients: 0, core_seconds: 0.0 });
                 continue;
             }
             let mut output = Output { deck_path, hash, stdout: String::new(), sessions: 0, transients: 0, core_seconds: 0.0 };
             let mut failure = None;
-            for range in &splits[outputs.len()] {
+            for range in ranges {
                 match results.next().unwrap() {
                     Ok(session) => {
                         output.stdout.push_str(&session.stdout);
