@@ -1,4 +1,4 @@
-CORNERS_BUILT := tt
+CORNERS := tt ff ss fs sf
 CELLS := sky130_fd_sc_hd__dfrtp_2
 SLICE_CELLS := sky130_fd_sc_hd__dfrtp_2
 JOBS ?=
@@ -14,7 +14,7 @@ JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 condition = $(1)_025C_1v80
 library = ogsigma_hd__$(call condition,$(1)).lib
 
-.PHONY: setup lib slice slice-commit bench check unit lock clean FORCE
+.PHONY: setup lib slice slice-commit report print-cells bench check unit lock clean FORCE
 
 setup:
 	bash tools/setup.sh
@@ -26,19 +26,27 @@ $(OGSIGMA): FORCE setup
 build/fragments/%.lib: $(OGSIGMA) FORCE
 	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(patsubst %/,%,$(dir $*)) --out $@ $(JOBS_FLAG)
 
-liberty/$(call library,tt): $(foreach cell,$(CELLS),build/fragments/tt/$(cell).lib)
-	$(OGSIGMA) merge --out $@ $^
+# one library per corner, merged from that corner's fragments
+define corner_rules
+liberty/$(call library,$(1)): $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).lib)
+	$$(OGSIGMA) merge --out $$@ $$^
 
-lib: $(foreach corner,$(CORNERS_BUILT),liberty/$(call library,$(corner)))
+build/slice/$(call library,$(1)): $(foreach cell,$(SLICE_CELLS),build/fragments/$(1)/$(cell).lib)
+	$$(OGSIGMA) merge --out $$@ $$^
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
-build/slice/$(call library,tt): $(foreach cell,$(SLICE_CELLS),build/fragments/tt/$(cell).lib)
-	$(OGSIGMA) merge --out $@ $^
+lib: $(foreach corner,$(CORNERS),liberty/$(call library,$(corner)))
 
-slice: build/slice/$(call library,tt)
+slice: $(foreach corner,$(CORNERS),build/slice/$(call library,$(corner)))
 
 slice-commit: slice
 	mkdir -p liberty/slice
-	cp build/slice/$(call library,tt) liberty/slice/
+	cp $(foreach corner,$(CORNERS),build/slice/$(call library,$(corner))) liberty/slice/
+
+# the global-spread report of the committed libraries; check.sh rebuilds it and compares
+report: $(OGSIGMA)
+	$(OGSIGMA) spread --folder liberty $(foreach cell,$(CELLS),--cell $(cell)) --out reports/global_spread.md
 
 # ngspice core time of dfrtp_2 CLK to Q at tt three ways; not part of check
 bench: $(OGSIGMA)
@@ -55,3 +63,6 @@ check: setup
 
 clean:
 	rm -rf build
+
+print-cells:
+	@echo $(CELLS)

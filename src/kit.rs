@@ -216,6 +216,30 @@ mod tests {
     }
 
     #[test]
+    fn every_speed_pair_spells_pmos_then_nmos() {
+        let speeds = [(Speed::Typical, 't'), (Speed::Fast, 'f'), (Speed::Slow, 's')];
+        for (pmos, p) in speeds {
+            for (nmos, n) in speeds {
+                assert_eq!(section(&corner(pmos, nmos), Purpose::Nominal), format!("{}{}", p, n));
+            }
+        }
+    }
+
+    #[test]
+    fn unknown_speed_word_is_an_error() {
+        let folder = std::env::temp_dir().join(format!("ogsigma-speed-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("corners.toml");
+        let corner = |pmos: &str| format!("[[corner]]\nname = \"x\"\npmos = \"{}\"\nnmos = \"slow\"\nvdd = 1.8\ntemperature = 25.0\nrole = \"global\"\n", pmos);
+        std::fs::write(&path, corner("fast")).unwrap();
+        assert_eq!(crate::corner::load(&path).unwrap()[0].pmos, Speed::Fast);
+        std::fs::write(&path, corner("medium")).unwrap();
+        let error = crate::corner::load(&path).unwrap_err().to_string();
+        assert!(error.contains("medium"), "{}", error);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn kit_fs_section_slows_the_nmos() {
         // the kit's own parameter file for fs raises the nMOS threshold and cuts its mobility
         let kit = Kit::from_env().unwrap();

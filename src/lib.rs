@@ -8,4 +8,5 @@ pub mod kit;
 pub mod liberty;
 pub mod measure;
 pub mod run;
+pub mod spread;
 pub mod window;

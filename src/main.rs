@@ -1,5 +1,5 @@
 use clap::{Args, Parser, Subcommand};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use ogsigma::bench;
@@ -61,6 +61,58 @@ enum Command {
         out: PathBuf,
         fragments: Vec<PathBuf>,
     },
+    /// Write the global-spread report: each table point's shift at every
+    /// global corner from the nominal corner
+    Spread {
+        /// folder holding one library per corner, named as `make lib` names them
+        #[arg(long, default_value = "liberty")]
+        folder: PathBuf,
+        #[arg(long, default_value = "corners.toml")]
+        corners: PathBuf,
+        #[arg(long = "cell", required = true)]
+        cells: Vec<String>,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Read the output transitions of an arc at its largest load at the
+    /// nominal corner and the two skewed ones, and fail when a fast pMOS does
+    /// not give the shorter rise and a fast nMOS the shorter fall
+    Skew {
+        #[arg(long, default_value = "liberty")]
+        folder: PathBuf,
+        #[arg(long, default_value = "corners.toml")]
+        corners: PathBuf,
+        #[arg(long, default_value = "sky130_fd_sc_hd__dfrtp_2")]
+        cell: String,
+        #[arg(long, default_value = "CLK")]
+        related_pin: String,
+    },
+}
+
+fn spread_report(folder: &Path, corners: &Path, cells: &[String], out: &Path) -> ogsigma::error::Result<()> {
+    let corners = ogsigma::corner::load(corners)?;
+    let text = ogsigma::spread::report(folder, &corners, cells)?;
+    if let Some(parent) = out.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| ogsigma::error::Error::io(parent, e))?;
+    }
+    std::fs::write(out, text).map_err(|e| ogsigma::error::Error::io(out, e))
+}
+
+fn skew(folder: &Path, corners: &Path, cell: &str, related_pin: &str) -> ogsigma::error::Result<()> {
+    let corners = ogsigma::corner::load(corners)?;
+    let (read, misses) = ogsigma::spread::skew_reading(folder, &corners, cell, related_pin)?;
+    for line in &read {
+        println!("skew: {}", line);
+    }
+    for line in &misses {
+        println!("skew: MISS {}", line);
+    }
+    if misses.is_empty() {
+        println!("skew: the rise and fall transitions of {} from {} keep the order of the device speeds", cell, related_pin);
+        Ok(())
+    } else {
+        Err(ogsigma::error::Error::Kit(format!("{} skew readings out of order", misses.len())))
+    }
 }
 
 fn main() -> ExitCode {
@@ -73,6 +125,8 @@ fn main() -> ExitCode {
             bench::bench(&bench::Request { cell, corner, corners, related_pin, templates, floor, build, jobs, repeat })
         }
         Command::Merge { out, fragments } => merge(&fragments, &out, &command_line),
+        Command::Spread { folder, corners, cells, out } => spread_report(&folder, &corners, &cells, &out),
+        Command::Skew { folder, corners, cell, related_pin } => skew(&folder, &corners, &cell, &related_pin),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -46,8 +46,25 @@ no_accuracy_rows() {
     fi
 }
 
+# the committed global-spread report is the one that its libraries give now
+spread_report_current() {
+    local fresh=build/report/global_spread.md cells
+    cells=$(make --no-print-directory -s print-cells) || return 1
+    local args=()
+    for cell in $cells; do args+=(--cell "$cell"); done
+    target/release/ogsigma spread --folder liberty "${args[@]}" --out "$fresh" || return 1
+    if ! cmp -s "$fresh" reports/global_spread.md; then
+        echo "reports/global_spread.md differs from what the committed libraries give; run make report"
+        diff "$fresh" reports/global_spread.md | head -20
+        return 1
+    fi
+}
+
 step "unit tests" cargo test --release --locked
 step "slice build" make --no-print-directory slice
+step "skew reading on the slice" target/release/ogsigma skew --folder build/slice
+step "skew reading on the committed libraries" target/release/ogsigma skew --folder liberty
+step "global-spread report matches the committed libraries" spread_report_current
 step "pending list holds no accuracy gate" no_accuracy_rows
 step "signoff slice" signoff_run signoff/slice.toml
 step "signoff committed libraries" signoff_run signoff/ogsigma.toml

@@ -2,7 +2,7 @@
 
 ogsigma characterises sky130 sequential cells from their transistors and writes Liberty. Every number in a written library comes from ngspice runs of decks that ogsigma generates from the kit's SPICE netlists and device models (libs.tech/combined). The kit's shipped tt_025C_1v80 Liberty is read only for its header (units, thresholds, slew derate, driver waveform) and the index grids of each cell's tables, and it is the reference that the written tables are compared against. Each timing group and pin capacitance in a written library carries the name and SHA-256 of the deck that made it.
 
-The first cell is sky130_fd_sc_hd__dfrtp_2 at the tt corner, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. Everything else the specification asks for stands in `signoff/pending` with its reason.
+The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). Everything else the specification asks for stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -13,13 +13,16 @@ make lib      # characterise every built cell and corner, merge into liberty/
 make check    # unit tests, the CI slice, signoff on both, the pending list
 ```
 
-`make lib` writes one fragment per cell and corner under `build/fragments/` and merges the fragments of a corner into `liberty/ogsigma_hd__tt_025C_1v80.lib`. Each cell is measured in two passes: one edge deck per delay arc finds how long the cell's output edges take to settle, and the delay decks then size every settle window from those edges (doc/measurement.rst, Windows). `JOBS=N` limits the number of ngspice processes; where there are fewer decks than workers, a deck is split into ranges of at least 25 transients. Decks are cached under `build/cache` by the SHA-256 of the deck text, the ngspice version and the model files, so a second build simulates only what changed.
+`make lib` writes one fragment per cell and corner under `build/fragments/` and merges the fragments of each corner C into `liberty/ogsigma_hd__C_025C_1v80.lib`. Each cell is measured in two passes: one edge deck per delay arc finds how long the cell's output edges take to settle, and the delay decks then size every settle window from those edges (doc/measurement.rst, Windows). `JOBS=N` limits the number of ngspice processes; where there are fewer decks than workers, a deck is split into ranges of at least 25 transients. Decks are cached under `build/cache` by the SHA-256 of the deck text, the ngspice version and the model files, so a second build simulates only what changed.
 
 | command | what it does |
 |---|---|
 | `ogsigma characterise --cell cells/CELL.toml --corner tt --out FILE` | generates, runs and measures every deck of one cell at one corner and writes a Liberty fragment |
 | `ogsigma merge --out FILE FRAGMENT...` | joins the fragments of one corner into one library |
-| `make slice` | builds the CI slice into `build/slice/` |
+| `ogsigma spread --cell CELL --out FILE` | writes the global-spread report of the libraries in `liberty/`: each table point's shift at ff, ss, fs and sf from tt |
+| `ogsigma skew --folder DIR` | reads dfrtp_2's CLK to Q transitions at the largest load at tt and at the two corners of mixed device speeds, and fails unless the fast pMOS gives the shorter rise and the fast nMOS the shorter fall |
+| `make report` | writes `reports/global_spread.md` from the committed libraries |
+| `make slice` | builds the CI slice, dfrtp_2 at the five corners, into `build/slice/` |
 | `make slice-commit` | copies the slice to `liberty/slice/`, where signoff's `rebuilt` check compares it |
 | `make bench` | times dfrtp_2 CLK to Q at tt three ways (below); not part of `make check` |
 | `make lock` | copies the locked signoff limits into `signoff/` |
@@ -34,7 +37,7 @@ The dfrtp_2 tt build of 2026-12-22 (`make lib` from an empty cache, ngspice 45, 
 | delay, 2 | 2 | 98 | 36.1 s | 0.37 s |
 | capacitance, 1 | 1 | 12 | 11.8 s | 0.99 s |
 
-The whole build took 33.0 s of wall time. The same build at `JOBS=2` spent 38.1 s on the delay decks, 0.39 s a transient, and 34.1 s of wall time. The first build, with a fixed 25 kOhm settle window after every edge, spent 161.4 s on 110 transients. Against the kit's tt tables, signoff's `reference` check gave a median error of 18.21% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed.
+The whole build took 33.0 s of wall time. The same build at `JOBS=2` spent 38.1 s on the delay decks, 0.39 s a transient, and 34.1 s of wall time. The first build, with a fixed 25 kOhm settle window after every edge, spent 161.4 s on 110 transients. The ff, ss, fs and sf builds of the same day (`make lib`, 8 workers) took 33.7 s, 34.3 s, 37.3 s and 34.3 s of wall time and 63.0 s, 62.0 s, 67.4 s and 62.3 s of ngspice core time for the same 116 transients each; a corner's wall time is its longest deck, one 49-point delay deck. Against the kit's tt tables, signoff's `reference` check gave a median error of 18.21% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed at tt, and 75 of 75 over the five corners. The kit ships no hd tables at ff, ss, fs or sf at 1.80 V and 25 °C, so `reference` judges tt alone and notes the others; `arcs` simulates every corner again.
 
 `make bench` runs the 49 grid points of dfrtp_2 CLK to Q at tt three ways and prints the ngspice core time of each: the product's delay deck as one session, one session a point with a model load each as a per-point characteriser runs them, and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_floor.sp` with one preparation clock, both Q edges a transient and the least windows that pass its checks, as the floor. The product and floor decks run three times in turn and the least of each counts. The floor's windows come from a survey run of the same deck with long windows, which is not counted. The run of 2026-12-22 gave:
 
@@ -46,7 +49,7 @@ The whole build took 33.0 s of wall time. The same build at `JOBS=2` spent 38.1 
 
 The product's deck took 1.03 times the floor's core time, and one session a point 19.3 times the product's. The three runs of each deck spread from 10.63 s to 12.65 s and from 10.27 s to 11.09 s. The floor's least windows read CLK to Q fall up to 0.44% short of the product's (781.14 ps against 784.58 ps at 10 ps and 0.322 pF), because they end as soon as Q enters the settled band.
 
-## Sign-off## Sign-off
+## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run signoff/slice.toml` on the slice it has just built and `signoff run signoff/ogsigma.toml` on the committed libraries, and fails when either fails. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints and which also lists every part of the specification that is not built yet.
 
@@ -62,6 +65,7 @@ The project needs `signoff`, the sign-off command installed on the machine. CI r
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `tests/cases/` | inputs written by the project, such as a deck typed out by hand |
 | `tests/faults/` | planted faults, as patches that signoff applies to a copy |
+| `reports/` | short generated reports, each with the command that writes it |
 | `doc/` | the reference manual and the design review |
 
 ## Crates
