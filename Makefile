@@ -14,7 +14,7 @@ JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 condition = $(1)_025C_1v80
 library = ogsigma_hd__$(call condition,$(1)).lib
 
-.PHONY: setup lib slice slice-commit report print-cells bench check unit lock clean FORCE
+.PHONY: setup lib slice slice-commit report same-seed sigma-check print-cells bench check unit lock clean FORCE
 
 setup:
 	bash tools/setup.sh
@@ -22,16 +22,26 @@ setup:
 $(OGSIGMA): FORCE setup
 	cargo build --release --locked --quiet
 
-# fragments: one per cell and corner, rebuilt every time so that the deck cache decides
+# local sigma is characterised at the nominal corner only
+SIGMA_CORNER := tt
+fragment_corner = $(patsubst %/,%,$(dir $(1)))
+sigma_flag = $(if $(filter $(SIGMA_CORNER),$(call fragment_corner,$(1))),--samples $(2))
+
+# fragments: one per cell and corner, rebuilt every time so that the deck cache decides;
+# the slice's differ from the library's in their sample counts
 build/fragments/%.lib: $(OGSIGMA) FORCE
-	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(patsubst %/,%,$(dir $*)) --out $@ $(JOBS_FLAG)
+	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(call fragment_corner,$*) --out $@ $(JOBS_FLAG) $(call sigma_flag,$*,library)
+
+build/slice/fragments/%.lib: $(OGSIGMA) FORCE
+	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(call fragment_corner,$*) --out $@ $(JOBS_FLAG) $(call sigma_flag,$*,slice)
 
 # one library per corner, merged from that corner's fragments
 define corner_rules
 liberty/$(call library,$(1)): $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).lib)
 	$$(OGSIGMA) merge --out $$@ $$^
+	$(if $(filter $(SIGMA_CORNER),$(1)),cat $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).sigma.md) > reports/local_sigma_$(1).md)
 
-build/slice/$(call library,$(1)): $(foreach cell,$(SLICE_CELLS),build/fragments/$(1)/$(cell).lib)
+build/slice/$(call library,$(1)): $(foreach cell,$(SLICE_CELLS),build/slice/fragments/$(1)/$(cell).lib)
 	$$(OGSIGMA) merge --out $$@ $$^
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
@@ -47,6 +57,14 @@ slice-commit: slice
 # the global-spread report of the committed libraries; check.sh rebuilds it and compares
 report: $(OGSIGMA)
 	$(OGSIGMA) spread --folder liberty $(foreach cell,$(CELLS),--cell $(cell)) --out reports/global_spread.md
+
+# dfrtp_2 CLK to Q rise sigma at one point against the deck typed out by hand with the same seeds
+same-seed: $(OGSIGMA)
+	$(OGSIGMA) same-seed --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner $(SIGMA_CORNER) $(JOBS_FLAG)
+
+# the independent sigma check of the committed library, 1600 samples a point; not part of check
+sigma-check: $(OGSIGMA)
+	$(foreach cell,$(CELLS),$(OGSIGMA) sigma-check --cell cells/$(cell).toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/sigma_check.md $(JOBS_FLAG);)
 
 # ngspice core time of dfrtp_2 CLK to Q at tt three ways; not part of check
 bench: $(OGSIGMA)

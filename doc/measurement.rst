@@ -199,7 +199,9 @@ The runner starts one ngspice process per worker, each in its own folder under
 ``build/run``, with as many workers as there are cores and free GiB of memory,
 or ``--jobs``. Where there are fewer decks than workers, a deck's points are
 split into ranges of at least 25 transients, each run as an ngspice session of
-its own, so that every worker has one. The text of a range is the deck's text
+its own, so that every worker has one. A Monte Carlo deck splits its samples
+instead, at least 25 a range, and the work is shared out by transients
+(Local sigma and LVF, Monte Carlo decks). The text of a range is the deck's text
 with only that range's points, which keep their numbers, and a split and an
 unsplit run print identical values. A range whose session fails fails its deck,
 and no other range's values stand in for it.

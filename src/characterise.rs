@@ -1,15 +1,17 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use crate::cell::{Arc, Cell, Edge};
 use crate::corner;
-use crate::deck::{Deck, Driver, Setting, Thresholds};
+use crate::deck::{Deck, Driver, Nominal, PointPlan, Setting, Thresholds, WindowRule};
 use crate::window::Windows;
 use crate::error::{Error, Result};
 use crate::kit::{section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header, Table as ReferenceTable};
-use crate::liberty::write::{self, CellModel, EdgeTables, LibraryHeader, Table, TimingGroup};
-use crate::measure;
+use crate::liberty::write::{self, CellModel, EdgeTables, LibraryHeader, SigmaGroup, Table, TimingGroup};
+use crate::measure::{self, DelayTables, EdgeResult};
+use crate::montecarlo::{self, Family, SampleSet, SigmaTables, Statistics};
 use crate::run::{Output, Runner};
 
 pub struct Request {
@@ -22,6 +24,9 @@ pub struct Request {
     pub out: PathBuf,
     pub jobs: Option<usize>,
     pub command_line: String,
+    /// local sigma of the delay arcs, with these sample counts
+    pub samples: Option<SampleSet>,
+    pub statistics: PathBuf,
 }
 
 /// The index grid of a delay arc, as the reference library has it.
@@ -156,9 +161,11 @@ pub fn characterise(request: &Request) -> Result<()> {
 
     let vdd = corner.vdd;
     let mut timing = Vec::new();
+    let mut nominal_tables = Vec::new();
     for ((arc, deck), (output, (transitions, loads))) in arcs.iter().zip(&decks).zip(outputs.iter().zip(&grids)) {
         let printed = measure::parse(&output.deck_path, &output.stdout)?;
         let tables = measure::delay_tables(&output.deck_path, deck, &printed, vdd, setting.thresholds.slew_derate)?;
+        nominal_tables.push(tables.clone());
         timing.push(TimingGroup {
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
@@ -169,7 +176,33 @@ pub fn characterise(request: &Request) -> Result<()> {
             fall: edge_tables(&tables, Edge::Fall, transitions, loads, &output.deck_path)?,
             deck: deck.name.clone(),
             hash: output.hash.clone(),
+            sigma: None,
         });
+    }
+
+    let mut sigma_cost = Cost::default();
+    if let Some(set) = request.samples {
+        if corner.role != "nominal" {
+            return Err(Error::Kit(format!("local sigma is characterised at the nominal corner, not at {}", corner.name)));
+        }
+        let corner_index = corners.iter().position(|c| c.name == corner.name).unwrap();
+        let statistics = Statistics::load(&request.statistics)?;
+        let runner = Runner::new(&request.build, request.jobs, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+        let study = SigmaStudy { setting: &setting, cell: &cell, corner_index, statistics: &statistics, set, family: Family::Library };
+        let (groups, record, outputs) = study.run(&runner, &arcs, &grids, &nominal_tables, &windows)?;
+        for ((group, sigma), arc) in timing.iter_mut().zip(groups).zip(&arcs) {
+            if statistics.left_out(&cell.name, &arc.label()).is_none() {
+                group.sigma = Some(sigma);
+            }
+        }
+        for output in &outputs {
+            sigma_cost.add(output);
+        }
+        let path = request.out.with_extension("sigma.md");
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
+        }
+        std::fs::write(&path, record).map_err(|e| Error::io(&path, e))?;
     }
     let capacitance_output = outputs.last().unwrap();
     let printed = measure::parse(&capacitance_output.deck_path, &capacitance_output.stdout)?;
@@ -213,7 +246,192 @@ pub fn characterise(request: &Request) -> Result<()> {
     for (kind, cost) in &costs {
         eprintln!("ogsigma:   {}", cost.line(kind));
     }
+    if request.samples.is_some() {
+        eprintln!("ogsigma:   {}", sigma_cost.line("sigma"));
+    }
     Ok(())
+}
+
+/// The local sigma of a cell's delay arcs at one corner: one Monte Carlo
+/// deck an arc over its sigma grid.
+pub struct SigmaStudy<'a> {
+    pub setting: &'a Setting<'a>,
+    pub cell: &'a Cell,
+    pub corner_index: usize,
+    pub statistics: &'a Statistics,
+    pub set: SampleSet,
+    pub family: Family,
+}
+
+/// One Monte Carlo point: where it lies and the nominal result that sizes
+/// its windows, in the side state that it runs.
+#[derive(Debug, Clone)]
+pub struct SigmaPoint {
+    pub index_1: usize,
+    pub index_2: usize,
+    pub transition: f64,
+    pub load: f64,
+    pub side: Option<usize>,
+    pub nominal: Nominal,
+}
+
+/// The sigma grid of an arc with its nominal results. An arc with side
+/// states runs, at each point, the one whose nominal delay was the largest.
+pub fn sigma_points(arc: &Arc, transitions: &[f64], loads: &[f64], tables: &DelayTables, picks: Option<(&[usize], &[usize])>) -> Result<Vec<SigmaPoint>> {
+    let (rows, columns) = match picks {
+        Some((rows, columns)) => (rows.to_vec(), columns.to_vec()),
+        None => (montecarlo::sigma_indices(transitions.len())?, montecarlo::sigma_indices(loads.len())?),
+    };
+    let sided = arc.stimuli.iter().any(|stimulus| !stimulus.side.is_empty());
+    if sided && arc.stimuli.len() != 1 {
+        return Err(Error::Kit(format!("arc {}: side states with more than one measured edge have no sigma rule yet", arc.label())));
+    }
+    let mut points = Vec::new();
+    for &i in &rows {
+        for &j in &columns {
+            let missing = |edge: Edge| Error::Kit(format!("arc {}: no nominal {} result at ({}, {})", arc.label(), edge.name(), i, j));
+            let (side, nominal) = if sided {
+                let edge = arc.stimuli[0].output;
+                let (side, result) = tables.slowest_side(edge, i, j).ok_or_else(|| missing(edge))?;
+                (Some(side), Nominal::from([(edge, result)]))
+            } else {
+                let mut nominal = Nominal::new();
+                for stimulus in &arc.stimuli {
+                    let result: EdgeResult = *tables.points.get(&(stimulus.output, i, j)).ok_or_else(|| missing(stimulus.output))?;
+                    nominal.insert(stimulus.output, result);
+                }
+                (None, nominal)
+            };
+            let transition = *transitions.get(i).ok_or_else(|| Error::Kit(format!("no transition index {}", i)))?;
+            let load = *loads.get(j).ok_or_else(|| Error::Kit(format!("no load index {}", j)))?;
+            points.push(SigmaPoint { index_1: i, index_2: j, transition, load, side, nominal });
+        }
+    }
+    Ok(points)
+}
+
+impl SigmaStudy<'_> {
+    pub fn deck(&self, arc: &Arc, points: &[SigmaPoint], windows: &Windows, purpose: &str) -> Result<Deck> {
+        let arc_index = self
+            .cell
+            .arcs
+            .iter()
+            .position(|other| std::ptr::eq(other, arc))
+            .ok_or_else(|| Error::Kit(format!("arc {} is not one of {}", arc.label(), self.cell.name)))?;
+        let seed = self.statistics.seed(self.family, &self.cell.name, arc_index, self.corner_index, montecarlo::Purpose::Delay)?;
+        let count = self.statistics.count(self.set, &arc.related_pin)?;
+        let plans: Vec<PointPlan> = points
+            .iter()
+            .map(|point| PointPlan {
+                index_1: point.index_1,
+                index_2: point.index_2,
+                transition: point.transition,
+                load: point.load,
+                rule: WindowRule::Sampled(windows, &point.nominal),
+                side: point.side,
+            })
+            .collect();
+        self.setting.sigma_deck(arc, &plans, seed, count, purpose)
+    }
+
+    /// Reduces one finished deck.
+    pub fn reduce(&self, deck: &Deck, output: &Output) -> Result<SigmaTables> {
+        let seed = deck.seed().ok_or_else(|| Error::Deck(format!("{} is not a Monte Carlo deck", deck.name)))?;
+        let samples = montecarlo::parse_samples(&output.deck_path, &output.stdout, seed, deck.units())?;
+        montecarlo::reduce(&output.deck_path, deck, &samples, self.setting.corner.vdd, self.setting.thresholds.slew_derate)
+    }
+
+    /// Every delay arc's sigma tables, the run record, and the outputs.
+    pub fn run(
+        &self,
+        runner: &Runner,
+        arcs: &[&Arc],
+        grids: &[(Vec<f64>, Vec<f64>)],
+        nominal: &[DelayTables],
+        windows: &Windows,
+    ) -> Result<(Vec<SigmaGroup>, String, Vec<Output>)> {
+        let mut all_points = Vec::new();
+        let mut decks = Vec::new();
+        for ((arc, (transitions, loads)), tables) in arcs.iter().zip(grids).zip(nominal) {
+            let points = sigma_points(arc, transitions, loads, tables, None)?;
+            decks.push(self.deck(arc, &points, windows, "sigma")?);
+            all_points.push(points);
+        }
+        let outputs = runner.run_all(&decks)?;
+        let mut groups = Vec::new();
+        let mut record = String::new();
+        use std::fmt::Write as _;
+        writeln!(record, "# Local sigma of {} at {}", self.cell.name, self.setting.corner.name).unwrap();
+        writeln!(record).unwrap();
+        writeln!(record, "Run record written by {} from mismatch Monte Carlo decks on the `{}` models. Mean shift is the sample mean less the nominal result of the same side state; sigma is the sample standard deviation with n - 1.", crate::deck::GENERATOR, section(self.setting.corner, Purpose::Mismatch)).unwrap();
+        for (((arc, deck), output), points) in arcs.iter().zip(&decks).zip(&outputs).zip(&all_points) {
+            let tables = self.reduce(deck, output)?;
+            let seed = deck.seed().unwrap();
+            writeln!(record).unwrap();
+            writeln!(record, "## {} from {} ({})", arc.pin, arc.related_pin, arc.timing_type).unwrap();
+            writeln!(record).unwrap();
+            writeln!(record, "Deck {} (sha256 {}), {} samples, seeds {} to {}.", deck.name, output.hash, deck.units(), seed, seed + deck.units() as u64 - 1).unwrap();
+            if let Some(left_out) = self.statistics.left_out(&self.cell.name, &arc.label()) {
+                writeln!(record).unwrap();
+                writeln!(record, "These sigma tables are left out of the library: {}.", left_out.reason).unwrap();
+            }
+            if points.iter().any(|point| point.side.is_some()) {
+                writeln!(record).unwrap();
+                writeln!(record, "Each point runs the side state with the largest nominal delay there:").unwrap();
+                writeln!(record).unwrap();
+                writeln!(record, "| i | j | side state |").unwrap();
+                writeln!(record, "|---|---|---|").unwrap();
+                for point in points {
+                    if let Some(side) = point.side {
+                        let levels = arc.stimuli[0].side.get(side).map(|state| state.iter().map(|(pin, level)| format!("{}={}", pin, level)).collect::<Vec<_>>().join(" ")).unwrap_or_default();
+                        writeln!(record, "| {} | {} | {} |", point.index_1, point.index_2, levels).unwrap();
+                    }
+                }
+            }
+            writeln!(record).unwrap();
+            writeln!(record, "| edge | i | j | transition (ns) | load (pF) | nominal delay (ps) | mean shift (ps) | sigma (ps) | nominal transition (ps) | mean shift (ps) | sigma (ps) |").unwrap();
+            writeln!(record, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+            let mut edges: BTreeMap<Edge, (Vec<Vec<f64>>, Vec<Vec<f64>>)> = BTreeMap::new();
+            let rows: Vec<usize> = points.iter().map(|p| p.index_1).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+            let columns: Vec<usize> = points.iter().map(|p| p.index_2).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+            for point in points {
+                for (edge, nominal) in &point.nominal {
+                    let result = tables.points.get(&(*edge, point.index_1, point.index_2)).ok_or_else(|| Error::Measure {
+                        deck: output.deck_path.clone(),
+                        message: format!("no {} sigma at ({}, {})", edge.name(), point.index_1, point.index_2),
+                    })?;
+                    writeln!(
+                        record,
+                        "| {} | {} | {} | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {:+.3} | {:.3} |",
+                        edge.name(), point.index_1, point.index_2,
+                        (point.transition * 1e9 * 1e9).round() / 1e9, (point.load * 1e12 * 1e9).round() / 1e9,
+                        nominal.delay * 1e12, (result.delay.mean - nominal.delay) * 1e12, result.delay.sigma * 1e12,
+                        nominal.transition * 1e12, (result.transition.mean - nominal.transition) * 1e12, result.transition.sigma * 1e12
+                    )
+                    .unwrap();
+                    let slot = edges.entry(*edge).or_insert_with(|| (vec![vec![f64::NAN; columns.len()]; rows.len()], vec![vec![f64::NAN; columns.len()]; rows.len()]));
+                    let r = rows.iter().position(|&i| i == point.index_1).unwrap();
+                    let c = columns.iter().position(|&j| j == point.index_2).unwrap();
+                    slot.0[r][c] = result.delay.sigma;
+                    slot.1[r][c] = result.transition.sigma;
+                }
+            }
+            let (transitions, loads) = (&grids[groups.len()].0, &grids[groups.len()].1);
+            let index_1: Vec<f64> = rows.iter().map(|&i| transitions[i]).collect();
+            let index_2: Vec<f64> = columns.iter().map(|&j| loads[j]).collect();
+            let table = |values: &Vec<Vec<f64>>| Table { index_1: index_1.clone(), index_2: index_2.clone(), values: values.clone() };
+            let tables_of = |edge: Edge| edges.get(&edge).map(|(delay, transition)| EdgeTables { delay: table(delay), transition: table(transition) });
+            groups.push(SigmaGroup {
+                rise: tables_of(Edge::Rise),
+                fall: tables_of(Edge::Fall),
+                deck: deck.name.clone(),
+                hash: output.hash.clone(),
+                samples: deck.units(),
+                seed,
+            });
+        }
+        Ok((groups, record, outputs))
+    }
 }
 
 pub fn merge(fragments: &[PathBuf], out: &Path, command_line: &str) -> Result<()> {

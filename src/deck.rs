@@ -50,6 +50,27 @@ pub enum WindowRule<'a> {
     Calibration,
     /// From the cell's own measured edges.
     Measured(&'a Windows),
+    /// Monte Carlo: after a measured edge, from the nominal result of the
+    /// same point, and never shorter than the measured window.
+    Sampled(&'a Windows, &'a Nominal),
+}
+
+/// Nominal delay and transition of each output edge at one point, in the
+/// side state that a Monte Carlo deck measures there.
+pub type Nominal = BTreeMap<Edge, crate::measure::EdgeResult>;
+
+/// A Monte Carlo window after a measured edge is this many nominal delays
+/// and transitions long, counted from the end of the input ramp.
+pub const SAMPLED_DELAYS: f64 = 1.5;
+pub const SAMPLED_TRANSITIONS: f64 = 2.0;
+
+fn nominal_edge(nominal: &Nominal, edge: Edge) -> Result<&crate::measure::EdgeResult> {
+    nominal.get(&edge).ok_or_else(|| Error::Deck(format!("no nominal {} result for a Monte Carlo window", edge.name())))
+}
+
+/// Every sample's windows, from the nominal result of its point.
+pub fn sampled_window(nominal: &crate::measure::EdgeResult) -> f64 {
+    SAMPLED_DELAYS * nominal.delay + SAMPLED_TRANSITIONS * nominal.transition
 }
 
 /// Fractions of the supply at which crossings are measured.
@@ -244,6 +265,18 @@ pub struct Run {
     pub checks: Vec<Check>,
 }
 
+/// One point of a deck to be written: where it lies on the grid, how its
+/// windows are sized, and for a Monte Carlo deck the one side state it runs.
+#[derive(Debug, Clone, Copy)]
+pub struct PointPlan<'a> {
+    pub index_1: usize,
+    pub index_2: usize,
+    pub transition: f64,
+    pub load: f64,
+    pub rule: WindowRule<'a>,
+    pub side: Option<usize>,
+}
+
 /// A deck as text around its points, so that any range of points can run
 /// as an ngspice session of its own with the same text for each point.
 #[derive(Debug, Clone)]
@@ -252,22 +285,38 @@ pub struct Deck {
     pub runs: Vec<Run>,
     text: String,
     head: String,
-    points: Vec<String>,
+    sweep: Sweep,
     tail: String,
+}
+
+/// What a deck's sessions split: its points, or its Monte Carlo samples.
+#[derive(Debug, Clone)]
+enum Sweep {
+    Points(Vec<String>),
+    Samples { body: String, seed: u64, count: usize },
 }
 
 impl Deck {
     fn new(name: String, filled: &str, points: Vec<String>, runs: Vec<Run>) -> Result<Deck> {
+        if points.len() != runs.len() {
+            return Err(Error::Deck(format!("{}: {} points for {} runs", name, points.len(), runs.len())));
+        }
+        Deck::build(name, filled, Sweep::Points(points), runs)
+    }
+
+    fn sampled(name: String, filled: &str, body: String, runs: Vec<Run>, seed: u64, count: usize) -> Result<Deck> {
+        Deck::build(name, filled, Sweep::Samples { body, seed, count }, runs)
+    }
+
+    fn build(name: String, filled: &str, sweep: Sweep, runs: Vec<Run>) -> Result<Deck> {
         // every point's text ends in its own newline, so the template's goes
         let (head, tail) = filled
             .split_once(SWEEP_MARK)
             .ok_or_else(|| Error::Deck(format!("{}: the template has no {{sweep}}", name)))?;
         let tail = tail.strip_prefix('\n').unwrap_or(tail);
-        if points.len() != runs.len() {
-            return Err(Error::Deck(format!("{}: {} points for {} runs", name, points.len(), runs.len())));
-        }
-        let text = format!("{}{}{}", head, points.concat(), tail);
-        Ok(Deck { name, text, runs, head: head.to_string(), points, tail: tail.to_string() })
+        let mut deck = Deck { name, text: String::new(), runs, head: head.to_string(), sweep, tail: tail.to_string() };
+        deck.text = deck.range_text(0..deck.units())?;
+        Ok(deck)
     }
 
     #[cfg(test)]
@@ -281,22 +330,69 @@ impl Deck {
         Deck::new(name.to_string(), SWEEP_MARK, points, runs).unwrap()
     }
 
+    #[cfg(test)]
+    pub(crate) fn bare_sampled(name: &str, runs: Vec<Run>, seed: u64, count: usize) -> Deck {
+        Deck::sampled(name.to_string(), SWEEP_MARK, String::new(), runs, seed, count).unwrap()
+    }
+
     pub fn text(&self) -> &str {
         &self.text
+    }
+
+    /// What the runner splits: points, or samples of a Monte Carlo deck.
+    pub fn units(&self) -> usize {
+        match &self.sweep {
+            Sweep::Points(points) => points.len(),
+            Sweep::Samples { count, .. } => *count,
+        }
+    }
+
+    /// Transients that one unit runs.
+    pub fn transients_per_unit(&self) -> usize {
+        match &self.sweep {
+            Sweep::Points(_) => 1,
+            Sweep::Samples { .. } => self.runs.len(),
+        }
+    }
+
+    /// The seed of sample 0 of a Monte Carlo deck.
+    pub fn seed(&self) -> Option<u64> {
+        match &self.sweep {
+            Sweep::Points(_) => None,
+            Sweep::Samples { seed, .. } => Some(*seed),
+        }
     }
 
     /// Replaces text ahead of the points, where the netlist and sources are.
     pub fn edit_head(&mut self, from: &str, to: &str) {
         self.head = self.head.replace(from, to);
-        self.text = format!("{}{}{}", self.head, self.points.concat(), self.tail);
+        self.text = self.range_text(0..self.units()).expect("the whole deck is a range");
     }
 
-    /// The deck cut to a range of its points, which keep their numbers.
+    /// The deck cut to a range of its points or samples, which keep their
+    /// numbers and seeds.
     pub fn range_text(&self, range: std::ops::Range<usize>) -> Result<String> {
-        if range.start >= range.end || range.end > self.points.len() {
-            return Err(Error::Deck(format!("{}: no points {:?} in {}", self.name, range, self.points.len())));
+        if range.start >= range.end || range.end > self.units() {
+            return Err(Error::Deck(format!("{}: no units {:?} in {}", self.name, range, self.units())));
         }
-        Ok(format!("{}{}{}", self.head, self.points[range].concat(), self.tail))
+        let middle = match &self.sweep {
+            Sweep::Points(points) => points[range].concat(),
+            Sweep::Samples { body, seed, .. } => {
+                // seeds go in as words, because ngspice prints a vector to six digits
+                let seeds: Vec<String> = range.clone().map(|sample| (seed + sample as u64).to_string()).collect();
+                let mut text = String::new();
+                writeln!(text, "let sample = {}", range.start).unwrap();
+                writeln!(text, "foreach seed {}", seeds.join(" ")).unwrap();
+                writeln!(text, "setseed $seed").unwrap();
+                writeln!(text, "reset").unwrap();
+                writeln!(text, "echo \"ogsigma $&sample seed $seed\"").unwrap();
+                text.push_str(body);
+                writeln!(text, "let sample = sample + 1").unwrap();
+                writeln!(text, "end").unwrap();
+                text
+            }
+        };
+        Ok(format!("{}{}{}", self.head, middle, self.tail))
     }
 }
 
@@ -320,7 +416,7 @@ impl Setting<'_> {
         Ok(words[2..].iter().map(|port| port.to_string()).collect())
     }
 
-    fn fill(&self, template: &str, name: &str, title: &str, fields: &[(&str, String)]) -> Result<String> {
+    fn fill(&self, template: &str, name: &str, title: &str, purpose: Purpose, fields: &[(&str, String)]) -> Result<String> {
         let path = self.templates.join(template);
         let mut text = std::fs::read_to_string(&path).map_err(|e| Error::io(&path, e))?;
         let subckt = self.kit.subckt(&self.cell.name)?;
@@ -329,7 +425,7 @@ impl Setting<'_> {
             ("title", title.to_string()),
             ("deck", name.to_string()),
             ("generator", GENERATOR.to_string()),
-            ("lib_line", self.kit.lib_line(self.corner, Purpose::Nominal)),
+            ("lib_line", self.kit.lib_line(self.corner, purpose)),
             ("temperature", format!("{}", self.corner.temperature)),
             ("vdd", format!("{}", self.corner.vdd)),
             ("netlist", subckt.trim_end().to_string()),
@@ -381,7 +477,7 @@ impl Setting<'_> {
     pub fn largest_step(&self, arc: &Arc, load: f64, rule: WindowRule) -> Result<f64> {
         Ok(match rule {
             WindowRule::Calibration => max_step(UNLOADED_EDGE + window::CALIBRATION_OHMS * load),
-            WindowRule::Measured(windows) => {
+            WindowRule::Measured(windows) | WindowRule::Sampled(windows, _) => {
                 let raw = windows.quickest_transition(&arc.related_pin, &arc.pin, load)?;
                 let swing = (self.thresholds.slew_upper_rise - self.thresholds.slew_lower_rise)
                     .min(self.thresholds.slew_upper_fall - self.thresholds.slew_lower_fall);
@@ -392,78 +488,121 @@ impl Setting<'_> {
 
     fn arc_deck(&self, arc: &Arc, points: &[(usize, usize, f64, f64)], rule: WindowRule, purpose: &str) -> Result<Deck> {
         let name = format!("{}.{}.{}.{}", self.cell.name, self.corner.name, arc.label(), purpose);
+        let plans: Vec<PointPlan> = points
+            .iter()
+            .map(|&(index_1, index_2, transition, load)| PointPlan { index_1, index_2, transition, load, rule, side: None })
+            .collect();
+        let (runs, timelines) = self.point_runs(arc, &plans)?;
+        let mut sweep = Vec::new();
+        for (number, ((run, timeline), plan)) in runs.iter().zip(&timelines).zip(&plans).enumerate() {
+            sweep.push(self.point_text(arc, run, timeline, plan.rule, &format!("ogsigma {}", number))?);
+        }
+        let filled = self.delay_template(arc, &name, purpose, Purpose::Nominal, &runs, &timelines)?;
+        Deck::new(name, &filled, sweep, runs)
+    }
+
+    /// The mismatch Monte Carlo deck of one arc at the given points. Sample
+    /// `i` runs `setseed` with `seed + i` and `reset`, then every point with
+    /// `alter`, so all points of a sample share its devices.
+    pub fn sigma_deck(&self, arc: &Arc, plans: &[PointPlan], seed: u64, samples: usize, purpose: &str) -> Result<Deck> {
+        let name = format!("{}.{}.{}.{}", self.cell.name, self.corner.name, arc.label(), purpose);
+        if samples < 2 {
+            return Err(Error::Deck(format!("{}: {} samples give no standard deviation", name, samples)));
+        }
+        if plans.iter().any(|plan| !matches!(plan.rule, WindowRule::Sampled(..))) {
+            return Err(Error::Deck(format!("{}: a Monte Carlo point needs windows from its nominal result", name)));
+        }
+        let (runs, timelines) = self.point_runs(arc, plans)?;
+        let mut body = String::new();
+        for (number, ((run, timeline), plan)) in runs.iter().zip(&timelines).zip(plans).enumerate() {
+            body.push_str(&self.point_text(arc, run, timeline, plan.rule, &format!("ogsigma $&sample {}", number))?);
+        }
+        let filled = self.delay_template(arc, &name, purpose, Purpose::Mismatch, &runs, &timelines)?;
+        Deck::sampled(name, &filled, body, runs, seed, samples)
+    }
+
+    fn point_runs(&self, arc: &Arc, plans: &[PointPlan]) -> Result<(Vec<Run>, Vec<Timeline>)> {
+        let mut runs = Vec::new();
+        let mut timelines = Vec::new();
+        for plan in plans {
+            let (timeline, probes, checks) = self.delay_timeline(arc, plan.transition, plan.load, plan.rule, plan.side)?;
+            runs.push(Run { index_1: plan.index_1, index_2: plan.index_2, transition: plan.transition, load: plan.load, probes, checks });
+            timelines.push(timeline);
+        }
+        if runs.is_empty() {
+            return Err(Error::Deck(format!("arc {} has no point to run", arc.label())));
+        }
+        Ok((runs, timelines))
+    }
+
+    /// One transient's `alter`, `tran` and `meas` lines; every printed line
+    /// starts with `prefix`.
+    fn point_text(&self, arc: &Arc, run: &Run, timeline: &Timeline, rule: WindowRule, prefix: &str) -> Result<String> {
         let output = arc.pin.to_lowercase();
         let related = arc.related_pin.to_lowercase();
         let inputs: Vec<String> = self.cell.inputs().map(|pin| pin.name.clone()).collect();
         let vdd = self.corner.vdd;
-
-        let mut runs = Vec::new();
-        let mut timelines = Vec::new();
-        for &(index_1, index_2, transition, load) in points {
-            let (timeline, probes, checks) = self.delay_timeline(arc, transition, load, rule)?;
-            runs.push(Run { index_1, index_2, transition, load, probes, checks });
-            timelines.push(timeline);
+        let mut text = String::new();
+        let stop = run.probes.last().unwrap().end_time;
+        let step = self.largest_step(arc, run.load, rule)?;
+        writeln!(text, "* point {} {}: transition {} load {}", run.index_1, run.index_2, seconds(run.transition), farads(run.load)).unwrap();
+        writeln!(text, "alter cload {}", farads(run.load)).unwrap();
+        for input in &inputs {
+            writeln!(text, "alter @v{}[pwl] = [ {} ]", input.to_lowercase(), timeline.pwl(input)).unwrap();
         }
-
-        let mut sweep = Vec::new();
-        for (number, (run, timeline)) in runs.iter().zip(&timelines).enumerate() {
-            let mut text = String::new();
-            let stop = run.probes.last().unwrap().end_time;
-            let step = self.largest_step(arc, run.load, rule)?;
-            writeln!(text, "* point {} {}: transition {} load {}", run.index_1, run.index_2, seconds(run.transition), farads(run.load)).unwrap();
-            writeln!(text, "alter cload {}", farads(run.load)).unwrap();
-            for input in &inputs {
-                writeln!(text, "alter @v{}[pwl] = [ {} ]", input.to_lowercase(), timeline.pwl(input)).unwrap();
-            }
-            writeln!(text, "tran 1p {} 0 {}", seconds(stop), seconds(step)).unwrap();
-            for (k, probe) in run.probes.iter().enumerate() {
-                let from = seconds(probe.edge_time);
-                let input_level = self.thresholds.input(probe.input) * vdd;
-                let output_level = self.thresholds.output(probe.output) * vdd;
-                let (lower, upper) = match probe.output {
-                    Edge::Rise => (self.thresholds.slew_lower_rise, self.thresholds.slew_upper_rise),
-                    Edge::Fall => (self.thresholds.slew_lower_fall, self.thresholds.slew_upper_fall),
-                };
-                let (first, second) = match probe.output {
-                    Edge::Rise => (lower * vdd, upper * vdd),
-                    Edge::Fall => (upper * vdd, lower * vdd),
-                };
-                let out_edge = probe.output.name();
-                let in_edge = probe.input.name();
-                let mut quantities = vec!["delay", "slew", "before", "end"];
-                writeln!(text, "meas tran delay{k} trig v({related}) val={input_level} td={from} {in_edge}=1 targ v({output}) val={output_level} td={from} {out_edge}=1").unwrap();
-                writeln!(text, "meas tran slew{k} trig v({output}) val={first} td={from} {out_edge}=1 targ v({output}) val={second} td={from} {out_edge}=1").unwrap();
-                writeln!(text, "meas tran before{k} find v({output}) at={from}").unwrap();
-                writeln!(text, "meas tran end{k} find v({output}) at={}", seconds(probe.end_time)).unwrap();
-                if let WindowRule::Calibration = rule {
-                    // the last crossing, because an output can enter a band and leave it again
-                    let (ramp_end, window_end) = (seconds(probe.ramp_end), seconds(probe.end_time));
-                    for (quantity, margin) in [("settle", SETTLED_MARGIN), ("finish", RAIL_MARGIN)] {
-                        let band = match probe.output {
-                            Edge::Rise => (1.0 - margin) * vdd,
-                            Edge::Fall => margin * vdd,
-                        };
-                        writeln!(text, "meas tran {quantity}{k} when v({output})={band} cross=last from={ramp_end} to={window_end}").unwrap();
-                        quantities.push(quantity);
-                    }
-                }
-                for quantity in quantities {
-                    writeln!(text, "echo \"ogsigma {number} {k} {quantity} $&{quantity}{k}\"").unwrap();
+        writeln!(text, "tran 1p {} 0 {}", seconds(stop), seconds(step)).unwrap();
+        for (k, probe) in run.probes.iter().enumerate() {
+            let from = seconds(probe.edge_time);
+            let input_level = self.thresholds.input(probe.input) * vdd;
+            let output_level = self.thresholds.output(probe.output) * vdd;
+            let (lower, upper) = match probe.output {
+                Edge::Rise => (self.thresholds.slew_lower_rise, self.thresholds.slew_upper_rise),
+                Edge::Fall => (self.thresholds.slew_lower_fall, self.thresholds.slew_upper_fall),
+            };
+            let (first, second) = match probe.output {
+                Edge::Rise => (lower * vdd, upper * vdd),
+                Edge::Fall => (upper * vdd, lower * vdd),
+            };
+            let out_edge = probe.output.name();
+            let in_edge = probe.input.name();
+            let mut quantities = vec!["delay", "slew", "before", "end"];
+            writeln!(text, "meas tran delay{k} trig v({related}) val={input_level} td={from} {in_edge}=1 targ v({output}) val={output_level} td={from} {out_edge}=1").unwrap();
+            writeln!(text, "meas tran slew{k} trig v({output}) val={first} td={from} {out_edge}=1 targ v({output}) val={second} td={from} {out_edge}=1").unwrap();
+            writeln!(text, "meas tran before{k} find v({output}) at={from}").unwrap();
+            writeln!(text, "meas tran end{k} find v({output}) at={}", seconds(probe.end_time)).unwrap();
+            if let WindowRule::Calibration = rule {
+                // the last crossing, because an output can enter a band and leave it again
+                let (ramp_end, window_end) = (seconds(probe.ramp_end), seconds(probe.end_time));
+                for (quantity, margin) in [("settle", SETTLED_MARGIN), ("finish", RAIL_MARGIN)] {
+                    let band = match probe.output {
+                        Edge::Rise => (1.0 - margin) * vdd,
+                        Edge::Fall => margin * vdd,
+                    };
+                    writeln!(text, "meas tran {quantity}{k} when v({output})={band} cross=last from={ramp_end} to={window_end}").unwrap();
+                    quantities.push(quantity);
                 }
             }
-            for (j, check) in run.checks.iter().enumerate() {
-                let output = check.output.to_lowercase();
-                writeln!(text, "meas tran check{j} find v({output}) at={}", seconds(check.time)).unwrap();
-                writeln!(text, "echo \"ogsigma {number} {j} check $&check{j}\"").unwrap();
-                if check.level.is_none() {
-                    writeln!(text, "meas tran hold{j} find v({output}) at={}", seconds(check.start)).unwrap();
-                    writeln!(text, "echo \"ogsigma {number} {j} hold $&hold{j}\"").unwrap();
-                }
+            for quantity in quantities {
+                writeln!(text, "echo \"{prefix} {k} {quantity} $&{quantity}{k}\"").unwrap();
             }
-            writeln!(text, "destroy all").unwrap();
-            sweep.push(text);
         }
+        for (j, check) in run.checks.iter().enumerate() {
+            let output = check.output.to_lowercase();
+            writeln!(text, "meas tran check{j} find v({output}) at={}", seconds(check.time)).unwrap();
+            writeln!(text, "echo \"{prefix} {j} check $&check{j}\"").unwrap();
+            if check.level.is_none() {
+                writeln!(text, "meas tran hold{j} find v({output}) at={}", seconds(check.start)).unwrap();
+                writeln!(text, "echo \"{prefix} {j} hold $&hold{j}\"").unwrap();
+            }
+        }
+        writeln!(text, "destroy all").unwrap();
+        Ok(text)
+    }
 
+    fn delay_template(&self, arc: &Arc, name: &str, purpose: &str, models: Purpose, runs: &[Run], timelines: &[Timeline]) -> Result<String> {
+        let output = arc.pin.to_lowercase();
+        let related = arc.related_pin.to_lowercase();
+        let inputs: Vec<String> = self.cell.inputs().map(|pin| pin.name.clone()).collect();
         let first = &timelines[0];
         let sources = inputs
             .iter()
@@ -471,10 +610,11 @@ impl Setting<'_> {
             .collect::<Vec<_>>()
             .join("\n");
         let title = format!("{} {} {} {} at {}", self.cell.name, arc.related_pin, arc.pin, purpose, self.corner.name);
-        let filled = self.fill(
+        self.fill(
             "delay.sp",
-            &name,
+            name,
             &title,
+            models,
             &[
                 ("sources", sources),
                 ("output", output.clone()),
@@ -482,14 +622,13 @@ impl Setting<'_> {
                 ("saves", format!("v({}) v({})", related, output)),
                 ("sweep", SWEEP_MARK.to_string()),
             ],
-        )?;
-        Deck::new(name, &filled, sweep, runs)
+        )
     }
 
     /// Chains every edge and side state of an arc into one transient. Each
     /// step's window counts from the end of its last ramp, and the next edge
     /// starts when the window closes.
-    fn delay_timeline(&self, arc: &Arc, transition: f64, load: f64, rule: WindowRule) -> Result<(Timeline, Vec<Probe>, Vec<Check>)> {
+    fn delay_timeline(&self, arc: &Arc, transition: f64, load: f64, rule: WindowRule, only_side: Option<usize>) -> Result<(Timeline, Vec<Probe>, Vec<Check>)> {
         let first = &arc.stimuli[0];
         let mut timeline = Timeline::new(self.corner.vdd, &first.start);
         let mut probes = Vec::new();
@@ -499,6 +638,9 @@ impl Setting<'_> {
             let sides: Vec<BTreeMap<String, u8>> =
                 if stimulus.side.is_empty() { vec![BTreeMap::new()] } else { stimulus.side.clone() };
             for (side_index, side) in sides.iter().enumerate() {
+                if only_side.is_some_and(|only| only != side_index) {
+                    continue;
+                }
                 let mut steps = vec![Step::state(&stimulus.start)];
                 for text in &stimulus.prepare {
                     steps.push(parse_step(text).ok_or_else(|| Error::Deck(format!("bad step {:?}", text)))?);
@@ -511,9 +653,23 @@ impl Setting<'_> {
             }
         }
 
+        if probes.is_empty() {
+            return Err(Error::Deck(format!("arc {} has no side state {:?}", arc.label(), only_side)));
+        }
+
         // only the end-of-window check follows the last edge
-        if let (WindowRule::Measured(windows), Some(last)) = (rule, probes.last_mut()) {
-            last.end_time = last.ramp_end + windows.last(&arc.related_pin, &arc.pin, last.output, load)?;
+        if let Some(last) = probes.last_mut() {
+            let window = match rule {
+                WindowRule::Calibration => None,
+                WindowRule::Measured(windows) => Some(windows.last(&arc.related_pin, &arc.pin, last.output, load)?),
+                WindowRule::Sampled(windows, nominal) => {
+                    let measured = windows.last(&arc.related_pin, &arc.pin, last.output, load)?;
+                    Some(measured.max(sampled_window(nominal_edge(nominal, last.output)?)))
+                }
+            };
+            if let Some(window) = window {
+                last.end_time = last.ramp_end + window;
+            }
         }
         Ok((timeline, probes, checks))
     }
@@ -531,8 +687,8 @@ impl Setting<'_> {
         };
         let window = match rule {
             WindowRule::Calibration => window::calibration(load),
-            WindowRule::Measured(windows) if step.expects.is_empty() => windows.internal()?,
-            WindowRule::Measured(windows) => {
+            WindowRule::Measured(windows) | WindowRule::Sampled(windows, _) if step.expects.is_empty() => windows.internal()?,
+            WindowRule::Measured(windows) | WindowRule::Sampled(windows, _) => {
                 let mut longest = 0.0f64;
                 for (output, level) in &step.expects {
                     let edge = if *level == 1 { Edge::Rise } else { Edge::Fall };
@@ -579,6 +735,10 @@ impl Setting<'_> {
         let window = match rule {
             WindowRule::Calibration => window::calibration(load),
             WindowRule::Measured(windows) => windows.measured(&arc.related_pin, &arc.pin, stimulus.output, load)?,
+            WindowRule::Sampled(windows, nominal) => {
+                let measured = windows.measured(&arc.related_pin, &arc.pin, stimulus.output, load)?;
+                measured.max(sampled_window(nominal_edge(nominal, stimulus.output)?))
+            }
         };
         timeline.now += window;
         let before = *stimulus
@@ -648,6 +808,7 @@ impl Setting<'_> {
             "capacitance.sp",
             &name,
             &title,
+            Purpose::Nominal,
             &[("sources", sources), ("saves", saves), ("sweep", SWEEP_MARK.to_string())],
         )?;
         let deck_runs = runs

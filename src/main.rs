@@ -4,6 +4,10 @@ use std::process::ExitCode;
 
 use ogsigma::bench;
 use ogsigma::characterise::{characterise, merge, Request};
+use ogsigma::cell::Edge;
+use ogsigma::error::Error;
+use ogsigma::montecarlo::SampleSet;
+use ogsigma::sigma::{same_seed, sigma_check, Place, SameSeed, SigmaCheck};
 
 #[derive(Parser)]
 #[command(name = "ogsigma", version, about = "sky130 sequential cell characteriser")]
@@ -41,6 +45,11 @@ enum Command {
         reference: Option<PathBuf>,
         #[arg(long)]
         out: PathBuf,
+        /// add local sigma with these sample counts: library or slice
+        #[arg(long)]
+        samples: Option<String>,
+        #[arg(long, default_value = "statistics.toml")]
+        statistics: PathBuf,
     },
     /// Time one delay arc's points three ways: the product's deck, one
     /// session a point, and the floor deck written by hand
@@ -74,6 +83,49 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// Run the product's Monte Carlo deck at one point and the deck typed out
+    /// by hand with the same seeds, and fail unless their sigmas agree within 1%
+    SameSeed {
+        #[command(flatten)]
+        measured: Measured,
+        #[arg(long, default_value = "statistics.toml")]
+        statistics: PathBuf,
+        #[arg(long, default_value = "tests/cases/dfrtp_2_clk_q_sigma.sp")]
+        hand: PathBuf,
+        #[arg(long, default_value = "CLK")]
+        related_pin: String,
+        /// output edge: rise or fall
+        #[arg(long, default_value = "rise")]
+        edge: String,
+        /// grid indices of the point, as i,j
+        #[arg(long, default_value = "0,0")]
+        point: String,
+        #[arg(long, default_value = "slice")]
+        samples: String,
+    },
+    /// The independent sigma check: every delay arc at one point off the
+    /// sigma grid with the check's seeds and samples, against the library
+    SigmaCheck {
+        #[command(flatten)]
+        measured: Measured,
+        #[arg(long, default_value = "statistics.toml")]
+        statistics: PathBuf,
+        #[arg(long)]
+        library: PathBuf,
+        /// grid indices of the point, as i,j
+        #[arg(long, default_value = "5,5")]
+        point: String,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Fail unless the committed sigma-check report is of this library, and
+    /// every arc that it missed has no sigma tables there
+    SigmaReport {
+        #[arg(long, default_value = "reports/sigma_check.md")]
+        report: PathBuf,
+        #[arg(long)]
+        library: PathBuf,
+    },
     /// Read the output transitions of an arc at its largest load at the
     /// nominal corner and the two skewed ones, and fail when a fast pMOS does
     /// not give the shorter rise and a fast nMOS the shorter fall
@@ -87,6 +139,15 @@ enum Command {
         #[arg(long, default_value = "CLK")]
         related_pin: String,
     },
+}
+
+fn grid_point(text: &str) -> ogsigma::error::Result<(usize, usize)> {
+    let parse = |word: Option<&str>| word.and_then(|word| word.trim().parse::<usize>().ok());
+    let mut words = text.split(',');
+    match (parse(words.next()), parse(words.next()), words.next()) {
+        (Some(i), Some(j), None) => Ok((i, j)),
+        _ => Err(Error::Kit(format!("point {:?} is not i,j", text))),
+    }
 }
 
 fn spread_report(folder: &Path, corners: &Path, cells: &[String], out: &Path) -> ogsigma::error::Result<()> {
@@ -118,13 +179,37 @@ fn skew(folder: &Path, corners: &Path, cell: &str, related_pin: &str) -> ogsigma
 fn main() -> ExitCode {
     let command_line = std::env::args().collect::<Vec<_>>().join(" ");
     let result = match Options::parse().command {
-        Command::Characterise { measured: Measured { cell, corner, corners, templates, build, jobs }, reference, out } => {
-            characterise(&Request { cell, corner, corners, reference, templates, build, out, jobs, command_line })
+        Command::Characterise { measured: Measured { cell, corner, corners, templates, build, jobs }, reference, out, samples, statistics } => {
+            match samples.as_deref().map(SampleSet::parse).transpose() {
+                Ok(samples) => characterise(&Request { cell, corner, corners, reference, templates, build, out, jobs, command_line, samples, statistics }),
+                Err(error) => Err(error),
+            }
         }
         Command::Bench { measured: Measured { cell, corner, corners, templates, build, jobs }, related_pin, floor, repeat } => {
             bench::bench(&bench::Request { cell, corner, corners, related_pin, templates, floor, build, jobs, repeat })
         }
         Command::Merge { out, fragments } => merge(&fragments, &out, &command_line),
+        Command::SameSeed { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, hand, related_pin, edge, point, samples } => {
+            let place = Place { cell, corner, corners, templates, build, jobs, statistics };
+            (|| {
+                let edge = match edge.as_str() {
+                    "rise" => Edge::Rise,
+                    "fall" => Edge::Fall,
+                    other => return Err(Error::Kit(format!("no output edge {:?}: rise or fall", other))),
+                };
+                let request = SameSeed { place, hand, related_pin, edge, point: grid_point(&point)?, set: SampleSet::parse(&samples)? };
+                same_seed(&request)
+            })()
+        }
+        Command::SigmaCheck { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, library, point, out } => {
+            let place = Place { cell, corner, corners, templates, build, jobs, statistics };
+            grid_point(&point).and_then(|point| sigma_check(&SigmaCheck { place, library, point, out, command_line: command_line.clone() }))
+        }
+        Command::SigmaReport { report, library } => ogsigma::sigma_check::check_report(&report, &library).map(|lines| {
+            for line in lines {
+                println!("sigma-report: {}", line);
+            }
+        }),
         Command::Spread { folder, corners, cells, out } => spread_report(&folder, &corners, &cells, &out),
         Command::Skew { folder, corners, cell, related_pin } => skew(&folder, &corners, &cell, &related_pin),
     };

@@ -12,21 +12,29 @@ pub const RAIL_MARGIN: f64 = 0.10;
 /// Values printed by the deck, keyed by run, probe and quantity.
 pub type Printed = BTreeMap<(usize, usize, String), f64>;
 
+/// The words after `ogsigma` on a result line, and none on any other line.
+/// A line where ngspice reports an error is an error.
+pub(crate) fn result_words(line: &str) -> std::result::Result<Option<Vec<&str>>, String> {
+    let lower = line.to_ascii_lowercase();
+    if lower.contains("error") || lower.contains("failed!") || lower.contains("could not find") {
+        return Err(format!("ngspice: {}", line.trim()));
+    }
+    let mut words = line.split_whitespace();
+    if words.next() != Some("ogsigma") {
+        return Ok(None);
+    }
+    Ok(Some(words.collect()))
+}
+
 /// Reads the `ogsigma RUN PROBE NAME VALUE` lines. Any ngspice error, an
 /// unparsed value or a measurement with no value fails the whole deck.
 pub fn parse(deck: &Path, output: &str) -> Result<Printed> {
     let fail = |message: String| Error::Measure { deck: deck.to_path_buf(), message };
     let mut printed = Printed::new();
     for line in output.lines() {
-        let lower = line.to_ascii_lowercase();
-        if lower.contains("error") || lower.contains("failed!") || lower.contains("could not find") {
-            return Err(fail(format!("ngspice: {}", line.trim())));
-        }
-        let mut words = line.split_whitespace();
-        if words.next() != Some("ogsigma") {
+        let Some(fields) = result_words(line).map_err(fail)? else {
             continue;
-        }
-        let fields: Vec<&str> = words.collect();
+        };
         let (run, probe, name) = match fields.as_slice() {
             [run, probe, name, ..] => (run, probe, name),
             _ => return Err(fail(format!("short result line {:?}", line))),
@@ -45,7 +53,7 @@ pub fn parse(deck: &Path, output: &str) -> Result<Printed> {
     Ok(printed)
 }
 
-fn value(deck: &Path, printed: &Printed, run: usize, probe: usize, name: &str) -> Result<f64> {
+pub(crate) fn value(deck: &Path, printed: &Printed, run: usize, probe: usize, name: &str) -> Result<f64> {
     printed.get(&(run, probe, name.to_string())).copied().ok_or_else(|| Error::Measure {
         deck: deck.to_path_buf(),
         message: format!("run {} probe {}: {} was never printed", run, probe, name),
@@ -76,12 +84,27 @@ pub struct EdgeResult {
 #[derive(Debug, Clone, Default)]
 pub struct DelayTables {
     pub points: BTreeMap<(Edge, usize, usize), EdgeResult>,
+    /// each side state's own result, by side index
+    pub sides: BTreeMap<(Edge, usize, usize), BTreeMap<usize, EdgeResult>>,
+}
+
+impl DelayTables {
+    /// The side state with the largest delay at a point, and its result.
+    pub fn slowest_side(&self, edge: Edge, index_1: usize, index_2: usize) -> Option<(usize, EdgeResult)> {
+        self.sides
+            .get(&(edge, index_1, index_2))?
+            .iter()
+            .fold(None, |slowest: Option<(usize, EdgeResult)>, (side, result)| match slowest {
+                Some((_, best)) if best.delay >= result.delay => slowest,
+                _ => Some((*side, *result)),
+            })
+    }
 }
 
 /// Every check of one transient: the outputs that its preparation steps
 /// must leave, the settled state before each measured edge and the output at
 /// the end of each window.
-fn checked_edges<'a>(
+pub(crate) fn checked_edges<'a>(
     deck_path: &'a Path,
     deck: &'a Deck,
     printed: &'a Printed,
@@ -151,6 +174,7 @@ pub fn delay_tables(deck_path: &Path, deck: &Deck, printed: &Printed, vdd: f64, 
             }
             let result = EdgeResult { delay, transition };
             let key = (probe.output, run.index_1, run.index_2);
+            tables.sides.entry(key).or_default().insert(probe.side, result);
             let slot = tables.points.entry(key).or_insert(result);
             slot.delay = slot.delay.max(delay);
             slot.transition = slot.transition.max(transition);
@@ -226,6 +250,20 @@ pub fn capacitances(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn slowest_side_is_picked_in_both_orders() {
+        let result = |delay: f64, transition: f64| EdgeResult { delay, transition };
+        for (first, second, slowest) in [(3e-10, 2e-10, 0), (2e-10, 3e-10, 1)] {
+            let mut tables = DelayTables::default();
+            // the quicker side has the wider transition, so the pick follows the delay
+            tables.sides.insert((Edge::Fall, 1, 2), BTreeMap::from([(0, result(first, 5e-11)), (1, result(second, 9e-11 - first / 10.0))]));
+            let (side, picked) = tables.slowest_side(Edge::Fall, 1, 2).unwrap();
+            assert_eq!(side, slowest);
+            assert_eq!(picked.delay, 3e-10);
+        }
+        assert!(DelayTables::default().slowest_side(Edge::Fall, 0, 0).is_none());
+    }
     use crate::deck::{Check, Probe, Run};
 
     fn probe(side: usize, output: Edge, before: u8) -> Probe {

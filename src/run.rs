@@ -13,10 +13,10 @@ use crate::kit::hex;
 /// Resident memory one ngspice worker may take, for the worker bound.
 const WORKER_BYTES: u64 = 1 << 30;
 
-/// Fewest transients in one range of a split deck. Every session loads the
-/// models once, about 3.7 s of core time at tt, against 0.2 s to 0.5 s a
-/// delay transient of dfrtp_2, so a range of 25 spends at most about 40% of
-/// its simulation time again on loading.
+/// Fewest points, or Monte Carlo samples, in one range of a split deck.
+/// Every session loads the models once, about 3.7 s of core time at tt,
+/// against 0.2 s to 0.5 s a delay transient of dfrtp_2, so a range of 25
+/// points spends at most about 40% of its simulation time again on loading.
 pub const MIN_RANGE: usize = 25;
 
 pub struct Runner {
@@ -42,26 +42,27 @@ pub struct Output {
     pub core_seconds: f64,
 }
 
-/// A range of one deck's points, run as one ngspice session.
+/// A range of one deck's points or samples, run as one ngspice session.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Piece {
     pub deck: usize,
     pub range: Range<usize>,
 }
 
-/// Splits decks into ranges so that every worker has a session, never below
-/// `min_range` transients a range. A deck of fewer than twice the minimum runs
-/// whole.
+/// Splits decks into ranges so that every worker has a session, by
+/// transients, never below `min_range` points or samples a range. A deck of
+/// fewer than twice the minimum runs whole.
 pub fn plan(decks: &[Deck], jobs: usize, min_range: usize) -> Vec<Piece> {
-    let total: usize = decks.iter().map(|deck| deck.runs.len()).sum();
-    let share = total.div_ceil(jobs.max(1)).max(min_range.max(1));
+    let total: usize = decks.iter().map(|deck| deck.units() * deck.transients_per_unit()).sum();
+    let share = total.div_ceil(jobs.max(1));
     let mut pieces = Vec::new();
     for (index, deck) in decks.iter().enumerate() {
-        let points = deck.runs.len();
-        let count = (points / share).max(1);
+        let units = deck.units();
+        let per_piece = (share / deck.transients_per_unit().max(1)).max(min_range.max(1));
+        let count = (units / per_piece).max(1);
         let mut start = 0;
         for part in 0..count {
-            let end = start + points / count + usize::from(part < points % count);
+            let end = start + units / count + usize::from(part < units % count);
             pieces.push(Piece { deck: index, range: start..end });
             start = end;
         }
@@ -72,7 +73,7 @@ pub fn plan(decks: &[Deck], jobs: usize, min_range: usize) -> Vec<Piece> {
 /// Ranges must cover a deck in order, each at least `min_range` long unless
 /// one range holds the whole deck.
 pub fn check_ranges(deck: &Deck, ranges: &[Range<usize>], min_range: usize) -> Result<()> {
-    let points = deck.runs.len();
+    let points = deck.units();
     let whole = ranges.len() == 1 && ranges[0] == (0..points);
     let mut next = 0;
     for range in ranges {
@@ -149,7 +150,7 @@ impl Runner {
         for (deck, ranges) in decks.iter().zip(splits) {
             check_ranges(deck, ranges, self.min_range)?;
         }
-        let total: usize = decks.iter().map(|deck| deck.runs.len()).sum();
+        let total: usize = decks.iter().map(|deck| deck.units() * deck.transients_per_unit()).sum();
         *self.progress.lock().unwrap() = (0, total);
 
         let deck_dir = self.build.join("decks");
@@ -165,7 +166,7 @@ impl Runner {
             std::fs::write(&deck_path, deck.text()).map_err(|e| Error::io(&deck_path, e))?;
             let whole = std::fs::read_to_string(cache_dir.join(format!("{}.out", hash))).ok();
             if whole.is_some() {
-                self.advance(deck.runs.len());
+                self.advance(deck.units() * deck.transients_per_unit());
             } else {
                 work.extend(ranges.iter().map(|range| (index, range.clone())));
             }
@@ -197,7 +198,7 @@ impl Runner {
                         output.stdout.push_str(&session.stdout);
                         if session.fresh {
                             output.sessions += 1;
-                            output.transients += range.len();
+                            output.transients += range.len() * deck.transients_per_unit();
                             output.core_seconds += session.core_seconds;
                         }
                     }
@@ -219,7 +220,7 @@ impl Runner {
     fn run_range(&self, deck: &Deck, deck_path: &Path, hash: &str, range: Range<usize>) -> Result<Session> {
         let cached = self.build.join("cache").join(format!("{}.{}-{}.out", hash, range.start, range.end));
         if let Ok(stdout) = std::fs::read_to_string(&cached) {
-            self.advance(range.len());
+            self.advance(range.len() * deck.transients_per_unit());
             return Ok(Session { stdout, core_seconds: 0.0, fresh: false });
         }
 
@@ -231,18 +232,18 @@ impl Runner {
         let local = folder.join("deck.sp");
         std::fs::write(&local, deck.range_text(range.clone())?).map_err(|e| Error::io(&local, e))?;
 
-        let (stdout, core_seconds) = self.ngspice(&folder, deck_path, range.clone())?;
+        let (stdout, core_seconds) = self.ngspice(&folder, deck_path, range.clone(), deck.transients_per_unit())?;
         write_atomic(&cached, &stdout, &deck.name)?;
         Ok(Session { stdout, core_seconds, fresh: true })
     }
 
-    fn ngspice(&self, folder: &Path, deck_path: &Path, range: Range<usize>) -> Result<(String, f64)> {
-        let fail = |message: String| Error::Run { deck: deck_path.to_path_buf(), message: format!("points {:?}: {}", range, message) };
+    fn ngspice(&self, folder: &Path, deck_path: &Path, range: Range<usize>, per_unit: usize) -> Result<(String, f64)> {
+        let fail = |message: String| Error::Run { deck: deck_path.to_path_buf(), message: format!("range {:?}: {}", range, message) };
         let mut seen: Vec<usize> = Vec::new();
         let (stdout, core_seconds) = session(folder, |line| {
             if let Some(run) = result_run(line) {
                 if seen.last() != Some(&run) {
-                    self.advance(1);
+                    self.advance(per_unit);
                     seen.push(run);
                 }
             }
@@ -254,14 +255,14 @@ impl Runner {
         Ok((stdout, core_seconds))
     }
 
-    /// Progress on stderr, one line at every tenth of the points.
+    /// Progress on stderr, one line at every tenth of the transients.
     fn advance(&self, points: usize) {
         let mut progress = self.progress.lock().unwrap();
         let before = progress.0 * 10 / progress.1.max(1);
         progress.0 += points;
         let (done, total) = *progress;
         if done * 10 / total.max(1) != before {
-            let _ = writeln!(std::io::stderr().lock(), "ogsigma: {} of {} points", done, total);
+            let _ = writeln!(std::io::stderr().lock(), "ogsigma: {} of {} transients", done, total);
         }
     }
 }
@@ -400,7 +401,7 @@ mod tests {
         assert_eq!(ranges(&pieces, 0), [0..17, 17..33, 33..49]);
         assert_eq!(ranges(&pieces, 2), [0..12]);
         for piece in &pieces {
-            assert!(piece.range.len() >= 12 || piece.range.len() == decks[piece.deck].runs.len());
+            assert!(piece.range.len() >= 12 || piece.range.len() == decks[piece.deck].units());
         }
         // two workers: every deck whole
         let pieces = plan(&decks, 2, 12);
@@ -441,7 +442,7 @@ mod tests {
         runner.min_range = 2;
         let deck = rc_deck(4, Some(3));
         let error = runner.run_split(std::slice::from_ref(&deck), &[vec![0..2, 2..4]]).unwrap_err().to_string();
-        assert!(error.contains("points 2..4"), "{}", error);
+        assert!(error.contains("range 2..4"), "{}", error);
         // the good range is kept for a resumed run, the deck's output is not
         let cache: Vec<String> = std::fs::read_dir(folder.join("cache"))
             .unwrap()

@@ -6,6 +6,8 @@ use std::path::Path;
 
 use ogsigma::cell::{Arc, Cell, Edge};
 use ogsigma::characterise::{arc_grid, setting};
+use ogsigma::deck::{Nominal, PointPlan, WindowRule};
+use ogsigma::measure::EdgeResult;
 use ogsigma::corner;
 use ogsigma::kit::Kit;
 use ogsigma::liberty::read::{read_cell_tables, read_header};
@@ -56,5 +58,50 @@ fn each_corner_loads_its_own_section_and_nothing_else() {
             assert_eq!(lib_lines(text), [want.clone()], "corner {}", name);
             assert!(!text.contains("MC_PR_SWITCH") && !text.contains("MC_MM_SWITCH"), "corner {} sets a Monte Carlo switch", name);
         }
+    }
+}
+
+#[test]
+fn mismatch_decks_load_the_mismatch_section_alone() {
+    let kit = Kit::from_env().unwrap();
+    let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
+    let corners = corner::load(Path::new("corners.toml")).unwrap();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let header = read_header(&kit.reference_liberty()).unwrap();
+    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
+    let windows = windows(&arcs);
+    let nominal = Nominal::from([
+        (Edge::Rise, EdgeResult { delay: 2e-10, transition: 3e-11 }),
+        (Edge::Fall, EdgeResult { delay: 2.2e-10, transition: 3e-11 }),
+    ]);
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let want = format!(".lib \"{}\" tt_mm", kit.model_library().display());
+    for arc in &arcs {
+        // the reset arc runs one side state a point
+        let side = if arc.related_pin == "RESET_B" { Some(2) } else { None };
+        let plans: Vec<PointPlan> = [(0, 0, 1e-11, 5e-16), (6, 6, 1.5e-9, 3.22e-13)]
+            .iter()
+            .map(|&(index_1, index_2, transition, load)| PointPlan { index_1, index_2, transition, load, rule: WindowRule::Sampled(&windows, &nominal), side })
+            .collect();
+        let deck = setting.sigma_deck(arc, &plans, 100000000, 30, "sigma").unwrap();
+        assert_eq!(lib_lines(deck.text()), [want.clone()]);
+        assert!(!deck.text().contains("MC_PR_SWITCH") && !deck.text().contains("MC_MM_SWITCH"));
+        assert_eq!(deck.text().matches("\nreset\n").count(), 1);
+        assert_eq!(deck.units(), 30);
+        assert_eq!(deck.transients_per_unit(), 2);
+        // every sample seeds ngspice as a word, from the deck's seed on
+        let seeds = deck.text().lines().find(|line| line.starts_with("foreach seed ")).unwrap();
+        assert!(seeds.ends_with(" 100000028 100000029"), "{}", seeds);
+        let ranged = deck.range_text(10..20).unwrap();
+        assert!(ranged.contains("let sample = 10\nforeach seed 100000010 "));
+        assert!(ranged.contains(" 100000019\n"));
+        if side.is_some() {
+            assert!(deck.runs.iter().all(|run| run.probes.len() == 1 && run.probes[0].side == 2));
+        }
+        // no standard deviation from fewer than two samples, and a nominal window is no Monte Carlo window
+        assert!(setting.sigma_deck(arc, &plans, 100000000, 1, "sigma").is_err());
+        assert!(setting.sigma_deck(arc, &plans, 100000000, 0, "sigma").is_err());
+        let nominal_rule: Vec<PointPlan> = plans.iter().map(|plan| PointPlan { rule: WindowRule::Measured(&windows), ..*plan }).collect();
+        assert!(setting.sigma_deck(arc, &nominal_rule, 100000000, 30, "sigma").is_err());
     }
 }

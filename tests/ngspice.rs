@@ -11,6 +11,9 @@ use ogsigma::liberty::read::{read_cell_tables, read_header};
 use ogsigma::measure;
 use ogsigma::run::Runner;
 use ogsigma::window::Windows;
+use ogsigma::deck::{sampled_window, Nominal, PointPlan, WindowRule};
+use ogsigma::measure::EdgeResult;
+use ogsigma::montecarlo;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_2";
 
@@ -188,4 +191,98 @@ fn windows_count_from_the_end_of_the_ramp() {
             assert!(probe.edge_time >= probes[k - 1].end_time + 2.0 * 50e-12 / 0.6 - 1e-15);
         }
     }
+}
+
+/// CLK to Q's nominal result at a grid point, from the committed tt library.
+fn clock_nominal(i: usize, j: usize) -> Nominal {
+    let tables = read_cell_tables(Path::new("liberty/ogsigma_hd__tt_025C_1v80.lib"), CELL).unwrap();
+    let value = |kind: &str| tables.iter().find(|t| t.related_pin == "CLK" && t.kind == kind).unwrap().values[i][j];
+    Nominal::from([
+        (ogsigma::cell::Edge::Rise, EdgeResult { delay: value("cell_rise"), transition: value("rise_transition") }),
+        (ogsigma::cell::Edge::Fall, EdgeResult { delay: value("cell_fall"), transition: value("fall_transition") }),
+    ])
+}
+
+fn clock_sigma_deck(points: &[(usize, usize, f64, f64)], nominals: &[Nominal], samples: usize) -> ogsigma::deck::Deck {
+    let kit = Kit::from_env().unwrap();
+    let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
+    let corners = corner::load(Path::new("corners.toml")).unwrap();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let header = read_header(&kit.reference_liberty()).unwrap();
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let arc = cell.delay_arcs().find(|arc| arc.related_pin == "CLK").unwrap();
+    let plans: Vec<PointPlan> = points
+        .iter()
+        .zip(nominals)
+        .map(|(&(index_1, index_2, transition, load), nominal)| PointPlan {
+            index_1,
+            index_2,
+            transition,
+            load,
+            rule: WindowRule::Sampled(windows(), nominal),
+            side: None,
+        })
+        .collect();
+    setting.sigma_deck(arc, &plans, 100000000, samples, "sigma").unwrap()
+}
+
+#[test]
+fn sigma_point_with_the_slowest_clock_settles() {
+    // at 1.5 ns and 0.5 fF a 492 ps window counted from the start of the 2.5 ns
+    // clock ramp would close before the ramp ends
+    let nominal = vec![clock_nominal(6, 0)];
+    let deck = clock_sigma_deck(&[(6, 0, 1.5e-9, 0.5e-15)], &nominal, 3);
+    let rise = &deck.runs[0].probes[0];
+    let window = sampled_window(&nominal[0][&ogsigma::cell::Edge::Rise]);
+    assert!((window - 492e-12).abs() < 2e-12, "{}", window);
+    assert!(rise.edge_time + window < rise.ramp_end);
+    assert!(rise.end_time - rise.ramp_end >= window - 1e-15);
+
+    let runner = Runner::new(&scratch("sigma_m1"), Some(1), "test".into()).unwrap();
+    let output = runner.run_all(std::slice::from_ref(&deck)).unwrap().remove(0);
+    let samples = montecarlo::parse_samples(&output.deck_path, &output.stdout, 100000000, 3).unwrap();
+    let tables = montecarlo::reduce(&output.deck_path, &deck, &samples, 1.8, 1.0).unwrap();
+    for edge in [ogsigma::cell::Edge::Rise, ogsigma::cell::Edge::Fall] {
+        let point = tables.points[&(edge, 6, 0)];
+        assert_eq!(point.samples, 3);
+        assert!(point.delay.sigma > 0.0);
+    }
+}
+
+#[test]
+fn split_and_whole_samples_print_identical_values() {
+    let deck = clock_sigma_deck(&[(0, 0, 10e-12, 0.5e-15)], &[clock_nominal(0, 0)], 4);
+    let values = |stdout: &str| stdout.lines().filter(|line| line.starts_with("ogsigma ")).map(String::from).collect::<Vec<_>>();
+    let mut whole = Runner::new(&scratch("sigma_whole"), Some(2), "test".into()).unwrap();
+    whole.min_range = 2;
+    let whole = whole.run_split(std::slice::from_ref(&deck), &[vec![0..4]]).unwrap().remove(0);
+    let mut split = Runner::new(&scratch("sigma_split"), Some(2), "test".into()).unwrap();
+    split.min_range = 2;
+    let split = split.run_split(std::slice::from_ref(&deck), &[vec![0..2, 2..4]]).unwrap().remove(0);
+    assert_eq!(split.sessions, 2);
+    // one transient a sample holds both edges of its one point
+    assert_eq!(split.transients, 4);
+    // a seed line, two edges of four values, and a check and a hold for each of two steps, a sample
+    assert_eq!(values(&whole.stdout).len(), 4 * (1 + 8 + 4));
+    assert_eq!(values(&whole.stdout), values(&split.stdout));
+    let first = montecarlo::parse_samples(&whole.deck_path, &whole.stdout, 100000000, 4).unwrap();
+    assert_ne!(first[0], first[1]);
+}
+
+#[test]
+fn memory_of_300_samples_stays_flat() {
+    // one light point a sample; the program size is read after every sample
+    let deck = clock_sigma_deck(&[(0, 0, 10e-12, 0.5e-15)], &[clock_nominal(0, 0)], 300);
+    let text = deck.text().replace("let sample = sample + 1\n", "let sample = sample + 1\nrusage space\n");
+    let folder = scratch("sigma_memory");
+    std::fs::write(folder.join("deck.sp"), &text).unwrap();
+    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().unwrap();
+    assert!(output.status.success());
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let samples = montecarlo::parse_samples(Path::new("sigma_memory.sp"), &stdout, 100000000, 300).unwrap();
+    assert_eq!(samples.len(), 300);
+    let sizes = program_sizes(&stdout);
+    assert_eq!(sizes.len(), 300, "rusage printed {} sizes", sizes.len());
+    let growth = sizes[299] - sizes[24];
+    assert!(growth < 2.0, "ngspice grew by {} MB over 275 samples", growth);
 }

@@ -65,6 +65,8 @@ step "slice build" make --no-print-directory slice
 step "skew reading on the slice" target/release/ogsigma skew --folder build/slice
 step "skew reading on the committed libraries" target/release/ogsigma skew --folder liberty
 step "global-spread report matches the committed libraries" spread_report_current
+step "same-seed sigma against the deck typed out by hand" make --no-print-directory same-seed
+step "sigma-check report of the committed library" target/release/ogsigma sigma-report --library liberty/ogsigma_hd__tt_025C_1v80.lib
 step "pending list holds no accuracy gate" no_accuracy_rows
 step "signoff slice" signoff_run signoff/slice.toml
 step "signoff committed libraries" signoff_run signoff/ogsigma.toml

@@ -169,6 +169,12 @@ const TABLE_KINDS: &[&str] = &[
     "retaining_fall",
     "retain_rise_slew",
     "retain_fall_slew",
+    "ocv_sigma_cell_rise",
+    "ocv_sigma_cell_fall",
+    "ocv_sigma_rise_transition",
+    "ocv_sigma_fall_transition",
+    "ocv_sigma_rise_constraint",
+    "ocv_sigma_fall_constraint",
 ];
 
 struct Grid {

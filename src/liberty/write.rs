@@ -48,6 +48,19 @@ pub struct TimingGroup {
     pub fall: Option<EdgeTables>,
     pub deck: String,
     pub hash: String,
+    pub sigma: Option<SigmaGroup>,
+}
+
+/// Local sigma of a timing group, on its own coarser grid.
+#[derive(Debug, Clone)]
+pub struct SigmaGroup {
+    pub rise: Option<EdgeTables>,
+    pub fall: Option<EdgeTables>,
+    /// deck name, SHA-256 and samples of the Monte Carlo run
+    pub deck: String,
+    pub hash: String,
+    pub samples: usize,
+    pub seed: u64,
 }
 
 #[derive(Debug, Clone)]
@@ -103,6 +116,10 @@ fn template_name(table: &Table) -> String {
     format!("ogsigma_delay_{}x{}", table.index_1.len(), table.index_2.len())
 }
 
+fn sigma_template_name(table: &Table) -> String {
+    format!("ogsigma_sigma_{}x{}", table.index_1.len(), table.index_2.len())
+}
+
 /// A whole library holding the given cells, with ogsigma's own header.
 pub fn library(header: &LibraryHeader, cells: &[CellModel]) -> Result<String> {
     let mut out = String::new();
@@ -153,6 +170,13 @@ pub fn library(header: &LibraryHeader, cells: &[CellModel]) -> Result<String> {
             for edge in [&group.rise, &group.fall].into_iter().flatten() {
                 for table in [&edge.delay, &edge.transition] {
                     templates.insert(template_name(table), (table.index_1.len(), table.index_2.len()));
+                }
+            }
+            if let Some(sigma) = &group.sigma {
+                for edge in [&sigma.rise, &sigma.fall].into_iter().flatten() {
+                    for table in [&edge.delay, &edge.transition] {
+                        templates.insert(sigma_template_name(table), (table.index_1.len(), table.index_2.len()));
+                    }
                 }
             }
         }
@@ -304,8 +328,23 @@ fn timing(group: &TimingGroup) -> String {
         out.push_str(&table("cell_fall", &fall.delay));
         out.push_str(&table("fall_transition", &fall.transition));
     }
+    if let Some(sigma) = &group.sigma {
+        writeln!(out, "        /* {} sha256 {}, {} samples from seed {} */", sigma.deck, sigma.hash, sigma.samples, sigma.seed).unwrap();
+        for (edge, tables) in [("rise", &sigma.rise), ("fall", &sigma.fall)] {
+            if let Some(tables) = tables {
+                out.push_str(&sigma_table(&format!("ocv_sigma_cell_{}", edge), &tables.delay));
+                out.push_str(&sigma_table(&format!("ocv_sigma_{}_transition", edge), &tables.transition));
+            }
+        }
+    }
     writeln!(out, "      }}").unwrap();
     out
+}
+
+fn sigma_table(kind: &str, table: &Table) -> String {
+    let text = self::table(kind, table).replacen(&template_name(table), &sigma_template_name(table), 1);
+    let (first, rest) = text.split_once('\n').unwrap_or((&text, ""));
+    format!("{}\n          sigma_type : \"early_and_late\";\n{}", first, rest)
 }
 
 fn table(kind: &str, table: &Table) -> String {

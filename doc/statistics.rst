@@ -1,0 +1,231 @@
+Local sigma and LVF
+==================
+
+Variation model
+---------------
+
+A delay is written as a nominal value plus a global term and a local term,
+after S. K. Saha, "Process Variability Modeling for VLSI Circuit Simulation"
+(NSTI-Nanotech 2011), whose statistical model adds random global and local
+deviations to each nominal device parameter. The nominal value is the tt run
+with no variation. The global term is the shift at a fixed process corner
+(Corners and global spread), the same for every device on a die. The local
+term is device mismatch, drawn by Monte Carlo on top of the tt corner with the
+kit's ``tt_mm`` section. The two random terms are never merged: the global
+shift lives in the libraries of the other corners and in the global-spread
+report, and the local sigma lives in the ``ocv_sigma_*`` groups of the tt
+library.
+
+No deck loads the kit's process Monte Carlo section ``mc``, and no deck raises
+its process switch ``MC_PR_SWITCH``. The kit's own documentation describes its
+process Monte Carlo as not supported and its models as not qualified, and a
+corner section mixed with process Monte Carlo would count global variation
+twice.
+
+Monte Carlo decks
+-----------------
+
+A Monte Carlo deck is written from the same template as the nominal delay
+deck, with the one ``.lib`` line naming the corner's mismatch section. Its
+``.control`` block loops over the samples. Sample i runs ``setseed`` with the
+deck's seed plus i, then ``reset``, which parses the circuit again and draws
+new mismatch, and then every point of the sigma grid with ``alter`` of the load
+and the input PWL vectors, so that every point of a sample sees the same
+devices. ``destroy all`` follows each point's measurements. The seeds are
+written into the ``foreach`` line as words, because ngspice prints a vector to
+six digits and a computed seed of nine digits would be rounded. Each sample
+prints its number and seed, and each value its sample, point and probe.
+
+The runner splits a deck's samples into ranges of at least 25 samples, each an
+ngspice session cached under the deck hash and its range. A split run prints
+the same values as a whole one (tested on a four-sample deck run whole and as
+two ranges).
+
+The sigma grid is every other index of the nominal grid, first and last
+included: the first, third, fifth and seventh index of the 7 by 7 delay grid.
+
+Windows
+-------
+
+After a measured edge, a sample's window is 1.5 times the nominal delay plus
+twice the nominal transition of the same point and edge, counted from the end
+of the input ramp, and never shorter than the nominal window of that edge
+(Measurement, Windows). The nominal window is the longer one at heavy loads:
+at CLK to Q rise, 10 ps and 0.322 pF the rule gives 5480 ps while Q enters the
+settled band 4993 ps after the ramp, and the nominal window is 5992 ps. At the
+1.5 ns index the clock ramp alone lasts 2.5 ns, so a window counted from the
+start of the edge (492 ps at 0.5 fF) would close before the ramp ends; a test
+runs that point.
+
+Every sample passes the checks of a nominal point: the preparation levels,
+the settled state before each edge and the output at the end of each window. A
+sample that fails one is an error that names the deck, the sample and its
+seed. No sample is dropped or replaced.
+
+Side states
+-----------
+
+RESET_B to Q has four side states of CLK and D. At each point a Monte Carlo
+sample runs only the side state whose nominal delay was the largest there, and
+both the delay sigma and the transition sigma come from that state. The run
+record names the state at each point. The nominal fall transition can come
+from another state (Measurement, Delay and transition), so the transition's
+mean shift is taken against the nominal transition of the state that ran.
+
+Seeds and sample counts
+-----------------------
+
+``statistics.toml`` holds the seeds and sample counts. A deck's seed is its
+family's base plus its slot times a stride of 10000, and sample i runs the
+seed plus i. The slot is ((cell x 20 + arc) x 10 + corner) x 4 + purpose,
+with the cell's place in the file's cell list, the arc's place in its cell
+file, the corner's place in ``corners.toml`` and purpose 0 for delay sigma.
+The library family starts at 100000000 and the check family at 200000000,
+which leaves the two families disjoint for six cells. dfrtp_2's CLK to Q deck
+at tt starts at seed 100000000 and its RESET_B to Q deck at 100400000.
+
+.. list-table::
+   :header-rows: 1
+
+   * - use
+     - samples
+   * - library
+     - 400 for every sigma table
+   * - CI slice
+     - 100 for CLK to Q, 50 for RESET_B to Q
+   * - independent check
+     - 1600
+
+A deck of fewer than 2 samples or more than 1600 is refused. The slice's
+samples are the first samples of the library's, with the same seeds.
+
+Reduction
+---------
+
+The sigma at each point is the sample standard deviation with n - 1 of the
+per-sample values. The mean shift, the sample mean less the nominal value of
+the same side state, is kept in the run record that the build writes beside
+each fragment, and ``make lib`` copies the tt record to
+``reports/local_sigma_tt.md``.
+
+Liberty
+-------
+
+The tt library carries ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
+``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` in each delay
+timing group, with ``sigma_type : "early_and_late"``, on their own template
+``ogsigma_sigma_4x4``. A comment in each timing group names the Monte Carlo
+deck, its SHA-256, the sample count and the first seed. The other corners
+carry no sigma groups.
+
+OpenSTA 3.1 reads these groups with no warning (signoff's ``liberty`` check
+reads every committed library). A scratch run on a copy of the tt library with
+sigma tables set by hand to 3% of the nominal values, on a netlist of two
+dfrtp_2 in a chain, showed that OpenSTA applies them when ``sta_pocv_mode`` is
+``normal`` before timing: the CLK to Q delay of the second flop went from
+0.27855 ns to 0.30318 ns, its nominal value plus three times the sigma that
+``report_dcalc`` printed (0.00821 ns). In ``scalar`` mode they have no effect,
+in ``skew_normal`` mode they were not used, and setting the mode after a first
+``report_checks`` made OpenSTA crash.
+
+Results at tt
+-------------
+
+The dfrtp_2 library build of 2026-12-22 (``make lib`` at 6 workers, ngspice
+45) ran its two sigma decks as 6 sessions, 12800 transients in 2218.2 s of
+ngspice core time (0.173 s a transient) and 471.7 s of wall time. The slice's
+sigma decks (100 and 50 samples) ran 2400 transients in 437.1 s of core time
+at 8 workers. The run record is ``reports/local_sigma_tt.md``.
+
+The sigma of CLK to Q grows with the clock transition far more than with the
+load: at 0.5 fF the rise delay sigma is 7.1 ps at 10 ps, 17.1 ps at 0.28 ns
+and 73.7 ps at 1.5 ns (a delay of 301 ps). Divided by the slope of the 1.5 ns
+clock (0.72 V/ns between 0% and 100%), 73.7 ps is about 53 mV of spread in the
+point where the clock input stage switches. The inner nodes were not traced
+to confirm that reading. Every mean shift of CLK to Q lies within 7.8 ps of
+the nominal value and within about two standard errors of the mean (sigma
+over 20 at 400 samples).
+
+RESET_B to Q's side state changes along the 1.5 ns row (CLK=1 D=1 at 0.5 fF,
+CLK=1 D=0 at 4.3 fF and CLK=0 D=0 from 37 fF on), and its fall transition
+sigma there goes 10.2, 14.3, 6.6 and 22.1 ps across the four loads. The sigma
+check missed that table, and RESET_B to Q's sigma tables are left out of the
+library (below).
+
+Checks
+------
+
+A deck typed out by hand in ``tests/cases`` runs CLK to Q rise at 10 ps and
+0.5 fF for 100 samples with the library's seeds, reduces the sigma in
+ngspice's own control language, and must agree with the product's sigma at
+that point within 1% (``make same-seed``, run by CI). The hand deck includes
+the kit's whole netlist file and its own simpler stimulus, while the product
+deck carries the cell's subcircuit inline, so the check also shows that a
+seed draws the same devices in both.
+
+``make sigma-check`` runs every delay arc at one point off the sigma grid, the
+sixth index of both axes (0.650743 ns and 0.109652 pF), in the last interval of
+both sigma axes, with the check family's seeds and 1600 samples, and compares
+each sigma table of the arc there with the library's bilinear interpolation. A
+table passes when it lies within 15% of the check's sigma or 1 ps, whichever
+is larger. The report, ``reports/sigma_check.md``, holds the SHA-256 of the
+library it checked. CI fails when the digest differs from the committed
+library's, when the report is missing or does not parse, when an arc that it
+missed still has sigma tables, or when a sigma table has no row.
+
+The check of 2026-12-22 (``make sigma-check``, 6 workers, 3200 transients)
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - table
+     - library
+     - check
+     - error
+   * - CLK to Q
+     - ``ocv_sigma_cell_rise``
+     - 36.403 ps
+     - 36.151 ps
+     - +0.7%
+   * - CLK to Q
+     - ``ocv_sigma_rise_transition``
+     - 9.259 ps
+     - 8.845 ps
+     - +4.7%
+   * - CLK to Q
+     - ``ocv_sigma_cell_fall``
+     - 35.438 ps
+     - 34.898 ps
+     - +1.5%
+   * - CLK to Q
+     - ``ocv_sigma_fall_transition``
+     - 6.933 ps
+     - 6.944 ps
+     - -0.2%
+   * - RESET_B to Q
+     - ``ocv_sigma_cell_fall``
+     - 15.883 ps
+     - 14.067 ps
+     - +12.9%
+   * - RESET_B to Q
+     - ``ocv_sigma_fall_transition``
+     - 8.267 ps
+     - 7.065 ps
+     - +17.0%, missed
+
+An arc whose check missed is named in the ``left_out`` list of
+``statistics.toml`` with its measured error. Its Monte Carlo deck still runs
+and its run record still holds its sigma, but the writer leaves its sigma
+groups out, and the arc stands on the pending list. Later checks compare that
+arc against the sigma grid that its library deck gives, so the report keeps
+its row. No second seed is tried. The fix is a finer sigma grid in the last
+intervals, where the interpolation spans a factor of 8.6 in load and 5.3 in
+transition.
+
+The same-seed check of 2026-12-22 gave a product sigma of 6.5712 ps against
+the hand deck's 6.5726 ps (-0.022%), with means of 184.551 ps and
+184.588 ps. With the planted fault that raises ``MC_PR_SWITCH`` in the
+mismatch decks, the product's sigma was 6.9214 ps (+5.3%) and the check
+failed.

@@ -1,0 +1,392 @@
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::cell::Edge;
+use crate::deck::Deck;
+use crate::error::{Error, Result};
+use crate::measure::{self, Printed};
+use crate::stats;
+
+/// Seed slots: a deck's index is ((cell * ARCS + arc) * CORNERS + corner) * PURPOSES + purpose.
+pub const ARC_SLOTS: u64 = 20;
+pub const CORNER_SLOTS: u64 = 10;
+pub const PURPOSE_SLOTS: u64 = 4;
+
+/// What a Monte Carlo deck measures, as its seed slot.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Purpose {
+    Delay = 0,
+}
+
+/// The library's seeds, or the independent check's.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Family {
+    Library,
+    Check,
+}
+
+/// Which sample counts a build uses.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum SampleSet {
+    Library,
+    Slice,
+    Check,
+}
+
+impl SampleSet {
+    pub fn parse(word: &str) -> Result<SampleSet> {
+        match word {
+            "library" => Ok(SampleSet::Library),
+            "slice" => Ok(SampleSet::Slice),
+            "check" => Ok(SampleSet::Check),
+            other => Err(Error::Kit(format!("no sample set {:?}: library, slice or check", other))),
+        }
+    }
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Samples {
+    pub library: usize,
+    pub check: usize,
+    /// by related pin
+    pub slice: BTreeMap<String, usize>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Statistics {
+    pub library_seed: u64,
+    pub check_seed: u64,
+    pub seed_stride: u64,
+    pub max_samples: usize,
+    /// every cell of the library in a fixed order, for its seed slot
+    pub cells: Vec<String>,
+    pub samples: Samples,
+    /// delay arcs, as CELL/RELATED-PIN-TIMING_TYPE, whose sigma tables stay
+    /// out of the library because the sigma check missed them
+    #[serde(default)]
+    pub left_out: Vec<LeftOut>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LeftOut {
+    pub arc: String,
+    pub reason: String,
+}
+
+impl Statistics {
+    pub fn left_out(&self, cell: &str, label: &str) -> Option<&LeftOut> {
+        self.left_out.iter().find(|entry| entry.arc == format!("{}/{}", cell, label))
+    }
+}
+
+impl Statistics {
+    pub fn load(path: &Path) -> Result<Statistics> {
+        let text = std::fs::read_to_string(path).map_err(|e| Error::io(path, e))?;
+        let statistics: Statistics = toml::from_str(&text).map_err(|e| Error::Description { path: path.to_path_buf(), message: e.to_string() })?;
+        statistics.check().map_err(|message| Error::Description { path: path.to_path_buf(), message })?;
+        Ok(statistics)
+    }
+
+    fn span(&self) -> u64 {
+        self.cells.len() as u64 * ARC_SLOTS * CORNER_SLOTS * PURPOSE_SLOTS * self.seed_stride
+    }
+
+    pub fn check(&self) -> std::result::Result<(), String> {
+        if self.seed_stride < self.max_samples as u64 {
+            return Err(format!("seed stride {} is below the {} samples a deck may hold", self.seed_stride, self.max_samples));
+        }
+        let (low, high) = (self.library_seed.min(self.check_seed), self.library_seed.max(self.check_seed));
+        if high - low < self.span() {
+            return Err(format!("the seed families at {} and {} overlap over a span of {}", self.library_seed, self.check_seed, self.span()));
+        }
+        if high + self.span() > i32::MAX as u64 {
+            return Err(format!("seeds up to {} do not fit ngspice's setseed", high + self.span()));
+        }
+        let mut counts = vec![("library", self.samples.library), ("check", self.samples.check)];
+        counts.extend(self.samples.slice.iter().map(|(pin, count)| (pin.as_str(), *count)));
+        for (name, count) in counts {
+            self.check_count(count).map_err(|message| format!("samples {}: {}", name, message))?;
+        }
+        Ok(())
+    }
+
+    /// A deck holds at least 2 samples and at most the configured maximum.
+    pub fn check_count(&self, count: usize) -> std::result::Result<(), String> {
+        if count < 2 {
+            return Err(format!("{} samples give no standard deviation", count));
+        }
+        if count > self.max_samples {
+            return Err(format!("{} samples is past the maximum of {}", count, self.max_samples));
+        }
+        Ok(())
+    }
+
+    /// The seed of sample 0 of a deck; sample i runs seed + i.
+    pub fn seed(&self, family: Family, cell: &str, arc: usize, corner: usize, purpose: Purpose) -> Result<u64> {
+        let cell_index = self
+            .cells
+            .iter()
+            .position(|name| name == cell)
+            .ok_or_else(|| Error::Kit(format!("{} has no seed slot in the statistics", cell)))? as u64;
+        if arc as u64 >= ARC_SLOTS || corner as u64 >= CORNER_SLOTS {
+            return Err(Error::Kit(format!("{}: arc {} or corner {} is past its seed slots", cell, arc, corner)));
+        }
+        let index = ((cell_index * ARC_SLOTS + arc as u64) * CORNER_SLOTS + corner as u64) * PURPOSE_SLOTS + purpose as u64;
+        let base = match family {
+            Family::Library => self.library_seed,
+            Family::Check => self.check_seed,
+        };
+        Ok(base + index * self.seed_stride)
+    }
+
+    pub fn count(&self, set: SampleSet, related_pin: &str) -> Result<usize> {
+        let count = match set {
+            SampleSet::Library => self.samples.library,
+            SampleSet::Check => self.samples.check,
+            SampleSet::Slice => *self
+                .samples
+                .slice
+                .get(related_pin)
+                .ok_or_else(|| Error::Kit(format!("the slice names no sample count for arcs from {}", related_pin)))?,
+        };
+        self.check_count(count).map_err(Error::Kit)?;
+        Ok(count)
+    }
+}
+
+/// Splits a Monte Carlo deck's output by sample: every sample from 0 to
+/// `count` must print its seed, and every value its sample, point and probe.
+pub fn parse_samples(deck_path: &Path, stdout: &str, seed: u64, count: usize) -> Result<Vec<Printed>> {
+    let fail = |message: String| Error::Measure { deck: deck_path.to_path_buf(), message };
+    let mut samples: Vec<Printed> = vec![Printed::new(); count];
+    let mut seeds: Vec<Option<u64>> = vec![None; count];
+    for line in stdout.lines() {
+        let Some(fields) = measure::result_words(line).map_err(fail)? else {
+            continue;
+        };
+        let sample: usize = fields
+            .first()
+            .and_then(|word| word.parse().ok())
+            .ok_or_else(|| fail(format!("bad sample number in {:?}", line)))?;
+        if sample >= count {
+            return Err(fail(format!("sample {} printed, past the {} of the deck", sample, count)));
+        }
+        if fields.get(1) == Some(&"seed") {
+            let printed: u64 = fields.get(2).and_then(|word| word.parse().ok()).ok_or_else(|| fail(format!("bad seed in {:?}", line)))?;
+            if printed != seed + sample as u64 {
+                return Err(fail(format!("sample {} ran seed {}, not {}", sample, printed, seed + sample as u64)));
+            }
+            seeds[sample] = Some(printed);
+            continue;
+        }
+        let (point, probe, name) = match fields.as_slice() {
+            [_, point, probe, name, ..] => (point, probe, name),
+            _ => return Err(fail(format!("short result line {:?}", line))),
+        };
+        let point: usize = point.parse().map_err(|_| fail(format!("bad point number in {:?}", line)))?;
+        let probe: usize = probe.parse().map_err(|_| fail(format!("bad probe number in {:?}", line)))?;
+        let value = match fields.get(4) {
+            Some(text) => text.parse::<f64>().map_err(|_| fail(format!("unparsed value in {:?}", line)))?,
+            None => return Err(fail(format!("sample {} point {} probe {}: {} found no crossing", sample, point, probe, name))),
+        };
+        if !value.is_finite() {
+            return Err(fail(format!("sample {} point {} probe {}: {} is {}", sample, point, probe, name, value)));
+        }
+        samples[sample].insert((point, probe, name.to_string()), value);
+    }
+    if let Some(missing) = seeds.iter().position(Option::is_none) {
+        return Err(fail(format!("sample {} (seed {}) printed nothing", missing, seed + missing as u64)));
+    }
+    Ok(samples)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Moments {
+    pub mean: f64,
+    pub sigma: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SigmaPoint {
+    pub samples: usize,
+    pub delay: Moments,
+    pub transition: Moments,
+}
+
+/// Sigma and mean of each output edge at each point of a Monte Carlo deck.
+#[derive(Debug, Clone, Default)]
+pub struct SigmaTables {
+    pub points: BTreeMap<(Edge, usize, usize), SigmaPoint>,
+}
+
+/// Checks every point of every sample as a nominal point is checked, and
+/// reduces each edge to the sample mean and the sample standard deviation.
+/// A sample that fails a check fails the deck, with its number and seed.
+pub fn reduce(deck_path: &Path, deck: &Deck, samples: &[Printed], vdd: f64, derate: f64) -> Result<SigmaTables> {
+    let seed = deck.seed().ok_or_else(|| Error::Deck(format!("{} is not a Monte Carlo deck", deck.name)))?;
+    let mut values: BTreeMap<(Edge, usize, usize), (Vec<f64>, Vec<f64>)> = BTreeMap::new();
+    for (sample, printed) in samples.iter().enumerate() {
+        let located = |error: Error| match error {
+            Error::Measure { deck, message } => {
+                Error::Measure { deck, message: format!("sample {} (seed {}): {}", sample, seed + sample as u64, message) }
+            }
+            other => other,
+        };
+        for (number, run) in deck.runs.iter().enumerate() {
+            let edges = measure::checked_edges(deck_path, deck, printed, vdd, number).map_err(located)?;
+            let mut seen = Vec::new();
+            for (k, probe) in edges {
+                if seen.contains(&probe.output) {
+                    return Err(Error::Deck(format!("{}: point ({}, {}) measures its {} edge twice", deck.name, run.index_1, run.index_2, probe.output.name())));
+                }
+                seen.push(probe.output);
+                let delay = measure::value(deck_path, printed, number, k, "delay").map_err(located)?;
+                let transition = measure::value(deck_path, printed, number, k, "slew").map_err(located)? / derate;
+                let slot = values.entry((probe.output, run.index_1, run.index_2)).or_default();
+                slot.0.push(delay);
+                slot.1.push(transition);
+            }
+        }
+    }
+    let mut tables = SigmaTables::default();
+    for (key, (delays, transitions)) in values {
+        let moments = |series: &[f64]| -> Result<Moments> {
+            let fail = |message: String| Error::Measure { deck: deck_path.to_path_buf(), message: format!("{} at ({}, {}): {}", key.0.name(), key.1, key.2, message) };
+            Ok(Moments { mean: stats::mean(series).map_err(fail)?, sigma: stats::sample_sigma(series).map_err(fail)? })
+        };
+        tables.points.insert(key, SigmaPoint { samples: delays.len(), delay: moments(&delays)?, transition: moments(&transitions)? });
+    }
+    Ok(tables)
+}
+
+/// Indices of the sigma grid within a nominal axis: every other one, first
+/// and last included, so 7 entries give 0, 2, 4 and 6.
+pub fn sigma_indices(length: usize) -> Result<Vec<usize>> {
+    if length < 3 || length % 2 == 0 {
+        return Err(Error::Kit(format!("no sigma grid for an axis of {} entries; it needs an odd count of 3 or more", length)));
+    }
+    Ok((0..length).step_by(2).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn statistics() -> Statistics {
+        Statistics {
+            library_seed: 100_000_000,
+            check_seed: 200_000_000,
+            seed_stride: 10_000,
+            max_samples: 1600,
+            cells: vec!["a".into(), "b".into()],
+            samples: Samples { library: 400, check: 1600, slice: BTreeMap::from([("CLK".to_string(), 100)]) },
+            left_out: vec![LeftOut { arc: "a/CLK-Q-rising_edge".into(), reason: "r".into() }],
+        }
+    }
+
+    #[test]
+    fn seeds_are_stable_and_disjoint() {
+        let s = statistics();
+        assert_eq!(s.seed(Family::Library, "a", 0, 0, Purpose::Delay).unwrap(), 100_000_000);
+        // cell b, arc 1, corner 2: ((1 * 20 + 1) * 10 + 2) * 4 = 848 strides
+        assert_eq!(s.seed(Family::Library, "b", 1, 2, Purpose::Delay).unwrap(), 100_000_000 + 848 * 10_000);
+        assert_eq!(s.seed(Family::Check, "b", 1, 2, Purpose::Delay).unwrap(), 200_000_000 + 848 * 10_000);
+        assert!(s.seed(Family::Library, "nokit_cell", 0, 0, Purpose::Delay).is_err());
+        assert!(s.seed(Family::Library, "a", 20, 0, Purpose::Delay).is_err());
+        assert!(s.seed(Family::Library, "a", 0, 10, Purpose::Delay).is_err());
+        assert!(s.check().is_ok());
+        let mut close = statistics();
+        close.check_seed = close.library_seed + close.span() - 1;
+        assert!(close.check().is_err());
+        let mut narrow = statistics();
+        narrow.seed_stride = 1599;
+        assert!(narrow.check().is_err());
+    }
+
+    #[test]
+    fn sample_counts_are_bounded() {
+        let s = statistics();
+        assert!(s.check_count(0).is_err());
+        assert!(s.check_count(1).is_err());
+        assert!(s.check_count(2).is_ok());
+        assert!(s.check_count(1600).is_ok());
+        assert!(s.check_count(1601).is_err());
+        assert_eq!(s.count(SampleSet::Slice, "CLK").unwrap(), 100);
+        assert!(s.count(SampleSet::Slice, "RESET_B").is_err());
+        let mut big = statistics();
+        big.samples.library = 1601;
+        assert!(big.check().is_err());
+        assert!(SampleSet::parse("nokit").is_err());
+        assert!(s.left_out("a", "CLK-Q-rising_edge").is_some());
+        assert!(s.left_out("b", "CLK-Q-rising_edge").is_none());
+        assert!(s.left_out("a", "RESET_B-Q-clear").is_none());
+    }
+
+    #[test]
+    fn sigma_grid_takes_every_other_index() {
+        assert_eq!(sigma_indices(7).unwrap(), [0, 2, 4, 6]);
+        assert_eq!(sigma_indices(3).unwrap(), [0, 2]);
+        assert!(sigma_indices(6).is_err());
+        assert!(sigma_indices(1).is_err());
+    }
+
+    fn one_edge_deck() -> Deck {
+        let probe = crate::deck::Probe { side: 0, output: Edge::Rise, input: Edge::Rise, edge_time: 1e-10, ramp_end: 1.1e-10, end_time: 1e-9, before: 0 };
+        let run = crate::deck::Run { index_1: 2, index_2: 4, transition: 1e-11, load: 1e-15, probes: vec![probe], checks: Vec::new() };
+        Deck::bare_sampled("mc", vec![run], 500, 3)
+    }
+
+    fn printed(delay: f64, slew: f64, end: f64) -> Printed {
+        Printed::from([
+            ((0, 0, "delay".to_string()), delay),
+            ((0, 0, "slew".to_string()), slew),
+            ((0, 0, "before".to_string()), 0.0),
+            ((0, 0, "end".to_string()), end),
+        ])
+    }
+
+    #[test]
+    fn reduction_is_the_sample_standard_deviation() {
+        let deck = one_edge_deck();
+        let samples = [printed(1.0e-10, 2e-11, 1.8), printed(1.2e-10, 2.2e-11, 1.8), printed(1.1e-10, 2.4e-11, 1.8)];
+        let tables = reduce(Path::new("mc.sp"), &deck, &samples, 1.8, 1.0).unwrap();
+        let point = tables.points[&(Edge::Rise, 2, 4)];
+        assert_eq!(point.samples, 3);
+        // mean 110 ps; deviations -10, 10, 0 ps, so sqrt(200 / 2) = 10 ps, by hand
+        assert!((point.delay.mean - 1.1e-10).abs() < 1e-22);
+        assert!((point.delay.sigma - 1e-11).abs() < 1e-22);
+        // transitions 20, 22, 24 ps: mean 22, sigma sqrt(8 / 2) = 2 ps
+        assert!((point.transition.sigma - 2e-12).abs() < 1e-22);
+    }
+
+    #[test]
+    fn a_failed_sample_fails_its_point() {
+        let deck = one_edge_deck();
+        // the second sample's Q has not settled by the end of its window
+        let samples = [printed(1.0e-10, 2e-11, 1.8), printed(1.2e-10, 2.2e-11, 0.9), printed(1.1e-10, 2.4e-11, 1.8)];
+        let error = reduce(Path::new("mc.sp"), &deck, &samples, 1.8, 1.0).unwrap_err().to_string();
+        assert!(error.contains("mc.sp") && error.contains("sample 1 (seed 501)"), "{}", error);
+        let mut short = samples.clone();
+        short[2].remove(&(0, 0, "slew".to_string()));
+        short[1] = printed(1.2e-10, 2.2e-11, 1.8);
+        assert!(reduce(Path::new("mc.sp"), &deck, &short, 1.8, 1.0).unwrap_err().to_string().contains("sample 2 (seed 502)"));
+    }
+
+    #[test]
+    fn samples_parse_with_their_seeds() {
+        let text = "ogsigma 0 seed 500\nogsigma 0 0 0 delay 1e-10\nogsigma 1 seed 501\nogsigma 1 0 0 delay 2e-10\n";
+        let samples = parse_samples(Path::new("d"), text, 500, 2).unwrap();
+        assert_eq!(samples[1][&(0, 0, "delay".to_string())], 2e-10);
+        // a wrong seed, a sample that printed nothing, a failed measure, garbage
+        assert!(parse_samples(Path::new("d"), &text.replace("seed 501", "seed 502"), 500, 2).is_err());
+        assert!(parse_samples(Path::new("d"), "ogsigma 0 seed 500\n", 500, 2).is_err());
+        assert!(parse_samples(Path::new("d"), &text.replace("delay 2e-10", "delay"), 500, 2).is_err());
+        assert!(parse_samples(Path::new("d"), &text.replace("delay 2e-10", "delay x"), 500, 2).is_err());
+        assert!(parse_samples(Path::new("d"), &format!("{}ogsigma 2 seed 502\n", text), 500, 2).is_err());
+        assert!(parse_samples(Path::new("d"), &format!("{}Error: no such vector\n", text), 500, 2).is_err());
+    }
+}

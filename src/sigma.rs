@@ -1,0 +1,359 @@
+use sha2::{Digest, Sha256};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::cell::{Arc, Cell, Edge};
+use crate::characterise::{arc_grid, measure_edges, setting, sigma_points, SigmaStudy};
+use crate::corner::{self, Corner};
+use crate::deck::Deck;
+use crate::error::{Error, Result};
+use crate::kit::{hex, section, Kit, Purpose};
+use crate::liberty::read::{read_cell_tables, read_header};
+use crate::measure::{self, DelayTables};
+use crate::montecarlo::{Family, SampleSet, Statistics};
+use crate::run::{self, Runner};
+use crate::sigma_check::{self, Comparison};
+use crate::stats;
+use crate::window::Windows;
+
+/// A cell at a corner with what the nominal run gives: the measured edges
+/// and every delay arc's tables.
+pub struct Nominal {
+    pub kit: Kit,
+    pub cell: Cell,
+    pub corners: Vec<Corner>,
+    pub corner: Corner,
+    pub header: crate::liberty::read::Header,
+    pub grids: Vec<(Vec<f64>, Vec<f64>)>,
+    pub windows: Windows,
+    pub tables: Vec<DelayTables>,
+}
+
+pub struct Place {
+    pub cell: PathBuf,
+    pub corner: String,
+    pub corners: PathBuf,
+    pub templates: PathBuf,
+    pub build: PathBuf,
+    pub jobs: Option<usize>,
+    pub statistics: PathBuf,
+}
+
+impl Nominal {
+    /// Runs, or reads from the cache, the edge and delay decks of every
+    /// delay arc, as the build does.
+    pub fn run(place: &Place) -> Result<Nominal> {
+        let kit = Kit::from_env()?;
+        let cell = Cell::load(&place.cell)?;
+        let corners = corner::load(&place.corners)?;
+        let corner = corner::find(&corners, &place.corner)?.clone();
+        let reference = kit.reference_liberty();
+        let header = read_header(&reference)?;
+        let reference_tables = read_cell_tables(&reference, &cell.name)?;
+        let setting = setting(&kit, &cell, &corner, &header, &place.templates)?;
+        let runner = Runner::new(&place.build, place.jobs, kit.model_digest(&section(&corner, Purpose::Nominal))?)?;
+        let arcs: Vec<&Arc> = cell.delay_arcs().collect();
+        let grids = arcs.iter().map(|arc| arc_grid(&reference_tables, arc)).collect::<Result<Vec<_>>>()?;
+        let (windows, _, _) = measure_edges(&setting, &runner, &arcs, &grids)?;
+        let mut decks = Vec::new();
+        for (arc, (transitions, loads)) in arcs.iter().zip(&grids) {
+            decks.push(setting.delay_deck(arc, transitions, loads, &windows)?);
+        }
+        let outputs = runner.run_all(&decks)?;
+        let mut tables = Vec::new();
+        for (deck, output) in decks.iter().zip(&outputs) {
+            let printed = measure::parse(&output.deck_path, &output.stdout)?;
+            tables.push(measure::delay_tables(&output.deck_path, deck, &printed, corner.vdd, setting.thresholds.slew_derate)?);
+        }
+        Ok(Nominal { kit, cell, corners, corner, header, grids, windows, tables })
+    }
+
+    fn arc_index(&self, related_pin: &str) -> Result<usize> {
+        self.cell
+            .delay_arcs()
+            .position(|arc| arc.related_pin == related_pin)
+            .ok_or_else(|| Error::Kit(format!("{} has no delay arc from {}", self.cell.name, related_pin)))
+    }
+
+    /// The Monte Carlo deck of one delay arc at the given grid points.
+    pub fn deck(&self, place: &Place, related_pin: &str, picks: (&[usize], &[usize]), set: SampleSet, family: Family, purpose: &str) -> Result<Deck> {
+        let statistics = Statistics::load(&place.statistics)?;
+        let setting = setting(&self.kit, &self.cell, &self.corner, &self.header, &place.templates)?;
+        let corner_index = self.corners.iter().position(|c| c.name == self.corner.name).unwrap();
+        let study = SigmaStudy { setting: &setting, cell: &self.cell, corner_index, statistics: &statistics, set, family };
+        let index = self.arc_index(related_pin)?;
+        let arc = self.cell.delay_arcs().nth(index).unwrap();
+        let (transitions, loads) = &self.grids[index];
+        let points = sigma_points(arc, transitions, loads, &self.tables[index], Some(picks))?;
+        study.deck(arc, &points, &self.windows, purpose)
+    }
+
+    pub fn reduce(&self, place: &Place, deck: &Deck, output: &run::Output) -> Result<crate::montecarlo::SigmaTables> {
+        let statistics = Statistics::load(&place.statistics)?;
+        let setting = setting(&self.kit, &self.cell, &self.corner, &self.header, &place.templates)?;
+        let study = SigmaStudy { setting: &setting, cell: &self.cell, corner_index: 0, statistics: &statistics, set: SampleSet::Library, family: Family::Library };
+        study.reduce(deck, output)
+    }
+
+    pub fn mismatch_runner(&self, place: &Place) -> Result<Runner> {
+        Runner::new(&place.build, place.jobs, self.kit.model_digest(&section(&self.corner, Purpose::Mismatch))?)
+    }
+}
+
+/// What a same-seed deck typed out by hand printed about itself.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HandResult {
+    pub first_seed: u64,
+    pub samples: usize,
+    pub mean: f64,
+    pub sigma: f64,
+}
+
+pub fn parse_hand(deck: &Path, stdout: &str) -> Result<HandResult> {
+    let fail = |message: String| Error::Measure { deck: deck.to_path_buf(), message };
+    let field = |name: &str| -> Result<String> {
+        let found: Vec<&str> = stdout.lines().filter(|line| line.split_whitespace().nth(1) == Some(name) && line.starts_with("hand ")).collect();
+        match found.as_slice() {
+            [line] => line.split_whitespace().nth(2).map(str::to_string).ok_or_else(|| fail(format!("no value in {:?}", line))),
+            [] => Err(fail(format!("the deck printed no {}", name))),
+            _ => Err(fail(format!("the deck printed {} {} times", name, found.len()))),
+        }
+    };
+    let number = |name: &str| -> Result<f64> {
+        let text = field(name)?;
+        let value: f64 = text.parse().map_err(|_| fail(format!("{} {:?} is not a number", name, text)))?;
+        if !value.is_finite() {
+            return Err(fail(format!("{} is {}", name, value)));
+        }
+        Ok(value)
+    };
+    let whole = |name: &str| -> Result<u64> {
+        let value = number(name)?;
+        if value < 0.0 || value.fract() != 0.0 {
+            return Err(fail(format!("{} {} is not a count", name, value)));
+        }
+        Ok(value as u64)
+    };
+    Ok(HandResult { first_seed: whole("first_seed")?, samples: whole("samples")? as usize, mean: number("mean")?, sigma: number("sigma")? })
+}
+
+/// The product's sigma must lie within this share of the hand deck's.
+pub const SAME_SEED_TOLERANCE: f64 = 0.01;
+
+pub fn same_seed_agrees(product: f64, hand: f64) -> bool {
+    hand > 0.0 && (product - hand).abs() <= SAME_SEED_TOLERANCE * hand
+}
+
+pub struct SameSeed {
+    pub place: Place,
+    pub hand: PathBuf,
+    pub related_pin: String,
+    pub edge: Edge,
+    pub point: (usize, usize),
+    pub set: SampleSet,
+}
+
+/// Runs the product's Monte Carlo deck at one point and the deck typed out
+/// by hand with the same seeds, and compares their delay sigmas.
+pub fn same_seed(request: &SameSeed) -> Result<()> {
+    let nominal = Nominal::run(&request.place)?;
+    let (i, j) = request.point;
+    let deck = nominal.deck(&request.place, &request.related_pin, (&[i], &[j]), request.set, Family::Library, "same-seed")?;
+    let runner = nominal.mismatch_runner(&request.place)?;
+
+    let folder = request.place.build.join("same-seed");
+    std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
+    let text = std::fs::read_to_string(&request.hand).map_err(|e| Error::io(&request.hand, e))?;
+    let text = text
+        .replace("{models}", &nominal.kit.model_library().display().to_string())
+        .replace("{netlist}", &nominal.kit.cell_netlist().display().to_string());
+    std::fs::write(folder.join("deck.sp"), text).map_err(|e| Error::io(&folder, e))?;
+
+    let (product, hand) = std::thread::scope(|scope| {
+        let hand = scope.spawn(|| run::session(&folder, |_| {}));
+        let product = runner.run_all(std::slice::from_ref(&deck));
+        (product, hand.join())
+    });
+    let output = product?.remove(0);
+    let (stdout, _) = hand
+        .map_err(|_| Error::Run { deck: request.hand.clone(), message: "the hand deck's thread stopped".into() })?
+        .map_err(|message| Error::Run { deck: request.hand.clone(), message })?;
+    let hand = parse_hand(&request.hand, &stdout)?;
+
+    let tables = nominal.reduce(&request.place, &deck, &output)?;
+    let point = tables
+        .points
+        .get(&(request.edge, i, j))
+        .ok_or_else(|| Error::Measure { deck: output.deck_path.clone(), message: format!("no {} sigma at ({}, {})", request.edge.name(), i, j) })?;
+    let seed = deck.seed().unwrap();
+    if hand.first_seed != seed || hand.samples != deck.units() {
+        return Err(Error::Measure {
+            deck: request.hand.clone(),
+            message: format!("the hand deck runs {} samples from seed {}, the product {} from seed {}", hand.samples, hand.first_seed, deck.units(), seed),
+        });
+    }
+    let error = (point.delay.sigma - hand.sigma) / hand.sigma;
+    println!(
+        "same-seed: {} {} delay at ({}, {}), {} samples from seed {}: product sigma {:.4} ps, mean {:.3} ps; hand deck sigma {:.4} ps, mean {:.3} ps; difference {:+.3}% (bound {}%)",
+        request.related_pin,
+        request.edge.name(),
+        i,
+        j,
+        hand.samples,
+        seed,
+        point.delay.sigma * 1e12,
+        point.delay.mean * 1e12,
+        hand.sigma * 1e12,
+        hand.mean * 1e12,
+        error * 100.0,
+        SAME_SEED_TOLERANCE * 100.0
+    );
+    if !same_seed_agrees(point.delay.sigma, hand.sigma) {
+        return Err(Error::Measure {
+            deck: output.deck_path.clone(),
+            message: format!("product sigma {:.4} ps is {:+.3}% off the hand deck's {:.4} ps", point.delay.sigma * 1e12, error * 100.0, hand.sigma * 1e12),
+        });
+    }
+    Ok(())
+}
+
+pub struct SigmaCheck {
+    pub place: Place,
+    pub library: PathBuf,
+    pub point: (usize, usize),
+    pub out: PathBuf,
+    pub command_line: String,
+}
+
+/// The independent check: every delay arc at one point off the sigma grid,
+/// with the check's seed family, against the library's interpolated sigma.
+pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
+    let bytes = std::fs::read(&request.library).map_err(|e| Error::io(&request.library, e))?;
+    let digest = hex(&Sha256::digest(&bytes));
+    let library_tables = read_cell_tables(&request.library, &Cell::load(&request.place.cell)?.name)?;
+
+    let nominal = Nominal::run(&request.place)?;
+    let (i, j) = request.point;
+    let related: Vec<String> = nominal.cell.delay_arcs().map(|arc| arc.related_pin.clone()).collect();
+    let mut decks = Vec::new();
+    for pin in &related {
+        decks.push(nominal.deck(&request.place, pin, (&[i], &[j]), SampleSet::Check, Family::Check, "sigma-check")?);
+    }
+    let runner = nominal.mismatch_runner(&request.place)?;
+    let outputs = runner.run_all(&decks)?;
+
+    // an arc left out of the library is held to the sigma grid that its library deck gives
+    let statistics = Statistics::load(&request.place.statistics)?;
+    let mut left_out: BTreeMap<String, Box<dyn Fn(Edge, bool) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>)>> = BTreeMap::new();
+    for (index, arc) in nominal.cell.delay_arcs().enumerate() {
+        if statistics.left_out(&nominal.cell.name, &arc.label()).is_none() {
+            continue;
+        }
+        let (transitions, loads) = &nominal.grids[index];
+        let rows = crate::montecarlo::sigma_indices(transitions.len())?;
+        let columns = crate::montecarlo::sigma_indices(loads.len())?;
+        let deck = nominal.deck(&request.place, &arc.related_pin, (&rows, &columns), SampleSet::Library, Family::Library, "sigma")?;
+        let output = runner.run_all(std::slice::from_ref(&deck))?.remove(0);
+        let tables = nominal.reduce(&request.place, &deck, &output)?;
+        let index_1: Vec<f64> = rows.iter().map(|&i| transitions[i]).collect();
+        let index_2: Vec<f64> = columns.iter().map(|&j| loads[j]).collect();
+        left_out.insert(
+            arc.label(),
+            Box::new(move |edge: Edge, transition: bool| {
+                let values = rows
+                    .iter()
+                    .map(|&i| {
+                        columns
+                            .iter()
+                            .map(|&j| tables.points.get(&(edge, i, j)).map_or(f64::NAN, |point| if transition { point.transition.sigma } else { point.delay.sigma }))
+                            .collect()
+                    })
+                    .collect();
+                (index_1.clone(), index_2.clone(), values)
+            }),
+        );
+    }
+
+    let mut comparisons = Vec::new();
+    for ((arc, deck), output) in nominal.cell.delay_arcs().zip(&decks).zip(&outputs) {
+        let tables = nominal.reduce(&request.place, deck, output)?;
+        let run = &deck.runs[0];
+        for ((edge, _, _), point) in &tables.points {
+            for (kind, value) in [
+                (format!("ocv_sigma_cell_{}", edge.name()), point.delay.sigma),
+                (format!("ocv_sigma_{}_transition", edge.name()), point.transition.sigma),
+            ] {
+                let written = library_tables
+                    .iter()
+                    .find(|t| t.pin == arc.pin && t.related_pin == arc.related_pin && t.timing_type == arc.timing_type && t.kind == kind);
+                let (index_1, index_2, values) = match (written, left_out.get(&arc.label())) {
+                    (Some(table), None) => (table.index_1.clone(), table.index_2.clone(), table.values.clone()),
+                    (None, Some(grid)) => grid(*edge, kind.contains("transition")),
+                    (Some(_), Some(_)) => {
+                        return Err(Error::Description { path: request.library.clone(), message: format!("{} of {} from {} is written, though the arc is left out", kind, arc.pin, arc.related_pin) })
+                    }
+                    (None, None) => {
+                        return Err(Error::Description { path: request.library.clone(), message: format!("no {} of {} from {}", kind, arc.pin, arc.related_pin) })
+                    }
+                };
+                let library = stats::bilinear(&index_1, &index_2, &values, run.transition, run.load)
+                    .map_err(|message| Error::Description { path: request.library.clone(), message: format!("{}: {}", kind, message) })?;
+                comparisons.push(Comparison {
+                    cell: nominal.cell.name.clone(),
+                    pin: arc.pin.clone(),
+                    related_pin: arc.related_pin.clone(),
+                    timing_type: arc.timing_type.clone(),
+                    kind,
+                    transition: run.transition,
+                    load: run.load,
+                    library,
+                    check: value,
+                    samples: deck.units(),
+                });
+            }
+        }
+    }
+    let text = sigma_check::write_report(&request.library, &digest, "check", &comparisons, &request.command_line);
+    if let Some(parent) = request.out.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
+    }
+    std::fs::write(&request.out, &text).map_err(|e| Error::io(&request.out, e))?;
+    for comparison in &comparisons {
+        println!(
+            "sigma-check: {} from {} {}: library {:.3} ps, check {:.3} ps, {}",
+            comparison.pin,
+            comparison.related_pin,
+            comparison.kind,
+            comparison.library * 1e12,
+            comparison.check * 1e12,
+            if comparison.passes() { "pass" } else { "MISS" }
+        );
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn hand_deck_output_reads_back() {
+        let text = "hand first_seed 100000000\nhand samples 100\nhand mean 1.84588E-10\nhand sigma 6.57262E-12\n";
+        let hand = parse_hand(Path::new("h"), text).unwrap();
+        assert_eq!(hand, HandResult { first_seed: 100000000, samples: 100, mean: 1.84588e-10, sigma: 6.57262e-12 });
+        assert!(parse_hand(Path::new("h"), &text.replace("hand sigma 6.57262E-12\n", "")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("6.57262E-12", "nan")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("6.57262E-12", "x")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("samples 100", "samples 99.5")).is_err());
+        assert!(parse_hand(Path::new("h"), &format!("{}hand sigma 1e-12\n", text)).is_err());
+    }
+
+    #[test]
+    fn same_seed_bound_is_one_percent_either_way() {
+        assert!(same_seed_agrees(6.05e-12, 6.0e-12));
+        assert!(!same_seed_agrees(6.07e-12, 6.0e-12));
+        assert!(same_seed_agrees(5.95e-12, 6.0e-12));
+        assert!(!same_seed_agrees(5.93e-12, 6.0e-12));
+        assert!(!same_seed_agrees(1e-12, 0.0));
+    }
+}

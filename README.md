@@ -2,7 +2,9 @@
 
 ogsigma characterises sky130 sequential cells from their transistors and writes Liberty. Every number in a written library comes from ngspice runs of decks that ogsigma generates from the kit's SPICE netlists and device models (libs.tech/combined). The kit's shipped tt_025C_1v80 Liberty is read only for its header (units, thresholds, slew derate, driver waveform) and the index grids of each cell's tables, and it is the reference that the written tables are compared against. Each timing group and pin capacitance in a written library carries the name and SHA-256 of the deck that made it.
 
-The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). Everything else the specification asks for stands in `signoff/pending` with its reason.
+The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (doc/statistics.rst).
+
+The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 4 by 4 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs, at each point, its side state with the largest nominal delay. Everything else the specification asks for stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -22,6 +24,9 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `ogsigma spread --cell CELL --out FILE` | writes the global-spread report of the libraries in `liberty/`: each table point's shift at ff, ss, fs and sf from tt |
 | `ogsigma skew --folder DIR` | reads dfrtp_2's CLK to Q transitions at the largest load at tt and at the two corners of mixed device speeds, and fails unless the fast pMOS gives the shorter rise and the fast nMOS the shorter fall |
 | `make report` | writes `reports/global_spread.md` from the committed libraries |
+| `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless the two sigmas agree within 1% |
+| `ogsigma sigma-check` (`make sigma-check`) | the independent check: every delay arc at one point off the sigma grid, 1600 samples of another seed family, against the library's interpolated sigma; writes `reports/sigma_check.md`; not part of `make check` |
+| `ogsigma sigma-report --library FILE` | fails unless the committed sigma-check report is of that library and no arc it missed has sigma tables |
 | `make slice` | builds the CI slice, dfrtp_2 at the five corners, into `build/slice/` |
 | `make slice-commit` | copies the slice to `liberty/slice/`, where signoff's `rebuilt` check compares it |
 | `make bench` | times dfrtp_2 CLK to Q at tt three ways (below); not part of `make check` |
@@ -57,9 +62,10 @@ The project needs `signoff`, the sign-off command installed on the machine. CI r
 
 | path | contents |
 |---|---|
-| `src/` | the crate: kit adapter, deck generator, runner, measurement, Liberty reader and writer |
+| `src/` | the crate: kit adapter, deck generator, runner, measurement, Monte Carlo reduction, Liberty reader and writer, reports |
 | `cells/` | one description per cell, written from the kit's Verilog models and cell documentation |
 | `corners.toml` | the corners, declared by device speeds |
+| `statistics.toml` | Monte Carlo seed families and sample counts |
 | `decks/` | ngspice deck templates |
 | `liberty/` | committed libraries and the committed copy of the CI slice |
 | `signoff/` | signoff configurations, locked limits and the pending list |
@@ -70,4 +76,4 @@ The project needs `signoff`, the sign-off command installed on the machine. CI r
 
 ## Crates
 
-clap, nom, rayon, serde with toml, sha2, and libc for the core time of each ngspice process. nalgebra and plotters come with the statistics and the histograms.
+clap, nom, rayon, serde with toml, sha2, and libc for the core time of each ngspice process. The sample statistics need no crate of their own; nalgebra comes with the PCA of correlated global factors and plotters with the histograms.
