@@ -322,3 +322,68 @@ windows, the product's runner or signoff.
      - Built: ``meas ... cross=last`` in the edge deck, now 209.3 ps at that
        point, and the edge-line tests of ``src/measure.rs``.
 
+
+Review of the local sigma as built
+----------------------------------
+
+The Monte Carlo decks of dfrtp_2's delay arcs as first built (windows from the
+nominal result with the nominal window as a floor, seeds written as words,
+the slowest side state of RESET_B to Q at each point, a 4 by 4 sigma grid
+with one check point at the sixth index, and the same-seed deck with its
+mixing fault) went to one reviewer with the specification and the plan. It
+ran its own ngspice decks at tt and tt_mm with up to 500 seeds. It found the
+window rule, the seeds, their ranges and the slice's reproducibility sound,
+and confirmed the 73.7 ps sigma of CLK to Q at the 1.5 ns index: 75.0 ps over
+200 samples, correlated 0.982 with the DC switching point of the clock input
+stage, whose sigma is 37.4 mV. It did not run the product's code, the
+constraint arcs or any other cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W4
+     - RESET_B to Q misses the check at the sixth index by construction, not
+       by sampling: with the same 100 seeds at every point, bilinear
+       interpolation of the 4 by 4 grid reads cell_fall 15.8% and
+       fall_transition 16.3% above the direct value there, and a left-out
+       arc held to the same grid can never pass.
+     - high
+     - The sigma grid gains the sixth index on both axes (5 by 5), and the
+       check moves to points off the new grid.
+     - Built: ``sigma_grid`` in ``statistics.toml`` and the check of
+       ``make sigma-check`` (doc Local sigma and LVF).
+   * - W5
+     - At 1.5 ns and 4.32 fF the slowest-delay state of RESET_B to Q (CLK
+       high) has a bimodal fall transition with 13.6 ps sigma, while the
+       table's nominal transition comes from CLK low, whose own sigma is
+       2.04 ps; the order of the two states also flips under mismatch.
+     - medium
+     - Every side state runs in each sample, and each sample keeps its
+       largest delay and largest transition, each on its own, as the
+       nominal table does.
+     - Built: ``reduce`` in ``src/montecarlo.rs`` and its test
+       ``each_sample_keeps_its_largest_side_state``.
+   * - W6
+     - The mixing fault moved the sigma of the seeds 100000000 on by +5.3%,
+       but over 401 sliding windows of 100 seeds the change runs from
+       -2.23% to +6.78%, and 20% of them fall within the 1% bound.
+     - medium
+     - The same-seed check also holds every sample's delay within 0.1 ps of
+       the hand deck's; the fault moved 473 of 500 samples by more than
+       0.1 ps.
+     - Built: ``SAME_SEED_SAMPLE`` in ``src/sigma.rs``, the hand deck's
+       per-sample lines, and the mixing fault's entry in
+       ``signoff/slice.toml``.
+   * - W7
+     - The one check point lies where CLK to Q interpolates best; at the
+       fourth index of both axes the errors are +7.1% (cell_rise) and
+       +16.5% (rise_transition, passing on the 1 ps floor).
+     - low
+     - A second check point for every delay arc at the fourth index.
+     - Built: two ``check_point`` entries in ``statistics.toml``.

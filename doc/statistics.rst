@@ -36,13 +36,16 @@ written into the ``foreach`` line as words, because ngspice prints a vector to
 six digits and a computed seed of nine digits would be rounded. Each sample
 prints its number and seed, and each value its sample, point and probe.
 
-The runner splits a deck's samples into ranges of at least 25 samples, each an
-ngspice session cached under the deck hash and its range. A split run prints
+The runner splits every Monte Carlo deck's samples over all workers, in ranges
+of at least 25 samples, each an ngspice session cached under the deck hash
+and its range. A split run prints
 the same values as a whole one (tested on a four-sample deck run whole and as
 two ranges).
 
-The sigma grid is every other index of the nominal grid, first and last
-included: the first, third, fifth and seventh index of the 7 by 7 delay grid.
+The sigma grid keeps the first, third, fifth, sixth and seventh index of the
+7 by 7 delay grid (``sigma_grid`` in ``statistics.toml``). The sixth came in
+when RESET_B to Q missed the sigma check on the 4 by 4 grid of every other
+index (below).
 
 Windows
 -------
@@ -65,12 +68,15 @@ seed. No sample is dropped or replaced.
 Side states
 -----------
 
-RESET_B to Q has four side states of CLK and D. At each point a Monte Carlo
-sample runs only the side state whose nominal delay was the largest there, and
-both the delay sigma and the transition sigma come from that state. The run
-record names the state at each point. The nominal fall transition can come
-from another state (Measurement, Delay and transition), so the transition's
-mean shift is taken against the nominal transition of the state that ran.
+RESET_B to Q has four side states of CLK and D. Every sample runs all four at
+each point, and keeps its largest delay and its largest transition, each on
+its own, as the nominal table does over the states. Taking one state chosen
+from the nominal run instead was unsound: at 1.5 ns and 4.32 fF the state with
+the largest nominal delay (CLK high) has a bimodal fall transition with a
+sigma of 13.6 ps, while the table's nominal transition comes from CLK low,
+whose own sigma is 2.04 ps, and the order of the two states' delays turns
+round under mismatch (doc Design review, W5). The windows of every state come
+from the table's nominal delay and transition at the point.
 
 Seeds and sample counts
 -----------------------
@@ -103,8 +109,8 @@ Reduction
 ---------
 
 The sigma at each point is the sample standard deviation with n - 1 of the
-per-sample values. The mean shift, the sample mean less the nominal value of
-the same side state, is kept in the run record that the build writes beside
+per-sample values. The mean shift, the sample mean less the nominal table
+value, is kept in the run record that the build writes beside
 each fragment, and ``make lib`` copies the tt record to
 ``reports/local_sigma_tt.md``.
 
@@ -114,7 +120,7 @@ Liberty
 The tt library carries ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``,
 ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` in each delay
 timing group, with ``sigma_type : "early_and_late"``, on their own template
-``ogsigma_sigma_4x4``. A comment in each timing group names the Monte Carlo
+``ogsigma_sigma_5x5``. A comment in each timing group names the Monte Carlo
 deck, its SHA-256, the sample count and the first seed. The other corners
 carry no sigma groups.
 
@@ -131,101 +137,99 @@ in ``skew_normal`` mode they were not used, and setting the mode after a first
 Results at tt
 -------------
 
-The dfrtp_2 library build of 2026-12-22 (``make lib`` at 6 workers, ngspice
-45) ran its two sigma decks as 6 sessions, 12800 transients in 2218.2 s of
-ngspice core time (0.173 s a transient) and 471.7 s of wall time. The slice's
-sigma decks (100 and 50 samples) ran 2400 transients in 437.1 s of core time
-at 8 workers. The run record is ``reports/local_sigma_tt.md``.
+The dfrtp_2 library build of 2026-12-22 (``make lib`` at 7 workers, ngspice
+45) ran its two sigma decks, 400 samples on 25 points each, as 6 sessions:
+20000 transients in 7049.4 s of ngspice core time (0.352 s a transient,
+RESET_B to Q's four side states a transient included) and 1749.5 s of wall
+time, most of it one long range of RESET_B to Q; Monte Carlo decks have since
+been split over every worker. The slice's sigma decks (100 and 50 samples)
+ran 3750 transients in 1085.1 s of core time at 8 workers. The run record is
+``reports/local_sigma_tt.md``.
 
 The sigma of CLK to Q grows with the clock transition far more than with the
 load: at 0.5 fF the rise delay sigma is 7.1 ps at 10 ps, 17.1 ps at 0.28 ns
 and 73.7 ps at 1.5 ns (a delay of 301 ps). Divided by the slope of the 1.5 ns
 clock (0.72 V/ns between 0% and 100%), 73.7 ps is about 53 mV of spread in the
-point where the clock input stage switches. The inner nodes were not traced
-to confirm that reading. Every mean shift of CLK to Q lies within 7.8 ps of
-the nominal value and within about two standard errors of the mean (sigma
-over 20 at 400 samples).
-
-RESET_B to Q's side state changes along the 1.5 ns row (CLK=1 D=1 at 0.5 fF,
-CLK=1 D=0 at 4.3 fF and CLK=0 D=0 from 37 fF on), and its fall transition
-sigma there goes 10.2, 14.3, 6.6 and 22.1 ps across the four loads. The sigma
-check missed that table, and RESET_B to Q's sigma tables are left out of the
-library (below).
+point where the clock input stage switches. The design review found the same
+figure over 200 samples of its own (75.0 ps), correlated 0.982 with the DC
+switching point of that stage, whose sigma is 37.4 mV. Every mean shift lies
+within about two standard errors of the mean (sigma over 20 at 400 samples).
 
 Checks
 ------
 
 A deck typed out by hand in ``tests/cases`` runs CLK to Q rise at 10 ps and
-0.5 fF for 100 samples with the library's seeds, reduces the sigma in
-ngspice's own control language, and must agree with the product's sigma at
-that point within 1% (``make same-seed``, run by CI). The hand deck includes
-the kit's whole netlist file and its own simpler stimulus, while the product
-deck carries the cell's subcircuit inline, so the check also shows that a
-seed draws the same devices in both.
+0.5 fF for 100 samples with the library's seeds, prints each sample's delay,
+and reduces the sigma in ngspice's own control language. ``make same-seed``,
+run by CI, runs the product's deck at that point with the same seeds and fails
+unless every sample's delay lies within 0.1 ps of the hand deck's and the two
+sigmas agree within 1%. The hand deck includes the kit's whole netlist file
+and its own simpler stimulus, while the product deck carries the cell's
+subcircuit inline; on 2026-12-22 the samples differed by at most 0.047 ps,
+and the sigmas were 6.5712 ps (product) and 6.5726 ps (hand deck), -0.022%.
+With the planted fault that raises ``MC_PR_SWITCH`` in the mismatch decks,
+the product's sigma was 6.9214 ps (+5.3%). The sigma alone would be a weak
+catch, because over other blocks of 100 seeds the fault moves it by -2.2% to
++6.8% (doc Design review, W6), and the per-sample bound is what holds it: the
+fault moved 473 of 500 samples by more than 0.1 ps.
 
-``make sigma-check`` runs every delay arc at one point off the sigma grid, the
-sixth index of both axes (0.650743 ns and 0.109652 pF), in the last interval of
-both sigma axes, with the check family's seeds and 1600 samples, and compares
-each sigma table of the arc there with the library's bilinear interpolation. A
-table passes when it lies within 15% of the check's sigma or 1 ps, whichever
-is larger. The report, ``reports/sigma_check.md``, holds the SHA-256 of the
-library it checked. CI fails when the digest differs from the committed
-library's, when the report is missing or does not parse, when an arc that it
-missed still has sigma tables, or when a sigma table has no row.
+``make sigma-check`` runs every delay arc at each ``check_point`` of
+``statistics.toml`` with the check family's seeds and 1600 samples, and
+compares each sigma table of the arc there with the library's bilinear
+interpolation in the index values. A check point must lie off the sigma grid
+in both axes, and first runs a nominal transient of its own, whose result
+sizes its windows. A table passes when it lies within 15% of the check's sigma
+or 1 ps, whichever is larger. The report, ``reports/sigma_check.md``, holds the
+SHA-256 of the library it checked. CI fails when the digest differs from the
+committed library's, when the report is missing or does not parse, when an arc
+that it missed still has sigma tables, or when a sigma table of any cell has
+no row.
 
-The check of 2026-12-22 (``make sigma-check``, 6 workers, 3200 transients)
-gave:
+The first build used a 4 by 4 sigma grid and one check point at the sixth
+index of both axes (0.650743 ns, 0.109652 pF). CLK to Q passed there, and
+RESET_B to Q missed its fall transition sigma by 17.0% (8.267 ps interpolated
+against 7.065 ps) and passed its delay sigma at +12.9%. The design review
+showed that the miss came from the grid, not from sampling (W4), so the grid
+gained the sixth index, RESET_B to Q came to run every side state in each
+sample (W5), and the check moved to two points off the new grid (W7). The
+check of 2026-12-22 on the rebuilt library (6400 transients, 334 s of wall
+time at 8 workers) passed every table:
 
 .. list-table::
    :header-rows: 1
 
    * - arc
      - table
-     - library
-     - check
-     - error
+     - 0.122 ns, 12.7 fF
+     - 0.988 ns, 188 fF
    * - CLK to Q
      - ``ocv_sigma_cell_rise``
-     - 36.403 ps
-     - 36.151 ps
-     - +0.7%
+     - +3.1%
+     - -0.7%
    * - CLK to Q
      - ``ocv_sigma_rise_transition``
-     - 9.259 ps
-     - 8.845 ps
+     - +0.265 ps (+22.1%, within 1 ps)
      - +4.7%
    * - CLK to Q
      - ``ocv_sigma_cell_fall``
-     - 35.438 ps
-     - 34.898 ps
-     - +1.5%
+     - +6.0%
+     - +1.6%
    * - CLK to Q
      - ``ocv_sigma_fall_transition``
-     - 6.933 ps
-     - 6.944 ps
-     - -0.2%
+     - +0.140 ps (+13.2%)
+     - -1.5%
    * - RESET_B to Q
      - ``ocv_sigma_cell_fall``
-     - 15.883 ps
-     - 14.067 ps
-     - +12.9%
+     - -4.5%
+     - +2.4%
    * - RESET_B to Q
      - ``ocv_sigma_fall_transition``
-     - 8.267 ps
-     - 7.065 ps
-     - +17.0%, missed
+     - -4.7%
+     - +2.4%
 
-An arc whose check missed is named in the ``left_out`` list of
+An arc whose check misses is named in a ``left_out`` list of
 ``statistics.toml`` with its measured error. Its Monte Carlo deck still runs
 and its run record still holds its sigma, but the writer leaves its sigma
-groups out, and the arc stands on the pending list. Later checks compare that
-arc against the sigma grid that its library deck gives, so the report keeps
-its row. No second seed is tried. The fix is a finer sigma grid in the last
-intervals, where the interpolation spans a factor of 8.6 in load and 5.3 in
-transition.
-
-The same-seed check of 2026-12-22 gave a product sigma of 6.5712 ps against
-the hand deck's 6.5726 ps (-0.022%), with means of 184.551 ps and
-184.588 ps. With the planted fault that raises ``MC_PR_SWITCH`` in the
-mismatch decks, the product's sigma was 6.9214 ps (+5.3%) and the check
-failed.
+groups out, the arc stands on the pending list, and later checks hold it to
+the grid that its library deck gives, so the report keeps its rows. No second
+seed is tried. No arc is left out now.

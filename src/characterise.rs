@@ -264,47 +264,35 @@ pub struct SigmaStudy<'a> {
 }
 
 /// One Monte Carlo point: where it lies and the nominal result that sizes
-/// its windows, in the side state that it runs.
+/// its windows.
 #[derive(Debug, Clone)]
 pub struct SigmaPoint {
     pub index_1: usize,
     pub index_2: usize,
     pub transition: f64,
     pub load: f64,
-    pub side: Option<usize>,
     pub nominal: Nominal,
 }
 
-/// The sigma grid of an arc with its nominal results. An arc with side
-/// states runs, at each point, the one whose nominal delay was the largest.
-pub fn sigma_points(arc: &Arc, transitions: &[f64], loads: &[f64], tables: &DelayTables, picks: Option<(&[usize], &[usize])>) -> Result<Vec<SigmaPoint>> {
-    let (rows, columns) = match picks {
-        Some((rows, columns)) => (rows.to_vec(), columns.to_vec()),
-        None => (montecarlo::sigma_indices(transitions.len())?, montecarlo::sigma_indices(loads.len())?),
-    };
-    let sided = arc.stimuli.iter().any(|stimulus| !stimulus.side.is_empty());
-    if sided && arc.stimuli.len() != 1 {
-        return Err(Error::Kit(format!("arc {}: side states with more than one measured edge have no sigma rule yet", arc.label())));
-    }
+/// Points of an arc's sigma grid with their nominal results, which size the
+/// windows. Every side state of the arc runs in each sample, so a point's
+/// nominal result is the table's: the largest delay and the largest
+/// transition over the side states.
+pub fn sigma_points(transitions: &[f64], loads: &[f64], tables: &DelayTables, rows: &[usize], columns: &[usize], arc: &Arc) -> Result<Vec<SigmaPoint>> {
     let mut points = Vec::new();
-    for &i in &rows {
-        for &j in &columns {
-            let missing = |edge: Edge| Error::Kit(format!("arc {}: no nominal {} result at ({}, {})", arc.label(), edge.name(), i, j));
-            let (side, nominal) = if sided {
-                let edge = arc.stimuli[0].output;
-                let (side, result) = tables.slowest_side(edge, i, j).ok_or_else(|| missing(edge))?;
-                (Some(side), Nominal::from([(edge, result)]))
-            } else {
-                let mut nominal = Nominal::new();
-                for stimulus in &arc.stimuli {
-                    let result: EdgeResult = *tables.points.get(&(stimulus.output, i, j)).ok_or_else(|| missing(stimulus.output))?;
-                    nominal.insert(stimulus.output, result);
-                }
-                (None, nominal)
-            };
+    for &i in rows {
+        for &j in columns {
+            let mut nominal = Nominal::new();
+            for stimulus in &arc.stimuli {
+                let result: EdgeResult = *tables
+                    .points
+                    .get(&(stimulus.output, i, j))
+                    .ok_or_else(|| Error::Kit(format!("arc {}: no nominal {} result at ({}, {})", arc.label(), stimulus.output.name(), i, j)))?;
+                nominal.insert(stimulus.output, result);
+            }
             let transition = *transitions.get(i).ok_or_else(|| Error::Kit(format!("no transition index {}", i)))?;
             let load = *loads.get(j).ok_or_else(|| Error::Kit(format!("no load index {}", j)))?;
-            points.push(SigmaPoint { index_1: i, index_2: j, transition, load, side, nominal });
+            points.push(SigmaPoint { index_1: i, index_2: j, transition, load, nominal });
         }
     }
     Ok(points)
@@ -328,7 +316,6 @@ impl SigmaStudy<'_> {
                 transition: point.transition,
                 load: point.load,
                 rule: WindowRule::Sampled(windows, &point.nominal),
-                side: point.side,
             })
             .collect();
         self.setting.sigma_deck(arc, &plans, seed, count, purpose)
@@ -353,7 +340,9 @@ impl SigmaStudy<'_> {
         let mut all_points = Vec::new();
         let mut decks = Vec::new();
         for ((arc, (transitions, loads)), tables) in arcs.iter().zip(grids).zip(nominal) {
-            let points = sigma_points(arc, transitions, loads, tables, None)?;
+            let rows = self.statistics.sigma_indices(transitions.len())?;
+            let columns = self.statistics.sigma_indices(loads.len())?;
+            let points = sigma_points(transitions, loads, tables, &rows, &columns, arc)?;
             decks.push(self.deck(arc, &points, windows, "sigma")?);
             all_points.push(points);
         }
@@ -363,7 +352,7 @@ impl SigmaStudy<'_> {
         use std::fmt::Write as _;
         writeln!(record, "# Local sigma of {} at {}", self.cell.name, self.setting.corner.name).unwrap();
         writeln!(record).unwrap();
-        writeln!(record, "Run record written by {} from mismatch Monte Carlo decks on the `{}` models. Mean shift is the sample mean less the nominal result of the same side state; sigma is the sample standard deviation with n - 1.", crate::deck::GENERATOR, section(self.setting.corner, Purpose::Mismatch)).unwrap();
+        writeln!(record, "Run record written by {} from mismatch Monte Carlo decks on the `{}` models. Mean shift is the sample mean less the nominal table value; sigma is the sample standard deviation with n - 1.", crate::deck::GENERATOR, section(self.setting.corner, Purpose::Mismatch)).unwrap();
         for (((arc, deck), output), points) in arcs.iter().zip(&decks).zip(&outputs).zip(&all_points) {
             let tables = self.reduce(deck, output)?;
             let seed = deck.seed().unwrap();
@@ -375,18 +364,9 @@ impl SigmaStudy<'_> {
                 writeln!(record).unwrap();
                 writeln!(record, "These sigma tables are left out of the library: {}.", left_out.reason).unwrap();
             }
-            if points.iter().any(|point| point.side.is_some()) {
+            if arc.stimuli.iter().any(|stimulus| !stimulus.side.is_empty()) {
                 writeln!(record).unwrap();
-                writeln!(record, "Each point runs the side state with the largest nominal delay there:").unwrap();
-                writeln!(record).unwrap();
-                writeln!(record, "| i | j | side state |").unwrap();
-                writeln!(record, "|---|---|---|").unwrap();
-                for point in points {
-                    if let Some(side) = point.side {
-                        let levels = arc.stimuli[0].side.get(side).map(|state| state.iter().map(|(pin, level)| format!("{}={}", pin, level)).collect::<Vec<_>>().join(" ")).unwrap_or_default();
-                        writeln!(record, "| {} | {} | {} |", point.index_1, point.index_2, levels).unwrap();
-                    }
-                }
+                writeln!(record, "Every side state runs in each sample, and each sample keeps its largest delay and its largest transition, each on its own.").unwrap();
             }
             writeln!(record).unwrap();
             writeln!(record, "| edge | i | j | transition (ns) | load (pF) | nominal delay (ps) | mean shift (ps) | sigma (ps) | nominal transition (ps) | mean shift (ps) | sigma (ps) |").unwrap();

@@ -265,8 +265,8 @@ pub struct Run {
     pub checks: Vec<Check>,
 }
 
-/// One point of a deck to be written: where it lies on the grid, how its
-/// windows are sized, and for a Monte Carlo deck the one side state it runs.
+/// One point of a deck to be written: where it lies on the grid and how its
+/// windows are sized.
 #[derive(Debug, Clone, Copy)]
 pub struct PointPlan<'a> {
     pub index_1: usize,
@@ -274,7 +274,6 @@ pub struct PointPlan<'a> {
     pub transition: f64,
     pub load: f64,
     pub rule: WindowRule<'a>,
-    pub side: Option<usize>,
 }
 
 /// A deck as text around its points, so that any range of points can run
@@ -490,7 +489,7 @@ impl Setting<'_> {
         let name = format!("{}.{}.{}.{}", self.cell.name, self.corner.name, arc.label(), purpose);
         let plans: Vec<PointPlan> = points
             .iter()
-            .map(|&(index_1, index_2, transition, load)| PointPlan { index_1, index_2, transition, load, rule, side: None })
+            .map(|&(index_1, index_2, transition, load)| PointPlan { index_1, index_2, transition, load, rule })
             .collect();
         let (runs, timelines) = self.point_runs(arc, &plans)?;
         let mut sweep = Vec::new();
@@ -525,7 +524,7 @@ impl Setting<'_> {
         let mut runs = Vec::new();
         let mut timelines = Vec::new();
         for plan in plans {
-            let (timeline, probes, checks) = self.delay_timeline(arc, plan.transition, plan.load, plan.rule, plan.side)?;
+            let (timeline, probes, checks) = self.delay_timeline(arc, plan.transition, plan.load, plan.rule)?;
             runs.push(Run { index_1: plan.index_1, index_2: plan.index_2, transition: plan.transition, load: plan.load, probes, checks });
             timelines.push(timeline);
         }
@@ -628,7 +627,7 @@ impl Setting<'_> {
     /// Chains every edge and side state of an arc into one transient. Each
     /// step's window counts from the end of its last ramp, and the next edge
     /// starts when the window closes.
-    fn delay_timeline(&self, arc: &Arc, transition: f64, load: f64, rule: WindowRule, only_side: Option<usize>) -> Result<(Timeline, Vec<Probe>, Vec<Check>)> {
+    fn delay_timeline(&self, arc: &Arc, transition: f64, load: f64, rule: WindowRule) -> Result<(Timeline, Vec<Probe>, Vec<Check>)> {
         let first = &arc.stimuli[0];
         let mut timeline = Timeline::new(self.corner.vdd, &first.start);
         let mut probes = Vec::new();
@@ -638,9 +637,6 @@ impl Setting<'_> {
             let sides: Vec<BTreeMap<String, u8>> =
                 if stimulus.side.is_empty() { vec![BTreeMap::new()] } else { stimulus.side.clone() };
             for (side_index, side) in sides.iter().enumerate() {
-                if only_side.is_some_and(|only| only != side_index) {
-                    continue;
-                }
                 let mut steps = vec![Step::state(&stimulus.start)];
                 for text in &stimulus.prepare {
                     steps.push(parse_step(text).ok_or_else(|| Error::Deck(format!("bad step {:?}", text)))?);
@@ -654,7 +650,7 @@ impl Setting<'_> {
         }
 
         if probes.is_empty() {
-            return Err(Error::Deck(format!("arc {} has no side state {:?}", arc.label(), only_side)));
+            return Err(Error::Deck(format!("arc {} measures no edge", arc.label())));
         }
 
         // only the end-of-window check follows the last edge

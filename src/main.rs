@@ -103,8 +103,8 @@ enum Command {
         #[arg(long, default_value = "slice")]
         samples: String,
     },
-    /// The independent sigma check: every delay arc at one point off the
-    /// sigma grid with the check's seeds and samples, against the library
+    /// The independent sigma check: every delay arc at each check point off
+    /// the sigma grid with the check's seeds and samples, against the library
     SigmaCheck {
         #[command(flatten)]
         measured: Measured,
@@ -112,9 +112,6 @@ enum Command {
         statistics: PathBuf,
         #[arg(long)]
         library: PathBuf,
-        /// grid indices of the point, as i,j
-        #[arg(long, default_value = "5,5")]
-        point: String,
         #[arg(long)]
         out: PathBuf,
     },
@@ -201,9 +198,9 @@ fn main() -> ExitCode {
                 same_seed(&request)
             })()
         }
-        Command::SigmaCheck { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, library, point, out } => {
+        Command::SigmaCheck { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, library, out } => {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
-            grid_point(&point).and_then(|point| sigma_check(&SigmaCheck { place, library, point, out, command_line: command_line.clone() }))
+            sigma_check(&SigmaCheck { place, library, out, command_line: command_line.clone() })
         }
         Command::SigmaReport { report, library } => ogsigma::sigma_check::check_report(&report, &library).map(|lines| {
             for line in lines {

@@ -84,21 +84,6 @@ pub struct EdgeResult {
 #[derive(Debug, Clone, Default)]
 pub struct DelayTables {
     pub points: BTreeMap<(Edge, usize, usize), EdgeResult>,
-    /// each side state's own result, by side index
-    pub sides: BTreeMap<(Edge, usize, usize), BTreeMap<usize, EdgeResult>>,
-}
-
-impl DelayTables {
-    /// The side state with the largest delay at a point, and its result.
-    pub fn slowest_side(&self, edge: Edge, index_1: usize, index_2: usize) -> Option<(usize, EdgeResult)> {
-        self.sides
-            .get(&(edge, index_1, index_2))?
-            .iter()
-            .fold(None, |slowest: Option<(usize, EdgeResult)>, (side, result)| match slowest {
-                Some((_, best)) if best.delay >= result.delay => slowest,
-                _ => Some((*side, *result)),
-            })
-    }
 }
 
 /// Every check of one transient: the outputs that its preparation steps
@@ -174,7 +159,6 @@ pub fn delay_tables(deck_path: &Path, deck: &Deck, printed: &Printed, vdd: f64, 
             }
             let result = EdgeResult { delay, transition };
             let key = (probe.output, run.index_1, run.index_2);
-            tables.sides.entry(key).or_default().insert(probe.side, result);
             let slot = tables.points.entry(key).or_insert(result);
             slot.delay = slot.delay.max(delay);
             slot.transition = slot.transition.max(transition);
@@ -250,20 +234,6 @@ pub fn capacitances(
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn slowest_side_is_picked_in_both_orders() {
-        let result = |delay: f64, transition: f64| EdgeResult { delay, transition };
-        for (first, second, slowest) in [(3e-10, 2e-10, 0), (2e-10, 3e-10, 1)] {
-            let mut tables = DelayTables::default();
-            // the quicker side has the wider transition, so the pick follows the delay
-            tables.sides.insert((Edge::Fall, 1, 2), BTreeMap::from([(0, result(first, 5e-11)), (1, result(second, 9e-11 - first / 10.0))]));
-            let (side, picked) = tables.slowest_side(Edge::Fall, 1, 2).unwrap();
-            assert_eq!(side, slowest);
-            assert_eq!(picked.delay, 3e-10);
-        }
-        assert!(DelayTables::default().slowest_side(Edge::Fall, 0, 0).is_none());
-    }
     use crate::deck::{Check, Probe, Run};
 
     fn probe(side: usize, output: Edge, before: u8) -> Probe {

@@ -64,10 +64,21 @@ pub struct Statistics {
     /// every cell of the library in a fixed order, for its seed slot
     pub cells: Vec<String>,
     pub samples: Samples,
+    /// indices of a 7-entry nominal axis that the sigma grid keeps
+    pub sigma_grid: Vec<usize>,
+    /// points of the independent check, off the sigma grid in both axes
+    pub check_point: Vec<CheckPoint>,
     /// delay arcs, as CELL/RELATED-PIN-TIMING_TYPE, whose sigma tables stay
     /// out of the library because the sigma check missed them
     #[serde(default)]
     pub left_out: Vec<LeftOut>,
+}
+
+#[derive(Debug, Clone, Copy, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CheckPoint {
+    pub transition_ns: f64,
+    pub load_pf: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -78,6 +89,19 @@ pub struct LeftOut {
 }
 
 impl Statistics {
+    /// Indices of the sigma grid within a nominal axis of `length` entries.
+    pub fn sigma_indices(&self, length: usize) -> Result<Vec<usize>> {
+        let grid = &self.sigma_grid;
+        let fine = length == 7
+            && grid.first() == Some(&0)
+            && grid.last() == Some(&(length - 1))
+            && grid.windows(2).all(|pair| pair[1] > pair[0]);
+        if !fine {
+            return Err(Error::Kit(format!("sigma grid {:?} does not span a nominal axis of {} entries", grid, length)));
+        }
+        Ok(grid.clone())
+    }
+
     pub fn left_out(&self, cell: &str, label: &str) -> Option<&LeftOut> {
         self.left_out.iter().find(|entry| entry.arc == format!("{}/{}", cell, label))
     }
@@ -237,16 +261,18 @@ pub fn reduce(deck_path: &Path, deck: &Deck, samples: &[Printed], vdd: f64, dera
             other => other,
         };
         for (number, run) in deck.runs.iter().enumerate() {
+            // every side state of an edge runs, and the sample keeps the largest of each figure
             let edges = measure::checked_edges(deck_path, deck, printed, vdd, number).map_err(located)?;
-            let mut seen = Vec::new();
+            let mut largest: BTreeMap<Edge, (f64, f64)> = BTreeMap::new();
             for (k, probe) in edges {
-                if seen.contains(&probe.output) {
-                    return Err(Error::Deck(format!("{}: point ({}, {}) measures its {} edge twice", deck.name, run.index_1, run.index_2, probe.output.name())));
-                }
-                seen.push(probe.output);
                 let delay = measure::value(deck_path, printed, number, k, "delay").map_err(located)?;
                 let transition = measure::value(deck_path, printed, number, k, "slew").map_err(located)? / derate;
-                let slot = values.entry((probe.output, run.index_1, run.index_2)).or_default();
+                let slot = largest.entry(probe.output).or_insert((f64::NEG_INFINITY, f64::NEG_INFINITY));
+                slot.0 = slot.0.max(delay);
+                slot.1 = slot.1.max(transition);
+            }
+            for (edge, (delay, transition)) in largest {
+                let slot = values.entry((edge, run.index_1, run.index_2)).or_default();
                 slot.0.push(delay);
                 slot.1.push(transition);
             }
@@ -263,15 +289,6 @@ pub fn reduce(deck_path: &Path, deck: &Deck, samples: &[Printed], vdd: f64, dera
     Ok(tables)
 }
 
-/// Indices of the sigma grid within a nominal axis: every other one, first
-/// and last included, so 7 entries give 0, 2, 4 and 6.
-pub fn sigma_indices(length: usize) -> Result<Vec<usize>> {
-    if length < 3 || length % 2 == 0 {
-        return Err(Error::Kit(format!("no sigma grid for an axis of {} entries; it needs an odd count of 3 or more", length)));
-    }
-    Ok((0..length).step_by(2).collect())
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -284,6 +301,8 @@ mod tests {
             max_samples: 1600,
             cells: vec!["a".into(), "b".into()],
             samples: Samples { library: 400, check: 1600, slice: BTreeMap::from([("CLK".to_string(), 100)]) },
+            sigma_grid: vec![0, 2, 4, 5, 6],
+            check_point: vec![CheckPoint { transition_ns: 0.122474, load_pf: 0.012694 }],
             left_out: vec![LeftOut { arc: "a/CLK-Q-rising_edge".into(), reason: "r".into() }],
         }
     }
@@ -327,11 +346,17 @@ mod tests {
     }
 
     #[test]
-    fn sigma_grid_takes_every_other_index() {
-        assert_eq!(sigma_indices(7).unwrap(), [0, 2, 4, 6]);
-        assert_eq!(sigma_indices(3).unwrap(), [0, 2]);
-        assert!(sigma_indices(6).is_err());
-        assert!(sigma_indices(1).is_err());
+    fn sigma_grid_spans_the_axis_in_order() {
+        let mut s = statistics();
+        assert_eq!(s.sigma_indices(7).unwrap(), [0, 2, 4, 5, 6]);
+        assert!(s.sigma_indices(6).is_err());
+        assert!(s.sigma_indices(8).is_err());
+        s.sigma_grid = vec![0, 2, 4, 5];
+        assert!(s.sigma_indices(7).is_err());
+        s.sigma_grid = vec![1, 2, 6];
+        assert!(s.sigma_indices(7).is_err());
+        s.sigma_grid = vec![0, 4, 2, 6];
+        assert!(s.sigma_indices(7).is_err());
     }
 
     fn one_edge_deck() -> Deck {
@@ -361,6 +386,32 @@ mod tests {
         assert!((point.delay.sigma - 1e-11).abs() < 1e-22);
         // transitions 20, 22, 24 ps: mean 22, sigma sqrt(8 / 2) = 2 ps
         assert!((point.transition.sigma - 2e-12).abs() < 1e-22);
+    }
+
+    #[test]
+    fn each_sample_keeps_its_largest_side_state() {
+        // two side states of one falling edge; which is slower changes from sample to sample
+        let probe = |side| crate::deck::Probe { side, output: Edge::Fall, input: Edge::Rise, edge_time: 1e-10, ramp_end: 1.1e-10, end_time: 1e-9, before: 1 };
+        let run = crate::deck::Run { index_1: 0, index_2: 0, transition: 1e-11, load: 1e-15, probes: vec![probe(0), probe(1)], checks: Vec::new() };
+        let deck = Deck::bare_sampled("mc", vec![run], 500, 2);
+        let sample = |first: (f64, f64), second: (f64, f64)| {
+            let mut printed = Printed::new();
+            for (k, (delay, slew)) in [first, second].into_iter().enumerate() {
+                printed.insert((0, k, "delay".to_string()), delay);
+                printed.insert((0, k, "slew".to_string()), slew);
+                printed.insert((0, k, "before".to_string()), 1.8);
+                printed.insert((0, k, "end".to_string()), 0.0);
+            }
+            printed
+        };
+        // side 0 is slower in delay in the first sample, side 1 in the second; the transitions go the other way
+        let samples = [sample((1.2e-10, 2e-11), (1.0e-10, 3e-11)), sample((1.1e-10, 4e-11), (1.5e-10, 2e-11))];
+        let point = reduce(Path::new("mc.sp"), &deck, &samples, 1.8, 1.0).unwrap().points[&(Edge::Fall, 0, 0)];
+        // delays 120 and 150 ps, transitions 30 and 40 ps: means 135 and 35, sigmas 15 sqrt(2) and 5 sqrt(2)
+        assert!((point.delay.mean - 1.35e-10).abs() < 1e-22);
+        assert!((point.delay.sigma - 1.5e-11 * 2f64.sqrt()).abs() < 1e-22);
+        assert!((point.transition.mean - 3.5e-11).abs() < 1e-22);
+        assert!((point.transition.sigma - 5e-12 * 2f64.sqrt()).abs() < 1e-22);
     }
 
     #[test]

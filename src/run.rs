@@ -58,7 +58,13 @@ pub fn plan(decks: &[Deck], jobs: usize, min_range: usize) -> Vec<Piece> {
     let mut pieces = Vec::new();
     for (index, deck) in decks.iter().enumerate() {
         let units = deck.units();
-        let per_piece = (share / deck.transients_per_unit().max(1)).max(min_range.max(1));
+        // a Monte Carlo deck spreads over every worker, because a transient's
+        // cost differs between arcs by more than the counts show
+        let per_piece = match deck.seed() {
+            Some(_) => units / jobs.max(1),
+            None => share / deck.transients_per_unit().max(1),
+        }
+        .max(min_range.max(1));
         let count = (units / per_piece).max(1);
         let mut start = 0;
         for part in 0..count {
@@ -412,6 +418,19 @@ mod tests {
         // a deck just under twice the minimum stays whole
         assert_eq!(ranges(&plan(&[deck(23)], 8, 12), 0), [0..23]);
         assert_eq!(ranges(&plan(&[deck(24)], 8, 12), 0), [0..12, 12..24]);
+    }
+
+    #[test]
+    fn monte_carlo_decks_spread_over_every_worker() {
+        let sampled = |count| Deck::bare_sampled("mc", vec![Run { index_1: 0, index_2: 0, transition: 1e-11, load: 1e-12, probes: Vec::new(), checks: Vec::new() }; 25], 1, count);
+        let decks = [sampled(400), sampled(400)];
+        let pieces = plan(&decks, 7, 25);
+        assert_eq!(ranges(&pieces, 0).len(), 7);
+        assert_eq!(ranges(&pieces, 1).len(), 7);
+        assert_eq!(ranges(&pieces, 1)[0], 0..58);
+        // never below the minimum, and whole when too short to split
+        assert_eq!(ranges(&plan(&decks, 64, 25), 0).len(), 16);
+        assert_eq!(ranges(&plan(&[sampled(49)], 8, 25), 0), [0..49]);
     }
 
     // an RC step, one point a time constant; the point named `silent` prints nothing

@@ -84,8 +84,40 @@ impl Nominal {
         let index = self.arc_index(related_pin)?;
         let arc = self.cell.delay_arcs().nth(index).unwrap();
         let (transitions, loads) = &self.grids[index];
-        let points = sigma_points(arc, transitions, loads, &self.tables[index], Some(picks))?;
+        let points = sigma_points(transitions, loads, &self.tables[index], picks.0, picks.1, arc)?;
         study.deck(arc, &points, &self.windows, purpose)
+    }
+
+    /// Monte Carlo decks of every delay arc at points anywhere in the grid's
+    /// range. Each point first runs a nominal transient of its own, whose
+    /// result sizes the windows. The decks come point by point, each
+    /// point's arcs in the cell's order.
+    pub fn point_decks(&self, place: &Place, points: &[(f64, f64)], set: SampleSet, family: Family) -> Result<Vec<(usize, Deck)>> {
+        let statistics = Statistics::load(&place.statistics)?;
+        let setting = setting(&self.kit, &self.cell, &self.corner, &self.header, &place.templates)?;
+        let runner = Runner::new(&place.build, place.jobs, self.kit.model_digest(&section(&self.corner, Purpose::Nominal))?)?;
+        let arcs: Vec<&Arc> = self.cell.delay_arcs().collect();
+        let mut nominal_decks = Vec::new();
+        for (number, &(transition, load)) in points.iter().enumerate() {
+            for arc in &arcs {
+                let mut deck = setting.delay_deck(arc, &[transition], &[load], &self.windows)?;
+                deck.name = format!("{}.{}.{}.check-point-{}", self.cell.name, self.corner.name, arc.label(), number + 1);
+                nominal_decks.push(deck);
+            }
+        }
+        let outputs = runner.run_all(&nominal_decks)?;
+        let corner_index = self.corners.iter().position(|c| c.name == self.corner.name).unwrap();
+        let study = SigmaStudy { setting: &setting, cell: &self.cell, corner_index, statistics: &statistics, set, family };
+        let mut decks = Vec::new();
+        for (k, (deck, output)) in nominal_decks.iter().zip(&outputs).enumerate() {
+            let (number, index) = (k / arcs.len(), k % arcs.len());
+            let printed = measure::parse(&output.deck_path, &output.stdout)?;
+            let tables = measure::delay_tables(&output.deck_path, deck, &printed, self.corner.vdd, setting.thresholds.slew_derate)?;
+            let (transition, load) = points[number];
+            let sigma_points = sigma_points(&[transition], &[load], &tables, &[0], &[0], arcs[index])?;
+            decks.push((index, study.deck(arcs[index], &sigma_points, &self.windows, &format!("sigma-check-{}", number + 1))?));
+        }
+        Ok(decks)
     }
 
     pub fn reduce(&self, place: &Place, deck: &Deck, output: &run::Output) -> Result<crate::montecarlo::SigmaTables> {
@@ -107,6 +139,8 @@ pub struct HandResult {
     pub samples: usize,
     pub mean: f64,
     pub sigma: f64,
+    /// each sample's delay, in sample order
+    pub values: Vec<f64>,
 }
 
 pub fn parse_hand(deck: &Path, stdout: &str) -> Result<HandResult> {
@@ -134,11 +168,46 @@ pub fn parse_hand(deck: &Path, stdout: &str) -> Result<HandResult> {
         }
         Ok(value as u64)
     };
-    Ok(HandResult { first_seed: whole("first_seed")?, samples: whole("samples")? as usize, mean: number("mean")?, sigma: number("sigma")? })
+    let mut values = Vec::new();
+    for line in stdout.lines().filter(|line| line.starts_with("hand sample ")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let (index, value) = match words.as_slice() {
+            [_, _, index, value] => (index.parse::<usize>().ok(), value.parse::<f64>().ok()),
+            _ => (None, None),
+        };
+        match (index, value) {
+            (Some(index), Some(value)) if index == values.len() && value.is_finite() => values.push(value),
+            _ => return Err(fail(format!("sample line {:?} is garbled or out of order", line))),
+        }
+    }
+    let samples = whole("samples")? as usize;
+    if values.len() != samples {
+        return Err(fail(format!("the deck printed {} sample values for {} samples", values.len(), samples)));
+    }
+    Ok(HandResult { first_seed: whole("first_seed")?, samples, mean: number("mean")?, sigma: number("sigma")?, values })
 }
 
 /// The product's sigma must lie within this share of the hand deck's.
 pub const SAME_SEED_TOLERANCE: f64 = 0.01;
+
+/// Each sample's delay must lie this close to the hand deck's. The two decks
+/// differ in stimulus and time step, which moved every sample of dfrtp_2's
+/// CLK to Q rise at 10 ps and 0.5 fF by at most 0.047 ps.
+pub const SAME_SEED_SAMPLE: f64 = 0.1e-12;
+
+/// The sample whose product and hand values differ most, and by how much.
+pub fn widest_sample(product: &[f64], hand: &[f64]) -> std::result::Result<(usize, f64), String> {
+    if product.len() != hand.len() || product.is_empty() {
+        return Err(format!("{} product samples against {} hand samples", product.len(), hand.len()));
+    }
+    let mut widest = (0, 0.0f64);
+    for (index, (p, h)) in product.iter().zip(hand).enumerate() {
+        if (p - h).abs() > widest.1.abs() {
+            widest = (index, p - h);
+        }
+    }
+    Ok(widest)
+}
 
 pub fn same_seed_agrees(product: f64, hand: f64) -> bool {
     hand > 0.0 && (product - hand).abs() <= SAME_SEED_TOLERANCE * hand
@@ -181,6 +250,16 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
     let hand = parse_hand(&request.hand, &stdout)?;
 
     let tables = nominal.reduce(&request.place, &deck, &output)?;
+    let probe = deck.runs[0]
+        .probes
+        .iter()
+        .position(|probe| probe.output == request.edge)
+        .ok_or_else(|| Error::Deck(format!("{} measures no {} edge", deck.name, request.edge.name())))?;
+    let samples = crate::montecarlo::parse_samples(&output.deck_path, &output.stdout, deck.seed().unwrap(), deck.units())?;
+    let product_values = samples
+        .iter()
+        .map(|printed| crate::measure::value(&output.deck_path, printed, 0, probe, "delay"))
+        .collect::<Result<Vec<f64>>>()?;
     let point = tables
         .points
         .get(&(request.edge, i, j))
@@ -192,6 +271,14 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
             message: format!("the hand deck runs {} samples from seed {}, the product {} from seed {}", hand.samples, hand.first_seed, deck.units(), seed),
         });
     }
+    let (widest, difference) = widest_sample(&product_values, &hand.values).map_err(|message| Error::Measure { deck: request.hand.clone(), message })?;
+    println!(
+        "same-seed: widest sample difference {:+.4} ps at sample {} (seed {}), bound {} ps",
+        difference * 1e12,
+        widest,
+        seed + widest as u64,
+        SAME_SEED_SAMPLE * 1e12
+    );
     let error = (point.delay.sigma - hand.sigma) / hand.sigma;
     println!(
         "same-seed: {} {} delay at ({}, {}), {} samples from seed {}: product sigma {:.4} ps, mean {:.3} ps; hand deck sigma {:.4} ps, mean {:.3} ps; difference {:+.3}% (bound {}%)",
@@ -208,6 +295,12 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
         error * 100.0,
         SAME_SEED_TOLERANCE * 100.0
     );
+    if difference.abs() > SAME_SEED_SAMPLE {
+        return Err(Error::Measure {
+            deck: output.deck_path.clone(),
+            message: format!("sample {} (seed {}) is {:+.4} ps off the hand deck's", widest, seed + widest as u64, difference * 1e12),
+        });
+    }
     if !same_seed_agrees(point.delay.sigma, hand.sigma) {
         return Err(Error::Measure {
             deck: output.deck_path.clone(),
@@ -220,47 +313,61 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
 pub struct SigmaCheck {
     pub place: Place,
     pub library: PathBuf,
-    pub point: (usize, usize),
     pub out: PathBuf,
     pub command_line: String,
 }
 
-/// The independent check: every delay arc at one point off the sigma grid,
-/// with the check's seed family, against the library's interpolated sigma.
+/// The independent check: every delay arc at each configured point off the
+/// sigma grid, with the check's seed family, against the library's
+/// interpolated sigma.
 pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
     let bytes = std::fs::read(&request.library).map_err(|e| Error::io(&request.library, e))?;
     let digest = hex(&Sha256::digest(&bytes));
     let library_tables = read_cell_tables(&request.library, &Cell::load(&request.place.cell)?.name)?;
+    let statistics = Statistics::load(&request.place.statistics)?;
 
     let nominal = Nominal::run(&request.place)?;
-    let (i, j) = request.point;
-    let related: Vec<String> = nominal.cell.delay_arcs().map(|arc| arc.related_pin.clone()).collect();
-    let mut decks = Vec::new();
-    for pin in &related {
-        decks.push(nominal.deck(&request.place, pin, (&[i], &[j]), SampleSet::Check, Family::Check, "sigma-check")?);
+    let points: Vec<(f64, f64)> = statistics.check_point.iter().map(|point| (point.transition_ns * 1e-9, point.load_pf * 1e-12)).collect();
+    if points.is_empty() {
+        return Err(Error::Description { path: request.place.statistics.clone(), message: "no check_point is given".into() });
     }
+    for (index, (transitions, loads)) in nominal.grids.iter().enumerate() {
+        let rows = statistics.sigma_indices(transitions.len())?;
+        let columns = statistics.sigma_indices(loads.len())?;
+        for &(transition, load) in &points {
+            let on = |axis: &[f64], picks: &[usize], value: f64| picks.iter().any(|&k| (axis[k] - value).abs() <= 1e-9 * value.abs());
+            if on(transitions, &rows, transition) || on(loads, &columns, load) {
+                return Err(Error::Description {
+                    path: request.place.statistics.clone(),
+                    message: format!("check point ({} s, {} F) lies on the sigma grid of delay arc {}", transition, load, index),
+                });
+            }
+        }
+    }
+    let decks = nominal.point_decks(&request.place, &points, SampleSet::Check, Family::Check)?;
     let runner = nominal.mismatch_runner(&request.place)?;
-    let outputs = runner.run_all(&decks)?;
+    let just_decks: Vec<Deck> = decks.iter().map(|(_, deck)| deck.clone()).collect();
+    let outputs = runner.run_all(&just_decks)?;
 
     // an arc left out of the library is held to the sigma grid that its library deck gives
-    let statistics = Statistics::load(&request.place.statistics)?;
-    let mut left_out: BTreeMap<String, Box<dyn Fn(Edge, bool) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>)>> = BTreeMap::new();
+    type Grid = (Vec<f64>, Vec<f64>, Vec<Vec<f64>>);
+    let mut left_out: BTreeMap<String, BTreeMap<(Edge, bool), Grid>> = BTreeMap::new();
     for (index, arc) in nominal.cell.delay_arcs().enumerate() {
         if statistics.left_out(&nominal.cell.name, &arc.label()).is_none() {
             continue;
         }
         let (transitions, loads) = &nominal.grids[index];
-        let rows = crate::montecarlo::sigma_indices(transitions.len())?;
-        let columns = crate::montecarlo::sigma_indices(loads.len())?;
+        let rows = statistics.sigma_indices(transitions.len())?;
+        let columns = statistics.sigma_indices(loads.len())?;
         let deck = nominal.deck(&request.place, &arc.related_pin, (&rows, &columns), SampleSet::Library, Family::Library, "sigma")?;
         let output = runner.run_all(std::slice::from_ref(&deck))?.remove(0);
         let tables = nominal.reduce(&request.place, &deck, &output)?;
         let index_1: Vec<f64> = rows.iter().map(|&i| transitions[i]).collect();
         let index_2: Vec<f64> = columns.iter().map(|&j| loads[j]).collect();
-        left_out.insert(
-            arc.label(),
-            Box::new(move |edge: Edge, transition: bool| {
-                let values = rows
+        let mut grids = BTreeMap::new();
+        for edge in [Edge::Rise, Edge::Fall] {
+            for transition in [false, true] {
+                let values: Vec<Vec<f64>> = rows
                     .iter()
                     .map(|&i| {
                         columns
@@ -269,26 +376,29 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
                             .collect()
                     })
                     .collect();
-                (index_1.clone(), index_2.clone(), values)
-            }),
-        );
+                grids.insert((edge, transition), (index_1.clone(), index_2.clone(), values));
+            }
+        }
+        left_out.insert(arc.label(), grids);
     }
 
+    let arcs: Vec<&Arc> = nominal.cell.delay_arcs().collect();
     let mut comparisons = Vec::new();
-    for ((arc, deck), output) in nominal.cell.delay_arcs().zip(&decks).zip(&outputs) {
+    for ((index, deck), output) in decks.iter().zip(&outputs) {
+        let arc = arcs[*index];
         let tables = nominal.reduce(&request.place, deck, output)?;
         let run = &deck.runs[0];
         for ((edge, _, _), point) in &tables.points {
-            for (kind, value) in [
-                (format!("ocv_sigma_cell_{}", edge.name()), point.delay.sigma),
-                (format!("ocv_sigma_{}_transition", edge.name()), point.transition.sigma),
+            for (kind, value, transition) in [
+                (format!("ocv_sigma_cell_{}", edge.name()), point.delay.sigma, false),
+                (format!("ocv_sigma_{}_transition", edge.name()), point.transition.sigma, true),
             ] {
                 let written = library_tables
                     .iter()
                     .find(|t| t.pin == arc.pin && t.related_pin == arc.related_pin && t.timing_type == arc.timing_type && t.kind == kind);
                 let (index_1, index_2, values) = match (written, left_out.get(&arc.label())) {
                     (Some(table), None) => (table.index_1.clone(), table.index_2.clone(), table.values.clone()),
-                    (None, Some(grid)) => grid(*edge, kind.contains("transition")),
+                    (None, Some(grids)) => grids[&(*edge, transition)].clone(),
                     (Some(_), Some(_)) => {
                         return Err(Error::Description { path: request.library.clone(), message: format!("{} of {} from {} is written, though the arc is left out", kind, arc.pin, arc.related_pin) })
                     }
@@ -320,10 +430,12 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
     std::fs::write(&request.out, &text).map_err(|e| Error::io(&request.out, e))?;
     for comparison in &comparisons {
         println!(
-            "sigma-check: {} from {} {}: library {:.3} ps, check {:.3} ps, {}",
+            "sigma-check: {} from {} {} at {} ns, {} pF: library {:.3} ps, check {:.3} ps, {}",
             comparison.pin,
             comparison.related_pin,
             comparison.kind,
+            comparison.transition * 1e9,
+            comparison.load * 1e12,
             comparison.library * 1e12,
             comparison.check * 1e12,
             if comparison.passes() { "pass" } else { "MISS" }
@@ -338,14 +450,28 @@ mod tests {
 
     #[test]
     fn hand_deck_output_reads_back() {
-        let text = "hand first_seed 100000000\nhand samples 100\nhand mean 1.84588E-10\nhand sigma 6.57262E-12\n";
+        let text = "hand sample 0 1.8e-10\nhand sample 1 1.9e-10\nhand first_seed 100000000\nhand samples 2\nhand mean 1.85E-10\nhand sigma 7.07107E-12\n";
         let hand = parse_hand(Path::new("h"), text).unwrap();
-        assert_eq!(hand, HandResult { first_seed: 100000000, samples: 100, mean: 1.84588e-10, sigma: 6.57262e-12 });
-        assert!(parse_hand(Path::new("h"), &text.replace("hand sigma 6.57262E-12\n", "")).is_err());
-        assert!(parse_hand(Path::new("h"), &text.replace("6.57262E-12", "nan")).is_err());
-        assert!(parse_hand(Path::new("h"), &text.replace("6.57262E-12", "x")).is_err());
-        assert!(parse_hand(Path::new("h"), &text.replace("samples 100", "samples 99.5")).is_err());
+        assert_eq!(hand, HandResult { first_seed: 100000000, samples: 2, mean: 1.85e-10, sigma: 7.07107e-12, values: vec![1.8e-10, 1.9e-10] });
+        assert!(parse_hand(Path::new("h"), &text.replace("hand sample 1 1.9e-10\n", "")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("sample 1 1.9e-10", "sample 2 1.9e-10")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("sample 1 1.9e-10", "sample 1 x")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("hand sigma 7.07107E-12\n", "")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("7.07107E-12", "nan")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("7.07107E-12", "x")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("samples 2", "samples 1.5")).is_err());
         assert!(parse_hand(Path::new("h"), &format!("{}hand sigma 1e-12\n", text)).is_err());
+    }
+
+    #[test]
+    fn widest_sample_in_both_orders() {
+        let hand = [1.0e-10, 2.0e-10, 3.0e-10];
+        assert_eq!(widest_sample(&[1.0e-10, 2.0003e-10, 2.9998e-10], &hand).unwrap().0, 1);
+        assert_eq!(widest_sample(&[1.0e-10, 2.0002e-10, 2.9997e-10], &hand).unwrap().0, 2);
+        let (_, difference) = widest_sample(&[1.0e-10, 2.0e-10, 2.9997e-10], &hand).unwrap();
+        assert!((difference + 0.03e-12).abs() < 1e-18);
+        assert!(widest_sample(&[1.0e-10], &hand).is_err());
+        assert!(widest_sample(&[], &[]).is_err());
     }
 
     #[test]

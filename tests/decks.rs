@@ -77,11 +77,9 @@ fn mismatch_decks_load_the_mismatch_section_alone() {
     let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
     let want = format!(".lib \"{}\" tt_mm", kit.model_library().display());
     for arc in &arcs {
-        // the reset arc runs one side state a point
-        let side = if arc.related_pin == "RESET_B" { Some(2) } else { None };
         let plans: Vec<PointPlan> = [(0, 0, 1e-11, 5e-16), (6, 6, 1.5e-9, 3.22e-13)]
             .iter()
-            .map(|&(index_1, index_2, transition, load)| PointPlan { index_1, index_2, transition, load, rule: WindowRule::Sampled(&windows, &nominal), side })
+            .map(|&(index_1, index_2, transition, load)| PointPlan { index_1, index_2, transition, load, rule: WindowRule::Sampled(&windows, &nominal) })
             .collect();
         let deck = setting.sigma_deck(arc, &plans, 100000000, 30, "sigma").unwrap();
         assert_eq!(lib_lines(deck.text()), [want.clone()]);
@@ -89,15 +87,15 @@ fn mismatch_decks_load_the_mismatch_section_alone() {
         assert_eq!(deck.text().matches("\nreset\n").count(), 1);
         assert_eq!(deck.units(), 30);
         assert_eq!(deck.transients_per_unit(), 2);
+        // every side state runs in each sample: two edges of the clock arc, four states of the reset arc
+        let probes = if arc.related_pin == "RESET_B" { 4 } else { 2 };
+        assert!(deck.runs.iter().all(|run| run.probes.len() == probes));
         // every sample seeds ngspice as a word, from the deck's seed on
         let seeds = deck.text().lines().find(|line| line.starts_with("foreach seed ")).unwrap();
         assert!(seeds.ends_with(" 100000028 100000029"), "{}", seeds);
         let ranged = deck.range_text(10..20).unwrap();
         assert!(ranged.contains("let sample = 10\nforeach seed 100000010 "));
         assert!(ranged.contains(" 100000019\n"));
-        if side.is_some() {
-            assert!(deck.runs.iter().all(|run| run.probes.len() == 1 && run.probes[0].side == 2));
-        }
         // no standard deviation from fewer than two samples, and a nominal window is no Monte Carlo window
         assert!(setting.sigma_deck(arc, &plans, 100000000, 1, "sigma").is_err());
         assert!(setting.sigma_deck(arc, &plans, 100000000, 0, "sigma").is_err());

@@ -220,7 +220,6 @@ fn clock_sigma_deck(points: &[(usize, usize, f64, f64)], nominals: &[Nominal], s
             transition,
             load,
             rule: WindowRule::Sampled(windows(), nominal),
-            side: None,
         })
         .collect();
     setting.sigma_deck(arc, &plans, 100000000, samples, "sigma").unwrap()

@@ -28,6 +28,7 @@ foreach seed 100000000 100000001 100000002 100000003 100000004 100000005 1000000
   tran 0.1p 3n 0 1p
   meas tran rise_delay trig v(clk) val=0.9 rise=1 targ v(q) val=0.9 rise=1
   let delays[n] = rise_delay
+  echo "hand sample $&n $&rise_delay"
   let n = n + 1
   destroy all
 end

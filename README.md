@@ -4,7 +4,7 @@ ogsigma characterises sky130 sequential cells from their transistors and writes 
 
 The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (doc/statistics.rst).
 
-The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 4 by 4 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs, at each point, its side state with the largest nominal delay. Everything else the specification asks for stands in `signoff/pending` with its reason.
+The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. Everything else the specification asks for stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -43,6 +43,8 @@ The dfrtp_2 tt build of 2026-12-22 (`make lib` from an empty cache, ngspice 45, 
 | capacitance, 1 | 1 | 12 | 11.8 s | 0.99 s |
 
 The whole build took 33.0 s of wall time. The same build at `JOBS=2` spent 38.1 s on the delay decks, 0.39 s a transient, and 34.1 s of wall time. The first build, with a fixed 25 kOhm settle window after every edge, spent 161.4 s on 110 transients. The ff, ss, fs and sf builds of the same day (`make lib`, 8 workers) took 33.7 s, 34.3 s, 37.3 s and 34.3 s of wall time and 63.0 s, 62.0 s, 67.4 s and 62.3 s of ngspice core time for the same 116 transients each; a corner's wall time is its longest deck, one 49-point delay deck. Against the kit's tt tables, signoff's `reference` check gave a median error of 18.21% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed at tt, and 75 of 75 over the five corners. The kit ships no hd tables at ff, ss, fs or sf at 1.80 V and 25 °C, so `reference` judges tt alone and notes the others; `arcs` simulates every corner again.
+
+The local sigma of the same day's tt build (`make lib` at 7 workers) ran the two Monte Carlo decks, 400 samples on 25 points each, as 6 ngspice sessions: 20000 transients in 7049.4 s of ngspice core time (0.352 s a transient) and 1749.5 s of wall time. The independent check (`make sigma-check`, 1600 samples an arc at two points off the sigma grid, 8 workers) took 334 s of wall time, and every one of its 12 comparisons passed (doc/statistics.rst).
 
 `make bench` runs the 49 grid points of dfrtp_2 CLK to Q at tt three ways and prints the ngspice core time of each: the product's delay deck as one session, one session a point with a model load each as a per-point characteriser runs them, and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_floor.sp` with one preparation clock, both Q edges a transient and the least windows that pass its checks, as the floor. The product and floor decks run three times in turn and the least of each counts. The floor's windows come from a survey run of the same deck with long windows, which is not counted. The run of 2026-12-22 gave:
 

@@ -5,7 +5,7 @@ It reads these libraries:
 
 | corner | library | SHA-256 |
 |---|---|---|
-| tt | liberty/ogsigma_hd__tt_025C_1v80.lib | e76cda6609c79d794e44cd794ebeeb0922178c199bed756de80a8669c0b5a4ed |
+| tt | liberty/ogsigma_hd__tt_025C_1v80.lib | 6fb83f2e747bc2e32bb2d3c808530ad2078312f6b70386594db1eb29ea426a0d |
 | ff | liberty/ogsigma_hd__ff_025C_1v80.lib | 3f055a0212708f006caadd6cd3b5a6ff253638ff7b9b8506d23ef748802ce433 |
 | ss | liberty/ogsigma_hd__ss_025C_1v80.lib | 9fe4360493ae1efc31ba63053d5eb3f6987a61abcd783815e86a60952d5c2cff |
 | fs | liberty/ogsigma_hd__fs_025C_1v80.lib | 03d84b79d0ec671351bb01c64fbefe93a93ce3b80a61d53da73f63ae53e0378f |
