@@ -55,7 +55,8 @@ twice the nominal transition of the same point and edge, counted from the end
 of the input ramp, and never shorter than the nominal window of that edge
 (Measurement, Windows). The nominal window is the longer one at heavy loads:
 at CLK to Q rise, 10 ps and 0.322 pF the rule gives 5480 ps while Q enters the
-settled band 4993 ps after the ramp, and the nominal window is 5992 ps. At the
+settled band 4993 ps after the ramp, and the nominal window is 5992 ps (the
+tt tables and edge deck of the dfrtp_2 build of 2026-12-22). At the
 1.5 ns index the clock ramp alone lasts 2.5 ns, so a window counted from the
 start of the edge (492 ps at 0.5 fF) would close before the ramp ends; a test
 runs that point.

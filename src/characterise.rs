@@ -124,6 +124,19 @@ pub fn measure_edges(setting: &Setting, runner: &Runner, arcs: &[&Arc], grids: &
     Ok((windows, decks, outputs))
 }
 
+/// Runs delay decks, with other decks alongside on the same workers, and
+/// measures each delay deck. The outputs hold the delay decks' first.
+pub fn run_delay_decks(setting: &Setting, runner: &Runner, delay_decks: &[Deck], others: &[Deck]) -> Result<(Vec<Output>, Vec<DelayTables>)> {
+    let all: Vec<Deck> = delay_decks.iter().chain(others).cloned().collect();
+    let outputs = runner.run_all(&all)?;
+    let mut tables = Vec::new();
+    for (deck, output) in delay_decks.iter().zip(&outputs) {
+        let printed = measure::parse(&output.deck_path, &output.stdout)?;
+        tables.push(measure::delay_tables(&output.deck_path, deck, &printed, setting.corner.vdd, setting.thresholds.slew_derate)?);
+    }
+    Ok((outputs, tables))
+}
+
 pub fn setting<'a>(kit: &'a Kit, cell: &'a Cell, corner: &'a corner::Corner, header: &crate::liberty::read::Header, templates: &'a Path) -> Result<Setting<'a>> {
     Ok(Setting {
         kit,
@@ -156,24 +169,20 @@ pub fn characterise(request: &Request) -> Result<()> {
         decks.push(setting.delay_deck(arc, transitions, loads, &windows)?);
     }
     let (capacitance_deck, capacitance_runs) = setting.capacitance_deck()?;
+    let (outputs, nominal_tables) = run_delay_decks(&setting, &runner, &decks, std::slice::from_ref(&capacitance_deck))?;
     decks.push(capacitance_deck);
-    let outputs = runner.run_all(&decks)?;
 
     let vdd = corner.vdd;
     let mut timing = Vec::new();
-    let mut nominal_tables = Vec::new();
-    for ((arc, deck), (output, (transitions, loads))) in arcs.iter().zip(&decks).zip(outputs.iter().zip(&grids)) {
-        let printed = measure::parse(&output.deck_path, &output.stdout)?;
-        let tables = measure::delay_tables(&output.deck_path, deck, &printed, vdd, setting.thresholds.slew_derate)?;
-        nominal_tables.push(tables.clone());
+    for ((arc, deck), ((output, tables), (transitions, loads))) in arcs.iter().zip(&decks).zip(outputs.iter().zip(&nominal_tables).zip(&grids)) {
         timing.push(TimingGroup {
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
             timing_type: arc.timing_type.clone(),
             timing_sense: arc.timing_sense.clone(),
             when: arc.when.clone(),
-            rise: edge_tables(&tables, Edge::Rise, transitions, loads, &output.deck_path)?,
-            fall: edge_tables(&tables, Edge::Fall, transitions, loads, &output.deck_path)?,
+            rise: edge_tables(tables, Edge::Rise, transitions, loads, &output.deck_path)?,
+            fall: edge_tables(tables, Edge::Fall, transitions, loads, &output.deck_path)?,
             deck: deck.name.clone(),
             hash: output.hash.clone(),
             sigma: None,

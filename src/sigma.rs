@@ -3,13 +3,14 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::cell::{Arc, Cell, Edge};
-use crate::characterise::{arc_grid, measure_edges, setting, sigma_points, SigmaStudy};
+use crate::characterise::{arc_grid, measure_edges, run_delay_decks, setting, sigma_points, SigmaStudy};
+use crate::deck::Setting;
 use crate::corner::{self, Corner};
 use crate::deck::Deck;
 use crate::error::{Error, Result};
 use crate::kit::{hex, section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header};
-use crate::measure::{self, DelayTables};
+use crate::measure::DelayTables;
 use crate::montecarlo::{Family, SampleSet, Statistics};
 use crate::run::{self, Runner};
 use crate::sigma_check::{self, Comparison};
@@ -19,6 +20,8 @@ use crate::window::Windows;
 /// A cell at a corner with what the nominal run gives: the measured edges
 /// and every delay arc's tables.
 pub struct Nominal {
+    pub place: Place,
+    pub statistics: Statistics,
     pub kit: Kit,
     pub cell: Cell,
     pub corners: Vec<Corner>,
@@ -29,6 +32,7 @@ pub struct Nominal {
     pub tables: Vec<DelayTables>,
 }
 
+#[derive(Debug, Clone)]
 pub struct Place {
     pub cell: PathBuf,
     pub corner: String,
@@ -43,6 +47,7 @@ impl Nominal {
     /// Runs, or reads from the cache, the edge and delay decks of every
     /// delay arc, as the build does.
     pub fn run(place: &Place) -> Result<Nominal> {
+        let statistics = Statistics::load(&place.statistics)?;
         let kit = Kit::from_env()?;
         let cell = Cell::load(&place.cell)?;
         let corners = corner::load(&place.corners)?;
@@ -59,13 +64,17 @@ impl Nominal {
         for (arc, (transitions, loads)) in arcs.iter().zip(&grids) {
             decks.push(setting.delay_deck(arc, transitions, loads, &windows)?);
         }
-        let outputs = runner.run_all(&decks)?;
-        let mut tables = Vec::new();
-        for (deck, output) in decks.iter().zip(&outputs) {
-            let printed = measure::parse(&output.deck_path, &output.stdout)?;
-            tables.push(measure::delay_tables(&output.deck_path, deck, &printed, corner.vdd, setting.thresholds.slew_derate)?);
-        }
-        Ok(Nominal { kit, cell, corners, corner, header, grids, windows, tables })
+        let (_, tables) = run_delay_decks(&setting, &runner, &decks, &[])?;
+        Ok(Nominal { place: place.clone(), statistics, kit, cell, corners, corner, header, grids, windows, tables })
+    }
+
+    fn setting(&self) -> Result<Setting<'_>> {
+        setting(&self.kit, &self.cell, &self.corner, &self.header, &self.place.templates)
+    }
+
+    fn study<'a>(&'a self, setting: &'a Setting<'a>, set: SampleSet, family: Family) -> SigmaStudy<'a> {
+        let corner_index = self.corners.iter().position(|c| c.name == self.corner.name).unwrap();
+        SigmaStudy { setting, cell: &self.cell, corner_index, statistics: &self.statistics, set, family }
     }
 
     fn arc_index(&self, related_pin: &str) -> Result<usize> {
@@ -76,26 +85,22 @@ impl Nominal {
     }
 
     /// The Monte Carlo deck of one delay arc at the given grid points.
-    pub fn deck(&self, place: &Place, related_pin: &str, picks: (&[usize], &[usize]), set: SampleSet, family: Family, purpose: &str) -> Result<Deck> {
-        let statistics = Statistics::load(&place.statistics)?;
-        let setting = setting(&self.kit, &self.cell, &self.corner, &self.header, &place.templates)?;
-        let corner_index = self.corners.iter().position(|c| c.name == self.corner.name).unwrap();
-        let study = SigmaStudy { setting: &setting, cell: &self.cell, corner_index, statistics: &statistics, set, family };
+    pub fn deck(&self, related_pin: &str, picks: (&[usize], &[usize]), set: SampleSet, family: Family, purpose: &str) -> Result<Deck> {
+        let setting = self.setting()?;
         let index = self.arc_index(related_pin)?;
         let arc = self.cell.delay_arcs().nth(index).unwrap();
         let (transitions, loads) = &self.grids[index];
         let points = sigma_points(transitions, loads, &self.tables[index], picks.0, picks.1, arc)?;
-        study.deck(arc, &points, &self.windows, purpose)
+        self.study(&setting, set, family).deck(arc, &points, &self.windows, purpose)
     }
 
     /// Monte Carlo decks of every delay arc at points anywhere in the grid's
     /// range. Each point first runs a nominal transient of its own, whose
     /// result sizes the windows. The decks come point by point, each
     /// point's arcs in the cell's order.
-    pub fn point_decks(&self, place: &Place, points: &[(f64, f64)], set: SampleSet, family: Family) -> Result<Vec<(usize, Deck)>> {
-        let statistics = Statistics::load(&place.statistics)?;
-        let setting = setting(&self.kit, &self.cell, &self.corner, &self.header, &place.templates)?;
-        let runner = Runner::new(&place.build, place.jobs, self.kit.model_digest(&section(&self.corner, Purpose::Nominal))?)?;
+    pub fn point_decks(&self, points: &[(f64, f64)], set: SampleSet, family: Family) -> Result<Vec<(usize, Deck)>> {
+        let setting = self.setting()?;
+        let runner = Runner::new(&self.place.build, self.place.jobs, self.kit.model_digest(&section(&self.corner, Purpose::Nominal))?)?;
         let arcs: Vec<&Arc> = self.cell.delay_arcs().collect();
         let mut nominal_decks = Vec::new();
         for (number, &(transition, load)) in points.iter().enumerate() {
@@ -105,30 +110,25 @@ impl Nominal {
                 nominal_decks.push(deck);
             }
         }
-        let outputs = runner.run_all(&nominal_decks)?;
-        let corner_index = self.corners.iter().position(|c| c.name == self.corner.name).unwrap();
-        let study = SigmaStudy { setting: &setting, cell: &self.cell, corner_index, statistics: &statistics, set, family };
+        let (_, tables) = run_delay_decks(&setting, &runner, &nominal_decks, &[])?;
+        let study = self.study(&setting, set, family);
         let mut decks = Vec::new();
-        for (k, (deck, output)) in nominal_decks.iter().zip(&outputs).enumerate() {
+        for (k, tables) in tables.iter().enumerate() {
             let (number, index) = (k / arcs.len(), k % arcs.len());
-            let printed = measure::parse(&output.deck_path, &output.stdout)?;
-            let tables = measure::delay_tables(&output.deck_path, deck, &printed, self.corner.vdd, setting.thresholds.slew_derate)?;
             let (transition, load) = points[number];
-            let sigma_points = sigma_points(&[transition], &[load], &tables, &[0], &[0], arcs[index])?;
+            let sigma_points = sigma_points(&[transition], &[load], tables, &[0], &[0], arcs[index])?;
             decks.push((index, study.deck(arcs[index], &sigma_points, &self.windows, &format!("sigma-check-{}", number + 1))?));
         }
         Ok(decks)
     }
 
-    pub fn reduce(&self, place: &Place, deck: &Deck, output: &run::Output) -> Result<crate::montecarlo::SigmaTables> {
-        let statistics = Statistics::load(&place.statistics)?;
-        let setting = setting(&self.kit, &self.cell, &self.corner, &self.header, &place.templates)?;
-        let study = SigmaStudy { setting: &setting, cell: &self.cell, corner_index: 0, statistics: &statistics, set: SampleSet::Library, family: Family::Library };
-        study.reduce(deck, output)
+    pub fn reduce(&self, deck: &Deck, output: &run::Output) -> Result<crate::montecarlo::SigmaTables> {
+        let setting = self.setting()?;
+        self.study(&setting, SampleSet::Library, Family::Library).reduce(deck, output)
     }
 
-    pub fn mismatch_runner(&self, place: &Place) -> Result<Runner> {
-        Runner::new(&place.build, place.jobs, self.kit.model_digest(&section(&self.corner, Purpose::Mismatch))?)
+    pub fn mismatch_runner(&self) -> Result<Runner> {
+        Runner::new(&self.place.build, self.place.jobs, self.kit.model_digest(&section(&self.corner, Purpose::Mismatch))?)
     }
 }
 
@@ -227,8 +227,8 @@ pub struct SameSeed {
 pub fn same_seed(request: &SameSeed) -> Result<()> {
     let nominal = Nominal::run(&request.place)?;
     let (i, j) = request.point;
-    let deck = nominal.deck(&request.place, &request.related_pin, (&[i], &[j]), request.set, Family::Library, "same-seed")?;
-    let runner = nominal.mismatch_runner(&request.place)?;
+    let deck = nominal.deck(&request.related_pin, (&[i], &[j]), request.set, Family::Library, "same-seed")?;
+    let runner = nominal.mismatch_runner()?;
 
     let folder = request.place.build.join("same-seed");
     std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
@@ -249,7 +249,7 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
         .map_err(|message| Error::Run { deck: request.hand.clone(), message })?;
     let hand = parse_hand(&request.hand, &stdout)?;
 
-    let tables = nominal.reduce(&request.place, &deck, &output)?;
+    let tables = nominal.reduce(&deck, &output)?;
     let probe = deck.runs[0]
         .probes
         .iter()
@@ -323,10 +323,9 @@ pub struct SigmaCheck {
 pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
     let bytes = std::fs::read(&request.library).map_err(|e| Error::io(&request.library, e))?;
     let digest = hex(&Sha256::digest(&bytes));
-    let library_tables = read_cell_tables(&request.library, &Cell::load(&request.place.cell)?.name)?;
-    let statistics = Statistics::load(&request.place.statistics)?;
-
     let nominal = Nominal::run(&request.place)?;
+    let statistics = &nominal.statistics;
+    let library_tables = read_cell_tables(&request.library, &nominal.cell.name)?;
     let points: Vec<(f64, f64)> = statistics.check_point.iter().map(|point| (point.transition_ns * 1e-9, point.load_pf * 1e-12)).collect();
     if points.is_empty() {
         return Err(Error::Description { path: request.place.statistics.clone(), message: "no check_point is given".into() });
@@ -344,8 +343,8 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
             }
         }
     }
-    let decks = nominal.point_decks(&request.place, &points, SampleSet::Check, Family::Check)?;
-    let runner = nominal.mismatch_runner(&request.place)?;
+    let decks = nominal.point_decks(&points, SampleSet::Check, Family::Check)?;
+    let runner = nominal.mismatch_runner()?;
     let just_decks: Vec<Deck> = decks.iter().map(|(_, deck)| deck.clone()).collect();
     let outputs = runner.run_all(&just_decks)?;
 
@@ -359,9 +358,9 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
         let (transitions, loads) = &nominal.grids[index];
         let rows = statistics.sigma_indices(transitions.len())?;
         let columns = statistics.sigma_indices(loads.len())?;
-        let deck = nominal.deck(&request.place, &arc.related_pin, (&rows, &columns), SampleSet::Library, Family::Library, "sigma")?;
+        let deck = nominal.deck(&arc.related_pin, (&rows, &columns), SampleSet::Library, Family::Library, "sigma")?;
         let output = runner.run_all(std::slice::from_ref(&deck))?.remove(0);
-        let tables = nominal.reduce(&request.place, &deck, &output)?;
+        let tables = nominal.reduce(&deck, &output)?;
         let index_1: Vec<f64> = rows.iter().map(|&i| transitions[i]).collect();
         let index_2: Vec<f64> = columns.iter().map(|&j| loads[j]).collect();
         let mut grids = BTreeMap::new();
@@ -386,7 +385,7 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
     let mut comparisons = Vec::new();
     for ((index, deck), output) in decks.iter().zip(&outputs) {
         let arc = arcs[*index];
-        let tables = nominal.reduce(&request.place, deck, output)?;
+        let tables = nominal.reduce(deck, output)?;
         let run = &deck.runs[0];
         for ((edge, _, _), point) in &tables.points {
             for (kind, value, transition) in [

@@ -52,6 +52,8 @@ pub struct TableSpread {
     pub timing_type: String,
     pub when: Option<String>,
     pub kind: String,
+    /// the template's two variables
+    pub variables: Vec<String>,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     /// Seconds, `nominal[i][j]`.
@@ -90,6 +92,12 @@ fn describe(table: &Table) -> String {
 pub fn cell_spread(cell: &str, nominal: &[Table], corners: &[(String, Vec<Table>)]) -> std::result::Result<Vec<TableSpread>, String> {
     let mut spreads = Vec::new();
     for table in nominal.iter().filter(|table| SPREAD_KINDS.contains(&table.kind.as_str())) {
+        let two_dimensional = table.variables.len() == 2
+            && table.values.len() == table.index_1.len()
+            && table.values.iter().all(|row| row.len() == table.index_2.len());
+        if !two_dimensional {
+            return Err(format!("{} is not a table of two variables on its own indices", describe(table)));
+        }
         let mut shifts = Vec::new();
         for (name, tables) in corners {
             let matching: Vec<&Table> = tables.iter().filter(|other| same_key(table, other)).collect();
@@ -116,6 +124,7 @@ pub fn cell_spread(cell: &str, nominal: &[Table], corners: &[(String, Vec<Table>
             timing_type: table.timing_type.clone(),
             when: table.when.clone(),
             kind: table.kind.clone(),
+            variables: table.variables.clone(),
             index_1: table.index_1.clone(),
             index_2: table.index_2.clone(),
             nominal: table.values.clone(),
@@ -202,7 +211,6 @@ pub fn report(folder: &Path, corners: &[Corner], cells: &[String]) -> Result<Str
             path: folder.to_path_buf(),
             message,
         })?;
-        let variables: Vec<(String, Vec<String>)> = nominal_tables.iter().map(|t| (t.kind.clone(), t.variables.clone())).collect();
 
         writeln!(out).unwrap();
         writeln!(out, "## {}", cell).unwrap();
@@ -240,18 +248,12 @@ pub fn report(folder: &Path, corners: &[Corner], cells: &[String]) -> Result<Str
         writeln!(out, "A point (i, j) counts from 0 along index_1 and index_2.").unwrap();
 
         for spread in &spreads {
-            let names = variables
-                .iter()
-                .find(|(kind, _)| *kind == spread.kind)
-                .map(|(_, variables)| variables.clone())
-                .unwrap_or_default();
-            let first = names.first().cloned().unwrap_or_else(|| "index_1".into());
-            let second = names.get(1).cloned().unwrap_or_else(|| "index_2".into());
+            let (first, second) = (&spread.variables[0], &spread.variables[1]);
             let unit = |variable: &str| if variable.contains("capacitance") { "pF" } else { "ns" };
             writeln!(out).unwrap();
             writeln!(out, "### {}", spread.title()).unwrap();
             writeln!(out).unwrap();
-            write!(out, "| i | j | {} ({}) | {} ({}) | {} (ps) |", first, unit(&first), second, unit(&second), nominal.name).unwrap();
+            write!(out, "| i | j | {} ({}) | {} ({}) | {} (ps) |", first, unit(first), second, unit(second), nominal.name).unwrap();
             for name in &spread.corners {
                 write!(out, " {} |", name).unwrap();
             }
@@ -264,8 +266,7 @@ pub fn report(folder: &Path, corners: &[Corner], cells: &[String]) -> Result<Str
                         path: folder.to_path_buf(),
                         message: format!("{} at ({}, {}): {}", spread.title(), i, j, message),
                     })?;
-                    let x = spread.index_1.get(i).map(|v| axis(*v, &first)).unwrap_or_default();
-                    let y = spread.index_2.get(j).map(|v| axis(*v, &second)).unwrap_or_default();
+                    let (x, y) = (axis(spread.index_1[i], first), axis(spread.index_2[j], second));
                     write!(out, "| {} | {} | {} | {} | {} |", i, j, x, y, ps(*value)).unwrap();
                     for shift in &shifts {
                         write!(out, " {} |", signed_ps(*shift)).unwrap();
@@ -460,6 +461,12 @@ mod tests {
         let extra = vec![table("cell_rise", vec![vec![1.0, 2.0], vec![3.0, 4.0]]), table("cell_fall", vec![vec![1.0, 2.0], vec![3.0, 4.0]])];
         assert!(cell_spread("c", &tt, &[("ss".into(), extra)]).unwrap_err().contains("lacks"));
         assert!(cell_spread("c", &[], &[("ss".into(), vec![])]).is_err());
+        let mut scalar = table("cell_rise", vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
+        scalar.variables.pop();
+        assert!(cell_spread("c", &[scalar.clone()], &[("ss".into(), vec![scalar])]).unwrap_err().contains("two variables"));
+        let mut long = table("cell_rise", vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
+        long.index_2.push(3e-13);
+        assert!(cell_spread("c", &[long.clone()], &[("ss".into(), vec![long])]).unwrap_err().contains("own indices"));
     }
 
     fn point(fast_p: f64, nominal: f64, slow_p: f64) -> SkewPoint {

@@ -41,7 +41,7 @@ fn interval(name: &str, index: &[f64], point: f64) -> Result<(usize, f64), Strin
     if !point.is_finite() || point < index[0] || point > index[last] {
         return Err(format!("{} lies outside {}, {} to {}", point, name, index[0], index[last]));
     }
-    let i = index[..last].iter().rposition(|entry| *entry <= point).unwrap_or(0);
+    let i = index[1..last].iter().take_while(|entry| **entry <= point).count();
     Ok((i, (point - index[i]) / (index[i + 1] - index[i])))
 }
 
