@@ -10,6 +10,7 @@ pub enum Error {
     Deck(String),
     Run { deck: PathBuf, message: String },
     Measure { deck: PathBuf, message: String },
+    Search(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -30,6 +31,7 @@ impl fmt::Display for Error {
             Error::Deck(message) => write!(f, "deck: {}", message),
             Error::Run { deck, message } => write!(f, "{}: {}", deck.display(), message),
             Error::Measure { deck, message } => write!(f, "{}: {}", deck.display(), message),
+            Error::Search(message) => write!(f, "search: {}", message),
         }
     }
 }
