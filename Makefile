@@ -14,7 +14,7 @@ JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 condition = $(1)_025C_1v80
 library = ogsigma_hd__$(call condition,$(1)).lib
 
-.PHONY: setup lib slice slice-commit report same-seed sigma-check print-cells bench check unit lock clean FORCE
+.PHONY: setup lib slice slice-commit report off-grid same-seed sigma-check print-cells bench check unit lock clean FORCE
 
 setup:
 	bash tools/setup.sh
@@ -27,19 +27,24 @@ SIGMA_CORNER := tt
 fragment_corner = $(patsubst %/,%,$(dir $(1)))
 sigma_flag = $(if $(filter $(SIGMA_CORNER),$(call fragment_corner,$(1))),--samples $(2))
 
+# constraint searches at every corner of the library; the slice searches its
+# own arcs at tt only, where it also takes their sigma
+slice_check_flag = $(if $(filter $(SIGMA_CORNER),$(call fragment_corner,$(1))),--checks slice --check-samples slice)
+
 # fragments: one per cell and corner, rebuilt every time so that the deck cache decides;
 # the slice's differ from the library's in their sample counts
 build/fragments/%.lib: $(OGSIGMA) FORCE
-	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(call fragment_corner,$*) --out $@ $(JOBS_FLAG) $(call sigma_flag,$*,library)
+	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(call fragment_corner,$*) --out $@ $(JOBS_FLAG) $(call sigma_flag,$*,library) --checks library
 
 build/slice/fragments/%.lib: $(OGSIGMA) FORCE
-	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(call fragment_corner,$*) --out $@ $(JOBS_FLAG) $(call sigma_flag,$*,slice)
+	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(call fragment_corner,$*) --out $@ $(JOBS_FLAG) $(call sigma_flag,$*,slice) $(call slice_check_flag,$*)
 
 # one library per corner, merged from that corner's fragments
 define corner_rules
 liberty/$(call library,$(1)): $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).lib)
 	$$(OGSIGMA) merge --out $$@ $$^
 	$(if $(filter $(SIGMA_CORNER),$(1)),cat $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).sigma.md) > reports/local_sigma_$(1).md)
+	$(if $(filter $(SIGMA_CORNER),$(1)),cat $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).checks.md) > reports/constraints_$(1).md)
 
 build/slice/$(call library,$(1)): $(foreach cell,$(SLICE_CELLS),build/slice/fragments/$(1)/$(cell).lib)
 	$$(OGSIGMA) merge --out $$@ $$^
@@ -57,6 +62,10 @@ slice-commit: slice
 # the global-spread report of the committed libraries; check.sh rebuilds it and compares
 report: $(OGSIGMA)
 	$(OGSIGMA) spread --folder liberty $(foreach cell,$(CELLS),--cell $(cell)) --out reports/global_spread.md
+
+# constraint tables of the committed tt library against direct searches off their grid
+off-grid: $(OGSIGMA)
+	$(foreach cell,$(CELLS),$(OGSIGMA) off-grid --cell cells/$(cell).toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/off_grid_$(SIGMA_CORNER).md $(JOBS_FLAG) &&) true
 
 # dfrtp_2 CLK to Q rise sigma at one point against the deck typed out by hand with the same seeds
 same-seed: $(OGSIGMA)

@@ -9,7 +9,10 @@ and the rules for S1 to S3) went to one more reviewer with the specification and
 the plan, whose findings are in the third table. The plan's cost amendment
 (sample-seeded Monte Carlo sessions, windows from the cell's own edge, restated
 budgets) had a review of its own, M1 to M5, and the window rules as built went
-to one more reviewer, whose findings are in the last table.
+to one more reviewer, whose findings are in the W table. The constraint
+searches (searches run in rounds of decks, the pass rules, the step geometry,
+the triangle pulse and the off-grid check) went to one more reviewer with the
+specification and the plan, whose findings are in the last table.
 
 A row marked *not built* names the pending row (``signoff/pending``) that
 stands for it until the part exists.
@@ -387,3 +390,89 @@ constraint arcs or any other cell.
      - low
      - A second check point for every delay arc at the fourth index.
      - Built: two ``check_point`` entries in ``statistics.toml``.
+
+Constraint searches
+-------------------
+
+The reviewer ran its own searches on dfrtp_2 at tt with the plain netlist,
+4.32 fF on Q and a 2 ps step ceiling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Bilinear interpolation of the shipped 3 by 3 grid misses the off-grid
+       bound at 8 of 24 points: recovery at all four (-100.3 ps direct against
+       -68.0 ps at 0.25 ns and 0.25 ns), setup rise at (1.0, 0.25) by -9.1 ps
+       against 3.4 ps and hold rise at (1.0, 0.25) by +9.3 ps against 3.2 ps.
+       A 5 by 5 grid still misses 8 of 18 new points; the kit's 7-point grid
+       passes 11 of 12.
+     - high
+     - The mixed points (1.0, 0.25) and (0.25, 1.0) join the off-grid check,
+       and every constraint and pulse-width table moves to the kit's 7-point
+       delay transitions on both axes. There only recovery misses, by +8.7 ps
+       against 4.7 ps at (1.0, 1.0), and it is left out of the library and
+       listed.
+     - Built: ``grid_ns``, ``off_grid`` and ``[[constraint.left_out]]`` in
+       ``statistics.toml``, ``ogsigma off-grid`` on the slice and
+       ``ogsigma off-grid-report`` in CI. Recovery *not built*
+       (``plan:arc:sky130_fd_sc_hd__dfrtp_2/recovery_rising/RESET_B``).
+   * - C2
+     - The Monte Carlo secant with a halving after every step that did not
+       halve the bracket took 7.6 to 11.4 steps over six sigma points against
+       9 for halving alone, because each secant lands just on the passing
+       side.
+     - medium
+     - That halving rule is dropped; a secant point outside the bracket or a
+       missing margin still falls back to halving, and the Illinois weighting
+       stays.
+     - Built: ``Secant`` in ``src/search.rs`` and its test
+       ``a_secant_that_keeps_an_end_twice_halves_its_margin``.
+   * - C3
+     - Costs above the plan's: nominal searches 14 to 16 steps plus the
+       settled transient, 0.36 s a step, and a model load of 3.8 s a session
+       each round; the slice's setup and hold sigma with the 7-point grid would
+       break the 45-minute budget.
+     - medium
+     - Costs restated from the runs (doc Constraints and pulse widths,
+       Costs); nominal rounds split into ranges of 8 steps; the slice holds
+       removal alone, with its sigma at two points.
+     - The step times that ``.ci/run`` prints.
+   * - C4
+     - A triangle pulse narrower than its ramp turns on its peak voltage at
+       0.5 ns and 1.5 ns: a 132 ps CLK high pulse at 1.5 ns peaks at 0.947 V
+       and captures, 113 ps at 0.941 V does not, so the width moves 2.8 ps a
+       millivolt, and a pulse 30% short of the table still captures. The kit's
+       tables at 0.5 ns and 1.5 ns are the full ramp, t/0.6.
+     - medium
+     - A pulse must reach the rail: a width below its full ramp is a failing
+       arrival and is not run, so the table holds the full ramp where the
+       cell needs less, as the kit's does.
+     - Built: the pulse rule in ``run_tasks`` (``src/constraint.rs``) and
+       signoff's pulse-width items of dfrtp_2.
+   * - C5
+     - At 27 C one removal step aborted with a time step too small, but only
+       when one given hold step ran before it in the same session; it ran
+       alone without error, and about 4000 more transients at 25 C gave no
+       abort.
+     - medium
+     - Not fixed: an aborted transient fails its round and the build, which
+       is no silent pass; a retry alone in a fresh session is the proposed
+       fix.
+     - *Not built*: ``plan:search-retry``.
+
+The reviewer also worked through the hold and removal keep rule (false passes
+only within about 0.4 ps of the metastable point), the settled delay as the
+window's basis, both ends of every nominal bracket at all 54 grid and 78
+off-grid searches, setup plus hold at every grid point (at least 2.5 ps), and
+the reproducibility of a Monte Carlo sample across sessions, and found them
+sound. Signoff's ``arcs`` check later showed the keep rule optimistic for hold,
+because a Q that already holds the old D does not show a disturbed capture,
+and hold moved to the capture rule (doc Constraints and pulse widths, Pass
+rules).

@@ -86,7 +86,8 @@ Seeds and sample counts
 family's base plus its slot times a stride of 10000, and sample i runs the
 seed plus i. The slot is ((cell x 20 + arc) x 10 + corner) x 4 + purpose,
 with the cell's place in the file's cell list, the arc's place in its cell
-file, the corner's place in ``corners.toml`` and purpose 0 for delay sigma.
+file, the corner's place in ``corners.toml``, and purpose 0 for delay sigma
+or 1 for constraint sigma (Constraints and pulse widths).
 The library family starts at 100000000 and the check family at 200000000,
 which leaves the two families disjoint for six cells. dfrtp_2's CLK to Q deck
 at tt starts at seed 100000000 and its RESET_B to Q deck at 100400000.

@@ -93,12 +93,8 @@ pub struct Arc {
     pub when: Option<String>,
     #[serde(default, rename = "edge")]
     pub stimuli: Vec<Stimulus>,
-    #[serde(default)]
-    pub side: BTreeMap<String, toml::Value>,
-    #[serde(default)]
-    pub before: BTreeMap<String, toml::Value>,
-    #[serde(default)]
-    pub edges: Vec<Edge>,
+    #[serde(default, rename = "check")]
+    pub checks: Vec<CheckStimulus>,
 }
 
 /// One output edge of a delay arc and the input sequence that reaches it.
@@ -113,6 +109,21 @@ pub struct Stimulus {
     #[serde(default)]
     pub side: Vec<BTreeMap<String, u8>>,
     pub before: BTreeMap<String, u8>,
+}
+
+/// One table of a constraint or pulse-width arc and the input sequence that
+/// reaches its test. `edge` is the constrained pin's edge, or the first edge
+/// of the pulse.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CheckStimulus {
+    pub edge: Edge,
+    pub start: BTreeMap<String, u8>,
+    #[serde(default)]
+    pub prepare: Vec<String>,
+    pub before: BTreeMap<String, u8>,
+    pub after: BTreeMap<String, u8>,
+    pub measure: Option<Edge>,
 }
 
 impl Arc {
@@ -145,6 +156,14 @@ impl Cell {
         self.arcs.iter().filter(|arc| arc.kind == ArcKind::Delay)
     }
 
+    pub fn check_arcs(&self) -> impl Iterator<Item = &Arc> {
+        self.arcs.iter().filter(|arc| arc.kind != ArcKind::Delay)
+    }
+
+    pub fn outputs(&self) -> impl Iterator<Item = &Pin> {
+        self.pins.iter().filter(|pin| pin.direction == Direction::Output)
+    }
+
     fn check(&self, path: &Path) -> Result<()> {
         let fail = |message: String| Error::Description {
             path: path.to_path_buf(),
@@ -160,6 +179,48 @@ impl Cell {
             }
             if arc.kind == ArcKind::Delay && arc.stimuli.is_empty() {
                 return Err(fail(format!("delay arc {} has no edge", arc.label())));
+            }
+            if arc.kind == ArcKind::Delay && !arc.checks.is_empty() {
+                return Err(fail(format!("delay arc {} has a check", arc.label())));
+            }
+            if arc.kind != ArcKind::Delay && (arc.checks.is_empty() || !arc.stimuli.is_empty()) {
+                return Err(fail(format!("arc {} needs checks and no delay edge", arc.label())));
+            }
+            let mut tables = std::collections::BTreeSet::new();
+            for check in &arc.checks {
+                let label = format!("arc {} {} check", arc.label(), check.edge.name());
+                if !tables.insert(check.edge) {
+                    return Err(fail(format!("{} is described twice", label)));
+                }
+                if (arc.kind == ArcKind::Pulse) != check.measure.is_some() {
+                    return Err(fail(format!("{}: a pulse width, and only a pulse width, names its measured edge", label)));
+                }
+                for input in self.inputs() {
+                    if !check.start.contains_key(&input.name) {
+                        return Err(fail(format!("{}: start state lacks input {}", label, input.name)));
+                    }
+                }
+                for (name, level) in &check.start {
+                    if self.pin(name).map(|pin| pin.direction) != Some(Direction::Input) || *level > 1 {
+                        return Err(fail(format!("{}: bad start state {}={}", label, name, level)));
+                    }
+                }
+                for levels in [&check.before, &check.after] {
+                    if levels.len() != 1 {
+                        return Err(fail(format!("{}: before and after name exactly one output", label)));
+                    }
+                    for (name, level) in levels {
+                        if self.pin(name).map(|pin| pin.direction) != Some(Direction::Output) || *level > 1 {
+                            return Err(fail(format!("{}: bad output level {}={}", label, name, level)));
+                        }
+                    }
+                }
+                if check.before.keys().ne(check.after.keys()) {
+                    return Err(fail(format!("{}: before and after name different outputs", label)));
+                }
+                for text in &check.prepare {
+                    parse_step(text).ok_or_else(|| fail(format!("{}: bad prepare step {:?}", label, text)))?;
+                }
             }
             for stimulus in &arc.stimuli {
                 let inputs: Vec<&str> = self.inputs().map(|pin| pin.name.as_str()).collect();
@@ -263,6 +324,7 @@ mod tests {
         let cell = Cell::load(Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap();
         assert_eq!(cell.delay_arcs().count(), 2);
         assert_eq!(cell.arcs.len(), 8);
+        assert_eq!(cell.check_arcs().map(|arc| arc.checks.len()).sum::<usize>(), 9);
         let clear = cell.arcs.iter().find(|arc| arc.timing_type == "clear").unwrap();
         assert_eq!(clear.stimuli[0].side.len(), 4);
         assert_eq!(clear.stimuli[0].before["Q"], 1);

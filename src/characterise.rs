@@ -9,9 +9,11 @@ use crate::window::Windows;
 use crate::error::{Error, Result};
 use crate::kit::{section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header, Table as ReferenceTable};
-use crate::liberty::write::{self, CellModel, EdgeTables, LibraryHeader, SigmaGroup, Table, TimingGroup};
+use crate::liberty::write::{self, CellModel, ConstraintGroup, ConstraintSigma, EdgeTables, LibraryHeader, SigmaGroup, Table, TimingGroup};
+use crate::constraint::{self, Checker, Models, Point, StudyCost};
+use crate::search;
 use crate::measure::{self, DelayTables, EdgeResult};
-use crate::montecarlo::{self, Family, SampleSet, SigmaTables, Statistics};
+use crate::montecarlo::{self, CheckSet, Family, SampleSet, SigmaTables, Statistics};
 use crate::run::{Output, Runner};
 
 pub struct Request {
@@ -24,8 +26,13 @@ pub struct Request {
     pub out: PathBuf,
     pub jobs: Option<usize>,
     pub command_line: String,
-    /// local sigma of the delay arcs, with these sample counts
+    /// local sigma, with these sample counts
     pub samples: Option<SampleSet>,
+    /// setup, hold, recovery, removal and pulse-width searches of the
+    /// library's arcs or of the slice's
+    pub checks: Option<CheckSet>,
+    /// their local sigma, with these sample counts
+    pub check_samples: Option<SampleSet>,
     pub statistics: PathBuf,
 }
 
@@ -213,6 +220,22 @@ pub fn characterise(request: &Request) -> Result<()> {
         }
         std::fs::write(&path, record).map_err(|e| Error::io(&path, e))?;
     }
+    let mut constraints = Vec::new();
+    let mut check_costs = Vec::new();
+    if request.check_samples.is_some() && request.checks.is_none() {
+        return Err(Error::Kit("constraint sigma needs the constraint searches (--checks)".into()));
+    }
+    if let Some(set) = request.checks {
+        let corner_index = corners.iter().position(|c| c.name == corner.name).unwrap();
+        let (groups, record, costs) = characterise_checks(request, set, &setting, &windows, &runner, &kit, corner_index, &reference_tables)?;
+        constraints = groups;
+        check_costs = costs;
+        let path = request.out.with_extension("checks.md");
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
+        }
+        std::fs::write(&path, record).map_err(|e| Error::io(&path, e))?;
+    }
     let capacitance_output = outputs.last().unwrap();
     let printed = measure::parse(&capacitance_output.deck_path, &capacitance_output.stdout)?;
     let capacitance = measure::capacitances(&capacitance_output.deck_path, &capacitance_runs, &printed, vdd)?;
@@ -227,6 +250,7 @@ pub fn characterise(request: &Request) -> Result<()> {
         capacitance,
         capacitance_deck: (decks.last().unwrap().name.clone(), capacitance_output.hash.clone()),
         timing,
+        constraints,
         cell: cell.clone(),
         windows: windows.clone(),
         edge_decks: edges,
@@ -258,7 +282,138 @@ pub fn characterise(request: &Request) -> Result<()> {
     if request.samples.is_some() {
         eprintln!("ogsigma:   {}", sigma_cost.line("sigma"));
     }
+    for (kind, cost) in &check_costs {
+        eprintln!("ogsigma:   {}", check_cost_line(kind, cost));
+    }
     Ok(())
+}
+
+fn check_cost_line(kind: &str, cost: &StudyCost) -> String {
+    let each = if cost.transients > 0 { format!(", {:.3} s a transient", cost.core_seconds / cost.transients as f64) } else { String::new() };
+    format!(
+        "{} rounds {}, decks {}, sessions {}, transients {}, ngspice core {:.1} s{}",
+        kind, cost.rounds, cost.decks, cost.sessions, cost.transients, cost.core_seconds, each
+    )
+}
+
+/// Nominal constraint and pulse-width tables of a cell, and at the nominal
+/// corner with a sample set their local sigma, with the run record.
+#[allow(clippy::too_many_arguments)]
+fn characterise_checks(
+    request: &Request,
+    set: CheckSet,
+    setting: &Setting,
+    windows: &Windows,
+    runner: &Runner,
+    kit: &Kit,
+    corner_index: usize,
+    reference_tables: &[ReferenceTable],
+) -> Result<(Vec<ConstraintGroup>, String, Vec<(String, StudyCost)>)> {
+    use std::fmt::Write as _;
+    let cell = setting.cell;
+    let corner = setting.corner;
+    let checker = Checker { setting, windows, storage: constraint::storage(cell)? };
+    let statistics = Statistics::load(&request.statistics)?;
+    let axis = statistics.constraint.axis()?;
+    let points: Vec<Point> = constraint::table_points(cell, reference_tables, Some(&axis))?
+        .into_iter()
+        .filter(|point| {
+            let arc = &cell.arcs[point.arc];
+            statistics.constraint.searches(set, &arc.timing_type)
+        })
+        .collect();
+    let no_seeds = BTreeMap::new();
+    let models = Models { purpose: Purpose::Nominal, seeds: &no_seeds };
+    let name = format!("{}.{}.check", cell.name, corner.name);
+    let (tasks, cost) = constraint::nominal_study(&checker, runner, &points, &models, &name)?;
+    let results: Vec<f64> = tasks.iter().map(|task| task.result.unwrap()).collect();
+
+    let mut record = String::new();
+    writeln!(record, "# Constraint searches of {} at {}", cell.name, corner.name).unwrap();
+    writeln!(record).unwrap();
+    writeln!(record, "Run record written by {}. Every point is a halving search between a failing and a passing arrival, closed to {} ps, with the output loaded by {} fF.", crate::deck::GENERATOR, search::RESOLUTION * 1e12, constraint::CHECK_LOAD * 1e15).unwrap();
+    writeln!(record).unwrap();
+    writeln!(record, "| arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |").unwrap();
+    writeln!(record, "|---|---|---|---|---|---|---|").unwrap();
+    for (point, task) in points.iter().zip(&tasks) {
+        let (arc, check) = checker.arc(point)?;
+        writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:.2} | {} |", arc.label(), check.edge.name(), point.related * 1e9, point.constrained * 1e9, task.result.unwrap() * 1e12, task.settled.unwrap() * 1e12, task.steps).unwrap();
+    }
+    writeln!(record).unwrap();
+    writeln!(record, "{}.", check_cost_line("Nominal searches:", &cost)).unwrap();
+    writeln!(record).unwrap();
+    for (deck, hash) in &cost.hashes {
+        writeln!(record, "- {} sha256 {}", deck, hash).unwrap();
+    }
+    let trace = vec![format!("searched by {} over {} round decks of {}.*; decks and their sha256 in the run record", crate::deck::GENERATOR, cost.decks, name)];
+    let mut groups: Vec<ConstraintGroup> = constraint::groups(&checker, &points, &results, &trace)?
+        .into_iter()
+        .filter(|group| {
+            let label = format!("{}-{}-{}", group.related_pin, group.pin, group.timing_type);
+            statistics.constraint.writes(set, &cell.name, &label, &group.timing_type)
+        })
+        .collect();
+    let mut costs = vec![("check".to_string(), cost)];
+    for entry in &statistics.constraint.left_out {
+        writeln!(record).unwrap();
+        writeln!(record, "{} is searched above and left out of the library: {}.", entry.arc, entry.reason).unwrap();
+    }
+
+    if let Some(set) = request.check_samples {
+        if corner.role != "nominal" {
+            return Err(Error::Kit(format!("local sigma is characterised at the nominal corner, not at {}", corner.name)));
+        }
+        let grid = &statistics.constraint;
+        let (picked, count) = match set {
+            SampleSet::Library => (constraint::sigma_points(&points, &checker, &grid.sigma_grid, &grid.sigma_grid, None)?, statistics.samples.library),
+            SampleSet::Slice => (constraint::sigma_points(&points, &checker, &grid.slice.related, &grid.slice.constrained, Some(&grid.slice.timing_types))?, grid.slice.samples),
+            SampleSet::Check => return Err(Error::Kit("the check's samples belong to sigma-check".into())),
+        };
+        statistics.check_count(count).map_err(Error::Kit)?;
+        let sigma_points: Vec<Point> = picked.iter().map(|&index| points[index].clone()).collect();
+        let centres: Vec<f64> = picked.iter().map(|&index| results[index]).collect();
+        let mut seeds = BTreeMap::new();
+        for point in &sigma_points {
+            seeds.insert(point.arc, statistics.seed(Family::Library, &cell.name, point.arc, corner_index, montecarlo::Purpose::Constraint)?);
+        }
+        let mismatch = Runner::new(&request.build, request.jobs, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+        let models = Models { purpose: Purpose::Mismatch, seeds: &seeds };
+        let sigma_name = format!("{}.{}.check-sigma", cell.name, corner.name);
+        let (tasks, cost) = constraint::sampled_study(&checker, &mismatch, &sigma_points, &centres, count, &models, &sigma_name)?;
+        let reduced = constraint::reduce_samples(&sigma_points, &tasks, count)?;
+
+        writeln!(record).unwrap();
+        writeln!(record, "## Local sigma").unwrap();
+        writeln!(record).unwrap();
+        writeln!(record, "{} samples a point on the `{}` models. Each sample measures its own settled delay, and its search starts from the nominal result with a bracket of plus and minus {} ps. Mean shift is the sample mean less the nominal value; sigma is the sample standard deviation with n - 1.", count, section(corner, Purpose::Mismatch), search::SAMPLE_HALF_BRACKET * 1e12).unwrap();
+        writeln!(record).unwrap();
+        writeln!(record, "| arc | table | related (ns) | constrained (ns) | nominal (ps) | mean shift (ps) | sigma (ps) | mean steps |").unwrap();
+        writeln!(record, "|---|---|---|---|---|---|---|---|").unwrap();
+        for ((point, moments), centre) in sigma_points.iter().zip(&reduced).zip(&centres) {
+            let (arc, check) = checker.arc(point)?;
+            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.1} |", arc.label(), check.edge.name(), point.related * 1e9, point.constrained * 1e9, centre * 1e12, (moments.mean - centre) * 1e12, moments.sigma * 1e12, moments.steps).unwrap();
+        }
+        writeln!(record).unwrap();
+        writeln!(record, "{}.", check_cost_line("Monte Carlo searches:", &cost)).unwrap();
+        writeln!(record).unwrap();
+        for (arc, seed) in &seeds {
+            writeln!(record, "- {}: seeds {} to {}", cell.arcs[*arc].label(), seed, seed + count as u64 - 1).unwrap();
+        }
+        for (deck, hash) in &cost.hashes {
+            writeln!(record, "- {} sha256 {}", deck, hash).unwrap();
+        }
+        let sigmas: Vec<f64> = reduced.iter().map(|moments| moments.sigma).collect();
+        let sigma_trace = vec![format!("local sigma from {} samples over {} round decks of {}.*; seeds and decks in the run record", count, cost.decks, sigma_name)];
+        for sigma_group in constraint::groups(&checker, &sigma_points, &sigmas, &[])? {
+            let group = groups
+                .iter_mut()
+                .find(|group| group.pin == sigma_group.pin && group.related_pin == sigma_group.related_pin && group.timing_type == sigma_group.timing_type)
+                .ok_or_else(|| Error::Kit(format!("sigma of {} {} has no nominal group", sigma_group.pin, sigma_group.timing_type)))?;
+            group.sigma = Some(ConstraintSigma { rise: sigma_group.rise, fall: sigma_group.fall, trace: sigma_trace.clone() });
+        }
+        costs.push(("check sigma".to_string(), cost));
+    }
+    Ok((groups, record, costs))
 }
 
 /// The local sigma of a cell's delay arcs at one corner: one Monte Carlo

@@ -30,7 +30,7 @@ const UNLOADED_EDGE: f64 = 20e-12;
 const POINTS_PER_EDGE: f64 = 20.0;
 
 /// Marks where the sweep goes while a deck is split into its points.
-const SWEEP_MARK: &str = "*<ogsigma sweep>";
+pub(crate) const SWEEP_MARK: &str = "*<ogsigma sweep>";
 
 /// Largest time step of a transient whose quickest measured output edge
 /// lasts `edge` from rail to rail: the edge is split into POINTS_PER_EDGE
@@ -187,20 +187,22 @@ impl Driver {
 
 /// Piecewise-linear levels of every input of one transient.
 #[derive(Debug, Clone)]
-struct Timeline {
+pub(crate) struct Timeline {
     vdd: f64,
-    levels: BTreeMap<String, u8>,
-    points: BTreeMap<String, Vec<(f64, f64)>>,
-    now: f64,
+    pub(crate) levels: BTreeMap<String, u8>,
+    pub(crate) points: BTreeMap<String, Vec<(f64, f64)>>,
+    pub(crate) now: f64,
+    /// start of the first edge under test and of the edge measured from
+    pub(crate) marks: (f64, f64),
 }
 
 impl Timeline {
-    fn new(vdd: f64, start: &BTreeMap<String, u8>) -> Timeline {
+    pub(crate) fn new(vdd: f64, start: &BTreeMap<String, u8>) -> Timeline {
         let points = start
             .iter()
             .map(|(pin, level)| (pin.clone(), vec![(0.0, *level as f64 * vdd)]))
             .collect();
-        Timeline { vdd, levels: start.clone(), points, now: LEAD_TIME }
+        Timeline { vdd, levels: start.clone(), points, now: LEAD_TIME, marks: (0.0, 0.0) }
     }
 
     /// Moves one input to a level with an edge that starts now, and moves now
@@ -223,7 +225,83 @@ impl Timeline {
         Ok(true)
     }
 
-    fn pwl(&self, pin: &str) -> String {
+    /// An edge that starts at `start`, after every point the input has, and
+    /// leaves now where it was.
+    pub(crate) fn drive_at(&mut self, driver: &Driver, pin: &str, level: u8, transition: f64, start: f64) -> Result<()> {
+        self.pulse_at(driver, pin, level, transition, start, None)
+    }
+
+    /// An edge from `start`, and with a width the edge back, started `width`
+    /// later so that the 50% crossings lie `width` apart. A pulse narrower
+    /// than its ramp is the lower (or, for a low pulse, the higher) of the
+    /// two ramps, so it turns back before it reaches the rail.
+    pub(crate) fn pulse_at(&mut self, driver: &Driver, pin: &str, level: u8, transition: f64, start: f64, width: Option<f64>) -> Result<()> {
+        let current = *self.levels.get(pin).ok_or_else(|| Error::Deck(format!("input {} has no start level", pin)))?;
+        if current == level {
+            return Err(Error::Deck(format!("input {} already sits at {}", pin, level)));
+        }
+        let last = self.points[pin].last().map_or(0.0, |point| point.0);
+        if start <= last {
+            return Err(Error::Deck(format!("an edge of {} at {} s starts before its last point at {} s", pin, start, last)));
+        }
+        let times = driver.edge_times(transition);
+        let ramp = |t: f64, from: f64| -> f64 {
+            let local = t - from;
+            if local <= 0.0 {
+                return 0.0;
+            }
+            match times.iter().position(|&time| time >= local) {
+                None => 1.0,
+                Some(0) => driver.voltages[0],
+                Some(k) => {
+                    let share = (local - times[k - 1]) / (times[k] - times[k - 1]);
+                    driver.voltages[k - 1] + share * (driver.voltages[k] - driver.voltages[k - 1])
+                }
+            }
+        };
+        // share of the way from the old level toward the new one
+        let (shape, mut instants): (Box<dyn Fn(f64) -> f64>, Vec<f64>) = match width {
+            None => (Box::new(|t| ramp(t, start)), times.iter().map(|time| start + time).collect()),
+            Some(width) if width > 0.0 => {
+                let back = start + width;
+                let mut instants: Vec<f64> = times.iter().flat_map(|time| [start + time, back + time]).collect();
+                instants.sort_by(f64::total_cmp);
+                instants.dedup();
+                let mut crossings = Vec::new();
+                let gap = |t: f64| ramp(t, start) - (1.0 - ramp(t, back));
+                for pair in instants.windows(2) {
+                    let (a, b) = (gap(pair[0]), gap(pair[1]));
+                    if a * b < 0.0 {
+                        crossings.push(pair[0] + (pair[1] - pair[0]) * a / (a - b));
+                    }
+                }
+                instants.extend(crossings);
+                instants.sort_by(f64::total_cmp);
+                (Box::new(move |t| ramp(t, start).min(1.0 - ramp(t, back))), instants)
+            }
+            Some(width) => return Err(Error::Deck(format!("a pulse on {} of width {} s", pin, width))),
+        };
+        instants.dedup_by(|a, b| (*a - *b).abs() < 1e-18);
+        let vdd = self.vdd;
+        let points = self.points.get_mut(pin).unwrap();
+        for t in instants {
+            // rounding in the instants leaves femtovolts off a rail
+            let share = match shape(t) {
+                share if share < 1e-9 => 0.0,
+                share if share > 1.0 - 1e-9 => 1.0,
+                share => share,
+            };
+            let volts = if level == 1 { share } else { 1.0 - share } * vdd;
+            points.push((t, volts));
+        }
+        if width.is_none() {
+            self.levels.insert(pin.to_string(), level);
+        }
+        Ok(())
+    }
+
+
+    pub(crate) fn pwl(&self, pin: &str) -> String {
         self.points[pin]
             .iter()
             .map(|(time, volts)| format!("{} {}", seconds(*time), volts))
@@ -293,6 +371,9 @@ pub struct Deck {
 enum Sweep {
     Points(Vec<String>),
     Samples { body: String, seed: u64, count: usize },
+    /// Texts that each print their own unit number: search steps, or a
+    /// Monte Carlo sample's steps after its own `setseed` and `reset`.
+    Blocks { blocks: Vec<String>, transients: usize, sampled: bool },
 }
 
 impl Deck {
@@ -303,8 +384,15 @@ impl Deck {
         Deck::build(name, filled, Sweep::Points(points), runs)
     }
 
-    fn sampled(name: String, filled: &str, body: String, runs: Vec<Run>, seed: u64, count: usize) -> Result<Deck> {
+    fn sampled_deck(name: String, filled: &str, body: String, runs: Vec<Run>, seed: u64, count: usize) -> Result<Deck> {
         Deck::build(name, filled, Sweep::Samples { body, seed, count }, runs)
+    }
+
+    pub(crate) fn blocks(name: String, filled: &str, blocks: Vec<String>, transients: usize, sampled: bool) -> Result<Deck> {
+        if blocks.is_empty() {
+            return Err(Error::Deck(format!("{}: no block to run", name)));
+        }
+        Deck::build(name, filled, Sweep::Blocks { blocks, transients, sampled }, Vec::new())
     }
 
     fn build(name: String, filled: &str, sweep: Sweep, runs: Vec<Run>) -> Result<Deck> {
@@ -331,7 +419,7 @@ impl Deck {
 
     #[cfg(test)]
     pub(crate) fn bare_sampled(name: &str, runs: Vec<Run>, seed: u64, count: usize) -> Deck {
-        Deck::sampled(name.to_string(), SWEEP_MARK, String::new(), runs, seed, count).unwrap()
+        Deck::sampled_deck(name.to_string(), SWEEP_MARK, String::new(), runs, seed, count).unwrap()
     }
 
     pub fn text(&self) -> &str {
@@ -343,6 +431,7 @@ impl Deck {
         match &self.sweep {
             Sweep::Points(points) => points.len(),
             Sweep::Samples { count, .. } => *count,
+            Sweep::Blocks { blocks, .. } => blocks.len(),
         }
     }
 
@@ -351,14 +440,33 @@ impl Deck {
         match &self.sweep {
             Sweep::Points(_) => 1,
             Sweep::Samples { .. } => self.runs.len(),
+            Sweep::Blocks { blocks, transients, .. } => transients.div_ceil(blocks.len()).max(1),
         }
     }
 
     /// The seed of sample 0 of a Monte Carlo deck.
     pub fn seed(&self) -> Option<u64> {
         match &self.sweep {
-            Sweep::Points(_) => None,
+            Sweep::Points(_) | Sweep::Blocks { .. } => None,
             Sweep::Samples { seed, .. } => Some(*seed),
+        }
+    }
+
+    /// Fewest units in one range: fewer for the steps of a nominal search
+    /// round than the runner's own minimum.
+    pub fn min_range(&self, runner: usize) -> usize {
+        match &self.sweep {
+            Sweep::Blocks { sampled: false, .. } => runner.min(crate::run::MIN_STEP_RANGE),
+            _ => runner,
+        }
+    }
+
+    /// Monte Carlo decks spread over every worker.
+    pub fn sampled(&self) -> bool {
+        match &self.sweep {
+            Sweep::Points(_) => false,
+            Sweep::Samples { .. } => true,
+            Sweep::Blocks { sampled, .. } => *sampled,
         }
     }
 
@@ -376,6 +484,7 @@ impl Deck {
         }
         let middle = match &self.sweep {
             Sweep::Points(points) => points[range].concat(),
+            Sweep::Blocks { blocks, .. } => blocks[range].concat(),
             Sweep::Samples { body, seed, .. } => {
                 // seeds go in as words, because ngspice prints a vector to six digits
                 let seeds: Vec<String> = range.clone().map(|sample| (seed + sample as u64).to_string()).collect();
@@ -415,7 +524,7 @@ impl Setting<'_> {
         Ok(words[2..].iter().map(|port| port.to_string()).collect())
     }
 
-    fn fill(&self, template: &str, name: &str, title: &str, purpose: Purpose, fields: &[(&str, String)]) -> Result<String> {
+    pub(crate) fn fill(&self, template: &str, name: &str, title: &str, purpose: Purpose, fields: &[(&str, String)]) -> Result<String> {
         let path = self.templates.join(template);
         let mut text = std::fs::read_to_string(&path).map_err(|e| Error::io(&path, e))?;
         let subckt = self.kit.subckt(&self.cell.name)?;
@@ -517,7 +626,7 @@ impl Setting<'_> {
             body.push_str(&self.point_text(arc, run, timeline, plan.rule, &format!("ogsigma $&sample {}", number))?);
         }
         let filled = self.delay_template(arc, &name, purpose, Purpose::Mismatch, &runs, &timelines)?;
-        Deck::sampled(name, &filled, body, runs, seed, samples)
+        Deck::sampled_deck(name, &filled, body, runs, seed, samples)
     }
 
     fn point_runs(&self, arc: &Arc, plans: &[PointPlan]) -> Result<(Vec<Run>, Vec<Timeline>)> {
@@ -670,7 +779,7 @@ impl Setting<'_> {
         Ok((timeline, probes, checks))
     }
 
-    fn prepare(&self, timeline: &mut Timeline, step: &Step, load: f64, rule: WindowRule, checks: &mut Vec<Check>) -> Result<()> {
+    pub(crate) fn prepare(&self, timeline: &mut Timeline, step: &Step, load: f64, rule: WindowRule, checks: &mut Vec<Check>) -> Result<()> {
         let start = timeline.now;
         let mut last = None;
         for (pin, level) in &step.drives {

@@ -1,6 +1,7 @@
 pub mod bench;
 pub mod cell;
 pub mod characterise;
+pub mod constraint;
 pub mod corner;
 pub mod deck;
 pub mod error;
@@ -8,7 +9,9 @@ pub mod kit;
 pub mod liberty;
 pub mod measure;
 pub mod montecarlo;
+pub mod off_grid;
 pub mod run;
+pub mod search;
 pub mod sigma;
 pub mod sigma_check;
 pub mod spread;

@@ -6,7 +6,7 @@ use ogsigma::bench;
 use ogsigma::characterise::{characterise, merge, Request};
 use ogsigma::cell::Edge;
 use ogsigma::error::Error;
-use ogsigma::montecarlo::SampleSet;
+use ogsigma::montecarlo::{CheckSet, SampleSet};
 use ogsigma::sigma::{same_seed, sigma_check, Place, SameSeed, SigmaCheck};
 
 #[derive(Parser)]
@@ -50,6 +50,13 @@ enum Command {
         samples: Option<String>,
         #[arg(long, default_value = "statistics.toml")]
         statistics: PathBuf,
+        /// search the setup, hold, recovery, removal and pulse-width tables
+        /// of the library's arcs or the slice's: library or slice
+        #[arg(long)]
+        checks: Option<String>,
+        /// add constraint sigma with these sample counts: library or slice
+        #[arg(long)]
+        check_samples: Option<String>,
     },
     /// Time one delay arc's points three ways: the product's deck, one
     /// session a point, and the floor deck written by hand
@@ -115,6 +122,32 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// Search every constraint and pulse-width table directly at points off
+    /// its grid, and fail when the written table misses one by more than 5%
+    /// or 2 ps
+    OffGrid {
+        #[command(flatten)]
+        measured: Measured,
+        /// the library's arcs or the slice's: library or slice
+        #[arg(long, default_value = "library")]
+        checks: String,
+        #[arg(long, default_value = "statistics.toml")]
+        statistics: PathBuf,
+        #[arg(long)]
+        library: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Fail unless the committed off-grid report is of this library, every
+    /// constraint table of it has a row there, and no written table misses
+    OffGridReport {
+        #[arg(long, default_value = "reports/off_grid_tt.md")]
+        report: PathBuf,
+        #[arg(long)]
+        library: PathBuf,
+        #[arg(long, default_value = "sky130_fd_sc_hd__dfrtp_2")]
+        cell: String,
+    },
     /// Fail unless the committed sigma-check report is of this library, and
     /// every arc that it missed has no sigma tables there
     SigmaReport {
@@ -173,18 +206,40 @@ fn skew(folder: &Path, corners: &Path, cell: &str, related_pin: &str) -> ogsigma
     }
 }
 
+fn off_grid_report(report: &Path, library: &Path, cell: &str) -> ogsigma::error::Result<()> {
+    use sha2::{Digest, Sha256};
+    let text = std::fs::read_to_string(report).map_err(|e| Error::io(report, e))?;
+    let bytes = std::fs::read(library).map_err(|e| Error::io(library, e))?;
+    let digest = ogsigma::kit::hex(&Sha256::digest(&bytes));
+    let tables = ogsigma::liberty::read::read_cell_tables(library, cell)?;
+    let rows = ogsigma::off_grid::check_report(&text, &digest, &tables).map_err(|message| Error::Description { path: report.to_path_buf(), message })?;
+    eprintln!("ogsigma: {} matches {} and passes, {} rows", report.display(), library.display(), rows);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let command_line = std::env::args().collect::<Vec<_>>().join(" ");
     let result = match Options::parse().command {
-        Command::Characterise { measured: Measured { cell, corner, corners, templates, build, jobs }, reference, out, samples, statistics } => {
-            match samples.as_deref().map(SampleSet::parse).transpose() {
-                Ok(samples) => characterise(&Request { cell, corner, corners, reference, templates, build, out, jobs, command_line, samples, statistics }),
+        Command::Characterise { measured: Measured { cell, corner, corners, templates, build, jobs }, reference, out, samples, statistics, checks, check_samples } => {
+            let sets = samples.as_deref().map(SampleSet::parse).transpose().and_then(|samples| {
+                Ok((samples, check_samples.as_deref().map(SampleSet::parse).transpose()?, checks.as_deref().map(CheckSet::parse).transpose()?))
+            });
+            match sets {
+                Ok((samples, check_samples, checks)) => characterise(&Request { cell, corner, corners, reference, templates, build, out, jobs, command_line, samples, statistics, checks, check_samples }),
                 Err(error) => Err(error),
             }
         }
         Command::Bench { measured: Measured { cell, corner, corners, templates, build, jobs }, related_pin, floor, repeat } => {
             bench::bench(&bench::Request { cell, corner, corners, related_pin, templates, floor, build, jobs, repeat })
         }
+        Command::OffGrid { measured: Measured { cell, corner, corners, templates, build, jobs }, checks, statistics, library, out } => match CheckSet::parse(&checks) {
+            Ok(set) => {
+                let place = Place { cell, corner, corners, templates, build, jobs, statistics };
+                ogsigma::off_grid::off_grid(&ogsigma::off_grid::Request { place, library, out, set })
+            }
+            Err(error) => Err(error),
+        },
+        Command::OffGridReport { report, library, cell } => off_grid_report(&report, &library, &cell),
         Command::Merge { out, fragments } => merge(&fragments, &out, &command_line),
         Command::SameSeed { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, hand, related_pin, edge, point, samples } => {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };

@@ -17,6 +17,7 @@ pub const PURPOSE_SLOTS: u64 = 4;
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Purpose {
     Delay = 0,
+    Constraint = 1,
 }
 
 /// The library's seeds, or the independent check's.
@@ -72,6 +73,88 @@ pub struct Statistics {
     /// out of the library because the sigma check missed them
     #[serde(default)]
     pub left_out: Vec<LeftOut>,
+    pub constraint: ConstraintStatistics,
+}
+
+/// Sigma grids, sample counts and check points of constraint and pulse-width
+/// tables. Points are (related, constrained) transitions in ns; a pulse
+/// width reads the first of each.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintStatistics {
+    /// transitions in ns of both axes of every constraint table, and of the
+    /// one axis of a pulse width
+    pub grid_ns: Vec<f64>,
+    /// indices of that axis that the sigma grid keeps
+    pub sigma_grid: Vec<usize>,
+    pub slice: ConstraintSlice,
+    /// the independent sigma check, off the sigma grid in both axes
+    pub check_points: Vec<[f64; 2]>,
+    /// the nominal accuracy check, off the nominal grid in both axes
+    pub off_grid: Vec<[f64; 2]>,
+    /// check arcs, as CELL/RELATED-PIN-TIMING_TYPE, left out of the library
+    /// because their tables missed the off-grid check
+    #[serde(default)]
+    pub left_out: Vec<LeftOut>,
+}
+
+/// Which constraint arcs a build searches.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum CheckSet {
+    Library,
+    Slice,
+}
+
+impl CheckSet {
+    pub fn parse(word: &str) -> Result<CheckSet> {
+        match word {
+            "library" => Ok(CheckSet::Library),
+            "slice" => Ok(CheckSet::Slice),
+            other => Err(Error::Kit(format!("no check set {:?}: library or slice", other))),
+        }
+    }
+}
+
+impl ConstraintStatistics {
+    /// The grid axis in seconds; it must rise strictly.
+    pub fn axis(&self) -> Result<Vec<f64>> {
+        let axis: Vec<f64> = self.grid_ns.iter().map(|ns| ns * 1e-9).collect();
+        if axis.len() < 2 || axis.iter().any(|t| !t.is_finite() || *t <= 0.0) || axis.windows(2).any(|pair| pair[1] <= pair[0]) {
+            return Err(Error::Kit(format!("constraint grid {:?} ns does not rise strictly", self.grid_ns)));
+        }
+        for &index in self.sigma_grid.iter().chain(&self.slice.related).chain(&self.slice.constrained) {
+            if index >= axis.len() {
+                return Err(Error::Kit(format!("sigma index {} is past the {} entries of the constraint grid", index, axis.len())));
+            }
+        }
+        Ok(axis)
+    }
+
+    /// Whether a build of this set searches an arc. A left-out arc is
+    /// searched all the same, so that the run record keeps its tables.
+    pub fn searches(&self, set: CheckSet, timing_type: &str) -> bool {
+        set == CheckSet::Library || self.slice.timing_types.iter().any(|name| name == timing_type)
+    }
+
+    /// Whether a build of this set writes an arc.
+    pub fn writes(&self, set: CheckSet, cell: &str, label: &str, timing_type: &str) -> bool {
+        self.left_out(cell, label).is_none() && self.searches(set, timing_type)
+    }
+
+    pub fn left_out(&self, cell: &str, label: &str) -> Option<&LeftOut> {
+        self.left_out.iter().find(|entry| entry.arc == format!("{}/{}", cell, label))
+    }
+}
+
+/// What the CI slice characterises of constraints: these timing types, and
+/// their sigma at these indices.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintSlice {
+    pub samples: usize,
+    pub timing_types: Vec<String>,
+    pub related: Vec<usize>,
+    pub constrained: Vec<usize>,
 }
 
 #[derive(Debug, Clone, Copy, Deserialize)]
@@ -130,7 +213,7 @@ impl Statistics {
         if high + self.span() > i32::MAX as u64 {
             return Err(format!("seeds up to {} do not fit ngspice's setseed", high + self.span()));
         }
-        let mut counts = vec![("library", self.samples.library), ("check", self.samples.check)];
+        let mut counts = vec![("library", self.samples.library), ("check", self.samples.check), ("constraint slice", self.constraint.slice.samples)];
         counts.extend(self.samples.slice.iter().map(|(pin, count)| (pin.as_str(), *count)));
         for (name, count) in counts {
             self.check_count(count).map_err(|message| format!("samples {}: {}", name, message))?;
@@ -304,7 +387,37 @@ mod tests {
             sigma_grid: vec![0, 2, 4, 5, 6],
             check_point: vec![CheckPoint { transition_ns: 0.122474, load_pf: 0.012694 }],
             left_out: vec![LeftOut { arc: "a/CLK-Q-rising_edge".into(), reason: "r".into() }],
+            constraint: ConstraintStatistics {
+                grid_ns: vec![0.01, 0.5, 1.5],
+                sigma_grid: vec![0, 2],
+                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related: vec![0, 2], constrained: vec![0] },
+                check_points: vec![[0.25, 1.0]],
+                off_grid: vec![[0.25, 0.25]],
+                left_out: Vec::new(),
+            },
         }
+    }
+
+    #[test]
+    fn constraint_seeds_grid_and_sets() {
+        let mut s = statistics();
+        // purpose 1 is the next stride of the same slot
+        assert_eq!(s.seed(Family::Library, "b", 1, 2, Purpose::Constraint).unwrap(), 100_000_000 + 849 * 10_000);
+        let axis = s.constraint.axis().unwrap();
+        assert!(axis.iter().zip([0.01e-9, 0.5e-9, 1.5e-9]).all(|(found, expected)| (found - expected).abs() < 1e-21) && axis.len() == 3);
+        assert!(s.constraint.writes(CheckSet::Slice, "a", "CLK-D-setup_rising", "setup_rising"));
+        assert!(!s.constraint.searches(CheckSet::Slice, "hold_rising"));
+        assert!(s.constraint.writes(CheckSet::Library, "a", "CLK-D-hold_rising", "hold_rising"));
+        s.constraint.left_out.push(LeftOut { arc: "a/CLK-D-hold_rising".into(), reason: "r".into() });
+        assert!(!s.constraint.writes(CheckSet::Library, "a", "CLK-D-hold_rising", "hold_rising"));
+        assert!(s.constraint.searches(CheckSet::Library, "hold_rising"));
+        for grid in [vec![0.01, 0.01, 1.5], vec![0.5, 0.01], vec![0.01], vec![-0.01, 1.5], vec![0.01, f64::NAN]] {
+            s.constraint.grid_ns = grid.clone();
+            assert!(s.constraint.axis().is_err(), "{:?} was taken", grid);
+        }
+        s.constraint.grid_ns = vec![0.01, 1.5];
+        assert!(s.constraint.axis().is_err(), "sigma index 2 is past a 2-entry grid");
+        assert!(CheckSet::parse("nokit").is_err());
     }
 
     #[test]

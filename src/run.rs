@@ -19,6 +19,11 @@ const WORKER_BYTES: u64 = 1 << 30;
 /// points spends at most about 40% of its simulation time again on loading.
 pub const MIN_RANGE: usize = 25;
 
+/// Fewest steps in one range of a nominal search round. A round waits for
+/// its slowest session, so its steps spread over the workers although each
+/// session loads the models again.
+pub const MIN_STEP_RANGE: usize = 8;
+
 pub struct Runner {
     pub build: PathBuf,
     pub jobs: usize,
@@ -60,11 +65,11 @@ pub fn plan(decks: &[Deck], jobs: usize, min_range: usize) -> Vec<Piece> {
         let units = deck.units();
         // a Monte Carlo deck spreads over every worker, because a transient's
         // cost differs between arcs by more than the counts show
-        let per_piece = match deck.seed() {
-            Some(_) => units / jobs.max(1),
-            None => share / deck.transients_per_unit().max(1),
+        let per_piece = match deck.sampled() {
+            true => units / jobs.max(1),
+            false => share / deck.transients_per_unit().max(1),
         }
-        .max(min_range.max(1));
+        .max(deck.min_range(min_range).max(1));
         let count = (units / per_piece).max(1);
         let mut start = 0;
         for part in 0..count {
@@ -80,6 +85,7 @@ pub fn plan(decks: &[Deck], jobs: usize, min_range: usize) -> Vec<Piece> {
 /// one range holds the whole deck.
 pub fn check_ranges(deck: &Deck, ranges: &[Range<usize>], min_range: usize) -> Result<()> {
     let points = deck.units();
+    let min_range = deck.min_range(min_range);
     let whole = ranges.len() == 1 && ranges[0] == (0..points);
     let mut next = 0;
     for range in ranges {

@@ -68,7 +68,7 @@ impl Nominal {
         Ok(Nominal { place: place.clone(), statistics, kit, cell, corners, corner, header, grids, windows, tables })
     }
 
-    fn setting(&self) -> Result<Setting<'_>> {
+    pub fn setting(&self) -> Result<Setting<'_>> {
         setting(&self.kit, &self.cell, &self.corner, &self.header, &self.place.templates)
     }
 
@@ -418,10 +418,12 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
                     library,
                     check: value,
                     samples: deck.units(),
+                    constraint: false,
                 });
             }
         }
     }
+    comparisons.extend(constraint_comparisons(&nominal, &request.library, &library_tables)?);
     let text = sigma_check::write_report(&request.library, &digest, "check", &comparisons, &request.command_line);
     if let Some(parent) = request.out.parent() {
         std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
@@ -441,6 +443,88 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
         );
     }
     Ok(())
+}
+
+/// Every constraint sigma table of the library at each constraint check
+/// point: a nominal search there for the centre, then the check's seeds and
+/// samples.
+fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[crate::liberty::read::Table]) -> Result<Vec<Comparison>> {
+    use crate::cell::ArcKind;
+    use crate::constraint::{self, Checker, Models, Point};
+    let cell = &nominal.cell;
+    let statistics = &nominal.statistics;
+    let setting = nominal.setting()?;
+    let checker = Checker { setting: &setting, windows: &nominal.windows, storage: constraint::storage(cell)? };
+    let mut points = Vec::new();
+    let mut tables = Vec::new();
+    // every arc the library searches, whether or not its sigma tables are
+    // written yet, so that the Monte Carlo runs can go ahead of the library
+    for (arc_index, arc) in cell.arcs.iter().enumerate() {
+        if !statistics.constraint.writes(crate::montecarlo::CheckSet::Library, &cell.name, &arc.label(), &arc.timing_type) {
+            continue;
+        }
+        for (check_index, check) in arc.checks.iter().enumerate() {
+            let kind = format!("ocv_sigma_{}_constraint", check.edge.name());
+            let mut seen: Vec<(f64, f64)> = Vec::new();
+            for (number, [related_ns, constrained_ns]) in statistics.constraint.check_points.iter().enumerate() {
+                let related = related_ns * 1e-9;
+                let constrained = if arc.kind == ArcKind::Pulse { related } else { constrained_ns * 1e-9 };
+                if seen.contains(&(related, constrained)) {
+                    continue;
+                }
+                seen.push((related, constrained));
+                points.push(Point { arc: arc_index, check: check_index, index_1: number, index_2: 0, related, constrained });
+                tables.push((arc, kind.clone()));
+            }
+        }
+    }
+    // the library's constraint sigma is not characterised yet
+    if points.is_empty() || !library_tables.iter().any(|t| t.kind.starts_with("ocv_sigma_") && t.kind.ends_with("_constraint")) {
+        return Ok(Vec::new());
+    }
+
+    let runner = Runner::new(&nominal.place.build, nominal.place.jobs, nominal.kit.model_digest(&section(&nominal.corner, Purpose::Nominal))?)?;
+    let no_seeds = BTreeMap::new();
+    let name = format!("{}.{}.check-point-constraint", cell.name, nominal.corner.name);
+    let (tasks, _) = constraint::nominal_study(&checker, &runner, &points, &Models { purpose: Purpose::Nominal, seeds: &no_seeds }, &name)?;
+    let centres: Vec<f64> = tasks.iter().map(|task| task.result.unwrap()).collect();
+    let corner_index = nominal.corners.iter().position(|c| c.name == nominal.corner.name).unwrap();
+    let mut seeds = BTreeMap::new();
+    for point in &points {
+        seeds.insert(point.arc, statistics.seed(Family::Check, &cell.name, point.arc, corner_index, crate::montecarlo::Purpose::Constraint)?);
+    }
+    let count = statistics.count(SampleSet::Check, "")?;
+    let mismatch = nominal.mismatch_runner()?;
+    let name = format!("{}.{}.sigma-check-constraint", cell.name, nominal.corner.name);
+    let (tasks, _) = constraint::sampled_study(&checker, &mismatch, &points, &centres, count, &Models { purpose: Purpose::Mismatch, seeds: &seeds }, &name)?;
+    let moments = constraint::reduce_samples(&points, &tasks, count)?;
+
+    let mut comparisons = Vec::new();
+    for ((point, moment), (arc, kind)) in points.iter().zip(&moments).zip(&tables) {
+        let table = library_tables
+            .iter()
+            .find(|t| t.pin == arc.pin && t.related_pin == arc.related_pin && t.timing_type == arc.timing_type && t.kind == *kind)
+            .ok_or_else(|| Error::Description { path: library.to_path_buf(), message: format!("no {} of {}", kind, arc.label()) })?;
+        let on_grid = |axis: &[f64], value: f64| axis.iter().any(|entry| (entry - value).abs() <= 1e-6 * value.abs());
+        if on_grid(&table.index_1, point.related) || on_grid(&table.index_1, point.constrained) || on_grid(&table.index_2, point.related) || on_grid(&table.index_2, point.constrained) {
+            return Err(Error::Description { path: nominal.place.statistics.clone(), message: format!("constraint check point ({} s, {} s) lies on the sigma grid of {}", point.related, point.constrained, arc.label()) });
+        }
+        let value = crate::off_grid::interpolate(table, arc, point.related, point.constrained).map_err(|message| Error::Description { path: library.to_path_buf(), message })?;
+        comparisons.push(Comparison {
+            cell: cell.name.clone(),
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            kind: kind.clone(),
+            transition: point.related,
+            load: point.constrained,
+            library: value,
+            check: moment.sigma,
+            samples: count,
+            constraint: true,
+        });
+    }
+    Ok(comparisons)
 }
 
 #[cfg(test)]

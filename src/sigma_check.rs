@@ -26,6 +26,8 @@ pub struct Comparison {
     /// Seconds, the sample sigma of the check's Monte Carlo.
     pub check: f64,
     pub samples: usize,
+    /// a constraint table, whose `load` holds the constrained pin transition
+    pub constraint: bool,
 }
 
 impl Comparison {
@@ -71,6 +73,8 @@ pub struct Row {
     pub check: f64,
     pub bound: f64,
     pub pass: bool,
+    /// from the constraint table, whose `load` is a transition in seconds
+    pub constraint: bool,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -84,6 +88,8 @@ pub struct ReportSummary {
 const COLUMNS: &str =
     "| cell | arc | table | transition (ns) | load (pF) | library (ps) | check (ps) | error (ps) | error (%) | bound (ps) | result |";
 const RULE: &str = "|---|---|---|---|---|---|---|---|---|---|---|";
+const CONSTRAINT_COLUMNS: &str =
+    "| cell | arc | table | related (ns) | constrained (ns) | library (ps) | check (ps) | error (ps) | error (%) | bound (ps) | result |";
 
 /// An index value in ns or pF, rounded to 1e-9 of the unit so that no binary tail shows.
 fn clean(value: f64) -> String {
@@ -129,9 +135,24 @@ pub fn write_report(library_path: &Path, library_digest: &str, seed_family: &str
     .unwrap();
     writeln!(out).unwrap();
 
-    // rows
+    // rows, delay tables first
+    let delays: Vec<&Comparison> = comparisons.iter().filter(|comparison| !comparison.constraint).collect();
+    let constraints: Vec<&Comparison> = comparisons.iter().filter(|comparison| comparison.constraint).collect();
     writeln!(out, "{}", COLUMNS).unwrap();
     writeln!(out, "{}", RULE).unwrap();
+    write_rows(&mut out, &delays);
+    if !constraints.is_empty() {
+        writeln!(out).unwrap();
+        writeln!(out, "{}", CONSTRAINT_COLUMNS).unwrap();
+        writeln!(out, "{}", RULE).unwrap();
+        write_rows(&mut out, &constraints);
+    }
+    writeln!(out).unwrap();
+    writeln!(out, "{}", missed_line(&missed_arcs(comparisons))).unwrap();
+    out
+}
+
+fn write_rows(out: &mut String, comparisons: &[&Comparison]) {
     for comparison in comparisons {
         let error = comparison.library - comparison.check;
         let percent = if comparison.check > 0.0 { format!("{:+.1}", 100.0 * error / comparison.check) } else { "-".into() };
@@ -144,7 +165,7 @@ pub fn write_report(library_path: &Path, library_digest: &str, seed_family: &str
             comparison.timing_type,
             comparison.kind,
             clean(comparison.transition * 1e9),
-            clean(comparison.load * 1e12),
+            clean(if comparison.constraint { comparison.load * 1e9 } else { comparison.load * 1e12 }),
             comparison.library * 1e12,
             comparison.check * 1e12,
             error * 1e12,
@@ -154,9 +175,6 @@ pub fn write_report(library_path: &Path, library_digest: &str, seed_family: &str
         )
         .unwrap();
     }
-    writeln!(out).unwrap();
-    writeln!(out, "{}", missed_line(&missed_arcs(comparisons))).unwrap();
-    out
 }
 
 fn number(text: &str, what: &str) -> std::result::Result<f64, String> {
@@ -176,7 +194,7 @@ fn parse_arc(cell: &str, text: &str) -> std::result::Result<ArcKey, String> {
     Ok(ArcKey { cell: cell.into(), pin: pin.into(), related_pin: related_pin.into(), timing_type: timing_type.into() })
 }
 
-fn parse_row(line: &str) -> std::result::Result<Row, String> {
+fn parse_row(line: &str, constraint: bool) -> std::result::Result<Row, String> {
     let inner = line.strip_prefix('|').and_then(|line| line.strip_suffix('|')).ok_or("row is not closed by '|'")?;
     let fields: Vec<&str> = inner.split('|').map(str::trim).collect();
     let [cell, arc, kind, transition, load, library, check, error, percent, bound, result] = fields[..] else {
@@ -199,11 +217,12 @@ fn parse_row(line: &str) -> std::result::Result<Row, String> {
         arc,
         kind: kind.into(),
         transition: number(transition, "transition")? * 1e-9,
-        load: number(load, "load")? * 1e-12,
+        load: number(load, "load")? * if constraint { 1e-9 } else { 1e-12 },
         library: number(library, "library sigma")? * 1e-12,
         check: number(check, "check sigma")? * 1e-12,
         bound: number(bound, "bound")? * 1e-12,
         pass,
+        constraint,
     })
 }
 
@@ -260,10 +279,19 @@ fn parse_text(text: &str) -> std::result::Result<ReportSummary, String> {
         [] => return Err("the report has no table".into()),
         [(line, _), ..] => return Err(format!("line {}: the table does not open with the expected columns", line)),
     }
-    let rows = table[2..]
-        .iter()
-        .map(|(line, text)| parse_row(text).map_err(|message| format!("line {}: {}", line, message)))
-        .collect::<std::result::Result<Vec<_>, _>>()?;
+    let mut rows = Vec::new();
+    let mut constraint = false;
+    let mut lines = table[2..].iter().peekable();
+    while let Some((line, text)) = lines.next() {
+        if *text == CONSTRAINT_COLUMNS && !constraint {
+            match lines.next() {
+                Some((_, rule)) if *rule == RULE => constraint = true,
+                _ => return Err(format!("line {}: the constraint table has no rule line", line)),
+            }
+            continue;
+        }
+        rows.push(parse_row(text, constraint).map_err(|message| format!("line {}: {}", line, message))?);
+    }
     if rows.is_empty() {
         return Err("the table has no rows".into());
     }
@@ -358,6 +386,7 @@ mod tests {
 
     fn comparison(kind: &str, library: f64, check: f64) -> Comparison {
         Comparison {
+            constraint: false,
             cell: "lvf_dff".into(),
             pin: "Q".into(),
             related_pin: "CLK".into(),
@@ -403,6 +432,28 @@ mod tests {
         let clean = report(&pair()[..1]);
         assert!(clean.contains("arcs missed: NONE\n"));
         assert!(parse_report(&clean, Path::new("r.md")).unwrap().missed.is_empty());
+    }
+
+    #[test]
+    fn constraint_rows_read_back_in_their_own_table() {
+        let mut setup = comparison("ocv_sigma_rise_constraint", 12e-12, 11e-12);
+        setup.pin = "D".into();
+        setup.timing_type = "setup_rising".into();
+        setup.transition = 0.25e-9;
+        setup.load = 1.0e-9;
+        setup.constraint = true;
+        let text = report(&[setup.clone(), pair()[0].clone()]);
+        assert!(text.contains(CONSTRAINT_COLUMNS));
+        let summary = parse_report(&text, Path::new("r.md")).unwrap();
+        assert_eq!(summary.rows.len(), 2);
+        let (delay, constraint) = (&summary.rows[0], &summary.rows[1]);
+        assert!(!delay.constraint && constraint.constraint);
+        assert_eq!(constraint.kind, "ocv_sigma_rise_constraint");
+        assert!((constraint.transition - 0.25e-9).abs() < 1e-18 && (constraint.load - 1.0e-9).abs() < 1e-18);
+
+        // a constraint header with no rule line is refused
+        let broken = text.replace(&format!("{}\n{}", CONSTRAINT_COLUMNS, RULE), CONSTRAINT_COLUMNS);
+        assert!(parse_report(&broken, Path::new("r.md")).is_err());
     }
 
     #[test]

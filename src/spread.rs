@@ -92,11 +92,16 @@ fn describe(table: &Table) -> String {
 pub fn cell_spread(cell: &str, nominal: &[Table], corners: &[(String, Vec<Table>)]) -> std::result::Result<Vec<TableSpread>, String> {
     let mut spreads = Vec::new();
     for table in nominal.iter().filter(|table| SPREAD_KINDS.contains(&table.kind.as_str())) {
+        // a pulse width has one variable, and the reader gives it one value a row
         let two_dimensional = table.variables.len() == 2
             && table.values.len() == table.index_1.len()
             && table.values.iter().all(|row| row.len() == table.index_2.len());
-        if !two_dimensional {
-            return Err(format!("{} is not a table of two variables on its own indices", describe(table)));
+        let one_dimensional = table.variables.len() == 1
+            && table.index_2.is_empty()
+            && table.values.len() == table.index_1.len()
+            && table.values.iter().all(|row| row.len() == 1);
+        if !two_dimensional && !one_dimensional {
+            return Err(format!("{} is not a table of one or two variables on its own indices", describe(table)));
         }
         let mut shifts = Vec::new();
         for (name, tables) in corners {
@@ -248,12 +253,16 @@ pub fn report(folder: &Path, corners: &[Corner], cells: &[String]) -> Result<Str
         writeln!(out, "A point (i, j) counts from 0 along index_1 and index_2.").unwrap();
 
         for spread in &spreads {
-            let (first, second) = (&spread.variables[0], &spread.variables[1]);
+            let first = &spread.variables[0];
             let unit = |variable: &str| if variable.contains("capacitance") { "pF" } else { "ns" };
+            let second = match spread.variables.get(1) {
+                Some(second) => format!("{} ({})", second, unit(second)),
+                None => "-".to_string(),
+            };
             writeln!(out).unwrap();
             writeln!(out, "### {}", spread.title()).unwrap();
             writeln!(out).unwrap();
-            write!(out, "| i | j | {} ({}) | {} ({}) | {} (ps) |", first, unit(first), second, unit(second), nominal.name).unwrap();
+            write!(out, "| i | j | {} ({}) | {} | {} (ps) |", first, unit(first), second, nominal.name).unwrap();
             for name in &spread.corners {
                 write!(out, " {} |", name).unwrap();
             }
@@ -266,7 +275,11 @@ pub fn report(folder: &Path, corners: &[Corner], cells: &[String]) -> Result<Str
                         path: folder.to_path_buf(),
                         message: format!("{} at ({}, {}): {}", spread.title(), i, j, message),
                     })?;
-                    let (x, y) = (axis(spread.index_1[i], first), axis(spread.index_2[j], second));
+                    let x = axis(spread.index_1[i], first);
+                    let y = match (spread.variables.get(1), spread.index_2.get(j)) {
+                        (Some(second), Some(value)) => axis(*value, second),
+                        _ => "-".to_string(),
+                    };
                     write!(out, "| {} | {} | {} | {} | {} |", i, j, x, y, ps(*value)).unwrap();
                     for shift in &shifts {
                         write!(out, " {} |", signed_ps(*shift)).unwrap();
@@ -467,6 +480,23 @@ mod tests {
         let mut long = table("cell_rise", vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
         long.index_2.push(3e-13);
         assert!(cell_spread("c", &[long.clone()], &[("ss".into(), vec![long])]).unwrap_err().contains("own indices"));
+    }
+
+    #[test]
+    fn spread_reads_a_pulse_width_of_one_variable() {
+        let pulse = |values: Vec<f64>| {
+            let mut pulse = table("rise_constraint", values.into_iter().map(|value| vec![value]).collect());
+            pulse.timing_type = "min_pulse_width".into();
+            pulse.variables = vec!["related_pin_transition".into()];
+            pulse.index_2 = Vec::new();
+            pulse
+        };
+        let spread = cell_spread("c", &[pulse(vec![9e-11, 8e-10])], &[("ss".into(), vec![pulse(vec![1.2e-10, 8e-10])])]).unwrap();
+        assert!((spread[0].at(0, 0)[0] - 3e-11).abs() < 1e-20);
+        assert_eq!(spread[0].at(1, 0)[0], 0.0);
+        let mut wide = pulse(vec![9e-11, 8e-10]);
+        wide.values[1].push(1e-10);
+        assert!(cell_spread("c", &[wide.clone()], &[("ss".into(), vec![wide])]).is_err());
     }
 
     fn point(fast_p: f64, nominal: f64, slow_p: f64) -> SkewPoint {

@@ -65,6 +65,17 @@ pub fn bilinear(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], x: f64, y
         + (1.0 - dx) * dy * values[i][j + 1])
 }
 
+/// Linear interpolation of a one-dimensional table. No extrapolation.
+pub fn linear(index: &[f64], values: &[f64], x: f64) -> Result<f64, String> {
+    check_axis("index_1", index)?;
+    if values.len() != index.len() {
+        return Err(format!("{} values for {} index entries", values.len(), index.len()));
+    }
+    all_finite(values)?;
+    let (i, dx) = interval("index_1", index, x)?;
+    Ok(values[i] + dx * (values[i + 1] - values[i]))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -118,6 +129,20 @@ mod tests {
         assert_eq!(bilinear(&index_1, &index_2, &values, 1.0, 10.0).unwrap(), 1.0);
         assert_eq!(bilinear(&index_1, &index_2, &values, 4.0, 40.0).unwrap(), 30.0);
         assert_eq!(bilinear(&index_1, &index_2, &values, 4.0, 20.0).unwrap(), 12.0);
+    }
+
+    #[test]
+    fn linear_inside_and_past_the_ends() {
+        let (index, values) = (vec![1.0, 2.0, 4.0], vec![3.0, 7.0, 11.0]);
+        // first interval at 0.25: 3 + 0.25 (7 - 3) = 4; last at 0.75: 7 + 0.75 (11 - 7) = 10
+        assert!(close(linear(&index, &values, 1.25).unwrap(), 4.0));
+        assert!(close(linear(&index, &values, 3.5).unwrap(), 10.0));
+        assert_eq!(linear(&index, &values, 4.0).unwrap(), 11.0);
+        for x in [1.0 - 1e-9, 4.0 + 1e-9, f64::NAN] {
+            assert!(linear(&index, &values, x).is_err());
+        }
+        assert!(linear(&index, &values[..2], 1.5).is_err());
+        assert!(linear(&index, &[3.0, f64::NAN, 11.0], 1.5).is_err());
     }
 
     #[test]

@@ -3,14 +3,15 @@
 
 use std::path::Path;
 
-/// The values of the first `table` group of the timing group related to
-/// `related_pin`, read as plain text: the rows of `values ( "a, b", "c, d" )`.
+/// The values of the first `table` group of the first timing group related
+/// to `related_pin` that holds one, read as plain text: the rows of
+/// `values ( "a, b", "c, d" )`.
 fn values_by_text(library: &str, related_pin: &str, table: &str) -> Vec<Vec<f64>> {
     let text = std::fs::read_to_string(Path::new(library)).unwrap();
     let timing = text
         .split("timing ()")
         .skip(1)
-        .find(|group| group.contains(&format!("related_pin : \"{}\";", related_pin)))
+        .find(|group| group.contains(&format!("related_pin : \"{}\";", related_pin)) && group.contains(&format!("{} (", table)))
         .unwrap_or_else(|| panic!("{} has no timing group from {}", library, related_pin));
     let start = timing.find(&format!("{} (", table)).unwrap_or_else(|| panic!("no {} in {}", table, library));
     let group = &timing[start..];

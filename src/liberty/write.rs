@@ -63,6 +63,28 @@ pub struct SigmaGroup {
     pub seed: u64,
 }
 
+/// Setup, hold, recovery, removal or pulse-width tables of one timing group.
+/// A pulse-width table has no second index, and one row of values.
+#[derive(Debug, Clone)]
+pub struct ConstraintGroup {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub when: Option<String>,
+    pub rise: Option<Table>,
+    pub fall: Option<Table>,
+    /// round decks and their SHA-256, or a short account of them
+    pub trace: Vec<String>,
+    pub sigma: Option<ConstraintSigma>,
+}
+
+#[derive(Debug, Clone)]
+pub struct ConstraintSigma {
+    pub rise: Option<Table>,
+    pub fall: Option<Table>,
+    pub trace: Vec<String>,
+}
+
 #[derive(Debug, Clone)]
 pub struct CellModel {
     pub cell: Cell,
@@ -70,6 +92,7 @@ pub struct CellModel {
     pub capacitance: BTreeMap<String, PinCapacitance>,
     pub capacitance_deck: (String, String),
     pub timing: Vec<TimingGroup>,
+    pub constraints: Vec<ConstraintGroup>,
     pub windows: Windows,
     pub edge_decks: Vec<(String, String)>,
 }
@@ -118,6 +141,14 @@ fn template_name(table: &Table) -> String {
 
 fn sigma_template_name(table: &Table) -> String {
     format!("ogsigma_sigma_{}x{}", table.index_1.len(), table.index_2.len())
+}
+
+fn constraint_template_name(table: &Table, sigma: bool) -> String {
+    let prefix = if sigma { "ogsigma_sigma" } else { "ogsigma" };
+    match table.index_2.len() {
+        0 => format!("{}_pulse_{}", prefix, table.index_1.len()),
+        columns => format!("{}_constraint_{}x{}", prefix, table.index_1.len(), columns),
+    }
 }
 
 /// A whole library holding the given cells, with ogsigma's own header.
@@ -181,12 +212,33 @@ pub fn library(header: &LibraryHeader, cells: &[CellModel]) -> Result<String> {
             }
         }
     }
+    let mut constraint_templates = BTreeMap::new();
+    for model in cells {
+        for group in &model.constraints {
+            let sigma = group.sigma.iter().flat_map(|sigma| [&sigma.rise, &sigma.fall]).flatten().map(|table| (table, true));
+            for (table, is_sigma) in [&group.rise, &group.fall].into_iter().flatten().map(|table| (table, false)).chain(sigma) {
+                constraint_templates.insert(constraint_template_name(table, is_sigma), (table.index_1.len(), table.index_2.len()));
+            }
+        }
+    }
     for (name, (rows, columns)) in &templates {
         writeln!(out, "  lu_table_template (\"{}\") {{", name).unwrap();
         writeln!(out, "    variable_1 : \"input_net_transition\";").unwrap();
         writeln!(out, "    variable_2 : \"total_output_net_capacitance\";").unwrap();
         writeln!(out, "    index_1 (\"{}\");", list((1..=*rows).map(|i| i as f64))).unwrap();
         writeln!(out, "    index_2 (\"{}\");", list((1..=*columns).map(|i| i as f64))).unwrap();
+        writeln!(out, "  }}").unwrap();
+    }
+    for (name, (rows, columns)) in &constraint_templates {
+        writeln!(out, "  lu_table_template (\"{}\") {{", name).unwrap();
+        writeln!(out, "    variable_1 : \"related_pin_transition\";").unwrap();
+        if *columns > 0 {
+            writeln!(out, "    variable_2 : \"constrained_pin_transition\";").unwrap();
+        }
+        writeln!(out, "    index_1 (\"{}\");", list((1..=*rows).map(|i| i as f64))).unwrap();
+        if *columns > 0 {
+            writeln!(out, "    index_2 (\"{}\");", list((1..=*columns).map(|i| i as f64))).unwrap();
+        }
         writeln!(out, "  }}").unwrap();
     }
 
@@ -302,6 +354,9 @@ fn cell(model: &CellModel) -> Result<String> {
         for group in model.timing.iter().filter(|group| group.pin == pin.name) {
             out.push_str(&timing(group));
         }
+        for group in model.constraints.iter().filter(|group| group.pin == pin.name) {
+            out.push_str(&constraint_timing(group)?);
+        }
         writeln!(out, "    }}").unwrap();
     }
     writeln!(out, "  }}").unwrap();
@@ -339,6 +394,63 @@ fn timing(group: &TimingGroup) -> String {
     }
     writeln!(out, "      }}").unwrap();
     out
+}
+
+fn constraint_timing(group: &ConstraintGroup) -> Result<String> {
+    let mut out = String::new();
+    writeln!(out, "      timing () {{").unwrap();
+    for line in &group.trace {
+        writeln!(out, "        /* {} */", line).unwrap();
+    }
+    writeln!(out, "        related_pin : \"{}\";", group.related_pin).unwrap();
+    writeln!(out, "        timing_type : \"{}\";", group.timing_type).unwrap();
+    if let Some(when) = &group.when {
+        writeln!(out, "        when : \"{}\";", when).unwrap();
+    }
+    for (kind, table) in [("rise_constraint", &group.rise), ("fall_constraint", &group.fall)] {
+        if let Some(table) = table {
+            out.push_str(&constraint_table(kind, table, false)?);
+        }
+    }
+    if let Some(sigma) = &group.sigma {
+        for line in &sigma.trace {
+            writeln!(out, "        /* {} */", line).unwrap();
+        }
+        for (kind, table) in [("ocv_sigma_rise_constraint", &sigma.rise), ("ocv_sigma_fall_constraint", &sigma.fall)] {
+            if let Some(table) = table {
+                out.push_str(&constraint_table(kind, table, true)?);
+            }
+        }
+    }
+    writeln!(out, "      }}").unwrap();
+    Ok(out)
+}
+
+/// A constraint table: transitions on both indices, values in time units.
+fn constraint_table(kind: &str, table: &Table, sigma: bool) -> Result<String> {
+    let rows = table.index_1.len();
+    let one_row = table.index_2.is_empty();
+    let shape_ok = if one_row {
+        table.values.len() == 1 && table.values[0].len() == rows
+    } else {
+        table.values.len() == rows && table.values.iter().all(|row| row.len() == table.index_2.len())
+    };
+    if rows == 0 || !shape_ok || table.values.iter().flatten().any(|value| !value.is_finite()) {
+        return Err(Error::Deck(format!("{} table of {} by {} indices holds {:?}", kind, rows, table.index_2.len(), table.values)));
+    }
+    let mut out = String::new();
+    writeln!(out, "        {} (\"{}\") {{", kind, constraint_template_name(table, sigma)).unwrap();
+    if sigma {
+        writeln!(out, "          sigma_type : \"early_and_late\";").unwrap();
+    }
+    writeln!(out, "          index_1 (\"{}\");", list(table.index_1.iter().map(|&t| time(t)))).unwrap();
+    if !one_row {
+        writeln!(out, "          index_2 (\"{}\");", list(table.index_2.iter().map(|&t| time(t)))).unwrap();
+    }
+    let values: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", list(row.iter().map(|&t| time(t))))).collect();
+    writeln!(out, "          values ({});", values.join(", \\\n            ")).unwrap();
+    writeln!(out, "        }}").unwrap();
+    Ok(out)
 }
 
 fn sigma_table(kind: &str, table: &Table) -> String {

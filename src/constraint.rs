@@ -1,0 +1,980 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use crate::cell::{parse_step, Arc, ArcKind, CheckStimulus, Edge};
+use crate::deck::{farads, max_step, seconds, Check, Deck, Setting, Timeline, WindowRule, SWEEP_MARK};
+use crate::error::{Error, Result};
+use crate::kit::Purpose;
+use crate::measure::{self, at_level};
+use crate::run::{Output, Runner};
+use crate::search::{self, Bisection, CheckKind, Judged, Next, Observed, Rule, Search, Secant, Storage, Verdict};
+use crate::liberty::read::Table as ReferenceTable;
+use crate::liberty::write::{ConstraintGroup, Table};
+use crate::window::Windows;
+
+/// Output load of every constraint and pulse-width step: the third load
+/// index of the kit's delay grid (4.32 fF).
+pub const CHECK_LOAD: f64 = 4.319059e-15;
+
+/// A search step's window is this many settled delays after its last ramp.
+pub const STEP_DELAYS: f64 = 1.5;
+
+/// A Monte Carlo sample's settled-delay window is this much longer than the
+/// nominal one, for samples slower than the nominal cell.
+pub const SAMPLED_SETTLE: f64 = 1.5;
+
+/// The quickest pulse the nominal search tries; it cannot reach the input
+/// threshold for long enough to move any storage node.
+pub const NARROWEST_PULSE: f64 = 1e-12;
+
+pub fn check_kind(arc: &Arc) -> Result<CheckKind> {
+    let timing = arc.timing_type.as_str();
+    Ok(match arc.kind {
+        ArcKind::Pulse if timing == "min_pulse_width" => CheckKind::PulseWidth,
+        ArcKind::Constraint if timing.starts_with("setup_") => CheckKind::Setup,
+        ArcKind::Constraint if timing.starts_with("hold_") => CheckKind::Hold,
+        ArcKind::Constraint if timing.starts_with("recovery_") => CheckKind::Recovery,
+        ArcKind::Constraint if timing.starts_with("removal_") => CheckKind::Removal,
+        _ => return Err(Error::Kit(format!("arc {}: no search for timing type {}", arc.label(), timing))),
+    })
+}
+
+/// Edge of the related pin that a constraint is checked against.
+fn related_edge(arc: &Arc) -> Result<Edge> {
+    if arc.timing_type.ends_with("_rising") {
+        Ok(Edge::Rise)
+    } else if arc.timing_type.ends_with("_falling") {
+        Ok(Edge::Fall)
+    } else {
+        Err(Error::Kit(format!("arc {}: timing type {} names no clock edge", arc.label(), arc.timing_type)))
+    }
+}
+
+/// One table point of one check: the arc and check by their places in the
+/// cell, the grid indices, and the two input transitions (equal for a pulse).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub arc: usize,
+    pub check: usize,
+    pub index_1: usize,
+    pub index_2: usize,
+    pub related: f64,
+    pub constrained: f64,
+}
+
+/// How long a step runs after its last ramp.
+#[derive(Debug, Clone, Copy)]
+pub enum Window {
+    /// the settled-delay transient: the measured output window, stretched
+    Settle(f64),
+    /// a search step: this many seconds of settled delay
+    Step(f64),
+}
+
+/// What a step's text measures, and where.
+#[derive(Debug, Clone)]
+pub struct StepPlan {
+    pub x: f64,
+    pub checks: Vec<Check>,
+    pub end: f64,
+    timeline: Timeline,
+}
+
+/// Everything a check's steps share.
+pub struct Checker<'a> {
+    pub setting: &'a Setting<'a>,
+    pub windows: &'a Windows,
+    pub storage: Storage,
+}
+
+/// The level an output keeps or reaches, and the pin it is measured from.
+struct Levels<'a> {
+    output: &'a str,
+    new: u8,
+    measure_pin: &'a str,
+    measure_edge: Edge,
+}
+
+impl<'a> Checker<'a> {
+    pub fn arc(&self, point: &Point) -> Result<(&'a Arc, &'a CheckStimulus)> {
+        let arc = self.setting.cell.arcs.get(point.arc).ok_or_else(|| Error::Kit(format!("no arc {}", point.arc)))?;
+        let check = arc.checks.get(point.check).ok_or_else(|| Error::Kit(format!("arc {} has no check {}", arc.label(), point.check)))?;
+        Ok((arc, check))
+    }
+
+    pub fn rule(&self, point: &Point) -> Result<Rule> {
+        let (arc, _) = self.arc(point)?;
+        search::rule(self.storage, check_kind(arc)?)
+    }
+
+    fn levels(&self, point: &Point) -> Result<Levels<'a>> {
+        let (arc, check) = self.arc(point)?;
+        let (output, &old) = check.before.iter().next().ok_or_else(|| Error::Kit(format!("arc {}: no output level", arc.label())))?;
+        let after = check.after[output];
+        let rule = self.rule(point)?;
+        let expected = match rule {
+            Rule::Arrive => 1 - old,
+            Rule::Keep => old,
+        };
+        if after != expected {
+            return Err(Error::Kit(format!("arc {} {} check: {} ends at {}, which its rule does not allow", arc.label(), check.edge.name(), output, after)));
+        }
+        let (measure_pin, measure_edge) = match arc.kind {
+            ArcKind::Pulse => (arc.pin.as_str(), check.measure.unwrap()),
+            _ => (arc.related_pin.as_str(), related_edge(arc)?),
+        };
+        Ok(Levels { output, new: 1 - old, measure_pin, measure_edge })
+    }
+
+    /// Input threshold crossing of an edge, from its start.
+    fn threshold_time(&self, edge: Edge, transition: f64) -> f64 {
+        let share = match edge {
+            Edge::Rise => self.setting.thresholds.input_rise,
+            Edge::Fall => 1.0 - self.setting.thresholds.input_fall,
+        };
+        let driver = &self.setting.driver;
+        let times = driver.edge_times(transition);
+        let k = driver.voltages.iter().position(|&v| v >= share).unwrap_or(driver.voltages.len() - 1).max(1);
+        let (v0, v1) = (driver.voltages[k - 1], driver.voltages[k]);
+        times[k - 1] + (times[k] - times[k - 1]) * (share - v0) / (v1 - v0)
+    }
+
+    /// Window after the inputs' last ramp for the settled-delay transient.
+    pub fn settle_window(&self, point: &Point) -> Result<f64> {
+        let levels = self.levels(point)?;
+        let edge = if levels.new == 1 { Edge::Rise } else { Edge::Fall };
+        self.windows.measured(levels.measure_pin, levels.output, edge, CHECK_LOAD)
+    }
+
+    /// The arrival far from the constraint on each side: the inputs' ramps
+    /// lie apart by the inner nodes' window. Returns (failing, passing).
+    pub fn bracket(&self, point: &Point) -> Result<(f64, f64)> {
+        let (arc, _) = self.arc(point)?;
+        let driver = &self.setting.driver;
+        let internal = self.windows.internal()?;
+        if arc.kind == ArcKind::Pulse {
+            let settle = self.settle_window(point)?;
+            return Ok((NARROWEST_PULSE, driver.full_swing(point.related) + settle));
+        }
+        let far = driver.full_swing(point.related) + driver.full_swing(point.constrained) + internal;
+        Ok((-far, far))
+    }
+
+    /// The arrival of the settled-delay transient: the new level is clocked
+    /// in with every input settled long before the edge that moves it.
+    pub fn settled_arrival(&self, point: &Point) -> Result<f64> {
+        let (fail, pass) = self.bracket(point)?;
+        Ok(match self.rule(point)? {
+            Rule::Arrive => pass,
+            Rule::Keep => fail,
+        })
+    }
+
+    /// One step's inputs at arrival `x`.
+    pub fn plan(&self, point: &Point, x: f64, window: Window) -> Result<StepPlan> {
+        let (arc, check) = self.arc(point)?;
+        let setting = self.setting;
+        let driver = &setting.driver;
+        let mut timeline = Timeline::new(setting.corner.vdd, &check.start);
+        let mut checks = Vec::new();
+        for text in &check.prepare {
+            let step = parse_step(text).ok_or_else(|| Error::Deck(format!("bad step {:?}", text)))?;
+            setting.prepare(&mut timeline, &step, CHECK_LOAD, WindowRule::Measured(self.windows), &mut checks)?;
+        }
+        let ready = timeline.now;
+        let levels = self.levels(point)?;
+
+        let (first_start, measure_start, last_end) = if arc.kind == ArcKind::Pulse {
+            if x <= 0.0 {
+                return Err(Error::Deck(format!("arc {}: a pulse of {} s", arc.label(), x)));
+            }
+            let first = check.edge;
+            let second = if first == Edge::Rise { Edge::Fall } else { Edge::Rise };
+            let back = ready + self.threshold_time(first, point.related) + x - self.threshold_time(second, point.related);
+            if back <= ready {
+                return Err(Error::Deck(format!("arc {}: a pulse of {} s turns back before it starts", arc.label(), x)));
+            }
+            timeline.pulse_at(driver, &arc.pin, first.final_level(), point.related, ready, Some(back - ready))?;
+            let measure_start = if levels.measure_edge == first { ready } else { back };
+            (ready, measure_start, back + driver.full_swing(point.related))
+        } else {
+            let clock_edge = related_edge(arc)?;
+            let clock_cross = self.threshold_time(clock_edge, point.related);
+            let data_cross = self.threshold_time(check.edge, point.constrained);
+
+            // the constrained pin's crossing, from the clock's
+            let offset = match check_kind(arc)? {
+                CheckKind::Setup | CheckKind::Recovery => -x,
+                _ => x,
+            };
+            let data_from_clock = clock_cross + offset - data_cross;
+            let clock_start = ready - data_from_clock.min(0.0);
+            let data_start = clock_start + data_from_clock;
+            timeline.drive_at(driver, &arc.related_pin, clock_edge.final_level(), point.related, clock_start)?;
+            timeline.drive_at(driver, &arc.pin, check.edge.final_level(), point.constrained, data_start)?;
+            let last = (clock_start + driver.full_swing(point.related)).max(data_start + driver.full_swing(point.constrained));
+            (clock_start.min(data_start), clock_start, last)
+        };
+        let end = last_end
+            + match window {
+                Window::Settle(length) => length,
+                Window::Step(settled) => STEP_DELAYS * settled,
+            };
+        Ok(StepPlan { x, checks, end, timeline: timeline_with_start(timeline, first_start, measure_start) })
+    }
+
+    /// The `alter`, `tran`, `meas` and `echo` lines of one step. Each value
+    /// prints as `prefix NAME VALUE`, and a crossing that never happened as
+    /// `prefix delay none`, so that a failing arrival is no ngspice error.
+    pub fn step_text(&self, point: &Point, plan: &StepPlan, prefix: &str) -> Result<String> {
+        let (arc, check) = self.arc(point)?;
+        let levels = self.levels(point)?;
+        let rule = self.rule(point)?;
+        let vdd = self.setting.corner.vdd;
+        let thresholds = &self.setting.thresholds;
+        let output = levels.output.to_lowercase();
+        let step = self.step_ceiling(levels.measure_pin, levels.output)?;
+        let (first_start, measure_start) = plan.timeline_marks();
+
+        let mut text = String::new();
+        writeln!(text, "* {} {} check at {} and {}, arrival {}", arc.label(), check.edge.name(), seconds(point.related), seconds(point.constrained), seconds(plan.x)).unwrap();
+        for input in self.setting.cell.inputs() {
+            writeln!(text, "alter @v{}[pwl] = [ {} ]", input.name.to_lowercase(), plan.timeline.pwl(&input.name)).unwrap();
+        }
+        // the transient runs a little past the end, where `find` reads the output
+        writeln!(text, "tran 1p {} 0 {}", seconds(plan.end + 2e-12), seconds(step)).unwrap();
+
+        // arrive rules look from the measured edge, keep rules from the first edge
+        let from = match rule {
+            Rule::Arrive => measure_start,
+            Rule::Keep => first_start,
+        };
+        let (input_level, input_word) = match levels.measure_edge {
+            Edge::Rise => (thresholds.input_rise * vdd, "rise"),
+            Edge::Fall => (thresholds.input_fall * vdd, "fall"),
+        };
+        let (output_level, output_word, extreme, compare) = match levels.new {
+            1 => (thresholds.output_rise * vdd, "rise", "max", ">"),
+            _ => (thresholds.output_fall * vdd, "fall", "min", "<"),
+        };
+        let measure_pin = levels.measure_pin.to_lowercase();
+        writeln!(text, "meas tran before find v({output}) at={}", seconds(from)).unwrap();
+        writeln!(text, "meas tran end find v({output}) at={}", seconds(plan.end)).unwrap();
+        writeln!(text, "meas tran extreme {extreme} v({output}) from={} to={}", seconds(from), seconds(plan.end)).unwrap();
+        writeln!(text, "echo \"{prefix} before $&before\"").unwrap();
+        writeln!(text, "echo \"{prefix} end $&end\"").unwrap();
+        writeln!(text, "if extreme {compare} {output_level}").unwrap();
+        writeln!(text, "meas tran delay trig v({measure_pin}) val={input_level} td={} {input_word}=1 targ v({output}) val={output_level} td={} {output_word}=1", seconds(measure_start), seconds(from)).unwrap();
+        writeln!(text, "echo \"{prefix} delay $&delay\"").unwrap();
+        writeln!(text, "else").unwrap();
+        writeln!(text, "echo \"{prefix} delay none\"").unwrap();
+        writeln!(text, "end").unwrap();
+        for (j, check) in plan.checks.iter().enumerate() {
+            let pin = check.output.to_lowercase();
+            writeln!(text, "meas tran check{j} find v({pin}) at={}", seconds(check.time)).unwrap();
+            writeln!(text, "echo \"{prefix} check{j} $&check{j}\"").unwrap();
+            if check.level.is_none() {
+                writeln!(text, "meas tran hold{j} find v({pin}) at={}", seconds(check.start)).unwrap();
+                writeln!(text, "echo \"{prefix} hold{j} $&hold{j}\"").unwrap();
+            }
+        }
+        writeln!(text, "destroy all").unwrap();
+        Ok(text)
+    }
+
+    /// Largest time step: the quicker output edge from the measured pin at
+    /// the step's load, split as a delay transient's is.
+    fn step_ceiling(&self, related: &str, output: &str) -> Result<f64> {
+        let raw = self.windows.quickest_transition(related, output, CHECK_LOAD)?;
+        let thresholds = &self.setting.thresholds;
+        let swing = (thresholds.slew_upper_rise - thresholds.slew_lower_rise).min(thresholds.slew_upper_fall - thresholds.slew_lower_fall);
+        Ok(max_step(raw / swing))
+    }
+
+    /// What one step measured, after its preparation checks.
+    pub fn observe(&self, plan: &StepPlan, values: &BTreeMap<String, Option<f64>>) -> std::result::Result<Observed, String> {
+        let vdd = self.setting.corner.vdd;
+        let number = |name: &str| -> std::result::Result<f64, String> {
+            match values.get(name) {
+                Some(Some(value)) => Ok(*value),
+                Some(None) => Err(format!("{} printed no value", name)),
+                None => Err(format!("{} was never printed", name)),
+            }
+        };
+        for (j, check) in plan.checks.iter().enumerate() {
+            let volts = number(&format!("check{j}"))?;
+            match check.level {
+                Some(level) if !at_level(volts, level, vdd) => {
+                    return Err(format!("{} at {:.3} V has not reached {} by the end of its preparation window", check.output, volts, level));
+                }
+                Some(_) => {}
+                None => {
+                    let held = number(&format!("hold{j}"))?;
+                    if !(0..2).any(|level| at_level(held, level, vdd) && at_level(volts, level, vdd)) {
+                        return Err(format!("{} went from {:.3} V to {:.3} V over a preparation step that names no output level", check.output, held, volts));
+                    }
+                }
+            }
+        }
+        let delay = match values.get("delay") {
+            Some(value) => *value,
+            None => return Err("delay was never printed".into()),
+        };
+        Ok(Observed { before: number("before")?, end: number("end")?, delay })
+    }
+}
+
+fn timeline_with_start(mut timeline: Timeline, first_start: f64, measure_start: f64) -> Timeline {
+    timeline.marks = (first_start, measure_start);
+    timeline
+}
+
+impl StepPlan {
+    fn timeline_marks(&self) -> (f64, f64) {
+        self.timeline.marks
+    }
+}
+
+/// Values printed by a round deck: by unit, then by step within the unit,
+/// then by name. `none` is a crossing that never happened.
+pub type RoundValues = BTreeMap<usize, BTreeMap<usize, BTreeMap<String, Option<f64>>>>;
+
+/// Reads the `ogsigma UNIT STEP NAME VALUE` and `ogsigma UNIT seed ARC SEED`
+/// lines of a round deck. Seeds come back by unit and arc.
+pub fn parse_round(deck: &Path, stdout: &str) -> Result<(RoundValues, BTreeMap<(usize, usize), u64>)> {
+    let fail = |message: String| Error::Measure { deck: deck.to_path_buf(), message };
+    let mut values = RoundValues::new();
+    let mut seeds = BTreeMap::new();
+    for line in stdout.lines() {
+        let Some(fields) = measure::result_words(line).map_err(fail)? else {
+            continue;
+        };
+        let unit: usize = fields.first().and_then(|word| word.parse().ok()).ok_or_else(|| fail(format!("bad unit in {:?}", line)))?;
+        if fields.get(1) == Some(&"seed") {
+            let (Some(arc), Some(seed)) = (fields.get(2).and_then(|w| w.parse().ok()), fields.get(3).and_then(|w| w.parse().ok())) else {
+                return Err(fail(format!("bad seed line {:?}", line)));
+            };
+            seeds.insert((unit, arc), seed);
+            continue;
+        }
+        let [_, step, name, value] = fields.as_slice() else {
+            return Err(fail(format!("result line {:?} is not UNIT STEP NAME VALUE", line)));
+        };
+        let step: usize = step.parse().map_err(|_| fail(format!("bad step number in {:?}", line)))?;
+        let value = match *value {
+            "none" if *name == "delay" => None,
+            text => {
+                let number: f64 = text.parse().map_err(|_| fail(format!("unparsed value in {:?}", line)))?;
+                if !number.is_finite() {
+                    return Err(fail(format!("{} is {}", name, number)));
+                }
+                Some(number)
+            }
+        };
+        let slot = values.entry(unit).or_default().entry(step).or_default();
+        if slot.insert(name.to_string(), value).is_some() {
+            return Err(fail(format!("unit {} step {}: {} printed twice", unit, step, name)));
+        }
+    }
+    Ok((values, seeds))
+}
+
+/// One search: a table point, and for Monte Carlo its sample.
+pub struct Task {
+    pub point: usize,
+    pub sample: Option<usize>,
+    pub rule: Rule,
+    pub old: u8,
+    pub settled: Option<f64>,
+    pub search: Option<Box<dyn Search + Send>>,
+    pub result: Option<f64>,
+    pub steps: usize,
+    tried: Vec<(f64, Judged)>,
+}
+
+impl Task {
+    pub fn new(point: usize, sample: Option<usize>, rule: Rule, old: u8) -> Task {
+        Task { point, sample, rule, old, settled: None, search: None, result: None, steps: 0, tried: Vec::new() }
+    }
+
+    fn known(&self, x: f64) -> Option<Judged> {
+        self.tried.iter().find(|(value, _)| *value == x).map(|(_, judged)| *judged)
+    }
+}
+
+/// How a study starts each search once the settled delays are known.
+pub trait Start {
+    fn start(&self, task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>>;
+}
+
+/// Nominal searches halve a bracket checked at both ends.
+pub struct Nominal;
+
+impl Start for Nominal {
+    fn start(&self, _task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
+        let (fail, pass) = checker.bracket(point)?;
+        Ok(Box::new(Bisection::new(fail, pass)?))
+    }
+}
+
+/// Monte Carlo searches start at the nominal result of their point.
+pub struct Sampled {
+    pub centres: Vec<f64>,
+}
+
+impl Start for Sampled {
+    fn start(&self, task: &Task, _checker: &Checker, _point: &Point) -> Result<Box<dyn Search + Send>> {
+        let centre = *self.centres.get(task.point).ok_or_else(|| Error::Search(format!("no nominal result for point {}", task.point)))?;
+        Ok(Box::new(Secant::new(centre)?))
+    }
+}
+
+/// Where a round deck's models and seeds come from.
+pub struct Models<'a> {
+    pub purpose: Purpose,
+    /// the seed of sample 0 of each arc, by its place in the cell
+    pub seeds: &'a BTreeMap<usize, u64>,
+}
+
+/// Cost of a study, for the run record.
+#[derive(Debug, Default, Clone)]
+pub struct StudyCost {
+    pub rounds: usize,
+    pub decks: usize,
+    pub sessions: usize,
+    pub transients: usize,
+    pub core_seconds: f64,
+    pub hashes: Vec<(String, String)>,
+}
+
+impl StudyCost {
+    fn add(&mut self, output: &Output, name: &str) {
+        self.decks += 1;
+        self.sessions += output.sessions;
+        self.transients += output.transients;
+        self.core_seconds += output.core_seconds;
+        self.hashes.push((name.to_string(), output.hash.clone()));
+    }
+}
+
+/// Runs every task to its result: first each settled delay, then rounds of
+/// search steps, one deck a round and template.
+pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], start: &dyn Start, models: &Models, name: &str) -> Result<StudyCost> {
+    let mut cost = StudyCost::default();
+    let vdd = checker.setting.corner.vdd;
+
+    // settled delays
+    let mut settled_requests = Vec::new();
+    for (index, task) in tasks.iter().enumerate() {
+        let point = &points[task.point];
+        let window = checker.settle_window(point)? * if task.sample.is_some() { SAMPLED_SETTLE } else { 1.0 };
+        let x = checker.settled_arrival(point)?;
+        settled_requests.push((index, x, checker.plan(point, x, Window::Settle(window))?));
+    }
+    let results = run_round(checker, runner, points, tasks, &settled_requests, models, &format!("{}.settled", name), &mut cost)?;
+    for ((index, x, _), result) in settled_requests.iter().zip(results) {
+        let task = &mut tasks[*index];
+        let point = &points[task.point];
+        let where_ = task_label(checker, point, task)?;
+        let observed = result.map_err(|message| Error::Search(format!("{}: settled transient: {}", where_, message)))?;
+        let Some(delay) = observed.delay else {
+            return Err(Error::Search(format!("{}: the settled transient never moved the output", where_)));
+        };
+        if !at_level(observed.end, 1 - task.old, vdd) {
+            return Err(Error::Search(format!("{}: output {:.3} V has not settled by the end of the settled transient's window", where_, observed.end)));
+        }
+        task.settled = Some(delay);
+        let judged = search::judge(task.rule, task.old, vdd, task.settled, &observed)?;
+        task.tried.push((*x, judged));
+        task.search = Some(start.start(task, checker, point)?);
+    }
+
+    // search rounds
+    let mut round = 0;
+    loop {
+        let mut requests = Vec::new();
+        let mut known = Vec::new();
+        for (index, task) in tasks.iter_mut().enumerate() {
+            if task.result.is_some() {
+                continue;
+            }
+            let search = task.search.as_mut().unwrap();
+            match search.next() {
+                Next::Done(value) => task.result = Some(value),
+                Next::Try(values) => {
+                    for x in values {
+                        let point = &points[task.point];
+                        if let Some(judged) = task.known(x) {
+                            known.push((index, x, judged));
+                        } else if checker.arc(point)?.0.kind == ArcKind::Pulse && x < checker.setting.driver.full_swing(point.related) {
+                            // a pulse must reach the rail, as in the kit's tables
+                            known.push((index, x, Judged { verdict: Verdict::Fail, margin: None }));
+                        } else {
+                            requests.push((index, x, checker.plan(point, x, Window::Step(task.settled.unwrap()))?));
+                        }
+                    }
+                }
+            }
+        }
+        if requests.is_empty() && known.is_empty() {
+            break;
+        }
+        let results = if requests.is_empty() {
+            Vec::new()
+        } else {
+            round += 1;
+            run_round(checker, runner, points, tasks, &requests, models, &format!("{}.round{}", name, round), &mut cost)?
+        };
+
+        let mut answers: BTreeMap<usize, Vec<(f64, Judged)>> = BTreeMap::new();
+        for (index, x, judged) in known {
+            answers.entry(index).or_default().push((x, judged));
+        }
+        for ((index, x, _), result) in requests.iter().zip(results) {
+            let task = &tasks[*index];
+            let point = &points[task.point];
+            let label = task_label(checker, point, task)?;
+            let observed = result.map_err(|message| Error::Search(format!("{}: arrival {:.1} ps: {}", label, x * 1e12, message)))?;
+            let judged = search::judge(task.rule, task.old, vdd, task.settled, &observed)?;
+            answers.entry(*index).or_default().push((*x, judged));
+        }
+        for (index, results) in answers {
+            let task = &mut tasks[index];
+            let label = task_label(checker, &points[task.point], task)?;
+            task.tried.extend(results.iter().copied());
+            task.steps += results.len();
+            task.search.as_mut().unwrap().record(&results).map_err(|error| Error::Search(format!("{}.round{} decks, {}: {}", name, round, label, error)))?;
+        }
+    }
+    cost.rounds = round;
+    Ok(cost)
+}
+
+fn task_label(checker: &Checker, point: &Point, task: &Task) -> Result<String> {
+    let (arc, check) = checker.arc(point)?;
+    let sample = match task.sample {
+        Some(sample) => format!(", sample {}", sample),
+        None => String::new(),
+    };
+    Ok(format!("{} {} check at ({}, {}){}", arc.label(), check.edge.name(), point.index_1, point.index_2, sample))
+}
+
+type StepResult = std::result::Result<Observed, String>;
+
+/// One round: a deck a template, with every requested step in it, and what
+/// each step observed, in request order.
+#[allow(clippy::too_many_arguments)]
+fn run_round(
+    checker: &Checker,
+    runner: &Runner,
+    points: &[Point],
+    tasks: &[Task],
+    requests: &[(usize, f64, StepPlan)],
+    models: &Models,
+    name: &str,
+    cost: &mut StudyCost,
+) -> Result<Vec<StepResult>> {
+    let setting = checker.setting;
+    let inputs: Vec<String> = setting.cell.inputs().map(|pin| pin.name.clone()).collect();
+    let mut by_template: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
+    for (number, (index, _, _)) in requests.iter().enumerate() {
+        let point = &points[tasks[*index].point];
+        let template = match checker.arc(point)?.0.kind {
+            ArcKind::Pulse => "pulse.sp",
+            _ => "constraint.sp",
+        };
+        by_template.entry(template).or_default().push(number);
+    }
+
+    let mut decks = Vec::new();
+    let mut layouts = Vec::new();
+    for (template, numbers) in &by_template {
+
+        // units: one step each, or one sample each with its own seeds
+        let mut units: Vec<Vec<usize>> = Vec::new();
+        let mut unit_samples: Vec<Option<usize>> = Vec::new();
+        for &number in numbers {
+            let sample = tasks[requests[number].0].sample;
+            match sample {
+                Some(_) => match unit_samples.iter().position(|other| *other == sample) {
+                    Some(unit) => units[unit].push(number),
+                    None => {
+                        units.push(vec![number]);
+                        unit_samples.push(sample);
+                    }
+                },
+                None => {
+                    units.push(vec![number]);
+                    unit_samples.push(None);
+                }
+            }
+        }
+        let mut blocks = Vec::new();
+        for (unit, members) in units.iter().enumerate() {
+            let mut text = String::new();
+            let mut members = members.clone();
+            members.sort_by_key(|&number| points[tasks[requests[number].0].point].arc);
+            let mut seeded = None;
+            for (step, &number) in members.iter().enumerate() {
+                let (index, _, plan) = &requests[number];
+                let task = &tasks[*index];
+                let point = &points[task.point];
+                if let Some(sample) = task.sample {
+                    if seeded != Some(point.arc) {
+                        let base = models.seeds.get(&point.arc).ok_or_else(|| Error::Kit(format!("no seed for arc {}", point.arc)))?;
+                        let seed = base + sample as u64;
+                        writeln!(text, "setseed {}", seed).unwrap();
+                        writeln!(text, "reset").unwrap();
+                        writeln!(text, "echo \"ogsigma {} seed {} {}\"", unit, point.arc, seed).unwrap();
+                        seeded = Some(point.arc);
+                    }
+                }
+                text.push_str(&checker.step_text(point, plan, &format!("ogsigma {} {}", unit, step))?);
+            }
+            if text.is_empty() {
+                return Err(Error::Deck(format!("{}: an empty unit", name)));
+            }
+            blocks.push(text);
+        }
+
+        let first = &requests[numbers[0]].2;
+        let sources = inputs
+            .iter()
+            .map(|input| format!("v{} {} 0 pwl({})", input.to_lowercase(), input.to_lowercase(), first.timeline.pwl(input)))
+            .collect::<Vec<_>>()
+            .join("\n");
+        let output = setting.cell.outputs().next().ok_or_else(|| Error::Kit("the cell has no output".into()))?.name.to_lowercase();
+        let saves = inputs.iter().map(|input| format!("v({})", input.to_lowercase())).chain([format!("v({})", output)]).collect::<Vec<_>>().join(" ");
+        let deck_name = format!("{}.{}", name, template.trim_end_matches(".sp"));
+        let title = format!("{} {} steps at {}", setting.cell.name, template.trim_end_matches(".sp"), setting.corner.name);
+        let filled = setting.fill(
+            template,
+            &deck_name,
+            &title,
+            models.purpose,
+            &[("sources", sources), ("output", output), ("load", farads(CHECK_LOAD)), ("saves", saves), ("sweep", SWEEP_MARK.to_string())],
+        )?;
+        let sampled = unit_samples.iter().any(Option::is_some);
+        decks.push(Deck::blocks(deck_name, &filled, blocks, numbers.len(), sampled)?);
+        layouts.push(units);
+    }
+
+    let outputs = runner.run_all(&decks)?;
+    let mut results: Vec<Option<StepResult>> = vec![None; requests.len()];
+    for ((deck, output), units) in decks.iter().zip(&outputs).zip(&layouts) {
+        cost.add(output, &deck.name);
+        let (values, seeds) = parse_round(&output.deck_path, &output.stdout)?;
+        for (unit, members) in units.iter().enumerate() {
+            let mut members = members.clone();
+            members.sort_by_key(|&number| points[tasks[requests[number].0].point].arc);
+            for (step, &number) in members.iter().enumerate() {
+                let (index, _, plan) = &requests[number];
+                let task = &tasks[*index];
+                let point = &points[task.point];
+                if let Some(sample) = task.sample {
+                    let expected = models.seeds[&point.arc] + sample as u64;
+                    if seeds.get(&(unit, point.arc)) != Some(&expected) {
+                        return Err(Error::Measure { deck: output.deck_path.clone(), message: format!("unit {} did not run seed {}", unit, expected) });
+                    }
+                }
+                let printed = values.get(&unit).and_then(|steps| steps.get(&step)).ok_or_else(|| Error::Measure {
+                    deck: output.deck_path.clone(),
+                    message: format!("unit {} step {} printed nothing", unit, step),
+                })?;
+                results[number] = Some(checker.observe(plan, printed).map_err(|message| format!("{} ({})", message, deck.name)));
+            }
+        }
+    }
+    Ok(results.into_iter().map(|result| result.expect("every request belongs to one unit")).collect())
+}
+
+/// Every table point of the cell's check arcs, related pin transition first
+/// and constrained pin transition second: on `axis` where one is given, and
+/// on the reference library's grids otherwise. The reference table must
+/// exist either way, with the template variables that are read.
+pub fn table_points(cell: &crate::cell::Cell, tables: &[ReferenceTable], axis: Option<&[f64]>) -> Result<Vec<Point>> {
+    let mut points = Vec::new();
+    for (arc_index, arc) in cell.arcs.iter().enumerate() {
+        if arc.kind == ArcKind::Delay {
+            continue;
+        }
+        for (check_index, check) in arc.checks.iter().enumerate() {
+            let kind = format!("{}_constraint", check.edge.name());
+            let table = tables
+                .iter()
+                .find(|table| table.pin == arc.pin && table.related_pin == arc.related_pin && table.timing_type == arc.timing_type && table.kind == kind)
+                .ok_or_else(|| Error::Kit(format!("the reference library has no {} table for {}", kind, arc.label())))?;
+            let (related, constrained) = match (constraint_axes(table, arc)?, axis) {
+                ((_, shipped), Some(axis)) => (axis.to_vec(), shipped.map(|_| axis.to_vec())),
+                (shipped, None) => shipped,
+            };
+            for (index_1, &related_transition) in related.iter().enumerate() {
+                match &constrained {
+                    Some(constrained) => {
+                        for (index_2, &constrained_transition) in constrained.iter().enumerate() {
+                            points.push(Point { arc: arc_index, check: check_index, index_1, index_2, related: related_transition, constrained: constrained_transition });
+                        }
+                    }
+                    None => points.push(Point { arc: arc_index, check: check_index, index_1, index_2: 0, related: related_transition, constrained: related_transition }),
+                }
+            }
+        }
+    }
+    Ok(points)
+}
+
+/// The related and constrained transition axes of a reference table, by its
+/// template's variables.
+fn constraint_axes(table: &ReferenceTable, arc: &Arc) -> Result<(Vec<f64>, Option<Vec<f64>>)> {
+    let names: Vec<&str> = table.variables.iter().map(String::as_str).collect();
+    match (arc.kind, names.as_slice()) {
+        (ArcKind::Pulse, ["related_pin_transition"]) => Ok((table.index_1.clone(), None)),
+        (ArcKind::Constraint, ["related_pin_transition", "constrained_pin_transition"]) => Ok((table.index_1.clone(), Some(table.index_2.clone()))),
+        (ArcKind::Constraint, ["constrained_pin_transition", "related_pin_transition"]) => Ok((table.index_2.clone(), Some(table.index_1.clone()))),
+        _ => Err(Error::Kit(format!("{} {} of {}: template variables {:?} are not read", table.template, table.kind, arc.label(), names))),
+    }
+}
+
+/// Nominal constraint of every point, by a halving search each.
+pub fn nominal_study(checker: &Checker, runner: &Runner, points: &[Point], models: &Models, name: &str) -> Result<(Vec<Task>, StudyCost)> {
+    let mut tasks = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let old = *checker.arc(point)?.1.before.values().next().unwrap();
+        tasks.push(Task::new(index, None, checker.rule(point)?, old));
+    }
+    let cost = run_tasks(checker, runner, points, &mut tasks, &Nominal, models, name)?;
+    Ok((tasks, cost))
+}
+
+/// Every sample's constraint at every point, by a secant search from the
+/// point's nominal result.
+pub fn sampled_study(
+    checker: &Checker,
+    runner: &Runner,
+    points: &[Point],
+    centres: &[f64],
+    samples: usize,
+    models: &Models,
+    name: &str,
+) -> Result<(Vec<Task>, StudyCost)> {
+    if centres.len() != points.len() {
+        return Err(Error::Search(format!("{} nominal results for {} points", centres.len(), points.len())));
+    }
+    let mut tasks = Vec::new();
+    for sample in 0..samples {
+        for (index, point) in points.iter().enumerate() {
+            let old = *checker.arc(point)?.1.before.values().next().unwrap();
+            tasks.push(Task::new(index, Some(sample), checker.rule(point)?, old));
+        }
+    }
+    let start = Sampled { centres: centres.to_vec() };
+    let cost = run_tasks(checker, runner, points, &mut tasks, &start, models, name)?;
+    Ok((tasks, cost))
+}
+
+/// The storage kind whose pass rules a cell's searches use.
+pub fn storage(cell: &crate::cell::Cell) -> Result<Storage> {
+    match &cell.ff {
+        Some(_) => Ok(Storage::FlipFlop),
+        None => Err(Error::Kit(format!("{}: no search rules for a cell without an ff group yet", cell.name))),
+    }
+}
+
+/// Sigma points of a check's table: the kept indices on each axis.
+pub fn sigma_points(points: &[Point], checker: &Checker, related: &[usize], constrained: &[usize], timing_types: Option<&[String]>) -> Result<Vec<usize>> {
+    let mut picked = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let (arc, _) = checker.arc(point)?;
+        if let Some(types) = timing_types {
+            if !types.iter().any(|name| *name == arc.timing_type) {
+                continue;
+            }
+        }
+        let column_kept = arc.kind == ArcKind::Pulse || constrained.contains(&point.index_2);
+        if related.contains(&point.index_1) && column_kept {
+            picked.push(index);
+        }
+    }
+    Ok(picked)
+}
+
+/// A point's table laid out on its kept indices, from one value a point.
+fn grid_table(points: &[&Point], values: &[f64]) -> Result<Table> {
+    let mut rows: Vec<(usize, f64)> = points.iter().map(|point| (point.index_1, point.related)).collect();
+    rows.sort_by_key(|row| row.0);
+    rows.dedup_by_key(|row| row.0);
+    let pulse = points.iter().all(|point| point.index_2 == 0 && point.related == point.constrained);
+    let mut columns: Vec<(usize, f64)> = points.iter().map(|point| (point.index_2, point.constrained)).collect();
+    columns.sort_by_key(|column| column.0);
+    columns.dedup_by_key(|column| column.0);
+    let (width, index_2) = if pulse && columns.len() == 1 { (rows.len(), Vec::new()) } else { (columns.len(), columns.iter().map(|c| c.1).collect()) };
+    let mut cells = vec![vec![f64::NAN; if index_2.is_empty() { rows.len() } else { width }]; if index_2.is_empty() { 1 } else { rows.len() }];
+    for (point, value) in points.iter().zip(values) {
+        let r = rows.iter().position(|row| row.0 == point.index_1).unwrap();
+        if index_2.is_empty() {
+            cells[0][r] = *value;
+        } else {
+            let c = columns.iter().position(|column| column.0 == point.index_2).unwrap();
+            cells[r][c] = *value;
+        }
+    }
+    if cells.iter().flatten().any(|value| value.is_nan()) {
+        return Err(Error::Search("a constraint table has a point with no result".into()));
+    }
+    Ok(Table { index_1: rows.iter().map(|row| row.1).collect(), index_2, values: cells })
+}
+
+/// One timing group a check arc, from a result for each of its points.
+pub fn groups(checker: &Checker, points: &[Point], results: &[f64], trace: &[String]) -> Result<Vec<ConstraintGroup>> {
+    let mut groups: Vec<ConstraintGroup> = Vec::new();
+    for (arc_index, arc) in checker.setting.cell.arcs.iter().enumerate() {
+        let mut group = ConstraintGroup {
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            when: arc.when.clone(),
+            rise: None,
+            fall: None,
+            trace: trace.to_vec(),
+            sigma: None,
+        };
+        for (check_index, check) in arc.checks.iter().enumerate() {
+            let members: Vec<(&Point, f64)> = points.iter().zip(results).filter(|(point, _)| point.arc == arc_index && point.check == check_index).map(|(point, value)| (point, *value)).collect();
+            if members.is_empty() {
+                continue;
+            }
+            let (picked, values): (Vec<&Point>, Vec<f64>) = members.into_iter().unzip();
+            let table = grid_table(&picked, &values)?;
+            match check.edge {
+                Edge::Rise => group.rise = Some(table),
+                Edge::Fall => group.fall = Some(table),
+            }
+        }
+        if group.rise.is_some() || group.fall.is_some() {
+            groups.push(group);
+        }
+    }
+    Ok(groups)
+}
+
+/// Mean and sigma of one point's constraint over the samples.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PointMoments {
+    pub mean: f64,
+    pub sigma: f64,
+    pub steps: f64,
+}
+
+pub fn reduce_samples(points: &[Point], tasks: &[Task], samples: usize) -> Result<Vec<PointMoments>> {
+    let mut moments = Vec::new();
+    for index in 0..points.len() {
+        let mine: Vec<&Task> = tasks.iter().filter(|task| task.point == index).collect();
+        if mine.len() != samples {
+            return Err(Error::Search(format!("point {}: {} samples, not {}", index, mine.len(), samples)));
+        }
+        let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {}: a sample has no result", index)))).collect::<Result<_>>()?;
+        let steps = mine.iter().map(|task| task.steps as f64).sum::<f64>() / samples as f64;
+        moments.push(PointMoments { mean: crate::stats::mean(&values).map_err(Error::Search)?, sigma: crate::stats::sample_sigma(&values).map_err(Error::Search)?, steps });
+    }
+    Ok(moments)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::deck::Driver;
+
+    fn ramp() -> Driver {
+        Driver { transitions: vec![10e-12, 100e-12], voltages: vec![0.0, 0.5, 1.0], times: vec![vec![0.0, 8e-12, 16e-12], vec![0.0, 80e-12, 160e-12]] }
+    }
+
+    #[test]
+    fn round_output_parses_and_garbled_lines_fail() {
+        let path = Path::new("round.sp");
+        let good = "ogsigma 0 seed 2 100000000\nogsigma 0 0 before 0.001\nogsigma 0 0 end 1.79\nogsigma 0 0 delay 2.1E-10\nogsigma 1 0 delay none\n";
+        let (values, seeds) = parse_round(path, good).unwrap();
+        assert_eq!(seeds[&(0, 2)], 100000000);
+        assert_eq!(values[&0][&0]["delay"], Some(2.1e-10));
+        assert_eq!(values[&1][&0]["delay"], None);
+        for bad in [
+            "ogsigma 0 0 before\n",
+            "ogsigma 0 0 before abc\n",
+            "ogsigma x 0 before 1\n",
+            "ogsigma 0 0 end none\n",
+            "ogsigma 0 0 end nan\n",
+            "ogsigma 0 0 end 1\nogsigma 0 0 end 1\n",
+            "ogsigma 0 seed 2\n",
+            "Error: measure delay failed!\n",
+        ] {
+            assert!(parse_round(path, bad).is_err(), "{:?} was read", bad);
+        }
+    }
+
+    #[test]
+    fn pulses_narrower_than_their_ramp_turn_back_early() {
+        let start = BTreeMap::from([("CLK".to_string(), 0u8)]);
+
+        // a 20 ps wide high pulse of 16 ps ramps reaches the rail and returns
+        let mut wide = Timeline::new(1.8, &start);
+        wide.pulse_at(&ramp(), "CLK", 1, 10e-12, 1e-9, Some(20e-12)).unwrap();
+        let peak = wide.points["CLK"].iter().map(|point| point.1).fold(0.0, f64::max);
+        assert_eq!(peak, 1.8);
+
+        // 8 ps: the ramps meet at 1 ns + 12 ps, where each is 0.75 of the way, by hand
+        let mut narrow = Timeline::new(1.8, &start);
+        narrow.pulse_at(&ramp(), "CLK", 1, 10e-12, 1e-9, Some(8e-12)).unwrap();
+        let points = &narrow.points["CLK"];
+        let top = points.iter().copied().fold((0.0, 0.0), |best, point| if point.1 > best.1 { point } else { best });
+        assert!((top.0 - 1.012e-9).abs() < 1e-16, "{:?}", points);
+        assert!((top.1 - 0.75 * 1.8).abs() < 1e-12, "{:?}", points);
+        assert!(points.windows(2).all(|pair| pair[1].0 > pair[0].0));
+        assert_eq!(points.last().unwrap().1, 0.0);
+        assert_eq!(narrow.levels["CLK"], 0);
+
+        // no width, or an edge before the input's last point, is refused
+        let mut bad = Timeline::new(1.8, &start);
+        assert!(bad.pulse_at(&ramp(), "CLK", 1, 10e-12, 1e-9, Some(0.0)).is_err());
+        assert!(bad.drive_at(&ramp(), "CLK", 1, 10e-12, 0.0).is_err());
+        assert!(bad.drive_at(&ramp(), "CLK", 0, 10e-12, 1e-9).is_err());
+    }
+
+    fn point(arc: usize, check: usize, index_1: usize, index_2: usize, related: f64, constrained: f64) -> Point {
+        Point { arc, check, index_1, index_2, related, constrained }
+    }
+
+    #[test]
+    fn nominal_rounds_split_finer_than_monte_carlo_rounds() {
+        let blocks = vec!["ogsigma 0 0 end 1\n".to_string(); 30];
+        let nominal = Deck::blocks("round".into(), SWEEP_MARK, blocks.clone(), 30, false).unwrap();
+        let sampled = Deck::blocks("round".into(), SWEEP_MARK, blocks, 30, true).unwrap();
+        assert_eq!(nominal.min_range(25), crate::run::MIN_STEP_RANGE);
+        assert_eq!(sampled.min_range(25), 25);
+        // 30 steps over 2 workers: two ranges of 15; sampled, split by units over workers
+        let pieces = crate::run::plan(&[nominal], 2, 25);
+        assert_eq!(pieces.iter().map(|piece| piece.range.len()).collect::<Vec<_>>(), vec![15, 15]);
+        assert!(Deck::blocks("empty".into(), SWEEP_MARK, Vec::new(), 0, false).is_err());
+    }
+
+    #[test]
+    fn grid_tables_lay_points_out_by_their_indices() {
+        // four corners of a 3 by 3 grid, given out of order; every value differs
+        let points = [point(0, 0, 2, 0, 1.5e-9, 0.01e-9), point(0, 0, 0, 2, 0.01e-9, 1.5e-9), point(0, 0, 0, 0, 0.01e-9, 0.01e-9), point(0, 0, 2, 2, 1.5e-9, 1.5e-9)];
+        let refs: Vec<&Point> = points.iter().collect();
+        let table = grid_table(&refs, &[3.0, 2.0, 1.0, 4.0]).unwrap();
+        assert_eq!(table.index_1, vec![0.01e-9, 1.5e-9]);
+        assert_eq!(table.index_2, vec![0.01e-9, 1.5e-9]);
+        assert_eq!(table.values, vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
+
+        // a pulse width keeps one row
+        let pulses = [point(1, 0, 2, 0, 1.5e-9, 1.5e-9), point(1, 0, 0, 0, 0.01e-9, 0.01e-9)];
+        let refs: Vec<&Point> = pulses.iter().collect();
+        let table = grid_table(&refs, &[7.0, 5.0]).unwrap();
+        assert!(table.index_2.is_empty());
+        assert_eq!(table.values, vec![vec![5.0, 7.0]]);
+
+        // a point short fails
+        let refs: Vec<&Point> = points[..3].iter().collect();
+        assert!(grid_table(&refs, &[3.0, 2.0, 1.0]).is_err());
+    }
+}

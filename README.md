@@ -2,9 +2,9 @@
 
 ogsigma characterises sky130 sequential cells from their transistors and writes Liberty. Every number in a written library comes from ngspice runs of decks that ogsigma generates from the kit's SPICE netlists and device models (libs.tech/combined). The kit's shipped tt_025C_1v80 Liberty is read only for its header (units, thresholds, slew derate, driver waveform) and the index grids of each cell's tables, and it is the reference that the written tables are compared against. Each timing group and pin capacitance in a written library carries the name and SHA-256 of the deck that made it.
 
-The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (doc/statistics.rst).
+The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (doc/statistics.rst). Setup and hold of D, removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, on an 8 by 8 grid of transitions at all five corners (doc/constraints.rst). Recovery of RESET_B misses the check at points off that grid and is left out of the library and listed with its error.
 
-The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. Everything else the specification asks for stands in `signoff/pending` with its reason.
+The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. The constraint sigma tables hold the same statistic of each sample's own searched constraint, at the corners of each table and the ends of each pulse width, over 400 samples. Everything else the specification asks for stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -25,9 +25,12 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `ogsigma skew --folder DIR` | reads dfrtp_2's CLK to Q transitions at the largest load at tt and at the two corners of mixed device speeds, and fails unless the fast pMOS gives the shorter rise and the fast nMOS the shorter fall |
 | `make report` | writes `reports/global_spread.md` from the committed libraries |
 | `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless the two sigmas agree within 1% |
-| `ogsigma sigma-check` (`make sigma-check`) | the independent check: every delay arc at one point off the sigma grid, 1600 samples of another seed family, against the library's interpolated sigma; writes `reports/sigma_check.md`; not part of `make check` |
+| `ogsigma sigma-check` (`make sigma-check`) | the independent check: every delay arc at two points and every constraint and pulse-width table at one point off the sigma grid, 1600 samples of another seed family, against the library's interpolated sigma; writes `reports/sigma_check.md`; not part of `make check` |
 | `ogsigma sigma-report --library FILE` | fails unless the committed sigma-check report is of that library and no arc it missed has sigma tables |
-| `make slice` | builds the CI slice, dfrtp_2 at the five corners, into `build/slice/` |
+| `ogsigma characterise ... --checks` | adds the constraint and pulse-width searches; `--check-samples slice` adds their local sigma at tt |
+| `ogsigma off-grid` (`make off-grid`) | searches every constraint and pulse-width table directly at points off its grid and fails when the written table misses one by more than 5% or 2 ps; `make off-grid` writes `reports/off_grid_tt.md` |
+| `make slice` | builds the CI slice into `build/slice/`: dfrtp_2 at the five corners, with removal of RESET_B at tt and its sigma at two points over 50 samples |
+| `ogsigma off-grid-report --library FILE` | fails unless `reports/off_grid_tt.md` is of that library, has a row for each of its constraint tables, and no written table misses |
 | `make slice-commit` | copies the slice to `liberty/slice/`, where signoff's `rebuilt` check compares it |
 | `make bench` | times dfrtp_2 CLK to Q at tt three ways (below); not part of `make check` |
 | `make lock` | copies the locked signoff limits into `signoff/` |
@@ -45,6 +48,8 @@ The dfrtp_2 tt build of 2026-12-22 (`make lib` from an empty cache, ngspice 45, 
 The whole build took 33.0 s of wall time. The same build at `JOBS=2` spent 38.1 s on the delay decks, 0.39 s a transient, and 34.1 s of wall time. The first build, with a fixed 25 kOhm settle window after every edge, spent 161.4 s on 110 transients. The ff, ss, fs and sf builds of the same day (`make lib`, 8 workers) took 33.7 s, 34.3 s, 37.3 s and 34.3 s of wall time and 63.0 s, 62.0 s, 67.4 s and 62.3 s of ngspice core time for the same 116 transients each; a corner's wall time is its longest deck, one 49-point delay deck. Against the kit's tt tables, signoff's `reference` check gave a median error of 18.21% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed at tt, and 75 of 75 over the five corners. The kit ships no hd tables at ff, ss, fs or sf at 1.80 V and 25 °C, so `reference` judges tt alone and notes the others; `arcs` simulates every corner again.
 
 The local sigma of the same day's tt build (`make lib` at 7 workers) ran the two Monte Carlo decks, 400 samples on 25 points each, as 6 ngspice sessions: 20000 transients in 7049.4 s of ngspice core time (0.352 s a transient) and 1749.5 s of wall time. The independent check (`make sigma-check`, 1600 samples an arc at two points off the sigma grid, 8 workers) took 334 s of wall time, and every one of its 12 comparisons passed (doc/statistics.rst).
+
+The constraint searches of 2026-12-23 (`make lib`, 8 workers) ran 408 searches a corner on the 8-point axis: at ff 5860 transients in 1631.1 s of ngspice core time and 256.4 s of wall time, and at ss, fs and sf 5907, 5855 and 5917 transients in 1568.4 s, 1789.4 s and 1388.1 s of core time. Signoff's `arcs` check passed all 115 items over the five corners, the constraint and pulse-width items included, and `make off-grid` passed every written table at its 34 points off the grid, the worst being the RESET_B pulse width at 0.25 ns (+10.56 ps against 20.84 ps); recovery missed by +2.11 ps against 2.00 ps and is left out (doc/constraints.rst).
 
 `make bench` runs the 49 grid points of dfrtp_2 CLK to Q at tt three ways and prints the ngspice core time of each: the product's delay deck as one session, one session a point with a model load each as a per-point characteriser runs them, and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_floor.sp` with one preparation clock, both Q edges a transient and the least windows that pass its checks, as the floor. The product and floor decks run three times in turn and the least of each counts. The floor's windows come from a survey run of the same deck with long windows, which is not counted. The run of 2026-12-22 gave:
 
