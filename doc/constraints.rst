@@ -143,7 +143,12 @@ missed the check at points off the grid (below). The reference library's constra
 still exist with the template variables that are read. Constraint sigma
 (``ocv_sigma_rise_constraint``, ``ocv_sigma_fall_constraint``,
 ``sigma_type : "early_and_late"``) lies on the corners of each table and the
-ends of each pulse width.
+ends of each pulse width. OpenSTA 3.1 reads these groups without a warning,
+but in ``sta_pocv_mode normal`` it applies constraint sigma only under a
+misspelled group name (``ocv_sigma_rise_constraiint``): on a copy of the
+slice's tt library the removal time of dfrtp_2 stayed 0.17 ns with Liberty's
+name and became 0.19 ns with the misspelled one. The library keeps Liberty's
+names, and ``signoff/pending`` carries the tool's fault.
 
 Points off the grid
 -------------------

@@ -288,6 +288,11 @@ pub fn characterise(request: &Request) -> Result<()> {
     Ok(())
 }
 
+/// Seconds in ns, rounded so that no binary tail shows.
+fn nanoseconds(value: f64) -> f64 {
+    (value * 1e15).round() / 1e6
+}
+
 fn check_cost_line(kind: &str, cost: &StudyCost) -> String {
     let each = if cost.transients > 0 { format!(", {:.3} s a transient", cost.core_seconds / cost.transients as f64) } else { String::new() };
     format!(
@@ -337,7 +342,7 @@ fn characterise_checks(
     writeln!(record, "|---|---|---|---|---|---|---|").unwrap();
     for (point, task) in points.iter().zip(&tasks) {
         let (arc, check) = checker.arc(point)?;
-        writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:.2} | {} |", arc.label(), check.edge.name(), point.related * 1e9, point.constrained * 1e9, task.result.unwrap() * 1e12, task.settled.unwrap() * 1e12, task.steps).unwrap();
+        writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:.2} | {} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), task.result.unwrap() * 1e12, task.settled.unwrap() * 1e12, task.steps).unwrap();
     }
     writeln!(record).unwrap();
     writeln!(record, "{}.", check_cost_line("Nominal searches:", &cost)).unwrap();
@@ -359,17 +364,24 @@ fn characterise_checks(
         writeln!(record, "{} is searched above and left out of the library: {}.", entry.arc, entry.reason).unwrap();
     }
 
-    if let Some(set) = request.check_samples {
+    if let Some(sample_set) = request.check_samples {
         if corner.role != "nominal" {
             return Err(Error::Kit(format!("local sigma is characterised at the nominal corner, not at {}", corner.name)));
         }
         let grid = &statistics.constraint;
-        let (picked, count) = match set {
+        let (picked, count) = match sample_set {
             SampleSet::Library => (constraint::sigma_points(&points, &checker, &grid.sigma_grid, &grid.sigma_grid, None)?, statistics.samples.library),
             SampleSet::Slice => (constraint::sigma_points(&points, &checker, &grid.slice.related, &grid.slice.constrained, Some(&grid.slice.timing_types))?, grid.slice.samples),
             SampleSet::Check => return Err(Error::Kit("the check's samples belong to sigma-check".into())),
         };
         statistics.check_count(count).map_err(Error::Kit)?;
+        let picked: Vec<usize> = picked
+            .into_iter()
+            .filter(|&index| {
+                let arc = &cell.arcs[points[index].arc];
+                statistics.constraint.writes(set, &cell.name, &arc.label(), &arc.timing_type)
+            })
+            .collect();
         let sigma_points: Vec<Point> = picked.iter().map(|&index| points[index].clone()).collect();
         let centres: Vec<f64> = picked.iter().map(|&index| results[index]).collect();
         let mut seeds = BTreeMap::new();
@@ -391,7 +403,7 @@ fn characterise_checks(
         writeln!(record, "|---|---|---|---|---|---|---|---|").unwrap();
         for ((point, moments), centre) in sigma_points.iter().zip(&reduced).zip(&centres) {
             let (arc, check) = checker.arc(point)?;
-            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.1} |", arc.label(), check.edge.name(), point.related * 1e9, point.constrained * 1e9, centre * 1e12, (moments.mean - centre) * 1e12, moments.sigma * 1e12, moments.steps).unwrap();
+            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.1} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.mean - centre) * 1e12, moments.sigma * 1e12, moments.steps).unwrap();
         }
         writeln!(record).unwrap();
         writeln!(record, "{}.", check_cost_line("Monte Carlo searches:", &cost)).unwrap();
