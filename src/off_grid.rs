@@ -124,7 +124,11 @@ pub fn off_grid(request: &Request) -> Result<()> {
     // a left-out arc's tables come from searches on the constraint grid
     let is_left_out = |arc: &Arc| statistics.constraint.left_out(&cell.name, &arc.label()).is_some();
     let axis = statistics.constraint.axis()?;
-    let grid_points: Vec<Point> = constraint::table_points(cell, &reference_tables, Some(&axis))?.into_iter().filter(|point| is_left_out(&cell.arcs[point.arc])).collect();
+    let in_set = |arc: &Arc| statistics.constraint.searches(request.set, &arc.timing_type);
+    let grid_points: Vec<Point> = constraint::table_points(cell, &reference_tables, Some(&axis))?
+        .into_iter()
+        .filter(|point| is_left_out(&cell.arcs[point.arc]) && in_set(&cell.arcs[point.arc]))
+        .collect();
     let no_seeds = BTreeMap::new();
     let models = Models { purpose: Purpose::Nominal, seeds: &no_seeds };
     let (grid_tasks, grid_cost) = constraint::nominal_study(&checker, &runner, &grid_points, &models, &format!("{}.{}.left-out", cell.name, corner.name))?;
@@ -159,7 +163,7 @@ pub fn off_grid(request: &Request) -> Result<()> {
     let mut points = Vec::new();
     let mut tables = Vec::new();
     for (arc_index, arc) in cell.arcs.iter().enumerate() {
-        if request.set == CheckSet::Slice && !statistics.constraint.slice.timing_types.iter().any(|name| *name == arc.timing_type) {
+        if !in_set(arc) {
             continue;
         }
         for (check_index, check) in arc.checks.iter().enumerate() {
