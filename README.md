@@ -61,6 +61,8 @@ The constraint searches of 2026-12-23 (`make lib`, 8 workers) ran 408 searches a
 
 The product's deck took 1.03 times the floor's core time, and one session a point 19.3 times the product's. The three runs of each deck spread from 10.63 s to 12.65 s and from 10.27 s to 11.09 s. The floor's least windows read CLK to Q fall up to 0.44% short of the product's (781.14 ps against 784.58 ps at 10 ps and 0.322 pF), because they end as soon as Q enters the settled band.
 
+The CI slice, run by `.ci/run` on a clean clone of commit dbdf1c4 with `JOBS=2` on two cores (2026-12-23), took 1413 s. Its tt fragment took 1252.2 s of wall time, of which the removal searches on the 8-point axis ran 949 transients in 287.6 s of ngspice core time and their sigma at two points over 50 samples 1102 transients in 355.7 s; each of the other four corners took 35.6 s to 45.4 s. The whole run took 38 min 53 s with a second `.ci/run` on two other cores, and its off-grid step then still searched recovery on its whole grid (305 s), which it no longer does.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run signoff/slice.toml` on the slice it has just built and `signoff run signoff/ogsigma.toml` on the committed libraries, and fails when either fails. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints and which also lists every part of the specification that is not built yet.
