@@ -221,7 +221,8 @@ impl<'a> Checker<'a> {
                 Window::Settle(length) => length,
                 Window::Step(settled) => STEP_DELAYS * settled,
             };
-        Ok(StepPlan { x, checks, end, timeline: timeline_with_start(timeline, first_start, measure_start) })
+        timeline.marks = (first_start, measure_start);
+        Ok(StepPlan { x, checks, end, timeline })
     }
 
     /// The `alter`, `tran`, `meas` and `echo` lines of one step. Each value
@@ -302,32 +303,13 @@ impl<'a> Checker<'a> {
                 None => Err(format!("{} was never printed", name)),
             }
         };
-        for (j, check) in plan.checks.iter().enumerate() {
-            let volts = number(&format!("check{j}"))?;
-            match check.level {
-                Some(level) if !at_level(volts, level, vdd) => {
-                    return Err(format!("{} at {:.3} V has not reached {} by the end of its preparation window", check.output, volts, level));
-                }
-                Some(_) => {}
-                None => {
-                    let held = number(&format!("hold{j}"))?;
-                    if !(0..2).any(|level| at_level(held, level, vdd) && at_level(volts, level, vdd)) {
-                        return Err(format!("{} went from {:.3} V to {:.3} V over a preparation step that names no output level", check.output, held, volts));
-                    }
-                }
-            }
-        }
+        measure::check_preparation(&plan.checks, vdd, |j, name| number(&format!("{name}{j}")))?;
         let delay = match values.get("delay") {
             Some(value) => *value,
             None => return Err("delay was never printed".into()),
         };
         Ok(Observed { before: number("before")?, end: number("end")?, delay })
     }
-}
-
-fn timeline_with_start(mut timeline: Timeline, first_start: f64, measure_start: f64) -> Timeline {
-    timeline.marks = (first_start, measure_start);
-    timeline
 }
 
 impl StepPlan {

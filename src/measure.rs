@@ -86,6 +86,28 @@ pub struct DelayTables {
     pub points: BTreeMap<(Edge, usize, usize), EdgeResult>,
 }
 
+/// The outputs that preparation steps leave, each read as `check` (and
+/// `hold` at the step's start) by its place in `checks`.
+pub(crate) fn check_preparation(checks: &[crate::deck::Check], vdd: f64, read: impl Fn(usize, &str) -> std::result::Result<f64, String>) -> std::result::Result<(), String> {
+    for (j, check) in checks.iter().enumerate() {
+        let volts = read(j, "check")?;
+        match check.level {
+            Some(level) if !at_level(volts, level, vdd) => {
+                return Err(format!("{} at {:.3} V has not reached {} by the end of its preparation window", check.output, volts, level));
+            }
+            Some(_) => {}
+            // a step that names no output level must leave every output where it was
+            None => {
+                let held = read(j, "hold")?;
+                if !(0..2).any(|level| at_level(held, level, vdd) && at_level(volts, level, vdd)) {
+                    return Err(format!("{} went from {:.3} V to {:.3} V over a preparation step that names no output level", check.output, held, volts));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Every check of one transient: the outputs that its preparation steps
 /// must leave, the settled state before each measured edge and the output at
 /// the end of each window.
@@ -101,29 +123,8 @@ pub(crate) fn checked_edges<'a>(
         deck: deck_path.to_path_buf(),
         message: format!("point ({}, {}): {}", run.index_1, run.index_2, message),
     };
-    for (j, check) in run.checks.iter().enumerate() {
-        let volts = value(deck_path, printed, number, j, "check")?;
-        match check.level {
-            Some(level) if !at_level(volts, level, vdd) => {
-                return Err(fail(format!(
-                    "{} at {:.3} V has not reached {} by the end of its preparation window",
-                    check.output, volts, level
-                )));
-            }
-            Some(_) => {}
-            // a step that names no output level must leave every output where it was
-            None => {
-                let held = value(deck_path, printed, number, j, "hold")?;
-                let same = (0..2).any(|level| at_level(held, level, vdd) && at_level(volts, level, vdd));
-                if !same {
-                    return Err(fail(format!(
-                        "{} went from {:.3} V to {:.3} V over a preparation step that names no output level",
-                        check.output, held, volts
-                    )));
-                }
-            }
-        }
-    }
+    let read = |j: usize, name: &str| printed.get(&(number, j, name.to_string())).copied().ok_or_else(|| format!("run {} probe {}: {} was never printed", number, j, name));
+    check_preparation(&run.checks, vdd, read).map_err(fail)?;
     let mut edges = Vec::new();
     for (k, probe) in run.probes.iter().enumerate() {
         let where_ = format!("{} edge, side state {}", probe.output.name(), probe.side);
