@@ -317,7 +317,7 @@ fn characterise_checks(
     use std::fmt::Write as _;
     let cell = setting.cell;
     let corner = setting.corner;
-    let checker = Checker { setting, windows, storage: constraint::storage(cell)? };
+    let checker = Checker::new(setting, windows, constraint::storage(cell)?);
     let statistics = Statistics::load(&request.statistics)?;
     let axis = statistics.constraint.axis()?;
     let points: Vec<Point> = constraint::table_points(cell, reference_tables, Some(&axis))?

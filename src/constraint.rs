@@ -28,6 +28,11 @@ pub const SAMPLED_SETTLE: f64 = 1.5;
 /// threshold for long enough to move any storage node.
 pub const NARROWEST_PULSE: f64 = 1e-12;
 
+/// Time step ceilings of search steps and settled-delay transients, as
+/// chosen by the step survey (doc: Constraints and pulse widths, Step).
+pub const STEP_CEILING: Ceiling = Ceiling::Edge;
+pub const SETTLE_CEILING: Ceiling = Ceiling::Edge;
+
 pub fn check_kind(arc: &Arc) -> Result<CheckKind> {
     let timing = arc.timing_type.as_str();
     Ok(match arc.kind {
@@ -78,7 +83,35 @@ pub struct StepPlan {
     pub x: f64,
     pub checks: Vec<Check>,
     pub end: f64,
+    pub settle: bool,
     timeline: Timeline,
+}
+
+/// Largest time step of a transient: from the quicker output edge, as in
+/// the delay decks, or a fixed one.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Ceiling {
+    Edge,
+    Fixed(f64),
+}
+
+impl Ceiling {
+    pub fn parse(word: &str) -> Result<Ceiling> {
+        if word == "edge" {
+            return Ok(Ceiling::Edge);
+        }
+        match word.strip_suffix("ps").and_then(|number| number.parse::<f64>().ok()) {
+            Some(ps) if ps.is_finite() && ps > 0.0 => Ok(Ceiling::Fixed(ps * 1e-12)),
+            _ => Err(Error::Kit(format!("no time step ceiling {:?}: edge or a number of ps such as 5ps", word))),
+        }
+    }
+
+    pub fn name(self) -> String {
+        match self {
+            Ceiling::Edge => "edge".into(),
+            Ceiling::Fixed(seconds) => format!("{}ps", seconds * 1e12),
+        }
+    }
 }
 
 /// Everything a check's steps share.
@@ -86,6 +119,9 @@ pub struct Checker<'a> {
     pub setting: &'a Setting<'a>,
     pub windows: &'a Windows,
     pub storage: Storage,
+    /// ceiling of search steps, and of the settled-delay transient
+    pub step_ceiling: Ceiling,
+    pub settle_ceiling: Ceiling,
 }
 
 /// The level an output keeps or reaches, and the pin it is measured from.
@@ -97,6 +133,10 @@ struct Levels<'a> {
 }
 
 impl<'a> Checker<'a> {
+    pub fn new(setting: &'a Setting<'a>, windows: &'a Windows, storage: Storage) -> Checker<'a> {
+        Checker { setting, windows, storage, step_ceiling: STEP_CEILING, settle_ceiling: SETTLE_CEILING }
+    }
+
     pub fn arc(&self, point: &Point) -> Result<(&'a Arc, &'a CheckStimulus)> {
         let arc = self.setting.cell.arcs.get(point.arc).ok_or_else(|| Error::Kit(format!("no arc {}", point.arc)))?;
         let check = arc.checks.get(point.check).ok_or_else(|| Error::Kit(format!("arc {} has no check {}", arc.label(), point.check)))?;
@@ -222,7 +262,8 @@ impl<'a> Checker<'a> {
                 Window::Step(settled) => STEP_DELAYS * settled,
             };
         timeline.marks = (first_start, measure_start);
-        Ok(StepPlan { x, checks, end, timeline })
+        let settle = matches!(window, Window::Settle(_));
+        Ok(StepPlan { x, checks, end, settle, timeline })
     }
 
     /// The `alter`, `tran`, `meas` and `echo` lines of one step. Each value
@@ -235,7 +276,11 @@ impl<'a> Checker<'a> {
         let vdd = self.setting.corner.vdd;
         let thresholds = &self.setting.thresholds;
         let output = levels.output.to_lowercase();
-        let step = self.step_ceiling(levels.measure_pin, levels.output)?;
+        let ceiling = if plan.settle { self.settle_ceiling } else { self.step_ceiling };
+        let step = match ceiling {
+            Ceiling::Edge => self.edge_ceiling(levels.measure_pin, levels.output)?,
+            Ceiling::Fixed(step) => step,
+        };
         let (first_start, measure_start) = plan.timeline_marks();
 
         let mut text = String::new();
@@ -265,6 +310,7 @@ impl<'a> Checker<'a> {
         writeln!(text, "meas tran extreme {extreme} v({output}) from={} to={}", seconds(from), seconds(plan.end)).unwrap();
         writeln!(text, "echo \"{prefix} before $&before\"").unwrap();
         writeln!(text, "echo \"{prefix} end $&end\"").unwrap();
+        writeln!(text, "echo \"{prefix} extreme $&extreme\"").unwrap();
         writeln!(text, "if extreme {compare} {output_level}").unwrap();
         writeln!(text, "meas tran delay trig v({measure_pin}) val={input_level} td={} {input_word}=1 targ v({output}) val={output_level} td={} {output_word}=1", seconds(measure_start), seconds(from)).unwrap();
         writeln!(text, "echo \"{prefix} delay $&delay\"").unwrap();
@@ -286,7 +332,7 @@ impl<'a> Checker<'a> {
 
     /// Largest time step: the quicker output edge from the measured pin at
     /// the step's load, split as a delay transient's is.
-    fn step_ceiling(&self, related: &str, output: &str) -> Result<f64> {
+    fn edge_ceiling(&self, related: &str, output: &str) -> Result<f64> {
         let raw = self.windows.quickest_transition(related, output, CHECK_LOAD)?;
         let thresholds = &self.setting.thresholds;
         let swing = (thresholds.slew_upper_rise - thresholds.slew_lower_rise).min(thresholds.slew_upper_fall - thresholds.slew_lower_fall);
@@ -308,7 +354,7 @@ impl<'a> Checker<'a> {
             Some(value) => *value,
             None => return Err("delay was never printed".into()),
         };
-        Ok(Observed { before: number("before")?, end: number("end")?, delay })
+        Ok(Observed { before: number("before")?, end: number("end")?, extreme: number("extreme")?, delay })
     }
 }
 
@@ -491,7 +537,7 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
                             known.push((index, x, judged));
                         } else if checker.arc(point)?.0.kind == ArcKind::Pulse && x < checker.setting.driver.full_swing(point.related) {
                             // a pulse must reach the rail, as in the kit's tables
-                            known.push((index, x, Judged { verdict: Verdict::Fail, margin: None }));
+                            known.push((index, x, Judged { verdict: Verdict::Fail, margin: None, pushout: None }));
                         } else {
                             requests.push((index, x, checker.plan(point, x, Window::Step(task.settled.unwrap()))?));
                         }

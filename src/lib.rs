@@ -16,4 +16,5 @@ pub mod sigma;
 pub mod sigma_check;
 pub mod spread;
 pub mod stats;
+pub mod survey;
 pub mod window;

@@ -138,6 +138,25 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// Search one table of each constraint type at several time step
+    /// ceilings, nominal and Monte Carlo with the same seeds, and name the
+    /// coarsest ceiling that moves no result past the survey's limits
+    StepSurvey {
+        #[command(flatten)]
+        measured: Measured,
+        #[arg(long, default_value = "statistics.toml")]
+        statistics: PathBuf,
+        /// ceilings in turn, the reference first: edge, or a step such as 5ps
+        #[arg(long = "ceiling", required = true)]
+        ceilings: Vec<String>,
+        /// related and constrained transitions in ns, as r,c
+        #[arg(long, default_value = "0.01,0.01")]
+        point: String,
+        #[arg(long, default_value_t = 50)]
+        samples: usize,
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Fail unless the committed off-grid report is of this library, every
     /// constraint table of it has a row there, and no written table misses
     OffGridReport {
@@ -239,6 +258,15 @@ fn main() -> ExitCode {
             }
             Err(error) => Err(error),
         },
+        Command::StepSurvey { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, ceilings, point, samples, out } => (|| {
+            let place = Place { cell, corner, corners, templates, build, jobs, statistics };
+            let ceilings = ceilings.iter().map(|word| ogsigma::constraint::Ceiling::parse(word)).collect::<ogsigma::error::Result<Vec<_>>>()?;
+            let numbers: Vec<f64> = point.split(',').map(|word| word.trim().parse::<f64>()).collect::<std::result::Result<_, _>>().map_err(|_| Error::Kit(format!("point {:?} is not r,c in ns", point)))?;
+            let [related, constrained] = numbers.as_slice() else {
+                return Err(Error::Kit(format!("point {:?} is not r,c in ns", point)));
+            };
+            ogsigma::survey::survey(&ogsigma::survey::Request { place, ceilings, point: (*related, *constrained), samples, out })
+        })(),
         Command::OffGridReport { report, library, cell } => off_grid_report(&report, &library, &cell),
         Command::Merge { out, fragments } => merge(&fragments, &out, &command_line),
         Command::SameSeed { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, hand, related_pin, edge, point, samples } => {

@@ -119,7 +119,7 @@ pub fn off_grid(request: &Request) -> Result<()> {
     }
     let setting = nominal.setting()?;
     let runner = Runner::new(&request.place.build, request.place.jobs, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
-    let checker = Checker { setting: &setting, windows: &nominal.windows, storage: constraint::storage(cell)? };
+    let checker = Checker::new(&setting, &nominal.windows, constraint::storage(cell)?);
 
     // a left-out arc's tables come from searches on the constraint grid
     let is_left_out = |arc: &Arc| statistics.constraint.left_out(&cell.name, &arc.label()).is_some();

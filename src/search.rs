@@ -78,13 +78,15 @@ fn flip_flop_rule(check: CheckKind) -> Rule {
     }
 }
 
-/// One step's output: volts at the start of its first edge and at the end
-/// of its window, and the delay from the measuring edge to the output's
-/// crossing toward its new level, if it crossed.
+/// One step's output: volts at the start of its first edge, at the end of
+/// its window, and at its extreme toward the new level over the window, and
+/// the delay from the measuring edge to the output's crossing toward its new
+/// level, if it crossed.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Observed {
     pub before: f64,
     pub end: f64,
+    pub extreme: f64,
     pub delay: Option<f64>,
 }
 
@@ -95,16 +97,19 @@ pub enum Verdict {
 }
 
 /// A verdict and, for an arrival that settled, how far its delay lies above
-/// the limit: positive fails, zero or below passes.
+/// the limit (positive fails, zero or below passes) and above the settled
+/// delay. A keep rule has no limit on the delay, so no margin, but a step
+/// whose output moved and settled at the new level still has its pushout.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Judged {
     pub verdict: Verdict,
     pub margin: Option<f64>,
+    pub pushout: Option<f64>,
 }
 
 pub fn judge(rule: Rule, old: u8, vdd: f64, settled: Option<f64>, observed: &Observed) -> Result<Judged> {
     let refuse = |message: String| Err(Error::Search(message));
-    let Observed { before, end, delay } = *observed;
+    let Observed { before, end, extreme, delay } = *observed;
 
     // garbled input
     if !vdd.is_finite() || vdd <= 0.0 {
@@ -113,8 +118,8 @@ pub fn judge(rule: Rule, old: u8, vdd: f64, settled: Option<f64>, observed: &Obs
     if old > 1 {
         return refuse(format!("output level {} is neither 0 nor 1", old));
     }
-    if !before.is_finite() || !end.is_finite() {
-        return refuse(format!("output {} V before the step and {} V at its end", before, end));
+    if !before.is_finite() || !end.is_finite() || !extreme.is_finite() {
+        return refuse(format!("output {} V before the step, {} V at its end and {} V at its extreme", before, end, extreme));
     }
     if delay.is_some_and(|delay| !delay.is_finite()) || settled.is_some_and(|settled| !settled.is_finite()) {
         return refuse(format!("delay {:?} s against a settled {:?} s", delay, settled));
@@ -125,6 +130,10 @@ pub fn judge(rule: Rule, old: u8, vdd: f64, settled: Option<f64>, observed: &Obs
     }
 
     let new = 1 - old;
+    let pushout = match (delay, settled) {
+        (Some(delay), Some(settled)) if within(end, new, vdd, RAIL_MARGIN) => Some(delay - settled),
+        _ => None,
+    };
     let judged = match rule {
         Rule::Arrive => {
             let settled = match settled {
@@ -136,15 +145,18 @@ pub fn judge(rule: Rule, old: u8, vdd: f64, settled: Option<f64>, observed: &Obs
                 Some(delay) if within(end, new, vdd, RAIL_MARGIN) => Judged {
                     verdict: if delay <= limit { Verdict::Pass } else { Verdict::Fail },
                     margin: Some(delay - limit),
+                    pushout,
                 },
                 // near the metastable point Q captures but resolves after its
                 // window; that is a late arrival and fails, not a broken step
-                _ => Judged { verdict: Verdict::Fail, margin: None },
+                _ => Judged { verdict: Verdict::Fail, margin: None, pushout: None },
             }
         }
         Rule::Keep => {
-            let held = delay.is_none() && within(end, old, vdd, RAIL_MARGIN);
-            Judged { verdict: if held { Verdict::Pass } else { Verdict::Fail }, margin: None }
+            // a master near its metastable point can lift Q well off its rail
+            // and let it fall back, so the whole window is judged
+            let held = delay.is_none() && within(extreme, old, vdd, RAIL_MARGIN) && within(end, old, vdd, RAIL_MARGIN);
+            Judged { verdict: if held { Verdict::Pass } else { Verdict::Fail }, margin: None, pushout }
         }
     };
     Ok(judged)
@@ -540,10 +552,10 @@ mod tests {
 
         fn observe(&self, x: f64) -> Observed {
             if x <= self.capture {
-                return Observed { before: 0.0, end: 0.0, delay: None };
+                return Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None };
             }
             let delay = SETTLED + TAU * (1.0 + self.scale / (x - self.capture)).ln();
-            Observed { before: 0.0, end: VDD, delay: Some(delay) }
+            Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(delay) }
         }
 
         fn judge(&self, x: f64) -> Judged {
@@ -552,15 +564,15 @@ mod tests {
     }
 
     fn pass() -> Judged {
-        Judged { verdict: Verdict::Pass, margin: None }
+        Judged { verdict: Verdict::Pass, margin: None, pushout: None }
     }
 
     fn fail() -> Judged {
-        Judged { verdict: Verdict::Fail, margin: None }
+        Judged { verdict: Verdict::Fail, margin: None, pushout: None }
     }
 
     fn margin(verdict: Verdict, margin: f64) -> Judged {
-        Judged { verdict, margin: Some(margin) }
+        Judged { verdict, margin: Some(margin), pushout: Some(margin + DEGRADE * SETTLED) }
     }
 
     // hands each round back in reverse, since any order must do
@@ -650,8 +662,8 @@ mod tests {
         let edge = 40e-12;
         let hold = |x: f64| {
             let observed = match x >= edge {
-                true => Observed { before: VDD, end: VDD, delay: None },
-                false => Observed { before: VDD, end: 0.0, delay: Some(150e-12) },
+                true => Observed { before: VDD, end: VDD, extreme: VDD, delay: None },
+                false => Observed { before: VDD, end: 0.0, extreme: 0.0, delay: Some(150e-12) },
             };
             judge(Rule::Keep, 1, VDD, None, &observed).unwrap()
         };
@@ -709,7 +721,7 @@ mod tests {
     #[test]
     fn setup_passes_within_ten_percent() {
         let arrive = |delay: f64| {
-            let observed = Observed { before: 0.0, end: VDD, delay: Some(delay) };
+            let observed = Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(delay) };
             judge(Rule::Arrive, 0, VDD, Some(200e-12), &observed).unwrap()
         };
         let inside = arrive(219.9e-12);
@@ -719,7 +731,7 @@ mod tests {
         assert_eq!(outside.verdict, Verdict::Fail);
         assert!((outside.margin.unwrap() - 0.1e-12).abs() < 1e-18);
 
-        let never = Observed { before: 0.0, end: 0.0, delay: None };
+        let never = Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None };
         assert_eq!(judge(Rule::Arrive, 0, VDD, Some(200e-12), &never).unwrap(), fail());
         assert!(judge(Rule::Arrive, 0, VDD, None, &never).is_err());
         assert!(judge(Rule::Arrive, 0, VDD, Some(0.0), &never).is_err());
@@ -729,17 +741,17 @@ mod tests {
     fn hold_captures_within_ten_percent() {
         // a hold step judges the capture of the old D, from Q at 1, by the same rule as setup
         let rule = rule(Storage::FlipFlop, CheckKind::Hold).unwrap();
-        let capture = |delay: f64| judge(rule, 1, VDD, Some(240e-12), &Observed { before: VDD, end: 0.0, delay: Some(delay) }).unwrap().verdict;
+        let capture = |delay: f64| judge(rule, 1, VDD, Some(240e-12), &Observed { before: VDD, end: 0.0, extreme: 0.0, delay: Some(delay) }).unwrap().verdict;
         assert_eq!(capture(263.9e-12), Verdict::Pass);
         assert_eq!(capture(264.1e-12), Verdict::Fail);
-        let stayed = Observed { before: VDD, end: VDD, delay: None };
+        let stayed = Observed { before: VDD, end: VDD, extreme: VDD, delay: None };
         assert_eq!(judge(rule, 1, VDD, Some(240e-12), &stayed).unwrap().verdict, Verdict::Fail);
     }
 
     #[test]
     fn removal_passes_only_when_the_output_stays() {
         let keep = |end: f64, delay: Option<f64>| {
-            judge(Rule::Keep, 0, VDD, None, &Observed { before: 0.0, end, delay }).unwrap().verdict
+            judge(Rule::Keep, 0, VDD, None, &Observed { before: 0.0, end, extreme: end, delay }).unwrap().verdict
         };
         assert_eq!(keep(0.0, None), Verdict::Pass);
         assert_eq!(keep(VDD, Some(180e-12)), Verdict::Fail);
@@ -747,13 +759,33 @@ mod tests {
         assert_eq!(keep(0.11 * VDD, None), Verdict::Fail);
         assert_eq!(keep(0.09 * VDD, None), Verdict::Pass);
 
-        let held = judge(Rule::Keep, 1, VDD, Some(200e-12), &Observed { before: VDD, end: VDD, delay: None }).unwrap();
+        let held = judge(Rule::Keep, 1, VDD, Some(200e-12), &Observed { before: VDD, end: VDD, extreme: VDD, delay: None }).unwrap();
         assert_eq!(held, pass());
     }
 
     #[test]
+    fn a_kept_output_must_stay_near_its_rail_for_the_whole_window() {
+        // Q lifted by a metastable master and let fall back; the band is 0.18 V
+        let lifted = |extreme: f64| judge(Rule::Keep, 0, VDD, Some(200e-12), &Observed { before: 0.0, end: 0.0, extreme, delay: None }).unwrap().verdict;
+        assert_eq!(lifted(0.19), Verdict::Fail);
+        assert_eq!(lifted(0.17), Verdict::Pass);
+        assert_eq!(lifted(0.6), Verdict::Fail);
+
+        // the same from Q at 1, pulled down
+        let pulled = |extreme: f64| judge(Rule::Keep, 1, VDD, Some(200e-12), &Observed { before: VDD, end: VDD, extreme, delay: None }).unwrap().verdict;
+        assert_eq!(pulled(VDD - 0.19), Verdict::Fail);
+        assert_eq!(pulled(VDD - 0.17), Verdict::Pass);
+
+        // a keep step whose output moved and settled still reports its pushout
+        let moved = judge(Rule::Keep, 0, VDD, Some(200e-12), &Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(230e-12) }).unwrap();
+        assert_eq!(moved.verdict, Verdict::Fail);
+        assert!((moved.pushout.unwrap() - 30e-12).abs() < 1e-18);
+        assert_eq!(moved.margin, None);
+    }
+
+    #[test]
     fn each_sample_is_judged_against_its_own_settled_delay() {
-        let observed = Observed { before: 0.0, end: VDD, delay: Some(225e-12) };
+        let observed = Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(225e-12) };
         let verdict = |settled: f64| judge(Rule::Arrive, 0, VDD, Some(settled), &observed).unwrap().verdict;
 
         let forward = [verdict(200e-12), verdict(240e-12)];
@@ -765,16 +797,16 @@ mod tests {
     #[test]
     fn a_late_capture_fails_rather_than_errs() {
         // 0.1 ps above the metastable point: Q crossed at 381 ps, still short of 1.62 V at the window's end
-        let observed = Observed { before: 0.0, end: 1.1, delay: Some(381e-12) };
+        let observed = Observed { before: 0.0, end: 1.1, extreme: 1.1, delay: Some(381e-12) };
         assert_eq!(judge(Rule::Arrive, 0, 1.8, Some(207e-12), &observed).unwrap(), fail());
     }
 
     #[test]
     fn an_output_off_its_rail_before_the_step_is_an_error() {
-        let observed = Observed { before: 0.3, end: VDD, delay: Some(205e-12) };
+        let observed = Observed { before: 0.3, end: VDD, extreme: VDD, delay: Some(205e-12) };
         assert!(judge(Rule::Arrive, 0, VDD, Some(200e-12), &observed).is_err());
         assert!(judge(Rule::Keep, 0, VDD, None, &observed).is_err());
-        let high = Observed { before: 1.5, end: VDD, delay: None };
+        let high = Observed { before: 1.5, end: VDD, extreme: VDD, delay: None };
         assert!(judge(Rule::Keep, 1, VDD, None, &high).is_err());
     }
 
@@ -821,10 +853,12 @@ mod tests {
 
     #[test]
     fn garbled_input_is_refused() {
-        let at_rail = Observed { before: 0.0, end: VDD, delay: Some(205e-12) };
+        let at_rail = Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(205e-12) };
         let nan_delay = Observed { delay: Some(f64::NAN), ..at_rail };
         let nan_before = Observed { before: f64::NAN, ..at_rail };
         let infinite_end = Observed { end: f64::INFINITY, ..at_rail };
+        let nan_extreme = Observed { extreme: f64::NAN, ..at_rail };
+        assert!(judge(Rule::Keep, 0, VDD, None, &nan_extreme).is_err());
         assert!(judge(Rule::Arrive, 0, VDD, Some(200e-12), &nan_delay).is_err());
         assert!(judge(Rule::Arrive, 0, VDD, Some(200e-12), &nan_before).is_err());
         assert!(judge(Rule::Keep, 0, VDD, None, &infinite_end).is_err());

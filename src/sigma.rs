@@ -454,7 +454,7 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
     let cell = &nominal.cell;
     let statistics = &nominal.statistics;
     let setting = nominal.setting()?;
-    let checker = Checker { setting: &setting, windows: &nominal.windows, storage: constraint::storage(cell)? };
+    let checker = Checker::new(&setting, &nominal.windows, constraint::storage(cell)?);
     let mut points = Vec::new();
     let mut tables = Vec::new();
     // every arc the library searches, whether or not its sigma tables are
