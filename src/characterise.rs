@@ -10,7 +10,7 @@ use crate::error::{Error, Result};
 use crate::kit::{section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header, Table as ReferenceTable};
 use crate::liberty::write::{self, CellModel, ConstraintGroup, ConstraintSigma, EdgeTables, LibraryHeader, SigmaGroup, Table, TimingGroup};
-use crate::constraint::{self, Checker, Models, Point, StudyCost};
+use crate::constraint::{self, Checker, Models, Point, SigmaGrid, StudyCost};
 use crate::search;
 use crate::measure::{self, DelayTables, EdgeResult};
 use crate::montecarlo::{self, CheckSet, Family, SampleSet, SigmaTables, Statistics};
@@ -319,8 +319,7 @@ fn characterise_checks(
     let corner = setting.corner;
     let checker = Checker::new(setting, windows, constraint::storage(cell)?);
     let statistics = Statistics::load(&request.statistics)?;
-    let axis = statistics.constraint.axis()?;
-    let points: Vec<Point> = constraint::table_points(cell, reference_tables, Some(&axis))?
+    let points: Vec<Point> = constraint::table_points(cell, reference_tables, Some(&statistics.constraint))?
         .into_iter()
         .filter(|point| {
             let arc = &cell.arcs[point.arc];
@@ -370,8 +369,8 @@ fn characterise_checks(
         }
         let grid = &statistics.constraint;
         let (picked, count) = match sample_set {
-            SampleSet::Library => (constraint::sigma_points(&points, &checker, &grid.sigma_grid, &grid.sigma_grid, None)?, statistics.samples.library),
-            SampleSet::Slice => (constraint::sigma_points(&points, &checker, &grid.slice.related, &grid.slice.constrained, Some(&grid.slice.timing_types))?, grid.slice.samples),
+            SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Corners)?, statistics.samples.library),
+            SampleSet::Slice => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.slice))?, grid.slice.samples),
             SampleSet::Check => return Err(Error::Kit("the check's samples belong to sigma-check".into())),
         };
         statistics.check_count(count).map_err(Error::Kit)?;
@@ -384,6 +383,7 @@ fn characterise_checks(
             .collect();
         let sigma_points: Vec<Point> = picked.iter().map(|&index| points[index].clone()).collect();
         let centres: Vec<f64> = picked.iter().map(|&index| results[index]).collect();
+        let references = picked.iter().map(|&index| tasks[index].reference()).collect::<Result<Vec<_>>>()?;
         let mut seeds = BTreeMap::new();
         for point in &sigma_points {
             seeds.insert(point.arc, statistics.seed(Family::Library, &cell.name, point.arc, corner_index, montecarlo::Purpose::Constraint)?);
@@ -391,7 +391,7 @@ fn characterise_checks(
         let mismatch = Runner::new(&request.build, request.jobs, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
         let models = Models { purpose: Purpose::Mismatch, seeds: &seeds };
         let sigma_name = format!("{}.{}.check-sigma", cell.name, corner.name);
-        let (tasks, cost) = constraint::sampled_study(&checker, &mismatch, &sigma_points, &centres, count, &models, &sigma_name)?;
+        let (tasks, cost) = constraint::sampled_study(&checker, &mismatch, &sigma_points, &references, count, &models, &sigma_name)?;
         let reduced = constraint::reduce_samples(&sigma_points, &tasks, count)?;
 
         writeln!(record).unwrap();

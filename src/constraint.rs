@@ -8,8 +8,9 @@ use crate::error::{Error, Result};
 use crate::kit::Purpose;
 use crate::measure::{self, at_level};
 use crate::run::{Output, Runner};
-use crate::search::{self, Bisection, CheckKind, Judged, Next, Observed, Rule, Search, Secant, Storage, Verdict};
+use crate::search::{self, Bisection, CheckKind, Curve, Judged, Next, Observed, Placed, Placing, Rule, Search, Secant, Storage, Verdict, DEGRADE};
 use crate::liberty::read::Table as ReferenceTable;
+use crate::montecarlo::{ConstraintSlice, ConstraintStatistics};
 use crate::liberty::write::{ConstraintGroup, Table};
 use crate::window::Windows;
 
@@ -30,8 +31,8 @@ pub const NARROWEST_PULSE: f64 = 1e-12;
 
 /// Time step ceilings of search steps and settled-delay transients, as
 /// chosen by the step survey (doc: Constraints and pulse widths, Step).
-pub const STEP_CEILING: Ceiling = Ceiling::Edge;
-pub const SETTLE_CEILING: Ceiling = Ceiling::Edge;
+pub const STEP_CEILING: Ceiling = Ceiling::Fixed(5e-12);
+pub const SETTLE_CEILING: Ceiling = Ceiling::Fixed(5e-12);
 
 pub fn check_kind(arc: &Arc) -> Result<CheckKind> {
     let timing = arc.timing_type.as_str();
@@ -417,8 +418,9 @@ pub struct Task {
     pub settled: Option<f64>,
     pub search: Option<Box<dyn Search + Send>>,
     pub result: Option<f64>,
+    /// transients run, the settled one included
     pub steps: usize,
-    tried: Vec<(f64, Judged)>,
+    pub tried: Vec<(f64, Judged)>,
 }
 
 impl Task {
@@ -428,6 +430,45 @@ impl Task {
 
     fn known(&self, x: f64) -> Option<Judged> {
         self.tried.iter().find(|(value, _)| *value == x).map(|(_, judged)| *judged)
+    }
+
+    /// A closed search, for placing others on its curve.
+    pub fn reference(&self) -> Result<Reference> {
+        match (self.result, self.settled) {
+            (Some(result), Some(settled)) => Ok(Reference { rule: self.rule, result, settled, tried: self.tried.clone() }),
+            _ => Err(Error::Search(format!("point {} has no closed search to place others on", self.point))),
+        }
+    }
+}
+
+/// A closed search whose steps place other searches.
+#[derive(Debug, Clone)]
+pub struct Reference {
+    pub rule: Rule,
+    pub result: f64,
+    pub settled: f64,
+    pub tried: Vec<(f64, Judged)>,
+}
+
+impl Reference {
+    /// A search of `task` placed on this one's curve, moved by `shift`;
+    /// without a curve to read, a secant from the moved result.
+    pub fn place(&self, task: &Task, checker: &Checker, point: &Point, shift: f64) -> Result<Box<dyn Search + Send>> {
+        let settled = task.settled.ok_or_else(|| Error::Search(format!("point {} is placed before its settled delay", task.point)))?;
+        let Some(curve) = Curve::fit(self.rule, &self.tried, DEGRADE * self.settled) else {
+            return Ok(Box::new(Secant::new(self.result + shift)?));
+        };
+        let placing = Placing {
+            curve,
+            rule: self.rule,
+            reference: self.result,
+            reference_limit: DEGRADE * self.settled,
+            shift,
+            limit: DEGRADE * settled,
+            assumed: checker.bracket(point)?,
+            known: task.tried.clone(),
+        };
+        Ok(Box::new(Placed::new(placing)?))
     }
 }
 
@@ -446,15 +487,28 @@ impl Start for Nominal {
     }
 }
 
-/// Monte Carlo searches start at the nominal result of their point.
+/// Monte Carlo searches are placed on the nominal curve of their point.
 pub struct Sampled {
-    pub centres: Vec<f64>,
+    pub references: Vec<Reference>,
 }
 
 impl Start for Sampled {
-    fn start(&self, task: &Task, _checker: &Checker, _point: &Point) -> Result<Box<dyn Search + Send>> {
-        let centre = *self.centres.get(task.point).ok_or_else(|| Error::Search(format!("no nominal result for point {}", task.point)))?;
-        Ok(Box::new(Secant::new(centre)?))
+    fn start(&self, task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
+        let reference = self.references.get(task.point).ok_or_else(|| Error::Search(format!("no nominal search for point {}", task.point)))?;
+        reference.place(task, checker, point, 0.0)
+    }
+}
+
+/// Table points placed on a neighbour's curve at a predicted offset.
+pub struct Predicted {
+    /// by point, the neighbour and the shift from its result
+    pub placements: BTreeMap<usize, (Reference, f64)>,
+}
+
+impl Start for Predicted {
+    fn start(&self, task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
+        let (reference, shift) = self.placements.get(&task.point).ok_or_else(|| Error::Search(format!("no neighbour placed point {}", task.point)))?;
+        reference.place(task, checker, point, *shift)
     }
 }
 
@@ -477,6 +531,15 @@ pub struct StudyCost {
 }
 
 impl StudyCost {
+    pub fn merge(&mut self, other: StudyCost) {
+        self.rounds += other.rounds;
+        self.decks += other.decks;
+        self.sessions += other.sessions;
+        self.transients += other.transients;
+        self.core_seconds += other.core_seconds;
+        self.hashes.extend(other.hashes);
+    }
+
     fn add(&mut self, output: &Output, name: &str) {
         self.decks += 1;
         self.sessions += output.sessions;
@@ -515,6 +578,7 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
         task.settled = Some(delay);
         let judged = search::judge(task.rule, task.old, vdd, task.settled, &observed)?;
         task.tried.push((*x, judged));
+        task.steps += 1;
         task.search = Some(start.start(task, checker, point)?);
     }
 
@@ -559,6 +623,9 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
         for (index, x, judged) in known {
             answers.entry(index).or_default().push((x, judged));
         }
+        for (index, _, _) in &requests {
+            tasks[*index].steps += 1;
+        }
         for ((index, x, _), result) in requests.iter().zip(results) {
             let task = &tasks[*index];
             let point = &points[task.point];
@@ -570,8 +637,8 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
         for (index, results) in answers {
             let task = &mut tasks[index];
             let label = task_label(checker, &points[task.point], task)?;
-            task.tried.extend(results.iter().copied());
-            task.steps += results.len();
+            let new: Vec<(f64, Judged)> = results.iter().copied().filter(|(x, _)| task.known(*x).is_none()).collect();
+            task.tried.extend(new);
             task.search.as_mut().unwrap().record(&results).map_err(|error| Error::Search(format!("{}.round{} decks, {}: {}", name, round, label, error)))?;
         }
     }
@@ -718,10 +785,11 @@ fn run_round(
 }
 
 /// Every table point of the cell's check arcs, related pin transition first
-/// and constrained pin transition second: on `axis` where one is given, and
-/// on the reference library's grids otherwise. The reference table must
-/// exist either way, with the template variables that are read.
-pub fn table_points(cell: &crate::cell::Cell, tables: &[ReferenceTable], axis: Option<&[f64]>) -> Result<Vec<Point>> {
+/// and constrained pin transition second: on the kit's axes with the grid's
+/// added points where a grid is given, and on the kit's alone otherwise. The
+/// reference table must exist either way, with the template variables that
+/// are read.
+pub fn table_points(cell: &crate::cell::Cell, tables: &[ReferenceTable], grid: Option<&ConstraintStatistics>) -> Result<Vec<Point>> {
     let mut points = Vec::new();
     for (arc_index, arc) in cell.arcs.iter().enumerate() {
         if arc.kind == ArcKind::Delay {
@@ -733,8 +801,14 @@ pub fn table_points(cell: &crate::cell::Cell, tables: &[ReferenceTable], axis: O
                 .iter()
                 .find(|table| table.pin == arc.pin && table.related_pin == arc.related_pin && table.timing_type == arc.timing_type && table.kind == kind)
                 .ok_or_else(|| Error::Kit(format!("the reference library has no {} table for {}", kind, arc.label())))?;
-            let (related, constrained) = match (constraint_axes(table, arc)?, axis) {
-                ((_, shipped), Some(axis)) => (axis.to_vec(), shipped.map(|_| axis.to_vec())),
+            let (related, constrained) = match (constraint_axes(table, arc)?, grid) {
+                ((related, constrained), Some(grid)) => {
+                    let constrained = match constrained {
+                        Some(axis) => Some(grid.axis(&arc.timing_type, &axis)?),
+                        None => None,
+                    };
+                    (grid.axis(&arc.timing_type, &related)?, constrained)
+                }
                 (shipped, None) => shipped,
             };
             for (index_1, &related_transition) in related.iter().enumerate() {
@@ -764,30 +838,115 @@ fn constraint_axes(table: &ReferenceTable, arc: &Arc) -> Result<(Vec<f64>, Optio
     }
 }
 
-/// Nominal constraint of every point, by a halving search each.
+/// Nominal constraint of every point, in two waves. The first row and
+/// column of each table, and both ends of a pulse width's axis, are halving
+/// searches. Every other point is placed on the curve of the first point in
+/// its row, at the offset that the first row gives its column, or for a
+/// pulse width at the value drawn between its ends.
 pub fn nominal_study(checker: &Checker, runner: &Runner, points: &[Point], models: &Models, name: &str) -> Result<(Vec<Task>, StudyCost)> {
     let mut tasks = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let old = *checker.arc(point)?.1.before.values().next().unwrap();
         tasks.push(Task::new(index, None, checker.rule(point)?, old));
     }
-    let cost = run_tasks(checker, runner, points, &mut tasks, &Nominal, models, name)?;
+    let neighbours = predictions(points, &checker.setting.cell.arcs)?;
+
+    // first wave
+    let first: Vec<usize> = (0..points.len()).filter(|index| !neighbours.contains_key(index)).collect();
+    let mut wave: Vec<Task> = first.iter().map(|&index| std::mem::replace(&mut tasks[index], Task::new(index, None, Rule::Arrive, 0))).collect();
+    let mut cost = run_tasks(checker, runner, points, &mut wave, &Nominal, models, name)?;
+    for task in wave {
+        let index = task.point;
+        tasks[index] = task;
+    }
+    if neighbours.is_empty() {
+        return Ok((tasks, cost));
+    }
+
+    // second wave
+    let mut placements = BTreeMap::new();
+    for (&index, prediction) in &neighbours {
+        let result = |at: usize| tasks[at].result.ok_or_else(|| Error::Search(format!("point {} has no first-wave result", at)));
+        let (reference, shift) = match *prediction {
+            Prediction::Row { row, column, corner } => (row, result(column)? - result(corner)?),
+            Prediction::Between { near, low, high, share } => {
+                let value = result(low)? + share * (result(high)? - result(low)?);
+                (near, value - result(near)?)
+            }
+        };
+        placements.insert(index, (tasks[reference].reference()?, shift));
+    }
+    let second: Vec<usize> = neighbours.keys().copied().collect();
+    let mut wave: Vec<Task> = second.iter().map(|&index| std::mem::replace(&mut tasks[index], Task::new(index, None, Rule::Arrive, 0))).collect();
+    let placed = run_tasks(checker, runner, points, &mut wave, &Predicted { placements }, models, &format!("{}.placed", name))?;
+    for task in wave {
+        let index = task.point;
+        tasks[index] = task;
+    }
+    cost.merge(placed);
     Ok((tasks, cost))
 }
 
-/// Every sample's constraint at every point, by a secant search from the
-/// point's nominal result.
+/// How a second-wave point is predicted from first-wave ones.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Prediction {
+    /// on the curve of `row`, the first point of its row, moved by the
+    /// offset of `column` from `corner` along the first row
+    Row { row: usize, column: usize, corner: usize },
+    /// a pulse width between its ends, on the curve of the nearer
+    Between { near: usize, low: usize, high: usize, share: f64 },
+}
+
+/// The second-wave points of a set and how each is predicted; a point
+/// whose neighbours are not all in the set is in the first wave.
+pub fn predictions(points: &[Point], arcs: &[Arc]) -> Result<BTreeMap<usize, Prediction>> {
+    let mut at: BTreeMap<(usize, usize, usize, usize), usize> = BTreeMap::new();
+    for (index, point) in points.iter().enumerate() {
+        at.insert((point.arc, point.check, point.index_1, point.index_2), index);
+    }
+    let mut predicted = BTreeMap::new();
+    for (index, point) in points.iter().enumerate() {
+        let key = |index_1: usize, index_2: usize| at.get(&(point.arc, point.check, index_1, index_2)).copied();
+        let arc = arcs.get(point.arc).ok_or_else(|| Error::Kit(format!("no arc {} for a table point", point.arc)))?;
+        match arc.kind {
+            ArcKind::Pulse => {
+                let last = points.iter().filter(|other| other.arc == point.arc && other.check == point.check).map(|other| other.index_1).max().unwrap_or(0);
+                if point.index_1 == 0 || point.index_1 == last {
+                    continue;
+                }
+                if let (Some(low), Some(high)) = (key(0, 0), key(last, 0)) {
+                    let span = points[high].related - points[low].related;
+                    let share = (point.related - points[low].related) / span;
+                    let near = if share <= 0.5 { low } else { high };
+                    predicted.insert(index, Prediction::Between { near, low, high, share });
+                }
+            }
+            _ => {
+                if point.index_1 == 0 || point.index_2 == 0 {
+                    continue;
+                }
+                if let (Some(row), Some(column), Some(corner)) = (key(point.index_1, 0), key(0, point.index_2), key(0, 0)) {
+                    predicted.insert(index, Prediction::Row { row, column, corner });
+                }
+            }
+        }
+    }
+    Ok(predicted)
+}
+
+/// Every sample's constraint at every point, each placed on the nominal
+/// curve of its point.
 pub fn sampled_study(
     checker: &Checker,
     runner: &Runner,
     points: &[Point],
-    centres: &[f64],
+    references: &[Reference],
     samples: usize,
     models: &Models,
     name: &str,
 ) -> Result<(Vec<Task>, StudyCost)> {
-    if centres.len() != points.len() {
-        return Err(Error::Search(format!("{} nominal results for {} points", centres.len(), points.len())));
+    if references.len() != points.len() {
+        return Err(Error::Search(format!("{} nominal searches for {} points", references.len(), points.len())));
     }
     let mut tasks = Vec::new();
     for sample in 0..samples {
@@ -796,7 +955,7 @@ pub fn sampled_study(
             tasks.push(Task::new(index, Some(sample), checker.rule(point)?, old));
         }
     }
-    let start = Sampled { centres: centres.to_vec() };
+    let start = Sampled { references: references.to_vec() };
     let cost = run_tasks(checker, runner, points, &mut tasks, &start, models, name)?;
     Ok((tasks, cost))
 }
@@ -809,19 +968,59 @@ pub fn storage(cell: &crate::cell::Cell) -> Result<Storage> {
     }
 }
 
-/// Sigma points of a check's table: the kept indices on each axis.
-pub fn sigma_points(points: &[Point], checker: &Checker, related: &[usize], constrained: &[usize], timing_types: Option<&[String]>) -> Result<Vec<usize>> {
+/// Where a study takes constraint sigma.
+#[derive(Debug, Clone, Copy)]
+pub enum SigmaGrid<'a> {
+    /// the corners of every table, the ends of a pulse width's axis
+    Corners,
+    /// these timing types at these transitions, each a point of its table
+    Slice(&'a ConstraintSlice),
+}
+
+/// Sigma points of the check tables, as indices into `points`.
+pub fn sigma_points(points: &[Point], arcs: &[Arc], grid: SigmaGrid) -> Result<Vec<usize>> {
+    let mut last: BTreeMap<(usize, usize), (usize, usize)> = BTreeMap::new();
+    for point in points {
+        let entry = last.entry((point.arc, point.check)).or_default();
+        *entry = (entry.0.max(point.index_1), entry.1.max(point.index_2));
+    }
     let mut picked = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let (arc, _) = checker.arc(point)?;
-        if let Some(types) = timing_types {
-            if !types.iter().any(|name| *name == arc.timing_type) {
+        let arc = arcs.get(point.arc).ok_or_else(|| Error::Kit(format!("no arc {} for a sigma point", point.arc)))?;
+        let pulse = arc.kind == ArcKind::Pulse;
+        let kept = match grid {
+            SigmaGrid::Corners => {
+                let (last_1, last_2) = last[&(point.arc, point.check)];
+                (point.index_1 == 0 || point.index_1 == last_1) && (pulse || point.index_2 == 0 || point.index_2 == last_2)
+            }
+            SigmaGrid::Slice(slice) => {
+                slice.timing_types.iter().any(|name| *name == arc.timing_type)
+                    && ConstraintStatistics::listed(&slice.related_ns, point.related)
+                    && (pulse || ConstraintStatistics::listed(&slice.constrained_ns, point.constrained))
+            }
+        };
+        if kept {
+            picked.push(index);
+        }
+    }
+    // every slice transition must be a point of each table it names
+    if let SigmaGrid::Slice(slice) = grid {
+        for (&(arc_index, check), _) in &last {
+            let arc = &arcs[arc_index];
+            if !slice.timing_types.iter().any(|name| *name == arc.timing_type) {
                 continue;
             }
-        }
-        let column_kept = arc.kind == ArcKind::Pulse || constrained.contains(&point.index_2);
-        if related.contains(&point.index_1) && column_kept {
-            picked.push(index);
+            let mine: Vec<&Point> = points.iter().filter(|point| point.arc == arc_index && point.check == check).collect();
+            for &value in &slice.related_ns {
+                if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.related)) {
+                    return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the related axis of {}", value, arc.label())));
+                }
+            }
+            for &value in slice.constrained_ns.iter().filter(|_| arc.kind != ArcKind::Pulse) {
+                if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.constrained)) {
+                    return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the constrained axis of {}", value, arc.label())));
+                }
+            }
         }
     }
     Ok(picked)
@@ -1004,5 +1203,72 @@ mod tests {
         // a point short fails
         let refs: Vec<&Point> = points[..3].iter().collect();
         assert!(grid_table(&refs, &[3.0, 2.0, 1.0]).is_err());
+    }
+
+    fn dfrtp_2() -> crate::cell::Cell {
+        crate::cell::Cell::load(Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap()
+    }
+
+    // a 3 by 3 setup table and a 4-point pulse width, both with unequal transitions
+    fn setup_and_pulse(cell: &crate::cell::Cell) -> Vec<Point> {
+        let setup = cell.arcs.iter().position(|arc| arc.timing_type == "setup_rising").unwrap();
+        let pulse = cell.arcs.iter().position(|arc| arc.kind == ArcKind::Pulse).unwrap();
+        let axis = [0.01e-9, 0.5e-9, 1.5e-9];
+        let mut points = Vec::new();
+        for (i, &related) in axis.iter().enumerate() {
+            for (j, &constrained) in axis.iter().enumerate() {
+                points.push(point(setup, 0, i, j, related, constrained));
+            }
+        }
+        for (i, &related) in [0.01e-9, 0.1e-9, 1.0e-9, 1.5e-9].iter().enumerate() {
+            points.push(point(pulse, 0, i, 0, related, related));
+        }
+        points
+    }
+
+    #[test]
+    fn the_first_row_and_column_place_the_rest_of_a_table() {
+        let cell = dfrtp_2();
+        let points = setup_and_pulse(&cell);
+        let predicted = predictions(&points, &cell.arcs).unwrap();
+        // the 2 by 2 inner block of the table and the 2 inner pulse widths
+        assert_eq!(predicted.keys().copied().collect::<Vec<_>>(), [4, 5, 7, 8, 10, 11]);
+        assert_eq!(predicted[&5], Prediction::Row { row: 3, column: 2, corner: 0 });
+        assert_eq!(predicted[&7], Prediction::Row { row: 6, column: 1, corner: 0 });
+        match predicted[&10] {
+            Prediction::Between { near, low, high, share } => {
+                assert_eq!((near, low, high), (9, 9, 12));
+                assert!((share - 0.09 / 1.49).abs() < 1e-12);
+            }
+            other => panic!("{:?}", other),
+        }
+        match predicted[&11] {
+            Prediction::Between { near, .. } => assert_eq!(near, 12),
+            other => panic!("{:?}", other),
+        }
+        // a point whose row start is missing stays in the first wave
+        let partial: Vec<Point> = points.iter().filter(|point| !(point.index_1 == 1 && point.index_2 == 0 && point.arc != points[9].arc)).cloned().collect();
+        let predicted = predictions(&partial, &cell.arcs).unwrap();
+        assert!(!predicted.values().any(|prediction| matches!(prediction, Prediction::Row { row, .. } if partial[*row].index_1 == 1)));
+        assert_eq!(predicted.len(), 4);
+        let mut stray = points.clone();
+        stray[0].arc = 99;
+        assert!(predictions(&stray, &cell.arcs).is_err());
+    }
+
+    #[test]
+    fn constraint_sigma_lies_on_table_corners_or_the_slice_points() {
+        let cell = dfrtp_2();
+        let points = setup_and_pulse(&cell);
+        let corners = sigma_points(&points, &cell.arcs, SigmaGrid::Corners).unwrap();
+        assert_eq!(corners, [0, 2, 6, 8, 9, 12]);
+        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01] };
+        assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&slice)).unwrap(), [0, 6]);
+        // a slice transition that is not on the table's axis
+        let off = ConstraintSlice { related_ns: vec![0.01, 1.0], ..slice.clone() };
+        let error = sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&off)).unwrap_err();
+        assert!(error.to_string().contains("1 ns is not a point of the related axis"), "{}", error);
+        let off = ConstraintSlice { constrained_ns: vec![0.25], ..slice };
+        assert!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&off)).is_err());
     }
 }

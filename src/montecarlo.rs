@@ -76,17 +76,20 @@ pub struct Statistics {
     pub constraint: ConstraintStatistics,
 }
 
-/// Sigma grids, sample counts and check points of constraint and pulse-width
+/// Grids, sample counts and check points of constraint and pulse-width
 /// tables. Points are (related, constrained) transitions in ns; a pulse
-/// width reads the first of each.
+/// width reads the first of each. A table's axes are the kit's own, read
+/// from its reference table, with the added points merged in, and its sigma
+/// lies on the table's corners.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintStatistics {
-    /// transitions in ns of both axes of every constraint table, and of the
-    /// one axis of a pulse width
-    pub grid_ns: Vec<f64>,
-    /// indices of that axis that the sigma grid keeps
-    pub sigma_grid: Vec<usize>,
+    /// transitions in ns added to both axes of every constraint table, and
+    /// to the one axis of a pulse width
+    pub added_ns: Vec<f64>,
+    /// further points of some tables, by timing type
+    #[serde(default)]
+    pub table: Vec<TablePoints>,
     pub slice: ConstraintSlice,
     /// the independent sigma check, off the sigma grid in both axes
     pub check_points: Vec<[f64; 2]>,
@@ -96,6 +99,36 @@ pub struct ConstraintStatistics {
     /// because their tables missed the off-grid check
     #[serde(default)]
     pub left_out: Vec<LeftOut>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TablePoints {
+    pub timing_type: String,
+    pub added_ns: Vec<f64>,
+    pub reason: String,
+}
+
+/// Two transitions closer than this share of the larger are one point.
+const SAME_POINT: f64 = 1e-6;
+
+fn same_point(a: f64, b: f64) -> bool {
+    (a - b).abs() <= SAME_POINT * a.abs().max(b.abs())
+}
+
+/// The written axis must hold every point of the kit's, because the tables
+/// are compared with the kit's at the kit's own points.
+pub fn holds_kit_points(written: &[f64], kit: &[f64]) -> Result<()> {
+    for (index, &point) in kit.iter().enumerate() {
+        if !written.iter().any(|&value| same_point(value, point)) {
+            return Err(Error::Kit(format!("the written axis {:?} ns lacks the kit's index {} at {} ns", ns(written), index, point * 1e9)));
+        }
+    }
+    Ok(())
+}
+
+fn ns(axis: &[f64]) -> Vec<f64> {
+    axis.iter().map(|t| (t * 1e15).round() / 1e6).collect()
 }
 
 /// Which constraint arcs a build searches.
@@ -116,18 +149,33 @@ impl CheckSet {
 }
 
 impl ConstraintStatistics {
-    /// The grid axis in seconds; it must rise strictly.
-    pub fn axis(&self) -> Result<Vec<f64>> {
-        let axis: Vec<f64> = self.grid_ns.iter().map(|ns| ns * 1e-9).collect();
-        if axis.len() < 2 || axis.iter().any(|t| !t.is_finite() || *t <= 0.0) || axis.windows(2).any(|pair| pair[1] <= pair[0]) {
-            return Err(Error::Kit(format!("constraint grid {:?} ns does not rise strictly", self.grid_ns)));
+    /// An axis of a table of this timing type: the kit's points and the
+    /// added ones, rising, in seconds. Every added point must be positive
+    /// and finite, and the kit's axis must rise strictly.
+    pub fn axis(&self, timing_type: &str, kit: &[f64]) -> Result<Vec<f64>> {
+        let rising = |axis: &[f64]| axis.len() >= 2 && axis.iter().all(|t| t.is_finite() && *t > 0.0) && axis.windows(2).all(|pair| pair[1] > pair[0]);
+        if !rising(kit) {
+            return Err(Error::Kit(format!("the kit's constraint axis {:?} ns does not rise strictly", ns(kit))));
         }
-        for &index in self.sigma_grid.iter().chain(&self.slice.related).chain(&self.slice.constrained) {
-            if index >= axis.len() {
-                return Err(Error::Kit(format!("sigma index {} is past the {} entries of the constraint grid", index, axis.len())));
+        let own = self.table.iter().filter(|table| table.timing_type == timing_type).flat_map(|table| table.added_ns.iter());
+        let mut axis = kit.to_vec();
+        for &point in self.added_ns.iter().chain(own) {
+            if !point.is_finite() || point <= 0.0 {
+                return Err(Error::Kit(format!("added constraint point {} ns is not a positive transition", point)));
+            }
+            let point = point * 1e-9;
+            if !axis.iter().any(|&value| same_point(value, point)) {
+                axis.push(point);
             }
         }
+        axis.sort_by(f64::total_cmp);
+        holds_kit_points(&axis, kit)?;
         Ok(axis)
+    }
+
+    /// Whether a transition in seconds is one of the listed ones in ns.
+    pub fn listed(list: &[f64], transition: f64) -> bool {
+        list.iter().any(|&value| same_point(value * 1e-9, transition))
     }
 
     /// Whether a build of this set searches an arc. A left-out arc is
@@ -147,14 +195,14 @@ impl ConstraintStatistics {
 }
 
 /// What the CI slice characterises of constraints: these timing types, and
-/// their sigma at these indices.
+/// their sigma at these transitions in ns, each a point of the table's axis.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintSlice {
     pub samples: usize,
     pub timing_types: Vec<String>,
-    pub related: Vec<usize>,
-    pub constrained: Vec<usize>,
+    pub related_ns: Vec<f64>,
+    pub constrained_ns: Vec<f64>,
 }
 
 #[derive(Debug, Clone, Copy, Deserialize)]
@@ -388,9 +436,9 @@ mod tests {
             check_point: vec![CheckPoint { transition_ns: 0.122474, load_pf: 0.012694 }],
             left_out: vec![LeftOut { arc: "a/CLK-Q-rising_edge".into(), reason: "r".into() }],
             constraint: ConstraintStatistics {
-                grid_ns: vec![0.01, 0.5, 1.5],
-                sigma_grid: vec![0, 2],
-                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related: vec![0, 2], constrained: vec![0] },
+                added_ns: vec![0.1, 1.0],
+                table: vec![TablePoints { timing_type: "recovery_rising".into(), added_ns: vec![0.75, 0.5], reason: "r".into() }],
+                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01] },
                 check_points: vec![[0.25, 1.0]],
                 off_grid: vec![[0.25, 0.25]],
                 left_out: Vec::new(),
@@ -403,21 +451,40 @@ mod tests {
         let mut s = statistics();
         // purpose 1 is the next stride of the same slot
         assert_eq!(s.seed(Family::Library, "b", 1, 2, Purpose::Constraint).unwrap(), 100_000_000 + 849 * 10_000);
-        let axis = s.constraint.axis().unwrap();
-        assert!(axis.iter().zip([0.01e-9, 0.5e-9, 1.5e-9]).all(|(found, expected)| (found - expected).abs() < 1e-21) && axis.len() == 3);
+        let kit = [0.01e-9, 0.5e-9, 1.5e-9];
+        let close = |found: &[f64], expected: &[f64]| found.len() == expected.len() && found.iter().zip(expected).all(|(a, b)| (a - b * 1e-9).abs() < 1e-21);
+        assert!(close(&s.constraint.axis("setup_rising", &kit).unwrap(), &[0.01, 0.1, 0.5, 1.0, 1.5]));
+        // a table's own points, one of them the kit's already
+        assert!(close(&s.constraint.axis("recovery_rising", &kit).unwrap(), &[0.01, 0.1, 0.5, 0.75, 1.0, 1.5]));
         assert!(s.constraint.writes(CheckSet::Slice, "a", "CLK-D-setup_rising", "setup_rising"));
         assert!(!s.constraint.searches(CheckSet::Slice, "hold_rising"));
         assert!(s.constraint.writes(CheckSet::Library, "a", "CLK-D-hold_rising", "hold_rising"));
         s.constraint.left_out.push(LeftOut { arc: "a/CLK-D-hold_rising".into(), reason: "r".into() });
         assert!(!s.constraint.writes(CheckSet::Library, "a", "CLK-D-hold_rising", "hold_rising"));
         assert!(s.constraint.searches(CheckSet::Library, "hold_rising"));
-        for grid in [vec![0.01, 0.01, 1.5], vec![0.5, 0.01], vec![0.01], vec![-0.01, 1.5], vec![0.01, f64::NAN]] {
-            s.constraint.grid_ns = grid.clone();
-            assert!(s.constraint.axis().is_err(), "{:?} was taken", grid);
+        for kit in [vec![0.01e-9, 0.01e-9, 1.5e-9], vec![0.5e-9, 0.01e-9], vec![0.01e-9], vec![-0.01e-9, 1.5e-9], vec![0.01e-9, f64::NAN]] {
+            assert!(s.constraint.axis("setup_rising", &kit).is_err(), "{:?} was taken", kit);
         }
-        s.constraint.grid_ns = vec![0.01, 1.5];
-        assert!(s.constraint.axis().is_err(), "sigma index 2 is past a 2-entry grid");
+        for added in [-0.2, 0.0, f64::INFINITY] {
+            let mut bad = statistics();
+            bad.constraint.added_ns.push(added);
+            assert!(bad.constraint.axis("setup_rising", &kit).is_err(), "{} ns was added", added);
+        }
         assert!(CheckSet::parse("nokit").is_err());
+    }
+
+    #[test]
+    fn a_written_axis_holds_every_kit_index() {
+        let kit = [0.01e-9, 0.5e-9, 1.5e-9];
+        assert!(holds_kit_points(&[0.01e-9, 0.0230506e-9, 0.5e-9, 1.0e-9, 1.5e-9], &kit).is_ok());
+        assert!(holds_kit_points(&[0.01e-9, 0.5000001e-9, 1.5e-9], &kit).is_ok());
+        // the 8-point axis that dropped 0.5 ns
+        let error = holds_kit_points(&[0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.1224745e-9, 0.2823108e-9, 0.6507428e-9, 1.0e-9, 1.5e-9], &kit).unwrap_err();
+        assert!(error.to_string().contains("kit's index 1 at 0.5 ns"), "{}", error);
+        assert!(holds_kit_points(&[0.5e-9, 1.5e-9], &kit).unwrap_err().to_string().contains("index 0"));
+        assert!(holds_kit_points(&[0.01e-9, 0.5e-9], &kit).unwrap_err().to_string().contains("index 2"));
+        assert!(ConstraintStatistics::listed(&[0.01, 1.5], 1.5e-9));
+        assert!(!ConstraintStatistics::listed(&[0.01, 1.5], 1.0e-9));
     }
 
     #[test]

@@ -123,9 +123,8 @@ pub fn off_grid(request: &Request) -> Result<()> {
 
     // a left-out arc's tables come from searches on the constraint grid
     let is_left_out = |arc: &Arc| statistics.constraint.left_out(&cell.name, &arc.label()).is_some();
-    let axis = statistics.constraint.axis()?;
     let in_set = |arc: &Arc| statistics.constraint.searches(request.set, &arc.timing_type);
-    let grid_points: Vec<Point> = constraint::table_points(cell, &reference_tables, Some(&axis))?
+    let grid_points: Vec<Point> = constraint::table_points(cell, &reference_tables, Some(&statistics.constraint))?
         .into_iter()
         .filter(|point| is_left_out(&cell.arcs[point.arc]) && in_set(&cell.arcs[point.arc]))
         .collect();

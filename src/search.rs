@@ -333,6 +333,7 @@ enum Probe {
     Widening,
     Secant,
     Halving,
+    Placed,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -527,6 +528,435 @@ impl Search for Secant {
     }
 }
 
+/// Steps of another search read as a pushout curve, fitted as
+/// tau ln(1 + k / (x - m)) of the arrival x, the form a latch's
+/// regeneration gives near its metastable point m. An arrive rule pushes out
+/// as the arrival falls toward m, a keep rule's failing captures as it rises
+/// toward it, so k is negative there. With fewer than three steps, or where
+/// no such curve fits, it is read piecewise linear in the log of the pushout.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Curve {
+    /// (ln pushout, arrival), pushout rising
+    points: Vec<(f64, f64)>,
+    /// m, k and tau
+    fitted: Option<(f64, f64, f64)>,
+    floor: f64,
+}
+
+/// Pushouts below this share of the limit are left out of a curve: they
+/// lie on its flat tail, where a step's timing noise swamps them.
+pub const CURVE_FLOOR: f64 = 0.05;
+
+/// How far past its ends a curve is read, as a factor on the pushout.
+const CURVE_REACH: f64 = 1.5;
+
+impl Curve {
+    pub fn fit(rule: Rule, tried: &[(f64, Judged)], limit: f64) -> Option<Curve> {
+        let mut steps: Vec<(f64, f64)> = tried
+            .iter()
+            .filter_map(|(x, judged)| judged.pushout.map(|pushout| (*x, pushout)))
+            .filter(|(x, pushout)| x.is_finite() && pushout.is_finite() && *pushout >= CURVE_FLOOR * limit)
+            .collect();
+        // walk away from the limit and keep the steps that stay monotone
+        match rule {
+            Rule::Arrive => steps.sort_by(|a, b| a.0.total_cmp(&b.0)),
+            Rule::Keep => steps.sort_by(|a, b| b.0.total_cmp(&a.0)),
+        }
+        let mut points: Vec<(f64, f64)> = Vec::new();
+        for (x, pushout) in steps {
+            if points.last().is_none_or(|(last, _)| pushout.ln() < *last) {
+                points.push((pushout.ln(), x));
+            }
+        }
+        points.reverse();
+        if points.len() < 2 {
+            return None;
+        }
+        let fitted = fit_regeneration(rule, &points, limit);
+        Some(Curve { points, fitted, floor: CURVE_FLOOR * limit })
+    }
+
+    /// The arrival of a pushout, or none past the curve's reach.
+    pub fn arrival(&self, pushout: f64) -> Option<f64> {
+        if !pushout.is_finite() || pushout <= 0.0 {
+            return None;
+        }
+        // a fitted curve holds from the floor of its tail up to its metastable point
+        if let Some((m, k, tau)) = self.fitted {
+            return (pushout >= self.floor).then(|| m + k / (pushout / tau).exp_m1());
+        }
+        let u = pushout.ln();
+        let (first, last) = (self.points[0].0, self.points[self.points.len() - 1].0);
+        if u < first - CURVE_REACH.ln() || u > last + CURVE_REACH.ln() {
+            return None;
+        }
+        let segment = self.points.windows(2).position(|pair| u <= pair[1].0).unwrap_or(self.points.len() - 2);
+        let ((u0, x0), (u1, x1)) = (self.points[segment], self.points[segment + 1]);
+        Some(x0 + (u - u0) * (x1 - x0) / (u1 - u0))
+    }
+}
+
+/// For a given tau the arrival is linear in 1 / (exp(p / tau) - 1), so m
+/// and k come from a weighted line fit and tau from a scan of the residual.
+/// Steps near the limit weigh most, because the placed steps land there.
+fn fit_regeneration(rule: Rule, points: &[(f64, f64)], limit: f64) -> Option<(f64, f64, f64)> {
+    if points.len() < 3 {
+        return None;
+    }
+    let line = |tau: f64| -> Option<(f64, f64, f64)> {
+        let (mut sw, mut sz, mut sx, mut szz, mut szx) = (0.0, 0.0, 0.0, 0.0, 0.0);
+        for &(u, x) in points {
+            let pushout = u.exp();
+            let weight = (pushout / limit).min(limit / pushout);
+            let z = 1.0 / (pushout / tau).exp_m1();
+            sw += weight;
+            sz += weight * z;
+            sx += weight * x;
+            szz += weight * z * z;
+            szx += weight * z * x;
+        }
+        let determinant = sw * szz - sz * sz;
+        if !determinant.is_finite() || determinant.abs() < 1e-30 * sw * szz {
+            return None;
+        }
+        let k = (sw * szx - sz * sx) / determinant;
+        let m = (sx - k * sz) / sw;
+        let residual: f64 = points
+            .iter()
+            .map(|&(u, x)| {
+                let pushout = u.exp();
+                let weight = (pushout / limit).min(limit / pushout);
+                weight * (x - m - k / (pushout / tau).exp_m1()).powi(2)
+            })
+            .sum();
+        let sense = match rule {
+            Rule::Arrive => k > 0.0,
+            Rule::Keep => k < 0.0,
+        };
+        (sense && residual.is_finite()).then_some((m, k, residual))
+    };
+
+    // log-spaced scan of tau, then golden-section refinement
+    let (low, high, count) = (0.1 * limit, 20.0 * limit, 80);
+    let taus: Vec<f64> = (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect();
+    let best = taus.iter().enumerate().filter_map(|(i, &tau)| line(tau).map(|fit| (i, fit.2))).min_by(|a, b| a.1.total_cmp(&b.1))?.0;
+    let (mut a, mut b) = (taus[best.saturating_sub(1)].ln(), taus[(best + 1).min(count - 1)].ln());
+    let ratio = (5f64.sqrt() - 1.0) / 2.0;
+    let cost = |log_tau: f64| line(log_tau.exp()).map_or(f64::INFINITY, |fit| fit.2);
+    for _ in 0..40 {
+        let c = b - ratio * (b - a);
+        let d = a + ratio * (b - a);
+        if cost(c) < cost(d) {
+            b = d;
+        } else {
+            a = c;
+        }
+    }
+    let tau = ((a + b) / 2.0).exp();
+    let (m, k, _) = line(tau)?;
+    Some((m, k, tau))
+}
+
+/// The first step of a placed arrival search lies where the other curve
+/// pushes out by this share of the limit, on the passing side.
+pub const FIRST_PUSHOUT: f64 = 0.8;
+
+/// A reading this close to the limit on the other curve places the closing
+/// pair; one further off places a single step at its estimate first.
+pub const NEAR: f64 = 3e-12;
+
+/// Closing estimates a placed search makes before it falls back to halving.
+pub const PLACED_ESTIMATES: usize = 8;
+
+/// A search placed on another search's pushout curve, moved by a shift: a
+/// Monte Carlo sample on its point's nominal curve, or a table point on a
+/// neighbour's. Each step whose output arrived reads how far this search's
+/// curve lies from the other's, which places the next steps on the sample's
+/// limit, a pair a resolution apart or one step against a near end. Where
+/// no step reads the curve it widens from the end it has, and once its
+/// estimates are spent, or the first step would land outside the assumed
+/// bracket, it halves.
+#[derive(Debug, Clone)]
+pub struct Placed {
+    curve: Curve,
+    rule: Rule,
+    limit: f64,
+    target: f64,
+    first: f64,
+    assumed: (f64, f64),
+    resolution: f64,
+    cap: usize,
+    failing: Option<f64>,
+    passing: Option<f64>,
+    readings: Vec<(f64, f64)>,
+    pending: Vec<f64>,
+    kind: Probe,
+    estimates: usize,
+    read: usize,
+    last_failed: bool,
+    width: f64,
+    halving: bool,
+    effort: Effort,
+}
+
+/// What a placed search starts from: the curve and the closed result of
+/// the other search with its own limit, the shift of this one from it, this
+/// one's limit, the bracket that a halving fallback assumes, and the steps
+/// this one already knows (its settled transient).
+#[derive(Debug, Clone)]
+pub struct Placing {
+    pub curve: Curve,
+    pub rule: Rule,
+    pub reference: f64,
+    pub reference_limit: f64,
+    pub shift: f64,
+    pub limit: f64,
+    pub assumed: (f64, f64),
+    pub known: Vec<(f64, Judged)>,
+}
+
+impl Placed {
+    pub fn new(placing: Placing) -> Result<Placed> {
+        Placed::with_limits(placing, RESOLUTION, STEP_CAP)
+    }
+
+    pub fn with_limits(placing: Placing, resolution: f64, cap: usize) -> Result<Placed> {
+        check_limits(resolution, cap)?;
+        let Placing { curve, rule, reference, reference_limit, shift, limit, assumed, known } = placing;
+        let finite = [reference, reference_limit, shift, limit, assumed.0, assumed.1].iter().all(|value| value.is_finite());
+        if !finite || limit <= 0.0 || reference_limit <= 0.0 || assumed.0 >= assumed.1 {
+            return Err(Error::Search(format!(
+                "placing at {} with limit {} from {} with limit {}, bracket {} to {}",
+                ps(shift),
+                ps(limit),
+                ps(reference),
+                ps(reference_limit),
+                ps(assumed.0),
+                ps(assumed.1)
+            )));
+        }
+        // the other search's limit lies in its last bracket; the curve places
+        // it closer where it reads inside that bracket
+        let middle = reference - resolution / 2.0;
+        let target = match rule {
+            Rule::Arrive => match (curve.arrival(limit), curve.arrival(reference_limit)) {
+                (Some(own), Some(other)) if other > reference - resolution && other <= reference => own,
+                (Some(own), Some(other)) => middle + own - other,
+                _ => middle,
+            },
+            Rule::Keep => middle,
+        };
+        // a kept output shows no pushout where it passes, so a keep search
+        // starts just on the failing side, where Q still captures
+        let start = match rule {
+            Rule::Arrive => curve.arrival(FIRST_PUSHOUT * limit),
+            Rule::Keep => Some(target - NEAR),
+        };
+        let mut search = Placed {
+            curve,
+            rule,
+            limit,
+            target,
+            first: start.map_or(f64::NAN, |x| x + shift),
+            assumed,
+            resolution,
+            cap,
+            failing: None,
+            passing: None,
+            readings: Vec::new(),
+            pending: Vec::new(),
+            kind: Probe::Placed,
+            estimates: 0,
+            read: 0,
+            last_failed: false,
+            width: SAMPLE_HALF_BRACKET,
+            halving: false,
+            effort: Effort::default(),
+        };
+        for (x, judged) in known {
+            search.learn(x, judged)?;
+        }
+        if !(search.first > assumed.0 && search.first < assumed.1) {
+            search.halving = true;
+        }
+        (search.pending, search.kind) = search.plan();
+        Ok(search)
+    }
+
+    pub fn effort(&self) -> Effort {
+        self.effort
+    }
+
+    fn learn(&mut self, x: f64, judged: Judged) -> Result<()> {
+        match judged.verdict {
+            Verdict::Pass => self.passing = Some(self.passing.map_or(x, |at| at.min(x))),
+            Verdict::Fail => self.failing = Some(self.failing.map_or(x, |at| at.max(x))),
+        }
+        if let (Some(lo), Some(hi)) = (self.failing, self.passing)
+            && lo >= hi
+        {
+            return Err(Error::Search(format!("passes at {} but fails at {} above it", ps(hi), ps(lo))));
+        }
+        if let Some(pushout) = judged.pushout {
+            self.readings.push((x, pushout));
+        }
+        Ok(())
+    }
+
+    fn closed(&self) -> bool {
+        matches!((self.failing, self.passing), (Some(lo), Some(hi)) if hi - lo <= self.resolution)
+    }
+
+    /// Where the limit lies, and whether the readings it rests on lie near
+    /// it. This search's curve is taken as the other's, moved by the
+    /// reading nearest the limit, and also stretched where a second
+    /// reading lies on the other side of the limit, or for a keep rule
+    /// anywhere.
+    fn estimate(&self) -> Option<(f64, bool)> {
+        let distance = |pushout: f64| match self.rule {
+            Rule::Arrive => (pushout / self.limit).ln().abs(),
+            Rule::Keep => -pushout,
+        };
+        let mut read: Vec<(f64, f64, f64)> = self.readings.iter().filter_map(|&(x, pushout)| self.curve.arrival(pushout).map(|on_curve| (x, pushout, on_curve))).collect();
+        read.sort_by(|a, b| distance(a.1).total_cmp(&distance(b.1)));
+        let &(x, pushout, on_curve) = read.first()?;
+        let mut stretch = 1.0;
+        let straddling = read[1..].iter().find(|second| self.rule == Rule::Arrive && (second.1 > self.limit) != (pushout > self.limit));
+        let other = straddling.or_else(|| read[1..].iter().find(|second| (on_curve - second.2).abs() > NEAR));
+        if let Some(&(x2, _, on_curve2)) = other
+            && (on_curve - on_curve2).abs() > self.resolution
+        {
+            let fitted = (x - x2) / (on_curve - on_curve2);
+            if (0.2..=5.0).contains(&fitted) {
+                stretch = fitted;
+            }
+        }
+        let near = (self.target - on_curve).abs() <= NEAR;
+        Some((x + stretch * (self.target - on_curve), near))
+    }
+
+    /// An estimate inside the bracket, or just past an end that one step
+    /// against that end closes.
+    fn reachable(&self, limit: f64) -> bool {
+        let span = 0.98 * self.resolution;
+        limit > self.failing.map_or(self.assumed.0, |lo| lo - span / 2.0) && limit < self.passing.map_or(self.assumed.1, |hi| hi + span / 2.0)
+    }
+
+    fn inside(&self, x: f64) -> bool {
+        x > self.failing.unwrap_or(self.assumed.0) && x < self.passing.unwrap_or(self.assumed.1)
+    }
+
+    fn plan(&self) -> (Vec<f64>, Probe) {
+        if self.closed() {
+            return (Vec::new(), Probe::Halving);
+        }
+        if !self.halving {
+            if self.effort.steps == 0 && self.inside(self.first) {
+                return (vec![self.first], Probe::Placed);
+            }
+            if self.estimates < PLACED_ESTIMATES {
+                if self.readings.len() > self.read
+                    && let Some((limit, near)) = self.estimate()
+                    && self.reachable(limit)
+                {
+                    return match near || !self.inside(limit) {
+                        true => (self.closing(limit), Probe::Placed),
+                        false => (vec![limit], Probe::Placed),
+                    };
+                }
+                // no reading to go by: step out from the last end found
+                match (self.failing, self.passing) {
+                    (None, Some(hi)) => return (vec![(hi - self.width).max(self.assumed.0)], Probe::Widening),
+                    (Some(lo), None) => return (vec![(lo + self.width).min(self.assumed.1)], Probe::Widening),
+                    (Some(lo), Some(hi)) if hi - lo > 4.0 * self.width => {
+                        let step = match self.last_failed {
+                            true => lo + self.width,
+                            false => hi - self.width,
+                        };
+                        return (vec![step], Probe::Widening);
+                    }
+                    _ => {}
+                }
+            }
+        }
+        let steps = match (self.failing, self.passing) {
+            (Some(lo), Some(hi)) => vec![lo + (hi - lo) / 2.0],
+            (None, _) => vec![self.assumed.0],
+            (_, None) => vec![self.assumed.1],
+        };
+        (steps, Probe::Halving)
+    }
+
+    /// Steps that close the bracket at an estimated limit.
+    fn closing(&self, limit: f64) -> Vec<f64> {
+        let span = 0.98 * self.resolution;
+        let half = span / 2.0;
+        if let Some(hi) = self.passing
+            && hi - limit <= half
+        {
+            return vec![hi - span];
+        }
+        if let Some(lo) = self.failing
+            && limit - lo <= half
+        {
+            return vec![lo + span];
+        }
+        vec![limit - half, limit + half].into_iter().filter(|&x| self.inside(x)).collect()
+    }
+}
+
+impl Search for Placed {
+    fn next(&self) -> Next {
+        match self.closed() {
+            true => Next::Done(self.passing.unwrap()),
+            false => Next::Try(self.pending.clone()),
+        }
+    }
+
+    fn record(&mut self, results: &[(f64, Judged)]) -> Result<()> {
+        if self.closed() {
+            return Err(not_asked(results, self.passing.unwrap()));
+        }
+        let asked = self.pending.clone();
+        let judged = answers(&asked, results)?;
+        let (lo, hi) = (self.failing.unwrap_or(self.assumed.0), self.passing.unwrap_or(self.assumed.1));
+        past_cap(self.effort.steps, asked.len(), self.cap, lo, hi)?;
+
+        let before = self.clone();
+        for (&x, judged) in asked.iter().zip(judged) {
+            if let Err(error) = self.learn(x, judged) {
+                *self = before;
+                return Err(error);
+            }
+        }
+        self.effort.steps += asked.len();
+        self.last_failed = results.iter().all(|(_, judged)| judged.verdict == Verdict::Fail);
+        match self.kind {
+            Probe::Placed => {
+                self.estimates += 1;
+                self.read = before.readings.len();
+                self.effort.secant += asked.len();
+            }
+            Probe::Widening => {
+                self.effort.widening += asked.len();
+                self.width *= 2.0;
+            }
+            Probe::Secant | Probe::Halving => self.effort.halving += asked.len(),
+        }
+
+        (self.pending, self.kind) = self.plan();
+        if !self.pending.is_empty() {
+            let (lo, hi) = (self.failing.unwrap_or(self.assumed.0), self.passing.unwrap_or(self.assumed.1));
+            past_cap(self.effort.steps, self.pending.len(), self.cap, lo, hi)?;
+        }
+        Ok(())
+    }
+
+    fn steps(&self) -> usize {
+        self.effort.steps
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -576,7 +1006,7 @@ mod tests {
     }
 
     // hands each round back in reverse, since any order must do
-    fn run(search: &mut impl Search, judged: impl Fn(f64) -> Judged) -> Result<f64> {
+    fn run(search: &mut impl Search, mut judged: impl FnMut(f64) -> Judged) -> Result<f64> {
         loop {
             match search.next() {
                 Next::Done(result) => return Ok(result),
@@ -586,6 +1016,10 @@ mod tests {
                 }
             }
         }
+    }
+
+    fn tried_steps(search: &impl Search) -> Vec<f64> {
+        tried(search)
     }
 
     fn tried(search: &impl Search) -> Vec<f64> {
@@ -894,5 +1328,195 @@ mod tests {
         assert_eq!(rule(Storage::FlipFlop, CheckKind::Removal).unwrap(), Rule::Keep);
         assert!(rule(Storage::Latch, CheckKind::Setup).is_err());
         assert!(rule(Storage::ClockGate, CheckKind::Hold).is_err());
+    }
+
+    // a nominal search's steps, as the study keeps them
+    fn nominal_steps(judged: impl Fn(f64) -> Judged) -> (f64, Vec<(f64, Judged)>) {
+        let mut search = Bisection::new(-1000e-12, 1000e-12).unwrap();
+        let mut tried = Vec::new();
+        let result = run(&mut search, |x| {
+            let one = judged(x);
+            tried.push((x, one));
+            one
+        });
+        (result.unwrap(), tried)
+    }
+
+    fn placing(rule: Rule, reference: f64, tried: &[(f64, Judged)], shift: f64, known: Vec<(f64, Judged)>) -> Placing {
+        Placing {
+            curve: Curve::fit(rule, tried, DEGRADE * SETTLED).unwrap(),
+            rule,
+            reference,
+            reference_limit: DEGRADE * SETTLED,
+            shift,
+            limit: DEGRADE * SETTLED,
+            assumed: (-1000e-12, 1000e-12),
+            known,
+        }
+    }
+
+    #[test]
+    fn curves_keep_monotone_steps_and_read_in_the_log_of_the_pushout() {
+        let step = |x: f64, pushout: f64| (x * 1e-12, Judged { verdict: Verdict::Pass, margin: None, pushout: Some(pushout * 1e-12) });
+        // the step at 30 ps breaks the fall and the one at 40 ps lies under the floor
+        let tried = [step(10.0, 40.0), step(30.0, 12.0), step(25.0, 5.0), step(40.0, 0.5), (50e-12, pass())];
+        let curve = Curve::fit(Rule::Arrive, &tried, 20e-12).unwrap();
+        assert_eq!(curve.points.len(), 2);
+        assert_eq!(curve.fitted, None);
+        assert!((curve.arrival(40e-12).unwrap() - 10e-12).abs() < 1e-18);
+        assert!((curve.arrival((40e-12_f64 * 5e-12).sqrt()).unwrap() - 17.5e-12).abs() < 1e-18);
+        // past the last step by the reach, and no further
+        assert!(curve.arrival(55e-12).is_some());
+        assert!(curve.arrival(65e-12).is_none());
+        assert!(curve.arrival(3e-12).is_none());
+        assert!(curve.arrival(0.0).is_none());
+        assert!(curve.arrival(f64::NAN).is_none());
+        assert!(Curve::fit(Rule::Arrive, &tried[..1], 20e-12).is_none());
+
+        // a keep rule's captures push out as the arrival rises
+        let keep = [step(-10.0, 2.0), step(-2.0, 30.0)];
+        let curve = Curve::fit(Rule::Keep, &keep, 20e-12).unwrap();
+        assert!((curve.arrival(30e-12).unwrap() + 2e-12).abs() < 1e-18);
+        assert!(Curve::fit(Rule::Arrive, &keep, 20e-12).is_none());
+    }
+
+    #[test]
+    fn a_regeneration_curve_is_fitted_from_three_steps_or_more() {
+        // tau 43 ps, k 5.4 ps, m 100 ps, steps on both sides of a 20 ps limit
+        let (tau, k, m) = (43e-12, 5.4e-12, 100e-12);
+        let at = |x: f64| (x, Judged { verdict: Verdict::Pass, margin: None, pushout: Some(tau * (1.0 + k / (x - m)).ln()) });
+        let tried: Vec<(f64, Judged)> = [101.0, 104.0, 108.0, 116.0, 140.0].iter().map(|x| at(x * 1e-12)).collect();
+        let curve = Curve::fit(Rule::Arrive, &tried, 20e-12).unwrap();
+        let (fitted_m, fitted_k, fitted_tau) = curve.fitted.unwrap();
+        assert!((fitted_m - m).abs() < 0.01e-12 && (fitted_k - k).abs() < 0.01e-12 && (fitted_tau - tau).abs() < 0.05e-12, "{:?}", curve.fitted);
+        let limit = m + k / (20e-12 / tau).exp_m1();
+        assert!((curve.arrival(20e-12).unwrap() - limit).abs() < 0.01e-12);
+        // down the tail to the floor, and not below it
+        assert!(curve.arrival(1.2e-12).is_some());
+        assert!(curve.arrival(0.9e-12).is_none());
+
+        // mirrored for a keep rule, whose captures push out as the arrival rises
+        let keep: Vec<(f64, Judged)> = [60.0, 84.0, 92.0, 96.0, 99.0].iter().map(|x| (x * 1e-12, Judged { verdict: Verdict::Fail, margin: None, pushout: Some(tau * (1.0 + k / (m - x * 1e-12)).ln()) })).collect();
+        let curve = Curve::fit(Rule::Keep, &keep, 20e-12).unwrap();
+        let (fitted_m, fitted_k, _) = curve.fitted.unwrap();
+        assert!((fitted_m - m).abs() < 0.01e-12 && (fitted_k + k).abs() < 0.01e-12, "{:?}", curve.fitted);
+    }
+
+    #[test]
+    fn placed_samples_close_within_six_transients() {
+        let nominal = Pushout::new(EDGE, 5.4e-12);
+        let (result, tried) = nominal_steps(|x| nominal.judge(x));
+        assert_on_edge(&nominal, result);
+
+        let mut transients = 0;
+        let mut count = 0;
+        for i in 0..41 {
+            for scale in [4e-12, 5.4e-12, 7e-12] {
+                let sample = Pushout::new(EDGE + (i as f64 - 20.0) * 1e-12, scale);
+                let settled = vec![(1000e-12, sample.judge(1000e-12))];
+                let mut search = Placed::new(placing(Rule::Arrive, result, &tried, 0.0, settled)).unwrap();
+                let found = run(&mut search, |x| sample.judge(x)).unwrap();
+                assert_on_edge(&sample, found);
+                transients += 1 + search.steps();
+                count += 1;
+                eprintln!("offset {} scale {} transients {}", i as f64 - 20.0, scale * 1e12, 1 + search.steps());
+            }
+        }
+        let mean = transients as f64 / count as f64;
+        assert!(mean <= 6.0, "{:.2} transients a sample", mean);
+    }
+
+    #[test]
+    fn a_sample_60_ps_from_nominal_still_closes() {
+        let nominal = Pushout::new(EDGE, 5.4e-12);
+        let (result, tried) = nominal_steps(|x| nominal.judge(x));
+        for offset in [-60e-12, 60e-12] {
+            let sample = Pushout::new(EDGE + offset, 5.4e-12);
+            let settled = vec![(1000e-12, sample.judge(1000e-12))];
+            let mut search = Placed::new(placing(Rule::Arrive, result, &tried, 0.0, settled)).unwrap();
+            let found = run(&mut search, |x| sample.judge(x)).unwrap();
+            assert_on_edge(&sample, found);
+            assert!(search.steps() <= 10, "{} ps off: {} steps", offset * 1e12, search.steps());
+        }
+    }
+
+    #[test]
+    fn a_first_step_outside_the_bracket_falls_back_to_halving() {
+        let nominal = Pushout::new(EDGE, 5.4e-12);
+        let (result, tried) = nominal_steps(|x| nominal.judge(x));
+        let settled = vec![(1000e-12, nominal.judge(1000e-12))];
+        let mut search = Placed::new(placing(Rule::Arrive, result, &tried, -1500e-12, settled)).unwrap();
+        // the failing end of the assumed bracket first, as a bisection does
+        assert_eq!(tried_steps(&search), vec![-1000e-12]);
+        let found = run(&mut search, |x| nominal.judge(x)).unwrap();
+        assert_on_edge(&nominal, found);
+        assert_eq!(search.effort().secant, 0);
+        assert_eq!(search.steps(), search.effort().halving);
+    }
+
+    #[test]
+    fn placed_removal_samples_close_from_the_failing_side() {
+        // Q captures below the edge, later as the release nears it, and stays above
+        let removal = |edge: f64| {
+            move |x: f64| {
+                let observed = match x >= edge {
+                    true => Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None },
+                    false => Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(SETTLED + TAU * (1.0 + 5e-12 / (edge - x)).ln()) },
+                };
+                judge(Rule::Keep, 0, VDD, Some(SETTLED), &observed).unwrap()
+            }
+        };
+        let (result, tried) = nominal_steps(removal(EDGE));
+        assert!(result >= EDGE && result - EDGE <= RESOLUTION);
+        let mut transients = 0;
+        for i in 0..21 {
+            let edge = EDGE + (i as f64 - 10.0) * 2e-12;
+            let settled = vec![(-1000e-12, removal(edge)(-1000e-12))];
+            let mut search = Placed::new(placing(Rule::Keep, result, &tried, 0.0, settled)).unwrap();
+            // the first step lies where Q still captures
+            assert!(tried_steps(&search)[0] < result);
+            let found = run(&mut search, removal(edge)).unwrap();
+            assert!(found >= edge && found - edge <= RESOLUTION, "{} ps against {} ps", found * 1e12, edge * 1e12);
+            transients += 1 + search.steps();
+        }
+        assert!(transients as f64 / 21.0 <= 6.0, "{} transients over 21 samples", transients);
+    }
+
+    #[test]
+    fn a_placed_search_refuses_a_pass_below_a_fail() {
+        let nominal = Pushout::new(EDGE, 5.4e-12);
+        let (result, tried) = nominal_steps(|x| nominal.judge(x));
+        let settled = vec![(1000e-12, nominal.judge(1000e-12))];
+        let mut search = Placed::new(placing(Rule::Arrive, result, &tried, 0.0, settled.clone())).unwrap();
+        let first = tried_steps(&search)[0];
+        let error = search.record(&[(first, fail())]).map(|_| ()).and_then(|_| {
+            let next = tried_steps(&search);
+            search.record(&next.iter().map(|&x| (x, pass())).collect::<Vec<_>>())
+        });
+        assert!(error.is_ok(), "{:?}", error);
+        assert!(search.record(&[(0.0, pass())]).is_err());
+        assert!(Placed::new(Placing { limit: 0.0, ..placing(Rule::Arrive, result, &tried, 0.0, settled) }).is_err());
+    }
+}
+#[cfg(test)]
+mod scratch {
+    use super::*;
+    #[test]
+    fn scratch_trace() {
+        let settled_delay = 200e-12; let tau = 44e-12; let edge = 123.4567e-12;
+        let make = |edge: f64, scale: f64| { let reach = scale / ((DEGRADE * settled_delay / tau).exp() - 1.0); let capture = edge - reach;
+            move |x: f64| { let o = if x <= capture { Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None } } else { let d = settled_delay + tau * (1.0 + scale / (x - capture)).ln(); Observed { before: 0.0, end: 1.8, extreme: 1.8, delay: Some(d) } }; judge(Rule::Arrive, 0, 1.8, Some(settled_delay), &o).unwrap() } };
+        let nominal = make(edge, 5.4e-12);
+        let mut b = Bisection::new(-1000e-12, 1000e-12).unwrap();
+        let mut tried = Vec::new();
+        let result = loop { match b.next() { Next::Done(r) => break r, Next::Try(xs) => { let rs: Vec<_> = xs.iter().map(|&x| (x, nominal(x))).collect(); tried.extend(rs.iter().copied()); b.record(&rs).unwrap(); } } };
+        let curve = Curve::fit(Rule::Arrive, &tried, DEGRADE * settled_delay).unwrap();
+        eprintln!("result {:.3} curve {:?}", result*1e12, curve.points.iter().map(|(u,x)| (u.exp()*1e12, x*1e12)).collect::<Vec<_>>());
+        for (off, scale) in [(12.0, 4e-12), (18.0, 7e-12), (-20.0, 4e-12)] {
+        let sample = make(edge + off * 1e-12, scale);
+        eprintln!("== offset {} scale {}", off, scale*1e12);
+        let mut s = Placed::new(Placing { curve: curve.clone(), rule: Rule::Arrive, reference: result, reference_limit: DEGRADE*settled_delay, shift: 0.0, limit: DEGRADE*settled_delay, assumed: (-1000e-12, 1000e-12), known: vec![(1000e-12, sample(1000e-12))] }).unwrap();
+        loop { match s.next() { Next::Done(r) => { eprintln!("done {:.3}", r*1e12); break }, Next::Try(xs) => { let rs: Vec<_> = xs.iter().map(|&x| (x, sample(x))).collect(); eprintln!("{:?} {:?} est {:?}", rs.iter().map(|(x,j)| (x*1e12, j.verdict, j.pushout.map(|p| p*1e12))).collect::<Vec<_>>(), s.kind, s.estimate().map(|e| e.0*1e12)); s.record(&rs).unwrap(); } } }
+        }
     }
 }

@@ -487,7 +487,7 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
     let no_seeds = BTreeMap::new();
     let name = format!("{}.{}.check-point-constraint", cell.name, nominal.corner.name);
     let (tasks, _) = constraint::nominal_study(&checker, &runner, &points, &Models { purpose: Purpose::Nominal, seeds: &no_seeds }, &name)?;
-    let centres: Vec<f64> = tasks.iter().map(|task| task.result.unwrap()).collect();
+    let references = tasks.iter().map(|task| task.reference()).collect::<Result<Vec<_>>>()?;
     let corner_index = nominal.corners.iter().position(|c| c.name == nominal.corner.name).unwrap();
     let mut seeds = BTreeMap::new();
     for point in &points {
@@ -496,7 +496,7 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
     let count = statistics.count(SampleSet::Check, "")?;
     let mismatch = nominal.mismatch_runner()?;
     let name = format!("{}.{}.sigma-check-constraint", cell.name, nominal.corner.name);
-    let (tasks, _) = constraint::sampled_study(&checker, &mismatch, &points, &centres, count, &Models { purpose: Purpose::Mismatch, seeds: &seeds }, &name)?;
+    let (tasks, _) = constraint::sampled_study(&checker, &mismatch, &points, &references, count, &Models { purpose: Purpose::Mismatch, seeds: &seeds }, &name)?;
     let moments = constraint::reduce_samples(&points, &tasks, count)?;
 
     let mut comparisons = Vec::new();

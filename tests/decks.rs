@@ -103,3 +103,35 @@ fn mismatch_decks_load_the_mismatch_section_alone() {
         assert!(setting.sigma_deck(arc, &nominal_rule, 100000000, 30, "sigma").is_err());
     }
 }
+
+#[test]
+fn every_search_step_carries_the_surveyed_ceiling() {
+    use ogsigma::constraint::{table_points, Checker, Window, SETTLE_CEILING, STEP_CEILING};
+    use ogsigma::constraint::Ceiling;
+    let kit = Kit::from_env().unwrap();
+    let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
+    let corners = corner::load(Path::new("corners.toml")).unwrap();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let reference = kit.reference_liberty();
+    let header = read_header(&reference).unwrap();
+    let tables = read_cell_tables(&reference, CELL).unwrap();
+    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
+    let windows = windows(&arcs);
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let checker = Checker::new(&setting, &windows, ogsigma::constraint::storage(&cell).unwrap());
+    let (Ceiling::Fixed(step), Ceiling::Fixed(settle)) = (STEP_CEILING, SETTLE_CEILING) else {
+        panic!("the survey chose a fixed ceiling for both");
+    };
+    assert_eq!((step, settle), (5e-12, 5e-12));
+    let points = table_points(&cell, &tables, None).unwrap();
+    assert!(!points.is_empty());
+    for point in &points {
+        for (window, ceiling) in [(Window::Step(2e-10), step), (Window::Settle(1e-9), settle)] {
+            let plan = checker.plan(point, 5e-11, window).unwrap();
+            let text = checker.step_text(point, &plan, "ogsigma 0 0").unwrap();
+            let tran: Vec<&str> = text.lines().filter(|line| line.starts_with("tran ")).collect();
+            assert_eq!(tran.len(), 1, "{}", text);
+            assert!(tran[0].ends_with(&format!(" 0 {}", ogsigma::deck::seconds(ceiling))), "{}", tran[0]);
+        }
+    }
+}
