@@ -16,5 +16,6 @@ pub mod sigma;
 pub mod sigma_check;
 pub mod spread;
 pub mod stats;
+pub mod search_bench;
 pub mod survey;
 pub mod window;

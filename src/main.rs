@@ -71,6 +71,20 @@ enum Command {
         #[arg(long, default_value_t = 3)]
         repeat: usize,
     },
+    /// Search each check point's Monte Carlo samples three ways with the library's seeds: the product's search, halving alone, and the floor of three transients a sample; fail when the product runs more than twice the floor's transients
+    SearchBench {
+        #[command(flatten)]
+        measured: Measured,
+        #[arg(long, default_value = "statistics.toml")]
+        statistics: PathBuf,
+        /// TIMING_TYPE:R,C with the related and constrained transitions in ns
+        #[arg(long = "check", required = true)]
+        checks: Vec<String>,
+        #[arg(long, default_value_t = 50)]
+        samples: usize,
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Join the fragments of one corner into one library
     Merge {
         #[arg(long)]
@@ -251,6 +265,11 @@ fn main() -> ExitCode {
         Command::Bench { measured: Measured { cell, corner, corners, templates, build, jobs }, related_pin, floor, repeat } => {
             bench::bench(&bench::Request { cell, corner, corners, related_pin, templates, floor, build, jobs, repeat })
         }
+        Command::SearchBench { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, checks, samples, out } => (|| {
+            let place = Place { cell, corner, corners, templates, build, jobs, statistics };
+            let checks = checks.iter().map(|word| ogsigma::search_bench::parse_check(word)).collect::<ogsigma::error::Result<Vec<_>>>()?;
+            ogsigma::search_bench::bench(&ogsigma::search_bench::Request { place, checks, samples, out })
+        })(),
         Command::OffGrid { measured: Measured { cell, corner, corners, templates, build, jobs }, checks, statistics, library, out } => match CheckSet::parse(&checks) {
             Ok(set) => {
                 let place = Place { cell, corner, corners, templates, build, jobs, statistics };

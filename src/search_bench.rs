@@ -1,0 +1,235 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::PathBuf;
+
+use crate::constraint::{self, Checker, Models, Point, Start, Task};
+use crate::error::{Error, Result};
+use crate::kit::{section, Purpose};
+use crate::montecarlo::{self, Family};
+use crate::run::Runner;
+use crate::search::{Bisection, Judged, Next, Search, Verdict, RESOLUTION};
+use crate::sigma::{Nominal, Place};
+use crate::stats;
+
+/// The product may spend at most this many times the floor's transients.
+pub const FLOOR_FACTOR: f64 = 2.0;
+
+pub struct Request {
+    pub place: Place,
+    /// timing type and (related, constrained) transitions in ns
+    pub checks: Vec<(String, f64, f64)>,
+    pub samples: usize,
+    pub out: Option<PathBuf>,
+}
+
+/// Halving alone over the nominal search's bracket.
+struct Halving;
+
+impl Start for Halving {
+    fn start(&self, _task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
+        let (fail, pass) = checker.bracket(point)?;
+        Ok(Box::new(Bisection::new(fail, pass)?))
+    }
+}
+
+/// The least a search can run: the two ends of a closed bracket, known
+/// beforehand from another run.
+struct Floor {
+    /// by task, the passing end
+    answers: Vec<f64>,
+}
+
+struct Ends {
+    ends: (f64, f64),
+    asked: bool,
+}
+
+impl Search for Ends {
+    fn next(&self) -> Next {
+        match self.asked {
+            false => Next::Try(vec![self.ends.0, self.ends.1]),
+            true => Next::Done(self.ends.1),
+        }
+    }
+
+    fn record(&mut self, results: &[(f64, Judged)]) -> Result<()> {
+        let verdict = |x: f64| results.iter().find(|(at, _)| *at == x).map(|(_, judged)| judged.verdict);
+        if self.asked || verdict(self.ends.0) != Some(Verdict::Fail) || verdict(self.ends.1) != Some(Verdict::Pass) {
+            return Err(Error::Search(format!("the floor's bracket {:.3} ps to {:.3} ps does not hold", self.ends.0 * 1e12, self.ends.1 * 1e12)));
+        }
+        self.asked = true;
+        Ok(())
+    }
+
+    fn steps(&self) -> usize {
+        if self.asked { 2 } else { 0 }
+    }
+}
+
+/// A Floor's tasks come in the sampled study's order, sample by sample.
+struct FloorStart<'a> {
+    floor: &'a Floor,
+    points: usize,
+}
+
+impl Start for FloorStart<'_> {
+    fn start(&self, task: &Task, _checker: &Checker, _point: &Point) -> Result<Box<dyn Search + Send>> {
+        let sample = task.sample.ok_or_else(|| Error::Search("the floor runs Monte Carlo samples".into()))?;
+        let pass = *self.floor.answers.get(sample * self.points + task.point).ok_or_else(|| Error::Search(format!("no halving answer for sample {}", sample)))?;
+        Ok(Box::new(Ends { ends: (pass - RESOLUTION, pass), asked: false }))
+    }
+}
+
+/// One way's cost over every sample of one point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct WayCost {
+    pub transients: usize,
+    pub sigma: f64,
+}
+
+fn way(tasks: &[Task], point: usize, samples: usize) -> Result<WayCost> {
+    let mine: Vec<&Task> = tasks.iter().filter(|task| task.point == point).collect();
+    if mine.len() != samples {
+        return Err(Error::Search(format!("point {}: {} samples, not {}", point, mine.len(), samples)));
+    }
+    let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {} has an open search", point)))).collect::<Result<_>>()?;
+    Ok(WayCost { transients: mine.iter().map(|task| task.steps).sum(), sigma: stats::sample_sigma(&values).map_err(Error::Search)? })
+}
+
+/// Whether the product stays within FLOOR_FACTOR of the floor.
+pub fn within_floor(product: usize, floor: usize) -> Result<bool> {
+    if floor == 0 {
+        return Err(Error::Search("the floor ran no transient".into()));
+    }
+    Ok(product as f64 <= FLOOR_FACTOR * floor as f64)
+}
+
+/// Parses `TIMING_TYPE:R,C` with transitions in ns.
+pub fn parse_check(word: &str) -> Result<(String, f64, f64)> {
+    let bad = || Error::Kit(format!("check {:?} is not TIMING_TYPE:R,C in ns", word));
+    let (kind, point) = word.split_once(':').ok_or_else(bad)?;
+    let (related, constrained) = point.split_once(',').ok_or_else(bad)?;
+    let number = |text: &str| text.trim().parse::<f64>().ok().filter(|value| value.is_finite() && *value > 0.0).ok_or_else(bad);
+    if kind.is_empty() {
+        return Err(bad());
+    }
+    Ok((kind.to_string(), number(related)?, number(constrained)?))
+}
+
+/// Each check point's Monte Carlo samples searched three ways with the same
+/// seeds: the product's placed search, halving alone, and the floor.
+pub fn bench(request: &Request) -> Result<()> {
+    let nominal = Nominal::run(&request.place)?;
+    let (kit, cell, corner, statistics) = (&nominal.kit, &nominal.cell, &nominal.corner, &nominal.statistics);
+    statistics.check_count(request.samples).map_err(Error::Kit)?;
+    let setting = nominal.setting()?;
+    let checker = Checker::new(&setting, &nominal.windows, constraint::storage(cell)?);
+    let mut points = Vec::new();
+    for (kind, related, constrained) in &request.checks {
+        let arc = cell.arcs.iter().position(|arc| arc.timing_type == *kind).ok_or_else(|| Error::Kit(format!("{} has no {} arc", cell.name, kind)))?;
+        points.push(Point { arc, check: 0, index_1: 0, index_2: 0, related: related * 1e-9, constrained: constrained * 1e-9 });
+    }
+    let corner_index = nominal.corners.iter().position(|c| c.name == corner.name).unwrap();
+    let mut seeds = BTreeMap::new();
+    for point in &points {
+        seeds.insert(point.arc, statistics.seed(Family::Library, &cell.name, point.arc, corner_index, montecarlo::Purpose::Constraint)?);
+    }
+    let runner = Runner::new(&request.place.build, request.place.jobs, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
+    let mismatch = Runner::new(&request.place.build, request.place.jobs, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+    let no_seeds = BTreeMap::new();
+    let name = format!("{}.{}.search-bench", cell.name, corner.name);
+
+    // each point alone, so that every nominal search is a halving one
+    let mut references = Vec::new();
+    for (number, point) in points.iter().enumerate() {
+        let (tasks, _) = constraint::nominal_study(&checker, &runner, std::slice::from_ref(point), &Models { purpose: Purpose::Nominal, seeds: &no_seeds }, &format!("{}-{}", name, number))?;
+        references.push(tasks[0].reference()?);
+    }
+    let models = Models { purpose: Purpose::Mismatch, seeds: &seeds };
+    let (product, product_cost) = constraint::sampled_study(&checker, &mismatch, &points, &references, request.samples, &models, &format!("{}-product", name))?;
+    let (halving, halving_cost) = sampled_with(&checker, &mismatch, &points, &Halving, request.samples, &models, &format!("{}-halving", name))?;
+    let floor = Floor { answers: halving.iter().map(|task| task.result.unwrap()).collect() };
+    let (floored, floor_cost) = sampled_with(&checker, &mismatch, &points, &FloorStart { floor: &floor, points: points.len() }, request.samples, &models, &format!("{}-floor", name))?;
+
+    let mut text = String::new();
+    writeln!(text, "# Constraint search cost of {} at {}", cell.name, corner.name).unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve, halving alone over the nominal bracket, and the floor of the settled transient and the two ends of a {} ps bracket at the halving answer. Transients count the settled one. Core time is ngspice's over each way's round decks, model loads included.", crate::deck::GENERATOR, std::env::args().collect::<Vec<_>>().join(" "), request.samples, RESOLUTION * 1e12).unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "| check | related (ns) | constrained (ns) | nominal (ps) | product transients a sample | halving | floor | product sigma (ps) | halving sigma (ps) |").unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|").unwrap();
+    let mut sums = (0, 0, 0);
+    for (index, (reference, (kind, related, constrained))) in references.iter().zip(&request.checks).enumerate() {
+        let ways = [way(&product, index, request.samples)?, way(&halving, index, request.samples)?, way(&floored, index, request.samples)?];
+        sums = (sums.0 + ways[0].transients, sums.1 + ways[1].transients, sums.2 + ways[2].transients);
+        let each = |cost: &WayCost| cost.transients as f64 / request.samples as f64;
+        writeln!(text, "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.3} | {:.3} |", kind, related, constrained, reference.result * 1e12, each(&ways[0]), each(&ways[1]), each(&ways[2]), ways[0].sigma * 1e12, ways[1].sigma * 1e12).unwrap();
+    }
+    let searches = (request.samples * points.len()) as f64;
+    writeln!(text).unwrap();
+    writeln!(text, "| way | transients | a search | ngspice core (s) | sessions |").unwrap();
+    writeln!(text, "|---|---|---|---|---|").unwrap();
+    for (label, transients, cost) in [("product", sums.0, &product_cost), ("halving", sums.1, &halving_cost), ("floor", sums.2, &floor_cost)] {
+        writeln!(text, "| {} | {} | {:.2} | {:.1} | {} |", label, transients, transients as f64 / searches, cost.core_seconds, cost.sessions).unwrap();
+    }
+    let passed = within_floor(sums.0, sums.2)?;
+    writeln!(text).unwrap();
+    writeln!(text, "The product ran {:.2} times the floor's transients, against a limit of {}.", sums.0 as f64 / sums.2 as f64, FLOOR_FACTOR).unwrap();
+    if let Some(out) = &request.out {
+        if let Some(parent) = out.parent() {
+            std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
+        }
+        std::fs::write(out, &text).map_err(|e| Error::io(out, e))?;
+    }
+    print!("{}", text);
+    if !passed {
+        return Err(Error::Search(format!("the product ran {} transients against a floor of {}", sums.0, sums.2)));
+    }
+    Ok(())
+}
+
+fn sampled_with(checker: &Checker, runner: &Runner, points: &[Point], start: &dyn Start, samples: usize, models: &Models, name: &str) -> Result<(Vec<Task>, constraint::StudyCost)> {
+    let mut tasks = Vec::new();
+    for sample in 0..samples {
+        for (index, point) in points.iter().enumerate() {
+            let old = *checker.arc(point)?.1.before.values().next().unwrap();
+            tasks.push(Task::new(index, Some(sample), checker.rule(point)?, old));
+        }
+    }
+    let cost = constraint::run_tasks(checker, runner, points, &mut tasks, start, models, name)?;
+    Ok((tasks, cost))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_product_may_spend_twice_the_floor_and_no_more() {
+        assert!(within_floor(300, 150).unwrap());
+        assert!(!within_floor(301, 150).unwrap());
+        assert!(within_floor(150, 300).unwrap());
+        assert!(within_floor(1, 0).is_err());
+    }
+
+    #[test]
+    fn checks_parse_as_a_timing_type_and_two_transitions() {
+        assert_eq!(parse_check("setup_rising:0.01,1.5").unwrap(), ("setup_rising".to_string(), 0.01, 1.5));
+        for bad in ["setup_rising", "setup_rising:0.01", ":0.01,0.01", "setup_rising:0.01,x", "setup_rising:-1,0.5", "setup_rising:nan,0.5"] {
+            assert!(parse_check(bad).is_err(), "{} was taken", bad);
+        }
+    }
+
+    #[test]
+    fn the_floor_refuses_a_bracket_that_does_not_hold() {
+        let pass = Judged { verdict: Verdict::Pass, margin: None, pushout: None };
+        let fail = Judged { verdict: Verdict::Fail, margin: None, pushout: None };
+        let mut ends = Ends { ends: (1e-12, 1.5e-12), asked: false };
+        assert!(ends.record(&[(1e-12, fail), (1.5e-12, pass)]).is_ok());
+        assert_eq!(ends.next(), Next::Done(1.5e-12));
+        let mut ends = Ends { ends: (1e-12, 1.5e-12), asked: false };
+        assert!(ends.record(&[(1e-12, pass), (1.5e-12, pass)]).is_err());
+        let mut ends = Ends { ends: (1e-12, 1.5e-12), asked: false };
+        assert!(ends.record(&[(1.5e-12, pass)]).is_err());
+    }
+}
