@@ -172,7 +172,8 @@ fn floor_run(template: &Path, kit: &Kit, folder: &Path, windows: [&[f64]; 3], st
     std::fs::create_dir_all(folder).map_err(|e| Error::io(folder, e))?;
     let deck = folder.join("deck.sp");
     std::fs::write(&deck, text).map_err(|e| Error::io(&deck, e))?;
-    let (stdout, seconds) = run::session(folder, |_| {}).map_err(|message| Error::Run { deck: template.to_path_buf(), message })?;
+    let printed = run::session(folder, |_| {}).map_err(|message| Error::Run { deck: template.to_path_buf(), message })?;
+    let (stdout, seconds) = (printed.stdout, printed.core_seconds);
     let values = floor_values(&stdout).map_err(|message| Error::Measure { deck: template.to_path_buf(), message })?;
     if values.keys().map(|(k, _)| *k).max() != Some(points - 1) {
         return Err(Error::Measure { deck: template.to_path_buf(), message: format!("the floor deck did not print all {} points", points) });

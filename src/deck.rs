@@ -543,6 +543,12 @@ impl Setting<'_> {
         for (key, value) in common.iter().chain(fields.iter()) {
             text = text.replace(&format!("{{{}}}", key), value);
         }
+
+        // loaded mark
+        if !text.contains("\n.control\n") {
+            return Err(Error::Deck(format!("{}: no .control line for the loaded mark", template)));
+        }
+        text = text.replacen("\n.control\n", &format!("\n.control\necho \"{}\"\n", crate::run::LOADED_MARK), 1);
         if let Some(start) = text.find('{') {
             let rest = &text[start..];
             let end = rest.find('}').map(|e| e + 1).unwrap_or(rest.len());

@@ -1,10 +1,10 @@
-use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 use std::io::{BufRead, BufReader, Write};
 use std::ops::Range;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Stdio};
-use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Arc, Condvar, Mutex};
 
 use crate::deck::Deck;
 use crate::error::{Error, Result};
@@ -24,13 +24,94 @@ pub const MIN_RANGE: usize = 25;
 /// session loads the models again.
 pub const MIN_STEP_RANGE: usize = 8;
 
+/// The line that every deck prints first in its control block, once
+/// ngspice has read the models.
+pub const LOADED_MARK: &str = "ogsigma-loaded";
+
+/// Worker slots shared by every runner of a build, so that no more than
+/// `size` ngspice sessions run at once in the process. A session runs in
+/// the folder of its slot.
+pub struct Pool {
+    size: usize,
+    state: Mutex<PoolState>,
+    freed: Condvar,
+}
+
+struct PoolState {
+    busy: Vec<bool>,
+    running: usize,
+    most: usize,
+    stopped: bool,
+}
+
+/// A taken worker slot, given back when dropped.
+pub struct Slot<'a> {
+    pool: &'a Pool,
+    pub index: usize,
+}
+
+impl Pool {
+    /// A pool of `jobs` slots, bounded by the cores and the free memory.
+    pub fn new(jobs: Option<usize>) -> Result<Arc<Pool>> {
+        let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+        let by_memory = (available_memory()? / WORKER_BYTES).max(1) as usize;
+        Ok(Pool::sized(jobs.unwrap_or(cores).min(cores).min(by_memory).max(1)))
+    }
+
+    pub fn sized(size: usize) -> Arc<Pool> {
+        let state = PoolState { busy: vec![false; size.max(1)], running: 0, most: 0, stopped: false };
+        Arc::new(Pool { size: size.max(1), state: Mutex::new(state), freed: Condvar::new() })
+    }
+
+    pub fn size(&self) -> usize {
+        self.size
+    }
+
+    /// Waits for a free slot, the lowest first. Fails once the pool is stopped.
+    pub fn take(&self) -> Result<Slot<'_>> {
+        let mut state = self.state.lock().unwrap();
+        loop {
+            if state.stopped {
+                return Err(Error::Deck("the worker pool stopped after a failed run".into()));
+            }
+            if let Some(index) = state.busy.iter().position(|busy| !busy) {
+                state.busy[index] = true;
+                state.running += 1;
+                state.most = state.most.max(state.running);
+                return Ok(Slot { pool: self, index });
+            }
+            state = self.freed.wait(state).unwrap();
+        }
+    }
+
+    /// Refuses every later slot, so that work beside a failed study ends soon.
+    pub fn stop(&self) {
+        self.state.lock().unwrap().stopped = true;
+        self.freed.notify_all();
+    }
+
+    /// Most slots taken at once so far.
+    pub fn most_running(&self) -> usize {
+        self.state.lock().unwrap().most
+    }
+}
+
+impl Drop for Slot<'_> {
+    fn drop(&mut self) {
+        let mut state = self.pool.state.lock().unwrap();
+        state.busy[self.index] = false;
+        state.running -= 1;
+        self.pool.freed.notify_one();
+    }
+}
+
 pub struct Runner {
     pub build: PathBuf,
     pub jobs: usize,
     pub ngspice_version: String,
     pub model_digest: String,
     pub min_range: usize,
-    progress: Mutex<(usize, usize)>,
+    pool: Arc<Pool>,
 }
 
 /// One finished deck: where it was written and what ngspice printed.
@@ -45,6 +126,8 @@ pub struct Output {
     pub transients: usize,
     /// user and system time of those sessions
     pub core_seconds: f64,
+    /// the part of it spent before each session's first transient, loading the models
+    pub load_seconds: f64,
 }
 
 /// A range of one deck's points or samples, run as one ngspice session.
@@ -112,23 +195,57 @@ pub fn check_ranges(deck: &Deck, ranges: &[Range<usize>], min_range: usize) -> R
 struct Session {
     stdout: String,
     core_seconds: f64,
+    load_seconds: f64,
     fresh: bool,
 }
 
+/// What ngspice printed, with its user and system time in all and up to
+/// the loaded mark, none when the mark never came.
+pub struct Printed {
+    pub stdout: String,
+    pub core_seconds: f64,
+    pub load_seconds: Option<f64>,
+}
+
+/// Transients done in one call, for the progress lines.
+struct Progress {
+    label: String,
+    counts: Mutex<(usize, usize)>,
+}
+
+impl Progress {
+    /// One line on stderr at every tenth of the transients.
+    fn advance(&self, points: usize) {
+        let mut counts = self.counts.lock().unwrap();
+        let before = counts.0 * 10 / counts.1.max(1);
+        counts.0 += points;
+        let (done, total) = *counts;
+        if done * 10 / total.max(1) != before {
+            let _ = writeln!(std::io::stderr().lock(), "ogsigma: {}: {} of {} transients", self.label, done, total);
+        }
+    }
+}
+
 impl Runner {
+    /// A runner with a pool of its own.
     pub fn new(build: &Path, jobs: Option<usize>, model_digest: String) -> Result<Runner> {
-        let version = ngspice_version()?;
-        let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-        let by_memory = (available_memory()? / WORKER_BYTES).max(1) as usize;
-        let jobs = jobs.unwrap_or(cores).min(cores).min(by_memory).max(1);
+        Runner::shared(build, &Pool::new(jobs)?, model_digest)
+    }
+
+    /// A runner on a pool that other runners share.
+    pub fn shared(build: &Path, pool: &Arc<Pool>, model_digest: String) -> Result<Runner> {
         Ok(Runner {
             build: build.to_path_buf(),
-            jobs,
-            ngspice_version: version,
+            jobs: pool.size(),
+            ngspice_version: ngspice_version()?,
             model_digest,
             min_range: MIN_RANGE,
-            progress: Mutex::new((0, 0)),
+            pool: Arc::clone(pool),
         })
+    }
+
+    pub fn pool(&self) -> &Arc<Pool> {
+        &self.pool
     }
 
     pub fn key(&self, deck: &Deck) -> String {
@@ -153,8 +270,8 @@ impl Runner {
     }
 
     /// Runs each deck as the given ranges, one ngspice process with one
-    /// thread a range, at most `jobs` at once. A deck whose whole output is
-    /// cached runs nothing; any range that fails fails its deck.
+    /// thread a range, each in a slot of the pool. A deck whose whole output
+    /// is cached runs nothing; any range that fails fails its deck.
     pub fn run_split(&self, decks: &[Deck], splits: &[Vec<Range<usize>>]) -> Result<Vec<Output>> {
         if splits.len() != decks.len() {
             return Err(Error::Deck(format!("{} splits for {} decks", splits.len(), decks.len())));
@@ -163,7 +280,12 @@ impl Runner {
             check_ranges(deck, ranges, self.min_range)?;
         }
         let total: usize = decks.iter().map(|deck| deck.units() * deck.transients_per_unit()).sum();
-        *self.progress.lock().unwrap() = (0, total);
+        let label = match decks {
+            [] => String::new(),
+            [deck] => deck.name.clone(),
+            [deck, rest @ ..] => format!("{} and {} more", deck.name, rest.len()),
+        };
+        let progress = Progress { label, counts: Mutex::new((0, total)) };
 
         let deck_dir = self.build.join("decks");
         let cache_dir = self.build.join("cache");
@@ -178,31 +300,48 @@ impl Runner {
             std::fs::write(&deck_path, deck.text()).map_err(|e| Error::io(&deck_path, e))?;
             let whole = std::fs::read_to_string(cache_dir.join(format!("{}.out", hash))).ok();
             if whole.is_some() {
-                self.advance(deck.units() * deck.transients_per_unit());
+                progress.advance(deck.units() * deck.transients_per_unit());
             } else {
                 work.extend(ranges.iter().map(|range| (index, range.clone())));
             }
             prepared.push((deck_path, hash, whole));
         }
 
-        let pool = rayon::ThreadPoolBuilder::new()
-            .num_threads(self.jobs)
-            .build()
-            .map_err(|e| Error::Deck(format!("thread pool: {}", e)))?;
-        let sessions: Vec<Result<Session>> = pool.install(|| {
-            work.par_iter()
-                .map(|(index, range)| self.run_range(&decks[*index], &prepared[*index].0, &prepared[*index].1, range.clone()))
-                .collect()
+        // threads take ranges in order and each waits for a slot of the pool
+        let next = AtomicUsize::new(0);
+        let mut sessions: Vec<Option<Result<Session>>> = (0..work.len()).map(|_| None).collect();
+        std::thread::scope(|scope| {
+            let threads: Vec<_> = (0..work.len().min(self.pool.size()))
+                .map(|_| {
+                    scope.spawn(|| {
+                        let mut done = Vec::new();
+                        loop {
+                            let number = next.fetch_add(1, Ordering::Relaxed);
+                            let Some((index, range)) = work.get(number) else {
+                                break;
+                            };
+                            let (deck_path, hash, _) = &prepared[*index];
+                            done.push((number, self.run_range(&decks[*index], deck_path, hash, range.clone(), &progress)));
+                        }
+                        done
+                    })
+                })
+                .collect();
+            for thread in threads {
+                for (number, session) in thread.join().expect("a range thread panicked") {
+                    sessions[number] = Some(session);
+                }
+            }
         });
 
-        let mut results = sessions.into_iter();
+        let mut results = sessions.into_iter().map(|session| session.expect("every range ran"));
         let mut outputs = Vec::new();
         for ((deck, ranges), (deck_path, hash, whole)) in decks.iter().zip(splits).zip(prepared) {
             if let Some(stdout) = whole {
-                outputs.push(Output { deck_path, hash, stdout, sessions: 0, transients: 0, core_seconds: 0.0 });
+                outputs.push(Output { deck_path, hash, stdout, sessions: 0, transients: 0, core_seconds: 0.0, load_seconds: 0.0 });
                 continue;
             }
-            let mut output = Output { deck_path, hash, stdout: String::new(), sessions: 0, transients: 0, core_seconds: 0.0 };
+            let mut output = Output { deck_path, hash, stdout: String::new(), sessions: 0, transients: 0, core_seconds: 0.0, load_seconds: 0.0 };
             let mut failure = None;
             for range in ranges {
                 match results.next().unwrap() {
@@ -212,6 +351,7 @@ impl Runner {
                             output.sessions += 1;
                             output.transients += range.len() * deck.transients_per_unit();
                             output.core_seconds += session.core_seconds;
+                            output.load_seconds += session.load_seconds;
                         }
                     }
                     Err(error) => {
@@ -229,60 +369,52 @@ impl Runner {
         Ok(outputs)
     }
 
-    fn run_range(&self, deck: &Deck, deck_path: &Path, hash: &str, range: Range<usize>) -> Result<Session> {
+    fn run_range(&self, deck: &Deck, deck_path: &Path, hash: &str, range: Range<usize>, progress: &Progress) -> Result<Session> {
         let cached = self.build.join("cache").join(format!("{}.{}-{}.out", hash, range.start, range.end));
         if let Ok(stdout) = std::fs::read_to_string(&cached) {
-            self.advance(range.len() * deck.transients_per_unit());
-            return Ok(Session { stdout, core_seconds: 0.0, fresh: false });
+            progress.advance(range.len() * deck.transients_per_unit());
+            return Ok(Session { stdout, core_seconds: 0.0, load_seconds: 0.0, fresh: false });
         }
 
-        // a worker's folder is its pool index, so a run outside the pool could share one
-        let worker = rayon::current_thread_index()
-            .ok_or_else(|| Error::Deck(format!("{}: run outside the worker pool", deck.name)))?;
-        let folder = self.build.join("run").join(format!("worker{}", worker));
+        let slot = self.pool.take()?;
+        let folder = self.build.join("run").join(format!("worker{}", slot.index));
         std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
         let local = folder.join("deck.sp");
         std::fs::write(&local, deck.range_text(range.clone())?).map_err(|e| Error::io(&local, e))?;
 
-        let (stdout, core_seconds) = self.ngspice(&folder, deck_path, range.clone(), deck.transients_per_unit())?;
+        let (stdout, core_seconds, load_seconds) = self.ngspice(&folder, deck_path, range.clone(), deck.transients_per_unit(), progress)?;
+        drop(slot);
         write_atomic(&cached, &stdout, &deck.name)?;
-        Ok(Session { stdout, core_seconds, fresh: true })
+        Ok(Session { stdout, core_seconds, load_seconds, fresh: true })
     }
 
-    fn ngspice(&self, folder: &Path, deck_path: &Path, range: Range<usize>, per_unit: usize) -> Result<(String, f64)> {
+    fn ngspice(&self, folder: &Path, deck_path: &Path, range: Range<usize>, per_unit: usize, progress: &Progress) -> Result<(String, f64, f64)> {
         let fail = |message: String| Error::Run { deck: deck_path.to_path_buf(), message: format!("range {:?}: {}", range, message) };
         let mut seen: Vec<usize> = Vec::new();
-        let (stdout, core_seconds) = session(folder, |line| {
+        let printed = session(folder, |line| {
             if let Some(run) = result_run(line) {
                 if seen.last() != Some(&run) {
-                    self.advance(per_unit);
+                    progress.advance(per_unit);
                     seen.push(run);
                 }
             }
         })
         .map_err(fail)?;
+        let Some(load_seconds) = printed.load_seconds else {
+            return Err(fail(format!("ngspice never printed {}, so its model load is not known", LOADED_MARK)));
+        };
         if !seen.iter().copied().eq(range.clone()) {
             return Err(fail(format!("ngspice printed results for transients {:?}", seen)));
         }
-        Ok((stdout, core_seconds))
-    }
-
-    /// Progress on stderr, one line at every tenth of the transients.
-    fn advance(&self, points: usize) {
-        let mut progress = self.progress.lock().unwrap();
-        let before = progress.0 * 10 / progress.1.max(1);
-        progress.0 += points;
-        let (done, total) = *progress;
-        if done * 10 / total.max(1) != before {
-            let _ = writeln!(std::io::stderr().lock(), "ogsigma: {} of {} transients", done, total);
-        }
+        Ok((printed.stdout, printed.core_seconds, load_seconds))
     }
 }
 
 /// Runs `deck.sp` in a folder as one ngspice process with one thread, and
 /// returns what it printed, stderr last, with the user and system time it
-/// used. Each stdout line passes through `each_line` as it comes.
-pub fn session(folder: &Path, mut each_line: impl FnMut(&str)) -> std::result::Result<(String, f64), String> {
+/// used in all and by the loaded mark. Each stdout line passes through
+/// `each_line` as it comes.
+pub fn session(folder: &Path, mut each_line: impl FnMut(&str)) -> std::result::Result<Printed, String> {
     let mut child = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(folder)
@@ -305,9 +437,20 @@ pub fn session(folder: &Path, mut each_line: impl FnMut(&str)) -> std::result::R
 
     let mut stdout = String::new();
     let mut reading = Ok(());
+    let mut load_seconds = None;
     for line in BufReader::new(child.stdout.take().unwrap()).lines() {
         match line {
             Ok(line) => {
+                if load_seconds.is_none() && line.trim() == LOADED_MARK {
+                    match process_seconds(child.id()) {
+                        Ok(seconds) => load_seconds = Some(seconds),
+                        Err(error) => {
+                            reading = Err(format!("reading the core time of ngspice at its loaded mark: {}", error));
+                            let _ = child.kill();
+                            break;
+                        }
+                    }
+                }
                 each_line(&line);
                 stdout.push_str(&line);
                 stdout.push('\n');
@@ -328,7 +471,24 @@ pub fn session(folder: &Path, mut each_line: impl FnMut(&str)) -> std::result::R
         let status = exit.map_or("a signal".to_string(), |code| format!("exit status {}", code));
         return Err(format!("ngspice ended with {}: {}", status, tail.into_iter().rev().collect::<Vec<_>>().join(" | ")));
     }
-    Ok((stdout, core_seconds))
+    Ok(Printed { stdout, core_seconds, load_seconds })
+}
+
+/// User and system time of a running process, from /proc.
+fn process_seconds(pid: u32) -> std::result::Result<f64, String> {
+    let path = format!("/proc/{}/stat", pid);
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path, e))?;
+    // the command name may hold spaces, so fields count from its closing parenthesis
+    let rest = text.rfind(')').map(|end| &text[end + 1..]).ok_or_else(|| format!("{}: no command name", path))?;
+    let fields: Vec<&str> = rest.split_whitespace().collect();
+    let ticks = |field: usize| fields.get(field).and_then(|word| word.parse::<u64>().ok()).ok_or_else(|| format!("{}: no field {}", path, field + 3));
+    let (user, system) = (ticks(11)?, ticks(12)?);
+    // SAFETY: sysconf reads a constant of the system
+    let per_second = unsafe { libc::sysconf(libc::_SC_CLK_TCK) };
+    if per_second <= 0 {
+        return Err("sysconf gives no clock tick".into());
+    }
+    Ok((user + system) as f64 / per_second as f64)
 }
 
 fn write_atomic(path: &Path, text: &str, deck: &str) -> Result<()> {
@@ -439,9 +599,87 @@ mod tests {
         assert_eq!(ranges(&plan(&[sampled(49)], 8, 25), 0), [0..49]);
     }
 
+    #[test]
+    fn pool_never_runs_more_than_its_slots() {
+        let pool = Pool::sized(2);
+        let running = AtomicUsize::new(0);
+        let most = AtomicUsize::new(0);
+        let folders = Mutex::new(Vec::new());
+        std::thread::scope(|scope| {
+            for _ in 0..6 {
+                scope.spawn(|| {
+                    for _ in 0..5 {
+                        let slot = pool.take().unwrap();
+                        let now = running.fetch_add(1, Ordering::SeqCst) + 1;
+                        most.fetch_max(now, Ordering::SeqCst);
+                        folders.lock().unwrap().push(slot.index);
+                        std::thread::sleep(std::time::Duration::from_millis(2));
+                        running.fetch_sub(1, Ordering::SeqCst);
+                    }
+                });
+            }
+        });
+        assert!(most.load(Ordering::SeqCst) <= 2);
+        assert!(pool.most_running() <= 2);
+        assert!(folders.lock().unwrap().iter().all(|&index| index < 2));
+        pool.stop();
+        assert!(pool.take().is_err());
+    }
+
+    #[test]
+    fn two_runners_on_a_pool_of_2_keep_to_its_slots_and_their_folders() {
+        let folder = scratch("shared");
+        let pool = Pool::sized(2);
+        let mut first = Runner::shared(&folder, &pool, "first".into()).unwrap();
+        let mut second = Runner::shared(&folder, &pool, "second".into()).unwrap();
+        first.min_range = 2;
+        second.min_range = 2;
+        let deck = rc_deck(8, None);
+        let splits = [vec![0..2, 2..4, 4..6, 6..8]];
+        let (a, b) = std::thread::scope(|scope| {
+            let a = scope.spawn(|| first.run_split(std::slice::from_ref(&deck), &splits));
+            let b = scope.spawn(|| second.run_split(std::slice::from_ref(&deck), &splits));
+            (a.join().unwrap().unwrap().remove(0), b.join().unwrap().unwrap().remove(0))
+        });
+        assert_eq!((a.sessions, b.sessions), (4, 4));
+        assert!(pool.most_running() <= 2);
+        let workers: Vec<String> = std::fs::read_dir(folder.join("run"))
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name().to_string_lossy().to_string())
+            .collect();
+        assert!(workers.iter().all(|name| name == "worker0" || name == "worker1"), "{:?}", workers);
+        let values = |stdout: &str| stdout.lines().filter(|line| line.starts_with("ogsigma ")).map(String::from).collect::<Vec<_>>();
+        assert_eq!(values(&a.stdout), values(&b.stdout));
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn a_session_reports_its_model_load_apart() {
+        let folder = scratch("load");
+        let runner = Runner::new(&folder, Some(1), "test".into()).unwrap();
+        // an unused subcircuit of many lines takes a few clock ticks to read, as models would
+        let mut deck = rc_deck(3, None);
+        let unused: String = (0..20000).map(|i| format!("r{i} x n{i} 1k\n")).collect();
+        deck.edit_head(".control\n", &format!(".subckt unused x\n{}.ends\n.control\n", unused));
+        let output = runner.run_split(std::slice::from_ref(&deck), &[vec![0..3]]).unwrap().remove(0);
+        assert!(output.load_seconds > 0.0 && output.load_seconds < output.core_seconds, "{:?}", output);
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn a_session_without_the_loaded_mark_fails() {
+        let folder = scratch("unmarked");
+        let runner = Runner::new(&folder, Some(1), "test".into()).unwrap();
+        let mut deck = rc_deck(2, None);
+        deck.edit_head(&format!("echo \"{}\"\n", LOADED_MARK), "");
+        let error = runner.run_split(std::slice::from_ref(&deck), &[vec![0..2]]).unwrap_err().to_string();
+        assert!(error.contains("rc.sp") && error.contains(LOADED_MARK), "{}", error);
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
     // an RC step, one point a time constant; the point named `silent` prints nothing
     fn rc_deck(points: usize, silent: Option<usize>) -> Deck {
-        let head = "* rc steps\nr1 a b 1k\nc1 b 0 1p\nva a 0 pwl(0 0 10p 1)\n.control\nset num_threads=1\n";
+        let head = "* rc steps\nr1 a b 1k\nc1 b 0 1p\nva a 0 pwl(0 0 10p 1)\n.control\necho \"ogsigma-loaded\"\nset num_threads=1\n";
         let texts = (0..points)
             .map(|point| {
                 let echo = if Some(point) == silent { String::new() } else { format!("echo \"ogsigma {point} 0 v $&v\"\n") };

@@ -239,15 +239,19 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
     std::fs::write(folder.join("deck.sp"), text).map_err(|e| Error::io(&folder, e))?;
 
     let (product, hand) = std::thread::scope(|scope| {
-        let hand = scope.spawn(|| run::session(&folder, |_| {}));
+        // the hand deck takes a slot too, so that the pool bounds every session
+        let hand = scope.spawn(|| {
+            let _slot = runner.pool().take().map_err(|error| error.to_string())?;
+            run::session(&folder, |_| {})
+        });
         let product = runner.run_all(std::slice::from_ref(&deck));
         (product, hand.join())
     });
     let output = product?.remove(0);
-    let (stdout, _) = hand
+    let printed = hand
         .map_err(|_| Error::Run { deck: request.hand.clone(), message: "the hand deck's thread stopped".into() })?
         .map_err(|message| Error::Run { deck: request.hand.clone(), message })?;
-    let hand = parse_hand(&request.hand, &stdout)?;
+    let hand = parse_hand(&request.hand, &printed.stdout)?;
 
     let tables = nominal.reduce(&deck, &output)?;
     let probe = deck.runs[0]
