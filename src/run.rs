@@ -139,21 +139,42 @@ pub struct Piece {
 
 /// Splits decks into ranges so that every worker has a session, by
 /// transients, never below `min_range` points or samples a range. A deck of
-/// fewer than twice the minimum runs whole.
+/// fewer than twice the minimum runs whole. One call opens no more pieces
+/// than `jobs`, unless it has more decks than that, when each runs whole.
 pub fn plan(decks: &[Deck], jobs: usize, min_range: usize) -> Vec<Piece> {
+    let jobs = jobs.max(1);
     let total: usize = decks.iter().map(|deck| deck.units() * deck.transients_per_unit()).sum();
-    let share = total.div_ceil(jobs.max(1));
-    let mut pieces = Vec::new();
-    for (index, deck) in decks.iter().enumerate() {
+    let share = total.div_ceil(jobs);
+
+    // most pieces each deck may take
+    let mut most = Vec::new();
+    for deck in decks {
         let units = deck.units();
         // a Monte Carlo deck spreads over every worker, because a transient's
         // cost differs between arcs by more than the counts show
         let per_piece = match deck.sampled() {
-            true => units / jobs.max(1),
+            true => units / jobs,
             false => share / deck.transients_per_unit().max(1),
         }
         .max(deck.min_range(min_range).max(1));
-        let count = (units / per_piece).max(1);
+        most.push((units / per_piece).max(1));
+    }
+
+    // one piece each, then the rest to the deck with the most transients a piece
+    let mut counts = vec![1; decks.len()];
+    let mut left = jobs.saturating_sub(decks.len());
+    while left > 0 {
+        let load = |index: usize| decks[index].units() * decks[index].transients_per_unit() / counts[index];
+        let Some(index) = (0..decks.len()).filter(|&index| counts[index] < most[index]).max_by_key(|&index| (load(index), std::cmp::Reverse(index))) else {
+            break;
+        };
+        counts[index] += 1;
+        left -= 1;
+    }
+
+    let mut pieces = Vec::new();
+    for (index, (deck, count)) in decks.iter().zip(counts).enumerate() {
+        let units = deck.units();
         let mut start = 0;
         for part in 0..count {
             let end = start + units / count + usize::from(part < units % count);
@@ -590,13 +611,44 @@ mod tests {
     fn monte_carlo_decks_spread_over_every_worker() {
         let sampled = |count| Deck::bare_sampled("mc", vec![Run { index_1: 0, index_2: 0, transition: 1e-11, load: 1e-12, probes: Vec::new(), checks: Vec::new() }; 25], 1, count);
         let decks = [sampled(400), sampled(400)];
+        // the two decks share the 7 workers
         let pieces = plan(&decks, 7, 25);
-        assert_eq!(ranges(&pieces, 0).len(), 7);
-        assert_eq!(ranges(&pieces, 1).len(), 7);
-        assert_eq!(ranges(&pieces, 1)[0], 0..58);
+        assert_eq!(ranges(&pieces, 0).len(), 4);
+        assert_eq!(ranges(&pieces, 1).len(), 3);
+        assert_eq!(ranges(&pieces, 1)[0], 0..134);
+        assert_eq!(ranges(&plan(&decks[..1], 7, 25), 0).len(), 7);
+        assert_eq!(ranges(&plan(&decks[..1], 7, 25), 0)[0], 0..58);
         // never below the minimum, and whole when too short to split
         assert_eq!(ranges(&plan(&decks, 64, 25), 0).len(), 16);
         assert_eq!(ranges(&plan(&[sampled(49)], 8, 25), 0), [0..49]);
+    }
+
+    #[test]
+    fn a_round_of_3_searches_on_8_workers_opens_at_most_3_sessions() {
+        let blocks = vec!["* step\n".to_string(); 3];
+        let steps = Deck::blocks("round".into(), crate::deck::SWEEP_MARK, blocks.clone(), 3, false).unwrap();
+        let samples = Deck::blocks("round".into(), crate::deck::SWEEP_MARK, blocks, 3, true).unwrap();
+        for min_range in [1, MIN_RANGE] {
+            assert!(plan(std::slice::from_ref(&steps), 8, min_range).len() <= 3);
+            assert!(plan(std::slice::from_ref(&samples), 8, min_range).len() <= 3);
+        }
+    }
+
+    #[test]
+    fn a_sampled_round_of_two_decks_opens_no_more_sessions_than_workers() {
+        let blocks = vec!["* sample\n".to_string(); 400];
+        let constraint = Deck::blocks("round.constraint".into(), crate::deck::SWEEP_MARK, blocks.clone(), 800, true).unwrap();
+        let pulse = Deck::blocks("round.pulse".into(), crate::deck::SWEEP_MARK, blocks, 400, true).unwrap();
+        let decks = [constraint, pulse];
+        let pieces = plan(&decks, 8, MIN_RANGE);
+        assert!(pieces.len() <= 8, "{:?}", pieces);
+        assert!(!ranges(&pieces, 0).is_empty() && !ranges(&pieces, 1).is_empty());
+        for index in 0..2 {
+            assert!(check_ranges(&decks[index], &ranges(&pieces, index), MIN_RANGE).is_ok());
+        }
+        // more decks than workers: each runs whole
+        let many: Vec<Deck> = (0..5).map(|_| decks[1].clone()).collect();
+        assert_eq!(plan(&many, 3, MIN_RANGE).len(), 5);
     }
 
     #[test]
