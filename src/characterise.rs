@@ -1,5 +1,6 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::Arc as Shared;
 use std::time::Instant;
 
 use crate::cell::{Arc, Cell, Edge};
@@ -14,7 +15,7 @@ use crate::constraint::{self, Checker, Models, Point, StudyCost};
 use crate::search;
 use crate::measure::{self, DelayTables, EdgeResult};
 use crate::montecarlo::{self, CheckSet, Family, SampleSet, SigmaTables, Statistics};
-use crate::run::{Output, Runner};
+use crate::run::{Output, Pool, Runner};
 
 pub struct Request {
     pub cell: PathBuf,
@@ -24,7 +25,6 @@ pub struct Request {
     pub templates: PathBuf,
     pub build: PathBuf,
     pub out: PathBuf,
-    pub jobs: Option<usize>,
     pub command_line: String,
     /// local sigma, with these sample counts
     pub samples: Option<SampleSet>,
@@ -97,6 +97,7 @@ struct Cost {
     sessions: usize,
     transients: usize,
     core_seconds: f64,
+    load_seconds: f64,
 }
 
 impl Cost {
@@ -105,15 +106,21 @@ impl Cost {
         self.sessions += output.sessions;
         self.transients += output.transients;
         self.core_seconds += output.core_seconds;
+        self.load_seconds += output.load_seconds;
     }
 
     fn line(&self, kind: &str) -> String {
-        let each = if self.transients > 0 { format!(", {:.3} s a transient", self.core_seconds / self.transients as f64) } else { String::new() };
-        format!(
-            "{} decks {}, sessions {}, transients {}, ngspice core {:.1} s{}",
-            kind, self.decks, self.sessions, self.transients, self.core_seconds, each
-        )
+        format!("{} decks {}, {}", kind, self.decks, session_line(self.sessions, self.transients, self.core_seconds, self.load_seconds))
     }
+}
+
+/// Sessions and their core time, with the model loads apart.
+fn session_line(sessions: usize, transients: usize, core_seconds: f64, load_seconds: f64) -> String {
+    let each = match transients {
+        0 => String::new(),
+        _ => format!(", {:.3} s a transient after loads", (core_seconds - load_seconds) / transients as f64),
+    };
+    format!("sessions {}, transients {}, ngspice core {:.1} s of which model loads {:.1} s{}", sessions, transients, core_seconds, load_seconds, each)
 }
 
 /// Measured output edges of a cell, one edge deck per delay arc.
@@ -155,17 +162,98 @@ pub fn setting<'a>(kit: &'a Kit, cell: &'a Cell, corner: &'a corner::Corner, hea
     })
 }
 
-pub fn characterise(request: &Request) -> Result<()> {
+/// Corners and their fragments from `--corner` words, each one corner or a
+/// comma list, and an `--out` that holds `{corner}` unless one corner is given.
+pub fn corner_outputs(words: &[String], out: &str) -> Result<Vec<(String, PathBuf)>> {
+    let mut corners: Vec<String> = Vec::new();
+    for name in words.iter().flat_map(|word| word.split(',')).map(str::trim) {
+        if name.is_empty() {
+            return Err(Error::Kit(format!("an empty corner name in {:?}", words)));
+        }
+        if corners.iter().any(|corner| corner == name) {
+            return Err(Error::Kit(format!("corner {} is given twice", name)));
+        }
+        corners.push(name.to_string());
+    }
+    if corners.is_empty() {
+        return Err(Error::Kit("no corner given".into()));
+    }
+    if corners.len() > 1 && !out.contains("{corner}") {
+        return Err(Error::Kit(format!("--out {} must hold {{corner}} for the {} corners {}", out, corners.len(), corners.join(", "))));
+    }
+    Ok(corners
+        .into_iter()
+        .map(|corner| {
+            let path = PathBuf::from(out.replace("{corner}", &corner));
+            (corner, path)
+        })
+        .collect())
+}
+
+/// Characterises each request's fragment side by side, over one pool of
+/// `jobs` workers.
+pub fn characterise(requests: &[Request], jobs: Option<usize>) -> Result<()> {
+    let started = Instant::now();
+    let pool = Pool::new(jobs)?;
+    let results: Vec<Result<()>> = std::thread::scope(|scope| {
+        let threads: Vec<_> = requests
+            .iter()
+            .map(|request| {
+                let pool = &pool;
+                scope.spawn(move || {
+                    let result = fragment(request, pool);
+                    if result.is_err() {
+                        pool.stop();
+                    }
+                    result
+                })
+            })
+            .collect();
+        threads.into_iter().map(|thread| thread.join().expect("a corner's thread panicked")).collect()
+    });
+    eprintln!(
+        "ogsigma: {} fragments over a pool of {} workers, at most {} sessions at once, wall {:.1} s",
+        requests.len(),
+        pool.size(),
+        pool.most_running(),
+        started.elapsed().as_secs_f64()
+    );
+    first_failure(results.into_iter().zip(requests).map(|(result, request)| result.map_err(|error| (request.corner.clone(), error))))
+}
+
+/// The first error that is not the pool's stop, which only follows one;
+/// the other failures go to stderr.
+fn first_failure(results: impl Iterator<Item = std::result::Result<(), (String, Error)>>) -> Result<()> {
+    let mut failures: Vec<(String, Error)> = results.filter_map(std::result::Result::err).collect();
+    if failures.is_empty() {
+        return Ok(());
+    }
+    let first = failures.iter().position(|(_, error)| !matches!(error, Error::Stopped)).unwrap_or(0);
+    let (_, error) = failures.remove(first);
+    for (place, other) in failures.iter().filter(|(_, error)| !matches!(error, Error::Stopped)) {
+        eprintln!("ogsigma: {}: {}", place, other);
+    }
+    Err(error)
+}
+
+fn fragment(request: &Request, pool: &Shared<Pool>) -> Result<()> {
     let started = Instant::now();
     let kit = Kit::from_env()?;
     let cell = Cell::load(&request.cell)?;
     let corners = corner::load(&request.corners)?;
     let corner = corner::find(&corners, &request.corner)?;
+    let corner_index = corners.iter().position(|c| c.name == corner.name).unwrap();
+    if (request.samples.is_some() || request.check_samples.is_some()) && corner.role != "nominal" {
+        return Err(Error::Kit(format!("local sigma is characterised at the nominal corner, not at {}", corner.name)));
+    }
+    if request.check_samples.is_some() && request.checks.is_none() {
+        return Err(Error::Kit("constraint sigma needs the constraint searches (--checks)".into()));
+    }
     let reference = request.reference.clone().unwrap_or_else(|| kit.reference_liberty());
     let header = read_header(&reference)?;
     let reference_tables = read_cell_tables(&reference, &cell.name)?;
     let setting = setting(&kit, &cell, corner, &header, &request.templates)?;
-    let runner = Runner::new(&request.build, request.jobs, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
+    let runner = Runner::shared(&request.build, pool, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
 
     let arcs: Vec<&Arc> = cell.delay_arcs().collect();
     let grids = arcs.iter().map(|arc| arc_grid(&reference_tables, arc)).collect::<Result<Vec<_>>>()?;
@@ -196,45 +284,68 @@ pub fn characterise(request: &Request) -> Result<()> {
         });
     }
 
-    let mut sigma_cost = Cost::default();
-    if let Some(set) = request.samples {
-        if corner.role != "nominal" {
-            return Err(Error::Kit(format!("local sigma is characterised at the nominal corner, not at {}", corner.name)));
-        }
-        let corner_index = corners.iter().position(|c| c.name == corner.name).unwrap();
+    // delay sigma beside the constraint searches
+    let sigma_study = || -> Result<Option<DelaySigma>> {
+        let Some(set) = request.samples else {
+            return Ok(None);
+        };
         let statistics = Statistics::load(&request.statistics)?;
-        let runner = Runner::new(&request.build, request.jobs, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+        let runner = Runner::shared(&request.build, pool, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
         let study = SigmaStudy { setting: &setting, cell: &cell, corner_index, statistics: &statistics, set, family: Family::Library };
         let (groups, record, outputs) = study.run(&runner, &arcs, &grids, &nominal_tables, &windows)?;
-        for ((group, sigma), arc) in timing.iter_mut().zip(groups).zip(&arcs) {
-            if statistics.left_out(&cell.name, &arc.label()).is_none() {
-                group.sigma = Some(sigma);
-            }
-        }
+        let kept = groups
+            .into_iter()
+            .zip(&arcs)
+            .map(|(sigma, arc)| statistics.left_out(&cell.name, &arc.label()).is_none().then_some(sigma))
+            .collect();
+        let mut cost = Cost::default();
         for output in &outputs {
-            sigma_cost.add(output);
+            cost.add(output);
         }
-        let path = request.out.with_extension("sigma.md");
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
+        Ok(Some((kept, record, cost)))
+    };
+    let check_study = || -> Result<Option<Checks>> {
+        match request.checks {
+            Some(set) => characterise_checks(request, set, &setting, &windows, &runner, &kit, corner_index, &reference_tables).map(Some),
+            None => Ok(None),
         }
-        std::fs::write(&path, record).map_err(|e| Error::io(&path, e))?;
+    };
+    let (sigma, checks) = std::thread::scope(|scope| {
+        let sigma = scope.spawn(|| {
+            let result = sigma_study();
+            if result.is_err() {
+                pool.stop();
+            }
+            result
+        });
+        let checks = check_study();
+        if checks.is_err() {
+            pool.stop();
+        }
+        (sigma.join().expect("the sigma study's thread panicked"), checks)
+    });
+    let (sigma, checks) = match (sigma, checks) {
+        (Ok(sigma), Ok(checks)) => (sigma, checks),
+        (sigma, checks) => {
+            let results = [sigma.map(|_| ()).map_err(|error| ("sigma".to_string(), error)), checks.map(|_| ()).map_err(|error| ("checks".to_string(), error))];
+            return first_failure(results.into_iter());
+        }
+    };
+
+    let mut sigma_cost = None;
+    if let Some((groups, record, cost)) = sigma {
+        for (group, sigma) in timing.iter_mut().zip(groups) {
+            group.sigma = sigma;
+        }
+        sigma_cost = Some(cost);
+        write_beside(&request.out, "sigma.md", &record)?;
     }
     let mut constraints = Vec::new();
     let mut check_costs = Vec::new();
-    if request.check_samples.is_some() && request.checks.is_none() {
-        return Err(Error::Kit("constraint sigma needs the constraint searches (--checks)".into()));
-    }
-    if let Some(set) = request.checks {
-        let corner_index = corners.iter().position(|c| c.name == corner.name).unwrap();
-        let (groups, record, costs) = characterise_checks(request, set, &setting, &windows, &runner, &kit, corner_index, &reference_tables)?;
+    if let Some((groups, record, costs)) = checks {
         constraints = groups;
         check_costs = costs;
-        let path = request.out.with_extension("checks.md");
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
-        }
-        std::fs::write(&path, record).map_err(|e| Error::io(&path, e))?;
+        write_beside(&request.out, "checks.md", &record)?;
     }
     let capacitance_output = outputs.last().unwrap();
     let printed = measure::parse(&capacitance_output.deck_path, &capacitance_output.stdout)?;
@@ -267,6 +378,7 @@ pub fn characterise(request: &Request) -> Result<()> {
     }
     std::fs::write(&request.out, text).map_err(|e| Error::io(&request.out, e))?;
 
+    // run summary, written at once so that corners do not interleave
     let mut costs: [(&str, Cost); 3] = [("edge", Cost::default()), ("delay", Cost::default()), ("capacitance", Cost::default())];
     for output in &edge_outputs {
         costs[0].1.add(output);
@@ -275,18 +387,33 @@ pub fn characterise(request: &Request) -> Result<()> {
         costs[1].1.add(output);
     }
     costs[2].1.add(capacitance_output);
-    eprintln!("ogsigma: {} at {}: wall {:.1} s, {} workers", cell.name, corner.name, started.elapsed().as_secs_f64(), runner.jobs);
+    let mut summary = format!("ogsigma: {} at {}: wall {:.1} s\n", cell.name, corner.name, started.elapsed().as_secs_f64());
     for (kind, cost) in &costs {
-        eprintln!("ogsigma:   {}", cost.line(kind));
+        summary.push_str(&format!("ogsigma:   {}\n", cost.line(kind)));
     }
-    if request.samples.is_some() {
-        eprintln!("ogsigma:   {}", sigma_cost.line("sigma"));
+    if let Some(cost) = &sigma_cost {
+        summary.push_str(&format!("ogsigma:   {}\n", cost.line("sigma")));
     }
     for (kind, cost) in &check_costs {
-        eprintln!("ogsigma:   {}", check_cost_line(kind, cost));
+        summary.push_str(&format!("ogsigma:   {}\n", check_cost_line(kind, cost)));
     }
+    eprint!("{}", summary);
     Ok(())
 }
+
+fn write_beside(out: &Path, extension: &str, text: &str) -> Result<()> {
+    let path = out.with_extension(extension);
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
+    }
+    std::fs::write(&path, text).map_err(|e| Error::io(&path, e))
+}
+
+/// Sigma groups of the delay arcs, none where left out, with the run record.
+type DelaySigma = (Vec<Option<SigmaGroup>>, String, Cost);
+
+/// Constraint groups, the run record, and the cost of each study.
+type Checks = (Vec<ConstraintGroup>, String, Vec<(String, StudyCost)>);
 
 /// Seconds in ns, rounded so that no binary tail shows.
 fn nanoseconds(value: f64) -> f64 {
@@ -294,11 +421,7 @@ fn nanoseconds(value: f64) -> f64 {
 }
 
 fn check_cost_line(kind: &str, cost: &StudyCost) -> String {
-    let each = if cost.transients > 0 { format!(", {:.3} s a transient", cost.core_seconds / cost.transients as f64) } else { String::new() };
-    format!(
-        "{} rounds {}, decks {}, sessions {}, transients {}, ngspice core {:.1} s{}",
-        kind, cost.rounds, cost.decks, cost.sessions, cost.transients, cost.core_seconds, each
-    )
+    format!("{} rounds {}, decks {}, {}", kind, cost.rounds, cost.decks, session_line(cost.sessions, cost.transients, cost.core_seconds, cost.load_seconds))
 }
 
 /// Nominal constraint and pulse-width tables of a cell, and at the nominal
@@ -313,7 +436,7 @@ fn characterise_checks(
     kit: &Kit,
     corner_index: usize,
     reference_tables: &[ReferenceTable],
-) -> Result<(Vec<ConstraintGroup>, String, Vec<(String, StudyCost)>)> {
+) -> Result<Checks> {
     use std::fmt::Write as _;
     let cell = setting.cell;
     let corner = setting.corner;
@@ -365,9 +488,6 @@ fn characterise_checks(
     }
 
     if let Some(sample_set) = request.check_samples {
-        if corner.role != "nominal" {
-            return Err(Error::Kit(format!("local sigma is characterised at the nominal corner, not at {}", corner.name)));
-        }
         let grid = &statistics.constraint;
         let (picked, count) = match sample_set {
             SampleSet::Library => (constraint::sigma_points(&points, &checker, &grid.sigma_grid, &grid.sigma_grid, None)?, statistics.samples.library),
@@ -388,7 +508,7 @@ fn characterise_checks(
         for point in &sigma_points {
             seeds.insert(point.arc, statistics.seed(Family::Library, &cell.name, point.arc, corner_index, montecarlo::Purpose::Constraint)?);
         }
-        let mismatch = Runner::new(&request.build, request.jobs, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+        let mismatch = Runner::shared(&request.build, runner.pool(), kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
         let models = Models { purpose: Purpose::Mismatch, seeds: &seeds };
         let sigma_name = format!("{}.{}.check-sigma", cell.name, corner.name);
         let (tasks, cost) = constraint::sampled_study(&checker, &mismatch, &sigma_points, &centres, count, &models, &sigma_name)?;
@@ -601,4 +721,39 @@ pub fn merge(fragments: &[PathBuf], out: &Path, command_line: &str) -> Result<()
         std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
     }
     std::fs::write(out, text).map_err(|e| Error::io(out, e))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn words(list: &[&str]) -> Vec<String> {
+        list.iter().map(|word| word.to_string()).collect()
+    }
+
+    #[test]
+    fn corners_come_as_words_or_comma_lists() {
+        let fragments = corner_outputs(&words(&["tt", "ff,ss"]), "build/fragments/{corner}/cell.lib").unwrap();
+        let names: Vec<&str> = fragments.iter().map(|(corner, _)| corner.as_str()).collect();
+        assert_eq!(names, ["tt", "ff", "ss"]);
+        assert_eq!(fragments[1].1, PathBuf::from("build/fragments/ff/cell.lib"));
+        // one corner keeps a plain path
+        assert_eq!(corner_outputs(&words(&["tt"]), "a.lib").unwrap(), [("tt".to_string(), PathBuf::from("a.lib"))]);
+        assert!(corner_outputs(&words(&["tt,tt"]), "{corner}.lib").is_err());
+        assert!(corner_outputs(&words(&["tt,"]), "{corner}.lib").is_err());
+    }
+
+    #[test]
+    fn several_corners_need_a_corner_in_the_out_path() {
+        let error = corner_outputs(&words(&["tt", "ff"]), "build/cell.lib").unwrap_err().to_string();
+        assert!(error.contains("{corner}") && error.contains("tt, ff"), "{}", error);
+    }
+
+    #[test]
+    fn a_real_failure_outranks_the_pool_stop() {
+        let results = vec![Err(("tt".to_string(), Error::Stopped)), Ok(()), Err(("ff".to_string(), Error::Search("no bracket".into())))];
+        let error = first_failure(results.into_iter()).unwrap_err();
+        assert!(matches!(error, Error::Search(_)), "{}", error);
+        assert!(first_failure(vec![Ok(()), Ok(())].into_iter()).is_ok());
+    }
 }

@@ -473,6 +473,7 @@ pub struct StudyCost {
     pub sessions: usize,
     pub transients: usize,
     pub core_seconds: f64,
+    pub load_seconds: f64,
     pub hashes: Vec<(String, String)>,
 }
 
@@ -482,6 +483,7 @@ impl StudyCost {
         self.sessions += output.sessions;
         self.transients += output.transients;
         self.core_seconds += output.core_seconds;
+        self.load_seconds += output.load_seconds;
         self.hashes.push((name.to_string(), output.hash.clone()));
     }
 }

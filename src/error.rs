@@ -11,6 +11,8 @@ pub enum Error {
     Run { deck: PathBuf, message: String },
     Measure { deck: PathBuf, message: String },
     Search(String),
+    /// the pool refused a slot after another run failed
+    Stopped,
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -32,6 +34,7 @@ impl fmt::Display for Error {
             Error::Run { deck, message } => write!(f, "{}: {}", deck.display(), message),
             Error::Measure { deck, message } => write!(f, "{}: {}", deck.display(), message),
             Error::Search(message) => write!(f, "search: {}", message),
+            Error::Stopped => write!(f, "the worker pool stopped after a failed run"),
         }
     }
 }

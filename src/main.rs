@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use ogsigma::bench;
-use ogsigma::characterise::{characterise, merge, Request};
+use ogsigma::characterise::{characterise, corner_outputs, merge, Request};
 use ogsigma::cell::Edge;
 use ogsigma::error::Error;
 use ogsigma::montecarlo::{CheckSet, SampleSet};
@@ -36,15 +36,35 @@ struct Measured {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Measure one cell at one corner and write its Liberty fragment
+    /// Measure one cell at one or more corners, side by side over one pool,
+    /// and write a Liberty fragment each
     Characterise {
-        #[command(flatten)]
-        measured: Measured,
+        #[arg(long)]
+        cell: PathBuf,
+        /// a corner, or a comma list; may be given again
+        #[arg(long = "corner", required = true)]
+        corner: Vec<String>,
+        #[arg(long, default_value = "corners.toml")]
+        corners: PathBuf,
+        #[arg(long, default_value = "decks")]
+        templates: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// ngspice processes at once over all corners (default: cores, bounded by free memory)
+        #[arg(long)]
+        jobs: Option<usize>,
         /// shipped Liberty read for its header and index grids (default: the kit's tt library)
         #[arg(long)]
         reference: Option<PathBuf>,
+        /// fragment path, holding {corner} when several corners are given
         #[arg(long)]
-        out: PathBuf,
+        out: String,
+        /// take --samples and --check-samples at this corner only
+        #[arg(long)]
+        sigma_corner: Option<String>,
+        /// take --checks at this corner only
+        #[arg(long)]
+        check_corner: Option<String>,
         /// add local sigma with these sample counts: library or slice
         #[arg(long)]
         samples: Option<String>,
@@ -239,15 +259,38 @@ fn off_grid_report(report: &Path, library: &Path, cell: &str) -> ogsigma::error:
 fn main() -> ExitCode {
     let command_line = std::env::args().collect::<Vec<_>>().join(" ");
     let result = match Options::parse().command {
-        Command::Characterise { measured: Measured { cell, corner, corners, templates, build, jobs }, reference, out, samples, statistics, checks, check_samples } => {
-            let sets = samples.as_deref().map(SampleSet::parse).transpose().and_then(|samples| {
-                Ok((samples, check_samples.as_deref().map(SampleSet::parse).transpose()?, checks.as_deref().map(CheckSet::parse).transpose()?))
-            });
-            match sets {
-                Ok((samples, check_samples, checks)) => characterise(&Request { cell, corner, corners, reference, templates, build, out, jobs, command_line, samples, statistics, checks, check_samples }),
-                Err(error) => Err(error),
+        Command::Characterise { cell, corner, corners, templates, build, jobs, reference, out, sigma_corner, check_corner, samples, statistics, checks, check_samples } => (|| {
+            let samples = samples.as_deref().map(SampleSet::parse).transpose()?;
+            let check_samples = check_samples.as_deref().map(SampleSet::parse).transpose()?;
+            let checks = checks.as_deref().map(CheckSet::parse).transpose()?;
+            let fragments = corner_outputs(&corner, &out)?;
+            for (flag, named) in [("--sigma-corner", &sigma_corner), ("--check-corner", &check_corner)] {
+                if let Some(named) = named {
+                    if !fragments.iter().any(|(corner, _)| corner == named) {
+                        return Err(Error::Kit(format!("{} {} is not one of the corners given", flag, named)));
+                    }
+                }
             }
-        }
+            let at = |named: &Option<String>, corner: &str| named.as_deref().is_none_or(|named| named == corner);
+            let requests: Vec<Request> = fragments
+                .into_iter()
+                .map(|(corner, out)| Request {
+                    cell: cell.clone(),
+                    samples: samples.filter(|_| at(&sigma_corner, &corner)),
+                    check_samples: check_samples.filter(|_| at(&sigma_corner, &corner)),
+                    checks: checks.filter(|_| at(&check_corner, &corner)),
+                    corner,
+                    corners: corners.clone(),
+                    reference: reference.clone(),
+                    templates: templates.clone(),
+                    build: build.clone(),
+                    out,
+                    command_line: command_line.clone(),
+                    statistics: statistics.clone(),
+                })
+                .collect();
+            characterise(&requests, jobs)
+        })(),
         Command::Bench { measured: Measured { cell, corner, corners, templates, build, jobs }, related_pin, floor, repeat } => {
             bench::bench(&bench::Request { cell, corner, corners, related_pin, templates, floor, build, jobs, repeat })
         }

@@ -72,7 +72,7 @@ impl Pool {
         let mut state = self.state.lock().unwrap();
         loop {
             if state.stopped {
-                return Err(Error::Deck("the worker pool stopped after a failed run".into()));
+                return Err(Error::Stopped);
             }
             if let Some(index) = state.busy.iter().position(|busy| !busy) {
                 state.busy[index] = true;
