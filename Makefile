@@ -24,20 +24,16 @@ $(OGSIGMA): FORCE setup
 
 # local sigma is characterised at the nominal corner only
 SIGMA_CORNER := tt
-fragment_corner = $(patsubst %/,%,$(dir $(1)))
-sigma_flag = $(if $(filter $(SIGMA_CORNER),$(call fragment_corner,$(1))),--samples $(2))
 
-# constraint searches at every corner of the library; the slice searches its
-# own arcs at tt only, where it also takes their sigma
-slice_check_flag = $(if $(filter $(SIGMA_CORNER),$(call fragment_corner,$(1))),--checks slice --check-samples slice)
+# fragments: one process a cell builds every corner's over one pool of JOBS
+# workers, rebuilt every time so that the deck cache decides; constraint
+# searches at every corner of the library; the slice searches its own arcs
+# at tt only, where it also takes their sigma, and its sample counts differ
+$(foreach corner,$(CORNERS),build/fragments/$(corner)/%.lib) &: $(OGSIGMA) FORCE
+	$(OGSIGMA) characterise --cell cells/$*.toml $(foreach corner,$(CORNERS),--corner $(corner)) --out 'build/fragments/{corner}/$*.lib' $(JOBS_FLAG) --sigma-corner $(SIGMA_CORNER) --samples library --checks library
 
-# fragments: one per cell and corner, rebuilt every time so that the deck cache decides;
-# the slice's differ from the library's in their sample counts
-build/fragments/%.lib: $(OGSIGMA) FORCE
-	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(call fragment_corner,$*) --out $@ $(JOBS_FLAG) $(call sigma_flag,$*,library) --checks library
-
-build/slice/fragments/%.lib: $(OGSIGMA) FORCE
-	$(OGSIGMA) characterise --cell cells/$(notdir $*).toml --corner $(call fragment_corner,$*) --out $@ $(JOBS_FLAG) $(call sigma_flag,$*,slice) $(call slice_check_flag,$*)
+$(foreach corner,$(CORNERS),build/slice/fragments/$(corner)/%.lib) &: $(OGSIGMA) FORCE
+	$(OGSIGMA) characterise --cell cells/$*.toml $(foreach corner,$(CORNERS),--corner $(corner)) --out 'build/slice/fragments/{corner}/$*.lib' $(JOBS_FLAG) --sigma-corner $(SIGMA_CORNER) --samples slice --check-corner $(SIGMA_CORNER) --checks slice --check-samples slice
 
 # one library per corner, merged from that corner's fragments
 define corner_rules

@@ -36,9 +36,10 @@ written into the ``foreach`` line as words, because ngspice prints a vector to
 six digits and a computed seed of nine digits would be rounded. Each sample
 prints its number and seed, and each value its sample, point and probe.
 
-The runner splits every Monte Carlo deck's samples over all workers, in ranges
+The runner splits the Monte Carlo decks' samples over the workers, in ranges
 of at least 25 samples, each an ngspice session cached under the deck hash
-and its range. A split run prints
+and its range; decks run together share the workers rather than each taking
+all of them. A split run prints
 the same values as a whole one (tested on a four-sample deck run whole and as
 two ranges).
 

@@ -15,11 +15,11 @@ make lib      # characterise every built cell and corner, merge into liberty/
 make check    # unit tests, the CI slice, signoff on both, the pending list
 ```
 
-`make lib` writes one fragment per cell and corner under `build/fragments/` and merges the fragments of each corner C into `liberty/ogsigma_hd__C_025C_1v80.lib`. Each cell is measured in two passes: one edge deck per delay arc finds how long the cell's output edges take to settle, and the delay decks then size every settle window from those edges (doc/measurement.rst, Windows). `JOBS=N` limits the number of ngspice processes; where there are fewer decks than workers, a deck is split into ranges of at least 25 transients. Decks are cached under `build/cache` by the SHA-256 of the deck text, the ngspice version and the model files, so a second build simulates only what changed.
+`make lib` writes one fragment per cell and corner under `build/fragments/`, all five corners of a cell from one process, and merges the fragments of each corner C into `liberty/ogsigma_hd__C_025C_1v80.lib`. Each cell is measured in two passes: one edge deck per delay arc finds how long the cell's output edges take to settle, and the delay decks then size every settle window from those edges (doc/measurement.rst, Windows). `JOBS=N` limits the number of ngspice processes at once over the whole process: the corners, and at tt the delay sigma beside the constraint searches, run side by side over one pool of N workers. Where there are fewer decks than workers, a deck is split into ranges of at least 25 transients, and one set of decks run together never opens more sessions than workers. Decks are cached under `build/cache` by the SHA-256 of the deck text, the ngspice version and the model files, so a second build simulates only what changed.
 
 | command | what it does |
 |---|---|
-| `ogsigma characterise --cell cells/CELL.toml --corner tt --out FILE` | generates, runs and measures every deck of one cell at one corner and writes a Liberty fragment |
+| `ogsigma characterise --cell cells/CELL.toml --corner tt --out FILE` | generates, runs and measures every deck of one cell at one corner and writes a Liberty fragment; `--corner tt,ff --out 'DIR/{corner}/CELL.lib'` takes several corners over one pool, with `--sigma-corner` and `--check-corner` naming the one corner that takes the sample sets and the constraint searches |
 | `ogsigma merge --out FILE FRAGMENT...` | joins the fragments of one corner into one library |
 | `ogsigma spread --cell CELL --out FILE` | writes the global-spread report of the libraries in `liberty/`: each table point's shift at ff, ss, fs and sf from tt |
 | `ogsigma skew --folder DIR` | reads dfrtp_2's CLK to Q transitions at the largest load at tt and at the two corners of mixed device speeds, and fails unless the fast pMOS gives the shorter rise and the fast nMOS the shorter fall |
