@@ -513,7 +513,9 @@ fn process_seconds(pid: u32) -> std::result::Result<f64, String> {
 }
 
 fn write_atomic(path: &Path, text: &str, deck: &str) -> Result<()> {
-    let partial = path.with_extension(format!("part.{}", std::process::id()));
+    // threads of one process write beside each other, so the partial name counts too
+    static WRITES: AtomicUsize = AtomicUsize::new(0);
+    let partial = path.with_extension(format!("part.{}.{}", std::process::id(), WRITES.fetch_add(1, Ordering::Relaxed)));
     std::fs::write(&partial, text).map_err(|e| Error::io(&partial, e))?;
     std::fs::rename(&partial, path).map_err(|e| Error::Deck(format!("{}: caching {}: {}", deck, path.display(), e)))
 }
@@ -656,7 +658,7 @@ mod tests {
         let pool = Pool::sized(2);
         let running = AtomicUsize::new(0);
         let most = AtomicUsize::new(0);
-        let folders = Mutex::new(Vec::new());
+        let held = Mutex::new(std::collections::BTreeSet::new());
         std::thread::scope(|scope| {
             for _ in 0..6 {
                 scope.spawn(|| {
@@ -664,16 +666,17 @@ mod tests {
                         let slot = pool.take().unwrap();
                         let now = running.fetch_add(1, Ordering::SeqCst) + 1;
                         most.fetch_max(now, Ordering::SeqCst);
-                        folders.lock().unwrap().push(slot.index);
+                        assert!(slot.index < 2);
+                        assert!(held.lock().unwrap().insert(slot.index), "slot {} taken twice", slot.index);
                         std::thread::sleep(std::time::Duration::from_millis(2));
+                        held.lock().unwrap().remove(&slot.index);
                         running.fetch_sub(1, Ordering::SeqCst);
                     }
                 });
             }
         });
         assert!(most.load(Ordering::SeqCst) <= 2);
-        assert!(pool.most_running() <= 2);
-        assert!(folders.lock().unwrap().iter().all(|&index| index < 2));
+        assert_eq!(pool.most_running(), 2);
         pool.stop();
         assert!(pool.take().is_err());
     }
