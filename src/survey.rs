@@ -111,7 +111,7 @@ pub fn survey(request: &Request) -> Result<()> {
         seeds.insert(point.arc, statistics.seed(Family::Library, &cell.name, point.arc, corner_index, montecarlo::Purpose::Constraint)?);
     }
     let runner = Runner::new(&request.place.build, request.place.jobs, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
-    let mismatch = Runner::new(&request.place.build, request.place.jobs, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+    let mismatch = Runner::shared(&request.place.build, runner.pool(), kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
     let no_seeds = BTreeMap::new();
 
     let mut surveys = Vec::new();
