@@ -212,8 +212,11 @@ pub fn characterise(requests: &[Request], jobs: Option<usize>) -> Result<()> {
         threads.into_iter().map(|thread| thread.join().expect("a corner's thread panicked")).collect()
     });
     eprintln!(
-        "ogsigma: {} fragments over a pool of {} workers, at most {} sessions at once, wall {:.1} s",
-        requests.len(),
+        "ogsigma: {} over a pool of {} workers, at most {} sessions at once, wall {:.1} s",
+        match requests.len() {
+            1 => "1 fragment".to_string(),
+            count => format!("{} fragments", count),
+        },
         pool.size(),
         pool.most_running(),
         started.elapsed().as_secs_f64()
