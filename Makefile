@@ -14,7 +14,7 @@ JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 condition = $(1)_025C_1v80
 library = ogsigma_hd__$(call condition,$(1)).lib
 
-.PHONY: setup lib slice slice-commit report off-grid same-seed sigma-check print-cells bench check unit lock clean FORCE
+.PHONY: setup lib slice slice-commit report off-grid same-seed sigma-check print-cells bench search-cost check unit lock clean FORCE
 
 setup:
 	bash tools/setup.sh
@@ -71,9 +71,16 @@ same-seed: $(OGSIGMA)
 sigma-check: $(OGSIGMA)
 	$(foreach cell,$(CELLS),$(OGSIGMA) sigma-check --cell cells/$(cell).toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/sigma_check.md $(JOBS_FLAG);)
 
-# ngspice core time of dfrtp_2 CLK to Q at tt three ways; not part of check
+# ngspice core time of dfrtp_2 CLK to Q at tt three ways, and the Monte Carlo
+# constraint search at one setup point against halving and the floor; not part of check
 bench: $(OGSIGMA)
 	$(OGSIGMA) bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt $(JOBS_FLAG)
+	$(OGSIGMA) search-bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt --check setup_rising:0.01,0.01 --samples 50 --build build/bench $(JOBS_FLAG)
+
+# Monte Carlo constraint search cost at the slice's sigma points and one setup
+# and one hold point of the library, 50 samples each; not part of check
+search-cost: $(OGSIGMA)
+	$(OGSIGMA) search-bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt --check setup_rising:0.01,0.01 --check hold_rising:0.01,0.01 --check removal_rising:0.01,0.01 --check removal_rising:1.5,0.01 --samples 50 --out reports/search_cost_tt.md $(JOBS_FLAG)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

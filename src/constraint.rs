@@ -455,7 +455,7 @@ impl Reference {
     /// without a curve to read, a secant from the moved result.
     pub fn place(&self, task: &Task, checker: &Checker, point: &Point, shift: f64) -> Result<Box<dyn Search + Send>> {
         let settled = task.settled.ok_or_else(|| Error::Search(format!("point {} is placed before its settled delay", task.point)))?;
-        let Some(curve) = Curve::fit(self.rule, &self.tried, DEGRADE * self.settled) else {
+        let Some(curve) = Curve::fit(self.rule, &self.tried, DEGRADE * self.settled, self.result - search::RESOLUTION / 2.0) else {
             return Ok(Box::new(Secant::new(self.result + shift)?));
         };
         let placing = Placing {
@@ -499,18 +499,24 @@ impl Start for Sampled {
     }
 }
 
-/// Table points placed on a neighbour's curve at a predicted offset.
+/// Table points searched around a value predicted from the first wave.
 pub struct Predicted {
     /// by point, the neighbour and the shift from its result
     pub placements: BTreeMap<usize, (Reference, f64)>,
 }
 
 impl Start for Predicted {
-    fn start(&self, task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
-        let (reference, shift) = self.placements.get(&task.point).ok_or_else(|| Error::Search(format!("no neighbour placed point {}", task.point)))?;
-        reference.place(task, checker, point, *shift)
+    fn start(&self, task: &Task, _checker: &Checker, _point: &Point) -> Result<Box<dyn Search + Send>> {
+        let (reference, shift) = self.placements.get(&task.point).ok_or_else(|| Error::Search(format!("no neighbour predicted point {}", task.point)))?;
+        Ok(Box::new(Secant::with_limits(reference.result + shift, PREDICTED_HALF_BRACKET, search::RESOLUTION, search::STEP_CAP)?))
     }
 }
+
+/// Half width of a second-wave point's first bracket around its prediction.
+/// The pushout curve of another table point is no guide to a point's own
+/// (a slow RESET_B ramp adds to removal's pushout about one for one), so
+/// these searches close by secant or halving.
+pub const PREDICTED_HALF_BRACKET: f64 = 8e-12;
 
 /// Where a round deck's models and seeds come from.
 pub struct Models<'a> {
@@ -538,6 +544,7 @@ impl StudyCost {
         self.sessions += other.sessions;
         self.transients += other.transients;
         self.core_seconds += other.core_seconds;
+        self.load_seconds += other.load_seconds;
         self.hashes.extend(other.hashes);
     }
 
@@ -842,9 +849,9 @@ fn constraint_axes(table: &ReferenceTable, arc: &Arc) -> Result<(Vec<f64>, Optio
 
 /// Nominal constraint of every point, in two waves. The first row and
 /// column of each table, and both ends of a pulse width's axis, are halving
-/// searches. Every other point is placed on the curve of the first point in
-/// its row, at the offset that the first row gives its column, or for a
-/// pulse width at the value drawn between its ends.
+/// searches. Every other point starts from the first point in its row moved
+/// by the offset that the first row gives its column, or for a pulse width
+/// from the value drawn between its ends.
 pub fn nominal_study(checker: &Checker, runner: &Runner, points: &[Point], models: &Models, name: &str) -> Result<(Vec<Task>, StudyCost)> {
     let mut tasks = Vec::new();
     for (index, point) in points.iter().enumerate() {

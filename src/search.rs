@@ -528,52 +528,71 @@ impl Search for Secant {
     }
 }
 
-/// Steps of another search read as a pushout curve, fitted as
-/// tau ln(1 + k / (x - m)) of the arrival x, the form a latch's
-/// regeneration gives near its metastable point m. An arrive rule pushes out
-/// as the arrival falls toward m, a keep rule's failing captures as it rises
-/// toward it, so k is negative there. With fewer than three steps, or where
-/// no such curve fits, it is read piecewise linear in the log of the pushout.
+/// Steps of another search read as a pushout curve: the arrival at which
+/// the output pushes out by a given amount. An arrive rule pushes out as the
+/// arrival falls toward its limit, and its curve is fitted as
+/// tau ln(1 + k / (x - m)) of the arrival x, the form a latch's regeneration
+/// gives near its metastable point m, or read piecewise linear in the log of
+/// the pushout where that form does not fit. A keep rule's failing captures
+/// push out as the arrival rises toward the point where Q stops capturing,
+/// where the log of the distance to it falls linearly with the pushout, and
+/// its curve is read piecewise in those terms.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Curve {
-    /// (ln pushout, arrival), pushout rising
+    rule: Rule,
+    /// arrive: (ln pushout, arrival); keep: (pushout, ln(edge - arrival));
+    /// pushout rising
     points: Vec<(f64, f64)>,
     /// m, k and tau
     fitted: Option<(f64, f64, f64)>,
     floor: f64,
+    edge: f64,
 }
 
 /// Pushouts below this share of the limit are left out of a curve: they
 /// lie on its flat tail, where a step's timing noise swamps them.
 pub const CURVE_FLOOR: f64 = 0.05;
 
-/// How far past its ends a curve is read, as a factor on the pushout.
+/// How far below its least pushout a curve is read, as a factor, and for
+/// a piecewise arrival curve how far above its largest, where it nears its
+/// metastable point and the arrival hardly moves.
 const CURVE_REACH: f64 = 1.5;
+const CURVE_REACH_UP: f64 = 4.0;
 
 impl Curve {
-    pub fn fit(rule: Rule, tried: &[(f64, Judged)], limit: f64) -> Option<Curve> {
+    /// `edge` is where a keep rule's output stops capturing, the other
+    /// search's result less half its resolution.
+    pub fn fit(rule: Rule, tried: &[(f64, Judged)], limit: f64, edge: f64) -> Option<Curve> {
         let mut steps: Vec<(f64, f64)> = tried
             .iter()
             .filter_map(|(x, judged)| judged.pushout.map(|pushout| (*x, pushout)))
             .filter(|(x, pushout)| x.is_finite() && pushout.is_finite() && *pushout >= CURVE_FLOOR * limit)
+            .filter(|(x, _)| rule == Rule::Arrive || *x < edge)
             .collect();
         // walk away from the limit and keep the steps that stay monotone
         match rule {
             Rule::Arrive => steps.sort_by(|a, b| a.0.total_cmp(&b.0)),
             Rule::Keep => steps.sort_by(|a, b| b.0.total_cmp(&a.0)),
         }
-        let mut points: Vec<(f64, f64)> = Vec::new();
+        let mut kept: Vec<(f64, f64)> = Vec::new();
         for (x, pushout) in steps {
-            if points.last().is_none_or(|(last, _)| pushout.ln() < *last) {
-                points.push((pushout.ln(), x));
+            if kept.last().is_none_or(|(_, last)| pushout < *last) {
+                kept.push((x, pushout));
             }
         }
-        points.reverse();
-        if points.len() < 2 {
+        kept.reverse();
+        if kept.len() < 2 {
             return None;
         }
-        let fitted = fit_regeneration(rule, &points, limit);
-        Some(Curve { points, fitted, floor: CURVE_FLOOR * limit })
+        let (points, fitted): (Vec<(f64, f64)>, _) = match rule {
+            Rule::Arrive => {
+                let points: Vec<(f64, f64)> = kept.iter().map(|&(x, pushout)| (pushout.ln(), x)).collect();
+                let fitted = fit_regeneration(&points, limit);
+                (points, fitted)
+            }
+            Rule::Keep => (kept.iter().map(|&(x, pushout)| (pushout, (edge - x).ln())).collect(), None),
+        };
+        Some(Curve { rule, points, fitted, floor: CURVE_FLOOR * limit, edge })
     }
 
     /// The arrival of a pushout, or none past the curve's reach.
@@ -585,29 +604,42 @@ impl Curve {
         if let Some((m, k, tau)) = self.fitted {
             return (pushout >= self.floor).then(|| m + k / (pushout / tau).exp_m1());
         }
-        let u = pushout.ln();
-        let (first, last) = (self.points[0].0, self.points[self.points.len() - 1].0);
-        if u < first - CURVE_REACH.ln() || u > last + CURVE_REACH.ln() {
+        let (least, largest) = match self.rule {
+            Rule::Arrive => (self.points[0].0.exp(), self.points[self.points.len() - 1].0.exp()),
+            Rule::Keep => (self.points[0].0, f64::INFINITY),
+        };
+        if pushout < least / CURVE_REACH || pushout > largest * CURVE_REACH_UP {
             return None;
         }
-        let segment = self.points.windows(2).position(|pair| u <= pair[1].0).unwrap_or(self.points.len() - 2);
-        let ((u0, x0), (u1, x1)) = (self.points[segment], self.points[segment + 1]);
-        Some(x0 + (u - u0) * (x1 - x0) / (u1 - u0))
+        let at = match self.rule {
+            Rule::Arrive => pushout.ln(),
+            Rule::Keep => pushout,
+        };
+        let segment = self.points.windows(2).position(|pair| at <= pair[1].0).unwrap_or(self.points.len() - 2);
+        let ((a0, b0), (a1, b1)) = (self.points[segment], self.points[segment + 1]);
+        let value = b0 + (at - a0) * (b1 - b0) / (a1 - a0);
+        Some(match self.rule {
+            Rule::Arrive => value,
+            Rule::Keep => self.edge - value.exp(),
+        })
     }
 }
 
 /// For a given tau the arrival is linear in 1 / (exp(p / tau) - 1), so m
 /// and k come from a weighted line fit and tau from a scan of the residual.
-/// Steps near the limit weigh most, because the placed steps land there.
-fn fit_regeneration(rule: Rule, points: &[(f64, f64)], limit: f64) -> Option<(f64, f64, f64)> {
-    if points.len() < 3 {
+/// Steps near the 10% limit weigh most, because the placed steps land
+/// there. A tau at either end of the scan means the steps do not pin the
+/// form down, and the curve is read piecewise instead.
+fn fit_regeneration(points: &[(f64, f64)], limit: f64) -> Option<(f64, f64, f64)> {
+    if points.len() < 4 {
         return None;
     }
+    let weigh = |pushout: f64| (pushout / limit).min(limit / pushout);
     let line = |tau: f64| -> Option<(f64, f64, f64)> {
         let (mut sw, mut sz, mut sx, mut szz, mut szx) = (0.0, 0.0, 0.0, 0.0, 0.0);
         for &(u, x) in points {
             let pushout = u.exp();
-            let weight = (pushout / limit).min(limit / pushout);
+            let weight = weigh(pushout);
             let z = 1.0 / (pushout / tau).exp_m1();
             sw += weight;
             sz += weight * z;
@@ -625,22 +657,20 @@ fn fit_regeneration(rule: Rule, points: &[(f64, f64)], limit: f64) -> Option<(f6
             .iter()
             .map(|&(u, x)| {
                 let pushout = u.exp();
-                let weight = (pushout / limit).min(limit / pushout);
-                weight * (x - m - k / (pushout / tau).exp_m1()).powi(2)
+                weigh(pushout) * (x - m - k / (pushout / tau).exp_m1()).powi(2)
             })
             .sum();
-        let sense = match rule {
-            Rule::Arrive => k > 0.0,
-            Rule::Keep => k < 0.0,
-        };
-        (sense && residual.is_finite()).then_some((m, k, residual))
+        (k > 0.0 && residual.is_finite()).then_some((m, k, residual))
     };
 
     // log-spaced scan of tau, then golden-section refinement
     let (low, high, count) = (0.1 * limit, 20.0 * limit, 80);
     let taus: Vec<f64> = (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect();
     let best = taus.iter().enumerate().filter_map(|(i, &tau)| line(tau).map(|fit| (i, fit.2))).min_by(|a, b| a.1.total_cmp(&b.1))?.0;
-    let (mut a, mut b) = (taus[best.saturating_sub(1)].ln(), taus[(best + 1).min(count - 1)].ln());
+    if best == 0 || best == count - 1 {
+        return None;
+    }
+    let (mut a, mut b) = (taus[best - 1].ln(), taus[best + 1].ln());
     let ratio = (5f64.sqrt() - 1.0) / 2.0;
     let cost = |log_tau: f64| line(log_tau.exp()).map_or(f64::INFINITY, |fit| fit.2);
     for _ in 0..40 {
@@ -661,9 +691,16 @@ fn fit_regeneration(rule: Rule, points: &[(f64, f64)], limit: f64) -> Option<(f6
 /// pushes out by this share of the limit, on the passing side.
 pub const FIRST_PUSHOUT: f64 = 0.8;
 
-/// A reading this close to the limit on the other curve places the closing
-/// pair; one further off places a single step at its estimate first.
-pub const NEAR: f64 = 3e-12;
+/// The first step of a placed keep search lies where the other curve pushes
+/// out by this many times the 10% limit, and at least KEEP_LEAD before its
+/// edge, where Q still captures for most samples and its pushout reads
+/// their edge to about a picosecond.
+pub const KEEP_FIRST_PUSHOUT: f64 = 5.0;
+pub const KEEP_LEAD: f64 = 3e-12;
+
+/// Two readings this far apart on the other curve stretch it as well as
+/// move it.
+pub const STRETCH_APART: f64 = 3e-12;
 
 /// Closing estimates a placed search makes before it falls back to halving.
 pub const PLACED_ESTIMATES: usize = 8;
@@ -694,6 +731,8 @@ pub struct Placed {
     estimates: usize,
     read: usize,
     last_failed: bool,
+    against: Option<Verdict>,
+    creep: i32,
     width: f64,
     halving: bool,
     effort: Effort,
@@ -750,7 +789,7 @@ impl Placed {
         // starts just on the failing side, where Q still captures
         let start = match rule {
             Rule::Arrive => curve.arrival(FIRST_PUSHOUT * limit),
-            Rule::Keep => Some(target - NEAR),
+            Rule::Keep => curve.arrival(KEEP_FIRST_PUSHOUT * limit).map(|x| x.min(target - KEEP_LEAD)).or(Some(target - KEEP_LEAD)),
         };
         let mut search = Placed {
             curve,
@@ -769,6 +808,8 @@ impl Placed {
             estimates: 0,
             read: 0,
             last_failed: false,
+            against: None,
+            creep: 0,
             width: SAMPLE_HALF_BRACKET,
             halving: false,
             effort: Effort::default(),
@@ -807,12 +848,11 @@ impl Placed {
         matches!((self.failing, self.passing), (Some(lo), Some(hi)) if hi - lo <= self.resolution)
     }
 
-    /// Where the limit lies, and whether the readings it rests on lie near
-    /// it. This search's curve is taken as the other's, moved by the
-    /// reading nearest the limit, and also stretched where a second
-    /// reading lies on the other side of the limit, or for a keep rule
-    /// anywhere.
-    fn estimate(&self) -> Option<(f64, bool)> {
+    /// Where the limit lies. This search's curve is taken as the other's,
+    /// moved by the reading nearest the limit, and also stretched by a
+    /// second reading on the other side of an arrival's limit, or any other
+    /// reading that lies well apart on the other curve.
+    fn estimate(&self) -> Option<f64> {
         let distance = |pushout: f64| match self.rule {
             Rule::Arrive => (pushout / self.limit).ln().abs(),
             Rule::Keep => -pushout,
@@ -822,7 +862,7 @@ impl Placed {
         let &(x, pushout, on_curve) = read.first()?;
         let mut stretch = 1.0;
         let straddling = read[1..].iter().find(|second| self.rule == Rule::Arrive && (second.1 > self.limit) != (pushout > self.limit));
-        let other = straddling.or_else(|| read[1..].iter().find(|second| (on_curve - second.2).abs() > NEAR));
+        let other = straddling.or_else(|| read[1..].iter().find(|second| (on_curve - second.2).abs() > STRETCH_APART));
         if let Some(&(x2, _, on_curve2)) = other
             && (on_curve - on_curve2).abs() > self.resolution
         {
@@ -831,15 +871,23 @@ impl Placed {
                 stretch = fitted;
             }
         }
-        let near = (self.target - on_curve).abs() <= NEAR;
-        Some((x + stretch * (self.target - on_curve), near))
+        Some(x + stretch * (self.target - on_curve))
+    }
+
+    /// Which end the planned closing step was placed against.
+    fn pending_against(&self) -> Option<Verdict> {
+        if self.kind != Probe::Placed || self.pending.len() != 1 {
+            return None;
+        }
+        let limit = self.estimate()?;
+        self.closing(limit).filter(|(step, _)| *step == self.pending[0]).and_then(|(_, side)| side)
     }
 
     /// An estimate inside the bracket, or just past an end that one step
     /// against that end closes.
     fn reachable(&self, limit: f64) -> bool {
         let span = 0.98 * self.resolution;
-        limit > self.failing.map_or(self.assumed.0, |lo| lo - span / 2.0) && limit < self.passing.map_or(self.assumed.1, |hi| hi + span / 2.0)
+        limit > self.failing.map_or(self.assumed.0, |lo| lo - span) && limit < self.passing.map_or(self.assumed.1, |hi| hi + span)
     }
 
     fn inside(&self, x: f64) -> bool {
@@ -855,14 +903,15 @@ impl Placed {
                 return (vec![self.first], Probe::Placed);
             }
             if self.estimates < PLACED_ESTIMATES {
-                if self.readings.len() > self.read
-                    && let Some((limit, near)) = self.estimate()
+                // a kept output that neither held nor captured was left near
+                // its edge, so the last estimate still stands
+                let fresh = self.readings.len() > self.read || (self.rule == Rule::Keep && self.last_failed && self.effort.steps > 0);
+                if fresh
+                    && let Some(limit) = self.estimate()
                     && self.reachable(limit)
+                    && let Some((step, _)) = self.closing(limit)
                 {
-                    return match near || !self.inside(limit) {
-                        true => (self.closing(limit), Probe::Placed),
-                        false => (vec![limit], Probe::Placed),
-                    };
+                    return (vec![step], Probe::Placed);
                 }
                 // no reading to go by: step out from the last end found
                 match (self.failing, self.passing) {
@@ -887,21 +936,31 @@ impl Placed {
         (steps, Probe::Halving)
     }
 
-    /// Steps that close the bracket at an estimated limit.
-    fn closing(&self, limit: f64) -> Vec<f64> {
+    /// The step that closes the bracket at an estimated limit: against an
+    /// end that lies within a resolution of it, on the estimate's other
+    /// side, or else half a resolution to the side that reads, so that a
+    /// good estimate needs one step more. A kept output reads only where it
+    /// fails, an arrival on both sides, and an arrival starts on the passing
+    /// side. None where the step would not narrow the bracket.
+    fn closing(&self, limit: f64) -> Option<(f64, Option<Verdict>)> {
         let span = 0.98 * self.resolution;
-        let half = span / 2.0;
-        if let Some(hi) = self.passing
-            && hi - limit <= half
-        {
-            return vec![hi - span];
+        // a step against an end that kept landing on its side creeps; it
+        // doubles its reach instead
+        let reach = span * 2f64.powi(self.creep);
+        let (lo, hi) = (self.failing.unwrap_or(self.assumed.0), self.passing.unwrap_or(self.assumed.1));
+        let middle = lo + (hi - lo) / 2.0;
+        let against_pass = self.passing.filter(|hi| hi - limit <= span).map(|hi| ((hi - reach).max(middle), Verdict::Pass));
+        let against_fail = self.failing.filter(|lo| limit - lo <= span).map(|lo| ((lo + reach).min(middle), Verdict::Fail));
+        let aside = match self.rule {
+            Rule::Arrive => (limit + span / 2.0, None),
+            Rule::Keep => (limit - span / 2.0, None),
+        };
+        let (step, against) = match self.rule {
+            Rule::Arrive => against_pass.or(against_fail),
+            Rule::Keep => against_fail.or(against_pass),
         }
-        if let Some(lo) = self.failing
-            && limit - lo <= half
-        {
-            return vec![lo + span];
-        }
-        vec![limit - half, limit + half].into_iter().filter(|&x| self.inside(x)).collect()
+        .map_or(aside, |(step, side)| (step, Some(side)));
+        self.inside(step).then_some((step, against))
     }
 }
 
@@ -931,6 +990,11 @@ impl Search for Placed {
         }
         self.effort.steps += asked.len();
         self.last_failed = results.iter().all(|(_, judged)| judged.verdict == Verdict::Fail);
+        let landed = results.iter().map(|(_, judged)| judged.verdict).next();
+        self.creep = match (self.kind, self.against) {
+            (Probe::Placed, Some(side)) if landed == Some(side) => self.creep + 1,
+            _ => 0,
+        };
         match self.kind {
             Probe::Placed => {
                 self.estimates += 1;
@@ -945,6 +1009,7 @@ impl Search for Placed {
         }
 
         (self.pending, self.kind) = self.plan();
+        self.against = self.pending_against();
         if !self.pending.is_empty() {
             let (lo, hi) = (self.failing.unwrap_or(self.assumed.0), self.passing.unwrap_or(self.assumed.1));
             past_cap(self.effort.steps, self.pending.len(), self.cap, lo, hi)?;
@@ -1344,7 +1409,7 @@ mod tests {
 
     fn placing(rule: Rule, reference: f64, tried: &[(f64, Judged)], shift: f64, known: Vec<(f64, Judged)>) -> Placing {
         Placing {
-            curve: Curve::fit(rule, tried, DEGRADE * SETTLED).unwrap(),
+            curve: Curve::fit(rule, tried, DEGRADE * SETTLED, reference - RESOLUTION / 2.0).unwrap(),
             rule,
             reference,
             reference_limit: DEGRADE * SETTLED,
@@ -1360,33 +1425,39 @@ mod tests {
         let step = |x: f64, pushout: f64| (x * 1e-12, Judged { verdict: Verdict::Pass, margin: None, pushout: Some(pushout * 1e-12) });
         // the step at 30 ps breaks the fall and the one at 40 ps lies under the floor
         let tried = [step(10.0, 40.0), step(30.0, 12.0), step(25.0, 5.0), step(40.0, 0.5), (50e-12, pass())];
-        let curve = Curve::fit(Rule::Arrive, &tried, 20e-12).unwrap();
+        let curve = Curve::fit(Rule::Arrive, &tried, 20e-12, 0.0).unwrap();
         assert_eq!(curve.points.len(), 2);
         assert_eq!(curve.fitted, None);
         assert!((curve.arrival(40e-12).unwrap() - 10e-12).abs() < 1e-18);
         assert!((curve.arrival((40e-12_f64 * 5e-12).sqrt()).unwrap() - 17.5e-12).abs() < 1e-18);
-        // past the last step by the reach, and no further
-        assert!(curve.arrival(55e-12).is_some());
-        assert!(curve.arrival(65e-12).is_none());
-        assert!(curve.arrival(3e-12).is_none());
+        // past the largest pushout by its reach, below the least by its own, and no further
+        assert!(curve.arrival(159e-12).is_some());
+        assert!(curve.arrival(161e-12).is_none());
+        assert!(curve.arrival(3.4e-12).is_some());
+        assert!(curve.arrival(3.3e-12).is_none());
         assert!(curve.arrival(0.0).is_none());
         assert!(curve.arrival(f64::NAN).is_none());
-        assert!(Curve::fit(Rule::Arrive, &tried[..1], 20e-12).is_none());
+        assert!(Curve::fit(Rule::Arrive, &tried[..1], 20e-12, 0.0).is_none());
 
-        // a keep rule's captures push out as the arrival rises
-        let keep = [step(-10.0, 2.0), step(-2.0, 30.0)];
-        let curve = Curve::fit(Rule::Keep, &keep, 20e-12).unwrap();
+        // a keep rule's captures push out as the arrival rises toward its edge
+        let keep = [step(-10.0, 2.0), step(-2.0, 30.0), step(1.0, 50.0)];
+        let curve = Curve::fit(Rule::Keep, &keep, 20e-12, 0.0).unwrap();
+        assert_eq!(curve.points.len(), 2, "the step past the edge is left out");
         assert!((curve.arrival(30e-12).unwrap() + 2e-12).abs() < 1e-18);
-        assert!(Curve::fit(Rule::Arrive, &keep, 20e-12).is_none());
+        assert!((curve.arrival(16e-12).unwrap() + 20f64.sqrt() * 1e-12).abs() < 1e-18);
+        // toward the edge without end, down the tail only by the reach
+        assert!(curve.arrival(300e-12).unwrap() < 0.0);
+        assert!(curve.arrival(1.2e-12).is_none());
+        assert!(Curve::fit(Rule::Arrive, &keep[..2], 20e-12, 0.0).is_none());
     }
 
     #[test]
-    fn a_regeneration_curve_is_fitted_from_three_steps_or_more() {
+    fn a_regeneration_curve_is_fitted_from_four_steps_or_more() {
         // tau 43 ps, k 5.4 ps, m 100 ps, steps on both sides of a 20 ps limit
         let (tau, k, m) = (43e-12, 5.4e-12, 100e-12);
         let at = |x: f64| (x, Judged { verdict: Verdict::Pass, margin: None, pushout: Some(tau * (1.0 + k / (x - m)).ln()) });
         let tried: Vec<(f64, Judged)> = [101.0, 104.0, 108.0, 116.0, 140.0].iter().map(|x| at(x * 1e-12)).collect();
-        let curve = Curve::fit(Rule::Arrive, &tried, 20e-12).unwrap();
+        let curve = Curve::fit(Rule::Arrive, &tried, 20e-12, 0.0).unwrap();
         let (fitted_m, fitted_k, fitted_tau) = curve.fitted.unwrap();
         assert!((fitted_m - m).abs() < 0.01e-12 && (fitted_k - k).abs() < 0.01e-12 && (fitted_tau - tau).abs() < 0.05e-12, "{:?}", curve.fitted);
         let limit = m + k / (20e-12 / tau).exp_m1();
@@ -1394,12 +1465,18 @@ mod tests {
         // down the tail to the floor, and not below it
         assert!(curve.arrival(1.2e-12).is_some());
         assert!(curve.arrival(0.9e-12).is_none());
+        // three steps do not pin the form down
+        assert_eq!(Curve::fit(Rule::Arrive, &tried[..3], 20e-12, 0.0).unwrap().fitted, None);
 
-        // mirrored for a keep rule, whose captures push out as the arrival rises
-        let keep: Vec<(f64, Judged)> = [60.0, 84.0, 92.0, 96.0, 99.0].iter().map(|x| (x * 1e-12, Judged { verdict: Verdict::Fail, margin: None, pushout: Some(tau * (1.0 + k / (m - x * 1e-12)).ln()) })).collect();
-        let curve = Curve::fit(Rule::Keep, &keep, 20e-12).unwrap();
-        let (fitted_m, fitted_k, _) = curve.fitted.unwrap();
-        assert!((fitted_m - m).abs() < 0.01e-12 && (fitted_k + k).abs() < 0.01e-12, "{:?}", curve.fitted);
+        // a keep rule's curve near its edge: the log of the distance falls linearly with the pushout
+        let edge = 171.16e-12;
+        let keep = |x: f64| (x, Judged { verdict: Verdict::Fail, margin: None, pushout: Some(tau * (65e-12 / (edge - x)).ln()) });
+        let tried: Vec<(f64, Judged)> = [142.24, 160.02, 168.91].iter().map(|x| keep(x * 1e-12)).collect();
+        let curve = Curve::fit(Rule::Keep, &tried, 20e-12, edge).unwrap();
+        for x in [150.0e-12, 170.48e-12, 171.0e-12] {
+            let pushout = tau * (65e-12 / (edge - x)).ln();
+            assert!((curve.arrival(pushout).unwrap() - x).abs() < 1e-16, "{} ps", x * 1e12);
+        }
     }
 
     #[test]
@@ -1419,7 +1496,6 @@ mod tests {
                 assert_on_edge(&sample, found);
                 transients += 1 + search.steps();
                 count += 1;
-                eprintln!("offset {} scale {} transients {}", i as f64 - 20.0, scale * 1e12, 1 + search.steps());
             }
         }
         let mean = transients as f64 / count as f64;
@@ -1496,27 +1572,5 @@ mod tests {
         assert!(error.is_ok(), "{:?}", error);
         assert!(search.record(&[(0.0, pass())]).is_err());
         assert!(Placed::new(Placing { limit: 0.0, ..placing(Rule::Arrive, result, &tried, 0.0, settled) }).is_err());
-    }
-}
-#[cfg(test)]
-mod scratch {
-    use super::*;
-    #[test]
-    fn scratch_trace() {
-        let settled_delay = 200e-12; let tau = 44e-12; let edge = 123.4567e-12;
-        let make = |edge: f64, scale: f64| { let reach = scale / ((DEGRADE * settled_delay / tau).exp() - 1.0); let capture = edge - reach;
-            move |x: f64| { let o = if x <= capture { Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None } } else { let d = settled_delay + tau * (1.0 + scale / (x - capture)).ln(); Observed { before: 0.0, end: 1.8, extreme: 1.8, delay: Some(d) } }; judge(Rule::Arrive, 0, 1.8, Some(settled_delay), &o).unwrap() } };
-        let nominal = make(edge, 5.4e-12);
-        let mut b = Bisection::new(-1000e-12, 1000e-12).unwrap();
-        let mut tried = Vec::new();
-        let result = loop { match b.next() { Next::Done(r) => break r, Next::Try(xs) => { let rs: Vec<_> = xs.iter().map(|&x| (x, nominal(x))).collect(); tried.extend(rs.iter().copied()); b.record(&rs).unwrap(); } } };
-        let curve = Curve::fit(Rule::Arrive, &tried, DEGRADE * settled_delay).unwrap();
-        eprintln!("result {:.3} curve {:?}", result*1e12, curve.points.iter().map(|(u,x)| (u.exp()*1e12, x*1e12)).collect::<Vec<_>>());
-        for (off, scale) in [(12.0, 4e-12), (18.0, 7e-12), (-20.0, 4e-12)] {
-        let sample = make(edge + off * 1e-12, scale);
-        eprintln!("== offset {} scale {}", off, scale*1e12);
-        let mut s = Placed::new(Placing { curve: curve.clone(), rule: Rule::Arrive, reference: result, reference_limit: DEGRADE*settled_delay, shift: 0.0, limit: DEGRADE*settled_delay, assumed: (-1000e-12, 1000e-12), known: vec![(1000e-12, sample(1000e-12))] }).unwrap();
-        loop { match s.next() { Next::Done(r) => { eprintln!("done {:.3}", r*1e12); break }, Next::Try(xs) => { let rs: Vec<_> = xs.iter().map(|&x| (x, sample(x))).collect(); eprintln!("{:?} {:?} est {:?}", rs.iter().map(|(x,j)| (x*1e12, j.verdict, j.pushout.map(|p| p*1e12))).collect::<Vec<_>>(), s.kind, s.estimate().map(|e| e.0*1e12)); s.record(&rs).unwrap(); } } }
-        }
     }
 }

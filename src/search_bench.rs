@@ -6,7 +6,7 @@ use crate::constraint::{self, Checker, Models, Point, Start, Task};
 use crate::error::{Error, Result};
 use crate::kit::{section, Purpose};
 use crate::montecarlo::{self, Family};
-use crate::run::Runner;
+use crate::run::{Pool, Runner};
 use crate::search::{Bisection, Judged, Next, Search, Verdict, RESOLUTION};
 use crate::sigma::{Nominal, Place};
 use crate::stats;
@@ -134,8 +134,9 @@ pub fn bench(request: &Request) -> Result<()> {
     for point in &points {
         seeds.insert(point.arc, statistics.seed(Family::Library, &cell.name, point.arc, corner_index, montecarlo::Purpose::Constraint)?);
     }
-    let runner = Runner::new(&request.place.build, request.place.jobs, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
-    let mismatch = Runner::new(&request.place.build, request.place.jobs, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+    let pool = Pool::new(request.place.jobs)?;
+    let runner = Runner::shared(&request.place.build, &pool, kit.model_digest(&section(corner, Purpose::Nominal))?)?;
+    let mismatch = Runner::shared(&request.place.build, &pool, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
     let no_seeds = BTreeMap::new();
     let name = format!("{}.{}.search-bench", cell.name, corner.name);
 
@@ -154,7 +155,7 @@ pub fn bench(request: &Request) -> Result<()> {
     let mut text = String::new();
     writeln!(text, "# Constraint search cost of {} at {}", cell.name, corner.name).unwrap();
     writeln!(text).unwrap();
-    writeln!(text, "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve, halving alone over the nominal bracket, and the floor of the settled transient and the two ends of a {} ps bracket at the halving answer. Transients count the settled one. Core time is ngspice's over each way's round decks, model loads included.", crate::deck::GENERATOR, std::env::args().collect::<Vec<_>>().join(" "), request.samples, RESOLUTION * 1e12).unwrap();
+    writeln!(text, "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve, halving alone over the nominal bracket, and the floor of the settled transient and the two ends of a {} ps bracket at the halving answer. Transients count the settled one. Core time is ngspice's over each way's round decks, with the model loads also shown apart.", crate::deck::GENERATOR, std::env::args().collect::<Vec<_>>().join(" "), request.samples, RESOLUTION * 1e12).unwrap();
     writeln!(text).unwrap();
     writeln!(text, "| check | related (ns) | constrained (ns) | nominal (ps) | product transients a sample | halving | floor | product sigma (ps) | halving sigma (ps) |").unwrap();
     writeln!(text, "|---|---|---|---|---|---|---|---|---|").unwrap();
@@ -167,10 +168,10 @@ pub fn bench(request: &Request) -> Result<()> {
     }
     let searches = (request.samples * points.len()) as f64;
     writeln!(text).unwrap();
-    writeln!(text, "| way | transients | a search | ngspice core (s) | sessions |").unwrap();
-    writeln!(text, "|---|---|---|---|---|").unwrap();
+    writeln!(text, "| way | transients | a search | ngspice core (s) | of which model loads (s) | sessions |").unwrap();
+    writeln!(text, "|---|---|---|---|---|---|").unwrap();
     for (label, transients, cost) in [("product", sums.0, &product_cost), ("halving", sums.1, &halving_cost), ("floor", sums.2, &floor_cost)] {
-        writeln!(text, "| {} | {} | {:.2} | {:.1} | {} |", label, transients, transients as f64 / searches, cost.core_seconds, cost.sessions).unwrap();
+        writeln!(text, "| {} | {} | {:.2} | {:.1} | {:.1} | {} |", label, transients, transients as f64 / searches, cost.core_seconds, cost.load_seconds, cost.sessions).unwrap();
     }
     let passed = within_floor(sums.0, sums.2)?;
     writeln!(text).unwrap();
