@@ -45,12 +45,52 @@ table holds the full ramp to within the search's 0.5 ps; at dfrtp_2's 10 ps
 and 23 ps points it needs more.
 
 Every step loads Q with 4.32 fF, the third load index of the kit's delay grid.
-The time step ceiling follows the quicker Q edge at that load, as in the delay
-decks. Each step prints Q before the first edge, Q at the end of the window,
-and the delay from the measured edge's 50% crossing to Q's 50% crossing toward
-its new level, or ``none`` when Q never crossed. A ``meas`` that found no
-crossing would be an ngspice error, so the crossing is measured only when Q's
-extreme over the window lies past the threshold.
+Each step prints Q before the first edge, Q at the end of the window, Q's
+extreme toward the other level over the window, and the delay from the
+measured edge's 50% crossing to Q's 50% crossing toward its new level, or
+``none`` when Q never crossed. A ``meas`` that found no crossing would be an
+ngspice error, so the crossing is measured only when that extreme lies past
+the threshold.
+
+Search steps and settled-delay transients run with a 5 ps time step ceiling
+(``STEP_CEILING`` and ``SETTLE_CEILING`` in ``src/constraint.rs``). A step
+reads one 50% crossing against a 10% limit, so it needs a far coarser step
+than a delay table. The ceiling was chosen by ``ogsigma step-survey``, which
+searches one table of each constraint type of dfrtp_2 at tt at (0.01 ns,
+0.01 ns), nominal and over 50 Monte Carlo samples with the library's seeds,
+every search closed to 0.02 ps, at the delay decks' rule (the quicker Q edge
+over 20) and at two coarser ceilings. The coarsest ceiling that moves no
+nominal constraint by more than 0.25 ps and no sigma by more than 1% is
+taken. The survey of 2026-12-23 (``reports/step_survey_tt.md``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ceiling
+     - largest nominal shift
+     - largest sigma change
+     - largest settled-delay shift
+     - a transient, model loads included
+   * - edge rule
+     - reference
+     - reference
+     - reference
+     - 0.245 s
+   * - 5 ps
+     - 0.035 ps (setup, removal)
+     - +0.94% (hold)
+     - 0.040 ps (hold)
+     - 0.226 s
+   * - 10 ps
+     - 0.353 ps (CLK pulse width)
+     - -1.73% (setup)
+     - 0.504 ps (hold)
+     - 0.221 s
+
+The settled-delay transient moved by at most 0.04 ps at 5 ps, which moves
+a limit by 0.004 ps, so it takes the same ceiling. The saving is small,
+because a step's cost is set mostly by the model load of its session and by
+ngspice's own step control around the edges.
 
 Pass rules
 ----------
@@ -69,8 +109,7 @@ The rules are written per storage kind. Only the flip-flop rows are built.
        a delay at most 10% above the settled delay
    * - flip-flop
      - removal
-     - Q never crosses 50% toward the other level and ends within 10% of its old
-       rail
+     - Q stays within 10% of its old rail for the whole window
    * - latch, clock gate
      - every check
      - not built; a search of such a cell is an error
@@ -83,6 +122,12 @@ failing 6.5 ps inside that hold (fall_constraint at a 650.7 ps clock and a
 282.3 ps D, -123.5 ps in the table, failing at -117 ps from Q at 0), and the
 capture rule gave -39.5 ps where the kept level had given -73.1 ps at the
 10 ps point of the same table.
+
+A removal step near the metastable point of the master can lift Q well off
+its rail and let it fall back before the window ends, so the keep rule judges
+Q's extreme over the whole window and not only its end (design review N4). A
+Q that peaks at 0.19 V fails and one that peaks at 0.17 V passes (the band is
+0.18 V at 1.8 V).
 
 The RESET_B pulse comes with CLK high. From CLK low the search gave 155.9 ps at
 10 ps, and signoff found the cell failing at 163.7 ps from CLK high.
@@ -107,22 +152,92 @@ Nominal search
 The bracket is plus and minus the sum of the two full ramps and the internal
 window, which puts the ramps apart by at least the internal window at either
 end, and for a pulse width from 1 ps to the full ramp plus the output window.
-Both ends are checked to pass and fail, the end already run as the settled
-transient is not run again, and the bracket is halved to 0.5 ps. A search
-takes 12 to 17 steps; the cap of 24 steps is an error.
+The searches of a table run in two waves. The first row and the first column
+of every table, and both ends of a pulse width's axis, are halving searches:
+both ends are checked to pass and fail, the end already run as the settled
+transient is not run again, and the bracket is halved to 0.5 ps, in 13 to 16
+transients with the settled one. Every other point (i, j) then starts from
+c(i, 0) + c(0, j) - c(0, 0), and an inner pulse width from the value drawn
+between its ends, with a bracket of plus and minus 8 ps that is widened by
+doubling while an end does not hold and closed as a Monte Carlo secant search
+is. The pushout curve of another table point is no guide for this, because a
+slow RESET_B ramp adds to removal's pushout about one for one. On dfrtp_2's
+9 by 9 removal table at tt this took 10.5 transients a point on average with
+the settled one (the slice build of 2026-12-23). The cap of 24 steps is an
+error.
 
 Monte Carlo search
 ------------------
 
-A sample's search starts from the nominal result of its point with a bracket
-of plus and minus 25 ps, widened by doubling while an end does not hold, and
-closed to 0.5 ps. Where both ends carry a margin (delay less its 10% limit) a
-secant with the Illinois correction picks the next arrival, kept at least
-0.25 ps inside both ends, and a missing margin or a secant point outside the
-bracket makes the next step a halving. Removal carries no margin, so it
-halves. Near the failing end Q mostly does not capture at all, so the first
-steps of a setup or hold search halve too. The cap of 24 steps, and a bracket that never holds,
-are errors naming the deck and the sample.
+A sample's search is placed on the nominal search's own pushout curve of
+its point (design review N3). The nominal steps whose Q moved and settled give
+points of arrival against pushout. For setup, hold, recovery and pulse
+widths, which push out as the arrival falls toward the metastable point m,
+the curve is fitted as tau ln(1 + k / (x - m)), with the steps near the 10%
+limit weighing most, or read piecewise linear in the log of the pushout where
+fewer than four steps or no such curve fit. Removal's failing captures push
+out as the arrival rises toward the point where Q stops capturing, and the
+log of the distance to it falls about linearly with the pushout (about 35 ps
+of pushout for each factor of e at (0.01 ns, 0.01 ns)), so its curve is read
+piecewise in those terms.
+
+The first step lies on the passing side where the nominal curve pushes out
+by 0.8 times the sample's own limit, and for removal on the failing side
+where it pushes out by 5 times the limit, and at least 3 ps before the
+nominal result, because a kept Q shows no pushout where it passes. Every step
+whose Q moved reads where the sample's curve lies: the nominal curve is moved
+by the reading nearest the limit, and stretched by a second reading on the
+other side of the limit or more than 3 ps away along the curve. The next step
+lies half a resolution past the estimate on the side that reads (the passing
+side of an arrival, the failing side of removal), or one resolution from an
+end that lies within a resolution of the estimate, so that a good estimate
+closes in one more step. A step against an end that keeps landing on that
+end's side doubles its reach. Where no step reads the curve the search widens
+from its known end by 25 ps, doubling, and after eight estimates, or where the
+first step would lie outside the nominal bracket, it halves. A step is judged
+by its pass rule alone, an unsettled output is a failing arrival, the bracket
+closes to 0.5 ps, and the cap of 24 steps is an error naming the deck and the
+sample.
+
+``make search-cost`` searches 50 samples at the slice's two removal sigma
+points and at setup and hold at (0.01 ns, 0.01 ns) three ways with the same
+seeds, and writes ``reports/search_cost_tt.md``. The run of 2026-12-23 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - sigma
+     - placed search
+     - halving alone
+     - floor
+   * - setup rise, 0.01 ns and 0.01 ns
+     - 2.94 ps
+     - 4.22
+     - 13.00
+     - 3
+   * - hold rise, 0.01 ns and 0.01 ns
+     - 2.00 ps
+     - 4.40
+     - 13.00
+     - 3
+   * - removal, 0.01 ns and 0.01 ns
+     - 6.72 ps
+     - 6.44
+     - 13.00
+     - 3
+   * - removal, 1.5 ns and 0.01 ns
+     - 88.06 ps
+     - 8.72
+     - 16.00
+     - 3
+
+in transients a sample with the settled one, 5.95 on average over the four
+points. The floor is the settled transient and the two ends of a 0.5 ps
+bracket placed at the halving answer. The sigmas of the placed and the
+halving searches agree within 0.7%. Removal at the 1.5 ns clock transition
+costs most: its samples spread over hundreds of picoseconds, half of them
+pass the first step, and their first readings lie far out on the curve.
 
 Sample i of a constraint arc runs ``setseed`` with the arc's seed plus i and
 ``reset`` at the start of its block in every round, so every round sees the
@@ -136,11 +251,18 @@ Tables
 ``rise_constraint`` and ``fall_constraint`` of setup, hold, recovery and
 removal are tables of related pin transition by constrained pin transition,
 and pulse widths are ``min_pulse_width`` groups of the pin, on the pin's own
-transition. Both axes take the seven transitions of the kit's delay grid
-and 1.0 ns (``grid_ns`` in ``statistics.toml``), not the kit's 3 by 3
-constraint grid, on which setup and hold of D, recovery and both pulse widths
-missed the check at points off the grid (below). The reference library's constraint tables must
-still exist with the template variables that are read. Constraint sigma
+transition. Each axis is the kit's own, read from the reference library's
+table of that arc (0.01 ns, 0.5 ns and 1.5 ns for dfrtp_2), so that every
+table can be compared with the kit's at the kit's points, with the points of
+``added_ns`` in ``statistics.toml`` merged in: the other transitions of the
+kit's delay grid and 1.0 ns, nine points in all. On the kit's 3 by 3 grid
+setup and hold of D, recovery and both pulse widths missed the check at
+points off the grid (below). A table may take points of its own
+(``[[constraint.table]]``): recovery adds 0.75 ns and 0.87 ns on both axes,
+11 by 11, where its table rises from -6.5 ps to 117 ps along RESET_B's
+transition. A written axis that lacks one of the kit's points is an error,
+and the reference library's constraint tables must exist with the template
+variables that are read. Constraint sigma
 (``ocv_sigma_rise_constraint``, ``ocv_sigma_fall_constraint``,
 ``sigma_type : "early_and_late"``) lies on the corners of each table and the
 ends of each pulse width. OpenSTA 3.1 reads these groups without a warning,

@@ -9,7 +9,8 @@ and the rules for S1 to S3) went to one more reviewer with the specification and
 the plan, whose findings are in the third table. The plan's cost amendment
 (sample-seeded Monte Carlo sessions, windows from the cell's own edge, restated
 budgets) had a review of its own, M1 to M5, and the window rules as built went
-to one more reviewer, whose findings are in the W table. The constraint
+to one more reviewer, whose findings are in the W table. The plan's
+constraint-cost amendment had a review of its own, N1 to N5. The constraint
 searches (searches run in rounds of decks, the pass rules, the step geometry,
 the triangle pulse and the off-grid check) went to one more reviewer with the
 specification and the plan, whose findings are in the last table.
@@ -238,11 +239,11 @@ here.
      - high
      - Windows count from the end of the input ramp, and no edge starts
        before the previous ramp has ended.
-     - Built for nominal decks: every window counts from the end of its
-       step's last ramp (doc Measurement, Windows), and the timeline test of
-       ``src/deck.rs`` asserts that an edge moves time to its ramp's end. The
-       delay-LVF deck test at 1.5 ns and 0.5 fF waits for LVF
-       (``plan:review:M1``).
+     - Every window counts from the end of its step's last ramp (doc
+       Measurement, Windows), the timeline test of ``src/deck.rs`` asserts
+       that an edge moves time to its ramp's end, and
+       ``sigma_point_with_the_slowest_clock_settles`` in
+       ``tests/ngspice.rs`` runs the Monte Carlo deck at 1.5 ns.
    * - M2
      - dfrtp_2 setup at tt, 4.32 fF: an arrival 0.1 ps above the metastable
        point captures but crosses 50% at 381 ps against a 392 ps window, so a
@@ -250,27 +251,102 @@ here.
      - high
      - A search step is classified by its pass rule alone, and an unsettled
        output is a failing arrival.
-     - Not built (``plan:review:M2``).
+     - ``a_late_capture_fails_rather_than_errs`` in ``src/search.rs``.
    * - M3
      - Search steps cost 0.151 s and 0.308 s at a 2 ps ceiling, not 0.1 s,
        which puts the CI estimate at 51 to 76 minutes on 2 cores.
      - high
      - Budget at 0.27 s a step, secant searches, searches at tt only in the
        slice, costs measured at two workers.
-     - ``tools/check.sh`` prints each step's wall time. The slice holds no
-       search yet, so the search cost is not measured here.
+     - ``tools/check.sh`` prints each step's wall time, and the run summary
+       of every fragment gives transients, core time and model loads apart
+       (doc Constraints and pulse widths, Costs).
    * - M4
      - 200 library samples against 800 check samples lose some arc's sigma to
        sampling alone in about 27% of builds.
      - high
      - 400 library samples and 1600 check samples.
-     - Not built (``plan:sigma-check``).
+     - The sample counts of ``statistics.toml`` and ``make sigma-check`` for
+       the delay arcs; the constraint tables wait for their library sigma
+       (``plan:sigma-check:constraints``).
    * - M5
      - Packing several arrivals into one transient makes seven halving
        arrivals into twelve and saves no simulated time.
      - medium
-     - One arrival a transient; simulated time and the secant are the levers.
-     - Not built (``plan:review:M5``).
+     - One arrival a transient; simulated time and the search are the levers.
+     - Every round deck holds one transient a step (``run_round`` in
+       ``src/constraint.rs``).
+
+Review of the constraint-cost amendment
+---------------------------------------
+
+The plan's constraint-cost amendment (a step ceiling chosen by survey,
+Monte Carlo searches placed on the nominal curve, the kit's constraint points
+in every grid, and kept captures judged over the whole window) went to one
+reviewer with the specification and the plan, who worked by reading on the
+setup pushout curve of M2. The reviewer also checked that a 0.1 ps delay
+shift from a coarser ceiling moves a constraint by about 0.05 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Nine-point constraint axes give 81 points a table and 513 searches a
+       corner for dfrtp_2, about 2.7 core-hours over five corners at 14
+       steps of 0.27 s, where the budget still counted 3 by 3 tables.
+     - high
+     - The budget counts the nine-point axes per cell.
+     - ``a_written_axis_holds_every_kit_index`` in ``src/montecarlo.rs``
+       builds the axes from the kit's table; the library and slice run
+       summaries give the searches, transients and core time of each corner
+       (doc Constraints and pulse widths, Costs).
+   * - N2
+     - sdfxtp_1 with SCE searched for both stored levels needs 6,570 nominal
+       searches over five corners, about 35 core-hours at 10 transients of
+       0.22 s.
+     - medium
+     - Costs per cell, one sigma-check point per constraint type, and a cell
+       above 12 core-hours leaves its check to the following issue.
+     - The per-cell costs of doc Constraints and pulse widths, Costs, from
+       the dfrtp_2 runs; the sdfxtp_1 figures wait for that cell
+       (``plan:cell:sky130_fd_sc_hd__sdfxtp_1``).
+   * - N3
+     - On dfrtp_2 setup the pushout follows about tau ln(1 + c/x); a sample
+       placed by the slope at the nominal point lands both first steps on one
+       side unless it lies within about 2 ps of nominal.
+     - medium
+     - A sample is placed by inverting the nominal curve fitted from the
+       nominal search's steps, starting on the passing side.
+     - ``placed_samples_close_within_six_transients``,
+       ``a_sample_60_ps_from_nominal_still_closes`` and
+       ``a_first_step_outside_the_bracket_falls_back_to_halving`` in
+       ``src/search.rs``; ``make search-cost`` (``reports/search_cost_tt.md``)
+       and the constraint row of ``make bench``.
+   * - N4
+     - edfxtp_1 DE setup with Q held: a master near its metastable point can
+       lift Q toward mid-rail and keep it under 0.9 V, which a rule of never
+       crossing 50% passes.
+     - medium
+     - Removal, and every edge whose correct capture leaves Q where it was,
+       pass only when Q stays within 10% of its old rail for the whole window.
+     - ``a_kept_output_must_stay_near_its_rail_for_the_whole_window`` in
+       ``src/search.rs`` (a 0.19 V peak fails, 0.17 V passes, 0.6 V fails);
+       dfrtp_2's removal tables were rebuilt on the rule.
+   * - N5
+     - A pulse-width or clock-gate step passes once Q settles inside its
+       window, so a Q 38% late would pass.
+     - medium
+     - Both rows bound the delay at 10% above its settled value.
+     - The flip-flop pulse width takes the arrive rule
+       (``flip_flop_rules_and_the_kinds_not_built`` and
+       ``setup_passes_within_ten_percent`` in ``src/search.rs``); the
+       clock-gate row waits for dlclkp_4 (``plan:review:S2``).
 
 Review of the window rules
 --------------------------

@@ -444,6 +444,11 @@ impl Deck {
         }
     }
 
+    /// A Monte Carlo delay deck, whose sessions run for minutes.
+    pub fn bulk(&self) -> bool {
+        matches!(self.sweep, Sweep::Samples { .. })
+    }
+
     /// The seed of sample 0 of a Monte Carlo deck.
     pub fn seed(&self) -> Option<u64> {
         match &self.sweep {

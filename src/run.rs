@@ -40,14 +40,19 @@ pub struct Pool {
 struct PoolState {
     busy: Vec<bool>,
     running: usize,
+    bulk: usize,
     most: usize,
     stopped: bool,
 }
+
+/// Pools of at least this many slots keep one from bulk work.
+pub const RESERVE_FROM: usize = 4;
 
 /// A taken worker slot, given back when dropped.
 pub struct Slot<'a> {
     pool: &'a Pool,
     pub index: usize,
+    bulk: bool,
 }
 
 impl Pool {
@@ -59,7 +64,7 @@ impl Pool {
     }
 
     pub fn sized(size: usize) -> Arc<Pool> {
-        let state = PoolState { busy: vec![false; size.max(1)], running: 0, most: 0, stopped: false };
+        let state = PoolState { busy: vec![false; size.max(1)], running: 0, bulk: 0, most: 0, stopped: false };
         Arc::new(Pool { size: size.max(1), state: Mutex::new(state), freed: Condvar::new() })
     }
 
@@ -69,16 +74,33 @@ impl Pool {
 
     /// Waits for a free slot, the lowest first. Fails once the pool is stopped.
     pub fn take(&self) -> Result<Slot<'_>> {
+        self.take_for(false)
+    }
+
+    /// As `take`, for bulk work (the long sessions of a Monte Carlo delay
+    /// deck) or not. Bulk work leaves one slot of a pool of RESERVE_FROM or
+    /// more to the rest, because search rounds wait for their slowest
+    /// session and form a build's longest chain, and a round queued behind
+    /// sessions of many minutes would stall it.
+    /// Slots that bulk work may hold at once.
+    pub fn bulk_slots(&self) -> usize {
+        if self.size >= RESERVE_FROM { self.size - 1 } else { self.size }
+    }
+
+    pub fn take_for(&self, bulk: bool) -> Result<Slot<'_>> {
+        let bulk_limit = self.bulk_slots();
         let mut state = self.state.lock().unwrap();
         loop {
             if state.stopped {
                 return Err(Error::Stopped);
             }
-            if let Some(index) = state.busy.iter().position(|busy| !busy) {
+            let allowed = !bulk || state.bulk < bulk_limit;
+            if allowed && let Some(index) = state.busy.iter().position(|busy| !busy) {
                 state.busy[index] = true;
                 state.running += 1;
+                state.bulk += usize::from(bulk);
                 state.most = state.most.max(state.running);
-                return Ok(Slot { pool: self, index });
+                return Ok(Slot { pool: self, index, bulk });
             }
             state = self.freed.wait(state).unwrap();
         }
@@ -101,7 +123,9 @@ impl Drop for Slot<'_> {
         let mut state = self.pool.state.lock().unwrap();
         state.busy[self.index] = false;
         state.running -= 1;
-        self.pool.freed.notify_one();
+        state.bulk -= usize::from(self.bulk);
+        // a bulk waiter woken for a slot it may not take would leave it idle
+        self.pool.freed.notify_all();
     }
 }
 
@@ -282,7 +306,11 @@ impl Runner {
     /// Runs every deck over the workers, split by `plan`. Results come back
     /// in the order of the decks.
     pub fn run_all(&self, decks: &[Deck]) -> Result<Vec<Output>> {
-        let pieces = plan(decks, self.jobs, self.min_range);
+        let workers = match !decks.is_empty() && decks.iter().all(Deck::bulk) {
+            true => self.pool.bulk_slots(),
+            false => self.jobs,
+        };
+        let pieces = plan(decks, workers, self.min_range);
         let mut splits: Vec<Vec<Range<usize>>> = vec![Vec::new(); decks.len()];
         for piece in pieces {
             splits[piece.deck].push(piece.range);
@@ -397,7 +425,7 @@ impl Runner {
             return Ok(Session { stdout, core_seconds: 0.0, load_seconds: 0.0, fresh: false });
         }
 
-        let slot = self.pool.take()?;
+        let slot = self.pool.take_for(deck.bulk())?;
         let folder = self.build.join("run").join(format!("worker{}", slot.index));
         std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
         let local = folder.join("deck.sp");
@@ -651,6 +679,29 @@ mod tests {
         // more decks than workers: each runs whole
         let many: Vec<Deck> = (0..5).map(|_| decks[1].clone()).collect();
         assert_eq!(plan(&many, 3, MIN_RANGE).len(), 5);
+    }
+
+    #[test]
+    fn bulk_work_leaves_a_slot_of_four_or_more_to_the_rest() {
+        let pool = Pool::sized(4);
+        assert_eq!(pool.bulk_slots(), 3);
+        let held: Vec<Slot> = (0..3).map(|_| pool.take_for(true).unwrap()).collect();
+        // a fourth bulk session waits while a round session takes the last slot
+        std::thread::scope(|scope| {
+            let waiting = scope.spawn(|| pool.take_for(true).map(|slot| slot.index));
+            std::thread::sleep(std::time::Duration::from_millis(20));
+            let round = pool.take_for(false).unwrap();
+            assert_eq!(round.index, 3);
+            assert!(!waiting.is_finished());
+            drop(held);
+            assert!(waiting.join().unwrap().is_ok());
+        });
+        // three slots or fewer are all bulk's
+        let small = Pool::sized(3);
+        assert_eq!(small.bulk_slots(), 3);
+        let all: Vec<Slot> = (0..3).map(|_| small.take_for(true).unwrap()).collect();
+        assert_eq!(all.len(), 3);
+        assert_eq!(Pool::sized(1).bulk_slots(), 1);
     }
 
     #[test]

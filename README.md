@@ -32,7 +32,9 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `make slice` | builds the CI slice into `build/slice/`: dfrtp_2 at the five corners, with removal of RESET_B at tt and its sigma at two points over 50 samples |
 | `ogsigma off-grid-report --library FILE` | fails unless `reports/off_grid_tt.md` is of that library, has a row for each of its constraint tables, and no written table misses |
 | `make slice-commit` | copies the slice to `liberty/slice/`, where signoff's `rebuilt` check compares it |
-| `make bench` | times dfrtp_2 CLK to Q at tt three ways (below); not part of `make check` |
+| `make bench` | times dfrtp_2 CLK to Q at tt three ways, and the Monte Carlo constraint search at one setup point against halving and the floor (below); not part of `make check` |
+| `ogsigma search-bench` (`make search-cost`) | searches 50 Monte Carlo samples of each given constraint point three ways with the library's seeds (the product's placed search, halving alone, and the floor of three transients a sample) and fails when the product runs more than twice the floor's transients; `make search-cost` writes `reports/search_cost_tt.md` |
+| `ogsigma step-survey` | searches one table of each constraint type at several time step ceilings, nominal and over Monte Carlo samples, and names the coarsest ceiling that moves no constraint by more than 0.25 ps and no sigma by more than 1% (`reports/step_survey_tt.md`) |
 | `make lock` | copies the locked signoff limits into `signoff/` |
 
 ## Run figures
