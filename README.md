@@ -87,4 +87,4 @@ The project needs `signoff`, the sign-off command installed on the machine. CI r
 
 ## Crates
 
-clap, nom, rayon, serde with toml, sha2, and libc for the core time of each ngspice process. The sample statistics need no crate of their own; nalgebra comes with the PCA of correlated global factors and plotters with the histograms.
+clap, nom, serde with toml, sha2, and libc for the core time of each ngspice process. The sample statistics need no crate of their own; nalgebra comes with the PCA of correlated global factors and plotters with the histograms.
