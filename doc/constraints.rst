@@ -156,7 +156,8 @@ The searches of a table run in two waves. The first row and the first column
 of every table, and both ends of a pulse width's axis, are halving searches:
 both ends are checked to pass and fail, the end already run as the settled
 transient is not run again, and the bracket is halved to 0.5 ps, in 13 to 16
-transients with the settled one. Every other point (i, j) then starts from
+transients with the settled one, and so is the far corner of each table.
+Every other point (i, j) then starts from
 c(i, 0) + c(0, j) - c(0, 0), and an inner pulse width from the value drawn
 between its ends, with a bracket of plus and minus 8 ps that is widened by
 doubling while an end does not hold and closed as a Monte Carlo secant search
@@ -193,8 +194,11 @@ side of an arrival, the failing side of removal), or one resolution from an
 end that lies within a resolution of the estimate, so that a good estimate
 closes in one more step. A step against an end that keeps landing on that
 end's side doubles its reach. Where no step reads the curve the search widens
-from its known end by 25 ps, doubling, and after eight estimates, or where the
-first step would lie outside the nominal bracket, it halves. A step is judged
+from its known end by 25 ps, four times further each time, and after six
+estimates, or where the first step would lie outside the nominal bracket, it
+halves, so that a sample several hundred picoseconds out still closes within
+the cap. The far corner of every table is searched in the first wave of the
+nominal search, so that every sigma point has a halving search's curve. A step is judged
 by its pass rule alone, an unsettled output is a failing arrival, the bracket
 closes to 0.5 ps, and the cap of 24 steps is an error naming the deck and the
 sample.

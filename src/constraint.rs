@@ -907,11 +907,17 @@ pub enum Prediction {
 }
 
 /// The second-wave points of a set and how each is predicted; a point
-/// whose neighbours are not all in the set is in the first wave.
+/// whose neighbours are not all in the set is in the first wave. So is the
+/// far corner of every table, because a Monte Carlo search is placed on the
+/// curve of its point's nominal search, and a second-wave search's steps
+/// cluster too near its limit to draw one.
 pub fn predictions(points: &[Point], arcs: &[Arc]) -> Result<BTreeMap<usize, Prediction>> {
     let mut at: BTreeMap<(usize, usize, usize, usize), usize> = BTreeMap::new();
+    let mut last: BTreeMap<(usize, usize), (usize, usize)> = BTreeMap::new();
     for (index, point) in points.iter().enumerate() {
         at.insert((point.arc, point.check, point.index_1, point.index_2), index);
+        let entry = last.entry((point.arc, point.check)).or_default();
+        *entry = (entry.0.max(point.index_1), entry.1.max(point.index_2));
     }
     let mut predicted = BTreeMap::new();
     for (index, point) in points.iter().enumerate() {
@@ -931,7 +937,8 @@ pub fn predictions(points: &[Point], arcs: &[Arc]) -> Result<BTreeMap<usize, Pre
                 }
             }
             _ => {
-                if point.index_1 == 0 || point.index_2 == 0 {
+                let (last_1, last_2) = last[&(point.arc, point.check)];
+                if point.index_1 == 0 || point.index_2 == 0 || (point.index_1 == last_1 && point.index_2 == last_2) {
                     continue;
                 }
                 if let (Some(row), Some(column), Some(corner)) = (key(point.index_1, 0), key(0, point.index_2), key(0, 0)) {
@@ -1100,6 +1107,7 @@ pub struct PointMoments {
     pub mean: f64,
     pub sigma: f64,
     pub steps: f64,
+    pub most_steps: usize,
 }
 
 pub fn reduce_samples(points: &[Point], tasks: &[Task], samples: usize) -> Result<Vec<PointMoments>> {
@@ -1111,7 +1119,8 @@ pub fn reduce_samples(points: &[Point], tasks: &[Task], samples: usize) -> Resul
         }
         let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {}: a sample has no result", index)))).collect::<Result<_>>()?;
         let steps = mine.iter().map(|task| task.steps as f64).sum::<f64>() / samples as f64;
-        moments.push(PointMoments { mean: crate::stats::mean(&values).map_err(Error::Search)?, sigma: crate::stats::sample_sigma(&values).map_err(Error::Search)?, steps });
+        let most_steps = mine.iter().map(|task| task.steps).max().unwrap_or(0);
+        moments.push(PointMoments { mean: crate::stats::mean(&values).map_err(Error::Search)?, sigma: crate::stats::sample_sigma(&values).map_err(Error::Search)?, steps, most_steps });
     }
     Ok(moments)
 }
@@ -1240,8 +1249,8 @@ mod tests {
         let cell = dfrtp_2();
         let points = setup_and_pulse(&cell);
         let predicted = predictions(&points, &cell.arcs).unwrap();
-        // the 2 by 2 inner block of the table and the 2 inner pulse widths
-        assert_eq!(predicted.keys().copied().collect::<Vec<_>>(), [4, 5, 7, 8, 10, 11]);
+        // the 2 by 2 inner block of the table less its far corner, and the 2 inner pulse widths
+        assert_eq!(predicted.keys().copied().collect::<Vec<_>>(), [4, 5, 7, 10, 11]);
         assert_eq!(predicted[&5], Prediction::Row { row: 3, column: 2, corner: 0 });
         assert_eq!(predicted[&7], Prediction::Row { row: 6, column: 1, corner: 0 });
         match predicted[&10] {
@@ -1259,7 +1268,7 @@ mod tests {
         let partial: Vec<Point> = points.iter().filter(|point| !(point.index_1 == 1 && point.index_2 == 0 && point.arc != points[9].arc)).cloned().collect();
         let predicted = predictions(&partial, &cell.arcs).unwrap();
         assert!(!predicted.values().any(|prediction| matches!(prediction, Prediction::Row { row, .. } if partial[*row].index_1 == 1)));
-        assert_eq!(predicted.len(), 4);
+        assert_eq!(predicted.len(), 3);
         let mut stray = points.clone();
         stray[0].arc = 99;
         assert!(predictions(&stray, &cell.arcs).is_err());

@@ -702,8 +702,13 @@ pub const KEEP_LEAD: f64 = 3e-12;
 /// move it.
 pub const STRETCH_APART: f64 = 3e-12;
 
+/// How much each widening step of a placed search grows, so that a sample
+/// several hundred picoseconds out is reached, estimated and halved within
+/// the cap (25 ps, 100 ps, 400 ps).
+pub const WIDENING: f64 = 4.0;
+
 /// Closing estimates a placed search makes before it falls back to halving.
-pub const PLACED_ESTIMATES: usize = 8;
+pub const PLACED_ESTIMATES: usize = 6;
 
 /// A search placed on another search's pushout curve, moved by a shift: a
 /// Monte Carlo sample on its point's nominal curve, or a table point on a
@@ -1003,7 +1008,7 @@ impl Search for Placed {
             }
             Probe::Widening => {
                 self.effort.widening += asked.len();
-                self.width *= 2.0;
+                self.width *= WIDENING;
             }
             Probe::Secant | Probe::Halving => self.effort.halving += asked.len(),
         }

@@ -84,6 +84,7 @@ impl Start for FloorStart<'_> {
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct WayCost {
     pub transients: usize,
+    pub most: usize,
     pub sigma: f64,
 }
 
@@ -93,7 +94,7 @@ fn way(tasks: &[Task], point: usize, samples: usize) -> Result<WayCost> {
         return Err(Error::Search(format!("point {}: {} samples, not {}", point, mine.len(), samples)));
     }
     let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {} has an open search", point)))).collect::<Result<_>>()?;
-    Ok(WayCost { transients: mine.iter().map(|task| task.steps).sum(), sigma: stats::sample_sigma(&values).map_err(Error::Search)? })
+    Ok(WayCost { transients: mine.iter().map(|task| task.steps).sum(), most: mine.iter().map(|task| task.steps).max().unwrap_or(0), sigma: stats::sample_sigma(&values).map_err(Error::Search)? })
 }
 
 /// Whether the product stays within FLOOR_FACTOR of the floor.
@@ -157,14 +158,14 @@ pub fn bench(request: &Request) -> Result<()> {
     writeln!(text).unwrap();
     writeln!(text, "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve, halving alone over the nominal bracket, and the floor of the settled transient and the two ends of a {} ps bracket at the halving answer. Transients count the settled one. Core time is ngspice's over each way's round decks, with the model loads also shown apart.", crate::deck::GENERATOR, std::env::args().collect::<Vec<_>>().join(" "), request.samples, RESOLUTION * 1e12).unwrap();
     writeln!(text).unwrap();
-    writeln!(text, "| check | related (ns) | constrained (ns) | nominal (ps) | product transients a sample | halving | floor | product sigma (ps) | halving sigma (ps) |").unwrap();
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(text, "| check | related (ns) | constrained (ns) | nominal (ps) | product transients a sample | most in one sample | halving | floor | product sigma (ps) | halving sigma (ps) |").unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|").unwrap();
     let mut sums = (0, 0, 0);
     for (index, (reference, (kind, related, constrained))) in references.iter().zip(&request.checks).enumerate() {
         let ways = [way(&product, index, request.samples)?, way(&halving, index, request.samples)?, way(&floored, index, request.samples)?];
         sums = (sums.0 + ways[0].transients, sums.1 + ways[1].transients, sums.2 + ways[2].transients);
         let each = |cost: &WayCost| cost.transients as f64 / request.samples as f64;
-        writeln!(text, "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.3} | {:.3} |", kind, related, constrained, reference.result * 1e12, each(&ways[0]), each(&ways[1]), each(&ways[2]), ways[0].sigma * 1e12, ways[1].sigma * 1e12).unwrap();
+        writeln!(text, "| {} | {} | {} | {:.2} | {:.2} | {} | {:.2} | {:.2} | {:.3} | {:.3} |", kind, related, constrained, reference.result * 1e12, each(&ways[0]), ways[0].most, each(&ways[1]), each(&ways[2]), ways[0].sigma * 1e12, ways[1].sigma * 1e12).unwrap();
     }
     let searches = (request.samples * points.len()) as f64;
     writeln!(text).unwrap();
