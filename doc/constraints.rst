@@ -183,9 +183,14 @@ of pushout for each factor of e at (0.01 ns, 0.01 ns)), so its curve is read
 piecewise in those terms.
 
 The first step lies on the passing side where the nominal curve pushes out
-by 0.8 times the sample's own limit, and for removal on the failing side
-where it pushes out by 5 times the limit, and at least 3 ps before the
-nominal result, because a kept Q shows no pushout where it passes. Every step
+by 0.8 times the sample's own limit. For removal it lies on the failing side,
+3 ps before the nominal result, because a kept Q shows no pushout where it
+passes, and it is moved by the sample's settled delay less the nominal one: a
+sample whose clock stage switches late captures late and may release reset
+later by about as much, which dominates at a slow clock. At the 1.5 ns clock
+point that guess took the search from 8.98 to 6.72 transients a sample (50
+samples, 2026-12-23); on setup and hold at 0.01 ns the same guess, with the
+sign of each, cost more steps than it saved, and they start unmoved. Every step
 whose Q moved reads where the sample's curve lies: the nominal curve is moved
 by the reading nearest the limit, and stretched by a second reading on the
 other side of the limit or more than 3 ps away along the curve. The next step

@@ -10,7 +10,8 @@ the plan, whose findings are in the third table. The plan's cost amendment
 (sample-seeded Monte Carlo sessions, windows from the cell's own edge, restated
 budgets) had a review of its own, M1 to M5, and the window rules as built went
 to one more reviewer, whose findings are in the W table. The plan's
-constraint-cost amendment had a review of its own, N1 to N5. The constraint
+constraint-cost amendment had a review of its own, N1 to N5, and the searches
+built for it another, R1 to R7. The constraint
 searches (searches run in rounds of decks, the pass rules, the step geometry,
 the triangle pulse and the off-grid check) went to one more reviewer with the
 specification and the plan, whose findings are in the last table.
@@ -347,6 +348,91 @@ shift from a coarser ceiling moves a constraint by about 0.05 ps.
        (``flip_flop_rules_and_the_kinds_not_built`` and
        ``setup_passes_within_ten_percent`` in ``src/search.rs``); the
        clock-gate row waits for dlclkp_4 (``plan:review:S2``).
+
+Review of the search placement
+------------------------------
+
+The searches as built for the constraint-cost amendment (the 5 ps ceiling,
+the two waves of the nominal search, Monte Carlo searches placed on the
+nominal curve, the grids from the kit's tables, and one pool of workers) went
+to one reviewer with the specification, the plan and a statement of the
+change, who worked by reading and by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A keep curve takes the log of the distance from an edge half a
+       resolution under the nominal result, which a bracket narrower than
+       that would put below the last failing step; an arrival's far passing
+       end reads a pushout of 0.04 ps, which the step ceiling can make
+       negative.
+     - medium
+     - Held as built: a removal reference is a halving search, whose last
+       bracket is wider than half a resolution; a keep curve takes only
+       captures below its edge, every curve drops pushouts under 5% of the
+       limit, and a pushout of zero or less reads nothing.
+     - ``curves_keep_monotone_steps_and_read_in_the_log_of_the_pushout`` in
+       ``src/search.rs``.
+   * - R2
+     - A transient priced at 0.07 s leaves out the model load of every
+       session of every round; the slice gave no step times at two workers,
+       and recovery's 11 by 11 table makes 553 searches a corner, not 513.
+     - medium
+     - Costs stated with model loads, apart and included, and the slice
+       measured at two workers.
+     - The run summaries and doc Constraints and pulse widths, Costs; the
+       step times that ``.ci/run`` prints.
+   * - R3
+     - Constraint sigma on table corners alone, with sigma growing as the
+       quadrature of a fixed part and a part in proportion to the
+       transition (6.7 ps at 0.01 ns, 88 ps at 1.5 ns for removal), is
+       overstated by 21% to 31% at 0.053 ns to 0.282 ns by bilinear
+       interpolation, and a check point at (0.8 ns, 0.8 ns) would not see it.
+     - medium
+     - A 4 by 4 sigma subset and a check point below 0.3 ns.
+     - *Not built*: ``plan:review:R3``, with the library's constraint sigma.
+   * - R4
+     - The far corner of a table, a sigma point, was a second-wave search
+       whose steps cluster within about 1 ps of its limit, so a sample's
+       curve there rests on extrapolation.
+     - medium
+     - The far corner of every table is searched in the first wave.
+     - ``the_first_row_and_column_place_the_rest_of_a_table`` in
+       ``src/constraint.rs``.
+   * - R5
+     - A removal sample 3 sigma out at the 88 ps point can take 22 steps by
+       doubling widening, eight estimates and halving, near the cap of 24.
+     - low
+     - Widening grows fourfold, estimates stop after six, and the records
+       give the most steps one sample took.
+     - ``samples_hundreds_of_picoseconds_out_close_within_the_cap`` in
+       ``src/search.rs``; the most-steps column of the sigma record and of
+       ``reports/search_cost_tt.md``.
+   * - R6
+     - The 5 ps ceiling was surveyed on dfrtp_2 at tt alone; faster cells and
+       ff have quicker edges, where 5 ps is several times the edge rule.
+     - low
+     - Survey again on the first cell with quicker edges and at ff.
+     - *Not built*: ``plan:review:R6``.
+   * - R7
+     - The nominal result and each sample's are passing ends of 0.5 ps
+       brackets, so the record's mean shift is off by up to 0.25 ps.
+     - low
+     - Stated in the record's text; the mean shift is written to no library.
+     - The sigma section of the constraint run record.
+
+The reviewer also found sound the closing steps (a bracket always closes
+under 0.5 ps and the floor of three transients holds), the first arrival step
+at 0.8 of the limit, every rule of the search, the independence of the check's
+seeds, the nine- and eleven-point axes, and the first-wave bracket for ramps
+up to 1.5 ns.
 
 Review of the window rules
 --------------------------

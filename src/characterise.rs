@@ -521,7 +521,7 @@ fn characterise_checks(
         writeln!(record).unwrap();
         writeln!(record, "## Local sigma").unwrap();
         writeln!(record).unwrap();
-        writeln!(record, "{} samples a point on the `{}` models. Each sample measures its own settled delay, and its search is placed on the pushout curve of the point's nominal search. Mean shift is the sample mean less the nominal value; sigma is the sample standard deviation with n - 1; mean steps are transients a sample, the settled one included.", count, section(corner, Purpose::Mismatch)).unwrap();
+        writeln!(record, "{} samples a point on the `{}` models. Each sample measures its own settled delay, and its search is placed on the pushout curve of the point's nominal search. Mean shift is the sample mean less the nominal value, both passing ends of brackets of up to {} ps, so it reads to about half that; sigma is the sample standard deviation with n - 1; mean steps are transients a sample, the settled one included.", count, section(corner, Purpose::Mismatch), search::RESOLUTION * 1e12).unwrap();
         writeln!(record).unwrap();
         writeln!(record, "| arc | table | related (ns) | constrained (ns) | nominal (ps) | mean shift (ps) | sigma (ps) | mean steps | most steps |").unwrap();
         writeln!(record, "|---|---|---|---|---|---|---|---|---|").unwrap();

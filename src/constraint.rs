@@ -495,7 +495,15 @@ pub struct Sampled {
 impl Start for Sampled {
     fn start(&self, task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
         let reference = self.references.get(task.point).ok_or_else(|| Error::Search(format!("no nominal search for point {}", task.point)))?;
-        reference.place(task, checker, point, 0.0)
+        // a removal sample whose clock stage switches late captures late and
+        // may release reset later by about as much, which dominates at a slow
+        // clock (88 ps of sigma at 1.5 ns); tried on setup and hold at
+        // 0.01 ns, the same guess cost more steps than it saved
+        let shift = match (task.rule, task.settled) {
+            (Rule::Keep, Some(settled)) => settled - reference.settled,
+            _ => 0.0,
+        };
+        reference.place(task, checker, point, shift)
     }
 }
 

@@ -691,11 +691,9 @@ fn fit_regeneration(points: &[(f64, f64)], limit: f64) -> Option<(f64, f64, f64)
 /// pushes out by this share of the limit, on the passing side.
 pub const FIRST_PUSHOUT: f64 = 0.8;
 
-/// The first step of a placed keep search lies where the other curve pushes
-/// out by this many times the 10% limit, and at least KEEP_LEAD before its
-/// edge, where Q still captures for most samples and its pushout reads
-/// their edge to about a picosecond.
-pub const KEEP_FIRST_PUSHOUT: f64 = 5.0;
+/// The first step of a placed keep search lies this far before the other
+/// search's edge, where Q still captures for a sample near it and its
+/// pushout there reads the sample's edge to a fraction of a picosecond.
 pub const KEEP_LEAD: f64 = 3e-12;
 
 /// Two readings this far apart on the other curve stretch it as well as
@@ -794,7 +792,7 @@ impl Placed {
         // starts just on the failing side, where Q still captures
         let start = match rule {
             Rule::Arrive => curve.arrival(FIRST_PUSHOUT * limit),
-            Rule::Keep => curve.arrival(KEEP_FIRST_PUSHOUT * limit).map(|x| x.min(target - KEEP_LEAD)).or(Some(target - KEEP_LEAD)),
+            Rule::Keep => Some(target - KEEP_LEAD),
         };
         let mut search = Placed {
             curve,
@@ -1518,6 +1516,20 @@ mod tests {
             let found = run(&mut search, |x| sample.judge(x)).unwrap();
             assert_on_edge(&sample, found);
             assert!(search.steps() <= 10, "{} ps off: {} steps", offset * 1e12, search.steps());
+        }
+    }
+
+    #[test]
+    fn samples_hundreds_of_picoseconds_out_close_within_the_cap() {
+        let nominal = Pushout::new(EDGE, 5.4e-12);
+        let (result, tried) = nominal_steps(|x| nominal.judge(x));
+        for offset in [-400e-12, -250e-12, 250e-12, 400e-12] {
+            let sample = Pushout::new(EDGE + offset, 5.4e-12);
+            let settled = vec![(1000e-12, sample.judge(1000e-12))];
+            let mut search = Placed::new(placing(Rule::Arrive, result, &tried, 0.0, settled)).unwrap();
+            let found = run(&mut search, |x| sample.judge(x)).unwrap();
+            assert_on_edge(&sample, found);
+            assert!(search.steps() < STEP_CAP - 4, "{} ps off: {} steps", offset * 1e12, search.steps());
         }
     }
 
