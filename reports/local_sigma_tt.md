@@ -4,7 +4,7 @@ Run record written by ogsigma 0.1.0 from mismatch Monte Carlo decks on the `tt_m
 
 ## Q from CLK (rising_edge)
 
-Deck sky130_fd_sc_hd__dfrtp_2.tt.CLK-Q-rising_edge.sigma (sha256 e69733f03fb88e3297b0c5efbd529a8f0d6a2b9d0fc700a33996df8ce5ef961d), 400 samples, seeds 100000000 to 100000399.
+Deck sky130_fd_sc_hd__dfrtp_2.tt.CLK-Q-rising_edge.sigma (sha256 b0ccc773e7fcdbf59a8616b5d9361d878d79158c2ef26522359530508f38d9f2), 400 samples, seeds 100000000 to 100000399.
 
 | edge | i | j | transition (ns) | load (pF) | nominal delay (ps) | mean shift (ps) | sigma (ps) | nominal transition (ps) | mean shift (ps) | sigma (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Deck sky130_fd_sc_hd__dfrtp_2.tt.CLK-Q-rising_edge.sigma (sha256 e69733f03fb88e3
 
 ## Q from RESET_B (clear)
 
-Deck sky130_fd_sc_hd__dfrtp_2.tt.RESET_B-Q-clear.sigma (sha256 aaad0f526a613183e5f264c029ac6ccfdbec30e435f5e0898522baab1269c239), 400 samples, seeds 100400000 to 100400399.
+Deck sky130_fd_sc_hd__dfrtp_2.tt.RESET_B-Q-clear.sigma (sha256 b4df9dd04cca856c5e8df884a59474ba0233ca1ad8688aee8b4e75acf2c6896b), 400 samples, seeds 100400000 to 100400399.
 
 Every side state runs in each sample, and each sample keeps its largest delay and its largest transition, each on its own.
 
