@@ -462,7 +462,7 @@ fn characterise_checks(
     writeln!(record, "# Constraint searches of {} at {}", cell.name, corner.name).unwrap();
     writeln!(record).unwrap();
     let steps: Vec<f64> = tasks.iter().map(|task| task.steps as f64).collect();
-    writeln!(record, "Run record written by {}. The first row and column of each table, and both ends of a pulse width, are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to {} ps, with the output loaded by {} fF. Steps are transients, the settled one included: {:.2} a search on average over {} searches.", crate::deck::GENERATOR, search::RESOLUTION * 1e12, constraint::CHECK_LOAD * 1e15, crate::stats::mean(&steps).map_err(Error::Search)?, steps.len()).unwrap();
+    writeln!(record, "Run record written by {}. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to {} ps, with the output loaded by {} fF. Steps are transients, the settled one included: {:.2} a search on average over {} searches.", crate::deck::GENERATOR, search::RESOLUTION * 1e12, constraint::CHECK_LOAD * 1e15, crate::stats::mean(&steps).map_err(Error::Search)?, steps.len()).unwrap();
     writeln!(record).unwrap();
     writeln!(record, "| arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |").unwrap();
     writeln!(record, "|---|---|---|---|---|---|---|").unwrap();

@@ -2,7 +2,7 @@
 
 ogsigma characterises sky130 sequential cells from their transistors and writes Liberty. Every number in a written library comes from ngspice runs of decks that ogsigma generates from the kit's SPICE netlists and device models (libs.tech/combined). The kit's shipped tt_025C_1v80 Liberty is read only for its header (units, thresholds, slew derate, driver waveform) and the index grids of each cell's tables, and it is the reference that the written tables are compared against. Each timing group and pin capacitance in a written library carries the name and SHA-256 of the deck that made it.
 
-The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (doc/statistics.rst). Setup and hold of D, removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, on an 8 by 8 grid of transitions at all five corners (doc/constraints.rst). Recovery of RESET_B misses the check at points off that grid and is left out of the library and listed with its error.
+The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (doc/statistics.rst). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (doc/constraints.rst). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table, and recovery takes 0.75 ns and 0.87 ns besides, 11 by 11.
 
 The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. The constraint sigma tables hold the same statistic of each sample's own searched constraint, at the corners of each table and the ends of each pulse width, over 400 samples. Everything else the specification asks for stands in `signoff/pending` with its reason.
 
@@ -51,7 +51,7 @@ The whole build took 33.0 s of wall time. The same build at `JOBS=2` spent 38.1 
 
 The local sigma of the same day's tt build (`make lib` at 7 workers) ran the two Monte Carlo decks, 400 samples on 25 points each, as 6 ngspice sessions: 20000 transients in 7049.4 s of ngspice core time (0.352 s a transient) and 1749.5 s of wall time. The independent check (`make sigma-check`, 1600 samples an arc at two points off the sigma grid, 8 workers) took 334 s of wall time, and every one of its 12 comparisons passed (doc/statistics.rst).
 
-The constraint searches of 2026-12-23 (`make lib`, 8 workers) ran 408 searches a corner on the 8-point axis: at ff 5860 transients in 1631.1 s of ngspice core time and 256.4 s of wall time, and at ss, fs and sf 5907, 5855 and 5917 transients in 1568.4 s, 1789.4 s and 1388.1 s of core time. Signoff's `arcs` check passed all 115 items over the five corners, the constraint and pulse-width items included, and `make off-grid` passed every written table at its 34 points off the grid, the worst being the RESET_B pulse width at 0.25 ns (+10.56 ps against 20.84 ps); recovery missed by +2.11 ps against 2.00 ps and is left out (doc/constraints.rst).
+The library build of 2026-12-23 at the 9-point axes (`make lib` at `JOBS=7`, all five corners in one process over one pool) took 1706.5 s of wall time. At tt its delay sigma ran 20000 Monte Carlo transients in 6406.4 s of ngspice core time, of which 22.8 s were model loads, beside the constraint searches. Each corner ran 553 searches in 28 to 31 rounds, 4820 to 4873 transients in 947.1 s to 1006.9 s of core time, of which 591.2 s to 606.3 s were the model loads of about 166 sessions, and 0.073 s to 0.082 s a transient after the loads. A nominal search took 8.86 transients at tt on average with its settled one. `make off-grid` then passed all 39 comparisons of the tt library, recovery among them (at 0.8 ns on both axes +0.10 ps against 2.00 ps, where the 8-point axis had missed by +2.11 ps), and its worst was recovery at 0.25 ns on both axes, +2.54 ps against 5.03 ps.
 
 `make bench` runs the 49 grid points of dfrtp_2 CLK to Q at tt three ways and prints the ngspice core time of each: the product's delay deck as one session, one session a point with a model load each as a per-point characteriser runs them, and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_floor.sp` with one preparation clock, both Q edges a transient and the least windows that pass its checks, as the floor. The product and floor decks run three times in turn and the least of each counts. The floor's windows come from a survey run of the same deck with long windows, which is not counted. The run of 2026-12-22 gave:
 
