@@ -306,55 +306,56 @@ missed, recovery worst at +32.3 ps against 5.0 ps at (0.25 ns, 0.25 ns). On
 the 7-point axis of the kit's delay grid hold rise missed at (0.25 ns, 1.0 ns)
 by +4.31 ps against 3.88 ps and recovery at (1.0 ns, 1.0 ns) by +8.69 ps
 against 4.73 ps, both in the last interval, so the axis gained 1.0 ns and the
-off-grid points moved between the new entries. On that 8-point axis only
-recovery misses, at (0.8 ns, 0.8 ns) by +2.11 ps against 2.00 ps, and it is
-left out (reports/off_grid_tt.md).
+off-grid points moved between the new entries. On that 8-point axis, which
+also lacked the kit's 0.5 ns, only recovery missed, at (0.8 ns, 0.8 ns) by
++2.11 ps against 2.00 ps, and it was left out. On the 9-point axes, with
+recovery's own 0.75 ns and 0.87 ns, the run of ``make off-grid`` of
+2026-12-23 passed all 39 comparisons: recovery at (0.8 ns, 0.8 ns) by +0.10 ps
+against 2.00 ps, and its worst, recovery at (0.25 ns, 0.25 ns), by +2.54 ps
+against 5.03 ps. Recovery is back in the library.
 
 Costs
 -----
 
-The runs of 2026-12-23 gave the costs below, in ngspice core seconds with
-model loads included.
+The library build of 2026-12-23 (``make lib`` at ``JOBS=7``, all five corners
+in one process over one pool, the delay sigma of tt beside the searches) gave
+these costs, in ngspice core seconds. A session loads the models once, about
+3.6 s, and every round of every corner opens its own sessions, so the loads
+are most of a search's cost at a 5 ps ceiling.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - searches
+     - rounds
      - transients
      - core time
-     - a transient
-   * - nominal, every table of dfrtp_2 at ff on the 8-point axis (``make lib``, 8 workers, 256.4 s wall)
-     - 408
-     - 5860
-     - 1631.1 s
-     - 0.278 s
-   * - the same at ss, fs and sf
-     - 408
-     - 5907, 5855, 5917
-     - 1568.4 s, 1789.4 s, 1388.1 s
-     - 0.266 s, 0.306 s, 0.235 s
-   * - slice, removal on the 8-point axis at tt (``make slice``, 2 workers, beside ``make lib`` at 8)
-     - 64
-     - 949
-     - 286.9 s
-     - 0.302 s
-   * - slice, removal sigma at two points, 50 samples (same run)
-     - 100
-     - 1102
-     - 366.8 s
-     - 0.333 s
+     - of which model loads
+     - a transient after loads
+   * - nominal, every table of dfrtp_2 at tt
+     - 553
+     - 29
+     - 4870
+     - 977.0 s
+     - 605.9 s
+     - 0.076 s
+   * - the same at ff, ss, fs and sf
+     - 553 each
+     - 28 to 31
+     - 4820 to 4873
+     - 947.1 s to 1006.9 s
+     - 591.2 s to 606.3 s
+     - 0.073 s to 0.082 s
 
-A nominal search takes 12 to 17 steps and a Monte Carlo one about 10
-transients with its settled one. Nominal steps near 0.27 s and Monte Carlo
-steps near 0.22 s when the machine is not shared (a trial of the same day ran
-4388 Monte Carlo transients at 0.186 s). A round waits for its slowest session, so
-nominal rounds split into ranges of 8 steps, each loading the models again
-(3.7 s a session). At that rate the library's constraint sigma at 400 samples
-on the corners of every table would take about 7 core-hours for dfrtp_2, and
-the sigma check of every constraint table at 1600 samples about 8. A start of
-the first on 2026-12-23 ran its settled transients at about 590 a minute on 5
-workers and was stopped for time, so neither is in the library yet
-(``plan:lvf:constraints``, ``plan:sigma-check:constraints``). ``make
+A nominal search took 8.86 transients at tt on average with its settled one,
+against 13 to 17 for halving alone. The whole build took 1706.5 s of wall
+time on 7 workers, its delay sigma 20000 transients in 6406.4 s of core time.
+The Monte Carlo searches of ``make search-cost`` took 5.54 transients a
+sample (above), so the library's constraint sigma at 400 samples on the 30
+sigma points of dfrtp_2 would take about 3 core-hours at the 0.15 s a
+transient that those runs spent with their model loads, and the sigma check of
+every constraint table at 1600 samples about 3.5. Neither is in the library
+yet (``plan:lvf:constraints``, ``plan:sigma-check:constraints``). ``make
 sigma-check`` compares constraint sigma tables as soon as the library has
 them, one point a table at 1600 samples of the check family.

@@ -581,10 +581,11 @@ The reviewer ran its own searches on dfrtp_2 at tt with the plain netlist,
        delay transitions on both axes. There only recovery misses, by +8.7 ps
        against 4.7 ps at (1.0, 1.0), and it is left out of the library and
        listed.
-     - Built: ``grid_ns``, ``off_grid`` and ``[[constraint.left_out]]`` in
-       ``statistics.toml``, ``ogsigma off-grid`` on the slice and
-       ``ogsigma off-grid-report`` in CI. Recovery *not built*
-       (``plan:arc:sky130_fd_sc_hd__dfrtp_2/recovery_rising/RESET_B``).
+     - Built: ``added_ns``, ``[[constraint.table]]``, ``off_grid`` and
+       ``[[constraint.left_out]]`` in ``statistics.toml``, ``ogsigma
+       off-grid`` on the slice and ``ogsigma off-grid-report`` in CI.
+       Recovery passed once its table took 0.75 ns and 0.87 ns of its own
+       (``make off-grid`` of 2026-12-23) and is back in the library.
    * - C2
      - The Monte Carlo secant with a halving after every step that did not
        halve the bracket took 7.6 to 11.4 steps over six sigma points against

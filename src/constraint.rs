@@ -1197,15 +1197,18 @@ mod tests {
     }
 
     #[test]
-    fn nominal_rounds_split_finer_than_monte_carlo_rounds() {
-        let blocks = vec!["ogsigma 0 0 end 1\n".to_string(); 30];
-        let nominal = Deck::blocks("round".into(), SWEEP_MARK, blocks.clone(), 30, false).unwrap();
-        let sampled = Deck::blocks("round".into(), SWEEP_MARK, blocks, 30, true).unwrap();
+    fn nominal_rounds_split_by_their_own_minimum() {
+        let blocks = vec!["ogsigma 0 0 end 1\n".to_string(); 100];
+        let nominal = Deck::blocks("round".into(), SWEEP_MARK, blocks.clone(), 100, false).unwrap();
+        let sampled = Deck::blocks("round".into(), SWEEP_MARK, blocks.clone(), 100, true).unwrap();
         assert_eq!(nominal.min_range(25), crate::run::MIN_STEP_RANGE);
+        assert_eq!(nominal.min_range(2), 2);
         assert_eq!(sampled.min_range(25), 25);
-        // 30 steps over 2 workers: two ranges of 15; sampled, split by units over workers
-        let pieces = crate::run::plan(&[nominal], 2, 25);
-        assert_eq!(pieces.iter().map(|piece| piece.range.len()).collect::<Vec<_>>(), vec![15, 15]);
+        // 100 steps over 8 workers: two ranges of 50; 30 steps stay whole
+        let pieces = crate::run::plan(std::slice::from_ref(&nominal), 8, 25);
+        assert_eq!(pieces.iter().map(|piece| piece.range.len()).collect::<Vec<_>>(), vec![50, 50]);
+        let short = Deck::blocks("round".into(), SWEEP_MARK, blocks[..30].to_vec(), 30, false).unwrap();
+        assert_eq!(crate::run::plan(&[short], 8, 25).len(), 1);
         assert!(Deck::blocks("empty".into(), SWEEP_MARK, Vec::new(), 0, false).is_err());
     }
 

@@ -457,11 +457,12 @@ impl Deck {
         }
     }
 
-    /// Fewest units in one range: fewer for the steps of a nominal search
-    /// round than the runner's own minimum.
+    /// Fewest units in one range: the steps of a nominal search round take
+    /// their own minimum, unless the runner asks for less than its default.
     pub fn min_range(&self, runner: usize) -> usize {
         match &self.sweep {
-            Sweep::Blocks { sampled: false, .. } => runner.min(crate::run::MIN_STEP_RANGE),
+            Sweep::Blocks { sampled: false, .. } if runner >= crate::run::MIN_RANGE => crate::run::MIN_STEP_RANGE,
+            Sweep::Blocks { sampled: false, .. } => runner,
             _ => runner,
         }
     }

@@ -19,10 +19,11 @@ const WORKER_BYTES: u64 = 1 << 30;
 /// points spends at most about 40% of its simulation time again on loading.
 pub const MIN_RANGE: usize = 25;
 
-/// Fewest steps in one range of a nominal search round. A round waits for
-/// its slowest session, so its steps spread over the workers although each
-/// session loads the models again.
-pub const MIN_STEP_RANGE: usize = 8;
+/// Fewest steps in one range of a nominal search round. A session loads the
+/// models once, about 3.6 s of core time, against 0.07 s to 0.08 s a search
+/// step at the 5 ps ceiling, so a range shorter than this spends more on its
+/// load than on its steps, and a round's steps are better run in one session.
+pub const MIN_STEP_RANGE: usize = 48;
 
 /// The line that every deck prints first in its control block, once
 /// ngspice has read the models.
