@@ -27,6 +27,22 @@ fn windows(arcs: &[&Arc]) -> Windows {
     windows
 }
 
+/// The kit, the cell, the corners and the shipped tt Liberty's header.
+struct Fixture {
+    kit: Kit,
+    cell: Cell,
+    corners: Vec<corner::Corner>,
+    header: ogsigma::liberty::read::Header,
+}
+
+fn fixture() -> Fixture {
+    let kit = Kit::from_env().unwrap();
+    let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
+    let corners = corner::load(Path::new("corners.toml")).unwrap();
+    let header = read_header(&kit.reference_liberty()).unwrap();
+    Fixture { kit, cell, corners, header }
+}
+
 fn lib_lines(text: &str) -> Vec<String> {
     text.lines().filter(|line| line.trim_start().to_ascii_lowercase().starts_with(".lib")).map(str::to_string).collect()
 }
@@ -63,11 +79,8 @@ fn each_corner_loads_its_own_section_and_nothing_else() {
 
 #[test]
 fn mismatch_decks_load_the_mismatch_section_alone() {
-    let kit = Kit::from_env().unwrap();
-    let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
-    let corners = corner::load(Path::new("corners.toml")).unwrap();
+    let Fixture { kit, cell, corners, header } = fixture();
     let tt = corner::find(&corners, "tt").unwrap();
-    let header = read_header(&kit.reference_liberty()).unwrap();
     let arcs: Vec<&Arc> = cell.delay_arcs().collect();
     let windows = windows(&arcs);
     let nominal = Nominal::from([
@@ -108,13 +121,9 @@ fn mismatch_decks_load_the_mismatch_section_alone() {
 fn every_search_step_carries_the_surveyed_ceiling() {
     use ogsigma::constraint::{table_points, Checker, Window, SETTLE_CEILING, STEP_CEILING};
     use ogsigma::constraint::Ceiling;
-    let kit = Kit::from_env().unwrap();
-    let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
-    let corners = corner::load(Path::new("corners.toml")).unwrap();
+    let Fixture { kit, cell, corners, header } = fixture();
     let tt = corner::find(&corners, "tt").unwrap();
-    let reference = kit.reference_liberty();
-    let header = read_header(&reference).unwrap();
-    let tables = read_cell_tables(&reference, CELL).unwrap();
+    let tables = read_cell_tables(&kit.reference_liberty(), CELL).unwrap();
     let arcs: Vec<&Arc> = cell.delay_arcs().collect();
     let windows = windows(&arcs);
     let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
