@@ -231,22 +231,24 @@ seeds, and writes ``reports/search_cost_tt.md``. The run of 2026-12-23 gave:
      - 13.00
      - 3
    * - removal, 0.01 ns and 0.01 ns
-     - 6.72 ps
-     - 6.44
+     - 6.67 ps
+     - 6.80
      - 13.00
      - 3
    * - removal, 1.5 ns and 0.01 ns
-     - 88.06 ps
-     - 8.72
+     - 88.05 ps
+     - 6.72
      - 16.00
      - 3
 
-in transients a sample with the settled one, 5.95 on average over the four
-points. The floor is the settled transient and the two ends of a 0.5 ps
-bracket placed at the halving answer. The sigmas of the placed and the
-halving searches agree within 0.7%. Removal at the 1.5 ns clock transition
-costs most: its samples spread over hundreds of picoseconds, half of them
-pass the first step, and their first readings lie far out on the curve.
+in transients a sample with the settled one, 5.54 on average over the four
+points (1107 transients in 173.4 s of ngspice core time, 55.4 s of it model
+loads, against 2750 in 422.9 s for halving). The floor is the settled
+transient and the two ends of a 0.5 ps bracket placed at the halving answer.
+The sigmas of the placed and the halving searches agree within 0.7%. No
+sample took more than 11 transients. Removal costs most: a kept Q reads
+nothing where it passes, so the samples that lie earlier than the first step
+widen before they read.
 
 Sample i of a constraint arc runs ``setseed`` with the arc's seed plus i and
 ``reset`` at the start of its block in every round, so every round sees the

@@ -604,7 +604,7 @@ The reviewer ran its own searches on dfrtp_2 at tt with the plain netlist,
        break the 45-minute budget.
      - medium
      - Costs restated from the runs (doc Constraints and pulse widths,
-       Costs); nominal rounds split into ranges of 8 steps; the slice holds
+       Costs); nominal rounds split into ranges of at least 48 steps; the slice holds
        removal alone, with its sigma at two points.
      - The step times that ``.ci/run`` prints.
    * - C4

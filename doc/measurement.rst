@@ -195,22 +195,34 @@ mean.
 Runner and cache
 ----------------
 
-The runner starts one ngspice process per worker, each in its own folder under
-``build/run``, with as many workers as there are cores and free GiB of memory,
-or ``--jobs``. Where there are fewer decks than workers, a deck's points are
-split into ranges of at least 25 transients, each run as an ngspice session of
-its own, so that every worker has one. A Monte Carlo deck splits its samples
+A build runs every ngspice session of a process over one pool of workers,
+as many as there are cores and free GiB of memory, or ``--jobs``. A session
+takes a free slot of the pool and runs in that slot's folder under
+``build/run``, so two sessions never share a folder. One ``characterise``
+process takes all the corners of a cell side by side, and at tt the delay
+sigma runs beside the constraint searches. Where there are fewer decks than
+workers, a deck's points are split into ranges of at least 25 transients, each
+run as an ngspice session of its own. A Monte Carlo deck splits its samples
 instead, at least 25 a range, and the work is shared out by transients
-(Local sigma and LVF, Monte Carlo decks). The text of a range is the deck's text
-with only that range's points, which keep their numbers, and a split and an
-unsplit run print identical values. A range whose session fails fails its deck,
-and no other range's values stand in for it.
+(Local sigma and LVF, Monte Carlo decks). A nominal search round splits into
+ranges of at least 48 steps, about one model load's worth of steps at the
+5 ps ceiling. The decks run together never open more sessions than workers.
+The Monte Carlo delay decks, whose sessions run for minutes, leave one slot
+of a pool of four or more to the rest, because a search round waits for its
+slowest session and the rounds are the longest chain of a build. The text of
+a range is the deck's text with only that range's points, which keep their
+numbers, and a split and an unsplit run print identical values. A range whose
+session fails fails its deck, and no other range's values stand in for it.
 
 A deck's output is cached in ``build/cache`` under the SHA-256 of the deck
 text, the ngspice version and the digest of every model file that the ``.lib``
 line reaches, and each range under the same hash and its range, so that a
-build resumes where it stopped. The run summary prints, for the edge, delay and
-capacitance decks, the sessions, the transients and the user and system time
-that ngspice spent, read from each process as it ends, model loads included.
-A session spends about 3.7 s of core time loading the tt models before its
-first transient, which is why ranges are not cut shorter.
+build resumes where it stopped. The run summary prints, for each kind of deck, the sessions, the transients
+and the user and system time that ngspice spent, read from each process as it
+ends, and apart from it the time spent loading the models: every deck prints
+``ogsigma-loaded`` as the first line of its control block, and the runner
+reads the session's user and system time from ``/proc`` when that line
+arrives. A session without the line fails. A session spends about 3.6 s of
+core time loading the tt models before its first transient, which is why
+ranges are not cut shorter. It also prints the wall time of each fragment and
+of the process.

@@ -61,7 +61,17 @@ The library build of 2026-12-23 at the 9-point axes (`make lib` at `JOBS=7`, all
 | one session a point | 49 | 205.45 s | 4.193 s |
 | floor deck by hand | 1 | 10.27 s | 0.210 s |
 
-The product's deck took 1.03 times the floor's core time, and one session a point 19.3 times the product's. The three runs of each deck spread from 10.63 s to 12.65 s and from 10.27 s to 11.09 s. The floor's least windows read CLK to Q fall up to 0.44% short of the product's (781.14 ps against 784.58 ps at 10 ps and 0.322 pF), because they end as soon as Q enters the settled band.
+The product's deck took 1.03 times the floor's core time, and one session a point 19.3 times the product's. The three runs of each deck spread from 10.63 s to 12.65 s and from 10.27 s to 11.09 s. The floor's least windows read CLK to Q fall up to 0.44% short of the product's (781.14 ps against 784.58 ps at 10 ps and 0.322 pF), because they end as soon as Q enters the settled band. The run of 2026-12-23 (`make bench JOBS=3` on three cores beside other work) gave 10.07 s, 174.83 s and 9.31 s, 1.08 and 17.36 times.
+
+Its constraint row searches 50 Monte Carlo samples of dfrtp_2 setup rise at 0.01 ns on both axes, with the library's seeds, three ways: the product's search placed on the nominal curve, halving alone over the nominal bracket, and the floor of three transients a sample (the settled one and the two ends of a 0.5 ps bracket at that sample's halving answer). It fails when the product runs more than twice the floor's transients. The run of 2026-12-23 gave, in transients and ngspice core time with model loads:
+
+| way | transients | a sample | core time | of which model loads | sessions |
+|---|---|---|---|---|---|
+| product's placed search | 211 | 4.22 | 52.7 s | 31.6 s | 9 |
+| halving alone | 650 | 13.00 | 154.8 s | 89.2 s | 26 |
+| floor | 150 | 3.00 | 25.3 s | 13.2 s | 4 |
+
+The product ran 1.41 times the floor's transients, and its sigma (2.938 ps) lies within 0.2% of halving's (2.934 ps). `make search-cost` runs the same at the slice's two removal sigma points and at hold as well (`reports/search_cost_tt.md`, doc/constraints.rst).
 
 The CI slice, run by `.ci/run` on a clean clone of commit dbdf1c4 with `JOBS=2` on two cores (2026-12-23), took 1413 s. Its tt fragment took 1252.2 s of wall time, of which the removal searches on the 8-point axis ran 949 transients in 287.6 s of ngspice core time and their sigma at two points over 50 samples 1102 transients in 355.7 s; each of the other four corners took 35.6 s to 45.4 s. The whole run took 38 min 53 s with a second `.ci/run` on two other cores, and its off-grid step then still searched recovery on its whole grid (305 s), which it no longer does.
 
