@@ -18,11 +18,9 @@ struct Options {
 
 /// One cell at one corner, and where its decks run.
 #[derive(Args)]
-struct Measured {
+struct Site {
     #[arg(long)]
     cell: PathBuf,
-    #[arg(long)]
-    corner: String,
     #[arg(long, default_value = "corners.toml")]
     corners: PathBuf,
     #[arg(long, default_value = "decks")]
@@ -34,25 +32,24 @@ struct Measured {
     jobs: Option<usize>,
 }
 
+#[derive(Args)]
+struct Measured {
+    #[command(flatten)]
+    site: Site,
+    #[arg(long)]
+    corner: String,
+}
+
 #[derive(Subcommand)]
 enum Command {
     /// Measure one cell at one or more corners, side by side over one pool,
     /// and write a Liberty fragment each
     Characterise {
-        #[arg(long)]
-        cell: PathBuf,
+        #[command(flatten)]
+        site: Site,
         /// a corner, or a comma list; may be given again
         #[arg(long = "corner", required = true)]
         corner: Vec<String>,
-        #[arg(long, default_value = "corners.toml")]
-        corners: PathBuf,
-        #[arg(long, default_value = "decks")]
-        templates: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-        /// ngspice processes at once over all corners (default: cores, bounded by free memory)
-        #[arg(long)]
-        jobs: Option<usize>,
         /// shipped Liberty read for its header and index grids (default: the kit's tt library)
         #[arg(long)]
         reference: Option<PathBuf>,
@@ -273,7 +270,7 @@ fn off_grid_report(report: &Path, library: &Path, cell: &str) -> ogsigma::error:
 fn main() -> ExitCode {
     let command_line = std::env::args().collect::<Vec<_>>().join(" ");
     let result = match Options::parse().command {
-        Command::Characterise { cell, corner, corners, templates, build, jobs, reference, out, sigma_corner, check_corner, samples, statistics, checks, check_samples } => (|| {
+        Command::Characterise { site: Site { cell, corners, templates, build, jobs }, corner, reference, out, sigma_corner, check_corner, samples, statistics, checks, check_samples } => (|| {
             let samples = samples.as_deref().map(SampleSet::parse).transpose()?;
             let check_samples = check_samples.as_deref().map(SampleSet::parse).transpose()?;
             let checks = checks.as_deref().map(CheckSet::parse).transpose()?;
@@ -305,22 +302,22 @@ fn main() -> ExitCode {
                 .collect();
             characterise(&requests, jobs)
         })(),
-        Command::Bench { measured: Measured { cell, corner, corners, templates, build, jobs }, related_pin, floor, repeat } => {
+        Command::Bench { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, related_pin, floor, repeat } => {
             bench::bench(&bench::Request { cell, corner, corners, related_pin, templates, floor, build, jobs, repeat })
         }
-        Command::SearchBench { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, checks, samples, out } => (|| {
+        Command::SearchBench { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, checks, samples, out } => (|| {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
             let checks = checks.iter().map(|word| ogsigma::search_bench::parse_check(word)).collect::<ogsigma::error::Result<Vec<_>>>()?;
             ogsigma::search_bench::bench(&ogsigma::search_bench::Request { place, checks, samples, out })
         })(),
-        Command::OffGrid { measured: Measured { cell, corner, corners, templates, build, jobs }, checks, statistics, library, out } => match CheckSet::parse(&checks) {
+        Command::OffGrid { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, checks, statistics, library, out } => match CheckSet::parse(&checks) {
             Ok(set) => {
                 let place = Place { cell, corner, corners, templates, build, jobs, statistics };
                 ogsigma::off_grid::off_grid(&ogsigma::off_grid::Request { place, library, out, set })
             }
             Err(error) => Err(error),
         },
-        Command::StepSurvey { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, ceilings, point, samples, out } => (|| {
+        Command::StepSurvey { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, ceilings, point, samples, out } => (|| {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
             let ceilings = ceilings.iter().map(|word| ogsigma::constraint::Ceiling::parse(word)).collect::<ogsigma::error::Result<Vec<_>>>()?;
             let numbers: Vec<f64> = point.split(',').map(|word| word.trim().parse::<f64>()).collect::<std::result::Result<_, _>>().map_err(|_| Error::Kit(format!("point {:?} is not r,c in ns", point)))?;
@@ -331,7 +328,7 @@ fn main() -> ExitCode {
         })(),
         Command::OffGridReport { report, library, cell } => off_grid_report(&report, &library, &cell),
         Command::Merge { out, fragments } => merge(&fragments, &out, &command_line),
-        Command::SameSeed { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, hand, related_pin, edge, point, samples } => {
+        Command::SameSeed { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, hand, related_pin, edge, point, samples } => {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
             (|| {
                 let edge = match edge.as_str() {
@@ -343,7 +340,7 @@ fn main() -> ExitCode {
                 same_seed(&request)
             })()
         }
-        Command::SigmaCheck { measured: Measured { cell, corner, corners, templates, build, jobs }, statistics, library, out } => {
+        Command::SigmaCheck { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, library, out } => {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
             sigma_check(&SigmaCheck { place, library, out, command_line: command_line.clone() })
         }
