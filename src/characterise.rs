@@ -455,7 +455,47 @@ fn characterise_checks(
     let no_seeds = BTreeMap::new();
     let models = Models { purpose: Purpose::Nominal, seeds: &no_seeds };
     let name = format!("{}.{}.check", cell.name, corner.name);
-    let (tasks, cost) = constraint::nominal_study(&checker, runner, &points, &models, &name)?;
+
+    // sigma points, whose Monte Carlo searches run beside the second wave
+    let sigma_plan = match request.check_samples {
+        None => None,
+        Some(sample_set) => {
+            let grid = &statistics.constraint;
+            let (picked, count) = match sample_set {
+                SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Corners)?, statistics.samples.library),
+                SampleSet::Slice => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.slice))?, grid.slice.samples),
+                SampleSet::Check => return Err(Error::Kit("the check's samples belong to sigma-check".into())),
+            };
+            statistics.check_count(count).map_err(Error::Kit)?;
+            let picked: Vec<usize> = picked
+                .into_iter()
+                .filter(|&index| {
+                    let arc = &cell.arcs[points[index].arc];
+                    statistics.constraint.writes(set, &cell.name, &arc.label(), &arc.timing_type)
+                })
+                .collect();
+            let sigma_points: Vec<Point> = picked.iter().map(|&index| points[index].clone()).collect();
+            let mut seeds = BTreeMap::new();
+            for point in &sigma_points {
+                seeds.insert(point.arc, statistics.seed(Family::Library, &cell.name, point.arc, corner_index, montecarlo::Purpose::Constraint)?);
+            }
+            Some((picked, sigma_points, count, seeds))
+        }
+    };
+    let mismatch = Runner::shared(&request.build, runner.pool(), kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+    let sigma_name = format!("{}.{}.check-sigma", cell.name, corner.name);
+    let sampled = |references: &[Option<constraint::Reference>]| -> Result<Option<(Vec<constraint::Task>, StudyCost)>> {
+        let Some((picked, sigma_points, count, seeds)) = &sigma_plan else {
+            return Ok(None);
+        };
+        let references = picked
+            .iter()
+            .map(|&index| references[index].clone().ok_or_else(|| Error::Search(format!("sigma point {} has no first-wave search", index))))
+            .collect::<Result<Vec<_>>>()?;
+        let models = Models { purpose: Purpose::Mismatch, seeds };
+        constraint::sampled_study(&checker, &mismatch, sigma_points, &references, *count, &models, &sigma_name).map(Some)
+    };
+    let (tasks, cost, sampled) = constraint::nominal_study_with(&checker, runner, &points, &models, &name, sampled)?;
     let results: Vec<f64> = tasks.iter().map(|task| task.result.unwrap()).collect();
 
     let mut record = String::new();
@@ -490,33 +530,10 @@ fn characterise_checks(
         writeln!(record, "{} is searched above and left out of the library: {}.", entry.arc, entry.reason).unwrap();
     }
 
-    if let Some(sample_set) = request.check_samples {
-        let grid = &statistics.constraint;
-        let (picked, count) = match sample_set {
-            SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Corners)?, statistics.samples.library),
-            SampleSet::Slice => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.slice))?, grid.slice.samples),
-            SampleSet::Check => return Err(Error::Kit("the check's samples belong to sigma-check".into())),
-        };
-        statistics.check_count(count).map_err(Error::Kit)?;
-        let picked: Vec<usize> = picked
-            .into_iter()
-            .filter(|&index| {
-                let arc = &cell.arcs[points[index].arc];
-                statistics.constraint.writes(set, &cell.name, &arc.label(), &arc.timing_type)
-            })
-            .collect();
-        let sigma_points: Vec<Point> = picked.iter().map(|&index| points[index].clone()).collect();
+    if let (Some((picked, sigma_points, count, seeds)), Some((tasks, cost))) = (&sigma_plan, sampled) {
+        let count = *count;
         let centres: Vec<f64> = picked.iter().map(|&index| results[index]).collect();
-        let references = picked.iter().map(|&index| tasks[index].reference()).collect::<Result<Vec<_>>>()?;
-        let mut seeds = BTreeMap::new();
-        for point in &sigma_points {
-            seeds.insert(point.arc, statistics.seed(Family::Library, &cell.name, point.arc, corner_index, montecarlo::Purpose::Constraint)?);
-        }
-        let mismatch = Runner::shared(&request.build, runner.pool(), kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
-        let models = Models { purpose: Purpose::Mismatch, seeds: &seeds };
-        let sigma_name = format!("{}.{}.check-sigma", cell.name, corner.name);
-        let (tasks, cost) = constraint::sampled_study(&checker, &mismatch, &sigma_points, &references, count, &models, &sigma_name)?;
-        let reduced = constraint::reduce_samples(&sigma_points, &tasks, count)?;
+        let reduced = constraint::reduce_samples(sigma_points, &tasks, count)?;
 
         writeln!(record).unwrap();
         writeln!(record, "## Local sigma").unwrap();
@@ -532,7 +549,7 @@ fn characterise_checks(
         writeln!(record).unwrap();
         writeln!(record, "{}.", check_cost_line("Monte Carlo searches:", &cost)).unwrap();
         writeln!(record).unwrap();
-        for (arc, seed) in &seeds {
+        for (arc, seed) in seeds {
             writeln!(record, "- {}: seeds {} to {}", cell.arcs[*arc].label(), seed, seed + count as u64 - 1).unwrap();
         }
         for (deck, hash) in &cost.hashes {
@@ -540,7 +557,7 @@ fn characterise_checks(
         }
         let sigmas: Vec<f64> = reduced.iter().map(|moments| moments.sigma).collect();
         let sigma_trace = vec![format!("local sigma from {} samples over {} round decks of {}.*; seeds and decks in the run record", count, cost.decks, sigma_name)];
-        for sigma_group in constraint::groups(&checker, &sigma_points, &sigmas, &[])? {
+        for sigma_group in constraint::groups(&checker, sigma_points, &sigmas, &[])? {
             let group = groups
                 .iter_mut()
                 .find(|group| group.pin == sigma_group.pin && group.related_pin == sigma_group.related_pin && group.timing_type == sigma_group.timing_type)

@@ -861,6 +861,23 @@ fn constraint_axes(table: &ReferenceTable, arc: &Arc) -> Result<(Vec<f64>, Optio
 /// by the offset that the first row gives its column, or for a pulse width
 /// from the value drawn between its ends.
 pub fn nominal_study(checker: &Checker, runner: &Runner, points: &[Point], models: &Models, name: &str) -> Result<(Vec<Task>, StudyCost)> {
+    let (tasks, cost, ()) = nominal_study_with(checker, runner, points, models, name, |_| Ok(()))?;
+    Ok((tasks, cost))
+}
+
+/// As `nominal_study`, and runs `beside` once the first wave is closed,
+/// side by side with the second: it gets each first-wave point's search to
+/// place others on, none for a second-wave point. A study that needs only
+/// first-wave points, such as the sigma of a table's corners, then waits for
+/// half the rounds.
+pub fn nominal_study_with<T: Send>(
+    checker: &Checker,
+    runner: &Runner,
+    points: &[Point],
+    models: &Models,
+    name: &str,
+    beside: impl FnOnce(&[Option<Reference>]) -> Result<T> + Send,
+) -> Result<(Vec<Task>, StudyCost, T)> {
     let mut tasks = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let old = *checker.arc(point)?.1.before.values().next().unwrap();
@@ -876,8 +893,10 @@ pub fn nominal_study(checker: &Checker, runner: &Runner, points: &[Point], model
         let index = task.point;
         tasks[index] = task;
     }
+    let references: Vec<Option<Reference>> = tasks.iter().map(|task| task.reference().ok()).collect();
     if neighbours.is_empty() {
-        return Ok((tasks, cost));
+        let beside = beside(&references)?;
+        return Ok((tasks, cost, beside));
     }
 
     // second wave
@@ -895,13 +914,33 @@ pub fn nominal_study(checker: &Checker, runner: &Runner, points: &[Point], model
     }
     let second: Vec<usize> = neighbours.keys().copied().collect();
     let mut wave: Vec<Task> = second.iter().map(|&index| std::mem::replace(&mut tasks[index], Task::new(index, None, Rule::Arrive, 0))).collect();
-    let placed = run_tasks(checker, runner, points, &mut wave, &Predicted { placements }, models, &format!("{}.placed", name))?;
+    let placed_name = format!("{}.placed", name);
+    let (placed, beside) = std::thread::scope(|scope| {
+        // a failure on either side stops the pool, so the other ends soon
+        let beside = scope.spawn(|| {
+            let result = beside(&references);
+            if result.is_err() {
+                runner.pool().stop();
+            }
+            result
+        });
+        let placed = run_tasks(checker, runner, points, &mut wave, &Predicted { placements }, models, &placed_name);
+        if placed.is_err() {
+            runner.pool().stop();
+        }
+        (placed, beside.join().expect("the study beside the second wave panicked"))
+    });
+    let (placed, beside) = match (placed, beside) {
+        (Ok(placed), Ok(beside)) => (placed, beside),
+        (Err(error), Err(Error::Stopped)) | (Err(Error::Stopped), Err(error)) | (Err(error), Ok(_)) | (Ok(_), Err(error)) => return Err(error),
+        (Err(error), Err(_)) => return Err(error),
+    };
     for task in wave {
         let index = task.point;
         tasks[index] = task;
     }
     cost.merge(placed);
-    Ok((tasks, cost))
+    Ok((tasks, cost, beside))
 }
 
 /// How a second-wave point is predicted from first-wave ones.

@@ -457,12 +457,13 @@ impl Deck {
         }
     }
 
-    /// Fewest units in one range: the steps of a nominal search round take
-    /// their own minimum, unless the runner asks for less than its default.
+    /// Fewest units in one range: the steps of a nominal search round and the
+    /// samples of a Monte Carlo delay deck take their own minimum, unless the
+    /// runner asks for less than its default.
     pub fn min_range(&self, runner: usize) -> usize {
         match &self.sweep {
             Sweep::Blocks { sampled: false, .. } if runner >= crate::run::MIN_RANGE => crate::run::MIN_STEP_RANGE,
-            Sweep::Blocks { sampled: false, .. } => runner,
+            Sweep::Samples { .. } if runner >= crate::run::MIN_RANGE => crate::run::MIN_SAMPLE_RANGE,
             _ => runner,
         }
     }

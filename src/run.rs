@@ -19,6 +19,12 @@ const WORKER_BYTES: u64 = 1 << 30;
 /// points spends at most about 40% of its simulation time again on loading.
 pub const MIN_RANGE: usize = 25;
 
+/// Fewest samples in one range of a Monte Carlo delay deck. A sample of
+/// dfrtp_2 runs 25 points at 0.27 s to 0.45 s each, so ten samples load the
+/// models once for about a minute of transients, and shorter ranges let the
+/// bulk of a build end together on every worker.
+pub const MIN_SAMPLE_RANGE: usize = 10;
+
 /// Fewest steps in one range of a nominal search round. A session loads the
 /// models once, about 3.6 s of core time, against 0.07 s to 0.08 s a search
 /// step at the 5 ps ceiling, so a range shorter than this spends more on its
@@ -649,9 +655,14 @@ mod tests {
         assert_eq!(ranges(&pieces, 1)[0], 0..134);
         assert_eq!(ranges(&plan(&decks[..1], 7, 25), 0).len(), 7);
         assert_eq!(ranges(&plan(&decks[..1], 7, 25), 0)[0], 0..58);
-        // never below the minimum, and whole when too short to split
-        assert_eq!(ranges(&plan(&decks, 64, 25), 0).len(), 16);
-        assert_eq!(ranges(&plan(&[sampled(49)], 8, 25), 0), [0..49]);
+        // never below the samples' own minimum, never more pieces than workers,
+        // and whole when too short to split
+        let many = plan(&decks, 64, 25);
+        assert!(many.len() <= 64 && many.iter().all(|piece| piece.range.len() >= MIN_SAMPLE_RANGE), "{:?}", many);
+        assert_eq!(ranges(&plan(&[sampled(19)], 8, 25), 0), [0..19]);
+        assert_eq!(ranges(&plan(&[sampled(20)], 8, 25), 0), [0..10, 10..20]);
+        // a runner below its default minimum keeps its own
+        assert_eq!(ranges(&plan(&[sampled(20)], 8, 2), 0).len(), 8);
     }
 
     #[test]
