@@ -52,7 +52,7 @@ struct PoolState {
     stopped: bool,
 }
 
-/// Pools of at least this many slots keep one from bulk work.
+/// Pools of at least this many slots keep one slot in so many from bulk work.
 pub const RESERVE_FROM: usize = 4;
 
 /// A taken worker slot, given back when dropped.
@@ -85,13 +85,14 @@ impl Pool {
     }
 
     /// As `take`, for bulk work (the long sessions of a Monte Carlo delay
-    /// deck) or not. Bulk work leaves one slot of a pool of RESERVE_FROM or
+    /// deck) or not. Bulk work leaves a quarter of a pool of RESERVE_FROM or
     /// more to the rest, because search rounds wait for their slowest
     /// session and form a build's longest chain, and a round queued behind
-    /// sessions of many minutes would stall it.
-    /// Slots that bulk work may hold at once.
+    /// sessions of minutes would stall it.
+    /// Slots that bulk work may hold at once: a quarter of a pool of
+    /// RESERVE_FROM or more is kept for the rest.
     pub fn bulk_slots(&self) -> usize {
-        if self.size >= RESERVE_FROM { self.size - 1 } else { self.size }
+        if self.size >= RESERVE_FROM { self.size - self.size / RESERVE_FROM } else { self.size }
     }
 
     pub fn take_for(&self, bulk: bool) -> Result<Slot<'_>> {
@@ -708,6 +709,8 @@ mod tests {
             drop(held);
             assert!(waiting.join().unwrap().is_ok());
         });
+        assert_eq!(Pool::sized(8).bulk_slots(), 6);
+        assert_eq!(Pool::sized(7).bulk_slots(), 6);
         // three slots or fewer are all bulk's
         let small = Pool::sized(3);
         assert_eq!(small.bulk_slots(), 3);
