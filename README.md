@@ -73,7 +73,7 @@ Its constraint row searches 50 Monte Carlo samples of dfrtp_2 setup rise at 0.01
 
 The product ran 1.41 times the floor's transients, and its sigma (2.938 ps) lies within 0.2% of halving's (2.934 ps). `make search-cost` runs the same at the slice's two removal sigma points and at hold as well (`reports/search_cost_tt.md`, doc/constraints.rst).
 
-The CI slice, run by `.ci/run` on a clean clone of commit dbdf1c4 with `JOBS=2` on two cores (2026-12-23), took 1413 s. Its tt fragment took 1252.2 s of wall time, of which the removal searches on the 8-point axis ran 949 transients in 287.6 s of ngspice core time and their sigma at two points over 50 samples 1102 transients in 355.7 s; each of the other four corners took 35.6 s to 45.4 s. The whole run took 38 min 53 s with a second `.ci/run` on two other cores, and its off-grid step then still searched recovery on its whole grid (305 s), which it no longer does.
+`make slice` from an empty cache on a fresh clone took 818.7 s of wall time at `JOBS=2` on two cores (commit 6629be8, 2026-12-23; its tt fragment 818.5 s, the delay sigma 3750 transients in 1015.7 s of ngspice core time, the removal searches 784 transients in 153.3 s of which 103.2 s were model loads, their sigma 713 transients in 125.6 s) and 345.7 s at `JOBS=8` on the idle machine (commit 66132b0, the same libraries byte for byte). That is 0.42 of the 2-worker time, against the third that the repair asked for; it stands in `signoff/pending` (`plan:workers:slice-ratio`). The ff, ss, fs and sf fragments end within 31 s to 42 s at 8 workers, so the tt fragment, its delay sigma and its chain of about 25 search rounds, sets the wall time. The step times of the CI run at `JOBS=2` are in the closing note of the repair.
 
 ## Sign-off
 
