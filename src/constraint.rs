@@ -1166,7 +1166,7 @@ pub fn reduce_samples(points: &[Point], tasks: &[Task], samples: usize) -> Resul
         }
         let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {}: a sample has no result", index)))).collect::<Result<_>>()?;
         let steps = mine.iter().map(|task| task.steps as f64).sum::<f64>() / samples as f64;
-        let most_steps = mine.iter().map(|task| task.steps).max().unwrap_or(0);
+        let most_steps = mine.iter().map(|task| task.steps).max().ok_or_else(|| Error::Search(format!("point {} has no sample", index)))?;
         moments.push(PointMoments { mean: crate::stats::mean(&values).map_err(Error::Search)?, sigma: crate::stats::sample_sigma(&values).map_err(Error::Search)?, steps, most_steps });
     }
     Ok(moments)

@@ -94,7 +94,7 @@ fn way(tasks: &[Task], point: usize, samples: usize) -> Result<WayCost> {
         return Err(Error::Search(format!("point {}: {} samples, not {}", point, mine.len(), samples)));
     }
     let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {} has an open search", point)))).collect::<Result<_>>()?;
-    Ok(WayCost { transients: mine.iter().map(|task| task.steps).sum(), most: mine.iter().map(|task| task.steps).max().unwrap_or(0), sigma: stats::sample_sigma(&values).map_err(Error::Search)? })
+    Ok(WayCost { transients: mine.iter().map(|task| task.steps).sum(), most: mine.iter().map(|task| task.steps).max().ok_or_else(|| Error::Search(format!("point {} has no sample", point)))?, sigma: stats::sample_sigma(&values).map_err(Error::Search)? })
 }
 
 /// Whether the product stays within FLOOR_FACTOR of the floor.
