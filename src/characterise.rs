@@ -5,7 +5,7 @@ use std::time::Instant;
 
 use crate::cell::{Arc, Cell, Edge};
 use crate::corner;
-use crate::deck::{Deck, Driver, Nominal, PointPlan, Setting, Thresholds, WindowRule};
+use crate::deck::{CapacitanceRun, Deck, Driver, Nominal, PointPlan, Setting, Thresholds, WindowRule};
 use crate::window::Windows;
 use crate::error::{Error, Result};
 use crate::kit::{section, Kit, Purpose};
@@ -262,78 +262,79 @@ fn fragment(request: &Request, pool: &Shared<Pool>) -> Result<()> {
     let grids = arcs.iter().map(|arc| arc_grid(&reference_tables, arc)).collect::<Result<Vec<_>>>()?;
     let (windows, edge_decks, edge_outputs) = measure_edges(&setting, &runner, &arcs, &grids)?;
 
-    let mut decks: Vec<Deck> = Vec::new();
-    for (arc, (transitions, loads)) in arcs.iter().zip(&grids) {
-        decks.push(setting.delay_deck(arc, transitions, loads, &windows)?);
-    }
-    let (capacitance_deck, capacitance_runs) = setting.capacitance_deck()?;
-    let (outputs, nominal_tables) = run_delay_decks(&setting, &runner, &decks, std::slice::from_ref(&capacitance_deck))?;
-    decks.push(capacitance_deck);
-
-    let vdd = corner.vdd;
-    let mut timing = Vec::new();
-    for ((arc, deck), ((output, tables), (transitions, loads))) in arcs.iter().zip(&decks).zip(outputs.iter().zip(&nominal_tables).zip(&grids)) {
-        timing.push(TimingGroup {
-            pin: arc.pin.clone(),
-            related_pin: arc.related_pin.clone(),
-            timing_type: arc.timing_type.clone(),
-            timing_sense: arc.timing_sense.clone(),
-            when: arc.when.clone(),
-            rise: edge_tables(tables, Edge::Rise, transitions, loads, &output.deck_path)?,
-            fall: edge_tables(tables, Edge::Fall, transitions, loads, &output.deck_path)?,
-            deck: deck.name.clone(),
-            hash: output.hash.clone(),
-            sigma: None,
-        });
-    }
-
-    // delay sigma beside the constraint searches
-    let sigma_study = || -> Result<Option<DelaySigma>> {
-        let Some(set) = request.samples else {
-            return Ok(None);
-        };
-        let statistics = Statistics::load(&request.statistics)?;
-        let runner = Runner::shared(&request.build, pool, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
-        let study = SigmaStudy { setting: &setting, cell: &cell, corner_index, statistics: &statistics, set, family: Family::Library };
-        let (groups, record, outputs) = study.run(&runner, &arcs, &grids, &nominal_tables, &windows)?;
-        let kept = groups
-            .into_iter()
-            .zip(&arcs)
-            .map(|(sigma, arc)| statistics.left_out(&cell.name, &arc.label()).is_none().then_some(sigma))
-            .collect();
-        let mut cost = Cost::default();
-        for output in &outputs {
-            cost.add(output);
-        }
-        Ok(Some((kept, record, cost)))
-    };
+    // the constraint searches need only the edge windows, so they run
+    // beside the delay decks and their sigma
     let check_study = || -> Result<Option<Checks>> {
         match request.checks {
             Some(set) => characterise_checks(request, set, &setting, &windows, &runner, &kit, corner_index, &reference_tables).map(Some),
             None => Ok(None),
         }
     };
-    let (sigma, checks) = std::thread::scope(|scope| {
-        let sigma = scope.spawn(|| {
-            let result = sigma_study();
+    let delay_study = || -> Result<Delays> {
+        let mut decks: Vec<Deck> = Vec::new();
+        for (arc, (transitions, loads)) in arcs.iter().zip(&grids) {
+            decks.push(setting.delay_deck(arc, transitions, loads, &windows)?);
+        }
+        let (capacitance_deck, capacitance_runs) = setting.capacitance_deck()?;
+        let (outputs, nominal_tables) = run_delay_decks(&setting, &runner, &decks, std::slice::from_ref(&capacitance_deck))?;
+        decks.push(capacitance_deck);
+
+        let mut timing = Vec::new();
+        for ((arc, deck), ((output, tables), (transitions, loads))) in arcs.iter().zip(&decks).zip(outputs.iter().zip(&nominal_tables).zip(&grids)) {
+            timing.push(TimingGroup {
+                pin: arc.pin.clone(),
+                related_pin: arc.related_pin.clone(),
+                timing_type: arc.timing_type.clone(),
+                timing_sense: arc.timing_sense.clone(),
+                when: arc.when.clone(),
+                rise: edge_tables(tables, Edge::Rise, transitions, loads, &output.deck_path)?,
+                fall: edge_tables(tables, Edge::Fall, transitions, loads, &output.deck_path)?,
+                deck: deck.name.clone(),
+                hash: output.hash.clone(),
+                sigma: None,
+            });
+        }
+
+        let Some(set) = request.samples else {
+            return Ok((decks, outputs, capacitance_runs, timing, None));
+        };
+        let statistics = Statistics::load(&request.statistics)?;
+        let mismatch = Runner::shared(&request.build, pool, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
+        let study = SigmaStudy { setting: &setting, cell: &cell, corner_index, statistics: &statistics, set, family: Family::Library };
+        let (groups, record, sigma_outputs) = study.run(&mismatch, &arcs, &grids, &nominal_tables, &windows)?;
+        let kept = groups
+            .into_iter()
+            .zip(&arcs)
+            .map(|(sigma, arc)| statistics.left_out(&cell.name, &arc.label()).is_none().then_some(sigma))
+            .collect();
+        let mut cost = Cost::default();
+        for output in &sigma_outputs {
+            cost.add(output);
+        }
+        Ok((decks, outputs, capacitance_runs, timing, Some((kept, record, cost))))
+    };
+    let (delays, checks) = std::thread::scope(|scope| {
+        let checks = scope.spawn(|| {
+            let result = check_study();
             if result.is_err() {
                 pool.stop();
             }
             result
         });
-        let checks = check_study();
-        if checks.is_err() {
+        let delays = delay_study();
+        if delays.is_err() {
             pool.stop();
         }
-        (sigma.join().expect("the sigma study's thread panicked"), checks)
+        (delays, checks.join().expect("the constraint study's thread panicked"))
     });
-    let (sigma, checks) = match (sigma, checks) {
-        (Ok(sigma), Ok(checks)) => (sigma, checks),
-        (sigma, checks) => {
-            let results = [sigma.map(|_| ()).map_err(|error| ("sigma".to_string(), error)), checks.map(|_| ()).map_err(|error| ("checks".to_string(), error))];
+    let ((decks, outputs, capacitance_runs, mut timing, sigma), checks) = match (delays, checks) {
+        (Ok(delays), Ok(checks)) => (delays, checks),
+        (delays, checks) => {
+            let results = [delays.map(|_| ()).map_err(|error| ("delays".to_string(), error)), checks.map(|_| ()).map_err(|error| ("checks".to_string(), error))];
             return first_failure(results.into_iter());
         }
     };
+    let vdd = corner.vdd;
 
     let mut sigma_cost = None;
     if let Some((groups, record, cost)) = sigma {
@@ -412,6 +413,10 @@ fn write_beside(out: &Path, extension: &str, text: &str) -> Result<()> {
     std::fs::write(&path, text).map_err(|e| Error::io(&path, e))
 }
 
+/// The nominal delay and capacitance decks with their outputs, the
+/// capacitance runs, the timing groups, and the delay sigma.
+type Delays = (Vec<Deck>, Vec<Output>, Vec<CapacitanceRun>, Vec<TimingGroup>, Option<DelaySigma>);
+
 /// Sigma groups of the delay arcs, none where left out, with the run record.
 type DelaySigma = (Vec<Option<SigmaGroup>>, String, Cost);
 
@@ -484,18 +489,46 @@ fn characterise_checks(
     };
     let mismatch = Runner::shared(&request.build, runner.pool(), kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
     let sigma_name = format!("{}.{}.check-sigma", cell.name, corner.name);
-    let sampled = |references: &[Option<constraint::Reference>]| -> Result<Option<(Vec<constraint::Task>, StudyCost)>> {
-        let Some((picked, sigma_points, count, seeds)) = &sigma_plan else {
-            return Ok(None);
+    type Settled = Result<(Vec<constraint::Task>, StudyCost)>;
+    let (study, settled) = std::thread::scope(|scope| {
+        // each sample's settled delays run beside the first wave, its
+        // searches beside the second
+        let settling = std::sync::Mutex::new(sigma_plan.as_ref().map(|(_, sigma_points, count, seeds)| {
+            let (checker, mismatch, sigma_name) = (&checker, &mismatch, &sigma_name);
+            scope.spawn(move || -> Settled {
+                let models = Models { purpose: Purpose::Mismatch, seeds };
+                let result = constraint::sampled_tasks(checker, sigma_points, *count).and_then(|mut tasks| {
+                    let cost = constraint::settle(checker, mismatch, sigma_points, &mut tasks, &models, sigma_name)?;
+                    Ok((tasks, cost))
+                });
+                if result.is_err() {
+                    mismatch.pool().stop();
+                }
+                result
+            })
+        }));
+        let sampled = |references: &[Option<constraint::Reference>]| -> Result<Option<(Vec<constraint::Task>, StudyCost)>> {
+            let (Some((picked, sigma_points, _, seeds)), Some(settling)) = (&sigma_plan, settling.lock().unwrap().take()) else {
+                return Ok(None);
+            };
+            let (mut tasks, mut cost) = settling.join().expect("the settled delays' thread panicked")?;
+            let references = picked
+                .iter()
+                .map(|&index| references[index].clone().ok_or_else(|| Error::Search(format!("sigma point {} has no first-wave search", index))))
+                .collect::<Result<Vec<_>>>()?;
+            let models = Models { purpose: Purpose::Mismatch, seeds };
+            cost.merge(constraint::sampled_search(&checker, &mismatch, sigma_points, &references, &mut tasks, &models, &sigma_name)?);
+            Ok(Some((tasks, cost)))
         };
-        let references = picked
-            .iter()
-            .map(|&index| references[index].clone().ok_or_else(|| Error::Search(format!("sigma point {} has no first-wave search", index))))
-            .collect::<Result<Vec<_>>>()?;
-        let models = Models { purpose: Purpose::Mismatch, seeds };
-        constraint::sampled_study(&checker, &mismatch, sigma_points, &references, *count, &models, &sigma_name).map(Some)
+        let study = constraint::nominal_study_with(&checker, runner, &points, &models, &name, sampled);
+        // a first wave stopped by a failed settled delay reports that failure
+        let settled = settling.lock().unwrap().take().map(|settling| settling.join().expect("the settled delays' thread panicked"));
+        (study, settled)
+    });
+    let (tasks, cost, sampled) = match (study, settled) {
+        (Err(Error::Stopped), Some(Err(error))) => return Err(error),
+        (study, _) => study?,
     };
-    let (tasks, cost, sampled) = constraint::nominal_study_with(&checker, runner, &points, &models, &name, sampled)?;
     let results: Vec<f64> = tasks.iter().map(|task| task.result.unwrap()).collect();
 
     let mut record = String::new();

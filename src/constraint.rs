@@ -566,19 +566,22 @@ impl StudyCost {
     }
 }
 
-/// Runs every task to its result: first each settled delay, then rounds of
-/// search steps, one deck a round and template.
-pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], start: &dyn Start, models: &Models, name: &str) -> Result<StudyCost> {
+/// Measures the settled delay of every task that has none, in one deck
+/// named `{name}.settled`, as the first step of each. A search round needs
+/// it, but nothing else does, so the settled delays of later studies can
+/// run beside earlier ones.
+pub fn settle(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], models: &Models, name: &str) -> Result<StudyCost> {
     let mut cost = StudyCost::default();
     let vdd = checker.setting.corner.vdd;
-
-    // settled delays
     let mut settled_requests = Vec::new();
-    for (index, task) in tasks.iter().enumerate() {
+    for (index, task) in tasks.iter().enumerate().filter(|(_, task)| task.settled.is_none()) {
         let point = &points[task.point];
         let window = checker.settle_window(point)? * if task.sample.is_some() { SAMPLED_SETTLE } else { 1.0 };
         let x = checker.settled_arrival(point)?;
         settled_requests.push((index, x, checker.plan(point, x, Window::Settle(window))?));
+    }
+    if settled_requests.is_empty() {
+        return Ok(cost);
     }
     let results = run_round(checker, runner, points, tasks, &settled_requests, models, &format!("{}.settled", name), &mut cost)?;
     for ((index, x, _), result) in settled_requests.iter().zip(results) {
@@ -596,7 +599,17 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
         let judged = search::judge(task.rule, task.old, vdd, task.settled, &observed)?;
         task.tried.push((*x, judged));
         task.steps += 1;
-        task.search = Some(start.start(task, checker, point)?);
+    }
+    Ok(cost)
+}
+
+/// Runs every task to its result: first each settled delay not yet known,
+/// then rounds of search steps, one deck a round and template.
+pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], start: &dyn Start, models: &Models, name: &str) -> Result<StudyCost> {
+    let mut cost = settle(checker, runner, points, tasks, models, name)?;
+    let vdd = checker.setting.corner.vdd;
+    for task in tasks.iter_mut().filter(|task| task.search.is_none() && task.result.is_none()) {
+        task.search = Some(start.start(task, checker, &points[task.point])?);
     }
 
     // search rounds
@@ -885,10 +898,13 @@ pub fn nominal_study_with<T: Send>(
     }
     let neighbours = predictions(points, &checker.setting.cell.arcs)?;
 
+    // every settled delay at once, so that the second wave opens on a round
+    let mut cost = settle(checker, runner, points, &mut tasks, models, name)?;
+
     // first wave
     let first: Vec<usize> = (0..points.len()).filter(|index| !neighbours.contains_key(index)).collect();
     let mut wave: Vec<Task> = first.iter().map(|&index| std::mem::replace(&mut tasks[index], Task::new(index, None, Rule::Arrive, 0))).collect();
-    let mut cost = run_tasks(checker, runner, points, &mut wave, &Nominal, models, name)?;
+    cost.merge(run_tasks(checker, runner, points, &mut wave, &Nominal, models, name)?);
     for task in wave {
         let index = task.point;
         tasks[index] = task;
@@ -1008,9 +1024,14 @@ pub fn sampled_study(
     models: &Models,
     name: &str,
 ) -> Result<(Vec<Task>, StudyCost)> {
-    if references.len() != points.len() {
-        return Err(Error::Search(format!("{} nominal searches for {} points", references.len(), points.len())));
-    }
+    let mut tasks = sampled_tasks(checker, points, samples)?;
+    let cost = sampled_search(checker, runner, points, references, &mut tasks, models, name)?;
+    Ok((tasks, cost))
+}
+
+/// The tasks of a Monte Carlo study, sample by sample, whose settled delays
+/// `settle` may measure before the nominal searches close.
+pub fn sampled_tasks(checker: &Checker, points: &[Point], samples: usize) -> Result<Vec<Task>> {
     let mut tasks = Vec::new();
     for sample in 0..samples {
         for (index, point) in points.iter().enumerate() {
@@ -1018,9 +1039,17 @@ pub fn sampled_study(
             tasks.push(Task::new(index, Some(sample), checker.rule(point)?, old));
         }
     }
+    Ok(tasks)
+}
+
+/// Runs the tasks of `sampled_tasks` to their results, each search placed
+/// on the curve of its point's nominal search.
+pub fn sampled_search(checker: &Checker, runner: &Runner, points: &[Point], references: &[Reference], tasks: &mut [Task], models: &Models, name: &str) -> Result<StudyCost> {
+    if references.len() != points.len() {
+        return Err(Error::Search(format!("{} nominal searches for {} points", references.len(), points.len())));
+    }
     let start = Sampled { references: references.to_vec() };
-    let cost = run_tasks(checker, runner, points, &mut tasks, &start, models, name)?;
-    Ok((tasks, cost))
+    run_tasks(checker, runner, points, tasks, &start, models, name)
 }
 
 /// The storage kind whose pass rules a cell's searches use.

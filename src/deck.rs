@@ -364,6 +364,7 @@ pub struct Deck {
     head: String,
     sweep: Sweep,
     tail: String,
+    weight: f64,
 }
 
 /// What a deck's sessions split: its points, or its Monte Carlo samples.
@@ -401,8 +402,9 @@ impl Deck {
             .split_once(SWEEP_MARK)
             .ok_or_else(|| Error::Deck(format!("{}: the template has no {{sweep}}", name)))?;
         let tail = tail.strip_prefix('\n').unwrap_or(tail);
-        let mut deck = Deck { name, text: String::new(), runs, head: head.to_string(), sweep, tail: tail.to_string() };
+        let mut deck = Deck { name, text: String::new(), runs, head: head.to_string(), sweep, tail: tail.to_string(), weight: 0.0 };
         deck.text = deck.range_text(0..deck.units())?;
+        deck.weight = deck.measure_weight()?;
         Ok(deck)
     }
 
@@ -420,6 +422,11 @@ impl Deck {
     #[cfg(test)]
     pub(crate) fn bare_sampled(name: &str, runs: Vec<Run>, seed: u64, count: usize) -> Deck {
         Deck::sampled_deck(name.to_string(), SWEEP_MARK, String::new(), runs, seed, count).unwrap()
+    }
+
+    #[cfg(test)]
+    pub(crate) fn sampled_body(name: &str, body: &str, runs: Vec<Run>, count: usize) -> Result<Deck> {
+        Deck::sampled_deck(name.to_string(), SWEEP_MARK, body.to_string(), runs, 1, count)
     }
 
     pub fn text(&self) -> &str {
@@ -442,6 +449,38 @@ impl Deck {
             Sweep::Samples { .. } => self.runs.len(),
             Sweep::Blocks { blocks, transients, .. } => transients.div_ceil(blocks.len()).max(1),
         }
+    }
+
+    /// What one unit costs on average, for splitting decks over workers:
+    /// the time steps that its transients take at least, each stop time
+    /// over its step ceiling, or its transient count where its text holds
+    /// no `tran` line. A reset transient of dfrtp_2 runs 4.96 ns at a
+    /// 2.17 ps ceiling against 1.45 ns at 1.71 ps for a clock one, and
+    /// costs about 2.8 times as much, which a count of transients misses.
+    pub fn unit_weight(&self) -> f64 {
+        self.weight
+    }
+
+    fn measure_weight(&self) -> Result<f64> {
+        let units: Vec<&str> = match &self.sweep {
+            Sweep::Points(points) => points.iter().map(String::as_str).collect(),
+            Sweep::Blocks { blocks, .. } => blocks.iter().map(String::as_str).collect(),
+            Sweep::Samples { body, .. } => vec![body.as_str()],
+        };
+        let mut steps = 0.0;
+        let mut found = false;
+        for text in &units {
+            for line in text.lines() {
+                if let Some(rest) = line.trim().strip_prefix("tran ") {
+                    steps += tran_steps(rest).map_err(|message| Error::Deck(format!("{}: {:?}: {}", self.name, line, message)))?;
+                    found = true;
+                }
+            }
+        }
+        Ok(match found {
+            true => steps / units.len() as f64,
+            false => self.transients_per_unit() as f64,
+        })
     }
 
     /// A Monte Carlo delay deck, whose sessions run for minutes.
@@ -950,6 +989,34 @@ pub struct CapacitanceRun {
     pub state: BTreeMap<String, u8>,
 }
 
+/// Time steps that a `tran` line's arguments take at least: its stop time
+/// over its step ceiling, or over its print step where it gives no ceiling.
+fn tran_steps(arguments: &str) -> std::result::Result<f64, String> {
+    let words: Vec<&str> = arguments.split_whitespace().collect();
+    let (stop, ceiling) = match words[..] {
+        [step, stop] | [step, stop, _] => (stop, step),
+        [_, stop, _, ceiling] => (stop, ceiling),
+        _ => return Err("a tran line takes a step, a stop, and at most a start and a ceiling".into()),
+    };
+    let (stop, ceiling) = (parse_seconds(stop)?, parse_seconds(ceiling)?);
+    if !(stop > 0.0 && ceiling > 0.0) {
+        return Err("stop and ceiling must be positive".into());
+    }
+    Ok(stop / ceiling)
+}
+
+/// A time as `seconds` writes it, in ps, or plain seconds.
+fn parse_seconds(word: &str) -> std::result::Result<f64, String> {
+    let (number, scale) = match word.strip_suffix('p') {
+        Some(number) => (number, 1e-12),
+        None => match word.strip_suffix('n') {
+            Some(number) => (number, 1e-9),
+            None => (word, 1.0),
+        },
+    };
+    number.parse::<f64>().map(|value| value * scale).map_err(|_| format!("{:?} is not a time", word))
+}
+
 pub fn seconds(value: f64) -> String {
     format!("{:.6}p", value * 1e12)
 }
@@ -961,6 +1028,30 @@ pub fn farads(value: f64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn one_run() -> Vec<Run> {
+        vec![Run { index_1: 0, index_2: 0, transition: 1e-11, load: 1e-15, probes: Vec::new(), checks: Vec::new() }]
+    }
+
+    #[test]
+    fn a_unit_weighs_its_time_steps() {
+        let points = vec!["tran 1p 1000p 0 2p\n".to_string(), "tran 1p 3000p 0 2p\n".to_string()];
+        let deck = Deck::from_points("w", "", points, "", [one_run(), one_run()].concat());
+        assert!((deck.unit_weight() - 1000.0).abs() < 1e-9, "{}", deck.unit_weight());
+        // a sample weighs every transient of its body; a ceiling left out is the step
+        let body = "tran 1p 4960p 0 2p\nreset\ntran 1p 1.5n\n";
+        let sampled = Deck::sampled_body("w", body, one_run(), 4).unwrap();
+        assert!((sampled.unit_weight() - (2480.0 + 1500.0)).abs() < 1e-6, "{}", sampled.unit_weight());
+        // no tran line: its transient count
+        assert_eq!(Deck::bare("w", one_run()).unit_weight(), 1.0);
+    }
+
+    #[test]
+    fn a_garbled_or_empty_tran_line_fails_its_deck() {
+        for line in ["tran 1p 2x 0 2p", "tran 1p", "tran 1p 1000p 0 0p", "tran 1p -5n", "tran 1p 1n 0 1p 7"] {
+            assert!(Deck::sampled_body("w", &format!("{}\n", line), one_run(), 1).is_err(), "{}", line);
+        }
+    }
 
     fn ramp() -> Driver {
         Driver {

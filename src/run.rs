@@ -169,35 +169,36 @@ pub struct Piece {
     pub range: Range<usize>,
 }
 
-/// Splits decks into ranges so that every worker has a session, by
-/// transients, never below `min_range` points or samples a range. A deck of
-/// fewer than twice the minimum runs whole. One call opens no more pieces
-/// than `jobs`, unless it has more decks than that, when each runs whole.
+/// Splits decks into ranges so that every worker has a session, by the
+/// weight of each deck's units (the time steps of their transients), never
+/// below `min_range` points or samples a range. A deck of fewer than twice
+/// the minimum runs whole. One call opens no more pieces than `jobs`,
+/// unless it has more decks than that, when each runs whole.
 pub fn plan(decks: &[Deck], jobs: usize, min_range: usize) -> Vec<Piece> {
     let jobs = jobs.max(1);
-    let total: usize = decks.iter().map(|deck| deck.units() * deck.transients_per_unit()).sum();
-    let share = total.div_ceil(jobs);
+    let weight = |deck: &Deck| deck.units() as f64 * deck.unit_weight();
+    let share = decks.iter().map(weight).sum::<f64>() / jobs as f64;
 
     // most pieces each deck may take
     let mut most = Vec::new();
     for deck in decks {
         let units = deck.units();
         // a Monte Carlo deck spreads over every worker, because a transient's
-        // cost differs between arcs by more than the counts show
+        // cost differs between arcs by more than its steps show
         let per_piece = match deck.sampled() {
             true => units / jobs,
-            false => share / deck.transients_per_unit().max(1),
+            false => (share / deck.unit_weight()).ceil() as usize,
         }
         .max(deck.min_range(min_range).max(1));
         most.push((units / per_piece).max(1));
     }
 
-    // one piece each, then the rest to the deck with the most transients a piece
+    // one piece each, then the rest to the deck with the most weight a piece
     let mut counts = vec![1; decks.len()];
     let mut left = jobs.saturating_sub(decks.len());
     while left > 0 {
-        let load = |index: usize| decks[index].units() * decks[index].transients_per_unit() / counts[index];
-        let Some(index) = (0..decks.len()).filter(|&index| counts[index] < most[index]).max_by_key(|&index| (load(index), std::cmp::Reverse(index))) else {
+        let load = |index: usize| weight(&decks[index]) / counts[index] as f64;
+        let Some(index) = (0..decks.len()).filter(|&index| counts[index] < most[index]).max_by(|&a, &b| load(a).total_cmp(&load(b)).then(b.cmp(&a))) else {
             break;
         };
         counts[index] += 1;
@@ -664,6 +665,19 @@ mod tests {
         assert_eq!(ranges(&plan(&[sampled(20)], 8, 25), 0), [0..10, 10..20]);
         // a runner below its default minimum keeps its own
         assert_eq!(ranges(&plan(&[sampled(20)], 8, 2), 0).len(), 8);
+    }
+
+    #[test]
+    fn monte_carlo_decks_share_workers_by_the_weight_of_their_samples() {
+        let run = Run { index_1: 0, index_2: 0, transition: 1e-11, load: 1e-12, probes: Vec::new(), checks: Vec::new() };
+        // equal sample counts, one deck's transients three times as long
+        let light = Deck::sampled_body("light", "tran 1p 1000p 0 2p\n", vec![run.clone()], 100).unwrap();
+        let heavy = Deck::sampled_body("heavy", "tran 1p 3000p 0 2p\n", vec![run], 100).unwrap();
+        for (decks, heavy_at) in [([light.clone(), heavy.clone()], 1), ([heavy, light], 0)] {
+            let pieces = plan(&decks, 8, MIN_RANGE);
+            assert_eq!(ranges(&pieces, heavy_at).len(), 6, "{:?}", pieces);
+            assert_eq!(ranges(&pieces, 1 - heavy_at).len(), 2, "{:?}", pieces);
+        }
     }
 
     #[test]
