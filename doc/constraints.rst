@@ -165,7 +165,11 @@ is. The pushout curve of another table point is no guide for this, because a
 slow RESET_B ramp adds to removal's pushout about one for one. On dfrtp_2's
 9 by 9 removal table at tt this took 10.5 transients a point on average with
 the settled one (the slice build of 2026-12-23). The cap of 24 steps is an
-error.
+error. The settled transients of both waves run first, in one deck
+(``check.settled``), because nothing but a point decides them, and a Monte
+Carlo study's settled transients run beside the first wave in the same way,
+so that neither the second wave nor the sample searches open on a round of
+settled transients alone.
 
 Monte Carlo search
 ------------------

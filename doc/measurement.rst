@@ -199,17 +199,27 @@ A build runs every ngspice session of a process over one pool of workers,
 as many as there are cores and free GiB of memory, or ``--jobs``. A session
 takes a free slot of the pool and runs in that slot's folder under
 ``build/run``, so two sessions never share a folder. One ``characterise``
-process takes all the corners of a cell side by side, and at tt the delay
-sigma runs beside the constraint searches. Where there are fewer decks than
-workers, a deck's points are split into ranges of at least 25 transients, each
-run as an ngspice session of its own. A Monte Carlo deck splits its samples
-instead, at least 25 a range, and the work is shared out by transients
+process takes all the corners of a cell side by side. Within a corner the
+constraint searches need only the edge windows, so they run beside the
+delay decks, and at tt the delay sigma follows the delay decks beside them.
+Where there are fewer decks than workers, a deck's points are split into
+ranges of at least 25 transients, each run as an ngspice session of its own.
+A Monte Carlo delay deck splits its samples instead, at least 10 a range
 (Local sigma and LVF, Monte Carlo decks). A nominal search round splits into
 ranges of at least 48 steps, about one model load's worth of steps at the
 5 ps ceiling. The decks run together never open more sessions than workers.
-The Monte Carlo delay decks, whose sessions run for minutes, leave one slot
-of a pool of four or more to the rest, because a search round waits for its
-slowest session and the rounds are the longest chain of a build. The text of
+
+Work is shared out by weight, the time steps that a unit's transients take
+at least: each ``tran`` line's stop time over its step ceiling. A count of
+transients calls a reset transient of dfrtp_2 (4.96 ns at a 2.17 ps ceiling)
+equal to a clock one (1.45 ns at 1.71 ps), where it costs about 2.8 times as
+much; split by count, the slice's two delay sigma decks ran their reset
+sessions for 300 s against 140 s for the clock ones and set the build's wall
+time (a run of ``make slice`` at 6 workers with each session's start and end
+printed, 2026-12-23, not committed). The Monte Carlo delay decks, whose
+sessions run for minutes, leave one slot in four of a pool of four or more to
+the rest, because a search round waits for its slowest session and the
+rounds are the longest chain of a build. The text of
 a range is the deck's text with only that range's points, which keep their
 numbers, and a split and an unsplit run print identical values. A range whose
 session fails fails its deck, and no other range's values stand in for it.
@@ -217,7 +227,13 @@ session fails fails its deck, and no other range's values stand in for it.
 A deck's output is cached in ``build/cache`` under the SHA-256 of the deck
 text, the ngspice version and the digest of every model file that the ``.lib``
 line reaches, and each range under the same hash and its range, so that a
-build resumes where it stopped. The run summary prints, for each kind of deck, the sessions, the transients
+build resumes where it stopped. Beside each cached output lies the cost of
+the sessions that made it (sessions, transients, core time and model
+loads), and the run records of the constraint searches and the off-grid
+check give that cost, so that a record written from the cache still tells
+what its decks cost; an output cached before these records has none, and the
+record counts such decks apart. A record that cannot be read is an error.
+The run summary prints, for each kind of deck, the sessions, the transients
 and the user and system time that ngspice spent, read from each process as it
 ends, and apart from it the time spent loading the models: every deck prints
 ``ogsigma-loaded`` as the first line of its control block, and the runner

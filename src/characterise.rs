@@ -544,7 +544,7 @@ fn characterise_checks(
         writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:.2} | {} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), task.result.unwrap() * 1e12, task.settled.unwrap() * 1e12, task.steps).unwrap();
     }
     writeln!(record).unwrap();
-    writeln!(record, "{}.", check_cost_line("Nominal searches:", &cost)).unwrap();
+    writeln!(record, "{}. {}.", check_cost_line("Nominal searches:", &cost), cost.made_line()).unwrap();
     writeln!(record).unwrap();
     for (deck, hash) in &cost.hashes {
         writeln!(record, "- {} sha256 {}", deck, hash).unwrap();
@@ -580,7 +580,7 @@ fn characterise_checks(
             writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.mean - centre) * 1e12, moments.sigma * 1e12, moments.steps, moments.most_steps).unwrap();
         }
         writeln!(record).unwrap();
-        writeln!(record, "{}.", check_cost_line("Monte Carlo searches:", &cost)).unwrap();
+        writeln!(record, "{}. {}.", check_cost_line("Monte Carlo searches:", &cost), cost.made_line()).unwrap();
         writeln!(record).unwrap();
         for (arc, seed) in seeds {
             writeln!(record, "- {}: seeds {} to {}", cell.arcs[*arc].label(), seed, seed + count as u64 - 1).unwrap();

@@ -7,7 +7,7 @@ use crate::deck::{farads, max_step, seconds, Check, Deck, Setting, Timeline, Win
 use crate::error::{Error, Result};
 use crate::kit::Purpose;
 use crate::measure::{self, at_level};
-use crate::run::{Output, Runner};
+use crate::run::{Output, Runner, Spent};
 use crate::search::{self, Bisection, CheckKind, Curve, Judged, Next, Observed, Placed, Placing, Rule, Search, Secant, Storage, Verdict, DEGRADE};
 use crate::liberty::read::Table as ReferenceTable;
 use crate::montecarlo::{ConstraintSlice, ConstraintStatistics};
@@ -543,6 +543,11 @@ pub struct StudyCost {
     pub core_seconds: f64,
     pub load_seconds: f64,
     pub hashes: Vec<(String, String)>,
+    /// what the runs that made the decks' outputs spent, from the cache's
+    /// records where they came from it
+    pub made: Spent,
+    /// decks whose cached output has no such record
+    pub unrecorded: usize,
 }
 
 impl StudyCost {
@@ -554,6 +559,8 @@ impl StudyCost {
         self.core_seconds += other.core_seconds;
         self.load_seconds += other.load_seconds;
         self.hashes.extend(other.hashes);
+        self.made.add(&other.made);
+        self.unrecorded += other.unrecorded;
     }
 
     fn add(&mut self, output: &Output, name: &str) {
@@ -563,6 +570,25 @@ impl StudyCost {
         self.core_seconds += output.core_seconds;
         self.load_seconds += output.load_seconds;
         self.hashes.push((name.to_string(), output.hash.clone()));
+        match &output.made {
+            Some(made) => self.made.add(made),
+            None => self.unrecorded += 1,
+        }
+    }
+
+    /// The cost of the runs that made the decks, for a run record that may
+    /// be written from the cache.
+    pub fn made_line(&self) -> String {
+        let made = &self.made;
+        let mut line = format!(
+            "The runs that made these {} decks spent {} sessions and {} transients, ngspice core {:.1} s of which model loads {:.1} s",
+            self.decks, made.sessions, made.transients, made.core_seconds, made.load_seconds
+        );
+        if self.unrecorded > 0 {
+            line.push_str(&format!(", not counting {} decks whose cached output has no cost record", self.unrecorded));
+        }
+        line.push_str(&format!("; this run simulated {} of those transients", self.transients));
+        line
     }
 }
 

@@ -253,7 +253,10 @@ pub fn off_grid(request: &Request) -> Result<()> {
         writeln!(report, "Left out of the library, with their tables searched on the grid here: worst {} {} at ({} ns, {} ns), {:+.2} ps against a bound of {:.2} ps.", w.arc, w.kind, nanoseconds(w.related), nanoseconds(w.constrained), w.error() * 1e12, w.bound() * 1e12).unwrap();
     }
     writeln!(report).unwrap();
-    writeln!(report, "Searches: {} rounds and {} transients off the grid, {} rounds and {} transients on the left-out arcs' grids, ngspice core {:.1} s.", cost.rounds, cost.transients, grid_cost.rounds, grid_cost.transients, cost.core_seconds + grid_cost.core_seconds).unwrap();
+    let rounds = (cost.rounds, grid_cost.rounds);
+    let mut all = cost.clone();
+    all.merge(grid_cost.clone());
+    writeln!(report, "Searches: {} rounds off the grid and {} on the left-out arcs' grids. {}.", rounds.0, rounds.1, all.made_line()).unwrap();
     if let Some(parent) = request.out.parent() {
         std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
     }

@@ -160,6 +160,64 @@ pub struct Output {
     pub core_seconds: f64,
     /// the part of it spent before each session's first transient, loading the models
     pub load_seconds: f64,
+    /// what the sessions that made this output spent, now or in the run
+    /// that filled the cache; none where a cached part has no such record
+    pub made: Option<Spent>,
+}
+
+/// Sessions, transients and core time that made an output, kept beside it
+/// in the cache so that a record written from the cache still tells them.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Spent {
+    pub sessions: usize,
+    pub transients: usize,
+    pub core_seconds: f64,
+    pub load_seconds: f64,
+}
+
+impl Spent {
+    pub fn add(&mut self, other: &Spent) {
+        self.sessions += other.sessions;
+        self.transients += other.transients;
+        self.core_seconds += other.core_seconds;
+        self.load_seconds += other.load_seconds;
+    }
+
+    fn text(&self) -> String {
+        format!("sessions {}\ntransients {}\ncore_seconds {}\nload_seconds {}\n", self.sessions, self.transients, self.core_seconds, self.load_seconds)
+    }
+
+    /// The record as `text` writes it; anything else is an error.
+    pub fn parse(text: &str) -> std::result::Result<Spent, String> {
+        let mut fields = [None; 4];
+        let names = ["sessions", "transients", "core_seconds", "load_seconds"];
+        for line in text.lines() {
+            let (name, value) = line.split_once(' ').ok_or_else(|| format!("unparsed line {:?}", line))?;
+            let at = names.iter().position(|known| *known == name).ok_or_else(|| format!("unknown field {:?}", name))?;
+            let value: f64 = value.parse().map_err(|_| format!("{:?} is not a number", value))?;
+            if !(value >= 0.0 && value.is_finite()) || fields[at].replace(value).is_some() {
+                return Err(format!("{} is negative, not finite or given twice", name));
+            }
+        }
+        let [Some(sessions), Some(transients), Some(core_seconds), Some(load_seconds)] = fields else {
+            return Err("a field is missing".into());
+        };
+        if sessions.fract() != 0.0 || transients.fract() != 0.0 {
+            return Err("sessions and transients are counts".into());
+        }
+        Ok(Spent { sessions: sessions as usize, transients: transients as usize, core_seconds, load_seconds })
+    }
+}
+
+/// The cost record kept beside a cached output: none where it was never
+/// written, an error where it cannot be read.
+fn read_spent(output: &Path) -> Result<Option<Spent>> {
+    let path = output.with_extension("spent");
+    match std::fs::read_to_string(&path) {
+        Ok(text) => Spent::parse(&text).map(Some).map_err(|message| Error::Deck(format!("{}: {}", path.display(), message))),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(None),
+        Err(error) => Err(Error::io(&path, error)),
+    }
 }
 
 /// A range of one deck's points or samples, run as one ngspice session.
@@ -251,6 +309,7 @@ struct Session {
     core_seconds: f64,
     load_seconds: f64,
     fresh: bool,
+    made: Option<Spent>,
 }
 
 /// What ngspice printed, with its user and system time in all and up to
@@ -356,7 +415,11 @@ impl Runner {
             let hash = self.key(deck);
             let deck_path = deck_dir.join(format!("{}.sp", deck.name));
             std::fs::write(&deck_path, deck.text()).map_err(|e| Error::io(&deck_path, e))?;
-            let whole = std::fs::read_to_string(cache_dir.join(format!("{}.out", hash))).ok();
+            let cached = cache_dir.join(format!("{}.out", hash));
+            let whole = match std::fs::read_to_string(&cached) {
+                Ok(stdout) => Some((stdout, read_spent(&cached)?)),
+                Err(_) => None,
+            };
             if whole.is_some() {
                 progress.advance(deck.units() * deck.transients_per_unit());
             } else {
@@ -395,11 +458,11 @@ impl Runner {
         let mut results = sessions.into_iter().map(|session| session.expect("every range ran"));
         let mut outputs = Vec::new();
         for ((deck, ranges), (deck_path, hash, whole)) in decks.iter().zip(splits).zip(prepared) {
-            if let Some(stdout) = whole {
-                outputs.push(Output { deck_path, hash, stdout, sessions: 0, transients: 0, core_seconds: 0.0, load_seconds: 0.0 });
+            if let Some((stdout, made)) = whole {
+                outputs.push(Output { deck_path, hash, stdout, sessions: 0, transients: 0, core_seconds: 0.0, load_seconds: 0.0, made });
                 continue;
             }
-            let mut output = Output { deck_path, hash, stdout: String::new(), sessions: 0, transients: 0, core_seconds: 0.0, load_seconds: 0.0 };
+            let mut output = Output { deck_path, hash, stdout: String::new(), sessions: 0, transients: 0, core_seconds: 0.0, load_seconds: 0.0, made: Some(Spent::default()) };
             let mut failure = None;
             for range in ranges {
                 match results.next().unwrap() {
@@ -411,6 +474,13 @@ impl Runner {
                             output.core_seconds += session.core_seconds;
                             output.load_seconds += session.load_seconds;
                         }
+                        output.made = match (output.made, session.made) {
+                            (Some(mut made), Some(more)) => {
+                                made.add(&more);
+                                Some(made)
+                            }
+                            _ => None,
+                        };
                     }
                     Err(error) => {
                         failure.get_or_insert(error);
@@ -421,6 +491,9 @@ impl Runner {
                 return Err(error);
             }
             let cached = cache_dir.join(format!("{}.out", output.hash));
+            if let Some(made) = &output.made {
+                write_atomic(&cached.with_extension("spent"), &made.text(), &deck.name)?;
+            }
             write_atomic(&cached, &output.stdout, &deck.name)?;
             outputs.push(output);
         }
@@ -431,7 +504,8 @@ impl Runner {
         let cached = self.build.join("cache").join(format!("{}.{}-{}.out", hash, range.start, range.end));
         if let Ok(stdout) = std::fs::read_to_string(&cached) {
             progress.advance(range.len() * deck.transients_per_unit());
-            return Ok(Session { stdout, core_seconds: 0.0, load_seconds: 0.0, fresh: false });
+            let made = read_spent(&cached)?;
+            return Ok(Session { stdout, core_seconds: 0.0, load_seconds: 0.0, fresh: false, made });
         }
 
         let slot = self.pool.take_for(deck.bulk())?;
@@ -442,8 +516,10 @@ impl Runner {
 
         let (stdout, core_seconds, load_seconds) = self.ngspice(&folder, deck_path, range.clone(), deck.transients_per_unit(), progress)?;
         drop(slot);
+        let made = Spent { sessions: 1, transients: range.len() * deck.transients_per_unit(), core_seconds, load_seconds };
+        write_atomic(&cached.with_extension("spent"), &made.text(), &deck.name)?;
         write_atomic(&cached, &stdout, &deck.name)?;
-        Ok(Session { stdout, core_seconds, load_seconds, fresh: true })
+        Ok(Session { stdout, core_seconds, load_seconds, fresh: true, made: Some(made) })
     }
 
     fn ngspice(&self, folder: &Path, deck_path: &Path, range: Range<usize>, per_unit: usize, progress: &Progress) -> Result<(String, f64, f64)> {
@@ -842,12 +918,13 @@ mod tests {
         let error = runner.run_split(std::slice::from_ref(&deck), &[vec![0..2, 2..4]]).unwrap_err().to_string();
         assert!(error.contains("range 2..4"), "{}", error);
         // the good range is kept for a resumed run, the deck's output is not
-        let cache: Vec<String> = std::fs::read_dir(folder.join("cache"))
+        let mut cache: Vec<String> = std::fs::read_dir(folder.join("cache"))
             .unwrap()
             .map(|entry| entry.unwrap().file_name().to_string_lossy().to_string())
             .collect();
-        assert_eq!(cache.len(), 1, "{:?}", cache);
-        assert!(cache[0].ends_with(".0-2.out"));
+        cache.sort_by_key(|name| name.ends_with(".spent"));
+        assert_eq!(cache.len(), 2, "{:?}", cache);
+        assert!(cache[0].ends_with(".0-2.out") && cache[1].ends_with(".0-2.spent"), "{:?}", cache);
         let _ = std::fs::remove_dir_all(&folder);
     }
 
@@ -866,10 +943,37 @@ mod tests {
         let again = runner.run_split(std::slice::from_ref(&deck), &[vec![0..4]]).unwrap().remove(0);
         assert_eq!((again.sessions, again.core_seconds), (0, 0.0));
         assert_eq!(values(&again.stdout), values(&split.stdout));
+        // the cost of the run that made it comes with it
+        let made = split.made.expect("a fresh run records its cost");
+        assert_eq!((made.sessions, made.transients, made.core_seconds), (2, 4, split.core_seconds));
+        assert_eq!(again.made, Some(made));
+        // a cached output without its record has no cost, and a garbled record fails
+        let record = folder.join("cache").join(format!("{}.spent", split.hash));
+        std::fs::remove_file(&record).unwrap();
+        assert_eq!(runner.run_split(std::slice::from_ref(&deck), &[vec![0..4]]).unwrap().remove(0).made, None);
+        std::fs::write(&record, "sessions 2\ntransients four\n").unwrap();
+        assert!(runner.run_split(std::slice::from_ref(&deck), &[vec![0..4]]).is_err());
         let _ = std::fs::remove_dir_all(&folder);
         let whole = Runner::new(&scratch("whole"), Some(1), "test".into()).unwrap().run_split(std::slice::from_ref(&deck), &[vec![0..4]]).unwrap().remove(0);
         assert_eq!(values(&whole.stdout), values(&split.stdout));
         let _ = std::fs::remove_dir_all(scratch("whole"));
+    }
+
+    #[test]
+    fn a_cost_record_reads_back_and_a_garbled_one_fails() {
+        let spent = Spent { sessions: 3, transients: 120, core_seconds: 14.25, load_seconds: 10.5 };
+        assert_eq!(Spent::parse(&spent.text()), Ok(spent));
+        for text in [
+            "",
+            "sessions 3\ntransients 120\ncore_seconds 14.25\n",
+            "sessions 3\ntransients 120\ncore_seconds 14.25\nload_seconds 10.5\nload_seconds 1\n",
+            "sessions 3\ntransients 120\ncore_seconds -1\nload_seconds 10.5\n",
+            "sessions 2.5\ntransients 120\ncore_seconds 14.25\nload_seconds 10.5\n",
+            "sessions 3\ntransients 120\ncore_seconds 14.25\nload_seconds 10.5\nwall 9\n",
+            "sessions 3 transients 120\n",
+        ] {
+            assert!(Spent::parse(text).is_err(), "{:?}", text);
+        }
     }
 
     #[test]
