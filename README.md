@@ -2,7 +2,7 @@
 
 ogsigma characterises sky130 sequential cells from their transistors and writes Liberty. Every number in a written library comes from ngspice runs of decks that ogsigma generates from the kit's SPICE netlists and device models (libs.tech/combined). The kit's shipped tt_025C_1v80 Liberty is read only for its header (units, thresholds, slew derate, driver waveform) and the index grids of each cell's tables, and it is the reference that the written tables are compared against. Each timing group and pin capacitance in a written library carries the name and SHA-256 of the deck that made it.
 
-The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (doc/corners.rst). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (doc/statistics.rst). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (doc/constraints.rst). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table, and recovery takes 0.75 ns and 0.87 ns besides, 11 by 11.
+The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (Corners and global spread). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (Local sigma and LVF). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (Constraints and pulse widths). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table, and recovery takes 0.75 ns and 0.87 ns besides, 11 by 11.
 
 The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. The constraint sigma tables hold the same statistic of each sample's own searched constraint, at the corners of each table and the ends of each pulse width, over 400 samples. Everything else the specification asks for stands in `signoff/pending` with its reason.
 
@@ -15,7 +15,7 @@ make lib      # characterise every built cell and corner, merge into liberty/
 make check    # unit tests, the CI slice, signoff on both, the pending list
 ```
 
-`make lib` writes one fragment per cell and corner under `build/fragments/`, all five corners of a cell from one process, and merges the fragments of each corner C into `liberty/ogsigma_hd__C_025C_1v80.lib`. Each cell is measured in two passes: one edge deck per delay arc finds how long the cell's output edges take to settle, and the delay decks then size every settle window from those edges (doc/measurement.rst, Windows). `JOBS=N` limits the number of ngspice processes at once over the whole process: the corners, and at tt the delay sigma beside the constraint searches, run side by side over one pool of N workers. Where there are fewer decks than workers, a deck is split into ranges of at least 25 transients, and one set of decks run together never opens more sessions than workers. Decks are cached under `build/cache` by the SHA-256 of the deck text, the ngspice version and the model files, so a second build simulates only what changed.
+`make lib` writes one fragment per cell and corner under `build/fragments/`, all five corners of a cell from one process, and merges the fragments of each corner C into `liberty/ogsigma_hd__C_025C_1v80.lib`. Each cell is measured in two passes: one edge deck per delay arc finds how long the cell's output edges take to settle, and the delay decks then size every settle window from those edges (Measurement, Windows). `JOBS=N` limits the number of ngspice processes at once over the whole process: the corners, and at tt the delay sigma beside the constraint searches, run side by side over one pool of N workers. Where there are fewer decks than workers, a deck is split into ranges of at least 25 transients, and one set of decks run together never opens more sessions than workers. Decks are cached under `build/cache` by the SHA-256 of the deck text, the ngspice version and the model files, so a second build simulates only what changed.
 
 | command | what it does |
 |---|---|
@@ -49,7 +49,7 @@ The dfrtp_2 tt build of 2026-12-22 (`make lib` from an empty cache, ngspice 45, 
 
 The whole build took 33.0 s of wall time. The same build at `JOBS=2` spent 38.1 s on the delay decks, 0.39 s a transient, and 34.1 s of wall time. The first build, with a fixed 25 kOhm settle window after every edge, spent 161.4 s on 110 transients. The ff, ss, fs and sf builds of the same day (`make lib`, 8 workers) took 33.7 s, 34.3 s, 37.3 s and 34.3 s of wall time and 63.0 s, 62.0 s, 67.4 s and 62.3 s of ngspice core time for the same 116 transients each; a corner's wall time is its longest deck, one 49-point delay deck. Against the kit's tt tables, signoff's `reference` check gave a median error of 18.21% over 294 entries (bound 25%, plain netlists), and all 15 delay, slew and capacitance items of its `arcs` check passed at tt, and 75 of 75 over the five corners. The kit ships no hd tables at ff, ss, fs or sf at 1.80 V and 25 °C, so `reference` judges tt alone and notes the others; `arcs` simulates every corner again.
 
-The local sigma of the same day's tt build (`make lib` at 7 workers) ran the two Monte Carlo decks, 400 samples on 25 points each, as 6 ngspice sessions: 20000 transients in 7049.4 s of ngspice core time (0.352 s a transient) and 1749.5 s of wall time. The independent check (`make sigma-check`, 1600 samples an arc at two points off the sigma grid, 8 workers) took 334 s of wall time, and every one of its 12 comparisons passed (doc/statistics.rst).
+The local sigma of the same day's tt build (`make lib` at 7 workers) ran the two Monte Carlo decks, 400 samples on 25 points each, as 6 ngspice sessions: 20000 transients in 7049.4 s of ngspice core time (0.352 s a transient) and 1749.5 s of wall time. The independent check (`make sigma-check`, 1600 samples an arc at two points off the sigma grid, 8 workers) took 334 s of wall time, and every one of its 12 comparisons passed (Local sigma and LVF).
 
 The library build of 2026-12-23 at the 9-point axes (`make lib` at `JOBS=7`, all five corners in one process over one pool) took 1706.5 s of wall time. At tt its delay sigma ran 20000 Monte Carlo transients in 6406.4 s of ngspice core time, of which 22.8 s were model loads, beside the constraint searches. Each corner ran 553 searches in 28 to 31 rounds, 4820 to 4873 transients in 947.1 s to 1006.9 s of core time, of which 591.2 s to 606.3 s were the model loads of about 166 sessions, and 0.073 s to 0.082 s a transient after the loads. A nominal search took 8.86 transients at tt on average with its settled one. `make off-grid` then passed all 39 comparisons of the tt library, recovery among them (at 0.8 ns on both axes +0.10 ps against 2.00 ps, where the 8-point axis had missed by +2.11 ps), and its worst was recovery at 0.25 ns on both axes, +2.54 ps against 5.03 ps.
 
@@ -71,9 +71,9 @@ Its constraint row searches 50 Monte Carlo samples of dfrtp_2 setup rise at 0.01
 | halving alone | 650 | 13.00 | 154.8 s | 89.2 s | 26 |
 | floor | 150 | 3.00 | 25.3 s | 13.2 s | 4 |
 
-The product ran 1.41 times the floor's transients, and its sigma (2.938 ps) lies within 0.2% of halving's (2.934 ps). `make search-cost` runs the same at the slice's two removal sigma points and at hold as well (`reports/search_cost_tt.md`, doc/constraints.rst).
+The product ran 1.41 times the floor's transients, and its sigma (2.938 ps) lies within 0.2% of halving's (2.934 ps). `make search-cost` runs the same at the slice's two removal sigma points and at hold as well (`reports/search_cost_tt.md`; Constraints and pulse widths, Monte Carlo search).
 
-`make slice` from an empty cache on a fresh clone took 818.7 s of wall time at `JOBS=2` on two cores (commit 6629be8, 2026-12-23; its tt fragment 818.5 s, the delay sigma 3750 transients in 1015.7 s of ngspice core time, the removal searches 784 transients in 153.3 s of which 103.2 s were model loads, their sigma 713 transients in 125.6 s) and 345.7 s at `JOBS=8` on the idle machine (commit 66132b0, the same libraries byte for byte). That is 0.42 of the 2-worker time, against the third that the repair asked for; it stands in `signoff/pending` (`plan:workers:slice-ratio`). The ff, ss, fs and sf fragments end within 31 s to 42 s at 8 workers, so the tt fragment, its delay sigma and its chain of about 25 search rounds, sets the wall time. The step times of the CI run at `JOBS=2` are in the closing note of the repair.
+`make slice` from an empty cache on a fresh clone, with the cargo build done beforehand, took 792.2 s of wall time at `JOBS=2` on cores 0 and 1 and 254.1 s at `JOBS=8` on the idle machine (both at commit ea4affd, 2026-12-23, run one after the other; the libraries of the two runs are the same byte for byte). That is 0.321 of the 2-worker time, within the third that the repair asked for. At 2 workers the tt fragment took 792.0 s: the delay sigma 3750 transients in 1022.8 s of ngspice core time, the nominal searches 784 transients in 147.8 s of which 98.3 s were model loads, and their sigma 713 transients in 125.3 s. At 8 workers the other four corners ended within 31 s to 52 s. An earlier build (commit 66132b0) took 345.7 s at 8 workers, 0.42 of its 818.7 s at 2: its delay sigma decks were split by transient count, which gave the reset arc's samples, whose transients cost about 2.8 times as much, sessions twice as long as the clock arc's, and its constraint searches waited for the delay decks; the Measurement document, Runner and cache, tells what changed. The step times of the CI run at `JOBS=2` are in the closing note of the repair.
 
 ## Sign-off
 
