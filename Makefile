@@ -59,17 +59,22 @@ slice-commit: slice
 report: $(OGSIGMA)
 	$(OGSIGMA) spread --folder liberty $(foreach cell,$(CELLS),--cell $(cell)) --out reports/global_spread.md
 
-# constraint tables of the committed tt library against direct searches off their grid
-off-grid: $(OGSIGMA)
-	$(foreach cell,$(CELLS),$(OGSIGMA) off-grid --cell cells/$(cell).toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/off_grid_$(SIGMA_CORNER).md $(JOBS_FLAG) &&) true
+# constraint tables of the committed tt library against direct searches off
+# their grid; each cell is a target of its own, so that any cell's failure
+# fails the whole
+off-grid: $(foreach cell,$(CELLS),off-grid/$(cell))
+off-grid/%: $(OGSIGMA)
+	$(OGSIGMA) off-grid --cell cells/$*.toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/off_grid_$(SIGMA_CORNER).md $(JOBS_FLAG)
 
 # dfrtp_2 CLK to Q rise sigma at one point against the deck typed out by hand with the same seeds
 same-seed: $(OGSIGMA)
 	$(OGSIGMA) same-seed --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner $(SIGMA_CORNER) $(JOBS_FLAG)
 
-# the independent sigma check of the committed library, 1600 samples a point; not part of check
-sigma-check: $(OGSIGMA)
-	$(foreach cell,$(CELLS),$(OGSIGMA) sigma-check --cell cells/$(cell).toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/sigma_check.md $(JOBS_FLAG);)
+# the independent sigma check of the committed library, 1600 samples a
+# point, a target a cell as off-grid is; not part of check
+sigma-check: $(foreach cell,$(CELLS),sigma-check/$(cell))
+sigma-check/%: $(OGSIGMA)
+	$(OGSIGMA) sigma-check --cell cells/$*.toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/sigma_check.md $(JOBS_FLAG)
 
 # ngspice core time of dfrtp_2 CLK to Q at tt three ways, and the Monte Carlo
 # constraint search at one setup point against halving and the floor; not part of check

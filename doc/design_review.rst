@@ -542,7 +542,7 @@ constraint arcs or any other cell.
      - The same-seed check also holds every sample's delay within 0.1 ps of
        the hand deck's; the fault moved 473 of 500 samples by more than
        0.1 ps.
-     - Built: ``SAME_SEED_SAMPLE`` in ``src/sigma.rs``, the hand deck's
+     - Built: ``SAME_SEED_SAMPLE`` in ``src/judge/same_seed.rs``, the hand deck's
        per-sample lines, and the mixing fault's entry in
        ``signoff/slice.toml``.
    * - W7

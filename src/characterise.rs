@@ -6,14 +6,14 @@ use std::time::Instant;
 use crate::cell::{Arc, Cell, Edge};
 use crate::corner;
 use crate::deck::{CapacitanceRun, Deck, Driver, Nominal, PointPlan, Setting, Thresholds, WindowRule};
-use crate::window::Windows;
+use crate::window::{EdgeResult, Windows};
 use crate::error::{Error, Result};
 use crate::kit::{section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header, Table as ReferenceTable};
 use crate::liberty::write::{self, CellModel, ConstraintGroup, ConstraintSigma, EdgeTables, LibraryHeader, SigmaGroup, Table, TimingGroup};
 use crate::constraint::{self, Checker, Models, Point, SigmaGrid, StudyCost};
 use crate::search;
-use crate::measure::{self, DelayTables, EdgeResult};
+use crate::measure::{self, DelayTables};
 use crate::montecarlo::{self, CheckSet, Family, SampleSet, SigmaTables, Statistics};
 use crate::run::{Output, Pool, Runner};
 

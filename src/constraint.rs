@@ -1295,7 +1295,7 @@ mod tests {
         let blocks = vec!["ogsigma 0 0 end 1\n".to_string(); 100];
         let nominal = Deck::blocks("round".into(), SWEEP_MARK, blocks.clone(), 100, false).unwrap();
         let sampled = Deck::blocks("round".into(), SWEEP_MARK, blocks.clone(), 100, true).unwrap();
-        assert_eq!(nominal.min_range(25), crate::run::MIN_STEP_RANGE);
+        assert_eq!(nominal.min_range(25), crate::deck::MIN_STEP_RANGE);
         assert_eq!(nominal.min_range(2), 2);
         assert_eq!(sampled.min_range(25), 25);
         // 100 steps over 8 workers: two ranges of 50; 30 steps stay whole

@@ -7,8 +7,7 @@ use crate::corner::Corner;
 use crate::error::{Error, Result};
 use crate::kit::{Kit, Purpose};
 use crate::liberty::read::Header;
-use crate::measure::RAIL_MARGIN;
-use crate::window::{self, Windows, SETTLED_MARGIN};
+use crate::window::{self, EdgeResult, Windows, RAIL_MARGIN, SETTLED_MARGIN};
 
 pub const GENERATOR: &str = concat!("ogsigma ", env!("CARGO_PKG_VERSION"));
 
@@ -57,21 +56,43 @@ pub enum WindowRule<'a> {
 
 /// Nominal delay and transition of each output edge at one point, in the
 /// side state that a Monte Carlo deck measures there.
-pub type Nominal = BTreeMap<Edge, crate::measure::EdgeResult>;
+pub type Nominal = BTreeMap<Edge, EdgeResult>;
 
 /// A Monte Carlo window after a measured edge is this many nominal delays
 /// and transitions long, counted from the end of the input ramp.
 pub const SAMPLED_DELAYS: f64 = 1.5;
 pub const SAMPLED_TRANSITIONS: f64 = 2.0;
 
-fn nominal_edge(nominal: &Nominal, edge: Edge) -> Result<&crate::measure::EdgeResult> {
+fn nominal_edge(nominal: &Nominal, edge: Edge) -> Result<&EdgeResult> {
     nominal.get(&edge).ok_or_else(|| Error::Deck(format!("no nominal {} result for a Monte Carlo window", edge.name())))
 }
 
 /// Every sample's windows, from the nominal result of its point.
-pub fn sampled_window(nominal: &crate::measure::EdgeResult) -> f64 {
+pub fn sampled_window(nominal: &EdgeResult) -> f64 {
     SAMPLED_DELAYS * nominal.delay + SAMPLED_TRANSITIONS * nominal.transition
 }
+
+/// Fewest points, or Monte Carlo samples, in one range of a split deck.
+/// Every session loads the models once, about 3.7 s of core time at tt,
+/// against 0.2 s to 0.5 s a delay transient of dfrtp_2, so a range of 25
+/// points spends at most about 40% of its simulation time again on loading.
+pub const MIN_RANGE: usize = 25;
+
+/// Fewest samples in one range of a Monte Carlo delay deck. A sample of
+/// dfrtp_2 runs 25 points at 0.27 s to 0.45 s each, so ten samples load the
+/// models once for about a minute of transients, and shorter ranges let the
+/// bulk of a build end together on every worker.
+pub const MIN_SAMPLE_RANGE: usize = 10;
+
+/// Fewest steps in one range of a nominal search round. A session loads the
+/// models once, about 3.6 s of core time, against 0.07 s to 0.08 s a search
+/// step at the 5 ps ceiling, so a range shorter than this spends more on its
+/// load than on its steps, and a round's steps are better run in one session.
+pub const MIN_STEP_RANGE: usize = 48;
+
+/// The line that every deck prints first in its control block, once
+/// ngspice has read the models.
+pub const LOADED_MARK: &str = "ogsigma-loaded";
 
 /// Fractions of the supply at which crossings are measured.
 #[derive(Debug, Clone, Copy)]
@@ -501,8 +522,8 @@ impl Deck {
     /// runner asks for less than its default.
     pub fn min_range(&self, runner: usize) -> usize {
         match &self.sweep {
-            Sweep::Blocks { sampled: false, .. } if runner >= crate::run::MIN_RANGE => crate::run::MIN_STEP_RANGE,
-            Sweep::Samples { .. } if runner >= crate::run::MIN_RANGE => crate::run::MIN_SAMPLE_RANGE,
+            Sweep::Blocks { sampled: false, .. } if runner >= MIN_RANGE => MIN_STEP_RANGE,
+            Sweep::Samples { .. } if runner >= MIN_RANGE => MIN_SAMPLE_RANGE,
             _ => runner,
         }
     }
@@ -594,7 +615,7 @@ impl Setting<'_> {
         if !text.contains("\n.control\n") {
             return Err(Error::Deck(format!("{}: no .control line for the loaded mark", template)));
         }
-        text = text.replacen("\n.control\n", &format!("\n.control\necho \"{}\"\n", crate::run::LOADED_MARK), 1);
+        text = text.replacen("\n.control\n", &format!("\n.control\necho \"{}\"\n", LOADED_MARK), 1);
         if let Some(start) = text.find('{') {
             let rest = &text[start..];
             let end = rest.find('}').map(|e| e + 1).unwrap_or(rest.len());

@@ -7,7 +7,9 @@ use ogsigma::characterise::{characterise, corner_outputs, merge, Request};
 use ogsigma::cell::Edge;
 use ogsigma::error::Error;
 use ogsigma::montecarlo::{CheckSet, SampleSet};
-use ogsigma::sigma::{same_seed, sigma_check, Place, SameSeed, SigmaCheck};
+use ogsigma::judge::nominal::Place;
+use ogsigma::judge::same_seed::{same_seed, SameSeed};
+use ogsigma::judge::sigma_check::{sigma_check, SigmaCheck};
 
 #[derive(Parser)]
 #[command(name = "ogsigma", version, about = "sky130 sequential cell characteriser")]
@@ -232,7 +234,7 @@ fn grid_point(text: &str) -> ogsigma::error::Result<(usize, usize)> {
 
 fn spread_report(folder: &Path, corners: &Path, cells: &[String], out: &Path) -> ogsigma::error::Result<()> {
     let corners = ogsigma::corner::load(corners)?;
-    let text = ogsigma::spread::report(folder, &corners, cells)?;
+    let text = ogsigma::judge::spread::report(folder, &corners, cells)?;
     if let Some(parent) = out.parent() {
         std::fs::create_dir_all(parent).map_err(|e| ogsigma::error::Error::io(parent, e))?;
     }
@@ -241,7 +243,7 @@ fn spread_report(folder: &Path, corners: &Path, cells: &[String], out: &Path) ->
 
 fn skew(folder: &Path, corners: &Path, cell: &str, related_pin: &str) -> ogsigma::error::Result<()> {
     let corners = ogsigma::corner::load(corners)?;
-    let (read, misses) = ogsigma::spread::skew_reading(folder, &corners, cell, related_pin)?;
+    let (read, misses) = ogsigma::judge::spread::skew_reading(folder, &corners, cell, related_pin)?;
     for line in &read {
         println!("skew: {}", line);
     }
@@ -262,7 +264,7 @@ fn off_grid_report(report: &Path, library: &Path, cell: &str) -> ogsigma::error:
     let bytes = std::fs::read(library).map_err(|e| Error::io(library, e))?;
     let digest = ogsigma::kit::hex(&Sha256::digest(&bytes));
     let tables = ogsigma::liberty::read::read_cell_tables(library, cell)?;
-    let rows = ogsigma::off_grid::check_report(&text, &digest, &tables).map_err(|message| Error::Description { path: report.to_path_buf(), message })?;
+    let rows = ogsigma::judge::off_grid::check_report(&text, &digest, &tables).map_err(|message| Error::Description { path: report.to_path_buf(), message })?;
     eprintln!("ogsigma: {} matches {} and passes, {} rows", report.display(), library.display(), rows);
     Ok(())
 }
@@ -313,7 +315,7 @@ fn main() -> ExitCode {
         Command::OffGrid { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, checks, statistics, library, out } => match CheckSet::parse(&checks) {
             Ok(set) => {
                 let place = Place { cell, corner, corners, templates, build, jobs, statistics };
-                ogsigma::off_grid::off_grid(&ogsigma::off_grid::Request { place, library, out, set })
+                ogsigma::judge::off_grid::off_grid(&ogsigma::judge::off_grid::Request { place, library, out, set })
             }
             Err(error) => Err(error),
         },
@@ -344,7 +346,7 @@ fn main() -> ExitCode {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
             sigma_check(&SigmaCheck { place, library, out, command_line: command_line.clone() })
         }
-        Command::SigmaReport { report, library } => ogsigma::sigma_check::check_report(&report, &library).map(|lines| {
+        Command::SigmaReport { report, library } => ogsigma::judge::sigma_report::check_report(&report, &library).map(|lines| {
             for line in lines {
                 println!("sigma-report: {}", line);
             }

@@ -4,10 +4,8 @@ use std::path::{Path, PathBuf};
 use crate::cell::{Arc, Edge};
 use crate::deck::{CapacitanceRun, Deck};
 use crate::error::{Error, Result};
-use crate::window::{EdgeLine, SETTLED_MARGIN};
+use crate::window::{EdgeLine, EdgeResult, RAIL_MARGIN, SETTLED_MARGIN};
 
-/// How far from a rail a node may sit and still count as settled there.
-pub const RAIL_MARGIN: f64 = 0.10;
 
 /// Values printed by the deck, keyed by run, probe and quantity.
 pub type Printed = BTreeMap<(usize, usize, String), f64>;
@@ -70,12 +68,6 @@ pub fn within(volts: f64, level: u8, vdd: f64, margin: f64) -> bool {
 
 pub fn at_level(volts: f64, level: u8, vdd: f64) -> bool {
     within(volts, level, vdd, RAIL_MARGIN)
-}
-
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct EdgeResult {
-    pub delay: f64,
-    pub transition: f64,
 }
 
 /// Delay and transition of every table point. Where several side states

@@ -6,34 +6,12 @@ use std::process::{Child, Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{Arc, Condvar, Mutex};
 
-use crate::deck::Deck;
+use crate::deck::{Deck, LOADED_MARK, MIN_RANGE};
 use crate::error::{Error, Result};
 use crate::kit::hex;
 
 /// Resident memory one ngspice worker may take, for the worker bound.
 const WORKER_BYTES: u64 = 1 << 30;
-
-/// Fewest points, or Monte Carlo samples, in one range of a split deck.
-/// Every session loads the models once, about 3.7 s of core time at tt,
-/// against 0.2 s to 0.5 s a delay transient of dfrtp_2, so a range of 25
-/// points spends at most about 40% of its simulation time again on loading.
-pub const MIN_RANGE: usize = 25;
-
-/// Fewest samples in one range of a Monte Carlo delay deck. A sample of
-/// dfrtp_2 runs 25 points at 0.27 s to 0.45 s each, so ten samples load the
-/// models once for about a minute of transients, and shorter ranges let the
-/// bulk of a build end together on every worker.
-pub const MIN_SAMPLE_RANGE: usize = 10;
-
-/// Fewest steps in one range of a nominal search round. A session loads the
-/// models once, about 3.6 s of core time, against 0.07 s to 0.08 s a search
-/// step at the 5 ps ceiling, so a range shorter than this spends more on its
-/// load than on its steps, and a round's steps are better run in one session.
-pub const MIN_STEP_RANGE: usize = 48;
-
-/// The line that every deck prints first in its control block, once
-/// ngspice has read the models.
-pub const LOADED_MARK: &str = "ogsigma-loaded";
 
 /// Worker slots shared by every runner of a build, so that no more than
 /// `size` ngspice sessions run at once in the process. A session runs in
@@ -688,7 +666,7 @@ fn available_memory() -> Result<u64> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::deck::Run;
+    use crate::deck::{Run, MIN_SAMPLE_RANGE};
 
     fn deck(points: usize) -> Deck {
         let runs = (0..points)

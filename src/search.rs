@@ -1,5 +1,6 @@
 use crate::error::{Error, Result};
-use crate::measure::{RAIL_MARGIN, within};
+use crate::measure::within;
+use crate::window::RAIL_MARGIN;
 
 /// A search ends once its bracket is no wider than this.
 pub const RESOLUTION: f64 = 0.5e-12;

@@ -8,7 +8,7 @@ use crate::kit::{section, Purpose};
 use crate::montecarlo::{self, Family};
 use crate::run::{Pool, Runner};
 use crate::search::{Bisection, Judged, Next, Search, Verdict, RESOLUTION};
-use crate::sigma::{Nominal, Place};
+use crate::judge::nominal::{Nominal, Place};
 use crate::stats;
 
 /// The product may spend at most this many times the floor's transients.

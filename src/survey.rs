@@ -9,7 +9,7 @@ use crate::kit::{section, Purpose};
 use crate::montecarlo::{self, Family};
 use crate::run::Runner;
 use crate::search::{Bisection, Search, Secant, SAMPLE_HALF_BRACKET};
-use crate::sigma::{Nominal, Place};
+use crate::judge::nominal::{Nominal, Place};
 use crate::stats;
 
 /// Bracket width of the survey's searches, well below the product's, so

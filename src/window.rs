@@ -14,6 +14,16 @@ pub const WINDOW_MARGIN: f64 = 1.2;
 /// fall 0.74% short at 0.322 pF, so the 10% end-of-window band is too loose here.
 pub const SETTLED_MARGIN: f64 = 0.005;
 
+/// How far from a rail a node may sit and still count as settled there.
+pub const RAIL_MARGIN: f64 = 0.10;
+
+/// The delay and transition of one output edge at one point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EdgeResult {
+    pub delay: f64,
+    pub transition: f64,
+}
+
 /// Calibration windows, before anything is known of the cell: 1 ns plus
 /// 25 kOhm times the load, which settled every dfrtp_2 edge at tt.
 pub const CALIBRATION_BASE: f64 = 1e-9;

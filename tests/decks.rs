@@ -7,7 +7,7 @@ use std::path::Path;
 use ogsigma::cell::{Arc, Cell, Edge};
 use ogsigma::characterise::{arc_grid, setting};
 use ogsigma::deck::{Nominal, PointPlan, WindowRule};
-use ogsigma::measure::EdgeResult;
+use ogsigma::window::EdgeResult;
 use ogsigma::corner;
 use ogsigma::kit::Kit;
 use ogsigma::liberty::read::{read_cell_tables, read_header};

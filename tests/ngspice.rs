@@ -12,7 +12,7 @@ use ogsigma::measure;
 use ogsigma::run::Runner;
 use ogsigma::window::Windows;
 use ogsigma::deck::{sampled_window, Nominal, PointPlan, WindowRule};
-use ogsigma::measure::EdgeResult;
+use ogsigma::window::EdgeResult;
 use ogsigma::montecarlo;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_2";

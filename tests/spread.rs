@@ -61,14 +61,14 @@ fn missing_libraries_fail_the_report_and_the_skew_reading() {
     let cells = vec!["sky130_fd_sc_hd__dfrtp_2".to_string()];
     let empty = Path::new(env!("CARGO_TARGET_TMPDIR")).join("no_libraries");
     std::fs::create_dir_all(&empty).unwrap();
-    assert!(ogsigma::spread::report(&empty, &corners, &cells).is_err());
-    assert!(ogsigma::spread::skew_reading(&empty, &corners, "sky130_fd_sc_hd__dfrtp_2", "CLK").is_err());
+    assert!(ogsigma::judge::spread::report(&empty, &corners, &cells).is_err());
+    assert!(ogsigma::judge::spread::skew_reading(&empty, &corners, "sky130_fd_sc_hd__dfrtp_2", "CLK").is_err());
     // the committed libraries read, and hold the order
-    let (read, misses) = ogsigma::spread::skew_reading(Path::new("liberty"), &corners, "sky130_fd_sc_hd__dfrtp_2", "CLK").unwrap();
+    let (read, misses) = ogsigma::judge::spread::skew_reading(Path::new("liberty"), &corners, "sky130_fd_sc_hd__dfrtp_2", "CLK").unwrap();
     assert_eq!(read.len(), 14);
     assert!(misses.is_empty(), "{:?}", misses);
     // a cell the libraries lack, and corners with no fast-pMOS global corner
-    assert!(ogsigma::spread::skew_reading(Path::new("liberty"), &corners, "nokit_cell", "CLK").is_err());
+    assert!(ogsigma::judge::spread::skew_reading(Path::new("liberty"), &corners, "nokit_cell", "CLK").is_err());
     let no_fs: Vec<_> = corners.iter().filter(|corner| corner.name != "fs").cloned().collect();
-    assert!(ogsigma::spread::skew_reading(Path::new("liberty"), &no_fs, "sky130_fd_sc_hd__dfrtp_2", "CLK").is_err());
+    assert!(ogsigma::judge::spread::skew_reading(Path::new("liberty"), &no_fs, "sky130_fd_sc_hd__dfrtp_2", "CLK").is_err());
 }

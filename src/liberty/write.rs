@@ -269,7 +269,7 @@ fn cell(model: &CellModel) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "  cell (\"{}\") {{", cell.name).unwrap();
     writeln!(out, "    /* output edges from the edge decks at the quickest input: time from the end of the input ramp to the").unwrap();
-    writeln!(out, "       last entry into {}% and into {}% of the rail, and 20% to 80% time; windows are {} times the first two", window::SETTLED_MARGIN * 100.0, crate::measure::RAIL_MARGIN * 100.0, window::WINDOW_MARGIN).unwrap();
+    writeln!(out, "       last entry into {}% and into {}% of the rail, and 20% to 80% time; windows are {} times the first two", window::SETTLED_MARGIN * 100.0, window::RAIL_MARGIN * 100.0, window::WINDOW_MARGIN).unwrap();
     for ((related, output, edge), line) in &model.windows.lines {
         let list = |values: &[f64], scale: f64| values.iter().map(|value| format!("{:.1}", value * scale)).collect::<Vec<_>>().join(", ");
         writeln!(

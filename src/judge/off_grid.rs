@@ -9,7 +9,7 @@ use crate::error::{Error, Result};
 use crate::kit::{hex, section, Purpose};
 use crate::liberty::read::{read_cell_tables, Table as ReferenceTable};
 use crate::montecarlo::CheckSet;
-use crate::sigma::{Nominal, Place};
+use crate::judge::nominal::{Nominal, Place};
 use crate::run::Runner;
 use crate::stats;
 

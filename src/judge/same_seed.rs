@@ -1,0 +1,228 @@
+use std::path::{Path, PathBuf};
+
+use crate::cell::Edge;
+use crate::error::{Error, Result};
+use crate::montecarlo::{Family, SampleSet};
+use crate::run;
+use crate::judge::nominal::{Nominal, Place};
+
+/// What a same-seed deck typed out by hand printed about itself.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HandResult {
+    pub first_seed: u64,
+    pub samples: usize,
+    pub mean: f64,
+    pub sigma: f64,
+    /// each sample's delay, in sample order
+    pub values: Vec<f64>,
+}
+
+pub fn parse_hand(deck: &Path, stdout: &str) -> Result<HandResult> {
+    let fail = |message: String| Error::Measure { deck: deck.to_path_buf(), message };
+    let field = |name: &str| -> Result<String> {
+        let found: Vec<&str> = stdout.lines().filter(|line| line.split_whitespace().nth(1) == Some(name) && line.starts_with("hand ")).collect();
+        match found.as_slice() {
+            [line] => line.split_whitespace().nth(2).map(str::to_string).ok_or_else(|| fail(format!("no value in {:?}", line))),
+            [] => Err(fail(format!("the deck printed no {}", name))),
+            _ => Err(fail(format!("the deck printed {} {} times", name, found.len()))),
+        }
+    };
+    let number = |name: &str| -> Result<f64> {
+        let text = field(name)?;
+        let value: f64 = text.parse().map_err(|_| fail(format!("{} {:?} is not a number", name, text)))?;
+        if !value.is_finite() {
+            return Err(fail(format!("{} is {}", name, value)));
+        }
+        Ok(value)
+    };
+    let whole = |name: &str| -> Result<u64> {
+        let value = number(name)?;
+        if value < 0.0 || value.fract() != 0.0 {
+            return Err(fail(format!("{} {} is not a count", name, value)));
+        }
+        Ok(value as u64)
+    };
+    let mut values = Vec::new();
+    for line in stdout.lines().filter(|line| line.starts_with("hand sample ")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let (index, value) = match words.as_slice() {
+            [_, _, index, value] => (index.parse::<usize>().ok(), value.parse::<f64>().ok()),
+            _ => (None, None),
+        };
+        match (index, value) {
+            (Some(index), Some(value)) if index == values.len() && value.is_finite() => values.push(value),
+            _ => return Err(fail(format!("sample line {:?} is garbled or out of order", line))),
+        }
+    }
+    let samples = whole("samples")? as usize;
+    if values.len() != samples {
+        return Err(fail(format!("the deck printed {} sample values for {} samples", values.len(), samples)));
+    }
+    Ok(HandResult { first_seed: whole("first_seed")?, samples, mean: number("mean")?, sigma: number("sigma")?, values })
+}
+
+/// The product's sigma must lie within this share of the hand deck's.
+pub const SAME_SEED_TOLERANCE: f64 = 0.01;
+
+/// Each sample's delay must lie this close to the hand deck's. The two decks
+/// differ in stimulus and time step, which moved every sample of dfrtp_2's
+/// CLK to Q rise at 10 ps and 0.5 fF by at most 0.047 ps.
+pub const SAME_SEED_SAMPLE: f64 = 0.1e-12;
+
+/// The sample whose product and hand values differ most, and by how much.
+pub fn widest_sample(product: &[f64], hand: &[f64]) -> std::result::Result<(usize, f64), String> {
+    if product.len() != hand.len() || product.is_empty() {
+        return Err(format!("{} product samples against {} hand samples", product.len(), hand.len()));
+    }
+    let mut widest = (0, 0.0f64);
+    for (index, (p, h)) in product.iter().zip(hand).enumerate() {
+        if (p - h).abs() > widest.1.abs() {
+            widest = (index, p - h);
+        }
+    }
+    Ok(widest)
+}
+
+pub fn same_seed_agrees(product: f64, hand: f64) -> bool {
+    hand > 0.0 && (product - hand).abs() <= SAME_SEED_TOLERANCE * hand
+}
+
+pub struct SameSeed {
+    pub place: Place,
+    pub hand: PathBuf,
+    pub related_pin: String,
+    pub edge: Edge,
+    pub point: (usize, usize),
+    pub set: SampleSet,
+}
+
+/// Runs the product's Monte Carlo deck at one point and the deck typed out
+/// by hand with the same seeds, and compares their delay sigmas.
+pub fn same_seed(request: &SameSeed) -> Result<()> {
+    let nominal = Nominal::run(&request.place)?;
+    let (i, j) = request.point;
+    let deck = nominal.deck(&request.related_pin, (&[i], &[j]), request.set, Family::Library, "same-seed")?;
+    let runner = nominal.mismatch_runner()?;
+
+    let folder = request.place.build.join("same-seed");
+    std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
+    let text = std::fs::read_to_string(&request.hand).map_err(|e| Error::io(&request.hand, e))?;
+    let text = text
+        .replace("{models}", &nominal.kit.model_library().display().to_string())
+        .replace("{netlist}", &nominal.kit.cell_netlist().display().to_string());
+    std::fs::write(folder.join("deck.sp"), text).map_err(|e| Error::io(&folder, e))?;
+
+    let (product, hand) = std::thread::scope(|scope| {
+        // the hand deck takes a slot too, so that the pool bounds every session
+        let hand = scope.spawn(|| {
+            let _slot = runner.pool().take().map_err(|error| error.to_string())?;
+            run::session(&folder, |_| {})
+        });
+        let product = runner.run_all(std::slice::from_ref(&deck));
+        (product, hand.join())
+    });
+    let output = product?.remove(0);
+    let printed = hand
+        .map_err(|_| Error::Run { deck: request.hand.clone(), message: "the hand deck's thread stopped".into() })?
+        .map_err(|message| Error::Run { deck: request.hand.clone(), message })?;
+    let hand = parse_hand(&request.hand, &printed.stdout)?;
+
+    let tables = nominal.reduce(&deck, &output)?;
+    let probe = deck.runs[0]
+        .probes
+        .iter()
+        .position(|probe| probe.output == request.edge)
+        .ok_or_else(|| Error::Deck(format!("{} measures no {} edge", deck.name, request.edge.name())))?;
+    let samples = crate::montecarlo::parse_samples(&output.deck_path, &output.stdout, deck.seed().unwrap(), deck.units())?;
+    let product_values = samples
+        .iter()
+        .map(|printed| crate::measure::value(&output.deck_path, printed, 0, probe, "delay"))
+        .collect::<Result<Vec<f64>>>()?;
+    let point = tables
+        .points
+        .get(&(request.edge, i, j))
+        .ok_or_else(|| Error::Measure { deck: output.deck_path.clone(), message: format!("no {} sigma at ({}, {})", request.edge.name(), i, j) })?;
+    let seed = deck.seed().unwrap();
+    if hand.first_seed != seed || hand.samples != deck.units() {
+        return Err(Error::Measure {
+            deck: request.hand.clone(),
+            message: format!("the hand deck runs {} samples from seed {}, the product {} from seed {}", hand.samples, hand.first_seed, deck.units(), seed),
+        });
+    }
+    let (widest, difference) = widest_sample(&product_values, &hand.values).map_err(|message| Error::Measure { deck: request.hand.clone(), message })?;
+    println!(
+        "same-seed: widest sample difference {:+.4} ps at sample {} (seed {}), bound {} ps",
+        difference * 1e12,
+        widest,
+        seed + widest as u64,
+        SAME_SEED_SAMPLE * 1e12
+    );
+    let error = (point.delay.sigma - hand.sigma) / hand.sigma;
+    println!(
+        "same-seed: {} {} delay at ({}, {}), {} samples from seed {}: product sigma {:.4} ps, mean {:.3} ps; hand deck sigma {:.4} ps, mean {:.3} ps; difference {:+.3}% (bound {}%)",
+        request.related_pin,
+        request.edge.name(),
+        i,
+        j,
+        hand.samples,
+        seed,
+        point.delay.sigma * 1e12,
+        point.delay.mean * 1e12,
+        hand.sigma * 1e12,
+        hand.mean * 1e12,
+        error * 100.0,
+        SAME_SEED_TOLERANCE * 100.0
+    );
+    if difference.abs() > SAME_SEED_SAMPLE {
+        return Err(Error::Measure {
+            deck: output.deck_path.clone(),
+            message: format!("sample {} (seed {}) is {:+.4} ps off the hand deck's", widest, seed + widest as u64, difference * 1e12),
+        });
+    }
+    if !same_seed_agrees(point.delay.sigma, hand.sigma) {
+        return Err(Error::Measure {
+            deck: output.deck_path.clone(),
+            message: format!("product sigma {:.4} ps is {:+.3}% off the hand deck's {:.4} ps", point.delay.sigma * 1e12, error * 100.0, hand.sigma * 1e12),
+        });
+    }
+    Ok(())
+}
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn hand_deck_output_reads_back() {
+        let text = "hand sample 0 1.8e-10\nhand sample 1 1.9e-10\nhand first_seed 100000000\nhand samples 2\nhand mean 1.85E-10\nhand sigma 7.07107E-12\n";
+        let hand = parse_hand(Path::new("h"), text).unwrap();
+        assert_eq!(hand, HandResult { first_seed: 100000000, samples: 2, mean: 1.85e-10, sigma: 7.07107e-12, values: vec![1.8e-10, 1.9e-10] });
+        assert!(parse_hand(Path::new("h"), &text.replace("hand sample 1 1.9e-10\n", "")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("sample 1 1.9e-10", "sample 2 1.9e-10")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("sample 1 1.9e-10", "sample 1 x")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("hand sigma 7.07107E-12\n", "")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("7.07107E-12", "nan")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("7.07107E-12", "x")).is_err());
+        assert!(parse_hand(Path::new("h"), &text.replace("samples 2", "samples 1.5")).is_err());
+        assert!(parse_hand(Path::new("h"), &format!("{}hand sigma 1e-12\n", text)).is_err());
+    }
+
+    #[test]
+    fn widest_sample_in_both_orders() {
+        let hand = [1.0e-10, 2.0e-10, 3.0e-10];
+        assert_eq!(widest_sample(&[1.0e-10, 2.0003e-10, 2.9998e-10], &hand).unwrap().0, 1);
+        assert_eq!(widest_sample(&[1.0e-10, 2.0002e-10, 2.9997e-10], &hand).unwrap().0, 2);
+        let (_, difference) = widest_sample(&[1.0e-10, 2.0e-10, 2.9997e-10], &hand).unwrap();
+        assert!((difference + 0.03e-12).abs() < 1e-18);
+        assert!(widest_sample(&[1.0e-10], &hand).is_err());
+        assert!(widest_sample(&[], &[]).is_err());
+    }
+
+    #[test]
+    fn same_seed_bound_is_one_percent_either_way() {
+        assert!(same_seed_agrees(6.05e-12, 6.0e-12));
+        assert!(!same_seed_agrees(6.07e-12, 6.0e-12));
+        assert!(same_seed_agrees(5.95e-12, 6.0e-12));
+        assert!(!same_seed_agrees(5.93e-12, 6.0e-12));
+        assert!(!same_seed_agrees(1e-12, 0.0));
+    }
+}

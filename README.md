@@ -83,7 +83,8 @@ The project needs `signoff`, the sign-off command installed on the machine. CI r
 
 | path | contents |
 |---|---|
-| `src/` | the crate: kit adapter, deck generator, runner, measurement, Monte Carlo reduction, Liberty reader and writer, reports |
+| `src/` | the crate's flow that makes a library: kit adapter, cell descriptions, deck generator, runner, measurement, constraint searches, Monte Carlo reduction, Liberty reader and writer; and the benches of the method (`bench`, `search-bench`, `step-survey`) |
+| `src/judge/` | the commands that read a finished library and judge it: `off-grid`, `sigma-check` and its report, `same-seed`, `spread` and `skew`; no module of the flow imports them, and no module imports one that imports it back (`tests/imports.rs`) |
 | `cells/` | one description per cell, written from the kit's Verilog models and cell documentation |
 | `corners.toml` | the corners, declared by device speeds |
 | `statistics.toml` | Monte Carlo seed families and sample counts |
