@@ -323,11 +323,12 @@ against 5.03 ps. Recovery is back in the library.
 Costs
 -----
 
-The library build of 2026-12-23 (``make lib`` at ``JOBS=7``, all five corners
-in one process over one pool, the delay sigma of tt beside the searches) gave
-these costs, in ngspice core seconds. A session loads the models once, about
-3.6 s, and every round of every corner opens its own sessions, so the loads
-are most of a search's cost at a 5 ps ceiling.
+The library build of 2026-12-23 (``make lib`` at ``JOBS=8`` from an empty
+cache on a fresh clone of commit 6bea982, all five corners in one process
+over one pool, the searches beside the delay decks and the delay sigma of tt)
+gave these costs, in ngspice core seconds. A session loads the models once,
+about 3.6 s, and every round of every corner opens its own sessions, so the
+loads are half of a search's cost at a 5 ps ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -342,21 +343,24 @@ are most of a search's cost at a 5 ps ceiling.
    * - nominal, every table of dfrtp_2 at tt
      - 553
      - 29
-     - 4870
-     - 977.0 s
-     - 605.9 s
+     - 4901
+     - 744.3 s
+     - 370.7 s
      - 0.076 s
    * - the same at ff, ss, fs and sf
      - 553 each
      - 28 to 31
-     - 4820 to 4873
-     - 947.1 s to 1006.9 s
-     - 591.2 s to 606.3 s
-     - 0.073 s to 0.082 s
+     - 4852 to 4903
+     - 729.6 s to 778.0 s
+     - 362.2 s to 376.6 s
+     - 0.074 s to 0.082 s
 
 A nominal search took 8.86 transients at tt on average with its settled one,
-against 13 to 17 for halving alone. The whole build took 1706.5 s of wall
-time on 7 workers, its delay sigma 20000 transients in 6406.4 s of core time.
+against 13 to 17 for halving alone. The whole build took 1379.1 s of wall
+time on 8 workers, its delay sigma 20000 transients in 6461.6 s of core time;
+an earlier build of the same day on 7 workers, whose searches waited for
+the delay decks and ran each wave's settled transients apart, took 1706.5 s
+and 947.1 s to 1006.9 s of core time a corner on its searches.
 The Monte Carlo searches of ``make search-cost`` took 5.54 transients a
 sample (above), so the library's constraint sigma at 400 samples on the 30
 sigma points of dfrtp_2 would take about 3 core-hours at the 0.15 s a

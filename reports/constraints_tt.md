@@ -1,6 +1,6 @@
 # Constraint searches of sky130_fd_sc_hd__dfrtp_2 at tt
 
-Run record written by ogsigma 0.1.0. The first row and column of each table, and both ends of a pulse width, are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients, the settled one included: 8.86 a search on average over 553 searches.
+Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients, the settled one included: 8.86 a search on average over 553 searches.
 
 | arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |
 |---|---|---|---|---|---|---|
@@ -558,10 +558,10 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, and
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.71 | 565.06 | 9 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | 707.88 | 5 |
 
-Nominal searches: rounds 29, decks 54, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s.
+Nominal searches: rounds 29, decks 52, sessions 102, transients 4901, ngspice core 744.3 s of which model loads 370.7 s, 0.076 s a transient after loads. The runs that made these 52 decks spent 102 sessions and 4901 transients, ngspice core 744.3 s of which model loads 370.7 s; this run simulated 4901 of those transients.
 
-- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 53c51ef5a09d59cb078aa5ff3a875d6f7907072e07f8a15d1da3c354b4b22517
-- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 2eeabdeb54223948e73deaee304ac552bf2fe280368c5ad6251d7b5ad933de7c
+- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 a5fbdd54ed8a8fcedde3c99b684e224c2f642ad6b2cccd36846f1e314d64f56e
+- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 2806105097a013d09ead984d5ff9a3a8ee958bb7554843d51c68eb983eb0932d
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round1.constraint sha256 592ed88c7c8f9695dacf10715b30e8be3400168c18ca5de5b37d1d80519bd3f7
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 2aa0178db4b206f0a8cec236aed5de5e42d9e6c2fb3fe2fce2ca044dbaca0fbf
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round2.pulse sha256 93cf65c557bd4f9f97779660a6c86259edeb7530911fd035cbf45832e0dea8ab
@@ -589,8 +589,6 @@ Nominal searches: rounds 29, decks 54, sessions 0, transients 0, ngspice core 0.
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round14.pulse sha256 54e1bbb8d40e5a9b3a0fe8b2348b34bf091393028ace979da1a5ad29fc95d69c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 80a86a56b6fbc2bc2eb512dea25bfda785c29d871e9de047ecdea1311977c559
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round16.constraint sha256 357d3be79fa814b385763745e46ff37be419b3768246bb7faf8af33f44bb8050
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.settled.constraint sha256 5d710ed03efc61a15a7927edf148781b48bf81f1288a6e72be81bf936c582df7
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.settled.pulse sha256 e9f538a26b2e3e975acf99a3489a77dd7f203185d90f1432e236e62e4f29ffdb
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 cf2b4b014cef7ad6d78e5b168867f8aee9ea5846c66ca2c05df70cd20a92f5b5
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.pulse sha256 394d72913da31d615d52eae90f82e1dc76abd2df128c11da6cb3e986f475bcb1
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 57d3619e378b81f4e8e5828e5ab5421345c8b67c3419854b24a36df9c40fb2ac

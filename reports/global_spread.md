@@ -5,11 +5,11 @@ It reads these libraries:
 
 | corner | library | SHA-256 |
 |---|---|---|
-| tt | liberty/ogsigma_hd__tt_025C_1v80.lib | 68e0681e264767fec9cd3827192ed0e10522a7e4af8c8c59a8fafed634c4861d |
-| ff | liberty/ogsigma_hd__ff_025C_1v80.lib | 5c8ca0df2d6b344f295f49a347c75b84a1214f31d2262e78898fc2d7538efcd5 |
-| ss | liberty/ogsigma_hd__ss_025C_1v80.lib | abf94d71d081faf6fd4024689e6056af02ac76723804a344dd1dc7db2da60a0d |
-| fs | liberty/ogsigma_hd__fs_025C_1v80.lib | 4536bb023e63054f0485682f8c8f7c735f9be8fa60d494975bfa820031954a3c |
-| sf | liberty/ogsigma_hd__sf_025C_1v80.lib | 88b2cfd455a63244d1c9fb6c8965ea9198cc4c928422a1a90d0d0dde80ee2f0c |
+| tt | liberty/ogsigma_hd__tt_025C_1v80.lib | c71122ba502f59ce58b676cdb0e29de84617513ec42a029c023961eb207152c5 |
+| ff | liberty/ogsigma_hd__ff_025C_1v80.lib | 8c2a8727b45c1917093fdc253a5913e8930bc17a3eab86c38248c07875739292 |
+| ss | liberty/ogsigma_hd__ss_025C_1v80.lib | 127d99a1896f61fb95c31d78fc756c33a9452706fa8b46fc4429c15a26d1e184 |
+| fs | liberty/ogsigma_hd__fs_025C_1v80.lib | aa7001d859e51f09fefd28e59021ec4eca4a75fa30010e951b9ba983b3d94f13 |
+| sf | liberty/ogsigma_hd__sf_025C_1v80.lib | 29c8ce6895331c9523c6cacddfbb59e8699950cb8adda42a2a460de9958b4ed6 |
 
 A shift is a corner's table value less tt's at the same point, in ps. Largest and smallest name the corner with the most positive and the most negative shift at that point.
 
