@@ -30,7 +30,7 @@ SIGMA_CORNER := tt
 # searches at every corner of the library; the slice searches its own arcs
 # at tt only, where it also takes their sigma, and its sample counts differ
 $(foreach corner,$(CORNERS),build/fragments/$(corner)/%.lib) &: $(OGSIGMA) FORCE
-	$(OGSIGMA) characterise --cell cells/$*.toml $(foreach corner,$(CORNERS),--corner $(corner)) --out 'build/fragments/{corner}/$*.lib' $(JOBS_FLAG) --sigma-corner $(SIGMA_CORNER) --samples library --checks library
+	$(OGSIGMA) characterise --cell cells/$*.toml $(foreach corner,$(CORNERS),--corner $(corner)) --out 'build/fragments/{corner}/$*.lib' $(JOBS_FLAG) --sigma-corner $(SIGMA_CORNER) --samples library --checks library --check-samples library
 
 $(foreach corner,$(CORNERS),build/slice/fragments/$(corner)/%.lib) &: $(OGSIGMA) FORCE
 	$(OGSIGMA) characterise --cell cells/$*.toml $(foreach corner,$(CORNERS),--corner $(corner)) --out 'build/slice/fragments/{corner}/$*.lib' $(JOBS_FLAG) --sigma-corner $(SIGMA_CORNER) --samples slice --check-corner $(SIGMA_CORNER) --checks slice --check-samples slice

@@ -467,7 +467,7 @@ fn characterise_checks(
         Some(sample_set) => {
             let grid = &statistics.constraint;
             let (picked, count) = match sample_set {
-                SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Corners)?, statistics.samples.library),
+                SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.library))?, grid.library.samples),
                 SampleSet::Slice => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.slice))?, grid.slice.samples),
                 SampleSet::Check => return Err(Error::Kit("the check's samples belong to sigma-check".into())),
             };

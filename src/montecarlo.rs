@@ -91,6 +91,8 @@ pub struct ConstraintStatistics {
     #[serde(default)]
     pub table: Vec<TablePoints>,
     pub slice: ConstraintSlice,
+    /// where the library takes constraint sigma
+    pub library: ConstraintSlice,
     /// the independent sigma check, off the sigma grid in both axes
     pub check_points: Vec<[f64; 2]>,
     /// the nominal accuracy check, off the nominal grid in both axes
@@ -194,8 +196,9 @@ impl ConstraintStatistics {
     }
 }
 
-/// What the CI slice characterises of constraints: these timing types, and
-/// their sigma at these transitions in ns, each a point of the table's axis.
+/// Where a build takes constraint sigma, and with how many samples: these
+/// timing types at these transitions in ns, each a point of the table's
+/// axis. The CI slice also searches only its own timing types.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintSlice {
@@ -261,7 +264,7 @@ impl Statistics {
         if high + self.span() > i32::MAX as u64 {
             return Err(format!("seeds up to {} do not fit ngspice's setseed", high + self.span()));
         }
-        let mut counts = vec![("library", self.samples.library), ("check", self.samples.check), ("constraint slice", self.constraint.slice.samples)];
+        let mut counts = vec![("library", self.samples.library), ("check", self.samples.check), ("constraint slice", self.constraint.slice.samples), ("constraint library", self.constraint.library.samples)];
         counts.extend(self.samples.slice.iter().map(|(pin, count)| (pin.as_str(), *count)));
         for (name, count) in counts {
             self.check_count(count).map_err(|message| format!("samples {}: {}", name, message))?;
@@ -439,6 +442,7 @@ mod tests {
                 added_ns: vec![0.1, 1.0],
                 table: vec![TablePoints { timing_type: "recovery_rising".into(), added_ns: vec![0.75, 0.5], reason: "r".into() }],
                 slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01] },
+                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01] },
                 check_points: vec![[0.25, 1.0]],
                 off_grid: vec![[0.25, 0.25]],
                 left_out: Vec::new(),
