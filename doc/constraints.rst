@@ -279,8 +279,14 @@ transition. A written axis that lacks one of the kit's points is an error,
 and the reference library's constraint tables must exist with the template
 variables that are read. Constraint sigma
 (``ocv_sigma_rise_constraint``, ``ocv_sigma_fall_constraint``,
-``sigma_type : "early_and_late"``) lies on the corners of each table and the
-ends of each pulse width. OpenSTA 3.1 reads these groups without a warning,
+``sigma_type : "early_and_late"``) lies on the kit's own transitions of
+each table, 0.01 ns, 0.5 ns and 1.5 ns on both axes (``[constraint.library]``
+in ``statistics.toml``, 400 samples a point), a 3 by 3 table and 3 points a
+pulse width. The corners alone were the first plan; design review R3 found
+that a sigma which grows with the transition in quadrature would be
+interpolated 21% to 31% high between them below 0.3 ns, so the kit's middle
+point comes in, at 2.1 times the corners' cost. The CI slice takes sigma of
+removal at two points (``[constraint.slice]``). OpenSTA 3.1 reads these groups without a warning,
 but in ``sta_pocv_mode normal`` it applies constraint sigma only under a
 misspelled group name (``ocv_sigma_rise_constraiint``): on a copy of the
 slice's tt library the removal time of dfrtp_2 stayed 0.17 ns with Liberty's

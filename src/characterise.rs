@@ -520,7 +520,8 @@ fn characterise_checks(
             cost.merge(constraint::sampled_search(&checker, &mismatch, sigma_points, &references, &mut tasks, &models, &sigma_name)?);
             Ok(Some((tasks, cost)))
         };
-        let study = constraint::nominal_study_with(&checker, runner, &points, &models, &name, sampled);
+        let anchored: Vec<usize> = sigma_plan.as_ref().map(|(picked, ..)| picked.clone()).unwrap_or_default();
+        let study = constraint::nominal_study_with(&checker, runner, &points, &anchored, &models, &name, sampled);
         // a first wave stopped by a failed settled delay reports that failure
         let settled = settling.lock().unwrap().take().map(|settling| settling.join().expect("the settled delays' thread panicked"));
         (study, settled)

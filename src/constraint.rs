@@ -900,19 +900,22 @@ fn constraint_axes(table: &ReferenceTable, arc: &Arc) -> Result<(Vec<f64>, Optio
 /// by the offset that the first row gives its column, or for a pulse width
 /// from the value drawn between its ends.
 pub fn nominal_study(checker: &Checker, runner: &Runner, points: &[Point], models: &Models, name: &str) -> Result<(Vec<Task>, StudyCost)> {
-    let (tasks, cost, ()) = nominal_study_with(checker, runner, points, models, name, |_| Ok(()))?;
+    let (tasks, cost, ()) = nominal_study_with(checker, runner, points, &[], models, name, |_| Ok(()))?;
     Ok((tasks, cost))
 }
 
 /// As `nominal_study`, and runs `beside` once the first wave is closed,
 /// side by side with the second: it gets each first-wave point's search to
-/// place others on, none for a second-wave point. A study that needs only
-/// first-wave points, such as the sigma of a table's corners, then waits for
-/// half the rounds.
+/// place others on, none for a second-wave point. The points of `anchored`,
+/// such as the sigma points, are searched in the first wave whatever their
+/// place in the table, so that each has a halving search's curve to place
+/// its samples on.
+#[allow(clippy::too_many_arguments)]
 pub fn nominal_study_with<T: Send>(
     checker: &Checker,
     runner: &Runner,
     points: &[Point],
+    anchored: &[usize],
     models: &Models,
     name: &str,
     beside: impl FnOnce(&[Option<Reference>]) -> Result<T> + Send,
@@ -922,7 +925,7 @@ pub fn nominal_study_with<T: Send>(
         let old = *checker.arc(point)?.1.before.values().next().unwrap();
         tasks.push(Task::new(index, None, checker.rule(point)?, old));
     }
-    let neighbours = predictions(points, &checker.setting.cell.arcs)?;
+    let neighbours = second_wave(points, &checker.setting.cell.arcs, anchored)?;
 
     // every settled delay at once, so that the second wave opens on a round
     let mut cost = settle(checker, runner, points, &mut tasks, models, name)?;
@@ -983,6 +986,20 @@ pub fn nominal_study_with<T: Send>(
     }
     cost.merge(placed);
     Ok((tasks, cost, beside))
+}
+
+/// The second-wave points of `predictions`, less the anchored ones. A
+/// second-wave point's predictors are all first-wave points, so taking a
+/// point out of the second wave leaves every other prediction whole.
+pub fn second_wave(points: &[Point], arcs: &[Arc], anchored: &[usize]) -> Result<BTreeMap<usize, Prediction>> {
+    let mut neighbours = predictions(points, arcs)?;
+    for index in anchored {
+        if *index >= points.len() {
+            return Err(Error::Search(format!("anchored point {} of {} points", index, points.len())));
+        }
+        neighbours.remove(index);
+    }
+    Ok(neighbours)
 }
 
 /// How a second-wave point is predicted from first-wave ones.
@@ -1377,6 +1394,24 @@ mod tests {
         let mut stray = points.clone();
         stray[0].arc = 99;
         assert!(predictions(&stray, &cell.arcs).is_err());
+    }
+
+    #[test]
+    fn anchored_points_leave_the_second_wave_and_the_rest_stay_predicted() {
+        let cell = dfrtp_2();
+        let points = setup_and_pulse(&cell);
+        let all = second_wave(&points, &cell.arcs, &[]).unwrap();
+        assert_eq!(all.keys().copied().collect::<Vec<_>>(), [4, 5, 7, 10, 11]);
+        // an inner table point and an inner pulse width, in either order
+        for anchored in [[4, 11], [11, 4]] {
+            let rest = second_wave(&points, &cell.arcs, &anchored).unwrap();
+            assert_eq!(rest.keys().copied().collect::<Vec<_>>(), [5, 7, 10]);
+            assert_eq!(rest[&5], all[&5]);
+            assert_eq!(rest[&10], all[&10]);
+        }
+        // a first-wave point anchored changes nothing; one past the points fails
+        assert_eq!(second_wave(&points, &cell.arcs, &[0]).unwrap().len(), 5);
+        assert!(second_wave(&points, &cell.arcs, &[points.len()]).is_err());
     }
 
     #[test]
