@@ -1420,7 +1420,7 @@ mod tests {
         let points = setup_and_pulse(&cell);
         let corners = sigma_points(&points, &cell.arcs, SigmaGrid::Corners).unwrap();
         assert_eq!(corners, [0, 2, 6, 8, 9, 12]);
-        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01] };
+        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01], searched: Vec::new() };
         assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&slice)).unwrap(), [0, 6]);
         // a slice transition that is not on the table's axis
         let off = ConstraintSlice { related_ns: vec![0.01, 1.0], ..slice.clone() };

@@ -183,7 +183,7 @@ impl ConstraintStatistics {
     /// Whether a build of this set searches an arc. A left-out arc is
     /// searched all the same, so that the run record keeps its tables.
     pub fn searches(&self, set: CheckSet, timing_type: &str) -> bool {
-        set == CheckSet::Library || self.slice.timing_types.iter().any(|name| name == timing_type)
+        set == CheckSet::Library || self.slice.searched.iter().chain(&self.slice.timing_types).any(|name| name == timing_type)
     }
 
     /// Whether a build of this set writes an arc.
@@ -198,7 +198,8 @@ impl ConstraintStatistics {
 
 /// Where a build takes constraint sigma, and with how many samples: these
 /// timing types at these transitions in ns, each a point of the table's
-/// axis. The CI slice also searches only its own timing types.
+/// axis. The CI slice searches the timing types of `searched`, which hold
+/// its sigma's; the library searches every one.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintSlice {
@@ -206,6 +207,8 @@ pub struct ConstraintSlice {
     pub timing_types: Vec<String>,
     pub related_ns: Vec<f64>,
     pub constrained_ns: Vec<f64>,
+    #[serde(default)]
+    pub searched: Vec<String>,
 }
 
 #[derive(Debug, Clone, Copy, Deserialize)]
@@ -441,8 +444,8 @@ mod tests {
             constraint: ConstraintStatistics {
                 added_ns: vec![0.1, 1.0],
                 table: vec![TablePoints { timing_type: "recovery_rising".into(), added_ns: vec![0.75, 0.5], reason: "r".into() }],
-                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01] },
-                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01] },
+                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new() },
+                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new() },
                 check_points: vec![[0.25, 1.0]],
                 off_grid: vec![[0.25, 0.25]],
                 left_out: Vec::new(),
@@ -462,6 +465,10 @@ mod tests {
         assert!(close(&s.constraint.axis("recovery_rising", &kit).unwrap(), &[0.01, 0.1, 0.5, 0.75, 1.0, 1.5]));
         assert!(s.constraint.writes(CheckSet::Slice, "a", "CLK-D-setup_rising", "setup_rising"));
         assert!(!s.constraint.searches(CheckSet::Slice, "hold_rising"));
+        // a type the slice searches without its sigma
+        s.constraint.slice.searched.push("hold_rising".into());
+        assert!(s.constraint.searches(CheckSet::Slice, "hold_rising") && !s.constraint.searches(CheckSet::Slice, "removal_rising"));
+        s.constraint.slice.searched.clear();
         assert!(s.constraint.writes(CheckSet::Library, "a", "CLK-D-hold_rising", "hold_rising"));
         s.constraint.left_out.push(LeftOut { arc: "a/CLK-D-hold_rising".into(), reason: "r".into() });
         assert!(!s.constraint.writes(CheckSet::Library, "a", "CLK-D-hold_rising", "hold_rising"));

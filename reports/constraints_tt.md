@@ -1,6 +1,6 @@
 # Constraint searches of sky130_fd_sc_hd__dfrtp_2 at tt
 
-Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients, the settled one included: 8.86 a search on average over 553 searches.
+Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients, the settled one included: 9.11 a search on average over 553 searches.
 
 | arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |
 |---|---|---|---|---|---|---|
@@ -54,10 +54,10 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-setup_rising | rise_constraint | 0.5 | 0.053133 | 24.07 | 293.16 | 9 |
 | CLK-D-setup_rising | rise_constraint | 0.5 | 0.122475 | 39.97 | 293.16 | 8 |
 | CLK-D-setup_rising | rise_constraint | 0.5 | 0.282311 | 61.77 | 293.18 | 9 |
-| CLK-D-setup_rising | rise_constraint | 0.5 | 0.5 | 78.54 | 293.19 | 12 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.5 | 78.66 | 293.19 | 15 |
 | CLK-D-setup_rising | rise_constraint | 0.5 | 0.650743 | 85.74 | 293.19 | 10 |
 | CLK-D-setup_rising | rise_constraint | 0.5 | 1 | 93.98 | 293.20 | 9 |
-| CLK-D-setup_rising | rise_constraint | 0.5 | 1.5 | 93.15 | 293.21 | 6 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 1.5 | 93.20 | 293.21 | 16 |
 | CLK-D-setup_rising | rise_constraint | 0.650743 | 0.01 | 12.55 | 303.29 | 15 |
 | CLK-D-setup_rising | rise_constraint | 0.650743 | 0.023051 | 17.00 | 303.29 | 7 |
 | CLK-D-setup_rising | rise_constraint | 0.650743 | 0.053133 | 26.02 | 303.29 | 9 |
@@ -81,7 +81,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-setup_rising | rise_constraint | 1.5 | 0.053133 | 56.73 | 324.79 | 9 |
 | CLK-D-setup_rising | rise_constraint | 1.5 | 0.122475 | 71.17 | 324.80 | 8 |
 | CLK-D-setup_rising | rise_constraint | 1.5 | 0.282311 | 91.72 | 324.81 | 8 |
-| CLK-D-setup_rising | rise_constraint | 1.5 | 0.5 | 106.70 | 324.84 | 9 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.5 | 106.76 | 324.84 | 16 |
 | CLK-D-setup_rising | rise_constraint | 1.5 | 0.650743 | 112.43 | 324.86 | 10 |
 | CLK-D-setup_rising | rise_constraint | 1.5 | 1 | 118.78 | 324.89 | 12 |
 | CLK-D-setup_rising | rise_constraint | 1.5 | 1.5 | 116.66 | 324.92 | 17 |
@@ -135,10 +135,10 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-setup_rising | fall_constraint | 0.5 | 0.053133 | 35.42 | 320.32 | 5 |
 | CLK-D-setup_rising | fall_constraint | 0.5 | 0.122475 | 68.07 | 320.32 | 6 |
 | CLK-D-setup_rising | fall_constraint | 0.5 | 0.282311 | 137.76 | 320.33 | 8 |
-| CLK-D-setup_rising | fall_constraint | 0.5 | 0.5 | 217.89 | 320.35 | 7 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.5 | 218.19 | 320.35 | 15 |
 | CLK-D-setup_rising | fall_constraint | 0.5 | 0.650743 | 266.11 | 320.35 | 7 |
 | CLK-D-setup_rising | fall_constraint | 0.5 | 1 | 364.49 | 320.37 | 7 |
-| CLK-D-setup_rising | fall_constraint | 0.5 | 1.5 | 485.31 | 320.39 | 7 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 1.5 | 485.25 | 320.39 | 16 |
 | CLK-D-setup_rising | fall_constraint | 0.650743 | 0.01 | 9.91 | 328.96 | 15 |
 | CLK-D-setup_rising | fall_constraint | 0.650743 | 0.023051 | 15.57 | 328.96 | 5 |
 | CLK-D-setup_rising | fall_constraint | 0.650743 | 0.053133 | 29.31 | 328.96 | 7 |
@@ -162,7 +162,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-setup_rising | fall_constraint | 1.5 | 0.053133 | 25.70 | 342.09 | 7 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 0.122475 | 58.32 | 342.09 | 7 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 0.282311 | 126.60 | 342.10 | 7 |
-| CLK-D-setup_rising | fall_constraint | 1.5 | 0.5 | 205.58 | 342.11 | 7 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.5 | 205.65 | 342.11 | 16 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 0.650743 | 253.46 | 342.12 | 6 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 1 | 351.75 | 342.13 | 6 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 1.5 | 473.06 | 342.15 | 17 |
@@ -216,10 +216,10 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-hold_rising | rise_constraint | 0.5 | 0.053133 | -18.22 | 320.30 | 8 |
 | CLK-D-hold_rising | rise_constraint | 0.5 | 0.122475 | -33.46 | 320.30 | 7 |
 | CLK-D-hold_rising | rise_constraint | 0.5 | 0.282311 | -53.03 | 320.30 | 8 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -66.90 | 320.30 | 9 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -66.95 | 320.30 | 15 |
 | CLK-D-hold_rising | rise_constraint | 0.5 | 0.650743 | -72.31 | 320.30 | 10 |
 | CLK-D-hold_rising | rise_constraint | 0.5 | 1 | -76.75 | 320.30 | 10 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -71.31 | 320.30 | 8 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -71.32 | 320.30 | 16 |
 | CLK-D-hold_rising | rise_constraint | 0.650743 | 0.01 | -8.58 | 328.94 | 15 |
 | CLK-D-hold_rising | rise_constraint | 0.650743 | 0.023051 | -12.91 | 328.94 | 6 |
 | CLK-D-hold_rising | rise_constraint | 0.650743 | 0.053133 | -21.70 | 328.94 | 9 |
@@ -243,7 +243,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-hold_rising | rise_constraint | 1.5 | 0.053133 | -57.33 | 342.04 | 8 |
 | CLK-D-hold_rising | rise_constraint | 1.5 | 0.122475 | -71.32 | 342.04 | 9 |
 | CLK-D-hold_rising | rise_constraint | 1.5 | 0.282311 | -90.63 | 342.04 | 9 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -104.06 | 342.04 | 8 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -104.14 | 342.04 | 16 |
 | CLK-D-hold_rising | rise_constraint | 1.5 | 0.650743 | -108.97 | 342.04 | 9 |
 | CLK-D-hold_rising | rise_constraint | 1.5 | 1 | -113.16 | 342.04 | 8 |
 | CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -108.33 | 342.04 | 17 |
@@ -297,10 +297,10 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-hold_rising | fall_constraint | 0.5 | 0.053133 | 5.51 | 293.20 | 7 |
 | CLK-D-hold_rising | fall_constraint | 0.5 | 0.122475 | -27.22 | 293.20 | 7 |
 | CLK-D-hold_rising | fall_constraint | 0.5 | 0.282311 | -93.45 | 293.20 | 7 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 0.5 | -165.83 | 293.20 | 6 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.5 | -165.75 | 293.20 | 15 |
 | CLK-D-hold_rising | fall_constraint | 0.5 | 0.650743 | -209.69 | 293.20 | 6 |
 | CLK-D-hold_rising | fall_constraint | 0.5 | 1 | -298.95 | 293.20 | 6 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 1.5 | -409.13 | 293.20 | 8 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 1.5 | -409.12 | 293.20 | 16 |
 | CLK-D-hold_rising | fall_constraint | 0.650743 | 0.01 | 32.03 | 303.35 | 15 |
 | CLK-D-hold_rising | fall_constraint | 0.650743 | 0.023051 | 26.23 | 303.35 | 7 |
 | CLK-D-hold_rising | fall_constraint | 0.650743 | 0.053133 | 12.02 | 303.35 | 7 |
@@ -324,7 +324,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-hold_rising | fall_constraint | 1.5 | 0.053133 | 16.62 | 324.87 | 6 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 0.122475 | -15.59 | 324.87 | 6 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 0.282311 | -80.47 | 324.87 | 6 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 0.5 | -152.60 | 324.87 | 6 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.5 | -152.27 | 324.87 | 16 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 0.650743 | -196.35 | 324.87 | 6 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 1 | -286.15 | 324.87 | 6 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 1.5 | -398.07 | 324.87 | 17 |
@@ -388,12 +388,12 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.053133 | -184.91 | 293.20 | 5 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.122475 | -169.36 | 293.22 | 6 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.282311 | -121.37 | 293.21 | 6 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.5 | -46.41 | 293.20 | 8 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.5 | -46.35 | 293.20 | 15 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.650743 | 7.39 | 293.20 | 7 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.75 | 42.93 | 293.19 | 9 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.87 | 86.15 | 293.19 | 9 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 1 | 133.05 | 293.19 | 9 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 1.5 | 314.29 | 293.18 | 10 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 1.5 | 314.17 | 293.18 | 16 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.01 | -206.36 | 303.26 | 15 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.023051 | -202.81 | 303.29 | 6 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.053133 | -196.07 | 303.36 | 5 |
@@ -443,7 +443,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.053133 | -219.24 | 324.91 | 6 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.122475 | -203.95 | 325.05 | 6 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.282311 | -159.04 | 325.16 | 6 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.5 | -87.98 | 325.20 | 7 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.5 | -87.95 | 325.20 | 16 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.650743 | -37.47 | 325.22 | 9 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.75 | -3.79 | 325.23 | 9 |
 | CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.87 | 37.09 | 325.23 | 9 |
@@ -499,10 +499,10 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.053133 | 262.51 | 293.20 | 8 |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.122475 | 283.54 | 293.22 | 8 |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.282311 | 338.09 | 293.21 | 8 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.5 | 406.65 | 293.20 | 8 |
+| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.5 | 406.88 | 293.20 | 15 |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.650743 | 449.43 | 293.20 | 8 |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 1 | 538.24 | 293.19 | 8 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 1.5 | 650.78 | 293.18 | 9 |
+| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 1.5 | 651.09 | 293.18 | 16 |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.01 | 266.12 | 303.26 | 15 |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.023051 | 266.96 | 303.29 | 8 |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.053133 | 273.24 | 303.36 | 8 |
@@ -526,7 +526,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.053133 | 299.04 | 324.91 | 8 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.122475 | 319.57 | 325.05 | 9 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.282311 | 371.61 | 325.16 | 8 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.5 | 436.68 | 325.20 | 8 |
+| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.5 | 436.68 | 325.20 | 16 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.650743 | 477.95 | 325.22 | 8 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1 | 563.77 | 325.24 | 11 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1.5 | 673.70 | 325.25 | 17 |
@@ -535,7 +535,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-CLK-min_pulse_width | rise_constraint | 0.053133 | 0.053133 | 91.61 | 222.29 | 11 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.122475 | 0.122475 | 204.22 | 242.75 | 8 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.282311 | 0.282311 | 470.61 | 270.91 | 9 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.53 | 293.20 | 7 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.58 | 293.20 | 7 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.650743 | 0.650743 | 1084.73 | 303.35 | 8 |
 | CLK-CLK-min_pulse_width | rise_constraint | 1 | 1 | 1666.84 | 317.63 | 6 |
 | CLK-CLK-min_pulse_width | rise_constraint | 1.5 | 1.5 | 2500.15 | 324.87 | 3 |
@@ -544,7 +544,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-CLK-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 114.15 | 222.38 | 11 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 204.60 | 242.82 | 8 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.74 | 270.92 | 8 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.46 | 293.15 | 9 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.58 | 293.15 | 7 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.93 | 303.27 | 8 |
 | CLK-CLK-min_pulse_width | fall_constraint | 1 | 1 | 1666.68 | 317.52 | 8 |
 | CLK-CLK-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.15 | 324.75 | 3 |
@@ -553,62 +553,174 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 209.71 | 180.28 | 12 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 256.38 | 212.56 | 14 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.57 | 288.47 | 10 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.59 | 386.75 | 9 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.50 | 386.75 | 9 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.65 | 445.91 | 8 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.71 | 565.06 | 9 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | 707.88 | 5 |
 
-Nominal searches: rounds 29, decks 52, sessions 102, transients 4901, ngspice core 744.3 s of which model loads 370.7 s, 0.076 s a transient after loads. The runs that made these 52 decks spent 102 sessions and 4901 transients, ngspice core 744.3 s of which model loads 370.7 s; this run simulated 4901 of those transients.
+Nominal searches: rounds 29, decks 53, sessions 87, transients 4463, ngspice core 634.4 s of which model loads 311.4 s, 0.072 s a transient after loads. The runs that made these 53 decks spent 101 sessions and 5038 transients, ngspice core 753.5 s of which model loads 365.4 s; this run simulated 4463 of those transients.
 
 - sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 a5fbdd54ed8a8fcedde3c99b684e224c2f642ad6b2cccd36846f1e314d64f56e
 - sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 2806105097a013d09ead984d5ff9a3a8ee958bb7554843d51c68eb983eb0932d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round1.constraint sha256 592ed88c7c8f9695dacf10715b30e8be3400168c18ca5de5b37d1d80519bd3f7
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 2aa0178db4b206f0a8cec236aed5de5e42d9e6c2fb3fe2fce2ca044dbaca0fbf
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round1.constraint sha256 119e3e8781e32e6beab7a9690a3833fdb6811a1625c12319dc248c4342f1f2ff
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 654f165f757282743234570cee7dd4488ad8df1b796ab0eb572deace29d89260
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round2.pulse sha256 93cf65c557bd4f9f97779660a6c86259edeb7530911fd035cbf45832e0dea8ab
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.constraint sha256 acf107a852f76819fffb8f5133fc401c3c8904a910e342cfc85c2e672eae32ea
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 5f03cbe8043fe76fe015b2b60400dfca001c7afe9dc9569e642f5295ebc26bba
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.constraint sha256 5712053eb1767ae3a6da1d1745be7cd66d348c415ad9fa7685be6c06cbda1274
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 d010362fa1b52acb4a62930cb809f6ca259685b634c5ec0138f10f82822013ec
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.constraint sha256 e1763da8bc7f1ab3687245a0388c7d0f3cc4a5dc154f1206f36d0d75a2cd7ee8
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 de768a108f5e742ab4b97c3a233e38b1c4626f19dffeeebf9104118029a511b4
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.constraint sha256 00648c9a3789f15bece198ec0499a023c836772a759bb1831cf635fbc41b972d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 8627102ecfe26355de2549ecc8f84a83ada560d074619369630dc88765e5ab99
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.constraint sha256 330c50e7a192d36bf9d027bdcbe94d5a1e9dc3506d2a084cf85649446bfd2202
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 a1df2574dcc12df228ba896c56f0894d4cc440a11d3bd54e74831a2f460a8b55
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.constraint sha256 7a3b941b8a65ac6e082cafd5025808c03e3713565fc403fc6d9bc9281ae6b38c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 e39ff23570d6804f6ce6b86cfdc3547654941b6d5a78b07397067bb4188c63b5
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.constraint sha256 a00df62a52b0bf4b027949c6d3ca46cc74f8be0aa19987f9c143309bfe91f607
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.constraint sha256 1a4aad6de6fc2d50a04f06a064a5eb42b3a991dafeb607ef1954f61c514bc077
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 dcde065594b15ccbf70bff90465dfb2e99cffdf3417768c030ce3e26bb07b28b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.constraint sha256 1e3ca2bdbf0cf38bb2b517705fe908e7931bcc77fbbd91c8337e1acbeb6c5bf4
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 c971eb1b916c3bf12d35914d0614015657ec94132be2aa3121d75db345b53c18
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.constraint sha256 d18dc61d28a0506a0ec402391c7620222a418c64b348de3937a90e6fceca162d
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 eb5c8a0bc852b60bf1e659fe31cb7e8e56a16d39822cf33077a70b07ce12665e
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.constraint sha256 b1b1d56aedc149afe60b5186b6dc4ed3b022c9e5552fca0ee3c863afa98fc054
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 d9e2c43d4a70a163f1fd4adf543fc0428c88ded227ef461d221ceb2267ade743
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.constraint sha256 2e65a6dc11297f0a610e9dee009c5119436bb0f9bff8f0c3e7405dedd62d409f
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 1eb19e2dbc9ab9ff25a16c7c36424bcd7535cd9cf439b19035172bca13a234cb
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.constraint sha256 fb56e352bc52e7fb30f52c74f50f32359da2033fd2a3b159c9ada9dd69808c85
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 380d59c54fc5bbeabfd13aa55fc7dad6a60314d51516d21f99db548c5fba14c3
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.constraint sha256 2ab40a79b09a4ff30228f6260523542a8105fd8d69cf3f457eb20d451f95acc7
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round9.pulse sha256 01cf8fecc63d4d168b9454eec5e37204338232143be8c0e3564f5d6ac368b8e4
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.constraint sha256 1e22be3e649ba11852031aceed020f4c7c0e3fbfbe0568611c62a5ccca0520ef
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 131741a259bc95746b6d3ed8bef94cf98957b0c3b79911bee60c2c54b9abadf6
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.constraint sha256 fc7f9945aa70476dffafff6f30f8189973accb05df84c167a37348df36004971
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 78cd1c1fbcb85750476331bf661679c7cce6bd9d1135c6dc568f0c5ce571e013
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.constraint sha256 03c959914abcfcfcc73857f69181012758533589d0c482741eabfc2458f6cc96
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.constraint sha256 2a5ee404a4384be66c65284ea8b525470b76b1e192775c0477d9cfd8e94de652
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round14.constraint sha256 fc6fa57d257a0bcf931491f7640f835ae285e364a0189c7c08843ad41c92254d
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.constraint sha256 a818a84bfcf22240959f8fd504a8dc16d84f6122f515ca3965563f121c04a767
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 66e54d0b88ff4fa834dfcc3ece809884eb75773579b1f2203b6c5e58255c60c1
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.constraint sha256 e371f614af5e85ac3b895493d4dbda3ea881d89d8847ec5bd802e65ed3e2337a
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 10b082bf18d6f89a13d5cb63dd0ab67c08d26c5625b1269ae6bef0d09cefa3fb
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.constraint sha256 9acf11256922ff0421411c7a0ea66ec45fd05046eeabe7dc1e5345a23a61b015
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.pulse sha256 0315468b3057bb54344a57cd9a724b338be3f8acb1d82d245f2af86439b39cb1
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.constraint sha256 a59788e8f99bae429e204f359f57c2a9aed994e06a239df8571ad609c2e8436f
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round14.constraint sha256 d4eb04d3cf2c4a776425444e80f008ad4789e493a91dd0d58c78e5dccc64379b
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round14.pulse sha256 54e1bbb8d40e5a9b3a0fe8b2348b34bf091393028ace979da1a5ad29fc95d69c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 80a86a56b6fbc2bc2eb512dea25bfda785c29d871e9de047ecdea1311977c559
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 9626c59e9c2e0383c1704d8bbb4af42076c2ac1c69d9af7ea85996372a94948f
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round16.constraint sha256 357d3be79fa814b385763745e46ff37be419b3768246bb7faf8af33f44bb8050
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 cf2b4b014cef7ad6d78e5b168867f8aee9ea5846c66ca2c05df70cd20a92f5b5
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.pulse sha256 394d72913da31d615d52eae90f82e1dc76abd2df128c11da6cb3e986f475bcb1
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 57d3619e378b81f4e8e5828e5ab5421345c8b67c3419854b24a36df9c40fb2ac
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.pulse sha256 410da090327ad8d89e3f40d453c988d84007c71c3dfa6309ca0ff859731fae4c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.constraint sha256 77738891b7b6ba05f1210067360e7df70f8fc58ae049483154afb3db6b683fd9
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.pulse sha256 ddda3a10ab32086c3736f4d28a3f27ced22c0d4104af245a31564e57a06bab2a
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.constraint sha256 484e524f1af3aaedb2959b9fed029fc374f901f4f3f9ad6458c9176a92b14e8d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.pulse sha256 0659d359ab0b5ed8562085559a3899b662dabf7478d47e957eb24d6cfe75a5a5
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.constraint sha256 afa130e93eb61d6e0f171166798e5c89b9fefe39150f8a43ff945a37e12ed804
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.pulse sha256 53cebe1da379cc931981786a1bdf8bee9c24ea089fdc67ef677507a83a87fc20
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.constraint sha256 0362bba92494187877678eb55d33c5dbb4edca6b0bc9630ec0e9aefd0b329647
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.pulse sha256 6b0acf8f93b412cb3e29d800dd430bc33423d625f5b197df726a07546103eb86
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.constraint sha256 da9f5586e444b78af0e6fab932289a37e1540aec7c8e810a0f03d9394e89be7a
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.pulse sha256 7f54a4a78cb59911ae99750a0d7523719066b8f8bf941dfe129cde421c62d4ab
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.constraint sha256 2e0375ea798a77e382a6450d8c063c808e8b4df9fe7058f7139ee9646f7191fd
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.pulse sha256 b01f978d734f1743c3e2424fabf197f801ca006e5f1ad4bdb609e92b6c5ce861
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.constraint sha256 4a11a6321ae5d14689ef397367567307b02b093cd38313697bb50adc1b286dd6
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.pulse sha256 bac46a5afcad703187a8f6f979cbe284215a5dc1fbc9b36c9ab162e3c26b0e63
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.constraint sha256 840364b20178b8eb084794eb745223190ac9d7fbd893486ee8036e9c2c2977b5
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.pulse sha256 d90dde18955d6ebea79ed6646b058ae6b6e9a64a18b36e4ae06af6f7e6296513
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round11.pulse sha256 dbc1c4a92b7b3489ecdfb0dd630b20ec8fb3e0e96ac770c2ef42efffba084c22
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 5a1a4ecfd94a27b63d28096bfa8ca2eb19596b65a9ab6b092c7ad1d8de514d7c
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.pulse sha256 f5cefe39a4c51e412366ca4c05814c50eef3e34c06d0423bae4b4fab9dabe826
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 4013988886ce0ce7c3080f06f95002bda6fcc07614fc81456ecaf4bef7b45d3e
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.pulse sha256 968b55bfb0f57f78543dd0bbce33012b8f8cfbd22d7ac8e05f7e2850f6f0dfb6
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.constraint sha256 7e2747d12b7774b4aba1d01e5340872bb0c9c828a8ca614955bebb0fae04e41b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.pulse sha256 5297955f31995b943cd7b012b4db5e9244fbdcb99996ad70e0a858f45449645d
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.constraint sha256 2198f1ed7a631a89778b12b08aa9b4e4b25dc3c59ad500ace4bccb4acf19cd2d
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.pulse sha256 2a80efa38dfe5e6d0c8988a7c6e81781b166a0d06e0cfd472b42134aeffe19ed
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.constraint sha256 4029304ec0576942d822fb07516e678149ca551ae54e2f3815e6ae84ccc332aa
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.pulse sha256 2cf00aba3ed0b767d631695e2cd3d7b9516cbc1c2a3f539ab00da43adef58ca6
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.constraint sha256 970f9830d6cf15c9124ea9c854003e3c61e21f6ada45532b794cc71708dcf91a
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.pulse sha256 049264bfa6c46167537fd2dc1b56e6fdfab6fb0a4b0e440bfb9e6e8e8625c050
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.constraint sha256 5de7c6154041aee8d5b3a41c49e29647872c19b55fc608ed8d90c14353c24b5f
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.pulse sha256 b135491fa9ce21e175e2bf60fa0b526ad97876e071a4667905c5ba31b7873d07
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.constraint sha256 0d3bc9bd4fc7c813dcf8ac76ff72128508735a45441ca9834419c13cd4e4c3a8
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.pulse sha256 a1ae541560cb6d30020b0400cd56ba9ae627b652ea6c5032c64314e8e5aa53f5
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.constraint sha256 58d6c888fe98818048212edf1969da898a47f4079cff65d8e306b2fe9264f007
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.pulse sha256 8e8a41f9527aca7ed5bc7ea5c828e2a7664ad990c70d8ec50c4a544f15b5e58b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.constraint sha256 b21557575f57ffacc7f507674eaaa9492a9b16f7771fc2d079081e9e72b43954
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.pulse sha256 b603c68c5142dd32de72b8ecaa7425af9059406b79c6ec71ecb87deecbe7a663
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round11.pulse sha256 862792b2b8c0f65ae7fb72b7dd9bb19b39c0100f6334d1b72673a94405644c25
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round12.pulse sha256 d97d4635ba1cac724c97da220fdd14c9d9c0b76bc5e71623b793622c27c4eefb
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round13.pulse sha256 562b6b934e663a324af158c1499ce83a6198f545ea12b97e7b7115af5c9ea6f8
+
+## Local sigma
+
+400 samples a point on the `tt_mm` models. Each sample measures its own settled delay, and its search is placed on the pushout curve of the point's nominal search. Mean shift is the sample mean less the nominal value, both passing ends of brackets of up to 0.5 ps, so it reads to about half that; sigma is the sample standard deviation with n - 1; mean steps are transients a sample, the settled one included.
+
+| arc | table | related (ns) | constrained (ns) | nominal (ps) | mean shift (ps) | sigma (ps) | mean steps | most steps |
+|---|---|---|---|---|---|---|---|---|
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.01 | 38.06 | +0.344 | 3.264 | 4.26 | 7 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.5 | 123.66 | +0.226 | 27.991 | 5.43 | 15 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 1.5 | 152.38 | +0.431 | 77.322 | 6.55 | 15 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.01 | 10.48 | -0.305 | 25.693 | 6.30 | 12 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.5 | 78.66 | -0.411 | 38.834 | 6.45 | 15 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 1.5 | 93.20 | +0.165 | 82.439 | 7.03 | 14 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.01 | 43.92 | -2.066 | 68.929 | 8.23 | 16 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.5 | 106.76 | -2.080 | 75.850 | 8.19 | 17 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 1.5 | 116.66 | -1.155 | 106.222 | 8.95 | 19 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.01 | 82.51 | +0.653 | 5.733 | 4.28 | 7 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.5 | 287.65 | +1.364 | 10.060 | 4.86 | 8 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 1.5 | 551.40 | +4.853 | 27.284 | 5.57 | 10 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.01 | 16.40 | -0.651 | 26.641 | 8.71 | 20 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.5 | 218.19 | +0.160 | 27.970 | 6.12 | 14 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 1.5 | 485.25 | +3.904 | 36.609 | 5.75 | 12 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.01 | 6.42 | -2.851 | 72.188 | 9.09 | 17 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.5 | 205.65 | -1.847 | 72.627 | 9.21 | 22 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 1.5 | 473.06 | +1.559 | 76.012 | 8.22 | 23 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.01 | -21.11 | +0.132 | 2.149 | 4.42 | 9 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.5 | -93.29 | +1.307 | 25.927 | 6.14 | 12 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 1.5 | -98.66 | +2.928 | 71.380 | 6.82 | 13 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.01 | -5.11 | -0.384 | 24.086 | 7.13 | 13 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -66.95 | +0.770 | 35.778 | 7.19 | 13 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -71.32 | +2.217 | 75.755 | 8.63 | 19 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.01 | -44.60 | -1.400 | 65.053 | 8.95 | 15 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -104.14 | -0.053 | 70.650 | 8.93 | 15 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -108.33 | +1.446 | 97.588 | 8.89 | 17 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.01 | -39.45 | +0.051 | 2.821 | 4.26 | 6 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.5 | -227.16 | -0.758 | 8.565 | 4.42 | 8 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 1.5 | -447.00 | -4.454 | 25.928 | 4.83 | 14 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.01 | 25.54 | -0.576 | 24.108 | 5.04 | 13 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.5 | -165.75 | -1.489 | 25.109 | 4.97 | 14 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 1.5 | -409.12 | -4.778 | 33.554 | 5.29 | 14 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.01 | 36.15 | -1.065 | 64.694 | 6.54 | 19 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.5 | -152.27 | -1.705 | 63.544 | 5.95 | 13 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 1.5 | -398.07 | -4.817 | 64.730 | 6.25 | 17 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.01 | -99.73 | +0.090 | 3.938 | 4.18 | 5 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.5 | 70.70 | -0.966 | 26.159 | 4.61 | 7 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 1.5 | 485.85 | -2.191 | 77.300 | 4.92 | 7 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.01 | -195.17 | +0.659 | 31.353 | 4.67 | 8 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.5 | -46.35 | +0.298 | 45.750 | 4.60 | 7 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 1.5 | 314.17 | -0.370 | 96.071 | 4.81 | 7 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.01 | -229.07 | +1.494 | 85.240 | 5.36 | 10 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.5 | -87.95 | +2.506 | 102.076 | 4.89 | 8 |
+| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 1.5 | 253.20 | +6.004 | 158.445 | 4.75 | 6 |
+| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.01 | 171.41 | -0.132 | 6.384 | 6.83 | 16 |
+| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.5 | 327.17 | +0.233 | 10.421 | 9.79 | 19 |
+| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 1.5 | 580.79 | +0.993 | 29.339 | 12.84 | 21 |
+| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.01 | 255.39 | +0.409 | 27.477 | 6.91 | 19 |
+| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.5 | 406.88 | +0.385 | 29.028 | 9.11 | 20 |
+| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 1.5 | 651.09 | +1.157 | 41.025 | 12.96 | 21 |
+| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.01 | 291.92 | +2.112 | 74.200 | 6.84 | 21 |
+| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.5 | 436.68 | +2.249 | 74.756 | 9.75 | 21 |
+| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1.5 | 673.70 | +3.142 | 80.825 | 13.18 | 22 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.01 | 0.01 | 91.39 | +1.089 | 6.044 | 5.10 | 9 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.58 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 1.5 | 1.5 | 2500.15 | -0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.01 | 0.01 | 96.13 | +0.268 | 3.183 | 4.30 | 7 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.58 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.15 | -0.000 | 0.000 | 3.00 | 3 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.01 | 0.01 | 186.74 | +0.026 | 6.638 | 10.00 | 10 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.50 | -0.000 | 0.000 | 3.00 | 3 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | -0.000 | 0.000 | 3.00 | 3 |
+
+Monte Carlo searches: rounds 22, decks 32, sessions 150, transients 141291, ngspice core 15325.2 s of which model loads 625.0 s, 0.104 s a transient after loads. The runs that made these 32 decks spent 158 sessions and 166491 transients, ngspice core 18930.6 s of which model loads 653.9 s; this run simulated 141291 of those transients.
+
+- CLK-D-setup_rising: seeds 100810000 to 100810399
+- CLK-D-hold_rising: seeds 101210000 to 101210399
+- CLK-RESET_B-recovery_rising: seeds 101610000 to 101610399
+- CLK-RESET_B-removal_rising: seeds 102010000 to 102010399
+- CLK-CLK-min_pulse_width: seeds 102410000 to 102410399
+- RESET_B-RESET_B-min_pulse_width: seeds 102810000 to 102810399
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.constraint sha256 f5aad506c64ec3e885ef69b8db746f8e17f5209b698284c24b400054acc3a6c3
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.pulse sha256 4609c364b6dbb878aaeb93e2ac2245e8e9f1e2fd7274476a512f0fbe71953027
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.constraint sha256 8838e8e06b15cd689f66f038cebb604be0d2fedb3cd268c9d9d54d26e255f189
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.pulse sha256 b1882ee1c80e8f5bac2401979b47e83ed4fa42845be07bf727a54efd0b59f447
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.constraint sha256 db1960f466104e7e99e12efe82411de1f721b55bd39e72d1df4f68f54b8755eb
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.pulse sha256 d08751e2727c98d73ef9cff9428d92bb74f3f7a97fefb9c2837999722533fa09
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.constraint sha256 a679827b98113891e0cfdd1c5097192c31035a2e6f476a0716080ca3b2b94af1
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.pulse sha256 8ce1e9527250541793df691065a9bb17b80ba7c2d6248f2163cfde267486eea9
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.constraint sha256 02ced359fff41b0a6c61d7c8d5a5aa59db8e02a63d8853853381b913999c812f
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.pulse sha256 f1b8c0a60ed3f28f18aae389305efc221a1f4b6d03ca849fc33e5ae0f784642a
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.constraint sha256 027d3c390b9143c96197a647db8e881f128e7f3728fd0c52035a44295b1499ef
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.pulse sha256 67e7247a037c46dae60f5f8693618a8aba9c535e32395fccfdfb36b011b805c2
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.constraint sha256 2dfcadd3136f28b586374153cfcabac3a8ecdae9ea73f7c6a224acd8def205b1
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.pulse sha256 409254f1c391dcdfa4dbdb0b3559a83c3092d9184a4f9f60ffb59a16b75c1219
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.constraint sha256 6b0686fc6f8d707ef71cf8650c55a5a533bc51155bbc4fa15bed09304a1d3f52
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.pulse sha256 4d7bccac5c3b5ca3e7ec66bfc8f71df04534f1ae24f89488d82bb214882fbeb7
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.constraint sha256 e4ee2b56521ca7cbdcd32b59c8bc0a85d2c6b96811945b5cd4710209da3d6c01
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.pulse sha256 4351998cbc961b93f795bcb10803fc32f6a7b3daa4a197c20eb7611c3367d5cc
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.constraint sha256 9b899035d37feed67890176cde6e6064c18464f04452698e577cf0fc8b09e346
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.constraint sha256 6ceb878cae84bdfeb249819c81f59c9be56b2ddfc65101eeaa68b13ddefd0cb0
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.constraint sha256 965162e4268458fb1a4d7734a9988c8f513801c3b5baf26b2f7a43284e991835
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.constraint sha256 cdd403ae989b03a11deef89bf4bf730db7d4cfc719788efa214e1c980ad290da
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round13.constraint sha256 26be3ecca8509f605e0f51a628c875ca3c5ea4228a7611a77d3fc1d69653ea18
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round14.constraint sha256 93bf493e697555b8c216daa1a844f711409e34fd455b8e739a90587f8b95b6a6
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round15.constraint sha256 8eda9ce103af6cdd522f64772cbb0eb099c03ccf657473a53eabddd59dbb2e36
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round16.constraint sha256 fcaae68e185358e569a4f195b5b3924975620267ef03499280f98ee731c2879c
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round17.constraint sha256 cd8aadacf165c7bb346c8fca7022eafe070b97440970804e547f5b9ba3db67de
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round18.constraint sha256 63d9b71091315a01f84912367e51576c88069e40e5122c77b4cd9b7ae8ef3cca
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round19.constraint sha256 057b76afe4d5802424eac0a5ce07b2ffdd16f22a431ba4ff2feece011a2d52e5
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round20.constraint sha256 6313aa0618ec163a95f0cae0901956ca83e781baafa7d2358f9988525b0d88f4
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round21.constraint sha256 83788c1db6f0e32e886901cf2ae6a8eff3826b75b59e67b8dbe79bd86dac2c79
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round22.constraint sha256 4ba62c28f83569e91a1e4d4c6bc15a817f2c74f6f86b46595932449b51660636

@@ -2,7 +2,7 @@
 
 Written by ogsigma 0.1.0 from `ogsigma off-grid`. Each row is a direct nominal search at a point between the grid's entries on both axes, against the written table's interpolation there; the bound is 5% or 2 ps, whichever is larger.
 
-Library liberty/ogsigma_hd__tt_025C_1v80.lib (sha256 c71122ba502f59ce58b676cdb0e29de84617513ec42a029c023961eb207152c5).
+Library liberty/ogsigma_hd__tt_025C_1v80.lib (sha256 311cec284160855c29f232009531ad56c4aa352b84950395eaf3bbab42248294).
 
 | arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|
@@ -48,4 +48,4 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (sha256 c71122ba502f59ce58b676cdb0e
 
 Worst of the written tables: CLK-RESET_B-recovery_rising rise_constraint at (0.25 ns, 0.25 ns), +2.54 ps against a bound of 5.03 ps. 0 of 39 comparisons miss.
 
-Searches: 18 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 29 decks spent 29 sessions and 528 transients, ngspice core 150.3 s of which model loads 98.7 s; this run simulated 528 of those transients.
+Searches: 18 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 29 decks spent 29 sessions and 528 transients, ngspice core 150.3 s of which model loads 98.7 s; this run simulated 0 of those transients.
