@@ -136,7 +136,9 @@ Second reading
      - high
      - Each sample's settled delay is measured after ``reset`` with early
        data, and the limit applies to it. Recovery and latch setup likewise.
-     - Not built (``plan:review:S1``).
+     - Built for the flip-flop rules: ``each_sample_is_judged_against_its_own_settled_delay``
+       in ``src/search.rs``; the settled transient of every sample in the
+       run records (``reports/constraints_tt.md``, Local sigma).
    * - S2
      - A clock-gate setup or a minimum pulse width passes with an output that
        resolves late near the metastable point.
@@ -214,8 +216,8 @@ searches under A4.
        the budget does not hold.
      - low
      - Add them to the constraint LVF rows.
-     - Fixed in the plan's restated budget. Not built
-       (``plan:review:S1``).
+     - Fixed in the plan's restated budget; the settled transients are in
+       the constraint sigma's costs (``reports/constraints_tt.md``).
 
 Review of the cost amendment
 ----------------------------
@@ -397,7 +399,11 @@ change, who worked by reading and by hand calculation.
        interpolation, and a check point at (0.8 ns, 0.8 ns) would not see it.
      - medium
      - A 4 by 4 sigma subset and a check point below 0.3 ns.
-     - *Not built*: ``plan:review:R3``, with the library's constraint sigma.
+     - Built as a 3 by 3 subset, the kit's 0.01 ns, 0.5 ns and 1.5 ns on
+       both axes (``[constraint.library]`` in ``statistics.toml``), with the
+       sigma check at (0.25 ns, 1.0 ns) on every constraint table; the
+       check's result is in ``reports/sigma_check.md``. A 4 by 4 subset was
+       not built.
    * - R4
      - The far corner of a table, a sigma point, was a second-wave search
        whose steps cluster within about 1 ps of its limit, so a sample's

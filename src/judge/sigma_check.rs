@@ -160,10 +160,14 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
     let checker = Checker::new(&setting, &nominal.windows, constraint::storage(cell)?);
     let mut points = Vec::new();
     let mut tables = Vec::new();
-    // every arc the library searches, whether or not its sigma tables are
-    // written yet, so that the Monte Carlo runs can go ahead of the library
+    // every arc whose sigma the library takes, whether or not its sigma
+    // tables are written yet, so that the Monte Carlo runs can go ahead of
+    // the library
     for (arc_index, arc) in cell.arcs.iter().enumerate() {
         if !statistics.constraint.writes(crate::montecarlo::CheckSet::Library, &cell.name, &arc.label(), &arc.timing_type) {
+            continue;
+        }
+        if !statistics.constraint.library.timing_types.contains(&arc.timing_type) {
             continue;
         }
         for (check_index, check) in arc.checks.iter().enumerate() {
