@@ -281,8 +281,8 @@ variables that are read. Constraint sigma
 (``ocv_sigma_rise_constraint``, ``ocv_sigma_fall_constraint``,
 ``sigma_type : "early_and_late"``) lies on the kit's own transitions of
 each table, 0.01 ns, 0.5 ns and 1.5 ns on both axes (``[constraint.library]``
-in ``statistics.toml``, 400 samples a point), a 3 by 3 table and 3 points a
-pulse width. The corners alone were the first plan; design review R3 found
+in ``statistics.toml``, 400 samples a point), a 3 by 3 table of setup, hold,
+recovery and removal; pulse widths have no sigma in the library (Costs). The corners alone were the first plan; design review R3 found
 that a sigma which grows with the transition in quadrature would be
 interpolated 21% to 31% high between them below 0.3 ns, so the kit's middle
 point comes in, at 2.1 times the corners' cost. The CI slice takes sigma of
@@ -367,11 +367,15 @@ time on 8 workers, its delay sigma 20000 transients in 6461.6 s of core time;
 an earlier build of the same day on 7 workers, whose searches waited for
 the delay decks and ran each wave's settled transients apart, took 1706.5 s
 and 947.1 s to 1006.9 s of core time a corner on its searches.
-The Monte Carlo searches of ``make search-cost`` took 5.54 transients a
-sample (above), so the library's constraint sigma at 400 samples on the 30
-sigma points of dfrtp_2 would take about 3 core-hours at the 0.15 s a
-transient that those runs spent with their model loads, and the sigma check of
-every constraint table at 1600 samples about 3.5. Neither is in the library
-yet (``plan:lvf:constraints``, ``plan:sigma-check:constraints``). ``make
-sigma-check`` compares constraint sigma tables as soon as the library has
-them, one point a table at 1600 samples of the check family.
+The library's constraint sigma at 400 samples on the 63 points of the kit's
+transitions (the same ``make lib`` at 8 workers on a clone of 4c2bd51, from
+the cache of the build above) took 141291 transients, 5.61 a sample with the
+settled ones, and 15325.2 s of core time of which 625.0 s were model loads;
+the tt fragment's wall time was 2372.7 s. ``make sigma-check`` then searched
+one point a table, (0.25 ns, 1.0 ns), at 1600 samples of the check family in
+32.6 min of wall time on 8 workers. Setup, hold, recovery and removal passed
+all 12 of their rows. The three pulse widths missed at 0.25 ns, where the
+width is held by the rule that a pulse reaches the rail and its sigma drops
+to nothing between the kit's points (CLK high 3.084 ps interpolated against
+0.000 ps checked, against a bound of 1 ps), so pulse-width sigma is left out
+of the library (``plan:lvf:pulse-width-sigma``).

@@ -269,9 +269,10 @@ here.
        sampling alone in about 27% of builds.
      - high
      - 400 library samples and 1600 check samples.
-     - The sample counts of ``statistics.toml`` and ``make sigma-check`` for
-       the delay arcs; the constraint tables wait for their library sigma
-       (``plan:sigma-check:constraints``).
+     - The sample counts of ``statistics.toml`` and ``make sigma-check``,
+       for the delay arcs and, since 2026-12-23, for setup, hold, recovery
+       and removal (``reports/sigma_check.md``); pulse-width sigma is left
+       out (``plan:lvf:pulse-width-sigma``).
    * - M5
      - Packing several arrivals into one transient makes seven halving
        arrivals into twelve and saves no simulated time.

@@ -535,7 +535,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-CLK-min_pulse_width | rise_constraint | 0.053133 | 0.053133 | 91.61 | 222.29 | 11 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.122475 | 0.122475 | 204.22 | 242.75 | 8 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.282311 | 0.282311 | 470.61 | 270.91 | 9 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.58 | 293.20 | 7 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.53 | 293.20 | 7 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.650743 | 0.650743 | 1084.73 | 303.35 | 8 |
 | CLK-CLK-min_pulse_width | rise_constraint | 1 | 1 | 1666.84 | 317.63 | 6 |
 | CLK-CLK-min_pulse_width | rise_constraint | 1.5 | 1.5 | 2500.15 | 324.87 | 3 |
@@ -544,7 +544,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-CLK-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 114.15 | 222.38 | 11 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 204.60 | 242.82 | 8 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.74 | 270.92 | 8 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.58 | 293.15 | 7 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.46 | 293.15 | 9 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.93 | 303.27 | 8 |
 | CLK-CLK-min_pulse_width | fall_constraint | 1 | 1 | 1666.68 | 317.52 | 8 |
 | CLK-CLK-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.15 | 324.75 | 3 |
@@ -553,12 +553,12 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 209.71 | 180.28 | 12 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 256.38 | 212.56 | 14 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.57 | 288.47 | 10 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.50 | 386.75 | 9 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.59 | 386.75 | 9 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.65 | 445.91 | 8 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.71 | 565.06 | 9 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | 707.88 | 5 |
 
-Nominal searches: rounds 29, decks 53, sessions 87, transients 4463, ngspice core 634.4 s of which model loads 311.4 s, 0.072 s a transient after loads. The runs that made these 53 decks spent 101 sessions and 5038 transients, ngspice core 753.5 s of which model loads 365.4 s; this run simulated 4463 of those transients.
+Nominal searches: rounds 29, decks 52, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 52 decks spent 100 sessions and 5040 transients, ngspice core 751.1 s of which model loads 362.8 s; this run simulated 0 of those transients.
 
 - sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 a5fbdd54ed8a8fcedde3c99b684e224c2f642ad6b2cccd36846f1e314d64f56e
 - sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 2806105097a013d09ead984d5ff9a3a8ee958bb7554843d51c68eb983eb0932d
@@ -566,51 +566,50 @@ Nominal searches: rounds 29, decks 53, sessions 87, transients 4463, ngspice cor
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 654f165f757282743234570cee7dd4488ad8df1b796ab0eb572deace29d89260
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round2.pulse sha256 93cf65c557bd4f9f97779660a6c86259edeb7530911fd035cbf45832e0dea8ab
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round3.constraint sha256 1a4aad6de6fc2d50a04f06a064a5eb42b3a991dafeb607ef1954f61c514bc077
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 dcde065594b15ccbf70bff90465dfb2e99cffdf3417768c030ce3e26bb07b28b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 5f03cbe8043fe76fe015b2b60400dfca001c7afe9dc9569e642f5295ebc26bba
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round4.constraint sha256 1e3ca2bdbf0cf38bb2b517705fe908e7931bcc77fbbd91c8337e1acbeb6c5bf4
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 c971eb1b916c3bf12d35914d0614015657ec94132be2aa3121d75db345b53c18
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 d010362fa1b52acb4a62930cb809f6ca259685b634c5ec0138f10f82822013ec
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round5.constraint sha256 d18dc61d28a0506a0ec402391c7620222a418c64b348de3937a90e6fceca162d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 eb5c8a0bc852b60bf1e659fe31cb7e8e56a16d39822cf33077a70b07ce12665e
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 de768a108f5e742ab4b97c3a233e38b1c4626f19dffeeebf9104118029a511b4
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round6.constraint sha256 b1b1d56aedc149afe60b5186b6dc4ed3b022c9e5552fca0ee3c863afa98fc054
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 d9e2c43d4a70a163f1fd4adf543fc0428c88ded227ef461d221ceb2267ade743
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 8627102ecfe26355de2549ecc8f84a83ada560d074619369630dc88765e5ab99
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round7.constraint sha256 2e65a6dc11297f0a610e9dee009c5119436bb0f9bff8f0c3e7405dedd62d409f
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 1eb19e2dbc9ab9ff25a16c7c36424bcd7535cd9cf439b19035172bca13a234cb
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 a1df2574dcc12df228ba896c56f0894d4cc440a11d3bd54e74831a2f460a8b55
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round8.constraint sha256 fb56e352bc52e7fb30f52c74f50f32359da2033fd2a3b159c9ada9dd69808c85
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 380d59c54fc5bbeabfd13aa55fc7dad6a60314d51516d21f99db548c5fba14c3
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 e39ff23570d6804f6ce6b86cfdc3547654941b6d5a78b07397067bb4188c63b5
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round9.constraint sha256 2ab40a79b09a4ff30228f6260523542a8105fd8d69cf3f457eb20d451f95acc7
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round9.pulse sha256 01cf8fecc63d4d168b9454eec5e37204338232143be8c0e3564f5d6ac368b8e4
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round10.constraint sha256 a818a84bfcf22240959f8fd504a8dc16d84f6122f515ca3965563f121c04a767
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 66e54d0b88ff4fa834dfcc3ece809884eb75773579b1f2203b6c5e58255c60c1
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 131741a259bc95746b6d3ed8bef94cf98957b0c3b79911bee60c2c54b9abadf6
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round11.constraint sha256 e371f614af5e85ac3b895493d4dbda3ea881d89d8847ec5bd802e65ed3e2337a
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 10b082bf18d6f89a13d5cb63dd0ab67c08d26c5625b1269ae6bef0d09cefa3fb
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 78cd1c1fbcb85750476331bf661679c7cce6bd9d1135c6dc568f0c5ce571e013
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round12.constraint sha256 9acf11256922ff0421411c7a0ea66ec45fd05046eeabe7dc1e5345a23a61b015
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.pulse sha256 0315468b3057bb54344a57cd9a724b338be3f8acb1d82d245f2af86439b39cb1
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round13.constraint sha256 a59788e8f99bae429e204f359f57c2a9aed994e06a239df8571ad609c2e8436f
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round14.constraint sha256 d4eb04d3cf2c4a776425444e80f008ad4789e493a91dd0d58c78e5dccc64379b
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round14.pulse sha256 54e1bbb8d40e5a9b3a0fe8b2348b34bf091393028ace979da1a5ad29fc95d69c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 9626c59e9c2e0383c1704d8bbb4af42076c2ac1c69d9af7ea85996372a94948f
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round16.constraint sha256 357d3be79fa814b385763745e46ff37be419b3768246bb7faf8af33f44bb8050
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 5a1a4ecfd94a27b63d28096bfa8ca2eb19596b65a9ab6b092c7ad1d8de514d7c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.pulse sha256 f5cefe39a4c51e412366ca4c05814c50eef3e34c06d0423bae4b4fab9dabe826
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.pulse sha256 394d72913da31d615d52eae90f82e1dc76abd2df128c11da6cb3e986f475bcb1
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 4013988886ce0ce7c3080f06f95002bda6fcc07614fc81456ecaf4bef7b45d3e
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.pulse sha256 968b55bfb0f57f78543dd0bbce33012b8f8cfbd22d7ac8e05f7e2850f6f0dfb6
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.pulse sha256 410da090327ad8d89e3f40d453c988d84007c71c3dfa6309ca0ff859731fae4c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.constraint sha256 7e2747d12b7774b4aba1d01e5340872bb0c9c828a8ca614955bebb0fae04e41b
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.pulse sha256 5297955f31995b943cd7b012b4db5e9244fbdcb99996ad70e0a858f45449645d
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.pulse sha256 ddda3a10ab32086c3736f4d28a3f27ced22c0d4104af245a31564e57a06bab2a
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.constraint sha256 2198f1ed7a631a89778b12b08aa9b4e4b25dc3c59ad500ace4bccb4acf19cd2d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.pulse sha256 2a80efa38dfe5e6d0c8988a7c6e81781b166a0d06e0cfd472b42134aeffe19ed
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.pulse sha256 0659d359ab0b5ed8562085559a3899b662dabf7478d47e957eb24d6cfe75a5a5
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.constraint sha256 4029304ec0576942d822fb07516e678149ca551ae54e2f3815e6ae84ccc332aa
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.pulse sha256 2cf00aba3ed0b767d631695e2cd3d7b9516cbc1c2a3f539ab00da43adef58ca6
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.pulse sha256 53cebe1da379cc931981786a1bdf8bee9c24ea089fdc67ef677507a83a87fc20
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.constraint sha256 970f9830d6cf15c9124ea9c854003e3c61e21f6ada45532b794cc71708dcf91a
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.pulse sha256 049264bfa6c46167537fd2dc1b56e6fdfab6fb0a4b0e440bfb9e6e8e8625c050
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.pulse sha256 6b0acf8f93b412cb3e29d800dd430bc33423d625f5b197df726a07546103eb86
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.constraint sha256 5de7c6154041aee8d5b3a41c49e29647872c19b55fc608ed8d90c14353c24b5f
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.pulse sha256 b135491fa9ce21e175e2bf60fa0b526ad97876e071a4667905c5ba31b7873d07
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.pulse sha256 7f54a4a78cb59911ae99750a0d7523719066b8f8bf941dfe129cde421c62d4ab
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.constraint sha256 0d3bc9bd4fc7c813dcf8ac76ff72128508735a45441ca9834419c13cd4e4c3a8
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.pulse sha256 a1ae541560cb6d30020b0400cd56ba9ae627b652ea6c5032c64314e8e5aa53f5
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.pulse sha256 b01f978d734f1743c3e2424fabf197f801ca006e5f1ad4bdb609e92b6c5ce861
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.constraint sha256 58d6c888fe98818048212edf1969da898a47f4079cff65d8e306b2fe9264f007
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.pulse sha256 8e8a41f9527aca7ed5bc7ea5c828e2a7664ad990c70d8ec50c4a544f15b5e58b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.pulse sha256 bac46a5afcad703187a8f6f979cbe284215a5dc1fbc9b36c9ab162e3c26b0e63
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.constraint sha256 b21557575f57ffacc7f507674eaaa9492a9b16f7771fc2d079081e9e72b43954
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.pulse sha256 b603c68c5142dd32de72b8ecaa7425af9059406b79c6ec71ecb87deecbe7a663
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round11.pulse sha256 862792b2b8c0f65ae7fb72b7dd9bb19b39c0100f6334d1b72673a94405644c25
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.pulse sha256 d90dde18955d6ebea79ed6646b058ae6b6e9a64a18b36e4ae06af6f7e6296513
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round11.pulse sha256 dbc1c4a92b7b3489ecdfb0dd630b20ec8fb3e0e96ac770c2ef42efffba084c22
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round12.pulse sha256 d97d4635ba1cac724c97da220fdd14c9d9c0b76bc5e71623b793622c27c4eefb
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round13.pulse sha256 562b6b934e663a324af158c1499ce83a6198f545ea12b97e7b7115af5c9ea6f8
 
@@ -674,42 +673,22 @@ Nominal searches: rounds 29, decks 53, sessions 87, transients 4463, ngspice cor
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.01 | 291.92 | +2.112 | 74.200 | 6.84 | 21 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.5 | 436.68 | +2.249 | 74.756 | 9.75 | 21 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1.5 | 673.70 | +3.142 | 80.825 | 13.18 | 22 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.01 | 0.01 | 91.39 | +1.089 | 6.044 | 5.10 | 9 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.58 | +0.000 | 0.000 | 3.00 | 3 |
-| CLK-CLK-min_pulse_width | rise_constraint | 1.5 | 1.5 | 2500.15 | -0.000 | 0.000 | 3.00 | 3 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.01 | 0.01 | 96.13 | +0.268 | 3.183 | 4.30 | 7 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.58 | +0.000 | 0.000 | 3.00 | 3 |
-| CLK-CLK-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.15 | -0.000 | 0.000 | 3.00 | 3 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.01 | 0.01 | 186.74 | +0.026 | 6.638 | 10.00 | 10 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.50 | -0.000 | 0.000 | 3.00 | 3 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | -0.000 | 0.000 | 3.00 | 3 |
 
-Monte Carlo searches: rounds 22, decks 32, sessions 150, transients 141291, ngspice core 15325.2 s of which model loads 625.0 s, 0.104 s a transient after loads. The runs that made these 32 decks spent 158 sessions and 166491 transients, ngspice core 18930.6 s of which model loads 653.9 s; this run simulated 141291 of those transients.
+Monte Carlo searches: rounds 22, decks 23, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 23 decks spent 147 sessions and 150091 transients, ngspice core 17032.3 s of which model loads 610.8 s; this run simulated 0 of those transients.
 
 - CLK-D-setup_rising: seeds 100810000 to 100810399
 - CLK-D-hold_rising: seeds 101210000 to 101210399
 - CLK-RESET_B-recovery_rising: seeds 101610000 to 101610399
 - CLK-RESET_B-removal_rising: seeds 102010000 to 102010399
-- CLK-CLK-min_pulse_width: seeds 102410000 to 102410399
-- RESET_B-RESET_B-min_pulse_width: seeds 102810000 to 102810399
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.constraint sha256 f5aad506c64ec3e885ef69b8db746f8e17f5209b698284c24b400054acc3a6c3
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.pulse sha256 4609c364b6dbb878aaeb93e2ac2245e8e9f1e2fd7274476a512f0fbe71953027
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.constraint sha256 8838e8e06b15cd689f66f038cebb604be0d2fedb3cd268c9d9d54d26e255f189
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.pulse sha256 b1882ee1c80e8f5bac2401979b47e83ed4fa42845be07bf727a54efd0b59f447
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.constraint sha256 db1960f466104e7e99e12efe82411de1f721b55bd39e72d1df4f68f54b8755eb
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.pulse sha256 d08751e2727c98d73ef9cff9428d92bb74f3f7a97fefb9c2837999722533fa09
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.constraint sha256 a679827b98113891e0cfdd1c5097192c31035a2e6f476a0716080ca3b2b94af1
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.pulse sha256 8ce1e9527250541793df691065a9bb17b80ba7c2d6248f2163cfde267486eea9
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.constraint sha256 02ced359fff41b0a6c61d7c8d5a5aa59db8e02a63d8853853381b913999c812f
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.pulse sha256 f1b8c0a60ed3f28f18aae389305efc221a1f4b6d03ca849fc33e5ae0f784642a
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.constraint sha256 027d3c390b9143c96197a647db8e881f128e7f3728fd0c52035a44295b1499ef
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.pulse sha256 67e7247a037c46dae60f5f8693618a8aba9c535e32395fccfdfb36b011b805c2
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.constraint sha256 2dfcadd3136f28b586374153cfcabac3a8ecdae9ea73f7c6a224acd8def205b1
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.pulse sha256 409254f1c391dcdfa4dbdb0b3559a83c3092d9184a4f9f60ffb59a16b75c1219
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.constraint sha256 6b0686fc6f8d707ef71cf8650c55a5a533bc51155bbc4fa15bed09304a1d3f52
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.pulse sha256 4d7bccac5c3b5ca3e7ec66bfc8f71df04534f1ae24f89488d82bb214882fbeb7
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.constraint sha256 e4ee2b56521ca7cbdcd32b59c8bc0a85d2c6b96811945b5cd4710209da3d6c01
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.pulse sha256 4351998cbc961b93f795bcb10803fc32f6a7b3daa4a197c20eb7611c3367d5cc
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.constraint sha256 9b899035d37feed67890176cde6e6064c18464f04452698e577cf0fc8b09e346
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.constraint sha256 6ceb878cae84bdfeb249819c81f59c9be56b2ddfc65101eeaa68b13ddefd0cb0
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.constraint sha256 965162e4268458fb1a4d7734a9988c8f513801c3b5baf26b2f7a43284e991835

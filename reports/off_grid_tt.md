@@ -2,7 +2,7 @@
 
 Written by ogsigma 0.1.0 from `ogsigma off-grid`. Each row is a direct nominal search at a point between the grid's entries on both axes, against the written table's interpolation there; the bound is 5% or 2 ps, whichever is larger.
 
-Library liberty/ogsigma_hd__tt_025C_1v80.lib (sha256 311cec284160855c29f232009531ad56c4aa352b84950395eaf3bbab42248294).
+Library liberty/ogsigma_hd__tt_025C_1v80.lib (sha256 47a247f690f739e34fab1c4b24c448bf6a10acb046cb41fe0f84467c191e91ac).
 
 | arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|
