@@ -27,9 +27,9 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless the two sigmas agree within 1% |
 | `ogsigma sigma-check` (`make sigma-check`) | the independent check: every delay arc at two points and every constraint and pulse-width table at one point off the sigma grid, 1600 samples of another seed family, against the library's interpolated sigma; writes `reports/sigma_check.md`; not part of `make check` |
 | `ogsigma sigma-report --library FILE` | fails unless the committed sigma-check report is of that library and no arc it missed has sigma tables |
-| `ogsigma characterise ... --checks library` | adds the constraint and pulse-width searches of every arc (`--checks slice`: the timing types of `[constraint.slice]` in `statistics.toml`); `--check-samples library` adds their local sigma at tt at the kit's transitions of every table, 400 samples a point, and `slice` at the slice's points |
+| `ogsigma characterise ... --checks library` | adds the constraint and pulse-width searches of every arc (`--checks slice`: the timing types of `[constraint.slice]` in `statistics.toml`, and those of its `searched` list); `--check-samples library` adds their local sigma at tt at the kit's transitions of every table, 400 samples a point, and `slice` at the slice's points |
 | `ogsigma off-grid` (`make off-grid`) | searches every constraint and pulse-width table directly at points off its grid and fails when the written table misses one by more than 5% or 2 ps; `make off-grid` writes `reports/off_grid_tt.md` |
-| `make slice` | builds the CI slice into `build/slice/`: dfrtp_2 at the five corners, with every constraint and pulse-width table at tt, and the sigma of setup and hold of D and of removal of RESET_B at two points each over 50 samples |
+| `make slice` | builds the CI slice into `build/slice/`: dfrtp_2 at the five corners, with removal of RESET_B at tt and its sigma at two points over 50 samples |
 | `ogsigma off-grid-report --library FILE` | fails unless `reports/off_grid_tt.md` is of that library, has a row for each of its constraint tables, and no written table misses |
 | `make slice-commit` | copies the slice to `liberty/slice/`, where signoff's `rebuilt` check compares it |
 | `make bench` | times dfrtp_2 CLK to Q at tt three ways, and the Monte Carlo constraint search at one setup point against halving and the floor (below); not part of `make check` |
