@@ -1129,8 +1129,9 @@ pub fn sigma_points(points: &[Point], arcs: &[Arc], grid: SigmaGrid) -> Result<V
                 (point.index_1 == 0 || point.index_1 == last_1) && (pulse || point.index_2 == 0 || point.index_2 == last_2)
             }
             SigmaGrid::Slice(slice) => {
+                let related = if pulse { slice.pulse_axis() } else { &slice.related_ns };
                 slice.timing_types.iter().any(|name| *name == arc.timing_type)
-                    && ConstraintStatistics::listed(&slice.related_ns, point.related)
+                    && ConstraintStatistics::listed(related, point.related)
                     && (pulse || ConstraintStatistics::listed(&slice.constrained_ns, point.constrained))
             }
         };
@@ -1146,7 +1147,8 @@ pub fn sigma_points(points: &[Point], arcs: &[Arc], grid: SigmaGrid) -> Result<V
                 continue;
             }
             let mine: Vec<&Point> = points.iter().filter(|point| point.arc == arc_index && point.check == check).collect();
-            for &value in &slice.related_ns {
+            let related = if arc.kind == ArcKind::Pulse { slice.pulse_axis() } else { &slice.related_ns };
+            for &value in related {
                 if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.related)) {
                     return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the related axis of {}", value, arc.label())));
                 }
@@ -1420,13 +1422,33 @@ mod tests {
         let points = setup_and_pulse(&cell);
         let corners = sigma_points(&points, &cell.arcs, SigmaGrid::Corners).unwrap();
         assert_eq!(corners, [0, 2, 6, 8, 9, 12]);
-        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01], searched: Vec::new() };
+        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None };
         assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&slice)).unwrap(), [0, 6]);
         // a slice transition that is not on the table's axis
         let off = ConstraintSlice { related_ns: vec![0.01, 1.0], ..slice.clone() };
         let error = sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&off)).unwrap_err();
         assert!(error.to_string().contains("1 ns is not a point of the related axis"), "{}", error);
-        let off = ConstraintSlice { constrained_ns: vec![0.25], ..slice };
+        let off = ConstraintSlice { constrained_ns: vec![0.25], ..slice.clone() };
         assert!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&off)).is_err());
+    }
+
+    #[test]
+    fn pulse_width_sigma_lies_on_its_own_transitions() {
+        let cell = dfrtp_2();
+        let points = setup_and_pulse(&cell);
+        let both = vec!["setup_rising".to_string(), "min_pulse_width".to_string()];
+        // without pulse_ns a pulse width takes the related transitions
+        let slice = ConstraintSlice { samples: 50, timing_types: both, related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None };
+        assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&slice)).unwrap(), [0, 6, 9, 12]);
+        // with them, the pulse width's own, and setup keeps the related ones
+        let own = ConstraintSlice { pulse_ns: Some(vec![0.1, 0.01, 1.0]), ..slice.clone() };
+        assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&own)).unwrap(), [0, 6, 9, 10, 11]);
+        // a pulse transition that is not on the pulse width's axis
+        let off = ConstraintSlice { pulse_ns: Some(vec![0.01, 0.5]), ..slice.clone() };
+        let error = sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&off)).unwrap_err();
+        assert!(error.to_string().contains("0.5 ns is not a point of the related axis"), "{}", error);
+        // an empty list takes no pulse point; the related axis is not used
+        let none = ConstraintSlice { pulse_ns: Some(Vec::new()), ..slice };
+        assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&none)).unwrap(), [0, 6]);
     }
 }

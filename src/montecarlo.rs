@@ -198,8 +198,9 @@ impl ConstraintStatistics {
 
 /// Where a build takes constraint sigma, and with how many samples: these
 /// timing types at these transitions in ns, each a point of the table's
-/// axis. The CI slice searches the timing types of `searched`, which hold
-/// its sigma's; the library searches every one.
+/// axis, and a pulse width at those of `pulse_ns`, or of `related_ns` where
+/// that is absent. The CI slice searches the timing types of `searched`,
+/// which hold its sigma's; the library searches every one.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintSlice {
@@ -209,6 +210,15 @@ pub struct ConstraintSlice {
     pub constrained_ns: Vec<f64>,
     #[serde(default)]
     pub searched: Vec<String>,
+    #[serde(default)]
+    pub pulse_ns: Option<Vec<f64>>,
+}
+
+impl ConstraintSlice {
+    /// The transitions in ns of a pulse width's sigma.
+    pub fn pulse_axis(&self) -> &[f64] {
+        self.pulse_ns.as_deref().unwrap_or(&self.related_ns)
+    }
 }
 
 #[derive(Debug, Clone, Copy, Deserialize)]
@@ -444,8 +454,8 @@ mod tests {
             constraint: ConstraintStatistics {
                 added_ns: vec![0.1, 1.0],
                 table: vec![TablePoints { timing_type: "recovery_rising".into(), added_ns: vec![0.75, 0.5], reason: "r".into() }],
-                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new() },
-                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new() },
+                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None },
+                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None },
                 check_points: vec![[0.25, 1.0]],
                 off_grid: vec![[0.25, 0.25]],
                 left_out: Vec::new(),
