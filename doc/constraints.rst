@@ -275,18 +275,44 @@ setup and hold of D, recovery and both pulse widths missed the check at
 points off the grid (below). A table may take points of its own
 (``[[constraint.table]]``): recovery adds 0.75 ns and 0.87 ns on both axes,
 11 by 11, where its table rises from -6.5 ps to 117 ps along RESET_B's
-transition. A written axis that lacks one of the kit's points is an error,
+transition, and a pulse width adds 0.06 ns to 0.1 ns in steps of 0.01 ns and
+0.14 ns to 0.22 ns in steps of 0.02 ns, 19 points, where its sigma falls to
+nothing (below). A written axis that lacks one of the kit's points is an error,
 and the reference library's constraint tables must exist with the template
 variables that are read. Constraint sigma
 (``ocv_sigma_rise_constraint``, ``ocv_sigma_fall_constraint``,
 ``sigma_type : "early_and_late"``) lies on the kit's own transitions of
 each table, 0.01 ns, 0.5 ns and 1.5 ns on both axes (``[constraint.library]``
 in ``statistics.toml``, 400 samples a point), a 3 by 3 table of setup, hold,
-recovery and removal; pulse widths have no sigma in the library (Costs). The corners alone were the first plan; design review R3 found
+recovery and removal, and a pulse width's at every point of its axis
+(``pulse_ns``), 19 points. The corners alone were the first plan; design review R3 found
 that a sigma which grows with the transition in quadrature would be
 interpolated 21% to 31% high between them below 0.3 ns, so the kit's middle
-point comes in, at 2.1 times the corners' cost. The CI slice takes sigma of
-removal at two points (``[constraint.slice]``). OpenSTA 3.1 reads these groups without a warning,
+point comes in, at 2.1 times the corners' cost.
+
+A pulse width's sigma has a bend of its own. Where the cell needs less than
+the full ramp, the rule that a pulse reaches the rail holds the width, in
+every sample alike, and its sigma is nothing; where the cell needs more, the
+sigma is the cell's. Between the two it falls within about 20 ps of
+transition. A survey of 100 samples of the library's seed family at tt (a
+build of a scratch copy whose slice took every point of a 21-point pulse
+axis, 2026-12-23, 25900 transients in 1872.0 s of core time) gave for CLK
+high 6.39 ps at 0.01 ns, 5.25 ps at 0.053 ns, 1.95 ps at 0.06 ns and nothing
+from 0.07 ns; for CLK low 3.35 ps to 3.23 ps up to 0.07 ns, 2.42 ps at
+0.08 ns, 0.10 ps at 0.09 ns and nothing from 0.1 ns; for RESET_B low 6.3 ps
+to 6.6 ps up to 0.1 ns, 5.5 ps to 6.2 ps from 0.122 ns to 0.18 ns, 2.92 ps
+at 0.2 ns, 0.40 ps at 0.22 ns, 0.12 ps at 0.24 ns and nothing from 0.26 ns.
+On the kit's three transitions the sigma was drawn straight from the cell's
+value at 0.01 ns to nothing at 0.5 ns, and the sigma check missed at 0.25 ns
+(below). The added points follow each fall at a step no wider than it; the
+survey's 0.24 ns and 0.26 ns, beside the check point, were not added. The
+survey's seeds are the library's, so its figures are not an independent
+check, and between the added points the fall itself is checked by no run:
+the sigma check's one pulse point, 0.25 ns, lies past every bend.
+
+The CI slice searches every table at tt and takes the sigma of setup and
+hold of D and of removal of RESET_B at two points, 50 samples
+(``[constraint.slice]``). OpenSTA 3.1 reads these groups without a warning,
 but in ``sta_pocv_mode normal`` it applies constraint sigma only under a
 misspelled group name (``ocv_sigma_rise_constraiint``): on a copy of the
 slice's tt library the removal time of dfrtp_2 stayed 0.17 ns with Liberty's

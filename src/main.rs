@@ -124,7 +124,9 @@ enum Command {
         out: PathBuf,
     },
     /// Run the product's Monte Carlo deck at one point and the deck typed out
-    /// by hand with the same seeds, and fail unless their sigmas agree within 1%
+    /// by hand with the same seeds, and fail unless their sigmas agree within
+    /// 1%; then the product's constraint search at one point against its hand
+    /// deck, and fail unless every sample agrees within 0.55 ps
     SameSeed {
         #[command(flatten)]
         measured: Measured,
@@ -142,6 +144,12 @@ enum Command {
         point: String,
         #[arg(long, default_value = "slice")]
         samples: String,
+        /// the constraint deck typed out by hand
+        #[arg(long, default_value = "tests/cases/dfrtp_2_removal_sigma.sp")]
+        constraint_hand: PathBuf,
+        /// its constraint, TIMING_TYPE:R,C with the related and constrained transitions in ns
+        #[arg(long, default_value = "removal_rising:0.01,0.01")]
+        constraint: String,
     },
     /// The independent sigma check: every delay arc at each check point off
     /// the sigma grid with the check's seeds and samples, against the library
@@ -330,7 +338,7 @@ fn main() -> ExitCode {
         })(),
         Command::OffGridReport { report, library, cell } => off_grid_report(&report, &library, &cell),
         Command::Merge { out, fragments } => merge(&fragments, &out, &command_line),
-        Command::SameSeed { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, hand, related_pin, edge, point, samples } => {
+        Command::SameSeed { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, hand, related_pin, edge, point, samples, constraint_hand, constraint } => {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
             (|| {
                 let edge = match edge.as_str() {
@@ -338,7 +346,8 @@ fn main() -> ExitCode {
                     "fall" => Edge::Fall,
                     other => return Err(Error::Kit(format!("no output edge {:?}: rise or fall", other))),
                 };
-                let request = SameSeed { place, hand, related_pin, edge, point: grid_point(&point)?, set: SampleSet::parse(&samples)? };
+                let constraint = ogsigma::search_bench::parse_check(&constraint)?;
+                let request = SameSeed { place, hand, related_pin, edge, point: grid_point(&point)?, set: SampleSet::parse(&samples)?, constraint_hand, constraint };
                 same_seed(&request)
             })()
         }

@@ -94,6 +94,26 @@ pub struct SameSeed {
     pub edge: Edge,
     pub point: (usize, usize),
     pub set: SampleSet,
+    /// the constraint deck typed out by hand, and its timing type and
+    /// related and constrained transitions in ns
+    pub constraint_hand: PathBuf,
+    pub constraint: (String, f64, f64),
+}
+
+/// Each sample's constraint must lie this close to the hand deck's. The
+/// product reports the passing end of a bracket closed to 0.5 ps, the hand
+/// deck that of one closed to 0.049 ps, so the two passing ends of one
+/// sample lie at most 0.5 ps apart one way and 0.049 ps the other.
+pub const CONSTRAINT_SAMPLE: f64 = 0.55e-12;
+
+/// The hand deck's text with the kit's paths in place, written into `folder`.
+fn place_hand(nominal: &Nominal, hand: &Path, folder: &Path) -> Result<()> {
+    std::fs::create_dir_all(folder).map_err(|e| Error::io(folder, e))?;
+    let text = std::fs::read_to_string(hand).map_err(|e| Error::io(hand, e))?;
+    let text = text
+        .replace("{models}", &nominal.kit.model_library().display().to_string())
+        .replace("{netlist}", &nominal.kit.cell_netlist().display().to_string());
+    std::fs::write(folder.join("deck.sp"), text).map_err(|e| Error::io(folder, e))
 }
 
 /// Runs the product's Monte Carlo deck at one point and the deck typed out
@@ -105,12 +125,7 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
     let runner = nominal.mismatch_runner()?;
 
     let folder = request.place.build.join("same-seed");
-    std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
-    let text = std::fs::read_to_string(&request.hand).map_err(|e| Error::io(&request.hand, e))?;
-    let text = text
-        .replace("{models}", &nominal.kit.model_library().display().to_string())
-        .replace("{netlist}", &nominal.kit.cell_netlist().display().to_string());
-    std::fs::write(folder.join("deck.sp"), text).map_err(|e| Error::io(&folder, e))?;
+    place_hand(&nominal, &request.hand, &folder)?;
 
     let (product, hand) = std::thread::scope(|scope| {
         // the hand deck takes a slot too, so that the pool bounds every session
@@ -185,7 +200,97 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
             message: format!("product sigma {:.4} ps is {:+.3}% off the hand deck's {:.4} ps", point.delay.sigma * 1e12, error * 100.0, hand.sigma * 1e12),
         });
     }
+    constraint_same_seed(&nominal, request)
+}
+
+/// Runs the product's Monte Carlo search at one constraint point, with the
+/// library's seeds and the slice's sample count, beside the deck typed out by
+/// hand with the same seeds, and compares them sample by sample.
+fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
+    use crate::constraint::{self, Checker, Models, Point};
+    use crate::kit::{section, Purpose};
+    let (timing_type, related_ns, constrained_ns) = &request.constraint;
+    let cell = &nominal.cell;
+    let arc = cell
+        .arcs
+        .iter()
+        .position(|arc| arc.timing_type == *timing_type)
+        .ok_or_else(|| Error::Kit(format!("{} has no {} arc", cell.name, timing_type)))?;
+    let points = [Point { arc, check: 0, index_1: 0, index_2: 0, related: related_ns * 1e-9, constrained: constrained_ns * 1e-9 }];
+    let setting = nominal.setting()?;
+    let checker = Checker::new(&setting, &nominal.windows, constraint::storage(cell)?);
+    let runner = crate::run::Runner::new(&nominal.place.build, nominal.place.jobs, nominal.kit.model_digest(&section(&nominal.corner, Purpose::Nominal))?)?;
+    let no_seeds = std::collections::BTreeMap::new();
+    let name = format!("{}.{}.same-seed-constraint", cell.name, nominal.corner.name);
+    let (tasks, _) = constraint::nominal_study(&checker, &runner, &points, &Models { purpose: Purpose::Nominal, seeds: &no_seeds }, &name)?;
+    let references = tasks.iter().map(|task| task.reference()).collect::<Result<Vec<_>>>()?;
+    let statistics = &nominal.statistics;
+    let corner = nominal.corners.iter().position(|c| c.name == nominal.corner.name).unwrap();
+    let seed = statistics.seed(Family::Library, &cell.name, arc, corner, crate::montecarlo::Purpose::Constraint)?;
+    let seeds = std::collections::BTreeMap::from([(arc, seed)]);
+    let count = statistics.constraint.slice.samples;
+
+    let folder = nominal.place.build.join("same-seed-constraint");
+    place_hand(nominal, &request.constraint_hand, &folder)?;
+    let mismatch = nominal.mismatch_runner()?;
+    let (product, hand) = std::thread::scope(|scope| {
+        let hand = scope.spawn(|| {
+            let _slot = mismatch.pool().take().map_err(|error| error.to_string())?;
+            run::session(&folder, |_| {})
+        });
+        let product = constraint::sampled_study(&checker, &mismatch, &points, &references, count, &Models { purpose: Purpose::Mismatch, seeds: &seeds }, &format!("{}-sigma", name));
+        (product, hand.join())
+    });
+    let (tasks, _) = product?;
+    let printed = hand
+        .map_err(|_| Error::Run { deck: request.constraint_hand.clone(), message: "the hand deck's thread stopped".into() })?
+        .map_err(|message| Error::Run { deck: request.constraint_hand.clone(), message })?;
+    let hand = parse_hand(&request.constraint_hand, &printed.stdout)?;
+    let broken = printed.stdout.lines().filter(|line| line.starts_with("hand error")).collect::<Vec<_>>();
+    if !broken.is_empty() {
+        return Err(Error::Measure { deck: request.constraint_hand.clone(), message: broken.join("; ") });
+    }
+    if hand.first_seed != seed || hand.samples != count {
+        return Err(Error::Measure {
+            deck: request.constraint_hand.clone(),
+            message: format!("the hand deck runs {} samples from seed {}, the product {} from seed {}", hand.samples, hand.first_seed, count, seed),
+        });
+    }
+    let mut product_values = vec![None; count];
+    for task in &tasks {
+        let sample = task.sample.ok_or_else(|| Error::Search(format!("{}: a task without a sample", name)))?;
+        product_values[sample] = task.result;
+    }
+    let product_values = product_values.into_iter().enumerate().map(|(sample, value)| value.ok_or_else(|| Error::Search(format!("{}: sample {} has no result", name, sample)))).collect::<Result<Vec<f64>>>()?;
+    let moments = constraint::reduce_samples(&points, &tasks, count)?;
+    let (widest, difference) = widest_sample(&product_values, &hand.values).map_err(|message| Error::Measure { deck: request.constraint_hand.clone(), message })?;
+    println!(
+        "same-seed: {} at ({} ns, {} ns), {} samples from seed {}: product sigma {:.4} ps, mean {:.3} ps; hand deck sigma {:.4} ps, mean {:.3} ps; widest sample difference {:+.4} ps at sample {} (seed {}), bound {:.2} ps",
+        timing_type,
+        related_ns,
+        constrained_ns,
+        count,
+        seed,
+        moments[0].sigma * 1e12,
+        moments[0].mean * 1e12,
+        hand.sigma * 1e12,
+        hand.mean * 1e12,
+        difference * 1e12,
+        widest,
+        seed + widest as u64,
+        CONSTRAINT_SAMPLE * 1e12
+    );
+    if !constraint_sample_agrees(difference) {
+        return Err(Error::Measure {
+            deck: request.constraint_hand.clone(),
+            message: format!("sample {} (seed {}) is {:+.4} ps off the hand deck's", widest, seed + widest as u64, difference * 1e12),
+        });
+    }
     Ok(())
+}
+
+pub fn constraint_sample_agrees(difference: f64) -> bool {
+    difference.abs() <= CONSTRAINT_SAMPLE
 }
 #[cfg(test)]
 mod tests {
@@ -215,6 +320,15 @@ mod tests {
         assert!((difference + 0.03e-12).abs() < 1e-18);
         assert!(widest_sample(&[1.0e-10], &hand).is_err());
         assert!(widest_sample(&[], &[]).is_err());
+    }
+
+    #[test]
+    fn a_constraint_sample_may_differ_by_the_two_brackets_either_way() {
+        assert!(constraint_sample_agrees(0.54e-12));
+        assert!(!constraint_sample_agrees(0.56e-12));
+        assert!(constraint_sample_agrees(-0.54e-12));
+        assert!(!constraint_sample_agrees(-0.56e-12));
+        assert!(!constraint_sample_agrees(f64::NAN));
     }
 
     #[test]
