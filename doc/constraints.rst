@@ -404,4 +404,17 @@ all 12 of their rows. The three pulse widths missed at 0.25 ns, where the
 width is held by the rule that a pulse reaches the rail and its sigma drops
 to nothing between the kit's points (CLK high 3.084 ps interpolated against
 0.000 ps checked, against a bound of 1 ps), so pulse-width sigma is left out
-of the library (``plan:lvf:pulse-width-sigma``).
+of the library at that time.
+
+Pulse-width sigma then took every point of its 19-point axis. The build of
+2026-12-23 (``make lib`` at ``JOBS=5`` on a clone of 0d22efa, begun from an
+empty cache and resumed once from it after a stop, while ``make
+sigma-check`` ran beside it at ``JOBS=3`` on the same 8 cores, so its core
+times run high) took 242491 transients and 25671.2 s of core time for the
+constraint sigma of every table, pulse widths included, against 141291
+transients without them. ``make sigma-check`` of the same day (the same
+sharing, then rerun from its cache at ``JOBS=8`` against the new library)
+passed all 22 rows; the pulse widths at 0.25 ns gave CLK high and low
+0.000 ps in the library against 0.000 ps checked, and RESET_B low 0.164 ps
+against 0.109 ps, bound 1 ps. ``make off-grid`` from its cache passed all
+39 comparisons on the new library, the pulse widths within 0.20 ps.

@@ -145,13 +145,20 @@ Second reading
      - medium
      - Where the output must switch, its delay must also be within 10% of
        its settled value.
-     - Not built (``plan:review:S2``).
+     - For a flip-flop's pulse widths: the arrival rule against each
+       sample's own settled delay (``src/search.rs``, doc Constraints and
+       pulse widths). The clock-gate rows wait for dlclkp_4
+       (``plan:review:S2``).
    * - S3
      - Eight sigma check points leave whole cells and most arcs unchecked.
      - medium
      - One off-grid check point for every delay arc and every constraint type
        of every cell, pulse width included.
-     - Not built (``plan:review:S3``).
+     - For dfrtp_2, ``make sigma-check`` of 2026-12-23: two points for each
+       delay arc and one off the sigma grid for setup, hold, recovery,
+       removal and each pulse width, 22 rows, all passing
+       (``reports/sigma_check.md``). The other cells wait for their issues
+       (``plan:review:S3``).
 
 Review of the amendments
 ------------------------
@@ -271,8 +278,9 @@ here.
      - 400 library samples and 1600 check samples.
      - The sample counts of ``statistics.toml`` and ``make sigma-check``,
        for the delay arcs and, since 2026-12-23, for setup, hold, recovery
-       and removal (``reports/sigma_check.md``); pulse-width sigma is left
-       out (``plan:lvf:pulse-width-sigma``).
+       and removal and, in the run of 2026-12-23 that followed the pulse
+       widths' own sigma axis, for each pulse width
+       (``reports/sigma_check.md``).
    * - M5
      - Packing several arrivals into one transient makes seven halving
        arrivals into twelve and saves no simulated time.

@@ -73,7 +73,7 @@ Its constraint row searches 50 Monte Carlo samples of dfrtp_2 setup rise at 0.01
 
 The product ran 1.41 times the floor's transients, and its sigma (2.938 ps) lies within 0.2% of halving's (2.934 ps). `make search-cost` runs the same at the slice's two removal sigma points and at hold as well (`reports/search_cost_tt.md`; Constraints and pulse widths, Monte Carlo search).
 
-`make slice` from an empty cache on a fresh clone, with the cargo build done beforehand, took 792.2 s of wall time at `JOBS=2` on cores 0 and 1 and 254.1 s at `JOBS=8` on the idle machine (both at commit ea4affd, 2026-12-23, run one after the other; the libraries of the two runs are the same byte for byte). That is 0.321 of the 2-worker time, within the third that the repair asked for. At 2 workers the tt fragment took 792.0 s: the delay sigma 3750 transients in 1022.8 s of ngspice core time, the nominal searches 784 transients in 147.8 s of which 98.3 s were model loads, and their sigma 713 transients in 125.3 s. At 8 workers the other four corners ended within 31 s to 52 s. An earlier build (commit 66132b0) took 345.7 s at 8 workers, 0.42 of its 818.7 s at 2: its delay sigma decks were split by transient count, which gave the reset arc's samples, whose transients cost about 2.8 times as much, sessions twice as long as the clock arc's, and its constraint searches waited for the delay decks; the Measurement document, Runner and cache, tells what changed. The step times of the CI run at `JOBS=2` are in the closing note of the repair.
+`make slice` from an empty cache on a fresh clone, with the cargo build done beforehand, took 792.2 s of wall time at `JOBS=2` on cores 0 and 1 and 254.1 s at `JOBS=8` on the idle machine (both at commit ea4affd, 2026-12-23, run one after the other; the libraries of the two runs are the same byte for byte), 0.321 of the 2-worker time. That slice held removal of RESET_B alone among the constraints. The slice now searches every constraint and pulse-width table at tt and takes setup, hold and removal sigma at two points: at commit 0d22efa with the fuller slice it took 1931.5 s at `JOBS=2` on cores 0 and 1 while other builds ran on the other six cores and, for some minutes, on its own two, so the figure runs high (its delay sigma cost 1561.9 s of core time against 1022.8 s on the idle machine). Its time at 8 workers was not measured again (`plan:workers:slice-ratio`). The step times of the CI run at `JOBS=2` are in the closing note of the issue that made them.
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Constraint searches of sky130_fd_sc_hd__dfrtp_2 at tt
 
-Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients, the settled one included: 9.11 a search on average over 553 searches.
+Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients, the settled one included: 9.04 a search on average over 583 searches.
 
 | arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |
 |---|---|---|---|---|---|---|
@@ -531,87 +531,106 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1 | 563.77 | 325.24 | 11 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1.5 | 673.70 | 325.25 | 17 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.01 | 0.01 | 91.39 | 206.96 | 11 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.023051 | 0.023051 | 91.20 | 211.60 | 10 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.053133 | 0.053133 | 91.61 | 222.29 | 11 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.122475 | 0.122475 | 204.22 | 242.75 | 8 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.282311 | 0.282311 | 470.61 | 270.91 | 9 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.53 | 293.20 | 7 |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.650743 | 0.650743 | 1084.73 | 303.35 | 8 |
-| CLK-CLK-min_pulse_width | rise_constraint | 1 | 1 | 1666.84 | 317.63 | 6 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.023051 | 0.023051 | 91.26 | 211.60 | 11 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.053133 | 0.053133 | 91.85 | 222.29 | 9 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.06 | 0.06 | 100.43 | 224.62 | 5 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.07 | 0.07 | 117.00 | 227.95 | 5 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.08 | 0.08 | 133.52 | 231.14 | 8 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.09 | 0.09 | 150.40 | 234.13 | 6 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.1 | 0.1 | 166.81 | 236.96 | 9 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.122475 | 0.122475 | 204.14 | 242.75 | 6 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.14 | 0.14 | 233.45 | 246.79 | 7 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.16 | 0.16 | 266.97 | 251.01 | 6 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.18 | 0.18 | 300.11 | 254.89 | 7 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.2 | 0.2 | 333.49 | 258.47 | 5 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.22 | 0.22 | 366.86 | 261.81 | 8 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.282311 | 0.282311 | 470.68 | 270.91 | 8 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.58 | 293.20 | 7 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.650743 | 0.650743 | 1084.67 | 303.35 | 8 |
+| CLK-CLK-min_pulse_width | rise_constraint | 1 | 1 | 1667.11 | 317.63 | 7 |
 | CLK-CLK-min_pulse_width | rise_constraint | 1.5 | 1.5 | 2500.15 | 324.87 | 3 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.01 | 0.01 | 96.13 | 207.00 | 11 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 98.24 | 211.68 | 10 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 114.15 | 222.38 | 11 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 204.60 | 242.82 | 8 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.74 | 270.92 | 8 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.46 | 293.15 | 9 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.93 | 303.27 | 8 |
-| CLK-CLK-min_pulse_width | fall_constraint | 1 | 1 | 1666.68 | 317.52 | 8 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 98.20 | 211.68 | 11 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 114.45 | 222.38 | 11 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.06 | 0.06 | 119.15 | 224.71 | 11 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.07 | 0.07 | 126.70 | 228.04 | 11 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.08 | 0.08 | 134.48 | 231.23 | 8 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.09 | 0.09 | 150.40 | 234.22 | 6 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.1 | 0.1 | 166.81 | 237.04 | 9 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 204.14 | 242.82 | 6 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.14 | 0.14 | 233.45 | 246.86 | 7 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.16 | 0.16 | 266.97 | 251.06 | 6 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.18 | 0.18 | 300.11 | 254.93 | 7 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.2 | 0.2 | 333.49 | 258.51 | 5 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.22 | 0.22 | 366.86 | 261.84 | 8 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.68 | 270.92 | 8 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.58 | 293.15 | 7 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.67 | 303.27 | 8 |
+| CLK-CLK-min_pulse_width | fall_constraint | 1 | 1 | 1667.11 | 317.52 | 7 |
 | CLK-CLK-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.15 | 324.75 | 3 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.01 | 0.01 | 186.74 | 161.02 | 11 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 192.00 | 166.68 | 8 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 209.71 | 180.28 | 12 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 256.38 | 212.56 | 14 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.57 | 288.47 | 10 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.59 | 386.75 | 9 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.65 | 445.91 | 8 |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.71 | 565.06 | 9 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 191.78 | 166.68 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 209.46 | 180.28 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.06 | 0.06 | 213.94 | 183.44 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.07 | 0.07 | 220.50 | 188.05 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.08 | 0.08 | 227.20 | 192.69 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.09 | 0.09 | 233.67 | 197.37 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.1 | 0.1 | 240.77 | 202.03 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 256.23 | 212.56 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.14 | 0.14 | 268.50 | 220.83 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.16 | 0.16 | 286.21 | 230.29 | 12 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.18 | 0.18 | 307.54 | 239.76 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.2 | 0.2 | 333.42 | 249.28 | 6 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.22 | 0.22 | 366.70 | 258.77 | 6 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.82 | 288.47 | 8 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.50 | 386.75 | 9 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.89 | 445.91 | 7 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.92 | 565.06 | 7 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | 707.88 | 5 |
 
-Nominal searches: rounds 29, decks 52, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 52 decks spent 100 sessions and 5040 transients, ngspice core 751.1 s of which model loads 362.8 s; this run simulated 0 of those transients.
+Nominal searches: rounds 26, decks 41, sessions 44, transients 3019, ngspice core 548.6 s of which model loads 251.7 s, 0.098 s a transient after loads. The runs that made these 41 decks spent 76 sessions and 5272 transients, ngspice core 940.5 s of which model loads 418.4 s; this run simulated 3019 of those transients.
 
 - sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 a5fbdd54ed8a8fcedde3c99b684e224c2f642ad6b2cccd36846f1e314d64f56e
-- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 2806105097a013d09ead984d5ff9a3a8ee958bb7554843d51c68eb983eb0932d
+- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 f92e26970226125b0aef67e423a64a68204452e287cc0b19352494656d28cfdb
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round1.constraint sha256 119e3e8781e32e6beab7a9690a3833fdb6811a1625c12319dc248c4342f1f2ff
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 654f165f757282743234570cee7dd4488ad8df1b796ab0eb572deace29d89260
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.pulse sha256 93cf65c557bd4f9f97779660a6c86259edeb7530911fd035cbf45832e0dea8ab
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.pulse sha256 136d1551c9b42ea3918ca971740ba5c1f911de18bc5cac6b5de8287d7f6ace4d
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round3.constraint sha256 1a4aad6de6fc2d50a04f06a064a5eb42b3a991dafeb607ef1954f61c514bc077
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 5f03cbe8043fe76fe015b2b60400dfca001c7afe9dc9569e642f5295ebc26bba
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 c099f2b0a085a3b14e53b22517eb09c3ea3db126c458a0a3d1069ce5903c24e5
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round4.constraint sha256 1e3ca2bdbf0cf38bb2b517705fe908e7931bcc77fbbd91c8337e1acbeb6c5bf4
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 d010362fa1b52acb4a62930cb809f6ca259685b634c5ec0138f10f82822013ec
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 fda10ed970ce98cb8ffc655ccd6e1827e4becb15ecb02f6f74ba7bf98cd61a82
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round5.constraint sha256 d18dc61d28a0506a0ec402391c7620222a418c64b348de3937a90e6fceca162d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 de768a108f5e742ab4b97c3a233e38b1c4626f19dffeeebf9104118029a511b4
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 923aaf77b03ea6dbfde4a388a4b573fca0ecea8c17b813d5a3df9f299eb5376c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round6.constraint sha256 b1b1d56aedc149afe60b5186b6dc4ed3b022c9e5552fca0ee3c863afa98fc054
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 8627102ecfe26355de2549ecc8f84a83ada560d074619369630dc88765e5ab99
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 8ad219370d8d89e5ea3257b5256275c7f8bd0bd43395303d850687930254d2c4
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round7.constraint sha256 2e65a6dc11297f0a610e9dee009c5119436bb0f9bff8f0c3e7405dedd62d409f
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 a1df2574dcc12df228ba896c56f0894d4cc440a11d3bd54e74831a2f460a8b55
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 230f941e58f0dee4bb27b0359cdf368f89a7629d7a5540333213826233adfb56
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round8.constraint sha256 fb56e352bc52e7fb30f52c74f50f32359da2033fd2a3b159c9ada9dd69808c85
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 e39ff23570d6804f6ce6b86cfdc3547654941b6d5a78b07397067bb4188c63b5
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 aa4b23ab7bf9ebbfc4b11decd7566abe89067eb2a1435e3371997523dadc3da0
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round9.constraint sha256 2ab40a79b09a4ff30228f6260523542a8105fd8d69cf3f457eb20d451f95acc7
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.pulse sha256 01cf8fecc63d4d168b9454eec5e37204338232143be8c0e3564f5d6ac368b8e4
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.pulse sha256 3bc2ab46e384aee27bd40e9eda69001275441c0333ec9282499e0d0f53864426
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round10.constraint sha256 a818a84bfcf22240959f8fd504a8dc16d84f6122f515ca3965563f121c04a767
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 131741a259bc95746b6d3ed8bef94cf98957b0c3b79911bee60c2c54b9abadf6
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 1f6653f4401db4d8ae91107cbcc28a8e0dc4c90301fc56f7acbb2ee538ba8e6d
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round11.constraint sha256 e371f614af5e85ac3b895493d4dbda3ea881d89d8847ec5bd802e65ed3e2337a
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 78cd1c1fbcb85750476331bf661679c7cce6bd9d1135c6dc568f0c5ce571e013
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 a24741823f18d36a975c48e7996d92e1fd2dbdabe87ea51fc863566ac7e27e1c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round12.constraint sha256 9acf11256922ff0421411c7a0ea66ec45fd05046eeabe7dc1e5345a23a61b015
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.pulse sha256 b48c5e59467d34fc44b3d4910a0f03b1a787e5cf5ee9a88b5f98d880bb45a19c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round13.constraint sha256 a59788e8f99bae429e204f359f57c2a9aed994e06a239df8571ad609c2e8436f
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.pulse sha256 443785140f4e114c3d5d86c71f72e484bd4fb7d384f160d6661be677f039ac2d
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round14.constraint sha256 d4eb04d3cf2c4a776425444e80f008ad4789e493a91dd0d58c78e5dccc64379b
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round14.pulse sha256 54e1bbb8d40e5a9b3a0fe8b2348b34bf091393028ace979da1a5ad29fc95d69c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 9626c59e9c2e0383c1704d8bbb4af42076c2ac1c69d9af7ea85996372a94948f
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round16.constraint sha256 357d3be79fa814b385763745e46ff37be419b3768246bb7faf8af33f44bb8050
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 5a1a4ecfd94a27b63d28096bfa8ca2eb19596b65a9ab6b092c7ad1d8de514d7c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.pulse sha256 394d72913da31d615d52eae90f82e1dc76abd2df128c11da6cb3e986f475bcb1
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 4013988886ce0ce7c3080f06f95002bda6fcc07614fc81456ecaf4bef7b45d3e
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.pulse sha256 410da090327ad8d89e3f40d453c988d84007c71c3dfa6309ca0ff859731fae4c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.constraint sha256 7e2747d12b7774b4aba1d01e5340872bb0c9c828a8ca614955bebb0fae04e41b
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.pulse sha256 ddda3a10ab32086c3736f4d28a3f27ced22c0d4104af245a31564e57a06bab2a
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.constraint sha256 2198f1ed7a631a89778b12b08aa9b4e4b25dc3c59ad500ace4bccb4acf19cd2d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.pulse sha256 0659d359ab0b5ed8562085559a3899b662dabf7478d47e957eb24d6cfe75a5a5
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.constraint sha256 4029304ec0576942d822fb07516e678149ca551ae54e2f3815e6ae84ccc332aa
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.pulse sha256 53cebe1da379cc931981786a1bdf8bee9c24ea089fdc67ef677507a83a87fc20
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.constraint sha256 970f9830d6cf15c9124ea9c854003e3c61e21f6ada45532b794cc71708dcf91a
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.pulse sha256 6b0acf8f93b412cb3e29d800dd430bc33423d625f5b197df726a07546103eb86
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.constraint sha256 5de7c6154041aee8d5b3a41c49e29647872c19b55fc608ed8d90c14353c24b5f
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.pulse sha256 7f54a4a78cb59911ae99750a0d7523719066b8f8bf941dfe129cde421c62d4ab
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.constraint sha256 0d3bc9bd4fc7c813dcf8ac76ff72128508735a45441ca9834419c13cd4e4c3a8
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.pulse sha256 b01f978d734f1743c3e2424fabf197f801ca006e5f1ad4bdb609e92b6c5ce861
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.constraint sha256 58d6c888fe98818048212edf1969da898a47f4079cff65d8e306b2fe9264f007
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.pulse sha256 bac46a5afcad703187a8f6f979cbe284215a5dc1fbc9b36c9ab162e3c26b0e63
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.constraint sha256 b21557575f57ffacc7f507674eaaa9492a9b16f7771fc2d079081e9e72b43954
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.pulse sha256 d90dde18955d6ebea79ed6646b058ae6b6e9a64a18b36e4ae06af6f7e6296513
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round11.pulse sha256 dbc1c4a92b7b3489ecdfb0dd630b20ec8fb3e0e96ac770c2ef42efffba084c22
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round12.pulse sha256 d97d4635ba1cac724c97da220fdd14c9d9c0b76bc5e71623b793622c27c4eefb
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round13.pulse sha256 562b6b934e663a324af158c1499ce83a6198f545ea12b97e7b7115af5c9ea6f8
 
 ## Local sigma
 
@@ -673,26 +692,98 @@ Nominal searches: rounds 29, decks 52, sessions 0, transients 0, ngspice core 0.
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.01 | 291.92 | +2.112 | 74.200 | 6.84 | 21 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.5 | 436.68 | +2.249 | 74.756 | 9.75 | 21 |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1.5 | 673.70 | +3.142 | 80.825 | 13.18 | 22 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.01 | 0.01 | 91.39 | +1.089 | 6.044 | 5.10 | 9 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.023051 | 0.023051 | 91.26 | +0.901 | 6.131 | 4.77 | 9 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.053133 | 0.053133 | 91.85 | +1.612 | 4.899 | 4.73 | 8 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.06 | 0.06 | 100.43 | +0.091 | 1.534 | 4.49 | 10 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.07 | 0.07 | 117.00 | -0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.08 | 0.08 | 133.52 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.09 | 0.09 | 150.40 | -0.391 | 0.000 | 4.00 | 4 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.1 | 0.1 | 166.81 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.122475 | 0.122475 | 204.14 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.14 | 0.14 | 233.45 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.16 | 0.16 | 266.97 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.18 | 0.18 | 300.11 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.2 | 0.2 | 333.49 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.22 | 0.22 | 366.86 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.282311 | 0.282311 | 470.68 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.5 | 0.5 | 833.58 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.650743 | 0.650743 | 1084.67 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | rise_constraint | 1 | 1 | 1667.11 | -0.391 | 0.000 | 4.00 | 4 |
+| CLK-CLK-min_pulse_width | rise_constraint | 1.5 | 1.5 | 2500.15 | -0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.01 | 0.01 | 96.13 | +0.268 | 3.183 | 4.30 | 7 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 98.20 | +0.489 | 3.088 | 4.30 | 7 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 114.45 | +0.162 | 3.022 | 4.55 | 9 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.06 | 0.06 | 119.15 | +0.313 | 3.030 | 5.00 | 10 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.07 | 0.07 | 126.70 | +0.232 | 3.076 | 5.22 | 13 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.08 | 0.08 | 134.48 | +1.045 | 2.332 | 4.80 | 10 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.09 | 0.09 | 150.40 | -0.379 | 0.109 | 4.02 | 8 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.1 | 0.1 | 166.81 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 204.14 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.14 | 0.14 | 233.45 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.16 | 0.16 | 266.97 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.18 | 0.18 | 300.11 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.2 | 0.2 | 333.49 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.22 | 0.22 | 366.86 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.68 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.58 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.67 | +0.000 | 0.000 | 3.00 | 3 |
+| CLK-CLK-min_pulse_width | fall_constraint | 1 | 1 | 1667.11 | -0.391 | 0.000 | 4.00 | 4 |
+| CLK-CLK-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.15 | -0.000 | 0.000 | 3.00 | 3 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.01 | 0.01 | 186.74 | +0.026 | 6.638 | 10.00 | 10 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 191.78 | +0.349 | 6.632 | 10.00 | 10 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 209.46 | +0.244 | 6.719 | 10.00 | 10 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.06 | 0.06 | 213.94 | +0.142 | 6.742 | 10.00 | 10 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.07 | 0.07 | 220.50 | +0.099 | 6.781 | 9.99 | 10 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.08 | 0.08 | 227.20 | +0.062 | 6.814 | 11.00 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.09 | 0.09 | 233.67 | +0.384 | 6.831 | 11.00 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.1 | 0.1 | 240.77 | +0.193 | 6.772 | 9.83 | 12 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 256.23 | +1.112 | 6.360 | 9.73 | 12 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.14 | 0.14 | 268.50 | +2.954 | 5.813 | 9.36 | 12 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.16 | 0.16 | 286.21 | +3.190 | 5.607 | 5.69 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.18 | 0.18 | 307.54 | +1.619 | 5.752 | 4.67 | 12 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.2 | 0.2 | 333.42 | +1.323 | 2.773 | 5.58 | 11 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.22 | 0.22 | 366.70 | +0.181 | 0.317 | 6.02 | 10 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.282311 | 0.282311 | 470.82 | -0.000 | 0.000 | 8.00 | 8 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.5 | 0.5 | 833.50 | -0.000 | 0.000 | 3.00 | 3 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.650743 | 0.650743 | 1084.89 | -0.000 | 0.000 | 3.00 | 3 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.92 | +0.000 | 0.000 | 3.00 | 3 |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | -0.000 | 0.000 | 3.00 | 3 |
 
-Monte Carlo searches: rounds 22, decks 23, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 23 decks spent 147 sessions and 150091 transients, ngspice core 17032.3 s of which model loads 610.8 s; this run simulated 0 of those transients.
+Monte Carlo searches: rounds 22, decks 36, sessions 105, transients 242491, ngspice core 25671.2 s of which model loads 485.6 s, 0.104 s a transient after loads. The runs that made these 36 decks spent 111 sessions and 264091 transients, ngspice core 29001.2 s of which model loads 511.6 s; this run simulated 242491 of those transients.
 
 - CLK-D-setup_rising: seeds 100810000 to 100810399
 - CLK-D-hold_rising: seeds 101210000 to 101210399
 - CLK-RESET_B-recovery_rising: seeds 101610000 to 101610399
 - CLK-RESET_B-removal_rising: seeds 102010000 to 102010399
+- CLK-CLK-min_pulse_width: seeds 102410000 to 102410399
+- RESET_B-RESET_B-min_pulse_width: seeds 102810000 to 102810399
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.constraint sha256 f5aad506c64ec3e885ef69b8db746f8e17f5209b698284c24b400054acc3a6c3
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.pulse sha256 543dd7bf16a5fbc80db5a2c3ba354b019ceb5d59568104acffafc35f80a807a7
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.constraint sha256 8838e8e06b15cd689f66f038cebb604be0d2fedb3cd268c9d9d54d26e255f189
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.pulse sha256 d2d1c4070708053c5315d198e8cde07cb28d72c4890e16c8fee6c2c708e203f8
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.constraint sha256 db1960f466104e7e99e12efe82411de1f721b55bd39e72d1df4f68f54b8755eb
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.pulse sha256 5774751920e32efa33ca017a13eac26e78059fa3514625f2dd6674f926e7556d
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.constraint sha256 a679827b98113891e0cfdd1c5097192c31035a2e6f476a0716080ca3b2b94af1
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.pulse sha256 f4f10f10bf440d3da5cdaf171755d05b24e9f9cabca7cb7d1deb10d6b82da2d2
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.constraint sha256 02ced359fff41b0a6c61d7c8d5a5aa59db8e02a63d8853853381b913999c812f
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.pulse sha256 6f4db85ab709cf95debb9f89a9b2aec2d0fa81d958f1e5e3e991e47dbf43d5e7
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.constraint sha256 027d3c390b9143c96197a647db8e881f128e7f3728fd0c52035a44295b1499ef
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.pulse sha256 7680db60f8bfaca6fd084b91bd4f036e3aa6e3a7cb82c8b7486456aad7b6182b
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.constraint sha256 2dfcadd3136f28b586374153cfcabac3a8ecdae9ea73f7c6a224acd8def205b1
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.pulse sha256 b7cdb1b6fb23003476dba3fa5498803b866f61457be091ecda08a9eeeb5f67cc
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.constraint sha256 6b0686fc6f8d707ef71cf8650c55a5a533bc51155bbc4fa15bed09304a1d3f52
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.pulse sha256 d68e6c1aec7fef07a1e2eda4636c2714cb4a1f96aa9951345ce044f1cee67ad8
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.constraint sha256 e4ee2b56521ca7cbdcd32b59c8bc0a85d2c6b96811945b5cd4710209da3d6c01
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.pulse sha256 806a2f2e8341787afc8293c84aca8adb1ed8b0e0bbcd035136a380e06ebb272f
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.constraint sha256 9b899035d37feed67890176cde6e6064c18464f04452698e577cf0fc8b09e346
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.pulse sha256 b10c747e49e449496fa8ea15071958ca8526ab10bfec0b483d3f7a7718348ac6
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.constraint sha256 6ceb878cae84bdfeb249819c81f59c9be56b2ddfc65101eeaa68b13ddefd0cb0
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.pulse sha256 58ec43704dead0a9dc68510f14decdcd6b03406afc2441757ee0599bf90c2ff5
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.constraint sha256 965162e4268458fb1a4d7734a9988c8f513801c3b5baf26b2f7a43284e991835
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.pulse sha256 cfc9c21e738460e00ce71d61d56cb4613e604e29bcf0ee4ebeb4cc2b56f95b81
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.constraint sha256 cdd403ae989b03a11deef89bf4bf730db7d4cfc719788efa214e1c980ad290da
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.pulse sha256 1b13ce1da2ecbe02e4485192cc02a276a3a2bd0d227ba0c5d9a15b099228294b
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round13.constraint sha256 26be3ecca8509f605e0f51a628c875ca3c5ea4228a7611a77d3fc1d69653ea18
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round14.constraint sha256 93bf493e697555b8c216daa1a844f711409e34fd455b8e739a90587f8b95b6a6
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round15.constraint sha256 8eda9ce103af6cdd522f64772cbb0eb099c03ccf657473a53eabddd59dbb2e36

@@ -2,7 +2,7 @@
 
 Written by ogsigma 0.1.0 from `ogsigma off-grid`. Each row is a direct nominal search at a point between the grid's entries on both axes, against the written table's interpolation there; the bound is 5% or 2 ps, whichever is larger.
 
-Library liberty/ogsigma_hd__tt_025C_1v80.lib (sha256 47a247f690f739e34fab1c4b24c448bf6a10acb046cb41fe0f84467c191e91ac).
+Library liberty/ogsigma_hd__tt_025C_1v80.lib (sha256 89380406fe356e2f1197ad8204a59419cd40c5fcf1c89ebba2ee4f096b24acd1).
 
 | arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|
@@ -36,16 +36,16 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (sha256 47a247f690f739e34fab1c4b24c
 | CLK-RESET_B-removal_rising | rise_constraint | 1.25 | 0.25 | 358.00 | 356.76 | -1.24 | 17.90 | pass |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.25 | 1.25 | 573.60 | 570.95 | -2.66 | 28.68 | pass |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.8 | 0.8 | 503.99 | 501.64 | -2.36 | 25.20 | pass |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.25 | 0.25 | 416.69 | 416.76 | +0.07 | 20.83 | pass |
-| CLK-CLK-min_pulse_width | rise_constraint | 1.25 | 1.25 | 2083.82 | 2083.49 | -0.33 | 104.19 | pass |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.8 | 0.8 | 1333.61 | 1333.50 | -0.12 | 66.68 | pass |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.25 | 0.25 | 416.69 | 416.94 | +0.25 | 20.83 | pass |
-| CLK-CLK-min_pulse_width | fall_constraint | 1.25 | 1.25 | 2083.82 | 2083.41 | -0.41 | 104.19 | pass |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.8 | 0.8 | 1333.61 | 1333.54 | -0.07 | 66.68 | pass |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.25 | 0.25 | 416.88 | 427.27 | +10.39 | 20.84 | pass |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.25 | 1.25 | 2083.69 | 2083.52 | -0.17 | 104.18 | pass |
-| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.8 | 0.8 | 1333.63 | 1333.40 | -0.23 | 66.68 | pass |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.25 | 0.25 | 416.69 | 416.84 | +0.15 | 20.83 | pass |
+| CLK-CLK-min_pulse_width | rise_constraint | 1.25 | 1.25 | 2083.82 | 2083.63 | -0.20 | 104.19 | pass |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.8 | 0.8 | 1333.61 | 1333.58 | -0.04 | 66.68 | pass |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.25 | 0.25 | 416.69 | 416.84 | +0.15 | 20.83 | pass |
+| CLK-CLK-min_pulse_width | fall_constraint | 1.25 | 1.25 | 2083.82 | 2083.63 | -0.20 | 104.19 | pass |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.8 | 0.8 | 1333.61 | 1333.58 | -0.04 | 66.68 | pass |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.25 | 0.25 | 416.88 | 416.83 | -0.05 | 20.84 | pass |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.25 | 1.25 | 2083.69 | 2083.63 | -0.07 | 104.18 | pass |
+| RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.8 | 0.8 | 1333.63 | 1333.62 | -0.01 | 66.68 | pass |
 
 Worst of the written tables: CLK-RESET_B-recovery_rising rise_constraint at (0.25 ns, 0.25 ns), +2.54 ps against a bound of 5.03 ps. 0 of 39 comparisons miss.
 
-Searches: 18 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 29 decks spent 29 sessions and 528 transients, ngspice core 150.3 s of which model loads 98.7 s; this run simulated 0 of those transients.
+Searches: 18 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 29 decks spent 29 sessions and 528 transients, ngspice core 203.4 s of which model loads 138.8 s; this run simulated 0 of those transients.
