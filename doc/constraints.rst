@@ -414,7 +414,7 @@ times run high) took 242491 transients and 25671.2 s of core time for the
 constraint sigma of every table, pulse widths included, against 141291
 transients without them. ``make sigma-check`` of the same day (the same
 sharing, then rerun from its cache at ``JOBS=8`` against the new library)
-passed all 22 rows; the pulse widths at 0.25 ns gave CLK high and low
+passed all 21 rows; the pulse widths at 0.25 ns gave CLK high and low
 0.000 ps in the library against 0.000 ps checked, and RESET_B low 0.164 ps
 against 0.109 ps, bound 1 ps. ``make off-grid`` from its cache passed all
 39 comparisons on the new library, the pulse widths within 0.20 ps.

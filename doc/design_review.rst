@@ -156,7 +156,7 @@ Second reading
        of every cell, pulse width included.
      - For dfrtp_2, ``make sigma-check`` of 2026-12-23: two points for each
        delay arc and one off the sigma grid for setup, hold, recovery,
-       removal and each pulse width, 22 rows, all passing
+       removal and each pulse width, 21 rows, all passing
        (``reports/sigma_check.md``). The other cells wait for their issues
        (``plan:review:S3``).
 
