@@ -535,14 +535,14 @@ fn characterise_checks(
     let mut record = String::new();
     writeln!(record, "# Constraint searches of {} at {}", cell.name, corner.name).unwrap();
     writeln!(record).unwrap();
-    let steps: Vec<f64> = tasks.iter().map(|task| task.steps as f64).collect();
-    writeln!(record, "Run record written by {}. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to {} ps, with the output loaded by {} fF. Steps are transients, the settled one included: {:.2} a search on average over {} searches.", crate::deck::GENERATOR, search::RESOLUTION * 1e12, constraint::CHECK_LOAD * 1e15, crate::stats::mean(&steps).map_err(Error::Search)?, steps.len()).unwrap();
+    let steps: Vec<f64> = tasks.iter().map(|task| task.transients()).collect();
+    writeln!(record, "Run record written by {}. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to {} ps, with the output loaded by {} fF. Steps are transients: the search steps, and the settled transient shared by the points of a table row at one related transition and counted in each by its share. They come to {:.2} a search on average over {} searches.", crate::deck::GENERATOR, search::RESOLUTION * 1e12, constraint::CHECK_LOAD * 1e15, crate::stats::mean(&steps).map_err(Error::Search)?, steps.len()).unwrap();
     writeln!(record).unwrap();
     writeln!(record, "| arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |").unwrap();
     writeln!(record, "|---|---|---|---|---|---|---|").unwrap();
     for (point, task) in points.iter().zip(&tasks) {
         let (arc, check) = checker.arc(point)?;
-        writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:.2} | {} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), task.result.unwrap() * 1e12, task.settled.unwrap() * 1e12, task.steps).unwrap();
+        writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:.2} | {:.2} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), task.result.unwrap() * 1e12, task.settled.unwrap() * 1e12, task.transients()).unwrap();
     }
     writeln!(record).unwrap();
     writeln!(record, "{}. {}.", check_cost_line("Nominal searches:", &cost), cost.made_line()).unwrap();
@@ -572,13 +572,13 @@ fn characterise_checks(
         writeln!(record).unwrap();
         writeln!(record, "## Local sigma").unwrap();
         writeln!(record).unwrap();
-        writeln!(record, "{} samples a point on the `{}` models. Each sample measures its own settled delay, and its search is placed on the pushout curve of the point's nominal search. Mean shift is the sample mean less the nominal value, both passing ends of brackets of up to {} ps, so it reads to about half that; sigma is the sample standard deviation with n - 1; mean steps are transients a sample, the settled one included.", count, section(corner, Purpose::Mismatch), search::RESOLUTION * 1e12).unwrap();
+        writeln!(record, "{} samples a point on the `{}` models. Each sample measures its own settled delay, once for the points of a row at one related transition, and its search is placed on the pushout curve of the point's nominal search. Mean shift is the sample mean less the nominal value, both passing ends of brackets of up to {} ps, so it reads to about half that; sigma is the sample standard deviation with n - 1; mean steps are transients a sample, the settled one by its share.", count, section(corner, Purpose::Mismatch), search::RESOLUTION * 1e12).unwrap();
         writeln!(record).unwrap();
         writeln!(record, "| arc | table | related (ns) | constrained (ns) | nominal (ps) | mean shift (ps) | sigma (ps) | mean steps | most steps |").unwrap();
         writeln!(record, "|---|---|---|---|---|---|---|---|---|").unwrap();
         for ((point, moments), centre) in sigma_points.iter().zip(&reduced).zip(&centres) {
             let (arc, check) = checker.arc(point)?;
-            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.mean - centre) * 1e12, moments.sigma * 1e12, moments.steps, moments.most_steps).unwrap();
+            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {:.2} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.mean - centre) * 1e12, moments.sigma * 1e12, moments.steps, moments.most_steps).unwrap();
         }
         writeln!(record).unwrap();
         writeln!(record, "{}. {}.", check_cost_line("Monte Carlo searches:", &cost), cost.made_line()).unwrap();

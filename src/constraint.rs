@@ -418,14 +418,21 @@ pub struct Task {
     pub settled: Option<f64>,
     pub search: Option<Box<dyn Search + Send>>,
     pub result: Option<f64>,
-    /// transients run, the settled one included
+    /// search steps run, each one transient
     pub steps: usize,
+    /// this task's share of the settled transient that its group ran
+    pub settled_share: f64,
     pub tried: Vec<(f64, Judged)>,
 }
 
 impl Task {
     pub fn new(point: usize, sample: Option<usize>, rule: Rule, old: u8) -> Task {
-        Task { point, sample, rule, old, settled: None, search: None, result: None, steps: 0, tried: Vec::new() }
+        Task { point, sample, rule, old, settled: None, search: None, result: None, steps: 0, settled_share: 0.0, tried: Vec::new() }
+    }
+
+    /// Transients spent, the settled one by share.
+    pub fn transients(&self) -> f64 {
+        self.steps as f64 + self.settled_share
     }
 
     fn known(&self, x: f64) -> Option<Judged> {
@@ -475,6 +482,14 @@ impl Reference {
 /// How a study starts each search once the settled delays are known.
 pub trait Start {
     fn start(&self, task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>>;
+
+    /// The search of task `index`, or none while it waits on another task
+    /// of its row (`row`, the tasks of `rows` that hold it).
+    fn start_among(&self, index: usize, row: &[usize], tasks: &[Task], checker: &Checker, points: &[Point]) -> Result<Option<Box<dyn Search + Send>>> {
+        let _ = row;
+        let task = &tasks[index];
+        self.start(task, checker, &points[task.point]).map(Some)
+    }
 }
 
 /// Nominal searches halve a bracket checked at both ends.
@@ -487,23 +502,59 @@ impl Start for Nominal {
     }
 }
 
-/// Monte Carlo searches are placed on the nominal curve of their point.
+/// Monte Carlo searches are placed on the nominal curve of their point,
+/// moved by what the same sample's closed searches of its row predict.
 pub struct Sampled {
     pub references: Vec<Reference>,
 }
 
+impl Sampled {
+    fn reference(&self, point: usize) -> Result<&Reference> {
+        self.references.get(point).ok_or_else(|| Error::Search(format!("no nominal search for point {}", point)))
+    }
+
+    /// The sample's deviation from nominal at a point, drawn through its own
+    /// results at the quicker constrained ramps of the row: one of them
+    /// moves the curve, two extrapolate along the ramp, because a threshold
+    /// mismatch shifts a ramp's crossing in proportion to its transition.
+    pub fn predicted_shift(&self, task: &Task, before: &[(f64, f64)], point: &Point) -> Result<f64> {
+        let reference = self.reference(task.point)?;
+        Ok(match before {
+            [] => match (task.rule, task.settled) {
+                // a removal sample whose clock stage switches late captures late and
+                // may release reset later by about as much, which dominates at a slow
+                // clock (88 ps of sigma at 1.5 ns); tried on setup and hold at
+                // 0.01 ns, the same guess cost more steps than it saved
+                (Rule::Keep, Some(settled)) => settled - reference.settled,
+                _ => 0.0,
+            },
+            [(_, deviation)] => *deviation,
+            [.., (first, low), (second, high)] if second > first => high + (high - low) * (point.constrained - second) / (second - first),
+            [.., (_, deviation)] => *deviation,
+        })
+    }
+}
+
 impl Start for Sampled {
     fn start(&self, task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
-        let reference = self.references.get(task.point).ok_or_else(|| Error::Search(format!("no nominal search for point {}", task.point)))?;
-        // a removal sample whose clock stage switches late captures late and
-        // may release reset later by about as much, which dominates at a slow
-        // clock (88 ps of sigma at 1.5 ns); tried on setup and hold at
-        // 0.01 ns, the same guess cost more steps than it saved
-        let shift = match (task.rule, task.settled) {
-            (Rule::Keep, Some(settled)) => settled - reference.settled,
-            _ => 0.0,
-        };
-        reference.place(task, checker, point, shift)
+        let shift = self.predicted_shift(task, &[], point)?;
+        self.reference(task.point)?.place(task, checker, point, shift)
+    }
+
+    fn start_among(&self, index: usize, row: &[usize], tasks: &[Task], checker: &Checker, points: &[Point]) -> Result<Option<Box<dyn Search + Send>>> {
+        let task = &tasks[index];
+        let point = &points[task.point];
+        let place = row.iter().position(|&other| other == index).ok_or_else(|| Error::Search(format!("task {} is not in its own row", index)))?;
+        let mut before = Vec::new();
+        for &other in &row[..place] {
+            let Some(result) = tasks[other].result else {
+                return Ok(None);
+            };
+            let at = &points[tasks[other].point];
+            before.push((at.constrained, result - self.reference(tasks[other].point)?.result));
+        }
+        let shift = self.predicted_shift(task, &before, point)?;
+        self.reference(task.point)?.place(task, checker, point, shift).map(Some)
     }
 }
 
@@ -592,15 +643,84 @@ impl StudyCost {
     }
 }
 
+/// Tasks that one settled transient serves: a sample's tasks of one check
+/// at one related transition, whose settled delay no constrained transition
+/// moves. Each group is led by the task whose point has the quickest
+/// constrained transition, then the lowest point index; only that task runs
+/// the transient and counts it as a step.
+pub fn settle_groups(points: &[Point], tasks: &[Task]) -> Vec<Vec<usize>> {
+    rows(points, tasks, |task| task.settled.is_none())
+}
+
+/// The tasks of each sample, check and related transition that `keep`
+/// takes, each row in order of constrained transition, then point index.
+pub fn rows(points: &[Point], tasks: &[Task], keep: impl Fn(&Task) -> bool) -> Vec<Vec<usize>> {
+    let mut groups: BTreeMap<(Option<usize>, usize, usize, u64), Vec<usize>> = BTreeMap::new();
+    for (index, task) in tasks.iter().enumerate().filter(|(_, task)| keep(task)) {
+        let point = &points[task.point];
+        groups.entry((task.sample, point.arc, point.check, point.related.to_bits())).or_default().push(index);
+    }
+    let mut groups: Vec<Vec<usize>> = groups.into_values().collect();
+    for members in &mut groups {
+        members.sort_by(|&a, &b| {
+            let (first, second) = (&points[tasks[a].point], &points[tasks[b].point]);
+            first.constrained.total_cmp(&second.constrained).then(tasks[a].point.cmp(&tasks[b].point)).then(a.cmp(&b))
+        });
+    }
+    groups.sort_by_key(|members| members[0]);
+    groups
+}
+
+/// The seed of a sampled task, for messages.
+fn seed_words(task: &Task, point: &Point, models: &Models) -> String {
+    match (task.sample, models.seeds.get(&point.arc)) {
+        (Some(sample), Some(base)) => format!(" (seed {})", base + sample as u64),
+        _ => String::new(),
+    }
+}
+
+/// Hands one settled transient's result to every task of its group: the
+/// leader keeps the step, the others take its settled delay. A failed
+/// transient fails every point of the group.
+pub fn share_settled(checker: &Checker, points: &[Point], tasks: &mut [Task], group: &[usize], x: f64, result: StepResult, models: &Models) -> Result<()> {
+    let vdd = checker.setting.corner.vdd;
+    let leader = group.first().copied().ok_or_else(|| Error::Search("an empty settled group".into()))?;
+    let task = &tasks[leader];
+    let point = &points[task.point];
+    let mut where_ = format!("{}{}", task_label(checker, point, task)?, seed_words(task, point, models));
+    if group.len() > 1 {
+        let mut served: Vec<(usize, usize)> = group.iter().map(|&index| (points[tasks[index].point].index_1, points[tasks[index].point].index_2)).collect();
+        served.sort();
+        let served: Vec<String> = served.iter().map(|(index_1, index_2)| format!("({}, {})", index_1, index_2)).collect();
+        where_.push_str(&format!(", serving points {}", served.join(" ")));
+    }
+    let observed = result.map_err(|message| Error::Search(format!("{}: settled transient: {}", where_, message)))?;
+    let Some(delay) = observed.delay else {
+        return Err(Error::Search(format!("{}: the settled transient never moved the output", where_)));
+    };
+    if !at_level(observed.end, 1 - task.old, vdd) {
+        return Err(Error::Search(format!("{}: output {:.3} V has not settled by the end of the settled transient's window", where_, observed.end)));
+    }
+    let judged = search::judge(task.rule, task.old, vdd, Some(delay), &observed)?;
+    for &index in group {
+        tasks[index].settled = Some(delay);
+        tasks[index].settled_share = 1.0 / group.len() as f64;
+    }
+    tasks[leader].tried.push((x, judged));
+    Ok(())
+}
+
 /// Measures the settled delay of every task that has none, in one deck
-/// named `{name}.settled`, as the first step of each. A search round needs
-/// it, but nothing else does, so the settled delays of later studies can
-/// run beside earlier ones.
+/// named `{name}.settled`, one transient a group of `settle_groups`. A search
+/// round needs it, but nothing else does, so the settled delays of later
+/// studies can run beside earlier ones.
 pub fn settle(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], models: &Models, name: &str) -> Result<StudyCost> {
     let mut cost = StudyCost::default();
-    let vdd = checker.setting.corner.vdd;
+    let groups = settle_groups(points, tasks);
     let mut settled_requests = Vec::new();
-    for (index, task) in tasks.iter().enumerate().filter(|(_, task)| task.settled.is_none()) {
+    for group in &groups {
+        let index = group[0];
+        let task = &tasks[index];
         let point = &points[task.point];
         let window = checker.settle_window(point)? * if task.sample.is_some() { SAMPLED_SETTLE } else { 1.0 };
         let x = checker.settled_arrival(point)?;
@@ -610,21 +730,8 @@ pub fn settle(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut 
         return Ok(cost);
     }
     let results = run_round(checker, runner, points, tasks, &settled_requests, models, &format!("{}.settled", name), &mut cost)?;
-    for ((index, x, _), result) in settled_requests.iter().zip(results) {
-        let task = &mut tasks[*index];
-        let point = &points[task.point];
-        let where_ = task_label(checker, point, task)?;
-        let observed = result.map_err(|message| Error::Search(format!("{}: settled transient: {}", where_, message)))?;
-        let Some(delay) = observed.delay else {
-            return Err(Error::Search(format!("{}: the settled transient never moved the output", where_)));
-        };
-        if !at_level(observed.end, 1 - task.old, vdd) {
-            return Err(Error::Search(format!("{}: output {:.3} V has not settled by the end of the settled transient's window", where_, observed.end)));
-        }
-        task.settled = Some(delay);
-        let judged = search::judge(task.rule, task.old, vdd, task.settled, &observed)?;
-        task.tried.push((*x, judged));
-        task.steps += 1;
+    for ((group, (_, x, _)), result) in groups.iter().zip(&settled_requests).zip(results) {
+        share_settled(checker, points, tasks, group, *x, result, models)?;
     }
     Ok(cost)
 }
@@ -634,20 +741,36 @@ pub fn settle(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut 
 pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], start: &dyn Start, models: &Models, name: &str) -> Result<StudyCost> {
     let mut cost = settle(checker, runner, points, tasks, models, name)?;
     let vdd = checker.setting.corner.vdd;
-    for task in tasks.iter_mut().filter(|task| task.search.is_none() && task.result.is_none()) {
-        task.search = Some(start.start(task, checker, &points[task.point])?);
+    let rows = rows(points, tasks, |_| true);
+    let mut row_of = vec![0; tasks.len()];
+    for (number, members) in rows.iter().enumerate() {
+        for &index in members {
+            row_of[index] = number;
+        }
     }
 
     // search rounds
     let mut round = 0;
+    let mut closed_before = 0;
     loop {
+        // a task whose row has not yet given its placement waits
+        for index in 0..tasks.len() {
+            if tasks[index].search.is_none() && tasks[index].result.is_none() {
+                let search = start.start_among(index, &rows[row_of[index]], tasks, checker, points)?;
+                tasks[index].search = search;
+            }
+        }
+        let waiting = tasks.iter().filter(|task| task.search.is_none() && task.result.is_none()).count();
+
         let mut requests = Vec::new();
         let mut known = Vec::new();
         for (index, task) in tasks.iter_mut().enumerate() {
             if task.result.is_some() {
                 continue;
             }
-            let search = task.search.as_mut().unwrap();
+            let Some(search) = task.search.as_mut() else {
+                continue;
+            };
             match search.next() {
                 Next::Done(value) => task.result = Some(value),
                 Next::Try(values) => {
@@ -666,8 +789,17 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
             }
         }
         if requests.is_empty() && known.is_empty() {
+            let closed = tasks.iter().filter(|task| task.result.is_some()).count();
+            if waiting > 0 && closed > closed_before {
+                closed_before = closed;
+                continue;
+            }
+            if waiting > 0 {
+                return Err(Error::Search(format!("{}: {} searches wait on rows that never close", name, waiting)));
+            }
             break;
         }
+        closed_before = tasks.iter().filter(|task| task.result.is_some()).count();
         let results = if requests.is_empty() {
             Vec::new()
         } else {
@@ -1228,7 +1360,7 @@ pub struct PointMoments {
     pub mean: f64,
     pub sigma: f64,
     pub steps: f64,
-    pub most_steps: usize,
+    pub most_steps: f64,
 }
 
 pub fn reduce_samples(points: &[Point], tasks: &[Task], samples: usize) -> Result<Vec<PointMoments>> {
@@ -1239,8 +1371,8 @@ pub fn reduce_samples(points: &[Point], tasks: &[Task], samples: usize) -> Resul
             return Err(Error::Search(format!("point {}: {} samples, not {}", index, mine.len(), samples)));
         }
         let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {}: a sample has no result", index)))).collect::<Result<_>>()?;
-        let steps = mine.iter().map(|task| task.steps as f64).sum::<f64>() / samples as f64;
-        let most_steps = mine.iter().map(|task| task.steps).max().ok_or_else(|| Error::Search(format!("point {} has no sample", index)))?;
+        let steps = mine.iter().map(|task| task.transients()).sum::<f64>() / samples as f64;
+        let most_steps = mine.iter().map(|task| task.transients()).max_by(f64::total_cmp).ok_or_else(|| Error::Search(format!("point {} has no sample", index)))?;
         moments.push(PointMoments { mean: crate::stats::mean(&values).map_err(Error::Search)?, sigma: crate::stats::sample_sigma(&values).map_err(Error::Search)?, steps, most_steps });
     }
     Ok(moments)
@@ -1366,6 +1498,60 @@ mod tests {
             points.push(point(pulse, 0, i, 0, related, related));
         }
         points
+    }
+
+    #[test]
+    fn a_sample_is_placed_by_its_own_row() {
+        let reference = |result: f64| Reference { rule: Rule::Arrive, result, settled: 200e-12, tried: Vec::new() };
+        let sampled = Sampled { references: vec![reference(40e-12), reference(120e-12), reference(140e-12)] };
+        let mut task = Task::new(2, Some(3), Rule::Arrive, 0);
+        task.settled = Some(210e-12);
+        let at = |constrained: f64| point(0, 0, 0, 0, 10e-12, constrained);
+
+        // alone, an arrival is unmoved; one closed neighbour moves it by its
+        // own deviation; two extrapolate along the ramp, by hand:
+        // 13 + (13 - 3) * (1.5 - 0.5) / (0.5 - 0.01) = 33.408 ps
+        assert_eq!(sampled.predicted_shift(&task, &[], &at(1.5e-9)).unwrap(), 0.0);
+        assert_eq!(sampled.predicted_shift(&task, &[(0.01e-9, 3e-12)], &at(1.5e-9)).unwrap(), 3e-12);
+        let two = sampled.predicted_shift(&task, &[(0.01e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9)).unwrap();
+        assert!((two - 33.408163e-12).abs() < 1e-17, "{}", two);
+        // the nearest two count, and equal ramps fall back to the nearer one
+        let three = sampled.predicted_shift(&task, &[(0.005e-9, -50e-12), (0.01e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9)).unwrap();
+        assert_eq!(three, two);
+        assert_eq!(sampled.predicted_shift(&task, &[(0.5e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9)).unwrap(), 13e-12);
+
+        // a removal sample alone moves by its settled delay less the nominal's
+        let mut keep = Task::new(0, Some(3), Rule::Keep, 0);
+        keep.settled = Some(207e-12);
+        assert!((sampled.predicted_shift(&keep, &[], &at(0.01e-9)).unwrap() - 7e-12).abs() < 1e-18);
+        // a point with no nominal search fails
+        assert!(sampled.predicted_shift(&Task::new(5, Some(0), Rule::Arrive, 0), &[], &at(0.01e-9)).is_err());
+    }
+
+    #[test]
+    fn a_row_waits_on_its_quicker_ramps_in_either_order() {
+        // the same row given in both orders: the waiting task is the one at 1.5 ns
+        for transitions in [[0.01e-9, 0.5e-9, 1.5e-9], [1.5e-9, 0.5e-9, 0.01e-9]] {
+            let points: Vec<Point> = transitions.iter().enumerate().map(|(index, &constrained)| point(0, 0, 0, index, 10e-12, constrained)).collect();
+            let mut tasks: Vec<Task> = (0..3).map(|index| Task::new(index, Some(0), Rule::Arrive, 0)).collect();
+            let rows = rows(&points, &tasks, |_| true);
+            assert_eq!(rows.len(), 1);
+            let order: Vec<f64> = rows[0].iter().map(|&index| points[tasks[index].point].constrained).collect();
+            assert_eq!(order, [0.01e-9, 0.5e-9, 1.5e-9]);
+            // every task of a row but the first needs the results before it
+            let slowest = rows[0][2];
+            let before = |tasks: &[Task]| rows[0][..2].iter().all(|&index| tasks[index].result.is_some());
+            assert!(!before(&tasks));
+            tasks[rows[0][0]].result = Some(40e-12);
+            assert!(!before(&tasks));
+            tasks[rows[0][1]].result = Some(120e-12);
+            assert!(before(&tasks));
+            assert!(tasks[slowest].result.is_none());
+        }
+        // samples, checks and related ramps split rows
+        let points = vec![point(0, 0, 0, 0, 10e-12, 10e-12), point(0, 1, 0, 0, 10e-12, 10e-12), point(0, 0, 1, 0, 0.5e-9, 10e-12)];
+        let tasks: Vec<Task> = (0..2).flat_map(|sample| (0..3).map(move |index| Task::new(index, Some(sample), Rule::Arrive, 0))).collect();
+        assert_eq!(rows(&points, &tasks, |_| true).len(), 6);
     }
 
     #[test]

@@ -177,6 +177,10 @@ pub trait Search {
     fn next(&self) -> Next;
     fn record(&mut self, results: &[(f64, Judged)]) -> Result<()>;
     fn steps(&self) -> usize;
+
+    fn effort(&self) -> Effort {
+        Effort { steps: self.steps(), ..Effort::default() }
+    }
 }
 
 /// How a search spent its steps. `steps` counts the two first ends too.
@@ -186,6 +190,8 @@ pub struct Effort {
     pub widening: usize,
     pub secant: usize,
     pub halving: usize,
+    /// a placed first step that landed on the side other than the one aimed at
+    pub wrong_first: usize,
 }
 
 fn ps(seconds: f64) -> String {
@@ -262,10 +268,6 @@ impl Bisection {
         Ok(Bisection { lo: fail_end, hi: pass_end, resolution, cap, started: false, effort: Effort::default() })
     }
 
-    pub fn effort(&self) -> Effort {
-        self.effort
-    }
-
     fn closed(&self) -> bool {
         self.started && self.hi - self.lo <= self.resolution
     }
@@ -320,6 +322,10 @@ impl Search for Bisection {
 
     fn steps(&self) -> usize {
         self.effort.steps
+    }
+
+    fn effort(&self) -> Effort {
+        self.effort
     }
 }
 
@@ -383,10 +389,6 @@ impl Secant {
             kept: None,
             effort: Effort::default(),
         })
-    }
-
-    pub fn effort(&self) -> Effort {
-        self.effort
     }
 
     fn span(&self) -> (f64, f64) {
@@ -526,6 +528,10 @@ impl Search for Secant {
 
     fn steps(&self) -> usize {
         self.effort.steps
+    }
+
+    fn effort(&self) -> Effort {
+        self.effort
     }
 }
 
@@ -737,6 +743,8 @@ pub struct Placed {
     last_failed: bool,
     against: Option<Verdict>,
     creep: i32,
+    /// placed keep steps that failed one after another
+    failing_run: i32,
     width: f64,
     halving: bool,
     effort: Effort,
@@ -814,6 +822,7 @@ impl Placed {
             last_failed: false,
             against: None,
             creep: 0,
+            failing_run: 0,
             width: SAMPLE_HALF_BRACKET,
             halving: false,
             effort: Effort::default(),
@@ -826,10 +835,6 @@ impl Placed {
         }
         (search.pending, search.kind) = search.plan();
         Ok(search)
-    }
-
-    pub fn effort(&self) -> Effort {
-        self.effort
     }
 
     fn learn(&mut self, x: f64, judged: Judged) -> Result<()> {
@@ -917,10 +922,17 @@ impl Placed {
                 {
                     return (vec![step], Probe::Placed);
                 }
-                // no reading to go by: step out from the last end found
+            }
+            // no reading to go by, or no estimate left: step out from the
+            // one end found, rather than halve toward the far end of the
+            // assumed bracket
+            match (self.failing, self.passing) {
+                (None, Some(hi)) => return (vec![(hi - self.width).max(self.assumed.0)], Probe::Widening),
+                (Some(lo), None) => return (vec![(lo + self.width).min(self.assumed.1)], Probe::Widening),
+                _ => {}
+            }
+            if self.estimates < PLACED_ESTIMATES {
                 match (self.failing, self.passing) {
-                    (None, Some(hi)) => return (vec![(hi - self.width).max(self.assumed.0)], Probe::Widening),
-                    (Some(lo), None) => return (vec![(lo + self.width).min(self.assumed.1)], Probe::Widening),
                     (Some(lo), Some(hi)) if hi - lo > 4.0 * self.width => {
                         let step = match self.last_failed {
                             true => lo + self.width,
@@ -951,13 +963,21 @@ impl Placed {
         // a step against an end that kept landing on its side creeps; it
         // doubles its reach instead
         let reach = span * 2f64.powi(self.creep);
+        let lead = match self.rule {
+            Rule::Keep if self.failing_run >= 2 => span * 2f64.powi(self.failing_run - 1),
+            _ => 0.0,
+        };
         let (lo, hi) = (self.failing.unwrap_or(self.assumed.0), self.passing.unwrap_or(self.assumed.1));
         let middle = lo + (hi - lo) / 2.0;
         let against_pass = self.passing.filter(|hi| hi - limit <= span).map(|hi| ((hi - reach).max(middle), Verdict::Pass));
-        let against_fail = self.failing.filter(|lo| limit - lo <= span).map(|lo| ((lo + reach).min(middle), Verdict::Fail));
-        let aside = match self.rule {
-            Rule::Arrive => (limit + span / 2.0, None),
-            Rule::Keep => (limit - span / 2.0, None),
+        let against_fail = self.failing.filter(|lo| limit - lo <= span).map(|lo| ((lo + reach.max(lead)).min(middle), Verdict::Fail));
+        // a keep estimate that keeps landing short of the edge creeps up by
+        // half a resolution a step; from the second such step on the step
+        // doubles its lead over the failing end
+        let aside = match (self.rule, self.failing) {
+            (Rule::Arrive, _) => (limit + span / 2.0, None),
+            (Rule::Keep, Some(lo)) => ((limit - span / 2.0).max((lo + lead).min(middle)), None),
+            (Rule::Keep, _) => (limit - span / 2.0, None),
         };
         let (step, against) = match self.rule {
             Rule::Arrive => against_pass.or(against_fail),
@@ -999,6 +1019,13 @@ impl Search for Placed {
             (Probe::Placed, Some(side)) if landed == Some(side) => self.creep + 1,
             _ => 0,
         };
+        let aimed = match self.rule {
+            Rule::Arrive => Verdict::Pass,
+            Rule::Keep => Verdict::Fail,
+        };
+        if before.effort.steps == 0 && self.kind == Probe::Placed && landed != Some(aimed) {
+            self.effort.wrong_first += 1;
+        }
         match self.kind {
             Probe::Placed => {
                 self.estimates += 1;
@@ -1012,6 +1039,10 @@ impl Search for Placed {
             Probe::Secant | Probe::Halving => self.effort.halving += asked.len(),
         }
 
+        self.failing_run = match (self.rule, self.kind, landed) {
+            (Rule::Keep, Probe::Placed, Some(Verdict::Fail)) => self.failing_run + 1,
+            _ => 0,
+        };
         (self.pending, self.kind) = self.plan();
         self.against = self.pending_against();
         if !self.pending.is_empty() {
@@ -1023,6 +1054,10 @@ impl Search for Placed {
 
     fn steps(&self) -> usize {
         self.effort.steps
+    }
+
+    fn effort(&self) -> Effort {
+        self.effort
     }
 }
 
@@ -1574,6 +1609,61 @@ mod tests {
             transients += 1 + search.steps();
         }
         assert!(transients as f64 / 21.0 <= 6.0, "{} transients over 21 samples", transients);
+    }
+
+    #[test]
+    fn a_placement_whose_first_step_lands_on_the_failing_side_still_closes() {
+        let nominal = Pushout::new(EDGE, 5.4e-12);
+        let (result, tried) = nominal_steps(|x| nominal.judge(x));
+        for offset in [3e-12, 8e-12, 30e-12] {
+            // a later sample, and one placed without its settled step
+            let sample = Pushout::new(EDGE + offset, 5.4e-12);
+            for known in [vec![(1000e-12, sample.judge(1000e-12))], Vec::new()] {
+                let mut search = Placed::new(placing(Rule::Arrive, result, &tried, 0.0, known)).unwrap();
+                let first = tried_steps(&search)[0];
+                assert_eq!(sample.judge(first).verdict, Verdict::Fail, "{} ps off", offset * 1e12);
+                let found = run(&mut search, |x| sample.judge(x)).unwrap();
+                assert_on_edge(&sample, found);
+                assert_eq!(search.effort().wrong_first, 1);
+                assert!(search.steps() <= 8, "{} ps off: {} steps", offset * 1e12, search.steps());
+            }
+        }
+        // a first step on its aimed side is not counted
+        let mut search = Placed::new(placing(Rule::Arrive, result, &tried, 0.0, Vec::new())).unwrap();
+        run(&mut search, |x| nominal.judge(x)).unwrap();
+        assert_eq!(search.effort().wrong_first, 0);
+    }
+
+    #[test]
+    fn a_keep_search_that_creeps_doubles_its_lead() {
+        // the sample's captures push out far less near its edge than the
+        // nominal's do, so each reading places the edge just past the step
+        let capture = |edge: f64, scale: f64| {
+            move |x: f64| {
+                let observed = match x >= edge {
+                    true => Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None },
+                    false => Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(SETTLED + scale * (1.0 + 5e-12 / (edge - x)).ln()) },
+                };
+                judge(Rule::Keep, 0, VDD, Some(SETTLED), &observed).unwrap()
+            }
+        };
+        let (result, tried) = nominal_steps(capture(EDGE, TAU));
+        let edge = EDGE + 12e-12;
+        let sample = capture(edge, 4.0 * TAU);
+        let mut search = Placed::new(placing(Rule::Keep, result, &tried, 0.0, Vec::new())).unwrap();
+        let mut steps = Vec::new();
+        let found = run(&mut search, |x| {
+            steps.push(x);
+            sample(x)
+        })
+        .unwrap();
+        assert!(found >= edge && found - edge <= RESOLUTION, "{} ps against {} ps", found * 1e12, edge * 1e12);
+        // after two failing placed steps each lead over the last failing end at least doubles
+        let failing: Vec<f64> = steps.iter().copied().take_while(|&x| x < edge).collect();
+        for window in failing.windows(3).skip(1) {
+            assert!(window[2] - window[1] >= 2.0 * 0.98 * RESOLUTION - 1e-18, "{:?}", steps);
+        }
+        assert!(search.steps() <= 12, "{} steps: {:?}", search.steps(), steps);
     }
 
     #[test]

@@ -7,7 +7,7 @@ use crate::error::{Error, Result};
 use crate::kit::{section, Purpose};
 use crate::montecarlo::{self, Family};
 use crate::run::{Pool, Runner};
-use crate::search::{Bisection, Judged, Next, Search, Verdict, RESOLUTION};
+use crate::search::{Bisection, Judged, Next, Search, Verdict, RESOLUTION, STEP_CAP};
 use crate::judge::nominal::{Nominal, Place};
 use crate::stats;
 
@@ -20,16 +20,6 @@ pub struct Request {
     pub checks: Vec<(String, f64, f64)>,
     pub samples: usize,
     pub out: Option<PathBuf>,
-}
-
-/// Halving alone over the nominal search's bracket.
-struct Halving;
-
-impl Start for Halving {
-    fn start(&self, _task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
-        let (fail, pass) = checker.bracket(point)?;
-        Ok(Box::new(Bisection::new(fail, pass)?))
-    }
 }
 
 /// The least a search can run: the two ends of a closed bracket, known
@@ -80,12 +70,12 @@ impl Start for FloorStart<'_> {
     }
 }
 
-/// One way's cost over every sample of one point.
+/// One way's cost over every sample of one point, the settled transient by share.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct WayCost {
-    pub transients: usize,
-    pub most: usize,
-    pub sigma: f64,
+    pub transients: f64,
+    pub most: f64,
+    pub moments: Moments,
 }
 
 fn way(tasks: &[Task], point: usize, samples: usize) -> Result<WayCost> {
@@ -94,15 +84,17 @@ fn way(tasks: &[Task], point: usize, samples: usize) -> Result<WayCost> {
         return Err(Error::Search(format!("point {}: {} samples, not {}", point, mine.len(), samples)));
     }
     let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {} has an open search", point)))).collect::<Result<_>>()?;
-    Ok(WayCost { transients: mine.iter().map(|task| task.steps).sum(), most: mine.iter().map(|task| task.steps).max().ok_or_else(|| Error::Search(format!("point {} has no sample", point)))?, sigma: stats::sample_sigma(&values).map_err(Error::Search)? })
+    let most = mine.iter().map(|task| task.transients()).max_by(f64::total_cmp).ok_or_else(|| Error::Search(format!("point {} has no sample", point)))?;
+    let moments = Moments { mean: stats::mean(&values).map_err(Error::Search)?, sigma: stats::sample_sigma(&values).map_err(Error::Search)? };
+    Ok(WayCost { transients: mine.iter().map(|task| task.transients()).sum(), most, moments })
 }
 
 /// Whether the product stays within FLOOR_FACTOR of the floor.
-pub fn within_floor(product: usize, floor: usize) -> Result<bool> {
-    if floor == 0 {
-        return Err(Error::Search("the floor ran no transient".into()));
+pub fn within_floor(product: f64, floor: f64) -> Result<bool> {
+    if !(floor > 0.0) || !product.is_finite() {
+        return Err(Error::Search(format!("{} transients against a floor of {}", product, floor)));
     }
-    Ok(product as f64 <= FLOOR_FACTOR * floor as f64)
+    Ok(product <= FLOOR_FACTOR * floor)
 }
 
 /// Parses `TIMING_TYPE:R,C` with transitions in ns.
@@ -117,8 +109,73 @@ pub fn parse_check(word: &str) -> Result<(String, f64, f64)> {
     Ok((kind.to_string(), number(related)?, number(constrained)?))
 }
 
+/// Arrivals of the reference search: halving closed this finely, against
+/// which the product's sigma and mean are judged.
+pub const REFERENCE_RESOLUTION: f64 = 0.25e-12;
+
+/// The product's sigma may differ from the reference's by less than this share.
+pub const SIGMA_AGREEMENT: f64 = 0.01;
+
+/// Halving alone over the nominal bracket, closed to REFERENCE_RESOLUTION.
+struct Reference;
+
+impl Start for Reference {
+    fn start(&self, _task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
+        let (fail, pass) = checker.bracket(point)?;
+        Ok(Box::new(Bisection::with_limits(fail, pass, REFERENCE_RESOLUTION, STEP_CAP)?))
+    }
+}
+
+/// Whether the product's sigma and mean agree with the reference run on the
+/// same samples: sigma within SIGMA_AGREEMENT, and the mean no further than
+/// the two searches' resolutions allow, since each reports the passing end
+/// of its closed bracket.
+pub fn agrees(product: Moments, reference: Moments) -> Result<bool> {
+    let finite = [product.mean, product.sigma, reference.mean, reference.sigma].iter().all(|value| value.is_finite());
+    if !finite || reference.sigma <= 0.0 || product.sigma < 0.0 {
+        return Err(Error::Search(format!("sigma {} s against a reference of {} s", product.sigma, reference.sigma)));
+    }
+    let sigma = (product.sigma - reference.sigma).abs() < SIGMA_AGREEMENT * reference.sigma;
+    let shift = product.mean - reference.mean;
+    let mean = shift <= RESOLUTION && shift >= -REFERENCE_RESOLUTION;
+    Ok(sigma && mean)
+}
+
+/// Mean and sample sigma of one way at one point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Moments {
+    pub mean: f64,
+    pub sigma: f64,
+}
+
+/// Where one way's transients went at one point, a sample on average.
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Spread {
+    pub settled: f64,
+    pub placed: f64,
+    pub wrong_first: f64,
+    pub widening: f64,
+    pub halving: f64,
+}
+
+fn spread(tasks: &[Task], point: usize, samples: usize) -> Spread {
+    let mut spread = Spread::default();
+    for task in tasks.iter().filter(|task| task.point == point) {
+        let effort = task.search.as_ref().map(|search| search.effort()).unwrap_or_default();
+        spread.settled += task.settled_share;
+        spread.placed += effort.secant as f64;
+        spread.wrong_first += effort.wrong_first as f64;
+        spread.widening += effort.widening as f64;
+        spread.halving += effort.halving as f64;
+    }
+    let count = samples as f64;
+    Spread { settled: spread.settled / count, placed: spread.placed / count, wrong_first: spread.wrong_first / count, widening: spread.widening / count, halving: spread.halving / count }
+}
+
 /// Each check point's Monte Carlo samples searched three ways with the same
-/// seeds: the product's placed search, halving alone, and the floor.
+/// seeds: the product's placed search, halving to REFERENCE_RESOLUTION, and
+/// the floor. Points of one timing type at one related transition share
+/// their settled transients in every way, as a table row does.
 pub fn bench(request: &Request) -> Result<()> {
     let nominal = Nominal::run(&request.place)?;
     let (kit, cell, corner, statistics) = (&nominal.kit, &nominal.cell, &nominal.corner, &nominal.statistics);
@@ -141,42 +198,97 @@ pub fn bench(request: &Request) -> Result<()> {
     let no_seeds = BTreeMap::new();
     let name = format!("{}.{}.search-bench", cell.name, corner.name);
 
-    // each point alone, so that every nominal search is a halving one
-    let mut references = Vec::new();
-    for (number, point) in points.iter().enumerate() {
-        let (tasks, _) = constraint::nominal_study(&checker, &runner, std::slice::from_ref(point), &Models { purpose: Purpose::Nominal, seeds: &no_seeds }, &format!("{}-{}", name, number))?;
-        references.push(tasks[0].reference()?);
-    }
+    // each point alone, so that every nominal search is a halving one, all
+    // side by side over the pool
+    let references: Vec<constraint::Reference> = std::thread::scope(|scope| {
+        let handles: Vec<_> = points
+            .iter()
+            .enumerate()
+            .map(|(number, point)| {
+                let (checker, runner, no_seeds, name) = (&checker, &runner, &no_seeds, &name);
+                scope.spawn(move || -> Result<constraint::Reference> {
+                    let models = Models { purpose: Purpose::Nominal, seeds: no_seeds };
+                    let (tasks, _) = constraint::nominal_study(checker, runner, std::slice::from_ref(point), &models, &format!("{}-{}", name, number))?;
+                    tasks[0].reference()
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("a nominal search panicked")).collect::<Result<Vec<_>>>()
+    })?;
     let models = Models { purpose: Purpose::Mismatch, seeds: &seeds };
     let (product, product_cost) = constraint::sampled_study(&checker, &mismatch, &points, &references, request.samples, &models, &format!("{}-product", name))?;
-    let (halving, halving_cost) = sampled_with(&checker, &mismatch, &points, &Halving, request.samples, &models, &format!("{}-halving", name))?;
+    let (halving, halving_cost) = sampled_with(&checker, &mismatch, &points, &Reference, request.samples, &models, &format!("{}-reference", name))?;
     let floor = Floor { answers: halving.iter().map(|task| task.result.unwrap()).collect() };
     let (floored, floor_cost) = sampled_with(&checker, &mismatch, &points, &FloorStart { floor: &floor, points: points.len() }, request.samples, &models, &format!("{}-floor", name))?;
 
     let mut text = String::new();
     writeln!(text, "# Constraint search cost of {} at {}", cell.name, corner.name).unwrap();
     writeln!(text).unwrap();
-    writeln!(text, "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve, halving alone over the nominal bracket, and the floor of the settled transient and the two ends of a {} ps bracket at the halving answer. Transients count the settled one. Core time is ngspice's over each way's round decks, with the model loads also shown apart.", crate::deck::GENERATOR, std::env::args().collect::<Vec<_>>().join(" "), request.samples, RESOLUTION * 1e12).unwrap();
+    writeln!(
+        text,
+        "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve and closed to {} ps, halving alone over the nominal bracket closed to {} ps as the reference, and the floor of the settled transient and the two ends of a {} ps bracket at the reference's answer. The points of one timing type at one related transition share each sample's settled transient in all three ways, as a table row does, and each point counts its share of it. Core time is ngspice's over each way's round decks, with the model loads also shown apart.",
+        crate::deck::GENERATOR,
+        std::env::args().collect::<Vec<_>>().join(" "),
+        request.samples,
+        RESOLUTION * 1e12,
+        REFERENCE_RESOLUTION * 1e12,
+        RESOLUTION * 1e12
+    )
+    .unwrap();
     writeln!(text).unwrap();
-    writeln!(text, "| check | related (ns) | constrained (ns) | nominal (ps) | product transients a sample | most in one sample | halving | floor | product sigma (ps) | halving sigma (ps) |").unwrap();
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|").unwrap();
-    let mut sums = (0, 0, 0);
+    writeln!(text, "| check | related (ns) | constrained (ns) | nominal (ps) | product transients a sample | most in one sample | reference | floor | product sigma (ps) | reference sigma (ps) | sigma change | mean shift (ps) |").unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    let mut sums = (0.0, 0.0, 0.0);
+    let mut misses = Vec::new();
     for (index, (reference, (kind, related, constrained))) in references.iter().zip(&request.checks).enumerate() {
         let ways = [way(&product, index, request.samples)?, way(&halving, index, request.samples)?, way(&floored, index, request.samples)?];
         sums = (sums.0 + ways[0].transients, sums.1 + ways[1].transients, sums.2 + ways[2].transients);
-        let each = |cost: &WayCost| cost.transients as f64 / request.samples as f64;
-        writeln!(text, "| {} | {} | {} | {:.2} | {:.2} | {} | {:.2} | {:.2} | {:.3} | {:.3} |", kind, related, constrained, reference.result * 1e12, each(&ways[0]), ways[0].most, each(&ways[1]), each(&ways[2]), ways[0].sigma * 1e12, ways[1].sigma * 1e12).unwrap();
+        let each = |cost: &WayCost| cost.transients / request.samples as f64;
+        let (mine, theirs) = (ways[0].moments, ways[1].moments);
+        if !agrees(mine, theirs)? {
+            misses.push(format!("{} at ({}, {}) ns", kind, related, constrained));
+        }
+        writeln!(
+            text,
+            "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.3} | {:.3} | {:+.2}% | {:+.3} |",
+            kind,
+            related,
+            constrained,
+            reference.result * 1e12,
+            each(&ways[0]),
+            ways[0].most,
+            each(&ways[1]),
+            each(&ways[2]),
+            mine.sigma * 1e12,
+            theirs.sigma * 1e12,
+            100.0 * (mine.sigma / theirs.sigma - 1.0),
+            (mine.mean - theirs.mean) * 1e12
+        )
+        .unwrap();
+    }
+    writeln!(text).unwrap();
+    writeln!(text, "Where the product's transients went, a sample on average: its share of the settled transient, placed steps (the first step and each closing estimate), first steps that landed on the side other than the one aimed at, widening steps that read nothing, and halving where the estimates ran out.").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "| check | related (ns) | constrained (ns) | settled | placed | first on the other side | widening | halving |").unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|---|").unwrap();
+    for (index, (kind, related, constrained)) in request.checks.iter().enumerate() {
+        let spent = spread(&product, index, request.samples);
+        writeln!(text, "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |", kind, related, constrained, spent.settled, spent.placed, spent.wrong_first, spent.widening, spent.halving).unwrap();
     }
     let searches = (request.samples * points.len()) as f64;
     writeln!(text).unwrap();
     writeln!(text, "| way | transients | a search | ngspice core (s) | of which model loads (s) | sessions |").unwrap();
     writeln!(text, "|---|---|---|---|---|---|").unwrap();
-    for (label, transients, cost) in [("product", sums.0, &product_cost), ("halving", sums.1, &halving_cost), ("floor", sums.2, &floor_cost)] {
-        writeln!(text, "| {} | {} | {:.2} | {:.1} | {:.1} | {} |", label, transients, transients as f64 / searches, cost.core_seconds, cost.load_seconds, cost.sessions).unwrap();
+    for (label, transients, cost) in [("product", sums.0, &product_cost), ("reference", sums.1, &halving_cost), ("floor", sums.2, &floor_cost)] {
+        writeln!(text, "| {} | {:.0} | {:.2} | {:.1} | {:.1} | {} |", label, transients, transients / searches, cost.core_seconds, cost.load_seconds, cost.sessions).unwrap();
     }
     let passed = within_floor(sums.0, sums.2)?;
     writeln!(text).unwrap();
-    writeln!(text, "The product ran {:.2} times the floor's transients, against a limit of {}.", sums.0 as f64 / sums.2 as f64, FLOOR_FACTOR).unwrap();
+    writeln!(text, "The product ran {:.2} times the floor's transients, against a limit of {}. {}", sums.0 / sums.2, FLOOR_FACTOR, match misses.is_empty() {
+        true => format!("Its sigma lies within {}% of the reference's at every point, and its mean within the two resolutions.", SIGMA_AGREEMENT * 100.0),
+        false => format!("Its sigma or mean misses the reference at {}.", misses.join(", ")),
+    })
+    .unwrap();
     if let Some(out) = &request.out {
         if let Some(parent) = out.parent() {
             std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
@@ -185,7 +297,10 @@ pub fn bench(request: &Request) -> Result<()> {
     }
     print!("{}", text);
     if !passed {
-        return Err(Error::Search(format!("the product ran {} transients against a floor of {}", sums.0, sums.2)));
+        return Err(Error::Search(format!("the product ran {:.0} transients against a floor of {:.0}", sums.0, sums.2)));
+    }
+    if !misses.is_empty() {
+        return Err(Error::Search(format!("the product's sigma or mean misses the reference at {}", misses.join(", "))));
     }
     Ok(())
 }
@@ -208,10 +323,30 @@ mod tests {
 
     #[test]
     fn the_product_may_spend_twice_the_floor_and_no_more() {
-        assert!(within_floor(300, 150).unwrap());
-        assert!(!within_floor(301, 150).unwrap());
-        assert!(within_floor(150, 300).unwrap());
-        assert!(within_floor(1, 0).is_err());
+        assert!(within_floor(300.0, 150.0).unwrap());
+        assert!(!within_floor(300.01, 150.0).unwrap());
+        assert!(within_floor(150.0, 300.0).unwrap());
+        assert!(within_floor(1.0, 0.0).is_err());
+        assert!(within_floor(f64::NAN, 150.0).is_err());
+    }
+
+    #[test]
+    fn the_product_agrees_with_the_reference_within_a_sigma_share_and_the_resolutions() {
+        let reference = Moments { mean: 100e-12, sigma: 10e-12 };
+        let at = |mean: f64, sigma: f64| agrees(Moments { mean, sigma }, reference).unwrap();
+        // sigma just inside and just past 1% either way
+        assert!(at(100e-12, 10.099e-12));
+        assert!(!at(100e-12, 10.101e-12));
+        assert!(at(100e-12, 9.901e-12));
+        assert!(!at(100e-12, 9.899e-12));
+        // the mean: up to the product's resolution above, the reference's below
+        assert!(at(100.5e-12, 10e-12));
+        assert!(!at(100.501e-12, 10e-12));
+        assert!(at(99.75e-12, 10e-12));
+        assert!(!at(99.749e-12, 10e-12));
+        // garbled figures fail
+        assert!(agrees(Moments { mean: f64::NAN, sigma: 10e-12 }, reference).is_err());
+        assert!(agrees(Moments { mean: 100e-12, sigma: 10e-12 }, Moments { mean: 100e-12, sigma: 0.0 }).is_err());
     }
 
     #[test]

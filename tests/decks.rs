@@ -144,3 +144,44 @@ fn every_search_step_carries_the_surveyed_ceiling() {
         }
     }
 }
+
+#[test]
+fn a_failed_settled_transient_fails_every_point_that_shares_it() {
+    use ogsigma::constraint::{settle_groups, share_settled, Checker, Models, Point, Task};
+    use ogsigma::search::Observed;
+    let Fixture { kit, cell, corners, header } = fixture();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
+    let windows = windows(&arcs);
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let checker = Checker::new(&setting, &windows, ogsigma::constraint::storage(&cell).unwrap());
+    let arc = cell.arcs.iter().position(|arc| arc.timing_type == "setup_rising").unwrap();
+    let points: Vec<Point> = [0.5e-9, 10e-12, 1.5e-9].iter().enumerate().map(|(index, &constrained)| Point { arc, check: 0, index_1: 0, index_2: index, related: 10e-12, constrained }).collect();
+    let fresh = || -> Vec<Task> { (0..3).map(|index| Task::new(index, Some(7), checker.rule(&points[index]).unwrap(), 0)).collect() };
+    let seeds = std::collections::BTreeMap::from([(arc, 100000000u64)]);
+    let models = Models { purpose: ogsigma::kit::Purpose::Mismatch, seeds: &seeds };
+
+    // one group, led by the quickest constrained ramp
+    let mut tasks = fresh();
+    let groups = settle_groups(&points, &tasks);
+    assert_eq!(groups, vec![vec![1, 0, 2]]);
+
+    // a transient that printed nothing, or never moved Q, fails the group
+    let error = share_settled(&checker, &points, &mut tasks, &groups[0], 1e-9, Err("delay was never printed".into()), &models).unwrap_err().to_string();
+    for words in ["sample 7", "seed 100000007", "(0, 0) (0, 1) (0, 2)", "delay was never printed"] {
+        assert!(error.contains(words), "{} lacks {}", error, words);
+    }
+    assert!(tasks.iter().all(|task| task.settled.is_none() && task.steps == 0));
+    let unmoved = Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None };
+    let error = share_settled(&checker, &points, &mut tasks, &groups[0], 1e-9, Ok(unmoved), &models).unwrap_err().to_string();
+    assert!(error.contains("never moved") && error.contains("seed 100000007"), "{}", error);
+    assert!(tasks.iter().all(|task| task.settled.is_none()));
+
+    // a good one settles all three, each counting a third of it, and the
+    // leader keeps the step
+    let moved = Observed { before: 0.0, end: 1.8, extreme: 1.8, delay: Some(207e-12) };
+    share_settled(&checker, &points, &mut tasks, &groups[0], 1e-9, Ok(moved), &models).unwrap();
+    assert!(tasks.iter().all(|task| task.settled == Some(207e-12) && task.steps == 0 && task.settled_share == 1.0 / 3.0));
+    assert_eq!(tasks.iter().map(|task| task.tried.len()).collect::<Vec<_>>(), [0, 1, 0]);
+    assert!(settle_groups(&points, &tasks).is_empty());
+}

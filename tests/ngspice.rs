@@ -285,3 +285,63 @@ fn memory_of_300_samples_stays_flat() {
     let growth = sizes[299] - sizes[24];
     assert!(growth < 2.0, "ngspice grew by {} MB over 275 samples", growth);
 }
+
+/// A row of setup points at one clock transition, two samples, its settled
+/// transients run by `settle`: the tasks, the transients it ran and the
+/// settled delay of each task.
+fn settle_row(folder: &str, constrained: &[f64]) -> (Vec<ogsigma::constraint::Task>, usize, Vec<ogsigma::constraint::Point>) {
+    use ogsigma::constraint::{settle, Checker, Models, Point, Task};
+    let kit = Kit::from_env().unwrap();
+    let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
+    let corners = corner::load(Path::new("corners.toml")).unwrap();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let header = read_header(&kit.reference_liberty()).unwrap();
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let checker = Checker::new(&setting, windows(), ogsigma::constraint::storage(&cell).unwrap());
+    let arc = cell.arcs.iter().position(|arc| arc.timing_type == "setup_rising").unwrap();
+    let points: Vec<Point> = constrained.iter().enumerate().map(|(index, &transition)| Point { arc, check: 0, index_1: 0, index_2: index, related: 10e-12, constrained: transition }).collect();
+    let mut tasks = Vec::new();
+    for sample in 0..2 {
+        for index in 0..points.len() {
+            tasks.push(Task::new(index, Some(sample), checker.rule(&points[index]).unwrap(), 0));
+        }
+    }
+    let seeds = std::collections::BTreeMap::from([(arc, 100000000u64)]);
+    let runner = Runner::new(&scratch(folder), Some(2), kit.model_digest(&ogsigma::kit::section(tt, ogsigma::kit::Purpose::Mismatch)).unwrap()).unwrap();
+    let cost = settle(&checker, &runner, &points, &mut tasks, &Models { purpose: ogsigma::kit::Purpose::Mismatch, seeds: &seeds }, "row").unwrap();
+    (tasks, cost.transients, points)
+}
+
+#[test]
+fn a_row_of_constrained_points_runs_one_settled_transient_a_sample() {
+    // the same row in both orders; the quickest constrained ramp leads
+    let ascending = [10e-12, 0.5e-9, 1.5e-9];
+    let descending = [1.5e-9, 0.5e-9, 10e-12];
+    let (up, up_transients, up_points) = settle_row("settle_up", &ascending);
+    let (down, down_transients, down_points) = settle_row("settle_down", &descending);
+    assert_eq!((up_transients, down_transients), (2, 2));
+    for (tasks, points) in [(&up, &up_points), (&down, &down_points)] {
+        for task in tasks.iter() {
+            let quickest = points[task.point].constrained == 10e-12;
+            assert_eq!((task.steps, task.settled_share), (0, 1.0 / 3.0), "point {} sample {:?}", task.point, task.sample);
+            assert_eq!(task.tried.len(), usize::from(quickest));
+            let leader = tasks.iter().find(|other| other.sample == task.sample && points[other.point].constrained == 10e-12).unwrap();
+            assert_eq!(task.settled, leader.settled);
+        }
+    }
+    let settled = |tasks: &[ogsigma::constraint::Task], sample: usize| tasks.iter().find(|task| task.sample == Some(sample)).unwrap().settled.unwrap();
+    for sample in 0..2 {
+        assert_eq!(settled(&up, sample), settled(&down, sample));
+    }
+    // the samples differ, so each ran its own mismatch
+    assert!((settled(&up, 0) - settled(&up, 1)).abs() > 0.01e-12);
+
+    // a second simulation: the slowest constrained ramp's own settled
+    // transient gives the shared delay within 0.2 ps
+    let (alone, alone_transients, _) = settle_row("settle_alone", &[1.5e-9]);
+    assert_eq!(alone_transients, 2);
+    for sample in 0..2 {
+        let difference = settled(&alone, sample) - settled(&up, sample);
+        assert!(difference.abs() < 0.2e-12, "sample {}: {} s", sample, difference);
+    }
+}
