@@ -82,7 +82,7 @@ pub fn bench(request: &Request) -> Result<()> {
     let mut floor = None;
     for _ in 0..request.repeat.max(1) {
         let output = fresh("product")?.run_split(std::slice::from_ref(&deck), &[vec![0..points]])?.remove(0);
-        product_runs.push(output.core_seconds);
+        product_runs.push(output.spent.core_seconds);
         product = Some(output);
         let (values, seconds) = floor_run(&request.floor, &kit, &folder, [&prep, &rise, &fall], &steps, points)?;
         floor_runs.push(seconds);
@@ -100,7 +100,7 @@ pub fn bench(request: &Request) -> Result<()> {
     if each.stdout.lines().filter(|line| line.starts_with("ogsigma ")).ne(product.stdout.lines().filter(|line| line.starts_with("ogsigma "))) {
         return Err(Error::Deck(format!("{}: one session a point printed other values than one session", deck.name)));
     }
-    let each_way = Way { sessions: each.sessions, core_seconds: each.core_seconds };
+    let each_way = Way { sessions: each.spent.sessions, core_seconds: each.spent.core_seconds };
 
     // floor against the product
     let mut widest: (f64, String) = (0.0, String::new());

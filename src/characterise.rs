@@ -15,7 +15,7 @@ use crate::constraint::{self, Checker, Models, Point, SigmaGrid, StudyCost};
 use crate::search;
 use crate::measure::{self, DelayTables};
 use crate::montecarlo::{self, CheckSet, Family, SampleSet, SigmaTables, Statistics};
-use crate::run::{Output, Pool, Runner};
+use crate::run::{Output, Pool, Runner, Spent};
 
 pub struct Request {
     pub cell: PathBuf,
@@ -94,33 +94,27 @@ fn edge_tables(
 #[derive(Debug, Default)]
 struct Cost {
     decks: usize,
-    sessions: usize,
-    transients: usize,
-    core_seconds: f64,
-    load_seconds: f64,
+    spent: Spent,
 }
 
 impl Cost {
     fn add(&mut self, output: &Output) {
         self.decks += 1;
-        self.sessions += output.sessions;
-        self.transients += output.transients;
-        self.core_seconds += output.core_seconds;
-        self.load_seconds += output.load_seconds;
+        self.spent.add(&output.spent);
     }
 
     fn line(&self, kind: &str) -> String {
-        format!("{} decks {}, {}", kind, self.decks, session_line(self.sessions, self.transients, self.core_seconds, self.load_seconds))
+        format!("{} decks {}, {}", kind, self.decks, session_line(&self.spent))
     }
 }
 
 /// Sessions and their core time, with the model loads apart.
-fn session_line(sessions: usize, transients: usize, core_seconds: f64, load_seconds: f64) -> String {
-    let each = match transients {
+fn session_line(spent: &Spent) -> String {
+    let each = match spent.transients {
         0 => String::new(),
-        _ => format!(", {:.3} s a transient after loads", (core_seconds - load_seconds) / transients as f64),
+        _ => format!(", {:.3} s a transient after loads", (spent.core_seconds - spent.load_seconds) / spent.transients as f64),
     };
-    format!("sessions {}, transients {}, ngspice core {:.1} s of which model loads {:.1} s{}", sessions, transients, core_seconds, load_seconds, each)
+    format!("sessions {}, transients {}, ngspice core {:.1} s of which model loads {:.1} s{}", spent.sessions, spent.transients, spent.core_seconds, spent.load_seconds, each)
 }
 
 /// Measured output edges of a cell, one edge deck per delay arc.
@@ -429,7 +423,7 @@ fn nanoseconds(value: f64) -> f64 {
 }
 
 fn check_cost_line(kind: &str, cost: &StudyCost) -> String {
-    format!("{} rounds {}, decks {}, {}", kind, cost.rounds, cost.decks, session_line(cost.sessions, cost.transients, cost.core_seconds, cost.load_seconds))
+    format!("{} rounds {}, decks {}, {}", kind, cost.rounds, cost.decks, session_line(&cost.spent))
 }
 
 /// Nominal constraint and pulse-width tables of a cell, and at the nominal
@@ -810,5 +804,23 @@ mod tests {
         let error = first_failure(results.into_iter()).unwrap_err();
         assert!(matches!(error, Error::Search(_)), "{}", error);
         assert!(first_failure(vec![Ok(()), Ok(())].into_iter()).is_ok());
+    }
+
+    #[test]
+    fn cost_lines_read_as_before() {
+        let delay = Cost { decks: 2, spent: Spent { sessions: 2, transients: 98, core_seconds: 36.1, load_seconds: 10.0 } };
+        assert_eq!(delay.line("delay"), "delay decks 2, sessions 2, transients 98, ngspice core 36.1 s of which model loads 10.0 s, 0.266 s a transient after loads");
+        assert_eq!(Cost::default().line("edge"), "edge decks 0, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s");
+
+        let mut study = StudyCost { rounds: 3, decks: 3, spent: Spent { sessions: 4, transients: 30, core_seconds: 15.0, load_seconds: 6.0 }, ..StudyCost::default() };
+        study.made = study.spent;
+        let mut more = StudyCost { rounds: 0, decks: 1, spent: Spent { sessions: 1, transients: 10, core_seconds: 5.0, load_seconds: 2.0 }, unrecorded: 1, ..StudyCost::default() };
+        more.made = Spent { sessions: 2, transients: 20, core_seconds: 10.0, load_seconds: 3.5 };
+        study.merge(more);
+        assert_eq!(check_cost_line("removal", &study), "removal rounds 3, decks 4, sessions 5, transients 40, ngspice core 20.0 s of which model loads 8.0 s, 0.300 s a transient after loads");
+        assert_eq!(
+            study.made_line(),
+            "The runs that made these 4 decks spent 6 sessions and 50 transients, ngspice core 25.0 s of which model loads 9.5 s, not counting 1 decks whose cached output has no cost record; this run simulated 40 of those transients"
+        );
     }
 }

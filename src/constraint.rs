@@ -538,10 +538,8 @@ pub struct Models<'a> {
 pub struct StudyCost {
     pub rounds: usize,
     pub decks: usize,
-    pub sessions: usize,
-    pub transients: usize,
-    pub core_seconds: f64,
-    pub load_seconds: f64,
+    /// what this run's sessions spent
+    pub spent: Spent,
     pub hashes: Vec<(String, String)>,
     /// what the runs that made the decks' outputs spent, from the cache's
     /// records where they came from it
@@ -554,10 +552,7 @@ impl StudyCost {
     pub fn merge(&mut self, other: StudyCost) {
         self.rounds += other.rounds;
         self.decks += other.decks;
-        self.sessions += other.sessions;
-        self.transients += other.transients;
-        self.core_seconds += other.core_seconds;
-        self.load_seconds += other.load_seconds;
+        self.spent.add(&other.spent);
         self.hashes.extend(other.hashes);
         self.made.add(&other.made);
         self.unrecorded += other.unrecorded;
@@ -565,10 +560,7 @@ impl StudyCost {
 
     fn add(&mut self, output: &Output, name: &str) {
         self.decks += 1;
-        self.sessions += output.sessions;
-        self.transients += output.transients;
-        self.core_seconds += output.core_seconds;
-        self.load_seconds += output.load_seconds;
+        self.spent.add(&output.spent);
         self.hashes.push((name.to_string(), output.hash.clone()));
         match &output.made {
             Some(made) => self.made.add(made),
@@ -587,7 +579,7 @@ impl StudyCost {
         if self.unrecorded > 0 {
             line.push_str(&format!(", not counting {} decks whose cached output has no cost record", self.unrecorded));
         }
-        line.push_str(&format!("; this run simulated {} of those transients", self.transients));
+        line.push_str(&format!("; this run simulated {} of those transients", self.spent.transients));
         line
     }
 }

@@ -130,26 +130,24 @@ pub struct Output {
     pub deck_path: PathBuf,
     pub hash: String,
     pub stdout: String,
-    /// ngspice sessions that ran for this deck now; none when all came from the cache
-    pub sessions: usize,
-    /// transients simulated now
-    pub transients: usize,
-    /// user and system time of those sessions
-    pub core_seconds: f64,
-    /// the part of it spent before each session's first transient, loading the models
-    pub load_seconds: f64,
+    /// what the sessions that ran for this deck now spent; nothing when
+    /// all came from the cache
+    pub spent: Spent,
     /// what the sessions that made this output spent, now or in the run
     /// that filled the cache; none where a cached part has no such record
     pub made: Option<Spent>,
 }
 
-/// Sessions, transients and core time that made an output, kept beside it
-/// in the cache so that a record written from the cache still tells them.
+/// Sessions, transients and core time of ngspice runs. What made an output
+/// is kept beside it in the cache, so that a record written from the cache
+/// still tells them.
 #[derive(Debug, Clone, Copy, Default, PartialEq)]
 pub struct Spent {
     pub sessions: usize,
     pub transients: usize,
+    /// user and system time of the sessions
     pub core_seconds: f64,
+    /// the part of it before each session's first transient, loading the models
     pub load_seconds: f64,
 }
 
@@ -437,20 +435,17 @@ impl Runner {
         let mut outputs = Vec::new();
         for ((deck, ranges), (deck_path, hash, whole)) in decks.iter().zip(splits).zip(prepared) {
             if let Some((stdout, made)) = whole {
-                outputs.push(Output { deck_path, hash, stdout, sessions: 0, transients: 0, core_seconds: 0.0, load_seconds: 0.0, made });
+                outputs.push(Output { deck_path, hash, stdout, spent: Spent::default(), made });
                 continue;
             }
-            let mut output = Output { deck_path, hash, stdout: String::new(), sessions: 0, transients: 0, core_seconds: 0.0, load_seconds: 0.0, made: Some(Spent::default()) };
+            let mut output = Output { deck_path, hash, stdout: String::new(), spent: Spent::default(), made: Some(Spent::default()) };
             let mut failure = None;
             for range in ranges {
                 match results.next().unwrap() {
                     Ok(session) => {
                         output.stdout.push_str(&session.stdout);
                         if session.fresh {
-                            output.sessions += 1;
-                            output.transients += range.len() * deck.transients_per_unit();
-                            output.core_seconds += session.core_seconds;
-                            output.load_seconds += session.load_seconds;
+                            output.spent.add(&Spent { sessions: 1, transients: range.len() * deck.transients_per_unit(), core_seconds: session.core_seconds, load_seconds: session.load_seconds });
                         }
                         output.made = match (output.made, session.made) {
                             (Some(mut made), Some(more)) => {
@@ -830,7 +825,7 @@ mod tests {
             let b = scope.spawn(|| second.run_split(std::slice::from_ref(&deck), &splits));
             (a.join().unwrap().unwrap().remove(0), b.join().unwrap().unwrap().remove(0))
         });
-        assert_eq!((a.sessions, b.sessions), (4, 4));
+        assert_eq!((a.spent.sessions, b.spent.sessions), (4, 4));
         assert!(pool.most_running() <= 2);
         let workers: Vec<String> = std::fs::read_dir(folder.join("run"))
             .unwrap()
@@ -851,7 +846,7 @@ mod tests {
         let unused: String = (0..20000).map(|i| format!("r{i} x n{i} 1k\n")).collect();
         deck.edit_head(".control\n", &format!(".subckt unused x\n{}.ends\n.control\n", unused));
         let output = runner.run_split(std::slice::from_ref(&deck), &[vec![0..3]]).unwrap().remove(0);
-        assert!(output.load_seconds > 0.0 && output.load_seconds < output.core_seconds, "{:?}", output);
+        assert!(output.spent.load_seconds > 0.0 && output.spent.load_seconds < output.spent.core_seconds, "{:?}", output);
         let _ = std::fs::remove_dir_all(&folder);
     }
 
@@ -913,17 +908,17 @@ mod tests {
         runner.min_range = 2;
         let deck = rc_deck(4, None);
         let split = runner.run_split(std::slice::from_ref(&deck), &[vec![0..2, 2..4]]).unwrap().remove(0);
-        assert_eq!((split.sessions, split.transients), (2, 4));
-        assert!(split.core_seconds > 0.0);
+        assert_eq!((split.spent.sessions, split.spent.transients), (2, 4));
+        assert!(split.spent.core_seconds > 0.0);
         let values = |stdout: &str| stdout.lines().filter(|line| line.starts_with("ogsigma ")).map(String::from).collect::<Vec<_>>();
         assert_eq!(values(&split.stdout).len(), 4);
         // the whole deck now comes from the cache
         let again = runner.run_split(std::slice::from_ref(&deck), &[vec![0..4]]).unwrap().remove(0);
-        assert_eq!((again.sessions, again.core_seconds), (0, 0.0));
+        assert_eq!(again.spent, Spent::default());
         assert_eq!(values(&again.stdout), values(&split.stdout));
         // the cost of the run that made it comes with it
         let made = split.made.expect("a fresh run records its cost");
-        assert_eq!((made.sessions, made.transients, made.core_seconds), (2, 4, split.core_seconds));
+        assert_eq!(made, split.spent);
         assert_eq!(again.made, Some(made));
         // a cached output without its record has no cost, and a garbled record fails
         let record = folder.join("cache").join(format!("{}.spent", split.hash));

@@ -172,7 +172,7 @@ pub fn bench(request: &Request) -> Result<()> {
     writeln!(text, "| way | transients | a search | ngspice core (s) | of which model loads (s) | sessions |").unwrap();
     writeln!(text, "|---|---|---|---|---|---|").unwrap();
     for (label, transients, cost) in [("product", sums.0, &product_cost), ("halving", sums.1, &halving_cost), ("floor", sums.2, &floor_cost)] {
-        writeln!(text, "| {} | {} | {:.2} | {:.1} | {:.1} | {} |", label, transients, transients as f64 / searches, cost.core_seconds, cost.load_seconds, cost.sessions).unwrap();
+        writeln!(text, "| {} | {} | {:.2} | {:.1} | {:.1} | {} |", label, transients, transients as f64 / searches, cost.spent.core_seconds, cost.spent.load_seconds, cost.spent.sessions).unwrap();
     }
     let passed = within_floor(sums.0, sums.2)?;
     writeln!(text).unwrap();

@@ -146,10 +146,10 @@ pub fn survey(request: &Request) -> Result<()> {
             nominal: centres,
             settled,
             sigma: moments.iter().map(|m| m.sigma).collect(),
-            transients: cost.transients + sampled_cost.transients,
-            core_seconds: cost.core_seconds + sampled_cost.core_seconds,
+            transients: cost.spent.transients + sampled_cost.spent.transients,
+            core_seconds: cost.spent.core_seconds + sampled_cost.spent.core_seconds,
         });
-        eprintln!("ogsigma: survey at a {} ceiling: {} transients, ngspice core {:.1} s", ceiling.name(), cost.transients + sampled_cost.transients, cost.core_seconds + sampled_cost.core_seconds);
+        eprintln!("ogsigma: survey at a {} ceiling: {} transients, ngspice core {:.1} s", ceiling.name(), cost.spent.transients + sampled_cost.spent.transients, cost.spent.core_seconds + sampled_cost.spent.core_seconds);
     }
 
     let order: Vec<f64> = request.ceilings.iter().map(|ceiling| match ceiling {

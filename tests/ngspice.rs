@@ -166,7 +166,7 @@ fn split_and_whole_deck_print_identical_values() {
     let mut split = Runner::new(&scratch("split"), Some(2), "test".into()).unwrap();
     split.min_range = 3;
     let split = split.run_split(std::slice::from_ref(&deck), &[vec![0..3, 3..6]]).unwrap().remove(0);
-    assert_eq!(split.sessions, 2);
+    assert_eq!(split.spent.sessions, 2);
     assert_eq!(values(&whole.stdout).len(), 6 * 12);
     assert_eq!(values(&whole.stdout), values(&split.stdout));
 }
@@ -258,9 +258,9 @@ fn split_and_whole_samples_print_identical_values() {
     let mut split = Runner::new(&scratch("sigma_split"), Some(2), "test".into()).unwrap();
     split.min_range = 2;
     let split = split.run_split(std::slice::from_ref(&deck), &[vec![0..2, 2..4]]).unwrap().remove(0);
-    assert_eq!(split.sessions, 2);
+    assert_eq!(split.spent.sessions, 2);
     // one transient a sample holds both edges of its one point
-    assert_eq!(split.transients, 4);
+    assert_eq!(split.spent.transients, 4);
     // a seed line, two edges of four values, and a check and a hold for each of two steps, a sample
     assert_eq!(values(&whole.stdout).len(), 4 * (1 + 8 + 4));
     assert_eq!(values(&whole.stdout), values(&split.stdout));
