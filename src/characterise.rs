@@ -11,7 +11,7 @@ use crate::error::{Error, Result};
 use crate::kit::{section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header, Table as ReferenceTable};
 use crate::liberty::write::{self, CellModel, ConstraintGroup, ConstraintSigma, EdgeTables, LibraryHeader, SigmaGroup, Table, TimingGroup};
-use crate::constraint::{self, Checker, Models, Point, SigmaGrid, StudyCost};
+use crate::constraint::{self, Checker, Models, Point, StudyCost};
 use crate::search;
 use crate::measure::{self, DelayTables};
 use crate::montecarlo::{self, CheckSet, Family, SampleSet, SigmaTables, Statistics};
@@ -461,8 +461,8 @@ fn characterise_checks(
         Some(sample_set) => {
             let grid = &statistics.constraint;
             let (picked, count) = match sample_set {
-                SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.library))?, grid.library.samples),
-                SampleSet::Slice => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.slice))?, grid.slice.samples),
+                SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, &grid.library)?, grid.library.samples),
+                SampleSet::Slice => (constraint::sigma_points(&points, &cell.arcs, &grid.slice)?, grid.slice.samples),
                 SampleSet::Check => return Err(Error::Kit("the check's samples belong to sigma-check".into())),
             };
             statistics.check_count(count).map_err(Error::Kit)?;

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::path::Path;
 
@@ -1095,60 +1095,38 @@ pub fn storage(cell: &crate::cell::Cell) -> Result<Storage> {
     }
 }
 
-/// Where a study takes constraint sigma.
-#[derive(Debug, Clone, Copy)]
-pub enum SigmaGrid<'a> {
-    /// the corners of every table, the ends of a pulse width's axis
-    Corners,
-    /// these timing types at these transitions, each a point of its table
-    Slice(&'a ConstraintSlice),
-}
-
 /// Sigma points of the check tables, as indices into `points`.
-pub fn sigma_points(points: &[Point], arcs: &[Arc], grid: SigmaGrid) -> Result<Vec<usize>> {
-    let mut last: BTreeMap<(usize, usize), (usize, usize)> = BTreeMap::new();
-    for point in points {
-        let entry = last.entry((point.arc, point.check)).or_default();
-        *entry = (entry.0.max(point.index_1), entry.1.max(point.index_2));
-    }
+pub fn sigma_points(points: &[Point], arcs: &[Arc], slice: &ConstraintSlice) -> Result<Vec<usize>> {
     let mut picked = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let arc = arcs.get(point.arc).ok_or_else(|| Error::Kit(format!("no arc {} for a sigma point", point.arc)))?;
         let pulse = arc.kind == ArcKind::Pulse;
-        let kept = match grid {
-            SigmaGrid::Corners => {
-                let (last_1, last_2) = last[&(point.arc, point.check)];
-                (point.index_1 == 0 || point.index_1 == last_1) && (pulse || point.index_2 == 0 || point.index_2 == last_2)
-            }
-            SigmaGrid::Slice(slice) => {
-                let related = if pulse { slice.pulse_axis() } else { &slice.related_ns };
-                slice.timing_types.iter().any(|name| *name == arc.timing_type)
-                    && ConstraintStatistics::listed(related, point.related)
-                    && (pulse || ConstraintStatistics::listed(&slice.constrained_ns, point.constrained))
-            }
-        };
+        let related = if pulse { slice.pulse_axis() } else { &slice.related_ns };
+        let kept = slice.timing_types.iter().any(|name| *name == arc.timing_type)
+            && ConstraintStatistics::listed(related, point.related)
+            && (pulse || ConstraintStatistics::listed(&slice.constrained_ns, point.constrained));
         if kept {
             picked.push(index);
         }
     }
+
     // every slice transition must be a point of each table it names
-    if let SigmaGrid::Slice(slice) = grid {
-        for (&(arc_index, check), _) in &last {
-            let arc = &arcs[arc_index];
-            if !slice.timing_types.iter().any(|name| *name == arc.timing_type) {
-                continue;
+    let tables: BTreeSet<(usize, usize)> = points.iter().map(|point| (point.arc, point.check)).collect();
+    for (arc_index, check) in tables {
+        let arc = &arcs[arc_index];
+        if !slice.timing_types.iter().any(|name| *name == arc.timing_type) {
+            continue;
+        }
+        let mine: Vec<&Point> = points.iter().filter(|point| point.arc == arc_index && point.check == check).collect();
+        let related = if arc.kind == ArcKind::Pulse { slice.pulse_axis() } else { &slice.related_ns };
+        for &value in related {
+            if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.related)) {
+                return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the related axis of {}", value, arc.label())));
             }
-            let mine: Vec<&Point> = points.iter().filter(|point| point.arc == arc_index && point.check == check).collect();
-            let related = if arc.kind == ArcKind::Pulse { slice.pulse_axis() } else { &slice.related_ns };
-            for &value in related {
-                if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.related)) {
-                    return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the related axis of {}", value, arc.label())));
-                }
-            }
-            for &value in slice.constrained_ns.iter().filter(|_| arc.kind != ArcKind::Pulse) {
-                if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.constrained)) {
-                    return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the constrained axis of {}", value, arc.label())));
-                }
+        }
+        for &value in slice.constrained_ns.iter().filter(|_| arc.kind != ArcKind::Pulse) {
+            if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.constrained)) {
+                return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the constrained axis of {}", value, arc.label())));
             }
         }
     }
@@ -1409,19 +1387,20 @@ mod tests {
     }
 
     #[test]
-    fn constraint_sigma_lies_on_table_corners_or_the_slice_points() {
+    fn constraint_sigma_lies_on_the_slice_transitions_of_each_table() {
         let cell = dfrtp_2();
         let points = setup_and_pulse(&cell);
-        let corners = sigma_points(&points, &cell.arcs, SigmaGrid::Corners).unwrap();
-        assert_eq!(corners, [0, 2, 6, 8, 9, 12]);
+        // the end transitions of both axes give the corners of each table and the ends of the pulse width's
+        let ends = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into(), "min_pulse_width".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01, 1.5], searched: Vec::new(), pulse_ns: None };
+        assert_eq!(sigma_points(&points, &cell.arcs, &ends).unwrap(), [0, 2, 6, 8, 9, 12]);
         let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None };
-        assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&slice)).unwrap(), [0, 6]);
+        assert_eq!(sigma_points(&points, &cell.arcs, &slice).unwrap(), [0, 6]);
         // a slice transition that is not on the table's axis
         let off = ConstraintSlice { related_ns: vec![0.01, 1.0], ..slice.clone() };
-        let error = sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&off)).unwrap_err();
+        let error = sigma_points(&points, &cell.arcs, &off).unwrap_err();
         assert!(error.to_string().contains("1 ns is not a point of the related axis"), "{}", error);
         let off = ConstraintSlice { constrained_ns: vec![0.25], ..slice.clone() };
-        assert!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&off)).is_err());
+        assert!(sigma_points(&points, &cell.arcs, &off).is_err());
     }
 
     #[test]
@@ -1431,16 +1410,16 @@ mod tests {
         let both = vec!["setup_rising".to_string(), "min_pulse_width".to_string()];
         // without pulse_ns a pulse width takes the related transitions
         let slice = ConstraintSlice { samples: 50, timing_types: both, related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None };
-        assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&slice)).unwrap(), [0, 6, 9, 12]);
+        assert_eq!(sigma_points(&points, &cell.arcs, &slice).unwrap(), [0, 6, 9, 12]);
         // with them, the pulse width's own, and setup keeps the related ones
         let own = ConstraintSlice { pulse_ns: Some(vec![0.1, 0.01, 1.0]), ..slice.clone() };
-        assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&own)).unwrap(), [0, 6, 9, 10, 11]);
+        assert_eq!(sigma_points(&points, &cell.arcs, &own).unwrap(), [0, 6, 9, 10, 11]);
         // a pulse transition that is not on the pulse width's axis
         let off = ConstraintSlice { pulse_ns: Some(vec![0.01, 0.5]), ..slice.clone() };
-        let error = sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&off)).unwrap_err();
+        let error = sigma_points(&points, &cell.arcs, &off).unwrap_err();
         assert!(error.to_string().contains("0.5 ns is not a point of the related axis"), "{}", error);
         // an empty list takes no pulse point; the related axis is not used
         let none = ConstraintSlice { pulse_ns: Some(Vec::new()), ..slice };
-        assert_eq!(sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&none)).unwrap(), [0, 6]);
+        assert_eq!(sigma_points(&points, &cell.arcs, &none).unwrap(), [0, 6]);
     }
 }
