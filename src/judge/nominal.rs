@@ -1,7 +1,9 @@
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use crate::cell::{Arc, Cell};
 use crate::characterise::{arc_grid, measure_edges, run_delay_decks, setting, sigma_points, SigmaStudy};
+use crate::constraint::{self, Checker, Models, Point, Reference};
 use crate::corner::{self, Corner};
 use crate::deck::{Deck, Setting};
 use crate::error::{Error, Result};
@@ -25,6 +27,15 @@ pub struct Nominal {
     pub grids: Vec<(Vec<f64>, Vec<f64>)>,
     pub windows: Windows,
     pub tables: Vec<DelayTables>,
+}
+
+/// What a Monte Carlo constraint study needs before its samples: the
+/// checker, the nominal searches that place the sampled ones, and the first
+/// seed of each arc.
+pub struct ConstraintStudy<'a> {
+    pub checker: Checker<'a>,
+    pub references: Vec<Reference>,
+    pub seeds: BTreeMap<usize, u64>,
 }
 
 #[derive(Debug, Clone)]
@@ -120,6 +131,25 @@ impl Nominal {
     pub fn reduce(&self, deck: &Deck, output: &run::Output) -> Result<crate::montecarlo::SigmaTables> {
         let setting = self.setting()?;
         self.study(&setting, SampleSet::Library, Family::Library).reduce(deck, output)
+    }
+
+    /// Searches `points` nominally, in decks named after the cell, the
+    /// corner and `label`, and looks up each arc's constraint seed in `family`.
+    pub fn constraint_study<'a>(&'a self, setting: &'a Setting<'a>, points: &[Point], family: Family, label: &str) -> Result<ConstraintStudy<'a>> {
+        let cell = &self.cell;
+        let checker = Checker::new(setting, &self.windows, constraint::storage(cell)?);
+        let runner = Runner::new(&self.place.build, self.place.jobs, self.kit.model_digest(&section(&self.corner, Purpose::Nominal))?)?;
+        let no_seeds = BTreeMap::new();
+        let name = format!("{}.{}.{}", cell.name, self.corner.name, label);
+        let (tasks, _) = constraint::nominal_study(&checker, &runner, points, &Models { purpose: Purpose::Nominal, seeds: &no_seeds }, &name)?;
+        let references = tasks.iter().map(|task| task.reference()).collect::<Result<Vec<_>>>()?;
+
+        let corner = self.corners.iter().position(|c| c.name == self.corner.name).unwrap();
+        let mut seeds = BTreeMap::new();
+        for point in points {
+            seeds.insert(point.arc, self.statistics.seed(family, &cell.name, point.arc, corner, crate::montecarlo::Purpose::Constraint)?);
+        }
+        Ok(ConstraintStudy { checker, references, seeds })
     }
 
     pub fn mismatch_runner(&self) -> Result<Runner> {

@@ -207,8 +207,8 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
 /// library's seeds and the slice's sample count, beside the deck typed out by
 /// hand with the same seeds, and compares them sample by sample.
 fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
-    use crate::constraint::{self, Checker, Models, Point};
-    use crate::kit::{section, Purpose};
+    use crate::constraint::{self, Models, Point};
+    use crate::kit::Purpose;
     let (timing_type, related_ns, constrained_ns) = &request.constraint;
     let cell = &nominal.cell;
     let arc = cell
@@ -218,17 +218,10 @@ fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
         .ok_or_else(|| Error::Kit(format!("{} has no {} arc", cell.name, timing_type)))?;
     let points = [Point { arc, check: 0, index_1: 0, index_2: 0, related: related_ns * 1e-9, constrained: constrained_ns * 1e-9 }];
     let setting = nominal.setting()?;
-    let checker = Checker::new(&setting, &nominal.windows, constraint::storage(cell)?);
-    let runner = crate::run::Runner::new(&nominal.place.build, nominal.place.jobs, nominal.kit.model_digest(&section(&nominal.corner, Purpose::Nominal))?)?;
-    let no_seeds = std::collections::BTreeMap::new();
+    let study = nominal.constraint_study(&setting, &points, Family::Library, "same-seed-constraint")?;
+    let seed = study.seeds[&arc];
     let name = format!("{}.{}.same-seed-constraint", cell.name, nominal.corner.name);
-    let (tasks, _) = constraint::nominal_study(&checker, &runner, &points, &Models { purpose: Purpose::Nominal, seeds: &no_seeds }, &name)?;
-    let references = tasks.iter().map(|task| task.reference()).collect::<Result<Vec<_>>>()?;
-    let statistics = &nominal.statistics;
-    let corner = nominal.corners.iter().position(|c| c.name == nominal.corner.name).unwrap();
-    let seed = statistics.seed(Family::Library, &cell.name, arc, corner, crate::montecarlo::Purpose::Constraint)?;
-    let seeds = std::collections::BTreeMap::from([(arc, seed)]);
-    let count = statistics.constraint.slice.samples;
+    let count = nominal.statistics.constraint.slice.samples;
 
     let folder = nominal.place.build.join("same-seed-constraint");
     place_hand(nominal, &request.constraint_hand, &folder)?;
@@ -238,7 +231,7 @@ fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
             let _slot = mismatch.pool().take().map_err(|error| error.to_string())?;
             run::session(&folder, |_| {})
         });
-        let product = constraint::sampled_study(&checker, &mismatch, &points, &references, count, &Models { purpose: Purpose::Mismatch, seeds: &seeds }, &format!("{}-sigma", name));
+        let product = constraint::sampled_study(&study.checker, &mismatch, &points, &study.references, count, &Models { purpose: Purpose::Mismatch, seeds: &study.seeds }, &format!("{}-sigma", name));
         (product, hand.join())
     });
     let (tasks, _) = product?;

@@ -5,10 +5,9 @@ use std::path::{Path, PathBuf};
 use crate::cell::{Arc, Edge};
 use crate::deck::Deck;
 use crate::error::{Error, Result};
-use crate::kit::{hex, section, Purpose};
+use crate::kit::{hex, Purpose};
 use crate::liberty::read::read_cell_tables;
 use crate::montecarlo::{Family, SampleSet};
-use crate::run::Runner;
 use crate::judge::sigma_report::{self, Comparison};
 use crate::stats;
 use crate::judge::nominal::{Nominal, Place};
@@ -155,11 +154,10 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
 /// samples.
 fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[crate::liberty::read::Table]) -> Result<Vec<Comparison>> {
     use crate::cell::ArcKind;
-    use crate::constraint::{self, Checker, Models, Point};
+    use crate::constraint::{self, Models, Point};
     let cell = &nominal.cell;
     let statistics = &nominal.statistics;
     let setting = nominal.setting()?;
-    let checker = Checker::new(&setting, &nominal.windows, constraint::storage(cell)?);
     let mut points = Vec::new();
     let mut tables = Vec::new();
     // every arc whose sigma the library takes, whether or not its sigma
@@ -192,20 +190,11 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
         return Ok(Vec::new());
     }
 
-    let runner = Runner::new(&nominal.place.build, nominal.place.jobs, nominal.kit.model_digest(&section(&nominal.corner, Purpose::Nominal))?)?;
-    let no_seeds = BTreeMap::new();
-    let name = format!("{}.{}.check-point-constraint", cell.name, nominal.corner.name);
-    let (tasks, _) = constraint::nominal_study(&checker, &runner, &points, &Models { purpose: Purpose::Nominal, seeds: &no_seeds }, &name)?;
-    let references = tasks.iter().map(|task| task.reference()).collect::<Result<Vec<_>>>()?;
-    let corner_index = nominal.corners.iter().position(|c| c.name == nominal.corner.name).unwrap();
-    let mut seeds = BTreeMap::new();
-    for point in &points {
-        seeds.insert(point.arc, statistics.seed(Family::Check, &cell.name, point.arc, corner_index, crate::montecarlo::Purpose::Constraint)?);
-    }
+    let study = nominal.constraint_study(&setting, &points, Family::Check, "check-point-constraint")?;
     let count = statistics.count(SampleSet::Check, "")?;
     let mismatch = nominal.mismatch_runner()?;
     let name = format!("{}.{}.sigma-check-constraint", cell.name, nominal.corner.name);
-    let (tasks, _) = constraint::sampled_study(&checker, &mismatch, &points, &references, count, &Models { purpose: Purpose::Mismatch, seeds: &seeds }, &name)?;
+    let (tasks, _) = constraint::sampled_study(&study.checker, &mismatch, &points, &study.references, count, &Models { purpose: Purpose::Mismatch, seeds: &study.seeds }, &name)?;
     let moments = constraint::reduce_samples(&points, &tasks, count)?;
 
     let mut comparisons = Vec::new();
