@@ -184,21 +184,25 @@ RESET_B released 284.5 ps ahead of the clock, and then halves a bracket from
 0.049 ps, in ngspice's control language, with the pass rule of removal (Q
 stays within 10% of the supply until 1.5 settled delays after RESET_B's ramp
 ends). ``make same-seed`` runs the product's Monte Carlo search at that point
-with the same seeds and sample count and fails unless every sample lies
-within 0.55 ps of the hand deck's: the product reports the holding end of a
-bracket closed to 0.5 ps, the hand deck that of one closed to 0.049 ps. In
-the run of 2026-12-23 (``ogsigma same-seed --jobs 2``, 102.4 s of wall time
-for both decks on a loaded machine) the widest sample differed by +0.481 ps,
-the means were 171.396 ps (product) and 171.163 ps (hand deck), and the
-sigmas 6.6696 ps and 6.6838 ps. The hand deck's ramps carry a breakpoint at
-their midpoints, as the product's sources do. A first version without it put
-one sample's edge 0.3 ps lower (a scan in 0.1 ps steps of seed 102010026
+with the same seeds and sample count. Both report the holding end of a
+bracket about the same edge, the product's closed to the search resolution
+(0.5 ps) and the hand deck's to 0.049 ps, so a sample's product value may lie
+up to 0.5 ps above the hand deck's and up to 0.049 ps below it. The check
+fails when any sample lies outside those bounds. They carry no room for the
+solver's time steps, because none was measured between the two decks. In the
+run of 2026-12-24 (``make same-seed JOBS=2``) the product less the hand deck
+ran from -0.0085 ps to +0.4811 ps. A second run of the same decks, printing
+every release that the product's searches judged, found none of the 340 on
+the wrong side of the hand deck's closed bracket. The means were 171.396 ps (product) and 171.163 ps (hand deck), and
+the sigmas 6.6696 ps and 6.6838 ps. The hand deck's ramps carry a breakpoint
+at their midpoints, as the product's sources do. A first version without it
+put one sample's edge 0.3 ps lower (a scan in 0.1 ps steps of seed 102010026
 found the edge between 170.4 ps and 170.5 ps without the breakpoint and
-between 170.7 ps and 170.8 ps with it), and missed the bound at +0.655 ps, so
-a constraint near its metastable point moves by some tenths of a picosecond
-with the solver's time steps. The hand deck checks the rule that a kept
-output holds; the arrival rule of setup and recovery, with its 10% pushout,
-is checked by no hand deck.
+between 170.7 ps and 170.8 ps with it) and left that sample +0.655 ps above
+the hand deck's, so a constraint near its metastable point moves by some
+tenths of a picosecond when the time steps about its ramps change. The hand
+deck checks the rule that a kept output holds; the arrival rule of setup and
+recovery, with its 10% pushout, is checked by no hand deck.
 
 ``make sigma-check`` runs every delay arc at each ``check_point`` of
 ``statistics.toml`` with the check family's seeds and 1600 samples, and

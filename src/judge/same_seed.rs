@@ -83,6 +83,25 @@ pub fn widest_sample(product: &[f64], hand: &[f64]) -> std::result::Result<(usiz
     Ok(widest)
 }
 
+/// The samples whose product value less the hand deck's is least and
+/// greatest, each with that difference.
+pub fn difference_range(product: &[f64], hand: &[f64]) -> std::result::Result<((usize, f64), (usize, f64)), String> {
+    if product.len() != hand.len() || product.is_empty() {
+        return Err(format!("{} product samples against {} hand samples", product.len(), hand.len()));
+    }
+    let mut least = (0, f64::INFINITY);
+    let mut greatest = (0, f64::NEG_INFINITY);
+    for (index, (p, h)) in product.iter().zip(hand).enumerate() {
+        if p - h < least.1 {
+            least = (index, p - h);
+        }
+        if p - h > greatest.1 {
+            greatest = (index, p - h);
+        }
+    }
+    Ok((least, greatest))
+}
+
 pub fn same_seed_agrees(product: f64, hand: f64) -> bool {
     hand > 0.0 && (product - hand).abs() <= SAME_SEED_TOLERANCE * hand
 }
@@ -100,11 +119,27 @@ pub struct SameSeed {
     pub constraint: (String, f64, f64),
 }
 
-/// Each sample's constraint must lie this close to the hand deck's. The
-/// product reports the passing end of a bracket closed to 0.5 ps, the hand
-/// deck that of one closed to 0.049 ps, so the two passing ends of one
-/// sample lie at most 0.5 ps apart one way and 0.049 ps the other.
-pub const CONSTRAINT_SAMPLE: f64 = 0.55e-12;
+/// The constraint hand deck halves its 100 ps bracket eleven times.
+pub const HAND_BRACKET: f64 = 100e-12 / 2048.0;
+
+/// Room for the solver's time steps, which move a constraint near its
+/// metastable point when the steps about its ramps change. No room is taken,
+/// because none was measured between the two decks as they are. In the run of
+/// 2026-12-24 (`make same-seed JOBS=2`) every removal sample lay within the
+/// two brackets alone (product less hand from -0.0085 ps to +0.4811 ps), and
+/// a second run that printed the 340 releases the product's searches judged
+/// found none on the wrong side of the hand deck's closed bracket. The one
+/// movement measured, 0.3 ps at seed 102010026 in a scan of 0.1 ps steps,
+/// came from a midpoint breakpoint that the hand deck lacked then and both
+/// decks carry now.
+pub const SOLVER_SHARE: f64 = 0.0;
+
+/// Bounds of a constraint sample's product value less the hand deck's. Both
+/// decks report the passing end of a bracket about the same edge, so the
+/// product's lies at most its search resolution above the hand deck's and at
+/// most the hand deck's bracket below it.
+pub const CONSTRAINT_LOWER: f64 = -(HAND_BRACKET + SOLVER_SHARE);
+pub const CONSTRAINT_UPPER: f64 = crate::search::RESOLUTION + SOLVER_SHARE;
 
 /// The hand deck's text with the kit's paths in place, written into `folder`.
 fn place_hand(nominal: &Nominal, hand: &Path, folder: &Path) -> Result<()> {
@@ -257,8 +292,9 @@ fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
     let product_values = product_values.into_iter().enumerate().map(|(sample, value)| value.ok_or_else(|| Error::Search(format!("{}: sample {} has no result", name, sample)))).collect::<Result<Vec<f64>>>()?;
     let moments = constraint::reduce_samples(&points, &tasks, count)?;
     let (widest, difference) = widest_sample(&product_values, &hand.values).map_err(|message| Error::Measure { deck: request.constraint_hand.clone(), message })?;
+    let (least, greatest) = difference_range(&product_values, &hand.values).map_err(|message| Error::Measure { deck: request.constraint_hand.clone(), message })?;
     println!(
-        "same-seed: {} at ({} ns, {} ns), {} samples from seed {}: product sigma {:.4} ps, mean {:.3} ps; hand deck sigma {:.4} ps, mean {:.3} ps; widest sample difference {:+.4} ps at sample {} (seed {}), bound {:.2} ps",
+        "same-seed: {} at ({} ns, {} ns), {} samples from seed {}: product sigma {:.4} ps, mean {:.3} ps; hand deck sigma {:.4} ps, mean {:.3} ps; widest sample difference {:+.4} ps at sample {} (seed {})",
         timing_type,
         related_ns,
         constrained_ns,
@@ -271,20 +307,32 @@ fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
         difference * 1e12,
         widest,
         seed + widest as u64,
-        CONSTRAINT_SAMPLE * 1e12
     );
-    if !constraint_sample_agrees(difference) {
-        return Err(Error::Measure {
-            deck: request.constraint_hand.clone(),
-            message: format!("sample {} (seed {}) is {:+.4} ps off the hand deck's", widest, seed + widest as u64, difference * 1e12),
-        });
+    println!(
+        "same-seed: {} product less hand deck from {:+.4} ps at sample {} to {:+.4} ps at sample {}, bounds {:+.4} ps and {:+.4} ps",
+        timing_type,
+        least.1 * 1e12,
+        least.0,
+        greatest.1 * 1e12,
+        greatest.0,
+        CONSTRAINT_LOWER * 1e12,
+        CONSTRAINT_UPPER * 1e12
+    );
+    for (sample, difference) in [least, greatest] {
+        if !constraint_sample_agrees(difference) {
+            return Err(Error::Measure {
+                deck: request.constraint_hand.clone(),
+                message: format!("sample {} (seed {}) is {:+.4} ps off the hand deck's", sample, seed + sample as u64, difference * 1e12),
+            });
+        }
     }
     Ok(())
 }
 
 pub fn constraint_sample_agrees(difference: f64) -> bool {
-    difference.abs() <= CONSTRAINT_SAMPLE
+    (CONSTRAINT_LOWER..=CONSTRAINT_UPPER).contains(&difference)
 }
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -316,12 +364,28 @@ mod tests {
     }
 
     #[test]
-    fn a_constraint_sample_may_differ_by_the_two_brackets_either_way() {
-        assert!(constraint_sample_agrees(0.54e-12));
-        assert!(!constraint_sample_agrees(0.56e-12));
-        assert!(constraint_sample_agrees(-0.54e-12));
-        assert!(!constraint_sample_agrees(-0.56e-12));
+    fn difference_range_keeps_the_sign() {
+        let hand = [1.0e-10, 2.0e-10, 3.0e-10];
+        let (least, greatest) = difference_range(&[1.0e-10, 2.0003e-10, 2.9998e-10], &hand).unwrap();
+        assert_eq!((least.0, greatest.0), (2, 1));
+        assert!((least.1 + 0.02e-12).abs() < 1e-18);
+        assert!((greatest.1 - 0.03e-12).abs() < 1e-18);
+        assert!(difference_range(&[1.0e-10], &hand).is_err());
+        assert!(difference_range(&[], &[]).is_err());
+    }
+
+    #[test]
+    fn a_constraint_sample_may_lie_a_resolution_above_and_the_hand_bracket_below() {
+        let step = 0.001e-12;
+        assert!(constraint_sample_agrees(CONSTRAINT_UPPER - step));
+        assert!(!constraint_sample_agrees(CONSTRAINT_UPPER + step));
+        assert!(constraint_sample_agrees(CONSTRAINT_LOWER + step));
+        assert!(!constraint_sample_agrees(CONSTRAINT_LOWER - step));
         assert!(!constraint_sample_agrees(f64::NAN));
+        // one-sided: the upper bound does not hold below
+        assert!(!constraint_sample_agrees(-CONSTRAINT_UPPER + step));
+        assert!((CONSTRAINT_UPPER - crate::search::RESOLUTION - SOLVER_SHARE).abs() < 1e-18);
+        assert!((CONSTRAINT_LOWER + 0.0488e-12 + SOLVER_SHARE).abs() < 0.0001e-12);
     }
 
     #[test]

@@ -24,7 +24,7 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `ogsigma spread --cell CELL --out FILE` | writes the global-spread report of the libraries in `liberty/`: each table point's shift at ff, ss, fs and sf from tt |
 | `ogsigma skew --folder DIR` | reads dfrtp_2's CLK to Q transitions at the largest load at tt and at the two corners of mixed device speeds, and fails unless the fast pMOS gives the shorter rise and the fast nMOS the shorter fall |
 | `make report` | writes `reports/global_spread.md` from the committed libraries |
-| `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless every sample lies within 0.1 ps of the hand deck's and the two sigmas agree within 1%; then the product's Monte Carlo search of RESET_B removal at 10 ps on both pins against `tests/cases/dfrtp_2_removal_sigma.sp` with the same 50 seeds, failing unless every sample lies within 0.55 ps (Local sigma and LVF, Checks) |
+| `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless every sample lies within 0.1 ps of the hand deck's and the two sigmas agree within 1%; then the product's Monte Carlo search of RESET_B removal at 10 ps on both pins against `tests/cases/dfrtp_2_removal_sigma.sp` with the same 50 seeds, failing unless every sample lies no more than 0.5 ps above the hand deck's and 0.049 ps below it (Local sigma and LVF, Checks) |
 | `ogsigma sigma-check` (`make sigma-check`) | the independent check: every delay arc at two points and every constraint and pulse-width table at one point off the sigma grid, 1600 samples of another seed family, against the library's interpolated sigma; writes `reports/sigma_check.md`; not part of `make check` |
 | `ogsigma sigma-report --library FILE` | fails unless the committed sigma-check report is of that library and no arc it missed has sigma tables |
 | `ogsigma characterise ... --checks library` | adds the constraint and pulse-width searches of every arc (`--checks slice`: the timing types of `[constraint.slice]` in `statistics.toml`, and those of its `searched` list); `--check-samples library` adds their local sigma at tt at the kit's transitions of every table and at every point of a pulse width's axis (`pulse_ns`), 400 samples a point, and `slice` at the slice's points |
