@@ -763,7 +763,7 @@ pub fn merge(fragments: &[PathBuf], out: &Path, command_line: &str) -> Result<()
     let mut parts = Vec::new();
     for path in fragments {
         let text = std::fs::read_to_string(path).map_err(|e| Error::io(path, e))?;
-        parts.push((path.display().to_string(), text));
+        parts.push((path.clone(), text));
     }
     let text = write::merge(&parts, command_line)?;
     if let Some(parent) = out.parent() {
@@ -822,5 +822,65 @@ mod tests {
             study.made_line(),
             "The runs that made these 4 decks spent 6 sessions and 50 transients, ngspice core 25.0 s of which model loads 9.5 s, not counting 1 decks whose cached output has no cost record; this run simulated 40 of those transients"
         );
+    }
+
+    fn merge_folder(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("ogsigma-merge-{}-{}", name, std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    fn line_of(text: &str, at: usize) -> usize {
+        text[..at].matches('\n').count() + 1
+    }
+
+    #[test]
+    fn a_cut_fragment_fails_at_its_file_line_and_column() {
+        let folder = merge_folder("cut");
+        let library = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/ogsigma_hd__tt_025C_1v80.lib");
+        let text = std::fs::read_to_string(&library).unwrap();
+        let out = folder.join("out.lib");
+
+        // the committed library is a whole fragment and merges back to itself
+        merge(std::slice::from_ref(&library), &out, "test").unwrap();
+        let merged = std::fs::read_to_string(&out).unwrap();
+        assert_eq!(merged.split_once('\n').unwrap().1, text.split_once('\n').unwrap().1);
+
+        // cut just after the first pin group opens, inside the cell group
+        let cell = text.find("\n  cell (").unwrap() + 1;
+        let pin = cell + text[cell..].find("pin (").unwrap();
+        let cut_at = pin + text[pin..].find('\n').unwrap() + 1;
+        let cut = folder.join("cut.lib");
+        std::fs::write(&cut, &text[..cut_at]).unwrap();
+        let error = merge(std::slice::from_ref(&cut), &out, "test").unwrap_err().to_string();
+        let place = format!("merge: {}:{}:3: ", cut.display(), line_of(&text, cell));
+        assert!(error.starts_with(&place) && error.contains("not closed"), "{}", error);
+
+        // no closing brace of the library
+        let open = folder.join("open.lib");
+        std::fs::write(&open, text.trim_end().strip_suffix('}').unwrap()).unwrap();
+        let error = merge(std::slice::from_ref(&open), &out, "test").unwrap_err().to_string();
+        let place = format!("merge: {}:{}:1: ", open.display(), line_of(&text, text.find("library (").unwrap()));
+        assert!(error.starts_with(&place) && error.contains("not closed"), "{}", error);
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn a_good_pair_of_fragments_merges() {
+        let folder = merge_folder("pair");
+        let fragment = |cell: &str| {
+            let path = folder.join(format!("{}.lib", cell));
+            let text = format!("/* generated */\nlibrary (\"l\") {{\n  time_unit : \"1ns\";\n  lu_table_template (\"t\") {{\n    variable_1 : input_net_transition;\n  }}\n  cell (\"{cell}\") {{\n    area : 1;\n    pin (\"Q\") {{\n      direction : output;\n    }}\n  }}\n}}\n");
+            std::fs::write(&path, text).unwrap();
+            path
+        };
+        let out = folder.join("out.lib");
+        merge(&[fragment("a"), fragment("b")], &out, "test").unwrap();
+        let merged = std::fs::read_to_string(&out).unwrap();
+        assert_eq!(merged.matches("cell (").count(), 2);
+        assert_eq!(merged.matches("lu_table_template").count(), 1);
+        crate::liberty::read::check_syntax(&out, &merged).unwrap();
+        let _ = std::fs::remove_dir_all(&folder);
     }
 }

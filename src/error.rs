@@ -11,6 +11,8 @@ pub enum Error {
     Run { deck: PathBuf, message: String },
     Measure { deck: PathBuf, message: String },
     Search(String),
+    /// a fragment that merge refuses, at the line and column of the fault where one is known
+    Merge { fragment: Option<PathBuf>, at: Option<(usize, usize)>, message: String },
     /// the pool refused a slot after another run failed
     Stopped,
 }
@@ -34,6 +36,9 @@ impl fmt::Display for Error {
             Error::Run { deck, message } => write!(f, "{}: {}", deck.display(), message),
             Error::Measure { deck, message } => write!(f, "{}: {}", deck.display(), message),
             Error::Search(message) => write!(f, "search: {}", message),
+            Error::Merge { fragment: Some(path), at: Some((line, column)), message } => write!(f, "merge: {}:{}:{}: {}", path.display(), line, column, message),
+            Error::Merge { fragment: Some(path), at: None, message } => write!(f, "merge: {}: {}", path.display(), message),
+            Error::Merge { fragment: None, message, .. } => write!(f, "merge: {}", message),
             Error::Stopped => write!(f, "the worker pool stopped after a failed run"),
         }
     }

@@ -129,6 +129,12 @@ pub fn read_cell_tables(path: &Path, cell: &str) -> Result<Vec<Table>, ReadError
     Ok(read_library(path, cell)?.tables)
 }
 
+/// Checks the syntax of a whole library held in memory; its cell groups are
+/// only brace matched.
+pub fn check_syntax(path: &Path, text: &str) -> Result<(), ReadError> {
+    Reader::new(path, text.as_bytes(), None)?.parse().map(|_| ())
+}
+
 /// The header and the timing tables of one cell; every other cell group is only brace matched.
 pub fn read_library(path: &Path, cell: &str) -> Result<Library, ReadError> {
     let bytes = load(path)?;

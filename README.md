@@ -20,7 +20,7 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | command | what it does |
 |---|---|
 | `ogsigma characterise --cell cells/CELL.toml --corner tt --out FILE` | generates, runs and measures every deck of one cell at one corner and writes a Liberty fragment; `--corner tt,ff --out 'DIR/{corner}/CELL.lib'` takes several corners over one pool, with `--sigma-corner` and `--check-corner` naming the one corner that takes the sample sets and the constraint searches |
-| `ogsigma merge --out FILE FRAGMENT...` | joins the fragments of one corner into one library |
+| `ogsigma merge --out FILE FRAGMENT...` | joins the fragments of one corner into one library, and fails with the file, line and column of the fault when a fragment is cut short or garbled |
 | `ogsigma spread --cell CELL --out FILE` | writes the global-spread report of the libraries in `liberty/`: each table point's shift at ff, ss, fs and sf from tt |
 | `ogsigma skew --folder DIR` | reads dfrtp_2's CLK to Q transitions at the largest load at tt and at the two corners of mixed device speeds, and fails unless the fast pMOS gives the shorter rise and the fast nMOS the shorter fall |
 | `make report` | writes `reports/global_spread.md` from the committed libraries |
