@@ -11,11 +11,11 @@ use crate::error::{Error, Result};
 use crate::kit::{section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header, Table as ReferenceTable};
 use crate::liberty::write::{self, CellModel, ConstraintGroup, ConstraintSigma, EdgeTables, LibraryHeader, SigmaGroup, Table, TimingGroup};
-use crate::constraint::{self, Checker, Models, Point, SigmaGrid, StudyCost};
+use crate::constraint::{self, Checker, Models, Point, StudyCost};
 use crate::search;
 use crate::measure::{self, DelayTables};
 use crate::montecarlo::{self, CheckSet, Family, SampleSet, SigmaTables, Statistics};
-use crate::run::{Output, Pool, Runner};
+use crate::run::{Output, Pool, Runner, Spent};
 
 pub struct Request {
     pub cell: PathBuf,
@@ -94,33 +94,27 @@ fn edge_tables(
 #[derive(Debug, Default)]
 struct Cost {
     decks: usize,
-    sessions: usize,
-    transients: usize,
-    core_seconds: f64,
-    load_seconds: f64,
+    spent: Spent,
 }
 
 impl Cost {
     fn add(&mut self, output: &Output) {
         self.decks += 1;
-        self.sessions += output.sessions;
-        self.transients += output.transients;
-        self.core_seconds += output.core_seconds;
-        self.load_seconds += output.load_seconds;
+        self.spent.add(&output.spent);
     }
 
     fn line(&self, kind: &str) -> String {
-        format!("{} decks {}, {}", kind, self.decks, session_line(self.sessions, self.transients, self.core_seconds, self.load_seconds))
+        format!("{} decks {}, {}", kind, self.decks, session_line(&self.spent))
     }
 }
 
 /// Sessions and their core time, with the model loads apart.
-fn session_line(sessions: usize, transients: usize, core_seconds: f64, load_seconds: f64) -> String {
-    let each = match transients {
+fn session_line(spent: &Spent) -> String {
+    let each = match spent.transients {
         0 => String::new(),
-        _ => format!(", {:.3} s a transient after loads", (core_seconds - load_seconds) / transients as f64),
+        _ => format!(", {:.3} s a transient after loads", (spent.core_seconds - spent.load_seconds) / spent.transients as f64),
     };
-    format!("sessions {}, transients {}, ngspice core {:.1} s of which model loads {:.1} s{}", sessions, transients, core_seconds, load_seconds, each)
+    format!("sessions {}, transients {}, ngspice core {:.1} s of which model loads {:.1} s{}", spent.sessions, spent.transients, spent.core_seconds, spent.load_seconds, each)
 }
 
 /// Measured output edges of a cell, one edge deck per delay arc.
@@ -429,7 +423,7 @@ fn nanoseconds(value: f64) -> f64 {
 }
 
 fn check_cost_line(kind: &str, cost: &StudyCost) -> String {
-    format!("{} rounds {}, decks {}, {}", kind, cost.rounds, cost.decks, session_line(cost.sessions, cost.transients, cost.core_seconds, cost.load_seconds))
+    format!("{} rounds {}, decks {}, {}", kind, cost.rounds, cost.decks, session_line(&cost.spent))
 }
 
 /// Nominal constraint and pulse-width tables of a cell, and at the nominal
@@ -467,8 +461,8 @@ fn characterise_checks(
         Some(sample_set) => {
             let grid = &statistics.constraint;
             let (picked, count) = match sample_set {
-                SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.library))?, grid.library.samples),
-                SampleSet::Slice => (constraint::sigma_points(&points, &cell.arcs, SigmaGrid::Slice(&grid.slice))?, grid.slice.samples),
+                SampleSet::Library => (constraint::sigma_points(&points, &cell.arcs, &grid.library)?, grid.library.samples),
+                SampleSet::Slice => (constraint::sigma_points(&points, &cell.arcs, &grid.slice)?, grid.slice.samples),
                 SampleSet::Check => return Err(Error::Kit("the check's samples belong to sigma-check".into())),
             };
             statistics.check_count(count).map_err(Error::Kit)?;
@@ -769,7 +763,7 @@ pub fn merge(fragments: &[PathBuf], out: &Path, command_line: &str) -> Result<()
     let mut parts = Vec::new();
     for path in fragments {
         let text = std::fs::read_to_string(path).map_err(|e| Error::io(path, e))?;
-        parts.push((path.display().to_string(), text));
+        parts.push((path.clone(), text));
     }
     let text = write::merge(&parts, command_line)?;
     if let Some(parent) = out.parent() {
@@ -810,5 +804,83 @@ mod tests {
         let error = first_failure(results.into_iter()).unwrap_err();
         assert!(matches!(error, Error::Search(_)), "{}", error);
         assert!(first_failure(vec![Ok(()), Ok(())].into_iter()).is_ok());
+    }
+
+    #[test]
+    fn cost_lines_read_as_before() {
+        let delay = Cost { decks: 2, spent: Spent { sessions: 2, transients: 98, core_seconds: 36.1, load_seconds: 10.0 } };
+        assert_eq!(delay.line("delay"), "delay decks 2, sessions 2, transients 98, ngspice core 36.1 s of which model loads 10.0 s, 0.266 s a transient after loads");
+        assert_eq!(Cost::default().line("edge"), "edge decks 0, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s");
+
+        let mut study = StudyCost { rounds: 3, decks: 3, spent: Spent { sessions: 4, transients: 30, core_seconds: 15.0, load_seconds: 6.0 }, ..StudyCost::default() };
+        study.made = study.spent;
+        let mut more = StudyCost { rounds: 0, decks: 1, spent: Spent { sessions: 1, transients: 10, core_seconds: 5.0, load_seconds: 2.0 }, unrecorded: 1, ..StudyCost::default() };
+        more.made = Spent { sessions: 2, transients: 20, core_seconds: 10.0, load_seconds: 3.5 };
+        study.merge(more);
+        assert_eq!(check_cost_line("removal", &study), "removal rounds 3, decks 4, sessions 5, transients 40, ngspice core 20.0 s of which model loads 8.0 s, 0.300 s a transient after loads");
+        assert_eq!(
+            study.made_line(),
+            "The runs that made these 4 decks spent 6 sessions and 50 transients, ngspice core 25.0 s of which model loads 9.5 s, not counting 1 decks whose cached output has no cost record; this run simulated 40 of those transients"
+        );
+    }
+
+    fn merge_folder(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("ogsigma-merge-{}-{}", name, std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    fn line_of(text: &str, at: usize) -> usize {
+        text[..at].matches('\n').count() + 1
+    }
+
+    #[test]
+    fn a_cut_fragment_fails_at_its_file_line_and_column() {
+        let folder = merge_folder("cut");
+        let library = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/ogsigma_hd__tt_025C_1v80.lib");
+        let text = std::fs::read_to_string(&library).unwrap();
+        let out = folder.join("out.lib");
+
+        // the committed library is a whole fragment and merges back to itself
+        merge(std::slice::from_ref(&library), &out, "test").unwrap();
+        let merged = std::fs::read_to_string(&out).unwrap();
+        assert_eq!(merged.split_once('\n').unwrap().1, text.split_once('\n').unwrap().1);
+
+        // cut just after the first pin group opens, inside the cell group
+        let cell = text.find("\n  cell (").unwrap() + 1;
+        let pin = cell + text[cell..].find("pin (").unwrap();
+        let cut_at = pin + text[pin..].find('\n').unwrap() + 1;
+        let cut = folder.join("cut.lib");
+        std::fs::write(&cut, &text[..cut_at]).unwrap();
+        let error = merge(std::slice::from_ref(&cut), &out, "test").unwrap_err().to_string();
+        let place = format!("merge: {}:{}:3: ", cut.display(), line_of(&text, cell));
+        assert!(error.starts_with(&place) && error.contains("not closed"), "{}", error);
+
+        // no closing brace of the library
+        let open = folder.join("open.lib");
+        std::fs::write(&open, text.trim_end().strip_suffix('}').unwrap()).unwrap();
+        let error = merge(std::slice::from_ref(&open), &out, "test").unwrap_err().to_string();
+        let place = format!("merge: {}:{}:1: ", open.display(), line_of(&text, text.find("library (").unwrap()));
+        assert!(error.starts_with(&place) && error.contains("not closed"), "{}", error);
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn a_good_pair_of_fragments_merges() {
+        let folder = merge_folder("pair");
+        let fragment = |cell: &str| {
+            let path = folder.join(format!("{}.lib", cell));
+            let text = format!("/* generated */\nlibrary (\"l\") {{\n  time_unit : \"1ns\";\n  lu_table_template (\"t\") {{\n    variable_1 : input_net_transition;\n  }}\n  cell (\"{cell}\") {{\n    area : 1;\n    pin (\"Q\") {{\n      direction : output;\n    }}\n  }}\n}}\n");
+            std::fs::write(&path, text).unwrap();
+            path
+        };
+        let out = folder.join("out.lib");
+        merge(&[fragment("a"), fragment("b")], &out, "test").unwrap();
+        let merged = std::fs::read_to_string(&out).unwrap();
+        assert_eq!(merged.matches("cell (").count(), 2);
+        assert_eq!(merged.matches("lu_table_template").count(), 1);
+        crate::liberty::read::check_syntax(&out, &merged).unwrap();
+        let _ = std::fs::remove_dir_all(&folder);
     }
 }
