@@ -76,16 +76,21 @@ sigma-check: $(foreach cell,$(CELLS),sigma-check/$(cell))
 sigma-check/%: $(OGSIGMA)
 	$(OGSIGMA) sigma-check --cell cells/$*.toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/sigma_check.md $(JOBS_FLAG)
 
+# rows of the Monte Carlo constraint search: each rule at the quickest clock
+# on the kit's three constrained transitions, which share a settled transient
+# as a table row does, removal at the slowest clock too, and the CLK high pulse
+row = $(foreach constrained,0.01 0.5 1.5,--check $(1):$(2),$(constrained))
+SEARCH_COST_CHECKS := $(call row,setup_rising,0.01) $(call row,hold_rising,0.01) $(call row,recovery_rising,0.01) $(call row,removal_rising,0.01) $(call row,removal_rising,1.5) --check min_pulse_width:0.01,0.01
+
 # ngspice core time of dfrtp_2 CLK to Q at tt three ways, and the Monte Carlo
-# constraint search at one setup point against halving and the floor; not part of check
+# constraint search of one setup row against halving and the floor; not part of check
 bench: $(OGSIGMA)
 	$(OGSIGMA) bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt $(JOBS_FLAG)
-	$(OGSIGMA) search-bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt --check setup_rising:0.01,0.01 --samples 50 --build build/bench $(JOBS_FLAG)
+	$(OGSIGMA) search-bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt $(call row,setup_rising,0.01) --samples 50 --build build/bench $(JOBS_FLAG)
 
-# Monte Carlo constraint search cost at the slice's sigma points and one setup
-# and one hold point of the library, 50 samples each; not part of check
+# Monte Carlo constraint search cost of every rule, 50 samples a point; not part of check
 search-cost: $(OGSIGMA)
-	$(OGSIGMA) search-bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt --check setup_rising:0.01,0.01 --check hold_rising:0.01,0.01 --check removal_rising:0.01,0.01 --check removal_rising:1.5,0.01 --samples 50 --out reports/search_cost_tt.md $(JOBS_FLAG)
+	$(OGSIGMA) search-bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt $(SEARCH_COST_CHECKS) --samples 50 --out reports/search_cost_tt.md $(JOBS_FLAG)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

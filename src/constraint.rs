@@ -462,8 +462,9 @@ impl Reference {
     /// without a curve to read, a secant from the moved result.
     pub fn place(&self, task: &Task, checker: &Checker, point: &Point, shift: f64) -> Result<Box<dyn Search + Send>> {
         let settled = task.settled.ok_or_else(|| Error::Search(format!("point {} is placed before its settled delay", task.point)))?;
+        let resolution = sample_resolution(point);
         let Some(curve) = Curve::fit(self.rule, &self.tried, DEGRADE * self.settled, self.result - search::RESOLUTION / 2.0) else {
-            return Ok(Box::new(Secant::new(self.result + shift)?));
+            return Ok(Box::new(Secant::with_limits(self.result + shift, search::SAMPLE_HALF_BRACKET, resolution, search::STEP_CAP)?));
         };
         let placing = Placing {
             curve,
@@ -475,7 +476,7 @@ impl Reference {
             assumed: checker.bracket(point)?,
             known: task.tried.clone(),
         };
-        Ok(Box::new(Placed::new(placing)?))
+        Ok(Box::new(Placed::with_limits(placing, resolution, search::STEP_CAP)?))
     }
 }
 
@@ -556,6 +557,17 @@ impl Start for Sampled {
         let shift = self.predicted_shift(task, &before, point)?;
         self.reference(task.point)?.place(task, checker, point, shift).map(Some)
     }
+}
+
+/// A Monte Carlo search closes its bracket to this share of the point's
+/// slower ramp, and never finer than a nominal search. Constraint sigma grows
+/// with the ramps, by at least 17 ps a nanosecond of the slower one over
+/// dfrtp_2's 3 by 3 sigma tables at tt, so the coarser bracket adds at most
+/// 0.2% to a sigma there, where the searches spend most of their steps.
+pub const SAMPLE_RESOLUTION_SHARE: f64 = 2e-3;
+
+pub fn sample_resolution(point: &Point) -> f64 {
+    (SAMPLE_RESOLUTION_SHARE * point.related.max(point.constrained)).max(search::RESOLUTION)
 }
 
 /// Table points searched around a value predicted from the first wave.
@@ -1468,6 +1480,17 @@ mod tests {
             points.push(point(pulse, 0, i, 0, related, related));
         }
         points
+    }
+
+    #[test]
+    fn a_sample_closes_to_its_slower_ramp_share_and_no_finer_than_a_nominal_search() {
+        // 2 ps a nanosecond takes over from 0.5 ps at 0.25 ns
+        assert_eq!(sample_resolution(&point(0, 0, 0, 0, 10e-12, 10e-12)), 0.5e-12);
+        assert!((sample_resolution(&point(0, 0, 0, 0, 0.25e-9, 10e-12)) - 0.5e-12).abs() < 1e-24);
+        assert!(sample_resolution(&point(0, 0, 0, 0, 0.2501e-9, 10e-12)) > 0.5e-12);
+        // the slower ramp counts, on either pin
+        assert!((sample_resolution(&point(0, 0, 0, 0, 1.5e-9, 0.5e-9)) - 3e-12).abs() < 1e-18);
+        assert!((sample_resolution(&point(0, 0, 0, 0, 0.5e-9, 1.5e-9)) - 3e-12).abs() < 1e-18);
     }
 
     #[test]

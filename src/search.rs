@@ -786,12 +786,13 @@ impl Placed {
                 ps(assumed.1)
             )));
         }
-        // the other search's limit lies in its last bracket; the curve places
-        // it closer where it reads inside that bracket
-        let middle = reference - resolution / 2.0;
+        // the other search's limit lies in its last bracket, closed as a
+        // nominal search closes; the curve places it closer where it reads
+        // inside that bracket
+        let middle = reference - RESOLUTION / 2.0;
         let target = match rule {
             Rule::Arrive => match (curve.arrival(limit), curve.arrival(reference_limit)) {
-                (Some(own), Some(other)) if other > reference - resolution && other <= reference => own,
+                (Some(own), Some(other)) if other > reference - RESOLUTION && other <= reference => own,
                 (Some(own), Some(other)) => middle + own - other,
                 _ => middle,
             },

@@ -23,10 +23,20 @@ pub struct Request {
 }
 
 /// The least a search can run: the two ends of a closed bracket, known
-/// beforehand from another run.
+/// beforehand from another run. The reference's own last bracket is taken,
+/// because near a slow ramp's edge the solver's time steps can pass an
+/// arrival a few tenths of a picosecond below one that fails.
 struct Floor {
-    /// by task, the passing end
-    answers: Vec<f64>,
+    /// by task, the failing and the passing end
+    answers: Vec<(f64, f64)>,
+}
+
+/// The closed bracket of a finished search: its highest failing and lowest
+/// passing arrival.
+fn closed_bracket(task: &Task) -> Result<(f64, f64)> {
+    let pass = task.result.ok_or_else(|| Error::Search(format!("point {} has an open reference search", task.point)))?;
+    let fail = task.tried.iter().filter(|(x, judged)| judged.verdict == Verdict::Fail && *x < pass).map(|(x, _)| *x).max_by(f64::total_cmp);
+    fail.map(|fail| (fail, pass)).ok_or_else(|| Error::Search(format!("point {} sample {:?}: no failing arrival below {} ps", task.point, task.sample, pass * 1e12)))
 }
 
 struct Ends {
@@ -65,8 +75,8 @@ struct FloorStart<'a> {
 impl Start for FloorStart<'_> {
     fn start(&self, task: &Task, _checker: &Checker, _point: &Point) -> Result<Box<dyn Search + Send>> {
         let sample = task.sample.ok_or_else(|| Error::Search("the floor runs Monte Carlo samples".into()))?;
-        let pass = *self.floor.answers.get(sample * self.points + task.point).ok_or_else(|| Error::Search(format!("no halving answer for sample {}", sample)))?;
-        Ok(Box::new(Ends { ends: (pass - RESOLUTION, pass), asked: false }))
+        let ends = *self.floor.answers.get(sample * self.points + task.point).ok_or_else(|| Error::Search(format!("no reference answer for sample {}", sample)))?;
+        Ok(Box::new(Ends { ends, asked: false }))
     }
 }
 
@@ -130,14 +140,14 @@ impl Start for Reference {
 /// same samples: sigma within SIGMA_AGREEMENT, and the mean no further than
 /// the two searches' resolutions allow, since each reports the passing end
 /// of its closed bracket.
-pub fn agrees(product: Moments, reference: Moments) -> Result<bool> {
-    let finite = [product.mean, product.sigma, reference.mean, reference.sigma].iter().all(|value| value.is_finite());
-    if !finite || reference.sigma <= 0.0 || product.sigma < 0.0 {
+pub fn agrees(product: Moments, reference: Moments, resolution: f64) -> Result<bool> {
+    let finite = [product.mean, product.sigma, reference.mean, reference.sigma, resolution].iter().all(|value| value.is_finite());
+    if !finite || reference.sigma <= 0.0 || product.sigma < 0.0 || resolution <= 0.0 {
         return Err(Error::Search(format!("sigma {} s against a reference of {} s", product.sigma, reference.sigma)));
     }
     let sigma = (product.sigma - reference.sigma).abs() < SIGMA_AGREEMENT * reference.sigma;
     let shift = product.mean - reference.mean;
-    let mean = shift <= RESOLUTION && shift >= -REFERENCE_RESOLUTION;
+    let mean = shift <= resolution && shift >= -REFERENCE_RESOLUTION;
     Ok(sigma && mean)
 }
 
@@ -218,7 +228,7 @@ pub fn bench(request: &Request) -> Result<()> {
     let models = Models { purpose: Purpose::Mismatch, seeds: &seeds };
     let (product, product_cost) = constraint::sampled_study(&checker, &mismatch, &points, &references, request.samples, &models, &format!("{}-product", name))?;
     let (halving, halving_cost) = sampled_with(&checker, &mismatch, &points, &Reference, request.samples, &models, &format!("{}-reference", name))?;
-    let floor = Floor { answers: halving.iter().map(|task| task.result.unwrap()).collect() };
+    let floor = Floor { answers: halving.iter().map(closed_bracket).collect::<Result<_>>()? };
     let (floored, floor_cost) = sampled_with(&checker, &mismatch, &points, &FloorStart { floor: &floor, points: points.len() }, request.samples, &models, &format!("{}-floor", name))?;
 
     let mut text = String::new();
@@ -226,18 +236,18 @@ pub fn bench(request: &Request) -> Result<()> {
     writeln!(text).unwrap();
     writeln!(
         text,
-        "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve and closed to {} ps, halving alone over the nominal bracket closed to {} ps as the reference, and the floor of the settled transient and the two ends of a {} ps bracket at the reference's answer. The points of one timing type at one related transition share each sample's settled transient in all three ways, as a table row does, and each point counts its share of it. Core time is ngspice's over each way's round decks, with the model loads also shown apart.",
+        "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve and closed to {} ps or {} ps a nanosecond of the point's slower ramp, whichever is more, halving alone over the nominal bracket closed to {} ps as the reference, and the floor of the settled transient and the two ends of the reference's last bracket. The points of one timing type at one related transition share each sample's settled transient in all three ways, as a table row does, and each point counts its share of it. Core time is ngspice's over each way's round decks, with the model loads also shown apart.",
         crate::deck::GENERATOR,
         std::env::args().collect::<Vec<_>>().join(" "),
         request.samples,
         RESOLUTION * 1e12,
-        REFERENCE_RESOLUTION * 1e12,
-        RESOLUTION * 1e12
+        constraint::SAMPLE_RESOLUTION_SHARE * 1e3,
+        REFERENCE_RESOLUTION * 1e12
     )
     .unwrap();
     writeln!(text).unwrap();
-    writeln!(text, "| check | related (ns) | constrained (ns) | nominal (ps) | product transients a sample | most in one sample | reference | floor | product sigma (ps) | reference sigma (ps) | sigma change | mean shift (ps) |").unwrap();
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(text, "| check | related (ns) | constrained (ns) | nominal (ps) | resolution (ps) | product transients a sample | most in one sample | reference | floor | product sigma (ps) | reference sigma (ps) | sigma change | mean shift (ps) |").unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     let mut sums = (0.0, 0.0, 0.0);
     let mut misses = Vec::new();
     for (index, (reference, (kind, related, constrained))) in references.iter().zip(&request.checks).enumerate() {
@@ -245,16 +255,17 @@ pub fn bench(request: &Request) -> Result<()> {
         sums = (sums.0 + ways[0].transients, sums.1 + ways[1].transients, sums.2 + ways[2].transients);
         let each = |cost: &WayCost| cost.transients / request.samples as f64;
         let (mine, theirs) = (ways[0].moments, ways[1].moments);
-        if !agrees(mine, theirs)? {
+        if !agrees(mine, theirs, constraint::sample_resolution(&points[index]))? {
             misses.push(format!("{} at ({}, {}) ns", kind, related, constrained));
         }
         writeln!(
             text,
-            "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.3} | {:.3} | {:+.2}% | {:+.3} |",
+            "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.3} | {:.3} | {:+.2}% | {:+.3} |",
             kind,
             related,
             constrained,
             reference.result * 1e12,
+            constraint::sample_resolution(&points[index]) * 1e12,
             each(&ways[0]),
             ways[0].most,
             each(&ways[1]),
@@ -333,7 +344,7 @@ mod tests {
     #[test]
     fn the_product_agrees_with_the_reference_within_a_sigma_share_and_the_resolutions() {
         let reference = Moments { mean: 100e-12, sigma: 10e-12 };
-        let at = |mean: f64, sigma: f64| agrees(Moments { mean, sigma }, reference).unwrap();
+        let at = |mean: f64, sigma: f64| agrees(Moments { mean, sigma }, reference, 0.5e-12).unwrap();
         // sigma just inside and just past 1% either way
         assert!(at(100e-12, 10.099e-12));
         assert!(!at(100e-12, 10.101e-12));
@@ -345,8 +356,12 @@ mod tests {
         assert!(at(99.75e-12, 10e-12));
         assert!(!at(99.749e-12, 10e-12));
         // garbled figures fail
-        assert!(agrees(Moments { mean: f64::NAN, sigma: 10e-12 }, reference).is_err());
-        assert!(agrees(Moments { mean: 100e-12, sigma: 10e-12 }, Moments { mean: 100e-12, sigma: 0.0 }).is_err());
+        // a coarser resolution allows the mean that much higher
+        assert!(agrees(Moments { mean: 102.9e-12, sigma: 10e-12 }, reference, 3e-12).unwrap());
+        assert!(!agrees(Moments { mean: 103.1e-12, sigma: 10e-12 }, reference, 3e-12).unwrap());
+        assert!(agrees(Moments { mean: f64::NAN, sigma: 10e-12 }, reference, 0.5e-12).is_err());
+        assert!(agrees(Moments { mean: 100e-12, sigma: 10e-12 }, Moments { mean: 100e-12, sigma: 0.0 }, 0.5e-12).is_err());
+        assert!(agrees(reference, reference, 0.0).is_err());
     }
 
     #[test]
@@ -355,6 +370,23 @@ mod tests {
         for bad in ["setup_rising", "setup_rising:0.01", ":0.01,0.01", "setup_rising:0.01,x", "setup_rising:-1,0.5", "setup_rising:nan,0.5"] {
             assert!(parse_check(bad).is_err(), "{} was taken", bad);
         }
+    }
+
+    #[test]
+    fn the_floor_takes_the_reference_search_s_last_bracket() {
+        let judged = |verdict| Judged { verdict, margin: None, pushout: None };
+        let mut task = Task::new(0, Some(4), crate::search::Rule::Arrive, 0);
+        task.result = Some(10e-12);
+        // the failing end is the highest fail below the result, in either order
+        task.tried = vec![(1e-9, judged(Verdict::Pass)), (9.75e-12, judged(Verdict::Fail)), (9e-12, judged(Verdict::Fail)), (10e-12, judged(Verdict::Pass))];
+        assert_eq!(closed_bracket(&task).unwrap(), (9.75e-12, 10e-12));
+        task.tried.swap(1, 2);
+        assert_eq!(closed_bracket(&task).unwrap(), (9.75e-12, 10e-12));
+        // no failing step, or no result, fails
+        task.tried.retain(|(_, one)| one.verdict == Verdict::Pass);
+        assert!(closed_bracket(&task).is_err());
+        task.result = None;
+        assert!(closed_bracket(&task).is_err());
     }
 
     #[test]

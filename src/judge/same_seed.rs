@@ -136,10 +136,13 @@ pub const SOLVER_SHARE: f64 = 0.0;
 
 /// Bounds of a constraint sample's product value less the hand deck's. Both
 /// decks report the passing end of a bracket about the same edge, so the
-/// product's lies at most its search resolution above the hand deck's and at
-/// most the hand deck's bracket below it.
+/// product's lies at most its search resolution at that point above the hand
+/// deck's and at most the hand deck's bracket below it.
 pub const CONSTRAINT_LOWER: f64 = -(HAND_BRACKET + SOLVER_SHARE);
-pub const CONSTRAINT_UPPER: f64 = crate::search::RESOLUTION + SOLVER_SHARE;
+
+pub fn constraint_upper(resolution: f64) -> f64 {
+    resolution + SOLVER_SHARE
+}
 
 /// The hand deck's text with the kit's paths in place, written into `folder`.
 fn place_hand(nominal: &Nominal, hand: &Path, folder: &Path) -> Result<()> {
@@ -292,6 +295,7 @@ fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
     let product_values = product_values.into_iter().enumerate().map(|(sample, value)| value.ok_or_else(|| Error::Search(format!("{}: sample {} has no result", name, sample)))).collect::<Result<Vec<f64>>>()?;
     let moments = constraint::reduce_samples(&points, &tasks, count)?;
     let (widest, difference) = widest_sample(&product_values, &hand.values).map_err(|message| Error::Measure { deck: request.constraint_hand.clone(), message })?;
+    let resolution = constraint::sample_resolution(&points[0]);
     let (least, greatest) = difference_range(&product_values, &hand.values).map_err(|message| Error::Measure { deck: request.constraint_hand.clone(), message })?;
     println!(
         "same-seed: {} at ({} ns, {} ns), {} samples from seed {}: product sigma {:.4} ps, mean {:.3} ps; hand deck sigma {:.4} ps, mean {:.3} ps; widest sample difference {:+.4} ps at sample {} (seed {})",
@@ -316,10 +320,10 @@ fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
         greatest.1 * 1e12,
         greatest.0,
         CONSTRAINT_LOWER * 1e12,
-        CONSTRAINT_UPPER * 1e12
+        constraint_upper(resolution) * 1e12
     );
     for (sample, difference) in [least, greatest] {
-        if !constraint_sample_agrees(difference) {
+        if !constraint_sample_agrees(difference, resolution) {
             return Err(Error::Measure {
                 deck: request.constraint_hand.clone(),
                 message: format!("sample {} (seed {}) is {:+.4} ps off the hand deck's", sample, seed + sample as u64, difference * 1e12),
@@ -329,8 +333,8 @@ fn constraint_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
     Ok(())
 }
 
-pub fn constraint_sample_agrees(difference: f64) -> bool {
-    (CONSTRAINT_LOWER..=CONSTRAINT_UPPER).contains(&difference)
+pub fn constraint_sample_agrees(difference: f64, resolution: f64) -> bool {
+    (CONSTRAINT_LOWER..=constraint_upper(resolution)).contains(&difference)
 }
 
 #[cfg(test)]
@@ -377,14 +381,18 @@ mod tests {
     #[test]
     fn a_constraint_sample_may_lie_a_resolution_above_and_the_hand_bracket_below() {
         let step = 0.001e-12;
-        assert!(constraint_sample_agrees(CONSTRAINT_UPPER - step));
-        assert!(!constraint_sample_agrees(CONSTRAINT_UPPER + step));
-        assert!(constraint_sample_agrees(CONSTRAINT_LOWER + step));
-        assert!(!constraint_sample_agrees(CONSTRAINT_LOWER - step));
-        assert!(!constraint_sample_agrees(f64::NAN));
+        let resolution = crate::search::RESOLUTION;
+        let upper = constraint_upper(resolution);
+        assert!(constraint_sample_agrees(upper - step, resolution));
+        assert!(!constraint_sample_agrees(upper + step, resolution));
+        assert!(constraint_sample_agrees(CONSTRAINT_LOWER + step, resolution));
+        assert!(!constraint_sample_agrees(CONSTRAINT_LOWER - step, resolution));
+        assert!(!constraint_sample_agrees(f64::NAN, resolution));
         // one-sided: the upper bound does not hold below
-        assert!(!constraint_sample_agrees(-CONSTRAINT_UPPER + step));
-        assert!((CONSTRAINT_UPPER - crate::search::RESOLUTION - SOLVER_SHARE).abs() < 1e-18);
+        assert!(!constraint_sample_agrees(-upper + step, resolution));
+        assert!((upper - crate::search::RESOLUTION - SOLVER_SHARE).abs() < 1e-18);
+        // a coarser search allows its own resolution above
+        assert!(constraint_sample_agrees(2.9e-12, 3e-12) && !constraint_sample_agrees(3.001e-12 + SOLVER_SHARE, 3e-12));
         assert!((CONSTRAINT_LOWER + 0.0488e-12 + SOLVER_SHARE).abs() < 0.0001e-12);
     }
 
