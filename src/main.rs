@@ -103,6 +103,9 @@ enum Command {
         samples: usize,
         #[arg(long)]
         out: Option<PathBuf>,
+        /// writes every product search's steps here, a line a sample and point
+        #[arg(long)]
+        steps: Option<PathBuf>,
     },
     /// Join the fragments of one corner into one library
     Merge {
@@ -315,10 +318,10 @@ fn main() -> ExitCode {
         Command::Bench { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, related_pin, floor, repeat } => {
             bench::bench(&bench::Request { cell, corner, corners, related_pin, templates, floor, build, jobs, repeat })
         }
-        Command::SearchBench { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, checks, samples, out } => (|| {
+        Command::SearchBench { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, checks, samples, out, steps } => (|| {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
             let checks = checks.iter().map(|word| ogsigma::search_bench::parse_check(word)).collect::<ogsigma::error::Result<Vec<_>>>()?;
-            ogsigma::search_bench::bench(&ogsigma::search_bench::Request { place, checks, samples, out })
+            ogsigma::search_bench::bench(&ogsigma::search_bench::Request { place, checks, samples, out, steps })
         })(),
         Command::OffGrid { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, checks, statistics, library, out } => match CheckSet::parse(&checks) {
             Ok(set) => {

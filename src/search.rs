@@ -712,6 +712,13 @@ pub const STRETCH_APART: f64 = 3e-12;
 /// the cap (25 ps, 100 ps, 400 ps).
 pub const WIDENING: f64 = 4.0;
 
+/// The first widening step of a placed keep search that passed where it
+/// aimed to fail. A kept Q reads nothing, and on dfrtp_2's removal at tt such
+/// a first step lay 3 ps to 10 ps past the sample's edge on average and 20 ps
+/// at most (50 samples at each of six points), where a 25 ps step read Q too
+/// far down its curve to place the edge.
+pub const KEEP_WIDENING: f64 = 10e-12;
+
 /// Closing estimates a placed search makes before it falls back to halving.
 pub const PLACED_ESTIMATES: usize = 6;
 
@@ -824,7 +831,10 @@ impl Placed {
             against: None,
             creep: 0,
             failing_run: 0,
-            width: SAMPLE_HALF_BRACKET,
+            width: match rule {
+                Rule::Arrive => SAMPLE_HALF_BRACKET,
+                Rule::Keep => KEEP_WIDENING,
+            },
             halving: false,
             effort: Effort::default(),
         };
@@ -965,7 +975,7 @@ impl Placed {
         // doubles its reach instead
         let reach = span * 2f64.powi(self.creep);
         let lead = match self.rule {
-            Rule::Keep if self.failing_run >= 2 => span * 2f64.powi(self.failing_run - 1),
+            Rule::Keep if self.failing_run >= 3 => span * 2f64.powi(self.failing_run - 2),
             _ => 0.0,
         };
         let (lo, hi) = (self.failing.unwrap_or(self.assumed.0), self.passing.unwrap_or(self.assumed.1));
@@ -973,8 +983,8 @@ impl Placed {
         let against_pass = self.passing.filter(|hi| hi - limit <= span).map(|hi| ((hi - reach).max(middle), Verdict::Pass));
         let against_fail = self.failing.filter(|lo| limit - lo <= span).map(|lo| ((lo + reach.max(lead)).min(middle), Verdict::Fail));
         // a keep estimate that keeps landing short of the edge creeps up by
-        // half a resolution a step; from the second such step on the step
-        // doubles its lead over the failing end
+        // half a resolution a step; from the third such closing step on the
+        // step doubles its lead over the failing end
         let aside = match (self.rule, self.failing) {
             (Rule::Arrive, _) => (limit + span / 2.0, None),
             (Rule::Keep, Some(lo)) => ((limit - span / 2.0).max((lo + lead).min(middle)), None),
@@ -1041,7 +1051,7 @@ impl Search for Placed {
         }
 
         self.failing_run = match (self.rule, self.kind, landed) {
-            (Rule::Keep, Probe::Placed, Some(Verdict::Fail)) => self.failing_run + 1,
+            (Rule::Keep, Probe::Placed, Some(Verdict::Fail)) if before.effort.steps > 0 => self.failing_run + 1,
             _ => 0,
         };
         (self.pending, self.kind) = self.plan();
@@ -1659,10 +1669,13 @@ mod tests {
         })
         .unwrap();
         assert!(found >= edge && found - edge <= RESOLUTION, "{} ps against {} ps", found * 1e12, edge * 1e12);
-        // after two failing placed steps each lead over the last failing end at least doubles
+        // once the first step and three closing steps have failed, each lead
+        // over the last failing end is at least 2, 4, 8 ... half resolutions
         let failing: Vec<f64> = steps.iter().copied().take_while(|&x| x < edge).collect();
-        for window in failing.windows(3).skip(1) {
-            assert!(window[2] - window[1] >= 2.0 * 0.98 * RESOLUTION - 1e-18, "{:?}", steps);
+        assert!(failing.len() >= 5, "{:?}", steps);
+        for (run, pair) in failing.windows(2).enumerate().skip(3) {
+            let lead = 0.98 * RESOLUTION * 2f64.powi(run as i32 - 2);
+            assert!(pair[1] - pair[0] >= lead - 1e-18, "step {} leads by {} ps: {:?}", run + 1, (pair[1] - pair[0]) * 1e12, steps);
         }
         assert!(search.steps() <= 12, "{} steps: {:?}", search.steps(), steps);
     }

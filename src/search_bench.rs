@@ -20,6 +20,7 @@ pub struct Request {
     pub checks: Vec<(String, f64, f64)>,
     pub samples: usize,
     pub out: Option<PathBuf>,
+    pub steps: Option<PathBuf>,
 }
 
 /// The least a search can run: the two ends of a closed bracket, known
@@ -231,12 +232,16 @@ pub fn bench(request: &Request) -> Result<()> {
     let floor = Floor { answers: halving.iter().map(closed_bracket).collect::<Result<_>>()? };
     let (floored, floor_cost) = sampled_with(&checker, &mismatch, &points, &FloorStart { floor: &floor, points: points.len() }, request.samples, &models, &format!("{}-floor", name))?;
 
+    if let Some(path) = &request.steps {
+        write_steps(path, &request.checks, &references, &product)?;
+    }
+
     let mut text = String::new();
     writeln!(text, "# Constraint search cost of {} at {}", cell.name, corner.name).unwrap();
     writeln!(text).unwrap();
     writeln!(
         text,
-        "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve and closed to {} ps or {} ps a nanosecond of the point's slower ramp, whichever is more, halving alone over the nominal bracket closed to {} ps as the reference, and the floor of the settled transient and the two ends of the reference's last bracket. The points of one timing type at one related transition share each sample's settled transient in all three ways, as a table row does, and each point counts its share of it. Core time is ngspice's over each way's round decks, with the model loads also shown apart.",
+        "Written by {} (`{}`). {} Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve and closed to {} ps or {} ps a nanosecond of the point's slower ramp, whichever is more, halving alone over the nominal bracket closed to {} ps as the reference, and the floor of the settled transient and the two ends of the reference's last bracket. The points of one timing type at one related transition share each sample's settled transient in all three ways, as a table row does, and each point counts its share of it. Core time is ngspice's over each way's round decks, with the model loads also shown apart, as spent by the runs that made them (from the cache's records where the decks came from it).",
         crate::deck::GENERATOR,
         std::env::args().collect::<Vec<_>>().join(" "),
         request.samples,
@@ -291,7 +296,13 @@ pub fn bench(request: &Request) -> Result<()> {
     writeln!(text, "| way | transients | a search | ngspice core (s) | of which model loads (s) | sessions |").unwrap();
     writeln!(text, "|---|---|---|---|---|---|").unwrap();
     for (label, transients, cost) in [("product", sums.0, &product_cost), ("reference", sums.1, &halving_cost), ("floor", sums.2, &floor_cost)] {
-        writeln!(text, "| {} | {:.0} | {:.2} | {:.1} | {:.1} | {} |", label, transients, transients / searches, cost.spent.core_seconds, cost.spent.load_seconds, cost.spent.sessions).unwrap();
+        writeln!(text, "| {} | {:.0} | {:.2} | {:.1} | {:.1} | {} |", label, transients, transients / searches, cost.made.core_seconds, cost.made.load_seconds, cost.made.sessions).unwrap();
+    }
+    for (label, cost) in [("product", &product_cost), ("reference", &halving_cost), ("floor", &floor_cost)] {
+        if cost.unrecorded > 0 {
+            writeln!(text).unwrap();
+            writeln!(text, "The {} way's core time leaves out {} decks whose cached output has no cost record.", label, cost.unrecorded).unwrap();
+        }
     }
     let passed = within_floor(sums.0, sums.2)?;
     writeln!(text).unwrap();
@@ -314,6 +325,30 @@ pub fn bench(request: &Request) -> Result<()> {
         return Err(Error::Search(format!("the product's sigma or mean misses the reference at {}", misses.join(", "))));
     }
     Ok(())
+}
+
+/// Each nominal and product search's result and steps, as `CHECK SAMPLE
+/// RESULT ARRIVAL:VERDICT:PUSHOUT ...` in ps, with `nominal` for the sample.
+fn write_steps(path: &std::path::Path, checks: &[(String, f64, f64)], references: &[constraint::Reference], tasks: &[Task]) -> Result<()> {
+    let words = |tried: &[(f64, Judged)]| -> String {
+        tried
+            .iter()
+            .map(|(x, judged)| format!("{:.3}:{}:{}", x * 1e12, if judged.verdict == Verdict::Pass { "P" } else { "F" }, judged.pushout.map_or("-".to_string(), |pushout| format!("{:.2}", pushout * 1e12))))
+            .collect::<Vec<_>>()
+            .join(" ")
+    };
+    let mut text = String::new();
+    for ((kind, related, constrained), reference) in checks.iter().zip(references) {
+        writeln!(text, "{}:{},{} nominal {:.3} {}", kind, related, constrained, reference.result * 1e12, words(&reference.tried)).unwrap();
+    }
+    for task in tasks {
+        let (kind, related, constrained) = &checks[task.point];
+        writeln!(text, "{}:{},{} {} {:.3} {}", kind, related, constrained, task.sample.unwrap_or(0), task.result.unwrap_or(f64::NAN) * 1e12, words(&task.tried)).unwrap();
+    }
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
+    }
+    std::fs::write(path, text).map_err(|e| Error::io(path, e))
 }
 
 fn sampled_with(checker: &Checker, runner: &Runner, points: &[Point], start: &dyn Start, samples: usize, models: &Models, name: &str) -> Result<(Vec<Task>, constraint::StudyCost)> {
