@@ -561,18 +561,19 @@ fn characterise_checks(
     if let (Some((picked, sigma_points, count, seeds)), Some((tasks, cost))) = (&sigma_plan, sampled) {
         let count = *count;
         let centres: Vec<f64> = picked.iter().map(|&index| results[index]).collect();
+        let middles: Vec<f64> = picked.iter().map(|&index| constraint::bracket(&tasks[index]).map(|(fail, pass)| (fail + pass) / 2.0)).collect::<Result<_>>()?;
         let reduced = constraint::reduce_samples(sigma_points, &tasks, count)?;
 
         writeln!(record).unwrap();
         writeln!(record, "## Local sigma").unwrap();
         writeln!(record).unwrap();
-        writeln!(record, "{} samples a point on the `{}` models. Each sample measures its own settled delay, once for the points of a row at one related transition, and its search is placed on the pushout curve of the point's nominal search. Mean shift is the sample mean less the nominal value, both passing ends of brackets of up to {} ps, so it reads to about half that; sigma is the sample standard deviation with n - 1; mean steps are transients a sample, the settled one by its share.", count, section(corner, Purpose::Mismatch), search::RESOLUTION * 1e12).unwrap();
+        writeln!(record, "{} samples a point on the `{}` models. Each sample measures its own settled delay, once for the points of a row at one related transition, and its search is placed on the pushout curve of the point's nominal search. Mean shift is the mean of the samples' bracket middles less the nominal bracket's middle, because a sample's bracket closes to {} ps or {} ps a nanosecond of the point's slower ramp, whichever is more, and a passing end would read the shift high by up to half that; sigma is the sample standard deviation with n - 1; mean steps are transients a sample, the settled one by its share. Each sample's search waits for its row's quickest point, and the slowest point for every other, and starts from the nominal curve moved by the sample's own deviation there, or by the line through its deviations at the nearest two.", count, section(corner, Purpose::Mismatch), search::RESOLUTION * 1e12, constraint::SAMPLE_RESOLUTION_SHARE * 1e3).unwrap();
         writeln!(record).unwrap();
         writeln!(record, "| arc | table | related (ns) | constrained (ns) | nominal (ps) | mean shift (ps) | sigma (ps) | mean steps | most steps |").unwrap();
         writeln!(record, "|---|---|---|---|---|---|---|---|---|").unwrap();
-        for ((point, moments), centre) in sigma_points.iter().zip(&reduced).zip(&centres) {
+        for (((point, moments), centre), middle) in sigma_points.iter().zip(&reduced).zip(&centres).zip(&middles) {
             let (arc, check) = checker.arc(point)?;
-            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {:.2} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.mean - centre) * 1e12, moments.sigma * 1e12, moments.steps, moments.most_steps).unwrap();
+            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {:.2} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.middle - middle) * 1e12, moments.sigma * 1e12, moments.steps, moments.most_steps).unwrap();
         }
         writeln!(record).unwrap();
         writeln!(record, "{}. {}.", check_cost_line("Monte Carlo searches:", &cost), cost.made_line()).unwrap();

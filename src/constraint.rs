@@ -181,6 +181,15 @@ impl<'a> Checker<'a> {
         times[k - 1] + (times[k] - times[k - 1]) * (share - v0) / (v1 - v0)
     }
 
+    /// Whether a point's settled delay is timed from its related pin, as a
+    /// flip-flop's clock to output is.
+    pub fn settled_from_related(&self, point: &Point) -> bool {
+        match (self.arc(point), self.levels(point)) {
+            (Ok((arc, _)), Ok(levels)) => levels.measure_pin == arc.related_pin,
+            _ => false,
+        }
+    }
+
     /// Window after the inputs' last ramp for the settled-delay transient.
     pub fn settle_window(&self, point: &Point) -> Result<f64> {
         let levels = self.levels(point)?;
@@ -547,7 +556,7 @@ impl Start for Sampled {
         let point = &points[task.point];
         let place = row.iter().position(|&other| other == index).ok_or_else(|| Error::Search(format!("task {} is not in its own row", index)))?;
         let mut before = Vec::new();
-        for &other in &row[..place] {
+        for &other in &row[..waits_on(place, row.len())] {
             let Some(result) = tasks[other].result else {
                 return Ok(None);
             };
@@ -568,6 +577,27 @@ pub const SAMPLE_RESOLUTION_SHARE: f64 = 2e-3;
 
 pub fn sample_resolution(point: &Point) -> f64 {
     (SAMPLE_RESOLUTION_SHARE * point.related.max(point.constrained)).max(search::RESOLUTION)
+}
+
+/// How many of the quicker points of its row a sample's search at `place`
+/// waits for: none for the quickest, the quickest for the middle ones, and
+/// all of them for the slowest, which is extrapolated from the nearest two.
+/// A row so runs in three stages whatever its length, because each stage
+/// costs its rounds' model loads.
+pub fn waits_on(place: usize, length: usize) -> usize {
+    match place {
+        0 => 0,
+        _ if place + 1 == length => place,
+        _ => 1,
+    }
+}
+
+/// The failing and passing ends of a closed search: its highest failing
+/// arrival below its result, and its result.
+pub fn bracket(task: &Task) -> Result<(f64, f64)> {
+    let pass = task.result.ok_or_else(|| Error::Search(format!("point {} sample {:?} has an open search", task.point, task.sample)))?;
+    let fail = task.tried.iter().filter(|(x, judged)| judged.verdict == Verdict::Fail && *x < pass).map(|(x, _)| *x).max_by(f64::total_cmp);
+    fail.map(|fail| (fail, pass)).ok_or_else(|| Error::Search(format!("point {} sample {:?}: no failing arrival below {:.3} ps", task.point, task.sample, pass * 1e12)))
 }
 
 /// Table points searched around a value predicted from the first wave.
@@ -647,22 +677,27 @@ impl StudyCost {
     }
 }
 
-/// Tasks that one settled transient serves: a sample's tasks of one check
-/// at one related transition, whose settled delay no constrained transition
-/// moves. Each group is led by the task whose point has the quickest
-/// constrained transition, then the lowest point index; only that task runs
-/// the transient and counts it as a step.
-pub fn settle_groups(points: &[Point], tasks: &[Task]) -> Vec<Vec<usize>> {
-    rows(points, tasks, |task| task.settled.is_none())
+/// Tasks that one settled transient serves: a sample's tasks of one check,
+/// stored level and related transition, where the settled delay is timed
+/// from the related pin, so that no constrained transition moves it; a
+/// delay timed from the constrained pin (a latch's D to Q) is its own.
+/// Each group is led by the task whose point has the quickest constrained
+/// transition, then the lowest point index; only that task runs the
+/// transient.
+pub fn settle_groups(points: &[Point], tasks: &[Task], from_related: impl Fn(&Point) -> bool) -> Vec<Vec<usize>> {
+    rows(points, tasks, |task| task.settled.is_none(), |point| !from_related(point))
 }
 
-/// The tasks of each sample, check and related transition that `keep`
-/// takes, each row in order of constrained transition, then point index.
-pub fn rows(points: &[Point], tasks: &[Task], keep: impl Fn(&Task) -> bool) -> Vec<Vec<usize>> {
-    let mut groups: BTreeMap<(Option<usize>, usize, usize, u64), Vec<usize>> = BTreeMap::new();
+/// The tasks of each sample, check, stored level and related transition
+/// that `keep` takes, and of each constrained transition too where `apart`
+/// says so, each row in order of constrained transition, then point index.
+pub fn rows(points: &[Point], tasks: &[Task], keep: impl Fn(&Task) -> bool, apart: impl Fn(&Point) -> bool) -> Vec<Vec<usize>> {
+    type Key = (Option<usize>, usize, usize, u8, u64, u64);
+    let mut groups: BTreeMap<Key, Vec<usize>> = BTreeMap::new();
     for (index, task) in tasks.iter().enumerate().filter(|(_, task)| keep(task)) {
         let point = &points[task.point];
-        groups.entry((task.sample, point.arc, point.check, point.related.to_bits())).or_default().push(index);
+        let constrained = if apart(point) { point.constrained.to_bits() } else { 0 };
+        groups.entry((task.sample, point.arc, point.check, task.old, point.related.to_bits(), constrained)).or_default().push(index);
     }
     let mut groups: Vec<Vec<usize>> = groups.into_values().collect();
     for members in &mut groups {
@@ -720,7 +755,7 @@ pub fn share_settled(checker: &Checker, points: &[Point], tasks: &mut [Task], gr
 /// studies can run beside earlier ones.
 pub fn settle(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], models: &Models, name: &str) -> Result<StudyCost> {
     let mut cost = StudyCost::default();
-    let groups = settle_groups(points, tasks);
+    let groups = settle_groups(points, tasks, |point| checker.settled_from_related(point));
     let mut settled_requests = Vec::new();
     for group in &groups {
         let index = group[0];
@@ -745,7 +780,7 @@ pub fn settle(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut 
 pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], start: &dyn Start, models: &Models, name: &str) -> Result<StudyCost> {
     let mut cost = settle(checker, runner, points, tasks, models, name)?;
     let vdd = checker.setting.corner.vdd;
-    let rows = rows(points, tasks, |_| true);
+    let rows = rows(points, tasks, |_| true, |_| false);
     let mut row_of = vec![0; tasks.len()];
     for (number, members) in rows.iter().enumerate() {
         for &index in members {
@@ -1340,6 +1375,8 @@ pub fn groups(checker: &Checker, points: &[Point], results: &[f64], trace: &[Str
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PointMoments {
     pub mean: f64,
+    /// mean of the samples' bracket middles
+    pub middle: f64,
     pub sigma: f64,
     pub steps: f64,
     pub most_steps: f64,
@@ -1355,7 +1392,8 @@ pub fn reduce_samples(points: &[Point], tasks: &[Task], samples: usize) -> Resul
         let values: Vec<f64> = mine.iter().map(|task| task.result.ok_or_else(|| Error::Search(format!("point {}: a sample has no result", index)))).collect::<Result<_>>()?;
         let steps = mine.iter().map(|task| task.transients()).sum::<f64>() / samples as f64;
         let most_steps = mine.iter().map(|task| task.transients()).max_by(f64::total_cmp).ok_or_else(|| Error::Search(format!("point {} has no sample", index)))?;
-        moments.push(PointMoments { mean: crate::stats::mean(&values).map_err(Error::Search)?, sigma: crate::stats::sample_sigma(&values).map_err(Error::Search)?, steps, most_steps });
+        let middles: Vec<f64> = mine.iter().map(|task| bracket(task).map(|(fail, pass)| (fail + pass) / 2.0)).collect::<Result<_>>()?;
+        moments.push(PointMoments { mean: crate::stats::mean(&values).map_err(Error::Search)?, middle: crate::stats::mean(&middles).map_err(Error::Search)?, sigma: crate::stats::sample_sigma(&values).map_err(Error::Search)?, steps, most_steps });
     }
     Ok(moments)
 }
@@ -1527,7 +1565,7 @@ mod tests {
         for transitions in [[0.01e-9, 0.5e-9, 1.5e-9], [1.5e-9, 0.5e-9, 0.01e-9]] {
             let points: Vec<Point> = transitions.iter().enumerate().map(|(index, &constrained)| point(0, 0, 0, index, 10e-12, constrained)).collect();
             let mut tasks: Vec<Task> = (0..3).map(|index| Task::new(index, Some(0), Rule::Arrive, 0)).collect();
-            let rows = rows(&points, &tasks, |_| true);
+            let rows = rows(&points, &tasks, |_| true, |_| false);
             assert_eq!(rows.len(), 1);
             let order: Vec<f64> = rows[0].iter().map(|&index| points[tasks[index].point].constrained).collect();
             assert_eq!(order, [0.01e-9, 0.5e-9, 1.5e-9]);
@@ -1544,7 +1582,24 @@ mod tests {
         // samples, checks and related ramps split rows
         let points = vec![point(0, 0, 0, 0, 10e-12, 10e-12), point(0, 1, 0, 0, 10e-12, 10e-12), point(0, 0, 1, 0, 0.5e-9, 10e-12)];
         let tasks: Vec<Task> = (0..2).flat_map(|sample| (0..3).map(move |index| Task::new(index, Some(sample), Rule::Arrive, 0))).collect();
-        assert_eq!(rows(&points, &tasks, |_| true).len(), 6);
+        assert_eq!(rows(&points, &tasks, |_| true, |_| false).len(), 6);
+
+        // so do the two stored levels of one check, and a constrained ramp
+        // where the delay is timed from the constrained pin
+        let points = vec![point(0, 0, 0, 0, 10e-12, 10e-12), point(0, 0, 0, 1, 10e-12, 0.5e-9)];
+        let mut tasks: Vec<Task> = (0..2).map(|index| Task::new(index, Some(0), Rule::Arrive, 0)).collect();
+        tasks.extend((0..2).map(|index| Task::new(index, Some(0), Rule::Arrive, 1)));
+        assert_eq!(rows(&points, &tasks, |_| true, |_| false), vec![vec![0, 1], vec![2, 3]]);
+        assert_eq!(settle_groups(&points, &tasks, |_| true), vec![vec![0, 1], vec![2, 3]]);
+        assert_eq!(settle_groups(&points, &tasks, |_| false).len(), 4);
+
+        // a row runs in three stages: the quickest, the middle ones after it,
+        // the slowest after every other
+        let five: Vec<usize> = (0..5).map(|place| waits_on(place, 5)).collect();
+        assert_eq!(five, [0, 1, 1, 1, 4]);
+        assert_eq!((0..3).map(|place| waits_on(place, 3)).collect::<Vec<_>>(), [0, 1, 2]);
+        assert_eq!((0..2).map(|place| waits_on(place, 2)).collect::<Vec<_>>(), [0, 1]);
+        assert_eq!(waits_on(0, 1), 0);
     }
 
     #[test]

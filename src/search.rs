@@ -1681,6 +1681,27 @@ mod tests {
     }
 
     #[test]
+    fn keep_samples_hundreds_of_picoseconds_out_close_within_the_cap() {
+        let removal = |edge: f64| {
+            move |x: f64| {
+                let observed = match x >= edge {
+                    true => Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None },
+                    false => Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(SETTLED + TAU * (1.0 + 5e-12 / (edge - x)).ln()) },
+                };
+                judge(Rule::Keep, 0, VDD, Some(SETTLED), &observed).unwrap()
+            }
+        };
+        let (result, tried) = nominal_steps(removal(EDGE));
+        for offset in [-400e-12, -250e-12, 250e-12, 400e-12] {
+            let edge = EDGE + offset;
+            let mut search = Placed::new(placing(Rule::Keep, result, &tried, 0.0, Vec::new())).unwrap();
+            let found = run(&mut search, removal(edge)).unwrap();
+            assert!(found >= edge && found - edge <= RESOLUTION, "{} ps against {} ps", found * 1e12, edge * 1e12);
+            assert!(search.steps() < STEP_CAP - 4, "{} ps off: {} steps", offset * 1e12, search.steps());
+        }
+    }
+
+    #[test]
     fn a_placed_search_refuses_a_pass_below_a_fail() {
         let nominal = Pushout::new(EDGE, 5.4e-12);
         let (result, tried) = nominal_steps(|x| nominal.judge(x));

@@ -32,13 +32,7 @@ struct Floor {
     answers: Vec<(f64, f64)>,
 }
 
-/// The closed bracket of a finished search: its highest failing and lowest
-/// passing arrival.
-fn closed_bracket(task: &Task) -> Result<(f64, f64)> {
-    let pass = task.result.ok_or_else(|| Error::Search(format!("point {} has an open reference search", task.point)))?;
-    let fail = task.tried.iter().filter(|(x, judged)| judged.verdict == Verdict::Fail && *x < pass).map(|(x, _)| *x).max_by(f64::total_cmp);
-    fail.map(|fail| (fail, pass)).ok_or_else(|| Error::Search(format!("point {} sample {:?}: no failing arrival below {} ps", task.point, task.sample, pass * 1e12)))
-}
+
 
 struct Ends {
     ends: (f64, f64),
@@ -229,7 +223,7 @@ pub fn bench(request: &Request) -> Result<()> {
     let models = Models { purpose: Purpose::Mismatch, seeds: &seeds };
     let (product, product_cost) = constraint::sampled_study(&checker, &mismatch, &points, &references, request.samples, &models, &format!("{}-product", name))?;
     let (halving, halving_cost) = sampled_with(&checker, &mismatch, &points, &Reference, request.samples, &models, &format!("{}-reference", name))?;
-    let floor = Floor { answers: halving.iter().map(closed_bracket).collect::<Result<_>>()? };
+    let floor = Floor { answers: halving.iter().map(constraint::bracket).collect::<Result<_>>()? };
     let (floored, floor_cost) = sampled_with(&checker, &mismatch, &points, &FloorStart { floor: &floor, points: points.len() }, request.samples, &models, &format!("{}-floor", name))?;
 
     if let Some(path) = &request.steps {
@@ -408,20 +402,20 @@ mod tests {
     }
 
     #[test]
-    fn the_floor_takes_the_reference_search_s_last_bracket() {
+    fn a_closed_search_s_bracket_is_its_highest_fail_below_its_result() {
         let judged = |verdict| Judged { verdict, margin: None, pushout: None };
         let mut task = Task::new(0, Some(4), crate::search::Rule::Arrive, 0);
         task.result = Some(10e-12);
         // the failing end is the highest fail below the result, in either order
         task.tried = vec![(1e-9, judged(Verdict::Pass)), (9.75e-12, judged(Verdict::Fail)), (9e-12, judged(Verdict::Fail)), (10e-12, judged(Verdict::Pass))];
-        assert_eq!(closed_bracket(&task).unwrap(), (9.75e-12, 10e-12));
+        assert_eq!(constraint::bracket(&task).unwrap(), (9.75e-12, 10e-12));
         task.tried.swap(1, 2);
-        assert_eq!(closed_bracket(&task).unwrap(), (9.75e-12, 10e-12));
+        assert_eq!(constraint::bracket(&task).unwrap(), (9.75e-12, 10e-12));
         // no failing step, or no result, fails
         task.tried.retain(|(_, one)| one.verdict == Verdict::Pass);
-        assert!(closed_bracket(&task).is_err());
+        assert!(constraint::bracket(&task).is_err());
         task.result = None;
-        assert!(closed_bracket(&task).is_err());
+        assert!(constraint::bracket(&task).is_err());
     }
 
     #[test]

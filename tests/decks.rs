@@ -163,7 +163,8 @@ fn a_failed_settled_transient_fails_every_point_that_shares_it() {
 
     // one group, led by the quickest constrained ramp
     let mut tasks = fresh();
-    let groups = settle_groups(&points, &tasks);
+    let groups = settle_groups(&points, &tasks, |point| checker.settled_from_related(point));
+    assert!(points.iter().all(|point| checker.settled_from_related(point)));
     assert_eq!(groups, vec![vec![1, 0, 2]]);
 
     // a transient that printed nothing, or never moved Q, fails the group
@@ -183,5 +184,5 @@ fn a_failed_settled_transient_fails_every_point_that_shares_it() {
     share_settled(&checker, &points, &mut tasks, &groups[0], 1e-9, Ok(moved), &models).unwrap();
     assert!(tasks.iter().all(|task| task.settled == Some(207e-12) && task.steps == 0 && task.settled_share == 1.0 / 3.0));
     assert_eq!(tasks.iter().map(|task| task.tried.len()).collect::<Vec<_>>(), [0, 1, 0]);
-    assert!(settle_groups(&points, &tasks).is_empty());
+    assert!(settle_groups(&points, &tasks, |_| true).is_empty());
 }
