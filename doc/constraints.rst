@@ -138,13 +138,22 @@ the metastable point Q captures and resolves late. Q off its old rail before
 the edges is an error naming the deck and the step, as is any preparation
 check that fails.
 
-The settled delay of a point is measured once per search (once per sample in
-Monte Carlo) at the passing end of the bracket for setup, hold, recovery and
-pulse widths, with the constrained edge far from the clock (a pulse at its
-longest), so the settled transient is also that end's step. For removal it is
-measured at the failing end, with RESET_B released far ahead of the clock, so
-that Q takes the new level. A settled transient whose Q never moves or has not
-settled is an error.
+The settled delay is measured with the constrained edge far from the clock
+(a pulse at its longest), at the passing end of the bracket for setup, hold,
+recovery and pulse widths, so that the settled transient is also that end's
+step, and at the failing end for removal, with RESET_B released far ahead of
+the clock so that Q takes the new level. A flip-flop's settled delay is timed
+from the clock, so no constrained transition moves it, and one settled
+transient serves every point of a table row: each sample (or the nominal
+cell), check, stored level and related transition runs one, at the row's
+quickest constrained transition, and each point of the row counts a share of
+it. On dfrtp_2 setup at tt the shared delay (D ramp 10 ps) and a point's own
+(D ramp 1.5 ns) differ by 0.117 ps on 207 ps for both samples of
+``a_row_of_constrained_points_runs_one_settled_transient_a_sample``
+(``tests/ngspice.rs``), which moves the 10% limit by 0.013 ps. A delay timed
+from the constrained pin, as a latch's D to Q will be, is measured for each
+point. A settled transient whose Q never moves or has not settled is an error
+that names the sample, its seed and every point it serves.
 
 Nominal search
 --------------
@@ -154,8 +163,9 @@ window, which puts the ramps apart by at least the internal window at either
 end, and for a pulse width from 1 ps to the full ramp plus the output window.
 The searches of a table run in two waves. The first row and the first column
 of every table, and both ends of a pulse width's axis, are halving searches:
-both ends are checked to pass and fail, the end already run as the settled
-transient is not run again, and the bracket is halved to 0.5 ps, in 13 to 16
+both ends are checked to pass and fail, the end already run as the point's
+own settled transient is not run again (a point whose row shares another
+point's runs both), and the bracket is halved to 0.5 ps, in 13 to 16
 transients with the settled one, and so is the far corner of each table.
 Every other point (i, j) then starts from
 c(i, 0) + c(0, j) - c(0, 0), and an inner pulse width from the value drawn
@@ -164,7 +174,8 @@ doubling while an end does not hold and closed as a Monte Carlo secant search
 is. The pushout curve of another table point is no guide for this, because a
 slow RESET_B ramp adds to removal's pushout about one for one. On dfrtp_2's
 9 by 9 removal table at tt this took 10.5 transients a point on average with
-the settled one (the slice build of 2026-12-23). The cap of 24 steps is an
+the settled one (the slice build of 2026-12-23), before the row's points
+shared it. The cap of 24 steps is an
 error. The settled transients of both waves run first, in one deck
 (``check.settled``), because nothing but a point decides them, and a Monte
 Carlo study's settled transients run beside the first wave in the same way,
@@ -186,73 +197,136 @@ log of the distance to it falls about linearly with the pushout (about 35 ps
 of pushout for each factor of e at (0.01 ns, 0.01 ns)), so its curve is read
 piecewise in those terms.
 
+The points of a row run in three stages for each sample. The quickest
+constrained transition starts on the nominal curve. Every other point but
+the slowest waits for it and starts moved by the sample's own deviation from
+nominal there. The slowest waits for all of them and starts moved along the
+straight line through the sample's deviations at the nearest two, because a
+threshold mismatch shifts a ramp's crossing in proportion to the ramp's
+transition. On dfrtp_2 at tt a sample's deviation at 0.01 ns says little about
+0.5 ns (a spread of 21 ps to 24 ps left, against a sigma of 22 ps to 26 ps for
+setup, hold and recovery), but the line through 0.01 ns and 0.5 ns leaves
+3.5 ps to 4.4 ps at 1.5 ns against 61 ps to 73 ps (the previous search's
+samples, 50 a point). Three stages hold a row of any length to three stages of
+rounds and their model loads, where a full chain of the planned five measured
+points would take about twice the rounds (design review S3).
+
 The first step lies on the passing side where the nominal curve pushes out
 by 0.8 times the sample's own limit. For removal it lies on the failing side,
 3 ps before the nominal result, because a kept Q shows no pushout where it
-passes, and it is moved by the sample's settled delay less the nominal one: a
-sample whose clock stage switches late captures late and may release reset
-later by about as much, which dominates at a slow clock. At the 1.5 ns clock
-point that guess took the search from 8.98 to 6.72 transients a sample (50
-samples, 2026-12-23); on setup and hold at 0.01 ns the same guess, with the
-sign of each, cost more steps than it saved, and they start unmoved. Every step
-whose Q moved reads where the sample's curve lies: the nominal curve is moved
-by the reading nearest the limit, and stretched by a second reading on the
-other side of the limit or more than 3 ps away along the curve. The next step
-lies half a resolution past the estimate on the side that reads (the passing
-side of an arrival, the failing side of removal), or one resolution from an
-end that lies within a resolution of the estimate, so that a good estimate
-closes in one more step. A step against an end that keeps landing on that
-end's side doubles its reach. Where no step reads the curve the search widens
-from its known end by 25 ps, four times further each time, and after six
-estimates, or where the first step would lie outside the nominal bracket, it
-halves, so that a sample several hundred picoseconds out still closes within
-the cap. The far corner of every table is searched in the first wave of the
-nominal search, so that every sigma point has a halving search's curve. A step is judged
-by its pass rule alone, an unsettled output is a failing arrival, the bracket
-closes to 0.5 ps, and the cap of 24 steps is an error naming the deck and the
-sample.
+passes, and at the quickest point of a row it is moved by the sample's
+settled delay less the nominal one: a sample whose clock stage switches late
+captures late and may release reset later by about as much, which dominates
+at a slow clock. Over the previous search's samples the edge followed the
+settled delay 0.95 ps a ps at a 1.5 ns clock (88 ps of sigma, 12 ps left after
+the move), but only 0.12 ps a ps at 0.01 ns, where the move leaves 11.7 ps
+against 6.7 ps without it; it is kept, and a first removal step on the wrong
+side is the largest single cost left (below). Every step whose Q moved reads
+where the sample's curve lies: the nominal curve is moved by the reading
+nearest the limit, and stretched by a second reading on the other side of the
+limit or more than 3 ps away along the curve. The next step lies half a
+resolution past the estimate on the side that reads (the passing side of an
+arrival, the failing side of removal), or one resolution from an end that
+lies within a resolution of the estimate, so that a good estimate closes in
+one more step. A step against an end that keeps landing on that end's side
+doubles its reach, and a removal search whose closing steps fail three times
+running leads its failing end by 2, 4, 8 and more half resolutions, because
+its estimates then creep up by half a resolution a step. Where no step reads
+the curve the search widens from its known end, by 25 ps for an arrival and
+10 ps for removal, four times further each time; removal's first steps that
+passed lay 3 ps to 10 ps past the edge on average and 20 ps at most. After
+six estimates a search with one end keeps widening from it, and a search with
+both halves them; where the first step would lie outside the nominal bracket
+it halves from the start. A sample several hundred picoseconds out still
+closes within the cap (``samples_hundreds_of_picoseconds_out_close_within_the_cap``
+and ``keep_samples_hundreds_of_picoseconds_out_close_within_the_cap``). The
+far corner of every table is searched in the first wave of the nominal
+search, so that every sigma point has a halving search's curve. A step is
+judged by its pass rule alone, an unsettled output is a failing arrival, and
+the cap of 24 steps is an error naming the deck and the sample.
 
-``make search-cost`` searches 50 samples at the slice's two removal sigma
-points and at setup and hold at (0.01 ns, 0.01 ns) three ways with the same
-seeds, and writes ``reports/search_cost_tt.md``. The run of 2026-12-23 gave:
+A Monte Carlo search closes its bracket to 0.5 ps or to 2 ps for each
+nanosecond of the point's slower ramp, whichever is more
+(``sample_resolution`` in ``src/constraint.rs``): 1 ps at 0.5 ns and 3 ps at
+1.5 ns. Constraint sigma grows with the ramps, by at least 17 ps for each
+nanosecond of the slower one over dfrtp_2's 3 by 3 sigma tables at tt (hold
+fall at (0.01 ns, 0.5 ns), 8.6 ps, is the least), so the coarser bracket adds
+at most 0.2% to a sigma. A nominal search keeps 0.5 ps. The reported mean
+shift is taken from bracket middles, because a passing end reads it high by
+up to half the bracket (design review S5).
+
+Search cost
+-----------
+
+``make search-cost`` searches 50 samples with the library's seeds at the
+kit's three constrained transitions (0.01 ns, 0.5 ns and 1.5 ns) of setup and
+hold of D rising, recovery and removal at the quickest clock, removal at the
+slowest clock as well, and the CLK high pulse at 0.01 ns, 16 points, three
+ways: the product's search; halving over the nominal bracket closed to
+0.25 ps, as the reference; and the floor, the two ends of the reference's last
+bracket. The points of a row share their settled transients in all three
+ways. The command fails when the product runs more than twice the floor's
+transients, or when its sigma at any point lies 1% or more from the
+reference's, or its mean more than its own resolution above or 0.25 ps below.
+At 50 samples the chance spread of that sigma comparison is about 1% where
+the sigma is 2 ps to 3 ps (design review S4), so a pass there says less than
+it seems. ``reports/search_cost_tt.md`` holds the run, which also gives where
+each point's transients went. In transients a sample, the settled transient
+counted by its share:
 
 .. list-table::
    :header-rows: 1
 
-   * - point
-     - sigma
-     - placed search
-     - halving alone
+   * - rows at (clock, constrained) in ns
+     - previous search
+     - this search
+     - reference
      - floor
-   * - setup rise, 0.01 ns and 0.01 ns
-     - 2.94 ps
-     - 4.22
-     - 13.00
-     - 3
-   * - hold rise, 0.01 ns and 0.01 ns
-     - 2.00 ps
-     - 4.40
-     - 13.00
-     - 3
-   * - removal, 0.01 ns and 0.01 ns
-     - 6.67 ps
-     - 6.80
-     - 13.00
-     - 3
-   * - removal, 1.5 ns and 0.01 ns
-     - 88.05 ps
-     - 6.72
-     - 16.00
-     - 3
+   * - setup rise, (0.01, 0.01 / 0.5 / 1.5)
+     - 4.22 / 5.56 / 5.92
+     - 3.55 / 4.41 / 3.25
+     - 13.33 to 17.33
+     - 2.33
+   * - hold rise, (0.01, 0.01 / 0.5 / 1.5)
+     - 4.40 / 6.12 / 6.68
+     - 3.73 / 5.07 / 2.99
+     - 13.33 to 17.33
+     - 2.33
+   * - recovery, (0.01, 0.01 / 0.5 / 1.5)
+     - 4.16 / 4.52 / 4.94
+     - 3.49 / 3.69 / 3.81
+     - 13.33 to 17.33
+     - 2.33
+   * - removal, (0.01, 0.01 / 0.5 / 1.5)
+     - 6.80 / 10.10 / 12.20
+     - 6.29 / 6.01 / 4.77
+     - 13.33 to 17.33
+     - 2.33
+   * - removal, (1.5, 0.01 / 0.5 / 1.5)
+     - 6.72 / 9.90 / 11.86
+     - 4.41 / 4.59 / 4.87
+     - 16.33 to 18.33
+     - 2.33
+   * - CLK high pulse, 0.01
+     - 4.86
+     - 4.86
+     - 12.00
+     - 3.00
 
-in transients a sample with the settled one, 5.54 on average over the four
-points (1107 transients in 173.4 s of ngspice core time, 55.4 s of it model
-loads, against 2750 in 422.9 s for halving). The floor is the settled
-transient and the two ends of a 0.5 ps bracket placed at the halving answer.
-The sigmas of the placed and the halving searches agree within 0.7%. No
-sample took more than 11 transients. Removal costs most: a kept Q reads
-nothing where it passes, so the samples that lie earlier than the first step
-widen before they read.
+The previous search is that of commit 292e35d (every point with its own
+settled transient, one stage, 0.5 ps, the keep rule's 25 ps widening), run
+by that commit's ``search-bench`` on the same 16 points and seeds at
+``JOBS=5`` on 2026-12-24, with the halving and floor ways left out of a
+scratch copy: 5661 transients, 7.08 a search, in 827.3 s of ngspice core time
+of which 173.2 s were model loads, over 40 sessions. RUN_FIGURES
+
+The targets of the repair that built this search are not all met:
+3.5 transients a sample on average and removal at 4.5 at most, and core
+time at most 60% of the previous search's. They stand in ``signoff/pending``
+(``plan:search-cost:targets``) with the figures above. What is left is
+mostly in removal and in the middle points of a row: a first removal step on
+the wrong side of the edge (0.3 to 0.5 of the samples), widening before any
+step reads the curve, and the halving that follows estimates that creep.
 
 Sample i of a constraint arc runs ``setseed`` with the arc's seed plus i and
 ``reset`` at the start of its block in every round, so every round sees the

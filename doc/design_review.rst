@@ -14,7 +14,8 @@ constraint-cost amendment had a review of its own, N1 to N5, and the searches
 built for it another, R1 to R7. The constraint
 searches (searches run in rounds of decks, the pass rules, the step geometry,
 the triangle pulse and the off-grid check) went to one more reviewer with the
-specification and the plan, whose findings are in the last table.
+specification and the plan, whose findings are in the C table, and the
+Monte Carlo search-cost repair to one more, K1 to K8.
 
 A row marked *not built* names the pending row (``signoff/pending``) that
 stands for it until the part exists.
@@ -654,3 +655,107 @@ sound. Signoff's ``arcs`` check later showed the keep rule optimistic for hold,
 because a Q that already holds the old D does not show a disturbed capture,
 and hold moved to the capture rule (doc Constraints and pulse widths, Pass
 rules).
+
+Review of the search-cost repair
+--------------------------------
+
+The Monte Carlo search-cost repair (settled transients shared along a table
+row, a sample's row searched in stages and placed by its own closed points, a
+closing resolution that grows with the slower ramp, and the removal search's
+widening and lead) went to one reviewer with the specification, the plan and
+a statement of the change. The reviewer ran ngspice 45 decks of its own at tt
+with 1.7 fF on the output (dlxtp_1, sdfxtp_1 and edfxtp_1) and small models of
+the search's rounds and steps. The change as reviewed chained every point of a
+row and keyed the settled delay by check and related transition only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - dlxtp_1 setup_falling is judged against its transparent D to Q delay,
+       which D's own transition moves: rise 221.6 ps at 0.01 ns and 268.2 ps
+       at 0.5 ns, fall 146.1 ps and 293.7 ps. A shared 0.01 ns value puts the
+       limit below the transparent delay at 7 of 10 measured points, so no
+       arrival passes.
+     - high
+     - A settled delay is shared only where it is timed from the related
+       pin; one timed from the constrained pin is measured for each point.
+     - ``Checker::settled_from_related`` and the
+       ``a_row_waits_on_its_quicker_ramps_in_either_order`` unit case
+       (``src/constraint.rs``); the latch rule itself waits for dlxtp_1
+       (``plan:cell:sky130_fd_sc_hd__dlxtp_1``).
+   * - K2
+     - SCE of sdfxtp_1 and DE of edfxtp_1 are searched for both stored
+       levels; settled CLK to Q of edfxtp_1 is 154.5 ps rising and 234.6 ps
+       falling, so one shared value gives the other level a limit below its
+       own settled delay or a 67% pushout.
+     - high
+     - The stored level is part of the key.
+     - The same unit case (two stored levels, two groups); both cells wait
+       for their issues.
+   * - K3
+     - A full chain of a 5-point row at 400 samples takes about 36 rounds
+       instead of 19, and 370 model loads instead of 156, about 13
+       core-hours over 52 tables.
+     - medium
+     - Three stages whatever the row's length: the quickest point, then the
+       middle ones from it, then the slowest from the nearest two.
+     - ``waits_on`` in the same unit case; the bench rows have three points,
+       where three stages are the whole chain.
+   * - K4
+     - The 1% comparison of ``make search-cost`` on the same 50 samples has a
+       chance spread of about 1% where sigma is 2 ps to 3 ps: at 3 ps a sound
+       search fails it about 11% of the time.
+     - low
+     - Not fixed: the comparison is the repair's own criterion and is not
+       eased; the Constraints and pulse widths document says how little a
+       pass at those points shows.
+     - ``reports/search_cost_tt.md`` (hold rise at 0.01 ns, +0.68%).
+   * - K5
+     - A passing end lies on average r/4 to r/2 past the edge, 0.6 ps to
+       1.1 ps at a 3 ps resolution, near the 1.3 ps standard error of a mean
+       shift, and varies across a table.
+     - low
+     - Mean shifts are taken from bracket middles.
+     - ``bracket`` and ``reduce_samples`` (``src/constraint.rs``); the
+       Local sigma section of the run record.
+   * - K6
+     - A row whose quicker point ends in an error leaves the later points
+       waiting.
+     - low
+     - None needed: a failed search or settled transient fails its study at
+       once, and a study whose waiting searches can never start is an error
+       naming the study.
+     - ``run_tasks`` (``src/constraint.rs``).
+   * - K7
+     - The removal lead, applied after halving steps, could step past a
+       known passing end; with halving as the estimate step a boundary 211 ps
+       to 850 ps from the first step took up to 29 steps.
+     - low
+     - The lead counts only placed closing steps, resets on any other, and
+       never passes the middle of the bracket.
+     - ``a_keep_search_that_creeps_doubles_its_lead`` and
+       ``keep_samples_hundreds_of_picoseconds_out_close_within_the_cap``
+       (``src/search.rs``).
+   * - K8
+     - A pulse-width point has no row to share its settled transient with,
+       so it costs about 4.3 transients a sample, and dfrtp_2's 57 pulse
+       points raise the library's mean above 3.5.
+     - low
+     - Not fixed: a pulse's settled delay follows from its own transition.
+     - ``plan:search-cost:targets``; the CLK high pulse row of
+       ``make search-cost`` (4.86).
+
+The reviewer also found sound the sharing for the flip-flop and clock-gate
+rules, whose delays are timed from the related pin, the resolution's effect on
+sigma (at most 0.06% for r/sigma at most 2/17), on interpolated samples and on
+the 1600-sample check, the pulse widths' bends (near 0.106 ns for dlxtp_1,
+where the resolution stays 0.5 ps), the stage order (no cycles; placement
+chooses only the first step) and the cap for boundaries within 210 ps of the
+first step.

@@ -558,10 +558,15 @@ fn characterise_checks(
         writeln!(record, "{} is searched above and left out of the library: {}.", entry.arc, entry.reason).unwrap();
     }
 
+    // the nominal bracket middles, before the sampled tasks take the name
+    let nominal_middles: Vec<f64> = match &sigma_plan {
+        Some((picked, ..)) => picked.iter().map(|&index| constraint::bracket(&tasks[index]).map(|(fail, pass)| (fail + pass) / 2.0)).collect::<Result<_>>()?,
+        None => Vec::new(),
+    };
     if let (Some((picked, sigma_points, count, seeds)), Some((tasks, cost))) = (&sigma_plan, sampled) {
         let count = *count;
         let centres: Vec<f64> = picked.iter().map(|&index| results[index]).collect();
-        let middles: Vec<f64> = picked.iter().map(|&index| constraint::bracket(&tasks[index]).map(|(fail, pass)| (fail + pass) / 2.0)).collect::<Result<_>>()?;
+        let middles = &nominal_middles;
         let reduced = constraint::reduce_samples(sigma_points, &tasks, count)?;
 
         writeln!(record).unwrap();
@@ -571,7 +576,7 @@ fn characterise_checks(
         writeln!(record).unwrap();
         writeln!(record, "| arc | table | related (ns) | constrained (ns) | nominal (ps) | mean shift (ps) | sigma (ps) | mean steps | most steps |").unwrap();
         writeln!(record, "|---|---|---|---|---|---|---|---|---|").unwrap();
-        for (((point, moments), centre), middle) in sigma_points.iter().zip(&reduced).zip(&centres).zip(&middles) {
+        for (((point, moments), centre), middle) in sigma_points.iter().zip(&reduced).zip(&centres).zip(middles) {
             let (arc, check) = checker.arc(point)?;
             writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {:.2} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.middle - middle) * 1e12, moments.sigma * 1e12, moments.steps, moments.most_steps).unwrap();
         }

@@ -516,9 +516,40 @@ impl Start for Nominal {
 /// moved by what the same sample's closed searches of its row predict.
 pub struct Sampled {
     pub references: Vec<Reference>,
+    /// by check and related transition, the share of a sample's settled
+    /// deviation that its constraint follows, once known
+    shares: std::sync::Mutex<BTreeMap<(usize, usize, u64), f64>>,
+}
+
+/// Which way a constraint moves when the clock stage switches late: setup
+/// and recovery lead the clock and need less, hold and removal follow it and
+/// need more. A pulse width has no such reading.
+pub fn clock_sign(kind: CheckKind) -> f64 {
+    match kind {
+        CheckKind::Setup | CheckKind::Recovery => -1.0,
+        CheckKind::Hold | CheckKind::Removal => 1.0,
+        CheckKind::PulseWidth => 0.0,
+    }
+}
+
+/// The share of the settled delay's spread over samples at one related
+/// transition that the related ramp adds to the spread at the quickest: the
+/// clock stage's own part, which moves a constraint one for one, where the
+/// rest of the settled delay moves it hardly at all.
+pub fn clock_share(here: &[f64], quickest: &[f64]) -> Result<f64> {
+    let variance = |values: &[f64]| crate::stats::sample_sigma(values).map(|sigma| sigma * sigma).map_err(Error::Search);
+    let (here, quickest) = (variance(here)?, variance(quickest)?);
+    if here <= 0.0 {
+        return Ok(0.0);
+    }
+    Ok((1.0 - quickest / here).clamp(0.0, 1.0))
 }
 
 impl Sampled {
+    pub fn new(references: Vec<Reference>) -> Sampled {
+        Sampled { references, shares: Default::default() }
+    }
+
     fn reference(&self, point: usize) -> Result<&Reference> {
         self.references.get(point).ok_or_else(|| Error::Search(format!("no nominal search for point {}", point)))
     }
@@ -527,28 +558,75 @@ impl Sampled {
     /// results at the quicker constrained ramps of the row: one of them
     /// moves the curve, two extrapolate along the ramp, because a threshold
     /// mismatch shifts a ramp's crossing in proportion to its transition.
-    pub fn predicted_shift(&self, task: &Task, before: &[(f64, f64)], point: &Point) -> Result<f64> {
-        let reference = self.reference(task.point)?;
-        Ok(match before {
-            [] => match (task.rule, task.settled) {
-                // a removal sample whose clock stage switches late captures late and
-                // may release reset later by about as much, which dominates at a slow
-                // clock (88 ps of sigma at 1.5 ns); tried on setup and hold at
-                // 0.01 ns, the same guess cost more steps than it saved
-                (Rule::Keep, Some(settled)) => settled - reference.settled,
-                _ => 0.0,
-            },
+    /// The quickest point of a row is moved by `lead`, its settled reading.
+    pub fn predicted_shift(&self, before: &[(f64, f64)], point: &Point, lead: f64) -> f64 {
+        match before {
+            [] => lead,
             [(_, deviation)] => *deviation,
             [.., (first, low), (second, high)] if second > first => high + (high - low) * (point.constrained - second) / (second - first),
             [.., (_, deviation)] => *deviation,
-        })
+        }
+    }
+
+    /// The move of a row's quickest point: the sample's settled deviation
+    /// times the clock's share of it, signed by the check. Over 50 samples
+    /// of dfrtp_2 at tt at a 1.5 ns clock, setup and recovery moved by -0.99
+    /// and -1.14 ps and hold and removal by 0.94 and 0.95 ps a ps of settled
+    /// deviation (62 ps to 88 ps of sigma, 8 ps to 12.5 ps left after the
+    /// move), and removal by 0.12 ps a ps at 0.01 ns, where the whole move
+    /// left 11.7 ps against 6.7 ps without it.
+    fn lead(&self, index: usize, tasks: &[Task], checker: &Checker, points: &[Point]) -> Result<f64> {
+        let task = &tasks[index];
+        let point = &points[task.point];
+        let sign = clock_sign(check_kind(checker.arc(point)?.0)?);
+        let Some(settled) = task.settled else {
+            return Err(Error::Search(format!("point {} is placed before its settled delay", task.point)));
+        };
+        if sign == 0.0 || task.sample.is_none() {
+            return Ok(0.0);
+        }
+        let key = (point.arc, point.check, point.related.to_bits());
+        let known = self.shares.lock().unwrap().get(&key).copied();
+        let share = match known {
+            Some(share) => share,
+            None => {
+                let share = self.share(key, tasks, points)?;
+                self.shares.lock().unwrap().insert(key, share);
+                share
+            }
+        };
+        Ok(sign * share * (settled - self.reference(task.point)?.settled))
+    }
+
+    /// The clock's share at one check and related transition, from every
+    /// sample's settled deviation there and at the check's quickest related
+    /// transition in the study; none where that is the quickest itself.
+    fn share(&self, (arc, check, related): (usize, usize, u64), tasks: &[Task], points: &[Point]) -> Result<f64> {
+        let mine = |task: &&Task| points[task.point].arc == arc && points[task.point].check == check && task.sample.is_some();
+        let quickest = tasks.iter().filter(mine).map(|task| points[task.point].related).min_by(f64::total_cmp);
+        let Some(quickest) = quickest.filter(|quickest| quickest.to_bits() != related) else {
+            return Ok(0.0);
+        };
+        let deviations = |at: f64| -> Result<Vec<f64>> {
+            let mut seen = std::collections::BTreeSet::new();
+            let mut values = Vec::new();
+            for task in tasks.iter().filter(mine).filter(|task| points[task.point].related == at) {
+                // a sample's settled delay is shared along its row, so each counts once
+                if seen.insert(task.sample) {
+                    let settled = task.settled.ok_or_else(|| Error::Search(format!("point {} sample {:?} has no settled delay", task.point, task.sample)))?;
+                    values.push(settled - self.reference(task.point)?.settled);
+                }
+            }
+            Ok(values)
+        };
+        clock_share(&deviations(f64::from_bits(related))?, &deviations(quickest)?)
     }
 }
 
 impl Start for Sampled {
     fn start(&self, task: &Task, checker: &Checker, point: &Point) -> Result<Box<dyn Search + Send>> {
-        let shift = self.predicted_shift(task, &[], point)?;
-        self.reference(task.point)?.place(task, checker, point, shift)
+        let _ = (task, checker, point);
+        Err(Error::Search("a Monte Carlo search starts among the other tasks of its study".into()))
     }
 
     fn start_among(&self, index: usize, row: &[usize], tasks: &[Task], checker: &Checker, points: &[Point]) -> Result<Option<Box<dyn Search + Send>>> {
@@ -563,7 +641,11 @@ impl Start for Sampled {
             let at = &points[tasks[other].point];
             before.push((at.constrained, result - self.reference(tasks[other].point)?.result));
         }
-        let shift = self.predicted_shift(task, &before, point)?;
+        let lead = match before.is_empty() {
+            true => self.lead(index, tasks, checker, points)?,
+            false => 0.0,
+        };
+        let shift = self.predicted_shift(&before, point, lead);
         self.reference(task.point)?.place(task, checker, point, shift).map(Some)
     }
 }
@@ -1262,7 +1344,7 @@ pub fn sampled_search(checker: &Checker, runner: &Runner, points: &[Point], refe
     if references.len() != points.len() {
         return Err(Error::Search(format!("{} nominal searches for {} points", references.len(), points.len())));
     }
-    let start = Sampled { references: references.to_vec() };
+    let start = Sampled::new(references.to_vec());
     run_tasks(checker, runner, points, tasks, &start, models, name)
 }
 
@@ -1534,29 +1616,45 @@ mod tests {
     #[test]
     fn a_sample_is_placed_by_its_own_row() {
         let reference = |result: f64| Reference { rule: Rule::Arrive, result, settled: 200e-12, tried: Vec::new() };
-        let sampled = Sampled { references: vec![reference(40e-12), reference(120e-12), reference(140e-12)] };
-        let mut task = Task::new(2, Some(3), Rule::Arrive, 0);
-        task.settled = Some(210e-12);
+        let sampled = Sampled::new(vec![reference(40e-12), reference(120e-12), reference(140e-12)]);
         let at = |constrained: f64| point(0, 0, 0, 0, 10e-12, constrained);
 
-        // alone, an arrival is unmoved; one closed neighbour moves it by its
+        // alone, the settled reading; one closed neighbour moves it by its
         // own deviation; two extrapolate along the ramp, by hand:
         // 13 + (13 - 3) * (1.5 - 0.5) / (0.5 - 0.01) = 33.408 ps
-        assert_eq!(sampled.predicted_shift(&task, &[], &at(1.5e-9)).unwrap(), 0.0);
-        assert_eq!(sampled.predicted_shift(&task, &[(0.01e-9, 3e-12)], &at(1.5e-9)).unwrap(), 3e-12);
-        let two = sampled.predicted_shift(&task, &[(0.01e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9)).unwrap();
+        assert_eq!(sampled.predicted_shift(&[], &at(1.5e-9), 2e-12), 2e-12);
+        assert_eq!(sampled.predicted_shift(&[(0.01e-9, 3e-12)], &at(1.5e-9), 2e-12), 3e-12);
+        let two = sampled.predicted_shift(&[(0.01e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9), 0.0);
         assert!((two - 33.408163e-12).abs() < 1e-17, "{}", two);
         // the nearest two count, and equal ramps fall back to the nearer one
-        let three = sampled.predicted_shift(&task, &[(0.005e-9, -50e-12), (0.01e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9)).unwrap();
+        let three = sampled.predicted_shift(&[(0.005e-9, -50e-12), (0.01e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9), 0.0);
         assert_eq!(three, two);
-        assert_eq!(sampled.predicted_shift(&task, &[(0.5e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9)).unwrap(), 13e-12);
+        assert_eq!(sampled.predicted_shift(&[(0.5e-9, 3e-12), (0.5e-9, 13e-12)], &at(1.5e-9), 0.0), 13e-12);
+    }
 
-        // a removal sample alone moves by its settled delay less the nominal's
-        let mut keep = Task::new(0, Some(3), Rule::Keep, 0);
-        keep.settled = Some(207e-12);
-        assert!((sampled.predicted_shift(&keep, &[], &at(0.01e-9)).unwrap() - 7e-12).abs() < 1e-18);
-        // a point with no nominal search fails
-        assert!(sampled.predicted_shift(&Task::new(5, Some(0), Rule::Arrive, 0), &[], &at(0.01e-9)).is_err());
+    #[test]
+    fn the_clock_s_share_of_the_settled_spread_moves_the_quickest_point() {
+        // a check that leads the clock needs less when the clock stage is late
+        assert_eq!(clock_sign(CheckKind::Setup), -1.0);
+        assert_eq!(clock_sign(CheckKind::Recovery), -1.0);
+        assert_eq!(clock_sign(CheckKind::Hold), 1.0);
+        assert_eq!(clock_sign(CheckKind::Removal), 1.0);
+        assert_eq!(clock_sign(CheckKind::PulseWidth), 0.0);
+
+        // spreads of 3 and 5 (variances 9 and 25), by hand 1 - 9 / 25 = 0.64
+        let quick = [-3.0, 3.0, 0.0, 0.0];
+        let slow = [-5.0, 5.0, 0.0, 0.0];
+        let scale = |values: &[f64], by: f64| values.iter().map(|value| value * by).collect::<Vec<_>>();
+        let (quick, slow) = (scale(&quick, (2.0f64 / 3.0).sqrt()), scale(&slow, (2.0f64 / 3.0).sqrt()));
+        assert!((clock_share(&slow, &quick).unwrap() - 0.64).abs() < 1e-12);
+        // a spread no larger than the quickest's, in either order, gives none
+        assert_eq!(clock_share(&quick, &slow).unwrap(), 0.0);
+        assert_eq!(clock_share(&quick, &quick).unwrap(), 0.0);
+        // a quickest with no spread gives all of it
+        assert_eq!(clock_share(&slow, &[1.0, 1.0]).unwrap(), 1.0);
+        // fewer than two samples, or a garbled one, fail
+        assert!(clock_share(&[1.0], &quick).is_err());
+        assert!(clock_share(&slow, &[f64::NAN, 1.0]).is_err());
     }
 
     #[test]

@@ -322,7 +322,8 @@ pub fn bench(request: &Request) -> Result<()> {
 }
 
 /// Each nominal and product search's result and steps, as `CHECK SAMPLE
-/// RESULT ARRIVAL:VERDICT:PUSHOUT ...` in ps, with `nominal` for the sample.
+/// RESULT SETTLED ARRIVAL:VERDICT:PUSHOUT ...` in ps, with `nominal` for the
+/// sample.
 fn write_steps(path: &std::path::Path, checks: &[(String, f64, f64)], references: &[constraint::Reference], tasks: &[Task]) -> Result<()> {
     let words = |tried: &[(f64, Judged)]| -> String {
         tried
@@ -333,11 +334,11 @@ fn write_steps(path: &std::path::Path, checks: &[(String, f64, f64)], references
     };
     let mut text = String::new();
     for ((kind, related, constrained), reference) in checks.iter().zip(references) {
-        writeln!(text, "{}:{},{} nominal {:.3} {}", kind, related, constrained, reference.result * 1e12, words(&reference.tried)).unwrap();
+        writeln!(text, "{}:{},{} nominal {:.3} {:.3} {}", kind, related, constrained, reference.result * 1e12, reference.settled * 1e12, words(&reference.tried)).unwrap();
     }
     for task in tasks {
         let (kind, related, constrained) = &checks[task.point];
-        writeln!(text, "{}:{},{} {} {:.3} {}", kind, related, constrained, task.sample.unwrap_or(0), task.result.unwrap_or(f64::NAN) * 1e12, words(&task.tried)).unwrap();
+        writeln!(text, "{}:{},{} {} {:.3} {:.3} {}", kind, related, constrained, task.sample.unwrap_or(0), task.result.unwrap_or(f64::NAN) * 1e12, task.settled.unwrap_or(f64::NAN) * 1e12, words(&task.tried)).unwrap();
     }
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;

@@ -186,3 +186,48 @@ fn a_failed_settled_transient_fails_every_point_that_shares_it() {
     assert_eq!(tasks.iter().map(|task| task.tried.len()).collect::<Vec<_>>(), [0, 1, 0]);
     assert!(settle_groups(&points, &tasks, |_| true).is_empty());
 }
+
+#[test]
+fn the_quickest_point_of_a_slow_clock_row_moves_by_the_clock_s_share_of_its_settled_deviation() {
+    use ogsigma::constraint::{rows, Checker, Point, Reference, Sampled, Start, Task};
+    use ogsigma::search::{Next, Rule};
+    let Fixture { kit, cell, corners, header } = fixture();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
+    let windows = windows(&arcs);
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let checker = Checker::new(&setting, &windows, ogsigma::constraint::storage(&cell).unwrap());
+
+    // spreads of 3 ps at the quick clock and 5 ps at the slow one: the clock's share is 0.64
+    let unit = (2.0f64 / 3.0).sqrt() * 1e-12;
+    for (timing_type, sign) in [("removal_rising", 1.0), ("setup_rising", -1.0)] {
+        let arc = cell.arcs.iter().position(|arc| arc.timing_type == timing_type).unwrap();
+        let points = vec![Point { arc, check: 0, index_1: 0, index_2: 0, related: 10e-12, constrained: 10e-12 }, Point { arc, check: 0, index_1: 1, index_2: 0, related: 1.5e-9, constrained: 10e-12 }];
+        let rule = checker.rule(&points[0]).unwrap();
+        let reference = |result: f64| Reference { rule, result, settled: 200e-12, tried: Vec::new() };
+        let sampled = Sampled::new(vec![reference(170e-12), reference(290e-12)]);
+        let mut tasks = Vec::new();
+        for (sample, (quick, slow)) in [(-3.0f64, -5.0f64), (3.0, 5.0), (0.0, 0.0), (0.0, 0.0)].iter().enumerate() {
+            for (index, deviation) in [quick, slow].iter().enumerate() {
+                let mut task = Task::new(index, Some(sample), rule, 0);
+                task.settled = Some(200e-12 + **deviation * unit);
+                tasks.push(task);
+            }
+        }
+        let rows = rows(&points, &tasks, |_| true, |_| false);
+        let centre = |index: usize| -> f64 {
+            let row = rows.iter().find(|row| row.contains(&index)).unwrap();
+            let search = sampled.start_among(index, row, &tasks, &checker, &points).unwrap().unwrap();
+            match search.next() {
+                Next::Try(steps) => steps.iter().sum::<f64>() / steps.len() as f64,
+                Next::Done(_) => panic!("a search done before its first step"),
+            }
+        };
+        // sample 1 at the slow clock: 290 ps moved by the sign times 0.64 times 5 units
+        let expected = 290e-12 + sign * 0.64 * 5.0 * unit;
+        assert!((centre(3) - expected).abs() < 1e-16, "{}: {} against {}", timing_type, centre(3), expected);
+        // at the quickest clock no share is known, so nothing moves
+        assert!((centre(2) - 170e-12).abs() < 1e-16, "{}", timing_type);
+        assert_eq!(rule, if sign > 0.0 { Rule::Keep } else { Rule::Arrive });
+    }
+}

@@ -32,8 +32,8 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `make slice` | builds the CI slice into `build/slice/`: dfrtp_2 at the five corners, with every constraint and pulse-width table at tt, and the sigma of setup and hold of D and of removal of RESET_B at two points each over 50 samples |
 | `ogsigma off-grid-report --library FILE` | fails unless `reports/off_grid_tt.md` is of that library, has a row for each of its constraint tables, and no written table misses |
 | `make slice-commit` | copies the slice to `liberty/slice/`, where signoff's `rebuilt` check compares it |
-| `make bench` | times dfrtp_2 CLK to Q at tt three ways, and the Monte Carlo constraint search at one setup point against halving and the floor (below); not part of `make check` |
-| `ogsigma search-bench` (`make search-cost`) | searches 50 Monte Carlo samples of each given constraint point three ways with the library's seeds (the product's placed search, halving alone, and the floor of three transients a sample) and fails when the product runs more than twice the floor's transients; `make search-cost` writes `reports/search_cost_tt.md` |
+| `make bench` | times dfrtp_2 CLK to Q at tt three ways, and the Monte Carlo constraint search of one setup row against the reference and the floor (below); not part of `make check` |
+| `ogsigma search-bench` (`make search-cost`) | searches 50 Monte Carlo samples of each given constraint point three ways with the library's seeds (the product's search, halving closed to 0.25 ps as the reference, and the floor of the reference's last bracket), the points of a row sharing each sample's settled transient in every way, and fails when the product runs more than twice the floor's transients or its sigma at a point lies 1% or more from the reference's; `make search-cost` writes `reports/search_cost_tt.md` of 16 points, and `--steps FILE` writes every search's steps |
 | `ogsigma step-survey` | searches one table of each constraint type at several time step ceilings, nominal and over Monte Carlo samples, and names the coarsest ceiling that moves no constraint by more than 0.25 ps and no sigma by more than 1% (`reports/step_survey_tt.md`) |
 | `make lock` | copies the locked signoff limits into `signoff/` |
 

@@ -1,18 +1,51 @@
 # Constraint search cost of sky130_fd_sc_hd__dfrtp_2 at tt
 
-Written by ogsigma 0.1.0 (`target/release/ogsigma search-bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt --check setup_rising:0.01,0.01 --check hold_rising:0.01,0.01 --check removal_rising:0.01,0.01 --check removal_rising:1.5,0.01 --samples 50 --out reports/search_cost_tt.md --jobs 3`). 50 Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve, halving alone over the nominal bracket, and the floor of the settled transient and the two ends of a 0.5 ps bracket at the halving answer. Transients count the settled one. Core time is ngspice's over each way's round decks, with the model loads also shown apart.
+Written by ogsigma 0.1.0 (`target/release/ogsigma search-bench --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt --check setup_rising:0.01,0.01 --check setup_rising:0.01,0.5 --check setup_rising:0.01,1.5 --check hold_rising:0.01,0.01 --check hold_rising:0.01,0.5 --check hold_rising:0.01,1.5 --check recovery_rising:0.01,0.01 --check recovery_rising:0.01,0.5 --check recovery_rising:0.01,1.5 --check removal_rising:0.01,0.01 --check removal_rising:0.01,0.5 --check removal_rising:0.01,1.5 --check removal_rising:1.5,0.01 --check removal_rising:1.5,0.5 --check removal_rising:1.5,1.5 --check min_pulse_width:0.01,0.01 --samples 50 --out reports/search_cost_tt.md --jobs 5`). 50 Monte Carlo samples a point with the library's seeds, searched three ways: the product's search placed on the nominal curve and closed to 0.5 ps or 2 ps a nanosecond of the point's slower ramp, whichever is more, halving alone over the nominal bracket closed to 0.25 ps as the reference, and the floor of the settled transient and the two ends of the reference's last bracket. The points of one timing type at one related transition share each sample's settled transient in all three ways, as a table row does, and each point counts its share of it. Core time is ngspice's over each way's round decks, with the model loads also shown apart, as spent by the runs that made them (from the cache's records where the decks came from it).
 
-| check | related (ns) | constrained (ns) | nominal (ps) | product transients a sample | most in one sample | halving | floor | product sigma (ps) | halving sigma (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| setup_rising | 0.01 | 0.01 | 38.06 | 4.22 | 6 | 13.00 | 3.00 | 2.938 | 2.934 |
-| hold_rising | 0.01 | 0.01 | -21.11 | 4.40 | 8 | 13.00 | 3.00 | 1.997 | 1.983 |
-| removal_rising | 0.01 | 0.01 | 171.41 | 6.80 | 11 | 13.00 | 3.00 | 6.670 | 6.704 |
-| removal_rising | 1.5 | 0.01 | 291.92 | 6.72 | 10 | 16.00 | 3.00 | 88.053 | 88.058 |
+| check | related (ns) | constrained (ns) | nominal (ps) | resolution (ps) | product transients a sample | most in one sample | reference | floor | product sigma (ps) | reference sigma (ps) | sigma change | mean shift (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rising | 0.01 | 0.01 | 38.06 | 0.50 | 3.55 | 5.33 | 13.33 | 2.33 | 2.938 | 2.938 | -0.01% | +0.180 |
+| setup_rising | 0.01 | 0.5 | 123.66 | 1.00 | 4.41 | 10.33 | 16.33 | 2.33 | 26.283 | 26.221 | +0.24% | +0.419 |
+| setup_rising | 0.01 | 1.5 | 152.38 | 3.00 | 3.25 | 4.33 | 17.33 | 2.33 | 72.670 | 72.675 | -0.01% | +1.334 |
+| hold_rising | 0.01 | 0.01 | -21.11 | 0.50 | 3.73 | 7.33 | 13.33 | 2.33 | 1.997 | 1.983 | +0.68% | +0.177 |
+| hold_rising | 0.01 | 0.5 | -93.29 | 1.00 | 5.07 | 9.33 | 16.33 | 2.33 | 22.401 | 22.373 | +0.12% | +0.447 |
+| hold_rising | 0.01 | 1.5 | -98.66 | 3.00 | 2.99 | 4.33 | 17.33 | 2.33 | 60.999 | 61.201 | -0.33% | +1.144 |
+| recovery_rising | 0.01 | 0.01 | -99.73 | 0.50 | 3.49 | 4.33 | 13.33 | 2.33 | 3.610 | 3.620 | -0.26% | +0.254 |
+| recovery_rising | 0.01 | 0.5 | 70.70 | 1.00 | 3.69 | 5.33 | 16.33 | 2.33 | 24.038 | 24.023 | +0.06% | +0.403 |
+| recovery_rising | 0.01 | 1.5 | 485.85 | 3.00 | 3.81 | 4.33 | 17.33 | 2.33 | 70.788 | 70.999 | -0.30% | +1.187 |
+| removal_rising | 0.01 | 0.01 | 171.41 | 0.50 | 6.29 | 10.33 | 13.33 | 2.33 | 6.696 | 6.698 | -0.04% | +0.187 |
+| removal_rising | 0.01 | 0.5 | 327.17 | 1.00 | 6.01 | 11.33 | 16.33 | 2.33 | 10.053 | 10.031 | +0.22% | +0.300 |
+| removal_rising | 0.01 | 1.5 | 580.79 | 3.00 | 4.77 | 8.33 | 17.33 | 2.33 | 29.171 | 28.990 | +0.63% | +1.320 |
+| removal_rising | 1.5 | 0.01 | 291.92 | 3.00 | 4.41 | 7.33 | 16.33 | 2.33 | 87.874 | 88.049 | -0.20% | +1.601 |
+| removal_rising | 1.5 | 0.5 | 436.68 | 3.00 | 4.59 | 8.33 | 17.33 | 2.33 | 88.099 | 88.198 | -0.11% | +1.207 |
+| removal_rising | 1.5 | 1.5 | 673.70 | 3.00 | 4.87 | 8.33 | 18.33 | 2.33 | 92.481 | 92.342 | +0.15% | +1.082 |
+| min_pulse_width | 0.01 | 0.01 | 91.39 | 0.50 | 4.86 | 7.00 | 12.00 | 3.00 | 6.145 | 6.146 | -0.02% | +0.206 |
+
+Where the product's transients went, a sample on average: its share of the settled transient, placed steps (the first step and each closing estimate), first steps that landed on the side other than the one aimed at, widening steps that read nothing, and halving where the estimates ran out.
+
+| check | related (ns) | constrained (ns) | settled | placed | first on the other side | widening | halving |
+|---|---|---|---|---|---|---|---|
+| setup_rising | 0.01 | 0.01 | 0.33 | 3.22 | 0.12 | 0.00 | 0.00 |
+| setup_rising | 0.01 | 0.5 | 0.33 | 3.16 | 0.28 | 0.60 | 0.32 |
+| setup_rising | 0.01 | 1.5 | 0.33 | 2.92 | 0.08 | 0.00 | 0.00 |
+| hold_rising | 0.01 | 0.01 | 0.33 | 3.08 | 0.36 | 0.10 | 0.22 |
+| hold_rising | 0.01 | 0.5 | 0.33 | 3.10 | 0.46 | 0.88 | 0.76 |
+| hold_rising | 0.01 | 1.5 | 0.33 | 2.66 | 0.20 | 0.00 | 0.00 |
+| recovery_rising | 0.01 | 0.01 | 0.33 | 3.16 | 0.04 | 0.00 | 0.00 |
+| recovery_rising | 0.01 | 0.5 | 0.33 | 3.36 | 0.24 | 0.00 | 0.00 |
+| recovery_rising | 0.01 | 1.5 | 0.33 | 3.48 | 0.00 | 0.00 | 0.00 |
+| removal_rising | 0.01 | 0.01 | 0.33 | 4.14 | 0.48 | 0.68 | 1.14 |
+| removal_rising | 0.01 | 0.5 | 0.33 | 3.88 | 0.38 | 0.44 | 1.36 |
+| removal_rising | 0.01 | 1.5 | 0.33 | 2.68 | 0.36 | 0.48 | 1.28 |
+| removal_rising | 1.5 | 0.01 | 0.33 | 3.12 | 0.40 | 0.60 | 0.36 |
+| removal_rising | 1.5 | 0.5 | 0.33 | 2.98 | 0.46 | 0.52 | 0.76 |
+| removal_rising | 1.5 | 1.5 | 0.33 | 2.76 | 0.32 | 0.34 | 1.44 |
+| min_pulse_width | 0.01 | 0.01 | 1.00 | 3.10 | 0.42 | 0.34 | 0.42 |
 
 | way | transients | a search | ngspice core (s) | of which model loads (s) | sessions |
 |---|---|---|---|---|---|
-| product | 1107 | 5.54 | 173.4 | 55.4 | 16 |
-| halving | 2750 | 13.75 | 422.9 | 115.2 | 32 |
-| floor | 600 | 3.00 | 71.4 | 14.1 | 4 |
+| product | 3492 | 4.37 | 668.2 | 197.3 | 48 |
+| reference | 12600 | 15.75 | 1645.8 | 259.9 | 60 |
+| floor | 1900 | 2.37 | 234.9 | 34.8 | 8 |
 
-The product ran 1.84 times the floor's transients, against a limit of 2.
+The product ran 1.84 times the floor's transients, against a limit of 2. Its sigma lies within 1% of the reference's at every point, and its mean within the two resolutions.
