@@ -150,9 +150,14 @@ quickest constrained transition, and each point of the row counts a share of
 it. On dfrtp_2 setup at tt the shared delay (D ramp 10 ps) and a point's own
 (D ramp 1.5 ns) differ by 0.117 ps on 207 ps for both samples of
 ``a_row_of_constrained_points_runs_one_settled_transient_a_sample``
-(``tests/ngspice.rs``), which moves the 10% limit by 0.013 ps. A delay timed
-from the constrained pin, as a latch's D to Q will be, is measured for each
-point. A settled transient whose Q never moves or has not settled is an error
+(``tests/ngspice.rs``), which moves the 10% limit by 0.013 ps, and setup and
+hold of D in the slice moved by at most 0.47 ps, inside a search's
+resolution. Recovery keeps a settled transient for each point: a 1.5 ns
+RESET_B release far ahead of the clock still moved the settled delay by
+0.36 ps against a 10 ps one, and at slow RESET_B ramps recovery's limit lies
+where Q's delay hardly moves with the arrival, so a shared delay moved the
+slice's recovery table by up to 4.5 ps. A delay timed from the constrained
+pin, as a latch's D to Q will be, is also measured for each point. A settled transient whose Q never moves or has not settled is an error
 that names the sample, its seed and every point it serves.
 
 Nominal search
@@ -214,14 +219,19 @@ points would take about twice the rounds (design review S3).
 The first step lies on the passing side where the nominal curve pushes out
 by 0.8 times the sample's own limit. For removal it lies on the failing side,
 3 ps before the nominal result, because a kept Q shows no pushout where it
-passes, and at the quickest point of a row it is moved by the sample's
-settled delay less the nominal one: a sample whose clock stage switches late
-captures late and may release reset later by about as much, which dominates
-at a slow clock. Over the previous search's samples the edge followed the
-settled delay 0.95 ps a ps at a 1.5 ns clock (88 ps of sigma, 12 ps left after
-the move), but only 0.12 ps a ps at 0.01 ns, where the move leaves 11.7 ps
-against 6.7 ps without it; it is kept, and a first removal step on the wrong
-side is the largest single cost left (below). Every step whose Q moved reads
+passes. At the quickest point of a row it is moved by the sample's settled
+delay less the nominal one, times the clock's share of that deviation, with
+the sign of the check: a sample whose clock stage switches late captures
+late, so setup and recovery need less and hold and removal more, by about as
+much as the clock stage is late. The clock's share at a related transition
+is one less the ratio of the settled delays' variance over the samples at the
+check's quickest related transition in the study to their variance here,
+and nothing at the quickest itself. Over 50 samples of dfrtp_2 at tt at a
+1.5 ns clock, setup and recovery moved by -0.99 and -1.14 ps and hold and
+removal by 0.94 and 0.95 ps for each picosecond of settled deviation, which
+left 8 ps to 12.5 ps of 62 ps to 88 ps of sigma; at 0.01 ns removal moved by
+0.12 ps a ps, where the whole move left 11.7 ps against 6.7 ps without it.
+Every step whose Q moved reads
 where the sample's curve lies: the nominal curve is moved by the reading
 nearest the limit, and stretched by a second reading on the other side of the
 limit or more than 3 ps away along the curve. The next step lies half a

@@ -686,7 +686,7 @@ row and keyed the settled delay by check and related transition only.
      - high
      - A settled delay is shared only where it is timed from the related
        pin; one timed from the constrained pin is measured for each point.
-     - ``Checker::settled_from_related`` and the
+     - ``Checker::shares_settled`` and the
        ``a_row_waits_on_its_quicker_ramps_in_either_order`` unit case
        (``src/constraint.rs``); the latch rule itself waits for dlxtp_1
        (``plan:cell:sky130_fd_sc_hd__dlxtp_1``).

@@ -181,11 +181,18 @@ impl<'a> Checker<'a> {
         times[k - 1] + (times[k] - times[k - 1]) * (share - v0) / (v1 - v0)
     }
 
-    /// Whether a point's settled delay is timed from its related pin, as a
-    /// flip-flop's clock to output is.
-    pub fn settled_from_related(&self, point: &Point) -> bool {
+    /// Whether a point's settled delay serves the other constrained
+    /// transitions of its row: it must be timed from the related pin, as a
+    /// flip-flop's clock to output is, and not follow a recovery check's
+    /// asynchronous pin. On dfrtp_2 at tt a 1.5 ns RESET_B release far ahead
+    /// of the clock still moved the settled delay by 0.36 ps against a 10 ps
+    /// one, and recovery's limit at slow RESET_B ramps lies where Q's delay
+    /// hardly moves with the arrival, so the shared delay moved the slice's
+    /// recovery table by up to 4.5 ps; setup and hold of D moved by at most
+    /// 0.47 ps, inside a search's resolution.
+    pub fn shares_settled(&self, point: &Point) -> bool {
         match (self.arc(point), self.levels(point)) {
-            (Ok((arc, _)), Ok(levels)) => levels.measure_pin == arc.related_pin,
+            (Ok((arc, _)), Ok(levels)) => levels.measure_pin == arc.related_pin && !matches!(check_kind(arc), Ok(CheckKind::Recovery)),
             _ => false,
         }
     }
@@ -760,14 +767,14 @@ impl StudyCost {
 }
 
 /// Tasks that one settled transient serves: a sample's tasks of one check,
-/// stored level and related transition, where the settled delay is timed
-/// from the related pin, so that no constrained transition moves it; a
-/// delay timed from the constrained pin (a latch's D to Q) is its own.
+/// stored level and related transition, where `shared` says that no
+/// constrained transition moves the settled delay; elsewhere (a latch's D
+/// to Q, recovery) each point has its own.
 /// Each group is led by the task whose point has the quickest constrained
 /// transition, then the lowest point index; only that task runs the
 /// transient.
-pub fn settle_groups(points: &[Point], tasks: &[Task], from_related: impl Fn(&Point) -> bool) -> Vec<Vec<usize>> {
-    rows(points, tasks, |task| task.settled.is_none(), |point| !from_related(point))
+pub fn settle_groups(points: &[Point], tasks: &[Task], shared: impl Fn(&Point) -> bool) -> Vec<Vec<usize>> {
+    rows(points, tasks, |task| task.settled.is_none(), |point| !shared(point))
 }
 
 /// The tasks of each sample, check, stored level and related transition
@@ -837,7 +844,7 @@ pub fn share_settled(checker: &Checker, points: &[Point], tasks: &mut [Task], gr
 /// studies can run beside earlier ones.
 pub fn settle(checker: &Checker, runner: &Runner, points: &[Point], tasks: &mut [Task], models: &Models, name: &str) -> Result<StudyCost> {
     let mut cost = StudyCost::default();
-    let groups = settle_groups(points, tasks, |point| checker.settled_from_related(point));
+    let groups = settle_groups(points, tasks, |point| checker.shares_settled(point));
     let mut settled_requests = Vec::new();
     for group in &groups {
         let index = group[0];

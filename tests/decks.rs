@@ -163,8 +163,13 @@ fn a_failed_settled_transient_fails_every_point_that_shares_it() {
 
     // one group, led by the quickest constrained ramp
     let mut tasks = fresh();
-    let groups = settle_groups(&points, &tasks, |point| checker.settled_from_related(point));
-    assert!(points.iter().all(|point| checker.settled_from_related(point)));
+    let groups = settle_groups(&points, &tasks, |point| checker.shares_settled(point));
+    assert!(points.iter().all(|point| checker.shares_settled(point)));
+    // recovery's points keep their own
+    let recovery = cell.arcs.iter().position(|arc| arc.timing_type == "recovery_rising").unwrap();
+    let slow: Vec<Point> = points.iter().map(|point| Point { arc: recovery, ..point.clone() }).collect();
+    assert!(slow.iter().all(|point| !checker.shares_settled(point)));
+    assert_eq!(settle_groups(&slow, &tasks, |point| checker.shares_settled(point)).len(), 3);
     assert_eq!(groups, vec![vec![1, 0, 2]]);
 
     // a transient that printed nothing, or never moved Q, fails the group
