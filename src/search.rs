@@ -1446,6 +1446,17 @@ mod tests {
     }
 
     // a nominal search's steps, as the study keeps them
+    // Q captures below the edge, later as the release nears it, and stays above
+    fn removal(edge: f64) -> impl Fn(f64) -> Judged {
+        move |x: f64| {
+            let observed = match x >= edge {
+                true => Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None },
+                false => Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(SETTLED + TAU * (1.0 + 5e-12 / (edge - x)).ln()) },
+            };
+            judge(Rule::Keep, 0, VDD, Some(SETTLED), &observed).unwrap()
+        }
+    }
+
     fn nominal_steps(judged: impl Fn(f64) -> Judged) -> (f64, Vec<(f64, Judged)>) {
         let mut search = Bisection::new(-1000e-12, 1000e-12).unwrap();
         let mut tried = Vec::new();
@@ -1596,16 +1607,6 @@ mod tests {
 
     #[test]
     fn placed_removal_samples_close_from_the_failing_side() {
-        // Q captures below the edge, later as the release nears it, and stays above
-        let removal = |edge: f64| {
-            move |x: f64| {
-                let observed = match x >= edge {
-                    true => Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None },
-                    false => Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(SETTLED + TAU * (1.0 + 5e-12 / (edge - x)).ln()) },
-                };
-                judge(Rule::Keep, 0, VDD, Some(SETTLED), &observed).unwrap()
-            }
-        };
         let (result, tried) = nominal_steps(removal(EDGE));
         assert!(result >= EDGE && result - EDGE <= RESOLUTION);
         let mut transients = 0;
@@ -1682,15 +1683,6 @@ mod tests {
 
     #[test]
     fn keep_samples_hundreds_of_picoseconds_out_close_within_the_cap() {
-        let removal = |edge: f64| {
-            move |x: f64| {
-                let observed = match x >= edge {
-                    true => Observed { before: 0.0, end: 0.0, extreme: 0.0, delay: None },
-                    false => Observed { before: 0.0, end: VDD, extreme: VDD, delay: Some(SETTLED + TAU * (1.0 + 5e-12 / (edge - x)).ln()) },
-                };
-                judge(Rule::Keep, 0, VDD, Some(SETTLED), &observed).unwrap()
-            }
-        };
         let (result, tried) = nominal_steps(removal(EDGE));
         for offset in [-400e-12, -250e-12, 250e-12, 400e-12] {
             let edge = EDGE + offset;

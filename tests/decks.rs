@@ -43,6 +43,17 @@ fn fixture() -> Fixture {
     Fixture { kit, cell, corners, header }
 }
 
+/// Runs `test` with the cell and a checker of its steps at tt.
+fn with_checker(test: impl FnOnce(&Cell, &ogsigma::constraint::Checker)) {
+    let Fixture { kit, cell, corners, header } = fixture();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
+    let windows = windows(&arcs);
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let checker = ogsigma::constraint::Checker::new(&setting, &windows, ogsigma::constraint::storage(&cell).unwrap());
+    test(&cell, &checker);
+}
+
 fn lib_lines(text: &str) -> Vec<String> {
     text.lines().filter(|line| line.trim_start().to_ascii_lowercase().starts_with(".lib")).map(str::to_string).collect()
 }
@@ -147,14 +158,12 @@ fn every_search_step_carries_the_surveyed_ceiling() {
 
 #[test]
 fn a_failed_settled_transient_fails_every_point_that_shares_it() {
-    use ogsigma::constraint::{settle_groups, share_settled, Checker, Models, Point, Task};
+    with_checker(a_failed_settled_transient_fails_every_point_that_shares_it_with);
+}
+
+fn a_failed_settled_transient_fails_every_point_that_shares_it_with(cell: &Cell, checker: &ogsigma::constraint::Checker) {
+    use ogsigma::constraint::{settle_groups, share_settled, Models, Point, Task};
     use ogsigma::search::Observed;
-    let Fixture { kit, cell, corners, header } = fixture();
-    let tt = corner::find(&corners, "tt").unwrap();
-    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
-    let windows = windows(&arcs);
-    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
-    let checker = Checker::new(&setting, &windows, ogsigma::constraint::storage(&cell).unwrap());
     let arc = cell.arcs.iter().position(|arc| arc.timing_type == "setup_rising").unwrap();
     let points: Vec<Point> = [0.5e-9, 10e-12, 1.5e-9].iter().enumerate().map(|(index, &constrained)| Point { arc, check: 0, index_1: 0, index_2: index, related: 10e-12, constrained }).collect();
     let fresh = || -> Vec<Task> { (0..3).map(|index| Task::new(index, Some(7), checker.rule(&points[index]).unwrap(), 0)).collect() };
@@ -194,14 +203,12 @@ fn a_failed_settled_transient_fails_every_point_that_shares_it() {
 
 #[test]
 fn the_quickest_point_of_a_slow_clock_row_moves_by_the_clock_s_share_of_its_settled_deviation() {
-    use ogsigma::constraint::{rows, Checker, Point, Reference, Sampled, Start, Task};
+    with_checker(the_quickest_point_moves_with);
+}
+
+fn the_quickest_point_moves_with(cell: &Cell, checker: &ogsigma::constraint::Checker) {
+    use ogsigma::constraint::{rows, Point, Reference, Sampled, Start, Task};
     use ogsigma::search::{Next, Rule};
-    let Fixture { kit, cell, corners, header } = fixture();
-    let tt = corner::find(&corners, "tt").unwrap();
-    let arcs: Vec<&Arc> = cell.delay_arcs().collect();
-    let windows = windows(&arcs);
-    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
-    let checker = Checker::new(&setting, &windows, ogsigma::constraint::storage(&cell).unwrap());
 
     // spreads of 3 ps at the quick clock and 5 ps at the slow one: the clock's share is 0.64
     let unit = (2.0f64 / 3.0).sqrt() * 1e-12;

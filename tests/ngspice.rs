@@ -44,15 +44,22 @@ fn windows() -> &'static Windows {
     })
 }
 
-fn clock_deck(transitions: &[f64], loads: &[f64]) -> Deck {
+/// Runs `test` with the kit, the cell and their setting at tt.
+fn at_tt<T>(test: impl FnOnce(&Kit, &Cell, &ogsigma::deck::Setting) -> T) -> T {
     let kit = Kit::from_env().unwrap();
     let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
     let corners = corner::load(Path::new("corners.toml")).unwrap();
     let tt = corner::find(&corners, "tt").unwrap();
     let header = read_header(&kit.reference_liberty()).unwrap();
     let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
-    let arc = cell.delay_arcs().find(|arc| arc.related_pin == "CLK").unwrap();
-    setting.delay_deck(arc, transitions, loads, windows()).unwrap()
+    test(&kit, &cell, &setting)
+}
+
+fn clock_deck(transitions: &[f64], loads: &[f64]) -> Deck {
+    at_tt(|_, cell, setting| {
+        let arc = cell.delay_arcs().find(|arc| arc.related_pin == "CLK").unwrap();
+        setting.delay_deck(arc, transitions, loads, windows()).unwrap()
+    })
 }
 
 fn program_sizes(output: &str) -> Vec<f64> {
@@ -291,25 +298,22 @@ fn memory_of_300_samples_stays_flat() {
 /// settled delay of each task.
 fn settle_row(folder: &str, constrained: &[f64]) -> (Vec<ogsigma::constraint::Task>, usize, Vec<ogsigma::constraint::Point>) {
     use ogsigma::constraint::{settle, Checker, Models, Point, Task};
-    let kit = Kit::from_env().unwrap();
-    let cell = Cell::load(Path::new(&format!("cells/{}.toml", CELL))).unwrap();
-    let corners = corner::load(Path::new("corners.toml")).unwrap();
-    let tt = corner::find(&corners, "tt").unwrap();
-    let header = read_header(&kit.reference_liberty()).unwrap();
-    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
-    let checker = Checker::new(&setting, windows(), ogsigma::constraint::storage(&cell).unwrap());
-    let arc = cell.arcs.iter().position(|arc| arc.timing_type == "setup_rising").unwrap();
-    let points: Vec<Point> = constrained.iter().enumerate().map(|(index, &transition)| Point { arc, check: 0, index_1: 0, index_2: index, related: 10e-12, constrained: transition }).collect();
-    let mut tasks = Vec::new();
-    for sample in 0..2 {
-        for index in 0..points.len() {
-            tasks.push(Task::new(index, Some(sample), checker.rule(&points[index]).unwrap(), 0));
+    at_tt(|kit, cell, setting| {
+        let tt = setting.corner;
+        let checker = Checker::new(setting, windows(), ogsigma::constraint::storage(cell).unwrap());
+        let arc = cell.arcs.iter().position(|arc| arc.timing_type == "setup_rising").unwrap();
+        let points: Vec<Point> = constrained.iter().enumerate().map(|(index, &transition)| Point { arc, check: 0, index_1: 0, index_2: index, related: 10e-12, constrained: transition }).collect();
+        let mut tasks = Vec::new();
+        for sample in 0..2 {
+            for index in 0..points.len() {
+                tasks.push(Task::new(index, Some(sample), checker.rule(&points[index]).unwrap(), 0));
+            }
         }
-    }
-    let seeds = std::collections::BTreeMap::from([(arc, 100000000u64)]);
-    let runner = Runner::new(&scratch(folder), Some(2), kit.model_digest(&ogsigma::kit::section(tt, ogsigma::kit::Purpose::Mismatch)).unwrap()).unwrap();
-    let cost = settle(&checker, &runner, &points, &mut tasks, &Models { purpose: ogsigma::kit::Purpose::Mismatch, seeds: &seeds }, "row").unwrap();
-    (tasks, cost.transients, points)
+        let seeds = std::collections::BTreeMap::from([(arc, 100000000u64)]);
+        let runner = Runner::new(&scratch(folder), Some(2), kit.model_digest(&ogsigma::kit::section(tt, ogsigma::kit::Purpose::Mismatch)).unwrap()).unwrap();
+        let cost = settle(&checker, &runner, &points, &mut tasks, &Models { purpose: ogsigma::kit::Purpose::Mismatch, seeds: &seeds }, "row").unwrap();
+        (tasks, cost.spent.transients, points)
+    })
 }
 
 #[test]
