@@ -661,8 +661,10 @@ impl Start for Sampled {
 /// slower ramp, and never finer than a nominal search. Constraint sigma grows
 /// with the ramps, by at least 17 ps a nanosecond of the slower one over
 /// dfrtp_2's 3 by 3 sigma tables at tt, so the coarser bracket adds at most
-/// 0.2% to a sigma there, where the searches spend most of their steps.
-pub const SAMPLE_RESOLUTION_SHARE: f64 = 2e-3;
+/// 0.03% to a sigma there. Twice this share moved removal's sigma at
+/// (0.01 ns, 1.5 ns) by 1.03% against a 0.25 ps search of the same 50
+/// samples, past the 1% that a coarser bracket may move it.
+pub const SAMPLE_RESOLUTION_SHARE: f64 = 1e-3;
 
 pub fn sample_resolution(point: &Point) -> f64 {
     (SAMPLE_RESOLUTION_SHARE * point.related.max(point.constrained)).max(search::RESOLUTION)
@@ -1611,13 +1613,13 @@ mod tests {
 
     #[test]
     fn a_sample_closes_to_its_slower_ramp_share_and_no_finer_than_a_nominal_search() {
-        // 2 ps a nanosecond takes over from 0.5 ps at 0.25 ns
+        // 1 ps a nanosecond takes over from 0.5 ps at 0.5 ns
         assert_eq!(sample_resolution(&point(0, 0, 0, 0, 10e-12, 10e-12)), 0.5e-12);
-        assert!((sample_resolution(&point(0, 0, 0, 0, 0.25e-9, 10e-12)) - 0.5e-12).abs() < 1e-24);
-        assert!(sample_resolution(&point(0, 0, 0, 0, 0.2501e-9, 10e-12)) > 0.5e-12);
+        assert!((sample_resolution(&point(0, 0, 0, 0, 0.5e-9, 10e-12)) - 0.5e-12).abs() < 1e-24);
+        assert!(sample_resolution(&point(0, 0, 0, 0, 0.5001e-9, 10e-12)) > 0.5e-12);
         // the slower ramp counts, on either pin
-        assert!((sample_resolution(&point(0, 0, 0, 0, 1.5e-9, 0.5e-9)) - 3e-12).abs() < 1e-18);
-        assert!((sample_resolution(&point(0, 0, 0, 0, 0.5e-9, 1.5e-9)) - 3e-12).abs() < 1e-18);
+        assert!((sample_resolution(&point(0, 0, 0, 0, 1.5e-9, 0.5e-9)) - 1.5e-12).abs() < 1e-18);
+        assert!((sample_resolution(&point(0, 0, 0, 0, 0.5e-9, 1.5e-9)) - 1.5e-12).abs() < 1e-18);
     }
 
     #[test]

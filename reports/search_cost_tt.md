@@ -10,15 +10,15 @@ Written by ogsigma 0.1.0 (`target/release/ogsigma search-bench --cell cells/sky1
 | hold_rising | 0.01 | 0.01 | -21.11 | 0.50 | 3.73 | 7.33 | 13.33 | 2.33 | 1.997 | 1.983 | +0.68% | +0.177 |
 | hold_rising | 0.01 | 0.5 | -93.29 | 1.00 | 5.07 | 9.33 | 16.33 | 2.33 | 22.401 | 22.373 | +0.12% | +0.447 |
 | hold_rising | 0.01 | 1.5 | -98.66 | 3.00 | 2.99 | 4.33 | 17.33 | 2.33 | 60.999 | 61.201 | -0.33% | +1.144 |
-| recovery_rising | 0.01 | 0.01 | -99.73 | 0.50 | 3.49 | 4.33 | 13.33 | 2.33 | 3.610 | 3.620 | -0.26% | +0.254 |
-| recovery_rising | 0.01 | 0.5 | 70.70 | 1.00 | 3.69 | 5.33 | 16.33 | 2.33 | 24.038 | 24.023 | +0.06% | +0.403 |
-| recovery_rising | 0.01 | 1.5 | 485.85 | 3.00 | 3.81 | 4.33 | 17.33 | 2.33 | 70.788 | 70.999 | -0.30% | +1.187 |
-| removal_rising | 0.01 | 0.01 | 171.41 | 0.50 | 6.29 | 10.33 | 13.33 | 2.33 | 6.696 | 6.698 | -0.04% | +0.187 |
-| removal_rising | 0.01 | 0.5 | 327.17 | 1.00 | 6.01 | 11.33 | 16.33 | 2.33 | 10.053 | 10.031 | +0.22% | +0.300 |
-| removal_rising | 0.01 | 1.5 | 580.79 | 3.00 | 4.77 | 8.33 | 17.33 | 2.33 | 29.171 | 28.990 | +0.63% | +1.320 |
-| removal_rising | 1.5 | 0.01 | 291.92 | 3.00 | 4.41 | 7.33 | 16.33 | 2.33 | 87.874 | 88.049 | -0.20% | +1.601 |
-| removal_rising | 1.5 | 0.5 | 436.68 | 3.00 | 4.59 | 8.33 | 17.33 | 2.33 | 88.099 | 88.198 | -0.11% | +1.207 |
-| removal_rising | 1.5 | 1.5 | 673.70 | 3.00 | 4.87 | 8.33 | 18.33 | 2.33 | 92.481 | 92.342 | +0.15% | +1.082 |
+| recovery_rising | 0.01 | 0.01 | -99.73 | 0.50 | 4.16 | 5.00 | 14.00 | 3.00 | 3.610 | 3.620 | -0.26% | +0.254 |
+| recovery_rising | 0.01 | 0.5 | 70.70 | 1.00 | 4.46 | 6.00 | 16.00 | 3.00 | 23.916 | 23.909 | +0.03% | +0.426 |
+| recovery_rising | 0.01 | 1.5 | 485.85 | 3.00 | 4.44 | 5.00 | 17.00 | 3.00 | 70.607 | 70.664 | -0.08% | +1.407 |
+| removal_rising | 0.01 | 0.01 | 171.41 | 0.50 | 5.33 | 11.33 | 13.33 | 2.33 | 6.709 | 6.698 | +0.16% | +0.137 |
+| removal_rising | 0.01 | 0.5 | 327.17 | 1.00 | 6.11 | 11.33 | 16.33 | 2.33 | 10.005 | 10.031 | -0.26% | +0.354 |
+| removal_rising | 0.01 | 1.5 | 580.79 | 3.00 | 4.87 | 8.33 | 17.33 | 2.33 | 29.287 | 28.990 | +1.03% | +1.356 |
+| removal_rising | 1.5 | 0.01 | 291.92 | 3.00 | 4.31 | 7.33 | 16.33 | 2.33 | 87.965 | 88.049 | -0.10% | +1.485 |
+| removal_rising | 1.5 | 0.5 | 436.68 | 3.00 | 4.57 | 8.33 | 17.33 | 2.33 | 88.223 | 88.198 | +0.03% | +1.219 |
+| removal_rising | 1.5 | 1.5 | 673.70 | 3.00 | 4.83 | 7.33 | 18.33 | 2.33 | 92.550 | 92.342 | +0.23% | +1.204 |
 | min_pulse_width | 0.01 | 0.01 | 91.39 | 0.50 | 4.86 | 7.00 | 12.00 | 3.00 | 6.145 | 6.146 | -0.02% | +0.206 |
 
 Where the product's transients went, a sample on average: its share of the settled transient, placed steps (the first step and each closing estimate), first steps that landed on the side other than the one aimed at, widening steps that read nothing, and halving where the estimates ran out.
@@ -31,21 +31,21 @@ Where the product's transients went, a sample on average: its share of the settl
 | hold_rising | 0.01 | 0.01 | 0.33 | 3.08 | 0.36 | 0.10 | 0.22 |
 | hold_rising | 0.01 | 0.5 | 0.33 | 3.10 | 0.46 | 0.88 | 0.76 |
 | hold_rising | 0.01 | 1.5 | 0.33 | 2.66 | 0.20 | 0.00 | 0.00 |
-| recovery_rising | 0.01 | 0.01 | 0.33 | 3.16 | 0.04 | 0.00 | 0.00 |
-| recovery_rising | 0.01 | 0.5 | 0.33 | 3.36 | 0.24 | 0.00 | 0.00 |
-| recovery_rising | 0.01 | 1.5 | 0.33 | 3.48 | 0.00 | 0.00 | 0.00 |
-| removal_rising | 0.01 | 0.01 | 0.33 | 4.14 | 0.48 | 0.68 | 1.14 |
-| removal_rising | 0.01 | 0.5 | 0.33 | 3.88 | 0.38 | 0.44 | 1.36 |
-| removal_rising | 0.01 | 1.5 | 0.33 | 2.68 | 0.36 | 0.48 | 1.28 |
-| removal_rising | 1.5 | 0.01 | 0.33 | 3.12 | 0.40 | 0.60 | 0.36 |
-| removal_rising | 1.5 | 0.5 | 0.33 | 2.98 | 0.46 | 0.52 | 0.76 |
-| removal_rising | 1.5 | 1.5 | 0.33 | 2.76 | 0.32 | 0.34 | 1.44 |
+| recovery_rising | 0.01 | 0.01 | 1.00 | 3.16 | 0.04 | 0.00 | 0.00 |
+| recovery_rising | 0.01 | 0.5 | 1.00 | 3.46 | 0.28 | 0.00 | 0.00 |
+| recovery_rising | 0.01 | 1.5 | 1.00 | 3.44 | 0.00 | 0.00 | 0.00 |
+| removal_rising | 0.01 | 0.01 | 0.33 | 3.66 | 0.28 | 0.34 | 1.00 |
+| removal_rising | 0.01 | 0.5 | 0.33 | 3.98 | 0.38 | 0.44 | 1.36 |
+| removal_rising | 0.01 | 1.5 | 0.33 | 2.72 | 0.38 | 0.50 | 1.32 |
+| removal_rising | 1.5 | 0.01 | 0.33 | 3.00 | 0.44 | 0.64 | 0.34 |
+| removal_rising | 1.5 | 0.5 | 0.33 | 2.94 | 0.46 | 0.50 | 0.80 |
+| removal_rising | 1.5 | 1.5 | 0.33 | 2.74 | 0.32 | 0.34 | 1.42 |
 | min_pulse_width | 0.01 | 0.01 | 1.00 | 3.10 | 0.42 | 0.34 | 0.42 |
 
 | way | transients | a search | ngspice core (s) | of which model loads (s) | sessions |
 |---|---|---|---|---|---|
-| product | 3492 | 4.37 | 668.2 | 197.3 | 48 |
-| reference | 12600 | 15.75 | 1645.8 | 259.9 | 60 |
-| floor | 1900 | 2.37 | 234.9 | 34.8 | 8 |
+| product | 3549 | 4.44 | 718.5 | 205.1 | 46 |
+| reference | 12600 | 15.75 | 1672.5 | 265.5 | 60 |
+| floor | 2000 | 2.50 | 250.7 | 33.3 | 8 |
 
-The product ran 1.84 times the floor's transients, against a limit of 2. Its sigma lies within 1% of the reference's at every point, and its mean within the two resolutions.
+The product ran 1.77 times the floor's transients, against a limit of 2. Its sigma or mean misses the reference at removal_rising at (0.01, 1.5) ns.
