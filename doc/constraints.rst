@@ -255,13 +255,16 @@ search, so that every sigma point has a halving search's curve. A step is
 judged by its pass rule alone, an unsettled output is a failing arrival, and
 the cap of 24 steps is an error naming the deck and the sample.
 
-A Monte Carlo search closes its bracket to 0.5 ps or to 2 ps for each
+A Monte Carlo search closes its bracket to 0.5 ps or to 1 ps for each
 nanosecond of the point's slower ramp, whichever is more
-(``sample_resolution`` in ``src/constraint.rs``): 1 ps at 0.5 ns and 3 ps at
-1.5 ns. Constraint sigma grows with the ramps, by at least 17 ps for each
-nanosecond of the slower one over dfrtp_2's 3 by 3 sigma tables at tt (hold
-fall at (0.01 ns, 0.5 ns), 8.6 ps, is the least), so the coarser bracket adds
-at most 0.2% to a sigma. A nominal search keeps 0.5 ps. The reported mean
+(``sample_resolution`` in ``src/constraint.rs``): 0.5 ps up to 0.5 ns and
+1.5 ps at 1.5 ns. Constraint sigma grows with the ramps, by at least 17 ps for
+each nanosecond of the slower one over dfrtp_2's 3 by 3 sigma tables at tt
+(hold fall at (0.01 ns, 0.5 ns), 8.6 ps, is the least), so the coarser bracket
+adds at most 0.03% to a sigma. The first rule, 2 ps for each nanosecond, moved
+removal's sigma at (0.01 ns, 1.5 ns) by 1.03% against the 0.25 ps reference
+of ``make search-cost``, past its 1%, and was halved. A nominal search keeps
+0.5 ps. The reported mean
 shift is taken from bracket middles, because a passing end reads it high by
 up to half the bracket (design review S5).
 
@@ -294,28 +297,28 @@ counted by its share:
      - floor
    * - setup rise, (0.01, 0.01 / 0.5 / 1.5)
      - 4.22 / 5.56 / 5.92
-     - 3.55 / 4.41 / 3.25
-     - 13.33 to 17.33
+     - 3.55 / 4.65 / 3.27
+     - 13.33 / 16.33 / 17.33
      - 2.33
    * - hold rise, (0.01, 0.01 / 0.5 / 1.5)
      - 4.40 / 6.12 / 6.68
-     - 3.73 / 5.07 / 2.99
-     - 13.33 to 17.33
+     - 3.73 / 5.39 / 3.03
+     - 13.33 / 16.33 / 17.33
      - 2.33
    * - recovery, (0.01, 0.01 / 0.5 / 1.5)
      - 4.16 / 4.52 / 4.94
-     - 3.49 / 3.69 / 3.81
-     - 13.33 to 17.33
-     - 2.33
+     - 4.16 / 4.56 / 4.80
+     - 14.00 / 16.00 / 17.00
+     - 3.00
    * - removal, (0.01, 0.01 / 0.5 / 1.5)
      - 6.80 / 10.10 / 12.20
-     - 6.29 / 6.01 / 4.77
-     - 13.33 to 17.33
+     - 5.33 / 7.39 / 6.17
+     - 13.33 / 16.33 / 17.33
      - 2.33
    * - removal, (1.5, 0.01 / 0.5 / 1.5)
      - 6.72 / 9.90 / 11.86
-     - 4.41 / 4.59 / 4.87
-     - 16.33 to 18.33
+     - 4.99 / 5.53 / 6.11
+     - 16.33 / 17.33 / 18.33
      - 2.33
    * - CLK high pulse, 0.01
      - 4.86
@@ -328,7 +331,18 @@ settled transient, one stage, 0.5 ps, the keep rule's 25 ps widening), run
 by that commit's ``search-bench`` on the same 16 points and seeds at
 ``JOBS=5`` on 2026-12-24, with the halving and floor ways left out of a
 scratch copy: 5661 transients, 7.08 a search, in 827.3 s of ngspice core time
-of which 173.2 s were model loads, over 40 sessions. RUN_FIGURES
+of which 173.2 s were model loads, over 40 sessions. This search, in the run
+of ``make search-cost JOBS=5`` of 2026-12-24 at commit 46cac8d, with the
+resolution halved to 1 ps a nanosecond (the reference and floor ways came
+from the cache of the same day's run at the same ``JOBS``), took 3878
+transients, 4.85 a search, in 782.7 s of core time of which 227.4 s were
+model loads, over 53 sessions: 68.5% of the previous search's transients and
+94.6% of its core time, or 84.9% without the model loads. Its stages add
+rounds, and at 50 samples a point each round pays its model loads. The sigma
+lay within 0.68% of the reference's at every point, and the product ran
+1.94 times the floor's transients. The same command at commit 09cb90f, with
+2 ps a nanosecond, took 3549 transients (4.44 a search) in 718.5 s and
+missed the 1% at one point (above).
 
 The targets of the repair that built this search are not all met:
 3.5 transients a sample on average and removal at 4.5 at most, and core

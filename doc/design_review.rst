@@ -715,8 +715,10 @@ row and keyed the settled delay by check and related transition only.
      - low
      - Not fixed: the comparison is the repair's own criterion and is not
        eased; the Constraints and pulse widths document says how little a
-       pass at those points shows.
-     - ``reports/search_cost_tt.md`` (hold rise at 0.01 ns, +0.68%).
+       pass at those points shows. A resolution of 2 ps a nanosecond then
+       missed it at removal (0.01 ns, 1.5 ns), +1.03% at 3 ps, and the rule
+       was halved to 1 ps a nanosecond rather than the bound widened.
+     - ``reports/search_cost_tt.md``.
    * - K5
      - A passing end lies on average r/4 to r/2 past the edge, 0.6 ps to
        1.1 ps at a 3 ps resolution, near the 1.3 ps standard error of a mean

@@ -4,7 +4,7 @@ ogsigma characterises sky130 sequential cells from their transistors and writes 
 
 The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (Corners and global spread). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (Local sigma and LVF). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (Constraints and pulse widths). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table; recovery takes 0.75 ns and 0.87 ns besides, 11 by 11, and each pulse width ten points between 0.06 ns and 0.22 ns, 19 in all, where the rule that a pulse reaches the rail takes over from the cell.
 
-The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. The constraint sigma tables hold the same statistic of each sample's own searched constraint over 400 samples, at the kit's three transitions on each axis of setup, hold, recovery and removal, and at every point of each pulse width's axis. Everything else the specification asks for stands in `signoff/pending` with its reason.
+The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. The constraint sigma tables hold the same statistic of each sample's own searched constraint over 400 samples, at the kit's three transitions on each axis of setup, hold, recovery and removal, and at every point of each pulse width's axis. The committed libraries were built before the searches shared each row's settled transient and placed a sample by its own row (Constraints and pulse widths, Monte Carlo search), and only the CI slice has been rebuilt since. Everything else the specification asks for stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -63,15 +63,15 @@ The library build of 2026-12-23 at the 9-point axes (`make lib` at `JOBS=7`, all
 
 The product's deck took 1.03 times the floor's core time, and one session a point 19.3 times the product's. The three runs of each deck spread from 10.63 s to 12.65 s and from 10.27 s to 11.09 s. The floor's least windows read CLK to Q fall up to 0.44% short of the product's (781.14 ps against 784.58 ps at 10 ps and 0.322 pF), because they end as soon as Q enters the settled band. The run of 2026-12-23 (`make bench JOBS=3` on three cores beside other work) gave 10.07 s, 174.83 s and 9.31 s, 1.08 and 17.36 times.
 
-Its constraint row searches 50 Monte Carlo samples of dfrtp_2 setup rise at 0.01 ns on both axes, with the library's seeds, three ways: the product's search placed on the nominal curve, halving alone over the nominal bracket, and the floor of three transients a sample (the settled one and the two ends of a 0.5 ps bracket at that sample's halving answer). It fails when the product runs more than twice the floor's transients. The run of 2026-12-23 gave, in transients and ngspice core time with model loads:
+Its constraint row searches 50 Monte Carlo samples of dfrtp_2 setup rise at the 0.01 ns clock and D at 0.01 ns, 0.5 ns and 1.5 ns, with the library's seeds, three ways: the product's search, halving over the nominal bracket closed to 0.25 ps as the reference, and the floor of the two ends of the reference's last bracket. The three points share each sample's settled transient in every way, as a table row does, and each counts a third of it. It fails when the product runs more than twice the floor's transients, or when its sigma lies 1% or more from the reference's. The run of 2026-12-24 (`make bench JOBS=3` at commit 46cac8d, beside a `make search-cost` at `JOBS=5` for most of its time) gave, in transients and ngspice core time with model loads:
 
 | way | transients | a sample | core time | of which model loads | sessions |
 |---|---|---|---|---|---|
-| product's placed search | 211 | 4.22 | 52.7 s | 31.6 s | 9 |
-| halving alone | 650 | 13.00 | 154.8 s | 89.2 s | 26 |
-| floor | 150 | 3.00 | 25.3 s | 13.2 s | 4 |
+| product's search | 574 | 3.83 | 168.6 s | 90.5 s | 23 |
+| reference | 2350 | 15.67 | 390.0 s | 144.8 s | 34 |
+| floor | 350 | 2.33 | 47.6 s | 15.3 s | 4 |
 
-The product ran 1.41 times the floor's transients, and its sigma (2.938 ps) lies within 0.2% of halving's (2.934 ps). `make search-cost` runs the same at the slice's two removal sigma points and at hold as well (`reports/search_cost_tt.md`; Constraints and pulse widths, Monte Carlo search).
+The product ran 1.64 times the floor's transients, 3.55, 4.65 and 3.27 a sample at the three points, and its sigmas (2.938 ps, 26.212 ps, 72.687 ps) lie within 0.03% of the reference's. The CLK to Q part of the same run gave 10.89 s, 218.38 s and 10.01 s, 1.09 and 20.06 times. `make search-cost` runs the same at 16 points: every rule at the quickest clock on the kit's three constrained transitions, removal at the slowest clock as well, and the CLK high pulse (`reports/search_cost_tt.md`; Constraints and pulse widths, Search cost). Its run of 2026-12-24 at `JOBS=5` took 4.85 transients a sample against 7.08 for the previous search on the same points and seeds, and 782.7 s of ngspice core time against 827.3 s, short of the repair's targets of 3.5 transients and 60% (`plan:search-cost:targets`).
 
 `make slice` from an empty cache on a fresh clone, with the cargo build done beforehand, took 792.2 s of wall time at `JOBS=2` on cores 0 and 1 and 254.1 s at `JOBS=8` on the idle machine (both at commit ea4affd, 2026-12-23, run one after the other; the libraries of the two runs are the same byte for byte), 0.321 of the 2-worker time. That slice held removal of RESET_B alone among the constraints. The slice now searches every constraint and pulse-width table at tt and takes setup, hold and removal sigma at two points: at commit 0d22efa with the fuller slice it took 1931.5 s at `JOBS=2` on cores 0 and 1 while other builds ran on the other six cores and, for some minutes, on its own two, so the figure runs high (its delay sigma cost 1561.9 s of core time against 1022.8 s on the idle machine). Its time at 8 workers was not measured again (`plan:workers:slice-ratio`). The step times of the CI run at `JOBS=2` are in the closing note of the issue that made them.
 
