@@ -339,8 +339,10 @@ transients, 4.85 a search, in 782.7 s of core time of which 227.4 s were
 model loads, over 53 sessions: 68.5% of the previous search's transients and
 94.6% of its core time, or 84.9% without the model loads. Its stages add
 rounds, and at 50 samples a point each round pays its model loads. The sigma
-lay within 0.68% of the reference's at every point, and the product ran
-1.94 times the floor's transients. The same command at commit 09cb90f, with
+lay within 0.68% of the reference's at every point, and within 0.59% of the
+previous search's on the same samples (removal at (0.01 ns, 0.01 ns), read
+from the previous run's per-sample results), and the product ran 1.94 times
+the floor's transients. The same command at commit 09cb90f, with
 2 ps a nanosecond, took 3549 transients (4.44 a search) in 718.5 s and
 missed the 1% at one point (above).
 
