@@ -615,7 +615,7 @@ impl Sampled {
             return Ok(0.0);
         };
         let deviations = |at: f64| -> Result<Vec<f64>> {
-            let mut seen = std::collections::BTreeSet::new();
+            let mut seen = BTreeSet::new();
             let mut values = Vec::new();
             for task in tasks.iter().filter(mine).filter(|task| points[task.point].related == at) {
                 // a sample's settled delay is shared along its row, so each counts once
@@ -881,7 +881,6 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
 
     // search rounds
     let mut round = 0;
-    let mut closed_before = 0;
     loop {
         // a task whose row has not yet given its placement waits
         for index in 0..tasks.len() {
@@ -892,6 +891,7 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
         }
         let waiting = tasks.iter().filter(|task| task.search.is_none() && task.result.is_none()).count();
 
+        let mut closed = false;
         let mut requests = Vec::new();
         let mut known = Vec::new();
         for (index, task) in tasks.iter_mut().enumerate() {
@@ -902,7 +902,10 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
                 continue;
             };
             match search.next() {
-                Next::Done(value) => task.result = Some(value),
+                Next::Done(value) => {
+                    task.result = Some(value);
+                    closed = true;
+                }
                 Next::Try(values) => {
                     for x in values {
                         let point = &points[task.point];
@@ -918,18 +921,14 @@ pub fn run_tasks(checker: &Checker, runner: &Runner, points: &[Point], tasks: &m
                 }
             }
         }
+        // a search that closed just now may free the searches of its row
         if requests.is_empty() && known.is_empty() {
-            let closed = tasks.iter().filter(|task| task.result.is_some()).count();
-            if waiting > 0 && closed > closed_before {
-                closed_before = closed;
-                continue;
+            match (waiting, closed) {
+                (0, _) => break,
+                (_, true) => continue,
+                _ => return Err(Error::Search(format!("{}: {} searches wait on rows that never close", name, waiting))),
             }
-            if waiting > 0 {
-                return Err(Error::Search(format!("{}: {} searches wait on rows that never close", name, waiting)));
-            }
-            break;
         }
-        closed_before = tasks.iter().filter(|task| task.result.is_some()).count();
         let results = if requests.is_empty() {
             Vec::new()
         } else {

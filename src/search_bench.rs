@@ -163,10 +163,15 @@ pub struct Spread {
     pub halving: f64,
 }
 
-fn spread(tasks: &[Task], point: usize, samples: usize) -> Spread {
+fn spread(tasks: &[Task], point: usize, samples: usize) -> Result<Spread> {
     let mut spread = Spread::default();
-    for task in tasks.iter().filter(|task| task.point == point) {
-        let effort = task.search.as_ref().map(|search| search.effort()).unwrap_or_default();
+    let mine: Vec<&Task> = tasks.iter().filter(|task| task.point == point).collect();
+    if mine.len() != samples {
+        return Err(Error::Search(format!("point {}: {} samples, not {}", point, mine.len(), samples)));
+    }
+    for task in mine {
+        let search = task.search.as_ref().ok_or_else(|| Error::Search(format!("point {} sample {:?} never started its search", point, task.sample)))?;
+        let effort = search.effort();
         spread.settled += task.settled_share;
         spread.placed += effort.secant as f64;
         spread.wrong_first += effort.wrong_first as f64;
@@ -174,7 +179,7 @@ fn spread(tasks: &[Task], point: usize, samples: usize) -> Spread {
         spread.halving += effort.halving as f64;
     }
     let count = samples as f64;
-    Spread { settled: spread.settled / count, placed: spread.placed / count, wrong_first: spread.wrong_first / count, widening: spread.widening / count, halving: spread.halving / count }
+    Ok(Spread { settled: spread.settled / count, placed: spread.placed / count, wrong_first: spread.wrong_first / count, widening: spread.widening / count, halving: spread.halving / count })
 }
 
 /// Each check point's Monte Carlo samples searched three ways with the same
@@ -282,7 +287,7 @@ pub fn bench(request: &Request) -> Result<()> {
     writeln!(text, "| check | related (ns) | constrained (ns) | settled | placed | first on the other side | widening | halving |").unwrap();
     writeln!(text, "|---|---|---|---|---|---|---|---|").unwrap();
     for (index, (kind, related, constrained)) in request.checks.iter().enumerate() {
-        let spent = spread(&product, index, request.samples);
+        let spent = spread(&product, index, request.samples)?;
         writeln!(text, "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |", kind, related, constrained, spent.settled, spent.placed, spent.wrong_first, spent.widening, spent.halving).unwrap();
     }
     let searches = (request.samples * points.len()) as f64;
@@ -338,7 +343,10 @@ fn write_steps(path: &std::path::Path, checks: &[(String, f64, f64)], references
     }
     for task in tasks {
         let (kind, related, constrained) = &checks[task.point];
-        writeln!(text, "{}:{},{} {} {:.3} {:.3} {}", kind, related, constrained, task.sample.unwrap_or(0), task.result.unwrap_or(f64::NAN) * 1e12, task.settled.unwrap_or(f64::NAN) * 1e12, words(&task.tried)).unwrap();
+        let (Some(sample), Some(result), Some(settled)) = (task.sample, task.result, task.settled) else {
+            return Err(Error::Search(format!("point {} sample {:?}: a search without its sample, result or settled delay", task.point, task.sample)));
+        };
+        writeln!(text, "{}:{},{} {} {:.3} {:.3} {}", kind, related, constrained, sample, result * 1e12, settled * 1e12, words(&task.tried)).unwrap();
     }
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
@@ -417,6 +425,36 @@ mod tests {
         assert!(constraint::bracket(&task).is_err());
         task.result = None;
         assert!(constraint::bracket(&task).is_err());
+    }
+
+    #[test]
+    fn a_search_never_started_or_left_without_a_result_fails_the_reports() {
+        let rule = crate::search::Rule::Arrive;
+        let mut tasks: Vec<Task> = (0..2).map(|sample| Task::new(0, Some(sample), rule, 0)).collect();
+        for task in &mut tasks {
+            task.search = Some(Box::new(Bisection::new(-1e-9, 1e-9).unwrap()));
+            task.settled_share = 0.5;
+        }
+        assert_eq!(spread(&tasks, 0, 2).unwrap().settled, 0.5);
+        // a sample short, or one with no search, fails
+        assert!(spread(&tasks, 0, 3).is_err());
+        tasks[1].search = None;
+        assert!(spread(&tasks, 0, 2).is_err());
+
+        // the steps file needs every sample's result and settled delay
+        let path = std::env::temp_dir().join(format!("ogsigma-steps-{}.txt", std::process::id()));
+        let checks = vec![("setup_rising".to_string(), 0.01, 0.01)];
+        for task in &mut tasks {
+            task.result = Some(40e-12);
+            task.settled = Some(207e-12);
+        }
+        assert!(write_steps(&path, &checks, &[], &tasks).is_ok());
+        tasks[0].result = None;
+        assert!(write_steps(&path, &checks, &[], &tasks).is_err());
+        tasks[0].result = Some(40e-12);
+        tasks[1].settled = None;
+        assert!(write_steps(&path, &checks, &[], &tasks).is_err());
+        let _ = std::fs::remove_file(&path);
     }
 
     #[test]
