@@ -151,12 +151,15 @@ it. On dfrtp_2 setup at tt the shared delay (D ramp 10 ps) and a point's own
 (D ramp 1.5 ns) differ by 0.117 ps on 207 ps for both samples of
 ``a_row_of_constrained_points_runs_one_settled_transient_a_sample``
 (``tests/ngspice.rs``), which moves the 10% limit by 0.013 ps, and setup and
-hold of D in the slice moved by at most 0.47 ps, inside a search's
-resolution. Recovery keeps a settled transient for each point: a 1.5 ns
-RESET_B release far ahead of the clock still moved the settled delay by
-0.36 ps against a 10 ps one, and at slow RESET_B ramps recovery's limit lies
-where Q's delay hardly moves with the arrival, so a shared delay moved the
-slice's recovery table by up to 4.5 ps. A delay timed from the constrained
+hold of D in the slice (``make slice`` at commit 09cb90f against the slice of
+292e35d, 2026-12-24) moved by at most 0.47 ps, inside a search's resolution.
+Recovery keeps a settled transient for each point: a 1.5 ns RESET_B release
+far ahead of the clock still moved the settled delay by 0.36 ps against a
+10 ps one (206.76 ps against 207.12 ps in the run record of the committed tt
+library, ``reports/constraints_tt.md``), and at slow RESET_B ramps
+recovery's limit lies where Q's delay hardly moves with the arrival, so a
+shared delay moved the slice's recovery table by up to 4.5 ps (``make slice``
+at commit aa75062). A delay timed from the constrained
 pin, as a latch's D to Q will be, is also measured for each point. A settled transient whose Q never moves or has not settled is an error
 that names the sample, its seed and every point it serves.
 
@@ -212,7 +215,7 @@ transition. On dfrtp_2 at tt a sample's deviation at 0.01 ns says little about
 0.5 ns (a spread of 21 ps to 24 ps left, against a sigma of 22 ps to 26 ps for
 setup, hold and recovery), but the line through 0.01 ns and 0.5 ns leaves
 3.5 ps to 4.4 ps at 1.5 ns against 61 ps to 73 ps (the previous search's
-samples, 50 a point). Three stages hold a row of any length to three stages of
+samples, 50 a point, from the run of commit 292e35d named under Search cost). Three stages hold a row of any length to three stages of
 rounds and their model loads, where a full chain of the planned five measured
 points would take about twice the rounds (design review S3).
 
@@ -231,6 +234,10 @@ and nothing at the quickest itself. Over 50 samples of dfrtp_2 at tt at a
 removal by 0.94 and 0.95 ps for each picosecond of settled deviation, which
 left 8 ps to 12.5 ps of 62 ps to 88 ps of sigma; at 0.01 ns removal moved by
 0.12 ps a ps, where the whole move left 11.7 ps against 6.7 ps without it.
+Setup, hold and recovery were read from ``ogsigma search-bench --steps`` at
+(1.5 ns, 0.01 ns), built from commit 97e0036 with the settled delay added to
+the steps file as commit aa75062 has it, and removal from the previous
+search's run (2026-12-24).
 Every step whose Q moved reads
 where the sample's curve lies: the nominal curve is moved by the reading
 nearest the limit, and stretched by a second reading on the other side of the
@@ -244,7 +251,9 @@ running leads its failing end by 2, 4, 8 and more half resolutions, because
 its estimates then creep up by half a resolution a step. Where no step reads
 the curve the search widens from its known end, by 25 ps for an arrival and
 10 ps for removal, four times further each time; removal's first steps that
-passed lay 3 ps to 10 ps past the edge on average and 20 ps at most. After
+passed lay 3 ps to 10 ps past the edge on average and 20 ps at most (the six
+removal points of ``ogsigma search-bench --steps``, built from commit fbc21a1
+with the steps file of commit 23e22a2, 2026-12-24). After
 six estimates a search with one end keeps widening from it, and a search with
 both halves them; where the first step would lie outside the nominal bracket
 it halves from the start. A sample several hundred picoseconds out still
@@ -260,10 +269,11 @@ nanosecond of the point's slower ramp, whichever is more
 (``sample_resolution`` in ``src/constraint.rs``): 0.5 ps up to 0.5 ns and
 1.5 ps at 1.5 ns. Constraint sigma grows with the ramps, by at least 17 ps for
 each nanosecond of the slower one over dfrtp_2's 3 by 3 sigma tables at tt
-(hold fall at (0.01 ns, 0.5 ns), 8.6 ps, is the least), so the coarser bracket
-adds at most 0.03% to a sigma. The first rule, 2 ps for each nanosecond, moved
+(hold fall at (0.01 ns, 0.5 ns), 8.6 ps, is the least, in the Local sigma
+section of ``reports/constraints_tt.md``), so the coarser bracket adds at
+most 0.03% to a sigma. The first rule, 2 ps for each nanosecond, moved
 removal's sigma at (0.01 ns, 1.5 ns) by 1.03% against the 0.25 ps reference
-of ``make search-cost``, past its 1%, and was halved. A nominal search keeps
+of ``make search-cost`` at commit 09cb90f, past its 1%, and was halved. A nominal search keeps
 0.5 ps. The reported mean
 shift is taken from bracket middles, because a passing end reads it high by
 up to half the bracket (design review S5).
