@@ -61,17 +61,23 @@ report: $(OGSIGMA)
 
 # constraint tables of the committed tt library against direct searches off
 # their grid; each cell is a target of its own, so that any cell's failure
-# fails the whole
+# fails the whole, and puts its own record into the one report, so they run
+# one at a time
+.NOTPARALLEL: off-grid
 off-grid: $(foreach cell,$(CELLS),off-grid/$(cell))
 off-grid/%: $(OGSIGMA)
 	$(OGSIGMA) off-grid --cell cells/$*.toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/off_grid_$(SIGMA_CORNER).md $(JOBS_FLAG)
 
-# dfrtp_2 CLK to Q rise sigma at one point against the deck typed out by hand with the same seeds
+# dfrtp_2 CLK to Q rise sigma and removal at one point each against the decks
+# typed out by hand with the same seeds, and setup rise searched directly at
+# the slice's interpolated entry (0.2823108 ns, 0.2823108 ns); run after make slice
 same-seed: $(OGSIGMA)
 	$(OGSIGMA) same-seed --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner $(SIGMA_CORNER) $(JOBS_FLAG)
 
 # the independent sigma check of the committed library, 1600 samples a
-# point, a target a cell as off-grid is; not part of check
+# point, a target a cell as off-grid is, each putting its own record into the
+# one report, so they run one at a time; not part of check
+.NOTPARALLEL: sigma-check
 sigma-check: $(foreach cell,$(CELLS),sigma-check/$(cell))
 sigma-check/%: $(OGSIGMA)
 	$(OGSIGMA) sigma-check --cell cells/$*.toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/sigma_check.md $(JOBS_FLAG)

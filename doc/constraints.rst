@@ -389,16 +389,35 @@ transition, and a pulse width adds 0.06 ns to 0.1 ns in steps of 0.01 ns and
 0.14 ns to 0.22 ns in steps of 0.02 ns, 19 points, where its sigma falls to
 nothing (below). A written axis that lacks one of the kit's points is an error,
 and the reference library's constraint tables must exist with the template
-variables that are read. Constraint sigma
-(``ocv_sigma_rise_constraint``, ``ocv_sigma_fall_constraint``,
-``sigma_type : "early_and_late"``) lies on the kit's own transitions of
-each table, 0.01 ns, 0.5 ns and 1.5 ns on both axes (``[constraint.library]``
-in ``statistics.toml``, 400 samples a point), a 3 by 3 table of setup, hold,
-recovery and removal, and a pulse width's at every point of its axis
-(``pulse_ns``), 19 points. The corners alone were the first plan; design review R3 found
-that a sigma which grows with the transition in quadrature would be
-interpolated 21% to 31% high between them below 0.3 ns, so the kit's middle
-point comes in, at 2.1 times the corners' cost.
+variables that are read.
+
+Constraint sigma (``ocv_sigma_rise_constraint``, ``ocv_sigma_fall_constraint``,
+``sigma_type : "early_and_late"``) is measured at 5 by 5 points of each table
+of setup, hold, recovery and removal, 0.01 ns, 0.0531329 ns, 0.1224745 ns,
+0.5 ns and 1.5 ns on both axes (``[constraint.library]`` in
+``statistics.toml``, 400 samples a point), every point with the same seeds,
+so that a sample is one set of devices across the table. The table is
+written on the nominal axes. At each entry it holds the sample standard
+deviation, with n - 1, of each sample's constraint interpolated bilinearly
+from that sample's own four measured neighbours; at a measured point this is
+the measured sigma. A comment over each sigma group names the measured
+points. Interpolating the sigmas instead reads high, because a constraint
+sigma is close to a quadrature of the cell's own term and one term for each
+ramp: on the kit's three transitions alone independent runs found setup rise
+37% high at (0.1224745 ns, 0.1224745 ns) and 50% high at
+(0.0531329 ns, 0.0531329 ns). A sample's constraint still bends below about
+0.12 ns, where the cell's internal edges are as slow as the ramp, so the two
+inner points are measured. A mean shift at a written entry, in the run
+record, is the mean of each sample's interpolated bracket middle less the
+nominal middles interpolated alike, so that the nominal curve's own
+interpolation error is not read as a shift. Where a constraint is the larger
+of two searched pairings (the select and enable pins of the scan and enable
+flip-flops), each pairing is interpolated for each sample before the larger
+is taken, because the larger pairing can change between measured points. A
+pulse width's sigma is measured at every point of its axis (``pulse_ns``),
+19 points, and never interpolated, because a sample's width is the larger of
+its capture width and the rail's, and interpolating across that kink reads
+the sigma about half of its value inside the bend.
 
 A pulse width's sigma has a bend of its own. Where the cell needs less than
 the full ramp, the rule that a pulse reaches the rail holds the width, in
@@ -420,9 +439,12 @@ survey's seeds are the library's, so its figures are not an independent
 check, and between the added points the fall itself is checked by no run:
 the sigma check's one pulse point, 0.25 ns, lies past every bend.
 
-The CI slice searches every table at tt and takes the sigma of setup and
-hold of D and of removal of RESET_B at two points, 50 samples
-(``[constraint.slice]``). OpenSTA 3.1 reads these groups without a warning,
+The CI slice searches every table at tt, 50 samples a sigma point
+(``[constraint.slice]``). It measures setup rise and hold rise of D as a
+2 by 2 block at 0.1224745 ns and 0.5 ns on both axes (``[[constraint.slice.block]]``),
+written 3 by 3 with 0.2823108 ns interpolated, so that CI reaches an
+interpolated entry, and removal of RESET_B at 0.01 ns and 0.0531329 ns of the
+clock with RESET_B at 0.01 ns. OpenSTA 3.1 reads these groups without a warning,
 but in ``sta_pocv_mode normal`` it applies constraint sigma only under a
 misspelled group name (``ocv_sigma_rise_constraiint``): on a copy of the
 slice's tt library the removal time of dfrtp_2 stayed 0.17 ns with Liberty's

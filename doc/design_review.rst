@@ -15,7 +15,9 @@ built for it another, R1 to R7. The constraint
 searches (searches run in rounds of decks, the pass rules, the step geometry,
 the triangle pulse and the off-grid check) went to one more reviewer with the
 specification and the plan, whose findings are in the C table, and the
-Monte Carlo search-cost repair to one more, K1 to K8.
+Monte Carlo search-cost repair to one more, K1 to K8. The plan's constraint
+sigma amendment had two reviews of its own, P1 to P5 on its first form and
+Q1 to Q5 on the form that was built.
 
 A row marked *not built* names the pending row (``signoff/pending``) that
 stands for it until the part exists.
@@ -761,3 +763,138 @@ the 1600-sample check, the pulse widths' bends (near 0.106 ns for dlxtp_1,
 where the resolution stays 0.5 ps), the stage order (no cycles; placement
 chooses only the first step) and the cap for boundaries within 210 ps of the
 first step.
+
+Review of the constraint sigma amendment
+----------------------------------------
+
+Independent runs of 200 to 300 samples found dfrtp_2's setup and hold sigma
+13% to 50% high between the points of the 3 by 3 constraint sigma tables,
+because a bilinear table of sigmas reads a quadrature high. The first
+amendment took a subset of the nominal axes chosen by a survey, and one
+reviewer found P1 to P5 in it. The amendment as built writes each constraint
+sigma table on its nominal axes from every sample's own interpolated
+constraint at 5 by 5 measured points, and a second reviewer found Q1 to Q5 in
+that form. Both reviewers had the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Measured points (0.01, 0.0531329, 0.1224745, 1.5) ns leave one
+       interval from 0.1224745 ns to 1.5 ns, where a quadrature of two ramp
+       terms reads 18% to 22% high at (0.2823108, 0.2823108) ns and
+       (0.5, 0.5) ns.
+     - high
+     - The measured points keep the kit's 0.5 ns:
+       (0.01, 0.0531329, 0.1224745, 0.5, 1.5) ns on each axis, and the table
+       is written on the nominal axes.
+     - ``[constraint.library]`` in ``statistics.toml``; the sigma check's
+       point (0.8 ns, 0.8 ns) of every constraint type.
+   * - P2
+     - At 400 library samples against 1600 a check point whose
+       interpolation error is 7.5% keeps 1.9 spreads of the 15% bound, so a
+       sound build loses some arc's sigma in 36% to 58% of builds.
+     - high
+     - The sigma-check report gives each row's distance along each axis to
+       the nearest measured point, and a miss is cleared by measuring more
+       points, never by a second seed.
+     - The *from measured* column of ``reports/sigma_check.md``
+       (``report_reads_back``, ``constraint_rows_read_back_in_their_own_table``
+       in ``src/judge/sigma_report.rs``).
+   * - P3
+     - At 231 s a sigma point and 930 s a check search the six cells come to
+       about 140 core-hours, and sdfxtp_1 and dfbbn_1 each outlast a
+       300-minute session on 8 cores.
+     - medium
+     - The search-cost repair came first, and a cell's sigma build may run
+       across sessions on the deck cache.
+     - ``make search-cost`` (``reports/search_cost_tt.md``) and the run
+       figures of the rebuild in the Constraints and pulse widths document
+       (Costs).
+   * - P4
+     - A cell whose sigma check waits for a later session lands a library
+       whose one report digest no longer matches, so CI fails.
+     - medium
+     - The sigma-check report holds one record a cell, keyed by the sha256
+       of that cell's group, which merging copies from the cell's fragment.
+       ``sigma-report`` fails when a cell carries sigma tables and has no
+       record, when a record's digest is not its cell's, and when a record
+       names a cell that the library lacks. The off-grid report follows the
+       same rule.
+     - ``each_cell_is_held_to_its_own_record`` and
+       ``cell_the_report_never_names_is_read_too``
+       (``src/judge/sigma_report.rs``),
+       ``committed_report_must_match_its_library_and_pass``
+       (``src/judge/off_grid.rs``), and CI's report steps.
+   * - P5
+     - The worst-point error of a 100-sample survey scatters by 0.11 to 0.26
+       of the bound between seed sets, and keeping the smallest of many
+       passing subsets picks one whose true worst misses 13% to 16% of the
+       time.
+     - medium
+     - No survey: the measured points come from the independent runs, and
+       the check points lie where the tables are weakest.
+     - The sigma check's two points a constraint type and one a pulse width
+       (``check_points`` and ``[[constraint.pulse_check]]``).
+   * - Q1
+     - dfrtp_2's CLK high pulse bends near 0.102 ns. Interpolating each
+       sample between 0.0531329 ns (5 ps) and 0.1224745 ns (every sample on
+       the rail) reads 2.3 ps at 0.09 ns, where every sample is held by its
+       capture (5 ps).
+     - high
+     - A pulse width is measured at every point of its 19-point axis and
+       never interpolated.
+     - ``measured_tables`` leaves pulse widths out
+       (``src/constraint_sigma.rs``); the sigma check's point inside each
+       pulse width's bend (0.057 ns CLK high, 0.085 ns CLK low, 0.21 ns
+       RESET_B low).
+   * - Q2
+     - SCE setup rise of sdfxtp_1 at 0.2823108 ns, one stored level falling
+       from 60 ps to 40 ps and the other rising from 40 ps to 60 ps with an
+       8 ps offset a sample: the larger taken before interpolation writes
+       5.77 ps against 6.67 ps (13.4% low).
+     - medium
+     - Each pairing is interpolated for each sample, and the larger is taken
+       at the written entry.
+     - ``the_larger_pairing_is_taken_sample_by_sample_after_interpolation``
+       (``src/constraint_sigma.rs``, both orders). *Not built* for a cell:
+       SCE and DE wait for ``plan:cell:sky130_fd_sc_hd__sdfxtp_1`` and
+       ``plan:cell:sky130_fd_sc_hd__edfxtp_1``.
+   * - Q3
+     - 56 of 81 entries are interpolated, yet the slice measured setup and
+       hold at separate points and the hand deck checks a measured point,
+       so reverting to interpolated sigmas changed no figure of CI.
+     - medium
+     - The slice measures setup rise and hold rise as a 2 by 2 block at
+       0.1224745 ns and 0.5 ns, written 3 by 3, and ``make same-seed``
+       searches (0.2823108 ns, 0.2823108 ns) of setup rise directly over the
+       same 50 seeds, within 5%.
+     - CI's same-seed step and
+       ``correlated_samples_give_the_linear_sigma_and_opposed_ones_none``
+       (``src/constraint_sigma.rs``).
+   * - Q4
+     - Across a measured span of 0.5 ns to 1.5 ns the curvature of recovery
+       would put about 15 ps of the nominal curve's own interpolation error
+       into a mean shift at 0.8 ns.
+     - low
+     - The mean shift at a written entry is the mean of each sample's
+       interpolated bracket middle less the nominal middles interpolated
+       alike.
+     - ``the_written_table_lies_on_the_nominal_axes_within_the_measured_span``
+       (``src/constraint_sigma.rs``); the *Written sigma* tables of the run
+       record.
+   * - Q5
+     - OpenSTA 3.1 looks constraint sigma up under a misspelled group name,
+       so its statistical mode gives every setup and hold check no sigma.
+     - low
+     - The readers of the written constraint sigma are ogsigma's own lookup
+       and any timer that follows Liberty's names; the tool's fault stays
+       listed.
+     - ``plan:lvf:opensta-constraint-sigma``.
+

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::sync::Arc as Shared;
 use std::time::Instant;
 
-use crate::cell::{Arc, Cell, Edge};
+use crate::cell::{Arc, ArcKind, Cell, Edge};
 use crate::corner;
 use crate::deck::{CapacitanceRun, Deck, Driver, Nominal, PointPlan, Setting, Thresholds, WindowRule};
 use crate::window::{EdgeResult, Windows};
@@ -12,6 +12,7 @@ use crate::kit::{section, Kit, Purpose};
 use crate::liberty::read::{read_cell_tables, read_header, Table as ReferenceTable};
 use crate::liberty::write::{self, CellModel, ConstraintGroup, ConstraintSigma, EdgeTables, LibraryHeader, SigmaGroup, Table, TimingGroup};
 use crate::constraint::{self, Checker, Models, Point, StudyCost};
+use crate::constraint_sigma;
 use crate::search;
 use crate::measure::{self, DelayTables};
 use crate::montecarlo::{self, CheckSet, Family, SampleSet, SigmaTables, Statistics};
@@ -589,14 +590,74 @@ fn characterise_checks(
         for (deck, hash) in &cost.hashes {
             writeln!(record, "- {} sha256 {}", deck, hash).unwrap();
         }
+        // constraint tables on their nominal axes from each sample's
+        // interpolated constraint; pulse widths at their measured points
         let sigmas: Vec<f64> = reduced.iter().map(|moments| moments.sigma).collect();
-        let sigma_trace = vec![format!("local sigma from {} samples over {} round decks of {}.*; seeds and decks in the run record", count, cost.decks, sigma_name)];
-        for sigma_group in constraint::groups(&checker, sigma_points, &sigmas, &[])? {
+        let mut sigma_groups = constraint::groups(&checker, sigma_points, &sigmas, &[])?;
+        let measured = constraint_sigma::measured_tables(&cell.arcs, sigma_points, &tasks, count, middles)?;
+        let mut traces: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+        if !measured.is_empty() {
+            writeln!(record).unwrap();
+            writeln!(record, "### Written sigma").unwrap();
+            writeln!(record).unwrap();
+            writeln!(record, "Each constraint sigma table is written on its nominal axes within the span of its measured points. At every entry it holds the sample standard deviation, with n - 1, of each sample's constraint interpolated bilinearly from that sample's own measured neighbours, and the mean shift is the mean of each sample's bracket middle interpolated alike, less the nominal bracket middles interpolated alike. Rows are related transitions and columns constrained transitions, in ns; values in ps.").unwrap();
+        }
+        for table in &measured {
+            let arc = &cell.arcs[table.arc];
+            let check = &arc.checks[table.check];
+            let axis = |pick: fn(&Point) -> f64| {
+                let mut axis: Vec<f64> = points.iter().filter(|point| point.arc == table.arc && point.check == table.check).map(pick).collect();
+                axis.sort_by(f64::total_cmp);
+                axis.dedup();
+                axis
+            };
+            let written = constraint_sigma::written_sigma(&axis(|point| point.related), &axis(|point| point.constrained), std::slice::from_ref(&table.results), std::slice::from_ref(&table.middles), std::slice::from_ref(&table.nominal))
+                .map_err(|message| Error::Search(format!("{} {}_constraint sigma: {}", arc.label(), check.edge.name(), message)))?;
+            let group = sigma_groups
+                .iter_mut()
+                .find(|group| group.pin == arc.pin && group.related_pin == arc.related_pin && group.timing_type == arc.timing_type)
+                .ok_or_else(|| Error::Kit(format!("written sigma of {} has no sampled group", arc.label())))?;
+            match check.edge {
+                Edge::Rise => group.rise = Some(written.sigma.clone()),
+                Edge::Fall => group.fall = Some(written.sigma.clone()),
+            }
+            let list = |axis: &[f64]| axis.iter().map(|&value| nanoseconds(value).to_string()).collect::<Vec<_>>().join(", ");
+            traces.entry(table.arc).or_default().push(format!(
+                "{}_constraint sigma measured at related {} ns and constrained {} ns; every other entry from each sample's constraint interpolated bilinearly from its own measured neighbours",
+                check.edge.name(),
+                list(&table.results.index_1),
+                list(&table.results.index_2)
+            ));
+            for (title, grid) in [("sigma (ps)", &written.sigma), ("mean shift (ps)", &written.shift)] {
+                writeln!(record).unwrap();
+                writeln!(record, "{} {}_constraint, {}:", arc.label(), check.edge.name(), title).unwrap();
+                writeln!(record).unwrap();
+                writeln!(record, "| related / constrained | {} |", grid.index_2.iter().map(|&value| nanoseconds(value).to_string()).collect::<Vec<_>>().join(" | ")).unwrap();
+                writeln!(record, "|---|{}", "---|".repeat(grid.index_2.len())).unwrap();
+                for (related, row) in grid.index_1.iter().zip(&grid.values) {
+                    let cells: Vec<String> = row.iter().map(|&value| if title.starts_with("sigma") { format!("{:.3}", value * 1e12) } else { format!("{:+.3}", value * 1e12) }).collect();
+                    writeln!(record, "| {} | {} |", nanoseconds(*related), cells.join(" | ")).unwrap();
+                }
+            }
+        }
+        for sigma_group in sigma_groups {
+            let (arc_index, arc) = cell
+                .arcs
+                .iter()
+                .enumerate()
+                .find(|(_, arc)| arc.pin == sigma_group.pin && arc.related_pin == sigma_group.related_pin && arc.timing_type == sigma_group.timing_type)
+                .ok_or_else(|| Error::Kit(format!("sigma of {} {} has no arc", sigma_group.pin, sigma_group.timing_type)))?;
+            let mut trace = vec![format!("local sigma from {} samples over {} round decks of {}.*; seeds and decks in the run record", count, cost.decks, sigma_name)];
+            match traces.remove(&arc_index) {
+                Some(lines) => trace.extend(lines),
+                None if arc.kind == ArcKind::Pulse => trace.push("sigma measured at every point of its axis".into()),
+                None => return Err(Error::Kit(format!("sigma of {} has no written table", arc.label()))),
+            }
             let group = groups
                 .iter_mut()
                 .find(|group| group.pin == sigma_group.pin && group.related_pin == sigma_group.related_pin && group.timing_type == sigma_group.timing_type)
                 .ok_or_else(|| Error::Kit(format!("sigma of {} {} has no nominal group", sigma_group.pin, sigma_group.timing_type)))?;
-            group.sigma = Some(ConstraintSigma { rise: sigma_group.rise, fall: sigma_group.fall, trace: sigma_trace.clone() });
+            group.sigma = Some(ConstraintSigma { rise: sigma_group.rise, fall: sigma_group.fall, trace });
         }
         costs.push(("check sigma".to_string(), cost));
     }

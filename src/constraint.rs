@@ -1366,34 +1366,38 @@ pub fn storage(cell: &crate::cell::Cell) -> Result<Storage> {
 
 /// Sigma points of the check tables, as indices into `points`.
 pub fn sigma_points(points: &[Point], arcs: &[Arc], slice: &ConstraintSlice) -> Result<Vec<usize>> {
+    let transitions = |point: &Point| -> Result<Option<(&[f64], &[f64], bool)>> {
+        let arc = arcs.get(point.arc).ok_or_else(|| Error::Kit(format!("no arc {} for a sigma point", point.arc)))?;
+        let check = arc.checks.get(point.check).ok_or_else(|| Error::Kit(format!("no check {} of {}", point.check, arc.label())))?;
+        let pulse = arc.kind == ArcKind::Pulse;
+        Ok(slice.transitions(&arc.timing_type, check.edge.name(), pulse).map(|(related, constrained)| (related, constrained, pulse)))
+    };
     let mut picked = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let arc = arcs.get(point.arc).ok_or_else(|| Error::Kit(format!("no arc {} for a sigma point", point.arc)))?;
-        let pulse = arc.kind == ArcKind::Pulse;
-        let related = if pulse { slice.pulse_axis() } else { &slice.related_ns };
-        let kept = slice.timing_types.iter().any(|name| *name == arc.timing_type)
-            && ConstraintStatistics::listed(related, point.related)
-            && (pulse || ConstraintStatistics::listed(&slice.constrained_ns, point.constrained));
-        if kept {
-            picked.push(index);
+        if let Some((related, constrained, pulse)) = transitions(point)? {
+            if ConstraintStatistics::listed(related, point.related) && (pulse || ConstraintStatistics::listed(constrained, point.constrained)) {
+                picked.push(index);
+            }
         }
     }
 
     // every slice transition must be a point of each table it names
-    let tables: BTreeSet<(usize, usize)> = points.iter().map(|point| (point.arc, point.check)).collect();
-    for (arc_index, check) in tables {
-        let arc = &arcs[arc_index];
-        if !slice.timing_types.iter().any(|name| *name == arc.timing_type) {
+    let mut tables: BTreeMap<(usize, usize), &Point> = BTreeMap::new();
+    for point in points {
+        tables.entry((point.arc, point.check)).or_insert(point);
+    }
+    for ((arc_index, check), first) in tables {
+        let Some((related, constrained, pulse)) = transitions(first)? else {
             continue;
-        }
+        };
+        let arc = &arcs[arc_index];
         let mine: Vec<&Point> = points.iter().filter(|point| point.arc == arc_index && point.check == check).collect();
-        let related = if arc.kind == ArcKind::Pulse { slice.pulse_axis() } else { &slice.related_ns };
         for &value in related {
             if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.related)) {
                 return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the related axis of {}", value, arc.label())));
             }
         }
-        for &value in slice.constrained_ns.iter().filter(|_| arc.kind != ArcKind::Pulse) {
+        for &value in constrained.iter().filter(|_| !pulse) {
             if !mine.iter().any(|point| ConstraintStatistics::listed(&[value], point.constrained)) {
                 return Err(Error::Kit(format!("slice sigma at {} ns is not a point of the constrained axis of {}", value, arc.label())));
             }
@@ -1761,9 +1765,9 @@ mod tests {
         let cell = dfrtp_2();
         let points = setup_and_pulse(&cell);
         // the end transitions of both axes give the corners of each table and the ends of the pulse width's
-        let ends = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into(), "min_pulse_width".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01, 1.5], searched: Vec::new(), pulse_ns: None };
+        let ends = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into(), "min_pulse_width".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01, 1.5], searched: Vec::new(), pulse_ns: None, block: Vec::new() };
         assert_eq!(sigma_points(&points, &cell.arcs, &ends).unwrap(), [0, 2, 6, 8, 9, 12]);
-        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None };
+        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new() };
         assert_eq!(sigma_points(&points, &cell.arcs, &slice).unwrap(), [0, 6]);
         // a slice transition that is not on the table's axis
         let off = ConstraintSlice { related_ns: vec![0.01, 1.0], ..slice.clone() };
@@ -1774,12 +1778,34 @@ mod tests {
     }
 
     #[test]
+    fn a_block_takes_the_sigma_of_its_own_edge_at_its_own_transitions() {
+        use crate::montecarlo::SigmaBlock;
+        let cell = dfrtp_2();
+        let mut points = setup_and_pulse(&cell);
+        // the fall table at the same points, from index 13
+        let fall: Vec<Point> = points[..9].iter().map(|point| Point { check: 1, ..point.clone() }).collect();
+        points.extend(fall);
+        let block = |edge: &str, related: Vec<f64>, constrained: Vec<f64>| SigmaBlock { timing_type: "setup_rising".into(), edge: edge.into(), related_ns: related, constrained_ns: constrained };
+        let slice = ConstraintSlice { samples: 50, timing_types: Vec::new(), related_ns: Vec::new(), constrained_ns: Vec::new(), searched: Vec::new(), pulse_ns: None, block: vec![block("rise", vec![0.5, 1.5], vec![0.5, 1.5])] };
+        assert_eq!(sigma_points(&points, &cell.arcs, &slice).unwrap(), [4, 5, 7, 8]);
+        let fall = ConstraintSlice { block: vec![block("fall", vec![0.01], vec![1.5, 0.01])], ..slice.clone() };
+        assert_eq!(sigma_points(&points, &cell.arcs, &fall).unwrap(), [13, 15]);
+        // beside the timing type's own transitions, the block takes its edge and the other edge keeps the type's
+        let both = ConstraintSlice { timing_types: vec!["setup_rising".into()], related_ns: vec![0.01], constrained_ns: vec![0.01], ..slice.clone() };
+        assert_eq!(sigma_points(&points, &cell.arcs, &both).unwrap(), [4, 5, 7, 8, 13]);
+        // a block transition off the table's axis fails
+        let off = ConstraintSlice { block: vec![block("rise", vec![0.25, 1.5], vec![0.5])], ..slice };
+        let error = sigma_points(&points, &cell.arcs, &off).unwrap_err();
+        assert!(error.to_string().contains("0.25 ns is not a point of the related axis"), "{}", error);
+    }
+
+    #[test]
     fn pulse_width_sigma_lies_on_its_own_transitions() {
         let cell = dfrtp_2();
         let points = setup_and_pulse(&cell);
         let both = vec!["setup_rising".to_string(), "min_pulse_width".to_string()];
         // without pulse_ns a pulse width takes the related transitions
-        let slice = ConstraintSlice { samples: 50, timing_types: both, related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None };
+        let slice = ConstraintSlice { samples: 50, timing_types: both, related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new() };
         assert_eq!(sigma_points(&points, &cell.arcs, &slice).unwrap(), [0, 6, 9, 12]);
         // with them, the pulse width's own, and setup keeps the related ones
         let own = ConstraintSlice { pulse_ns: Some(vec![0.1, 0.01, 1.0]), ..slice.clone() };

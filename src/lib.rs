@@ -2,6 +2,7 @@ pub mod bench;
 pub mod cell;
 pub mod characterise;
 pub mod constraint;
+pub mod constraint_sigma;
 pub mod corner;
 pub mod deck;
 pub mod error;

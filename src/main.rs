@@ -129,7 +129,9 @@ enum Command {
     /// Run the product's Monte Carlo deck at one point and the deck typed out
     /// by hand with the same seeds, and fail unless their sigmas agree within
     /// 1%; then the product's constraint search at one point against its hand
-    /// deck, and fail unless every sample agrees within 0.55 ps
+    /// deck, and fail unless every sample agrees within 0.55 ps; then a
+    /// direct search at an interpolated entry of the slice's constraint
+    /// sigma, and fail unless the slice's sigma there agrees within 5%
     SameSeed {
         #[command(flatten)]
         measured: Measured,
@@ -153,6 +155,15 @@ enum Command {
         /// its constraint, TIMING_TYPE:R,C with the related and constrained transitions in ns
         #[arg(long, default_value = "removal_rising:0.01,0.01")]
         constraint: String,
+        /// an interpolated entry of the slice's constraint sigma, TIMING_TYPE:R,C in ns
+        #[arg(long, default_value = "setup_rising:0.2823108,0.2823108")]
+        entry: String,
+        /// the entry's constraint edge: rise or fall
+        #[arg(long, default_value = "rise")]
+        entry_edge: String,
+        /// the slice library whose sigma the entry reads
+        #[arg(long, default_value = "build/slice/ogsigma_hd__tt_025C_1v80.lib")]
+        slice_library: PathBuf,
     },
     /// The independent sigma check: every delay arc at each check point off
     /// the sigma grid with the check's seeds and samples, against the library
@@ -208,8 +219,6 @@ enum Command {
         report: PathBuf,
         #[arg(long)]
         library: PathBuf,
-        #[arg(long, default_value = "sky130_fd_sc_hd__dfrtp_2")]
-        cell: String,
     },
     /// Fail unless the committed sigma-check report is of this library, and
     /// every arc that it missed has no sigma tables there
@@ -269,14 +278,21 @@ fn skew(folder: &Path, corners: &Path, cell: &str, related_pin: &str) -> ogsigma
     }
 }
 
-fn off_grid_report(report: &Path, library: &Path, cell: &str) -> ogsigma::error::Result<()> {
-    use sha2::{Digest, Sha256};
+fn off_grid_report(report: &Path, library: &Path) -> ogsigma::error::Result<()> {
     let text = std::fs::read_to_string(report).map_err(|e| Error::io(report, e))?;
-    let bytes = std::fs::read(library).map_err(|e| Error::io(library, e))?;
-    let digest = ogsigma::kit::hex(&Sha256::digest(&bytes));
-    let tables = ogsigma::liberty::read::read_cell_tables(library, cell)?;
-    let rows = ogsigma::judge::off_grid::check_report(&text, &digest, &tables).map_err(|message| Error::Description { path: report.to_path_buf(), message })?;
-    eprintln!("ogsigma: {} matches {} and passes, {} rows", report.display(), library.display(), rows);
+    let library_text = std::fs::read_to_string(library).map_err(|e| Error::io(library, e))?;
+    let cells = ogsigma::liberty::write::cell_groups(&library_text).map_err(|message| Error::Description { path: library.to_path_buf(), message })?;
+    let mut tables = std::collections::BTreeMap::new();
+    for cell in cells.keys() {
+        tables.insert(cell.clone(), ogsigma::liberty::read::read_cell_tables(library, cell)?);
+    }
+    let counts = ogsigma::judge::off_grid::check_report(&text, &library_text, &tables).map_err(|message| Error::Description { path: report.to_path_buf(), message })?;
+    for (cell, rows) in &counts {
+        eprintln!("ogsigma: {} holds the record of {} in {}, which passes, {} rows", report.display(), cell, library.display(), rows);
+    }
+    if counts.is_empty() {
+        return Err(Error::Description { path: report.to_path_buf(), message: format!("no cell of {} has constraint tables to check", library.display()) });
+    }
     Ok(())
 }
 
@@ -339,18 +355,21 @@ fn main() -> ExitCode {
             };
             ogsigma::survey::survey(&ogsigma::survey::Request { place, ceilings, point: (*related, *constrained), samples, out })
         })(),
-        Command::OffGridReport { report, library, cell } => off_grid_report(&report, &library, &cell),
+        Command::OffGridReport { report, library } => off_grid_report(&report, &library),
         Command::Merge { out, fragments } => merge(&fragments, &out, &command_line),
-        Command::SameSeed { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, hand, related_pin, edge, point, samples, constraint_hand, constraint } => {
+        Command::SameSeed { measured: Measured { site: Site { cell, corners, templates, build, jobs }, corner }, statistics, hand, related_pin, edge, point, samples, constraint_hand, constraint, entry, entry_edge, slice_library } => {
             let place = Place { cell, corner, corners, templates, build, jobs, statistics };
             (|| {
-                let edge = match edge.as_str() {
-                    "rise" => Edge::Rise,
-                    "fall" => Edge::Fall,
-                    other => return Err(Error::Kit(format!("no output edge {:?}: rise or fall", other))),
+                let parse_edge = |edge: &str| match edge {
+                    "rise" => Ok(Edge::Rise),
+                    "fall" => Ok(Edge::Fall),
+                    other => Err(Error::Kit(format!("no edge {:?}: rise or fall", other))),
                 };
+                let edge = parse_edge(&edge)?;
                 let constraint = ogsigma::search_bench::parse_check(&constraint)?;
-                let request = SameSeed { place, hand, related_pin, edge, point: grid_point(&point)?, set: SampleSet::parse(&samples)?, constraint_hand, constraint };
+                let (entry_type, related, constrained) = ogsigma::search_bench::parse_check(&entry)?;
+                let entry = (entry_type, parse_edge(&entry_edge)?, related, constrained);
+                let request = SameSeed { place, hand, related_pin, edge, point: grid_point(&point)?, set: SampleSet::parse(&samples)?, constraint_hand, constraint, entry, slice_library };
                 same_seed(&request)
             })()
         }

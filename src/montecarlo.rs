@@ -93,8 +93,12 @@ pub struct ConstraintStatistics {
     pub slice: ConstraintSlice,
     /// where the library takes constraint sigma
     pub library: ConstraintSlice,
-    /// the independent sigma check, off the sigma grid in both axes
+    /// the independent sigma check of every constraint type, off the
+    /// measured points and the nominal axes in both axes
     pub check_points: Vec<[f64; 2]>,
+    /// the independent sigma check of each pulse-width table, inside its bend
+    #[serde(default)]
+    pub pulse_check: Vec<PulseCheck>,
     /// the nominal accuracy check, off the nominal grid in both axes
     pub off_grid: Vec<[f64; 2]>,
     /// check arcs, as CELL/RELATED-PIN-TIMING_TYPE, left out of the library
@@ -183,7 +187,7 @@ impl ConstraintStatistics {
     /// Whether a build of this set searches an arc. A left-out arc is
     /// searched all the same, so that the run record keeps its tables.
     pub fn searches(&self, set: CheckSet, timing_type: &str) -> bool {
-        set == CheckSet::Library || self.slice.searched.iter().chain(&self.slice.timing_types).any(|name| name == timing_type)
+        set == CheckSet::Library || self.slice.searched.iter().any(|name| name == timing_type) || self.slice.takes(timing_type)
     }
 
     /// Whether a build of this set writes an arc.
@@ -212,12 +216,70 @@ pub struct ConstraintSlice {
     pub searched: Vec<String>,
     #[serde(default)]
     pub pulse_ns: Option<Vec<f64>>,
+    /// tables whose sigma lies at transitions of their own
+    #[serde(default)]
+    pub block: Vec<SigmaBlock>,
+}
+
+/// The sigma of one table of one timing type at these transitions in ns.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SigmaBlock {
+    pub timing_type: String,
+    pub edge: String,
+    pub related_ns: Vec<f64>,
+    pub constrained_ns: Vec<f64>,
 }
 
 impl ConstraintSlice {
     /// The transitions in ns of a pulse width's sigma.
     pub fn pulse_axis(&self) -> &[f64] {
         self.pulse_ns.as_deref().unwrap_or(&self.related_ns)
+    }
+
+    /// Whether any table of this timing type takes sigma.
+    pub fn takes(&self, timing_type: &str) -> bool {
+        self.timing_types.iter().chain(self.block.iter().map(|block| &block.timing_type)).any(|name| name == timing_type)
+    }
+
+    /// The related and constrained transitions in ns of one table's sigma,
+    /// none where the table takes none; a pulse width's lie on its one axis.
+    pub fn transitions(&self, timing_type: &str, edge: &str, pulse: bool) -> Option<(&[f64], &[f64])> {
+        if let Some(block) = self.block.iter().find(|block| block.timing_type == timing_type && block.edge == edge) {
+            return Some((&block.related_ns, &block.constrained_ns));
+        }
+        if !self.timing_types.iter().any(|name| name == timing_type) {
+            return None;
+        }
+        if pulse {
+            Some((self.pulse_axis(), &[]))
+        } else {
+            Some((&self.related_ns, &self.constrained_ns))
+        }
+    }
+}
+
+/// A pulse-width table's check point, its arc as CELL/RELATED-PIN-TIMING_TYPE.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PulseCheck {
+    pub arc: String,
+    pub edge: String,
+    pub at_ns: f64,
+}
+
+impl ConstraintStatistics {
+    /// The check point in ns of one pulse-width table; a table with sigma
+    /// and no point of its own is an error, never a skipped check.
+    pub fn pulse_check_ns(&self, cell: &str, label: &str, edge: &str) -> Result<f64> {
+        let arc = format!("{}/{}", cell, label);
+        let mut found = self.pulse_check.iter().filter(|entry| entry.arc == arc && entry.edge == edge);
+        match (found.next(), found.next()) {
+            (Some(entry), None) if entry.at_ns.is_finite() && entry.at_ns > 0.0 => Ok(entry.at_ns),
+            (Some(entry), None) => Err(Error::Kit(format!("pulse check of {} {} at {} ns is not a positive transition", arc, edge, entry.at_ns))),
+            (Some(_), Some(_)) => Err(Error::Kit(format!("{} {} has more than one pulse check point", arc, edge))),
+            (None, _) => Err(Error::Kit(format!("{} {} has no pulse check point", arc, edge))),
+        }
     }
 }
 
@@ -454,9 +516,10 @@ mod tests {
             constraint: ConstraintStatistics {
                 added_ns: vec![0.1, 1.0],
                 table: vec![TablePoints { timing_type: "recovery_rising".into(), added_ns: vec![0.75, 0.5], reason: "r".into() }],
-                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None },
-                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None },
+                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new() },
+                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new() },
                 check_points: vec![[0.25, 1.0]],
+                pulse_check: Vec::new(),
                 off_grid: vec![[0.25, 0.25]],
                 left_out: Vec::new(),
             },
@@ -492,6 +555,23 @@ mod tests {
             assert!(bad.constraint.axis("setup_rising", &kit).is_err(), "{} ns was added", added);
         }
         assert!(CheckSet::parse("nokit").is_err());
+    }
+
+    #[test]
+    fn a_pulse_table_with_sigma_has_one_check_point_of_its_own() {
+        let mut s = statistics();
+        let entry = |edge: &str, at_ns: f64| PulseCheck { arc: "a/CLK-CLK-min_pulse_width".into(), edge: edge.into(), at_ns };
+        s.constraint.pulse_check = vec![entry("rise", 0.057), entry("fall", 0.085)];
+        assert_eq!(s.constraint.pulse_check_ns("a", "CLK-CLK-min_pulse_width", "rise").unwrap(), 0.057);
+        assert_eq!(s.constraint.pulse_check_ns("a", "CLK-CLK-min_pulse_width", "fall").unwrap(), 0.085);
+        // another cell's table, or one with no point, fails
+        assert!(s.constraint.pulse_check_ns("b", "CLK-CLK-min_pulse_width", "rise").is_err());
+        assert!(s.constraint.pulse_check_ns("a", "RESET_B-RESET_B-min_pulse_width", "fall").is_err());
+        // two points for one table, or one that is no transition
+        s.constraint.pulse_check.push(entry("rise", 0.06));
+        assert!(s.constraint.pulse_check_ns("a", "CLK-CLK-min_pulse_width", "rise").is_err());
+        s.constraint.pulse_check = vec![entry("rise", -0.057)];
+        assert!(s.constraint.pulse_check_ns("a", "CLK-CLK-min_pulse_width", "rise").is_err());
     }
 
     #[test]

@@ -482,12 +482,14 @@ impl Runner {
         }
 
         let slot = self.pool.take_for(deck.bulk())?;
-        let folder = self.build.join("run").join(format!("worker{}", slot.index));
+        // two processes sharing a build folder each take their own run folders
+        let folder = self.build.join("run").join(format!("{}-worker{}", std::process::id(), slot.index));
         std::fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
         let local = folder.join("deck.sp");
         std::fs::write(&local, deck.range_text(range.clone())?).map_err(|e| Error::io(&local, e))?;
 
         let (stdout, core_seconds, load_seconds) = self.ngspice(&folder, deck_path, range.clone(), deck.transients_per_unit(), progress)?;
+        std::fs::remove_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
         drop(slot);
         let made = Spent { sessions: 1, transients: range.len() * deck.transients_per_unit(), core_seconds, load_seconds };
         write_atomic(&cached.with_extension("spent"), &made.text(), &deck.name)?;
@@ -831,7 +833,8 @@ mod tests {
             .unwrap()
             .map(|entry| entry.unwrap().file_name().to_string_lossy().to_string())
             .collect();
-        assert!(workers.iter().all(|name| name == "worker0" || name == "worker1"), "{:?}", workers);
+        // a finished session leaves no run folder behind
+        assert!(workers.is_empty(), "{:?}", workers);
         let values = |stdout: &str| stdout.lines().filter(|line| line.starts_with("ogsigma ")).map(String::from).collect::<Vec<_>>();
         assert_eq!(values(&a.stdout), values(&b.stdout));
         let _ = std::fs::remove_dir_all(&folder);

@@ -45,6 +45,20 @@ fn interval(name: &str, index: &[f64], point: f64) -> Result<(usize, f64), Strin
     Ok((i, (point - index[i]) / (index[i + 1] - index[i])))
 }
 
+/// The entries around a point along one axis with their weights; an axis
+/// of one entry is read at that entry alone.
+pub fn weights(index: &[f64], point: f64) -> Result<[(usize, f64); 2], String> {
+    if let [only] = index {
+        if !only.is_finite() || (point - only).abs() > 1e-6 * only.abs() {
+            return Err(format!("{} is not the one entry {}", point, only));
+        }
+        return Ok([(0, 1.0), (0, 0.0)]);
+    }
+    check_axis("index", index)?;
+    let (i, dx) = interval("index", index, point)?;
+    Ok([(i, 1.0 - dx), (i + 1, dx)])
+}
+
 /// Bilinear interpolation of `values[i][j]` at (index_1[i], index_2[j]), in
 /// the form OpenSTA uses for a two-dimensional table. No extrapolation.
 pub fn bilinear(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> Result<f64, String> {

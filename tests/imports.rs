@@ -2,8 +2,8 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 /// Modules of the flow that makes a library, which may not reach a judging one.
-const FLOW: [&str; 16] = [
-    "kit", "cell", "corner", "deck", "run", "measure", "search", "montecarlo", "stats", "liberty::read", "liberty::write", "characterise", "constraint", "window", "error", "liberty",
+const FLOW: [&str; 17] = [
+    "kit", "cell", "corner", "deck", "run", "measure", "search", "montecarlo", "stats", "liberty::read", "liberty::write", "characterise", "constraint", "constraint_sigma", "window", "error", "liberty",
 ];
 
 type Graph = BTreeMap<String, BTreeSet<String>>;

@@ -1,4 +1,3 @@
-use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::PathBuf;
@@ -6,7 +5,7 @@ use std::path::PathBuf;
 use crate::cell::{Arc, ArcKind};
 use crate::constraint::{self, Checker, Models, Point};
 use crate::error::{Error, Result};
-use crate::kit::{hex, section, Purpose};
+use crate::kit::{section, Purpose};
 use crate::liberty::read::{read_cell_tables, Table as ReferenceTable};
 use crate::montecarlo::CheckSet;
 use crate::judge::nominal::{Nominal, Place};
@@ -108,9 +107,9 @@ pub struct Request {
 /// statistics file's off-grid points, compares each with the written table,
 /// writes the report, and fails when any comparison misses.
 pub fn off_grid(request: &Request) -> Result<()> {
-    let bytes = std::fs::read(&request.library).map_err(|e| Error::io(&request.library, e))?;
-    let digest = hex(&Sha256::digest(&bytes));
+    let library_text = std::fs::read_to_string(&request.library).map_err(|e| Error::io(&request.library, e))?;
     let nominal = Nominal::run(&request.place)?;
+    let digest = cell_digest(&library_text, &nominal.cell.name).map_err(|message| Error::Description { path: request.library.clone(), message })?;
     let (kit, cell, corner, statistics) = (&nominal.kit, &nominal.cell, &nominal.corner, &nominal.statistics);
     let reference_tables = read_cell_tables(&kit.reference_liberty(), &cell.name)?;
     let written = read_cell_tables(&request.library, &cell.name)?;
@@ -220,11 +219,11 @@ pub fn off_grid(request: &Request) -> Result<()> {
     let returned: Vec<&Comparison> = comparisons.iter().filter(|c| c.left_out).collect();
     let all_pass = |arc: &str| returned.iter().filter(|c| c.arc == arc).all(|c| c.passes());
     let mut report = String::new();
-    writeln!(report, "# Constraints of {} at {} off the grid", cell.name, corner.name).unwrap();
+    writeln!(report, "## {}", cell.name).unwrap();
     writeln!(report).unwrap();
-    writeln!(report, "Written by {} from `ogsigma off-grid`. Each row is a direct nominal search at a point between the grid's entries on both axes, against the written table's interpolation there; the bound is {}% or {} ps, whichever is larger.", crate::deck::GENERATOR, RELATIVE * 100.0, FLOOR * 1e12).unwrap();
+    writeln!(report, "Constraint tables at {}. Each row is a direct nominal search at a point between the grid's entries on both axes, against the written table's interpolation there; the bound is {}% or {} ps, whichever is larger.", corner.name, RELATIVE * 100.0, FLOOR * 1e12).unwrap();
     writeln!(report).unwrap();
-    writeln!(report, "Library {} (sha256 {}).", request.library.display(), digest).unwrap();
+    writeln!(report, "Library {} (cell sha256 {}).", request.library.display(), digest).unwrap();
     writeln!(report).unwrap();
     writeln!(report, "| arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |").unwrap();
     writeln!(report, "|---|---|---|---|---|---|---|---|---|").unwrap();
@@ -260,7 +259,9 @@ pub fn off_grid(request: &Request) -> Result<()> {
     if let Some(parent) = request.out.parent() {
         std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
     }
-    std::fs::write(&request.out, &report).map_err(|e| Error::io(&request.out, e))?;
+    let existing = crate::judge::records::read_existing(&request.out)?;
+    let text = crate::judge::records::put(existing.as_deref(), TITLE, &note(), &cell.name, &report).map_err(|message| Error::Description { path: request.out.clone(), message })?;
+    std::fs::write(&request.out, &text).map_err(|e| Error::io(&request.out, e))?;
     if misses > 0 {
         return Err(Error::Measure { deck: request.out.clone(), message: format!("{} of {} off-grid constraint comparisons miss the bound", misses, written_rows.len()) });
     }
@@ -270,16 +271,48 @@ pub fn off_grid(request: &Request) -> Result<()> {
     Ok(())
 }
 
-/// Reads a committed off-grid report against a library: the report must be
-/// of that library (by SHA-256), every row must parse, no written table may
-/// miss, and every constraint table of the library must have a row.
-pub fn check_report(report: &str, digest: &str, tables: &[ReferenceTable]) -> std::result::Result<usize, String> {
+const TITLE: &str = "# Constraint tables off the grid";
+
+fn note() -> String {
+    format!("Written by {} from `ogsigma off-grid`, one record a cell, each keyed by the sha256 of the cell's group in the library it searched; rebuild a cell's record with `make off-grid/CELL`, do not edit it.", crate::deck::GENERATOR)
+}
+
+pub use crate::judge::records::cell_digest;
+
+/// Reads a committed off-grid report against a library: every cell of the
+/// library with constraint tables must have a record made from its very
+/// cell group, no record may name a cell that the library lacks, every row
+/// must parse, no written table may miss, and every constraint table must
+/// have a row. Gives the rows of each cell.
+pub fn check_report(report: &str, library_text: &str, tables: &BTreeMap<String, Vec<ReferenceTable>>) -> std::result::Result<BTreeMap<String, usize>, String> {
+    let records = crate::judge::records::split(report, TITLE)?;
+    let groups = crate::liberty::write::cell_groups(library_text)?;
+    if let Some(cell) = records.keys().find(|cell| !groups.contains_key(*cell)) {
+        return Err(format!("the record of {} names a cell that the library lacks", cell));
+    }
+    let mut counts = BTreeMap::new();
+    for cell in groups.keys() {
+        let mine = tables.get(cell).ok_or_else(|| format!("the tables of {} were not read", cell))?;
+        let constraint = |table: &&ReferenceTable| table.kind == "rise_constraint" || table.kind == "fall_constraint";
+        let record = match records.get(cell) {
+            Some(record) => record,
+            None if !mine.iter().any(|table| constraint(&table)) => continue,
+            None => return Err(format!("{} has constraint tables and the report has no record of it", cell)),
+        };
+        let digest = cell_digest(library_text, cell)?;
+        let rows = check_record(record, &digest, mine).map_err(|message| format!("record of {}: {}", cell, message))?;
+        counts.insert(cell.clone(), rows);
+    }
+    Ok(counts)
+}
+
+fn check_record(report: &str, digest: &str, tables: &[ReferenceTable]) -> std::result::Result<usize, String> {
     let named = report
         .lines()
-        .find_map(|line| line.strip_prefix("Library ").and_then(|rest| rest.split_once("(sha256 ")).map(|(_, tail)| tail.trim_end_matches(").").to_string()))
-        .ok_or("the report names no library digest")?;
+        .find_map(|line| line.strip_prefix("Library ").and_then(|rest| rest.split_once("(cell sha256 ")).map(|(_, tail)| tail.trim_end_matches(").").to_string()))
+        .ok_or("the record names no cell digest")?;
     if named != digest {
-        return Err(format!("the report is of library {}, not of {}", named, digest));
+        return Err(format!("the record is of a cell group with sha256 {}, not of {}", named, digest));
     }
     let mut rows = Vec::new();
     let mut in_table = false;
@@ -327,7 +360,19 @@ pub fn check_report(report: &str, digest: &str, tables: &[ReferenceTable]) -> st
 mod tests {
     use super::*;
 
-    const REPORT: &str = "# title\n\nLibrary liberty/x.lib (sha256 abc).\n\n| arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |\n|---|---|---|---|---|---|---|---|---|\n| CLK-RESET_B-removal_rising | rise_constraint | 0.25 | 0.25 | 300.77 | 287.81 | -12.96 | 15.04 | pass |\n| CLK-D-setup_rising | rise_constraint | 1 | 0.25 | 68.39 | 59.29 | -9.10 | 3.42 | miss, left out |\n\nWorst: text.\n";
+    const RECORD: &str = "## c\n\nLibrary liberty/x.lib (cell sha256 DIGEST).\n\n| arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |\n|---|---|---|---|---|---|---|---|---|\n| CLK-RESET_B-removal_rising | rise_constraint | 0.25 | 0.25 | 300.77 | 287.81 | -12.96 | 15.04 | pass |\n| CLK-D-setup_rising | rise_constraint | 1 | 0.25 | 68.39 | 59.29 | -9.10 | 3.42 | miss, left out |\n\nWorst: text.\n";
+
+    const LIBRARY: &str = "library (\"x\") {\n  time_unit : \"1ns\";\n  cell (\"c\") {\n    area : 1;\n  }\n  cell (\"d\") {\n    area : 2;\n  }\n}\n";
+
+    // the report of one record, that of cell c, made from LIBRARY
+    fn report(record: &str) -> String {
+        let digest = cell_digest(LIBRARY, "c").unwrap();
+        crate::judge::records::join(TITLE, &note(), &BTreeMap::from([("c".to_string(), record.replace("DIGEST", &digest))]))
+    }
+
+    fn tables(list: Vec<ReferenceTable>) -> BTreeMap<String, Vec<ReferenceTable>> {
+        BTreeMap::from([("c".to_string(), list), ("d".to_string(), Vec::new())])
+    }
 
     fn removal() -> ReferenceTable {
         ReferenceTable {
@@ -347,19 +392,28 @@ mod tests {
 
     #[test]
     fn committed_report_must_match_its_library_and_pass() {
-        assert_eq!(check_report(REPORT, "abc", &[removal()]), Ok(2));
-        assert!(check_report(REPORT, "abd", &[removal()]).unwrap_err().contains("not of"));
-        let missed = REPORT.replace("15.04 | pass |", "15.04 | miss |");
-        assert!(check_report(&missed, "abc", &[removal()]).unwrap_err().contains("misses"));
-        let garbled = REPORT.replace("287.81", "2x7.81");
-        assert!(check_report(&garbled, "abc", &[removal()]).is_err());
-        let short = REPORT.replace(" | 15.04 | pass |", " | pass |");
-        assert!(check_report(&short, "abc", &[removal()]).is_err());
+        let check = |report: &str, library: &str, list: Vec<ReferenceTable>| check_report(report, library, &tables(list));
+        assert_eq!(check(&report(RECORD), LIBRARY, vec![removal()]), Ok(BTreeMap::from([("c".to_string(), 2)])));
+        // a change to the cell's group, not to another's or to the header
+        assert!(check(&report(RECORD), &LIBRARY.replace("area : 1;", "area : 3;"), vec![removal()]).unwrap_err().contains("not of"));
+        check(&report(RECORD), &LIBRARY.replace("area : 2;", "area : 3;"), vec![removal()]).unwrap();
+        check(&report(RECORD), &LIBRARY.replace("\"1ns\"", "\"1ps\""), vec![removal()]).unwrap();
+        let missed = RECORD.replace("15.04 | pass |", "15.04 | miss |");
+        assert!(check(&report(&missed), LIBRARY, vec![removal()]).unwrap_err().contains("misses"));
+        let garbled = RECORD.replace("287.81", "2x7.81");
+        assert!(check(&report(&garbled), LIBRARY, vec![removal()]).is_err());
+        let short = RECORD.replace(" | 15.04 | pass |", " | pass |");
+        assert!(check(&report(&short), LIBRARY, vec![removal()]).is_err());
         let mut other = removal();
         other.kind = "fall_constraint".into();
-        assert!(check_report(REPORT, "abc", &[removal(), other]).unwrap_err().contains("no off-grid row"));
-        assert!(check_report("Library x (sha256 abc).\n", "abc", &[]).is_err());
-        assert!(check_report("", "abc", &[]).is_err());
+        assert!(check(&report(RECORD), LIBRARY, vec![removal(), other]).unwrap_err().contains("no off-grid row"));
+        // a cell with constraint tables and no record, and a record of a cell the library lacks
+        let mut both = tables(vec![removal()]);
+        both.insert("d".into(), vec![removal()]);
+        assert!(check_report(&report(RECORD), LIBRARY, &both).unwrap_err().contains("d has constraint tables and the report has no record"));
+        assert!(check(&report(RECORD).replace("## c", "## e"), LIBRARY, vec![removal()]).unwrap_err().contains("lacks"));
+        assert!(check(&report("## c\n\nLibrary x (cell sha256 abc).\n"), LIBRARY, vec![]).is_err());
+        assert!(check("", LIBRARY, vec![]).is_err());
     }
 
     #[test]

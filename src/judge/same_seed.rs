@@ -117,6 +117,20 @@ pub struct SameSeed {
     /// related and constrained transitions in ns
     pub constraint_hand: PathBuf,
     pub constraint: (String, f64, f64),
+    /// an interpolated entry of the slice's constraint sigma, its timing
+    /// type, edge and transitions in ns, and the slice library that holds it
+    pub entry: (String, Edge, f64, f64),
+    pub slice_library: PathBuf,
+}
+
+/// The slice's sigma at an interpolated entry must lie within this share of
+/// a direct search there over the same seeds. Interpolating the sigmas of
+/// the four measured points instead read dfrtp_2's setup rise at
+/// (0.2823108 ns, 0.2823108 ns) 8.0% high in the plan's runs.
+pub const ENTRY_TOLERANCE: f64 = 0.05;
+
+pub fn entry_agrees(written: f64, direct: f64) -> bool {
+    direct > 0.0 && (written - direct).abs() <= ENTRY_TOLERANCE * direct
 }
 
 /// The constraint hand deck halves its 100 ps bracket eleven times.
@@ -238,7 +252,78 @@ pub fn same_seed(request: &SameSeed) -> Result<()> {
             message: format!("product sigma {:.4} ps is {:+.3}% off the hand deck's {:.4} ps", point.delay.sigma * 1e12, error * 100.0, hand.sigma * 1e12),
         });
     }
-    constraint_same_seed(&nominal, request)
+    constraint_same_seed(&nominal, request)?;
+    entry_same_seed(&nominal, request)
+}
+
+/// Searches one interpolated entry of the slice's constraint sigma
+/// directly, over the slice's own seeds and sample count, and compares the
+/// sigma that the slice library writes there.
+fn entry_same_seed(nominal: &Nominal, request: &SameSeed) -> Result<()> {
+    use crate::constraint::{self, Models, Point};
+    use crate::kit::Purpose;
+    use crate::liberty::read::read_cell_tables;
+    let (timing_type, edge, related_ns, constrained_ns) = &request.entry;
+    let cell = &nominal.cell;
+    let (arc_index, arc) = cell
+        .arcs
+        .iter()
+        .enumerate()
+        .find(|(_, arc)| arc.timing_type == *timing_type)
+        .ok_or_else(|| Error::Kit(format!("{} has no {} arc", cell.name, timing_type)))?;
+    let check = arc.checks.iter().position(|check| check.edge == *edge).ok_or_else(|| Error::Kit(format!("{} has no {} check", arc.label(), edge.name())))?;
+    let (related, constrained) = (related_ns * 1e-9, constrained_ns * 1e-9);
+
+    // the written entry, which must be one of the table's own
+    let kind = format!("ocv_sigma_{}_constraint", edge.name());
+    let fail = |message: String| Error::Description { path: request.slice_library.clone(), message };
+    let tables = read_cell_tables(&request.slice_library, &cell.name)?;
+    let table = tables
+        .iter()
+        .find(|table| table.pin == arc.pin && table.related_pin == arc.related_pin && table.timing_type == arc.timing_type && table.kind == kind)
+        .ok_or_else(|| fail(format!("no {} of {}", kind, arc.label())))?;
+    let on = |axis: &[f64], value: f64| axis.iter().position(|entry| (entry - value).abs() <= 1e-6 * value);
+    let (Some(i), Some(j)) = (on(&table.index_1, related), on(&table.index_2, constrained)) else {
+        return Err(fail(format!("({} ns, {} ns) is not an entry of {} of {}", related_ns, constrained_ns, kind, arc.label())));
+    };
+    let written = table.values[i][j];
+    let (last_1, last_2) = (table.index_1.len() - 1, table.index_2.len() - 1);
+    if i == 0 || j == 0 || i == last_1 || j == last_2 {
+        return Err(fail(format!("({} ns, {} ns) lies on the edge of {} of {}, where no entry is interpolated", related_ns, constrained_ns, kind, arc.label())));
+    }
+    let corners = crate::stats::bilinear(&[table.index_1[0], table.index_1[last_1]], &[table.index_2[0], table.index_2[last_2]], &[vec![table.values[0][0], table.values[0][last_2]], vec![table.values[last_1][0], table.values[last_1][last_2]]], related, constrained)
+        .map_err(fail)?;
+
+    // the direct search over the same seeds
+    let points = [Point { arc: arc_index, check, index_1: 0, index_2: 0, related, constrained }];
+    let setting = nominal.setting()?;
+    let study = nominal.constraint_study(&setting, &points, Family::Library, "same-seed-entry")?;
+    let seed = study.seeds[&arc_index];
+    let count = nominal.statistics.constraint.slice.samples;
+    let mismatch = nominal.mismatch_runner()?;
+    let name = format!("{}.{}.same-seed-entry-sigma", cell.name, nominal.corner.name);
+    let (tasks, _) = constraint::sampled_study(&study.checker, &mismatch, &points, &study.references, count, &Models { purpose: Purpose::Mismatch, seeds: &study.seeds }, &name)?;
+    let direct = constraint::reduce_samples(&points, &tasks, count)?[0].sigma;
+    let error = (written - direct) / direct;
+    println!(
+        "same-seed: {} {}_constraint at ({} ns, {} ns), {} samples from seed {}: slice sigma {:.4} ps, direct search {:.4} ps, difference {:+.2}% (bound {}%); the corners' sigmas interpolated would give {:.4} ps ({:+.2}%)",
+        timing_type,
+        edge.name(),
+        related_ns,
+        constrained_ns,
+        count,
+        seed,
+        written * 1e12,
+        direct * 1e12,
+        error * 100.0,
+        ENTRY_TOLERANCE * 100.0,
+        corners * 1e12,
+        (corners - direct) / direct * 100.0
+    );
+    if !entry_agrees(written, direct) {
+        return Err(fail(format!("{} sigma {:.4} ps at ({} ns, {} ns) is {:+.2}% off the direct search's {:.4} ps", kind, written * 1e12, related_ns, constrained_ns, error * 100.0, direct * 1e12)));
+    }
+    Ok(())
 }
 
 /// Runs the product's Monte Carlo search at one constraint point, with the
@@ -394,6 +479,13 @@ mod tests {
         // a coarser search allows its own resolution above
         assert!(constraint_sample_agrees(2.9e-12, 3e-12) && !constraint_sample_agrees(3.001e-12 + SOLVER_SHARE, 3e-12));
         assert!((CONSTRAINT_LOWER + 0.0488e-12 + SOLVER_SHARE).abs() < 0.0001e-12);
+    }
+
+    #[test]
+    fn an_interpolated_entry_may_lie_five_percent_either_way() {
+        assert!(entry_agrees(10.49e-12, 10.0e-12) && !entry_agrees(10.51e-12, 10.0e-12));
+        assert!(entry_agrees(9.51e-12, 10.0e-12) && !entry_agrees(9.49e-12, 10.0e-12));
+        assert!(!entry_agrees(1e-12, 0.0) && !entry_agrees(f64::NAN, 10.0e-12));
     }
 
     #[test]

@@ -1,11 +1,10 @@
-use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::cell::{Arc, Edge};
 use crate::deck::Deck;
 use crate::error::{Error, Result};
-use crate::kit::{hex, Purpose};
+use crate::kit::Purpose;
 use crate::liberty::read::read_cell_tables;
 use crate::montecarlo::{Family, SampleSet};
 use crate::judge::sigma_report::{self, Comparison};
@@ -23,9 +22,9 @@ pub struct SigmaCheck {
 /// sigma grid, with the check's seed family, against the library's
 /// interpolated sigma.
 pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
-    let bytes = std::fs::read(&request.library).map_err(|e| Error::io(&request.library, e))?;
-    let digest = hex(&Sha256::digest(&bytes));
+    let library_text = std::fs::read_to_string(&request.library).map_err(|e| Error::io(&request.library, e))?;
     let nominal = Nominal::run(&request.place)?;
+    let digest = sigma_report::cell_digest(&library_text, &nominal.cell.name).map_err(|message| Error::Description { path: request.library.clone(), message })?;
     let statistics = &nominal.statistics;
     let library_tables = read_cell_tables(&request.library, &nominal.cell.name)?;
     let points: Vec<(f64, f64)> = statistics.check_point.iter().map(|point| (point.transition_ns * 1e-9, point.load_pf * 1e-12)).collect();
@@ -109,6 +108,11 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
                 };
                 let library = stats::bilinear(&index_1, &index_2, &values, run.transition, run.load)
                     .map_err(|message| Error::Description { path: request.library.clone(), message: format!("{}: {}", kind, message) })?;
+                let (transitions, loads) = &nominal.grids[*index];
+                let rows = statistics.sigma_indices(transitions.len())?;
+                let columns = statistics.sigma_indices(loads.len())?;
+                let measured_transitions: Vec<f64> = rows.iter().map(|&i| transitions[i]).collect();
+                let measured_loads: Vec<f64> = columns.iter().map(|&j| loads[j]).collect();
                 comparisons.push(Comparison {
                     cell: nominal.cell.name.clone(),
                     pin: arc.pin.clone(),
@@ -121,15 +125,18 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
                     check: value,
                     samples: deck.units(),
                     constraint: false,
+                    distance: (nearest(&measured_transitions, run.transition)?, Some(nearest(&measured_loads, run.load)?)),
                 });
             }
         }
     }
     comparisons.extend(constraint_comparisons(&nominal, &request.library, &library_tables)?);
-    let text = sigma_report::write_report(&request.library, &digest, "check", &comparisons, &request.command_line);
+    let record = sigma_report::write_record(&request.library, &nominal.cell.name, &digest, "check", &comparisons, &request.command_line);
     if let Some(parent) = request.out.parent() {
         std::fs::create_dir_all(parent).map_err(|e| Error::io(parent, e))?;
     }
+    let existing = crate::judge::records::read_existing(&request.out)?;
+    let text = sigma_report::put_record(existing.as_deref(), &nominal.cell.name, &record).map_err(|message| Error::Description { path: request.out.clone(), message })?;
     std::fs::write(&request.out, &text).map_err(|e| Error::io(&request.out, e))?;
     for comparison in &comparisons {
         // a constraint point's second index is the constrained pin's transition
@@ -167,19 +174,18 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
         if !statistics.constraint.writes(crate::montecarlo::CheckSet::Library, &cell.name, &arc.label(), &arc.timing_type) {
             continue;
         }
-        if !statistics.constraint.library.timing_types.contains(&arc.timing_type) {
+        if !statistics.constraint.library.takes(&arc.timing_type) {
             continue;
         }
         for (check_index, check) in arc.checks.iter().enumerate() {
             let kind = format!("ocv_sigma_{}_constraint", check.edge.name());
-            let mut seen: Vec<(f64, f64)> = Vec::new();
-            for (number, [related_ns, constrained_ns]) in statistics.constraint.check_points.iter().enumerate() {
-                let related = related_ns * 1e-9;
-                let constrained = if arc.kind == ArcKind::Pulse { related } else { constrained_ns * 1e-9 };
-                if seen.contains(&(related, constrained)) {
-                    continue;
-                }
-                seen.push((related, constrained));
+            let at: Vec<(f64, f64)> = if arc.kind == ArcKind::Pulse {
+                let width = statistics.constraint.pulse_check_ns(&cell.name, &arc.label(), check.edge.name())? * 1e-9;
+                vec![(width, width)]
+            } else {
+                statistics.constraint.check_points.iter().map(|[related, constrained]| (related * 1e-9, constrained * 1e-9)).collect()
+            };
+            for (number, (related, constrained)) in at.into_iter().enumerate() {
                 points.push(Point { arc: arc_index, check: check_index, index_1: number, index_2: 0, related, constrained });
                 tables.push((arc, kind.clone()));
             }
@@ -208,6 +214,15 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
             return Err(Error::Description { path: nominal.place.statistics.clone(), message: format!("constraint check point ({} s, {} s) lies on the sigma grid of {}", point.related, point.constrained, arc.label()) });
         }
         let value = crate::judge::off_grid::interpolate(table, arc, point.related, point.constrained).map_err(|message| Error::Description { path: library.to_path_buf(), message })?;
+        let check = &arc.checks[point.check];
+        let pulse = arc.kind == ArcKind::Pulse;
+        let (related_ns, constrained_ns) = statistics
+            .constraint
+            .library
+            .transitions(&arc.timing_type, check.edge.name(), pulse)
+            .ok_or_else(|| Error::Kit(format!("the library takes no sigma of {} {}", arc.label(), check.edge.name())))?;
+        let seconds = |list: &[f64]| list.iter().map(|value| value * 1e-9).collect::<Vec<f64>>();
+        let distance = if pulse { (nearest(&seconds(related_ns), point.related)?, None) } else { (nearest(&seconds(related_ns), point.related)?, Some(nearest(&seconds(constrained_ns), point.constrained)?)) };
         comparisons.push(Comparison {
             cell: cell.name.clone(),
             pin: arc.pin.clone(),
@@ -220,8 +235,13 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
             check: moment.sigma,
             samples: count,
             constraint: true,
+            distance,
         });
     }
     Ok(comparisons)
 }
 
+/// Distance from a value to the nearest of a list.
+fn nearest(list: &[f64], value: f64) -> Result<f64> {
+    list.iter().map(|entry| (entry - value).abs()).min_by(f64::total_cmp).ok_or_else(|| Error::Kit(format!("no measured point to measure {} from", value)))
+}

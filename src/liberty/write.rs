@@ -544,6 +544,25 @@ pub fn merge(parts: &[(PathBuf, String)], command: &str) -> Result<String> {
     Ok(out)
 }
 
+/// Each cell group of a library text by name, as written but for the
+/// indent before it, so that a cell's fragment and every library merged
+/// from it give the same text.
+pub fn cell_groups(text: &str) -> std::result::Result<BTreeMap<String, String>, String> {
+    let open = text.find("library (").ok_or("no library group")?;
+    let line_end = text[open..].find('\n').map(|i| open + i + 1).ok_or("no library body")?;
+    let body_end = text.rfind('}').filter(|&end| end >= line_end).ok_or("library group is not closed")?;
+    let mut cells = BTreeMap::new();
+    for item in top_level_items(&text[line_end..body_end])? {
+        if item.split(|c: char| c == '(' || c.is_whitespace()).next() == Some("cell") {
+            let name = item.split('"').nth(1).filter(|name| !name.is_empty()).ok_or_else(|| format!("a cell group has no name: {}", item.lines().next().unwrap_or("")))?.to_string();
+            if cells.insert(name.clone(), item).is_some() {
+                return Err(format!("cell {} is written twice", name));
+            }
+        }
+    }
+    Ok(cells)
+}
+
 /// Splits a library body into its statements and groups, each as written.
 fn top_level_items(body: &str) -> std::result::Result<Vec<String>, String> {
     let mut items = Vec::new();

@@ -4,7 +4,7 @@ ogsigma characterises sky130 sequential cells from their transistors and writes 
 
 The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (Corners and global spread). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (Local sigma and LVF). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (Constraints and pulse widths). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table; recovery takes 0.75 ns and 0.87 ns besides, 11 by 11, and each pulse width ten points between 0.06 ns and 0.22 ns, 19 in all, where the rule that a pulse reaches the rail takes over from the cell.
 
-The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. The constraint sigma tables hold the same statistic of each sample's own searched constraint over 400 samples, at the kit's three transitions on each axis of setup, hold, recovery and removal, and at every point of each pulse width's axis. The committed libraries were built before the searches shared each row's settled transient and placed a sample by its own row (Constraints and pulse widths, Monte Carlo search), and only the CI slice has been rebuilt since. Everything else the specification asks for stands in `signoff/pending` with its reason.
+The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. Each sample's constraint of setup, hold, recovery and removal is searched over 400 samples at 5 by 5 measured points (0.01, 0.0531329, 0.1224745, 0.5 and 1.5 ns on each axis), with the same seeds at every point, and the constraint sigma table is written on the table's nominal axes: at each entry, the sample standard deviation of each sample's own constraint interpolated bilinearly from its measured neighbours. A pulse width's sigma is measured at every point of its axis. Everything else the specification asks for stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -24,13 +24,13 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `ogsigma spread --cell CELL --out FILE` | writes the global-spread report of the libraries in `liberty/`: each table point's shift at ff, ss, fs and sf from tt |
 | `ogsigma skew --folder DIR` | reads dfrtp_2's CLK to Q transitions at the largest load at tt and at the two corners of mixed device speeds, and fails unless the fast pMOS gives the shorter rise and the fast nMOS the shorter fall |
 | `make report` | writes `reports/global_spread.md` from the committed libraries |
-| `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless every sample lies within 0.1 ps of the hand deck's and the two sigmas agree within 1%; then the product's Monte Carlo search of RESET_B removal at 10 ps on both pins against `tests/cases/dfrtp_2_removal_sigma.sp` with the same 50 seeds, failing unless every sample lies no more than 0.5 ps above the hand deck's and 0.049 ps below it (Local sigma and LVF, Checks) |
-| `ogsigma sigma-check` (`make sigma-check`) | the independent check: every delay arc at two points and every constraint and pulse-width table at one point off the sigma grid, 1600 samples of another seed family, against the library's interpolated sigma; writes `reports/sigma_check.md`; not part of `make check` |
-| `ogsigma sigma-report --library FILE` | fails unless the committed sigma-check report is of that library and no arc it missed has sigma tables |
-| `ogsigma characterise ... --checks library` | adds the constraint and pulse-width searches of every arc (`--checks slice`: the timing types of `[constraint.slice]` in `statistics.toml`, and those of its `searched` list); `--check-samples library` adds their local sigma at tt at the kit's transitions of every table and at every point of a pulse width's axis (`pulse_ns`), 400 samples a point, and `slice` at the slice's points |
-| `ogsigma off-grid` (`make off-grid`) | searches every constraint and pulse-width table directly at points off its grid and fails when the written table misses one by more than 5% or 2 ps; `make off-grid` writes `reports/off_grid_tt.md` |
-| `make slice` | builds the CI slice into `build/slice/`: dfrtp_2 at the five corners, with every constraint and pulse-width table at tt, and the sigma of setup and hold of D and of removal of RESET_B at two points each over 50 samples |
-| `ogsigma off-grid-report --library FILE` | fails unless `reports/off_grid_tt.md` is of that library, has a row for each of its constraint tables, and no written table misses |
+| `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless every sample lies within 0.1 ps of the hand deck's and the two sigmas agree within 1%; then the product's Monte Carlo search of RESET_B removal at 10 ps on both pins against `tests/cases/dfrtp_2_removal_sigma.sp` with the same 50 seeds, failing unless every sample lies no more than 0.5 ps above the hand deck's and 0.049 ps below it; then setup rise searched directly at (0.2823108 ns, 0.2823108 ns) over the slice's 50 seeds, failing unless the slice library's sigma there, interpolated from each sample's constraint, agrees within 5% (Local sigma and LVF, Checks); run after `make slice` |
+| `ogsigma sigma-check` (`make sigma-check`) | the independent check: every delay arc at two points off the sigma grid, every constraint type at two points off its measured points and nominal axes (`check_points`), and each pulse width at one point inside its bend (`[[constraint.pulse_check]]`), 1600 samples of another seed family, against the library's interpolated sigma; puts the cell's own record, keyed by the sha256 of its cell group, into `reports/sigma_check.md`; not part of `make check` |
+| `ogsigma sigma-report --library FILE` | fails unless every cell of the library that carries sigma tables has a record in the sigma-check report made from its very cell group, no record names a cell the library lacks, and no arc that a record missed has sigma tables |
+| `ogsigma characterise ... --checks library` | adds the constraint and pulse-width searches of every arc (`--checks slice`: the timing types of `[constraint.slice]` in `statistics.toml`, its blocks, and those of its `searched` list); `--check-samples library` adds their local sigma at tt at the 5 by 5 measured points of every table and at every point of a pulse width's axis (`pulse_ns`), 400 samples a point, and `slice` at the slice's points |
+| `ogsigma off-grid` (`make off-grid`) | searches every constraint and pulse-width table directly at points off its grid and fails when the written table misses one by more than 5% or 2 ps; puts the cell's own record, keyed by the sha256 of its cell group, into `reports/off_grid_tt.md` |
+| `make slice` | builds the CI slice into `build/slice/`: dfrtp_2 at the five corners, with every constraint and pulse-width table at tt, the sigma of setup rise and hold rise of D as a 2 by 2 block at 0.1224745 ns and 0.5 ns written 3 by 3, and the sigma of removal of RESET_B at two points, 50 samples |
+| `ogsigma off-grid-report --library FILE` | fails unless every cell of the library with constraint tables has a record in `reports/off_grid_tt.md` made from its very cell group, each with a row for each of its constraint tables and no written table missing, and no record names a cell the library lacks |
 | `make slice-commit` | copies the slice to `liberty/slice/`, where signoff's `rebuilt` check compares it |
 | `make bench` | times dfrtp_2 CLK to Q at tt three ways, and the Monte Carlo constraint search of one setup row against the reference and the floor (below); not part of `make check` |
 | `ogsigma search-bench` (`make search-cost`) | searches 50 Monte Carlo samples of each given constraint point three ways with the library's seeds (the product's search, halving closed to 0.25 ps as the reference, and the floor of the reference's last bracket), the points of a row sharing each sample's settled transient in every way, and fails when the product runs more than twice the floor's transients or its sigma at a point lies 1% or more from the reference's; `make search-cost` writes `reports/search_cost_tt.md` of 16 points, and `--steps FILE` writes every search's steps |
