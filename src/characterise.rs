@@ -621,7 +621,8 @@ fn characterise_checks(
                 Edge::Rise => group.rise = Some(written.sigma.clone()),
                 Edge::Fall => group.fall = Some(written.sigma.clone()),
             }
-            let list = |axis: &[f64]| axis.iter().map(|&value| nanoseconds(value).to_string()).collect::<Vec<_>>().join(", ");
+            // seven decimals of a ns, as the written axes carry them
+            let list = |axis: &[f64]| axis.iter().map(|&value| ((value * 1e16).round() / 1e7).to_string()).collect::<Vec<_>>().join(", ");
             traces.entry(table.arc).or_default().push(format!(
                 "{}_constraint sigma measured at related {} ns and constrained {} ns; every other entry from each sample's constraint interpolated bilinearly from its own measured neighbours",
                 check.edge.name(),
