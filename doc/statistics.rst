@@ -204,6 +204,19 @@ tenths of a picosecond when the time steps about its ramps change. The hand
 deck checks the rule that a kept output holds; the arrival rule of setup and
 recovery, with its 10% pushout, is checked by no hand deck.
 
+A constraint sigma table is written on its nominal axes from each sample's
+interpolated constraint (Constraints and pulse widths, Tables), so most of
+its entries were never searched. The CI slice measures setup rise of D at
+0.1224745 ns and 0.5 ns on both axes and writes the entry at
+(0.2823108 ns, 0.2823108 ns) between them. ``make same-seed`` then searches
+that entry directly with the slice's 50 seeds and fails unless the slice
+library's sigma there lies within 5% of the direct search's. The run of
+2026-12-24 (``ogsigma same-seed`` at one worker on the slice of commit
+653c7cd) gave 21.8684 ps written against 22.1829 ps searched, -1.42%.
+Interpolating the four measured sigmas instead would give 23.4813 ps,
++5.85%, outside the bound, so a writer that interpolated sigmas would fail
+this step.
+
 ``make sigma-check`` runs every delay arc at each ``check_point`` of
 ``statistics.toml`` with the check family's seeds and 1600 samples, and
 compares each sigma table of the arc there with the library's bilinear

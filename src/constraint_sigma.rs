@@ -113,6 +113,7 @@ pub fn written_sigma(index_1: &[f64], index_2: &[f64], results: &[SampleGrid], m
 
 /// One table's sampled constraint at its measured points: the samples'
 /// results and bracket middles, and the nominal middles.
+#[derive(Debug)]
 pub struct Measured {
     pub arc: usize,
     pub check: usize,
@@ -285,6 +286,54 @@ mod tests {
 
         // a measured point that is not on the nominal axis fails
         assert!(written_sigma(&[1.0, 2.5, 4.0], &[10.0, 20.0, 40.0], &[results.clone()], &[middles.clone()], &[nominal.clone()]).is_err());
+    }
+
+    // a closed sample: its result, and a failing arrival 0.5 ps below it
+    fn closed(point: usize, sample: usize, result: f64) -> Task {
+        use crate::search::{Judged, Rule, Verdict};
+        let mut task = Task::new(point, Some(sample), Rule::Arrive, 0);
+        task.result = Some(result);
+        task.tried = vec![(result - 0.5e-12, Judged { verdict: Verdict::Fail, margin: None, pushout: None }), (result, Judged { verdict: Verdict::Pass, margin: None, pushout: None })];
+        task
+    }
+
+    #[test]
+    fn samples_are_laid_out_on_their_own_tables_and_a_pulse_width_is_left_out() {
+        let cell = crate::cell::Cell::load(std::path::Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap();
+        let setup = cell.arcs.iter().position(|arc| arc.timing_type == "setup_rising").unwrap();
+        let pulse = cell.arcs.iter().position(|arc| arc.kind == ArcKind::Pulse).unwrap();
+        let point = |arc: usize, related: f64, constrained: f64| Point { arc, check: 0, index_1: 0, index_2: 0, related, constrained };
+        // a 2 by 2 block listed out of order, and one pulse point
+        let points = vec![point(setup, 0.5e-9, 0.01e-9), point(setup, 0.01e-9, 0.01e-9), point(setup, 0.5e-9, 1.5e-9), point(setup, 0.01e-9, 1.5e-9), point(pulse, 0.1e-9, 0.1e-9)];
+        let value = |index: usize, sample: usize| (10 * index + sample) as f64 * 1e-12;
+        let mut tasks: Vec<Task> = (0..2).flat_map(|sample| (0..5).map(move |index| (index, sample))).map(|(index, sample)| closed(index, sample, value(index, sample))).collect();
+        let middles = [1e-12, 2e-12, 3e-12, 4e-12, 5e-12];
+        let tables = measured_tables(&cell.arcs, &points, &tasks, 2, &middles).unwrap();
+        assert_eq!(tables.len(), 1);
+        let table = &tables[0];
+        assert_eq!((table.arc, table.check), (setup, 0));
+        assert_eq!(table.results.index_1, [0.01e-9, 0.5e-9]);
+        assert_eq!(table.results.index_2, [0.01e-9, 1.5e-9]);
+        // sample 1 at (0.5 ns, 1.5 ns) is point 2's; its middle lies 0.25 ps below
+        assert_eq!(table.results.values[1][1][1], value(2, 1));
+        assert!((table.middles.values[1][1][1] - (value(2, 1) - 0.25e-12)).abs() < 1e-24);
+        assert_eq!(table.nominal.values, [vec![vec![2e-12, 4e-12], vec![1e-12, 3e-12]]]);
+
+        // a missing sample, a sample twice, an open search, a sample past the count
+        let short: Vec<Task> = (0..2).flat_map(|sample| (0..5).map(move |index| (index, sample))).filter(|&pair| pair != (0, 1)).map(|(index, sample)| closed(index, sample, 1e-12)).collect();
+        assert!(measured_tables(&cell.arcs, &points, &short, 2, &middles).unwrap_err().to_string().contains("lacks sample 1"));
+        let mut twice: Vec<Task> = (0..2).flat_map(|sample| (0..5).map(move |index| closed(index, sample, 1e-12))).collect();
+        twice.push(closed(0, 1, 1e-12));
+        assert!(measured_tables(&cell.arcs, &points, &twice, 2, &middles).is_err());
+        assert!(measured_tables(&cell.arcs, &points, &tasks, 1, &middles).is_err());
+        tasks[3].result = None;
+        assert!(measured_tables(&cell.arcs, &points, &tasks, 2, &middles).is_err());
+        // points that do not fill a grid, and middles that do not match the points
+        let mut ragged = points.clone();
+        ragged[0].constrained = 0.5e-9;
+        let tasks: Vec<Task> = (0..2).flat_map(|sample| (0..5).map(move |index| closed(index, sample, 1e-12))).collect();
+        assert!(measured_tables(&cell.arcs, &ragged, &tasks, 2, &middles).is_err());
+        assert!(measured_tables(&cell.arcs, &points, &tasks, 2, &middles[..4]).is_err());
     }
 
     #[test]
