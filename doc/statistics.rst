@@ -115,7 +115,11 @@ The sigma at each point is the sample standard deviation with n - 1 of the
 per-sample values. The mean shift, the sample mean less the nominal table
 value, is kept in the run record that the build writes beside
 each fragment, and ``make lib`` copies the tt record to
-``reports/local_sigma_tt.md``.
+``reports/local_sigma_tt.md``. A constraint sigma table is written on its
+nominal axes from each sample's constraint interpolated between its measured
+points, and its mean shift from each sample's interpolated deviation from the
+nominal (Constraints and pulse widths, Tables); ``make lib`` copies that run
+record to ``reports/constraints_tt.md``.
 
 Liberty
 -------

@@ -596,6 +596,8 @@ fn characterise_checks(
         let mut sigma_groups = constraint::groups(&checker, sigma_points, &sigmas, &[])?;
         let measured = constraint_sigma::measured_tables(&cell.arcs, sigma_points, &tasks, count, middles)?;
         let mut traces: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+        // seven decimals of a ns, as the written axes carry them
+        let list = |axis: &[f64]| axis.iter().map(|&value| ((value * 1e16).round() / 1e7).to_string()).collect::<Vec<_>>().join(", ");
         if !measured.is_empty() {
             writeln!(record).unwrap();
             writeln!(record, "### Written sigma").unwrap();
@@ -621,8 +623,6 @@ fn characterise_checks(
                 Edge::Rise => group.rise = Some(written.sigma.clone()),
                 Edge::Fall => group.fall = Some(written.sigma.clone()),
             }
-            // seven decimals of a ns, as the written axes carry them
-            let list = |axis: &[f64]| axis.iter().map(|&value| ((value * 1e16).round() / 1e7).to_string()).collect::<Vec<_>>().join(", ");
             traces.entry(table.arc).or_default().push(format!(
                 "{}_constraint sigma measured at related {} ns and constrained {} ns; every other entry from each sample's constraint interpolated bilinearly from its own measured neighbours",
                 check.edge.name(),
@@ -651,7 +651,10 @@ fn characterise_checks(
             let mut trace = vec![format!("local sigma from {} samples over {} round decks of {}.*; seeds and decks in the run record", count, cost.decks, sigma_name)];
             match traces.remove(&arc_index) {
                 Some(lines) => trace.extend(lines),
-                None if arc.kind == ArcKind::Pulse => trace.push("sigma measured at every point of its axis".into()),
+                None if arc.kind == ArcKind::Pulse => {
+                    let widths: Vec<f64> = sigma_points.iter().filter(|point| point.arc == arc_index && point.check == 0).map(|point| point.related).collect();
+                    trace.push(format!("sigma measured at {} ns, never interpolated", list(&widths)));
+                }
                 None => return Err(Error::Kit(format!("sigma of {} has no written table", arc.label()))),
             }
             let group = groups
