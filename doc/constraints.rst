@@ -459,16 +459,22 @@ directly at the points ``off_grid`` of ``statistics.toml`` (0.25 ns and
 1.25 ns on each axis in every pairing, and 0.8 ns on both) and compares each with the written table's
 bilinear interpolation there, linear for a pulse width. The bound is the
 specification's, 5% or 2 ps, whichever is larger. CI runs it on the slice's
-tt library and fails on any miss. ``make off-grid`` writes
-``reports/off_grid_tt.md`` from the committed tt library.
+tt library and fails on any miss. ``make off-grid`` puts each cell's
+record into ``reports/off_grid_tt.md``, keyed by the sha256 of the cell's
+group in the committed tt library, so that the cells' records stand side by
+side.
 
 An arc whose table misses is left out of the library (``[[constraint.left_out]]``
 in ``statistics.toml``) and stands in ``signoff/pending`` with its error. The
 check still searches a left-out arc on the grid and at the off-grid points,
 reports its error, and fails once every table of such an arc passes, so that
-the arc returns to the library. CI also fails unless the committed report is
-of the committed tt library and holds a passing row for each of its
-constraint tables (``ogsigma off-grid-report``).
+the arc returns to the library. CI also fails unless every cell of the
+committed tt library with constraint tables has a record made from its very
+cell group, with a passing row for each of its constraint tables, and no
+record names a cell that the library lacks (``ogsigma off-grid-report``). The
+run of ``make off-grid`` of 2026-12-24 on the rebuilt library passed all 39
+comparisons, its worst recovery at (0.25 ns, 0.25 ns), +2.54 ps against
+5.03 ps.
 
 On the kit's 3 by 3 grid, in a run of 2026-12-23 that still let pulses turn
 back below the rail and judged hold by the kept level, 12 of 30 comparisons
@@ -550,3 +556,18 @@ passed all 21 rows; the pulse widths at 0.25 ns gave CLK high and low
 0.000 ps in the library against 0.000 ps checked, and RESET_B low 0.164 ps
 against 0.109 ps, bound 1 ps. ``make off-grid`` from its cache passed all
 39 comparisons on the new library, the pulse widths within 0.20 ps.
+
+Constraint sigma then moved to 5 by 5 measured points, written on the nominal
+axes from each sample's interpolated constraint. The build of 2026-12-24
+(``ogsigma characterise`` with the arguments of ``make lib`` at 5 workers on
+commit 5be9fea's configuration, from a cache that held the delay decks but no
+search of the current search code, while ``ogsigma sigma-check`` ran beside it
+on 2 and then 3 other workers of the same 8 cores) took 9720.4 s of wall time.
+Its constraint sigma over 207 points (6 tables of 25 and 3 pulse widths of 19)
+at 400 samples took 371576 transients, 4.49 a sample with the shared settled
+ones, and 31664.5 s of ngspice core time, of which 582.0 s were model loads of
+137 sessions, in 33 rounds. The delay sigma took 20000 transients in 7987.0 s,
+and the nominal searches at each corner 4534 to 5353 transients in 733.3 s to
+846.4 s. ``make lib`` at 8 workers then rewrote the libraries from the cache
+in 14.9 s.
+

@@ -222,16 +222,47 @@ Interpolating the four measured sigmas instead would give 23.4813 ps,
 this step.
 
 ``make sigma-check`` runs every delay arc at each ``check_point`` of
-``statistics.toml`` with the check family's seeds and 1600 samples, and
-compares each sigma table of the arc there with the library's bilinear
-interpolation in the index values. A check point must lie off the sigma grid
-in both axes, and first runs a nominal transient of its own, whose result
-sizes its windows. A table passes when it lies within 15% of the check's sigma
-or 1 ps, whichever is larger. The report, ``reports/sigma_check.md``, holds the
-SHA-256 of the library it checked. CI fails when the digest differs from the
-committed library's, when the report is missing or does not parse, when an arc
-that it missed still has sigma tables, or when a sigma table of any cell has
-no row.
+``statistics.toml``, every constraint type at each of ``check_points`` and
+each pulse width at its own point of ``[[constraint.pulse_check]]``, with the
+check family's seeds and 1600 samples, and compares each sigma table there
+with the library's bilinear interpolation in the index values. A delay check
+point must lie off the sigma grid in both axes, and a constraint check point
+off the table's nominal axes. A check point first runs a nominal transient or
+search of its own, which sizes its windows or places its samples. A table
+passes when it lies within 15% of the check's sigma or 1 ps, whichever is
+larger. Each constraint type is checked at (0.03 ns, 0.03 ns), inside the
+first measured interval of both axes, and at (0.8 ns, 0.8 ns), between the
+measured 0.5 ns and 1.5 ns where the sigma is largest and inside recovery's
+bend along RESET_B. Each pulse width is checked between two of its measured
+points where its sigma falls to nothing: CLK high at 0.057 ns, CLK low at
+0.085 ns and RESET_B low at 0.21 ns. Every row gives its distance along each
+axis to the nearest measured point.
+
+The report, ``reports/sigma_check.md``, holds one record a cell, keyed by
+the sha256 of that cell's group in the library it checked, which merging
+copies unchanged from the cell's fragment; ``make sigma-check`` puts a cell's
+record in and keeps the others. CI fails when the report is missing or does
+not parse, when a cell of the library carries sigma tables and has no
+record, when a record's digest is not that of its cell's group, when a record
+names a cell that the library lacks, when an arc that a record missed still
+has sigma tables, or when a sigma table has no row. A cell's sigma groups
+therefore land only with its record.
+
+The constraint points were first run against the library of 2026-12-23,
+whose constraint sigma lay on the kit's three transitions with the sigmas
+interpolated between them (``ogsigma sigma-check`` at 2 and then 3 workers,
+2026-12-24). Three of its 15 constraint rows missed, all at
+(0.03 ns, 0.03 ns): setup rise 5.170 ps against 3.923 ps checked (+31.8%),
+setup fall 6.758 ps against 5.693 ps (+18.7%), and recovery 5.951 ps against
+4.598 ps (+29.4%). Against the rebuilt library (``make sigma-check`` at
+8 workers from the same runs' cache) every row passes: at
+(0.03 ns, 0.03 ns) setup rise 4.172 ps (+6.3%), setup fall 5.842 ps (+2.6%),
+hold rise 3.261 ps (+7.1%), hold fall 3.311 ps (-1.5%), recovery 4.824 ps
+(+4.9%) and removal 6.609 ps (-4.8%); at (0.8 ns, 0.8 ns) their errors run
+from -4.9% (setup fall) to +5.2% (recovery); and the pulse widths lie within
+the 1 ps floor (CLK high 3.004 ps against 2.882 ps, CLK low 1.220 ps against
+0.769 ps, RESET_B low 1.545 ps against 1.040 ps). The delay rows, run again
+in the same runs, repeat the figures of the check of 2026-12-22 below.
 
 The first build used a 4 by 4 sigma grid and one check point at the sixth
 index of both axes (0.650743 ns, 0.109652 pF). CLK to Q passed there, and

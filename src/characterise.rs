@@ -633,11 +633,11 @@ fn characterise_checks(
                 writeln!(record).unwrap();
                 writeln!(record, "{} {}_constraint, {}:", arc.label(), check.edge.name(), title).unwrap();
                 writeln!(record).unwrap();
-                writeln!(record, "| related / constrained | {} |", grid.index_2.iter().map(|&value| nanoseconds(value).to_string()).collect::<Vec<_>>().join(" | ")).unwrap();
+                writeln!(record, "| related / constrained | {} |", list(&grid.index_2).replace(", ", " | ")).unwrap();
                 writeln!(record, "|---|{}", "---|".repeat(grid.index_2.len())).unwrap();
                 for (related, row) in grid.index_1.iter().zip(&grid.values) {
                     let cells: Vec<String> = row.iter().map(|&value| if title.starts_with("sigma") { format!("{:.3}", value * 1e12) } else { format!("{:+.3}", value * 1e12) }).collect();
-                    writeln!(record, "| {} | {} |", nanoseconds(*related), cells.join(" | ")).unwrap();
+                    writeln!(record, "| {} | {} |", list(&[*related]), cells.join(" | ")).unwrap();
                 }
             }
         }

@@ -140,13 +140,14 @@ pub fn sigma_check(request: &SigmaCheck) -> Result<()> {
     std::fs::write(&request.out, &text).map_err(|e| Error::io(&request.out, e))?;
     for comparison in &comparisons {
         // a constraint point's second index is the constrained pin's transition
-        let second = if comparison.constraint { format!("{} ns", comparison.load * 1e9) } else { format!("{} pF", comparison.load * 1e12) };
+        let round = |value: f64| (value * 1e9).round() / 1e9;
+        let second = if comparison.constraint { format!("{} ns", round(comparison.load * 1e9)) } else { format!("{} pF", round(comparison.load * 1e12)) };
         println!(
             "sigma-check: {} from {} {} at {} ns, {}: library {:.3} ps, check {:.3} ps, {}",
             comparison.pin,
             comparison.related_pin,
             comparison.kind,
-            comparison.transition * 1e9,
+            round(comparison.transition * 1e9),
             second,
             comparison.library * 1e12,
             comparison.check * 1e12,
