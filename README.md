@@ -73,7 +73,7 @@ Its constraint row searches 50 Monte Carlo samples of dfrtp_2 setup rise at the 
 
 The product ran 1.64 times the floor's transients, 3.55, 4.65 and 3.27 a sample at the three points, and its sigmas (2.938 ps, 26.212 ps, 72.687 ps) lie within 0.03% of the reference's. The CLK to Q part of the same run gave 10.89 s, 218.38 s and 10.01 s, 1.09 and 20.06 times. `make search-cost` runs the same at 16 points: every rule at the quickest clock on the kit's three constrained transitions, removal at the slowest clock as well, and the CLK high pulse (`reports/search_cost_tt.md`; Constraints and pulse widths, Search cost). Its run of 2026-12-24 at `JOBS=5` took 4.85 transients a sample against 7.08 for the previous search on the same points and seeds, and 782.7 s of ngspice core time against 827.3 s, short of the repair's targets of 3.5 transients and 60% (`plan:search-cost:targets`).
 
-The library build of 2026-12-24 (`ogsigma characterise` with the arguments of `make lib` at 5 workers, beside `ogsigma sigma-check` on the other three cores) searched the constraint sigma at 5 by 5 measured points a table and every point of each pulse width, 207 points at 400 samples: 371576 transients, 4.49 a sample, in 31664.5 s of ngspice core time and 9720.4 s of wall time for the whole build. Against the previous library, whose sigmas were interpolated between the kit's three transitions, the sigma check missed setup rise, setup fall and recovery at 0.03 ns on both axes by +31.8%, +18.7% and +29.4%; against the rebuilt library all 27 rows pass, the constraint rows within -4.9% to +7.1% (Local sigma and LVF, Checks). The slice's sigma blocks took 2998 transients and 449.0 s of core time at one worker (the slice's wall time at one worker, its delay decks cached, was 939.4 s).
+The library build of 2026-12-24 (`ogsigma characterise` with the arguments of `make lib` at 5 workers, beside `ogsigma sigma-check` on the other three cores) searched the constraint sigma at 5 by 5 measured points a table and every point of each pulse width, 207 points at 400 samples: 371576 transients, 4.49 a sample, in 31664.5 s of ngspice core time and 9720.4 s of wall time for the whole build. Against the previous library, whose sigmas were interpolated between the kit's three transitions, the sigma check missed setup rise, setup fall and recovery at 0.03 ns on both axes by +31.8%, +18.7% and +29.4%; against the rebuilt library all 27 rows pass, the constraint rows within -4.9% to +7.1% (Local sigma and LVF, Checks). In the slice's build of 2026-12-24 (`ogsigma characterise` with the arguments of `make slice` at one worker, with the slice configuration of commit 653c7cd and its delay decks cached), the sigma blocks took 2998 transients and 449.0 s of core time, and the whole build 939.4 s of wall time.
 
 `make slice` from an empty cache on a fresh clone, with the cargo build done beforehand, took 792.2 s of wall time at `JOBS=2` on cores 0 and 1 and 254.1 s at `JOBS=8` on the idle machine (both at commit ea4affd, 2026-12-23, run one after the other; the libraries of the two runs are the same byte for byte), 0.321 of the 2-worker time. That slice held removal of RESET_B alone among the constraints. The slice now searches every constraint and pulse-width table at tt and takes setup, hold and removal sigma at two points: at commit 0d22efa with the fuller slice it took 1931.5 s at `JOBS=2` on cores 0 and 1 while other builds ran on the other six cores and, for some minutes, on its own two, so the figure runs high (its delay sigma cost 1561.9 s of core time against 1022.8 s on the idle machine). Its time at 8 workers was not measured again (`plan:workers:slice-ratio`). The step times of the CI run at `JOBS=2` are in the closing note of the issue that made them.
 
