@@ -1,6 +1,14 @@
 CORNERS := tt ff ss fs sf
-CELLS := sky130_fd_sc_hd__dfrtp_2
+CELLS := sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__sdfxtp_1
+# the CI slice: these cells at every corner, and those of SLICE_TT_CELLS
+# at tt alone, nominal, with the searches that statistics.toml's
+# [[constraint.slice.cell]] gives them
 SLICE_CELLS := sky130_fd_sc_hd__dfrtp_2
+SLICE_TT_CELLS := sky130_fd_sc_hd__sdfxtp_1
+# cells whose local sigma the library writes: a cell's sigma groups land
+# only with its sigma-check record (review P4); the others are written
+# nominal until then, their LVF on the pending list
+LIB_SIGMA_CELLS := sky130_fd_sc_hd__dfrtp_2
 JOBS ?=
 
 export RUSTUP_HOME ?= /root/.rustup
@@ -30,24 +38,29 @@ SIGMA_CORNER := tt
 # searches at every corner of the library; the slice searches its own arcs
 # at tt only, where it also takes their sigma, and its sample counts differ
 $(foreach corner,$(CORNERS),build/fragments/$(corner)/%.lib) &: $(OGSIGMA) FORCE
-	$(OGSIGMA) characterise --cell cells/$*.toml $(foreach corner,$(CORNERS),--corner $(corner)) --out 'build/fragments/{corner}/$*.lib' $(JOBS_FLAG) --sigma-corner $(SIGMA_CORNER) --samples library --checks library --check-samples library
+	$(OGSIGMA) characterise --cell cells/$*.toml $(foreach corner,$(CORNERS),--corner $(corner)) --out 'build/fragments/{corner}/$*.lib' $(JOBS_FLAG) --checks library $(if $(filter $*,$(LIB_SIGMA_CELLS)),--sigma-corner $(SIGMA_CORNER) --samples library --check-samples library)
 
 $(foreach corner,$(CORNERS),build/slice/fragments/$(corner)/%.lib) &: $(OGSIGMA) FORCE
 	$(OGSIGMA) characterise --cell cells/$*.toml $(foreach corner,$(CORNERS),--corner $(corner)) --out 'build/slice/fragments/{corner}/$*.lib' $(JOBS_FLAG) --sigma-corner $(SIGMA_CORNER) --samples slice --check-corner $(SIGMA_CORNER) --checks slice --check-samples slice
+
+$(foreach cell,$(SLICE_TT_CELLS),build/slice/fragments/$(SIGMA_CORNER)/$(cell).lib): build/slice/fragments/$(SIGMA_CORNER)/%.lib: $(OGSIGMA) FORCE
+	$(OGSIGMA) characterise --cell cells/$*.toml --corner $(SIGMA_CORNER) --out $@ $(JOBS_FLAG) --checks slice
 
 # one library per corner, merged from that corner's fragments
 define corner_rules
 liberty/$(call library,$(1)): $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).lib)
 	$$(OGSIGMA) merge --out $$@ $$^
-	$(if $(filter $(SIGMA_CORNER),$(1)),cat $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).sigma.md) > reports/local_sigma_$(1).md)
+	$(if $(filter $(SIGMA_CORNER),$(1)),cat $(foreach cell,$(LIB_SIGMA_CELLS),build/fragments/$(1)/$(cell).sigma.md) > reports/local_sigma_$(1).md)
 	$(if $(filter $(SIGMA_CORNER),$(1)),cat $(foreach cell,$(CELLS),build/fragments/$(1)/$(cell).checks.md) > reports/constraints_$(1).md)
 
-build/slice/$(call library,$(1)): $(foreach cell,$(SLICE_CELLS),build/slice/fragments/$(1)/$(cell).lib)
+build/slice/$(call library,$(1)): $(foreach cell,$(SLICE_CELLS) $(if $(filter $(SIGMA_CORNER),$(1)),$(SLICE_TT_CELLS)),build/slice/fragments/$(1)/$(cell).lib)
 	$$(OGSIGMA) merge --out $$@ $$^
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
+# the side states that gave each delay entry, at every corner
 lib: $(foreach corner,$(CORNERS),liberty/$(call library,$(corner)))
+	cat $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/fragments/$(corner)/$(cell).sides.md)) > reports/side_states.md
 
 slice: $(foreach corner,$(CORNERS),build/slice/$(call library,$(corner)))
 
@@ -75,10 +88,11 @@ same-seed: $(OGSIGMA)
 	$(OGSIGMA) same-seed --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner $(SIGMA_CORNER) $(JOBS_FLAG)
 
 # the independent sigma check of the committed library, 1600 samples a
-# point, a target a cell as off-grid is, each putting its own record into the
-# one report, so they run one at a time; not part of check
+# point, for each cell whose sigma the library writes, a target a cell as
+# off-grid is, each putting its own record into the one report, so they run
+# one at a time; not part of check
 .NOTPARALLEL: sigma-check
-sigma-check: $(foreach cell,$(CELLS),sigma-check/$(cell))
+sigma-check: $(foreach cell,$(LIB_SIGMA_CELLS),sigma-check/$(cell))
 sigma-check/%: $(OGSIGMA)
 	$(OGSIGMA) sigma-check --cell cells/$*.toml --corner $(SIGMA_CORNER) --library liberty/$(call library,$(SIGMA_CORNER)) --out reports/sigma_check.md $(JOBS_FLAG)
 

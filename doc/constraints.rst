@@ -129,6 +129,30 @@ Q's extreme over the whole window and not only its end (design review N4). A
 Q that peaks at 0.19 V fails and one that peaks at 0.17 V passes (the band is
 0.18 V at 1.8 V).
 
+A select pin must hold storing either level, so each edge of SCE of sdfxtp_1
+is searched in two pairings, with D and SCD at opposite levels: one in which
+the correct capture stores 1 and one in which it stores 0, each with Q
+starting at the other level (``pairing`` in the cell file). The table keeps the
+larger constraint at each point, and the run record
+(``reports/constraints_tt.md``) names the pairing that gave each entry. The
+other data pin of D and SCD, which the multiplexer does not pass, holds the
+level other than the correct capture, so that a wrong selection fails the
+step; SCE holds its level through a D or SCD search (``when`` of ``!SCE`` on D
+and ``SCE`` on SCD, from the kit's Verilog ``$setuphold`` conditions, and
+``(D&!SCD) | (!D&SCD)`` on SCE).
+
+sdfxtp_1's CLK pulse widths are searched in pairings too, and keep the
+larger: the high pulse storing 1 and storing 0, because the master is shut
+while CLK is high and the multiplexer's state does not reach it, and the low
+pulse through D and through SCD, storing each level, because the open master
+takes the new level through the multiplexer. The first build searched the low
+pulse storing 1 through D alone, and signoff's ``arcs`` check found the cell
+failing at 109.4 ps against the table's 104.2 ps (tt, 10 ps, from CLK high
+with SCE high and Q at 1). Storing 0 needs 143.14 ps at that point, and
+storing 1 through SCD 104.60 ps (``reports/constraints_tt.md``); the high pulse
+needs 99.63 ps storing 1 and 52.36 ps storing 0. dfrtp_2's pulses are still
+searched for one stored level (``plan:pulse:dfrtp_2-stored-0``).
+
 The RESET_B pulse comes with CLK high. From CLK low the search gave 155.9 ps at
 10 ps, and signoff found the cell failing at 163.7 ps from CLK high.
 
@@ -439,8 +463,11 @@ survey's seeds are the library's, so its figures are not an independent
 check, and between the added points the fall itself is checked by no run:
 the sigma check's one pulse point, 0.25 ns, lies past every bend.
 
-The CI slice searches every table at tt, 50 samples a sigma point
-(``[constraint.slice]``). It measures setup rise and hold rise of D as a
+The CI slice searches every table of dfrtp_2 at tt, 50 samples a sigma point
+(``[constraint.slice]``), and of sdfxtp_1, which the slice builds at tt
+alone, the nominal setup and hold of SCE, on the kit's own 3 by 3 axes and
+with no sigma (``[[constraint.slice.cell]]``), because the select-pin rule is
+the new code and the cell's full tables would not fit CI's 45 minutes. It measures setup rise and hold rise of D as a
 2 by 2 block at 0.1224745 ns and 0.5 ns on both axes (``[[constraint.slice.block]]``),
 written 3 by 3 with 0.2823108 ns interpolated, so that CI reaches an
 interpolated entry, and removal of RESET_B at 0.01 ns and 0.0531329 ns of the

@@ -863,9 +863,10 @@ that form. Both reviewers had the specification and the plan.
      - Each pairing is interpolated for each sample, and the larger is taken
        at the written entry.
      - ``the_larger_pairing_is_taken_sample_by_sample_after_interpolation``
-       (``src/constraint_sigma.rs``, both orders). *Not built* for a cell:
-       SCE and DE wait for ``plan:cell:sky130_fd_sc_hd__sdfxtp_1`` and
-       ``plan:cell:sky130_fd_sc_hd__edfxtp_1``.
+       (``src/constraint_sigma.rs``, both orders). The build of sdfxtp_1
+       hands SCE's two pairings to it (``characterise``); its library sigma
+       is not written yet (``plan:lvf:sky130_fd_sc_hd__sdfxtp_1``), and DE
+       waits for ``plan:cell:sky130_fd_sc_hd__edfxtp_1``.
    * - Q3
      - 56 of 81 entries are interpolated, yet the slice measured setup and
        hold at separate points and the hand deck checks a measured point,
@@ -898,3 +899,59 @@ that form. Both reviewers had the specification and the plan.
        listed.
      - ``plan:lvf:opensta-constraint-sigma``.
 
+Departures in the sdfxtp_1 build
+--------------------------------
+
+No reviewer was sent for these; they follow the plan's rules for a new cell
+and are written down here so that a later review can read them. Each has
+unit cases in the file named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - departure
+     - why
+     - cases
+   * - A calibration deck whose output does not settle in its windows runs
+       again with them doubled, at most twice (Measurement, Windows).
+     - sdfxtp_1's _1 output stage did not settle within 5.07 ns at 0.163 pF
+       at ss and sf, and the build failed there. A deck that settles at once
+       is the same text as before, so dfrtp_2's cache holds.
+     - ``only_a_failed_settling_measurement_is_unsettled``
+       (``src/measure.rs``), ``a_widened_calibration_deck_doubles_each_window``
+       (``tests/decks.rs``).
+   * - A table searched in several pairings names each (``pairing`` in the
+       cell file), and the table, the off-grid comparison and the sigma check
+       keep the larger at each point or for each sample.
+     - The plan's select-pin rule; the run record names the pairing that
+       gave each entry.
+     - ``pairings_are_named_and_distinct`` (``src/cell.rs``),
+       ``a_select_pin_table_keeps_the_larger_pairing_at_each_point_in_either_order``
+       (``src/constraint.rs``),
+       ``a_select_pin_keeps_its_larger_pairing_in_either_order``
+       (``src/judge/off_grid.rs``),
+       ``the_check_takes_each_sample_s_larger_pairing_in_either_order``
+       (``src/judge/sigma_check.rs``).
+   * - The sigma check holds one pin of a timing type that lies on several,
+       named in ``[[constraint.check_pin]]``; a type on several pins with no
+       entry is an error.
+     - The plan puts the check on the pin whose rule is newest (SCE).
+     - ``a_type_on_several_pins_needs_its_checked_pin``
+       (``src/judge/sigma_check.rs``).
+   * - The CI slice takes sdfxtp_1 at tt alone, its delay arc with no sigma
+       and SCE's nominal setup and hold on the kit's 3 by 3 axes
+       (``[[constraint.slice.cell]]``); the slice's libraries at ff, ss, fs
+       and sf leave the cell out, listed in ``signoff/pending``. dfrtp_2's
+       delay sigma in the slice keeps the corners of the nominal grid
+       (``slice_sigma_grid``).
+     - CI's 45 minutes at 2 workers: the cell at the five corners took
+       651.9 s of the slice's wall time at ``JOBS=2``, after dfrtp_2's
+       1081.7 s (a run of ``make slice`` on cores 0 and 1 from an empty
+       cache, 2026-12-24), and the corners' delay decks, 2 s a
+       transient over eight side states, ran again in the signoff fault that
+       swaps fs and sf. The committed libraries hold sdfxtp_1 at every
+       corner, and CI's signoff of them judges it there. ``make same-seed``
+       runs its own deck at the slice's first point, so no CI figure reads
+       the dropped sigma points.
+     - ``the_slice_keeps_its_own_sigma_grid_and_narrows_its_cells``
+       (``src/montecarlo.rs``).

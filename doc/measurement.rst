@@ -28,6 +28,22 @@ measures Q rising on the clock, then lowers CLK and D and measures Q falling on
 the next clock. Its RESET_B to Q transient clocks in a 1 before each of the
 four side states of CLK and D, and measures Q falling on RESET_B in each.
 
+sdfxtp_1 has no reset, so each of its transients first clocks in the level
+that it needs. Its CLK to Q arc has no ``when``, so it runs every state of D,
+SCD and SCE that stores the new level: four for Q rising and four for Q
+falling, each after a clock that stores the other level, eight measured
+edges and sixteen preparation edges in one transient. The tables keep the
+largest delay and the largest transition over the four states of each edge,
+and ``reports/side_states.md`` names the state that gave each entry at every
+corner. The states differ little: at tt and 10 ps the four rising states
+read 167.89 ps to 167.99 ps and the four falling ones 149.25 ps to 149.96 ps
+(nominal delay deck of 2026-12-24). A Monte Carlo sample runs all eight
+too, and keeps its own largest delay and transition, as for RESET_B to Q
+(Local sigma and LVF, Side states). Such a transient took 1.8 s to 2.0 s of
+core time after the model load at tt, ss and sf (nominal delay decks of
+2026-12-24), against 0.217 s for dfrtp_2's CLK to Q (Run figures in the
+README).
+
 Windows
 -------
 
@@ -58,6 +74,16 @@ figure is linear in the load, and beyond them it follows the nearest segment.
        the slowest arc to that output edge where none starts at that pin
    * - any other preparation step
      - 1.2 times the quickest settled-band time at the lightest load
+
+An output that does not enter the settled band before its calibration
+window ends (the edge deck's ``settle`` or ``finish`` measurement finds no
+crossing) runs the arc's edge deck again with every window doubled, at most
+twice; any other failure, or a third, is an error. sdfxtp_1, whose Q is
+driven by a _1 output stage, did not settle in 5.07 ns at 0.163 pF at ss and
+sf, and settled with the windows doubled (library build of 2026-12-24). The
+time step and the measured figures are the same in a widened deck; only its
+windows and so its edge times change, and a deck that settles at once is
+the same text as before the rule.
 
 An edge deck figure that is missing, not positive, or does not grow with the
 load is an error that names the edge deck. The figures and the edge decks'

@@ -80,6 +80,14 @@ whose own sigma is 2.04 ps, and the order of the two states' delays turns
 round under mismatch (doc Design review, W5). The windows of every state come
 from the table's nominal delay and transition at the point.
 
+sdfxtp_1's CLK to Q runs the four states of D, SCD and SCE that store each
+new level, eight in a transient, and every sample runs all eight by the same
+rule. Its nominal states lie within 0.1 ps of each other on the rise and
+0.7 ps on the fall at tt and 10 ps (Measurement, Decks), so the rule costs
+about four times the transients of one state a sample and buys no sigma
+that a sign-off engineer would miss; it is kept so that one rule serves
+every arc.
+
 Seeds and sample counts
 -----------------------
 
@@ -119,7 +127,14 @@ each fragment, and ``make lib`` copies the tt record to
 nominal axes from each sample's constraint interpolated between its measured
 points, and its mean shift from each sample's interpolated deviation from the
 nominal (Constraints and pulse widths, Tables); ``make lib`` copies that run
-record to ``reports/constraints_tt.md``.
+record to ``reports/constraints_tt.md``. A select pin's table is searched in
+two pairings, one storing each level (SCE of sdfxtp_1): each pairing's samples
+are interpolated on their own and the larger is kept for each sample at every
+written entry, and the mean shift takes the larger pairing alike, for the
+samples' middles and for the nominal middles (review Q2). The sigma check
+takes the larger pairing for each sample at its points too, on the select pin
+alone where a timing type lies on several pins (``[[constraint.check_pin]]``
+in ``statistics.toml``).
 
 Liberty
 -------

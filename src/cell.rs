@@ -25,6 +25,9 @@ pub struct Pin {
     #[serde(default)]
     pub clock: bool,
     pub function: Option<String>,
+    /// Liberty's role of an input in the `ff` group's next state: data,
+    /// scan_in, scan_enable
+    pub nextstate_type: Option<String>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
@@ -124,6 +127,19 @@ pub struct CheckStimulus {
     pub before: BTreeMap<String, u8>,
     pub after: BTreeMap<String, u8>,
     pub measure: Option<Edge>,
+    /// One of several searches of the same table, for a select pin that must
+    /// hold storing either level; the table keeps the larger constraint.
+    pub pairing: Option<String>,
+}
+
+impl CheckStimulus {
+    /// The table's edge, and the pairing where the table has several.
+    pub fn name(&self) -> String {
+        match &self.pairing {
+            Some(pairing) => format!("{} ({})", self.edge.name(), pairing),
+            None => self.edge.name().to_string(),
+        }
+    }
 }
 
 impl Arc {
@@ -171,6 +187,38 @@ impl Cell {
         };
         let known = |name: &str| self.pin(name).is_some();
 
+        // every name in the storage group and the pin functions is a pin or a state
+        if let Some(ff) = &self.ff {
+            let states: Vec<&str> = ff.state.iter().map(String::as_str).collect();
+            let mut expressions = vec![("clocked_on", &ff.clocked_on), ("next_state", &ff.next_state)];
+            expressions.extend(ff.clear.iter().map(|text| ("clear", text)));
+            expressions.extend(ff.preset.iter().map(|text| ("preset", text)));
+            for (attribute, text) in expressions {
+                let names = expression_names(text).ok_or_else(|| fail(format!("ff {} {:?} does not parse", attribute, text)))?;
+                for name in names {
+                    let input = self.pin(&name).map(|pin| pin.direction) == Some(Direction::Input);
+                    let state = attribute == "next_state" && states.contains(&name.as_str());
+                    if !input && !state {
+                        return Err(fail(format!("ff {} {:?} names {}, which is no input of the cell", attribute, text, name)));
+                    }
+                }
+            }
+        }
+        for pin in &self.pins {
+            if let Some(function) = &pin.function {
+                let names = expression_names(function).ok_or_else(|| fail(format!("pin {} function {:?} does not parse", pin.name, function)))?;
+                let states: Vec<&String> = self.ff.iter().flat_map(|ff| ff.state.iter()).collect();
+                if let Some(name) = names.iter().find(|name| self.pin(name).is_none() && !states.contains(name)) {
+                    return Err(fail(format!("pin {} function {:?} names {}, which is no pin or state", pin.name, function, name)));
+                }
+            }
+            if let Some(role) = &pin.nextstate_type {
+                if pin.direction != Direction::Input || !["data", "preset", "clear", "load", "scan_in", "scan_enable"].contains(&role.as_str()) {
+                    return Err(fail(format!("pin {}: nextstate_type {:?} is not Liberty's for an input", pin.name, role)));
+                }
+            }
+        }
+
         for arc in &self.arcs {
             for name in [&arc.pin, &arc.related_pin] {
                 if !known(name) {
@@ -186,12 +234,14 @@ impl Cell {
             if arc.kind != ArcKind::Delay && (arc.checks.is_empty() || !arc.stimuli.is_empty()) {
                 return Err(fail(format!("arc {} needs checks and no delay edge", arc.label())));
             }
-            let mut tables = std::collections::BTreeSet::new();
+            let mut tables: BTreeMap<Edge, Vec<Option<&str>>> = BTreeMap::new();
             for check in &arc.checks {
-                let label = format!("arc {} {} check", arc.label(), check.edge.name());
-                if !tables.insert(check.edge) {
+                let label = format!("arc {} {} check", arc.label(), check.name());
+                let pairings = tables.entry(check.edge).or_default();
+                if pairings.contains(&check.pairing.as_deref()) {
                     return Err(fail(format!("{} is described twice", label)));
                 }
+                pairings.push(check.pairing.as_deref());
                 if (arc.kind == ArcKind::Pulse) != check.measure.is_some() {
                     return Err(fail(format!("{}: a pulse width, and only a pulse width, names its measured edge", label)));
                 }
@@ -220,6 +270,12 @@ impl Cell {
                 }
                 for text in &check.prepare {
                     parse_step(text).ok_or_else(|| fail(format!("{}: bad prepare step {:?}", label, text)))?;
+                }
+            }
+            // a table searched more than once names every search's pairing
+            for (edge, pairings) in &tables {
+                if pairings.len() > 1 && pairings.iter().any(Option::is_none) {
+                    return Err(fail(format!("arc {} {} check: a table searched {} times names a pairing for each", arc.label(), edge.name(), pairings.len())));
                 }
             }
             for stimulus in &arc.stimuli {
@@ -262,6 +318,48 @@ impl Cell {
         }
         Ok(())
     }
+}
+
+/// The names in a Liberty boolean expression of names, `!`, `&`, `|`, `^`,
+/// `'` and parentheses, in order of first use; none where it does not parse.
+pub fn expression_names(text: &str) -> Option<Vec<String>> {
+    let mut names: Vec<String> = Vec::new();
+    let mut depth = 0i32;
+    // whether an operand is expected next
+    let mut operand = true;
+    let mut chars = text.chars().peekable();
+    while let Some(c) = chars.next() {
+        match c {
+            ' ' | '\t' => {}
+            '!' if operand => {}
+            '(' if operand => depth += 1,
+            ')' if !operand => {
+                depth -= 1;
+                if depth < 0 {
+                    return None;
+                }
+            }
+            '\'' if !operand => {}
+            '&' | '|' | '^' | '*' | '+' if !operand => operand = true,
+            c if operand && (c.is_ascii_alphabetic() || c == '_') => {
+                let mut name = c.to_string();
+                while let Some(&next) = chars.peek() {
+                    if next.is_ascii_alphanumeric() || next == '_' {
+                        name.push(next);
+                        chars.next();
+                    } else {
+                        break;
+                    }
+                }
+                if !names.contains(&name) {
+                    names.push(name);
+                }
+                operand = false;
+            }
+            _ => return None,
+        }
+    }
+    (depth == 0 && !operand).then_some(names)
 }
 
 /// One preparation step: inputs driven one after another, each ramp starting
@@ -328,6 +426,74 @@ mod tests {
         let clear = cell.arcs.iter().find(|arc| arc.timing_type == "clear").unwrap();
         assert_eq!(clear.stimuli[0].side.len(), 4);
         assert_eq!(clear.stimuli[0].before["Q"], 1);
+    }
+
+    #[test]
+    fn sdfxtp_1_description_loads() {
+        let cell = Cell::load(Path::new("cells/sky130_fd_sc_hd__sdfxtp_1.toml")).unwrap();
+        assert_eq!(cell.delay_arcs().count(), 1);
+        let clock = cell.delay_arcs().next().unwrap();
+        assert_eq!(clock.stimuli.iter().map(|stimulus| stimulus.side.len()).collect::<Vec<_>>(), [4, 4]);
+        // SCE's two tables of each type are searched in two pairings
+        let select: Vec<&Arc> = cell.arcs.iter().filter(|arc| arc.pin == "SCE").collect();
+        assert_eq!(select.len(), 2);
+        for arc in select {
+            assert_eq!(arc.checks.len(), 4);
+            assert!(arc.checks.iter().all(|check| check.pairing.is_some()));
+        }
+        assert_eq!(cell.pin("SCE").unwrap().nextstate_type.as_deref(), Some("scan_enable"));
+    }
+
+    #[test]
+    fn a_cell_with_no_scan_pins_reads_as_before() {
+        let cell = Cell::load(Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap();
+        assert!(cell.pins.iter().all(|pin| pin.nextstate_type.is_none()));
+        assert!(cell.check_arcs().flat_map(|arc| &arc.checks).all(|check| check.pairing.is_none()));
+        assert_eq!(cell.check_arcs().flat_map(|arc| &arc.checks).map(|check| check.name()).filter(|name| name == "rise").count(), 5);
+    }
+
+    /// The sdfxtp_1 description with one text replaced, loaded from a copy.
+    fn edited(from: &str, to: &str) -> Result<Cell> {
+        let text = std::fs::read_to_string("cells/sky130_fd_sc_hd__sdfxtp_1.toml").unwrap();
+        assert!(text.contains(from), "{:?} is not in the description", from);
+        let folder = std::env::temp_dir().join(format!("ogsigma-cell-{}-{}", std::process::id(), from.len() + to.len()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(format!("edited-{}.toml", from.bytes().map(u32::from).sum::<u32>()));
+        std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
+        Cell::load(&path)
+    }
+
+    #[test]
+    fn a_next_state_naming_a_missing_pin_is_an_error() {
+        let error = edited("next_state = \"(D&!SCE) | (SCD&SCE)\"", "next_state = \"(D&!SE) | (SCD&SE)\"").unwrap_err().to_string();
+        assert!(error.contains("names SE, which is no input"), "{}", error);
+        let error = edited("next_state = \"(D&!SCE) | (SCD&SCE)\"", "next_state = \"(D&!SCE) | (SCD&\"").unwrap_err().to_string();
+        assert!(error.contains("does not parse"), "{}", error);
+        let error = edited("function = \"IQ\"", "function = \"IQX\"").unwrap_err().to_string();
+        assert!(error.contains("names IQX"), "{}", error);
+    }
+
+    #[test]
+    fn pairings_are_named_and_distinct() {
+        // a second search of one table without a pairing
+        let error = edited("pairing = \"stores 0\"\n", "").unwrap_err().to_string();
+        assert!(error.contains("names a pairing for each"), "{}", error);
+        // the same pairing twice
+        let error = edited("pairing = \"stores 0\"", "pairing = \"stores 1\"").unwrap_err().to_string();
+        assert!(error.contains("described twice"), "{}", error);
+        // a pulse width's pairing named twice
+        let error = edited("pairing = \"SCD stores 0\"", "pairing = \"D stores 0\"").unwrap_err().to_string();
+        assert!(error.contains("described twice"), "{}", error);
+    }
+
+    #[test]
+    fn expression_names_read_or_fail() {
+        assert_eq!(expression_names("(D&!SCE) | (SCD&SCE)").unwrap(), ["D", "SCE", "SCD"]);
+        assert_eq!(expression_names("!RESET_B").unwrap(), ["RESET_B"]);
+        assert_eq!(expression_names("IQ'").unwrap(), ["IQ"]);
+        for bad in ["", "D&", "(D", "D)", "D SCE", "&D", "D&&SCE", "1"] {
+            assert_eq!(expression_names(bad), None, "{:?}", bad);
+        }
     }
 
     #[test]

@@ -118,18 +118,41 @@ fn session_line(spent: &Spent) -> String {
     format!("sessions {}, transients {}, ngspice core {:.1} s of which model loads {:.1} s{}", spent.sessions, spent.transients, spent.core_seconds, spent.load_seconds, each)
 }
 
-/// Measured output edges of a cell, one edge deck per delay arc.
+/// How many times an arc's calibration windows are doubled, at most, when
+/// an output edge does not settle in them.
+pub const CALIBRATION_WIDENINGS: u32 = 2;
+
+/// Measured output edges of a cell, one edge deck per delay arc. An arc
+/// whose output does not settle within its calibration windows runs again
+/// with them doubled, up to `CALIBRATION_WIDENINGS` times; a deck that
+/// fails otherwise fails the cell.
 pub fn measure_edges(setting: &Setting, runner: &Runner, arcs: &[&Arc], grids: &[(Vec<f64>, Vec<f64>)]) -> Result<(Windows, Vec<Deck>, Vec<Output>)> {
-    let mut decks = Vec::new();
-    for (arc, (transitions, loads)) in arcs.iter().zip(grids) {
-        decks.push(setting.edge_deck(arc, transitions, loads)?);
-    }
-    let outputs = runner.run_all(&decks)?;
     let mut windows = Windows::default();
-    for ((arc, deck), output) in arcs.iter().zip(&decks).zip(&outputs) {
-        let printed = measure::parse(&output.deck_path, &output.stdout)?;
-        windows.lines.extend(measure::edge_lines(&output.deck_path, deck, arc, &printed, setting.corner.vdd)?);
+    let mut kept: Vec<Option<(Deck, Output)>> = vec![None; arcs.len()];
+    let mut scale = 1.0;
+    for widening in 0..=CALIBRATION_WIDENINGS {
+        let waiting: Vec<usize> = (0..arcs.len()).filter(|&index| kept[index].is_none()).collect();
+        if waiting.is_empty() {
+            break;
+        }
+        let decks = waiting.iter().map(|&index| setting.edge_deck(arcs[index], &grids[index].0, &grids[index].1, scale)).collect::<Result<Vec<_>>>()?;
+        let outputs = runner.run_all(&decks)?;
+        for ((&index, deck), output) in waiting.iter().zip(decks).zip(outputs) {
+            let lines = measure::parse(&output.deck_path, &output.stdout).and_then(|printed| measure::edge_lines(&output.deck_path, &deck, arcs[index], &printed, setting.corner.vdd));
+            match lines {
+                Ok(lines) => {
+                    windows.lines.extend(lines);
+                    kept[index] = Some((deck, output));
+                }
+                Err(error) if widening < CALIBRATION_WIDENINGS && measure::unsettled(&output.stdout) => {
+                    eprintln!("ogsigma: {} did not settle in its calibration windows at {} times, so they are doubled: {}", deck.name, scale, error);
+                }
+                Err(error) => return Err(error),
+            }
+        }
+        scale *= 2.0;
     }
+    let (decks, outputs) = kept.into_iter().map(|pair| pair.expect("every arc's edge deck is kept or has failed")).unzip();
     Ok((windows, decks, outputs))
 }
 
@@ -290,8 +313,9 @@ fn fragment(request: &Request, pool: &Shared<Pool>) -> Result<()> {
             });
         }
 
+        let sides = side_record(&cell, corner, &arcs, &grids, &nominal_tables, &decks)?;
         let Some(set) = request.samples else {
-            return Ok((decks, outputs, capacitance_runs, timing, None));
+            return Ok((decks, outputs, capacitance_runs, timing, sides, None));
         };
         let statistics = Statistics::load(&request.statistics)?;
         let mismatch = Runner::shared(&request.build, pool, kit.model_digest(&section(corner, Purpose::Mismatch))?)?;
@@ -306,7 +330,7 @@ fn fragment(request: &Request, pool: &Shared<Pool>) -> Result<()> {
         for output in &sigma_outputs {
             cost.add(output);
         }
-        Ok((decks, outputs, capacitance_runs, timing, Some((kept, record, cost))))
+        Ok((decks, outputs, capacitance_runs, timing, sides, Some((kept, record, cost))))
     };
     let (delays, checks) = std::thread::scope(|scope| {
         let checks = scope.spawn(|| {
@@ -322,7 +346,7 @@ fn fragment(request: &Request, pool: &Shared<Pool>) -> Result<()> {
         }
         (delays, checks.join().expect("the constraint study's thread panicked"))
     });
-    let ((decks, outputs, capacitance_runs, mut timing, sigma), checks) = match (delays, checks) {
+    let ((decks, outputs, capacitance_runs, mut timing, sides, sigma), checks) = match (delays, checks) {
         (Ok(delays), Ok(checks)) => (delays, checks),
         (delays, checks) => {
             let results = [delays.map(|_| ()).map_err(|error| ("delays".to_string(), error)), checks.map(|_| ()).map_err(|error| ("checks".to_string(), error))];
@@ -331,6 +355,7 @@ fn fragment(request: &Request, pool: &Shared<Pool>) -> Result<()> {
     };
     let vdd = corner.vdd;
 
+    write_beside(&request.out, "sides.md", &sides)?;
     let mut sigma_cost = None;
     if let Some((groups, record, cost)) = sigma {
         for (group, sigma) in timing.iter_mut().zip(groups) {
@@ -409,8 +434,50 @@ fn write_beside(out: &Path, extension: &str, text: &str) -> Result<()> {
 }
 
 /// The nominal delay and capacitance decks with their outputs, the
-/// capacitance runs, the timing groups, and the delay sigma.
-type Delays = (Vec<Deck>, Vec<Output>, Vec<CapacitanceRun>, Vec<TimingGroup>, Option<DelaySigma>);
+/// capacitance runs, the timing groups, the side-state record, and the delay
+/// sigma.
+type Delays = (Vec<Deck>, Vec<Output>, Vec<CapacitanceRun>, Vec<TimingGroup>, String, Option<DelaySigma>);
+
+/// The record of which side state gave each entry of every delay arc that
+/// runs several: each state by its number, then for each edge a grid of the
+/// states that gave the delay and the transition.
+fn side_record(cell: &Cell, corner: &corner::Corner, arcs: &[&Arc], grids: &[(Vec<f64>, Vec<f64>)], tables: &[DelayTables], decks: &[Deck]) -> Result<String> {
+    use std::fmt::Write as _;
+    let mut record = String::new();
+    writeln!(record, "# Side states of {} at {}", cell.name, corner.name).unwrap();
+    writeln!(record).unwrap();
+    writeln!(record, "Run record written by {}. An arc with no `when` runs every side state that gives each output edge, in one transient a point, and its tables keep the largest delay and the largest transition over them. Each entry below names the state that gave the delay, then the one that gave the transition, by its number in the list; rows are input transitions and columns loads.", crate::deck::GENERATOR).unwrap();
+    let mut any = false;
+    for (((arc, (transitions, loads)), table), deck) in arcs.iter().zip(grids).zip(tables).zip(decks) {
+        for stimulus in arc.stimuli.iter().filter(|stimulus| stimulus.side.len() > 1) {
+            any = true;
+            writeln!(record).unwrap();
+            writeln!(record, "## {} {} edge, deck {}", arc.label(), stimulus.output.name(), deck.name).unwrap();
+            writeln!(record).unwrap();
+            for (number, side) in stimulus.side.iter().enumerate() {
+                let state: Vec<String> = side.iter().map(|(pin, level)| format!("{}={}", pin, level)).collect();
+                writeln!(record, "{}. {}", number + 1, state.join(" ")).unwrap();
+            }
+            writeln!(record).unwrap();
+            writeln!(record, "| transition (ns) / load (pF) | {} |", loads.iter().map(|load| format!("{}", (load * 1e18).round() / 1e6)).collect::<Vec<_>>().join(" | ")).unwrap();
+            writeln!(record, "|---|{}", "---|".repeat(loads.len())).unwrap();
+            for (i, transition) in transitions.iter().enumerate() {
+                let cells = (0..loads.len())
+                    .map(|j| {
+                        let (delay, slew) = table.sides.get(&(stimulus.output, i, j)).ok_or_else(|| Error::Measure { deck: PathBuf::from(&deck.name), message: format!("no side state for {} at ({}, {})", stimulus.output.name(), i, j) })?;
+                        Ok(format!("{} / {}", delay + 1, slew + 1))
+                    })
+                    .collect::<Result<Vec<_>>>()?;
+                writeln!(record, "| {} | {} |", nanoseconds(*transition), cells.join(" | ")).unwrap();
+            }
+        }
+    }
+    if !any {
+        writeln!(record).unwrap();
+        writeln!(record, "No delay arc of the cell runs more than one side state.").unwrap();
+    }
+    Ok(record)
+}
 
 /// Sigma groups of the delay arcs, none where left out, with the run record.
 type DelaySigma = (Vec<Option<SigmaGroup>>, String, Cost);
@@ -445,13 +512,16 @@ fn characterise_checks(
     let corner = setting.corner;
     let checker = Checker::new(setting, windows, constraint::storage(cell)?);
     let statistics = Statistics::load(&request.statistics)?;
-    let points: Vec<Point> = constraint::table_points(cell, reference_tables, Some(&statistics.constraint))?
+    // a slice cell on the kit's own axes takes none of the added points
+    let kit_axes = set == CheckSet::Slice && statistics.constraint.slice_cell(&cell.name).is_some_and(|entry| entry.kit_axes);
+    let grid = if kit_axes { None } else { Some(&statistics.constraint) };
+    let points: Vec<Point> = constraint::table_points(cell, reference_tables, grid)?
         .into_iter()
-        .filter(|point| {
-            let arc = &cell.arcs[point.arc];
-            statistics.constraint.searches(set, &arc.timing_type)
-        })
+        .filter(|point| statistics.constraint.searches_arc(set, &cell.name, &cell.arcs[point.arc]))
         .collect();
+    if points.is_empty() {
+        return Err(Error::Kit(format!("{}: the {} set searches no constraint table of the cell", cell.name, if set == CheckSet::Slice { "slice" } else { "library" })));
+    }
     let no_seeds = BTreeMap::new();
     let models = Models { purpose: Purpose::Nominal, seeds: &no_seeds };
     let name = format!("{}.{}.check", cell.name, corner.name);
@@ -537,7 +607,46 @@ fn characterise_checks(
     writeln!(record, "|---|---|---|---|---|---|---|").unwrap();
     for (point, task) in points.iter().zip(&tasks) {
         let (arc, check) = checker.arc(point)?;
-        writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:.2} | {:.2} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), task.result.unwrap() * 1e12, task.settled.unwrap() * 1e12, task.transients()).unwrap();
+        writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:.2} | {:.2} |", arc.label(), check.name(), nanoseconds(point.related), nanoseconds(point.constrained), task.result.unwrap() * 1e12, task.settled.unwrap() * 1e12, task.transients()).unwrap();
+    }
+    // the pairing that gave each entry of a table searched in several
+    let deciding = constraint::deciding_checks(&points, &results, &cell.arcs)?;
+    for (arc_index, arc) in cell.arcs.iter().enumerate() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let paired = arc.checks.iter().filter(|check| check.edge == edge).count() > 1;
+            let mine: Vec<(&Point, usize)> = points.iter().zip(&deciding).filter(|(point, _)| point.arc == arc_index && arc.checks[point.check].edge == edge).map(|(point, check)| (point, *check)).collect();
+            if !paired || mine.is_empty() {
+                continue;
+            }
+            let axis = |pick: fn(&Point) -> f64| {
+                let mut axis: Vec<f64> = mine.iter().map(|(point, _)| pick(point)).collect();
+                axis.sort_by(f64::total_cmp);
+                axis.dedup();
+                axis
+            };
+            // a pulse width lies on its one axis, read as one row
+            let pulse = arc.kind == ArcKind::Pulse;
+            let (rows, columns) = if pulse { (vec![f64::NAN], axis(|point| point.related)) } else { (axis(|point| point.related), axis(|point| point.constrained)) };
+            writeln!(record).unwrap();
+            let layout = if pulse { "columns the pin's transitions in ns" } else { "rows related and columns constrained transitions in ns" };
+            writeln!(record, "{} {}_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, {}:", arc.label(), edge.name(), layout).unwrap();
+            writeln!(record).unwrap();
+            writeln!(record, "| {} | {} |", if pulse { "transition" } else { "related / constrained" }, columns.iter().map(|value| nanoseconds(*value).to_string()).collect::<Vec<_>>().join(" | ")).unwrap();
+            writeln!(record, "|---|{}", "---|".repeat(columns.len())).unwrap();
+            for &related in &rows {
+                let cells: Vec<String> = columns
+                    .iter()
+                    .map(|&constrained| {
+                        mine.iter()
+                            .find(|(point, _)| if pulse { point.related == constrained } else { point.related == related && point.constrained == constrained })
+                            .and_then(|(_, check)| arc.checks[*check].pairing.clone())
+                            .ok_or_else(|| Error::Search(format!("{} {}: no pairing at ({}, {})", arc.label(), edge.name(), related, constrained)))
+                    })
+                    .collect::<Result<_>>()?;
+                let label = if pulse { "pulse".to_string() } else { nanoseconds(related).to_string() };
+                writeln!(record, "| {} | {} |", label, cells.join(" | ")).unwrap();
+            }
+        }
     }
     writeln!(record).unwrap();
     writeln!(record, "{}. {}.", check_cost_line("Nominal searches:", &cost), cost.made_line()).unwrap();
@@ -579,7 +688,7 @@ fn characterise_checks(
         writeln!(record, "|---|---|---|---|---|---|---|---|---|").unwrap();
         for (((point, moments), centre), middle) in sigma_points.iter().zip(&reduced).zip(&centres).zip(middles) {
             let (arc, check) = checker.arc(point)?;
-            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {:.2} |", arc.label(), check.edge.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.middle - middle) * 1e12, moments.sigma * 1e12, moments.steps, moments.most_steps).unwrap();
+            writeln!(record, "| {} | {}_constraint | {} | {} | {:.2} | {:+.3} | {:.3} | {:.2} | {:.2} |", arc.label(), check.name(), nanoseconds(point.related), nanoseconds(point.constrained), centre * 1e12, (moments.middle - middle) * 1e12, moments.sigma * 1e12, moments.steps, moments.most_steps).unwrap();
         }
         writeln!(record).unwrap();
         writeln!(record, "{}. {}.", check_cost_line("Monte Carlo searches:", &cost), cost.made_line()).unwrap();
@@ -592,8 +701,31 @@ fn characterise_checks(
         }
         // constraint tables on their nominal axes from each sample's
         // interpolated constraint; pulse widths at their measured points
-        let sigmas: Vec<f64> = reduced.iter().map(|moments| moments.sigma).collect();
+        // a pulse width searched in several pairings keeps the larger for
+        // each sample at each of its points
+        let sigmas = constraint::paired_sigmas(sigma_points, &tasks, count, &cell.arcs)?;
         let mut sigma_groups = constraint::groups(&checker, sigma_points, &sigmas, &[])?;
+        let firsts = constraint::first_pairing(sigma_points, &cell.arcs)?;
+        let paired_pulses: Vec<(&Point, f64)> = sigma_points
+            .iter()
+            .zip(&sigmas)
+            .zip(&firsts)
+            .filter(|((point, _), first)| **first && cell.arcs[point.arc].kind == ArcKind::Pulse && cell.arcs[point.arc].checks.iter().filter(|check| check.edge == cell.arcs[point.arc].checks[point.check].edge).count() > 1)
+            .map(|((point, sigma), _)| (point, *sigma))
+            .collect();
+        if !paired_pulses.is_empty() {
+            writeln!(record).unwrap();
+            writeln!(record, "### Pulse widths of several pairings").unwrap();
+            writeln!(record).unwrap();
+            writeln!(record, "The written sigma of a pulse width searched in several pairings is the sample standard deviation, with n - 1, of each sample's larger pairing at the point.").unwrap();
+            writeln!(record).unwrap();
+            writeln!(record, "| arc | table | transition (ns) | written sigma (ps) |").unwrap();
+            writeln!(record, "|---|---|---|---|").unwrap();
+            for (point, sigma) in &paired_pulses {
+                let arc = &cell.arcs[point.arc];
+                writeln!(record, "| {} | {}_constraint | {} | {:.3} |", arc.label(), arc.checks[point.check].edge.name(), nanoseconds(point.related), sigma * 1e12).unwrap();
+            }
+        }
         let measured = constraint_sigma::measured_tables(&cell.arcs, sigma_points, &tasks, count, middles)?;
         let mut traces: BTreeMap<usize, Vec<String>> = BTreeMap::new();
         // seven decimals of a ns, as the written axes carry them
@@ -604,8 +736,15 @@ fn characterise_checks(
             writeln!(record).unwrap();
             writeln!(record, "Each constraint sigma table is written on its nominal axes within the span of its measured points. At every entry it holds the sample standard deviation, with n - 1, of each sample's constraint interpolated bilinearly from that sample's own measured neighbours, and the mean shift is the mean of each sample's bracket middle interpolated alike, less the nominal bracket middles interpolated alike. Rows are related transitions and columns constrained transitions, in ns; values in ps.").unwrap();
         }
+        // a table searched in several pairings interpolates each pairing's
+        // samples and keeps the larger for each sample (review Q2)
+        let mut paired: BTreeMap<(usize, Edge), Vec<&constraint_sigma::Measured>> = BTreeMap::new();
         for table in &measured {
-            let arc = &cell.arcs[table.arc];
+            paired.entry((table.arc, cell.arcs[table.arc].checks[table.check].edge)).or_default().push(table);
+        }
+        for ((arc_index, edge), tables) in &paired {
+            let table = tables[0];
+            let arc = &cell.arcs[*arc_index];
             let check = &arc.checks[table.check];
             let axis = |pick: fn(&Point) -> f64| {
                 let mut axis: Vec<f64> = points.iter().filter(|point| point.arc == table.arc && point.check == table.check).map(pick).collect();
@@ -613,8 +752,9 @@ fn characterise_checks(
                 axis.dedup();
                 axis
             };
-            let written = constraint_sigma::written_sigma(&axis(|point| point.related), &axis(|point| point.constrained), std::slice::from_ref(&table.results), std::slice::from_ref(&table.middles), std::slice::from_ref(&table.nominal))
-                .map_err(|message| Error::Search(format!("{} {}_constraint sigma: {}", arc.label(), check.edge.name(), message)))?;
+            let pick = |part: fn(&constraint_sigma::Measured) -> &constraint_sigma::SampleGrid| tables.iter().map(|table| part(table).clone()).collect::<Vec<_>>();
+            let written = constraint_sigma::written_sigma(&axis(|point| point.related), &axis(|point| point.constrained), &pick(|table| &table.results), &pick(|table| &table.middles), &pick(|table| &table.nominal))
+                .map_err(|message| Error::Search(format!("{} {}_constraint sigma: {}", arc.label(), edge.name(), message)))?;
             let group = sigma_groups
                 .iter_mut()
                 .find(|group| group.pin == arc.pin && group.related_pin == arc.related_pin && group.timing_type == arc.timing_type)
@@ -623,11 +763,16 @@ fn characterise_checks(
                 Edge::Rise => group.rise = Some(written.sigma.clone()),
                 Edge::Fall => group.fall = Some(written.sigma.clone()),
             }
+            let pairings = match tables.len() {
+                1 => String::new(),
+                count => format!(", each of its {} pairings on its own, the larger kept for each sample", count),
+            };
             traces.entry(table.arc).or_default().push(format!(
-                "{}_constraint sigma measured at related {} ns and constrained {} ns; every other entry from each sample's constraint interpolated bilinearly from its own measured neighbours",
+                "{}_constraint sigma measured at related {} ns and constrained {} ns; every other entry from each sample's constraint interpolated bilinearly from its own measured neighbours{}",
                 check.edge.name(),
                 list(&table.results.index_1),
-                list(&table.results.index_2)
+                list(&table.results.index_2),
+                pairings
             ));
             for (title, grid) in [("sigma (ps)", &written.sigma), ("mean shift (ps)", &written.shift)] {
                 writeln!(record).unwrap();
@@ -756,8 +901,8 @@ impl SigmaStudy<'_> {
         let mut all_points = Vec::new();
         let mut decks = Vec::new();
         for ((arc, (transitions, loads)), tables) in arcs.iter().zip(grids).zip(nominal) {
-            let rows = self.statistics.sigma_indices(transitions.len())?;
-            let columns = self.statistics.sigma_indices(loads.len())?;
+            let rows = self.statistics.set_sigma_indices(self.set, transitions.len())?;
+            let columns = self.statistics.set_sigma_indices(self.set, loads.len())?;
             let points = sigma_points(transitions, loads, tables, &rows, &columns, arc)?;
             decks.push(self.deck(arc, &points, windows, "sigma")?);
             all_points.push(points);

@@ -1432,10 +1432,41 @@ fn grid_table(points: &[&Point], values: &[f64]) -> Result<Table> {
     Ok(Table { index_1: rows.iter().map(|row| row.1).collect(), index_2, values: cells })
 }
 
-/// One timing group a check arc, from a result for each of its points.
+/// The larger of two pairings' tables at each entry; both lie on one grid.
+pub fn larger_table(a: Table, b: Table) -> std::result::Result<Table, String> {
+    if a.index_1 != b.index_1 || a.index_2 != b.index_2 || a.values.len() != b.values.len() || a.values.iter().zip(&b.values).any(|(x, y)| x.len() != y.len()) {
+        return Err("the pairings' tables lie on different grids".into());
+    }
+    let values = a.values.iter().zip(&b.values).map(|(x, y)| x.iter().zip(y).map(|(p, q)| p.max(*q)).collect()).collect();
+    Ok(Table { index_1: a.index_1, index_2: a.index_2, values })
+}
+
+/// The pairing that gives each point's table value: for every point, the
+/// check of its table whose result is largest there, or its own check where
+/// the table is searched once.
+pub fn deciding_checks(points: &[Point], results: &[f64], arcs: &[Arc]) -> Result<Vec<usize>> {
+    let mut largest: BTreeMap<(usize, Edge, usize, usize), (usize, f64)> = BTreeMap::new();
+    for (point, &value) in points.iter().zip(results) {
+        let arc = arcs.get(point.arc).ok_or_else(|| Error::Kit(format!("no arc {} for a table point", point.arc)))?;
+        let check = arc.checks.get(point.check).ok_or_else(|| Error::Kit(format!("no check {} of {}", point.check, arc.label())))?;
+        let entry = largest.entry((point.arc, check.edge, point.index_1, point.index_2)).or_insert((point.check, value));
+        if value > entry.1 {
+            *entry = (point.check, value);
+        }
+    }
+    points.iter().map(|point| Ok(largest[&(point.arc, arcs[point.arc].checks[point.check].edge, point.index_1, point.index_2)].0)).collect()
+}
+
+/// One timing group a check arc, from a result for each of its points; a
+/// table searched in several pairings keeps the larger at each point.
 pub fn groups(checker: &Checker, points: &[Point], results: &[f64], trace: &[String]) -> Result<Vec<ConstraintGroup>> {
+    arc_groups(&checker.setting.cell.arcs, points, results, trace)
+}
+
+/// As `groups`, from the cell's arcs.
+pub fn arc_groups(arcs: &[Arc], points: &[Point], results: &[f64], trace: &[String]) -> Result<Vec<ConstraintGroup>> {
     let mut groups: Vec<ConstraintGroup> = Vec::new();
-    for (arc_index, arc) in checker.setting.cell.arcs.iter().enumerate() {
+    for (arc_index, arc) in arcs.iter().enumerate() {
         let mut group = ConstraintGroup {
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
@@ -1446,16 +1477,24 @@ pub fn groups(checker: &Checker, points: &[Point], results: &[f64], trace: &[Str
             trace: trace.to_vec(),
             sigma: None,
         };
-        for (check_index, check) in arc.checks.iter().enumerate() {
-            let members: Vec<(&Point, f64)> = points.iter().zip(results).filter(|(point, _)| point.arc == arc_index && point.check == check_index).map(|(point, value)| (point, *value)).collect();
-            if members.is_empty() {
-                continue;
+        for edge in [Edge::Rise, Edge::Fall] {
+            let checks: Vec<usize> = arc.checks.iter().enumerate().filter(|(_, check)| check.edge == edge).map(|(index, _)| index).collect();
+            let mut table: Option<Table> = None;
+            for check_index in checks {
+                let members: Vec<(&Point, f64)> = points.iter().zip(results).filter(|(point, _)| point.arc == arc_index && point.check == check_index).map(|(point, value)| (point, *value)).collect();
+                if members.is_empty() {
+                    continue;
+                }
+                let (picked, values): (Vec<&Point>, Vec<f64>) = members.into_iter().unzip();
+                let this = grid_table(&picked, &values)?;
+                table = Some(match table {
+                    None => this,
+                    Some(kept) => larger_table(kept, this).map_err(|message| Error::Search(format!("{} {} tables: {}", arc.label(), edge.name(), message)))?,
+                });
             }
-            let (picked, values): (Vec<&Point>, Vec<f64>) = members.into_iter().unzip();
-            let table = grid_table(&picked, &values)?;
-            match check.edge {
-                Edge::Rise => group.rise = Some(table),
-                Edge::Fall => group.fall = Some(table),
+            match edge {
+                Edge::Rise => group.rise = table,
+                Edge::Fall => group.fall = table,
             }
         }
         if group.rise.is_some() || group.fall.is_some() {
@@ -1463,6 +1502,53 @@ pub fn groups(checker: &Checker, points: &[Point], results: &[f64], trace: &[Str
         }
     }
     Ok(groups)
+}
+
+/// Whether each point is the first of its table's pairings at its place;
+/// the others are read into the first's sigma.
+pub fn first_pairing(points: &[Point], arcs: &[Arc]) -> Result<Vec<bool>> {
+    let mut seen = std::collections::BTreeSet::new();
+    points
+        .iter()
+        .map(|point| {
+            let check = arcs.get(point.arc).and_then(|arc| arc.checks.get(point.check)).ok_or_else(|| Error::Kit(format!("no check {} of arc {}", point.check, point.arc)))?;
+            Ok(seen.insert((point.arc, check.edge, point.index_1, point.related.to_bits(), point.constrained.to_bits())))
+        })
+        .collect()
+}
+
+/// The sample standard deviation at each point, with n - 1, of each
+/// sample's constraint; where a table is searched in several pairings, of
+/// each sample's larger pairing at that place, given to every pairing's
+/// point.
+pub fn paired_sigmas(points: &[Point], tasks: &[Task], samples: usize, arcs: &[Arc]) -> Result<Vec<f64>> {
+    let mut values: Vec<Vec<Option<f64>>> = vec![vec![None; samples]; points.len()];
+    for task in tasks {
+        let sample = task.sample.ok_or_else(|| Error::Search(format!("point {} has a nominal task among the samples", task.point)))?;
+        let slot = values.get_mut(task.point).and_then(|row| row.get_mut(sample)).ok_or_else(|| Error::Search(format!("sample {} of point {} lies past {} samples of {} points", sample, task.point, samples, points.len())))?;
+        let result = task.result.ok_or_else(|| Error::Search(format!("point {} sample {} has no result", task.point, sample)))?;
+        if slot.replace(result).is_some() {
+            return Err(Error::Search(format!("point {} has sample {} twice", task.point, sample)));
+        }
+    }
+    let mut places: BTreeMap<(usize, Edge, usize, u64, u64), Vec<usize>> = BTreeMap::new();
+    for (index, point) in points.iter().enumerate() {
+        let check = arcs.get(point.arc).and_then(|arc| arc.checks.get(point.check)).ok_or_else(|| Error::Kit(format!("no check {} of arc {}", point.check, point.arc)))?;
+        places.entry((point.arc, check.edge, point.index_1, point.related.to_bits(), point.constrained.to_bits())).or_default().push(index);
+    }
+    let mut sigmas = vec![f64::NAN; points.len()];
+    for members in places.values() {
+        let larger: Vec<f64> = (0..samples)
+            .map(|sample| {
+                members.iter().map(|&index| values[index][sample].ok_or_else(|| Error::Search(format!("point {} lacks sample {}", index, sample)))).try_fold(f64::NEG_INFINITY, |kept, value| value.map(|value| kept.max(value)))
+            })
+            .collect::<Result<_>>()?;
+        let sigma = crate::stats::sample_sigma(&larger).map_err(Error::Search)?;
+        for &index in members {
+            sigmas[index] = sigma;
+        }
+    }
+    Ok(sigmas)
 }
 
 /// Mean and sigma of one point's constraint over the samples.
@@ -1591,6 +1677,42 @@ mod tests {
         // a point short fails
         let refs: Vec<&Point> = points[..3].iter().collect();
         assert!(grid_table(&refs, &[3.0, 2.0, 1.0]).is_err());
+    }
+
+    #[test]
+    fn a_select_pin_table_keeps_the_larger_pairing_at_each_point_in_either_order() {
+        let cell = crate::cell::Cell::load(Path::new("cells/sky130_fd_sc_hd__sdfxtp_1.toml")).unwrap();
+        let arc = cell.arcs.iter().position(|arc| arc.pin == "SCE" && arc.timing_type == "setup_rising").unwrap();
+        // checks 0 and 1 are the two pairings of the rise table, 2 the first of the fall table
+        assert_eq!(cell.arcs[arc].checks[1].name(), "rise (stores 0)");
+        let axis = [0.01e-9, 1.5e-9];
+        let mut points = Vec::new();
+        for check in [0, 1, 2] {
+            for (i, &related) in axis.iter().enumerate() {
+                for (j, &constrained) in axis.iter().enumerate() {
+                    points.push(point(arc, check, i, j, related, constrained));
+                }
+            }
+        }
+        // the pairings cross: each is larger at two corners; the fall table has one pairing here
+        let first = [5.0, 2.0, 8.0, 1.0];
+        let second = [3.0, 4.0, 6.0, 7.0];
+        let fall = [9.0, 10.0, 11.0, 12.0];
+        for (a, b, expected) in [(first, second, 0), (second, first, 1)] {
+            let results: Vec<f64> = a.iter().chain(&b).chain(&fall).copied().collect();
+            let groups = arc_groups(&cell.arcs, &points, &results, &[]).unwrap();
+            assert_eq!(groups.len(), 1);
+            assert_eq!(groups[0].rise.as_ref().unwrap().values, vec![vec![5.0, 4.0], vec![8.0, 7.0]]);
+            assert_eq!(groups[0].fall.as_ref().unwrap().values, vec![vec![9.0, 10.0], vec![11.0, 12.0]]);
+            // the record names the pairing that gave each entry
+            let deciding = deciding_checks(&points, &results, &cell.arcs).unwrap();
+            let other = 1 - expected;
+            assert_eq!(deciding[..4], [expected, other, expected, other]);
+            assert_eq!(deciding[8..], [2, 2, 2, 2]);
+        }
+        // pairings on different grids fail
+        let short = arc_groups(&cell.arcs, &points[..7], &[1.0; 7], &[]);
+        assert!(short.is_err());
     }
 
     fn dfrtp_2() -> crate::cell::Cell {
@@ -1765,9 +1887,9 @@ mod tests {
         let cell = dfrtp_2();
         let points = setup_and_pulse(&cell);
         // the end transitions of both axes give the corners of each table and the ends of the pulse width's
-        let ends = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into(), "min_pulse_width".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01, 1.5], searched: Vec::new(), pulse_ns: None, block: Vec::new() };
+        let ends = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into(), "min_pulse_width".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01, 1.5], searched: Vec::new(), pulse_ns: None, block: Vec::new(), cell: Vec::new() };
         assert_eq!(sigma_points(&points, &cell.arcs, &ends).unwrap(), [0, 2, 6, 8, 9, 12]);
-        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new() };
+        let slice = ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![1.5, 0.01], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new(), cell: Vec::new() };
         assert_eq!(sigma_points(&points, &cell.arcs, &slice).unwrap(), [0, 6]);
         // a slice transition that is not on the table's axis
         let off = ConstraintSlice { related_ns: vec![0.01, 1.0], ..slice.clone() };
@@ -1786,7 +1908,7 @@ mod tests {
         let fall: Vec<Point> = points[..9].iter().map(|point| Point { check: 1, ..point.clone() }).collect();
         points.extend(fall);
         let block = |edge: &str, related: Vec<f64>, constrained: Vec<f64>| SigmaBlock { timing_type: "setup_rising".into(), edge: edge.into(), related_ns: related, constrained_ns: constrained };
-        let slice = ConstraintSlice { samples: 50, timing_types: Vec::new(), related_ns: Vec::new(), constrained_ns: Vec::new(), searched: Vec::new(), pulse_ns: None, block: vec![block("rise", vec![0.5, 1.5], vec![0.5, 1.5])] };
+        let slice = ConstraintSlice { samples: 50, timing_types: Vec::new(), related_ns: Vec::new(), constrained_ns: Vec::new(), searched: Vec::new(), pulse_ns: None, block: vec![block("rise", vec![0.5, 1.5], vec![0.5, 1.5])], cell: Vec::new() };
         assert_eq!(sigma_points(&points, &cell.arcs, &slice).unwrap(), [4, 5, 7, 8]);
         let fall = ConstraintSlice { block: vec![block("fall", vec![0.01], vec![1.5, 0.01])], ..slice.clone() };
         assert_eq!(sigma_points(&points, &cell.arcs, &fall).unwrap(), [13, 15]);
@@ -1805,7 +1927,7 @@ mod tests {
         let points = setup_and_pulse(&cell);
         let both = vec!["setup_rising".to_string(), "min_pulse_width".to_string()];
         // without pulse_ns a pulse width takes the related transitions
-        let slice = ConstraintSlice { samples: 50, timing_types: both, related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new() };
+        let slice = ConstraintSlice { samples: 50, timing_types: both, related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new(), cell: Vec::new() };
         assert_eq!(sigma_points(&points, &cell.arcs, &slice).unwrap(), [0, 6, 9, 12]);
         // with them, the pulse width's own, and setup keeps the related ones
         let own = ConstraintSlice { pulse_ns: Some(vec![0.1, 0.01, 1.0]), ..slice.clone() };

@@ -45,8 +45,10 @@ pub fn max_step(edge: f64) -> f64 {
 /// How the window after each step is sized.
 #[derive(Debug, Clone, Copy)]
 pub enum WindowRule<'a> {
-    /// Before the cell's edges are known: one long window for every step.
-    Calibration,
+    /// Before the cell's edges are known: one long window for every step,
+    /// the calibration window times this scale, 1 unless an edge did not
+    /// settle in it.
+    Calibration(f64),
     /// From the cell's own measured edges.
     Measured(&'a Windows),
     /// Monte Carlo: after a measured edge, from the nominal result of the
@@ -640,7 +642,9 @@ impl Setting<'_> {
     /// The edge deck of one arc: its transients at the quickest input and at
     /// the lightest, middle and heaviest grid loads, with calibration windows,
     /// reading how long each output edge takes to settle.
-    pub fn edge_deck(&self, arc: &Arc, transitions: &[f64], loads: &[f64]) -> Result<Deck> {
+    /// The calibration deck of an arc, its windows `scale` times the
+    /// calibration window.
+    pub fn edge_deck(&self, arc: &Arc, transitions: &[f64], loads: &[f64], scale: f64) -> Result<Deck> {
         let Some(&quickest) = transitions.first() else {
             return Err(Error::Deck(format!("arc {} has no transition index", arc.label())));
         };
@@ -650,14 +654,14 @@ impl Setting<'_> {
         let mut picked = vec![0, loads.len() / 2, loads.len() - 1];
         picked.dedup();
         let points: Vec<_> = picked.iter().map(|&index| (0, index, quickest, loads[index])).collect();
-        self.arc_deck(arc, &points, WindowRule::Calibration, "edge")
+        self.arc_deck(arc, &points, WindowRule::Calibration(scale), "edge")
     }
 
     /// Largest time step of an arc's transient at a load: the quickest
     /// measured output edge, rail to rail, in POINTS_PER_EDGE steps.
     pub fn largest_step(&self, arc: &Arc, load: f64, rule: WindowRule) -> Result<f64> {
         Ok(match rule {
-            WindowRule::Calibration => max_step(UNLOADED_EDGE + window::CALIBRATION_OHMS * load),
+            WindowRule::Calibration(_) => max_step(UNLOADED_EDGE + window::CALIBRATION_OHMS * load),
             WindowRule::Measured(windows) | WindowRule::Sampled(windows, _) => {
                 let raw = windows.quickest_transition(&arc.related_pin, &arc.pin, load)?;
                 let swing = (self.thresholds.slew_upper_rise - self.thresholds.slew_lower_rise)
@@ -751,7 +755,7 @@ impl Setting<'_> {
             writeln!(text, "meas tran slew{k} trig v({output}) val={first} td={from} {out_edge}=1 targ v({output}) val={second} td={from} {out_edge}=1").unwrap();
             writeln!(text, "meas tran before{k} find v({output}) at={from}").unwrap();
             writeln!(text, "meas tran end{k} find v({output}) at={}", seconds(probe.end_time)).unwrap();
-            if let WindowRule::Calibration = rule {
+            if let WindowRule::Calibration(_) = rule {
                 // the last crossing, because an output can enter a band and leave it again
                 let (ramp_end, window_end) = (seconds(probe.ramp_end), seconds(probe.end_time));
                 for (quantity, margin) in [("settle", SETTLED_MARGIN), ("finish", RAIL_MARGIN)] {
@@ -838,7 +842,7 @@ impl Setting<'_> {
         // only the end-of-window check follows the last edge
         if let Some(last) = probes.last_mut() {
             let window = match rule {
-                WindowRule::Calibration => None,
+                WindowRule::Calibration(_) => None,
                 WindowRule::Measured(windows) => Some(windows.last(&arc.related_pin, &arc.pin, last.output, load)?),
                 WindowRule::Sampled(windows, nominal) => {
                     let measured = windows.last(&arc.related_pin, &arc.pin, last.output, load)?;
@@ -864,7 +868,7 @@ impl Setting<'_> {
             return Ok(());
         };
         let window = match rule {
-            WindowRule::Calibration => window::calibration(load),
+            WindowRule::Calibration(scale) => window::calibration(load) * scale,
             WindowRule::Measured(windows) | WindowRule::Sampled(windows, _) if step.expects.is_empty() => windows.internal()?,
             WindowRule::Measured(windows) | WindowRule::Sampled(windows, _) => {
                 let mut longest = 0.0f64;
@@ -911,7 +915,7 @@ impl Setting<'_> {
         }
         let ramp_end = timeline.now;
         let window = match rule {
-            WindowRule::Calibration => window::calibration(load),
+            WindowRule::Calibration(scale) => window::calibration(load) * scale,
             WindowRule::Measured(windows) => windows.measured(&arc.related_pin, &arc.pin, stimulus.output, load)?,
             WindowRule::Sampled(windows, nominal) => {
                 let measured = windows.measured(&arc.related_pin, &arc.pin, stimulus.output, load)?;

@@ -24,6 +24,17 @@ pub(crate) fn result_words(line: &str) -> std::result::Result<Option<Vec<&str>>,
     Ok(Some(words.collect()))
 }
 
+/// Whether a calibration deck's output shows an output that did not settle:
+/// a failed `settle` or `finish` measurement, which finds no last crossing
+/// into the band before the window ends. Any other failure is no reason to
+/// widen.
+pub fn unsettled(output: &str) -> bool {
+    output.lines().any(|line| {
+        let lower = line.to_ascii_lowercase();
+        lower.contains("failed!") && (lower.contains("meas tran settle") || lower.contains("meas tran finish"))
+    })
+}
+
 /// Reads the `ogsigma RUN PROBE NAME VALUE` lines. Any ngspice error, an
 /// unparsed value or a measurement with no value fails the whole deck.
 pub fn parse(deck: &Path, output: &str) -> Result<Printed> {
@@ -76,6 +87,9 @@ pub fn at_level(volts: f64, level: u8, vdd: f64) -> bool {
 #[derive(Debug, Clone, Default)]
 pub struct DelayTables {
     pub points: BTreeMap<(Edge, usize, usize), EdgeResult>,
+    /// the side states that gave each point's delay and its transition, by
+    /// their places in the edge's list; the first where two are equal
+    pub sides: BTreeMap<(Edge, usize, usize), (usize, usize)>,
 }
 
 /// The outputs that preparation steps leave, each read as `check` (and
@@ -152,9 +166,16 @@ pub fn delay_tables(deck_path: &Path, deck: &Deck, printed: &Printed, vdd: f64, 
             }
             let result = EdgeResult { delay, transition };
             let key = (probe.output, run.index_1, run.index_2);
+            let side = tables.sides.entry(key).or_insert((probe.side, probe.side));
             let slot = tables.points.entry(key).or_insert(result);
-            slot.delay = slot.delay.max(delay);
-            slot.transition = slot.transition.max(transition);
+            if delay > slot.delay {
+                slot.delay = delay;
+                side.0 = probe.side;
+            }
+            if transition > slot.transition {
+                slot.transition = transition;
+                side.1 = probe.side;
+            }
         }
     }
     Ok(tables)
@@ -391,6 +412,15 @@ mod tests {
     }
 
     #[test]
+    fn only_a_failed_settling_measurement_is_unsettled() {
+        assert!(unsettled("x\nmeas tran settle0 when v(q)=1.791 cross=last from=1p to=2p failed!\n"));
+        assert!(unsettled("meas tran finish3 when v(q)=1.62 cross=last from=1p to=2p failed!"));
+        assert!(!unsettled("meas tran delay0 trig v(clk) val=0.9 td=1p rise=1 targ v(q) val=0.9 td=1p rise=1 failed!"));
+        assert!(!unsettled("meas tran settle0 when v(q)=1.791 cross=last from=1p to=2p\nogsigma 0 0 settle 1e-9\n"));
+        assert!(!unsettled(""));
+    }
+
+    #[test]
     fn missing_quantity_fails() {
         let text = output(&[(0, "delay", "2e-10"), (0, "before", "1.8"), (0, "end", "0")]);
         assert!(measure(&text, 1).unwrap_err().to_string().contains("slew was never printed"));
@@ -404,10 +434,12 @@ mod tests {
                 (1, "delay", second), (1, "slew", first), (1, "before", "1.8"), (1, "end", "0"),
             ])
         };
-        for text in [lines("2e-10", "3e-10"), lines("3e-10", "2e-10")] {
+        // the record names the side state that gave each figure
+        for (text, sides) in [(lines("2e-10", "3e-10"), (1, 0)), (lines("3e-10", "2e-10"), (0, 1))] {
             let tables = measure(&text, 2).unwrap();
             let point = tables.points[&(Edge::Fall, 0, 0)];
             assert_eq!(point, EdgeResult { delay: 3e-10, transition: 3e-10 });
+            assert_eq!(tables.sides[&(Edge::Fall, 0, 0)], sides);
         }
     }
 

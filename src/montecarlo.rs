@@ -67,6 +67,9 @@ pub struct Statistics {
     pub samples: Samples,
     /// indices of a 7-entry nominal axis that the sigma grid keeps
     pub sigma_grid: Vec<usize>,
+    /// the CI slice's own sigma grid, where it keeps fewer
+    #[serde(default)]
+    pub slice_sigma_grid: Option<Vec<usize>>,
     /// points of the independent check, off the sigma grid in both axes
     pub check_point: Vec<CheckPoint>,
     /// delay arcs, as CELL/RELATED-PIN-TIMING_TYPE, whose sigma tables stay
@@ -99,6 +102,10 @@ pub struct ConstraintStatistics {
     /// the independent sigma check of each pulse-width table, inside its bend
     #[serde(default)]
     pub pulse_check: Vec<PulseCheck>,
+    /// the pin the sigma check holds where a cell has a timing type on
+    /// several pins
+    #[serde(default)]
+    pub check_pin: Vec<CheckPin>,
     /// the nominal accuracy check, off the nominal grid in both axes
     pub off_grid: Vec<[f64; 2]>,
     /// check arcs, as CELL/RELATED-PIN-TIMING_TYPE, left out of the library
@@ -190,6 +197,17 @@ impl ConstraintStatistics {
         set == CheckSet::Library || self.slice.searched.iter().any(|name| name == timing_type) || self.slice.takes(timing_type)
     }
 
+    /// Whether a build of this set searches an arc of a cell: as `searches`,
+    /// and in the slice only on the pins that its entry for the cell names.
+    pub fn searches_arc(&self, set: CheckSet, cell: &str, arc: &crate::cell::Arc) -> bool {
+        self.searches(set, &arc.timing_type) && (set == CheckSet::Library || self.slice_cell(cell).is_none_or(|entry| entry.pins.contains(&arc.pin)))
+    }
+
+    /// The slice's entry for a cell, where it narrows the cell's searches.
+    pub fn slice_cell(&self, cell: &str) -> Option<&SliceCell> {
+        self.slice.cell.iter().find(|entry| entry.cell == cell)
+    }
+
     /// Whether a build of this set writes an arc.
     pub fn writes(&self, set: CheckSet, cell: &str, label: &str, timing_type: &str) -> bool {
         self.left_out(cell, label).is_none() && self.searches(set, timing_type)
@@ -219,6 +237,21 @@ pub struct ConstraintSlice {
     /// tables whose sigma lies at transitions of their own
     #[serde(default)]
     pub block: Vec<SigmaBlock>,
+    /// cells whose searches the slice narrows to some pins
+    #[serde(default)]
+    pub cell: Vec<SliceCell>,
+}
+
+/// A cell of the CI slice whose constraint searches hold only the arcs of
+/// these constrained pins, on the kit's own axes where `kit_axes` is set.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SliceCell {
+    pub cell: String,
+    pub pins: Vec<String>,
+    #[serde(default)]
+    pub kit_axes: bool,
+    pub reason: String,
 }
 
 /// The sigma of one table of one timing type at these transitions in ns.
@@ -268,7 +301,34 @@ pub struct PulseCheck {
     pub at_ns: f64,
 }
 
+/// The one pin of a cell whose tables of a timing type the sigma check
+/// holds, where the type lies on several pins.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CheckPin {
+    pub cell: String,
+    pub timing_type: String,
+    pub pin: String,
+    pub reason: String,
+}
+
 impl ConstraintStatistics {
+    /// Whether the sigma check holds a constraint arc: the only pin of its
+    /// timing type in the cell, or the one that `check_pin` names. A type on
+    /// several pins with no entry, or with an entry that names none of them,
+    /// is an error, never a skipped check.
+    pub fn checks_pin(&self, cell: &crate::cell::Cell, arc: &crate::cell::Arc) -> Result<bool> {
+        let pins: Vec<&str> = cell.arcs.iter().filter(|other| other.timing_type == arc.timing_type).map(|other| other.pin.as_str()).collect();
+        let entries: Vec<&CheckPin> = self.check_pin.iter().filter(|entry| entry.cell == cell.name && entry.timing_type == arc.timing_type).collect();
+        match entries.as_slice() {
+            [] if pins.len() == 1 => Ok(true),
+            [] => Err(Error::Kit(format!("{} has {} on pins {}, and no check_pin names the one its sigma check holds", cell.name, arc.timing_type, pins.join(", ")))),
+            [entry] if pins.contains(&entry.pin.as_str()) => Ok(entry.pin == arc.pin),
+            [entry] => Err(Error::Kit(format!("check_pin of {} {} names {}, which has no such arc", cell.name, arc.timing_type, entry.pin))),
+            _ => Err(Error::Kit(format!("{} {} has more than one check_pin", cell.name, arc.timing_type))),
+        }
+    }
+
     /// The check point in ns of one pulse-width table; a table with sigma
     /// and no point of its own is an error, never a skipped check.
     pub fn pulse_check_ns(&self, cell: &str, label: &str, edge: &str) -> Result<f64> {
@@ -300,7 +360,19 @@ pub struct LeftOut {
 impl Statistics {
     /// Indices of the sigma grid within a nominal axis of `length` entries.
     pub fn sigma_indices(&self, length: usize) -> Result<Vec<usize>> {
-        let grid = &self.sigma_grid;
+        self.grid_indices(&self.sigma_grid, length)
+    }
+
+    /// Indices of a sample set's sigma grid: the slice's own where one is
+    /// given, the library's otherwise.
+    pub fn set_sigma_indices(&self, set: SampleSet, length: usize) -> Result<Vec<usize>> {
+        match (set, &self.slice_sigma_grid) {
+            (SampleSet::Slice, Some(grid)) => self.grid_indices(grid, length),
+            _ => self.sigma_indices(length),
+        }
+    }
+
+    fn grid_indices(&self, grid: &[usize], length: usize) -> Result<Vec<usize>> {
         let fine = length == 7
             && grid.first() == Some(&0)
             && grid.last() == Some(&(length - 1))
@@ -308,7 +380,7 @@ impl Statistics {
         if !fine {
             return Err(Error::Kit(format!("sigma grid {:?} does not span a nominal axis of {} entries", grid, length)));
         }
-        Ok(grid.clone())
+        Ok(grid.to_vec())
     }
 
     pub fn left_out(&self, cell: &str, label: &str) -> Option<&LeftOut> {
@@ -511,15 +583,17 @@ mod tests {
             cells: vec!["a".into(), "b".into()],
             samples: Samples { library: 400, check: 1600, slice: BTreeMap::from([("CLK".to_string(), 100)]) },
             sigma_grid: vec![0, 2, 4, 5, 6],
+            slice_sigma_grid: None,
             check_point: vec![CheckPoint { transition_ns: 0.122474, load_pf: 0.012694 }],
             left_out: vec![LeftOut { arc: "a/CLK-Q-rising_edge".into(), reason: "r".into() }],
             constraint: ConstraintStatistics {
                 added_ns: vec![0.1, 1.0],
                 table: vec![TablePoints { timing_type: "recovery_rising".into(), added_ns: vec![0.75, 0.5], reason: "r".into() }],
-                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new() },
-                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new() },
+                slice: ConstraintSlice { samples: 50, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new(), cell: Vec::new() },
+                library: ConstraintSlice { samples: 400, timing_types: vec!["setup_rising".into()], related_ns: vec![0.01, 1.5], constrained_ns: vec![0.01], searched: Vec::new(), pulse_ns: None, block: Vec::new(), cell: Vec::new() },
                 check_points: vec![[0.25, 1.0]],
                 pulse_check: Vec::new(),
+                check_pin: Vec::new(),
                 off_grid: vec![[0.25, 0.25]],
                 left_out: Vec::new(),
             },
@@ -605,6 +679,36 @@ mod tests {
         let mut narrow = statistics();
         narrow.seed_stride = 1599;
         assert!(narrow.check().is_err());
+    }
+
+    #[test]
+    fn the_slice_keeps_its_own_sigma_grid_and_narrows_its_cells() {
+        let mut s = statistics();
+        assert_eq!(s.set_sigma_indices(SampleSet::Slice, 7).unwrap(), [0, 2, 4, 5, 6]);
+        s.slice_sigma_grid = Some(vec![0, 6]);
+        assert_eq!(s.set_sigma_indices(SampleSet::Slice, 7).unwrap(), [0, 6]);
+        assert_eq!(s.set_sigma_indices(SampleSet::Library, 7).unwrap(), [0, 2, 4, 5, 6]);
+        assert_eq!(s.set_sigma_indices(SampleSet::Check, 7).unwrap(), [0, 2, 4, 5, 6]);
+        // a slice grid that does not span the axis fails
+        s.slice_sigma_grid = Some(vec![0, 5]);
+        assert!(s.set_sigma_indices(SampleSet::Slice, 7).is_err());
+        s.slice_sigma_grid = Some(vec![6, 0]);
+        assert!(s.set_sigma_indices(SampleSet::Slice, 7).is_err());
+
+        // a slice entry narrows its cell to its pins, in the slice alone
+        let cell = crate::cell::Cell::load(Path::new("cells/sky130_fd_sc_hd__sdfxtp_1.toml")).unwrap();
+        let setup = |pin: &str| cell.arcs.iter().find(|arc| arc.pin == pin && arc.timing_type == "setup_rising").unwrap();
+        let mut c = s.constraint.clone();
+        c.slice.timing_types = vec!["setup_rising".into()];
+        assert!(c.searches_arc(CheckSet::Slice, &cell.name, setup("D")));
+        c.slice.cell.push(SliceCell { cell: cell.name.clone(), pins: vec!["SCE".into()], kit_axes: true, reason: "r".into() });
+        assert!(c.searches_arc(CheckSet::Slice, &cell.name, setup("SCE")));
+        assert!(!c.searches_arc(CheckSet::Slice, &cell.name, setup("D")));
+        assert!(c.searches_arc(CheckSet::Library, &cell.name, setup("D")));
+        assert!(c.searches_arc(CheckSet::Slice, "another", setup("D")));
+        // the pin list never widens the slice's timing types
+        let hold = cell.arcs.iter().find(|arc| arc.pin == "SCE" && arc.timing_type == "hold_rising").unwrap();
+        assert!(!c.searches_arc(CheckSet::Slice, &cell.name, hold));
     }
 
     #[test]

@@ -76,7 +76,7 @@ fn each_corner_loads_its_own_section_and_nothing_else() {
         let setting = setting(&kit, &cell, corner, &header, Path::new("decks")).unwrap();
         let mut texts = Vec::new();
         for (arc, (transitions, loads)) in arcs.iter().zip(&grids) {
-            texts.push(setting.edge_deck(arc, transitions, loads).unwrap().text().to_string());
+            texts.push(setting.edge_deck(arc, transitions, loads, 1.0).unwrap().text().to_string());
             texts.push(setting.delay_deck(arc, transitions, loads, &windows).unwrap().text().to_string());
         }
         texts.push(setting.capacitance_deck().unwrap().0.text().to_string());
@@ -85,6 +85,26 @@ fn each_corner_loads_its_own_section_and_nothing_else() {
             assert_eq!(lib_lines(text), [want.clone()], "corner {}", name);
             assert!(!text.contains("MC_PR_SWITCH") && !text.contains("MC_MM_SWITCH"), "corner {} sets a Monte Carlo switch", name);
         }
+    }
+}
+
+#[test]
+fn a_widened_calibration_deck_doubles_each_window() {
+    let Fixture { kit, cell, corners, header } = fixture();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let arc = cell.delay_arcs().next().unwrap();
+    let loads = [0.5e-15, 10e-15, 100e-15];
+    // the end of each transient, in ps, from its tran line
+    let stops = |scale: f64| -> Vec<f64> {
+        let deck = setting.edge_deck(arc, &[10e-12], &loads, scale).unwrap();
+        deck.text().lines().filter_map(|line| line.strip_prefix("tran 1p ")).map(|rest| rest.split_whitespace().next().unwrap().trim_end_matches('p').parse().unwrap()).collect()
+    };
+    let (single, double) = (stops(1.0), stops(2.0));
+    assert_eq!(single.len(), loads.len());
+    for (load, (a, b)) in loads.iter().zip(single.iter().zip(&double)) {
+        // every window after a step grows by its own calibration length
+        assert!(b - a > 1.0e12 * ogsigma::window::calibration(*load), "load {}: {} ps against {} ps", load, b, a);
     }
 }
 

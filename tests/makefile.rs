@@ -13,6 +13,7 @@ fn run(target: &str, cells: &[&str], failing: &str) -> (bool, Vec<String>) {
     let status = Command::new("make")
         .args(["--no-print-directory", "--silent", "-k", "-o", FAKE, target])
         .arg(format!("CELLS={}", cells.join(" ")))
+        .arg(format!("LIB_SIGMA_CELLS={}", cells.join(" ")))
         .arg(format!("OGSIGMA={}", FAKE))
         .env("FAKE_OGSIGMA_LOG", &log)
         .env("FAKE_OGSIGMA_FAIL", failing)

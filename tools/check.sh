@@ -65,6 +65,7 @@ step "slice build" make --no-print-directory slice
 step "constraints off the grid on the slice" target/release/ogsigma off-grid --checks slice --cell cells/sky130_fd_sc_hd__dfrtp_2.toml --corner tt --library build/slice/ogsigma_hd__tt_025C_1v80.lib --out build/report/off_grid_tt.md ${JOBS:+--jobs "$JOBS"}
 step "skew reading on the slice" target/release/ogsigma skew --folder build/slice
 step "skew reading on the committed libraries" target/release/ogsigma skew --folder liberty
+step "skew reading of sdfxtp_1 on the committed libraries" target/release/ogsigma skew --folder liberty --cell sky130_fd_sc_hd__sdfxtp_1
 step "global-spread report matches the committed libraries" spread_report_current
 step "same-seed sigma against the deck typed out by hand" make --no-print-directory same-seed
 step "off-grid report of the committed tt library" target/release/ogsigma off-grid-report --library liberty/ogsigma_hd__tt_025C_1v80.lib

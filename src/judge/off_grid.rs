@@ -55,6 +55,17 @@ pub fn worst(comparisons: &[Comparison]) -> Option<&Comparison> {
     })
 }
 
+/// Adds a comparison, or where another pairing of the same table already
+/// stands at the point, keeps the larger direct search of the two: a select
+/// pin must hold storing either level.
+pub fn keep_larger_pairing(comparisons: &mut Vec<Comparison>, comparison: Comparison) {
+    let same = |c: &&mut Comparison| c.arc == comparison.arc && c.kind == comparison.kind && c.related == comparison.related && c.constrained == comparison.constrained;
+    match comparisons.iter_mut().find(same) {
+        Some(kept) => kept.direct = kept.direct.max(comparison.direct),
+        None => comparisons.push(comparison),
+    }
+}
+
 /// The related and, but for a pulse width, the constrained axis of a table.
 fn axes<'t>(table: &'t ReferenceTable, arc: &Arc) -> std::result::Result<(&'t [f64], Option<&'t [f64]>), String> {
     let names: Vec<&str> = table.variables.iter().map(String::as_str).collect();
@@ -201,10 +212,10 @@ pub fn off_grid(request: &Request) -> Result<()> {
 
     let name = format!("{}.{}.off-grid", cell.name, corner.name);
     let (tasks, cost) = constraint::nominal_study(&checker, &runner, &points, &models, &name)?;
-    let mut comparisons = Vec::new();
+    let mut comparisons: Vec<Comparison> = Vec::new();
     for ((point, task), (arc, kind, table)) in points.iter().zip(&tasks).zip(&tables) {
         let value = interpolate(table, arc, point.related, point.constrained).map_err(|message| Error::Description { path: request.library.clone(), message })?;
-        comparisons.push(Comparison {
+        let comparison = Comparison {
             arc: arc.label(),
             kind: kind.clone(),
             related: point.related,
@@ -212,7 +223,8 @@ pub fn off_grid(request: &Request) -> Result<()> {
             direct: task.result.ok_or_else(|| Error::Search(format!("{}: no result", arc.label())))?,
             table: value,
             left_out: is_left_out(arc),
-        });
+        };
+        keep_larger_pairing(&mut comparisons, comparison);
     }
 
     let misses = comparisons.iter().filter(|c| !c.passes() && !c.left_out).count();
@@ -455,6 +467,23 @@ mod tests {
         assert!(comparison(10.0, 11.9).passes());
         assert!(!comparison(10.0, 12.1).passes());
         assert!(!comparison(-10.0, -12.1).passes());
+    }
+
+    #[test]
+    fn a_select_pin_keeps_its_larger_pairing_in_either_order() {
+        // two pairings of one table at one point, and another table's row
+        let (small, large) = (comparison(40.0, 50.0), comparison(60.0, 50.0));
+        let mut other = comparison(10.0, 10.0);
+        other.kind = "fall_constraint".into();
+        for pair in [[small.clone(), large.clone()], [large.clone(), small.clone()]] {
+            let mut kept = Vec::new();
+            for c in pair.into_iter().chain([other.clone()]) {
+                keep_larger_pairing(&mut kept, c);
+            }
+            assert_eq!(kept.len(), 2);
+            assert_eq!(kept[0].direct, 60e-12);
+            assert_eq!(kept[1], other);
+        }
     }
 
     #[test]

@@ -178,6 +178,10 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
         if !statistics.constraint.library.takes(&arc.timing_type) {
             continue;
         }
+        // one pin a timing type: the one whose rule is newest (review S3)
+        if arc.kind != ArcKind::Pulse && !statistics.constraint.checks_pin(cell, arc)? {
+            continue;
+        }
         for (check_index, check) in arc.checks.iter().enumerate() {
             let kind = format!("ocv_sigma_{}_constraint", check.edge.name());
             let at: Vec<(f64, f64)> = if arc.kind == ArcKind::Pulse {
@@ -202,10 +206,14 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
     let mismatch = nominal.mismatch_runner()?;
     let name = format!("{}.{}.sigma-check-constraint", cell.name, nominal.corner.name);
     let (tasks, _) = constraint::sampled_study(&study.checker, &mismatch, &points, &study.references, count, &Models { purpose: Purpose::Mismatch, seeds: &study.seeds }, &name)?;
-    let moments = constraint::reduce_samples(&points, &tasks, count)?;
+    // a table searched in several pairings keeps the larger for each sample
+    let sigmas = constraint::paired_sigmas(&points, &tasks, count, &cell.arcs)?;
 
     let mut comparisons = Vec::new();
-    for ((point, moment), (arc, kind)) in points.iter().zip(&moments).zip(&tables) {
+    for (((point, sigma), (arc, kind)), first) in points.iter().zip(&sigmas).zip(&tables).zip(constraint::first_pairing(&points, &cell.arcs)?) {
+        if !first {
+            continue;
+        }
         let table = library_tables
             .iter()
             .find(|t| t.pin == arc.pin && t.related_pin == arc.related_pin && t.timing_type == arc.timing_type && t.kind == *kind)
@@ -233,7 +241,7 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
             transition: point.related,
             load: point.constrained,
             library: value,
-            check: moment.sigma,
+            check: *sigma,
             samples: count,
             constraint: true,
             distance,
@@ -245,4 +253,80 @@ fn constraint_comparisons(nominal: &Nominal, library: &Path, library_tables: &[c
 /// Distance from a value to the nearest of a list.
 fn nearest(list: &[f64], value: f64) -> Result<f64> {
     list.iter().map(|entry| (entry - value).abs()).min_by(f64::total_cmp).ok_or_else(|| Error::Kit(format!("no measured point to measure {} from", value)))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::constraint::{Point, Task};
+    use crate::search::Rule;
+
+    fn sdfxtp_1() -> crate::cell::Cell {
+        crate::cell::Cell::load(Path::new("cells/sky130_fd_sc_hd__sdfxtp_1.toml")).unwrap()
+    }
+
+    fn task(point: usize, sample: usize, result: f64) -> Task {
+        let mut task = Task::new(point, Some(sample), Rule::Arrive, 0);
+        task.result = Some(result);
+        task
+    }
+
+    #[test]
+    fn the_check_takes_each_sample_s_larger_pairing_in_either_order() {
+        let cell = sdfxtp_1();
+        let arc = cell.arcs.iter().position(|arc| arc.pin == "SCE" && arc.timing_type == "setup_rising").unwrap();
+        // the two pairings of the rise table at one place, and the fall table's first pairing
+        let points = [
+            Point { arc, check: 0, index_1: 0, index_2: 0, related: 0.03e-9, constrained: 0.03e-9 },
+            Point { arc, check: 1, index_1: 0, index_2: 0, related: 0.03e-9, constrained: 0.03e-9 },
+            Point { arc, check: 2, index_1: 0, index_2: 0, related: 0.03e-9, constrained: 0.03e-9 },
+        ];
+        // the pairings cross from sample to sample: the larger are 5, 6 and 9,
+        // whose sigma is sqrt(((5 - 20/3)^2 + (6 - 20/3)^2 + (9 - 20/3)^2) / 2) = sqrt(13/3)
+        let a = [5.0, 1.0, 9.0];
+        let b = [2.0, 6.0, 3.0];
+        let fall = [1.0, 2.0, 3.0];
+        for (first, second) in [(a, b), (b, a)] {
+            let mut tasks = Vec::new();
+            for (point, values) in [first, second, fall].iter().enumerate() {
+                for (sample, value) in values.iter().enumerate() {
+                    tasks.push(task(point, sample, *value));
+                }
+            }
+            let sigmas = crate::constraint::paired_sigmas(&points, &tasks, 3, &cell.arcs).unwrap();
+            assert!((sigmas[0] - (13.0f64 / 3.0).sqrt()).abs() < 1e-12, "{:?}", sigmas);
+            assert_eq!(sigmas[0], sigmas[1]);
+            assert!((sigmas[2] - 1.0).abs() < 1e-12);
+            assert_eq!(crate::constraint::first_pairing(&points, &cell.arcs).unwrap(), [true, false, true]);
+            // a sample missing from one pairing fails
+            tasks.remove(4);
+            assert!(crate::constraint::paired_sigmas(&points, &tasks, 3, &cell.arcs).is_err());
+        }
+    }
+
+    #[test]
+    fn a_type_on_several_pins_needs_its_checked_pin() {
+        let cell = sdfxtp_1();
+        let text = std::fs::read_to_string("statistics.toml").unwrap();
+        let load = |text: &str| -> crate::montecarlo::Statistics { toml::from_str(text).unwrap() };
+        let statistics = load(&text);
+        let setup = |pin: &str| cell.arcs.iter().find(|arc| arc.pin == pin && arc.timing_type == "setup_rising").unwrap();
+        // the committed file names SCE for setup
+        assert!(statistics.constraint.checks_pin(&cell, setup("SCE")).unwrap());
+        assert!(!statistics.constraint.checks_pin(&cell, setup("D")).unwrap());
+        // no entry, an entry naming a pin without the type, and two entries fail
+        let mut bare = statistics.constraint.clone();
+        bare.check_pin.clear();
+        assert!(bare.checks_pin(&cell, setup("SCE")).unwrap_err().to_string().contains("no check_pin"));
+        let mut wrong = statistics.constraint.clone();
+        wrong.check_pin.iter_mut().for_each(|entry| entry.pin = "CLK".into());
+        assert!(wrong.checks_pin(&cell, setup("SCE")).unwrap_err().to_string().contains("has no such arc"));
+        let mut twice = statistics.constraint.clone();
+        twice.check_pin.extend(statistics.constraint.check_pin.clone());
+        assert!(twice.checks_pin(&cell, setup("SCE")).unwrap_err().to_string().contains("more than one"));
+        // a type on one pin needs no entry
+        let dfrtp_2 = crate::cell::Cell::load(Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap();
+        let recovery = dfrtp_2.arcs.iter().find(|arc| arc.timing_type == "recovery_rising").unwrap();
+        assert!(bare.checks_pin(&dfrtp_2, recovery).unwrap());
+    }
 }

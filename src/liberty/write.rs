@@ -328,6 +328,9 @@ fn cell(model: &CellModel) -> Result<String> {
                 if pin.clock {
                     writeln!(out, "      clock : \"true\";").unwrap();
                 }
+                if let Some(role) = &pin.nextstate_type {
+                    writeln!(out, "      nextstate_type : \"{}\";", role).unwrap();
+                }
                 writeln!(out, "      capacitance : {};", number(capacitance((value.rise + value.fall) / 2.0))).unwrap();
                 writeln!(out, "      rise_capacitance : {};", number(capacitance(value.rise))).unwrap();
                 writeln!(out, "      fall_capacitance : {};", number(capacitance(value.fall))).unwrap();

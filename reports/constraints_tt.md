@@ -1077,3 +1077,1544 @@ CLK-RESET_B-removal_rising rise_constraint, mean shift (ps):
 | 0.6507428 | +0.561 | +0.545 | +0.508 | +0.518 | +0.593 | +0.696 | +0.817 | +1.096 | +1.496 |
 | 1 | +1.149 | +1.130 | +1.087 | +1.156 | +1.242 | +1.358 | +1.479 | +1.760 | +2.163 |
 | 1.5 | +1.992 | +1.968 | +1.914 | +2.071 | +2.170 | +2.304 | +2.427 | +2.711 | +3.118 |
+# Constraint searches of sky130_fd_sc_hd__sdfxtp_1 at tt
+
+Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients: the search steps, and the settled transient shared by the points of a table row at one related transition and counted in each by its share. They come to 8.48 a search on average over 1410 searches.
+
+| arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |
+|---|---|---|---|---|---|---|
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.01 | 64.14 | 199.25 | 11.11 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.023051 | 68.34 | 199.25 | 13.11 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.053133 | 78.71 | 199.25 | 13.11 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.122475 | 100.15 | 199.25 | 13.11 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.282311 | 136.14 | 199.25 | 14.11 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.5 | 166.82 | 199.25 | 15.11 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 0.650743 | 181.89 | 199.25 | 15.11 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 1 | 204.74 | 199.25 | 15.11 |
+| CLK-D-setup_rising | rise_constraint | 0.01 | 1.5 | 220.63 | 199.25 | 16.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 0.01 | 58.82 | 203.91 | 12.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 0.023051 | 63.27 | 203.91 | 4.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 0.053133 | 73.39 | 203.91 | 5.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 0.122475 | 95.08 | 203.91 | 4.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 0.282311 | 130.96 | 203.91 | 9.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 0.5 | 161.84 | 203.91 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 0.650743 | 176.56 | 203.91 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 1 | 199.46 | 203.91 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.023051 | 1.5 | 215.23 | 203.91 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 0.01 | 50.28 | 214.64 | 12.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 0.023051 | 54.72 | 214.64 | 4.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 0.053133 | 64.85 | 214.64 | 5.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 0.122475 | 86.54 | 214.64 | 4.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 0.282311 | 121.47 | 214.64 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 0.5 | 151.50 | 214.64 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 0.650743 | 166.23 | 214.64 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 1 | 188.34 | 214.64 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.053133 | 1.5 | 203.98 | 214.64 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 0.01 | 42.45 | 235.13 | 12.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 0.023051 | 46.90 | 235.13 | 4.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 0.053133 | 56.77 | 235.13 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 0.122475 | 77.71 | 235.13 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 0.282311 | 110.22 | 235.13 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 0.5 | 138.26 | 235.13 | 5.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 0.650743 | 151.89 | 235.13 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 1 | 172.56 | 235.13 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.122475 | 1.5 | 187.16 | 235.13 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 0.01 | 36.98 | 263.35 | 13.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 0.023051 | 41.17 | 263.35 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 0.053133 | 51.30 | 263.35 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 0.122475 | 71.60 | 263.35 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 0.282311 | 102.06 | 263.35 | 5.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 0.5 | 127.54 | 263.35 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 0.650743 | 140.35 | 263.35 | 6.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 1 | 159.24 | 263.35 | 10.11 |
+| CLK-D-setup_rising | rise_constraint | 0.282311 | 1.5 | 171.74 | 263.35 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.01 | 37.21 | 285.56 | 14.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.023051 | 41.83 | 285.56 | 4.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.053133 | 51.53 | 285.56 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.122475 | 71.53 | 285.56 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.282311 | 100.53 | 285.56 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.5 | 125.07 | 285.56 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 0.650743 | 137.10 | 285.56 | 9.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 1 | 154.99 | 285.56 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.5 | 1.5 | 166.61 | 285.56 | 9.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 0.01 | 40.07 | 295.70 | 14.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 0.023051 | 44.62 | 295.70 | 4.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 0.053133 | 54.39 | 295.70 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 0.122475 | 74.09 | 295.70 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 0.282311 | 102.80 | 295.70 | 9.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 0.5 | 126.75 | 295.70 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 0.650743 | 138.27 | 295.70 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 1 | 155.64 | 295.70 | 10.11 |
+| CLK-D-setup_rising | rise_constraint | 0.650743 | 1.5 | 167.22 | 295.70 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 0.01 | 51.53 | 310.12 | 14.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 0.023051 | 55.48 | 310.12 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 0.053133 | 65.26 | 310.12 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 0.122475 | 84.81 | 310.12 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 0.282311 | 113.03 | 310.12 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 0.5 | 135.81 | 310.12 | 10.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 0.650743 | 146.91 | 310.12 | 9.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 1 | 163.76 | 310.12 | 9.11 |
+| CLK-D-setup_rising | rise_constraint | 1 | 1.5 | 174.53 | 310.12 | 12.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.01 | 73.65 | 317.92 | 15.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.023051 | 78.10 | 317.92 | 4.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.053133 | 87.54 | 317.92 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.122475 | 107.00 | 317.92 | 7.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.282311 | 134.73 | 317.92 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.5 | 156.85 | 317.92 | 9.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 0.650743 | 167.40 | 317.92 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 1 | 183.31 | 317.92 | 8.11 |
+| CLK-D-setup_rising | rise_constraint | 1.5 | 1.5 | 193.97 | 317.92 | 17.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.01 | 131.95 | 169.23 | 11.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.023051 | 135.42 | 169.23 | 13.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.053133 | 145.75 | 169.23 | 13.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.122475 | 173.51 | 169.23 | 13.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.282311 | 239.67 | 169.23 | 14.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.5 | 316.71 | 169.23 | 15.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 0.650743 | 362.19 | 169.23 | 15.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 1 | 452.74 | 169.23 | 15.11 |
+| CLK-D-setup_rising | fall_constraint | 0.01 | 1.5 | 560.37 | 169.23 | 16.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 0.01 | 125.91 | 174.04 | 12.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 0.023051 | 129.62 | 174.04 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 0.053133 | 140.06 | 174.04 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 0.122475 | 167.54 | 174.04 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 0.282311 | 234.07 | 174.04 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 0.5 | 311.27 | 174.04 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 0.650743 | 356.64 | 174.04 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 1 | 447.23 | 174.04 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.023051 | 1.5 | 554.82 | 174.04 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 0.01 | 115.22 | 185.10 | 12.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 0.023051 | 118.59 | 185.10 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 0.053133 | 129.00 | 185.10 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 0.122475 | 156.53 | 185.10 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 0.282311 | 223.17 | 185.10 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 0.5 | 300.42 | 185.10 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 0.650743 | 345.81 | 185.10 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 1 | 436.36 | 185.10 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.053133 | 1.5 | 544.18 | 185.10 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 0.01 | 99.74 | 205.12 | 12.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 0.023051 | 103.22 | 205.12 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 0.053133 | 113.64 | 205.12 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 0.122475 | 141.23 | 205.12 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 0.282311 | 208.07 | 205.12 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 0.5 | 285.16 | 205.12 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 0.650743 | 330.50 | 205.12 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 1 | 421.46 | 205.12 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.122475 | 1.5 | 530.32 | 205.12 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 0.01 | 80.00 | 231.41 | 13.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 0.023051 | 83.27 | 231.41 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 0.053133 | 93.67 | 231.41 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 0.122475 | 121.39 | 231.41 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 0.282311 | 188.22 | 231.41 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 0.5 | 265.10 | 231.41 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 0.650743 | 310.47 | 231.41 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 1 | 402.23 | 231.41 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.282311 | 1.5 | 513.22 | 231.41 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.01 | 64.68 | 251.48 | 14.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.023051 | 68.16 | 251.48 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.053133 | 78.61 | 251.48 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.122475 | 106.45 | 251.48 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.282311 | 173.10 | 251.48 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.5 | 249.65 | 251.48 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 0.650743 | 294.99 | 251.48 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 1 | 387.13 | 251.48 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.5 | 1.5 | 499.29 | 251.48 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 0.01 | 58.51 | 260.19 | 14.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 0.023051 | 62.16 | 260.19 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 0.053133 | 72.66 | 260.19 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 0.122475 | 100.66 | 260.19 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 0.282311 | 167.00 | 260.19 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 0.5 | 243.23 | 260.19 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 0.650743 | 288.49 | 260.19 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 1 | 380.71 | 260.19 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 0.650743 | 1.5 | 493.37 | 260.19 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 0.01 | 52.45 | 271.21 | 14.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 0.023051 | 56.12 | 271.21 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 0.053133 | 66.78 | 271.21 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 0.122475 | 94.88 | 271.21 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 0.282311 | 160.73 | 271.21 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 0.5 | 236.57 | 271.21 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 0.650743 | 281.75 | 271.21 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 1 | 373.80 | 271.21 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1 | 1.5 | 486.93 | 271.21 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.01 | 55.41 | 273.79 | 15.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.023051 | 58.98 | 273.79 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.053133 | 69.83 | 273.79 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.122475 | 98.24 | 273.79 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.282311 | 163.74 | 273.79 | 7.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.5 | 239.27 | 273.79 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 0.650743 | 284.14 | 273.79 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 1 | 376.10 | 273.79 | 6.11 |
+| CLK-D-setup_rising | fall_constraint | 1.5 | 1.5 | 489.20 | 273.79 | 17.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.01 | -31.61 | 169.26 | 11.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.023051 | -37.05 | 169.26 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.053133 | -49.38 | 169.26 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.122475 | -72.95 | 169.26 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.282311 | -107.23 | 169.26 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.5 | -132.43 | 169.26 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.650743 | -142.78 | 169.26 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 1 | -155.97 | 169.26 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 1.5 | -159.92 | 169.26 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.01 | -28.04 | 174.00 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.023051 | -33.72 | 174.00 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.053133 | -46.05 | 174.00 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.122475 | -69.62 | 174.00 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.282311 | -103.40 | 174.00 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.5 | -128.71 | 174.00 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.650743 | -139.26 | 174.00 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 1 | -152.39 | 174.00 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 1.5 | -156.89 | 174.00 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.01 | -24.54 | 184.99 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.023051 | -28.58 | 184.99 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.053133 | -40.84 | 184.99 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.122475 | -64.33 | 184.99 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.282311 | -97.59 | 184.99 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.5 | -122.49 | 184.99 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.650743 | -133.35 | 184.99 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 1 | -147.28 | 184.99 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 1.5 | -152.05 | 184.99 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.01 | -24.73 | 205.07 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.023051 | -28.92 | 205.07 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.053133 | -37.85 | 205.07 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.122475 | -58.92 | 205.07 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.282311 | -91.20 | 205.07 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.5 | -115.95 | 205.07 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.650743 | -126.86 | 205.07 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 1 | -141.34 | 205.07 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 1.5 | -147.15 | 205.07 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.01 | -26.22 | 231.45 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.023051 | -30.23 | 231.45 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.053133 | -40.24 | 231.45 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.122475 | -59.05 | 231.45 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.282311 | -86.73 | 231.45 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.5 | -110.79 | 231.45 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.650743 | -121.38 | 231.45 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 1 | -136.12 | 231.45 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 1.5 | -143.24 | 231.45 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.01 | -29.77 | 251.49 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.023051 | -33.77 | 251.49 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.053133 | -43.80 | 251.49 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.122475 | -63.11 | 251.49 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.282311 | -89.89 | 251.49 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -111.93 | 251.49 | 9.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.650743 | -122.29 | 251.49 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1 | -136.74 | 251.49 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -144.62 | 251.49 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.01 | -33.71 | 260.19 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.023051 | -38.05 | 260.19 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.053133 | -47.85 | 260.19 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.122475 | -67.29 | 260.19 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.282311 | -94.10 | 260.19 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.5 | -115.38 | 260.19 | 9.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.650743 | -125.65 | 260.19 | 9.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 1 | -140.21 | 260.19 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 1.5 | -147.90 | 260.19 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.01 | -47.39 | 271.20 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.023051 | -51.60 | 271.20 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.053133 | -61.16 | 271.20 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.122475 | -80.45 | 271.20 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.282311 | -107.27 | 271.20 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.5 | -128.21 | 271.20 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.650743 | -138.11 | 271.20 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 1 | -152.26 | 271.20 | 10.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 1.5 | -160.19 | 271.20 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.01 | -72.33 | 273.77 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.023051 | -76.47 | 273.77 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.053133 | -85.85 | 273.77 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.122475 | -104.59 | 273.77 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.282311 | -131.94 | 273.77 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -152.47 | 273.77 | 9.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.650743 | -161.80 | 273.77 | 9.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 1 | -175.85 | 273.77 | 9.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -183.49 | 273.77 | 17.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.01 | -77.89 | 199.25 | 11.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.023051 | -81.60 | 199.25 | 13.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.053133 | -91.88 | 199.25 | 13.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.122475 | -119.52 | 199.25 | 13.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.282311 | -183.87 | 199.25 | 14.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.5 | -252.80 | 199.25 | 15.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.650743 | -292.23 | 199.25 | 15.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 1 | -369.46 | 199.25 | 15.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 1.5 | -461.50 | 199.25 | 16.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.01 | -73.84 | 203.92 | 12.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.023051 | -77.62 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.053133 | -88.12 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.122475 | -115.83 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.282311 | -180.49 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.5 | -249.54 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.650743 | -289.03 | 203.92 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 1 | -366.90 | 203.92 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 1.5 | -459.69 | 203.92 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.01 | -65.84 | 214.64 | 12.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.023051 | -69.53 | 214.64 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.053133 | -80.05 | 214.64 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.122475 | -107.90 | 214.64 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.282311 | -173.19 | 214.64 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.5 | -243.20 | 214.64 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.650743 | -283.75 | 214.64 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 1 | -363.76 | 214.64 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 1.5 | -458.49 | 214.64 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.01 | -52.75 | 235.13 | 12.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.023051 | -56.29 | 235.13 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.053133 | -66.68 | 235.13 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.122475 | -94.61 | 235.13 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.282311 | -160.45 | 235.13 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.5 | -231.33 | 235.13 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.650743 | -273.49 | 235.13 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 1 | -356.66 | 235.13 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 1.5 | -455.81 | 235.13 | 8.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.01 | -34.29 | 263.33 | 13.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.023051 | -37.78 | 263.33 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.053133 | -48.19 | 263.33 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.122475 | -76.12 | 263.33 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.282311 | -141.85 | 263.33 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.5 | -213.21 | 263.33 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.650743 | -256.08 | 263.33 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 1 | -341.56 | 263.33 | 4.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 1.5 | -444.42 | 263.33 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.01 | -20.53 | 285.51 | 14.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.023051 | -24.23 | 285.51 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.053133 | -34.84 | 285.51 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.122475 | -62.85 | 285.51 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.282311 | -127.85 | 285.51 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.5 | -199.49 | 285.51 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.650743 | -242.40 | 285.51 | 4.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 1 | -328.86 | 285.51 | 8.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 1.5 | -433.92 | 285.51 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.01 | -14.95 | 295.63 | 14.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.023051 | -18.76 | 295.63 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.053133 | -29.27 | 295.63 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.122475 | -57.50 | 295.63 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.282311 | -122.40 | 295.63 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.5 | -193.88 | 295.63 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.650743 | -236.80 | 295.63 | 4.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 1 | -323.66 | 295.63 | 9.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 1.5 | -429.51 | 295.63 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.01 | -9.20 | 310.04 | 14.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.023051 | -13.13 | 310.04 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.053133 | -24.07 | 310.04 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.122475 | -52.34 | 310.04 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.282311 | -117.49 | 310.04 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.5 | -188.66 | 310.04 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.650743 | -231.30 | 310.04 | 3.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 1 | -318.34 | 310.04 | 10.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 1.5 | -425.57 | 310.04 | 10.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.01 | -12.28 | 317.81 | 15.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.023051 | -16.21 | 317.81 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.053133 | -27.29 | 317.81 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.122475 | -55.94 | 317.81 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.282311 | -120.83 | 317.81 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.5 | -191.96 | 317.81 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.650743 | -234.62 | 317.81 | 4.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 1 | -321.93 | 317.81 | 9.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 1.5 | -429.52 | 317.81 | 17.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.01 | 85.22 | 199.36 | 11.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.023051 | 89.36 | 199.36 | 13.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.053133 | 98.16 | 199.36 | 13.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.122475 | 117.87 | 199.36 | 13.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.282311 | 156.31 | 199.36 | 14.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.5 | 192.74 | 199.36 | 15.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.650743 | 212.42 | 199.36 | 15.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 1 | 245.69 | 199.36 | 15.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.01 | 1.5 | 275.71 | 199.36 | 16.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 0.01 | 79.85 | 204.02 | 12.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 0.023051 | 84.25 | 204.02 | 4.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 0.053133 | 93.05 | 204.02 | 4.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 0.122475 | 112.76 | 204.02 | 4.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 0.282311 | 150.94 | 204.02 | 5.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 0.5 | 187.82 | 204.02 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 0.650743 | 207.13 | 204.02 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 1 | 240.55 | 204.02 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.023051 | 1.5 | 270.51 | 204.02 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 0.01 | 71.23 | 214.76 | 12.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 0.023051 | 75.37 | 214.76 | 5.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 0.053133 | 84.43 | 214.76 | 4.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 0.122475 | 103.88 | 214.76 | 5.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 0.282311 | 141.71 | 214.76 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 0.5 | 178.08 | 214.76 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 0.650743 | 197.38 | 214.76 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 1 | 230.43 | 214.76 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.053133 | 1.5 | 260.23 | 214.76 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 0.01 | 63.06 | 235.25 | 12.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 0.023051 | 67.45 | 235.25 | 4.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 0.053133 | 76.00 | 235.25 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 0.122475 | 95.71 | 235.25 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 0.282311 | 132.35 | 235.25 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 0.5 | 167.40 | 235.25 | 9.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 0.650743 | 185.78 | 235.25 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 1 | 217.44 | 235.25 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.122475 | 1.5 | 245.89 | 235.25 | 3.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 0.01 | 57.82 | 263.46 | 13.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 0.023051 | 62.21 | 263.46 | 4.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 0.053133 | 70.76 | 263.46 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 0.122475 | 90.20 | 263.46 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 0.282311 | 126.51 | 263.46 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 0.5 | 160.20 | 263.46 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 0.650743 | 177.94 | 263.46 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 1 | 208.21 | 263.46 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.282311 | 1.5 | 235.01 | 263.46 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 0.01 | 58.52 | 285.65 | 14.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 0.023051 | 62.66 | 285.65 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 0.053133 | 71.46 | 285.65 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 0.122475 | 90.55 | 285.65 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 0.282311 | 126.66 | 285.65 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 0.5 | 159.90 | 285.65 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 0.650743 | 177.37 | 285.65 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 1 | 206.62 | 285.65 | 9.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.5 | 1.5 | 233.01 | 285.65 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 0.01 | 61.37 | 295.78 | 14.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 0.023051 | 65.52 | 295.78 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 0.053133 | 74.32 | 295.78 | 6.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 0.122475 | 93.41 | 295.78 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 0.282311 | 129.53 | 295.78 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 0.5 | 162.53 | 295.78 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 0.650743 | 179.68 | 295.78 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 1 | 208.82 | 295.78 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 0.650743 | 1.5 | 234.75 | 295.78 | 10.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 0.01 | 72.70 | 310.19 | 14.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 0.023051 | 76.59 | 310.19 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 0.053133 | 85.39 | 310.19 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 0.122475 | 104.54 | 310.19 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 0.282311 | 140.48 | 310.19 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 0.5 | 173.36 | 310.19 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 0.650743 | 190.34 | 310.19 | 10.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 1 | 218.95 | 310.19 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1 | 1.5 | 244.67 | 310.19 | 9.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 0.01 | 94.89 | 317.97 | 15.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 0.023051 | 99.03 | 317.97 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 0.053133 | 107.84 | 317.97 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 0.122475 | 126.87 | 317.97 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 0.282311 | 162.85 | 317.97 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 0.5 | 195.60 | 317.97 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 0.650743 | 212.59 | 317.97 | 7.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 1 | 240.72 | 317.97 | 8.11 |
+| CLK-SCD-setup_rising | rise_constraint | 1.5 | 1.5 | 265.71 | 317.97 | 17.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 0.01 | 183.26 | 169.15 | 11.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 0.023051 | 188.74 | 169.15 | 13.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 0.053133 | 200.81 | 169.15 | 13.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 0.122475 | 226.68 | 169.15 | 13.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 0.282311 | 285.39 | 169.15 | 14.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 0.5 | 360.34 | 169.15 | 15.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 0.650743 | 406.39 | 169.15 | 15.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 1 | 501.05 | 169.15 | 15.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.01 | 1.5 | 617.43 | 169.15 | 16.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 0.01 | 177.47 | 173.76 | 12.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 0.023051 | 182.93 | 173.76 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 0.053133 | 195.08 | 173.76 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 0.122475 | 220.97 | 173.76 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 0.282311 | 279.49 | 173.76 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 0.5 | 354.59 | 173.76 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 0.650743 | 400.82 | 173.76 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 1 | 495.61 | 173.76 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.023051 | 1.5 | 611.85 | 173.76 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 0.01 | 166.70 | 184.88 | 12.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 0.023051 | 171.95 | 184.88 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 0.053133 | 184.09 | 184.88 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 0.122475 | 209.98 | 184.88 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 0.282311 | 268.57 | 184.88 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 0.5 | 343.60 | 184.88 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 0.650743 | 389.78 | 184.88 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 1 | 484.57 | 184.88 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.053133 | 1.5 | 600.89 | 184.88 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 0.01 | 151.67 | 205.09 | 12.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 0.023051 | 156.88 | 205.09 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 0.053133 | 169.02 | 205.09 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 0.122475 | 194.91 | 205.09 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 0.282311 | 253.58 | 205.09 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 0.5 | 328.75 | 205.09 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 0.650743 | 375.02 | 205.09 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 1 | 469.93 | 205.09 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.122475 | 1.5 | 586.76 | 205.09 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 0.01 | 132.10 | 231.41 | 13.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 0.023051 | 137.43 | 231.41 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 0.053133 | 149.53 | 231.41 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 0.122475 | 175.40 | 231.41 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 0.282311 | 234.15 | 231.41 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 0.5 | 309.70 | 231.41 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 0.650743 | 356.35 | 231.41 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 1 | 451.97 | 231.41 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.282311 | 1.5 | 569.98 | 231.41 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 0.01 | 117.03 | 251.48 | 14.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 0.023051 | 122.44 | 251.48 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 0.053133 | 134.56 | 251.48 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 0.122475 | 160.50 | 251.48 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 0.282311 | 219.45 | 251.48 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 0.5 | 295.32 | 251.48 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 0.650743 | 342.18 | 251.48 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 1 | 438.33 | 251.48 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.5 | 1.5 | 556.94 | 251.48 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 0.01 | 110.98 | 260.19 | 14.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 0.023051 | 116.49 | 260.19 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 0.053133 | 128.63 | 260.19 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 0.122475 | 154.61 | 260.19 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 0.282311 | 213.59 | 260.19 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 0.5 | 289.49 | 260.19 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 0.650743 | 336.47 | 260.19 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 1 | 432.82 | 260.19 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 0.650743 | 1.5 | 551.64 | 260.19 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 0.01 | 105.36 | 271.21 | 14.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 0.023051 | 110.85 | 271.21 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 0.053133 | 123.09 | 271.21 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 0.122475 | 149.18 | 271.21 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 0.282311 | 208.25 | 271.21 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 0.5 | 283.93 | 271.21 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 0.650743 | 330.96 | 271.21 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 1 | 427.51 | 271.21 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1 | 1.5 | 546.57 | 271.21 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 0.01 | 109.15 | 273.79 | 15.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 0.023051 | 114.63 | 273.79 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 0.053133 | 127.00 | 273.79 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 0.122475 | 153.26 | 273.79 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 0.282311 | 212.26 | 273.79 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 0.5 | 287.85 | 273.79 | 7.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 0.650743 | 334.78 | 273.79 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 1 | 431.32 | 273.79 | 6.11 |
+| CLK-SCD-setup_rising | fall_constraint | 1.5 | 1.5 | 550.47 | 273.79 | 17.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.01 | -33.44 | 169.15 | 11.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.023051 | -39.55 | 169.15 | 13.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.053133 | -51.48 | 169.15 | 13.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.122475 | -75.83 | 169.15 | 13.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.282311 | -116.98 | 169.15 | 14.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.5 | -150.40 | 169.15 | 15.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.650743 | -165.35 | 169.15 | 15.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 1 | -187.72 | 169.15 | 15.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 1.5 | -203.38 | 169.15 | 16.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.01 | -30.04 | 173.74 | 12.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.023051 | -36.14 | 173.74 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.053133 | -48.07 | 173.74 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.122475 | -72.68 | 173.74 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.282311 | -113.57 | 173.74 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.5 | -146.99 | 173.74 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.650743 | -162.12 | 173.74 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 1 | -184.60 | 173.74 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 1.5 | -200.08 | 173.74 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.01 | -27.53 | 184.71 | 12.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.023051 | -31.67 | 184.71 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.053133 | -43.81 | 184.71 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.122475 | -68.39 | 184.71 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.282311 | -109.33 | 184.71 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.5 | -143.30 | 184.71 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.650743 | -158.72 | 184.71 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 1 | -181.43 | 184.71 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 1.5 | -197.04 | 184.71 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.01 | -32.97 | 204.98 | 12.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.023051 | -36.25 | 204.98 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.053133 | -42.18 | 204.98 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.122475 | -64.13 | 204.98 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.282311 | -105.63 | 204.98 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.5 | -139.88 | 204.98 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.650743 | -155.67 | 204.98 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 1 | -179.63 | 204.98 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 1.5 | -196.84 | 204.98 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.01 | -41.68 | 231.49 | 13.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.023051 | -45.33 | 231.49 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.053133 | -53.45 | 231.49 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.122475 | -69.49 | 231.49 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.282311 | -103.42 | 231.49 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.5 | -138.10 | 231.49 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.650743 | -154.24 | 231.49 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 1 | -179.64 | 231.49 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 1.5 | -199.26 | 231.49 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.01 | -47.74 | 251.50 | 14.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.023051 | -51.67 | 251.50 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.053133 | -60.07 | 251.50 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.122475 | -78.54 | 251.50 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.282311 | -110.36 | 251.50 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.5 | -141.28 | 251.50 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.650743 | -157.40 | 251.50 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 1 | -183.52 | 251.50 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 1.5 | -204.52 | 251.50 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.01 | -52.47 | 260.19 | 14.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.023051 | -56.54 | 260.19 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.053133 | -64.76 | 260.19 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.122475 | -83.40 | 260.19 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.282311 | -116.48 | 260.19 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.5 | -145.72 | 260.19 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.650743 | -162.10 | 260.19 | 10.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 1 | -188.05 | 260.19 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 1.5 | -209.51 | 260.19 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.01 | -66.25 | 271.20 | 14.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.023051 | -70.46 | 271.20 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.053133 | -78.67 | 271.20 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.122475 | -97.53 | 271.20 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.282311 | -130.93 | 271.20 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.5 | -161.34 | 271.20 | 10.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.650743 | -176.30 | 271.20 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 1 | -202.16 | 271.20 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 1.5 | -223.94 | 271.20 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.01 | -91.57 | 273.77 | 15.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.023051 | -95.68 | 273.77 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.053133 | -104.10 | 273.77 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.122475 | -122.55 | 273.77 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.282311 | -156.38 | 273.77 | 10.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.5 | -186.84 | 273.77 | 10.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.650743 | -202.12 | 273.77 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 1 | -227.82 | 273.77 | 9.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 1.5 | -249.52 | 273.77 | 17.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.01 | -105.37 | 199.36 | 11.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.023051 | -111.14 | 199.36 | 13.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.053133 | -123.00 | 199.36 | 13.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.122475 | -149.19 | 199.36 | 13.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.282311 | -206.73 | 199.36 | 14.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.5 | -272.82 | 199.36 | 15.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.650743 | -312.58 | 199.36 | 15.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 1 | -392.93 | 199.36 | 15.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 1.5 | -491.03 | 199.36 | 16.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.01 | -102.13 | 204.02 | 12.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.023051 | -107.72 | 204.02 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.053133 | -119.70 | 204.02 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.122475 | -145.72 | 204.02 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.282311 | -203.36 | 204.02 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.5 | -269.72 | 204.02 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.650743 | -309.63 | 204.02 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 1 | -390.34 | 204.02 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 1.5 | -488.84 | 204.02 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.01 | -96.07 | 214.75 | 12.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.023051 | -101.57 | 214.75 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.053133 | -113.56 | 214.75 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.122475 | -139.65 | 214.75 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.282311 | -197.81 | 214.75 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.5 | -264.83 | 214.75 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.650743 | -305.15 | 214.75 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 1 | -387.46 | 214.75 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 1.5 | -487.56 | 214.75 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.01 | -86.14 | 235.25 | 12.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.023051 | -91.75 | 235.25 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.053133 | -103.77 | 235.25 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.122475 | -130.00 | 235.25 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.282311 | -188.80 | 235.25 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.5 | -257.48 | 235.25 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.650743 | -299.26 | 235.25 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 1 | -383.84 | 235.25 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 1.5 | -486.93 | 235.25 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.01 | -72.94 | 263.45 | 13.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.023051 | -78.15 | 263.45 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.053133 | -89.76 | 263.45 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.122475 | -115.54 | 263.45 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.282311 | -174.49 | 263.45 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.5 | -245.20 | 263.45 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.650743 | -288.15 | 263.45 | 4.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 1 | -375.73 | 263.45 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 1.5 | -483.10 | 263.45 | 8.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.01 | -62.62 | 285.62 | 14.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.023051 | -68.03 | 285.62 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.053133 | -79.75 | 285.62 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.122475 | -105.60 | 285.62 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.282311 | -163.50 | 285.62 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.5 | -235.21 | 285.62 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.650743 | -279.02 | 285.62 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 1 | -368.47 | 285.62 | 9.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 1.5 | -478.61 | 285.62 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.01 | -58.83 | 295.73 | 14.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.023051 | -64.39 | 295.73 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.053133 | -76.24 | 295.73 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.122475 | -102.08 | 295.73 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.282311 | -160.15 | 295.73 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.5 | -231.32 | 295.73 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.650743 | -275.36 | 295.73 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 1 | -365.83 | 295.73 | 9.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 1.5 | -476.98 | 295.73 | 9.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.01 | -56.13 | 310.12 | 14.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.023051 | -61.99 | 310.12 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.053133 | -74.02 | 310.12 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.122475 | -100.05 | 310.12 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.282311 | -158.25 | 310.12 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.5 | -229.62 | 310.12 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.650743 | -273.11 | 310.12 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 1 | -364.66 | 310.12 | 10.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 1.5 | -477.41 | 310.12 | 12.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.01 | -62.04 | 317.86 | 15.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.023051 | -67.68 | 317.86 | 8.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.053133 | -79.90 | 317.86 | 8.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.122475 | -105.99 | 317.86 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.282311 | -164.74 | 317.86 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.5 | -236.66 | 317.86 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.650743 | -280.57 | 317.86 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 1 | -371.55 | 317.86 | 10.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 1.5 | -485.39 | 317.86 | 17.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.01 | 73.30 | 199.36 | 11.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.023051 | 77.35 | 199.36 | 13.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.053133 | 87.39 | 199.36 | 13.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.122475 | 110.45 | 199.36 | 13.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.282311 | 151.26 | 199.36 | 14.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.5 | 187.61 | 199.36 | 15.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.650743 | 205.74 | 199.36 | 15.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 1 | 235.11 | 199.36 | 15.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 1.5 | 258.78 | 199.36 | 16.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 0.01 | 67.84 | 204.03 | 12.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 0.023051 | 72.13 | 204.03 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 0.053133 | 82.22 | 204.03 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 0.122475 | 105.33 | 204.03 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 0.282311 | 146.50 | 204.03 | 5.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 0.5 | 182.57 | 204.03 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 0.650743 | 200.83 | 204.03 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 1 | 229.84 | 204.03 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.023051 | 1.5 | 253.59 | 204.03 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 0.01 | 59.26 | 214.76 | 12.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 0.023051 | 63.30 | 214.76 | 5.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 0.053133 | 73.59 | 214.76 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 0.122475 | 96.76 | 214.76 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 0.282311 | 136.97 | 214.76 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 0.5 | 172.45 | 214.76 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 0.650743 | 190.23 | 214.76 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 1 | 219.21 | 214.76 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.053133 | 1.5 | 242.39 | 214.76 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 0.01 | 51.11 | 235.25 | 12.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 0.023051 | 55.40 | 235.25 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 0.053133 | 65.44 | 235.25 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 0.122475 | 88.25 | 235.25 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 0.282311 | 126.11 | 235.25 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 0.5 | 159.74 | 235.25 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 0.650743 | 176.59 | 235.25 | 5.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 1 | 204.02 | 235.25 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.122475 | 1.5 | 226.03 | 235.25 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 0.01 | 46.05 | 263.46 | 13.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 0.023051 | 50.10 | 263.46 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 0.053133 | 60.14 | 263.46 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 0.122475 | 82.20 | 263.46 | 9.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 0.282311 | 118.23 | 263.46 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 0.5 | 149.89 | 263.46 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 0.650743 | 165.58 | 263.46 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 1 | 191.21 | 263.46 | 9.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.282311 | 1.5 | 211.36 | 263.46 | 9.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 0.01 | 46.45 | 285.65 | 14.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 0.023051 | 50.50 | 285.65 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 0.053133 | 60.54 | 285.65 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 0.122475 | 82.45 | 285.65 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 0.282311 | 117.66 | 285.65 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 0.5 | 147.70 | 285.65 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 0.650743 | 162.89 | 285.65 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 1 | 187.32 | 285.65 | 10.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.5 | 1.5 | 206.98 | 285.65 | 9.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 0.01 | 49.29 | 295.78 | 14.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 0.023051 | 53.58 | 295.78 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 0.053133 | 63.37 | 295.78 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 0.122475 | 85.21 | 295.78 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 0.282311 | 120.00 | 295.78 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 0.5 | 149.63 | 295.78 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 0.650743 | 164.35 | 295.78 | 10.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 1 | 188.44 | 295.78 | 9.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.650743 | 1.5 | 207.54 | 295.78 | 11.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 0.01 | 60.73 | 310.19 | 14.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 0.023051 | 64.78 | 310.19 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 0.053133 | 74.57 | 310.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 0.122475 | 96.22 | 310.19 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 0.282311 | 130.44 | 310.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 0.5 | 159.29 | 310.19 | 4.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 0.650743 | 173.42 | 310.19 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 1 | 196.62 | 310.19 | 10.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1 | 1.5 | 215.20 | 310.19 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 0.01 | 83.28 | 317.97 | 15.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 0.023051 | 87.32 | 317.97 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 0.053133 | 97.11 | 317.97 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 0.122475 | 118.42 | 317.97 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 0.282311 | 152.53 | 317.97 | 8.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 0.5 | 180.51 | 317.97 | 10.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 0.650743 | 194.35 | 317.97 | 10.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 1 | 216.83 | 317.97 | 9.11 |
+| CLK-SCE-setup_rising | rise (stores 1)_constraint | 1.5 | 1.5 | 234.60 | 317.97 | 17.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 0.01 | 173.18 | 169.08 | 11.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 0.023051 | 177.97 | 169.08 | 13.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 0.053133 | 186.75 | 169.08 | 13.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 0.122475 | 198.65 | 169.08 | 13.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 0.282311 | 211.43 | 169.08 | 14.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 0.5 | 217.64 | 169.08 | 15.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 0.650743 | 218.78 | 169.08 | 15.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 1 | 215.79 | 169.08 | 15.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.01 | 1.5 | 203.71 | 169.08 | 16.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 0.01 | 167.46 | 173.79 | 12.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 0.023051 | 172.25 | 173.79 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 0.053133 | 181.00 | 173.79 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 0.122475 | 192.77 | 173.79 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 0.282311 | 205.47 | 173.79 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 0.5 | 211.77 | 173.79 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 0.650743 | 212.92 | 173.79 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 1 | 209.99 | 173.79 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.023051 | 1.5 | 198.03 | 173.79 | 6.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 0.01 | 156.52 | 184.93 | 12.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 0.023051 | 161.27 | 184.93 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 0.053133 | 170.02 | 184.93 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 0.122475 | 181.81 | 184.93 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 0.282311 | 194.46 | 184.93 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 0.5 | 200.76 | 184.93 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 0.650743 | 201.91 | 184.93 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 1 | 198.97 | 184.93 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.053133 | 1.5 | 186.99 | 184.93 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 0.01 | 141.36 | 205.10 | 12.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 0.023051 | 146.22 | 205.10 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 0.053133 | 154.98 | 205.10 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 0.122475 | 166.74 | 205.10 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 0.282311 | 179.35 | 205.10 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 0.5 | 185.59 | 205.10 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 0.650743 | 186.73 | 205.10 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 1 | 183.81 | 205.10 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.122475 | 1.5 | 171.85 | 205.10 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 0.01 | 122.02 | 231.41 | 13.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 0.023051 | 126.85 | 231.41 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 0.053133 | 135.58 | 231.41 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 0.122475 | 147.28 | 231.41 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 0.282311 | 159.88 | 231.41 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 0.5 | 166.05 | 231.41 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 0.650743 | 167.18 | 231.41 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 1 | 164.26 | 231.41 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.282311 | 1.5 | 152.30 | 231.41 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 0.01 | 107.02 | 251.48 | 14.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 0.023051 | 111.91 | 251.48 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 0.053133 | 120.63 | 251.48 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 0.122475 | 132.28 | 251.48 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 0.282311 | 144.96 | 251.48 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 0.5 | 151.09 | 251.48 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 0.650743 | 152.24 | 251.48 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 1 | 149.33 | 251.48 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.5 | 1.5 | 137.42 | 251.48 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 0.01 | 101.12 | 260.19 | 14.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 0.023051 | 105.88 | 260.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 0.053133 | 114.62 | 260.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 0.122475 | 126.30 | 260.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 0.282311 | 139.07 | 260.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 0.5 | 145.22 | 260.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 0.650743 | 146.37 | 260.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 1 | 143.47 | 260.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 0.650743 | 1.5 | 131.57 | 260.19 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 0.01 | 95.24 | 271.21 | 14.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 0.023051 | 99.97 | 271.21 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 0.053133 | 108.74 | 271.21 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 0.122475 | 120.51 | 271.21 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 0.282311 | 133.43 | 271.21 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 0.5 | 139.64 | 271.21 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 0.650743 | 140.81 | 271.21 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 1 | 137.95 | 271.21 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1 | 1.5 | 126.06 | 271.21 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 0.01 | 98.54 | 273.79 | 15.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 0.023051 | 103.35 | 273.79 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 0.053133 | 112.13 | 273.79 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 0.122475 | 124.01 | 273.79 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 0.282311 | 136.98 | 273.79 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 0.5 | 143.29 | 273.79 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 0.650743 | 144.50 | 273.79 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 1 | 141.70 | 273.79 | 7.11 |
+| CLK-SCE-setup_rising | rise (stores 0)_constraint | 1.5 | 1.5 | 129.84 | 273.79 | 17.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 0.01 | 102.62 | 199.34 | 11.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 0.023051 | 107.89 | 199.34 | 13.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 0.053133 | 121.81 | 199.34 | 13.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 0.122475 | 151.67 | 199.34 | 13.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 0.282311 | 201.35 | 199.34 | 14.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 0.5 | 253.06 | 199.34 | 15.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 0.650743 | 283.33 | 199.34 | 15.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 1 | 345.08 | 199.34 | 15.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.01 | 1.5 | 422.68 | 199.34 | 16.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 0.01 | 97.37 | 204.01 | 12.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 0.023051 | 102.88 | 204.01 | 4.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 0.053133 | 116.55 | 204.01 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 0.122475 | 146.16 | 204.01 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 0.282311 | 196.35 | 204.01 | 4.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 0.5 | 247.80 | 204.01 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 0.650743 | 278.07 | 204.01 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 1 | 340.07 | 204.01 | 4.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.023051 | 1.5 | 417.43 | 204.01 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 0.01 | 88.89 | 214.75 | 12.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 0.023051 | 94.15 | 214.75 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 0.053133 | 108.07 | 214.75 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 0.122475 | 137.68 | 214.75 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 0.282311 | 187.61 | 214.75 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 0.5 | 239.07 | 214.75 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 0.650743 | 269.59 | 214.75 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 1 | 331.34 | 214.75 | 5.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.053133 | 1.5 | 408.44 | 214.75 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 0.01 | 80.78 | 235.25 | 12.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 0.023051 | 86.29 | 235.25 | 4.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 0.053133 | 99.96 | 235.25 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 0.122475 | 129.82 | 235.25 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 0.282311 | 179.75 | 235.25 | 4.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 0.5 | 230.96 | 235.25 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 0.650743 | 261.23 | 235.25 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 1 | 322.98 | 235.25 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.122475 | 1.5 | 399.99 | 235.25 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 0.01 | 75.30 | 263.46 | 13.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 0.023051 | 80.81 | 263.46 | 4.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 0.053133 | 94.48 | 263.46 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 0.122475 | 124.09 | 263.46 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 0.282311 | 174.02 | 263.46 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 0.5 | 225.45 | 263.46 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 0.650743 | 255.71 | 263.46 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 1 | 317.02 | 263.46 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.282311 | 1.5 | 394.25 | 263.46 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 0.01 | 75.71 | 285.65 | 14.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 0.023051 | 80.97 | 285.65 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 0.053133 | 94.89 | 285.65 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 0.122475 | 124.50 | 285.65 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 0.282311 | 174.19 | 285.65 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 0.5 | 225.54 | 285.65 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 0.650743 | 255.80 | 285.65 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 1 | 317.36 | 285.65 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.5 | 1.5 | 394.23 | 285.65 | 9.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 0.01 | 78.54 | 295.78 | 14.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 0.023051 | 83.80 | 295.78 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 0.053133 | 97.72 | 295.78 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 0.122475 | 127.08 | 295.78 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 0.282311 | 177.02 | 295.78 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 0.5 | 228.33 | 295.78 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 0.650743 | 258.59 | 295.78 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 1 | 320.15 | 295.78 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 0.650743 | 1.5 | 397.12 | 295.78 | 9.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 0.01 | 89.72 | 310.19 | 14.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 0.023051 | 94.98 | 310.19 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 0.053133 | 108.65 | 310.19 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 0.122475 | 138.17 | 310.19 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 0.282311 | 187.92 | 310.19 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 0.5 | 239.31 | 310.19 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 0.650743 | 269.57 | 310.19 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 1 | 331.09 | 310.19 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1 | 1.5 | 408.03 | 310.19 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 0.01 | 112.14 | 317.97 | 15.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 0.023051 | 117.40 | 317.97 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 0.053133 | 131.03 | 317.97 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 0.122475 | 160.58 | 317.97 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 0.282311 | 210.27 | 317.97 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 0.5 | 261.48 | 317.97 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 0.650743 | 291.72 | 317.97 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 1 | 353.19 | 317.97 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 1)_constraint | 1.5 | 1.5 | 430.16 | 317.97 | 17.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 0.01 | 141.11 | 169.33 | 11.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 0.023051 | 146.18 | 169.33 | 13.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 0.053133 | 157.42 | 169.33 | 13.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 0.122475 | 182.99 | 169.33 | 13.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 0.282311 | 240.01 | 169.33 | 14.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 0.5 | 308.24 | 169.33 | 15.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 0.650743 | 349.47 | 169.33 | 15.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 1 | 432.49 | 169.33 | 15.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.01 | 1.5 | 533.83 | 169.33 | 16.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 0.01 | 135.42 | 174.13 | 12.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 0.023051 | 140.28 | 174.13 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 0.053133 | 151.65 | 174.13 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 0.122475 | 176.84 | 174.13 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 0.282311 | 234.26 | 174.13 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 0.5 | 302.47 | 174.13 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 0.650743 | 343.66 | 174.13 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 1 | 426.67 | 174.13 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.023051 | 1.5 | 528.09 | 174.13 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 0.01 | 124.50 | 185.21 | 12.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 0.023051 | 129.31 | 185.21 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 0.053133 | 140.66 | 185.21 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 0.122475 | 165.91 | 185.21 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 0.282311 | 223.30 | 185.21 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 0.5 | 291.45 | 185.21 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 0.650743 | 332.58 | 185.21 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 1 | 415.62 | 185.21 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.053133 | 1.5 | 517.17 | 185.21 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 0.01 | 109.22 | 205.23 | 12.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 0.023051 | 113.90 | 205.23 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 0.053133 | 125.30 | 205.23 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 0.122475 | 150.58 | 205.23 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 0.282311 | 208.13 | 205.23 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 0.5 | 276.50 | 205.23 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 0.650743 | 317.62 | 205.23 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 1 | 401.13 | 205.23 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.122475 | 1.5 | 503.34 | 205.23 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 0.01 | 89.08 | 231.50 | 13.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 0.023051 | 93.97 | 231.50 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 0.053133 | 105.31 | 231.50 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 0.122475 | 130.68 | 231.50 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 0.282311 | 188.38 | 231.50 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 0.5 | 257.49 | 231.50 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 0.650743 | 298.72 | 231.50 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 1 | 383.19 | 231.50 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.282311 | 1.5 | 486.95 | 231.50 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 0.01 | 74.17 | 251.55 | 14.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 0.023051 | 78.92 | 251.55 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 0.053133 | 90.29 | 251.55 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 0.122475 | 115.73 | 251.55 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 0.282311 | 173.36 | 251.55 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 0.5 | 242.52 | 251.55 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 0.650743 | 284.28 | 251.55 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 1 | 369.31 | 251.55 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.5 | 1.5 | 473.85 | 251.55 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 0.01 | 68.05 | 260.24 | 14.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 0.023051 | 73.03 | 260.24 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 0.053133 | 84.44 | 260.24 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 0.122475 | 109.94 | 260.24 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 0.282311 | 167.49 | 260.24 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 0.5 | 236.53 | 260.24 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 0.650743 | 278.31 | 260.24 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 1 | 363.48 | 260.24 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 0.650743 | 1.5 | 468.20 | 260.24 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 0.01 | 62.11 | 271.25 | 14.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 0.023051 | 67.21 | 271.25 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 0.053133 | 78.77 | 271.25 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 0.122475 | 104.41 | 271.25 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 0.282311 | 161.79 | 271.25 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 0.5 | 230.89 | 271.25 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 0.650743 | 272.26 | 271.25 | 8.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 1 | 357.60 | 271.25 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1 | 1.5 | 462.83 | 271.25 | 4.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 0.01 | 65.03 | 273.82 | 15.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 0.023051 | 70.24 | 273.82 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 0.053133 | 82.00 | 273.82 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 0.122475 | 107.85 | 273.82 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 0.282311 | 165.35 | 273.82 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 0.5 | 234.20 | 273.82 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 0.650743 | 275.62 | 273.82 | 7.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 1 | 360.72 | 273.82 | 6.11 |
+| CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 1.5 | 466.03 | 273.82 | 17.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.01 | -115.45 | 199.25 | 11.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.023051 | -120.40 | 199.25 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.053133 | -129.29 | 199.25 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.122475 | -140.95 | 199.25 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.282311 | -154.96 | 199.25 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.5 | -161.43 | 199.25 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.650743 | -162.81 | 199.25 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 1 | -159.65 | 199.25 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 1.5 | -147.97 | 199.25 | 16.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.01 | -111.89 | 203.92 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.023051 | -116.93 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.053133 | -125.73 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.122475 | -137.61 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.282311 | -151.21 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.5 | -157.85 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.650743 | -159.11 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 1 | -156.33 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 1.5 | -144.43 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.01 | -104.75 | 214.64 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.023051 | -109.85 | 214.64 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.053133 | -118.65 | 214.64 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.122475 | -130.51 | 214.64 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.282311 | -143.85 | 214.64 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.5 | -150.43 | 214.64 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.650743 | -151.67 | 214.64 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 1 | -148.91 | 214.64 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 1.5 | -137.04 | 214.64 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.01 | -92.73 | 235.13 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.023051 | -97.68 | 235.13 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.053133 | -106.43 | 235.13 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.122475 | -118.14 | 235.13 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.282311 | -131.14 | 235.13 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.5 | -137.65 | 235.13 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.650743 | -138.88 | 235.13 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 1 | -136.16 | 235.13 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 1.5 | -124.35 | 235.13 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.01 | -74.96 | 263.33 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.023051 | -79.92 | 263.33 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.053133 | -88.58 | 263.33 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.122475 | -100.13 | 263.33 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.282311 | -113.02 | 263.33 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.5 | -119.58 | 263.33 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.650743 | -120.79 | 263.33 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 1 | -118.12 | 263.33 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 1.5 | -106.32 | 263.33 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.01 | -61.85 | 285.51 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.023051 | -66.69 | 285.51 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.053133 | -75.38 | 285.51 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.122475 | -87.05 | 285.51 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.282311 | -100.01 | 285.51 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.5 | -106.50 | 285.51 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.650743 | -107.73 | 285.51 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 1 | -104.96 | 285.51 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 1.5 | -93.15 | 285.51 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.01 | -56.60 | 295.63 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.023051 | -61.68 | 295.63 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.053133 | -70.44 | 295.63 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.122475 | -82.20 | 295.63 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.282311 | -94.99 | 295.63 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.5 | -101.41 | 295.63 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.650743 | -102.61 | 295.63 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 1 | -99.88 | 295.63 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 1.5 | -88.05 | 295.63 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.01 | -51.99 | 310.04 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.023051 | -56.95 | 310.04 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.053133 | -65.73 | 310.04 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.122475 | -77.67 | 310.04 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.282311 | -90.29 | 310.04 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.5 | -96.77 | 310.04 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.650743 | -98.14 | 310.04 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 1 | -95.30 | 310.04 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 1.5 | -83.47 | 310.04 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.01 | -55.74 | 317.81 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.023051 | -60.88 | 317.81 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.053133 | -69.65 | 317.81 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.122475 | -81.63 | 317.81 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.282311 | -94.35 | 317.81 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.5 | -100.68 | 317.81 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.650743 | -102.09 | 317.81 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 1 | -99.44 | 317.81 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 1.5 | -87.62 | 317.81 | 17.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.01 | -38.48 | 169.26 | 11.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.023051 | -43.81 | 169.26 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.053133 | -56.26 | 169.26 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.122475 | -82.43 | 169.26 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.282311 | -122.69 | 169.26 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.5 | -154.76 | 169.26 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.650743 | -169.17 | 169.26 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 1 | -190.02 | 169.26 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 1.5 | -203.05 | 169.26 | 16.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.01 | -34.79 | 174.00 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.023051 | -40.36 | 174.00 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.053133 | -52.82 | 174.00 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.122475 | -79.24 | 174.00 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.282311 | -119.25 | 174.00 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.5 | -151.07 | 174.00 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.650743 | -165.57 | 174.00 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 1 | -186.41 | 174.00 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 1.5 | -199.73 | 174.00 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.01 | -30.83 | 184.99 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.023051 | -35.62 | 184.99 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.053133 | -48.16 | 184.99 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.122475 | -74.11 | 184.99 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.282311 | -113.28 | 184.99 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.5 | -145.09 | 184.99 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.650743 | -159.70 | 184.99 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 1 | -181.23 | 184.99 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 1.5 | -194.87 | 184.99 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.01 | -32.15 | 205.07 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.023051 | -35.95 | 205.07 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.053133 | -44.51 | 205.07 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.122475 | -68.85 | 205.07 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.282311 | -107.34 | 205.07 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.5 | -138.51 | 205.07 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.650743 | -153.12 | 205.07 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 1 | -175.11 | 205.07 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 1.5 | -189.87 | 205.07 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.01 | -34.62 | 231.45 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.023051 | -38.56 | 231.45 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.053133 | -48.65 | 231.45 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.122475 | -69.17 | 231.45 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.282311 | -103.08 | 231.45 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.5 | -133.72 | 231.45 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.650743 | -148.02 | 231.45 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 1 | -169.91 | 231.45 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 1.5 | -185.24 | 231.45 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.01 | -38.75 | 251.49 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.023051 | -42.76 | 251.49 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.053133 | -52.78 | 251.49 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.122475 | -74.34 | 251.49 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.282311 | -106.96 | 251.49 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.5 | -135.03 | 251.49 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.650743 | -149.10 | 251.49 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 1 | -170.81 | 251.49 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 1.5 | -186.48 | 251.49 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.01 | -42.93 | 260.19 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.023051 | -47.03 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.053133 | -56.96 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.122475 | -78.56 | 260.19 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.282311 | -111.51 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.5 | -138.75 | 260.19 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.650743 | -152.60 | 260.19 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 1 | -173.93 | 260.19 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 1.5 | -189.83 | 260.19 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.01 | -56.59 | 271.20 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.023051 | -60.57 | 271.20 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.053133 | -70.62 | 271.20 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.122475 | -91.79 | 271.20 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.282311 | -125.05 | 271.20 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.5 | -152.04 | 271.20 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.650743 | -164.99 | 271.20 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 1 | -186.01 | 271.20 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 1.5 | -201.89 | 271.20 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.01 | -81.62 | 273.77 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.023051 | -85.76 | 273.77 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.053133 | -95.40 | 273.77 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.122475 | -116.45 | 273.77 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.282311 | -149.82 | 273.77 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.5 | -176.18 | 273.77 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.650743 | -189.35 | 273.77 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 1 | -209.82 | 273.77 | 9.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 1.5 | -225.08 | 273.77 | 17.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.01 | -83.84 | 199.36 | 11.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.023051 | -89.11 | 199.36 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.053133 | -100.26 | 199.36 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.122475 | -125.70 | 199.36 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.282311 | -180.85 | 199.36 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.5 | -242.28 | 199.36 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.650743 | -278.87 | 199.36 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 1 | -352.44 | 199.36 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 1.5 | -442.26 | 199.36 | 16.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.01 | -80.10 | 204.02 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.023051 | -85.24 | 204.02 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.053133 | -96.51 | 204.02 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.122475 | -121.82 | 204.02 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.282311 | -177.18 | 204.02 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.5 | -239.03 | 204.02 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.650743 | -275.85 | 204.02 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 1 | -349.75 | 204.02 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 1.5 | -439.92 | 204.02 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.01 | -71.83 | 214.75 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.023051 | -77.15 | 214.75 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.053133 | -88.44 | 214.75 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.122475 | -113.84 | 214.75 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.282311 | -169.87 | 214.75 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.5 | -232.43 | 214.75 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.650743 | -269.81 | 214.75 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 1 | -345.58 | 214.75 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 1.5 | -437.30 | 214.75 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.01 | -58.94 | 235.25 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.023051 | -63.99 | 235.25 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.053133 | -74.97 | 235.25 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.122475 | -100.42 | 235.25 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.282311 | -157.35 | 235.25 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.5 | -221.07 | 235.25 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.650743 | -259.85 | 235.25 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 1 | -337.95 | 235.25 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 1.5 | -433.10 | 235.25 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.01 | -41.35 | 263.45 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.023051 | -46.09 | 263.45 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.053133 | -57.28 | 263.45 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.122475 | -82.19 | 263.45 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.282311 | -139.00 | 263.45 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.5 | -203.95 | 263.45 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.650743 | -243.59 | 263.45 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 1 | -323.74 | 263.45 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 1.5 | -422.28 | 263.45 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.01 | -28.23 | 285.62 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.023051 | -33.29 | 285.62 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.053133 | -44.43 | 285.62 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.122475 | -69.60 | 285.62 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.282311 | -125.74 | 285.62 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.5 | -191.02 | 285.62 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.650743 | -230.85 | 285.62 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 1 | -311.98 | 285.62 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 1.5 | -412.57 | 285.62 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.01 | -22.90 | 295.73 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.023051 | -28.02 | 295.73 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.053133 | -39.29 | 295.73 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.122475 | -64.58 | 295.73 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.282311 | -120.89 | 295.73 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.5 | -185.85 | 295.73 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.650743 | -225.63 | 295.73 | 3.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 1 | -307.24 | 295.73 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 1.5 | -408.52 | 295.73 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.01 | -17.48 | 310.12 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.023051 | -22.78 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.053133 | -34.31 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.122475 | -59.93 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.282311 | -116.68 | 310.12 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.5 | -181.67 | 310.12 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.650743 | -221.17 | 310.12 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 1 | -303.32 | 310.12 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 1.5 | -405.05 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.01 | -20.90 | 317.86 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.023051 | -26.21 | 317.86 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.053133 | -37.77 | 317.86 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.122475 | -63.51 | 317.86 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.282311 | -120.50 | 317.86 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.5 | -186.21 | 317.86 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.650743 | -225.87 | 317.86 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 1 | -307.64 | 317.86 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 1.5 | -410.16 | 317.86 | 17.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.01 | -60.48 | 169.15 | 11.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.023051 | -69.34 | 169.15 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.053133 | -88.59 | 169.15 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.122475 | -124.47 | 169.15 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.282311 | -178.16 | 169.15 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.5 | -229.96 | 169.15 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.650743 | -260.11 | 169.15 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 1 | -321.15 | 169.15 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 1.5 | -397.80 | 169.15 | 16.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.01 | -57.32 | 173.74 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.023051 | -65.83 | 173.74 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.053133 | -85.02 | 173.74 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.122475 | -121.06 | 173.74 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.282311 | -174.75 | 173.74 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.5 | -226.44 | 173.74 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.650743 | -256.58 | 173.74 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 1 | -317.51 | 173.74 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 1.5 | -394.28 | 173.74 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.01 | -52.07 | 184.71 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.023051 | -60.69 | 184.71 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.053133 | -80.18 | 184.71 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.122475 | -116.31 | 184.71 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.282311 | -170.01 | 184.71 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.5 | -221.56 | 184.71 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.650743 | -251.71 | 184.71 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 1 | -313.00 | 184.71 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 1.5 | -389.40 | 184.71 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.01 | -53.99 | 204.98 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.023051 | -59.18 | 204.98 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.053133 | -74.94 | 204.98 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.122475 | -111.24 | 204.98 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.282311 | -165.28 | 204.98 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.5 | -216.97 | 204.98 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.650743 | -247.07 | 204.98 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 1 | -307.89 | 204.98 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 1.5 | -384.65 | 204.98 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.01 | -61.51 | 231.49 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.023051 | -66.80 | 231.49 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.053133 | -80.30 | 231.49 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.122475 | -109.25 | 231.49 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.282311 | -162.06 | 231.49 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.5 | -213.83 | 231.49 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.650743 | -243.95 | 231.49 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 1 | -305.12 | 231.49 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 1.5 | -381.57 | 231.49 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.01 | -66.73 | 251.50 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.023051 | -72.09 | 251.50 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.053133 | -85.81 | 251.50 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.122475 | -115.26 | 251.50 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.282311 | -164.66 | 251.50 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.5 | -216.21 | 251.50 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.650743 | -246.37 | 251.50 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 1 | -307.65 | 251.50 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 1.5 | -384.05 | 251.50 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.01 | -71.23 | 260.19 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.023051 | -76.46 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.053133 | -90.05 | 260.19 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.122475 | -119.66 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.282311 | -169.16 | 260.19 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.5 | -220.34 | 260.19 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.650743 | -250.50 | 260.19 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 1 | -311.59 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 1.5 | -388.25 | 260.19 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.01 | -84.66 | 271.20 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.023051 | -90.18 | 271.20 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.053133 | -103.56 | 271.20 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.122475 | -133.36 | 271.20 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.282311 | -182.60 | 271.20 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.5 | -233.69 | 271.20 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.650743 | -263.67 | 271.20 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 1 | -324.93 | 271.20 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 1.5 | -401.47 | 271.20 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.01 | -109.49 | 273.77 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.023051 | -115.06 | 273.77 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.053133 | -128.49 | 273.77 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.122475 | -158.18 | 273.77 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.282311 | -207.42 | 273.77 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.5 | -258.41 | 273.77 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.650743 | -288.38 | 273.77 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 1 | -349.44 | 273.77 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 1.5 | -426.03 | 273.77 | 17.11 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.01 | 0.01 | 99.63 | 199.25 | 11.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.023051 | 0.023051 | 99.42 | 203.92 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.053133 | 0.053133 | 100.27 | 214.64 | 12.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.06 | 0.06 | 101.00 | 216.97 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.07 | 0.07 | 116.80 | 220.36 | 11.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.08 | 0.08 | 133.41 | 223.56 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.09 | 0.09 | 150.02 | 226.56 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.1 | 0.1 | 167.14 | 229.39 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.122475 | 0.122475 | 204.35 | 235.13 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.14 | 0.14 | 233.58 | 239.18 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.16 | 0.16 | 266.81 | 243.45 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.18 | 0.18 | 300.03 | 247.33 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.2 | 0.2 | 333.75 | 250.94 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.22 | 0.22 | 366.98 | 254.28 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.282311 | 0.282311 | 470.62 | 263.33 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.5 | 0.5 | 833.61 | 285.51 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.650743 | 0.650743 | 1084.74 | 295.63 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 1 | 1 | 1666.71 | 310.04 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 1.5 | 1.5 | 2500.30 | 317.81 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.01 | 0.01 | 52.36 | 169.26 | 11.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.023051 | 0.023051 | 55.26 | 174.00 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.053133 | 0.053133 | 88.72 | 184.99 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.06 | 0.06 | 100.00 | 187.43 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.07 | 0.07 | 116.93 | 190.79 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.08 | 0.08 | 133.36 | 193.92 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.09 | 0.09 | 150.29 | 196.82 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.1 | 0.1 | 166.72 | 199.56 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.122475 | 0.122475 | 204.14 | 205.07 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.14 | 0.14 | 233.43 | 208.92 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.16 | 0.16 | 266.79 | 212.90 | 5.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.18 | 0.18 | 300.15 | 216.50 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.2 | 0.2 | 333.51 | 219.88 | 8.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.22 | 0.22 | 366.87 | 223.01 | 8.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.282311 | 0.282311 | 470.74 | 231.45 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.5 | 0.5 | 833.38 | 251.49 | 5.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.650743 | 0.650743 | 1085.03 | 260.19 | 5.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 1 | 1 | 1666.83 | 271.20 | 4.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 1.5 | 1.5 | 2500.28 | 273.77 | 6.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.01 | 0.01 | 104.22 | 199.23 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.023051 | 0.023051 | 105.61 | 203.90 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.053133 | 0.053133 | 119.10 | 214.62 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.06 | 0.06 | 123.83 | 216.95 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.07 | 0.07 | 130.95 | 220.34 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.08 | 0.08 | 138.51 | 223.55 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.09 | 0.09 | 150.37 | 226.54 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.1 | 0.1 | 166.95 | 229.38 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.122475 | 0.122475 | 204.59 | 235.12 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.14 | 0.14 | 233.77 | 239.17 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.16 | 0.16 | 266.93 | 243.44 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.18 | 0.18 | 300.10 | 247.33 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.2 | 0.2 | 333.76 | 250.94 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.22 | 0.22 | 366.92 | 254.28 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.282311 | 0.282311 | 470.62 | 263.34 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.5 | 0.5 | 833.44 | 285.54 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.650743 | 0.650743 | 1084.60 | 295.68 | 7.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 1 | 1 | 1666.75 | 310.10 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 1.5 | 1.5 | 2500.30 | 317.89 | 6.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.01 | 0.01 | 143.14 | 169.29 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.023051 | 0.023051 | 142.86 | 174.07 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.053133 | 0.053133 | 146.72 | 185.08 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.06 | 0.06 | 148.18 | 187.52 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.07 | 0.07 | 151.48 | 190.88 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.08 | 0.08 | 155.25 | 193.99 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.09 | 0.09 | 159.85 | 196.89 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.1 | 0.1 | 167.02 | 199.61 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.122475 | 0.122475 | 204.57 | 205.11 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.14 | 0.14 | 233.80 | 208.93 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.16 | 0.16 | 266.94 | 212.90 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.18 | 0.18 | 300.08 | 216.49 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.2 | 0.2 | 333.72 | 219.86 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.22 | 0.22 | 366.86 | 222.98 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.282311 | 0.282311 | 470.93 | 231.41 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.5 | 0.5 | 833.56 | 251.48 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.650743 | 0.650743 | 1084.78 | 260.18 | 7.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 1 | 1 | 1666.79 | 271.20 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 1.5 | 1.5 | 2500.28 | 273.78 | 6.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.01 | 0.01 | 104.60 | 199.36 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.023051 | 0.023051 | 106.12 | 204.02 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.053133 | 0.053133 | 119.35 | 214.75 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.06 | 0.06 | 124.10 | 217.07 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.07 | 0.07 | 131.07 | 220.47 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.08 | 0.08 | 138.76 | 223.67 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.09 | 0.09 | 150.23 | 226.67 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.1 | 0.1 | 166.81 | 229.50 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.122475 | 0.122475 | 204.44 | 235.25 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.14 | 0.14 | 233.62 | 239.30 | 7.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.16 | 0.16 | 266.78 | 243.57 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.18 | 0.18 | 300.43 | 247.45 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.2 | 0.2 | 333.59 | 251.06 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.22 | 0.22 | 366.75 | 254.40 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.282311 | 0.282311 | 470.93 | 263.46 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.5 | 0.5 | 833.45 | 285.64 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.650743 | 0.650743 | 1084.82 | 295.77 | 7.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 1 | 1 | 1666.87 | 310.17 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 1.5 | 1.5 | 2500.30 | 317.94 | 6.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.01 | 0.01 | 143.14 | 169.29 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.023051 | 0.023051 | 142.82 | 174.07 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.053133 | 0.053133 | 146.68 | 185.07 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.06 | 0.06 | 148.09 | 187.51 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.07 | 0.07 | 151.38 | 190.87 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.08 | 0.08 | 155.16 | 193.99 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.09 | 0.09 | 159.78 | 196.88 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.1 | 0.1 | 167.02 | 199.61 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.122475 | 0.122475 | 204.57 | 205.10 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.14 | 0.14 | 233.80 | 208.93 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.16 | 0.16 | 266.94 | 212.89 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.18 | 0.18 | 300.08 | 216.48 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.2 | 0.2 | 333.72 | 219.86 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.22 | 0.22 | 366.86 | 222.98 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.282311 | 0.282311 | 470.93 | 231.41 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.5 | 0.5 | 833.56 | 251.48 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.650743 | 0.650743 | 1084.78 | 260.18 | 7.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 1 | 1 | 1666.79 | 271.20 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 1.5 | 1.5 | 2500.28 | 273.78 | 6.00 |
+
+CLK-SCE-setup_rising rise_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, rows related and columns constrained transitions in ns:
+
+| related / constrained | 0.01 | 0.023051 | 0.053133 | 0.122475 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 |
+| 0.023051 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 |
+| 0.053133 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 |
+| 0.122475 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 |
+| 0.282311 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 |
+| 0.5 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 |
+| 0.650743 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 |
+| 1 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 |
+| 1.5 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 |
+
+CLK-SCE-setup_rising fall_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, rows related and columns constrained transitions in ns:
+
+| related / constrained | 0.01 | 0.023051 | 0.053133 | 0.122475 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.023051 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.053133 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.122475 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.282311 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.5 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.650743 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 |
+| 1.5 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 |
+
+CLK-SCE-hold_rising rise_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, rows related and columns constrained transitions in ns:
+
+| related / constrained | 0.01 | 0.023051 | 0.053133 | 0.122475 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 |
+| 0.023051 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 |
+| 0.053133 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 |
+| 0.122475 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 |
+| 0.282311 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 |
+| 0.5 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 |
+| 0.650743 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 |
+| 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 |
+| 1.5 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 |
+
+CLK-SCE-hold_rising fall_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, rows related and columns constrained transitions in ns:
+
+| related / constrained | 0.01 | 0.023051 | 0.053133 | 0.122475 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.023051 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.053133 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.122475 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.282311 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 |
+| 0.5 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 |
+| 0.650743 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 |
+| 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 |
+| 1.5 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 |
+
+CLK-CLK-min_pulse_width rise_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, columns the pin's transitions in ns:
+
+| transition | 0.01 | 0.023051 | 0.053133 | 0.06 | 0.07 | 0.08 | 0.09 | 0.1 | 0.122475 | 0.14 | 0.16 | 0.18 | 0.2 | 0.22 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pulse | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 1 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 1 | stores 1 | stores 0 | stores 1 | stores 0 | stores 0 | stores 1 |
+
+CLK-CLK-min_pulse_width fall_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, columns the pin's transitions in ns:
+
+| transition | 0.01 | 0.023051 | 0.053133 | 0.06 | 0.07 | 0.08 | 0.09 | 0.1 | 0.122475 | 0.14 | 0.16 | 0.18 | 0.2 | 0.22 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pulse | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 1 | D stores 0 | D stores 0 | SCD stores 1 | D stores 1 | D stores 1 | SCD stores 1 | D stores 0 | SCD stores 1 | SCD stores 1 | D stores 1 |
+
+Nominal searches: rounds 29, decks 54, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 54 decks spent 137 sessions and 11954 transients, ngspice core 2070.8 s of which model loads 728.3 s; this run simulated 0 of those transients.
+
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.settled.constraint sha256 3f08e4ab546e76782c16d4c7e10c48fcae00958dff176c7e1036ddf9d82cdcfb
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.settled.pulse sha256 1bb33147c441428231dad54b3d886a795bacf4f9a4414df6fd3e1d201c89ac53
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round1.constraint sha256 56914e7e6ba67cb3e7f2f0bdd9436cbb882cbc3ede5a1ddb88c5b6a166070de8
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round2.constraint sha256 0767d3d880658e757a635b4d790f5736cd80179b38da9dc1428bb643e7b1217b
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round2.pulse sha256 1eca428645e94c1b5f724fe9c1144240d4774567da03f3e79e4f7079aa255047
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round3.constraint sha256 a73226d7048ae2ecab29d471df488bccacf0349ae7bbb1cef654d1e21b34e0ef
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round3.pulse sha256 cba5176c8771fce62338f25a4019a609df7ea07cbb9b91e88f7e5135ffa2fece
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round4.constraint sha256 930b6cf39a30cf8f6ceaf14381597839ac4d967b498bd60299ee17dfa9ba3970
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round4.pulse sha256 faec713d117e4318ba2b96583ac8da1187a6b17c18016f29b4d84175782e16ee
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round5.constraint sha256 2c9f00f571d1ac7cf1c98b6b4830210673a7e7f5ae9c10d917e17028e0b14e51
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round5.pulse sha256 11c26b55516c49c80dc369838a4ca0fb6ffd6a76d3b1962c92ec09874bae88ce
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round6.constraint sha256 c174405521e0fc7f2fa318398ab30343634dd3d9d3bac5cc0f004fee307196dd
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round6.pulse sha256 90157fa5f0e24370496a8d1a87d8e01a39781b9226c7f2d28cb586cd0cdacec3
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round7.constraint sha256 8635503cce7915e90cdc6ff0a14b838dbc17e646fd3732f86314eda0fba94bff
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round7.pulse sha256 6c110569f1af4e093d4cb22924d8714a77fa3e78139dde017e6fb69cf808e9b4
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round8.constraint sha256 92bfe560651137a3b520ec49bbdf70eb9ddd977cbd63f8c17d3937f719a4d689
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round8.pulse sha256 fa05d26a7f5162ec3cf2e004cd467a62ed6c50b1d6296a2743c25438cd9842c7
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round9.constraint sha256 33ad75db006d0a13ceb238570d2a4901fa3cb6a4fdb5dfce0fb7ceec5f66b3c3
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round9.pulse sha256 3c99dec3ddd580ef8fd320ad497a3f3bc21e00b971fcfef713ecfa0577ced9e2
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round10.constraint sha256 8568c7f1855bdb3b27e5527503f10795d67fe8f4608e3dbba9abc30cf8737bc5
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round10.pulse sha256 3e4c4780ffb63370313ca64dc52721af1b2775abd0ae86b59e770df7885bad9a
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round11.constraint sha256 d654da0f0839e4194fd9444a9b54e8fe5fd6ea5be7aa586fbe806e19c9e7b42b
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round11.pulse sha256 3f89bfbd79b49622f545ca5dbccc4201891243b78a3e61601bb33ee9d2a6512f
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round12.constraint sha256 9610d22f5186377bc0b5de4811c770974410bb0473e73ea9e44d3d1dc91b7d1e
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round12.pulse sha256 115604aba3212d00e438d6f5f406e9a7cc0ea75b1a0e6fb6044a24ff3f41df29
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round13.constraint sha256 86993a7b23ad2ecf3ced7d35f5e5ca4e1e840b5d3f1999c320b080cfe0eab54a
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round13.pulse sha256 0714af0df5acd6830cd1d009d1d184dadc40dd0529e8933c7ce983f75ee9ea3c
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round14.constraint sha256 34747465aabad1c291b5fc1fb79068af27242baf89beafa970eef110c70701e9
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round15.constraint sha256 acf4c5a4ee45e12235536ec404983a7fb07ca1b1b9a359e5a7f2ca8cb911ebff
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round16.constraint sha256 874ed99c7dfb3a673327dcada08b00aa0c5f9d75d04961adb5aa67011441dec6
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round1.constraint sha256 8dbd8fe54fa373c6cfcfa229f6acf460e9bda39c83e3440f169ef972893831c0
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round1.pulse sha256 049b32046a3fed09b3a13d7019d3aff715b9678b9eb0442c529bf84bc9657708
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round2.constraint sha256 d89f49d1717407186136d30ddd7f3a146db1613a38df05023c2c6c4a34f27a24
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round2.pulse sha256 cb86eff33c3f9feaba6a2ef6d7b0313abe70f33aa253f8856887bb003793b065
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round3.constraint sha256 beb6b350fa56b0399cabd9c28fbd1df71bb2ac8056f30fd03b43e8cd92088da4
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round3.pulse sha256 0af1267b3a0f5442382adebc3e4bb831374ea4bacc9804fc8ac2f315aee8eceb
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round4.constraint sha256 309a508e1536e1e43f3299ce38740013246fc31963b2d1c9a20727cc4076d659
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round4.pulse sha256 b5f8bec7e44596652336f4925eb05b807dfe936c1e1b2092b240c68a7ef663aa
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round5.constraint sha256 942ff635031dbd1bf3b8bca8740bdd70d60b4270e47a6af63ac6bcbc354de18d
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round5.pulse sha256 8f9796a3c8e0c7853812e8cc177072987e69077e9c22f4c3905edb99c1d6e53c
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round6.constraint sha256 f9b9b837ec8540f47946f38581b0378272809141b1ea0ba07bfd465d67f6dfad
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round6.pulse sha256 e9212ae1178b60074ec4bd0a6b0584705a3bbe08c1b537a6473a07c8dfcfd117
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round7.constraint sha256 5eb448ae9d53ed093e61d8d085f5b8036ddad46bb31e0be8240b40aab56d84d5
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round7.pulse sha256 a5eda63204af1caa15f59cc85db72843d1f32d32529d6de9f094ba631aa4f75d
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round8.constraint sha256 80c89516aac281278b2e7379e4948523ab0f7dcc47f83d41e07ea544af4c1a09
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round8.pulse sha256 8af865cfce5950fcd257ddd5a1d9cab29c778ad4d5ec6de85bdb68ed869842f3
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round9.constraint sha256 3c3cd546d1c9446e2b20233fff7435314ff7dcfe9882fb0da27820e822a1db4b
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round9.pulse sha256 d954703e194b09ac8f97c51d2158c2b27bacee34d69aa67280f0556459374f67
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round10.constraint sha256 872e5f874a70ec36386689b3cb51230a800696ccc914a80370ee63860897ae37
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round10.pulse sha256 fca3084dc46da59efe6c0075cc53c63950b5050eef957683a1b02ef6358c25fc
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round11.constraint sha256 bd7cc7f11763b49fca75dc218393a07a68c221b21cd6f6874ed8fe63dc346431
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round11.pulse sha256 6e8e713ad14b4d099d5260935d338a2b878a84828a32669e58083e52b5e063c9
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round12.pulse sha256 3a867647afa84e8babce41f000af6eba8cd18729a1ebfcf23fc76ffdf589f54a
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round13.pulse sha256 6f51c214283f3a599bca1eb677d6f78a7e5269ec6e937d7096d6d44b2445b6a3
