@@ -460,30 +460,39 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join(format!("edited-{}.toml", from.bytes().map(u32::from).sum::<u32>()));
         std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
-        Cell::load(&path)
+        let cell = Cell::load(&path);
+        let _ = std::fs::remove_dir_all(&folder);
+        cell
+    }
+
+    /// Each edit of the sdfxtp_1 description must fail with its message.
+    fn each_fails(cases: &[(&str, &str, &str)]) {
+        for (from, to, says) in cases {
+            let error = edited(from, to).unwrap_err().to_string();
+            assert!(error.contains(says), "{:?} to {:?}: {}", from, to, error);
+        }
     }
 
     #[test]
     fn a_next_state_naming_a_missing_pin_is_an_error() {
-        let error = edited("next_state = \"(D&!SCE) | (SCD&SCE)\"", "next_state = \"(D&!SE) | (SCD&SE)\"").unwrap_err().to_string();
-        assert!(error.contains("names SE, which is no input"), "{}", error);
-        let error = edited("next_state = \"(D&!SCE) | (SCD&SCE)\"", "next_state = \"(D&!SCE) | (SCD&\"").unwrap_err().to_string();
-        assert!(error.contains("does not parse"), "{}", error);
-        let error = edited("function = \"IQ\"", "function = \"IQX\"").unwrap_err().to_string();
-        assert!(error.contains("names IQX"), "{}", error);
+        let next_state = "next_state = \"(D&!SCE) | (SCD&SCE)\"";
+        each_fails(&[
+            (next_state, "next_state = \"(D&!SE) | (SCD&SE)\"", "names SE, which is no input"),
+            (next_state, "next_state = \"(D&!SCE) | (SCD&\"", "does not parse"),
+            ("function = \"IQ\"", "function = \"IQX\"", "names IQX"),
+        ]);
     }
 
     #[test]
     fn pairings_are_named_and_distinct() {
-        // a second search of one table without a pairing
-        let error = edited("pairing = \"stores 0\"\n", "").unwrap_err().to_string();
-        assert!(error.contains("names a pairing for each"), "{}", error);
-        // the same pairing twice
-        let error = edited("pairing = \"stores 0\"", "pairing = \"stores 1\"").unwrap_err().to_string();
-        assert!(error.contains("described twice"), "{}", error);
-        // a pulse width's pairing named twice
-        let error = edited("pairing = \"SCD stores 0\"", "pairing = \"D stores 0\"").unwrap_err().to_string();
-        assert!(error.contains("described twice"), "{}", error);
+        each_fails(&[
+            // a second search of one table without a pairing
+            ("pairing = \"stores 0\"\n", "", "names a pairing for each"),
+            // the same pairing twice
+            ("pairing = \"stores 0\"", "pairing = \"stores 1\"", "described twice"),
+            // a pulse width's pairing named twice
+            ("pairing = \"SCD stores 0\"", "pairing = \"D stores 0\"", "described twice"),
+        ]);
     }
 
     #[test]
