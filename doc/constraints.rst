@@ -148,9 +148,11 @@ pulse through D and through SCD, storing each level, because the open master
 takes the new level through the multiplexer. The first build searched the low
 pulse storing 1 through D alone, and signoff's ``arcs`` check found the cell
 failing at 109.4 ps against the table's 104.2 ps (tt, 10 ps, from CLK high
-with SCE high and Q at 1). Storing 0 needs 143.14 ps at that point, and
-storing 1 through SCD 104.60 ps (``reports/constraints_tt.md``); the high pulse
-needs 99.63 ps storing 1 and 52.36 ps storing 0. dfrtp_2's pulses are still
+with SCE high and Q at 1; ``signoff run signoff/ogsigma.toml`` on the first
+nominal libraries, 2026-12-24). Storing 0 needs 143.14 ps at that point, and
+storing 1 through SCD 104.60 ps; the high pulse needs 99.63 ps storing 1 and
+52.36 ps storing 0 (the nominal build of commit a56f226, whose run record is
+``reports/constraints_tt.md``). dfrtp_2's pulses are still
 searched for one stored level (``plan:pulse:dfrtp_2-stored-0``).
 
 The RESET_B pulse comes with CLK high. From CLK low the search gave 155.9 ps at
