@@ -129,6 +129,24 @@ Q's extreme over the whole window and not only its end (design review N4). A
 Q that peaks at 0.19 V fails and one that peaks at 0.17 V passes (the band is
 0.18 V at 1.8 V).
 
+Recovery and removal of dfrtp_2 are searched from two clock histories in
+reset, and each table keeps the larger at each point: with no clock edge since
+RESET_B fell, and after a clock pulse while RESET_B is low (``pairing`` in the
+cell file). In the kit's netlist the stacked node of the master's clocked
+feedback gate (``a_639_47#`` and ``a_805_47#``) floats while CLK and RESET_B
+are both low. From the operating point it sits at 0 V, but after a clock pulse
+it holds about 1 V, and at the next rising edge it shares that charge onto the
+master and helps the reset overwrite D. The pulse therefore needs RESET_B
+released earlier and decides recovery, and the history with no clock edge
+decides removal. The node charges by leakage while CLK is high, so the pulse
+is held high for 1 ns (``CLK=1 for 1ns``). In the hand deck
+``tests/cases/dfrtp_2_recovery_clocked.sp`` at tt and 10 ps on both pins,
+recovery's limit moved by 1.2 ps from a 0.2 ns high time to 1 ns, by 0.14 ps
+from 1 ns to 2 ns and by about 0.6 ps from 1 ns to 100 ns (release times
+interpolated between 78 ps and 80 ps, 2026-12-25). The test
+``tests/recovery_history.rs`` releases RESET_B at the written recovery at
+(0.01 ns, 0.01 ns) after such a pulse at every corner and holds the pass rule.
+
 A select pin must hold storing either level, so each edge of SCE of sdfxtp_1
 is searched in two pairings, with D and SCD at opposite levels: one in which
 the correct capture stores 1 and one in which it stores 0, each with Q

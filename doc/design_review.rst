@@ -17,7 +17,8 @@ the triangle pulse and the off-grid check) went to one more reviewer with the
 specification and the plan, whose findings are in the C table, and the
 Monte Carlo search-cost repair to one more, K1 to K8. The plan's constraint
 sigma amendment had two reviews of its own, P1 to P5 on its first form and
-Q1 to Q5 on the form that was built.
+Q1 to Q5 on the form that was built. Faults found in the built libraries
+after these reviews are in the X table.
 
 A row marked *not built* names the pending row (``signoff/pending``) that
 stands for it until the part exists.
@@ -955,3 +956,22 @@ unit cases in the file named.
        the dropped sigma points.
      - ``the_slice_keeps_its_own_sigma_grid_and_narrows_its_cells``
        (``src/montecarlo.rs``).
+
+Faults found after review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - dfrtp_2 recovery, tt, 10 ps: after a clock pulse in reset, Q took
+       252.3 ps against a 227.8 ps limit at the written -99.7 ps.
+     - optimistic table
+     - Searched from both clock histories, larger kept.
+     - ``tests/recovery_history.rs``

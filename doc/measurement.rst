@@ -18,7 +18,9 @@ the arc's listed levels, from the operating point, and the first edge follows
 then the measured edge follows for each output edge and each side-input state
 in turn. A preparation step drives one or more inputs with 50 ps transitions,
 each ramp starting where the previous one ended, and may name the output level
-it must leave (``CLK=1 > Q=1``). The measured input ramp follows the reference
+it must leave (``CLK=1 > Q=1``) and a least time before the next step
+(``CLK=1 for 1ns``), which lengthens its window where the window is shorter.
+The measured input ramp follows the reference
 library's ``normalized_driver_waveform``, so a full swing lasts the index
 transition divided by 0.6 on the hd library's linear ramp. No edge starts
 before the previous ramp has ended.

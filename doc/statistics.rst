@@ -220,8 +220,13 @@ found the edge between 170.4 ps and 170.5 ps without the breakpoint and
 between 170.7 ps and 170.8 ps with it) and left that sample +0.655 ps above
 the hand deck's, so a constraint near its metastable point moves by some
 tenths of a picosecond when the time steps about its ramps change. The hand
-deck checks the rule that a kept output holds; the arrival rule of setup and
-recovery, with its 10% pushout, is checked by no hand deck.
+deck checks the rule that a kept output holds, from the history with no clock
+edge since reset, which is the pairing that decides removal and the first
+pairing that ``make same-seed`` searches. The arrival rule, with its 10%
+pushout, is searched by no hand deck. ``tests/cases/dfrtp_2_recovery_clocked.sp``
+applies it to recovery at the written entry of (0.01 ns, 0.01 ns) after a
+clock pulse in reset, at every corner (Constraints and pulse widths, Pass
+rules), which bounds the table on its optimistic side alone.
 
 A constraint sigma table is written on its nominal axes from each sample's
 interpolated constraint (Constraints and pulse widths, Tables), so most of

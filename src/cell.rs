@@ -364,22 +364,29 @@ pub fn expression_names(text: &str) -> Option<Vec<String>> {
 
 /// One preparation step: inputs driven one after another, each ramp starting
 /// where the previous one ended, and the output levels the step must leave.
-#[derive(Debug, Clone, PartialEq, Eq, Default)]
+#[derive(Debug, Clone, PartialEq, Default)]
 pub struct Step {
     pub drives: Vec<(String, u8)>,
     pub expects: Vec<(String, u8)>,
+    /// least time in seconds after the ramp before the next step
+    pub hold: Option<f64>,
 }
 
 impl Step {
     /// Drives every pin of a state, in name order.
     pub fn state(levels: &BTreeMap<String, u8>) -> Step {
-        Step { drives: levels.iter().map(|(pin, level)| (pin.clone(), *level)).collect(), expects: Vec::new() }
+        Step { drives: levels.iter().map(|(pin, level)| (pin.clone(), *level)).collect(), expects: Vec::new(), hold: None }
     }
 }
 
 /// Reads a step such as "CLK=0 D=1" or "CLK=1 > Q=0": the pins before `>`
-/// are driven, the ones after it name the levels the outputs must reach.
+/// are driven, the ones after it name the levels the outputs must reach, and
+/// a trailing "for 1ns" holds the step at least that long after its ramp.
 pub fn parse_step(text: &str) -> Option<Step> {
+    let (text, hold) = match text.split_once(" for ") {
+        Some((step, length)) => (step, Some(parse_hold(length)?)),
+        None => (text, None),
+    };
     let (drives, expects) = match text.split_once('>') {
         Some((drives, expects)) => (drives, Some(expects)),
         None => (text, None),
@@ -409,8 +416,21 @@ pub fn parse_step(text: &str) -> Option<Step> {
             }
             None => Vec::new(),
         },
+        hold,
     };
     (!step.drives.is_empty()).then_some(step)
+}
+
+/// A step's hold such as "1ns" or "500ps", in seconds.
+fn parse_hold(text: &str) -> Option<f64> {
+    let text = text.trim();
+    let (number, scale) = if let Some(number) = text.strip_suffix("ns") {
+        (number, 1e-9)
+    } else {
+        (text.strip_suffix("ps")?, 1e-12)
+    };
+    let value: f64 = number.parse().ok()?;
+    (value.is_finite() && value > 0.0).then_some(value * scale)
 }
 
 #[cfg(test)]
@@ -422,10 +442,20 @@ mod tests {
         let cell = Cell::load(Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap();
         assert_eq!(cell.delay_arcs().count(), 2);
         assert_eq!(cell.arcs.len(), 8);
-        assert_eq!(cell.check_arcs().map(|arc| arc.checks.len()).sum::<usize>(), 9);
+        assert_eq!(cell.check_arcs().map(|arc| arc.checks.len()).sum::<usize>(), 11);
         let clear = cell.arcs.iter().find(|arc| arc.timing_type == "clear").unwrap();
         assert_eq!(clear.stimuli[0].side.len(), 4);
         assert_eq!(clear.stimuli[0].before["Q"], 1);
+        // recovery and removal from both clock histories in reset, the first
+        // with no clock edge since reset
+        for timing_type in ["recovery_rising", "removal_rising"] {
+            let arc = cell.arcs.iter().find(|arc| arc.timing_type == timing_type).unwrap();
+            let pairings: Vec<Option<&str>> = arc.checks.iter().map(|check| check.pairing.as_deref()).collect();
+            assert_eq!(pairings, [Some("no clock in reset"), Some("clock pulse in reset")]);
+            assert!(arc.checks[0].prepare.is_empty());
+            let pulse: Vec<Step> = arc.checks[1].prepare.iter().map(|text| parse_step(text).unwrap()).collect();
+            assert_eq!(pulse.iter().map(|step| (step.drives.clone(), step.hold)).collect::<Vec<_>>(), [(vec![("CLK".to_string(), 1)], Some(1e-9)), (vec![("CLK".to_string(), 0)], None)]);
+        }
     }
 
     #[test]
@@ -448,8 +478,9 @@ mod tests {
     fn a_cell_with_no_scan_pins_reads_as_before() {
         let cell = Cell::load(Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap();
         assert!(cell.pins.iter().all(|pin| pin.nextstate_type.is_none()));
-        assert!(cell.check_arcs().flat_map(|arc| &arc.checks).all(|check| check.pairing.is_none()));
-        assert_eq!(cell.check_arcs().flat_map(|arc| &arc.checks).map(|check| check.name()).filter(|name| name == "rise").count(), 5);
+        // only the reset pin's tables are searched in pairings
+        assert!(cell.check_arcs().filter(|arc| arc.pin != "RESET_B").flat_map(|arc| &arc.checks).all(|check| check.pairing.is_none()));
+        assert_eq!(cell.check_arcs().flat_map(|arc| &arc.checks).map(|check| check.name()).filter(|name| name == "rise").count(), 3);
     }
 
     /// The sdfxtp_1 description with one text replaced, loaded from a copy.
@@ -515,7 +546,12 @@ mod tests {
         let step = parse_step("CLK=1 > Q=0").unwrap();
         assert_eq!(step.drives, [pair("CLK", 1)]);
         assert_eq!(step.expects, [pair("Q", 0)]);
-        for bad in ["CLK=2", "CLK", "=1", "", "CLK=1 >", "> Q=0", "CLK=1 > Q"] {
+        let step = parse_step("CLK=1 for 1ns").unwrap();
+        assert_eq!(step.drives, [pair("CLK", 1)]);
+        assert_eq!(step.hold, Some(1e-9));
+        assert_eq!(parse_step("CLK=1 > Q=0 for 250ps").unwrap().hold, Some(250e-12));
+        assert_eq!(parse_step("CLK=1").unwrap().hold, None);
+        for bad in ["CLK=2", "CLK", "=1", "", "CLK=1 >", "> Q=0", "CLK=1 > Q", "CLK=1 for", "CLK=1 for 1", "CLK=1 for 0ns", "CLK=1 for -1ns", "CLK=1 for xns", "for 1ns"] {
             assert_eq!(parse_step(bad), None, "{:?}", bad);
         }
     }

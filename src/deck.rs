@@ -879,7 +879,7 @@ impl Setting<'_> {
                 longest
             }
         };
-        timeline.now += window;
+        timeline.now += window.max(step.hold.unwrap_or(0.0));
         if step.expects.is_empty() {
             for output in self.cell.pins.iter().filter(|pin| pin.direction == crate::cell::Direction::Output) {
                 checks.push(Check { output: output.name.clone(), level: None, start, time: timeline.now });

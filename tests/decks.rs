@@ -263,3 +263,42 @@ fn the_quickest_point_moves_with(cell: &Cell, checker: &ogsigma::constraint::Che
         assert_eq!(rule, if sign > 0.0 { Rule::Keep } else { Rule::Arrive });
     }
 }
+
+/// Time that CLK stays at the supply in a step's text, from the end of its
+/// first rise to the start of the fall after it.
+fn clock_high_time(text: &str, vdd: f64) -> f64 {
+    let line = text.lines().find(|line| line.starts_with("alter @vclk[pwl]")).unwrap();
+    let inner = line.split('[').nth(2).unwrap().trim_end_matches(']').trim();
+    let words: Vec<&str> = inner.split_whitespace().collect();
+    let points: Vec<(f64, f64)> = words.chunks(2).map(|pair| (pair[0].trim_end_matches('p').parse::<f64>().unwrap() * 1e-12, pair[1].parse::<f64>().unwrap())).collect();
+    let high = points.iter().position(|&(_, volts)| (volts - vdd).abs() < 1e-9).unwrap();
+    let falling = points[high..].iter().position(|&(_, volts)| volts < vdd - 1e-9).unwrap() + high;
+    points[falling - 1].0 - points[high].0
+}
+
+#[test]
+fn a_held_preparation_step_lasts_the_longer_of_its_hold_and_its_window() {
+    use ogsigma::constraint::{Checker, Point, Window};
+    let Fixture { kit, cell, corners, header } = fixture();
+    let tt = corner::find(&corners, "tt").unwrap();
+    let setting = setting(&kit, &cell, tt, &header, Path::new("decks")).unwrap();
+    let recovery = cell.arcs.iter().position(|arc| arc.timing_type == "recovery_rising").unwrap();
+    assert_eq!(cell.arcs[recovery].checks[1].prepare[0], "CLK=1 for 1ns");
+    let point = Point { arc: recovery, check: 1, index_1: 0, index_2: 0, related: 10e-12, constrained: 10e-12 };
+
+    // the internal window is 1.2 times the least settle time: 0.96 ns, then 1.08 ns
+    for (settle, high) in [(0.8e-9, 1e-9), (0.9e-9, 1.08e-9)] {
+        let mut windows = ogsigma::window::Windows::default();
+        for arc in cell.delay_arcs() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let line = EdgeLine::new(vec![0.0, 1e-13], vec![settle, 2e-9], vec![0.5e-9, 1e-9], vec![2e-11, 3e-10]).unwrap();
+                windows.lines.insert((arc.related_pin.clone(), arc.pin.clone(), edge), line);
+            }
+        }
+        let checker = Checker::new(&setting, &windows, ogsigma::constraint::storage(&cell).unwrap());
+        let plan = checker.plan(&point, 50e-12, Window::Step(2e-10)).unwrap();
+        let text = checker.step_text(&point, &plan, "ogsigma 0 0").unwrap();
+        let measured = clock_high_time(&text, tt.vdd);
+        assert!((measured - high).abs() < 1e-14, "CLK high for {} s against {} s\n{}", measured, high, text);
+    }
+}

@@ -2,7 +2,7 @@
 
 ogsigma characterises sky130 sequential cells from their transistors and writes Liberty. Every number in a written library comes from ngspice runs of decks that ogsigma generates from the kit's SPICE netlists and device models (libs.tech/combined). The kit's shipped tt_025C_1v80 Liberty is read only for its header (units, thresholds, slew derate, driver waveform) and the index grids of each cell's tables, and it is the reference that the written tables are compared against. Each timing group and pin capacitance in a written library carries the name and SHA-256 of the deck that made it.
 
-The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (Corners and global spread). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (Local sigma and LVF). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (Constraints and pulse widths). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table; recovery takes 0.75 ns and 0.87 ns besides, 11 by 11, and each pulse width ten points between 0.06 ns and 0.22 ns, 19 in all, where the rule that a pulse reaches the rail takes over from the cell.
+The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (Corners and global spread). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (Local sigma and LVF). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (Constraints and pulse widths). Recovery and removal are searched from two clock histories in reset, with no clock edge since RESET_B fell and after a clock pulse while it is low, and each table keeps the larger at each point (Constraints and pulse widths, Pass rules). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table; recovery takes 0.75 ns and 0.87 ns besides, 11 by 11, and each pulse width ten points between 0.06 ns and 0.22 ns, 19 in all, where the rule that a pulse reaches the rail takes over from the cell.
 
 The second cell is sky130_fd_sc_hd__sdfxtp_1, the scan flip-flop, at the same five corners: CLK to Q rise and fall over every state of D, SCD and SCE that stores the new level (`reports/side_states.md` names the state that gave each entry), setup and hold of D (SCE low), SCD (SCE high) and SCE, and the pulse widths of CLK, on the same axes as dfrtp_2's. SCE is searched in two pairings of D and SCD, storing 1 and storing 0, and its tables keep the larger at each point (Constraints and pulse widths, Pass rules). Its local sigma at tt is building on the deck cache and is not written yet (`plan:lvf:sky130_fd_sc_hd__sdfxtp_1`); the libraries carry its nominal tables.
 
@@ -26,7 +26,7 @@ make check    # unit tests, the CI slice, signoff on both, the pending list
 | `ogsigma spread --cell CELL --out FILE` | writes the global-spread report of the libraries in `liberty/`: each table point's shift at ff, ss, fs and sf from tt |
 | `ogsigma skew --folder DIR` | reads dfrtp_2's CLK to Q transitions at the largest load at tt and at the two corners of mixed device speeds, and fails unless the fast pMOS gives the shorter rise and the fast nMOS the shorter fall |
 | `make report` | writes `reports/global_spread.md` from the committed libraries |
-| `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless every sample lies within 0.1 ps of the hand deck's and the two sigmas agree within 1%; then the product's Monte Carlo search of RESET_B removal at 10 ps on both pins against `tests/cases/dfrtp_2_removal_sigma.sp` with the same 50 seeds, failing unless every sample lies no more than 0.5 ps above the hand deck's and 0.049 ps below it; then setup rise searched directly at (0.2823108 ns, 0.2823108 ns) over the slice's 50 seeds, failing unless the slice library's sigma there, interpolated from each sample's constraint, agrees within 5% (Local sigma and LVF, Checks); run after `make slice` |
+| `ogsigma same-seed` (`make same-seed`) | runs the product's CLK to Q sigma at 10 ps and 0.5 fF and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_sigma.sp` with the same 100 seeds, and fails unless every sample lies within 0.1 ps of the hand deck's and the two sigmas agree within 1%; then the product's Monte Carlo search of RESET_B removal at 10 ps on both pins, with no clock edge since reset, against `tests/cases/dfrtp_2_removal_sigma.sp` with the same 50 seeds, failing unless every sample lies no more than 0.5 ps above the hand deck's and 0.049 ps below it; then setup rise searched directly at (0.2823108 ns, 0.2823108 ns) over the slice's 50 seeds, failing unless the slice library's sigma there, interpolated from each sample's constraint, agrees within 5% (Local sigma and LVF, Checks); run after `make slice` |
 | `ogsigma sigma-check` (`make sigma-check`) | the independent check: every delay arc at two points off the sigma grid, every constraint type at two points off its measured points and nominal axes (`check_points`), and each pulse width at one point inside its bend (`[[constraint.pulse_check]]`), 1600 samples of another seed family, against the library's interpolated sigma; puts the cell's own record, keyed by the sha256 of its cell group, into `reports/sigma_check.md`; not part of `make check` |
 | `ogsigma sigma-report --library FILE` | fails unless every cell of the library that carries sigma tables has a record in the sigma-check report made from its very cell group, no record names a cell the library lacks, and no arc that a record missed has sigma tables |
 | `ogsigma characterise ... --checks library` | adds the constraint and pulse-width searches of every arc (`--checks slice`: the timing types of `[constraint.slice]` in `statistics.toml`, its blocks, and those of its `searched` list); `--check-samples library` adds their local sigma at tt at the 5 by 5 measured points of every table and at every point of a pulse width's axis (`pulse_ns`), 400 samples a point, and `slice` at the slice's points |
