@@ -519,9 +519,11 @@ the arc returns to the library. CI also fails unless every cell of the
 committed tt library with constraint tables has a record made from its very
 cell group, with a passing row for each of its constraint tables, and no
 record names a cell that the library lacks (``ogsigma off-grid-report``). The
-run of ``make off-grid`` of 2026-12-24 on the rebuilt library passed all 39
-comparisons, its worst recovery at (0.25 ns, 0.25 ns), +2.54 ps against
-5.03 ps.
+run of ``make off-grid`` of 2026-12-25 on dfrtp_2 rebuilt with both clock
+histories in reset passed all 39 comparisons, its worst recovery at
+(0.25 ns, 0.25 ns), +2.27 ps against 4.67 ps. There the larger direct search
+is -93.46 ps, and the table of 2026-12-24, from no clock edge alone, read
+-98.07 ps.
 
 On the kit's 3 by 3 grid, in a run of 2026-12-23 that still let pulses turn
 back below the rail and judged hold by the kept level, 12 of 30 comparisons

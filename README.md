@@ -79,6 +79,8 @@ The product ran 1.64 times the floor's transients, 3.55, 4.65 and 3.27 a sample 
 
 The library build of 2026-12-24 (`ogsigma characterise` with the arguments of `make lib` at 5 workers, beside `ogsigma sigma-check` on the other three cores) searched the constraint sigma at 5 by 5 measured points a table and every point of each pulse width, 207 points at 400 samples: 371576 transients, 4.49 a sample, in 31664.5 s of ngspice core time and 9720.4 s of wall time for the whole build. Against the previous library, whose sigmas were interpolated between the kit's three transitions, the sigma check missed setup rise, setup fall and recovery at 0.03 ns on both axes by +31.8%, +18.7% and +29.4%; against the rebuilt library all 27 rows pass, the constraint rows within -4.9% to +7.1% (Local sigma and LVF, Checks). In the slice's build of 2026-12-24 (`ogsigma characterise` with the arguments of `make slice` at one worker, with the slice configuration of commit 653c7cd and its delay decks cached), the sigma blocks took 2998 transients and 449.0 s of core time, and the whole build 939.4 s of wall time.
 
+dfrtp_2 was rebuilt on 2026-12-25 with recovery and removal from both clock histories in reset (`ogsigma characterise` with the arguments that `make lib` gives the cell, at 6 workers from an empty cache, beside the sigma check's runs and the slice). It took 13926.7 s of wall time. At tt the constraint sigma ran 471636 transients in 48574.7 s of ngspice core time over 39 rounds, and the delay sigma 20000 transients in 8161.0 s; at ff, ss, fs and sf the nominal searches ran 6112 to 6677 transients and 1050.8 s to 1371.2 s a corner. Only recovery's nominal and sigma tables moved; removal keeps its values at every corner, because the history with no clock edge decides it everywhere. At 0.01 ns on both pins recovery reads -78.62 ps at tt (was -99.73 ps), -61.75 ps at ff, -103.87 ps at ss, -76.98 ps at fs and -77.48 ps at sf. sdfxtp_1's groups were not characterised again: its fragments were cut from the committed libraries, whose two cells cut and merged again give the committed libraries byte for byte. `make off-grid` and `make sigma-check` on the rebuilt library pass every row (Constraints and pulse widths, Points off the grid; Local sigma and LVF, Checks).
+
 `make slice` from an empty cache on a fresh clone, with the cargo build done beforehand, took 792.2 s of wall time at `JOBS=2` on cores 0 and 1 and 254.1 s at `JOBS=8` on the idle machine (both at commit ea4affd, 2026-12-23, run one after the other; the libraries of the two runs are the same byte for byte), 0.321 of the 2-worker time. That slice held removal of RESET_B alone among the constraints. The slice now searches every constraint and pulse-width table at tt and takes setup, hold and removal sigma at two points: at commit 0d22efa with the fuller slice it took 1931.5 s at `JOBS=2` on cores 0 and 1 while other builds ran on the other six cores and, for some minutes, on its own two, so the figure runs high (its delay sigma cost 1561.9 s of core time against 1022.8 s on the idle machine). Its time at 8 workers was not measured again (`plan:workers:slice-ratio`). The step times of the CI run at `JOBS=2` are in the closing note of the issue that made them.
 
 ## Sign-off

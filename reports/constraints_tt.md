@@ -1,6 +1,6 @@
 # Constraint searches of sky130_fd_sc_hd__dfrtp_2 at tt
 
-Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients: the search steps, and the settled transient shared by the points of a table row at one related transition and counted in each by its share. They come to 9.59 a search on average over 583 searches.
+Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients: the search steps, and the settled transient shared by the points of a table row at one related transition and counted in each by its share. They come to 9.67 a search on average over 785 searches.
 
 | arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |
 |---|---|---|---|---|---|---|
@@ -328,208 +328,410 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-hold_rising | fall_constraint | 1.5 | 0.650743 | -196.35 | 324.87 | 5.11 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 1 | -286.15 | 324.87 | 5.11 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 1.5 | -398.07 | 324.87 | 17.11 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.01 | -99.73 | 207.12 | 13.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.023051 | -95.70 | 207.05 | 13.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.053133 | -89.09 | 206.95 | 13.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.122475 | -72.82 | 206.88 | 13.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.282311 | -16.58 | 206.83 | 14.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.5 | 70.70 | 206.80 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.650743 | 132.73 | 206.79 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.75 | 173.79 | 206.78 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.87 | 223.53 | 206.78 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 1 | 277.70 | 206.77 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 1.5 | 485.85 | 206.76 | 16.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.01 | -104.97 | 211.75 | 13.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.023051 | -101.19 | 211.69 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.053133 | -94.48 | 211.59 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.122475 | -78.18 | 211.51 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.282311 | -22.59 | 211.46 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.5 | 63.89 | 211.43 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.650743 | 125.43 | 211.41 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.75 | 166.34 | 211.42 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 0.87 | 215.69 | 211.41 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 1 | 269.28 | 211.41 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.023051 | 1.5 | 476.01 | 211.40 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.01 | -116.93 | 222.44 | 13.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.023051 | -113.22 | 222.38 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.053133 | -106.23 | 222.28 | 13.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.122475 | -90.02 | 222.21 | 14.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.282311 | -35.92 | 222.15 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.5 | 48.97 | 222.12 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.650743 | 109.25 | 222.11 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.75 | 149.12 | 222.10 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.87 | 197.56 | 222.10 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 1 | 250.19 | 222.09 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 1.5 | 453.06 | 222.08 | 16.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.01 | -139.64 | 242.85 | 13.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.023051 | -136.06 | 242.82 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.053133 | -129.05 | 242.75 | 14.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.122475 | -113.01 | 242.67 | 14.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.282311 | -60.89 | 242.62 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.5 | 20.76 | 242.59 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.650743 | 78.97 | 242.57 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.75 | 117.51 | 242.57 | 7.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.87 | 164.44 | 242.56 | 7.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 1 | 215.31 | 242.55 | 7.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 1.5 | 411.26 | 242.54 | 16.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.01 | -170.52 | 270.92 | 14.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.023051 | -167.20 | 270.92 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.053133 | -160.53 | 270.91 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.122475 | -144.57 | 270.88 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.282311 | -94.75 | 270.84 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.5 | -16.98 | 270.82 | 7.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.650743 | 38.55 | 270.80 | 8.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.75 | 75.59 | 270.80 | 7.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 0.87 | 120.18 | 270.79 | 8.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 1 | 168.71 | 270.79 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.282311 | 1.5 | 356.09 | 270.77 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.01 | -195.17 | 293.14 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.023051 | -191.72 | 293.16 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.053133 | -185.00 | 293.20 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.122475 | -169.25 | 293.22 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.282311 | -121.37 | 293.21 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.5 | -46.35 | 293.20 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.650743 | 7.39 | 293.20 | 7.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.75 | 42.93 | 293.19 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.87 | 86.15 | 293.19 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 1 | 133.05 | 293.19 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 1.5 | 314.17 | 293.18 | 16.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.01 | -206.36 | 303.26 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.023051 | -202.81 | 303.29 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.053133 | -196.07 | 303.36 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.122475 | -180.61 | 303.40 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.282311 | -133.41 | 303.42 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.5 | -59.65 | 303.41 | 8.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.650743 | -6.71 | 303.41 | 8.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.75 | 28.31 | 303.41 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 0.87 | 70.84 | 303.41 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 1 | 116.99 | 303.41 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.650743 | 1.5 | 295.51 | 303.40 | 10.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.01 | -211.96 | 308.41 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.023051 | -208.42 | 308.44 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.053133 | -201.70 | 308.52 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.122475 | -186.30 | 308.58 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.282311 | -139.52 | 308.61 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.5 | -66.38 | 308.61 | 8.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.650743 | -13.96 | 308.61 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.75 | 20.86 | 308.61 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 0.87 | 63.04 | 308.61 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 1 | 108.83 | 308.61 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.75 | 1.5 | 285.93 | 308.61 | 10.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.01 | -217.24 | 313.39 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.023051 | -213.81 | 313.42 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.053133 | -207.12 | 313.51 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.122475 | -191.54 | 313.59 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.282311 | -145.44 | 313.63 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.5 | -72.91 | 313.64 | 8.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.650743 | -20.89 | 313.64 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.75 | 13.63 | 313.64 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 0.87 | 55.47 | 313.64 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 1 | 100.90 | 313.64 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.87 | 1.5 | 276.59 | 313.64 | 10.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.01 | -221.50 | 317.52 | 15.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.023051 | -218.25 | 317.56 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.053133 | -211.83 | 317.66 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.122475 | -196.07 | 317.75 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.282311 | -150.37 | 317.81 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.5 | -78.36 | 317.83 | 8.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.650743 | -26.70 | 317.83 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.75 | 7.56 | 317.84 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 0.87 | 49.09 | 317.84 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 1 | 94.44 | 317.84 | 8.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1 | 1.5 | 268.68 | 317.84 | 10.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.01 | -229.07 | 324.76 | 16.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.023051 | -225.58 | 324.79 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.053133 | -219.08 | 324.91 | 16.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.122475 | -203.82 | 325.05 | 16.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.282311 | -159.04 | 325.16 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.5 | -87.95 | 325.20 | 16.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.650743 | -37.47 | 325.22 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.75 | -3.79 | 325.23 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.87 | 37.09 | 325.23 | 9.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 1 | 81.64 | 325.24 | 10.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 1.5 | 253.20 | 325.25 | 17.00 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.01 | 171.41 | 207.12 | 12.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.023051 | 172.25 | 207.12 | 13.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.053133 | 178.53 | 207.12 | 13.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.122475 | 199.56 | 207.12 | 13.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.282311 | 255.60 | 207.12 | 14.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.5 | 327.17 | 207.12 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.650743 | 371.44 | 207.12 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 1 | 464.25 | 207.12 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 1.5 | 580.79 | 207.12 | 16.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 0.01 | 175.84 | 211.75 | 12.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 0.023051 | 176.68 | 211.75 | 8.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 0.053133 | 182.96 | 211.75 | 8.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 0.122475 | 204.24 | 211.75 | 8.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 0.282311 | 260.04 | 211.75 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 0.5 | 331.60 | 211.75 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 0.650743 | 375.88 | 211.75 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 1 | 468.44 | 211.75 | 8.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.023051 | 1.5 | 585.23 | 211.75 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.01 | 185.84 | 222.44 | 12.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.023051 | 186.68 | 222.44 | 8.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.053133 | 193.21 | 222.44 | 13.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.122475 | 214.29 | 222.44 | 14.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.282311 | 270.03 | 222.44 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.5 | 341.37 | 222.44 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.650743 | 385.37 | 222.44 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 1 | 477.69 | 222.44 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 1.5 | 593.80 | 222.44 | 16.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.01 | 205.09 | 242.85 | 12.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.023051 | 205.93 | 242.85 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.053133 | 212.16 | 242.85 | 14.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.122475 | 233.43 | 242.85 | 14.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.282311 | 289.28 | 242.85 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.5 | 359.59 | 242.85 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.650743 | 403.62 | 242.85 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 1 | 494.44 | 242.85 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 1.5 | 609.67 | 242.85 | 16.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 0.01 | 232.89 | 270.92 | 13.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 0.023051 | 233.73 | 270.92 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 0.053133 | 240.01 | 270.92 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 0.122475 | 261.54 | 270.92 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 0.282311 | 316.33 | 270.92 | 8.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 0.5 | 385.65 | 270.92 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 0.650743 | 428.92 | 270.92 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 1 | 518.74 | 270.92 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.282311 | 1.5 | 632.78 | 270.92 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.01 | 255.39 | 293.14 | 14.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.023051 | 256.24 | 293.14 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.053133 | 262.61 | 293.14 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.122475 | 283.77 | 293.14 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.282311 | 338.09 | 293.14 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.5 | 406.88 | 293.14 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.650743 | 449.43 | 293.14 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 1 | 538.24 | 293.14 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 1.5 | 651.09 | 293.14 | 16.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.01 | 266.12 | 303.26 | 14.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.023051 | 266.96 | 303.26 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.053133 | 273.24 | 303.26 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.122475 | 294.27 | 303.26 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.282311 | 348.31 | 303.26 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.5 | 416.38 | 303.26 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 0.650743 | 458.65 | 303.26 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 1 | 546.97 | 303.26 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.650743 | 1.5 | 659.00 | 303.26 | 9.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 0.01 | 281.95 | 317.52 | 14.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 0.023051 | 282.80 | 317.52 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 0.053133 | 289.08 | 317.52 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 0.122475 | 310.10 | 317.52 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 0.282311 | 363.15 | 317.52 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 0.5 | 429.72 | 317.52 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 0.650743 | 471.24 | 317.52 | 8.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 1 | 558.80 | 317.52 | 9.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1 | 1.5 | 669.84 | 317.52 | 10.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.01 | 291.92 | 324.76 | 15.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.023051 | 292.76 | 324.76 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.053133 | 299.15 | 324.76 | 16.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.122475 | 319.62 | 324.76 | 16.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.282311 | 371.61 | 324.76 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.5 | 436.68 | 324.76 | 16.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.650743 | 477.95 | 324.76 | 7.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1 | 563.77 | 324.76 | 10.11 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1.5 | 673.70 | 324.76 | 17.11 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.01 | -99.73 | 207.12 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.023051 | -95.70 | 207.05 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.053133 | -89.09 | 206.95 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.122475 | -72.82 | 206.88 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.282311 | -16.58 | 206.83 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.5 | 70.70 | 206.80 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.650743 | 132.73 | 206.79 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.75 | 173.79 | 206.78 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.87 | 223.53 | 206.78 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 1 | 277.70 | 206.77 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 1.5 | 485.85 | 206.76 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.01 | -104.97 | 211.75 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.023051 | -101.19 | 211.69 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.053133 | -94.48 | 211.59 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.122475 | -78.18 | 211.51 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.282311 | -22.59 | 211.46 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.5 | 63.89 | 211.43 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.650743 | 125.43 | 211.41 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.75 | 166.34 | 211.42 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 0.87 | 215.69 | 211.41 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 1 | 269.28 | 211.41 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.023051 | 1.5 | 476.01 | 211.40 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.01 | -116.93 | 222.44 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.023051 | -113.22 | 222.38 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.053133 | -106.23 | 222.28 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.122475 | -90.02 | 222.21 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.282311 | -35.92 | 222.15 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.5 | 48.97 | 222.12 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.650743 | 109.25 | 222.11 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.75 | 149.12 | 222.10 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.87 | 197.56 | 222.10 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 1 | 250.19 | 222.09 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 1.5 | 453.06 | 222.08 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.01 | -139.64 | 242.85 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.023051 | -136.06 | 242.82 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.053133 | -129.05 | 242.75 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.122475 | -113.01 | 242.67 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.282311 | -60.89 | 242.62 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.5 | 20.76 | 242.59 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.650743 | 78.97 | 242.57 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.75 | 117.51 | 242.57 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.87 | 164.44 | 242.56 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 1 | 215.31 | 242.55 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 1.5 | 411.26 | 242.54 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.01 | -170.52 | 270.92 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.023051 | -167.20 | 270.92 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.053133 | -160.53 | 270.91 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.122475 | -144.57 | 270.88 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.282311 | -94.75 | 270.84 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.5 | -16.98 | 270.82 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.650743 | 38.55 | 270.80 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.75 | 75.59 | 270.80 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 0.87 | 120.18 | 270.79 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 1 | 168.71 | 270.79 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.282311 | 1.5 | 356.09 | 270.77 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.01 | -195.17 | 293.14 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.023051 | -191.72 | 293.16 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.053133 | -185.00 | 293.20 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.122475 | -169.25 | 293.22 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.282311 | -121.37 | 293.21 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.5 | -46.35 | 293.20 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.650743 | 7.39 | 293.20 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.75 | 42.93 | 293.19 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.87 | 86.15 | 293.19 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 1 | 133.05 | 293.19 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 1.5 | 314.17 | 293.18 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.01 | -206.36 | 303.26 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.023051 | -202.81 | 303.29 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.053133 | -196.07 | 303.36 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.122475 | -180.61 | 303.40 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.282311 | -133.41 | 303.42 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.5 | -59.65 | 303.41 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.650743 | -6.71 | 303.41 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.75 | 28.31 | 303.41 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 0.87 | 70.84 | 303.41 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 1 | 116.99 | 303.41 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.650743 | 1.5 | 295.51 | 303.40 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.01 | -211.96 | 308.41 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.023051 | -208.42 | 308.44 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.053133 | -201.70 | 308.52 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.122475 | -186.30 | 308.58 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.282311 | -139.52 | 308.61 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.5 | -66.38 | 308.61 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.650743 | -13.96 | 308.61 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.75 | 20.86 | 308.61 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 0.87 | 63.04 | 308.61 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 1 | 108.83 | 308.61 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.75 | 1.5 | 285.93 | 308.61 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.01 | -217.24 | 313.39 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.023051 | -213.81 | 313.42 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.053133 | -207.12 | 313.51 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.122475 | -191.54 | 313.59 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.282311 | -145.44 | 313.63 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.5 | -72.91 | 313.64 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.650743 | -20.89 | 313.64 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.75 | 13.63 | 313.64 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 0.87 | 55.47 | 313.64 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 1 | 100.90 | 313.64 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.87 | 1.5 | 276.59 | 313.64 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.01 | -221.50 | 317.52 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.023051 | -218.25 | 317.56 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.053133 | -211.83 | 317.66 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.122475 | -196.07 | 317.75 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.282311 | -150.37 | 317.81 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.5 | -78.36 | 317.83 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.650743 | -26.70 | 317.83 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.75 | 7.56 | 317.84 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 0.87 | 49.09 | 317.84 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 1 | 94.44 | 317.84 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1 | 1.5 | 268.68 | 317.84 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.01 | -229.07 | 324.76 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.023051 | -225.58 | 324.79 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.053133 | -219.08 | 324.91 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.122475 | -203.82 | 325.05 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.282311 | -159.04 | 325.16 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.5 | -87.95 | 325.20 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.650743 | -37.47 | 325.22 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.75 | -3.79 | 325.23 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.87 | 37.09 | 325.23 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 1 | 81.64 | 325.24 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 1.5 | 253.20 | 325.25 | 17.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.01 | -78.62 | 207.12 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.023051 | -76.86 | 207.05 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.053133 | -74.82 | 206.95 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.122475 | -63.60 | 206.88 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.282311 | -10.09 | 206.83 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.5 | 70.70 | 206.80 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.650743 | 132.73 | 206.79 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.75 | 173.79 | 206.78 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.87 | 223.53 | 206.78 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 1 | 277.70 | 206.77 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 1.5 | 485.85 | 206.76 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.01 | -84.03 | 211.75 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.023051 | -81.96 | 211.69 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.053133 | -80.08 | 211.59 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.122475 | -69.23 | 211.52 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.282311 | -16.04 | 211.46 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.5 | 64.15 | 211.44 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.650743 | 125.43 | 211.41 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.75 | 166.34 | 211.42 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.87 | 215.70 | 211.41 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 1 | 269.28 | 211.41 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.023051 | 1.5 | 476.02 | 211.40 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.01 | -96.05 | 222.44 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.023051 | -94.01 | 222.38 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.053133 | -92.01 | 222.29 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.122475 | -81.52 | 222.21 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.282311 | -29.48 | 222.15 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.5 | 49.26 | 222.12 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.650743 | 109.27 | 222.11 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.75 | 149.14 | 222.10 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.87 | 197.55 | 222.10 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 1 | 250.19 | 222.09 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 1.5 | 453.06 | 222.08 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.01 | -118.44 | 242.85 | 13.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.023051 | -116.64 | 242.82 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.053133 | -114.98 | 242.75 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.122475 | -104.96 | 242.68 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.282311 | -54.53 | 242.62 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.5 | 21.39 | 242.59 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.650743 | 79.01 | 242.58 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.75 | 117.52 | 242.57 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.87 | 164.44 | 242.56 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 1 | 215.30 | 242.56 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 1.5 | 411.26 | 242.54 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.01 | -148.89 | 270.92 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.023051 | -147.19 | 270.92 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.053133 | -145.68 | 270.91 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.122475 | -136.49 | 270.88 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.282311 | -88.12 | 270.84 | 4.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.5 | -15.95 | 270.82 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.650743 | 38.67 | 270.81 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.75 | 75.63 | 270.80 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.87 | 120.24 | 270.80 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 1 | 168.72 | 270.79 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.282311 | 1.5 | 356.09 | 270.77 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.01 | -172.86 | 293.14 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.023051 | -171.03 | 293.16 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.053133 | -169.54 | 293.20 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.122475 | -161.07 | 293.22 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.282311 | -114.87 | 293.22 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.5 | -44.48 | 293.20 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.650743 | 7.56 | 293.20 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.75 | 43.04 | 293.19 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.87 | 86.21 | 293.19 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 1 | 133.08 | 293.19 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 1.5 | 314.17 | 293.18 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.01 | -183.57 | 303.26 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.023051 | -181.73 | 303.29 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.053133 | -180.36 | 303.36 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.122475 | -172.14 | 303.40 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.282311 | -126.88 | 303.42 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.5 | -57.43 | 303.41 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.650743 | -6.45 | 303.41 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.75 | 28.43 | 303.41 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.87 | 70.92 | 303.41 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 1 | 117.04 | 303.41 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.650743 | 1.5 | 295.51 | 303.40 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.01 | -188.98 | 308.41 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.023051 | -187.11 | 308.44 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.053133 | -185.73 | 308.51 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.122475 | -177.68 | 308.58 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.282311 | -132.95 | 308.60 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.5 | -63.89 | 308.61 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.650743 | -13.51 | 308.61 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.75 | 21.00 | 308.61 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 0.87 | 63.13 | 308.61 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 1 | 108.90 | 308.61 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.75 | 1.5 | 285.92 | 308.61 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.01 | -194.18 | 313.39 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.023051 | -192.25 | 313.42 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.053133 | -190.84 | 313.51 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.122475 | -182.97 | 313.59 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.282311 | -138.80 | 313.63 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.5 | -70.10 | 313.64 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.650743 | -20.33 | 313.64 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.75 | 13.79 | 313.64 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 0.87 | 55.56 | 313.64 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 1 | 100.99 | 313.64 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.87 | 1.5 | 276.58 | 313.64 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.01 | -198.36 | 317.52 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.023051 | -196.43 | 317.56 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.053133 | -194.98 | 317.65 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.122475 | -187.28 | 317.75 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.282311 | -143.61 | 317.81 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.5 | -75.22 | 317.83 | 8.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.650743 | -26.00 | 317.83 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.75 | 7.75 | 317.84 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 0.87 | 49.19 | 317.84 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 1 | 94.35 | 317.84 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1 | 1.5 | 268.68 | 317.84 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.01 | -204.75 | 324.75 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.023051 | -202.98 | 324.79 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.053133 | -201.05 | 324.90 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.122475 | -193.72 | 325.05 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.282311 | -151.50 | 325.15 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.5 | -83.57 | 325.20 | 16.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.650743 | -36.06 | 325.22 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.75 | -3.35 | 325.22 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.87 | 37.23 | 325.23 | 9.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 1 | 81.80 | 325.24 | 10.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 1.5 | 253.20 | 325.25 | 17.00 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.01 | 171.41 | 207.12 | 12.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.023051 | 172.25 | 207.12 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.053133 | 178.53 | 207.12 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.122475 | 199.56 | 207.12 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.282311 | 255.60 | 207.12 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.5 | 327.17 | 207.12 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.650743 | 371.44 | 207.12 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 1 | 464.25 | 207.12 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 1.5 | 580.79 | 207.12 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 0.01 | 175.84 | 211.75 | 12.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 0.023051 | 176.68 | 211.75 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 0.053133 | 182.96 | 211.75 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 0.122475 | 204.24 | 211.75 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 0.282311 | 260.04 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 0.5 | 331.60 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 0.650743 | 375.88 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 1 | 468.44 | 211.75 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.023051 | 1.5 | 585.23 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.01 | 185.84 | 222.44 | 12.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.023051 | 186.68 | 222.44 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.053133 | 193.21 | 222.44 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.122475 | 214.29 | 222.44 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.282311 | 270.03 | 222.44 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.5 | 341.37 | 222.44 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.650743 | 385.37 | 222.44 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 1 | 477.69 | 222.44 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 1.5 | 593.80 | 222.44 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.01 | 205.09 | 242.85 | 12.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.023051 | 205.93 | 242.85 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.053133 | 212.16 | 242.85 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.122475 | 233.43 | 242.85 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.282311 | 289.28 | 242.85 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.5 | 359.59 | 242.85 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.650743 | 403.62 | 242.85 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 1 | 494.44 | 242.85 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 1.5 | 609.67 | 242.85 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 0.01 | 232.89 | 270.92 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 0.023051 | 233.73 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 0.053133 | 240.01 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 0.122475 | 261.54 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 0.282311 | 316.33 | 270.92 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 0.5 | 385.65 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 0.650743 | 428.92 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 1 | 518.74 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.282311 | 1.5 | 632.78 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.01 | 255.39 | 293.14 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.023051 | 256.24 | 293.14 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.053133 | 262.61 | 293.14 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.122475 | 283.77 | 293.14 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.282311 | 338.09 | 293.14 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.5 | 406.88 | 293.14 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.650743 | 449.43 | 293.14 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 1 | 538.24 | 293.14 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 1.5 | 651.09 | 293.14 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 0.01 | 266.12 | 303.26 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 0.023051 | 266.96 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 0.053133 | 273.24 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 0.122475 | 294.27 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 0.282311 | 348.31 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 0.5 | 416.38 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 0.650743 | 458.65 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 1 | 546.97 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.650743 | 1.5 | 659.00 | 303.26 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 0.01 | 281.95 | 317.52 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 0.023051 | 282.80 | 317.52 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 0.053133 | 289.08 | 317.52 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 0.122475 | 310.10 | 317.52 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 0.282311 | 363.15 | 317.52 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 0.5 | 429.72 | 317.52 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 0.650743 | 471.24 | 317.52 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 1 | 558.80 | 317.52 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1 | 1.5 | 669.84 | 317.52 | 10.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.01 | 291.92 | 324.76 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.023051 | 292.76 | 324.76 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.053133 | 299.15 | 324.76 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.122475 | 319.62 | 324.76 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.282311 | 371.61 | 324.76 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.5 | 436.68 | 324.76 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.650743 | 477.95 | 324.76 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 1 | 563.77 | 324.76 | 10.11 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 1.5 | 673.70 | 324.76 | 17.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.01 | 119.18 | 207.12 | 12.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.023051 | 120.82 | 207.12 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.053133 | 128.42 | 207.12 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.122475 | 150.70 | 207.12 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.282311 | 202.97 | 207.12 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.5 | 263.46 | 207.12 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.650743 | 300.79 | 207.12 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 1 | 378.77 | 207.12 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 1.5 | 478.42 | 207.12 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.01 | 123.81 | 211.75 | 12.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.023051 | 125.44 | 211.75 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.053133 | 133.04 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.122475 | 155.33 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.282311 | 207.59 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.5 | 268.08 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 0.650743 | 305.41 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 1 | 382.90 | 211.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.023051 | 1.5 | 482.55 | 211.75 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.01 | 133.98 | 222.44 | 12.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.023051 | 135.62 | 222.44 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.053133 | 143.03 | 222.44 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.122475 | 165.43 | 222.44 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.282311 | 217.27 | 222.44 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.5 | 277.22 | 222.44 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.650743 | 314.59 | 222.44 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 1 | 391.58 | 222.44 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 1.5 | 490.50 | 222.44 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.01 | 153.93 | 242.85 | 12.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.023051 | 155.07 | 242.85 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.053133 | 162.77 | 242.85 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.122475 | 185.13 | 242.85 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.282311 | 235.22 | 242.85 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.5 | 294.15 | 242.85 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.650743 | 330.54 | 242.85 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 1 | 406.52 | 242.85 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 1.5 | 503.97 | 242.85 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.01 | 181.70 | 270.92 | 13.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.023051 | 183.08 | 270.92 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.053133 | 190.93 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.122475 | 212.72 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.282311 | 261.49 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.5 | 318.47 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 0.650743 | 353.80 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 1 | 428.79 | 270.92 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.282311 | 1.5 | 524.94 | 270.92 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.01 | 204.04 | 293.14 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.023051 | 205.68 | 293.14 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.053133 | 213.36 | 293.14 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.122475 | 235.01 | 293.14 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.282311 | 281.83 | 293.14 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.5 | 337.58 | 293.14 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.650743 | 372.15 | 293.14 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 1 | 446.14 | 293.14 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 1.5 | 541.26 | 293.14 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.01 | 214.61 | 303.26 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.023051 | 216.00 | 303.26 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.053133 | 223.85 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.122475 | 245.14 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.282311 | 291.40 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.5 | 345.89 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 0.650743 | 380.72 | 303.26 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 1 | 453.70 | 303.26 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.650743 | 1.5 | 548.35 | 303.26 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 0.01 | 229.53 | 317.52 | 14.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 0.023051 | 230.92 | 317.52 | 8.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 0.053133 | 238.27 | 317.52 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 0.122475 | 259.06 | 317.52 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 0.282311 | 303.82 | 317.52 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 0.5 | 357.06 | 317.52 | 10.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 0.650743 | 391.14 | 317.52 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 1 | 463.12 | 317.52 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1 | 1.5 | 557.27 | 317.52 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.01 | 238.20 | 324.75 | 15.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.023051 | 239.83 | 324.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.053133 | 246.46 | 324.75 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.122475 | 266.23 | 324.75 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.282311 | 308.98 | 324.75 | 7.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.5 | 360.99 | 324.75 | 16.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.650743 | 394.30 | 324.75 | 9.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 1 | 465.29 | 324.75 | 11.11 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 1.5 | 558.64 | 324.75 | 17.11 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.01 | 0.01 | 91.39 | 206.96 | 11.00 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.023051 | 0.023051 | 91.26 | 211.60 | 11.00 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.053133 | 0.053133 | 91.85 | 222.29 | 9.00 |
@@ -588,49 +790,79 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.92 | 565.06 | 7.00 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | 707.88 | 5.00 |
 
-Nominal searches: rounds 26, decks 41, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 41 decks spent 98 sessions and 5593 transients, ngspice core 899.4 s of which model loads 421.7 s; this run simulated 0 of those transients.
+CLK-RESET_B-recovery_rising rise_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, rows related and columns constrained transitions in ns:
 
-- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 0aa41d66c9e6ddbe6b2bda14b95cb60b622d78ac295ec930f738fbb53e3ebcce
+| related / constrained | 0.01 | 0.023051 | 0.053133 | 0.122475 | 0.282311 | 0.5 | 0.650743 | 0.75 | 0.87 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.023051 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset |
+| 0.053133 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.122475 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.282311 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset |
+| 0.5 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset |
+| 0.650743 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset |
+| 0.75 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset |
+| 0.87 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset |
+| 1 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset | no clock in reset |
+| 1.5 | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | clock pulse in reset | no clock in reset |
+
+CLK-RESET_B-removal_rising rise_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, rows related and columns constrained transitions in ns:
+
+| related / constrained | 0.01 | 0.023051 | 0.053133 | 0.122475 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.023051 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.053133 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.122475 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.282311 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.5 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 0.650743 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 1 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+| 1.5 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
+
+Nominal searches: rounds 26, decks 41, sessions 124, transients 7592, ngspice core 1448.4 s of which model loads 648.9 s, 0.105 s a transient after loads. The runs that made these 41 decks spent 124 sessions and 7592 transients, ngspice core 1448.4 s of which model loads 648.9 s; this run simulated 7592 of those transients.
+
+- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 07042e1b2aa769f36b065078c5f9474db2689dd0fc1bf2bab156ebc791887658
 - sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 f92e26970226125b0aef67e423a64a68204452e287cc0b19352494656d28cfdb
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round1.constraint sha256 ce9f68e01d7c0ead7a738a5d12d3c681e93ad68c3952443f8a00b5390669ad65
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 310e3e9f72507f23340d0edc542f49b7d5560b6701d1257c4276492b9cf01469
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round1.constraint sha256 e8480a5eefcc71f6539fbb3a564e4be2df3faa5878f2177ae73034f511642256
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 9d21e4631f65c396ab949858726e84d57f590f75b1480e88dc30ed2061dbd9a9
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round2.pulse sha256 136d1551c9b42ea3918ca971740ba5c1f911de18bc5cac6b5de8287d7f6ace4d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.constraint sha256 dce2991ed01736d86b49250828c1f7a45ca4569ddd5bb4f1f26fefa1459e05c0
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.constraint sha256 b4f2fd2f787aec296fcd94a39106cf4f25566f1422f47a4afd977de178656c10
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 c099f2b0a085a3b14e53b22517eb09c3ea3db126c458a0a3d1069ce5903c24e5
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.constraint sha256 454f2de72fc577ebd086b93eb3812e531034e23b020646bb59b030298b8bce62
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.constraint sha256 a08817f73059942f2bd1ffa3416bbc130242462e995f24c304c04af4f5f7181f
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 fda10ed970ce98cb8ffc655ccd6e1827e4becb15ecb02f6f74ba7bf98cd61a82
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.constraint sha256 bdf495018177158af82019a7c39a3de9658b7070b8c3ab4f55b47b79d6f83172
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.constraint sha256 91ecd6cbec44e70eb95178c708bdd46a071918ec7c99b7b06808b759fb2416b6
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 923aaf77b03ea6dbfde4a388a4b573fca0ecea8c17b813d5a3df9f299eb5376c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.constraint sha256 f62e4aceb2744bc9f1416faaf9b9bb283e55b175cfedf79ad4daf2beceda7a01
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.constraint sha256 b8148132ac2a10eaacbbe78ae83d4643ce707dd2f470b2cfa0216cc0896a10c3
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 8ad219370d8d89e5ea3257b5256275c7f8bd0bd43395303d850687930254d2c4
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.constraint sha256 c91f1c4f5a8f88cb7ca312713ae1c060359211dd43a26764b9a124f6dd64b826
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.constraint sha256 b1c2b26332abc38036d1aefeb572f7905bc09a526075162eacb48c1b218383e6
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 230f941e58f0dee4bb27b0359cdf368f89a7629d7a5540333213826233adfb56
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.constraint sha256 f09bb28cf9a1b723ec0b9d157490aa048f91460d6a02ee8733f424c91d217124
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.constraint sha256 e204dfb3a233b99ad17672da960f6d1603bb0976c4a5cd5a83635a889ec3a8c8
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 aa4b23ab7bf9ebbfc4b11decd7566abe89067eb2a1435e3371997523dadc3da0
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.constraint sha256 c42c94e7ef93cb68e682905309be90523b86ffdd96298c48801f53550204b2f0
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.constraint sha256 9f9b36739ecf8a15174d34ea4fafd9ec0f8a50e5ebe3f2ad670a3c248fdfd089
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round9.pulse sha256 3bc2ab46e384aee27bd40e9eda69001275441c0333ec9282499e0d0f53864426
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.constraint sha256 19bd3041f4c5047acd5b40bc224a8e6b9ef58b524836298d5610b9b9ea19882a
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.constraint sha256 76e5bed58bbe8df52b4b4c32982ce0d8ae457b1da98a3ba645270ee04862574c
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 1f6653f4401db4d8ae91107cbcc28a8e0dc4c90301fc56f7acbb2ee538ba8e6d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.constraint sha256 acb6298693e13bf90bf197b540c0c2a94760a816c0c2e1350a121c5a8c1668f8
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.constraint sha256 c70e0a31866ff120d67a4d1effd6d042988c72150d7c45f05bc7a21f46122dce
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 a24741823f18d36a975c48e7996d92e1fd2dbdabe87ea51fc863566ac7e27e1c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.constraint sha256 b017277d33762b71dee6299e708eac17933418b5a868362500a01d1d51aa3334
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.constraint sha256 a7b5b7c0ffe4565c892ad01e9a9e5264fe837b740c481ebecea488e106bbdd4a
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round12.pulse sha256 b48c5e59467d34fc44b3d4910a0f03b1a787e5cf5ee9a88b5f98d880bb45a19c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.constraint sha256 ff570317ab1a04d5ec9af6faea329bb08cd7b2c0ee3aafceb91e3e731f82adf6
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.constraint sha256 428707a98a50b655b64024d4c7f250949825449f56ec1ebb3e8eb740743ad163
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round13.pulse sha256 443785140f4e114c3d5d86c71f72e484bd4fb7d384f160d6661be677f039ac2d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round14.constraint sha256 e6457e29172a5ffec28adb50cd926a4a52e620a41858b177585d5fcba9f0f9eb
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round14.constraint sha256 bbc2f056164f80d628fa07cfe80512a6c951916e0d0119d3f6a3c55a460bb2a0
 - sky130_fd_sc_hd__dfrtp_2.tt.check.round14.pulse sha256 54e1bbb8d40e5a9b3a0fe8b2348b34bf091393028ace979da1a5ad29fc95d69c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 2f8283f5caa21ce5ef87c3a70683b102f9fdbc90dd5705285889bdef3c262255
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round16.constraint sha256 431e3e2a7a77928ee4b1c88e867c63d090dddf60095da83c468f8c8bd56bbdd5
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 298fa050ce8a2277bf16841932409e310e416e326240337a1e44ab14f3c71430
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 f8725cb61d24db1b631337fe6943616c1ae399cb765bce322ae66d69d5a8e286
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.constraint sha256 f6f1b5b6e4b925e41a33bc387ba91e0a8eb218b50bca7bb0bf8013e922839440
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.constraint sha256 a37a46dd3f94c11565d61363b8fb6e7569454b88d03562c743618b5ffdd8820f
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.constraint sha256 718cedcfbc9ea9f99fa15686903ac07024423245403925cac6b315f4bd8b874b
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.constraint sha256 775017bcd6a02e7cd5f7cf410a1f3eb09dd5e7854da3f7fe8a2cdb33ac5e92da
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.constraint sha256 04ded6702051677a62098b22578726022c75a70202b87867b76edc7c24bbdf8f
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.constraint sha256 6c2c76c3dad044a12f7e2a1dc99fd443c0e24405325661438dce8c06560ca0d9
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.constraint sha256 2c4bf0a4c2f8b2fd986992bcf444549f1f9909933abb433e5233bb93fe81b579
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.constraint sha256 c104d0809e415b3691d2dceb30ced6eee5e29f7020e7b492ee3148ac65379715
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 816ccb975b42dd0cd427ce3e538c252b023406ab1383bd3fde313ebee2a39142
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round16.constraint sha256 f8ebf8fb7213aa428eff540b960946dd7cb321980690c12faba3ac463521203b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 1ef09d1ceb78838e438ed81194b03d2afe81f33a781a6059e143a49ea8971af0
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 f6f43b61492d48d1efdd630cf9961e91f07a1bca9f2dfa79f5bdd349b21f4817
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.constraint sha256 4bb2470113151f5feed69b86000dc7a3ccd9c2f73b81bbe26938129285295dfd
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.constraint sha256 c709f96ee25f143143c0511dacb9d891f28887faacee66fc2c89586d05eea560
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.constraint sha256 e5496ca68c24cee78b6e04905a754ca1db1f05a09d00a0c3ef563b630724c073
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.constraint sha256 c1b139fc241e7779b5097a3715d3770ffd2bed780804e9cd7322578dbd532a13
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.constraint sha256 40726ea7963c3d1199d09d4021de4fd3676f7d8b6b070b03c1266fb89ae4f88b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.constraint sha256 366e4a9f5a7ccfdb37b821ec36debf25eae1c8314ac643376051a024c1fb07e4
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.constraint sha256 e292000db160ea6fd01e08a518e27fa42ef7937d822cb7986c64ef130af9164f
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.constraint sha256 09dc4372a28f1229f192456ad21b69869a190811d797ed476ed8319c63839c2e
 
 ## Local sigma
 
@@ -738,56 +970,106 @@ Nominal searches: rounds 26, decks 41, sessions 0, transients 0, ngspice core 0.
 | CLK-D-hold_rising | fall_constraint | 1.5 | 0.122475 | -15.51 | -1.100 | 64.648 | 3.19 | 6.20 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 0.5 | -152.27 | -1.758 | 63.592 | 3.51 | 6.20 |
 | CLK-D-hold_rising | fall_constraint | 1.5 | 1.5 | -398.07 | -4.927 | 64.697 | 3.61 | 10.20 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.01 | -99.73 | -0.016 | 3.938 | 4.18 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.053133 | -89.09 | -0.245 | 4.885 | 5.02 | 7.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.122475 | -72.82 | -0.228 | 7.634 | 4.27 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 0.5 | 70.70 | -1.078 | 26.162 | 4.58 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.01 | 1.5 | 485.85 | -2.284 | 77.252 | 4.71 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.01 | -116.93 | +0.038 | 5.155 | 4.34 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.053133 | -106.23 | -0.097 | 5.908 | 4.07 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.122475 | -90.02 | -0.258 | 8.360 | 4.13 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 0.5 | 48.97 | -0.786 | 26.807 | 4.57 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.053133 | 1.5 | 453.06 | -2.153 | 78.455 | 4.66 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.01 | -139.64 | +0.246 | 8.893 | 4.18 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.053133 | -129.05 | +0.035 | 9.401 | 4.32 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.122475 | -113.01 | +0.027 | 11.151 | 4.15 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 0.5 | 20.76 | -0.455 | 28.577 | 4.55 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.122475 | 1.5 | 411.26 | -1.981 | 80.606 | 4.62 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.01 | -195.17 | +0.555 | 31.335 | 4.32 | 5.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.053133 | -185.00 | +0.437 | 31.603 | 4.72 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.122475 | -169.25 | +0.384 | 32.196 | 4.11 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 0.5 | -46.35 | +0.280 | 45.740 | 4.51 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.5 | 1.5 | 314.17 | -0.380 | 96.017 | 4.49 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.01 | -229.07 | +1.373 | 85.200 | 4.07 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.053133 | -219.08 | +0.960 | 85.326 | 3.99 | 6.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.122475 | -203.82 | +0.965 | 85.685 | 4.12 | 14.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 0.5 | -87.95 | +2.505 | 102.056 | 4.35 | 7.00 |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.5 | 1.5 | 253.20 | +5.934 | 158.379 | 4.46 | 7.00 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.01 | 171.41 | -0.226 | 6.403 | 5.32 | 11.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.053133 | 178.53 | -0.201 | 6.332 | 9.20 | 9.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.122475 | 199.56 | +0.142 | 6.446 | 5.08 | 11.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 0.5 | 327.17 | +0.156 | 10.410 | 7.26 | 15.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.01 | 1.5 | 580.79 | +0.962 | 29.369 | 6.07 | 12.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.01 | 185.84 | -0.112 | 6.981 | 5.36 | 11.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.053133 | 193.21 | -0.314 | 6.925 | 4.44 | 6.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.122475 | 214.29 | -0.184 | 7.058 | 4.54 | 8.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 0.5 | 341.37 | +0.098 | 10.852 | 6.96 | 15.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.053133 | 1.5 | 593.80 | +0.861 | 29.691 | 6.00 | 12.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.01 | 205.09 | -0.085 | 9.234 | 5.48 | 11.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.053133 | 212.16 | -0.105 | 9.238 | 4.84 | 8.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.122475 | 233.43 | -0.056 | 9.336 | 4.73 | 11.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 0.5 | 359.59 | +0.175 | 12.572 | 6.97 | 15.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.122475 | 1.5 | 609.67 | +0.716 | 30.631 | 6.04 | 12.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.01 | 255.39 | +0.307 | 27.501 | 5.69 | 11.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.053133 | 262.61 | +0.259 | 27.554 | 4.69 | 8.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.122475 | 283.77 | +0.242 | 27.641 | 4.60 | 7.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 0.5 | 406.88 | +0.411 | 29.021 | 6.62 | 15.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 0.5 | 1.5 | 651.09 | +1.208 | 41.034 | 6.07 | 11.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.01 | 291.92 | +1.992 | 74.180 | 4.69 | 9.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.053133 | 299.15 | +1.914 | 74.299 | 3.41 | 5.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.122475 | 319.62 | +2.071 | 74.293 | 3.43 | 7.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 0.5 | 436.68 | +2.304 | 74.734 | 5.36 | 10.20 |
-| CLK-RESET_B-removal_rising | rise_constraint | 1.5 | 1.5 | 673.70 | +3.118 | 80.824 | 5.76 | 11.20 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.01 | -99.73 | -0.016 | 3.938 | 4.18 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.053133 | -89.09 | -0.245 | 4.885 | 5.02 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.122475 | -72.82 | -0.228 | 7.634 | 4.27 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 0.5 | 70.70 | -1.078 | 26.162 | 4.58 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.01 | 1.5 | 485.85 | -2.284 | 77.252 | 4.71 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.01 | -116.93 | +0.038 | 5.155 | 4.34 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.053133 | -106.23 | -0.097 | 5.908 | 4.07 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.122475 | -90.02 | -0.258 | 8.360 | 4.13 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 0.5 | 48.97 | -0.786 | 26.807 | 4.57 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.053133 | 1.5 | 453.06 | -2.153 | 78.455 | 4.66 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.01 | -139.64 | +0.246 | 8.893 | 4.18 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.053133 | -129.05 | +0.035 | 9.401 | 4.32 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.122475 | -113.01 | +0.027 | 11.151 | 4.15 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 0.5 | 20.76 | -0.455 | 28.577 | 4.55 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.122475 | 1.5 | 411.26 | -1.981 | 80.606 | 4.62 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.01 | -195.17 | +0.555 | 31.335 | 4.32 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.053133 | -185.00 | +0.437 | 31.603 | 4.72 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.122475 | -169.25 | +0.384 | 32.196 | 4.11 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 0.5 | -46.35 | +0.280 | 45.740 | 4.51 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 0.5 | 1.5 | 314.17 | -0.380 | 96.017 | 4.49 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.01 | -229.07 | +1.373 | 85.200 | 4.07 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.053133 | -219.08 | +0.960 | 85.326 | 3.99 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.122475 | -203.82 | +0.965 | 85.685 | 4.12 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 0.5 | -87.95 | +2.505 | 102.056 | 4.35 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (no clock in reset)_constraint | 1.5 | 1.5 | 253.20 | +5.934 | 158.379 | 4.46 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.01 | -78.62 | -0.074 | 3.265 | 4.34 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.053133 | -74.82 | -0.015 | 3.855 | 4.33 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.122475 | -63.60 | -0.157 | 6.264 | 4.47 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.5 | 70.70 | +0.010 | 25.150 | 4.55 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.01 | 1.5 | 485.85 | -2.302 | 77.241 | 4.73 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.01 | -96.05 | +0.199 | 4.590 | 4.28 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.053133 | -92.01 | -0.053 | 5.075 | 4.17 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.122475 | -81.52 | -0.061 | 7.229 | 4.40 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.5 | 49.26 | +0.182 | 25.703 | 4.55 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.053133 | 1.5 | 453.06 | -2.160 | 78.464 | 4.68 | 5.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.01 | -118.44 | +0.292 | 8.468 | 4.54 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.053133 | -114.98 | +0.320 | 8.841 | 4.09 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.122475 | -104.96 | +0.315 | 10.427 | 4.54 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.5 | 21.39 | +0.492 | 27.356 | 4.53 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.122475 | 1.5 | 411.26 | -1.994 | 80.616 | 4.63 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.01 | -172.86 | +0.777 | 30.565 | 5.07 | 7.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.053133 | -169.54 | +0.641 | 31.053 | 4.23 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.122475 | -161.07 | +0.773 | 32.184 | 4.76 | 15.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.5 | -44.48 | +1.096 | 44.652 | 4.49 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 0.5 | 1.5 | 314.17 | -0.379 | 96.014 | 4.49 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.01 | -204.75 | +2.442 | 84.863 | 4.19 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.053133 | -201.05 | +2.172 | 85.358 | 4.29 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.122475 | -193.72 | +2.090 | 87.025 | 5.01 | 14.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.5 | -83.57 | +2.807 | 101.338 | 4.39 | 6.00 |
+| CLK-RESET_B-recovery_rising | rise (clock pulse in reset)_constraint | 1.5 | 1.5 | 253.20 | +6.001 | 158.315 | 4.46 | 7.00 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.01 | 171.41 | -0.226 | 6.403 | 5.32 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.053133 | 178.53 | -0.201 | 6.332 | 9.20 | 9.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.122475 | 199.56 | +0.142 | 6.446 | 5.08 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 0.5 | 327.17 | +0.156 | 10.410 | 7.26 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.01 | 1.5 | 580.79 | +0.962 | 29.369 | 6.07 | 12.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.01 | 185.84 | -0.112 | 6.981 | 5.36 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.053133 | 193.21 | -0.314 | 6.925 | 4.44 | 6.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.122475 | 214.29 | -0.184 | 7.058 | 4.54 | 8.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 0.5 | 341.37 | +0.098 | 10.852 | 6.96 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.053133 | 1.5 | 593.80 | +0.861 | 29.691 | 6.00 | 12.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.01 | 205.09 | -0.085 | 9.234 | 5.48 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.053133 | 212.16 | -0.105 | 9.238 | 4.84 | 8.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.122475 | 233.43 | -0.056 | 9.336 | 4.73 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 0.5 | 359.59 | +0.175 | 12.572 | 6.97 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.122475 | 1.5 | 609.67 | +0.716 | 30.631 | 6.04 | 12.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.01 | 255.39 | +0.307 | 27.501 | 5.69 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.053133 | 262.61 | +0.259 | 27.554 | 4.69 | 8.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.122475 | 283.77 | +0.242 | 27.641 | 4.60 | 7.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 0.5 | 406.88 | +0.411 | 29.021 | 6.62 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 0.5 | 1.5 | 651.09 | +1.208 | 41.034 | 6.07 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.01 | 291.92 | +1.992 | 74.180 | 4.69 | 9.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.053133 | 299.15 | +1.914 | 74.299 | 3.41 | 5.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.122475 | 319.62 | +2.071 | 74.293 | 3.43 | 7.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 0.5 | 436.68 | +2.304 | 74.734 | 5.36 | 10.20 |
+| CLK-RESET_B-removal_rising | rise (no clock in reset)_constraint | 1.5 | 1.5 | 673.70 | +3.118 | 80.824 | 5.76 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.01 | 119.18 | +0.273 | 4.980 | 4.96 | 8.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.053133 | 128.42 | +0.098 | 4.890 | 4.65 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.122475 | 150.70 | +0.166 | 4.997 | 4.38 | 8.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 0.5 | 263.46 | +0.412 | 10.467 | 6.84 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.01 | 1.5 | 478.42 | +1.243 | 32.645 | 6.41 | 13.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.01 | 133.98 | +0.222 | 5.644 | 9.34 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.053133 | 143.03 | +0.316 | 5.584 | 4.75 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.122475 | 165.43 | +0.107 | 5.729 | 4.41 | 8.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 0.5 | 277.22 | +0.244 | 10.939 | 6.76 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.053133 | 1.5 | 490.50 | +1.084 | 33.104 | 6.49 | 13.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.01 | 153.93 | -0.039 | 8.269 | 5.07 | 11.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.053133 | 162.77 | +0.171 | 8.253 | 4.67 | 10.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.122475 | 185.13 | +0.115 | 8.381 | 4.59 | 8.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 0.5 | 294.15 | +0.324 | 12.742 | 6.73 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.122475 | 1.5 | 503.97 | +1.533 | 34.291 | 6.43 | 13.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.01 | 204.04 | +0.544 | 27.222 | 5.26 | 10.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.053133 | 213.36 | +0.377 | 27.268 | 4.38 | 6.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.122475 | 235.01 | +0.383 | 27.343 | 4.38 | 8.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 0.5 | 337.58 | +0.859 | 29.130 | 6.30 | 15.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 0.5 | 1.5 | 541.26 | +1.903 | 44.397 | 6.48 | 13.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.01 | 238.20 | +2.325 | 73.959 | 4.40 | 9.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.053133 | 246.46 | +2.314 | 73.999 | 3.44 | 6.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.122475 | 266.23 | +2.228 | 74.003 | 3.45 | 7.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 0.5 | 360.99 | +2.860 | 74.611 | 5.27 | 13.20 |
+| CLK-RESET_B-removal_rising | rise (clock pulse in reset)_constraint | 1.5 | 1.5 | 558.64 | +3.419 | 82.960 | 6.50 | 13.20 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.01 | 0.01 | 91.39 | +1.027 | 6.044 | 5.10 | 9.00 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.023051 | 0.023051 | 91.26 | +0.850 | 6.131 | 4.77 | 9.00 |
 | CLK-CLK-min_pulse_width | rise_constraint | 0.053133 | 0.053133 | 91.85 | +1.602 | 4.899 | 4.73 | 8.00 |
@@ -846,7 +1128,7 @@ Nominal searches: rounds 26, decks 41, sessions 0, transients 0, ngspice core 0.
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.92 | -0.154 | 0.000 | 3.00 | 3.00 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | -0.222 | 0.000 | 3.00 | 3.00 |
 
-Monte Carlo searches: rounds 33, decks 47, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 47 decks spent 137 sessions and 371576 transients, ngspice core 31664.5 s of which model loads 582.0 s; this run simulated 0 of those transients.
+Monte Carlo searches: rounds 39, decks 53, sessions 182, transients 471636, ngspice core 48574.7 s of which model loads 936.1 s, 0.101 s a transient after loads. The runs that made these 53 decks spent 182 sessions and 471636 transients, ngspice core 48574.7 s of which model loads 936.1 s; this run simulated 471636 of those transients.
 
 - CLK-D-setup_rising: seeds 100810000 to 100810399
 - CLK-D-hold_rising: seeds 101210000 to 101210399
@@ -854,53 +1136,59 @@ Monte Carlo searches: rounds 33, decks 47, sessions 0, transients 0, ngspice cor
 - CLK-RESET_B-removal_rising: seeds 102010000 to 102010399
 - CLK-CLK-min_pulse_width: seeds 102410000 to 102410399
 - RESET_B-RESET_B-min_pulse_width: seeds 102810000 to 102810399
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.constraint sha256 5f710390f298abda3df386834509a7f2e709cb0320efdd18357e0e0aca38c7a5
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.constraint sha256 f5bffc7974e77b31b8b1bc4ada3f5a8ed4188cfe7849d70bad4e450e59f7b934
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.pulse sha256 543dd7bf16a5fbc80db5a2c3ba354b019ceb5d59568104acffafc35f80a807a7
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.constraint sha256 936cbbabd9f739c584612b5d69113f6fa404eca8f630fc39cc5a391b6623f3e1
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.constraint sha256 60c38184b6848849417b58f356640854ddcbff42d3f5a71333bdc88ee9605207
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.pulse sha256 d2d1c4070708053c5315d198e8cde07cb28d72c4890e16c8fee6c2c708e203f8
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.constraint sha256 89437789649b5fed588b1088abd18178fd39903bfd2f5963d35f26b9cccd7972
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.constraint sha256 764c06919a67a081d7752deab18080c182433addf64211bce0152255dfc910c7
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.pulse sha256 5774751920e32efa33ca017a13eac26e78059fa3514625f2dd6674f926e7556d
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.constraint sha256 e58cb8b027957ccc64950a944a6ed6b7f42fefb042058e61c27b23177e589a75
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.constraint sha256 45bce5ab80fa2829b8bc8debfbc239d701992fc86fb8b298ec92e44cc5a06f67
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.pulse sha256 f4f10f10bf440d3da5cdaf171755d05b24e9f9cabca7cb7d1deb10d6b82da2d2
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.constraint sha256 fc3e0dbb799e1a03d30e303512856188d25f5343055cee7eff7384db6623f6ca
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.constraint sha256 d81e75ae8b1bd9b17a822e53ee4ceec44142de006743574ab96c43c7b9c07fec
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.pulse sha256 6f4db85ab709cf95debb9f89a9b2aec2d0fa81d958f1e5e3e991e47dbf43d5e7
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.constraint sha256 3aa9ad3e96c94fa4588d05a6e3e5f2609c1e7b511d58e29ad02aebf7441cbb8a
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.constraint sha256 516a5b33632c4a1906719b5fcbd860a2324374859ab20be3be754db7f0c02fc7
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.pulse sha256 7680db60f8bfaca6fd084b91bd4f036e3aa6e3a7cb82c8b7486456aad7b6182b
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.constraint sha256 c0a1fc557d4b380e38634c8e1dae7065e2c293ee0063303175015c2a1bb9488d
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.constraint sha256 0b752a5a166a76f9d1ebe9c4800e756f7fbd72b1203b3aa530b0f10dacd4e48a
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.pulse sha256 b7cdb1b6fb23003476dba3fa5498803b866f61457be091ecda08a9eeeb5f67cc
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.constraint sha256 f40bc36ad0771c385a2a9c0571d5c869b017bf10d6c7466aae7deb4e4c6e34ec
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.constraint sha256 efca55be72e615dbd72609ba0fa4ac441215f5206f1cf39c79e35f4177194a07
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.pulse sha256 d68e6c1aec7fef07a1e2eda4636c2714cb4a1f96aa9951345ce044f1cee67ad8
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.constraint sha256 1effc3e580326fb03d854276d2bc4ea80fc836027f9ad5feb0000382ae549c54
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.constraint sha256 3edd2e855babd940e93438b721d05e2d8e57749e58dd8607dc8ec4584c14f345
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.pulse sha256 03af3ccfa07fd5e8c818d09ee99223e69df5b3750af3eeb7635bbcd8ee120b8d
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.constraint sha256 5c589d002ab0056c27826f730d361d76cc53876590a796a6860f192eb8420e16
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.constraint sha256 6e827454f08facfb24f6a1a80b22993c0d6e24161c8842f11b52a38106666e94
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.pulse sha256 b10c747e49e449496fa8ea15071958ca8526ab10bfec0b483d3f7a7718348ac6
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.constraint sha256 1a2b3696060c70870c8d40c7e0c536c26d4fff2269d1fa8d386fda6ae00c0a03
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.constraint sha256 33989ef2ab54bd50f79bbbca2d716a1170f693086e50f5500d18360890a57a6e
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.pulse sha256 58ec43704dead0a9dc68510f14decdcd6b03406afc2441757ee0599bf90c2ff5
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.constraint sha256 b9e29ea99caf537014e7f2c0f0e16aab34360410e2374c6e1d179dc08caeaf94
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.constraint sha256 e16c73a44a9b7f0766e49d9a3f5319b9be672455f05f7bae3252b5188b30adcd
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.pulse sha256 cfc9c21e738460e00ce71d61d56cb4613e604e29bcf0ee4ebeb4cc2b56f95b81
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.constraint sha256 f5aee7f4698573f0a08487492b313e86123aa61855e88309c03f4cc004f3ebc4
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.constraint sha256 683756ad5f90cb99907e64e121b433c5f28b55171b3ea9a1e63b78a94ae3ad45
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.pulse sha256 1b13ce1da2ecbe02e4485192cc02a276a3a2bd0d227ba0c5d9a15b099228294b
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round13.constraint sha256 943b73f55decfdd64b3283e1c3f7fc4d20a5b10d5527455c737669928e993f28
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round14.constraint sha256 0def21bde998ab716ff7c5aedb2e1dd75c7530348cb0fa5dd552d95ec9fa2e44
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round15.constraint sha256 808e344e22181206e1b06c7da3bcdb4afb1cc8bd3d23f0c0bb25c6e6063a6058
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round16.constraint sha256 cbd4c67e9f031fdde60eb6d881bcd3500f0701379dcb936f905454e7500d7f93
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round17.constraint sha256 63381b2317f889a89ef6acaa4bc14810dfdcdd90c699d12ca6f2c58d0b7f0eac
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round18.constraint sha256 c1961b8b75ec9de0b1ef8bd01f72344c518c2c4e6187dd9bb9e94675c75523f3
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round19.constraint sha256 4d9769edaa04e50b8e29ab911de2fa54c88e2c3c45781e6dc2140f17668ee4d1
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round20.constraint sha256 84fc2fd92483ec60cc908465dd8120058833bb8c4dcc344efdd2c594dd6c7571
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round21.constraint sha256 a27dc2c11c1e1ee7fc880aa964277b9afe3ab662bbd9cd69ed56b7a7bd6757a4
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round22.constraint sha256 6d2629be4fde8e7fa850dd6db0d22c2bcc9c2f265271e08c3c6dd43d132c7524
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round23.constraint sha256 6f5caeebe369b04acc95259eebcbdf6120a7ad0335913db77027d26a4772c354
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round24.constraint sha256 65a8e426363b77df7ad1d2c3a77eff9df31fd11deae657ec72a0a3140c79f3b3
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round25.constraint sha256 6de365c6d2f773b1bd142847a9b79473d35ef2ff12da1e31eac49dc3ae8af7e6
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round26.constraint sha256 08cedba924211c26632036920c2060f95ee317c7d85ff641e86ca8338f4097b8
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round27.constraint sha256 5d7b5c9f9b919ed7409e47850ef454f25a2ad9811b376485eee433a70819b836
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round28.constraint sha256 431607a5ddfed5441c053aafe2849ce603d5c03bb908068ee626667d2b295feb
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round29.constraint sha256 7f0f060dadbe3caa9cdc36f54bda4789adc31dda4c235d74c16162b9ab48a7ba
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round30.constraint sha256 ce1b1f9d2319ff56e73c3cf6120c9e14a2493ef7f170d352b9cbd7d595dc92d3
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round31.constraint sha256 46b8d59179f5eb85e7799bd7c434d072f2fc8192ae05ecb4241a853eb475ec75
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round32.constraint sha256 0729a35c429846b6af54cfb07e71a3cfa68cac9e2a27cdae0bfcda054fdd8e2b
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round33.constraint sha256 6a700dfa59a261b3f2ff02c801969bad3e4f3d9ea012a01a86cebce8781dfd39
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round13.constraint sha256 967caf47e08feeb95768e002cf5f893b530d24dd3800025b4b5ef76295afa1ef
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round14.constraint sha256 03581e4409aa876dcdfddba660665324386c5ff4e856abe0f68609a6abf1b81d
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round15.constraint sha256 1d25b21f53b3f1e569138d97df945f155fcd17434c6102154ec4f564d0d2bb13
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round16.constraint sha256 095edcc1c38c0ed1f8f70c8facf326025f20dfe00a3f948b6c29709b93909898
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round17.constraint sha256 c68084f4676c83cdda901bffca75b69faa03797e9d1a851a0b12bc100514626e
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round18.constraint sha256 20e7c296044881f624a7dc4286c330ea0a55a0dec50ea203d94db80c8311e1c1
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round19.constraint sha256 5271b021e32c7c0b61e3b797550ff536c6555eb5ec83d91e5fbc326329ed4506
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round20.constraint sha256 cea58e8924246653f20718ba56397f89471a3b3f7e3811526ece9411c4be4b5a
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round21.constraint sha256 b284577f284943b3e1608eaf3ccef575d92e3dda7ed07441aa7a45edef143494
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round22.constraint sha256 d792a6f4ebdbfd2e92ed1e2950d99d1257fd106fbf40fd12d3df5f29a5ba6db1
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round23.constraint sha256 567e638b74d7c6be117d4511a365d2ec892cc8d0db300b37087c85ebcf061818
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round24.constraint sha256 46ca018388e19d2d392fdd6c623cadcc518d6ef312dc86794888f2f79b308559
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round25.constraint sha256 a1574a657ac18ca586057d46bfcd7eb686901830da59dda0e5c674b83b0e028e
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round26.constraint sha256 9e9519b83bd739780042d00415a66213d8ab73ef7402878f916564f6c9579613
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round27.constraint sha256 d86c9d6b10728511540e42ce1dfad6cd66a98ab2f4b7f2e3a6e08ad4bbf989d9
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round28.constraint sha256 f4af22f06f89f1447155a0119e61a7abc22883262b0d8e756fe83e3cca356017
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round29.constraint sha256 bb1e36d6f63dd30729689282b7d23a3aaf70bd7737f57fd60d2568c8dbc352fe
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round30.constraint sha256 11102b0732113b1802ac54998ca71390ea23174e5797d9d3b41177487234b852
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round31.constraint sha256 f8721c6f7f29b29e721d619fb4c0c231d42dcdbf0f31d37841ccf138b4d81a9a
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round32.constraint sha256 20c71b56264685fd43cb78dd3370ebb14a6c71c3cdf9c43407e60860ecd0cda7
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round33.constraint sha256 eaa3e3880f726480ae4e665d4b94720588a3803e4bdfd95f868e97d354ab598e
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round34.constraint sha256 a8bbea7e4697f4b16509a2d82020be62440f07dfe80fbb09a75f3a16d0292670
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round35.constraint sha256 937dcfbebfe4b5612f730eebd85b6fd1901596ff2368699b8a2a2683ccd90fa1
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round36.constraint sha256 4c331b5fd9e149d1de2a16ff9b4c1688f033e36e9dc69dfa225fdbe7ac3e2d89
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round37.constraint sha256 631fcb343ff8628539199d4e60ff82a774c0fb9239f5c882cc9bb151767e093a
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round38.constraint sha256 8d2123598098fe6baee02dbf03c9aa04114f00039e9032de274a3a5c3dcb7f29
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round39.constraint sha256 c83a90b0dec5984cc51bb67f7ab4d98da42cc721a30e38506a148099dd377529
 
 ### Written sigma
 
@@ -1022,33 +1310,33 @@ CLK-RESET_B-recovery_rising rise_constraint, sigma (ps):
 
 | related / constrained | 0.01 | 0.0230506 | 0.0531329 | 0.1224745 | 0.2823108 | 0.5 | 0.6507428 | 0.75 | 0.87 | 1 | 1.5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 3.938 | 4.141 | 4.885 | 7.634 | 15.284 | 26.162 | 33.804 | 38.859 | 44.984 | 51.631 | 77.252 |
-| 0.0230506 | 4.287 | 4.474 | 5.169 | 7.831 | 15.446 | 26.346 | 34.009 | 39.079 | 45.224 | 51.894 | 77.607 |
-| 0.0531329 | 5.155 | 5.314 | 5.908 | 8.360 | 15.869 | 26.807 | 34.513 | 39.617 | 45.807 | 52.529 | 78.455 |
-| 0.1224745 | 8.893 | 8.999 | 9.401 | 11.151 | 17.919 | 28.577 | 36.251 | 41.368 | 47.594 | 54.372 | 80.606 |
-| 0.2823108 | 18.321 | 18.392 | 18.635 | 19.619 | 25.022 | 34.515 | 41.777 | 46.716 | 52.796 | 59.477 | 85.674 |
-| 0.5 | 31.335 | 31.402 | 31.603 | 32.196 | 37.100 | 45.740 | 52.608 | 57.356 | 63.268 | 69.833 | 96.017 |
-| 0.6507428 | 39.443 | 39.502 | 39.676 | 40.177 | 45.084 | 53.505 | 60.260 | 64.941 | 70.788 | 77.302 | 103.457 |
-| 0.75 | 44.786 | 44.841 | 45.000 | 45.462 | 50.454 | 58.857 | 65.608 | 70.285 | 76.130 | 82.648 | 108.887 |
-| 0.87 | 51.249 | 51.299 | 51.444 | 51.871 | 57.024 | 65.502 | 72.312 | 77.022 | 82.904 | 89.465 | 115.918 |
-| 1 | 58.252 | 58.298 | 58.430 | 58.831 | 64.209 | 72.861 | 79.797 | 84.580 | 90.547 | 97.197 | 124.015 |
-| 1.5 | 85.200 | 85.232 | 85.326 | 85.685 | 92.204 | 102.056 | 109.875 | 115.200 | 121.795 | 129.103 | 158.379 |
+| 0.01 | 3.265 | 3.359 | 3.855 | 6.264 | 13.973 | 25.156 | 32.930 | 38.081 | 44.327 | 51.109 | 77.263 |
+| 0.0230506 | 3.656 | 3.745 | 4.206 | 6.532 | 14.152 | 25.310 | 33.108 | 38.277 | 44.547 | 51.355 | 77.616 |
+| 0.0531329 | 4.590 | 4.672 | 5.075 | 7.229 | 14.622 | 25.709 | 33.558 | 38.766 | 45.088 | 51.957 | 78.466 |
+| 0.1224745 | 8.468 | 8.544 | 8.841 | 10.427 | 16.799 | 27.360 | 35.183 | 40.412 | 46.783 | 53.725 | 80.618 |
+| 0.2823108 | 17.800 | 17.896 | 18.177 | 19.331 | 24.213 | 33.335 | 40.700 | 45.738 | 51.955 | 58.798 | 85.680 |
+| 0.5 | 30.565 | 30.701 | 31.053 | 32.184 | 36.567 | 44.652 | 51.576 | 56.398 | 62.428 | 69.143 | 96.010 |
+| 0.6507428 | 38.741 | 38.879 | 39.225 | 40.389 | 44.735 | 52.517 | 59.308 | 64.049 | 69.996 | 76.643 | 103.439 |
+| 0.75 | 44.128 | 44.266 | 44.610 | 45.815 | 50.214 | 57.922 | 64.701 | 69.432 | 75.368 | 82.009 | 108.863 |
+| 0.87 | 50.643 | 50.782 | 51.125 | 52.389 | 56.907 | 64.621 | 71.453 | 76.209 | 82.174 | 88.849 | 115.888 |
+| 1 | 57.702 | 57.843 | 58.186 | 59.523 | 64.217 | 72.028 | 78.981 | 83.806 | 89.848 | 96.604 | 123.978 |
+| 1.5 | 84.863 | 85.008 | 85.358 | 87.025 | 92.644 | 101.339 | 109.170 | 114.527 | 121.180 | 128.573 | 158.323 |
 
 CLK-RESET_B-recovery_rising rise_constraint, mean shift (ps):
 
 | related / constrained | 0.01 | 0.0230506 | 0.0531329 | 0.1224745 | 0.2823108 | 0.5 | 0.6507428 | 0.75 | 0.87 | 1 | 1.5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | -0.016 | -0.086 | -0.245 | -0.228 | -0.588 | -1.078 | -1.260 | -1.380 | -1.524 | -1.681 | -2.284 |
-| 0.0230506 | +0.000 | -0.060 | -0.200 | -0.237 | -0.556 | -0.990 | -1.179 | -1.304 | -1.454 | -1.617 | -2.245 |
-| 0.0531329 | +0.038 | -0.003 | -0.097 | -0.258 | -0.482 | -0.786 | -0.992 | -1.128 | -1.292 | -1.470 | -2.153 |
-| 0.1224745 | +0.246 | +0.182 | +0.035 | +0.027 | -0.177 | -0.455 | -0.685 | -0.836 | -1.019 | -1.218 | -1.981 |
-| 0.2823108 | +0.377 | +0.325 | +0.205 | +0.178 | +0.042 | -0.143 | -0.318 | -0.433 | -0.573 | -0.723 | -1.303 |
-| 0.5 | +0.555 | +0.519 | +0.437 | +0.384 | +0.340 | +0.280 | +0.181 | +0.115 | +0.036 | -0.050 | -0.380 |
-| 0.6507428 | +0.678 | +0.629 | +0.516 | +0.472 | +0.533 | +0.616 | +0.609 | +0.605 | +0.599 | +0.594 | +0.572 |
-| 0.75 | +0.759 | +0.701 | +0.568 | +0.530 | +0.659 | +0.836 | +0.891 | +0.927 | +0.970 | +1.017 | +1.198 |
-| 0.87 | +0.857 | +0.789 | +0.630 | +0.599 | +0.813 | +1.103 | +1.232 | +1.317 | +1.419 | +1.530 | +1.956 |
-| 1 | +0.964 | +0.883 | +0.698 | +0.675 | +0.979 | +1.392 | +1.601 | +1.739 | +1.905 | +2.085 | +2.777 |
-| 1.5 | +1.373 | +1.248 | +0.960 | +0.965 | +1.617 | +2.505 | +3.022 | +3.362 | +3.774 | +4.219 | +5.934 |
+| 0.01 | -0.074 | -0.056 | -0.015 | -0.157 | -0.086 | +0.022 | -0.327 | -0.555 | -0.830 | -1.128 | -2.248 |
+| 0.0230506 | +0.009 | -0.002 | -0.027 | -0.127 | -0.047 | +0.070 | -0.280 | -0.509 | -0.787 | -1.086 | -2.216 |
+| 0.0531329 | +0.199 | +0.123 | -0.053 | -0.061 | +0.042 | +0.193 | -0.162 | -0.396 | -0.677 | -0.982 | -2.134 |
+| 0.1224745 | +0.292 | +0.301 | +0.320 | +0.315 | +0.390 | +0.501 | +0.125 | -0.122 | -0.421 | -0.744 | -1.958 |
+| 0.2823108 | +0.498 | +0.485 | +0.456 | +0.509 | +0.610 | +0.749 | +0.439 | +0.234 | -0.012 | -0.280 | -1.277 |
+| 0.5 | +0.777 | +0.736 | +0.641 | +0.773 | +0.910 | +1.097 | +0.875 | +0.729 | +0.552 | +0.361 | -0.336 |
+| 0.6507428 | +1.028 | +0.981 | +0.871 | +0.971 | +1.133 | +1.355 | +1.238 | +1.162 | +1.069 | +0.969 | +0.619 |
+| 0.75 | +1.194 | +1.142 | +1.023 | +1.102 | +1.281 | +1.524 | +1.478 | +1.447 | +1.410 | +1.370 | +1.251 |
+| 0.87 | +1.393 | +1.337 | +1.207 | +1.260 | +1.459 | +1.730 | +1.768 | +1.793 | +1.823 | +1.856 | +2.017 |
+| 1 | +1.610 | +1.548 | +1.406 | +1.431 | +1.652 | +1.952 | +2.082 | +2.167 | +2.270 | +2.381 | +2.847 |
+| 1.5 | +2.442 | +2.360 | +2.172 | +2.090 | +2.393 | +2.808 | +3.289 | +3.606 | +3.989 | +4.405 | +6.052 |
 
 CLK-RESET_B-removal_rising rise_constraint, sigma (ps):
 

@@ -6,7 +6,7 @@ Written by ogsigma 0.1.0 from `ogsigma off-grid`, one record a cell, each keyed 
 
 Constraint tables at tt. Each row is a direct nominal search at a point between the grid's entries on both axes, against the written table's interpolation there; the bound is 5% or 2 ps, whichever is larger.
 
-Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 30772300b288dc6d8b21d668de9975f770cc549d1b07a8ce544e3bdc8fe44eef).
+Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 f9b22a3050014aeb0a141490979eddbd70bcdd0139edd7268e89c3b9298a3fed).
 
 | arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|
@@ -30,11 +30,11 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 30772300b288dc6d8b21d6
 | CLK-D-hold_rising | fall_constraint | 1.25 | 0.25 | -66.83 | -66.88 | -0.05 | 3.34 | pass |
 | CLK-D-hold_rising | fall_constraint | 0.25 | 1.25 | -372.44 | -370.98 | +1.46 | 18.62 | pass |
 | CLK-D-hold_rising | fall_constraint | 0.8 | 0.8 | -239.00 | -238.49 | +0.51 | 11.95 | pass |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.25 | 0.25 | -100.61 | -98.07 | +2.54 | 5.03 | pass |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.25 | 1.25 | 172.03 | 174.49 | +2.46 | 8.60 | pass |
-| CLK-RESET_B-recovery_rising | rise_constraint | 1.25 | 0.25 | -166.57 | -163.85 | +2.72 | 8.33 | pass |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.25 | 0.25 | -93.46 | -91.19 | +2.27 | 4.67 | pass |
+| CLK-RESET_B-recovery_rising | rise_constraint | 1.25 | 1.25 | 172.03 | 174.53 | +2.50 | 8.60 | pass |
+| CLK-RESET_B-recovery_rising | rise_constraint | 1.25 | 0.25 | -159.86 | -156.24 | +3.62 | 7.99 | pass |
 | CLK-RESET_B-recovery_rising | rise_constraint | 0.25 | 1.25 | 270.35 | 272.69 | +2.34 | 13.52 | pass |
-| CLK-RESET_B-recovery_rising | rise_constraint | 0.8 | 0.8 | 35.26 | 35.37 | +0.10 | 2.00 | pass |
+| CLK-RESET_B-recovery_rising | rise_constraint | 0.8 | 0.8 | 35.26 | 35.49 | +0.22 | 2.00 | pass |
 | CLK-RESET_B-removal_rising | rise_constraint | 0.25 | 0.25 | 300.77 | 299.75 | -1.03 | 15.04 | pass |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.25 | 1.25 | 619.37 | 616.53 | -2.84 | 30.97 | pass |
 | CLK-RESET_B-removal_rising | rise_constraint | 1.25 | 0.25 | 358.00 | 356.76 | -1.23 | 17.90 | pass |
@@ -50,9 +50,9 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 30772300b288dc6d8b21d6
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.25 | 1.25 | 2083.69 | 2083.63 | -0.07 | 104.18 | pass |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 0.8 | 0.8 | 1333.63 | 1333.62 | -0.01 | 66.68 | pass |
 
-Worst of the written tables: CLK-RESET_B-recovery_rising rise_constraint at (0.25 ns, 0.25 ns), +2.54 ps against a bound of 5.03 ps. 0 of 39 comparisons miss.
+Worst of the written tables: CLK-RESET_B-recovery_rising rise_constraint at (0.25 ns, 0.25 ns), +2.27 ps against a bound of 4.67 ps. 0 of 39 comparisons miss.
 
-Searches: 18 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 29 decks spent 29 sessions and 528 transients, ngspice core 232.7 s of which model loads 160.3 s; this run simulated 528 of those transients.
+Searches: 18 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 29 decks spent 29 sessions and 688 transients, ngspice core 174.2 s of which model loads 102.4 s; this run simulated 0 of those transients.
 
 ## sky130_fd_sc_hd__sdfxtp_1
 
