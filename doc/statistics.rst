@@ -281,14 +281,14 @@ hold rise 3.261 ps (+7.1%), hold fall 3.311 ps (-1.5%), recovery 4.824 ps
 (+4.9%) and removal 6.609 ps (-4.8%); at (0.8 ns, 0.8 ns) their errors run
 from -4.9% (setup fall) to +5.2% (recovery); and the pulse widths lie within
 the 1 ps floor (CLK high 3.004 ps against 2.882 ps, CLK low 1.220 ps against
-0.769 ps, RESET_B low 1.545 ps against 1.040 ps). Recovery and removal were
-then searched from both clock histories in reset, each sample keeping its
-larger. Against that library every row passes again (``make sigma-check
-JOBS=4`` of 2026-12-25, from the cache of the same day's check runs):
-recovery 4.063 ps against 3.831 ps (+6.1%) at (0.03 ns, 0.03 ns) and
-74.734 ps against 71.388 ps (+4.7%) at (0.8 ns, 0.8 ns), and every other row
-as above, removal among them. The delay rows, run again
+0.769 ps, RESET_B low 1.545 ps against 1.040 ps). The delay rows, run again
 in the same runs, repeat the figures of the check of 2026-12-22 below.
+Recovery and removal were then searched from both clock histories in reset,
+each sample keeping its larger. Against that library every row passes again
+(``make sigma-check JOBS=4`` of 2026-12-25, from the cache of the same day's
+check runs): recovery 4.063 ps against 3.831 ps (+6.1%) at
+(0.03 ns, 0.03 ns) and 74.734 ps against 71.388 ps (+4.7%) at
+(0.8 ns, 0.8 ns), and every other row as above, removal among them.
 
 The first build used a 4 by 4 sigma grid and one check point at the sixth
 index of both axes (0.650743 ns, 0.109652 pF). CLK to Q passed there, and
