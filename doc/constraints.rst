@@ -36,6 +36,25 @@ for the settled-delay transient the output window measured for that edge at
 the step's load. The later ramp is used, not the clock's, because a hold or
 removal disturbance starts at the data edge after the clock.
 
+A preparation step that moves a data pin (D, and SCD of sdfxtp_1) lasts at
+least 1 ns (``D=0 for 1ns`` in the cell file), so that the master has settled
+at that pin's new level before the edges under test. With only the internal
+window the data pin sat at its new level about 0.25 ns before it moved again,
+and a hold step measured how short a data pulse the master takes, not the
+hold. On a hand deck of sdfxtp_1's hold of D rising at (0.01 ns, 0.01 ns)
+with D's low time before the clock varied (the circuit, ramps and pass rule of
+``tests/cases/sdfxtp_1_hold_settled.sp``, halving closed to 0.25 ps,
+2026-12-25), the limit read -30.25 ps, -42.94 ps and -43.68 ps at tt with D
+low for 250 ps, 500 ps and 1 ns, and -29.52 ps, -58.81 ps and -62.23 ps at
+ss; at 2, 3, 5 and 10 ns it read as at 1 ns at both corners. Holding the step
+2 ns instead of 1 ns moved no table of dfrtp_2 at tt or ss by more than
+0.47 ps, inside the search's 0.5 ps (hold of D rising 0.47 ps at tt, the low
+CLK pulse 0.45 ps at ss; nominal builds of 2026-12-25 with both holds,
+``ogsigma characterise --checks library`` at 4 workers). The test
+``tests/hold_settled.rs`` searches that point at tt by halving on the hand
+deck, with D low for 2 ns, and holds the written table to the specification's
+bound there.
+
 A pulse must reach the rail, so a width below the pulse's full ramp (its
 transition over 0.6) counts as a failing arrival and is never run, as in the
 kit's own tables. Below that width the pulse would turn back before the rail,

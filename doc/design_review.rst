@@ -975,3 +975,9 @@ Faults found after review
      - optimistic table
      - Searched from both clock histories, larger kept.
      - ``tests/recovery_history.rs``
+   * - X2
+     - sdfxtp_1 hold of D rising, tt, 10 ps: written -31.61 ps; with D settled
+       the limit is -43.80 ps. The preparation's D edge lay one window before.
+     - pessimistic table
+     - A data pin's preparation edge held 1 ns.
+     - ``tests/hold_settled.rs``

@@ -474,6 +474,29 @@ mod tests {
         assert_eq!(cell.pin("SCE").unwrap().nextstate_type.as_deref(), Some("scan_enable"));
     }
 
+    /// Every check whose preparation moves a data pin holds that step at
+    /// least 1 ns, so that the master settles at its level before the edges
+    /// under test (Constraints and pulse widths, Step).
+    #[test]
+    fn a_data_pin_moved_in_a_checks_preparation_is_held_1_ns() {
+        for (file, data_pins, moved) in [("cells/sky130_fd_sc_hd__dfrtp_2.toml", &["D"][..], 2), ("cells/sky130_fd_sc_hd__sdfxtp_1.toml", &["D", "SCD"][..], 14)] {
+            let cell = Cell::load(Path::new(file)).unwrap();
+            let mut count = 0;
+            for arc in cell.check_arcs() {
+                for check in &arc.checks {
+                    for text in &check.prepare {
+                        let step = parse_step(text).unwrap();
+                        if step.drives.iter().any(|(pin, _)| data_pins.contains(&pin.as_str())) {
+                            count += 1;
+                            assert!(step.hold.is_some_and(|hold| hold >= 1e-9), "{}: {} {}: {:?} is not held 1 ns", file, arc.label(), check.name(), text);
+                        }
+                    }
+                }
+            }
+            assert_eq!(count, moved, "{}: preparation steps that move a data pin", file);
+        }
+    }
+
     #[test]
     fn a_cell_with_no_scan_pins_reads_as_before() {
         let cell = Cell::load(Path::new("cells/sky130_fd_sc_hd__dfrtp_2.toml")).unwrap();
