@@ -50,10 +50,26 @@ ss; at 2, 3, 5 and 10 ns it read as at 1 ns at both corners. Holding the step
 2 ns instead of 1 ns moved no table of dfrtp_2 at tt or ss by more than
 0.47 ps, inside the search's 0.5 ps (hold of D rising 0.47 ps at tt, the low
 CLK pulse 0.45 ps at ss; nominal builds of 2026-12-25 with both holds,
-``ogsigma characterise --checks library`` at 4 workers). The test
-``tests/hold_settled.rs`` searches that point at tt by halving on the hand
-deck, with D low for 2 ns, and holds the written table to the specification's
-bound there.
+``ogsigma characterise --checks library`` at 4 workers), and sdfxtp_1's D
+tables and CLK pulse widths at ss by no more than 0.49 ps. The test ``tests/hold_settled.rs``
+searches that point at tt by halving on the hand deck, with D low for 2 ns,
+and holds the written table to the specification's bound there.
+
+SCD of sdfxtp_1 had not settled to the search's resolution after 16 ns. With
+SCE high and D low, the scan multiplexer's nodes
+``a_640_369#`` and ``a_467_369#`` follow its output to 0 only through pFETs in
+weak inversion: at ss they sat at 0.87 V 1.1 ns after SCD rose and at 0.77 V
+8 ns after it, with the output at 0 V (a probe of the survey deck,
+2026-12-25). On a hand deck of SCD's hold falling at (0.01 ns, 0.01 ns), of
+the same kind as the survey above but closed to 0.05 ps, the limit read -131.34, -132.38, -133.15,
+-133.82 and -134.40 ps at ss with SCD held 1, 2, 4, 8 and 16 ns, -108.15 to
+-110.13 ps at tt and -139.89 to -141.78 ps at sf from 1 to 8 ns, and SCD's
+hold rising at ss -81.72 to -82.58 ps from 1 to 8 ns. sdfxtp_1 built with
+2 ns at ss read SCD's hold falling up to 1.33 ps lower than with 1 ns, SCE's
+hold falling up to 0.96 ps, and SCD's and SCE's hold rising up to 0.68 ps. The
+tables keep 1 ns, on the pessimistic side of a longer-settled SCD by these
+amounts, and the miss of the resolution stands in ``signoff/pending``
+(``plan:hold:sdfxtp_1-scd-settling``).
 
 A pulse must reach the rail, so a width below the pulse's full ramp (its
 transition over 0.6) counts as a failing arrival and is never run, as in the
@@ -543,6 +559,12 @@ histories in reset passed all 39 comparisons, its worst recovery at
 (0.25 ns, 0.25 ns), +2.27 ps against 4.67 ps. There the larger direct search
 is -93.46 ps, and the table of 2026-12-24, from no clock edge alone, read
 -98.07 ps.
+With a preparation step that moves a data pin held 1 ns, the run of ``make
+off-grid`` of 2026-12-25 (``JOBS=4``) passed all 66 comparisons of sdfxtp_1,
+rebuilt at every corner, its worst hold SCD rising at (0.25 ns, 1.25 ns),
++1.79 ps against 9.58 ps, and all 39 of dfrtp_2, whose group in the tt
+library is still the one above (``plan:rebuild:dfrtp_2-tt``), its worst hold
+D rising at (0.25 ns, 1.25 ns), +0.86 ps against 3.81 ps.
 
 On the kit's 3 by 3 grid, in a run of 2026-12-23 that still let pulses turn
 back below the rail and judged hold by the kept level, 12 of 30 comparisons

@@ -81,6 +81,18 @@ The library build of 2026-12-24 (`ogsigma characterise` with the arguments of `m
 
 dfrtp_2 was rebuilt on 2026-12-25 with recovery and removal from both clock histories in reset (`ogsigma characterise` with the arguments that `make lib` gives the cell, at 6 workers from an empty cache, beside the sigma check's runs and the slice). It took 13926.7 s of wall time. At tt the constraint sigma ran 471636 transients in 48574.7 s of ngspice core time over 39 rounds, and the delay sigma 20000 transients in 8161.0 s; at ff, ss, fs and sf the nominal searches ran 6112 to 6677 transients and 1050.8 s to 1371.2 s a corner. Only recovery's nominal and sigma tables moved; removal keeps its values at every corner, because the history with no clock edge decides it everywhere. At 0.01 ns on both pins recovery reads -78.62 ps at tt (was -99.73 ps), -61.75 ps at ff, -103.87 ps at ss, -76.98 ps at fs and -77.48 ps at sf. sdfxtp_1's groups were not characterised again: its fragments were cut from the committed libraries, whose two cells cut and merged again give the committed libraries byte for byte. `make off-grid` and `make sigma-check` on the rebuilt library pass every row (Constraints and pulse widths, Points off the grid; Local sigma and LVF, Checks).
 
+A preparation step that moves D or SCD then came to be held 1 ns (Constraints and pulse widths, Step). sdfxtp_1 was rebuilt with it at the five corners on 2026-12-25 (`ogsigma characterise --checks library` at 4 workers, beside dfrtp_2's builds: 4005.9 s of wall time, and 11121 to 11784 transients and 1829.8 s to 1960.7 s of ngspice core time a corner on its searches), and dfrtp_2 at ff, ss, fs and sf (the same at 4 workers: 1798.4 s, 6366 to 6555 transients and 996.7 s to 1057.4 s a corner). Only hold tables moved by more than the search's 0.5 ps, all of them lower; the CLK pulse widths moved by at most 0.37 ps, and no setup, recovery, removal, delay or capacitance table moved. The holds at 0.01 ns on both pins, in ps, with the earlier library's in brackets:
+
+| corner | sdfxtp_1 D rise | D fall | SCD rise | SCD fall | SCE rise | SCE fall | dfrtp_2 D rise |
+|---|---|---|---|---|---|---|---|
+| tt | -43.52 (-31.61) | -78.34 (-77.88) | -58.64 (-33.44) | -108.12 (-105.37) | -51.77 (-38.48) | -81.09 (-60.48) | -21.11 (not rebuilt) |
+| ff | -32.97 (-25.42) | -65.14 (-63.95) | -46.08 (-29.00) | -89.37 (-86.99) | -40.12 (-31.38) | -63.95 (-50.45) | -16.50 (-15.56) |
+| ss | -61.97 (-44.35) | -95.51 (-94.66) | -81.59 (-44.35) | -131.33 (-128.49) | -72.49 (-52.59) | -104.04 (-81.02) | -33.30 (-29.94) |
+| fs | -55.79 (-47.82) | -49.70 (-48.76) | -75.49 (-58.14) | -76.89 (-73.14) | -67.05 (-58.14) | -56.26 (-53.45) | -28.76 (-26.99) |
+| sf | -33.24 (-18.47) | -109.41 (-108.95) | -45.24 (-13.85) | -139.88 (-137.58) | -39.24 (-22.62) | -75.25 (-48.01) | -16.90 (-15.30) |
+
+dfrtp_2's group in the tt library, with its local sigma, is the earlier one until its rebuild and sigma check finish (`plan:rebuild:dfrtp_2-tt`). `make off-grid` passes all 105 comparisons of the tt library, `signoff run signoff/ogsigma.toml` passes (liberty 50 of 50, arcs 250 of 250, reference 1 of 1), and `tests/hold_settled.rs` reads D's hold rising of sdfxtp_1 at tt as -43.52 ps written against -43.80 ps searched on its hand deck.
+
 `make slice` from an empty cache on a fresh clone, with the cargo build done beforehand, took 792.2 s of wall time at `JOBS=2` on cores 0 and 1 and 254.1 s at `JOBS=8` on the idle machine (both at commit ea4affd, 2026-12-23, run one after the other; the libraries of the two runs are the same byte for byte), 0.321 of the 2-worker time. That slice held removal of RESET_B alone among the constraints. The slice now searches every constraint and pulse-width table at tt and takes setup, hold and removal sigma at two points: at commit 0d22efa with the fuller slice it took 1931.5 s at `JOBS=2` on cores 0 and 1 while other builds ran on the other six cores and, for some minutes, on its own two, so the figure runs high (its delay sigma cost 1561.9 s of core time against 1022.8 s on the idle machine). Its time at 8 workers was not measured again (`plan:workers:slice-ratio`). The step times of the CI run at `JOBS=2` are in the closing note of the issue that made them.
 
 ## Sign-off

@@ -1367,7 +1367,7 @@ CLK-RESET_B-removal_rising rise_constraint, mean shift (ps):
 | 1.5 | +1.992 | +1.968 | +1.914 | +2.071 | +2.170 | +2.304 | +2.427 | +2.711 | +3.118 |
 # Constraint searches of sky130_fd_sc_hd__sdfxtp_1 at tt
 
-Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients: the search steps, and the settled transient shared by the points of a table row at one related transition and counted in each by its share. They come to 8.48 a search on average over 1410 searches.
+Run record written by ogsigma 0.1.0. The first row and column of each table, its far corner, and both ends of a pulse width are halving searches between a failing and a passing arrival; every other point is searched around the value that they predict. Every search is closed to 0.5 ps, with the output loaded by 4.319059 fF. Steps are transients: the search steps, and the settled transient shared by the points of a table row at one related transition and counted in each by its share. They come to 8.28 a search on average over 1410 searches.
 
 | arc | table | related (ns) | constrained (ns) | value (ps) | settled delay (ps) | steps |
 |---|---|---|---|---|---|---|
@@ -1533,168 +1533,168 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-setup_rising | fall_constraint | 1.5 | 0.650743 | 284.14 | 273.79 | 6.11 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 1 | 376.10 | 273.79 | 6.11 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 1.5 | 489.20 | 273.79 | 17.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.01 | -31.61 | 169.26 | 11.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.023051 | -37.05 | 169.26 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.053133 | -49.38 | 169.26 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.122475 | -72.95 | 169.26 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.282311 | -107.23 | 169.26 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.5 | -132.43 | 169.26 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.650743 | -142.78 | 169.26 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 1 | -155.97 | 169.26 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 1.5 | -159.92 | 169.26 | 16.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.01 | -28.04 | 174.00 | 12.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.023051 | -33.72 | 174.00 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.053133 | -46.05 | 174.00 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.122475 | -69.62 | 174.00 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.282311 | -103.40 | 174.00 | 4.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.5 | -128.71 | 174.00 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.650743 | -139.26 | 174.00 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 1 | -152.39 | 174.00 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 1.5 | -156.89 | 174.00 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.01 | -24.54 | 184.99 | 12.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.023051 | -28.58 | 184.99 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.053133 | -40.84 | 184.99 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.122475 | -64.33 | 184.99 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.282311 | -97.59 | 184.99 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.5 | -122.49 | 184.99 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.650743 | -133.35 | 184.99 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 1 | -147.28 | 184.99 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 1.5 | -152.05 | 184.99 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.01 | -24.73 | 205.07 | 12.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.023051 | -28.92 | 205.07 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.053133 | -37.85 | 205.07 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.122475 | -58.92 | 205.07 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.282311 | -91.20 | 205.07 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.5 | -115.95 | 205.07 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.650743 | -126.86 | 205.07 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 1 | -141.34 | 205.07 | 5.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 1.5 | -147.15 | 205.07 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.01 | -26.22 | 231.45 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.023051 | -30.23 | 231.45 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.053133 | -40.24 | 231.45 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.122475 | -59.05 | 231.45 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.282311 | -86.73 | 231.45 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.5 | -110.79 | 231.45 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.650743 | -121.38 | 231.45 | 5.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 1 | -136.12 | 231.45 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 1.5 | -143.24 | 231.45 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.01 | -29.77 | 251.49 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.023051 | -33.77 | 251.49 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.053133 | -43.80 | 251.49 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.122475 | -63.11 | 251.49 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.282311 | -89.89 | 251.49 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -111.93 | 251.49 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.650743 | -122.29 | 251.49 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 1 | -136.74 | 251.49 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -144.62 | 251.49 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.01 | -33.71 | 260.19 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.023051 | -38.05 | 260.19 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.053133 | -47.85 | 260.19 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.122475 | -67.29 | 260.19 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.282311 | -94.10 | 260.19 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.5 | -115.38 | 260.19 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.650743 | -125.65 | 260.19 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 1 | -140.21 | 260.19 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.01 | -43.52 | 169.99 | 11.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.023051 | -47.81 | 169.99 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.053133 | -57.76 | 169.99 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.122475 | -78.72 | 169.99 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.282311 | -109.25 | 169.99 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.5 | -133.20 | 169.99 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.650743 | -143.41 | 169.99 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 1 | -156.43 | 169.99 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 1.5 | -160.91 | 169.99 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.01 | -40.05 | 174.60 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.023051 | -44.34 | 174.60 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.053133 | -54.29 | 174.60 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.122475 | -75.24 | 174.60 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.282311 | -105.77 | 174.60 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.5 | -129.27 | 174.60 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.650743 | -139.77 | 174.60 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 1 | -153.10 | 174.60 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 1.5 | -157.48 | 174.60 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.01 | -35.31 | 185.35 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.023051 | -39.60 | 185.35 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.053133 | -49.55 | 185.35 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.122475 | -70.24 | 185.35 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.282311 | -99.71 | 185.35 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.5 | -123.29 | 185.35 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.650743 | -133.84 | 185.35 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 1 | -147.74 | 185.35 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 1.5 | -152.46 | 185.35 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.01 | -30.09 | 205.15 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.023051 | -34.73 | 205.15 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.053133 | -44.73 | 205.15 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.122475 | -65.02 | 205.15 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.282311 | -93.36 | 205.15 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.5 | -116.49 | 205.15 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.650743 | -127.06 | 205.15 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 1 | -141.50 | 205.15 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 1.5 | -147.65 | 205.15 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.01 | -27.23 | 231.41 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.023051 | -31.76 | 231.41 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.053133 | -41.71 | 231.41 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.122475 | -61.17 | 231.41 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.282311 | -88.95 | 231.41 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.5 | -111.21 | 231.41 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.650743 | -121.61 | 231.41 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 1 | -136.13 | 231.41 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 1.5 | -143.37 | 231.41 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.01 | -30.03 | 251.48 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.023051 | -34.31 | 251.48 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.053133 | -44.01 | 251.48 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.122475 | -63.44 | 251.48 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.282311 | -90.64 | 251.48 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -112.25 | 251.48 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.650743 | -122.47 | 251.48 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1 | -137.03 | 251.48 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -144.60 | 251.48 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.01 | -34.02 | 260.19 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.023051 | -38.31 | 260.19 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.053133 | -47.98 | 260.19 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.122475 | -67.41 | 260.19 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.282311 | -94.33 | 260.19 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.5 | -115.70 | 260.19 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.650743 | -125.91 | 260.19 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 1 | -140.19 | 260.19 | 7.11 |
 | CLK-D-hold_rising | rise_constraint | 0.650743 | 1.5 | -147.90 | 260.19 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.01 | -47.39 | 271.20 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.023051 | -51.60 | 271.20 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.053133 | -61.16 | 271.20 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.122475 | -80.45 | 271.20 | 5.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.282311 | -107.27 | 271.20 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.5 | -128.21 | 271.20 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.650743 | -138.11 | 271.20 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 1 | -152.26 | 271.20 | 10.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 1.5 | -160.19 | 271.20 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.01 | -72.33 | 273.77 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.023051 | -76.47 | 273.77 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.053133 | -85.85 | 273.77 | 5.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.122475 | -104.59 | 273.77 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.282311 | -131.94 | 273.77 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -152.47 | 273.77 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.650743 | -161.80 | 273.77 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 1 | -175.85 | 273.77 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -183.49 | 273.77 | 17.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 0.01 | -77.89 | 199.25 | 11.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 0.023051 | -81.60 | 199.25 | 13.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 0.053133 | -91.88 | 199.25 | 13.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 0.122475 | -119.52 | 199.25 | 13.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 0.282311 | -183.87 | 199.25 | 14.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 0.5 | -252.80 | 199.25 | 15.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 0.650743 | -292.23 | 199.25 | 15.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 1 | -369.46 | 199.25 | 15.11 |
-| CLK-D-hold_rising | fall_constraint | 0.01 | 1.5 | -461.50 | 199.25 | 16.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.01 | -73.84 | 203.92 | 12.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.023051 | -77.62 | 203.92 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.053133 | -88.12 | 203.92 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.122475 | -115.83 | 203.92 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.282311 | -180.49 | 203.92 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.5 | -249.54 | 203.92 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.650743 | -289.03 | 203.92 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 1 | -366.90 | 203.92 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.023051 | 1.5 | -459.69 | 203.92 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.01 | -65.84 | 214.64 | 12.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.023051 | -69.53 | 214.64 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.053133 | -80.05 | 214.64 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.122475 | -107.90 | 214.64 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.282311 | -173.19 | 214.64 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.5 | -243.20 | 214.64 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.650743 | -283.75 | 214.64 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 1 | -363.76 | 214.64 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.053133 | 1.5 | -458.49 | 214.64 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.01 | -52.75 | 235.13 | 12.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.023051 | -56.29 | 235.13 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.053133 | -66.68 | 235.13 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.122475 | -94.61 | 235.13 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.282311 | -160.45 | 235.13 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.5 | -231.33 | 235.13 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.650743 | -273.49 | 235.13 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 1 | -356.66 | 235.13 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.122475 | 1.5 | -455.81 | 235.13 | 8.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.01 | -34.29 | 263.33 | 13.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.023051 | -37.78 | 263.33 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.053133 | -48.19 | 263.33 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.122475 | -76.12 | 263.33 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.282311 | -141.85 | 263.33 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.5 | -213.21 | 263.33 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.650743 | -256.08 | 263.33 | 5.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 1 | -341.56 | 263.33 | 4.11 |
-| CLK-D-hold_rising | fall_constraint | 0.282311 | 1.5 | -444.42 | 263.33 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 0.01 | -20.53 | 285.51 | 14.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 0.023051 | -24.23 | 285.51 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 0.053133 | -34.84 | 285.51 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 0.122475 | -62.85 | 285.51 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 0.282311 | -127.85 | 285.51 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 0.5 | -199.49 | 285.51 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 0.650743 | -242.40 | 285.51 | 4.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 1 | -328.86 | 285.51 | 8.11 |
-| CLK-D-hold_rising | fall_constraint | 0.5 | 1.5 | -433.92 | 285.51 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.01 | -14.95 | 295.63 | 14.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.023051 | -18.76 | 295.63 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.053133 | -29.27 | 295.63 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.122475 | -57.50 | 295.63 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.282311 | -122.40 | 295.63 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.5 | -193.88 | 295.63 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.650743 | -236.80 | 295.63 | 4.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 1 | -323.66 | 295.63 | 9.11 |
-| CLK-D-hold_rising | fall_constraint | 0.650743 | 1.5 | -429.51 | 295.63 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 0.01 | -9.20 | 310.04 | 14.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 0.023051 | -13.13 | 310.04 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 0.053133 | -24.07 | 310.04 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 0.122475 | -52.34 | 310.04 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 0.282311 | -117.49 | 310.04 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 0.5 | -188.66 | 310.04 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 0.650743 | -231.30 | 310.04 | 3.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 1 | -318.34 | 310.04 | 10.11 |
-| CLK-D-hold_rising | fall_constraint | 1 | 1.5 | -425.57 | 310.04 | 10.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 0.01 | -12.28 | 317.81 | 15.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 0.023051 | -16.21 | 317.81 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 0.053133 | -27.29 | 317.81 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 0.122475 | -55.94 | 317.81 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 0.282311 | -120.83 | 317.81 | 7.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 0.5 | -191.96 | 317.81 | 6.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 0.650743 | -234.62 | 317.81 | 4.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 1 | -321.93 | 317.81 | 9.11 |
-| CLK-D-hold_rising | fall_constraint | 1.5 | 1.5 | -429.52 | 317.81 | 17.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.01 | -47.39 | 271.21 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.023051 | -51.68 | 271.21 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.053133 | -61.38 | 271.21 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.122475 | -80.55 | 271.21 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.282311 | -107.13 | 271.21 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.5 | -128.34 | 271.21 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.650743 | -137.95 | 271.21 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 1 | -152.30 | 271.21 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 1.5 | -160.29 | 271.21 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.01 | -72.33 | 273.78 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.023051 | -76.61 | 273.78 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.053133 | -85.98 | 273.78 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.122475 | -104.76 | 273.78 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.282311 | -131.68 | 273.78 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -152.38 | 273.78 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.650743 | -162.13 | 273.78 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 1 | -175.87 | 273.78 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -183.49 | 273.78 | 17.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.01 | -78.34 | 199.26 | 11.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.023051 | -82.10 | 199.26 | 13.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.053133 | -92.48 | 199.26 | 13.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.122475 | -119.93 | 199.26 | 13.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.282311 | -184.54 | 199.26 | 14.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.5 | -253.31 | 199.26 | 15.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 0.650743 | -292.87 | 199.26 | 15.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 1 | -369.92 | 199.26 | 15.11 |
+| CLK-D-hold_rising | fall_constraint | 0.01 | 1.5 | -462.16 | 199.26 | 16.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.01 | -74.59 | 203.92 | 12.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.023051 | -78.33 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.053133 | -88.75 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.122475 | -116.36 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.282311 | -181.00 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.5 | -250.07 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 0.650743 | -289.78 | 203.92 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 1 | -367.40 | 203.92 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.023051 | 1.5 | -460.15 | 203.92 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.01 | -66.44 | 214.65 | 12.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.023051 | -70.28 | 214.65 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.053133 | -80.72 | 214.65 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.122475 | -108.47 | 214.65 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.282311 | -173.71 | 214.65 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.5 | -243.73 | 214.65 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 0.650743 | -284.24 | 214.65 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 1 | -364.25 | 214.65 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.053133 | 1.5 | -458.99 | 214.65 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.01 | -53.17 | 235.15 | 12.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.023051 | -57.02 | 235.15 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.053133 | -67.40 | 235.15 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.122475 | -95.23 | 235.15 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.282311 | -161.01 | 235.15 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.5 | -231.88 | 235.15 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 0.650743 | -274.01 | 235.15 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 1 | -357.16 | 235.15 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.122475 | 1.5 | -456.27 | 235.15 | 8.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.01 | -34.96 | 263.38 | 13.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.023051 | -38.34 | 263.38 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.053133 | -48.74 | 263.38 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.122475 | -76.70 | 263.38 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.282311 | -142.41 | 263.38 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.5 | -213.75 | 263.38 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 0.650743 | -256.63 | 263.38 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 1 | -342.06 | 263.38 | 4.11 |
+| CLK-D-hold_rising | fall_constraint | 0.282311 | 1.5 | -445.15 | 263.38 | 8.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.01 | -21.05 | 285.58 | 14.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.023051 | -24.66 | 285.58 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.053133 | -35.25 | 285.58 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.122475 | -63.32 | 285.58 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.282311 | -128.35 | 285.58 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.5 | -200.06 | 285.58 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 0.650743 | -242.95 | 285.58 | 5.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 1 | -329.37 | 285.58 | 8.11 |
+| CLK-D-hold_rising | fall_constraint | 0.5 | 1.5 | -434.40 | 285.58 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.01 | -15.26 | 295.72 | 14.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.023051 | -19.14 | 295.72 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.053133 | -29.64 | 295.72 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.122475 | -57.93 | 295.72 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.282311 | -122.84 | 295.72 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.5 | -194.43 | 295.72 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 0.650743 | -237.35 | 295.72 | 4.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 1 | -324.17 | 295.72 | 9.11 |
+| CLK-D-hold_rising | fall_constraint | 0.650743 | 1.5 | -430.01 | 295.72 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.01 | -9.20 | 310.12 | 14.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.023051 | -13.41 | 310.12 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.053133 | -24.35 | 310.12 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.122475 | -52.74 | 310.12 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.282311 | -117.60 | 310.12 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.5 | -189.09 | 310.12 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 0.650743 | -231.73 | 310.12 | 4.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 1 | -319.27 | 310.12 | 10.11 |
+| CLK-D-hold_rising | fall_constraint | 1 | 1.5 | -426.02 | 310.12 | 11.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.01 | -12.61 | 317.89 | 15.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.023051 | -16.48 | 317.89 | 8.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.053133 | -27.32 | 317.89 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.122475 | -56.11 | 317.89 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.282311 | -121.05 | 317.89 | 7.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.5 | -192.27 | 317.89 | 6.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 0.650743 | -235.13 | 317.89 | 4.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 1 | -322.39 | 317.89 | 9.11 |
+| CLK-D-hold_rising | fall_constraint | 1.5 | 1.5 | -430.16 | 317.89 | 17.11 |
 | CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.01 | 85.22 | 199.36 | 11.11 |
 | CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.023051 | 89.36 | 199.36 | 13.11 |
 | CLK-SCD-setup_rising | rise_constraint | 0.01 | 0.053133 | 98.16 | 199.36 | 13.11 |
@@ -1857,168 +1857,168 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-SCD-setup_rising | fall_constraint | 1.5 | 0.650743 | 334.78 | 273.79 | 6.11 |
 | CLK-SCD-setup_rising | fall_constraint | 1.5 | 1 | 431.32 | 273.79 | 6.11 |
 | CLK-SCD-setup_rising | fall_constraint | 1.5 | 1.5 | 550.47 | 273.79 | 17.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.01 | -33.44 | 169.15 | 11.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.023051 | -39.55 | 169.15 | 13.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.053133 | -51.48 | 169.15 | 13.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.122475 | -75.83 | 169.15 | 13.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.282311 | -116.98 | 169.15 | 14.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.5 | -150.40 | 169.15 | 15.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.650743 | -165.35 | 169.15 | 15.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 1 | -187.72 | 169.15 | 15.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.01 | 1.5 | -203.38 | 169.15 | 16.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.01 | -30.04 | 173.74 | 12.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.023051 | -36.14 | 173.74 | 5.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.053133 | -48.07 | 173.74 | 5.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.122475 | -72.68 | 173.74 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.282311 | -113.57 | 173.74 | 5.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.5 | -146.99 | 173.74 | 5.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.650743 | -162.12 | 173.74 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 1 | -184.60 | 173.74 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 1.5 | -200.08 | 173.74 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.01 | -27.53 | 184.71 | 12.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.023051 | -31.67 | 184.71 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.053133 | -43.81 | 184.71 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.122475 | -68.39 | 184.71 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.282311 | -109.33 | 184.71 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.5 | -143.30 | 184.71 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.650743 | -158.72 | 184.71 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 1 | -181.43 | 184.71 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 1.5 | -197.04 | 184.71 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.01 | -32.97 | 204.98 | 12.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.023051 | -36.25 | 204.98 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.053133 | -42.18 | 204.98 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.122475 | -64.13 | 204.98 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.282311 | -105.63 | 204.98 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.5 | -139.88 | 204.98 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.650743 | -155.67 | 204.98 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 1 | -179.63 | 204.98 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 1.5 | -196.84 | 204.98 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.01 | -41.68 | 231.49 | 13.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.023051 | -45.33 | 231.49 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.053133 | -53.45 | 231.49 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.122475 | -69.49 | 231.49 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.282311 | -103.42 | 231.49 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.5 | -138.10 | 231.49 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.650743 | -154.24 | 231.49 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 1 | -179.64 | 231.49 | 6.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 1.5 | -199.26 | 231.49 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.01 | -47.74 | 251.50 | 14.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.023051 | -51.67 | 251.50 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.053133 | -60.07 | 251.50 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.122475 | -78.54 | 251.50 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.282311 | -110.36 | 251.50 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.5 | -141.28 | 251.50 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.650743 | -157.40 | 251.50 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 1 | -183.52 | 251.50 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.5 | 1.5 | -204.52 | 251.50 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.01 | -52.47 | 260.19 | 14.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.023051 | -56.54 | 260.19 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.053133 | -64.76 | 260.19 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.122475 | -83.40 | 260.19 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.282311 | -116.48 | 260.19 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.5 | -145.72 | 260.19 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.650743 | -162.10 | 260.19 | 10.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 1 | -188.05 | 260.19 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 1.5 | -209.51 | 260.19 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 0.01 | -66.25 | 271.20 | 14.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 0.023051 | -70.46 | 271.20 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 0.053133 | -78.67 | 271.20 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 0.122475 | -97.53 | 271.20 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 0.282311 | -130.93 | 271.20 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 0.5 | -161.34 | 271.20 | 10.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 0.650743 | -176.30 | 271.20 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 1 | -202.16 | 271.20 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1 | 1.5 | -223.94 | 271.20 | 5.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.01 | -91.57 | 273.77 | 15.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.023051 | -95.68 | 273.77 | 7.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.053133 | -104.10 | 273.77 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.122475 | -122.55 | 273.77 | 8.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.282311 | -156.38 | 273.77 | 10.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.5 | -186.84 | 273.77 | 10.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.650743 | -202.12 | 273.77 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 1 | -227.82 | 273.77 | 9.11 |
-| CLK-SCD-hold_rising | rise_constraint | 1.5 | 1.5 | -249.52 | 273.77 | 17.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.01 | -105.37 | 199.36 | 11.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.023051 | -111.14 | 199.36 | 13.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.053133 | -123.00 | 199.36 | 13.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.122475 | -149.19 | 199.36 | 13.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.282311 | -206.73 | 199.36 | 14.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.5 | -272.82 | 199.36 | 15.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.650743 | -312.58 | 199.36 | 15.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 1 | -392.93 | 199.36 | 15.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.01 | 1.5 | -491.03 | 199.36 | 16.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.01 | -102.13 | 204.02 | 12.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.023051 | -107.72 | 204.02 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.053133 | -119.70 | 204.02 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.122475 | -145.72 | 204.02 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.282311 | -203.36 | 204.02 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.5 | -269.72 | 204.02 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.650743 | -309.63 | 204.02 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 1 | -390.34 | 204.02 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 1.5 | -488.84 | 204.02 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.01 | -96.07 | 214.75 | 12.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.023051 | -101.57 | 214.75 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.053133 | -113.56 | 214.75 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.122475 | -139.65 | 214.75 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.282311 | -197.81 | 214.75 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.5 | -264.83 | 214.75 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.650743 | -305.15 | 214.75 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 1 | -387.46 | 214.75 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 1.5 | -487.56 | 214.75 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.01 | -86.14 | 235.25 | 12.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.023051 | -91.75 | 235.25 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.053133 | -103.77 | 235.25 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.122475 | -130.00 | 235.25 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.282311 | -188.80 | 235.25 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.5 | -257.48 | 235.25 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.650743 | -299.26 | 235.25 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 1 | -383.84 | 235.25 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 1.5 | -486.93 | 235.25 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.01 | -72.94 | 263.45 | 13.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.023051 | -78.15 | 263.45 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.053133 | -89.76 | 263.45 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.122475 | -115.54 | 263.45 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.282311 | -174.49 | 263.45 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.5 | -245.20 | 263.45 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.650743 | -288.15 | 263.45 | 4.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 1 | -375.73 | 263.45 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 1.5 | -483.10 | 263.45 | 8.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.01 | -62.62 | 285.62 | 14.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.023051 | -68.03 | 285.62 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.053133 | -79.75 | 285.62 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.122475 | -105.60 | 285.62 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.282311 | -163.50 | 285.62 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.5 | -235.21 | 285.62 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.650743 | -279.02 | 285.62 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 1 | -368.47 | 285.62 | 9.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.5 | 1.5 | -478.61 | 285.62 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.01 | -58.83 | 295.73 | 14.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.023051 | -64.39 | 295.73 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.053133 | -76.24 | 295.73 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.122475 | -102.08 | 295.73 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.282311 | -160.15 | 295.73 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.5 | -231.32 | 295.73 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.650743 | -275.36 | 295.73 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 1 | -365.83 | 295.73 | 9.11 |
-| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 1.5 | -476.98 | 295.73 | 9.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 0.01 | -56.13 | 310.12 | 14.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 0.023051 | -61.99 | 310.12 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 0.053133 | -74.02 | 310.12 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 0.122475 | -100.05 | 310.12 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 0.282311 | -158.25 | 310.12 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 0.5 | -229.62 | 310.12 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 0.650743 | -273.11 | 310.12 | 6.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 1 | -364.66 | 310.12 | 10.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1 | 1.5 | -477.41 | 310.12 | 12.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.01 | -62.04 | 317.86 | 15.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.023051 | -67.68 | 317.86 | 8.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.053133 | -79.90 | 317.86 | 8.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.122475 | -105.99 | 317.86 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.282311 | -164.74 | 317.86 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.5 | -236.66 | 317.86 | 5.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.650743 | -280.57 | 317.86 | 7.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 1 | -371.55 | 317.86 | 10.11 |
-| CLK-SCD-hold_rising | fall_constraint | 1.5 | 1.5 | -485.39 | 317.86 | 17.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.01 | -58.64 | 169.98 | 11.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.023051 | -63.08 | 169.98 | 13.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.053133 | -71.53 | 169.98 | 13.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.122475 | -90.26 | 169.98 | 13.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.282311 | -123.36 | 169.98 | 14.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.5 | -152.71 | 169.98 | 15.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 0.650743 | -166.94 | 169.98 | 15.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 1 | -188.64 | 169.98 | 15.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.01 | 1.5 | -204.37 | 169.98 | 16.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.01 | -55.57 | 174.59 | 12.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.023051 | -59.69 | 174.59 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.053133 | -68.06 | 174.59 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.122475 | -86.94 | 174.59 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.282311 | -120.01 | 174.59 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.5 | -149.38 | 174.59 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 0.650743 | -163.62 | 174.59 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 1 | -185.82 | 174.59 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.023051 | 1.5 | -201.26 | 174.59 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.01 | -51.18 | 185.34 | 12.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.023051 | -55.36 | 185.34 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.053133 | -64.06 | 185.34 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.122475 | -82.79 | 185.34 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.282311 | -115.65 | 185.34 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.5 | -145.49 | 185.34 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 0.650743 | -160.15 | 185.34 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 1 | -182.46 | 185.34 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.053133 | 1.5 | -198.08 | 185.34 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.01 | -46.98 | 205.15 | 12.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.023051 | -51.42 | 205.15 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.053133 | -59.87 | 205.15 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.122475 | -78.60 | 205.15 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.282311 | -111.71 | 205.15 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.5 | -141.78 | 205.15 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 0.650743 | -156.87 | 205.15 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 1 | -180.61 | 205.15 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.122475 | 1.5 | -197.59 | 205.15 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.01 | -45.04 | 231.41 | 13.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.023051 | -49.23 | 231.41 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.053133 | -57.93 | 231.41 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.122475 | -76.66 | 231.41 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.282311 | -109.77 | 231.41 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.5 | -139.99 | 231.41 | 8.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 0.650743 | -155.20 | 231.41 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 1 | -180.18 | 231.41 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.282311 | 1.5 | -199.75 | 231.41 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.01 | -48.51 | 251.48 | 14.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.023051 | -52.66 | 251.48 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.053133 | -61.14 | 251.48 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.122475 | -79.84 | 251.48 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.282311 | -112.98 | 251.48 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.5 | -143.28 | 251.48 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 0.650743 | -158.57 | 251.48 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 1 | -184.01 | 251.48 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.5 | 1.5 | -205.08 | 251.48 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.01 | -52.79 | 260.19 | 14.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.023051 | -56.97 | 260.19 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.053133 | -65.28 | 260.19 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.122475 | -84.14 | 260.19 | 5.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.282311 | -117.51 | 260.19 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.5 | -147.69 | 260.19 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 0.650743 | -163.01 | 260.19 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 1 | -188.67 | 260.19 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 0.650743 | 1.5 | -209.90 | 260.19 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.01 | -66.25 | 271.21 | 14.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.023051 | -70.69 | 271.21 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.053133 | -79.14 | 271.21 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.122475 | -97.62 | 271.21 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.282311 | -131.30 | 271.21 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.5 | -161.78 | 271.21 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 0.650743 | -177.12 | 271.21 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 1 | -202.76 | 271.21 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1 | 1.5 | -224.52 | 271.21 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.01 | -91.57 | 273.78 | 15.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.023051 | -95.76 | 273.78 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.053133 | -104.16 | 273.78 | 4.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.122475 | -122.68 | 273.78 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.282311 | -156.54 | 273.78 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.5 | -187.05 | 273.78 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 0.650743 | -202.47 | 273.78 | 7.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 1 | -228.18 | 273.78 | 6.11 |
+| CLK-SCD-hold_rising | rise_constraint | 1.5 | 1.5 | -250.16 | 273.78 | 17.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.01 | -108.12 | 199.32 | 11.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.023051 | -113.64 | 199.32 | 13.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.053133 | -125.40 | 199.32 | 13.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.122475 | -151.25 | 199.32 | 13.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.282311 | -208.41 | 199.32 | 14.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.5 | -274.36 | 199.32 | 15.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 0.650743 | -313.85 | 199.32 | 15.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 1 | -393.85 | 199.32 | 15.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.01 | 1.5 | -491.69 | 199.32 | 16.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.01 | -104.63 | 203.98 | 12.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.023051 | -110.17 | 203.98 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.053133 | -121.99 | 203.98 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.122475 | -147.75 | 203.98 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.282311 | -205.05 | 203.98 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.5 | -271.23 | 203.98 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 0.650743 | -311.01 | 203.98 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 1 | -391.42 | 203.98 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.023051 | 1.5 | -489.54 | 203.98 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.01 | -98.76 | 214.71 | 12.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.023051 | -104.14 | 214.71 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.053133 | -115.98 | 214.71 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.122475 | -141.77 | 214.71 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.282311 | -199.62 | 214.71 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.5 | -266.39 | 214.71 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 0.650743 | -306.58 | 214.71 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 1 | -388.54 | 214.71 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.053133 | 1.5 | -488.27 | 214.71 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.01 | -89.02 | 235.23 | 12.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.023051 | -94.58 | 235.23 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.053133 | -106.44 | 235.23 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.122475 | -132.35 | 235.23 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.282311 | -190.72 | 235.23 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.5 | -259.17 | 235.23 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 0.650743 | -300.80 | 235.23 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 1 | -385.01 | 235.23 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.122475 | 1.5 | -487.71 | 235.23 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.01 | -74.96 | 263.47 | 13.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.023051 | -80.21 | 263.47 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.053133 | -92.01 | 263.47 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.122475 | -117.86 | 263.47 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.282311 | -176.65 | 263.47 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.5 | -247.15 | 263.47 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 0.650743 | -289.90 | 263.47 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 1 | -377.18 | 263.47 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.282311 | 1.5 | -484.04 | 263.47 | 8.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.01 | -64.16 | 285.67 | 14.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.023051 | -69.60 | 285.67 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.053133 | -81.46 | 285.67 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.122475 | -107.31 | 285.67 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.282311 | -165.62 | 285.67 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.5 | -237.29 | 285.67 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 0.650743 | -280.71 | 285.67 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 1 | -370.02 | 285.67 | 9.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.5 | 1.5 | -479.48 | 285.67 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.01 | -60.10 | 295.80 | 14.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.023051 | -65.47 | 295.80 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.053133 | -77.42 | 295.80 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.122475 | -103.33 | 295.80 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.282311 | -161.64 | 295.80 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.5 | -233.44 | 295.80 | 5.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 0.650743 | -277.10 | 295.80 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 1 | -367.24 | 295.80 | 9.11 |
+| CLK-SCD-hold_rising | fall_constraint | 0.650743 | 1.5 | -477.85 | 295.80 | 11.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.01 | -57.05 | 310.19 | 14.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.023051 | -62.93 | 310.19 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.053133 | -75.01 | 310.19 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.122475 | -101.09 | 310.19 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.282311 | -159.32 | 310.19 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.5 | -231.04 | 310.19 | 3.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 0.650743 | -274.90 | 310.19 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 1 | -366.04 | 310.19 | 9.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1 | 1.5 | -478.42 | 310.19 | 11.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.01 | -62.71 | 317.94 | 15.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.023051 | -68.33 | 317.94 | 8.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.053133 | -80.55 | 317.94 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.122475 | -106.85 | 317.94 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.282311 | -165.56 | 317.94 | 7.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.5 | -237.44 | 317.94 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 0.650743 | -281.56 | 317.94 | 6.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 1 | -372.89 | 317.94 | 9.11 |
+| CLK-SCD-hold_rising | fall_constraint | 1.5 | 1.5 | -486.35 | 317.94 | 17.11 |
 | CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.01 | 73.30 | 199.36 | 11.11 |
 | CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.023051 | 77.35 | 199.36 | 13.11 |
 | CLK-SCE-setup_rising | rise (stores 1)_constraint | 0.01 | 0.053133 | 87.39 | 199.36 | 13.11 |
@@ -2343,374 +2343,374 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 0.650743 | 275.62 | 273.82 | 7.11 |
 | CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 1 | 360.72 | 273.82 | 6.11 |
 | CLK-SCE-setup_rising | fall (stores 0)_constraint | 1.5 | 1.5 | 466.03 | 273.82 | 17.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.01 | -115.45 | 199.25 | 11.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.023051 | -120.40 | 199.25 | 13.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.053133 | -129.29 | 199.25 | 13.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.122475 | -140.95 | 199.25 | 13.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.282311 | -154.96 | 199.25 | 14.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.5 | -161.43 | 199.25 | 15.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.650743 | -162.81 | 199.25 | 15.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 1 | -159.65 | 199.25 | 15.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 1.5 | -147.97 | 199.25 | 16.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.01 | -111.89 | 203.92 | 12.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.023051 | -116.93 | 203.92 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.053133 | -125.73 | 203.92 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.122475 | -137.61 | 203.92 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.282311 | -151.21 | 203.92 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.5 | -157.85 | 203.92 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.650743 | -159.11 | 203.92 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 1 | -156.33 | 203.92 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 1.5 | -144.43 | 203.92 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.01 | -104.75 | 214.64 | 12.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.023051 | -109.85 | 214.64 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.053133 | -118.65 | 214.64 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.122475 | -130.51 | 214.64 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.282311 | -143.85 | 214.64 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.5 | -150.43 | 214.64 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.650743 | -151.67 | 214.64 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 1 | -148.91 | 214.64 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 1.5 | -137.04 | 214.64 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.01 | -92.73 | 235.13 | 12.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.023051 | -97.68 | 235.13 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.053133 | -106.43 | 235.13 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.122475 | -118.14 | 235.13 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.282311 | -131.14 | 235.13 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.5 | -137.65 | 235.13 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.650743 | -138.88 | 235.13 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 1 | -136.16 | 235.13 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 1.5 | -124.35 | 235.13 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.01 | -74.96 | 263.33 | 13.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.023051 | -79.92 | 263.33 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.053133 | -88.58 | 263.33 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.122475 | -100.13 | 263.33 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.282311 | -113.02 | 263.33 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.5 | -119.58 | 263.33 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.650743 | -120.79 | 263.33 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 1 | -118.12 | 263.33 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 1.5 | -106.32 | 263.33 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.01 | -61.85 | 285.51 | 14.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.023051 | -66.69 | 285.51 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.053133 | -75.38 | 285.51 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.122475 | -87.05 | 285.51 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.282311 | -100.01 | 285.51 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.5 | -106.50 | 285.51 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.650743 | -107.73 | 285.51 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 1 | -104.96 | 285.51 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 1.5 | -93.15 | 285.51 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.01 | -56.60 | 295.63 | 14.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.023051 | -61.68 | 295.63 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.053133 | -70.44 | 295.63 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.122475 | -82.20 | 295.63 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.282311 | -94.99 | 295.63 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.5 | -101.41 | 295.63 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.650743 | -102.61 | 295.63 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 1 | -99.88 | 295.63 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 1.5 | -88.05 | 295.63 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.01 | -51.99 | 310.04 | 14.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.023051 | -56.95 | 310.04 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.053133 | -65.73 | 310.04 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.122475 | -77.67 | 310.04 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.282311 | -90.29 | 310.04 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.5 | -96.77 | 310.04 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.650743 | -98.14 | 310.04 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 1 | -95.30 | 310.04 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 1.5 | -83.47 | 310.04 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.01 | -55.74 | 317.81 | 15.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.023051 | -60.88 | 317.81 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.053133 | -69.65 | 317.81 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.122475 | -81.63 | 317.81 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.282311 | -94.35 | 317.81 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.5 | -100.68 | 317.81 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.650743 | -102.09 | 317.81 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 1 | -99.44 | 317.81 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 1.5 | -87.62 | 317.81 | 17.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.01 | -38.48 | 169.26 | 11.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.023051 | -43.81 | 169.26 | 13.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.053133 | -56.26 | 169.26 | 13.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.122475 | -82.43 | 169.26 | 13.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.282311 | -122.69 | 169.26 | 14.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.5 | -154.76 | 169.26 | 15.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.650743 | -169.17 | 169.26 | 15.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 1 | -190.02 | 169.26 | 15.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 1.5 | -203.05 | 169.26 | 16.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.01 | -34.79 | 174.00 | 12.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.023051 | -40.36 | 174.00 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.053133 | -52.82 | 174.00 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.122475 | -79.24 | 174.00 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.282311 | -119.25 | 174.00 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.5 | -151.07 | 174.00 | 5.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.650743 | -165.57 | 174.00 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 1 | -186.41 | 174.00 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 1.5 | -199.73 | 174.00 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.01 | -30.83 | 184.99 | 12.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.023051 | -35.62 | 184.99 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.053133 | -48.16 | 184.99 | 5.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.122475 | -74.11 | 184.99 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.282311 | -113.28 | 184.99 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.5 | -145.09 | 184.99 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.650743 | -159.70 | 184.99 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 1 | -181.23 | 184.99 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 1.5 | -194.87 | 184.99 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.01 | -32.15 | 205.07 | 12.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.023051 | -35.95 | 205.07 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.053133 | -44.51 | 205.07 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.122475 | -68.85 | 205.07 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.282311 | -107.34 | 205.07 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.5 | -138.51 | 205.07 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.650743 | -153.12 | 205.07 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 1 | -175.11 | 205.07 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 1.5 | -189.87 | 205.07 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.01 | -34.62 | 231.45 | 13.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.023051 | -38.56 | 231.45 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.053133 | -48.65 | 231.45 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.122475 | -69.17 | 231.45 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.282311 | -103.08 | 231.45 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.5 | -133.72 | 231.45 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.650743 | -148.02 | 231.45 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 1 | -169.91 | 231.45 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 1.5 | -185.24 | 231.45 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.01 | -38.75 | 251.49 | 14.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.023051 | -42.76 | 251.49 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.053133 | -52.78 | 251.49 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.122475 | -74.34 | 251.49 | 5.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.282311 | -106.96 | 251.49 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.5 | -135.03 | 251.49 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.650743 | -149.10 | 251.49 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 1 | -170.81 | 251.49 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 1.5 | -186.48 | 251.49 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.01 | -116.37 | 199.26 | 11.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.023051 | -121.15 | 199.26 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.053133 | -129.89 | 199.26 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.122475 | -141.78 | 199.26 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.282311 | -155.30 | 199.26 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.5 | -161.95 | 199.26 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 0.650743 | -163.13 | 199.26 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 1 | -160.11 | 199.26 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.01 | 1.5 | -148.30 | 199.26 | 16.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.01 | -112.64 | 203.92 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.023051 | -117.69 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.053133 | -126.43 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.122475 | -138.23 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.282311 | -151.70 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.5 | -158.25 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 0.650743 | -159.47 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 1 | -156.62 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.023051 | 1.5 | -144.66 | 203.92 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.01 | -105.64 | 214.65 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.023051 | -110.62 | 214.65 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.053133 | -119.36 | 214.65 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.122475 | -131.13 | 214.65 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.282311 | -144.36 | 214.65 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.5 | -150.84 | 214.65 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 0.650743 | -152.05 | 214.65 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 1 | -149.20 | 214.65 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.053133 | 1.5 | -137.27 | 214.65 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.01 | -93.56 | 235.15 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.023051 | -98.49 | 235.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.053133 | -107.19 | 235.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.122475 | -118.79 | 235.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.282311 | -131.68 | 235.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.5 | -138.10 | 235.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 0.650743 | -139.30 | 235.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 1 | -136.49 | 235.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.122475 | 1.5 | -124.61 | 235.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.01 | -75.63 | 263.38 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.023051 | -80.58 | 263.38 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.053133 | -89.27 | 263.38 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.122475 | -100.79 | 263.38 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.282311 | -113.43 | 263.38 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.5 | -120.09 | 263.38 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 0.650743 | -121.28 | 263.38 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 1 | -118.50 | 263.38 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.282311 | 1.5 | -106.64 | 263.38 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.01 | -62.37 | 285.58 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.023051 | -67.25 | 285.58 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.053133 | -75.98 | 285.58 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.122475 | -87.59 | 285.58 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.282311 | -100.53 | 285.58 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.5 | -106.96 | 285.58 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 0.650743 | -108.15 | 285.58 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 1 | -105.31 | 285.58 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.5 | 1.5 | -93.43 | 285.58 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.01 | -56.92 | 295.72 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.023051 | -61.87 | 295.72 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.053133 | -70.64 | 295.72 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.122475 | -82.62 | 295.72 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.282311 | -95.42 | 295.72 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.5 | -101.84 | 295.72 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 0.650743 | -103.04 | 295.72 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 1 | -100.22 | 295.72 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 0.650743 | 1.5 | -88.33 | 295.72 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.01 | -51.99 | 310.12 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.023051 | -57.28 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.053133 | -66.08 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.122475 | -77.99 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.282311 | -90.71 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.5 | -97.14 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 0.650743 | -98.36 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 1 | -95.62 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1 | 1.5 | -83.77 | 310.12 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.01 | -56.07 | 317.89 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.023051 | -61.08 | 317.89 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.053133 | -69.85 | 317.89 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.122475 | -81.83 | 317.89 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.282311 | -94.52 | 317.89 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.5 | -101.07 | 317.89 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 0.650743 | -102.35 | 317.89 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 1 | -99.64 | 317.89 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 1)_constraint | 1.5 | 1.5 | -87.62 | 317.89 | 17.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.01 | -51.77 | 169.99 | 11.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.023051 | -56.07 | 169.99 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.053133 | -66.14 | 169.99 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.122475 | -89.02 | 169.99 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.282311 | -125.38 | 169.99 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.5 | -155.79 | 169.99 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 0.650743 | -169.81 | 169.99 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 1 | -190.48 | 169.99 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.01 | 1.5 | -203.71 | 169.99 | 16.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.01 | -48.31 | 174.60 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.023051 | -52.36 | 174.60 | 4.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.053133 | -62.68 | 174.60 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.122475 | -85.56 | 174.60 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.282311 | -121.92 | 174.60 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.5 | -151.82 | 174.60 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 0.650743 | -166.15 | 174.60 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 1 | -186.75 | 174.60 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.023051 | 1.5 | -200.25 | 174.60 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.01 | -43.69 | 185.35 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.023051 | -47.65 | 185.35 | 4.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.053133 | -57.69 | 185.35 | 4.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.122475 | -80.65 | 185.35 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.282311 | -116.07 | 185.35 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.5 | -145.88 | 185.35 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 0.650743 | -160.14 | 185.35 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 1 | -181.52 | 185.35 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.053133 | 1.5 | -195.18 | 185.35 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.01 | -38.74 | 205.15 | 12.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.023051 | -43.04 | 205.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.053133 | -53.11 | 205.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.122475 | -75.46 | 205.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.282311 | -109.98 | 205.15 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.5 | -139.25 | 205.15 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 0.650743 | -153.48 | 205.15 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 1 | -175.02 | 205.15 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.122475 | 1.5 | -190.02 | 205.15 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.01 | -35.97 | 231.41 | 13.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.023051 | -40.27 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.053133 | -50.34 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.122475 | -72.02 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.282311 | -105.87 | 231.41 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.5 | -134.35 | 231.41 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 0.650743 | -148.28 | 231.41 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 1 | -169.80 | 231.41 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.282311 | 1.5 | -185.26 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.01 | -38.75 | 251.48 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.023051 | -43.05 | 251.48 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.053133 | -52.87 | 251.48 | 4.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.122475 | -74.60 | 251.48 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.282311 | -107.82 | 251.48 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.5 | -135.81 | 251.48 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 0.650743 | -149.34 | 251.48 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 1 | -170.77 | 251.48 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.5 | 1.5 | -186.59 | 251.48 | 7.11 |
 | CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.01 | -42.93 | 260.19 | 14.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.023051 | -47.03 | 260.19 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.053133 | -56.96 | 260.19 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.122475 | -78.56 | 260.19 | 5.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.282311 | -111.51 | 260.19 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.5 | -138.75 | 260.19 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.650743 | -152.60 | 260.19 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 1 | -173.93 | 260.19 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 1.5 | -189.83 | 260.19 | 8.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.01 | -56.59 | 271.20 | 14.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.023051 | -60.57 | 271.20 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.053133 | -70.62 | 271.20 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.122475 | -91.79 | 271.20 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.282311 | -125.05 | 271.20 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.5 | -152.04 | 271.20 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.650743 | -164.99 | 271.20 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 1 | -186.01 | 271.20 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 1.5 | -201.89 | 271.20 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.01 | -81.62 | 273.77 | 15.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.023051 | -85.76 | 273.77 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.053133 | -95.40 | 273.77 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.122475 | -116.45 | 273.77 | 7.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.282311 | -149.82 | 273.77 | 6.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.5 | -176.18 | 273.77 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.650743 | -189.35 | 273.77 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 1 | -209.82 | 273.77 | 9.11 |
-| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 1.5 | -225.08 | 273.77 | 17.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.01 | -83.84 | 199.36 | 11.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.023051 | -89.11 | 199.36 | 13.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.053133 | -100.26 | 199.36 | 13.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.122475 | -125.70 | 199.36 | 13.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.282311 | -180.85 | 199.36 | 14.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.5 | -242.28 | 199.36 | 15.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.650743 | -278.87 | 199.36 | 15.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 1 | -352.44 | 199.36 | 15.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 1.5 | -442.26 | 199.36 | 16.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.01 | -80.10 | 204.02 | 12.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.023051 | -85.24 | 204.02 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.053133 | -96.51 | 204.02 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.122475 | -121.82 | 204.02 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.282311 | -177.18 | 204.02 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.5 | -239.03 | 204.02 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.650743 | -275.85 | 204.02 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 1 | -349.75 | 204.02 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 1.5 | -439.92 | 204.02 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.01 | -71.83 | 214.75 | 12.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.023051 | -77.15 | 214.75 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.053133 | -88.44 | 214.75 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.122475 | -113.84 | 214.75 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.282311 | -169.87 | 214.75 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.5 | -232.43 | 214.75 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.650743 | -269.81 | 214.75 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 1 | -345.58 | 214.75 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 1.5 | -437.30 | 214.75 | 4.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.01 | -58.94 | 235.25 | 12.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.023051 | -63.99 | 235.25 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.053133 | -74.97 | 235.25 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.122475 | -100.42 | 235.25 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.282311 | -157.35 | 235.25 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.5 | -221.07 | 235.25 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.650743 | -259.85 | 235.25 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 1 | -337.95 | 235.25 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 1.5 | -433.10 | 235.25 | 4.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.01 | -41.35 | 263.45 | 13.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.023051 | -46.09 | 263.45 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.053133 | -57.28 | 263.45 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.122475 | -82.19 | 263.45 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.282311 | -139.00 | 263.45 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.5 | -203.95 | 263.45 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.650743 | -243.59 | 263.45 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 1 | -323.74 | 263.45 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 1.5 | -422.28 | 263.45 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.01 | -28.23 | 285.62 | 14.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.023051 | -33.29 | 285.62 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.053133 | -44.43 | 285.62 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.122475 | -69.60 | 285.62 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.282311 | -125.74 | 285.62 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.5 | -191.02 | 285.62 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.650743 | -230.85 | 285.62 | 4.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 1 | -311.98 | 285.62 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 1.5 | -412.57 | 285.62 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.01 | -22.90 | 295.73 | 14.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.023051 | -28.02 | 295.73 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.053133 | -39.29 | 295.73 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.122475 | -64.58 | 295.73 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.282311 | -120.89 | 295.73 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.5 | -185.85 | 295.73 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.650743 | -225.63 | 295.73 | 3.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 1 | -307.24 | 295.73 | 4.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 1.5 | -408.52 | 295.73 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.01 | -17.48 | 310.12 | 14.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.023051 | -22.78 | 310.12 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.053133 | -34.31 | 310.12 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.122475 | -59.93 | 310.12 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.282311 | -116.68 | 310.12 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.5 | -181.67 | 310.12 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.650743 | -221.17 | 310.12 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 1 | -303.32 | 310.12 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 1.5 | -405.05 | 310.12 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.01 | -20.90 | 317.86 | 15.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.023051 | -26.21 | 317.86 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.053133 | -37.77 | 317.86 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.122475 | -63.51 | 317.86 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.282311 | -120.50 | 317.86 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.5 | -186.21 | 317.86 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.650743 | -225.87 | 317.86 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 1 | -307.64 | 317.86 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 1.5 | -410.16 | 317.86 | 17.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.01 | -60.48 | 169.15 | 11.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.023051 | -69.34 | 169.15 | 13.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.053133 | -88.59 | 169.15 | 13.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.122475 | -124.47 | 169.15 | 13.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.282311 | -178.16 | 169.15 | 14.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.5 | -229.96 | 169.15 | 15.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.650743 | -260.11 | 169.15 | 15.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 1 | -321.15 | 169.15 | 15.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 1.5 | -397.80 | 169.15 | 16.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.01 | -57.32 | 173.74 | 12.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.023051 | -65.83 | 173.74 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.053133 | -85.02 | 173.74 | 4.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.122475 | -121.06 | 173.74 | 4.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.282311 | -174.75 | 173.74 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.5 | -226.44 | 173.74 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.650743 | -256.58 | 173.74 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 1 | -317.51 | 173.74 | 4.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 1.5 | -394.28 | 173.74 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.01 | -52.07 | 184.71 | 12.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.023051 | -60.69 | 184.71 | 4.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.053133 | -80.18 | 184.71 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.122475 | -116.31 | 184.71 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.282311 | -170.01 | 184.71 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.5 | -221.56 | 184.71 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.650743 | -251.71 | 184.71 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 1 | -313.00 | 184.71 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 1.5 | -389.40 | 184.71 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.01 | -53.99 | 204.98 | 12.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.023051 | -59.18 | 204.98 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.053133 | -74.94 | 204.98 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.122475 | -111.24 | 204.98 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.282311 | -165.28 | 204.98 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.5 | -216.97 | 204.98 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.650743 | -247.07 | 204.98 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 1 | -307.89 | 204.98 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 1.5 | -384.65 | 204.98 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.01 | -61.51 | 231.49 | 13.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.023051 | -66.80 | 231.49 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.053133 | -80.30 | 231.49 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.122475 | -109.25 | 231.49 | 5.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.282311 | -162.06 | 231.49 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.5 | -213.83 | 231.49 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.650743 | -243.95 | 231.49 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 1 | -305.12 | 231.49 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 1.5 | -381.57 | 231.49 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.01 | -66.73 | 251.50 | 14.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.023051 | -72.09 | 251.50 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.053133 | -85.81 | 251.50 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.122475 | -115.26 | 251.50 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.282311 | -164.66 | 251.50 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.5 | -216.21 | 251.50 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.650743 | -246.37 | 251.50 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 1 | -307.65 | 251.50 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 1.5 | -384.05 | 251.50 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.01 | -71.23 | 260.19 | 14.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.023051 | -76.46 | 260.19 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.053133 | -90.05 | 260.19 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.122475 | -119.66 | 260.19 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.282311 | -169.16 | 260.19 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.5 | -220.34 | 260.19 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.650743 | -250.50 | 260.19 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 1 | -311.59 | 260.19 | 7.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 1.5 | -388.25 | 260.19 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.01 | -84.66 | 271.20 | 14.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.023051 | -90.18 | 271.20 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.053133 | -103.56 | 271.20 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.122475 | -133.36 | 271.20 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.282311 | -182.60 | 271.20 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.5 | -233.69 | 271.20 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.650743 | -263.67 | 271.20 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 1 | -324.93 | 271.20 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 1.5 | -401.47 | 271.20 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.01 | -109.49 | 273.77 | 15.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.023051 | -115.06 | 273.77 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.053133 | -128.49 | 273.77 | 6.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.122475 | -158.18 | 273.77 | 8.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.282311 | -207.42 | 273.77 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.5 | -258.41 | 273.77 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.650743 | -288.38 | 273.77 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 1 | -349.44 | 273.77 | 9.11 |
-| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 1.5 | -426.03 | 273.77 | 17.11 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.01 | 0.01 | 99.63 | 199.25 | 11.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.023051 | 0.023051 | 99.42 | 203.92 | 9.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.053133 | 0.053133 | 100.27 | 214.64 | 12.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.06 | 0.06 | 101.00 | 216.97 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.07 | 0.07 | 116.80 | 220.36 | 11.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.08 | 0.08 | 133.41 | 223.56 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.09 | 0.09 | 150.02 | 226.56 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.1 | 0.1 | 167.14 | 229.39 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.122475 | 0.122475 | 204.35 | 235.13 | 9.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.14 | 0.14 | 233.58 | 239.18 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.16 | 0.16 | 266.81 | 243.45 | 9.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.18 | 0.18 | 300.03 | 247.33 | 9.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.2 | 0.2 | 333.75 | 250.94 | 7.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.22 | 0.22 | 366.98 | 254.28 | 9.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.282311 | 0.282311 | 470.62 | 263.33 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.5 | 0.5 | 833.61 | 285.51 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.650743 | 0.650743 | 1084.74 | 295.63 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 1 | 1 | 1666.71 | 310.04 | 6.00 |
-| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 1.5 | 1.5 | 2500.30 | 317.81 | 6.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.01 | 0.01 | 52.36 | 169.26 | 11.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.023051 | 0.023051 | 55.26 | 174.00 | 10.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.053133 | 0.053133 | 88.72 | 184.99 | 7.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.06 | 0.06 | 100.00 | 187.43 | 7.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.07 | 0.07 | 116.93 | 190.79 | 6.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.08 | 0.08 | 133.36 | 193.92 | 6.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.09 | 0.09 | 150.29 | 196.82 | 7.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.1 | 0.1 | 166.72 | 199.56 | 7.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.122475 | 0.122475 | 204.14 | 205.07 | 6.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.14 | 0.14 | 233.43 | 208.92 | 6.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.16 | 0.16 | 266.79 | 212.90 | 5.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.18 | 0.18 | 300.15 | 216.50 | 9.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.2 | 0.2 | 333.51 | 219.88 | 8.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.22 | 0.22 | 366.87 | 223.01 | 8.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.282311 | 0.282311 | 470.74 | 231.45 | 7.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.5 | 0.5 | 833.38 | 251.49 | 5.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.650743 | 0.650743 | 1085.03 | 260.19 | 5.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 1 | 1 | 1666.83 | 271.20 | 4.00 |
-| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 1.5 | 1.5 | 2500.28 | 273.77 | 6.00 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.023051 | -47.23 | 260.19 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.053133 | -57.05 | 260.19 | 4.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.122475 | -78.54 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.282311 | -111.90 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.5 | -139.32 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 0.650743 | -152.96 | 260.19 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 1 | -174.14 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 0.650743 | 1.5 | -189.95 | 260.19 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.01 | -56.59 | 271.21 | 14.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.023051 | -60.64 | 271.21 | 4.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.053133 | -70.66 | 271.21 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.122475 | -91.96 | 271.21 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.282311 | -124.99 | 271.21 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.5 | -152.18 | 271.21 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 0.650743 | -165.10 | 271.21 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 1 | -186.17 | 271.21 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1 | 1.5 | -201.78 | 271.21 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.01 | -81.62 | 273.78 | 15.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.023051 | -85.67 | 273.78 | 4.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.053133 | -95.52 | 273.78 | 5.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.122475 | -116.61 | 273.78 | 6.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.282311 | -149.51 | 273.78 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.5 | -176.45 | 273.78 | 7.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 0.650743 | -189.59 | 273.78 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 1 | -210.07 | 273.78 | 8.11 |
+| CLK-SCE-hold_rising | rise (stores 0)_constraint | 1.5 | 1.5 | -225.40 | 273.78 | 17.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.01 | -86.13 | 199.32 | 11.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.023051 | -91.11 | 199.32 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.053133 | -102.35 | 199.32 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.122475 | -127.35 | 199.32 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.282311 | -182.53 | 199.32 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.5 | -243.82 | 199.32 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 0.650743 | -280.15 | 199.32 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 1 | -353.36 | 199.32 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.01 | 1.5 | -442.92 | 199.32 | 16.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.01 | -82.35 | 203.98 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.023051 | -87.31 | 203.98 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.053133 | -98.43 | 203.98 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.122475 | -123.54 | 203.98 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.282311 | -178.78 | 203.98 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.5 | -240.39 | 203.98 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 0.650743 | -277.08 | 203.98 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 1 | -350.70 | 203.98 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.023051 | 1.5 | -440.49 | 203.98 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.01 | -74.22 | 214.71 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.023051 | -79.25 | 214.71 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.053133 | -90.39 | 214.71 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.122475 | -115.59 | 214.71 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.282311 | -171.50 | 214.71 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.5 | -233.86 | 214.71 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 0.650743 | -271.07 | 214.71 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 1 | -346.52 | 214.71 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.053133 | 1.5 | -438.10 | 214.71 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.01 | -61.00 | 235.23 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.023051 | -65.91 | 235.23 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.053133 | -76.96 | 235.23 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.122475 | -102.21 | 235.23 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.282311 | -158.94 | 235.23 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.5 | -222.51 | 235.23 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 0.650743 | -261.15 | 235.23 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 1 | -338.91 | 235.23 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.122475 | 1.5 | -433.78 | 235.23 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.01 | -42.69 | 263.47 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.023051 | -47.41 | 263.47 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.053133 | -58.46 | 263.47 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.122475 | -83.70 | 263.47 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.282311 | -140.60 | 263.47 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.5 | -205.48 | 263.47 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 0.650743 | -244.71 | 263.47 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 1 | -324.75 | 263.47 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.282311 | 1.5 | -422.99 | 263.47 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.01 | -29.26 | 285.67 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.023051 | -34.02 | 285.67 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.053133 | -45.21 | 285.67 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.122475 | -70.52 | 285.67 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.282311 | -127.06 | 285.67 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.5 | -192.26 | 285.67 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 0.650743 | -232.02 | 285.67 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 1 | -312.98 | 285.67 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.5 | 1.5 | -413.23 | 285.67 | 8.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.01 | -23.53 | 295.80 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.023051 | -28.77 | 295.80 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.053133 | -40.09 | 295.80 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.122475 | -65.30 | 295.80 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.282311 | -121.96 | 295.80 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.5 | -187.14 | 295.80 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 0.650743 | -226.75 | 295.80 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 1 | -308.00 | 295.80 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 0.650743 | 1.5 | -408.90 | 295.80 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.01 | -17.94 | 310.19 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.023051 | -23.32 | 310.19 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.053133 | -34.88 | 310.19 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.122475 | -60.56 | 310.19 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.282311 | -117.37 | 310.19 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.5 | -182.79 | 310.19 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 0.650743 | -222.08 | 310.19 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 1 | -304.21 | 310.19 | 11.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1 | 1.5 | -405.98 | 310.19 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.01 | -21.23 | 317.94 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.023051 | -26.33 | 317.94 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.053133 | -38.01 | 317.94 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.122475 | -64.06 | 317.94 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.282311 | -121.02 | 317.94 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.5 | -186.67 | 317.94 | 3.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 0.650743 | -226.45 | 317.94 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 1 | -308.30 | 317.94 | 9.11 |
+| CLK-SCE-hold_rising | fall (stores 1)_constraint | 1.5 | 1.5 | -410.79 | 317.94 | 17.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.01 | -81.09 | 169.98 | 11.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.023051 | -86.36 | 169.98 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.053133 | -100.26 | 169.98 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.122475 | -129.82 | 169.98 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.282311 | -179.50 | 169.98 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.5 | -230.47 | 169.98 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 0.650743 | -260.43 | 169.98 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 1 | -321.61 | 169.98 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.01 | 1.5 | -398.13 | 169.98 | 16.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.01 | -77.60 | 174.59 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.023051 | -82.86 | 174.59 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.053133 | -96.76 | 174.59 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.122475 | -126.08 | 174.59 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.282311 | -175.76 | 174.59 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.5 | -226.98 | 174.59 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 0.650743 | -256.94 | 174.59 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 1 | -318.12 | 174.59 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.023051 | 1.5 | -394.64 | 174.59 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.01 | -72.72 | 185.34 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.023051 | -78.24 | 185.34 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.053133 | -91.89 | 185.34 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.122475 | -121.46 | 185.34 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.282311 | -171.13 | 185.34 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.5 | -222.10 | 185.34 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 0.650743 | -252.06 | 185.34 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 1 | -313.24 | 185.34 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.053133 | 1.5 | -389.76 | 185.34 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.01 | -68.00 | 205.15 | 12.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.023051 | -73.27 | 205.15 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.053133 | -87.17 | 205.15 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.122475 | -116.73 | 205.15 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.282311 | -166.16 | 205.15 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.5 | -217.13 | 205.15 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 0.650743 | -247.34 | 205.15 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 1 | -308.27 | 205.15 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.122475 | 1.5 | -384.68 | 205.15 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.01 | -64.88 | 231.41 | 13.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.023051 | -70.39 | 231.41 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.053133 | -84.04 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.122475 | -113.61 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.282311 | -163.03 | 231.41 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.5 | -214.26 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 0.650743 | -244.22 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 1 | -305.39 | 231.41 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.282311 | 1.5 | -381.66 | 231.41 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.01 | -67.50 | 251.48 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.023051 | -72.77 | 251.48 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.053133 | -86.66 | 251.48 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.122475 | -115.98 | 251.48 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.282311 | -165.42 | 251.48 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.5 | -216.60 | 251.48 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 0.650743 | -246.84 | 251.48 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 1 | -307.77 | 251.48 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.5 | 1.5 | -384.29 | 251.48 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.01 | -71.55 | 260.19 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.023051 | -76.81 | 260.19 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.053133 | -90.71 | 260.19 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.122475 | -120.03 | 260.19 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.282311 | -169.71 | 260.19 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.5 | -220.44 | 260.19 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 0.650743 | -250.64 | 260.19 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 1 | -311.82 | 260.19 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 0.650743 | 1.5 | -388.26 | 260.19 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.01 | -84.66 | 271.21 | 14.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.023051 | -90.18 | 271.21 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.053133 | -104.07 | 271.21 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.122475 | -133.39 | 271.21 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.282311 | -182.82 | 271.21 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.5 | -233.79 | 271.21 | 4.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 0.650743 | -264.00 | 271.21 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 1 | -325.18 | 271.21 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1 | 1.5 | -401.70 | 271.21 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.01 | -109.82 | 273.78 | 15.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.023051 | -115.08 | 273.78 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.053133 | -128.98 | 273.78 | 7.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.122475 | -158.30 | 273.78 | 5.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.282311 | -207.64 | 273.78 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.5 | -258.49 | 273.78 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 0.650743 | -288.58 | 273.78 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 1 | -349.61 | 273.78 | 6.11 |
+| CLK-SCE-hold_rising | fall (stores 0)_constraint | 1.5 | 1.5 | -426.03 | 273.78 | 17.11 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.01 | 0.01 | 99.63 | 199.26 | 11.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.023051 | 0.023051 | 99.43 | 203.92 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.053133 | 0.053133 | 100.29 | 214.65 | 12.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.06 | 0.06 | 101.02 | 216.97 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.07 | 0.07 | 116.80 | 220.37 | 11.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.08 | 0.08 | 133.41 | 223.57 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.09 | 0.09 | 150.02 | 226.57 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.1 | 0.1 | 167.14 | 229.41 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.122475 | 0.122475 | 204.35 | 235.15 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.14 | 0.14 | 233.58 | 239.21 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.16 | 0.16 | 266.81 | 243.48 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.18 | 0.18 | 300.03 | 247.37 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.2 | 0.2 | 333.75 | 250.98 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.22 | 0.22 | 366.98 | 254.32 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.282311 | 0.282311 | 470.62 | 263.38 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.5 | 0.5 | 833.61 | 285.58 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 0.650743 | 0.650743 | 1084.74 | 295.72 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 1 | 1 | 1666.71 | 310.12 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 1)_constraint | 1.5 | 1.5 | 2500.30 | 317.89 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.01 | 0.01 | 52.88 | 169.99 | 11.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.023051 | 0.023051 | 55.52 | 174.60 | 10.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.053133 | 0.053133 | 88.72 | 185.35 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.06 | 0.06 | 100.00 | 187.75 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.07 | 0.07 | 116.93 | 191.06 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.08 | 0.08 | 133.36 | 194.14 | 7.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.09 | 0.09 | 150.28 | 197.00 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.1 | 0.1 | 166.71 | 199.70 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.122475 | 0.122475 | 204.62 | 205.15 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.14 | 0.14 | 233.41 | 208.96 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.16 | 0.16 | 266.76 | 212.91 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.18 | 0.18 | 300.11 | 216.49 | 5.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.2 | 0.2 | 333.46 | 219.86 | 9.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.22 | 0.22 | 366.81 | 222.98 | 8.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.282311 | 0.282311 | 470.66 | 231.41 | 8.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.5 | 0.5 | 833.73 | 251.48 | 5.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 0.650743 | 0.650743 | 1084.83 | 260.19 | 6.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 1 | 1 | 1667.00 | 271.21 | 4.00 |
+| CLK-CLK-min_pulse_width | rise (stores 0)_constraint | 1.5 | 1.5 | 2500.28 | 273.78 | 6.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.01 | 0.01 | 104.22 | 199.23 | 11.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.023051 | 0.023051 | 105.61 | 203.90 | 8.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.053133 | 0.053133 | 119.10 | 214.62 | 13.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.06 | 0.06 | 123.83 | 216.95 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.023051 | 0.023051 | 105.73 | 203.90 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.053133 | 0.053133 | 119.20 | 214.62 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.06 | 0.06 | 123.63 | 216.95 | 14.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.07 | 0.07 | 130.95 | 220.34 | 11.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.08 | 0.08 | 138.51 | 223.55 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.08 | 0.08 | 138.53 | 223.55 | 13.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.09 | 0.09 | 150.37 | 226.54 | 9.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.1 | 0.1 | 166.95 | 229.38 | 8.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.122475 | 0.122475 | 204.59 | 235.12 | 8.00 |
@@ -2724,13 +2724,13 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 0.650743 | 0.650743 | 1084.60 | 295.68 | 7.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 1 | 1 | 1666.75 | 310.10 | 8.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 1)_constraint | 1.5 | 1.5 | 2500.30 | 317.89 | 6.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.01 | 0.01 | 143.14 | 169.29 | 11.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.023051 | 0.023051 | 142.86 | 174.07 | 9.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.053133 | 0.053133 | 146.72 | 185.08 | 12.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.06 | 0.06 | 148.18 | 187.52 | 13.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.07 | 0.07 | 151.48 | 190.88 | 12.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.08 | 0.08 | 155.25 | 193.99 | 13.00 |
-| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.09 | 0.09 | 159.85 | 196.89 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.01 | 0.01 | 143.14 | 169.30 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.023051 | 0.023051 | 142.94 | 174.07 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.053133 | 0.053133 | 146.75 | 185.08 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.06 | 0.06 | 148.23 | 187.52 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.07 | 0.07 | 151.52 | 190.88 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.08 | 0.08 | 155.28 | 193.99 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.09 | 0.09 | 159.88 | 196.89 | 12.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.1 | 0.1 | 167.02 | 199.61 | 11.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.122475 | 0.122475 | 204.57 | 205.11 | 10.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.14 | 0.14 | 233.80 | 208.93 | 10.00 |
@@ -2743,12 +2743,12 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 0.650743 | 0.650743 | 1084.78 | 260.18 | 7.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 1 | 1 | 1666.79 | 271.20 | 8.00 |
 | CLK-CLK-min_pulse_width | fall (D stores 0)_constraint | 1.5 | 1.5 | 2500.28 | 273.78 | 6.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.01 | 0.01 | 104.60 | 199.36 | 11.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.023051 | 0.023051 | 106.12 | 204.02 | 9.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.053133 | 0.053133 | 119.35 | 214.75 | 13.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.06 | 0.06 | 124.10 | 217.07 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.01 | 0.01 | 104.60 | 199.35 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.023051 | 0.023051 | 106.06 | 204.01 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.053133 | 0.053133 | 119.56 | 214.75 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.06 | 0.06 | 124.08 | 217.07 | 13.00 |
 | CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.07 | 0.07 | 131.07 | 220.47 | 12.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.08 | 0.08 | 138.76 | 223.67 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.08 | 0.08 | 138.74 | 223.67 | 13.00 |
 | CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.09 | 0.09 | 150.23 | 226.67 | 9.00 |
 | CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.1 | 0.1 | 166.81 | 229.50 | 9.00 |
 | CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.122475 | 0.122475 | 204.44 | 235.25 | 8.00 |
@@ -2761,25 +2761,25 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.5 | 0.5 | 833.45 | 285.64 | 9.00 |
 | CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 0.650743 | 0.650743 | 1084.82 | 295.77 | 7.00 |
 | CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 1 | 1 | 1666.87 | 310.17 | 8.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 1.5 | 1.5 | 2500.30 | 317.94 | 6.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.01 | 0.01 | 143.14 | 169.29 | 11.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.023051 | 0.023051 | 142.82 | 174.07 | 9.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.053133 | 0.053133 | 146.68 | 185.07 | 12.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.06 | 0.06 | 148.09 | 187.51 | 13.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.07 | 0.07 | 151.38 | 190.87 | 12.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.08 | 0.08 | 155.16 | 193.99 | 13.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.09 | 0.09 | 159.78 | 196.88 | 12.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.1 | 0.1 | 167.02 | 199.61 | 11.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.122475 | 0.122475 | 204.57 | 205.10 | 10.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.14 | 0.14 | 233.80 | 208.93 | 10.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.16 | 0.16 | 266.94 | 212.89 | 10.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.18 | 0.18 | 300.08 | 216.48 | 8.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.2 | 0.2 | 333.72 | 219.86 | 10.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.22 | 0.22 | 366.86 | 222.98 | 10.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.282311 | 0.282311 | 470.93 | 231.41 | 10.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.5 | 0.5 | 833.56 | 251.48 | 10.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.650743 | 0.650743 | 1084.78 | 260.18 | 7.00 |
-| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 1 | 1 | 1666.79 | 271.20 | 8.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 1)_constraint | 1.5 | 1.5 | 2500.30 | 317.95 | 6.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.01 | 0.01 | 142.88 | 169.29 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.023051 | 0.023051 | 142.74 | 174.07 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.053133 | 0.053133 | 146.53 | 185.08 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.06 | 0.06 | 148.05 | 187.52 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.07 | 0.07 | 151.36 | 190.88 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.08 | 0.08 | 155.15 | 193.99 | 13.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.09 | 0.09 | 159.76 | 196.89 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.1 | 0.1 | 166.78 | 199.61 | 11.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.122475 | 0.122475 | 204.33 | 205.10 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.14 | 0.14 | 233.56 | 208.93 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.16 | 0.16 | 266.70 | 212.90 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.18 | 0.18 | 300.35 | 216.48 | 12.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.2 | 0.2 | 333.49 | 219.86 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.22 | 0.22 | 367.13 | 222.98 | 9.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.282311 | 0.282311 | 470.72 | 231.41 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.5 | 0.5 | 833.38 | 251.48 | 10.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 0.650743 | 0.650743 | 1084.63 | 260.18 | 7.00 |
+| CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 1 | 1 | 1666.71 | 271.20 | 8.00 |
 | CLK-CLK-min_pulse_width | fall (SCD stores 0)_constraint | 1.5 | 1.5 | 2500.28 | 273.78 | 6.00 |
 
 CLK-SCE-setup_rising rise_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, rows related and columns constrained transitions in ns:
@@ -2828,11 +2828,11 @@ CLK-SCE-hold_rising fall_constraint keeps the larger of its pairings at each poi
 
 | related / constrained | 0.01 | 0.023051 | 0.053133 | 0.122475 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.01 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
-| 0.023051 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
-| 0.053133 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 |
-| 0.122475 | stores 0 | stores 0 | stores 0 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 |
-| 0.282311 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 |
+| 0.01 | stores 0 | stores 0 | stores 0 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.023051 | stores 0 | stores 0 | stores 0 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.053133 | stores 0 | stores 0 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.122475 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 |
+| 0.282311 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 |
 | 0.5 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 0 |
 | 0.650743 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 |
 | 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 |
@@ -2842,67 +2842,67 @@ CLK-CLK-min_pulse_width rise_constraint keeps the larger of its pairings at each
 
 | transition | 0.01 | 0.023051 | 0.053133 | 0.06 | 0.07 | 0.08 | 0.09 | 0.1 | 0.122475 | 0.14 | 0.16 | 0.18 | 0.2 | 0.22 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pulse | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 1 | stores 0 | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 1 | stores 1 | stores 0 | stores 1 | stores 0 | stores 0 | stores 1 |
+| pulse | stores 1 | stores 1 | stores 1 | stores 1 | stores 0 | stores 1 | stores 0 | stores 1 | stores 0 | stores 1 | stores 1 | stores 0 | stores 1 | stores 1 | stores 0 | stores 0 | stores 0 | stores 0 | stores 1 |
 
 CLK-CLK-min_pulse_width fall_constraint keeps the larger of its pairings at each point; the pairing that gave each entry, columns the pin's transitions in ns:
 
 | transition | 0.01 | 0.023051 | 0.053133 | 0.06 | 0.07 | 0.08 | 0.09 | 0.1 | 0.122475 | 0.14 | 0.16 | 0.18 | 0.2 | 0.22 | 0.282311 | 0.5 | 0.650743 | 1 | 1.5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pulse | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 1 | D stores 0 | D stores 0 | SCD stores 1 | D stores 1 | D stores 1 | SCD stores 1 | D stores 0 | SCD stores 1 | SCD stores 1 | D stores 1 |
+| pulse | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 0 | D stores 1 | D stores 0 | D stores 0 | SCD stores 1 | D stores 1 | SCD stores 0 | SCD stores 1 | D stores 0 | SCD stores 1 | SCD stores 1 | D stores 1 |
 
-Nominal searches: rounds 29, decks 54, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 54 decks spent 137 sessions and 11954 transients, ngspice core 2070.8 s of which model loads 728.3 s; this run simulated 0 of those transients.
+Nominal searches: rounds 29, decks 54, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 54 decks spent 97 sessions and 11668 transients, ngspice core 1846.2 s of which model loads 448.6 s; this run simulated 0 of those transients.
 
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.settled.constraint sha256 3f08e4ab546e76782c16d4c7e10c48fcae00958dff176c7e1036ddf9d82cdcfb
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.settled.pulse sha256 1bb33147c441428231dad54b3d886a795bacf4f9a4414df6fd3e1d201c89ac53
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round1.constraint sha256 56914e7e6ba67cb3e7f2f0bdd9436cbb882cbc3ede5a1ddb88c5b6a166070de8
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round2.constraint sha256 0767d3d880658e757a635b4d790f5736cd80179b38da9dc1428bb643e7b1217b
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round2.pulse sha256 1eca428645e94c1b5f724fe9c1144240d4774567da03f3e79e4f7079aa255047
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round3.constraint sha256 a73226d7048ae2ecab29d471df488bccacf0349ae7bbb1cef654d1e21b34e0ef
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round3.pulse sha256 cba5176c8771fce62338f25a4019a609df7ea07cbb9b91e88f7e5135ffa2fece
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round4.constraint sha256 930b6cf39a30cf8f6ceaf14381597839ac4d967b498bd60299ee17dfa9ba3970
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round4.pulse sha256 faec713d117e4318ba2b96583ac8da1187a6b17c18016f29b4d84175782e16ee
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round5.constraint sha256 2c9f00f571d1ac7cf1c98b6b4830210673a7e7f5ae9c10d917e17028e0b14e51
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round5.pulse sha256 11c26b55516c49c80dc369838a4ca0fb6ffd6a76d3b1962c92ec09874bae88ce
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round6.constraint sha256 c174405521e0fc7f2fa318398ab30343634dd3d9d3bac5cc0f004fee307196dd
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round6.pulse sha256 90157fa5f0e24370496a8d1a87d8e01a39781b9226c7f2d28cb586cd0cdacec3
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round7.constraint sha256 8635503cce7915e90cdc6ff0a14b838dbc17e646fd3732f86314eda0fba94bff
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round7.pulse sha256 6c110569f1af4e093d4cb22924d8714a77fa3e78139dde017e6fb69cf808e9b4
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round8.constraint sha256 92bfe560651137a3b520ec49bbdf70eb9ddd977cbd63f8c17d3937f719a4d689
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round8.pulse sha256 fa05d26a7f5162ec3cf2e004cd467a62ed6c50b1d6296a2743c25438cd9842c7
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round9.constraint sha256 33ad75db006d0a13ceb238570d2a4901fa3cb6a4fdb5dfce0fb7ceec5f66b3c3
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round9.pulse sha256 3c99dec3ddd580ef8fd320ad497a3f3bc21e00b971fcfef713ecfa0577ced9e2
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round10.constraint sha256 8568c7f1855bdb3b27e5527503f10795d67fe8f4608e3dbba9abc30cf8737bc5
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round10.pulse sha256 3e4c4780ffb63370313ca64dc52721af1b2775abd0ae86b59e770df7885bad9a
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round11.constraint sha256 d654da0f0839e4194fd9444a9b54e8fe5fd6ea5be7aa586fbe806e19c9e7b42b
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round11.pulse sha256 3f89bfbd79b49622f545ca5dbccc4201891243b78a3e61601bb33ee9d2a6512f
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round12.constraint sha256 9610d22f5186377bc0b5de4811c770974410bb0473e73ea9e44d3d1dc91b7d1e
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round12.pulse sha256 115604aba3212d00e438d6f5f406e9a7cc0ea75b1a0e6fb6044a24ff3f41df29
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round13.constraint sha256 86993a7b23ad2ecf3ced7d35f5e5ca4e1e840b5d3f1999c320b080cfe0eab54a
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round13.pulse sha256 0714af0df5acd6830cd1d009d1d184dadc40dd0529e8933c7ce983f75ee9ea3c
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round14.constraint sha256 34747465aabad1c291b5fc1fb79068af27242baf89beafa970eef110c70701e9
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round15.constraint sha256 acf4c5a4ee45e12235536ec404983a7fb07ca1b1b9a359e5a7f2ca8cb911ebff
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.round16.constraint sha256 874ed99c7dfb3a673327dcada08b00aa0c5f9d75d04961adb5aa67011441dec6
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round1.constraint sha256 8dbd8fe54fa373c6cfcfa229f6acf460e9bda39c83e3440f169ef972893831c0
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round1.pulse sha256 049b32046a3fed09b3a13d7019d3aff715b9678b9eb0442c529bf84bc9657708
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round2.constraint sha256 d89f49d1717407186136d30ddd7f3a146db1613a38df05023c2c6c4a34f27a24
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round2.pulse sha256 cb86eff33c3f9feaba6a2ef6d7b0313abe70f33aa253f8856887bb003793b065
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round3.constraint sha256 beb6b350fa56b0399cabd9c28fbd1df71bb2ac8056f30fd03b43e8cd92088da4
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round3.pulse sha256 0af1267b3a0f5442382adebc3e4bb831374ea4bacc9804fc8ac2f315aee8eceb
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round4.constraint sha256 309a508e1536e1e43f3299ce38740013246fc31963b2d1c9a20727cc4076d659
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round4.pulse sha256 b5f8bec7e44596652336f4925eb05b807dfe936c1e1b2092b240c68a7ef663aa
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round5.constraint sha256 942ff635031dbd1bf3b8bca8740bdd70d60b4270e47a6af63ac6bcbc354de18d
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round5.pulse sha256 8f9796a3c8e0c7853812e8cc177072987e69077e9c22f4c3905edb99c1d6e53c
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round6.constraint sha256 f9b9b837ec8540f47946f38581b0378272809141b1ea0ba07bfd465d67f6dfad
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round6.pulse sha256 e9212ae1178b60074ec4bd0a6b0584705a3bbe08c1b537a6473a07c8dfcfd117
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round7.constraint sha256 5eb448ae9d53ed093e61d8d085f5b8036ddad46bb31e0be8240b40aab56d84d5
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round7.pulse sha256 a5eda63204af1caa15f59cc85db72843d1f32d32529d6de9f094ba631aa4f75d
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round8.constraint sha256 80c89516aac281278b2e7379e4948523ab0f7dcc47f83d41e07ea544af4c1a09
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round8.pulse sha256 8af865cfce5950fcd257ddd5a1d9cab29c778ad4d5ec6de85bdb68ed869842f3
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round9.constraint sha256 3c3cd546d1c9446e2b20233fff7435314ff7dcfe9882fb0da27820e822a1db4b
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round9.pulse sha256 d954703e194b09ac8f97c51d2158c2b27bacee34d69aa67280f0556459374f67
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round10.constraint sha256 872e5f874a70ec36386689b3cb51230a800696ccc914a80370ee63860897ae37
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round10.pulse sha256 fca3084dc46da59efe6c0075cc53c63950b5050eef957683a1b02ef6358c25fc
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round11.constraint sha256 bd7cc7f11763b49fca75dc218393a07a68c221b21cd6f6874ed8fe63dc346431
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round11.pulse sha256 6e8e713ad14b4d099d5260935d338a2b878a84828a32669e58083e52b5e063c9
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round12.pulse sha256 3a867647afa84e8babce41f000af6eba8cd18729a1ebfcf23fc76ffdf589f54a
-- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round13.pulse sha256 6f51c214283f3a599bca1eb677d6f78a7e5269ec6e937d7096d6d44b2445b6a3
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.settled.constraint sha256 9bb448dc704b2bb6f67ee0109374301bc6a1952aa511b523b9e8f9b4ee7f4f68
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.settled.pulse sha256 37dc89a4e9a97ff615479effe715f47a41b43292825266820f0f714dc4171725
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round1.constraint sha256 2f77620225edf51f9927a5c265c9e04bb5c1c6fb56c37362660f8feade5d0f77
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round2.constraint sha256 0c8afb71d11d33e2b55b3826fdaee2c97b49273e1a6fbb50a7193b264a164b20
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round2.pulse sha256 715d80fca58d901033f56729894006087efd1cf5ece0a04d8f66e679654a44ac
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round3.constraint sha256 2190a1099c3d61d2862314e210109bacc00f268395d63f72089c836ad5c82bfa
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round3.pulse sha256 609b8d9b1241e01e96b3f953231aa37be3629d6d9f5b0667cbcb4690b84a3836
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round4.constraint sha256 cab6465461b8d52e8a28d449125f14eceb173f931b4858c8958f702979848a7c
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round4.pulse sha256 47f3885e9d72485b283abac363905e0fd11f4c327a6dd036d3fc18a9982b60ce
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round5.constraint sha256 ea3897ec71a76bff440503f9e93425fe0198432651b4b568538a5f68d779ccb9
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round5.pulse sha256 014a915e3500a787481844eb3894b147ae0dd9b7004831d456cf4ae58cbba7c5
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round6.constraint sha256 d54999224a6431c0bbcea5e94c4fc2a80be7fe09f9f811ba60f92d520de02474
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round6.pulse sha256 461eb11594bfd478a16f31d7688c2c7cf21e82cb3363ef342a66de3c59ca86de
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round7.constraint sha256 9de83f4059e56fb970f5cfaba8240adf0a240b9aa9a6c8f11432be9594a1711a
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round7.pulse sha256 29a7987a04df72463af29ee2cc222944393ab2412e305fb894db76a7bad2d2bf
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round8.constraint sha256 842c1b2027b2525d22a525fde2aa114a1f844bfc8ab1935b40c1db4675d78211
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round8.pulse sha256 0b295cd38de2c4c4c5cd6abefe528c0eb5089591d9bc936ab0f456890aa7d7b7
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round9.constraint sha256 9110a86a62c5c8c92c1c32d32e94ac0d7b982502d196d29df516d166d6c9ec8d
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round9.pulse sha256 f39827f7acd3b959c3a7c20258eb094c29a959bc8bbdbd8d8c0793385831371f
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round10.constraint sha256 b0a25ab7e5cd89667d82dc3a30e7254eeb46f1bd61e822c35c47f55ecd7d3a91
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round10.pulse sha256 c388d72cb7cef1ba9df38c94d5387d704ff0fc04c6a16c96f0a53e0de5ae822a
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round11.constraint sha256 43209e66275f0ec1e91ebdd927d8ec4fb405a03cea0d08c24e3696f1a4703dd5
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round11.pulse sha256 ccc5cab8ad9949e67e782c729398309a8cd8f26bc8acfc3d88d6ef97fc304e35
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round12.constraint sha256 1babaaa29a3f103eb3c3b60e35b77ad8fe5d6f3e0b2f38231b3a563f15f8d1df
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round12.pulse sha256 82e847a5174baf18c8c49abf4129e797967fff90a33e6720901884722d00082b
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round13.constraint sha256 e0b6640a4a5df6376c58df7de3a90b578dbd0c743313ac96d4223e611b12674e
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round13.pulse sha256 127b1219867a8aee51a8131a93adf31326ed2938cc06f9a1a7fcbfc42121b671
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round14.constraint sha256 e6775f77e7021cedda18a25d005d12b1a55ae5f2235d03a5b5ce0e77203b6949
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round15.constraint sha256 7e4f9cf6eacee7b597a3b7332dbf18d2a18997cd4ec249190a914d37b6ebadf7
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.round16.constraint sha256 43fbca466c96db7119f357b06ebb9edf48a00882d9c46b8aa173999c4779335f
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round1.constraint sha256 c55673a4e40fbf659b571aaa369ef9b3d1c87c7751eb0340cc7c80a10c4908ff
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round1.pulse sha256 c4c7e24df0035f88fa49dfaef96db39ec958a7dbf86b070215a8c96b2dbccacf
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round2.constraint sha256 32c50416b8726a7b3e0607ce0bacb49452e36ebbd9ae6610eeffbd2d6436343f
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round2.pulse sha256 6f18203b3d613dda9ccd72f780a446dec4d3811e9ac0948c1c17c18dc2834356
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round3.constraint sha256 ce0003c1651345f78807d1a99b53feb4688569e45059fbd788c6d930e432d4d0
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round3.pulse sha256 a619a347f767934f62e259ead4d90c7ebb6d5136172c61ba9d19da31fa5351f2
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round4.constraint sha256 ce04849d177d6892e5a7213f0a5f2a531bfd591a5b749c9c987a3a81ba8cc272
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round4.pulse sha256 42f6f336c9d8c595e98c79b259102f11e5f4b193e1ea25d08406e2c93a69da74
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round5.constraint sha256 8053a2d8ecd9eeae1a51488ec88089cb0095b811041ed63e66baa4b31e45a58f
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round5.pulse sha256 5daf2ae87d92e064ac2947e9ab588224623836ad56a30d2ba114cd44b64d1294
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round6.constraint sha256 62606ff33b1677f5031691da360156d860e901e58e17c736f0d4a9598fa09f1c
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round6.pulse sha256 2177fd95e9b1fecf764d7582c916246707124db0ae2534140868d619c8a869c5
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round7.constraint sha256 48ee20fb18e7ddb68037111b16ddc3018f77a68c88380b5d351c6c17262b0e14
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round7.pulse sha256 99f7e83f7d2a6cf3ceb07f650abb47972406eb127d22b9bf29bb3af1c310eb3e
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round8.constraint sha256 9fdaf862b9da69067538916364445bb148d6b262fe4bfd5f722edf6947c78bcd
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round8.pulse sha256 ec4ecaec1aa2748bb922258c2d19136e68eeba8faae85e9d9e5c94c2a6bc3549
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round9.constraint sha256 c7103edcad6463c3d5d39acaff305efeba589e83fe15f4d6d33a5c09b93ca24d
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round9.pulse sha256 1bea62d7f19cfc5596936da762155575c6e0bce96dfa9f0923c318e0567c06dc
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round10.constraint sha256 4f1497f3235efc2c2c07fd277424d329b79cda079785242ec50dec8930846133
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round10.pulse sha256 fb78f53f93822500cfdb4dd10cc250d5f61eaab682d7f28ae17c26660626519a
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round11.constraint sha256 1b0f7d7fdb7726b0ee11d5392408e5884386f3599bf7f7445d33e29129635b4b
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round11.pulse sha256 519489b046dc8f07725d93c950affa8bb38353d48d846da008dd4461d424b30f
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round12.pulse sha256 c840922337f559ad64f9841e0b3d86a20673518a0b22d92be8b2fefebdc207e5
+- sky130_fd_sc_hd__sdfxtp_1.tt.check.placed.round13.pulse sha256 627b05c5c1e52d64c48d7524ca9bd7a064a2fe9dd622441f319391da05f7773f

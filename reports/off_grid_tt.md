@@ -20,11 +20,11 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 f9b22a3050014aeb0a1414
 | CLK-D-setup_rising | fall_constraint | 1.25 | 0.25 | 111.16 | 111.73 | +0.57 | 5.56 | pass |
 | CLK-D-setup_rising | fall_constraint | 0.25 | 1.25 | 446.32 | 444.87 | -1.46 | 22.32 | pass |
 | CLK-D-setup_rising | fall_constraint | 0.8 | 0.8 | 298.83 | 298.12 | -0.71 | 14.94 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.25 | 0.25 | -49.78 | -49.48 | +0.29 | 2.49 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.25 | 0.25 | -50.04 | -49.48 | +0.56 | 2.50 | pass |
 | CLK-D-hold_rising | rise_constraint | 1.25 | 1.25 | -100.04 | -99.40 | +0.64 | 5.00 | pass |
 | CLK-D-hold_rising | rise_constraint | 1.25 | 0.25 | -75.56 | -75.12 | +0.44 | 3.78 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.25 | 1.25 | -75.90 | -75.38 | +0.52 | 3.79 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.8 | 0.8 | -81.92 | -81.70 | +0.22 | 4.10 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.25 | 1.25 | -76.23 | -75.38 | +0.86 | 3.81 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.8 | 0.8 | -82.28 | -81.70 | +0.57 | 4.11 | pass |
 | CLK-D-hold_rising | fall_constraint | 0.25 | 0.25 | -99.82 | -99.62 | +0.20 | 4.99 | pass |
 | CLK-D-hold_rising | fall_constraint | 1.25 | 1.25 | -342.71 | -341.87 | +0.84 | 17.14 | pass |
 | CLK-D-hold_rising | fall_constraint | 1.25 | 0.25 | -66.83 | -66.88 | -0.05 | 3.34 | pass |
@@ -52,13 +52,13 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 f9b22a3050014aeb0a1414
 
 Worst of the written tables: CLK-RESET_B-recovery_rising rise_constraint at (0.25 ns, 0.25 ns), +2.27 ps against a bound of 4.67 ps. 0 of 39 comparisons miss.
 
-Searches: 18 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 29 decks spent 29 sessions and 688 transients, ngspice core 174.2 s of which model loads 102.4 s; this run simulated 0 of those transients.
+Searches: 18 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 29 decks spent 29 sessions and 688 transients, ngspice core 258.8 s of which model loads 161.0 s; this run simulated 0 of those transients.
 
 ## sky130_fd_sc_hd__sdfxtp_1
 
 Constraint tables at tt. Each row is a direct nominal search at a point between the grid's entries on both axes, against the written table's interpolation there; the bound is 5% or 2 ps, whichever is larger.
 
-Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 16930e0bacdb3a50d8ead11cad3878749d1a1bfe3524c5c8704e2c71deee07cd).
+Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 45d0d594987e9e233a359571cc40f6e8f44d0dd24b933c701c8f518ee479f9e4).
 
 | arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|
@@ -72,16 +72,16 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 16930e0bacdb3a50d8ead1
 | CLK-D-setup_rising | fall_constraint | 1.25 | 0.25 | 148.38 | 148.96 | +0.57 | 7.42 | pass |
 | CLK-D-setup_rising | fall_constraint | 0.25 | 1.25 | 462.96 | 461.40 | -1.56 | 23.15 | pass |
 | CLK-D-setup_rising | fall_constraint | 0.8 | 0.8 | 325.93 | 324.99 | -0.94 | 16.30 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.25 | 0.25 | -81.84 | -81.85 | -0.01 | 4.09 | pass |
-| CLK-D-hold_rising | rise_constraint | 1.25 | 1.25 | -168.49 | -167.95 | +0.54 | 8.42 | pass |
-| CLK-D-hold_rising | rise_constraint | 1.25 | 0.25 | -114.75 | -114.13 | +0.62 | 5.74 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.25 | 1.25 | -141.46 | -140.60 | +0.85 | 7.07 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.8 | 0.8 | -137.58 | -137.12 | +0.46 | 6.88 | pass |
-| CLK-D-hold_rising | fall_constraint | 0.25 | 0.25 | -132.35 | -132.32 | +0.04 | 6.62 | pass |
-| CLK-D-hold_rising | fall_constraint | 1.25 | 1.25 | -374.83 | -373.84 | +0.99 | 18.74 | pass |
-| CLK-D-hold_rising | fall_constraint | 1.25 | 0.25 | -105.52 | -106.02 | -0.50 | 5.28 | pass |
-| CLK-D-hold_rising | fall_constraint | 0.25 | 1.25 | -397.67 | -395.67 | +2.00 | 19.88 | pass |
-| CLK-D-hold_rising | fall_constraint | 0.8 | 0.8 | -272.37 | -271.60 | +0.77 | 13.62 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.25 | 0.25 | -84.61 | -84.20 | +0.41 | 4.23 | pass |
+| CLK-D-hold_rising | rise_constraint | 1.25 | 1.25 | -168.76 | -167.99 | +0.77 | 8.44 | pass |
+| CLK-D-hold_rising | rise_constraint | 1.25 | 0.25 | -114.75 | -114.00 | +0.75 | 5.74 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.25 | 1.25 | -141.79 | -140.73 | +1.06 | 7.09 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.8 | 0.8 | -137.58 | -137.17 | +0.41 | 6.88 | pass |
+| CLK-D-hold_rising | fall_constraint | 0.25 | 0.25 | -132.86 | -132.88 | -0.03 | 6.64 | pass |
+| CLK-D-hold_rising | fall_constraint | 1.25 | 1.25 | -375.37 | -374.46 | +0.91 | 18.77 | pass |
+| CLK-D-hold_rising | fall_constraint | 1.25 | 0.25 | -105.85 | -106.21 | -0.36 | 5.29 | pass |
+| CLK-D-hold_rising | fall_constraint | 0.25 | 1.25 | -398.00 | -396.25 | +1.74 | 19.90 | pass |
+| CLK-D-hold_rising | fall_constraint | 0.8 | 0.8 | -272.72 | -272.18 | +0.53 | 13.64 | pass |
 | CLK-SCD-setup_rising | rise_constraint | 0.25 | 0.25 | 120.48 | 120.34 | -0.14 | 6.02 | pass |
 | CLK-SCD-setup_rising | rise_constraint | 1.25 | 1.25 | 243.40 | 242.51 | -0.89 | 12.17 | pass |
 | CLK-SCD-setup_rising | rise_constraint | 1.25 | 0.25 | 144.76 | 144.40 | -0.36 | 7.24 | pass |
@@ -92,16 +92,16 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 16930e0bacdb3a50d8ead1
 | CLK-SCD-setup_rising | fall_constraint | 1.25 | 0.25 | 197.19 | 198.32 | +1.14 | 9.86 | pass |
 | CLK-SCD-setup_rising | fall_constraint | 0.25 | 1.25 | 516.04 | 514.49 | -1.56 | 25.80 | pass |
 | CLK-SCD-setup_rising | fall_constraint | 0.8 | 0.8 | 375.99 | 375.33 | -0.67 | 18.80 | pass |
-| CLK-SCD-hold_rising | rise_constraint | 0.25 | 0.25 | -96.49 | -96.70 | -0.21 | 4.82 | pass |
-| CLK-SCD-hold_rising | rise_constraint | 1.25 | 1.25 | -226.87 | -225.86 | +1.01 | 11.34 | pass |
-| CLK-SCD-hold_rising | rise_constraint | 1.25 | 0.25 | -137.17 | -136.86 | +0.31 | 6.86 | pass |
-| CLK-SCD-hold_rising | rise_constraint | 0.25 | 1.25 | -190.92 | -189.20 | +1.72 | 9.55 | pass |
-| CLK-SCD-hold_rising | rise_constraint | 0.8 | 0.8 | -179.94 | -179.24 | +0.70 | 9.00 | pass |
-| CLK-SCD-hold_rising | fall_constraint | 0.25 | 0.25 | -165.19 | -165.47 | -0.28 | 8.26 | pass |
-| CLK-SCD-hold_rising | fall_constraint | 1.25 | 1.25 | -425.75 | -424.75 | +1.00 | 21.29 | pass |
-| CLK-SCD-hold_rising | fall_constraint | 1.25 | 0.25 | -148.71 | -149.67 | -0.96 | 7.44 | pass |
-| CLK-SCD-hold_rising | fall_constraint | 0.25 | 1.25 | -432.62 | -430.62 | +2.00 | 21.63 | pass |
-| CLK-SCD-hold_rising | fall_constraint | 0.8 | 0.8 | -314.03 | -313.26 | +0.77 | 15.70 | pass |
+| CLK-SCD-hold_rising | rise_constraint | 0.25 | 0.25 | -104.06 | -103.47 | +0.60 | 5.20 | pass |
+| CLK-SCD-hold_rising | rise_constraint | 1.25 | 1.25 | -227.67 | -226.40 | +1.27 | 11.38 | pass |
+| CLK-SCD-hold_rising | rise_constraint | 1.25 | 0.25 | -137.50 | -137.09 | +0.41 | 6.88 | pass |
+| CLK-SCD-hold_rising | rise_constraint | 0.25 | 1.25 | -191.58 | -189.79 | +1.79 | 9.58 | pass |
+| CLK-SCD-hold_rising | rise_constraint | 0.8 | 0.8 | -180.99 | -180.00 | +0.99 | 9.05 | pass |
+| CLK-SCD-hold_rising | fall_constraint | 0.25 | 0.25 | -167.46 | -167.63 | -0.17 | 8.37 | pass |
+| CLK-SCD-hold_rising | fall_constraint | 1.25 | 1.25 | -427.09 | -425.92 | +1.16 | 21.35 | pass |
+| CLK-SCD-hold_rising | fall_constraint | 1.25 | 0.25 | -149.70 | -150.62 | -0.92 | 7.49 | pass |
+| CLK-SCD-hold_rising | fall_constraint | 0.25 | 1.25 | -433.61 | -431.77 | +1.84 | 21.68 | pass |
+| CLK-SCD-hold_rising | fall_constraint | 0.8 | 0.8 | -315.78 | -314.86 | +0.91 | 15.79 | pass |
 | CLK-SCE-setup_rising | rise_constraint | 0.25 | 0.25 | 161.65 | 161.27 | -0.38 | 8.08 | pass |
 | CLK-SCE-setup_rising | rise_constraint | 1.25 | 1.25 | 216.48 | 215.81 | -0.66 | 10.82 | pass |
 | CLK-SCE-setup_rising | rise_constraint | 1.25 | 0.25 | 135.19 | 138.79 | +3.60 | 6.76 | pass |
@@ -112,23 +112,23 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 16930e0bacdb3a50d8ead1
 | CLK-SCE-setup_rising | fall_constraint | 1.25 | 0.25 | 189.60 | 189.04 | -0.56 | 9.48 | pass |
 | CLK-SCE-setup_rising | fall_constraint | 0.25 | 1.25 | 439.87 | 438.54 | -1.33 | 21.99 | pass |
 | CLK-SCE-setup_rising | fall_constraint | 0.8 | 0.8 | 312.63 | 312.15 | -0.47 | 15.63 | pass |
-| CLK-SCE-hold_rising | rise_constraint | 0.25 | 0.25 | -97.24 | -96.90 | +0.34 | 4.86 | pass |
-| CLK-SCE-hold_rising | rise_constraint | 1.25 | 1.25 | -91.18 | -91.46 | -0.28 | 4.56 | pass |
-| CLK-SCE-hold_rising | rise_constraint | 1.25 | 0.25 | -89.36 | -89.76 | -0.40 | 4.47 | pass |
-| CLK-SCE-hold_rising | rise_constraint | 0.25 | 1.25 | -116.07 | -115.87 | +0.20 | 5.80 | pass |
-| CLK-SCE-hold_rising | rise_constraint | 0.8 | 0.8 | -99.07 | -99.51 | -0.44 | 4.95 | pass |
-| CLK-SCE-hold_rising | fall_constraint | 0.25 | 0.25 | -130.84 | -131.22 | -0.38 | 6.54 | pass |
-| CLK-SCE-hold_rising | fall_constraint | 1.25 | 1.25 | -357.24 | -355.65 | +1.59 | 17.86 | pass |
-| CLK-SCE-hold_rising | fall_constraint | 1.25 | 0.25 | -106.51 | -107.10 | -0.59 | 5.33 | pass |
-| CLK-SCE-hold_rising | fall_constraint | 0.25 | 1.25 | -344.58 | -343.94 | +0.64 | 17.23 | pass |
-| CLK-SCE-hold_rising | fall_constraint | 0.8 | 0.8 | -259.06 | -258.70 | +0.36 | 12.95 | pass |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.25 | 0.25 | 416.82 | 416.93 | +0.11 | 20.84 | pass |
-| CLK-CLK-min_pulse_width | rise_constraint | 1.25 | 1.25 | 2083.80 | 2083.56 | -0.24 | 104.19 | pass |
-| CLK-CLK-min_pulse_width | rise_constraint | 0.8 | 0.8 | 1333.39 | 1333.67 | +0.28 | 66.67 | pass |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.25 | 0.25 | 416.82 | 417.00 | +0.17 | 20.84 | pass |
+| CLK-SCE-hold_rising | rise_constraint | 0.25 | 0.25 | -100.53 | -99.83 | +0.70 | 5.03 | pass |
+| CLK-SCE-hold_rising | rise_constraint | 1.25 | 1.25 | -91.44 | -91.66 | -0.22 | 4.57 | pass |
+| CLK-SCE-hold_rising | rise_constraint | 1.25 | 0.25 | -89.69 | -90.05 | -0.36 | 4.48 | pass |
+| CLK-SCE-hold_rising | rise_constraint | 0.25 | 1.25 | -116.40 | -116.20 | +0.20 | 5.82 | pass |
+| CLK-SCE-hold_rising | rise_constraint | 0.8 | 0.8 | -99.42 | -99.85 | -0.42 | 4.97 | pass |
+| CLK-SCE-hold_rising | fall_constraint | 0.25 | 0.25 | -132.60 | -132.81 | -0.21 | 6.63 | pass |
+| CLK-SCE-hold_rising | fall_constraint | 1.25 | 1.25 | -357.77 | -356.25 | +1.52 | 17.89 | pass |
+| CLK-SCE-hold_rising | fall_constraint | 1.25 | 0.25 | -107.17 | -107.70 | -0.53 | 5.36 | pass |
+| CLK-SCE-hold_rising | fall_constraint | 0.25 | 1.25 | -344.91 | -344.12 | +0.78 | 17.25 | pass |
+| CLK-SCE-hold_rising | fall_constraint | 0.8 | 0.8 | -260.11 | -259.64 | +0.47 | 13.01 | pass |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.25 | 0.25 | 416.82 | 416.90 | +0.07 | 20.84 | pass |
+| CLK-CLK-min_pulse_width | rise_constraint | 1.25 | 1.25 | 2083.80 | 2083.65 | -0.15 | 104.19 | pass |
+| CLK-CLK-min_pulse_width | rise_constraint | 0.8 | 0.8 | 1333.39 | 1333.63 | +0.24 | 66.67 | pass |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.25 | 0.25 | 416.82 | 417.11 | +0.28 | 20.84 | pass |
 | CLK-CLK-min_pulse_width | fall_constraint | 1.25 | 1.25 | 2083.80 | 2083.59 | -0.22 | 104.19 | pass |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.8 | 0.8 | 1333.39 | 1333.56 | +0.18 | 66.67 | pass |
 
 Worst of the written tables: CLK-SCE-setup_rising rise_constraint at (1.25 ns, 0.25 ns), +3.60 ps against a bound of 6.76 ps. 0 of 66 comparisons miss.
 
-Searches: 22 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 33 decks spent 34 sessions and 1376 transients, ngspice core 380.8 s of which model loads 177.7 s; this run simulated 96 of those transients.
+Searches: 22 rounds off the grid and 0 on the left-out arcs' grids. The runs that made these 33 decks spent 34 sessions and 1376 transients, ngspice core 417.3 s of which model loads 184.3 s; this run simulated 0 of those transients.
