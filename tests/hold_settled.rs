@@ -3,14 +3,10 @@
 //! 2 ns before the clock, against the written table and the specification's
 //! bound at points that the fit never saw (5% or 2 ps, whichever is larger).
 
-use std::path::{Path, PathBuf};
-use std::process::Command;
-
-use ogsigma::corner;
 use ogsigma::judge::off_grid::Comparison;
-use ogsigma::kit::{self, Kit, Purpose};
-use ogsigma::liberty::read::read_cell_tables;
 use ogsigma::search::RESOLUTION;
+
+mod common;
 
 const CELL: &str = "sky130_fd_sc_hd__sdfxtp_1";
 const DECK: &str = "tests/cases/sdfxtp_1_hold_settled.sp";
@@ -48,27 +44,8 @@ impl Run {
 /// The settled run, then every run of the search in order, and the bracket
 /// that the deck closed on.
 fn run_hand_deck() -> (f64, Run, Vec<Run>, (f64, f64)) {
-    let kit = Kit::from_env().unwrap();
-    let corners = corner::load(Path::new("corners.toml")).unwrap();
-    let corner = corner::find(&corners, "tt").unwrap();
-    let vdd = corner.vdd;
-    let text = std::fs::read_to_string(DECK)
-        .unwrap()
-        .replace("{models}", &kit.model_library().display().to_string())
-        .replace("{section}", &kit::section(corner, Purpose::Nominal))
-        .replace("{netlist}", &kit.cell_netlist().display().to_string())
-        .replace("{temperature}", &corner.temperature.to_string())
-        .replace("{vdd}", &vdd.to_string())
-        .replace("{half}", &(vdd / 2.0).to_string())
-        .replace("{fail}", &format!("{:e}", FAIL_END))
-        .replace("{pass}", &format!("{:e}", PASS_END))
-        .replace("{resolution}", &format!("{:e}", RESOLUTION));
-    let folder: PathBuf = Path::new(env!("CARGO_TARGET_TMPDIR")).join("hold-settled");
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), text).unwrap();
-    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice must be on PATH");
-    let stdout = String::from_utf8_lossy(&output.stdout);
+    let own = [("{fail}", format!("{:e}", FAIL_END)), ("{pass}", format!("{:e}", PASS_END)), ("{resolution}", format!("{:e}", RESOLUTION))];
+    let (vdd, stdout, stderr) = common::run_hand_deck(DECK, "tt", "hold-settled", &own);
     let (mut settled, mut runs, mut bracket) = (None, Vec::new(), None);
     for line in stdout.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -83,7 +60,7 @@ fn run_hand_deck() -> (f64, Run, Vec<Run>, (f64, f64)) {
             _ => {}
         }
     }
-    let ngspice_said = || format!("{}{}", stdout, String::from_utf8_lossy(&output.stderr));
+    let ngspice_said = || format!("{}{}", stdout, stderr);
     let settled = settled.unwrap_or_else(|| panic!("the hand deck printed no settled run; ngspice said:\n{}", ngspice_said()));
     let bracket = bracket.unwrap_or_else(|| panic!("the hand deck printed no bracket; ngspice said:\n{}", ngspice_said()));
     (vdd, settled, runs, bracket)
@@ -91,14 +68,7 @@ fn run_hand_deck() -> (f64, Run, Vec<Run>, (f64, f64)) {
 
 /// The written hold of D rising at 10 ps on both pins.
 fn written_hold() -> f64 {
-    let library = PathBuf::from("liberty/ogsigma_hd__tt_025C_1v80.lib");
-    let tables = read_cell_tables(&library, CELL).unwrap();
-    let table = tables
-        .iter()
-        .find(|table| table.pin == "D" && table.related_pin == "CLK" && table.timing_type == "hold_rising" && table.kind == "rise_constraint")
-        .unwrap_or_else(|| panic!("{}: no hold_rising rise_constraint of D in {}", library.display(), CELL));
-    assert!((table.index_1[0] - 0.01e-9).abs() < 1e-15 && table.index_2.first().is_some_and(|first| (first - 0.01e-9).abs() < 1e-15), "{}: the hold table does not start at 0.01 ns on both axes", library.display());
-    table.values[0][0]
+    common::written_first_entry("tt", CELL, "D", "hold_rising", "rise_constraint")
 }
 
 #[test]
