@@ -223,8 +223,13 @@ tenths of a picosecond when the time steps about its ramps change. The hand
 deck checks the rule that a kept output holds, from the history with no clock
 edge since reset, which is the pairing that decides removal and the first
 pairing that ``make same-seed`` searches. The arrival rule, with its 10%
-pushout, is searched by no hand deck. ``tests/cases/dfrtp_2_recovery_clocked.sp``
-applies it to recovery at the written entry of (0.01 ns, 0.01 ns) after a
+pushout, is searched by one hand deck, ``tests/cases/sdfxtp_1_hold_settled.sp``:
+it halves sdfxtp_1's hold of D rising at (0.01 ns, 0.01 ns) at tt with D
+settled for 2 ns, to 0.5 ps, and ``tests/hold_settled.rs`` holds the written
+table to the specification's bound of that search. The written entry is the
+product's own search at that grid point, and the two read -43.52 ps and
+-43.80 ps (2026-12-25), but the test holds them to that bound and not to
+1 ps. ``tests/cases/dfrtp_2_recovery_clocked.sp`` applies it to recovery at the written entry of (0.01 ns, 0.01 ns) after a
 clock pulse in reset, at every corner (Constraints and pulse widths, Pass
 rules), which bounds the table on its optimistic side alone.
 
