@@ -166,87 +166,87 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-D-setup_rising | fall_constraint | 1.5 | 0.650743 | 253.47 | 342.09 | 5.11 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 1 | 351.66 | 342.09 | 5.11 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 1.5 | 473.06 | 342.09 | 17.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.01 | -21.11 | 238.75 | 12.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.023051 | -25.72 | 238.75 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.053133 | -35.84 | 238.75 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.122475 | -53.46 | 238.75 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.282311 | -76.79 | 238.75 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.5 | -93.29 | 238.75 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.650743 | -99.38 | 238.75 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 1 | -104.37 | 238.75 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 1.5 | -98.66 | 238.75 | 16.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.01 | -17.94 | 243.41 | 12.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.023051 | -22.55 | 243.41 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.053133 | -32.67 | 243.41 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.122475 | -49.90 | 243.41 | 5.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.282311 | -72.71 | 243.41 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.5 | -88.85 | 243.41 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.650743 | -94.99 | 243.41 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 1 | -100.15 | 243.41 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.023051 | 1.5 | -94.37 | 243.41 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.01 | -12.88 | 254.22 | 12.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.023051 | -17.48 | 254.22 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.053133 | -27.18 | 254.22 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.122475 | -43.81 | 254.22 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.282311 | -65.98 | 254.22 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.5 | -81.62 | 254.22 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.650743 | -87.41 | 254.22 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 1 | -92.44 | 254.22 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 1.5 | -86.66 | 254.22 | 16.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.01 | -7.83 | 274.06 | 12.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.023051 | -12.19 | 274.06 | 4.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.053133 | -21.77 | 274.06 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.122475 | -37.35 | 274.06 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.282311 | -58.40 | 274.06 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.5 | -73.30 | 274.06 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.650743 | -79.05 | 274.06 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 1 | -83.89 | 274.06 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 1.5 | -77.92 | 274.06 | 16.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.01 | -3.61 | 300.29 | 13.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.023051 | -7.96 | 300.29 | 4.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.053133 | -17.21 | 300.29 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.122475 | -32.63 | 300.29 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.282311 | -52.27 | 300.29 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.5 | -66.78 | 300.29 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.650743 | -72.07 | 300.29 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 1 | -76.83 | 300.29 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.282311 | 1.5 | -71.13 | 300.29 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.01 | -5.11 | 320.30 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.023051 | -9.46 | 320.30 | 5.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.053133 | -18.33 | 320.30 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.122475 | -33.35 | 320.30 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.282311 | -53.03 | 320.30 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -66.95 | 320.30 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.650743 | -72.31 | 320.30 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 1 | -76.75 | 320.30 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -71.32 | 320.30 | 16.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.01 | -8.58 | 328.94 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.023051 | -12.91 | 328.94 | 5.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.053133 | -21.70 | 328.94 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.122475 | -36.68 | 328.94 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.282311 | -55.81 | 328.94 | 4.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.5 | -69.62 | 328.94 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.650743 | -75.10 | 328.94 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 1 | -79.40 | 328.94 | 5.11 |
-| CLK-D-hold_rising | rise_constraint | 0.650743 | 1.5 | -74.28 | 328.94 | 9.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.01 | -20.78 | 339.77 | 14.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.023051 | -25.14 | 339.77 | 4.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.053133 | -33.76 | 339.77 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.122475 | -48.23 | 339.77 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.282311 | -67.35 | 339.77 | 6.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.5 | -81.20 | 339.77 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 0.650743 | -86.32 | 339.77 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 1 | -90.46 | 339.77 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1 | 1.5 | -85.65 | 339.77 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.01 | -44.60 | 342.04 | 15.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.023051 | -48.77 | 342.04 | 4.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.053133 | -57.20 | 342.04 | 16.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.122475 | -71.43 | 342.04 | 16.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.282311 | -90.63 | 342.04 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -104.14 | 342.04 | 16.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.650743 | -108.97 | 342.04 | 8.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 1 | -113.16 | 342.04 | 7.11 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -108.33 | 342.04 | 17.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.01 | -22.22 | 238.93 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.023051 | -26.91 | 238.93 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.053133 | -36.89 | 238.93 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.122475 | -53.92 | 238.93 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.282311 | -77.15 | 238.93 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.5 | -93.29 | 238.93 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.650743 | -99.38 | 238.93 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 1 | -104.37 | 238.93 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 1.5 | -98.66 | 238.93 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.01 | -19.14 | 243.55 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.023051 | -23.58 | 243.55 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.053133 | -33.52 | 243.55 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.122475 | -50.55 | 243.55 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.282311 | -72.94 | 243.55 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.5 | -89.05 | 243.55 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 0.650743 | -95.18 | 243.55 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 1 | -100.35 | 243.55 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.023051 | 1.5 | -94.59 | 243.55 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.01 | -13.92 | 254.31 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.023051 | -18.61 | 254.31 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.053133 | -28.44 | 254.31 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.122475 | -44.61 | 254.31 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.282311 | -66.23 | 254.31 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.5 | -81.62 | 254.31 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.650743 | -87.60 | 254.31 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 1 | -92.61 | 254.31 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 1.5 | -87.01 | 254.31 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.01 | -8.30 | 274.10 | 12.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.023051 | -12.68 | 274.10 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.053133 | -22.31 | 274.10 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.122475 | -37.99 | 274.10 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.282311 | -58.76 | 274.10 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.5 | -73.62 | 274.10 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.650743 | -79.23 | 274.10 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 1 | -83.96 | 274.10 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 1.5 | -78.28 | 274.10 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.01 | -3.61 | 300.32 | 13.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.023051 | -8.29 | 300.32 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.053133 | -17.23 | 300.32 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.122475 | -32.68 | 300.32 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.282311 | -52.38 | 300.32 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.5 | -66.96 | 300.32 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 0.650743 | -72.32 | 300.32 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 1 | -77.03 | 300.32 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.282311 | 1.5 | -71.45 | 300.32 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.01 | -5.11 | 320.33 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.023051 | -9.55 | 320.33 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.053133 | -18.33 | 320.33 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.122475 | -33.35 | 320.33 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.282311 | -53.19 | 320.33 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -66.95 | 320.33 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.650743 | -72.25 | 320.33 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1 | -76.92 | 320.33 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -71.32 | 320.33 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.01 | -8.58 | 328.97 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.023051 | -12.99 | 328.97 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.053133 | -21.71 | 328.97 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.122475 | -36.53 | 328.97 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.282311 | -56.18 | 328.97 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.5 | -69.89 | 328.97 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 0.650743 | -75.24 | 328.97 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 1 | -79.56 | 328.97 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 0.650743 | 1.5 | -74.42 | 328.97 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.01 | -20.78 | 339.80 | 14.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.023051 | -25.22 | 339.80 | 4.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.053133 | -33.79 | 339.80 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.122475 | -48.48 | 339.80 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.282311 | -67.71 | 339.80 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.5 | -81.16 | 339.80 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 0.650743 | -86.27 | 339.80 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 1 | -90.68 | 339.80 | 5.11 |
+| CLK-D-hold_rising | rise_constraint | 1 | 1.5 | -85.63 | 339.80 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.01 | -44.94 | 342.07 | 15.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.023051 | -48.82 | 342.07 | 6.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.053133 | -57.20 | 342.07 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.122475 | -71.43 | 342.07 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.282311 | -90.89 | 342.07 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -104.14 | 342.07 | 16.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.650743 | -109.08 | 342.07 | 7.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 1 | -113.38 | 342.07 | 8.11 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -108.33 | 342.07 | 17.11 |
 | CLK-D-hold_rising | fall_constraint | 0.01 | 0.01 | -39.45 | 206.96 | 12.11 |
 | CLK-D-hold_rising | fall_constraint | 0.01 | 0.023051 | -44.56 | 206.96 | 13.11 |
 | CLK-D-hold_rising | fall_constraint | 0.01 | 0.053133 | -58.12 | 206.96 | 13.11 |
@@ -752,7 +752,7 @@ Run record written by ogsigma 0.1.0. The first row and column of each table, its
 | CLK-CLK-min_pulse_width | rise_constraint | 1 | 1 | 1667.11 | 317.63 | 7.00 |
 | CLK-CLK-min_pulse_width | rise_constraint | 1.5 | 1.5 | 2500.15 | 324.87 | 3.00 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.01 | 0.01 | 96.13 | 207.00 | 11.00 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 98.20 | 211.68 | 11.00 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 98.59 | 211.68 | 11.00 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 114.45 | 222.38 | 11.00 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.06 | 0.06 | 119.15 | 224.71 | 11.00 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.07 | 0.07 | 126.70 | 228.04 | 11.00 |
@@ -820,47 +820,47 @@ CLK-RESET_B-removal_rising rise_constraint keeps the larger of its pairings at e
 | 1 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
 | 1.5 | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset | no clock in reset |
 
-Nominal searches: rounds 26, decks 41, sessions 124, transients 7592, ngspice core 1448.4 s of which model loads 648.9 s, 0.105 s a transient after loads. The runs that made these 41 decks spent 124 sessions and 7592 transients, ngspice core 1448.4 s of which model loads 648.9 s; this run simulated 7592 of those transients.
+Nominal searches: rounds 26, decks 41, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 41 decks spent 131 sessions and 7590 transients, ngspice core 1463.0 s of which model loads 671.9 s; this run simulated 0 of those transients.
 
-- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 07042e1b2aa769f36b065078c5f9474db2689dd0fc1bf2bab156ebc791887658
-- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 f92e26970226125b0aef67e423a64a68204452e287cc0b19352494656d28cfdb
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round1.constraint sha256 e8480a5eefcc71f6539fbb3a564e4be2df3faa5878f2177ae73034f511642256
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 9d21e4631f65c396ab949858726e84d57f590f75b1480e88dc30ed2061dbd9a9
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.pulse sha256 136d1551c9b42ea3918ca971740ba5c1f911de18bc5cac6b5de8287d7f6ace4d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.constraint sha256 b4f2fd2f787aec296fcd94a39106cf4f25566f1422f47a4afd977de178656c10
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 c099f2b0a085a3b14e53b22517eb09c3ea3db126c458a0a3d1069ce5903c24e5
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.constraint sha256 a08817f73059942f2bd1ffa3416bbc130242462e995f24c304c04af4f5f7181f
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 fda10ed970ce98cb8ffc655ccd6e1827e4becb15ecb02f6f74ba7bf98cd61a82
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.constraint sha256 91ecd6cbec44e70eb95178c708bdd46a071918ec7c99b7b06808b759fb2416b6
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 923aaf77b03ea6dbfde4a388a4b573fca0ecea8c17b813d5a3df9f299eb5376c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.constraint sha256 b8148132ac2a10eaacbbe78ae83d4643ce707dd2f470b2cfa0216cc0896a10c3
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 8ad219370d8d89e5ea3257b5256275c7f8bd0bd43395303d850687930254d2c4
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.constraint sha256 b1c2b26332abc38036d1aefeb572f7905bc09a526075162eacb48c1b218383e6
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 230f941e58f0dee4bb27b0359cdf368f89a7629d7a5540333213826233adfb56
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.constraint sha256 e204dfb3a233b99ad17672da960f6d1603bb0976c4a5cd5a83635a889ec3a8c8
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 aa4b23ab7bf9ebbfc4b11decd7566abe89067eb2a1435e3371997523dadc3da0
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.constraint sha256 9f9b36739ecf8a15174d34ea4fafd9ec0f8a50e5ebe3f2ad670a3c248fdfd089
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.pulse sha256 3bc2ab46e384aee27bd40e9eda69001275441c0333ec9282499e0d0f53864426
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.constraint sha256 76e5bed58bbe8df52b4b4c32982ce0d8ae457b1da98a3ba645270ee04862574c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 1f6653f4401db4d8ae91107cbcc28a8e0dc4c90301fc56f7acbb2ee538ba8e6d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.constraint sha256 c70e0a31866ff120d67a4d1effd6d042988c72150d7c45f05bc7a21f46122dce
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 a24741823f18d36a975c48e7996d92e1fd2dbdabe87ea51fc863566ac7e27e1c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.constraint sha256 a7b5b7c0ffe4565c892ad01e9a9e5264fe837b740c481ebecea488e106bbdd4a
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.pulse sha256 b48c5e59467d34fc44b3d4910a0f03b1a787e5cf5ee9a88b5f98d880bb45a19c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.constraint sha256 428707a98a50b655b64024d4c7f250949825449f56ec1ebb3e8eb740743ad163
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.pulse sha256 443785140f4e114c3d5d86c71f72e484bd4fb7d384f160d6661be677f039ac2d
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round14.constraint sha256 bbc2f056164f80d628fa07cfe80512a6c951916e0d0119d3f6a3c55a460bb2a0
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round14.pulse sha256 54e1bbb8d40e5a9b3a0fe8b2348b34bf091393028ace979da1a5ad29fc95d69c
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 816ccb975b42dd0cd427ce3e538c252b023406ab1383bd3fde313ebee2a39142
-- sky130_fd_sc_hd__dfrtp_2.tt.check.round16.constraint sha256 f8ebf8fb7213aa428eff540b960946dd7cb321980690c12faba3ac463521203b
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 1ef09d1ceb78838e438ed81194b03d2afe81f33a781a6059e143a49ea8971af0
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 f6f43b61492d48d1efdd630cf9961e91f07a1bca9f2dfa79f5bdd349b21f4817
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.constraint sha256 4bb2470113151f5feed69b86000dc7a3ccd9c2f73b81bbe26938129285295dfd
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.constraint sha256 c709f96ee25f143143c0511dacb9d891f28887faacee66fc2c89586d05eea560
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.constraint sha256 e5496ca68c24cee78b6e04905a754ca1db1f05a09d00a0c3ef563b630724c073
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.constraint sha256 c1b139fc241e7779b5097a3715d3770ffd2bed780804e9cd7322578dbd532a13
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.constraint sha256 40726ea7963c3d1199d09d4021de4fd3676f7d8b6b070b03c1266fb89ae4f88b
-- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.constraint sha256 366e4a9f5a7ccfdb37b821ec36debf25eae1c8314ac643376051a024c1fb07e4
+- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.constraint sha256 29a8ef1fb544fed3b0d6a57628b4cf00e112aa84927582df7ffd720699a3a252
+- sky130_fd_sc_hd__dfrtp_2.tt.check.settled.pulse sha256 d1967c33f15324c2e29a85e836781321e7eb1840636130725c6c498371da0280
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round1.constraint sha256 b012b799d86d81d04c318b997d8bbf3507c37d7929905b12bc0f1c41b356ad57
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.constraint sha256 11dbb9c17d76ec245f80cb69de1ca61897d3f2f29240d73b44bd18c7799b7086
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round2.pulse sha256 1a1becae88fb258e056011440e4795513a4db857b1a3bace1593d7be62291de6
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.constraint sha256 7200b0a5053a05cbe119088c151a350a5267355589fcad3fddaecd27903f40f5
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round3.pulse sha256 643bc09e6ac17fb7d82126ef42da644c20fb9f5214c8a6d98425003b923e5417
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.constraint sha256 6780f0020f43437af48fcc69ef17a697a19ad6b0a6a4045a7b05c65279232c60
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round4.pulse sha256 4c0808b0bcfa8e4f22d0bcf7f76aae8859e230a0b1eb988fe2432951e9c42c40
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.constraint sha256 6500c3a984b70ebe5231e84ac76fb337b54313775f98fdde2f86e0c193191f2b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round5.pulse sha256 af6caec083486c9db0049105ee535cc386a99a512bfdde193cc0c8ce1a385940
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.constraint sha256 cd1c87596005d389a0de3aa6f625fa518b420e66519eee7c421f8a1bb68ee914
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round6.pulse sha256 1d45907ea268245597de87d42ef352bd9ac9033ec6a93a3ad8d844ee3cff8cd2
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.constraint sha256 896391b3f727b1f8f114980400ffe781627e3a93dc3b10420e06313fd681c3ca
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round7.pulse sha256 38f2010fe4bcdcc7cd158719769aa45951009d74398d030b13dbd6ea223e401b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.constraint sha256 cd20aacdd7027717d8ca7e4fd92c604808cc2db92e11f122a988c1975dbae7c9
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round8.pulse sha256 d0487664567e293d212fc9feaa6a6d3103673fb567c15c7dc35c6355ca607e3b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.constraint sha256 a8f04c21a65ab484500fbec76719923b4d480cfdf00939dd9c36a5626835c7a2
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round9.pulse sha256 35a4e9a67047860f85df3383fcd2acdeaccd37403a95027c4d473d193cc60729
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.constraint sha256 2453109371d666085f6b4c8d991749ed095f74624e93858726523563cbfb0974
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round10.pulse sha256 bb8297fd27e61de054589c892798f37d032e99be12e0a3e930916455e51f3c44
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.constraint sha256 a93557b768eadf6a41fb7b196240abb61ed64dd4b0129de088d0ec0da775f76a
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round11.pulse sha256 5d7a444711825a67b2dad7ac42aa3a2bf41de47413b0c8894ab12781d50fe2e9
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.constraint sha256 ab7e419745dfc0ebd1c04effa9a58f1cbacbc2db1d969583289a903b48c389ff
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round12.pulse sha256 c41f75e7e9b440de374c2a1df13a1c9f546791c7e46bcca8edbe75aae8075030
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.constraint sha256 d0b3c3a36160f529873d62417f3ef12603d8b5eb75dd120b11c63c7fc9b40d41
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round13.pulse sha256 cb21fa99d8bf6df8b6f58044f78cdc93123aabf23bca763cc5e3b2c8ad01220b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round14.constraint sha256 9fc27729f29e5ed88f204c0aa34422652abc5f7a959baa29f6d1e43ad92d565e
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round14.pulse sha256 1f830309172e88c3d4a3b8e9e94835eb181b32056bc7315a1476aebc73846f76
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round15.constraint sha256 8130825efd8daee08a10bdb104d544390602c2c45efb428b7c02b8cf6bbfea66
+- sky130_fd_sc_hd__dfrtp_2.tt.check.round16.constraint sha256 b226255b6643599d284ff8d536d2fc3aea85db5778215b3c5947ee4cc8f5409e
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round1.constraint sha256 9020a9f9548927c3ceaf62e4b76f58b1b5af6b04b11d3cd5b61e8e7260647ade
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round2.constraint sha256 3522bba1eb5349344ee6f040841812c4b3087e6954745234254a0a8dda47c619
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round3.constraint sha256 8b944f5df71f1bb69f77235d45307acd4087c08ad526f57522e52ded3a7e9250
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round4.constraint sha256 335d9dba6794c072cc1e6033bfeb6726ba2809abd0cc9e398f9e632522df6815
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round5.constraint sha256 6b1d5af328b1fd4227a3969ad1031e12829e0c4154d29abb2f0084f1412294d4
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round6.constraint sha256 a642404ed166273cb27f5a10dd94996425e43cb6b681c8b6848d9dc2b381cd6d
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round7.constraint sha256 c7679a696a94572b1b36495e6fe1c6957ba658a132a449f47885466768ec7c3b
+- sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round8.constraint sha256 2193da07351e8447c4ef0774c97810d038e106a65cbf7bc139c1d7c1cf1b3f01
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round9.constraint sha256 e292000db160ea6fd01e08a518e27fa42ef7937d822cb7986c64ef130af9164f
 - sky130_fd_sc_hd__dfrtp_2.tt.check.placed.round10.constraint sha256 09dc4372a28f1229f192456ad21b69869a190811d797ed476ed8319c63839c2e
 
@@ -920,31 +920,31 @@ Nominal searches: rounds 26, decks 41, sessions 124, transients 7592, ngspice co
 | CLK-D-setup_rising | fall_constraint | 1.5 | 0.122475 | 58.44 | -2.631 | 72.170 | 3.61 | 9.20 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 0.5 | 205.65 | -1.833 | 72.588 | 3.84 | 12.20 |
 | CLK-D-setup_rising | fall_constraint | 1.5 | 1.5 | 473.06 | +1.489 | 75.956 | 3.71 | 10.20 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.01 | -21.11 | +0.028 | 2.149 | 3.62 | 8.20 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.053133 | -35.84 | -0.031 | 3.521 | 3.42 | 7.20 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.122475 | -53.46 | +0.377 | 7.113 | 4.74 | 10.20 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 0.5 | -93.29 | +1.194 | 25.924 | 5.23 | 11.20 |
-| CLK-D-hold_rising | rise_constraint | 0.01 | 1.5 | -98.66 | +2.810 | 71.382 | 3.08 | 5.20 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.01 | -12.88 | -0.166 | 3.512 | 4.59 | 10.20 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.053133 | -27.18 | -0.108 | 4.573 | 4.15 | 10.20 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.122475 | -43.81 | +0.134 | 7.707 | 4.85 | 8.20 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.5 | -81.62 | +1.053 | 26.115 | 5.23 | 10.20 |
-| CLK-D-hold_rising | rise_constraint | 0.053133 | 1.5 | -86.66 | +2.546 | 71.494 | 3.09 | 5.20 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.01 | -7.83 | -0.026 | 6.807 | 5.50 | 10.20 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.053133 | -21.77 | +0.081 | 7.395 | 3.34 | 8.20 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.122475 | -37.35 | +0.287 | 9.750 | 4.34 | 8.20 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.5 | -73.30 | +0.811 | 26.850 | 5.82 | 12.20 |
-| CLK-D-hold_rising | rise_constraint | 0.122475 | 1.5 | -77.92 | +2.426 | 71.799 | 3.19 | 7.20 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.01 | -5.11 | -0.491 | 24.086 | 5.01 | 9.20 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.053133 | -18.33 | -0.425 | 24.367 | 5.14 | 15.20 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.122475 | -33.35 | -0.220 | 25.210 | 4.87 | 9.20 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -66.95 | +0.763 | 35.760 | 5.76 | 11.20 |
-| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -71.32 | +2.217 | 75.740 | 4.08 | 7.20 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.01 | -44.60 | -1.495 | 65.034 | 5.24 | 9.20 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.053133 | -57.20 | -1.192 | 65.176 | 3.81 | 7.20 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.122475 | -71.43 | -1.125 | 65.640 | 4.86 | 8.20 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -104.14 | -0.074 | 70.627 | 5.93 | 10.20 |
-| CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -108.33 | +1.365 | 97.546 | 4.08 | 8.20 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.01 | -22.22 | -0.137 | 2.204 | 3.69 | 8.20 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.053133 | -36.89 | +0.083 | 3.531 | 3.28 | 7.20 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.122475 | -53.92 | +0.192 | 7.106 | 4.74 | 10.20 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 0.5 | -93.29 | +1.001 | 25.918 | 5.25 | 11.20 |
+| CLK-D-hold_rising | rise_constraint | 0.01 | 1.5 | -98.66 | +2.598 | 71.397 | 3.07 | 5.20 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.01 | -13.92 | -0.086 | 3.594 | 4.39 | 10.20 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.053133 | -28.44 | +0.153 | 4.568 | 3.51 | 7.20 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.122475 | -44.61 | +0.250 | 7.702 | 4.66 | 9.20 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 0.5 | -81.62 | +0.874 | 26.116 | 5.28 | 11.20 |
+| CLK-D-hold_rising | rise_constraint | 0.053133 | 1.5 | -87.01 | +2.740 | 71.491 | 3.11 | 6.20 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.01 | -8.30 | -0.001 | 6.844 | 5.43 | 10.20 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.053133 | -22.31 | -0.026 | 7.466 | 3.34 | 7.20 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.122475 | -37.99 | +0.195 | 9.737 | 4.33 | 8.20 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 0.5 | -73.62 | +0.964 | 26.850 | 5.81 | 10.20 |
+| CLK-D-hold_rising | rise_constraint | 0.122475 | 1.5 | -78.28 | +2.608 | 71.800 | 3.18 | 7.20 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.01 | -5.11 | -0.579 | 24.090 | 5.01 | 9.20 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.053133 | -18.33 | -0.513 | 24.367 | 4.99 | 10.20 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.122475 | -33.35 | -0.329 | 25.216 | 4.89 | 9.20 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 0.5 | -66.95 | +0.612 | 35.761 | 5.76 | 11.20 |
+| CLK-D-hold_rising | rise_constraint | 0.5 | 1.5 | -71.32 | +2.077 | 75.750 | 4.15 | 8.20 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.01 | -44.94 | -1.218 | 65.051 | 5.23 | 9.20 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.053133 | -57.20 | -1.271 | 65.197 | 3.82 | 7.20 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.122475 | -71.43 | -1.165 | 65.614 | 4.85 | 8.20 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 0.5 | -104.14 | -0.177 | 70.658 | 5.96 | 11.20 |
+| CLK-D-hold_rising | rise_constraint | 1.5 | 1.5 | -108.33 | +1.266 | 97.606 | 4.04 | 7.20 |
 | CLK-D-hold_rising | fall_constraint | 0.01 | 0.01 | -39.45 | -0.054 | 2.821 | 3.46 | 5.20 |
 | CLK-D-hold_rising | fall_constraint | 0.01 | 0.053133 | -58.12 | -0.109 | 2.934 | 3.41 | 5.20 |
 | CLK-D-hold_rising | fall_constraint | 0.01 | 0.122475 | -90.79 | +0.039 | 3.236 | 3.44 | 5.20 |
@@ -1089,13 +1089,13 @@ Nominal searches: rounds 26, decks 41, sessions 124, transients 7592, ngspice co
 | CLK-CLK-min_pulse_width | rise_constraint | 0.650743 | 0.650743 | 1084.67 | -0.019 | 0.000 | 3.00 | 3.00 |
 | CLK-CLK-min_pulse_width | rise_constraint | 1 | 1 | 1667.11 | -0.144 | 0.000 | 3.00 | 3.00 |
 | CLK-CLK-min_pulse_width | rise_constraint | 1.5 | 1.5 | 2500.15 | -0.216 | 0.000 | 3.00 | 3.00 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.01 | 0.01 | 96.13 | +0.205 | 3.183 | 4.30 | 7.00 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 98.20 | +0.439 | 3.088 | 4.30 | 7.00 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 114.45 | +0.136 | 3.022 | 4.55 | 9.00 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.06 | 0.06 | 119.15 | +0.294 | 3.030 | 5.00 | 10.00 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.07 | 0.07 | 126.70 | +0.221 | 3.076 | 5.22 | 13.00 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.08 | 0.08 | 134.48 | +1.059 | 2.332 | 4.80 | 10.00 |
-| CLK-CLK-min_pulse_width | fall_constraint | 0.09 | 0.09 | 150.40 | -0.327 | 0.109 | 4.02 | 8.00 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.01 | 0.01 | 96.13 | +0.263 | 3.182 | 4.29 | 7.00 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.023051 | 0.023051 | 98.59 | +0.106 | 3.087 | 4.29 | 7.00 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.053133 | 0.053133 | 114.45 | +0.167 | 3.024 | 4.52 | 9.00 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.06 | 0.06 | 119.15 | +0.322 | 3.028 | 5.00 | 10.00 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.07 | 0.07 | 126.70 | +0.242 | 3.075 | 5.23 | 13.00 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.08 | 0.08 | 134.48 | +1.075 | 2.335 | 4.80 | 10.00 |
+| CLK-CLK-min_pulse_width | fall_constraint | 0.09 | 0.09 | 150.40 | -0.327 | 0.112 | 4.02 | 8.00 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.1 | 0.1 | 166.81 | -0.068 | 0.000 | 3.00 | 3.00 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.122475 | 0.122475 | 204.14 | -0.058 | 0.000 | 3.00 | 3.00 |
 | CLK-CLK-min_pulse_width | fall_constraint | 0.14 | 0.14 | 233.45 | -0.051 | 0.000 | 3.00 | 3.00 |
@@ -1128,7 +1128,7 @@ Nominal searches: rounds 26, decks 41, sessions 124, transients 7592, ngspice co
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1 | 1 | 1666.92 | -0.154 | 0.000 | 3.00 | 3.00 |
 | RESET_B-RESET_B-min_pulse_width | fall_constraint | 1.5 | 1.5 | 2500.34 | -0.222 | 0.000 | 3.00 | 3.00 |
 
-Monte Carlo searches: rounds 39, decks 53, sessions 182, transients 471636, ngspice core 48574.7 s of which model loads 936.1 s, 0.101 s a transient after loads. The runs that made these 53 decks spent 182 sessions and 471636 transients, ngspice core 48574.7 s of which model loads 936.1 s; this run simulated 471636 of those transients.
+Monte Carlo searches: rounds 39, decks 53, sessions 0, transients 0, ngspice core 0.0 s of which model loads 0.0 s. The runs that made these 53 decks spent 234 sessions and 470866 transients, ngspice core 49653.0 s of which model loads 1168.4 s; this run simulated 0 of those transients.
 
 - CLK-D-setup_rising: seeds 100810000 to 100810399
 - CLK-D-hold_rising: seeds 101210000 to 101210399
@@ -1136,51 +1136,51 @@ Monte Carlo searches: rounds 39, decks 53, sessions 182, transients 471636, ngsp
 - CLK-RESET_B-removal_rising: seeds 102010000 to 102010399
 - CLK-CLK-min_pulse_width: seeds 102410000 to 102410399
 - RESET_B-RESET_B-min_pulse_width: seeds 102810000 to 102810399
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.constraint sha256 f5bffc7974e77b31b8b1bc4ada3f5a8ed4188cfe7849d70bad4e450e59f7b934
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.pulse sha256 543dd7bf16a5fbc80db5a2c3ba354b019ceb5d59568104acffafc35f80a807a7
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.constraint sha256 60c38184b6848849417b58f356640854ddcbff42d3f5a71333bdc88ee9605207
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.pulse sha256 d2d1c4070708053c5315d198e8cde07cb28d72c4890e16c8fee6c2c708e203f8
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.constraint sha256 764c06919a67a081d7752deab18080c182433addf64211bce0152255dfc910c7
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.pulse sha256 5774751920e32efa33ca017a13eac26e78059fa3514625f2dd6674f926e7556d
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.constraint sha256 45bce5ab80fa2829b8bc8debfbc239d701992fc86fb8b298ec92e44cc5a06f67
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.pulse sha256 f4f10f10bf440d3da5cdaf171755d05b24e9f9cabca7cb7d1deb10d6b82da2d2
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.constraint sha256 d81e75ae8b1bd9b17a822e53ee4ceec44142de006743574ab96c43c7b9c07fec
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.pulse sha256 6f4db85ab709cf95debb9f89a9b2aec2d0fa81d958f1e5e3e991e47dbf43d5e7
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.constraint sha256 516a5b33632c4a1906719b5fcbd860a2324374859ab20be3be754db7f0c02fc7
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.pulse sha256 7680db60f8bfaca6fd084b91bd4f036e3aa6e3a7cb82c8b7486456aad7b6182b
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.constraint sha256 0b752a5a166a76f9d1ebe9c4800e756f7fbd72b1203b3aa530b0f10dacd4e48a
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.pulse sha256 b7cdb1b6fb23003476dba3fa5498803b866f61457be091ecda08a9eeeb5f67cc
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.constraint sha256 efca55be72e615dbd72609ba0fa4ac441215f5206f1cf39c79e35f4177194a07
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.pulse sha256 d68e6c1aec7fef07a1e2eda4636c2714cb4a1f96aa9951345ce044f1cee67ad8
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.constraint sha256 3edd2e855babd940e93438b721d05e2d8e57749e58dd8607dc8ec4584c14f345
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.pulse sha256 03af3ccfa07fd5e8c818d09ee99223e69df5b3750af3eeb7635bbcd8ee120b8d
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.constraint sha256 6e827454f08facfb24f6a1a80b22993c0d6e24161c8842f11b52a38106666e94
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.pulse sha256 b10c747e49e449496fa8ea15071958ca8526ab10bfec0b483d3f7a7718348ac6
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.constraint sha256 33989ef2ab54bd50f79bbbca2d716a1170f693086e50f5500d18360890a57a6e
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.pulse sha256 58ec43704dead0a9dc68510f14decdcd6b03406afc2441757ee0599bf90c2ff5
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.constraint sha256 e16c73a44a9b7f0766e49d9a3f5319b9be672455f05f7bae3252b5188b30adcd
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.pulse sha256 cfc9c21e738460e00ce71d61d56cb4613e604e29bcf0ee4ebeb4cc2b56f95b81
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.constraint sha256 683756ad5f90cb99907e64e121b433c5f28b55171b3ea9a1e63b78a94ae3ad45
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.pulse sha256 1b13ce1da2ecbe02e4485192cc02a276a3a2bd0d227ba0c5d9a15b099228294b
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round13.constraint sha256 967caf47e08feeb95768e002cf5f893b530d24dd3800025b4b5ef76295afa1ef
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round14.constraint sha256 03581e4409aa876dcdfddba660665324386c5ff4e856abe0f68609a6abf1b81d
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round15.constraint sha256 1d25b21f53b3f1e569138d97df945f155fcd17434c6102154ec4f564d0d2bb13
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round16.constraint sha256 095edcc1c38c0ed1f8f70c8facf326025f20dfe00a3f948b6c29709b93909898
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round17.constraint sha256 c68084f4676c83cdda901bffca75b69faa03797e9d1a851a0b12bc100514626e
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round18.constraint sha256 20e7c296044881f624a7dc4286c330ea0a55a0dec50ea203d94db80c8311e1c1
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round19.constraint sha256 5271b021e32c7c0b61e3b797550ff536c6555eb5ec83d91e5fbc326329ed4506
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round20.constraint sha256 cea58e8924246653f20718ba56397f89471a3b3f7e3811526ece9411c4be4b5a
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round21.constraint sha256 b284577f284943b3e1608eaf3ccef575d92e3dda7ed07441aa7a45edef143494
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round22.constraint sha256 d792a6f4ebdbfd2e92ed1e2950d99d1257fd106fbf40fd12d3df5f29a5ba6db1
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round23.constraint sha256 567e638b74d7c6be117d4511a365d2ec892cc8d0db300b37087c85ebcf061818
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round24.constraint sha256 46ca018388e19d2d392fdd6c623cadcc518d6ef312dc86794888f2f79b308559
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round25.constraint sha256 a1574a657ac18ca586057d46bfcd7eb686901830da59dda0e5c674b83b0e028e
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round26.constraint sha256 9e9519b83bd739780042d00415a66213d8ab73ef7402878f916564f6c9579613
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round27.constraint sha256 d86c9d6b10728511540e42ce1dfad6cd66a98ab2f4b7f2e3a6e08ad4bbf989d9
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round28.constraint sha256 f4af22f06f89f1447155a0119e61a7abc22883262b0d8e756fe83e3cca356017
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round29.constraint sha256 bb1e36d6f63dd30729689282b7d23a3aaf70bd7737f57fd60d2568c8dbc352fe
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round30.constraint sha256 11102b0732113b1802ac54998ca71390ea23174e5797d9d3b41177487234b852
-- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round31.constraint sha256 f8721c6f7f29b29e721d619fb4c0c231d42dcdbf0f31d37841ccf138b4d81a9a
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.constraint sha256 c9bbfde8a1d92779ffe29f0224d81e16a1ec846c047b3294426e7186f7dece94
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.settled.pulse sha256 f66230de7623916d0f938abeeb61a2f4365979f2f8d5ec3eae260feac4bec596
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.constraint sha256 69fd3cd9c062e0b0184dc2e8e180108485f75e2b4ba05f7b4a4d274c35546936
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round1.pulse sha256 accfa998994fb3ea6b7bad02d6754fb4609610a05c3c3d3840adc009274cbb7f
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.constraint sha256 a887536cc9c7ff44db91582dda64061b114190273662e055adddbb4b046d2e3a
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round2.pulse sha256 f80f6e89e9786b7fb2344f258c4463125ac28da35e1cd77fe2a8424c8d21e085
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.constraint sha256 4461f600195b30f0816f696cba1106c25827cb5e9ad4c57ea51644cc8a58a5dc
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round3.pulse sha256 1e1865030039aa5b6a402161c748b8f29ad5d3febcb62d444ddac1f6d6d31c66
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.constraint sha256 56382cb4d0ab16ea891d37eae16b5205d75b3c1f8f16e75f80bddf4ef6e69d1f
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round4.pulse sha256 a4e0d14d8e9daf5d75334de8098956fbc36e8f4a26f80aab26c6d4e0491dcd75
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.constraint sha256 e105fd18fb827f7d83df44990c03c0b7b1182003dcd5287e06e2a26442664779
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round5.pulse sha256 cc1e911e04f08be2bacb4d83f12cbd10251633cb7b595cb09f58b9a11e556aad
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.constraint sha256 590075b92eda42bd0c08e3eb718a7805bb1bfb535f73e1a40e223fb7ce65ad5b
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round6.pulse sha256 f8e93b344cce776934ece1c9bb4740b4cbc50f53b1ac862b2e7278d3dbb5a1e6
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.constraint sha256 3efbb79e49547f97e041cfff0cabdc9450d0769e82e86c96fcebe785eb619a78
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round7.pulse sha256 70c052665d2f150c214862f09fbd634911ddca01859d60de81d4cd549cbd3fa9
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.constraint sha256 a3781140dd1abdc4d6c293275023851bfb2dd0fa736318783780389c07cf80d9
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round8.pulse sha256 e6832c27f2c2d08e238994eb833a43c33213630b673f50b17211d548fc2d79f9
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.constraint sha256 a2ddb45f24dcd10ca9d75f837e2ad5dd5f702d32f2f971e7aa590933ef1a736f
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round9.pulse sha256 1fb37891f23b73646c66cd7136e76d499b7d40503b4617008d0472ff5706c570
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.constraint sha256 b87aa41f7061b6fc677b8d51041f5ebea302a48018a2a1db199361963fd87081
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round10.pulse sha256 4d12cf7bc04b12c3db4b3273249d500305e6de0650f99d0dcc7b46a584bd08ad
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.constraint sha256 23547ba0481747209c62b5e6cec5eb47af52b652029e877c6587d6e0f5c47fec
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round11.pulse sha256 d577b462c4eaaa4d36e77182c56ce974059e7ae6887e86266dafc3b293646de5
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.constraint sha256 f75652cdcd349b825d9332b0f39289f7e56a8de476ef0133cec08541632da91c
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round12.pulse sha256 2b568ee3836ce98fa541f542c0e243aca271985dd2e153f8419c9c15cc236c7d
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round13.constraint sha256 fad573fee16e2a5aafb20d3cd118d967e275e4f87f0f0e4399b32feee2a2d076
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round14.constraint sha256 117179ecf041e03ae9a27b75cfcb70e1e200c11876d849cb92e09a86f44a52c2
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round15.constraint sha256 9a55579c95a33c4924144c8173a7b0494f59da7cc4f2f1d8b39bd622018e89f0
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round16.constraint sha256 6a86f5e416574fbecb9133b4cd614e4cd0cfd34614691ec94b240c975a2e5721
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round17.constraint sha256 480eee28cd1f566e15a19088e7b265c71230ca72257583ae56561b38b7157f04
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round18.constraint sha256 be251e29d802d82a3aff03dd308d4d33d2eaa5d729c52025e7e3d250b639e68f
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round19.constraint sha256 11ef6bb488e0212bec4cd2a36ddf739319e2a48679b47ee690bbdcd8c0c87b10
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round20.constraint sha256 caaf6cd1cb43308cc219c094cd165ed9db40db256d736dbb93b7c64ea993e76f
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round21.constraint sha256 ddb59df626a2000069cdd25ca190c97e89fc770685664ce65589cbe34690a912
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round22.constraint sha256 e3a2253f96bbe53d1f7efe571cbe167283deb76418ea553d55f98abcea82f4b8
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round23.constraint sha256 b4dcd0726246fe219e41c8d1048bf4743dede40a27822283db23b191d74c8b62
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round24.constraint sha256 8f55ee834414db597b719fb14400040db2ed5a64c90bf040e59a5a623793335f
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round25.constraint sha256 d24df1168f4bb7e547b953708babe021557d9c2185b6062e52899c7cbec12986
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round26.constraint sha256 0f16fcc2f3f6c0d3ecf8338ec0214db82f698ba789cc6a8369491d3a2803caec
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round27.constraint sha256 66733c27b2b98f54a55e99e69871453b31e93b0b2b0937bab180fc269b23e866
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round28.constraint sha256 16ade27159e3154b683337281e8152ea4ddd7e065c811cb2b551f6b5d4f6e9ca
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round29.constraint sha256 ad18268f9633787034697f54d9385665f659aa2947a87c84f08805e48e57445e
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round30.constraint sha256 53b79293b6d939649398dc191755e8df2b3b17cdf1fe82234d8bd596d9b37aec
+- sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round31.constraint sha256 add2bade5f115edba9ff5b2aea58d828b9547c638844b35824469ca38663193c
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round32.constraint sha256 20c71b56264685fd43cb78dd3370ebb14a6c71c3cdf9c43407e60860ecd0cda7
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round33.constraint sha256 eaa3e3880f726480ae4e665d4b94720588a3803e4bdfd95f868e97d354ab598e
 - sky130_fd_sc_hd__dfrtp_2.tt.check-sigma.round34.constraint sha256 a8bbea7e4697f4b16509a2d82020be62440f07dfe80fbb09a75f3a16d0292670
@@ -1254,29 +1254,29 @@ CLK-D-hold_rising rise_constraint, sigma (ps):
 
 | related / constrained | 0.01 | 0.0230506 | 0.0531329 | 0.1224745 | 0.2823108 | 0.5 | 0.6507428 | 1 | 1.5 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 2.149 | 2.533 | 3.521 | 7.113 | 15.054 | 25.924 | 32.770 | 48.644 | 71.382 |
-| 0.0230506 | 2.485 | 2.833 | 3.767 | 7.248 | 15.128 | 25.969 | 32.809 | 48.677 | 71.411 |
-| 0.0531329 | 3.512 | 3.782 | 4.573 | 7.707 | 15.373 | 26.115 | 32.933 | 48.775 | 71.494 |
-| 0.1224745 | 6.807 | 6.948 | 7.395 | 9.750 | 16.553 | 26.850 | 33.539 | 49.209 | 71.799 |
-| 0.2823108 | 14.067 | 14.150 | 14.411 | 15.793 | 20.792 | 29.737 | 35.934 | 50.924 | 73.010 |
-| 0.5 | 24.086 | 24.158 | 24.367 | 25.210 | 28.673 | 35.760 | 41.098 | 54.742 | 75.740 |
-| 0.6507428 | 30.246 | 30.309 | 30.486 | 31.196 | 34.096 | 40.283 | 45.117 | 57.864 | 78.065 |
-| 1 | 44.544 | 44.593 | 44.729 | 45.279 | 47.386 | 52.089 | 55.956 | 66.740 | 84.923 |
-| 1.5 | 65.034 | 65.072 | 65.176 | 65.640 | 67.165 | 70.627 | 73.564 | 82.134 | 97.546 |
+| 0.01 | 2.204 | 2.577 | 3.531 | 7.106 | 15.047 | 25.918 | 32.767 | 48.649 | 71.397 |
+| 0.0230506 | 2.548 | 2.882 | 3.773 | 7.241 | 15.123 | 25.965 | 32.807 | 48.680 | 71.420 |
+| 0.0531329 | 3.594 | 3.842 | 4.568 | 7.702 | 15.371 | 26.116 | 32.934 | 48.775 | 71.491 |
+| 0.1224745 | 6.844 | 6.994 | 7.466 | 9.737 | 16.544 | 26.850 | 33.539 | 49.210 | 71.800 |
+| 0.2823108 | 14.088 | 14.177 | 14.450 | 15.788 | 20.787 | 29.737 | 35.936 | 50.928 | 73.016 |
+| 0.5 | 24.090 | 24.161 | 24.367 | 25.216 | 28.675 | 35.761 | 41.101 | 54.748 | 75.750 |
+| 0.6507428 | 30.252 | 30.314 | 30.489 | 31.196 | 34.095 | 40.287 | 45.122 | 57.874 | 78.080 |
+| 1 | 44.554 | 44.603 | 44.739 | 45.267 | 47.383 | 52.102 | 55.972 | 66.761 | 84.952 |
+| 1.5 | 65.051 | 65.090 | 65.197 | 65.614 | 67.161 | 70.658 | 73.599 | 82.180 | 97.606 |
 
 CLK-D-hold_rising rise_constraint, mean shift (ps):
 
 | related / constrained | 0.01 | 0.0230506 | 0.0531329 | 0.1224745 | 0.2823108 | 0.5 | 0.6507428 | 1 | 1.5 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.01 | +0.028 | +0.010 | -0.031 | +0.377 | +0.723 | +1.194 | +1.438 | +2.002 | +2.810 |
-| 0.0230506 | -0.031 | -0.038 | -0.054 | +0.304 | +0.663 | +1.152 | +1.390 | +1.941 | +2.730 |
-| 0.0531329 | -0.166 | -0.149 | -0.108 | +0.134 | +0.523 | +1.053 | +1.278 | +1.799 | +2.546 |
-| 0.1224745 | -0.026 | +0.006 | +0.081 | +0.287 | +0.509 | +0.811 | +1.054 | +1.618 | +2.426 |
-| 0.2823108 | -0.223 | -0.196 | -0.133 | +0.072 | +0.376 | +0.790 | +1.024 | +1.564 | +2.337 |
-| 0.5 | -0.491 | -0.471 | -0.425 | -0.220 | +0.196 | +0.763 | +0.982 | +1.490 | +2.217 |
-| 0.6507428 | -0.642 | -0.611 | -0.540 | -0.356 | +0.064 | +0.637 | +0.856 | +1.362 | +2.088 |
-| 1 | -0.993 | -0.937 | -0.808 | -0.672 | -0.242 | +0.344 | +0.562 | +1.068 | +1.791 |
-| 1.5 | -1.495 | -1.403 | -1.192 | -1.125 | -0.680 | -0.074 | +0.143 | +0.645 | +1.365 |
+| 0.01 | -0.137 | -0.071 | +0.083 | +0.192 | +0.535 | +1.001 | +1.242 | +1.800 | +2.598 |
+| 0.0230506 | -0.121 | -0.053 | +0.104 | +0.210 | +0.529 | +0.963 | +1.216 | +1.802 | +2.641 |
+| 0.0531329 | -0.086 | -0.013 | +0.153 | +0.250 | +0.515 | +0.874 | +1.155 | +1.807 | +2.740 |
+| 0.1224745 | -0.001 | -0.009 | -0.026 | +0.195 | +0.521 | +0.964 | +1.212 | +1.786 | +2.608 |
+| 0.2823108 | -0.246 | -0.242 | -0.232 | -0.027 | +0.330 | +0.815 | +1.052 | +1.599 | +2.383 |
+| 0.5 | -0.579 | -0.559 | -0.513 | -0.329 | +0.070 | +0.612 | +0.833 | +1.345 | +2.077 |
+| 0.6507428 | -0.675 | -0.661 | -0.627 | -0.455 | -0.054 | +0.493 | +0.714 | +1.224 | +1.955 |
+| 1 | -0.898 | -0.896 | -0.892 | -0.747 | -0.339 | +0.218 | +0.437 | +0.945 | +1.671 |
+| 1.5 | -1.218 | -1.234 | -1.271 | -1.165 | -0.747 | -0.177 | +0.041 | +0.545 | +1.266 |
 
 CLK-D-hold_rising fall_constraint, sigma (ps):
 

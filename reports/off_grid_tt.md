@@ -6,7 +6,7 @@ Written by ogsigma 0.1.0 from `ogsigma off-grid`, one record a cell, each keyed 
 
 Constraint tables at tt. Each row is a direct nominal search at a point between the grid's entries on both axes, against the written table's interpolation there; the bound is 5% or 2 ps, whichever is larger.
 
-Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 f9b22a3050014aeb0a141490979eddbd70bcdd0139edd7268e89c3b9298a3fed).
+Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 b392c8a5b8fc1485ff00fd45db41338ba086dc98964580ba6db96028ce289c90).
 
 | arc | table | related (ns) | constrained (ns) | direct (ps) | table (ps) | error (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|
@@ -20,11 +20,11 @@ Library liberty/ogsigma_hd__tt_025C_1v80.lib (cell sha256 f9b22a3050014aeb0a1414
 | CLK-D-setup_rising | fall_constraint | 1.25 | 0.25 | 111.16 | 111.73 | +0.57 | 5.56 | pass |
 | CLK-D-setup_rising | fall_constraint | 0.25 | 1.25 | 446.32 | 444.87 | -1.46 | 22.32 | pass |
 | CLK-D-setup_rising | fall_constraint | 0.8 | 0.8 | 298.83 | 298.12 | -0.71 | 14.94 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.25 | 0.25 | -50.04 | -49.48 | +0.56 | 2.50 | pass |
-| CLK-D-hold_rising | rise_constraint | 1.25 | 1.25 | -100.04 | -99.40 | +0.64 | 5.00 | pass |
-| CLK-D-hold_rising | rise_constraint | 1.25 | 0.25 | -75.56 | -75.12 | +0.44 | 3.78 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.25 | 1.25 | -76.23 | -75.38 | +0.86 | 3.81 | pass |
-| CLK-D-hold_rising | rise_constraint | 0.8 | 0.8 | -82.28 | -81.70 | +0.57 | 4.11 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.25 | 0.25 | -50.04 | -49.64 | +0.40 | 2.50 | pass |
+| CLK-D-hold_rising | rise_constraint | 1.25 | 1.25 | -100.04 | -99.51 | +0.53 | 5.00 | pass |
+| CLK-D-hold_rising | rise_constraint | 1.25 | 0.25 | -75.56 | -75.39 | +0.17 | 3.78 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.25 | 1.25 | -76.23 | -75.63 | +0.60 | 3.81 | pass |
+| CLK-D-hold_rising | rise_constraint | 0.8 | 0.8 | -82.28 | -81.82 | +0.46 | 4.11 | pass |
 | CLK-D-hold_rising | fall_constraint | 0.25 | 0.25 | -99.82 | -99.62 | +0.20 | 4.99 | pass |
 | CLK-D-hold_rising | fall_constraint | 1.25 | 1.25 | -342.71 | -341.87 | +0.84 | 17.14 | pass |
 | CLK-D-hold_rising | fall_constraint | 1.25 | 0.25 | -66.83 | -66.88 | -0.05 | 3.34 | pass |
