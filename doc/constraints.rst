@@ -562,9 +562,9 @@ is -93.46 ps, and the table of 2026-12-24, from no clock edge alone, read
 With a preparation step that moves a data pin held 1 ns, the run of ``make
 off-grid`` of 2026-12-25 (``JOBS=4``) passed all 66 comparisons of sdfxtp_1,
 rebuilt at every corner, its worst hold SCD rising at (0.25 ns, 1.25 ns),
-+1.79 ps against 9.58 ps, and all 39 of dfrtp_2, whose group in the tt
-library is still the one above (``plan:rebuild:dfrtp_2-tt``), its worst hold
-D rising at (0.25 ns, 1.25 ns), +0.86 ps against 3.81 ps.
++1.79 ps against 9.58 ps, and all 39 of dfrtp_2, rebuilt at every corner
+with its sigma, its worst hold D rising at (0.25 ns, 1.25 ns), +0.60 ps
+against 3.81 ps.
 
 On the kit's 3 by 3 grid, in a run of 2026-12-23 that still let pulses turn
 back below the rail and judged hold by the kept level, 12 of 30 comparisons

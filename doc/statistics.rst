@@ -294,6 +294,13 @@ each sample keeping its larger. Against that library every row passes again
 check runs): recovery 4.063 ps against 3.831 ps (+6.1%) at
 (0.03 ns, 0.03 ns) and 74.734 ps against 71.388 ps (+4.7%) at
 (0.8 ns, 0.8 ns), and every other row as above, removal among them.
+A preparation step that moves D then came to be held 1 ns (Constraints and
+pulse widths, Step). Against the library rebuilt with it every row passes
+again (``ogsigma sigma-check`` of 2026-12-25 at 4 and then 8 workers on a
+build folder of its own, rerun from its cache against the new library): hold
+rise 3.301 ps against 3.065 ps checked (+7.7%) at (0.03 ns, 0.03 ns) and
+54.850 ps against 55.769 ps (-1.6%) at (0.8 ns, 0.8 ns), CLK low 1.223 ps
+against 0.775 ps (bound 1 ps), and every other row as above.
 
 The first build used a 4 by 4 sigma grid and one check point at the sixth
 index of both axes (0.650743 ns, 0.109652 pF). CLK to Q passed there, and

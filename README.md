@@ -85,13 +85,13 @@ A preparation step that moves D or SCD then came to be held 1 ns (Constraints an
 
 | corner | sdfxtp_1 D rise | D fall | SCD rise | SCD fall | SCE rise | SCE fall | dfrtp_2 D rise |
 |---|---|---|---|---|---|---|---|
-| tt | -43.52 (-31.61) | -78.34 (-77.88) | -58.64 (-33.44) | -108.12 (-105.37) | -51.77 (-38.48) | -81.09 (-60.48) | -21.11 (not rebuilt) |
+| tt | -43.52 (-31.61) | -78.34 (-77.88) | -58.64 (-33.44) | -108.12 (-105.37) | -51.77 (-38.48) | -81.09 (-60.48) | -22.22 (-21.11) |
 | ff | -32.97 (-25.42) | -65.14 (-63.95) | -46.08 (-29.00) | -89.37 (-86.99) | -40.12 (-31.38) | -63.95 (-50.45) | -16.50 (-15.56) |
 | ss | -61.97 (-44.35) | -95.51 (-94.66) | -81.59 (-44.35) | -131.33 (-128.49) | -72.49 (-52.59) | -104.04 (-81.02) | -33.30 (-29.94) |
 | fs | -55.79 (-47.82) | -49.70 (-48.76) | -75.49 (-58.14) | -76.89 (-73.14) | -67.05 (-58.14) | -56.26 (-53.45) | -28.76 (-26.99) |
 | sf | -33.24 (-18.47) | -109.41 (-108.95) | -45.24 (-13.85) | -139.88 (-137.58) | -39.24 (-22.62) | -75.25 (-48.01) | -16.90 (-15.30) |
 
-dfrtp_2's group in the tt library, with its local sigma, is the earlier one until its rebuild and sigma check finish (`plan:rebuild:dfrtp_2-tt`). `make off-grid` passes all 105 comparisons of the tt library, `signoff run signoff/ogsigma.toml` passes (liberty 50 of 50, arcs 250 of 250, reference 1 of 1), and `tests/hold_settled.rs` reads D's hold rising of sdfxtp_1 at tt as -43.52 ps written against -43.80 ps searched on its hand deck.
+dfrtp_2 at tt, with its local sigma, took 11897.2 s of wall time in its last start (the fragment rule of `make lib` at `JOBS=8`, resumed once on the deck cache, beside sdfxtp_1's build, the sigma check's runs and CI runs): the constraint sigma ran 470768 transients in 49591.4 s of ngspice core time over 39 rounds, and the nominal searches 6799 transients in 1313.6 s. Against the earlier tt group only the hold of D rising moved past 0.5 ps (by up to 1.26 ps, at 0.0531329 ns on both pins), the low CLK pulse by at most 0.39 ps, and the hold's sigma by at most 0.08 ps. The sigma check (`ogsigma sigma-check` with the arguments of `make sigma-check` and a build folder of its own, 1600 samples with the check's seeds, run at 4 and then 8 workers and then again against the new library from its cache) passes all 27 rows; the hold of D rising reads 3.301 ps against 3.065 ps checked at (0.03 ns, 0.03 ns) and 54.850 ps against 55.769 ps at (0.8 ns, 0.8 ns). `make off-grid` passes all 105 comparisons of the tt library, `signoff run signoff/ogsigma.toml` passes (liberty 50 of 50, arcs 250 of 250, reference 1 of 1), and `tests/hold_settled.rs` reads D's hold rising of sdfxtp_1 at tt as -43.52 ps written against -43.80 ps searched on its hand deck.
 
 `make slice` from an empty cache on a fresh clone, with the cargo build done beforehand, took 792.2 s of wall time at `JOBS=2` on cores 0 and 1 and 254.1 s at `JOBS=8` on the idle machine (both at commit ea4affd, 2026-12-23, run one after the other; the libraries of the two runs are the same byte for byte), 0.321 of the 2-worker time. That slice held removal of RESET_B alone among the constraints. The slice now searches every constraint and pulse-width table at tt and takes setup, hold and removal sigma at two points: at commit 0d22efa with the fuller slice it took 1931.5 s at `JOBS=2` on cores 0 and 1 while other builds ran on the other six cores and, for some minutes, on its own two, so the figure runs high (its delay sigma cost 1561.9 s of core time against 1022.8 s on the idle machine). Its time at 8 workers was not measured again (`plan:workers:slice-ratio`). The step times of the CI run at `JOBS=2` are in the closing note of the issue that made them.
 
