@@ -4,7 +4,7 @@ ogsigma characterises sky130 sequential cells from their transistors and writes 
 
 The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (Corners and global spread). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (Local sigma and LVF). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (Constraints and pulse widths). Recovery and removal are searched from two clock histories in reset, with no clock edge since RESET_B fell and after a clock pulse while it is low, and each table keeps the larger at each point (Constraints and pulse widths, Pass rules). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table; recovery takes 0.75 ns and 0.87 ns besides, 11 by 11, and each pulse width ten points between 0.06 ns and 0.22 ns, 19 in all, where the rule that a pulse reaches the rail takes over from the cell.
 
-The second cell is sky130_fd_sc_hd__sdfxtp_1, the scan flip-flop, at the same five corners: CLK to Q rise and fall over every state of D, SCD and SCE that stores the new level (`reports/side_states.md` names the state that gave each entry), setup and hold of D (SCE low), SCD (SCE high) and SCE, and the pulse widths of CLK, on the same axes as dfrtp_2's. SCE is searched in two pairings of D and SCD, storing 1 and storing 0, and its tables keep the larger at each point (Constraints and pulse widths, Pass rules). Its local sigma at tt is building on the deck cache and is not written yet (`plan:lvf:sky130_fd_sc_hd__sdfxtp_1`); the libraries carry its nominal tables.
+The second cell is sky130_fd_sc_hd__sdfxtp_1, the scan flip-flop, at the same five corners: CLK to Q rise and fall over every state of D, SCD and SCE that stores the new level (`reports/side_states.md` names the state that gave each entry), setup and hold of D (SCE low), SCD (SCE high) and SCE, and the pulse widths of CLK, on the same axes as dfrtp_2's. SCE is searched in two pairings of D and SCD, storing 1 and storing 0, and its tables keep the larger at each point (Constraints and pulse widths, Pass rules). Its local sigma at tt is not characterised yet (`plan:lvf:sky130_fd_sc_hd__sdfxtp_1`); the libraries carry its nominal tables.
 
 The variation model follows Saha's nominal-plus-global-plus-local form ("Process Variability Modeling for VLSI Circuit Simulation", NSTI-Nanotech 2011). The nominal value is the tt run, the global term is the shift at a process corner (liberty/ at ff, ss, fs and sf, and reports/global_spread.md), and the local term is device mismatch, drawn by Monte Carlo at tt. The two random terms are kept apart. No deck loads the kit's process Monte Carlo, which the kit documents as unqualified. The sigma tables hold, at each point of a 5 by 5 subset of the delay grid, the sample standard deviation (n - 1) of the delay and of the transition over 400 samples. RESET_B to Q runs all four side states in every sample and keeps each sample's largest delay and largest transition. Each sample's constraint of setup, hold, recovery and removal is searched over 400 samples at 5 by 5 measured points (0.01, 0.0531329, 0.1224745, 0.5 and 1.5 ns on each axis), with the same seeds at every point, and the constraint sigma table is written on the table's nominal axes: at each entry, the sample standard deviation of each sample's own constraint interpolated bilinearly from its measured neighbours. A pulse width's sigma is measured at every point of its axis. Everything else the specification asks for stands in `signoff/pending` with its reason.
 
@@ -55,7 +55,7 @@ The local sigma of the same day's tt build (`make lib` at 7 workers) ran the two
 
 The library build of 2026-12-23 at the 9-point axes (`make lib` at `JOBS=7`, all five corners in one process over one pool) took 1706.5 s of wall time. At tt its delay sigma ran 20000 Monte Carlo transients in 6406.4 s of ngspice core time, of which 22.8 s were model loads, beside the constraint searches. Each corner ran 553 searches in 28 to 31 rounds, 4820 to 4873 transients in 947.1 s to 1006.9 s of core time, of which 591.2 s to 606.3 s were the model loads of about 166 sessions, and 0.073 s to 0.082 s a transient after the loads. A nominal search took 8.86 transients at tt on average with its settled one. `make off-grid` then passed all 39 comparisons of the tt library, recovery among them (at 0.8 ns on both axes +0.10 ps against 2.00 ps, where the 8-point axis had missed by +2.11 ps), and its worst was recovery at 0.25 ns on both axes, +2.54 ps against 5.03 ps.
 
-sdfxtp_1's nominal build of 2026-12-24 (`ogsigma characterise` with the arguments that `make lib` gives a cell outside `LIB_SIGMA_CELLS`, all five corners at 6 workers, run in three goes on the deck cache as its pulse widths gained their pairings) ran 1410 searches a corner, 16 constraint searches of 81 points (SCE's four tables twice, once a pairing) and six pulse-width searches of 19: 11466 to 12148 transients and 2022.6 s to 2394.8 s of ngspice core time a corner, of which 696.1 s to 771.1 s were model loads, 8.13 to 8.62 transients a search (the run records in `build/fragments/CORNER/sky130_fd_sc_hd__sdfxtp_1.checks.md`; tt's is `reports/constraints_tt.md`). The 10826 s of the five corners come to 3.0 core-hours against the plan's 6,570 nominal searches for the cell (Budgets). Its CLK to Q delay deck, eight side states a transient, took 1.7 s to 2.1 s a transient after the model load, about 100 s a corner. `make off-grid` passed all 66 of its comparisons (worst SCE setup rise at 1.25 ns and 0.25 ns, +3.60 ps against 6.76 ps), and signoff's `arcs` check passed all 250 items of the committed libraries, after its first run had found the low CLK pulse failing 5.2 ps past the table storing 0 (Constraints and pulse widths, Pass rules). Its local sigma at tt is building (`plan:lvf:sky130_fd_sc_hd__sdfxtp_1`).
+sdfxtp_1's nominal build of 2026-12-24 (`ogsigma characterise` with the arguments that `make lib` gives a cell outside `LIB_SIGMA_CELLS`, all five corners at 6 workers, run in three goes on the deck cache as its pulse widths gained their pairings) ran 1410 searches a corner, 16 constraint searches of 81 points (SCE's four tables twice, once a pairing) and six pulse-width searches of 19: 11466 to 12148 transients and 2022.6 s to 2394.8 s of ngspice core time a corner, of which 696.1 s to 771.1 s were model loads, 8.13 to 8.62 transients a search (the run records in `build/fragments/CORNER/sky130_fd_sc_hd__sdfxtp_1.checks.md`; tt's is `reports/constraints_tt.md`). The 10826 s of the five corners come to 3.0 core-hours against the plan's 6,570 nominal searches for the cell (Budgets). Its CLK to Q delay deck, eight side states a transient, took 1.7 s to 2.1 s a transient after the model load, about 100 s a corner. `make off-grid` passed all 66 of its comparisons (worst SCE setup rise at 1.25 ns and 0.25 ns, +3.60 ps against 6.76 ps), and signoff's `arcs` check passed all 250 items of the committed libraries, after its first run had found the low CLK pulse failing 5.2 ps past the table storing 0 (Constraints and pulse widths, Pass rules). Its local sigma at tt was not characterised (`plan:lvf:sky130_fd_sc_hd__sdfxtp_1`).
 
 `make bench` runs the 49 grid points of dfrtp_2 CLK to Q at tt three ways and prints the ngspice core time of each: the product's delay deck as one session, one session a point with a model load each as a per-point characteriser runs them, and the deck typed out by hand in `tests/cases/dfrtp_2_clk_q_floor.sp` with one preparation clock, both Q edges a transient and the least windows that pass its checks, as the floor. The product and floor decks run three times in turn and the least of each counts. The floor's windows come from a survey run of the same deck with long windows, which is not counted. The run of 2026-12-22 gave:
 
