@@ -205,8 +205,20 @@ with SCE high and Q at 1; ``signoff run signoff/ogsigma.toml`` on the first
 nominal libraries, 2026-12-24). Storing 0 needs 143.14 ps at that point, and
 storing 1 through SCD 104.60 ps; the high pulse needs 99.63 ps storing 1 and
 52.36 ps storing 0 (the nominal build of commit a56f226, whose run record is
-``reports/constraints_tt.md``). dfrtp_2's pulses are still
-searched for one stored level (``plan:pulse:dfrtp_2-stored-0``).
+``reports/constraints_tt.md``).
+
+dfrtp_2's pulses are searched for one stored level, CLK's storing 1, and its
+low CLK pulse storing 0 fails at the written width at every corner: at 10 ps Q
+keeps 1. A hand deck of the search's kind (D low 2 ns before CLK falls,
+halving to 0.25 ps, 2026-12-25) needs 126.5 ps at tt against the written
+96.13 ps, 98.0 ps at ff against 74.37 ps, 170.6 ps at ss against 136.06 ps,
+121.6 ps at fs against 103.87 ps and 141.1 ps at sf against 92.68 ps; storing
+1, the same deck gives 96.0 ps at tt. The table is short for that state
+(``plan:pulse:dfrtp_2-stored-0``), and signoff's ``arcs`` pass of it at tt and
+10 ps, where the cell works at 102.6 ps, does not hold storing 0. The high
+CLK pulse storing 0 needs less than its written width at every corner (the
+same kind of deck: 71.9 ps at tt against the written 91.39 ps, 109.7 ps at ss
+against 115.28 ps).
 
 The RESET_B pulse comes with CLK high. From CLK low the search gave 155.9 ps at
 10 ps, and signoff found the cell failing at 163.7 ps from CLK high.

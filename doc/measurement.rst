@@ -12,6 +12,13 @@ swept with ``alter`` of the load capacitor and of every input's PWL vector, one
 transient per grid point, and ``destroy all`` follows each point's
 measurements.
 
+The subcircuit is the cell's schematic netlist from the kit's
+``libs.ref/sky130_fd_sc_hd/spice``: its devices carry no diffusion areas or
+perimeters, and it has no wiring. The libraries therefore model the cells
+without layout parasitics, are faster than the laid-out cells, and are not for
+timing a placed design. The extracted view, from the cells' layout, is not
+built (``plan:view:extracted``).
+
 One transient holds every edge of an arc at a grid point. The inputs start at
 the arc's listed levels, from the operating point, and the first edge follows
 0.1 ns later. Preparation steps bring the stored state that the arc needs, and

@@ -1,6 +1,6 @@
 # ogsigma
 
-ogsigma characterises sky130 sequential cells from their transistors and writes Liberty. Every number in a written library comes from ngspice runs of decks that ogsigma generates from the kit's SPICE netlists and device models (libs.tech/combined). The kit's shipped tt_025C_1v80 Liberty is read only for its header (units, thresholds, slew derate, driver waveform) and the index grids of each cell's tables, and it is the reference that the written tables are compared against. Each timing group and pin capacitance in a written library carries the name and SHA-256 of the deck that made it.
+ogsigma characterises sky130 sequential cells from their transistors and writes Liberty. Every number in a written library comes from ngspice runs of decks that ogsigma generates from the kit's SPICE netlists and device models (libs.tech/combined). Those netlists are the cells' schematics, without layout parasitics: their devices carry no diffusion areas or perimeters, and there is no wiring. The libraries are therefore faster than the laid-out cells and are not for timing a placed design. At tt every written pin capacitance lies 21% to 48% below the kit's (committed tt library against the kit's tt_025C_1v80), and 431 of the 490 delay and transition entries that signoff's `reference` check compares lie below the kit's tables, by 19.2% at the median (`signoff run signoff/ogsigma.toml` on the committed libraries, 2026-12-25). The extracted view, from the cells' layout, is not built (`plan:view:extracted`). The kit's shipped tt_025C_1v80 Liberty is read only for its header (units, thresholds, slew derate, driver waveform) and the index grids of each cell's tables, and it is the reference that the written tables are compared against. Each delay arc's timing group, its sigma groups and each pin capacitance in a written library carry the name and SHA-256 of the deck that made them. A constraint or pulse-width group and its sigma name their round decks by pattern and point to the run record, which lists every round deck with its SHA-256; tt's run record is committed (`reports/constraints_tt.md`), and those of ff, ss, fs and sf stay in the build (`build/fragments/CORNER/CELL.checks.md`).
 
 The first cell is sky130_fd_sc_hd__dfrtp_2 at the five process corners tt, ff, ss, fs and sf, all at 1.80 V and 25 °C, with its delay arcs (CLK to Q rise and fall, RESET_B to Q fall) and pin capacitances. tt is the nominal corner and the other four give the global spread (Corners and global spread). At tt the delay arcs also carry local sigma as LVF (`ocv_sigma_*` groups), from mismatch-only Monte Carlo on the kit's `tt_mm` section (Local sigma and LVF). Setup and hold of D, recovery and removal of RESET_B and the pulse widths of CLK and RESET_B are found by search, one transient a step, at all five corners (Constraints and pulse widths). Recovery and removal are searched from two clock histories in reset, with no clock edge since RESET_B fell and after a clock pulse while it is low, and each table keeps the larger at each point (Constraints and pulse widths, Pass rules). Their axes are the kit's own constraint transitions (0.01, 0.5 and 1.5 ns) with the other transitions of the kit's delay grid and 1.0 ns added, 9 by 9 points a table; recovery takes 0.75 ns and 0.87 ns besides, 11 by 11, and each pulse width ten points between 0.06 ns and 0.22 ns, 19 in all, where the rule that a pulse reaches the rail takes over from the cell.
 
