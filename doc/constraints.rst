@@ -209,15 +209,17 @@ storing 1 through SCD 104.60 ps; the high pulse needs 99.63 ps storing 1 and
 
 dfrtp_2's pulses are searched for one stored level, CLK's storing 1, and its
 low CLK pulse storing 0 fails at the written width at every corner: at 10 ps Q
-keeps 1. A hand deck of the search's kind (D low 2 ns before CLK falls,
-halving to 0.25 ps, 2026-12-25) needs 126.5 ps at tt against the written
-96.13 ps, 98.0 ps at ff against 74.37 ps, 170.6 ps at ss against 136.06 ps,
-121.6 ps at fs against 103.87 ps and 141.1 ps at sf against 92.68 ps; storing
-1, the same deck gives 96.0 ps at tt. The table is short for that state
-(``plan:pulse:dfrtp_2-stored-0``), and signoff's ``arcs`` pass of it at tt and
-10 ps, where the cell works at 102.6 ps, does not hold storing 0. The high
-CLK pulse storing 0 needs less than its written width at every corner (the
-same kind of deck: 71.9 ps at tt against the written 91.39 ps, 109.7 ps at ss
+keeps 1. The hand deck ``tests/cases/dfrtp_2_low_pulse_stored_0.sp`` (D low
+2 ns before CLK falls, halving to 0.25 ps; run at each corner on 2026-12-25
+with its written width, and run by no test yet) needs 126.5 ps at tt against
+the written 96.13 ps, 98.0 ps at ff against 74.37 ps, 170.6 ps at ss against
+136.06 ps, 121.6 ps at fs against 103.87 ps and 141.1 ps at sf against
+92.68 ps. Storing 1, with D rising instead, the same deck gives 96.0 ps at tt.
+The table is short for that state (``plan:pulse:dfrtp_2-stored-0``), and
+signoff's ``arcs`` pass of it at tt and 10 ps, where the cell works at
+102.6 ps, does not hold storing 0. The high CLK pulse storing 0 needs less
+than its written width at every corner (the deck with CLK's pulse high, run
+the same day: 71.9 ps at tt against the written 91.39 ps, 109.7 ps at ss
 against 115.28 ps).
 
 The RESET_B pulse comes with CLK high. From CLK low the search gave 155.9 ps at
