@@ -6,10 +6,12 @@
 * pulse. CLK stays low for the width (50% to 50%) and rises; Q falls on that edge. Both pins ramp
 * linearly over 16.667 ps (10 ps from 20% to 80%) with a breakpoint at the midpoint, and Q carries
 * 4.319 fF. The settled run holds CLK low 1 ns. The first run under test tries {width}, the written
-* min_pulse_width fall_constraint at 10 ps; the width is then halved between 1 ps and 1 ns until the
-* bracket is 0.25 ps wide. The pass rule is the library's: Q is at 1 before the pulse, ends within
-* 10% of ground, and its delay from CLK's rise is at most 10% above the settled one. Q's delay is
-* measured only when Q crossed 50%, and printed as none otherwise.
+* min_pulse_width fall_constraint at 10 ps, and its verdict is printed but not used; the width is then
+* halved between 1 ps and 1 ns, which are not run, until the bracket is 0.25 ps wide. An end of the
+* printed bracket that reads 1 ps or 1 ns was never judged, and the bracket then says nothing. The
+* pass rule is the library's: Q is at 1 before the pulse, ends within 10% of ground, and its delay
+* from CLK's rise is at most 10% above the settled one. Q's delay is measured only when Q crossed
+* 50%, and printed as none otherwise.
 .lib "{models}" {section}
 .option scale=1e-6
 .temp {temperature}
